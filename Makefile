@@ -1,0 +1,45 @@
+# GLADYN build and checks
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches clean
+
+all: build
+
+# Compile the logic and the bench models
+build:
+	@mkdir -p build/rtl
+	iverilog -g2012 -s loop_logic -o build/rtl/loop_logic.vvp rtl/*.sv
+	iverilog -g2012 -s settle_top -o build/rtl/settle_top.vvp benches/models/settle_top.v rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top loop_logic; synth -top loop_logic" -l build/rtl/yosys.log > /dev/null
+
+# Closed loop at one corner, with its figures
+loop:
+	signoff sim benches/loop.toml loop --corner $(CORNER)
+
+# Loop closed on behavioural blocks, the first closure
+behavioural-loop: build
+	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/behavioural_loop.py" --dir build/behavioural --corner tt
+
+# Block benches at one corner, outside sign-off
+benches:
+	@mkdir -p build
+	for deck in benches/*.sp; do $(PYTHON) scripts/spice_run.py $$deck --corner $(CORNER) > build/$$(basename $$deck .sp).$(CORNER).log || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+signoff:
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: build unit rtl-test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+#!/usr/bin/env bash
+# RTL testbenches
+set -u
+
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
+BUILD=${BUILD:-$ROOT/build/rtl_tests}
+RTL=("$ROOT/rtl/accumulator.sv" "$ROOT/rtl/dtc_code.sv" "$ROOT/rtl/fld_hold.sv" "$ROOT/rtl/loop_logic.sv")
+COSIM=0
+[ "${1:-}" = "--cosim" ] && COSIM=1
+
+mkdir -p "$BUILD"
+passed=0
+failed=0
+reset_unknowns=0
+
+# Record one result
+result() {
+  if [ "$2" -eq 0 ]; then
+    echo "PASS $1"
+    passed=$((passed + 1))
+  else
+    echo "FAIL $1"
+    failed=$((failed + 1))
+  fi
+}
+
+# Compile and run one testbench: name, top, sources, then -- and plusargs
+run_bench() {
+  local name=$1 top=$2
+  shift 2
+  local sources=()
+  while [ $# -gt 0 ] && [ "$1" != "--" ]; do
+    sources+=("$1")
+    shift
+  done
+  [ $# -gt 0 ] && shift
+  local log="$BUILD/$name.log"
+
+  echo "== $name"
+  if ! iverilog -g2012 -Wall -s "$top" -o "$BUILD/$name.vvp" "${sources[@]}" > "$log" 2>&1; then
+    cat "$log"
+    result "$name (compile)" 1
+    return
+  fi
+  vvp -n "$BUILD/$name.vvp" "$@" 2>&1 | tee -a "$log" | grep -E '^(PASS|FAIL|FATAL)|failures|reset_unknowns'
+  local status=${PIPESTATUS[0]}
+  if grep -q '^FAIL' "$log"; then
+    status=1
+  fi
+  local unknowns
+  unknowns=$(sed -n 's/.*reset_unknowns=\([0-9]*\).*/\1/p' "$log" | tail -1)
+  reset_unknowns=$((reset_unknowns + ${unknowns:-0}))
+  result "$name" "$status"
+}
+
+# Run the module testbenches
+run_bench accumulator tb_accumulator "${RTL[0]}" "$ROOT/tests/rtl/tb_accumulator.sv"
+run_bench dtc_code tb_dtc_code "${RTL[0]}" "${RTL[1]}" "$ROOT/tests/rtl/tb_dtc_code.sv"
+run_bench fld_hold tb_fld_hold "${RTL[2]}" "$ROOT/tests/rtl/tb_fld_hold.sv"
+
+# Run the co-simulation top with two configurations from plusargs
+run_bench loop_logic_19p2 tb_loop_logic "${RTL[@]}" "$ROOT/tests/rtl/tb_loop_logic.sv" -- \
+  +n_int=19 +fraction=13107 +gain=19232 +dapd_en=1 +residue=13107
+run_bench loop_logic_9p6 tb_loop_logic "${RTL[@]}" "$ROOT/tests/rtl/tb_loop_logic.sv" -- \
+  +n_int=9 +fraction=39322 +gain=40000 +dapd_en=0 +residue=0
+
+# Read the design into Yosys and reject latches
+if command -v yosys > /dev/null; then
+  echo "== yosys read_slang"
+  yosys -q -l "$BUILD/yosys.log" -p "read_slang ${RTL[*]} --top loop_logic; hierarchy -check -top loop_logic; proc; select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr; check -assert; synth -top loop_logic" > /dev/null 2>&1
+  result "yosys read_slang and synth" $?
+fi
+
+# Run the ngspice deck through d_cosim
+if [ "$COSIM" -eq 1 ]; then
+  echo "== cosim_check"
+  run_dir="$ROOT/build/cosim_check"
+  mkdir -p "$run_dir"
+  status=1
+  if iverilog -g2012 -s loop_logic -o "$run_dir/loop_logic.vvp" "${RTL[@]}"; then
+    (cd "$run_dir" && ngspice -b "$ROOT/benches/cosim_check.sp" > cosim_check.log 2>&1)
+    status=$?
+    grep -E '^cycle|latency|wide_cycles|FAIL|cosim_check failures|mismatched' "$run_dir/cosim_check.log"
+    grep -q '^cosim_check failures 0' "$run_dir/cosim_check.log" || status=1
+    grep -q 'mismatched XSPICE/co-simulator' "$run_dir/cosim_check.log" && status=1
+  fi
+  result "cosim_check" "$status"
+fi
+
+echo "rtl tests: $passed passed, $failed failed, reset_unknowns $reset_unknowns"
+[ "$failed" -eq 0 ] && [ "$reset_unknowns" -eq 0 ]
