@@ -39,7 +39,7 @@ Findings
      - A 125-cycle transistor run can't meet its own lock test and takes 45 to 130 minutes a corner.
      - serious
      - A 150-cycle settling run with a behavioural ring and divider fitted at the corner, and 20 transistor cycles started in lock.
-     - Loop bench (rows lock_typical and lock). CPU time in README.rst.
+     - Loop bench (rows lock_typical and lock), run outside CI by make loop because it takes about 2.5 hours a corner. CPU times in README.md.
    * - DR-6
      - An unfiltered 10 uA mirror to the ring gives 14 to 27 ps of jitter.
      - serious
@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.rst.
+     - CI time recorded in README.md.
 
 Second review
 -------------
@@ -107,4 +107,4 @@ Second review
      - Threshold mismatch in the binary band DAC makes the step from band 15 to 16 vary from chip to chip, and the overlap can fall below 0.25 with no bench to see it.
      - moderate
      - A thermometer DAC of 31 equal units, and the mismatch bench reporting the least band overlap over its seeds.
-     - See the mismatch run of bands 15 and 16 below. The mismatch bench is not built, listed in signoff/pending.
+     - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, schematic). The thermometer DAC and the mismatch bench are not built, listed in signoff/pending.

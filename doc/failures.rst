@@ -107,3 +107,13 @@ Loop
    * - transistor run
      - The operating point of the whole synthesizer failed (gmin and source stepping), although the front end alone and the ring with its bias each converged. The latches of the PFD and the divider have several DC states.
      - The transistor run starts with uic from the operating points of the front end and of the ring, solved apart, with the ring kicked.
+   * - settling run
+     - A settling run of 150 reference cycles on the transistor front end ran for over 40 minutes, because the behavioural ring made an event every 104 ps and the solver restarted small after each.
+     - The ring and divider are one controlled oscillator at the divided frequency, whose input adds a step for each unit of the ratio, so the run makes two events a reference cycle. The front end's own edges still need about 1,200 time points a cycle (about 35 s of CPU a cycle at tt), which keeps the run near 90 minutes (open, signoff/pending).
+   * - settling run
+     - With a maximum step above 4 ps the run ended with "timestep too small" or stopped early with no error, at the co-simulation's first events, while Icarus reported events in the past.
+     - Maximum step of 4 ps, a 20 ps output delay on the co-simulation, and the reference and run signals from digital sources, so no analog edge is bridged into the logic's clock.
+   * - transistor run
+     - Started with uic, the run ended with "timestep too small" 79 ps in. Started from an operating point with every node held by .ic, it ended the same way 3.16 ns in, with a maximum step of 4 ps.
+     - The ring's buffers and the prescaler need a maximum step of 2 ps, as their own benches found. The run now starts from the held operating point with a 2 ps step.
+

@@ -605,7 +605,7 @@ a_to_analog_p [{' '.join(LOGIC_OUTPUTS[:5])}] [{p_analog}] to_analog
 {probe_modulus()}
 {initial_conditions(start_nodes)}
 .control
-tran 1p {stop:.4e} 0 4p
+tran 1p {stop:.4e} 0 2p
 {wrdata('loop.dat', ['v(ref)', 'v(xsynth.xfront.ref_dtc)', 'v(div)', 'v(vctrl)',
                      f'v(xsynth.xfront.{LOOP_CAP_NODE})', 'v(fld)', 'v(xsynth.xring.clk)', 'i(vdd)']
        + [f'v(probe_p{index})' for index in range(5)])}

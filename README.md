@@ -73,11 +73,27 @@ Because the divider takes the ratio one cycle ahead, the accumulator presents th
 
 The loop bench (`scripts/loop_bench.py`) measures the blocks it needs at the corner, fits a behavioural ring and divider to them, and runs the two closed-loop decks of the plan: a 150-cycle settling run at 4.8 GHz (N = 19.2) with a 100 ps reference phase step at cycle 5, on the transistor DTC, detectors, pump, filter and bias, and a 20-cycle run with every analog block on transistors, started 5 ps off the lock point. The logic (accumulator, DTC code path and fld hold) runs in Icarus inside ngspice through d_cosim.
 
-CLOSED_LOOP_STATUS
+Status at tt, from the runs of this version (schematic):
+
+- The logic closes the loop on behavioural blocks (`make behavioural-loop`): after the 100 ps step the last 20 phase errors lie within 4.3 ps and the mean frequency is 7.8 kHz off 4.8 GHz, with wide mode held 67 cycles.
+- The block runs of the loop bench pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
+- The settling run on the transistor front end converges after the step (10 cycles checked: the phase error falls from 49 to 26 ps before the step and from -82 to -30 ps after it), but it needs about 35 s of CPU a reference cycle, about 90 minutes for 150 cycles.
+- The transistor run starts in lock from the two halves' operating points. Its start-up needs a 2 ps maximum step, so 8 ns take 321 s and the 20-cycle run takes about an hour.
+
+Because the bench takes about 2.5 hours a corner, it runs outside CI through `benches/loop.toml` (`make loop`), and the rows lock_typical, lock, fld_low, ref_spur and power stay open in `signoff/pending`.
 
 ## Run time
 
-RUN_TIME
+CPU times on this machine (8 cores, schematic runs at tt; the whole CI figure is recorded after each CI run):
+
+| Run | CPU time |
+|---|---|
+| vco bench, one corner | 465 to 604 s |
+| dtc bench, one corner | about 450 s |
+| Loop bench block runs (band scan, tuning, DTC, divider delay) | about 8 minutes wall with 7 runs at once |
+| Settling run, 10 reference cycles | 346 s |
+| Transistor run, first 8 ns | 321 s |
+| Whole CI run | CI_TIME |
 
 ## Documents
 
