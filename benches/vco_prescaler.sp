@@ -42,8 +42,9 @@ Cw_clk_mmd clk_mmd 0 {0.6f*wire}
 Cw_clk_pre clk_pre 0 {0.6f*wire}
 Cw_pre_out pre_out 0 {0.6f*wire}
 
+* rshunt gives the static flip-flops a DC path, without which the operating point fails at ff
 .ic v(outp)={vdd} v(outn)={vdd-0.3}
-.options method=trap
+.options method=trap rshunt=1e9
 .save v(outp) v(outn) v(vdd) i(vdd) v(pre_out) v(clk_pre)
 
 .control

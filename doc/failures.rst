@@ -40,6 +40,9 @@ Blocks
    * - cp, pfd, mmd
      - The DC operating point failed at ff (-40 C) with every node NaN. Nodes between two off switches and the keeper loops of latches have no unique DC state.
      - The pump's bench sets rshunt to 1 Gohm, the detector benches ramp the supply, the divider benches start with uic. The loop decks start from operating points of their two halves (see Loop below).
+   * - vco bench
+     - The prescaler deck's operating point failed at ff ("trouble with node iref"), so the vco bench gave no figure there.
+     - rshunt of 1 Gohm in that deck, as in the pump's bench.
    * - pfd
      - Not a failure of the block, but of its first bench: pulse sources with half-ps delays ended in "timestep too small".
      - The offsets are nudged by 0.013 ps.
