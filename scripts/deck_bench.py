@@ -8,6 +8,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from spice_run import spiceinit  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|Unable to open|mismatched")
 
@@ -17,9 +20,7 @@ def run(deck, base):
     folder = base / deck.stem
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / ".spiceinit").write_text(spiceinit(pdk))
     text = deck.read_text().splitlines()
     body = [text[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     (folder / "deck.sp").write_text("\n".join(body + text[1:]) + "\n")

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from spice_run import spiceinit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
@@ -97,10 +98,7 @@ class Setup:
         """Run one deck in its own folder and return the folder; the log must show the run completed."""
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-            f"set xtrtol={XTRTOL}\n"
-            f"osdi {self.pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        (folder / ".spiceinit").write_text(spiceinit(self.pdk, [f"set xtrtol={XTRTOL}"]))
         (folder / "deck.sp").write_text(self.deck(title, body, includes))
         for file_name, text in (files or {}).items():
             (folder / file_name).write_text(text)
@@ -640,7 +638,6 @@ def judge_settling(folder, vdd):
         raise BenchError(f"settling run: {reference.size} DTC edges for {SETTLE_CYCLES + 1} reference edges")
     errors = measure.phase_errors(reference, divided, T_REF / 2)
     last = errors[-20:]
-    worst = float(np.max(np.abs(last)))
 
     # mean frequency over the last 20 divider cycles
     tail = divided[-21:]
@@ -653,10 +650,11 @@ def judge_settling(folder, vdd):
     fld = np.interp(falling, data["time"], data["v(fld)"]) > vdd / 2
     final = {"vctrl": float(np.mean(data["v(vctrl)"][-200:])),
              "vcap": float(data[f"v(xfront.{LOOP_CAP_NODE})"][-1])}
+    worst, locked = measure.settled(last, frequency, F_OUT, LOCK_WINDOW, LOCK_FREQUENCY)
     return {"errors": errors, "worst": worst, "frequency": frequency, "ratios": ratios,
             "lock_point": float(np.mean(last)), "wide_cycles": int(np.count_nonzero(wide)),
             "fld_cycles": int(np.count_nonzero(fld)), "final": final,
-            "locked": worst <= LOCK_WINDOW and abs(frequency - F_OUT) <= LOCK_FREQUENCY}
+            "locked": locked}
 
 
 def judge_transistor(folder, setup, kvco):

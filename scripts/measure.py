@@ -137,3 +137,13 @@ def correction_slope(errors, charges):
     slope = np.polyfit(errors, charges, 1)[0]
     correlation = float(np.corrcoef(errors, charges)[0, 1])
     return float(slope), correlation
+
+
+def settled(errors, frequency, target, window, frequency_window):
+    """Worst phase error of a run's last cycles, and whether it and the mean frequency lie in their windows."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or not math.isfinite(frequency):
+        raise MeasureError("need finite phase errors and a finite frequency")
+    worst = float(np.max(np.abs(errors)))
+    return worst, worst <= window and abs(frequency - target) <= frequency_window
+

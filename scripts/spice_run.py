@@ -13,6 +13,13 @@ LEAF_BLOCKS = ["bias", "dtc", "pfd", "dapd", "cp", "loop_filter", "vco",
                "cml2cmos", "mmd", "bbpd", "prescaler"]
 
 
+def spiceinit(pdk, extra=()):
+    """The start-up file of every ngspice run: one thread, and the kit's compiled BSIM-CMG."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *extra,
+             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]
+    return "\n".join(lines) + "\n"
+
+
 def corner_table():
     with open(ROOT / "signoff" / "gladyn.limits.toml", "rb") as handle:
         limits = tomllib.load(handle)
@@ -41,9 +48,7 @@ def write_environment(run_dir, corner, overrides):
             cells.append(path.read_text())
     (run_dir / "cells.spice").write_text("\n".join(cells) + "\n")
 
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    (run_dir / ".spiceinit").write_text(spiceinit(pdk))
 
     env = dict(os.environ)
     env.update({"SIGNOFF_CORNER": corner["name"],

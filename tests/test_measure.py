@@ -141,3 +141,23 @@ def test_read_wrdata_garbled_fails(tmp_path, text):
 def test_read_wrdata_missing_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.dat")
+
+
+def test_settled_picks_the_worst_in_either_order():
+    errors = [1e-12, -3e-12, 12e-12]
+    worst, locked = measure.settled(errors, 4.8e9, 4.8e9, 10e-12, 100e3)
+    assert worst == pytest.approx(12e-12) and not locked
+    worst, locked = measure.settled(errors[::-1], 4.8e9, 4.8e9, 10e-12, 100e3)
+    assert worst == pytest.approx(12e-12) and not locked
+    worst, locked = measure.settled([-9e-12, 2e-12], 4.8e9, 4.8e9, 10e-12, 100e3)
+    assert worst == pytest.approx(9e-12) and locked
+
+
+def test_settled_frequency_window():
+    assert measure.settled([1e-12], 4.8e9 + 99e3, 4.8e9, 10e-12, 100e3)[1]
+    assert not measure.settled([1e-12], 4.8e9 - 101e3, 4.8e9, 10e-12, 100e3)[1]
+    with pytest.raises(measure.MeasureError):
+        measure.settled([], 4.8e9, 4.8e9, 10e-12, 100e3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled([float("nan")], 4.8e9, 4.8e9, 10e-12, 100e3)
+

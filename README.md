@@ -31,7 +31,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
-| Loop closed on behavioural blocks, last 20 phase errors (ps) | 4.3 | | | 10 | `make behavioural-loop` |
+| Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.0 | | | 10 | `make behavioural-loop` (behavioural blocks) |
 
 The closed loop with transistor blocks (rows lock_typical and lock) is not signed off yet. Its status is in [Closed loop](#closed-loop) below.
 
@@ -75,7 +75,7 @@ The loop bench (`scripts/loop_bench.py`) measures the blocks it needs at the cor
 
 Status at tt, from the runs of this version (schematic):
 
-- The logic closes the loop on behavioural blocks (`make behavioural-loop`): after the 100 ps step the last 20 phase errors lie within 4.3 ps and the mean frequency is 7.8 kHz off 4.8 GHz, with wide mode held 67 cycles.
+- The logic closes the loop on behavioural blocks (`make behavioural-loop`): it pulls in from a 1.9 ns start error and the 100 ps step, the last 20 phase errors lie within 2.0 ps and the mean frequency is 0.7 kHz off 4.8 GHz, with wide mode held 105 cycles.
 - The block runs of the loop bench pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
 - The settling run on the transistor front end converges after the step (10 cycles checked: the phase error falls from 49 to 26 ps before the step and from -82 to -30 ps after it), but it needs about 35 s of CPU a reference cycle, about 90 minutes for 150 cycles.
 - The transistor run starts in lock from the two halves' operating points. Its start-up needs a 2 ps maximum step, so 8 ns take 321 s and the 20-cycle run takes about an hour.
@@ -93,7 +93,7 @@ CPU times on this machine (8 cores, schematic runs at tt; the whole CI figure is
 | Loop bench block runs (band scan, tuning, DTC, divider delay) | about 8 minutes wall with 7 runs at once |
 | Settling run, 10 reference cycles | 346 s |
 | Transistor run, first 8 ns | 321 s |
-| Whole CI run | CI_TIME |
+| Whole CI run (`.ci/run` in a fresh clone, vco and dtc benches at three corners) | 405 s wall |
 
 ## Documents
 
