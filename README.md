@@ -17,14 +17,14 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the run that made it. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The rows of the vco and dtc benches are the figures of `signoff run signoff/gladyn.toml` in CI at the three corners; the others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, band 0 at 0.20 V (GHz) | 1.873 | 1.991 | 1.976 | at most 2.4 | vco bench (benches/vco.sp) |
 | Highest frequency, band 31 at 0.45 V (GHz) | 6.484 | 5.532 | 7.655 | at least 4.8 | vco bench |
 | Least band overlap | 0.421 | 0.460 | 0.369 | at least 0.25 | vco bench |
-| Prescaler count error at band 31, 0.45 V | 0 | | | 0 | vco bench (benches/vco_prescaler.sp) |
+| Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
 | Kvco across the window (GHz/V) | 0.93 to 1.01 | 0.68 to 0.71 | 1.10 to 1.30 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.9 | 1047.0 | 570.1 | at least 417 | dtc bench (benches/dtc.sp) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
