@@ -19,7 +19,7 @@ Findings
      - At N = 19.2 a DTC delay of +r VCO periods doubles the quantization error to about 167 ps instead of cancelling it, fld stays high and the gain walks to 0.
      - serious
      - The DTC delays by (1 - r) periods, code min(1023, floor((1 - r) G)), with r from the previous divider edge.
-     - tests/rtl: tb_dtc_code (every residue at six gains) and tb_accumulator (each edge early by the residue). Loop bench: the settling run locks with the transistor DTC, and the transistor run checks the sign of the pump's correction.
+     - tests/rtl: tb_dtc_code (every residue at six gains) and tb_accumulator (each edge early by the residue). Loop bench, outside CI: the settling run converges with the transistor DTC (10 cycles checked), and a 20-cycle transistor run at tt corrected with the right sign in every cycle (README.md). Rows lock_typical and lock are open.
    * - DR-2
      - At N = 9.6 a code that changes while the edge is in the tap chain gives an extra PFD edge and a 4 ns slip.
      - serious
@@ -69,7 +69,7 @@ Findings
      - A falling-edge PFD against a rising-edge bang-bang flop aligns the wrong edges and LMS walks to a rail.
      - moderate
      - Every block acts on rising edges.
-     - The pfd, dapd and bbpd benches use rising edges. Loop bench: the transistor run's correction sign.
+     - The pfd, dapd and bbpd benches use rising edges. The 20-cycle transistor run at tt corrected with the right sign (README.md).
    * - DR-12
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate

@@ -119,4 +119,7 @@ Loop
    * - transistor run
      - Started with uic, the run ended with "timestep too small" 79 ps in. Started from an operating point with every node held by .ic, it ended the same way 3.16 ns in, with a maximum step of 4 ps.
      - The ring's buffers and the prescaler need a maximum step of 2 ps, as their own benches found. The run now starts from the held operating point with a 2 ps step.
+   * - transistor run
+     - Started at the vctrl where the fitted tuning curve gives 4.8 GHz, the ring ran at 4.853 GHz (1.1 % fast), so the phase error walked to -181 ps and fld rose in 19 of 20 cycles.
+     - Open. The tuning runs load the buffers with capacitors in place of the divider and prescaler; tuning with the real dividers is the next step.
 

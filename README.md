@@ -77,8 +77,8 @@ Status at tt, from the runs of this version (schematic):
 
 - The logic closes the loop on behavioural blocks (`make behavioural-loop`): it pulls in from a 1.9 ns start error and the 100 ps step, the last 20 phase errors lie within 2.0 ps and the mean frequency is 0.7 kHz off 4.8 GHz, with wide mode held 105 cycles.
 - The block runs of the loop bench pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
-- The settling run on the transistor front end converges after the step (10 cycles checked: the phase error falls from 49 to 26 ps before the step and from -82 to -30 ps after it), but it needs about 35 s of CPU a reference cycle, about 90 minutes for 150 cycles.
-- The transistor run starts in lock from the two halves' operating points. Its start-up needs a 2 ps maximum step, so 8 ns take 321 s and the 20-cycle run takes about an hour.
+- The settling run on the transistor front end converges after the step (10 cycles checked: the phase error falls from 49 to 26 ps before the step and from -82 to -30 ps after it), but it needs about 35 s of CPU a reference cycle, about 90 minutes for 150 cycles. A full 150-cycle run was started with this version and had not finished when these figures were recorded.
+- A 20-cycle transistor run was made with every analog block on transistors, started from the fitted preset (vctrl 0.3637 V, G code 18024) rather than from a finished settling run, with the reference placed to start 5 ps off (it started at -5.0 ps). The divider counted 19, 19, 19, 19, 19, 20, ... exactly as the logic commanded in all 20 cycles. The ring ran at 4.853 GHz instead of 4.8 GHz, 1.1 % above its fitted tuning curve, so the phase error walked to -181 ps by cycle 8 with fld high in 19 cycles. The pump answered with the right sign in every cycle (net charge against phase error: slope 0.19 fC/ps, correlation 0.987), pulled vctrl to 0.276 V and turned the error back to -89 ps at cycle 20, with the ring at 4.790 GHz. The analog supply drew 1.02 mW. The tuning runs load the buffers with capacitors in place of the dividers, which is the likely cause of the fit error.
 
 Because the bench takes about 2.5 hours a corner, it runs outside CI through `benches/loop.toml` (`make loop`), and the rows lock_typical, lock, fld_low, ref_spur and power stay open in `signoff/pending`.
 
@@ -93,6 +93,7 @@ CPU times on this machine (8 cores, schematic runs at tt; the whole CI figure is
 | Loop bench block runs (band scan, tuning, DTC, divider delay) | about 8 minutes wall with 7 runs at once |
 | Settling run, 10 reference cycles | 346 s |
 | Transistor run, first 8 ns | 321 s |
+| Transistor run, 20 reference cycles (42,611 time points) | 2,917 s |
 | Whole CI run (`.ci/run` in a fresh clone, vco and dtc benches at three corners) | 405 s wall |
 
 ## Documents
