@@ -19,7 +19,7 @@ Findings
      - At N = 19.2 a DTC delay of +r VCO periods doubles the quantization error to about 167 ps instead of cancelling it, fld stays high and the gain walks to 0.
      - serious
      - The DTC delays by (1 - r) periods, code min(1023, floor((1 - r) G)), with r from the previous divider edge.
-     - tests/rtl: tb_dtc_code (every residue at six gains) and tb_accumulator (each edge early by the residue). Loop bench, outside CI: the settling run converges with the transistor DTC (10 cycles checked), and a 20-cycle transistor run at tt corrected with the right sign in every cycle (README.md). Rows lock_typical and lock are open.
+     - tests/rtl: tb_dtc_code (every residue at six gains) and tb_accumulator (each edge early by the residue). Loop bench, outside CI: the 150-cycle settling run locks with the transistor DTC (last 20 errors within 4.37 ps at tt), and a 20-cycle transistor run at tt corrected with the right sign in every cycle (README.md). Rows lock_typical and lock are open.
    * - DR-2
      - At N = 9.6 a code that changes while the edge is in the tap chain gives an extra PFD edge and a 4 ns slip.
      - serious
@@ -29,7 +29,7 @@ Findings
      - With fld held two cycles the loop returns to narrow mode too early and a 100 MHz hop misses 1 us.
      - serious
      - fld_hold holds wide for 64 reference cycles after the last fld, and switches on the reference's falling edge.
-     - tests/rtl: tb_fld_hold. Loop bench: the settling run prints wide_cycles after the 100 ps step. Rows hop_lock and hop_speedup: not covered yet (model not built).
+     - tests/rtl: tb_fld_hold. Loop bench: in the settling run at tt, fld was high in 8 cycles after the 100 ps step and wide held 73 cycles. Rows hop_lock and hop_speedup: not covered yet (model not built).
    * - DR-4
      - After a commanded hop the 8-of-64 rule declares loss of lock and a band search follows.
      - serious

@@ -32,6 +32,8 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.0 | | | 10 | `make behavioural-loop` (behavioural blocks) |
+| Settling run on the transistor front end, last 20 phase errors (ps) | 4.37 | | | 10 | loop bench settling run, outside CI |
+| Settling run, mean frequency error (kHz) | -0.8 | | | 100 | loop bench settling run, outside CI |
 
 The closed loop with transistor blocks (rows lock_typical and lock) is not signed off yet. Its status is in [Closed loop](#closed-loop) below.
 
@@ -77,7 +79,7 @@ Status at tt, from the runs of this version (schematic):
 
 - The logic closes the loop on behavioural blocks (`make behavioural-loop`): it pulls in from a 1.9 ns start error and the 100 ps step, the last 20 phase errors lie within 2.0 ps and the mean frequency is 0.7 kHz off 4.8 GHz, with wide mode held 105 cycles.
 - The block runs of the loop bench pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
-- The settling run on the transistor front end converges after the step (10 cycles checked: the phase error falls from 49 to 26 ps before the step and from -82 to -30 ps after it), but it needs about 35 s of CPU a reference cycle, about 90 minutes for 150 cycles. A full 150-cycle run was started with this version and had not finished when these figures were recorded.
+- The 150-cycle settling run on the transistor front end (DTC, detectors, pump, filter and bias, with the behavioural ring and divider fitted at tt and the co-simulated logic) locks: after the 100 ps step, fld was high in 8 cycles and wide held 73 cycles, the last 20 phase errors lie within 4.37 ps (a repeating pattern of -3.2 to -4.4 ps over the five DTC codes) and the mean frequency is 0.8 kHz below 4.8 GHz. It took 4,895 s of CPU (154,697 time points) with a 4 ps maximum step. This run was made outside sign-off with this version's decks.
 - A 20-cycle transistor run was made with every analog block on transistors, started from the fitted preset (vctrl 0.3637 V, G code 18024) rather than from a finished settling run, with the reference placed to start 5 ps off (it started at -5.0 ps). The divider counted 19, 19, 19, 19, 19, 20, ... exactly as the logic commanded in all 20 cycles. The ring ran at 4.853 GHz instead of 4.8 GHz, 1.1 % above its fitted tuning curve, so the phase error walked to -181 ps by cycle 8 with fld high in 19 cycles. The pump answered with the right sign in every cycle (net charge against phase error: slope 0.19 fC/ps, correlation 0.987), pulled vctrl to 0.276 V and turned the error back to -89 ps at cycle 20, with the ring at 4.790 GHz. The analog supply drew 1.02 mW. The tuning runs load the buffers with capacitors in place of the dividers, which is the likely cause of the fit error.
 
 Because the bench takes about 2.5 hours a corner, it runs outside CI through `benches/loop.toml` (`make loop`), and the rows lock_typical, lock, fld_low, ref_spur and power stay open in `signoff/pending`.
@@ -91,7 +93,7 @@ CPU times on this machine (8 cores, schematic runs at tt; the whole CI figure is
 | vco bench, one corner | 465 to 604 s |
 | dtc bench, one corner | about 450 s |
 | Loop bench block runs (band scan, tuning, DTC, divider delay) | about 8 minutes wall with 7 runs at once |
-| Settling run, 10 reference cycles | 346 s |
+| Settling run, 150 reference cycles (154,697 time points) | 4,895 s |
 | Transistor run, first 8 ns | 321 s |
 | Transistor run, 20 reference cycles (42,611 time points) | 2,917 s |
 | Whole CI run (`.ci/run` in a fresh clone, vco and dtc benches at three corners) | 405 s wall |
