@@ -112,7 +112,7 @@ Loop
      - The transistor run starts with uic from the operating points of the front end and of the ring, solved apart, with the ring kicked.
    * - settling run
      - A settling run of 150 reference cycles on the transistor front end ran for over 40 minutes, because the behavioural ring made an event every 104 ps and the solver restarted small after each.
-     - The ring and divider are one controlled oscillator at the divided frequency, whose input adds a step for each unit of the ratio, so the run makes two events a reference cycle. The front end's own edges still need about 1,200 time points a cycle (about 35 s of CPU a cycle at tt), which keeps the run near 90 minutes (open, signoff/pending).
+     - The ring and divider are one controlled oscillator at the divided frequency, whose input adds a step for each unit of the ratio, so the run makes two events a reference cycle. The front end's own edges still need about 1,200 time points a cycle (4,895 s of CPU for 150 cycles at tt), which keeps the loop bench outside CI (open, signoff/pending).
    * - settling run
      - With a maximum step above 4 ps the run ended with "timestep too small" or stopped early with no error, at the co-simulation's first events, while Icarus reported events in the past.
      - Maximum step of 4 ps, a 20 ps output delay on the co-simulation, and the reference and run signals from digital sources, so no analog edge is bridged into the logic's clock.

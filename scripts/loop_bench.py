@@ -142,12 +142,9 @@ def supplies_and_bias():
             "Rref_source iref 0 10Meg\n")
 
 
-def pwl_clock(edges, period, vdd, rise=20e-12, start_high=False, first_fall=None):
+def pwl_clock(edges, period, vdd, rise=20e-12):
     """A reference waveform with rising edges at the given times and a 50% duty."""
-    points = [(0.0, vdd if start_high else 0.0)]
-    if start_high:
-        fall = first_fall if first_fall is not None else edges[0] - period / 2
-        points += [(fall, vdd), (fall + rise, 0.0)]
+    points = [(0.0, 0.0)]
     for edge in edges:
         points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd),
                    (edge + period / 2 - rise / 2, vdd), (edge + period / 2 + rise / 2, 0.0)]
@@ -334,7 +331,8 @@ def operating_point(setup, pool, name, body):
 FRONT_NETS = ["ref", "ref_drive", "vctrl", "fld", "early", "iref"]
 
 
-def ring_frequency(folder, vdd, settle=2e-9):
+def divider_delay(folder, vdd, settle=2e-9):
+    """Delay from a ring crossing to the divider edge it raises, modulo one ring period."""
     data = measure.read_wrdata(folder / "ring.dat")
     time_axis = data["time"]
     difference = data["v(xring.outp)"] - data["v(xring.outn)"]
@@ -343,7 +341,6 @@ def ring_frequency(folder, vdd, settle=2e-9):
     if edges.size < 6:
         raise BenchError(f"{folder.name}: the ring gave {edges.size} cycles after {settle * 1e9:.1f} ns")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    clock = measure.edge_times(time_axis, data["v(xring.clk)"], vdd / 2)
     divided = measure.edge_times(time_axis, data["v(div)"], vdd / 2)
     delay = None
     late = divided[divided > settle]
@@ -351,7 +348,7 @@ def ring_frequency(folder, vdd, settle=2e-9):
         before = edges[edges < late[0]]
         if before.size:
             delay = math.fmod(late[0] - before[-1], 1 / frequency)
-    return frequency, delay, clock
+    return delay
 
 
 def measure_ring(setup, pool):
@@ -376,7 +373,7 @@ def measure_ring(setup, pool):
     curve = [tune_frequency(tunes[v].result(), settle=2e-9) for v in volts]
     if any(b <= a for a, b in zip(curve, curve[1:])):
         raise BenchError("the tuning curve is not monotonic: " + " ".join(f"{f / 1e9:.4f}" for f in curve))
-    _, delay, _ = ring_frequency(chain.result(), setup.vdd)
+    delay = divider_delay(chain.result(), setup.vdd)
     if delay is None:
         raise BenchError("no divider edge to fit the divider's delay")
     return band, np.array(volts), np.array(curve), delay

@@ -78,9 +78,9 @@ The loop bench (`scripts/loop_bench.py`) measures the blocks it needs at the cor
 Status at tt, from the runs of this version (schematic):
 
 - The logic closes the loop on behavioural blocks (`make behavioural-loop`): it pulls in from a 1.9 ns start error and the 100 ps step, the last 20 phase errors lie within 2.0 ps and the mean frequency is 0.7 kHz off 4.8 GHz, with wide mode held 105 cycles.
-- The block runs of the loop bench pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
-- The 150-cycle settling run on the transistor front end (DTC, detectors, pump, filter and bias, with the behavioural ring and divider fitted at tt and the co-simulated logic) locks: after the 100 ps step, fld was high in 8 cycles and wide held 73 cycles, the last 20 phase errors lie within 4.37 ps (a repeating pattern of -3.2 to -4.4 ps over the five DTC codes) and the mean frequency is 0.8 kHz below 4.8 GHz. It took 4,895 s of CPU (154,697 time points) with a 4 ps maximum step. This run was made outside sign-off with this version's decks.
-- A 20-cycle transistor run was made with every analog block on transistors, started from the fitted preset (vctrl 0.3637 V, G code 18024) rather than from a finished settling run, with the reference placed to start 5 ps off (it started at -5.0 ps). The divider counted 19, 19, 19, 19, 19, 20, ... exactly as the logic commanded in all 20 cycles. The ring ran at 4.853 GHz instead of 4.8 GHz, 1.1 % above its fitted tuning curve, so the phase error walked to -181 ps by cycle 8 with fld high in 19 cycles. The pump answered with the right sign in every cycle (net charge against phase error: slope 0.19 fC/ps, correlation 0.987), pulled vctrl to 0.276 V and turned the error back to -89 ps at cycle 20, with the ring at 4.790 GHz. The analog supply drew 1.02 mW. The tuning runs load the buffers with capacitors in place of the dividers, which is the likely cause of the fit error.
+- The block runs of the loop bench (schematic) pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
+- The 150-cycle settling run on the transistor front end (DTC, detectors, pump, filter and bias, with the behavioural ring and divider fitted at tt and the co-simulated logic) locks: after the 100 ps step, fld was high in 8 cycles and wide held 73 cycles, the last 20 phase errors lie within 4.37 ps (a repeating pattern of -3.2 to -4.4 ps over the five DTC codes) and the mean frequency is 0.8 kHz below 4.8 GHz. It took 4,895 s of CPU (154,697 time points) with a 4 ps maximum step. This run was made outside sign-off with this version's decks (schematic, behavioural ring and divider).
+- A 20-cycle transistor run (schematic) was made with every analog block on transistors, started from the fitted preset (vctrl 0.3637 V, G code 18024) rather than from a finished settling run, with the reference placed to start 5 ps off (it started at -5.0 ps). The divider counted 19, 19, 19, 19, 19, 20, ... exactly as the logic commanded in all 20 cycles. The ring ran at 4.853 GHz instead of 4.8 GHz, 1.1 % above its fitted tuning curve, so the phase error walked to -181 ps by cycle 8 with fld high in 19 cycles. The pump answered with the right sign in every cycle (net charge against phase error: slope 0.19 fC/ps, correlation 0.987), pulled vctrl to 0.276 V and turned the error back to -89 ps at cycle 20, with the ring at 4.790 GHz. The analog supply drew 1.02 mW. The tuning runs load the buffers with capacitors in place of the dividers, which is the likely cause of the fit error.
 
 Because the bench takes about 2.5 hours a corner, it runs outside CI through `benches/loop.toml` (`make loop`), and the rows lock_typical, lock, fld_low, ref_spur and power stay open in `signoff/pending`.
 
