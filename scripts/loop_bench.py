@@ -3,11 +3,11 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -29,15 +29,18 @@ IP_CODE = 9               # 20 uA narrow, the register table's entry near 4.8 GH
 STEP_PS = 100e-12         # reference phase step of the settling run
 STEP_CYCLE = 5
 SETTLE_CYCLES = 150
-TRANSISTOR_CYCLES = 20
-START_OFFSET = 5e-12      # phase offset of the transistor run against the lock point
+QUIET_CYCLES = 20         # cycles with wide low before the settling run may stop
+TRANSISTOR_CYCLES = 10
+START_OFFSET = 4e-12      # transistor run's first errors against the lock point
+TRANSISTOR_STEP = 8e-12   # later reference edges from cycle 5 of the transistor run
 LOCK_WINDOW = 10e-12
 LOCK_FREQUENCY = 100e3
+ERROR_WINDOW = 15e-12     # half of tau_AD at ff
+PRESET_TOLERANCE = 2e-4   # 1 MHz at 4.8 GHz
 XTRTOL = int(os.environ.get("LOOP_XTRTOL", "1"))
 TRANSISTOR_FIRST_FALL = 0.25e-9
 ADC_DELAY = float(os.environ.get("LOOP_ADC_DELAY", "1e-12"))
-SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
-WORKERS = int(os.environ.get("LOOP_WORKERS", "4"))
+WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
 
 # Node names inside the blocks
 LOOP_CAP_NODE = "xlf.zero"
@@ -45,6 +48,36 @@ RING_KICK = {"outp": 0.0, "outn": -0.3}  # against vdd, so the ring starts at on
 FILTER_CF = 0.67e-12
 DETECTOR_LOAD = 1.4e-15   # inputs of the PFD, discriminator and bang-bang flop, and the wire
 FILTER_CL = 10e-12
+
+# Band search and ring fit
+MID_CONTROL = 0.325
+KVCO_GUESS = 0.9e9
+BAND_STOP = 2.4e-9
+BAND_SETTLE = 1.2e-9
+FIT_SPAN = 0.05
+RING_STOP = 4.5e-9
+RING_SETTLE = 3.0e-9      # the ring's amplitude and buffer bias settle to 0.01% by 3 ns
+
+# Transient settings
+# A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
+BLOCK_OPTIONS = ".options method=trap"
+LOOP_OPTIONS = f".options method=trap trtol={XTRTOL}"
+BLOCK_STEP = 2e-12
+RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
+SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
+
+
+def transient(stop, step, uic=False):
+    return f"tran 1p {stop:.4e} 0 {step * 1e12:g}p{' uic' if uic else ''}"
+
+
+def ring_transient(stop):
+    """The transient of the transistor run, which the ring's fit and preset check must share."""
+    return transient(stop, RING_STEP)
+
+
+TRANSISTOR_TRANSIENT = ring_transient
+FIT_TRANSIENT = ring_transient
 
 
 class BenchError(Exception):
@@ -70,6 +103,8 @@ class Setup:
         self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
         self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.dir.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+        self.lock = threading.Lock()
         self.kit = self.dir / "kit_cells.spice"
         subprocess.run([sys.executable, str(ROOT / "scripts" / "kit_cells.py"), str(self.kit)] + KIT_CELLS,
                        check=True)
@@ -85,41 +120,56 @@ class Setup:
             if result.returncode != 0:
                 raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()}")
 
-    def deck(self, title, body, includes=()):
+    def deck(self, title, body, includes=(), options=LOOP_OPTIONS):
         return "\n".join([f"* {title}",
                           f".include {self.header}",
                           f".include {self.netlist}",
                           f".include {self.kit}",
                           f".include {ROOT / 'circuits' / 'synth.sp'}"]
                          + [f".include {path}" for path in includes]
-                         + [".options method=trap", body, ".end", ""])
+                         + [options, body, ".end", ""])
 
-    def run(self, name, title, body, minutes=60, includes=(), files=None):
+    def run(self, name, title, body, minutes=60, includes=(), files=None, options=LOOP_OPTIONS,
+            complete="bench run complete", text=None):
         """Run one deck in its own folder and return the folder; the log must show the run completed."""
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk, [f"set xtrtol={XTRTOL}"]))
-        (folder / "deck.sp").write_text(self.deck(title, body, includes))
-        for file_name, text in (files or {}).items():
-            (folder / file_name).write_text(text)
-        started = time.process_time()
+        (folder / "deck.sp").write_text(text if text is not None else self.deck(title, body, includes, options))
+        for file_name, content in (files or {}).items():
+            (folder / file_name).write_text(content)
         wall = time.time()
-        try:
-            with open(folder / "run.log", "w") as stream:
-                result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                        stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
-        text = (folder / "run.log").read_text(errors="replace")
-        if result.returncode != 0 or "bench run complete" not in text:
-            tail = "\n".join(text.splitlines()[-15:])
-            raise BenchError(f"{name}: ngspice did not complete (exit {result.returncode}):\n{tail}")
-        for line in text.splitlines():
+        with open(folder / "run.log", "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT)
+            timer = threading.Timer(minutes * 60, process.kill)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[name] = cpu
+        log_text = (folder / "run.log").read_text(errors="replace")
+        if time.time() - wall >= minutes * 60:
+            raise BenchError(f"{name}: ngspice ran over {minutes} minutes")
+        if process.returncode != 0 or complete not in log_text:
+            tail = "\n".join(log_text.splitlines()[-15:])
+            raise BenchError(f"{name}: ngspice did not complete (exit {process.returncode}):\n{tail}")
+        for line in log_text.splitlines():
             if (line.startswith("Error") or "Timestep too small" in line or "Unable to open" in line
                     or "mismatched" in line):
                 raise BenchError(f"{name}: {line.strip()}")
-        log(f"{name} done in {time.time() - wall:.0f} s")
+        log(f"{name} done: {cpu:.1f} s CPU, {time.time() - wall:.0f} s wall")
         return folder
+
+    def run_bench_deck(self, name, path, complete, minutes=30):
+        """A block deck of benches/ at this corner, with the corner's header and cells under its title."""
+        lines = pathlib.Path(path).read_text().splitlines()
+        text = "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}"] + lines[1:]) + "\n"
+        return self.run(name, None, None, minutes=minutes, complete=complete, text=text)
 
 
 def static_inputs(vdd, values):
@@ -178,7 +228,7 @@ def wrdata(name, vectors):
 # Block runs at the corner
 
 def ring_body(setup, band, vctrl):
-    """Bias and oscillator chain with the divider at the loop's first ratio, vctrl held."""
+    """Bias and the transistor run's own ring, buffers, divider and prescaler, vctrl held."""
     inputs = bits("l_b", band, 5)
     inputs.update(bits("l_p", N_INT, 5))
     inputs.update({"pre0": 0, "pre1": 0})
@@ -197,8 +247,8 @@ Cdiv_load div 0 {DETECTOR_LOAD:.3e}
 """
 
 
-def tune_deck(setup, band, vctrl, stop=4e-9):
-    """The ring with its bias and both buffers, the dividers left as their input loads."""
+def band_deck(setup, band, vctrl, stop=BAND_STOP):
+    """The ring with its bias and both buffers, the dividers left as their input loads, for the band search."""
     inputs = bits("b", band, 5)
     inputs.update({"pre0": 0, "pre1": 0})
     kick = " ".join(f"v({node})={setup.vdd + offset:.3f}" for node, offset in RING_KICK.items())
@@ -219,29 +269,21 @@ Cclk_load clk 0 {{2f + 0.6f*wire}}
 Cout_load out 0 {{3f + 0.6f*wire}}
 .ic {kick}
 .control
-tran 1p {stop:.4e} 0 2p
+{transient(stop, RING_STEP)}
 {wrdata('ring.dat', ['v(outp)', 'v(outn)'])}
 echo bench run complete
 .endc
 """
 
 
-def tune_frequency(folder, settle=1.5e-9):
-    data = measure.read_wrdata(folder / "ring.dat")
-    edges = measure.edge_times(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
-    edges = edges[edges > settle]
-    if edges.size < 5:
-        raise BenchError(f"{folder.name}: the ring gave {edges.size} cycles after {settle * 1e9:.1f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def ring_deck(setup, band, vctrl, stop=6e-9):
+def ring_deck(setup, band, vctrl, stop=RING_STOP):
+    """A ring run of the fit or the preset check, on the transistor run's netlist and transient."""
     kick = " ".join(f"v(xring.{node})={setup.vdd + offset:.3f}" for node, offset in RING_KICK.items())
     return f"""{ring_body(setup, band, vctrl)}
 .ic {kick}
 .control
-tran 1p {stop:.4e} 0 2p
-{wrdata('ring.dat', ['v(xring.outp)', 'v(xring.outn)', 'v(xring.clk)', 'v(div)'])}
+{FIT_TRANSIENT(stop)}
+{wrdata('ring.dat', ['v(xring.outp)', 'v(xring.outn)', 'v(div)'])}
 echo bench run complete
 .endc
 """
@@ -331,57 +373,89 @@ def operating_point(setup, pool, name, body):
 FRONT_NETS = ["ref", "ref_drive", "vctrl", "fld", "early", "iref"]
 
 
-def divider_delay(folder, vdd, settle=2e-9):
-    """Delay from a ring crossing to the divider edge it raises, modulo one ring period."""
+def search_band(setup, pool):
+    """Band nearest the output frequency at mid-window, by bisection over the 32 bands.
+
+    The search runs on the ring and its buffers alone, since it only picks the band; the fit that
+    follows runs on the whole ring side.
+    """
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            folder = pool.submit(setup.run, f"band{band:02d}", f"ring band {band}",
+                                 band_deck(setup, band, MID_CONTROL)).result()
+            data = measure.read_wrdata(folder / "ring.dat")
+            measured[band] = measure.ring_frequency(data["time"], data["v(outp)"], data["v(outn)"], BAND_SETTLE)
+        return measured[band]
+
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) < F_OUT:
+            low = middle
+        else:
+            high = middle
+    if frequency(low) > F_OUT or frequency(high) < F_OUT:
+        raise BenchError(f"no band reaches {F_OUT / 1e9:.3f} GHz at {MID_CONTROL} V: "
+                         f"band {low} {measured[low] / 1e9:.4f} GHz, band {high} {measured[high] / 1e9:.4f} GHz")
+    band = min((low, high), key=lambda b: abs(measured[b] - F_OUT))
+    log(f"band frequencies at {MID_CONTROL} V (GHz, first {BAND_STOP * 1e9:.1f} ns): "
+        + " ".join(f"{b}:{measured[b] / 1e9:.4f}" for b in sorted(measured)))
+    return band, measured[band]
+
+
+def ring_run(setup, name, band, vctrl):
+    """Frequency of the whole ring side at vctrl, and the folder of its run."""
+    folder = setup.run(name, f"ring {name} at {vctrl:.4f} V", ring_deck(setup, band, vctrl))
     data = measure.read_wrdata(folder / "ring.dat")
-    time_axis = data["time"]
-    difference = data["v(xring.outp)"] - data["v(xring.outn)"]
-    edges = measure.edge_times(time_axis, difference, 0.0)
-    edges = edges[edges > settle]
-    if edges.size < 6:
-        raise BenchError(f"{folder.name}: the ring gave {edges.size} cycles after {settle * 1e9:.1f} ns")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    divided = measure.edge_times(time_axis, data["v(div)"], vdd / 2)
-    delay = None
-    late = divided[divided > settle]
-    if late.size:
-        before = edges[edges < late[0]]
-        if before.size:
-            delay = math.fmod(late[0] - before[-1], 1 / frequency)
-    return delay
+    return measure.ring_frequency(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], RING_SETTLE), folder
 
 
 def measure_ring(setup, pool):
-    """Band nearest the output frequency at mid-window, its tuning curve and the divider's delay."""
-    def scan(bands):
-        jobs = {band: pool.submit(setup.run, f"ring_band{band:02d}", f"ring band {band}",
-                                  tune_deck(setup, band, 0.325)) for band in bands}
-        return {band: tune_frequency(job.result()) for band, job in jobs.items()}
+    """Band, tuning fit and checked preset of the ring side, and the divider's delay.
 
-    table = scan([0, 5, 10, 15, 20, 25, 31])
-    coarse = min(table, key=lambda b: abs(table[b] - F_OUT))
-    table.update(scan([b for b in range(max(0, coarse - 3), min(31, coarse + 3) + 1) if b not in table]))
-    log("band frequencies at 0.325 V (GHz): " + " ".join(f"{b}:{table[b] / 1e9:.3f}" for b in sorted(table)))
-    band = min(table, key=lambda b: abs(table[b] - F_OUT))
-    log(f"band {band} at {table[band] / 1e9:.4f} GHz is nearest {F_OUT / 1e9:.3f} GHz")
+    The fit is a secant: a run at the band's estimate, a second at the control voltage that the
+    first run asks for, and the line through both. The check runs at the line's answer.
+    """
+    if FIT_TRANSIENT is not TRANSISTOR_TRANSIENT:
+        raise BenchError("the ring fit and the transistor run must share one transient")
+    band, band_frequency = search_band(setup, pool)
+    volts, curve = [MID_CONTROL + (F_OUT - band_frequency) / KVCO_GUESS], []
+    for index in range(2):
+        if not 0.05 < volts[-1] < 0.65:
+            raise BenchError(f"band {band} needs {volts[-1]:.3f} V, outside the control window")
+        curve.append(pool.submit(ring_run, setup, f"ring_fit{index}", band, volts[-1]).result()[0])
+        if index == 0:
+            volts.append(volts[0] + (F_OUT - curve[0]) / KVCO_GUESS)
+    log(f"band {band} fit: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(volts, curve)))
+    preset, kvco = measure.fit_tuning(volts, curve, F_OUT, reach=1.0)
 
-    volts = [0.10, 0.15, 0.20, 0.25, 0.30, 0.325, 0.35, 0.40, 0.45, 0.50, 0.55]
-    tunes = {v: pool.submit(setup.run, f"ring_tune{int(v * 1000):03d}", f"ring tune {v}",
-                            tune_deck(setup, band, v, stop=6e-9))
-             for v in volts}
-    chain = pool.submit(setup.run, "ring_chain", "ring and dividers", ring_deck(setup, band, 0.325))
-    curve = [tune_frequency(tunes[v].result(), settle=2e-9) for v in volts]
-    if any(b <= a for a, b in zip(curve, curve[1:])):
-        raise BenchError("the tuning curve is not monotonic: " + " ".join(f"{f / 1e9:.4f}" for f in curve))
-    delay = divider_delay(chain.result(), setup.vdd)
-    if delay is None:
-        raise BenchError("no divider edge to fit the divider's delay")
-    return band, np.array(volts), np.array(curve), delay
+    # check the preset by a second run on the same netlist and transient
+    checked, folder = pool.submit(ring_run, setup, "ring_check", band, preset).result()
+    error = checked / F_OUT - 1
+    log(f"preset check: {preset:.4f} V gives {checked / 1e9:.6f} GHz, {error * 100:+.4f} % "
+        f"(ring run on synth_ring, schematic)")
+    if abs(error) > PRESET_TOLERANCE:
+        raise BenchError(f"the preset {preset:.4f} V gives {checked / 1e9:.6f} GHz, "
+                         f"{error * 100:+.4f} % off {F_OUT / 1e9:.3f} GHz (limit {PRESET_TOLERANCE * 100:.2f} %)")
+    data = measure.read_wrdata(folder / "ring.dat")
+    delay = measure.divider_delay(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], data["v(div)"],
+                                  setup.vdd / 2, RING_SETTLE)
+    first = measure.edge_times(data["time"], data["v(div)"], setup.vdd / 2)
+    first = first[first > 0.05e-9]
+    if first.size == 0:
+        raise BenchError("ring_check: no divider edge")
+
+    # the settling run's oscillator: the checked point and the fitted slope
+    table = np.array([preset - 0.2, preset, preset + 0.2])
+    return {"band": band, "volts": table, "curve": checked + kvco * (table - preset), "preset": preset,
+            "kvco": kvco, "checked": checked, "divider_delay": delay, "first_divider": float(first[0])}
 
 
-def dtc_deck(setup, codes):
-    """Reference edges every 4 ns with the code changing on each falling edge."""
-    edges = [1e-9 + index * T_REF for index in range(len(codes))]
+def dtc_deck(setup, codes, spacing=T_REF / 2):
+    """Reference edges every spacing, from 1 ns, with the code changing half a spacing before each."""
+    edges = [1e-9 + index * spacing for index in range(len(codes))]
     inputs = bits("l_ip", IP_CODE, 4)
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
     code_sources = []
@@ -389,18 +463,18 @@ def dtc_deck(setup, codes):
         levels = [setup.vdd if (code >> bit) & 1 else 0.0 for code in codes]
         points = [(0.0, levels[0])]
         for index in range(1, len(codes)):
-            change = edges[index] - T_REF / 2
+            change = edges[index] - spacing / 2
             points += [(change, levels[index - 1]), (change + 20e-12, levels[index])]
         code_sources.append(f"Vl_c{bit} l_c{bit}_src 0 PWL(" +
                             " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")")
         code_sources.append(f"Rl_c{bit} l_c{bit}_src l_c{bit} 200")
-    stop = edges[-1] + 2e-9
+    stop = edges[-1] + 1.2e-9
     return f"""
 {supplies_and_bias()}
-Vref ref_src 0 PWL({pwl_clock(edges, T_REF, setup.vdd)})
+Vref ref_src 0 PWL({pwl_clock(edges, spacing, setup.vdd)})
 Rref ref_src ref_drive 200
 Xref_buffer ref_drive ref vdd_logic 0 logic_pair
-Vctrl vctrl_src 0 0.325
+Vctrl vctrl_src 0 {MID_CONTROL}
 Rctrl vctrl_src vctrl 10
 Vdiv div_src 0 0
 Rdiv div_src div 200
@@ -411,7 +485,7 @@ Xfront ref iref div fld early vctrl ivco ibuf
 + l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset
 + vdd vdd_logic 0 synth_front
 .control
-tran 1p {stop:.4e} 0 2p
+{transient(stop, BLOCK_STEP)}
 {wrdata('dtc.dat', ['v(ref_src)', 'v(ref)', 'v(xfront.ref_dtc)'])}
 echo bench run complete
 .endc
@@ -419,7 +493,8 @@ echo bench run complete
 
 
 def dtc_delays(setup, pool, name, codes):
-    folder = pool.submit(setup.run, name, f"dtc codes {codes}", dtc_deck(setup, codes)).result()
+    folder = pool.submit(setup.run, name, f"dtc codes {codes}", dtc_deck(setup, codes),
+                         options=BLOCK_OPTIONS).result()
     data = measure.read_wrdata(folder / "dtc.dat")
     half = setup.vdd / 2
     source = measure.edge_times(data["time"], data["v(ref_src)"], half)
@@ -431,8 +506,11 @@ def dtc_delays(setup, pool, name, codes):
 
 
 def measure_dtc(setup, pool):
-    """Gain code G (steps per VCO period, 10.6 bits) and the delay of the first code."""
-    ends, buffer_delay = dtc_delays(setup, pool, "dtc_range", [0, 1023, 0])
+    """Gain code G (steps per VCO period, 10.6 bits) and the delay of the first code.
+
+    Each run leads with code 0, so the edge that is measured follows one edge of the same history.
+    """
+    ends, buffer_delay = dtc_delays(setup, pool, "dtc_range", [0, 1023])
     span = ends[1] - ends[0]
     if span <= 0:
         raise BenchError(f"the DTC range is {span * 1e12:.1f} ps")
@@ -441,10 +519,41 @@ def measure_dtc(setup, pool):
     if not 0 < gain_code < 65536:
         raise BenchError(f"gain code {gain_code} is out of range")
     first_code = min(1023, gain_code >> 6)
-    first, _ = dtc_delays(setup, pool, "dtc_first", [first_code, 0])
+    first, _ = dtc_delays(setup, pool, "dtc_first", [0, first_code])
     log(f"DTC range {span * 1e12:.1f} ps, G = {gain:.2f} steps a VCO period, code {first_code} "
-        f"delays {first[0] * 1e12:.1f} ps, reference buffer {buffer_delay * 1e12:.1f} ps")
-    return gain_code, first_code, float(first[0]), buffer_delay, float(ends[0])
+        f"delays {first[1] * 1e12:.1f} ps (code 0 {first[0] * 1e12:.1f} ps), "
+        f"reference buffer {buffer_delay * 1e12:.1f} ps")
+    return {"gain_code": gain_code, "first_code": first_code, "first_delay": float(first[1]),
+            "buffer_delay": buffer_delay}
+
+
+def read_figures(folder, names):
+    """Figures printed as name = value in a run's log; every name must appear once, as a number."""
+    figures = {}
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in names:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise BenchError(f"{folder.name}: unreadable figure {line.strip()}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{folder.name}: no figure for " + ", ".join(missing))
+    return figures
+
+
+def measure_bbpd(setup, pool):
+    """The bang-bang flop's threshold (div less ref_dtc) after an early and after a late decision."""
+    folder = pool.submit(setup.run_bench_deck, "bbpd_threshold", ROOT / "benches" / "bbpd_threshold.sp",
+                         "bbpd threshold done").result()
+    figures = read_figures(folder, ["threshold_after_early_ps", "threshold_after_late_ps",
+                                    "threshold_resolution_ps", "threshold_failures"])
+    if figures["threshold_failures"]:
+        raise BenchError(f"bbpd_threshold: {figures['threshold_failures']:.0f} failed runs or unsettled outputs")
+    return {"after_early": figures["threshold_after_early_ps"] * 1e-12,
+            "after_late": figures["threshold_after_late_ps"] * 1e-12,
+            "resolution": figures["threshold_resolution_ps"] * 1e-12}
 
 
 # Closed-loop runs
@@ -490,10 +599,10 @@ def probe_modulus():
     return "\n".join(lines)
 
 
-def reference_edges(first, count, step_cycle=None):
+def reference_edges(first, count, step_cycle=None, step=STEP_PS):
     edges = [first + index * T_REF for index in range(count)]
     if step_cycle is not None:
-        edges = [edge + (STEP_PS if index >= step_cycle else 0.0) for index, edge in enumerate(edges)]
+        edges = [edge + (step if index >= step_cycle else 0.0) for index, edge in enumerate(edges)]
     return edges
 
 
@@ -507,7 +616,8 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
 
     The ring and divider are one controlled oscillator at the divided frequency: its input is vctrl
     plus RATIO_STEP volts for each unit of the ratio above N_INT, and its table holds f(vctrl) / ratio.
-    Its edges are the divider's edges, so no 4.8 GHz events slow the run.
+    Its edges are the divider's edges, so no 4.8 GHz events slow the run. The run stops one reference
+    cycle after the bench model has seen wide low for QUIET_CYCLES cycles, or after SETTLE_CYCLES.
     """
     edges = reference_edges(first_edge, SETTLE_CYCLES + 1, STEP_CYCLE)
     stop = edges[-1] + 1e-9
@@ -524,7 +634,8 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     first_frequency = float(np.interp(vctrl, curve_volts, curve_hz)) / N_INT
     # d_osc rises where its phase crosses a whole cycle and is low over the second half
     phase = (1.0 - FIRST_DIVIDER_EDGE * first_frequency) % 1.0
-    args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1}
+    args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1,
+            "settle_cycles": QUIET_CYCLES + 1}
     ratio_bits = [f"d_r{index}" for index in range(5)]
     files, reference = reference_source(edges, T_REF)
     return files, f"""
@@ -549,7 +660,7 @@ a_ring control d_div ring_model
 + freq_array=[{' '.join(f'{f:.6e}' for f in freq)}] duty_cycle=0.5 init_phase={phase * 360:.6f}
 + rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})
 a_to_digital [fld] [d_fld] to_digital
-a_logic [{msb_first(['d_ref', 'd_fld', 'd_run', 'd_div'])}] [{msb_first(LOGIC_OUTPUTS + ratio_bits)}] settle_logic
+a_logic [{msb_first(['d_ref', 'd_fld', 'd_run', 'd_div'])}] [{msb_first(LOGIC_OUTPUTS + ratio_bits + ['d_quiet'])}] settle_logic
 {cosim_model('settle_logic', '../settle_top.vvp', args)}
 {BRIDGES}
 {logic_outputs_to_analog()}
@@ -557,19 +668,21 @@ a_div [d_div] [div_src] to_analog
 Rdiv div_src div_drive 200
 Xdiv_buffer div_drive div vdd 0 logic_pair
 {probe_modulus()}
+a_quiet [d_quiet] [quiet] to_analog
+Rquiet quiet 0 1Meg
 {initial_conditions(start_nodes)}
 .control
-tran 1p {stop:.4e} 0 {SETTLE_STEP * 1e12:g}p{' uic' if start else ''}
+stop when v(quiet) > {setup.vdd / 2:.3f}
+{transient(stop, SETTLE_STEP, uic=bool(start))}
 {wrdata('settle.dat', ['v(ref)', 'v(xfront.ref_dtc)', 'v(div)', 'v(vctrl)', f'v(xfront.{LOOP_CAP_NODE})',
-                       'v(fld)', 'v(l_wide)'] + [f'v(probe_p{index})' for index in range(5)])}
+                       'v(fld)', 'v(l_wide)', 'v(quiet)'] + [f'v(probe_p{index})' for index in range(5)])}
 echo bench run complete
 .endc
 """
 
 
-def transistor_deck(setup, band, vctrl, vcap, gain_code, first_edge, cycles, start):
-    edges = reference_edges(first_edge, cycles + 1) if cycles else []
-    stop = (edges[-1] + 1e-9) if edges else 8e-9
+def transistor_deck(setup, band, vctrl, gain_code, edges, stop, start):
+    """Every analog block on transistors with the co-simulated logic, started from held operating points."""
     inputs = bits("l_b", band, 5)
     inputs.update(bits("l_ip", IP_CODE, 4))
     inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
@@ -577,7 +690,7 @@ def transistor_deck(setup, band, vctrl, vcap, gain_code, first_edge, cycles, sta
     files, reference = reference_source(edges, T_REF, first_fall=TRANSISTOR_FIRST_FALL)
     start_nodes = dict(start)
     start_nodes.update({f"xsynth.xring.{node}": setup.vdd + offset for node, offset in RING_KICK.items()})
-    start_nodes.update({"vctrl": vctrl, f"xsynth.xfront.{LOOP_CAP_NODE}": vcap})
+    start_nodes.update({"vctrl": vctrl, f"xsynth.xfront.{LOOP_CAP_NODE}": vctrl})
     p_analog = " ".join(f"l_p{index}_src" for index in range(5))
     return files, f"""
 {supplies_and_bias()}
@@ -600,7 +713,7 @@ a_to_analog_p [{' '.join(LOGIC_OUTPUTS[:5])}] [{p_analog}] to_analog
 {probe_modulus()}
 {initial_conditions(start_nodes)}
 .control
-tran 1p {stop:.4e} 0 2p
+{TRANSISTOR_TRANSIENT(stop)}
 {wrdata('loop.dat', ['v(ref)', 'v(xsynth.xfront.ref_dtc)', 'v(div)', 'v(vctrl)',
                      f'v(xsynth.xfront.{LOOP_CAP_NODE})', 'v(fld)', 'v(xsynth.xring.clk)', 'i(vdd)']
        + [f'v(probe_p{index})' for index in range(5)])}
@@ -609,81 +722,74 @@ echo bench run complete
 """
 
 
-def modulus_at(data, times, vdd):
-    """The logic's modulus read from its probe nodes at the given times."""
-    values = []
-    for moment in times:
-        value = 0
-        for index in range(5):
-            if np.interp(moment, data["time"], data[f"v(probe_p{index})"]) > vdd / 2:
-                value |= 1 << index
-        values.append(value)
-    return values
+def probe_bits(data):
+    return [data[f"v(probe_p{index})"] for index in range(5)]
 
 
-def loop_edges(data, vdd, prefix=""):
+def loop_edges(data, vdd, prefix="", margin=T_REF / 2):
+    """Reference edges after the DTC with at least margin of data after them, and divider edges."""
     half = vdd / 2
     reference = measure.edge_times(data["time"], data[f"v({prefix}ref_dtc)"], half)
+    reference = reference[reference < data["time"][-1] - margin]
     divided = measure.edge_times(data["time"], data["v(div)"], half)
     return reference, divided
+
+
+def cycle_levels(data, node, reference, vdd):
+    """A logic level sampled at each reference cycle's falling edge, between the first and last reference edge."""
+    falling = measure.edge_times(data["time"], data["v(ref)"], vdd / 2, rising=False)
+    falling = falling[(falling > reference[0]) & (falling < reference[-1])]
+    return np.interp(falling, data["time"], data[node]) > vdd / 2
 
 
 def judge_settling(folder, vdd):
     data = measure.read_wrdata(folder / "settle.dat")
     reference, divided = loop_edges(data, vdd, "xfront.")
-    if reference.size < SETTLE_CYCLES:
-        raise BenchError(f"settling run: {reference.size} DTC edges for {SETTLE_CYCLES + 1} reference edges")
+    if reference.size < QUIET_CYCLES + 1:
+        raise BenchError(f"settling run: {reference.size} DTC edges, at least {QUIET_CYCLES + 1} needed")
     errors = measure.phase_errors(reference, divided, T_REF / 2)
-    last = errors[-20:]
+    last = errors[-QUIET_CYCLES:]
 
     # mean frequency over the last 20 divider cycles
-    tail = divided[-21:]
-    ratios = modulus_at(data, tail[:-1] - 0.1e-9, vdd)
+    tail = divided[divided <= reference[-1] + T_REF / 2][-(QUIET_CYCLES + 1):]
+    ratios = measure.modulus_at(data["time"], probe_bits(data), tail[:-1] - 0.1e-9, vdd / 2)
     frequency = measure.mean_frequency(tail, ratios)
 
-    # wide mode and fld, sampled on the reference's falling edges
-    falling = measure.edge_times(data["time"], data["v(ref)"], vdd / 2, rising=False)
-    wide = np.interp(falling, data["time"], data["v(l_wide)"]) > vdd / 2
-    fld = np.interp(falling, data["time"], data["v(fld)"]) > vdd / 2
-    final = {"vctrl": float(np.mean(data["v(vctrl)"][-200:])),
-             "vcap": float(data[f"v(xfront.{LOOP_CAP_NODE})"][-1])}
-    worst, locked = measure.settled(last, frequency, F_OUT, LOCK_WINDOW, LOCK_FREQUENCY)
+    wide = cycle_levels(data, "v(l_wide)", reference, vdd)
+    fld = cycle_levels(data, "v(fld)", reference, vdd)
+    worst, settled = measure.settled(last, frequency, F_OUT, LOCK_WINDOW, LOCK_FREQUENCY, wide, QUIET_CYCLES)
     return {"errors": errors, "worst": worst, "frequency": frequency, "ratios": ratios,
             "lock_point": float(np.mean(last)), "wide_cycles": int(np.count_nonzero(wide)),
-            "fld_cycles": int(np.count_nonzero(fld)), "final": final,
-            "locked": locked}
+            "fld_cycles": int(np.count_nonzero(fld)), "cycles": int(reference.size),
+            "stopped": bool(data["v(quiet)"][-1] > vdd / 2) if "v(quiet)" in data else False,
+            "locked": settled}
 
 
 def judge_transistor(folder, setup, kvco):
     vdd = setup.vdd
     data = measure.read_wrdata(folder / "loop.dat")
-    reference, divided = loop_edges(data, vdd, "xsynth.xfront.")
-    if reference.size < TRANSISTOR_CYCLES:
+    reference, divided = loop_edges(data, vdd, "xsynth.xfront.", margin=0.1e-9)
+    if reference.size != TRANSISTOR_CYCLES + 1:
         raise BenchError(f"transistor run: {reference.size} DTC edges for {TRANSISTOR_CYCLES + 1} reference edges")
     errors = measure.phase_errors(reference, divided, T_REF / 2)
-    divided = divided[divided > reference[0] - T_REF / 2]
+
+    # divider edges that meet the reference edges, and the ring cycles between them
+    divided = np.array([divided[np.argmin(np.abs(divided - edge))] for edge in reference])
     clock = measure.edge_times(data["time"], data["v(xsynth.xring.clk)"], vdd / 2)
     counts = measure.cycle_counts(clock, divided)
-    commanded = modulus_at(data, divided[:-1] - 0.1e-9, vdd)
+    commanded = measure.modulus_at(data["time"], probe_bits(data), divided[:-1] - 0.1e-9, vdd / 2)
 
     # pump charge per cycle from the filter's two capacitors, before each reference edge
-    moments = reference - 0.2e-9
-    charge = (FILTER_CF * setup.cscale * np.interp(moments, data["time"], data["v(vctrl)"])
-              + FILTER_CL * setup.cscale * np.interp(moments, data["time"],
-                                                     data[f"v(xsynth.xfront.{LOOP_CAP_NODE})"]))
-    per_cycle = np.diff(charge)
+    charges = measure.pump_charge(data["time"], [data["v(vctrl)"], data[f"v(xsynth.xfront.{LOOP_CAP_NODE})"]],
+                                  [FILTER_CF * setup.cscale, FILTER_CL * setup.cscale], reference - 0.2e-9)
+    fld = cycle_levels(data, "v(fld)", reference, vdd)
 
-    falling = measure.edge_times(data["time"], data["v(ref)"], vdd / 2, rising=False)
-    falling = falling[falling > reference[0]]
-    fld = np.interp(falling, data["time"], data["v(fld)"]) > vdd / 2
-
-    start = reference[4]
-    cycles = int((reference[-1] - start) / T_REF)
-    ripple = measure.tone_amplitude(data["time"], data["v(vctrl)"], F_REF, start, cycles)
-    power = measure.mean_power(data["time"], -data["i(vdd)"], vdd, start, start + cycles * T_REF)
-    return {"errors": errors, "counts": counts, "commanded": commanded, "per_cycle": per_cycle,
-            "fld_cycles": int(np.count_nonzero(fld)), "ripple": ripple,
-            "spur": measure.spur_dbc(ripple, kvco, F_REF), "power": power}
+    start = reference[0]
+    ripple = measure.tone_amplitude(data["time"], data["v(vctrl)"], F_REF, start, TRANSISTOR_CYCLES, detrend=True)
+    power = measure.mean_power(data["time"], -data["i(vdd)"], vdd, start, start + TRANSISTOR_CYCLES * T_REF)
+    return {"errors": errors, "counts": counts,
+            "commanded": commanded, "charges": charges, "fld": fld,
+            "ripple": ripple, "spur": measure.spur_dbc(ripple, kvco, F_REF), "power": power}
 
 
 def first_divider_edge(folder, vdd):
@@ -691,8 +797,17 @@ def first_divider_edge(folder, vdd):
     divided = measure.edge_times(data["time"], data["v(div)"], vdd / 2)
     divided = divided[divided > 0.05e-9]
     if divided.size == 0:
-        raise BenchError("calibration run: no divider edge")
+        raise BenchError("transistor run start: no divider edge")
     return float(divided[0])
+
+
+def block_runs(setup, runs):
+    """Ring, DTC and bang-bang flop at the corner, the ring's chain on one worker and the rest beside it."""
+    with concurrent.futures.ThreadPoolExecutor(3) as blocks:
+        ring = blocks.submit(measure_ring, setup, runs)
+        dtc = blocks.submit(measure_dtc, setup, runs)
+        bbpd = blocks.submit(measure_bbpd, setup, runs)
+        return ring.result(), dtc.result(), bbpd.result()
 
 
 def main():
@@ -702,94 +817,103 @@ def main():
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
-    log(f"corner {setup.corner}, vdd {setup.vdd} V, runs in {setup.dir}")
-
-    # block runs, several ngspice runs at once
+    log(f"corner {setup.corner}, vdd {setup.vdd} V, runs in {setup.dir}, {WORKERS} ngspice runs at once")
     runs = concurrent.futures.ThreadPoolExecutor(WORKERS)
-    with concurrent.futures.ThreadPoolExecutor(2) as blocks:
-        ring = blocks.submit(measure_ring, setup, runs)
-        dtc = blocks.submit(measure_dtc, setup, runs)
-        band, volts, curve, divider_delay = ring.result()
-        gain_code, first_code, first_delay, buffer_delay, _ = dtc.result()
+    try:
+        status = closed_loop(setup, runs, args.stop_after)
+    finally:
+        runs.shutdown(cancel_futures=True)
+        log("CPU by run (s): " + " ".join(f"{name} {cpu:.1f}" for name, cpu in setup.cpu.items()))
+        log(f"total CPU {sum(setup.cpu.values()):.0f} core-seconds, wall {time.time() - started:.0f} s")
+    return status
 
-    # preset: the control voltage at which the fitted ring gives the output frequency
-    vctrl = float(np.interp(F_OUT, curve, volts))
-    slope = np.gradient(curve, volts)
-    kvco = float(np.interp(vctrl, volts, slope))
-    log(f"preset vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, divider delay {divider_delay * 1e12:.1f} ps "
-        f"modulo one period, G code {gain_code}")
-    if args.stop_after == "blocks":
-        return
+
+def closed_loop(setup, runs, stop_after):
+    block_start = len(setup.cpu)
+    ring, dtc, bbpd = block_runs(setup, runs)
+    block_cpu = sum(list(setup.cpu.values())[block_start:])
+    log(f"preset vctrl {ring['preset']:.4f} V (checked {(ring['checked'] / F_OUT - 1) * 100:+.4f} %), "
+        f"Kvco {ring['kvco'] / 1e9:.3f} GHz/V, divider delay {ring['divider_delay'] * 1e12:.1f} ps "
+        f"modulo one period, G code {dtc['gain_code']}, bbpd threshold {bbpd['after_early'] * 1e12:.2f} ps after "
+        f"early and {bbpd['after_late'] * 1e12:.2f} ps after late")
+    log(f"block runs: {block_cpu:.0f} core-seconds")
+    if stop_after == "blocks":
+        return 0
 
     # settling run: start from the front end's operating point with the reference high
     state = operating_point(setup, runs, "settle_start",
-                            front_body(setup, first_code, setup.vdd, 0, vctrl, div_buffer=True))
+                            front_body(setup, dtc["first_code"], setup.vdd, 0, ring["preset"], div_buffer=True))
     start = renamed(state, {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
-    model_delay = max(1e-12, divider_delay - 25e-12)
-    first_divider = FIRST_DIVIDER_EDGE + divider_delay
-    first_edge = first_divider - first_delay - buffer_delay
-    files, deck = settle_deck(setup, volts, curve, vctrl, gain_code, model_delay, first_edge, start=start)
+    model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
+    first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
+    first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
+    files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"], model_delay,
+                              first_edge, start=start)
     folder = setup.run("settle", "settling run", deck, minutes=90, files=files)
     settle = judge_settling(folder, setup.vdd)
-    log(f"settling run: last 20 phase errors within {settle['worst'] * 1e12:.2f} ps, "
-        f"mean frequency {settle['frequency'] / 1e9:.7f} GHz, lock point {settle['lock_point'] * 1e12:.2f} ps, "
-        f"wide held {settle['wide_cycles']} cycles, fld high {settle['fld_cycles']} cycles")
+    log(f"settling run: {settle['cycles']} reference cycles "
+        f"({'stopped on wide low' if settle['stopped'] else 'to its end'}), last 20 phase errors within "
+        f"{settle['worst'] * 1e12:.2f} ps, mean frequency {settle['frequency'] / 1e9:.7f} GHz, "
+        f"lock point {settle['lock_point'] * 1e12:.2f} ps, wide held {settle['wide_cycles']} cycles, "
+        f"fld high {settle['fld_cycles']} cycles")
     log("settling run phase errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle["errors"]))
-    if args.stop_after == "settle":
-        return
+    if stop_after == "settle":
+        return 0 if settle["locked"] else 1
 
-    # transistor run: start from the operating points of the ring and of the front end
-    final = settle["final"]
-    ring_state = operating_point(setup, runs, "ring_start", ring_body(setup, band, final["vctrl"]))
+    # transistor run: start from the operating points of the ring and of the front end at the preset
+    preset = ring["preset"]
+    ring_state = operating_point(setup, runs, "ring_start", ring_body(setup, ring["band"], preset))
     front_state = operating_point(setup, runs, "front_start",
-                                  front_body(setup, first_code, setup.vdd, ring_state["div"], final["vctrl"]))
+                                  front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
     start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
                     dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
     start.update(renamed(ring_state, {"xring.": "xsynth.xring."}, {"div": "div", "out": "out", "presc": "presc"}))
 
-    # find the first divider edge, then place the reference 5 ps off the lock point
-    files, deck = transistor_deck(setup, band, final["vctrl"], final["vcap"], gain_code, 0, 0, start)
+    # find the first divider edge, then place the reference about 4 ps to the late side of the lock point
+    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], [], ring["first_divider"] + 2e-9,
+                                  start)
     calibration = setup.run("transistor_start", "transistor run start", deck, minutes=30, files=files)
     divider_edge = first_divider_edge(calibration, setup.vdd)
     target = settle["lock_point"] + START_OFFSET
-    first_edge = divider_edge - target - first_delay - buffer_delay
+    first_edge = divider_edge - target - dtc["first_delay"] - dtc["buffer_delay"]
     if first_edge < TRANSISTOR_FIRST_FALL + 0.1e-9:
         raise BenchError(f"the first divider edge at {divider_edge * 1e9:.3f} ns leaves no room for the reference")
-    files, deck = transistor_deck(setup, band, final["vctrl"], final["vcap"], gain_code, first_edge,
-                                  TRANSISTOR_CYCLES, start)
+    edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)
+    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start)
     folder = setup.run("transistor", "transistor run", deck, minutes=60, files=files)
-    runs.shutdown()
-    transistor = judge_transistor(folder, setup, kvco)
+    transistor = judge_transistor(folder, setup, ring["kvco"])
 
+    value, parts = measure.locked(settle["locked"], transistor, settle["lock_point"], N_RATIO, ERROR_WINDOW,
+                                  TRANSISTOR_STEP, TRANSISTOR_CYCLES // 2)
+    change, _ = measure.correction_sign(transistor["charges"], TRANSISTOR_STEP, TRANSISTOR_CYCLES // 2)
     offsets = transistor["errors"] - settle["lock_point"]
-    slope, correlation = measure.correction_slope(offsets[:-1], transistor["per_cycle"])
-    first_right = transistor["per_cycle"][0] * offsets[0] > 0
-    count_right = transistor["counts"] == transistor["commanded"][:len(transistor["counts"])]
-    pattern = sorted(set(transistor["counts"])) == [N_INT, N_INT + 1]
-    sign_right = slope > 0 and first_right
     log(f"transistor run: counts {transistor['counts']}, commanded {transistor['commanded']}")
-    log("transistor run offsets from the lock point (ps): " + " ".join(f"{e * 1e12:.2f}" for e in offsets))
-    log("transistor run pump charge per cycle (fC): " + " ".join(f"{q * 1e15:.2f}" for q in transistor["per_cycle"]))
-    log(f"correction: charge against offset slope {slope * 1e3:.4g} fC/ps, correlation {correlation:.3f}, "
-        f"first cycle {'right' if first_right else 'wrong'}")
-    locked = settle["locked"] and count_right and pattern and sign_right
-    log(f"settling run {'locked' if settle['locked'] else 'not locked'}; transistor run count "
-        f"{'right' if count_right and pattern else 'wrong'}, correction {'right' if sign_right else 'wrong'}")
+    log("transistor run errors against the lock point (ps): " + " ".join(f"{e * 1e12:.2f}" for e in offsets))
+    log("transistor run pump charge per cycle (fC): " + " ".join(f"{q * 1e15:.3f}" for q in transistor["charges"]))
+    log(f"transistor run: mean charge of cycles 5 to 9 less cycles 0 to 4 {change * 1e15:+.4f} fC "
+        f"for a reference step of {TRANSISTOR_STEP * 1e12:+.0f} ps")
+    log("lock decision parts: " + ", ".join(f"{name} {'right' if right else 'wrong'}" for name, right in parts.items()))
 
-    print(f"locked = {int(locked)} (settling run and transistor run, schematic)")
+    sides = [settle["lock_point"] - bbpd[side] for side in ("after_early", "after_late")]
+    print(f"locked = {value} (settling run and transistor run, schematic)")
     print(f"settle_worst_error_ps = {settle['worst'] * 1e12:.3f} (settling run, schematic with behavioural ring and divider)")
-    print(f"settle_frequency_error_khz = {(settle['frequency'] - F_OUT) / 1e3:.3f} (settling run)")
-    print(f"wide_cycles = {settle['wide_cycles']} (settling run)")
-    print(f"fld_high_cycles = {transistor['fld_cycles']} (transistor run, schematic)")
-    print(f"ref_spur_dbc = {transistor['spur']:.2f} (transistor run, schematic, Kvco {kvco / 1e9:.3f} GHz/V from the tuning runs)")
+    print(f"settle_frequency_error_khz = {(settle['frequency'] - F_OUT) / 1e3:.3f} (settling run, schematic with behavioural ring and divider)")
+    print(f"wide_cycles = {settle['wide_cycles']} (settling run, schematic with behavioural ring and divider)")
+    print(f"bbpd_offset_ps = {max(sides, key=abs) * 1e12:.2f} (settling run's lock point "
+          f"{settle['lock_point'] * 1e12:.2f} ps less the bbpd threshold run's threshold, the larger of "
+          f"{sides[0] * 1e12:.2f} ps after an early and {sides[1] * 1e12:.2f} ps after a late decision, "
+          f"within {bbpd['resolution'] * 1e12:.2f} ps, schematic)")
+    print(f"fld_high_cycles = {int(np.count_nonzero(transistor['fld']))} (transistor run, schematic)")
+    print(f"ref_spur_dbc = {transistor['spur']:.2f} (transistor run, schematic, Kvco {ring['kvco'] / 1e9:.3f} GHz/V "
+          f"from the ring fit)")
     print(f"power_mw = {transistor['power'] * 1e3:.3f} (transistor run, schematic, analog supply)")
-    log(f"bench wall time {time.time() - started:.0f} s")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: failed: {error}", flush=True)
         sys.exit(1)

@@ -92,8 +92,9 @@ def mean_frequency(divided_edges, ratios):
     return float(sum(ratios)) / span
 
 
-def tone_amplitude(time, value, frequency, start, cycles):
-    """Amplitude of one tone over a whole number of its cycles from start."""
+def tone_amplitude(time, value, frequency, start, cycles, detrend=False):
+    """Amplitude of one tone over a whole number of its cycles from start, less the window's straight-line
+    trend if asked, so a drifting waveform does not leak into the tone."""
     if cycles < 1:
         raise MeasureError("need at least one cycle")
     stop = start + cycles / frequency
@@ -103,6 +104,12 @@ def tone_amplitude(time, value, frequency, start, cycles):
     points = 64 * cycles
     grid = start + (np.arange(points) + 0.5) * (stop - start) / points
     sampled = np.interp(grid, time, np.asarray(value, dtype=float))
+    if detrend:
+        # fit the line and the tone together, since a line alone takes part of the tone with it
+        angle = 2 * math.pi * frequency * grid
+        columns = np.column_stack([np.ones_like(grid), (grid - start) / (stop - start), np.cos(angle), np.sin(angle)])
+        solution = np.linalg.lstsq(columns, sampled, rcond=None)[0]
+        return float(math.hypot(solution[2], solution[3]))
     phasor = np.exp(-2j * math.pi * frequency * grid)
     return float(2 * abs(np.mean(sampled * phasor)))
 
@@ -139,11 +146,162 @@ def correction_slope(errors, charges):
     return float(slope), correlation
 
 
-def settled(errors, frequency, target, window, frequency_window):
-    """Worst phase error of a run's last cycles, and whether it and the mean frequency lie in their windows."""
+def ring_frequency(time, positive, negative, start):
+    """Mean frequency of a differential oscillator over its whole cycles after start."""
+    edges = edge_times(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0)
+    edges = edges[edges > start]
+    if edges.size < 5:
+        raise MeasureError(f"{edges.size} oscillator cycles after {start:g} s, at least 5 needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def fit_tuning(volts, frequencies, target, reach=0.0):
+    """Control voltage at which a tuning curve gives target, and the curve's slope there.
+
+    Two points are joined by a line, which may reach past them by reach times their span; three or
+    more take a quadratic inside their span.
+    """
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.size < 2 or volts.size != frequencies.size:
+        raise MeasureError("need at least two points of equal count")
+    order = np.argsort(volts)
+    volts, frequencies = volts[order], frequencies[order]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the tuning curve must rise with the control voltage")
+    margin = reach * (frequencies[-1] - frequencies[0]) if volts.size == 2 else 0.0
+    if not frequencies[0] - margin <= target <= frequencies[-1] + margin:
+        raise MeasureError(f"{target:g} Hz lies outside the fitted span "
+                           f"{frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    # fit in scaled units, so a near-straight curve keeps its root
+    centre, scale = float(np.mean(volts)), float(np.ptp(frequencies))
+    curve = np.poly1d(np.polyfit(volts - centre, (frequencies - target) / scale, min(2, volts.size - 1)))
+    extra = reach * (volts[-1] - volts[0]) if volts.size == 2 else 0.0
+    roots = [root.real + centre for root in np.atleast_1d(curve.roots)
+             if abs(root.imag) < 1e-12 and volts[0] - extra <= root.real + centre <= volts[-1] + extra]
+    if len(roots) != 1:
+        raise MeasureError(f"the fitted curve crosses {target:g} Hz {len(roots)} times inside its span")
+    control = float(roots[0])
+    return control, float(curve.deriv()(control - centre) * scale)
+
+
+def divider_delay(time, positive, negative, divided, threshold, start):
+    """Delay from an oscillator crossing to the divider edge it raises, modulo one oscillator period."""
+    edges = edge_times(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0)
+    edges = edges[edges > start]
+    if edges.size < 5:
+        raise MeasureError(f"{edges.size} oscillator cycles after {start:g} s, at least 5 needed")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    late = edge_times(time, divided, threshold)
+    late = late[(late > edges[0]) & (late <= edges[-1])]
+    if late.size == 0:
+        raise MeasureError("no divider edge among the oscillator's cycles")
+    before = edges[edges < late[0]]
+    return float(math.fmod(late[0] - before[-1], period))
+
+
+def modulus_at(time, bits, moments, threshold):
+    """Modulus read from its bit waveforms (least significant first) at the given moments."""
+    if len(bits) == 0:
+        raise MeasureError("no modulus bits")
+    time = np.asarray(time, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if moments.size and (moments.min() < time[0] or moments.max() > time[-1]):
+        raise MeasureError("a read-back moment lies outside the waveform")
+    values = np.zeros(moments.size, dtype=int)
+    for weight, bit in enumerate(bits):
+        bit = np.asarray(bit, dtype=float)
+        if bit.shape != time.shape:
+            raise MeasureError("a modulus bit does not match the time axis")
+        values |= (np.interp(moments, time, bit) > threshold).astype(int) << weight
+    return [int(value) for value in values]
+
+
+def pump_charge(time, voltages, capacitances, moments):
+    """Charge the pump leaves on the filter's capacitors between successive moments."""
+    if len(voltages) == 0 or len(voltages) != len(capacitances):
+        raise MeasureError("need one capacitance for each node voltage")
+    time = np.asarray(time, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if moments.size < 2 or np.any(np.diff(moments) <= 0):
+        raise MeasureError("need at least two rising moments")
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasureError("a charge moment lies outside the waveform")
+    stored = sum(capacitance * np.interp(moments, time, np.asarray(voltage, dtype=float))
+                 for voltage, capacitance in zip(voltages, capacitances))
+    return np.diff(stored)
+
+
+def count_check(counts, commanded, ratio):
+    """Whether every cycle counted its commanded ratio and every run of one fractional period (five
+    cycles at N = 19.2) adds up to ratio times its length.
+
+    A 16-bit fraction repeats only nearly (13107 of 65536 is 0.2 less 1.5e-5), so the period is the
+    first length within 1e-3 of a whole count.
+    """
+    counts = list(counts)
+    commanded = list(commanded)
+    period = next((length for length in range(1, len(counts) + 1)
+                   if abs(ratio * length - round(ratio * length)) < 1e-3), None)
+    if period is None or len(counts) != len(commanded):
+        raise MeasureError(f"{len(counts)} counts against {len(commanded)} commanded ratios "
+                           f"do not hold one whole period of ratio {ratio}")
+    expected = round(ratio * period)
+    pattern = all(sum(counts[index:index + period]) == expected for index in range(len(counts) - period + 1))
+    return counts == commanded and pattern and set(counts) <= {math.floor(ratio), math.ceil(ratio)}
+
+
+def correction_sign(charges, step, half=5):
+    """Mean pump charge of the second half of a run less that of the first, and whether it opposes
+    a reference edge step (positive when the reference moves later).
+
+    Positive charge raises the control voltage and the frequency, so a later reference needs less.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 2 * half or not np.all(np.isfinite(charges)):
+        raise MeasureError(f"need {2 * half} finite cycles of pump charge, got {charges.size}")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the reference step must be finite and not zero")
+    change = float(np.mean(charges[half:2 * half]) - np.mean(charges[:half]))
+    return change, change * step < 0
+
+
+def settled(errors, frequency, target, window, frequency_window, wide, quiet_cycles=20):
+    """Worst of a run's last phase errors, and whether the run has settled: wide low over its last
+    quiet_cycles reference cycles, every one of the last errors within window and the mean frequency
+    within frequency_window of target."""
     errors = np.asarray(errors, dtype=float)
+    wide = np.asarray(wide, dtype=bool)
     if errors.size == 0 or not np.all(np.isfinite(errors)) or not math.isfinite(frequency):
         raise MeasureError("need finite phase errors and a finite frequency")
+    if wide.size < quiet_cycles:
+        raise MeasureError(f"wide is known for {wide.size} cycles, {quiet_cycles} needed")
     worst = float(np.max(np.abs(errors)))
-    return worst, worst <= window and abs(frequency - target) <= frequency_window
+    quiet = not np.any(wide[-quiet_cycles:])
+    return worst, bool(quiet and worst <= window and abs(frequency - target) <= frequency_window)
 
+
+def locked(settled_run, run, lock_point, ratio, window, step, half=5):
+    """The lock decision, and each part of it by name.
+
+    run holds the transistor run's counts, commanded ratios, phase errors, fld levels and pump charges
+    per cycle. The settling run must have settled, and the transistor run must count as commanded,
+    keep every phase error within window of the settling run's lock point, hold fld low and answer
+    the reference step with charge against it.
+    """
+    missing = [key for key in ("counts", "commanded", "errors", "fld", "charges") if key not in run]
+    if missing:
+        raise MeasureError("the transistor run lacks " + ", ".join(missing))
+    errors = np.asarray(run["errors"], dtype=float)
+    fld = np.asarray(run["fld"], dtype=bool)
+    if errors.size < 2 * half or fld.size < 2 * half:
+        raise MeasureError(f"need {2 * half} cycles of phase error and fld")
+    if not np.all(np.isfinite(errors)) or not math.isfinite(lock_point):
+        raise MeasureError("phase errors and the lock point must be finite")
+    _, opposes = correction_sign(run["charges"], step, half)
+    parts = {"settled": bool(settled_run),
+             "count": count_check(run["counts"], run["commanded"], ratio),
+             "errors": bool(np.max(np.abs(errors - lock_point)) <= window),
+             "fld": not bool(np.any(fld)),
+             "sign": opposes}
+    return int(all(parts.values())), parts

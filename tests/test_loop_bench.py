@@ -51,3 +51,53 @@ def test_renamed_start_state():
 
 def test_vector_order_most_significant_first():
     assert loop_bench.msb_first(["d_ref", "d_div", "d_fld", "d_run"]) == "d_run d_fld d_div d_ref"
+
+
+class FakeSetup:
+    vdd = 0.7
+
+
+def tran_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith("tran ")]
+
+
+def test_ring_fit_shares_the_transistor_runs_transient():
+    assert loop_bench.FIT_TRANSIENT is loop_bench.TRANSISTOR_TRANSIENT
+    ring = loop_bench.ring_deck(FakeSetup(), 18, 0.36)
+    _, transistor = loop_bench.transistor_deck(FakeSetup(), 18, 0.36, 18024, [1e-9, 5e-9], 6e-9, {})
+    ring_tran, = tran_lines(ring)
+    transistor_tran, = tran_lines(transistor)
+    assert ring_tran.split()[3:] == transistor_tran.split()[3:] == ["0", "2p"]
+    assert ring_tran.split()[1] == transistor_tran.split()[1] == "1p"
+
+
+def test_transient_line():
+    assert loop_bench.transient(4.5e-9, 2e-12) == "tran 1p 4.5000e-09 0 2p"
+    assert loop_bench.transient(6e-7, 4e-12, uic=True) == "tran 1p 6.0000e-07 0 4p uic"
+
+
+def test_reference_edges_step_from_its_cycle():
+    edges = loop_bench.reference_edges(1e-9, 4, 2, 8e-12)
+    assert edges == pytest.approx([1e-9, 5e-9, 9e-9 + 8e-12, 13e-9 + 8e-12], abs=1e-18)
+    assert loop_bench.reference_edges(1e-9, 2) == pytest.approx([1e-9, 5e-9])
+
+
+def test_settling_deck_stops_on_the_bench_models_flag():
+    files, deck = loop_bench.settle_deck(FakeSetup(), [0.2, 0.4, 0.6], [4.6e9, 4.8e9, 5.0e9], 0.4, 18024,
+                                         20e-12, 1e-9)
+    lines = deck.splitlines()
+    stop = lines.index("stop when v(quiet) > 0.350")
+    assert lines[stop + 1].startswith("tran ")
+    assert '"+settle_cycles=21"' in deck
+    assert "d_quiet d_r4" in deck
+
+
+def test_read_figures(tmp_path):
+    (tmp_path / "run.log").write_text("threshold_after_early_ps = -1.25\nnoise\nthreshold_failures = 0\n")
+    figures = loop_bench.read_figures(tmp_path, ["threshold_after_early_ps", "threshold_failures"])
+    assert figures == {"threshold_after_early_ps": -1.25, "threshold_failures": 0.0}
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_figures(tmp_path, ["threshold_after_late_ps"])
+    (tmp_path / "run.log").write_text("threshold_failures = many\n")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_figures(tmp_path, ["threshold_failures"])

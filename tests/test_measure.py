@@ -82,6 +82,15 @@ def test_tone_amplitude_picks_its_tone():
     assert measure.tone_amplitude(time, wave, 500e6, 4e-9, 16) == pytest.approx(5e-3, rel=1e-3)
 
 
+def test_tone_amplitude_detrended_ramp():
+    time = np.linspace(0, 40e-9, 40001)
+    ramp = 0.3 + 1e6 * time
+    wave = ramp + 2e-3 * np.sin(2 * math.pi * 250e6 * time)
+    assert measure.tone_amplitude(time, wave, 250e6, 4e-9, 8, detrend=True) == pytest.approx(2e-3, rel=1e-3)
+    assert measure.tone_amplitude(time, ramp, 250e6, 4e-9, 8, detrend=True) < 1e-8
+    assert measure.tone_amplitude(time, ramp, 250e6, 4e-9, 8) > 1e-4
+
+
 def test_tone_amplitude_window_outside_fails():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(measure.MeasureError):
@@ -144,20 +153,247 @@ def test_read_wrdata_missing_fails(tmp_path):
 
 
 def test_settled_picks_the_worst_in_either_order():
+    quiet = [False] * 20
     errors = [1e-12, -3e-12, 12e-12]
-    worst, locked = measure.settled(errors, 4.8e9, 4.8e9, 10e-12, 100e3)
-    assert worst == pytest.approx(12e-12) and not locked
-    worst, locked = measure.settled(errors[::-1], 4.8e9, 4.8e9, 10e-12, 100e3)
-    assert worst == pytest.approx(12e-12) and not locked
-    worst, locked = measure.settled([-9e-12, 2e-12], 4.8e9, 4.8e9, 10e-12, 100e3)
-    assert worst == pytest.approx(9e-12) and locked
+    worst, done = measure.settled(errors, 4.8e9, 4.8e9, 10e-12, 100e3, quiet)
+    assert worst == pytest.approx(12e-12) and not done
+    worst, done = measure.settled(errors[::-1], 4.8e9, 4.8e9, 10e-12, 100e3, quiet)
+    assert worst == pytest.approx(12e-12) and not done
+    worst, done = measure.settled([-9e-12, 2e-12], 4.8e9, 4.8e9, 10e-12, 100e3, quiet)
+    assert worst == pytest.approx(9e-12) and done
+    worst, done = measure.settled([2e-12, -9e-12], 4.8e9, 4.8e9, 10e-12, 100e3, quiet)
+    assert worst == pytest.approx(9e-12) and done
 
 
 def test_settled_frequency_window():
-    assert measure.settled([1e-12], 4.8e9 + 99e3, 4.8e9, 10e-12, 100e3)[1]
-    assert not measure.settled([1e-12], 4.8e9 - 101e3, 4.8e9, 10e-12, 100e3)[1]
+    quiet = [False] * 20
+    assert measure.settled([1e-12], 4.8e9 + 99e3, 4.8e9, 10e-12, 100e3, quiet)[1]
+    assert not measure.settled([1e-12], 4.8e9 - 101e3, 4.8e9, 10e-12, 100e3, quiet)[1]
+    assert not measure.settled([1e-12], 4.8e9 + 200e3, 4.8e9, 10e-12, 100e3, quiet)[1]
     with pytest.raises(measure.MeasureError):
-        measure.settled([], 4.8e9, 4.8e9, 10e-12, 100e3)
+        measure.settled([], 4.8e9, 4.8e9, 10e-12, 100e3, quiet)
     with pytest.raises(measure.MeasureError):
-        measure.settled([float("nan")], 4.8e9, 4.8e9, 10e-12, 100e3)
+        measure.settled([float("nan")], 4.8e9, 4.8e9, 10e-12, 100e3, quiet)
 
+
+def test_settled_needs_wide_low_for_twenty_cycles():
+    wide = [True] * 30 + [False] * 20
+    assert measure.settled([1e-12], 4.8e9, 4.8e9, 10e-12, 100e3, wide)[1]
+    wide = [True] * 31 + [False] * 19
+    assert not measure.settled([1e-12], 4.8e9, 4.8e9, 10e-12, 100e3, wide)[1]
+    with pytest.raises(measure.MeasureError):
+        measure.settled([1e-12], 4.8e9, 4.8e9, 10e-12, 100e3, [False] * 19)
+
+
+def test_ring_frequency_known_answer():
+    time = np.linspace(0, 6e-9, 30001)
+    positive = np.sin(2 * math.pi * 4.8e9 * time)
+    assert measure.ring_frequency(time, positive, -positive, 1e-9) == pytest.approx(4.8e9, rel=1e-5)
+    # swapped outputs move the edges by half a cycle, not the frequency
+    assert measure.ring_frequency(time, -positive, positive, 1e-9) == pytest.approx(4.8e9, rel=1e-5)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_frequency(time, positive, -positive, 5.5e-9)
+
+
+def test_fit_tuning_line_and_quadratic():
+    volts = [0.30, 0.35, 0.40]
+    line = [4.70e9, 4.75e9, 4.80e9]
+    control, slope = measure.fit_tuning(volts, line, 4.76e9)
+    assert control == pytest.approx(0.36, abs=1e-9) and slope == pytest.approx(1e9, rel=1e-6)
+    bent = [4.7e9 + 1e9 * (v - 0.3) - 2e9 * (v - 0.3) ** 2 for v in volts]
+    control, slope = measure.fit_tuning(volts[::-1], bent[::-1], bent[1])
+    assert control == pytest.approx(0.35, abs=1e-9) and slope == pytest.approx(0.8e9, rel=1e-6)
+    control, _ = measure.fit_tuning(volts[:2], line[:2], 4.725e9)
+    assert control == pytest.approx(0.325, abs=1e-9)
+
+
+def test_fit_tuning_reaches_past_two_points():
+    volts, line = [0.30, 0.32], [4.70e9, 4.72e9]
+    control, slope = measure.fit_tuning(volts, line, 4.73e9, reach=1.0)
+    assert control == pytest.approx(0.33, abs=1e-9) and slope == pytest.approx(1e9, rel=1e-6)
+    control, _ = measure.fit_tuning(volts[::-1], line[::-1], 4.69e9, reach=1.0)
+    assert control == pytest.approx(0.29, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_tuning(volts, line, 4.73e9)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_tuning(volts, line, 4.75e9, reach=1.0)
+
+
+@pytest.mark.parametrize("volts, frequencies, target", [
+    ([0.3, 0.4], [4.8e9, 4.7e9], 4.75e9),
+    ([0.3, 0.4], [4.7e9, 4.8e9], 4.9e9),
+    ([0.3], [4.7e9], 4.7e9),
+    ([0.3, 0.4, 0.5], [4.7e9, 4.8e9], 4.75e9),
+])
+def test_fit_tuning_refuses(volts, frequencies, target):
+    with pytest.raises(measure.MeasureError):
+        measure.fit_tuning(volts, frequencies, target)
+
+
+def test_divider_delay_known_answer():
+    period = 1 / 4.8e9
+    time = np.arange(0, 8e-9, 0.5e-12)
+    positive = np.sin(2 * math.pi * time / period)
+    divided = square(time, 19 * period, 10 * period + 30e-12, rise=2e-12)
+    delay = measure.divider_delay(time, positive, -positive, divided, 0.35, 1e-9)
+    assert delay == pytest.approx(31e-12, abs=0.2e-12)
+    later = square(time, 19 * period, 10 * period + 60e-12, rise=2e-12)
+    assert measure.divider_delay(time, positive, -positive, later, 0.35, 1e-9) == pytest.approx(61e-12, abs=0.2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_delay(time, positive, -positive, np.zeros_like(time), 0.35, 1e-9)
+
+
+def test_modulus_at_reads_each_bit():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    # 19 = 10011 then 20 = 10100
+    bits = [np.array([0.7, 0.7, 0.0, 0.0]), np.array([0.7, 0.7, 0.0, 0.0]), np.array([0.0, 0.0, 0.7, 0.7]),
+            np.zeros(4), np.full(4, 0.7)]
+    assert measure.modulus_at(time, bits, [0.5e-9, 2.5e-9], 0.35) == [19, 20]
+    assert measure.modulus_at(time, bits[::-1], [0.5e-9], 0.35) == [0b11001]
+    with pytest.raises(measure.MeasureError):
+        measure.modulus_at(time, bits, [4e-9], 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.modulus_at(time, [np.zeros(3)], [0.5e-9], 0.35)
+
+
+def test_pump_charge_known_answer():
+    time = np.linspace(0, 12e-9, 1201)
+    vctrl = 0.36 + 1e-3 * (time > 4e-9) - 0.5e-3 * (time > 8e-9)
+    zero = 0.36 + 0.2e-3 * (time > 4e-9)
+    charges = measure.pump_charge(time, [vctrl, zero], [1e-12, 10e-12], [3.5e-9, 7.5e-9, 11.5e-9])
+    assert charges == pytest.approx([1e-15 + 2e-15, -0.5e-15], abs=1e-20)
+    with pytest.raises(measure.MeasureError):
+        measure.pump_charge(time, [vctrl], [1e-12, 10e-12], [3.5e-9, 7.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.pump_charge(time, [vctrl], [1e-12], [7.5e-9, 3.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.pump_charge(time, [vctrl], [1e-12], [3.5e-9, 13e-9])
+
+
+RATIO = 19 + 13107 / 65536
+HEALTHY_COUNTS = [19, 19, 19, 19, 20, 19, 19, 19, 19, 20]
+
+
+def test_count_check():
+    assert measure.count_check(HEALTHY_COUNTS, HEALTHY_COUNTS, RATIO)
+    rotated = HEALTHY_COUNTS[2:] + HEALTHY_COUNTS[:2]
+    assert measure.count_check(rotated, rotated, RATIO)
+    # a miscounted cycle, one the logic did not command, and a pattern the logic got wrong
+    miscounted = HEALTHY_COUNTS[:3] + [18] + HEALTHY_COUNTS[4:]
+    assert not measure.count_check(miscounted, HEALTHY_COUNTS, RATIO)
+    assert not measure.count_check(HEALTHY_COUNTS, miscounted, RATIO)
+    wrong = [19] * 10
+    assert not measure.count_check(wrong, wrong, RATIO)
+    bunched = [19, 19, 19, 20, 20, 19, 19, 19, 19, 19]
+    assert not measure.count_check(bunched, bunched, RATIO)
+    with pytest.raises(measure.MeasureError):
+        measure.count_check(HEALTHY_COUNTS, HEALTHY_COUNTS[:-1], RATIO)
+    with pytest.raises(measure.MeasureError):
+        measure.count_check(HEALTHY_COUNTS[:3], HEALTHY_COUNTS[:3], RATIO)
+
+
+def test_correction_sign():
+    first, second = [0.3e-15] * 5, [0.1e-15] * 5
+    change, opposes = measure.correction_sign(first + second, 8e-12)
+    assert change == pytest.approx(-0.2e-15) and opposes
+    change, opposes = measure.correction_sign(second + first, 8e-12)
+    assert change == pytest.approx(0.2e-15) and not opposes
+    assert measure.correction_sign(second + first, -8e-12)[1]
+    assert not measure.correction_sign([0.2e-15] * 10, 8e-12)[1]
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(first + second[:4], 8e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(first + second, 0.0)
+
+
+LOCK_POINT = -3e-12
+STEP = 8e-12
+
+
+def transistor_run(drift=0.0, pump=1.0, start=4e-12, cycles=10):
+    """A discrete loop with a proportional and an integral path, its pump charge from the phase error.
+
+    A positive error (divider late) draws positive charge, which speeds the ring and brings the next
+    divider edge earlier; drift is the ring's own advance a cycle, as from a ring running fast.
+    """
+    errors, charges = [], []
+    error = LOCK_POINT + start
+    integral = 0.0
+    pattern = [0.02e-15, -0.01e-15, 0.03e-15, -0.02e-15, -0.02e-15]
+    for cycle in range(cycles):
+        if cycle == 5:
+            error -= STEP
+        errors.append(error)
+        offset = error - LOCK_POINT
+        charges.append(pump * 0.025e-15 * offset / 1e-12 + 0.3e-15 + pattern[cycle % 5])
+        integral += pump * 0.01 * offset
+        error = error - drift - pump * 0.08 * offset - integral
+    return {"counts": list(HEALTHY_COUNTS[:cycles]), "commanded": list(HEALTHY_COUNTS[:cycles]),
+            "errors": errors, "fld": [False] * cycles, "charges": charges}
+
+
+def decide(run, settled_run=True):
+    return measure.locked(settled_run, run, LOCK_POINT, RATIO, 15e-12, STEP)
+
+
+def test_locked_healthy_run():
+    run = transistor_run()
+    value, parts = decide(run)
+    assert value == 1, parts
+    assert max(abs(e - LOCK_POINT) for e in run["errors"]) < 6e-12
+
+
+def test_locked_drifting_ring():
+    # 0.05% fast at 4.8 GHz moves the divider edge 2 ps earlier a reference cycle
+    value, parts = decide(transistor_run(drift=0.0005 * 4e-9))
+    assert value == 0 and not parts["errors"]
+
+
+def test_locked_reversed_pump():
+    run = transistor_run(pump=-1.0)
+    assert max(abs(e - LOCK_POINT) for e in run["errors"]) < 15e-12
+    value, parts = decide(run)
+    assert value == 0 and not parts["sign"] and parts["errors"]
+
+
+def test_locked_miscount_fld_and_unsettled():
+    run = transistor_run()
+    run["counts"][7] = 20
+    assert decide(run) == (0, {"settled": True, "count": False, "errors": True, "fld": True, "sign": True})
+    run = transistor_run()
+    run["fld"][9] = True
+    value, parts = decide(run)
+    assert value == 0 and not parts["fld"]
+    value, parts = decide(transistor_run(), settled_run=False)
+    assert value == 0 and not parts["settled"]
+
+
+def test_locked_window_edge_in_both_directions():
+    for sign in (1, -1):
+        run = transistor_run()
+        run["errors"][3] = LOCK_POINT + sign * 14.9e-12
+        assert decide(run)[1]["errors"]
+        run["errors"][3] = LOCK_POINT + sign * 15.1e-12
+        assert not decide(run)[1]["errors"]
+    # a factor of 2 on the window's edge
+    run = transistor_run()
+    run["errors"][8] = LOCK_POINT - 30e-12
+    assert decide(run)[0] == 0
+
+
+@pytest.mark.parametrize("key", ["counts", "commanded", "errors", "fld", "charges"])
+def test_locked_missing_input_fails(key):
+    run = transistor_run()
+    del run[key]
+    with pytest.raises(measure.MeasureError):
+        decide(run)
+
+
+def test_locked_garbled_input_fails():
+    run = transistor_run()
+    run["errors"][2] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        decide(run)
+    run = transistor_run(cycles=6)
+    with pytest.raises(measure.MeasureError):
+        decide(run)
