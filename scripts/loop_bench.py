@@ -55,8 +55,8 @@ KVCO_GUESS = 0.9e9
 BAND_STOP = 2.4e-9
 BAND_SETTLE = 1.2e-9
 FIT_SPAN = 0.05
-RING_STOP = 4.5e-9
-RING_SETTLE = 3.0e-9      # the ring's amplitude and buffer bias settle to 0.01% by 3 ns
+RING_STOP = 4.0e-9
+RING_SETTLE = 2.5e-9      # from its held start the ring settles to 0.01% by 2.5 ns
 
 # Transient settings
 # A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
@@ -276,11 +276,16 @@ echo bench run complete
 """
 
 
-def ring_deck(setup, band, vctrl, stop=RING_STOP):
-    """A ring run of the fit or the preset check, on the transistor run's netlist and transient."""
-    kick = " ".join(f"v(xring.{node})={setup.vdd + offset:.3f}" for node, offset in RING_KICK.items())
+def ring_deck(setup, band, vctrl, state, stop=RING_STOP):
+    """A ring run of the fit or the preset check, on the transistor run's netlist, start and transient.
+
+    Every node starts from the ring's operating point with the last stage kicked, as in the transistor
+    run. A kick alone, with the other nodes solved around it, starts the ring 1.1% slower.
+    """
+    held = dict(state)
+    held.update({f"xring.{node}": setup.vdd + offset for node, offset in RING_KICK.items()})
     return f"""{ring_body(setup, band, vctrl)}
-.ic {kick}
+{initial_conditions(held)}
 .control
 {FIT_TRANSIENT(stop)}
 {wrdata('ring.dat', ['v(xring.outp)', 'v(xring.outn)', 'v(div)'])}
@@ -405,11 +410,18 @@ def search_band(setup, pool):
     return band, measured[band]
 
 
+def ring_start(setup, name, band, vctrl):
+    """Operating point of the ring side with vctrl held, the start of its runs."""
+    folder = setup.run(f"{name}_start", f"operating point {name}", ring_body(setup, band, vctrl) + OP_CONTROL)
+    return read_op(folder)
+
+
 def ring_run(setup, name, band, vctrl):
     """Frequency of the whole ring side at vctrl, and the folder of its run."""
-    folder = setup.run(name, f"ring {name} at {vctrl:.4f} V", ring_deck(setup, band, vctrl))
+    state = ring_start(setup, name, band, vctrl)
+    folder = setup.run(name, f"ring {name} at {vctrl:.4f} V", ring_deck(setup, band, vctrl, state))
     data = measure.read_wrdata(folder / "ring.dat")
-    return measure.ring_frequency(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], RING_SETTLE), folder
+    return measure.ring_frequency(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], RING_SETTLE), folder, state
 
 
 def measure_ring(setup, pool):
@@ -432,7 +444,7 @@ def measure_ring(setup, pool):
     preset, kvco = measure.fit_tuning(volts, curve, F_OUT, reach=1.0)
 
     # check the preset by a second run on the same netlist and transient
-    checked, folder = pool.submit(ring_run, setup, "ring_check", band, preset).result()
+    checked, folder, state = pool.submit(ring_run, setup, "ring_check", band, preset).result()
     error = checked / F_OUT - 1
     log(f"preset check: {preset:.4f} V gives {checked / 1e9:.6f} GHz, {error * 100:+.4f} % "
         f"(ring run on synth_ring, schematic)")
@@ -450,12 +462,13 @@ def measure_ring(setup, pool):
     # the settling run's oscillator: the checked point and the fitted slope
     table = np.array([preset - 0.2, preset, preset + 0.2])
     return {"band": band, "volts": table, "curve": checked + kvco * (table - preset), "preset": preset,
-            "kvco": kvco, "checked": checked, "divider_delay": delay, "first_divider": float(first[0])}
+            "kvco": kvco, "checked": checked, "divider_delay": delay, "first_divider": float(first[0]),
+            "state": state}
 
 
-def dtc_deck(setup, codes, spacing=T_REF / 2):
-    """Reference edges every spacing, from 1 ns, with the code changing half a spacing before each."""
-    edges = [1e-9 + index * spacing for index in range(len(codes))]
+def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
+    """Reference edges every spacing, with the code changing half a spacing before each."""
+    edges = [first + index * spacing for index in range(len(codes))]
     inputs = bits("l_ip", IP_CODE, 4)
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
     code_sources = []
@@ -468,7 +481,7 @@ def dtc_deck(setup, codes, spacing=T_REF / 2):
         code_sources.append(f"Vl_c{bit} l_c{bit}_src 0 PWL(" +
                             " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")")
         code_sources.append(f"Rl_c{bit} l_c{bit}_src l_c{bit} 200")
-    stop = edges[-1] + 1.2e-9
+    stop = edges[-1] + 1.0e-9
     return f"""
 {supplies_and_bias()}
 Vref ref_src 0 PWL({pwl_clock(edges, spacing, setup.vdd)})
@@ -492,8 +505,14 @@ echo bench run complete
 """
 
 
-def dtc_delays(setup, pool, name, codes):
-    folder = pool.submit(setup.run, name, f"dtc codes {codes}", dtc_deck(setup, codes),
+def measure_dtc(setup, pool):
+    """Gain code G (steps per VCO period, 10.6 bits), the first code and an estimate of its delay.
+
+    The estimate places the settling run's first edge only; the transistor run is placed from the
+    delay that the settling run's first cycle shows.
+    """
+    codes = [0, 1023]
+    folder = pool.submit(setup.run, "dtc_range", f"dtc codes {codes}", dtc_deck(setup, codes),
                          options=BLOCK_OPTIONS).result()
     data = measure.read_wrdata(folder / "dtc.dat")
     half = setup.vdd / 2
@@ -501,16 +520,9 @@ def dtc_delays(setup, pool, name, codes):
     buffered = measure.edge_times(data["time"], data["v(ref)"], half)
     delayed = measure.edge_times(data["time"], data["v(xfront.ref_dtc)"], half)
     if source.size != len(codes) or buffered.size != len(codes) or delayed.size != len(codes):
-        raise BenchError(f"{name}: {delayed.size} DTC output edges for {len(codes)} reference edges")
-    return delayed - buffered, float(np.mean(buffered - source))
-
-
-def measure_dtc(setup, pool):
-    """Gain code G (steps per VCO period, 10.6 bits) and the delay of the first code.
-
-    Each run leads with code 0, so the edge that is measured follows one edge of the same history.
-    """
-    ends, buffer_delay = dtc_delays(setup, pool, "dtc_range", [0, 1023])
+        raise BenchError(f"dtc_range: {delayed.size} DTC output edges for {len(codes)} reference edges")
+    ends = delayed - buffered
+    buffer_delay = float(np.mean(buffered - source))
     span = ends[1] - ends[0]
     if span <= 0:
         raise BenchError(f"the DTC range is {span * 1e12:.1f} ps")
@@ -519,11 +531,10 @@ def measure_dtc(setup, pool):
     if not 0 < gain_code < 65536:
         raise BenchError(f"gain code {gain_code} is out of range")
     first_code = min(1023, gain_code >> 6)
-    first, _ = dtc_delays(setup, pool, "dtc_first", [0, first_code])
-    log(f"DTC range {span * 1e12:.1f} ps, G = {gain:.2f} steps a VCO period, code {first_code} "
-        f"delays {first[1] * 1e12:.1f} ps (code 0 {first[0] * 1e12:.1f} ps), "
-        f"reference buffer {buffer_delay * 1e12:.1f} ps")
-    return {"gain_code": gain_code, "first_code": first_code, "first_delay": float(first[1]),
+    first_delay = float(ends[0] + span * first_code / 1023)
+    log(f"DTC range {span * 1e12:.1f} ps, G = {gain:.2f} steps a VCO period, code 0 delays {ends[0] * 1e12:.1f} ps, "
+        f"code {first_code} about {first_delay * 1e12:.1f} ps, reference buffer {buffer_delay * 1e12:.1f} ps")
+    return {"gain_code": gain_code, "first_code": first_code, "first_delay": first_delay,
             "buffer_delay": buffer_delay}
 
 
@@ -792,6 +803,16 @@ def judge_transistor(folder, setup, kvco):
             "ripple": ripple, "spur": measure.spur_dbc(ripple, kvco, F_REF), "power": power}
 
 
+def first_reference_delay(folder, first_edge, vdd):
+    """Delay from the reference source's first edge to the DTC's output, with the logic's first code."""
+    data = measure.read_wrdata(folder / "settle.dat")
+    delayed = measure.edge_times(data["time"], data["v(xfront.ref_dtc)"], vdd / 2)
+    delayed = delayed[delayed > first_edge]
+    if delayed.size == 0 or delayed[0] > first_edge + T_REF / 2:
+        raise BenchError("settling run: no DTC edge within half a cycle of the first reference edge")
+    return float(delayed[0] - first_edge)
+
+
 def first_divider_edge(folder, vdd):
     data = measure.read_wrdata(folder / "loop.dat")
     divided = measure.edge_times(data["time"], data["v(div)"], vdd / 2)
@@ -852,6 +873,7 @@ def closed_loop(setup, runs, stop_after):
                               first_edge, start=start)
     folder = setup.run("settle", "settling run", deck, minutes=90, files=files)
     settle = judge_settling(folder, setup.vdd)
+    settle["source_delay"] = first_reference_delay(folder, first_edge, setup.vdd)
     log(f"settling run: {settle['cycles']} reference cycles "
         f"({'stopped on wide low' if settle['stopped'] else 'to its end'}), last 20 phase errors within "
         f"{settle['worst'] * 1e12:.2f} ps, mean frequency {settle['frequency'] / 1e9:.7f} GHz, "
@@ -863,7 +885,7 @@ def closed_loop(setup, runs, stop_after):
 
     # transistor run: start from the operating points of the ring and of the front end at the preset
     preset = ring["preset"]
-    ring_state = operating_point(setup, runs, "ring_start", ring_body(setup, ring["band"], preset))
+    ring_state = ring["state"]
     front_state = operating_point(setup, runs, "front_start",
                                   front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
     start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
@@ -876,7 +898,7 @@ def closed_loop(setup, runs, stop_after):
     calibration = setup.run("transistor_start", "transistor run start", deck, minutes=30, files=files)
     divider_edge = first_divider_edge(calibration, setup.vdd)
     target = settle["lock_point"] + START_OFFSET
-    first_edge = divider_edge - target - dtc["first_delay"] - dtc["buffer_delay"]
+    first_edge = divider_edge - target - settle["source_delay"]
     if first_edge < TRANSISTOR_FIRST_FALL + 0.1e-9:
         raise BenchError(f"the first divider edge at {divider_edge * 1e9:.3f} ns leaves no room for the reference")
     edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)

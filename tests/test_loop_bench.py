@@ -63,12 +63,14 @@ def tran_lines(deck):
 
 def test_ring_fit_shares_the_transistor_runs_transient():
     assert loop_bench.FIT_TRANSIENT is loop_bench.TRANSISTOR_TRANSIENT
-    ring = loop_bench.ring_deck(FakeSetup(), 18, 0.36)
+    ring = loop_bench.ring_deck(FakeSetup(), 18, 0.36, {"xring.outp": 0.52})
     _, transistor = loop_bench.transistor_deck(FakeSetup(), 18, 0.36, 18024, [1e-9, 5e-9], 6e-9, {})
     ring_tran, = tran_lines(ring)
     transistor_tran, = tran_lines(transistor)
     assert ring_tran.split()[3:] == transistor_tran.split()[3:] == ["0", "2p"]
     assert ring_tran.split()[1] == transistor_tran.split()[1] == "1p"
+    # the ring starts from its held operating point with the last stage kicked
+    assert ".ic v(xring.outp)=0.7 v(xring.outn)=0.4" in ring
 
 
 def test_transient_line():
