@@ -54,9 +54,10 @@ MID_CONTROL = 0.325
 KVCO_GUESS = 0.9e9
 BAND_STOP = 2.4e-9
 BAND_SETTLE = 1.2e-9
-FIT_SPAN = 0.05
-RING_STOP = 4.0e-9
-RING_SETTLE = 2.5e-9      # from its held start the ring settles to 0.01% by 2.5 ns
+FIT_OFFSET = 0.02         # the fit run's distance below the estimate, for a measured slope
+RING_STOP = 4.5e-9
+RING_SETTLE = 3.0e-9      # from its held start the ring settles to 0.01% by 3 ns
+CHECK_STOP = 5.0e-9       # the check also needs the divider's first edge, near 4.1 ns
 
 # Transient settings
 # A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
@@ -247,11 +248,10 @@ Cdiv_load div 0 {DETECTOR_LOAD:.3e}
 """
 
 
-def band_deck(setup, band, vctrl, stop=BAND_STOP):
+def band_body(setup, band, vctrl):
     """The ring with its bias and both buffers, the dividers left as their input loads, for the band search."""
     inputs = bits("b", band, 5)
     inputs.update({"pre0": 0, "pre1": 0})
-    kick = " ".join(f"v({node})={setup.vdd + offset:.3f}" for node, offset in RING_KICK.items())
     return f"""
 {supplies_and_bias()}
 Vctrl vctrl_src 0 {vctrl}
@@ -267,7 +267,15 @@ Cw_outp outp 0 {{1f*wire}}
 Cw_outn outn 0 {{1f*wire}}
 Cclk_load clk 0 {{2f + 0.6f*wire}}
 Cout_load out 0 {{3f + 0.6f*wire}}
-.ic {kick}
+"""
+
+
+def band_deck(setup, band, vctrl, state, stop=BAND_STOP):
+    """A band-search run, started as the ring runs are."""
+    held = dict(state)
+    held.update({node: setup.vdd + offset for node, offset in RING_KICK.items()})
+    return f"""{band_body(setup, band, vctrl)}
+{initial_conditions(held)}
 .control
 {transient(stop, RING_STEP)}
 {wrdata('ring.dat', ['v(outp)', 'v(outn)'])}
@@ -378,6 +386,12 @@ def operating_point(setup, pool, name, body):
 FRONT_NETS = ["ref", "ref_drive", "vctrl", "fld", "early", "iref"]
 
 
+def band_run(setup, band):
+    name = f"band{band:02d}"
+    start = setup.run(f"{name}_start", f"operating point {name}", band_body(setup, band, MID_CONTROL) + OP_CONTROL)
+    return setup.run(name, f"ring band {band}", band_deck(setup, band, MID_CONTROL, read_op(start)))
+
+
 def search_band(setup, pool):
     """Band nearest the output frequency at mid-window, by bisection over the 32 bands.
 
@@ -388,8 +402,7 @@ def search_band(setup, pool):
 
     def frequency(band):
         if band not in measured:
-            folder = pool.submit(setup.run, f"band{band:02d}", f"ring band {band}",
-                                 band_deck(setup, band, MID_CONTROL)).result()
+            folder = pool.submit(band_run, setup, band).result()
             data = measure.read_wrdata(folder / "ring.dat")
             measured[band] = measure.ring_frequency(data["time"], data["v(outp)"], data["v(outn)"], BAND_SETTLE)
         return measured[band]
@@ -416,41 +429,50 @@ def ring_start(setup, name, band, vctrl):
     return read_op(folder)
 
 
-def ring_run(setup, name, band, vctrl):
-    """Frequency of the whole ring side at vctrl, and the folder of its run."""
+def ring_run(setup, name, band, vctrl, stop=RING_STOP):
+    """Frequency of the whole ring side at vctrl over the fit's window, the folder of its run and its start."""
     state = ring_start(setup, name, band, vctrl)
-    folder = setup.run(name, f"ring {name} at {vctrl:.4f} V", ring_deck(setup, band, vctrl, state))
+    folder = setup.run(name, f"ring {name} at {vctrl:.4f} V", ring_deck(setup, band, vctrl, state, stop))
     data = measure.read_wrdata(folder / "ring.dat")
-    return measure.ring_frequency(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], RING_SETTLE), folder, state
+    frequency = measure.ring_frequency(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], RING_SETTLE,
+                                       RING_STOP)
+    return frequency, folder, state
 
 
 def measure_ring(setup, pool):
     """Band, tuning fit and checked preset of the ring side, and the divider's delay.
 
-    The fit is a secant: a run at the band's estimate, a second at the control voltage that the
-    first run asks for, and the line through both. The check runs at the line's answer.
+    A fit run below the band's estimate gives the preset along the assumed slope, and a run there
+    checks it. A check that misses becomes a fit point, and the line through the last two points
+    gives the preset for one more check.
     """
     if FIT_TRANSIENT is not TRANSISTOR_TRANSIENT:
         raise BenchError("the ring fit and the transistor run must share one transient")
     band, band_frequency = search_band(setup, pool)
-    volts, curve = [MID_CONTROL + (F_OUT - band_frequency) / KVCO_GUESS], []
-    for index in range(2):
-        if not 0.05 < volts[-1] < 0.65:
-            raise BenchError(f"band {band} needs {volts[-1]:.3f} V, outside the control window")
-        curve.append(pool.submit(ring_run, setup, f"ring_fit{index}", band, volts[-1]).result()[0])
-        if index == 0:
-            volts.append(volts[0] + (F_OUT - curve[0]) / KVCO_GUESS)
-    log(f"band {band} fit: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(volts, curve)))
-    preset, kvco = measure.fit_tuning(volts, curve, F_OUT, reach=1.0)
-
-    # check the preset by a second run on the same netlist and transient
-    checked, folder, state = pool.submit(ring_run, setup, "ring_check", band, preset).result()
-    error = checked / F_OUT - 1
-    log(f"preset check: {preset:.4f} V gives {checked / 1e9:.6f} GHz, {error * 100:+.4f} % "
-        f"(ring run on synth_ring, schematic)")
-    if abs(error) > PRESET_TOLERANCE:
-        raise BenchError(f"the preset {preset:.4f} V gives {checked / 1e9:.6f} GHz, "
-                         f"{error * 100:+.4f} % off {F_OUT / 1e9:.3f} GHz (limit {PRESET_TOLERANCE * 100:.2f} %)")
+    volts = [MID_CONTROL + (F_OUT - band_frequency) / KVCO_GUESS - FIT_OFFSET]
+    curve = [pool.submit(ring_run, setup, "ring_fit", band, volts[0]).result()[0]]
+    preset = volts[0] + (F_OUT - curve[0]) / KVCO_GUESS
+    for attempt in range(2):
+        if not 0.05 < preset < 0.65:
+            raise BenchError(f"band {band} needs {preset:.3f} V, outside the control window")
+        checked, folder, state = pool.submit(ring_run, setup, f"ring_check{attempt}", band, preset,
+                                             CHECK_STOP).result()
+        error = checked / F_OUT - 1
+        log(f"preset check: {preset:.4f} V gives {checked / 1e9:.6f} GHz, {error * 100:+.4f} % "
+            f"(ring run on synth_ring, schematic)")
+        volts.append(preset)
+        curve.append(checked)
+        if abs(error) <= PRESET_TOLERANCE:
+            break
+        preset, _ = measure.fit_tuning(volts[-2:], curve[-2:], F_OUT, reach=1.0)
+    else:
+        raise BenchError(f"the preset {volts[-1]:.4f} V gives {curve[-1] / 1e9:.6f} GHz, {error * 100:+.4f} % "
+                         f"off {F_OUT / 1e9:.3f} GHz (limit {PRESET_TOLERANCE * 100:.2f} %)")
+    kvco = float(np.polyfit(volts, curve, 1)[0])
+    log(f"band {band} fit: " + ", ".join(f"{v:.4f} V {f / 1e9:.6f} GHz" for v, f in zip(volts, curve))
+        + f", Kvco {kvco / 1e9:.4f} GHz/V")
+    if kvco <= 0:
+        raise BenchError("the ring's frequency does not rise with vctrl")
     data = measure.read_wrdata(folder / "ring.dat")
     delay = measure.divider_delay(data["time"], data["v(xring.outp)"], data["v(xring.outn)"], data["v(div)"],
                                   setup.vdd / 2, RING_SETTLE)

@@ -146,10 +146,10 @@ def correction_slope(errors, charges):
     return float(slope), correlation
 
 
-def ring_frequency(time, positive, negative, start):
-    """Mean frequency of a differential oscillator over its whole cycles after start."""
+def ring_frequency(time, positive, negative, start, stop=math.inf):
+    """Mean frequency of a differential oscillator over its whole cycles between start and stop."""
     edges = edge_times(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0)
-    edges = edges[edges > start]
+    edges = edges[(edges > start) & (edges <= stop)]
     if edges.size < 5:
         raise MeasureError(f"{edges.size} oscillator cycles after {start:g} s, at least 5 needed")
     return float((edges.size - 1) / (edges[-1] - edges[0]))

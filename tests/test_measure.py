@@ -191,6 +191,10 @@ def test_ring_frequency_known_answer():
     assert measure.ring_frequency(time, positive, -positive, 1e-9) == pytest.approx(4.8e9, rel=1e-5)
     # swapped outputs move the edges by half a cycle, not the frequency
     assert measure.ring_frequency(time, -positive, positive, 1e-9) == pytest.approx(4.8e9, rel=1e-5)
+    # a window that ends early sees the frequency before a step, not after it
+    stepped = np.sin(2 * math.pi * np.where(time < 4e-9, 4.8e9 * time, 4.8e9 * 4e-9 + 5e9 * (time - 4e-9)))
+    assert measure.ring_frequency(time, stepped, -stepped, 1e-9, 3.9e-9) == pytest.approx(4.8e9, rel=1e-5)
+    assert measure.ring_frequency(time, stepped, -stepped, 4.1e-9) == pytest.approx(5e9, rel=1e-5)
     with pytest.raises(measure.MeasureError):
         measure.ring_frequency(time, positive, -positive, 5.5e-9)
 
