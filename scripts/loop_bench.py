@@ -649,8 +649,9 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
 
     The ring and divider are one controlled oscillator at the divided frequency: its input is vctrl
     plus RATIO_STEP volts for each unit of the ratio above N_INT, and its table holds f(vctrl) / ratio.
-    Its edges are the divider's edges, so no 4.8 GHz events slow the run. The run stops one reference
-    cycle after the bench model has seen wide low for QUIET_CYCLES cycles, or after SETTLE_CYCLES.
+    Its edges are the divider's edges, so no 4.8 GHz events slow the run. The run stops two reference
+    cycles after the bench model has seen wide low for QUIET_CYCLES cycles, so the last of them is
+    complete in the data, or after SETTLE_CYCLES.
     """
     edges = reference_edges(first_edge, SETTLE_CYCLES + 1, STEP_CYCLE)
     stop = edges[-1] + 1e-9
@@ -668,7 +669,7 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     # d_osc rises where its phase crosses a whole cycle and is low over the second half
     phase = (1.0 - FIRST_DIVIDER_EDGE * first_frequency) % 1.0
     args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1,
-            "settle_cycles": QUIET_CYCLES + 1}
+            "settle_cycles": QUIET_CYCLES + 2}
     ratio_bits = [f"d_r{index}" for index in range(5)]
     files, reference = reference_source(edges, T_REF)
     return files, f"""

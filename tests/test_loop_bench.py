@@ -90,7 +90,7 @@ def test_settling_deck_stops_on_the_bench_models_flag():
     lines = deck.splitlines()
     stop = lines.index("stop when v(quiet) > 0.350")
     assert lines[stop + 1].startswith("tran ")
-    assert '"+settle_cycles=21"' in deck
+    assert '"+settle_cycles=22"' in deck
     assert "d_quiet d_r4" in deck
 
 

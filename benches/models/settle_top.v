@@ -22,7 +22,7 @@ module settle_top (
     int value;
     ratio = 5'd19;
     narrow_cycles = 8'd0;
-    settle_cycles = 8'd21;
+    settle_cycles = 8'd22;
     quiet = 1'b0;
     if ($value$plusargs("n_int=%d", value))
       ratio = value[4:0];
