@@ -1,8 +1,9 @@
-"""Known-answer tests of the loop bench's operating-point reader and start state."""
+"""Known-answer tests of the loop bench's decks, readers and start state."""
 
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
@@ -103,3 +104,30 @@ def test_read_figures(tmp_path):
     (tmp_path / "run.log").write_text("threshold_failures = many\n")
     with pytest.raises(loop_bench.BenchError):
         loop_bench.read_figures(tmp_path, ["threshold_failures"])
+
+
+def loop_waveforms(stop):
+    """Reference edges at 1, 5 and 9 ns, the DTC 0.3 ns later, the divider 2 ps after it, wide high from 6 ns."""
+    time = np.arange(0, stop, 1e-12)
+
+    def clock(delay):
+        phase = np.mod(time - 1e-9 - delay, 4e-9)
+        return np.where((time >= 1e-9 + delay) & (phase < 2e-9), 0.7, 0.0)
+
+    return {"time": time, "v(ref)": clock(0.0), "v(ref_dtc)": clock(0.3e-9), "v(div)": clock(0.302e-9),
+            "v(l_wide)": np.where(time > 6e-9, 0.7, 0.0)}
+
+
+def test_loop_edges_keep_only_complete_cycles():
+    data = loop_waveforms(10.5e-9)
+    reference, divided = loop_bench.loop_edges(data, 0.7)
+    assert reference == pytest.approx([1.3e-9, 5.3e-9], abs=2e-12)
+    reference, _ = loop_bench.loop_edges(data, 0.7, margin=0.1e-9)
+    assert reference == pytest.approx([1.3e-9, 5.3e-9, 9.3e-9], abs=2e-12)
+    assert divided == pytest.approx([1.302e-9, 5.302e-9, 9.302e-9], abs=2e-12)
+
+
+def test_cycle_levels_sampled_on_each_falling_edge():
+    data = loop_waveforms(12e-9)
+    reference, _ = loop_bench.loop_edges(data, 0.7, margin=0.1e-9)
+    assert list(loop_bench.cycle_levels(data, "v(l_wide)", reference, 0.7)) == [False, True]
