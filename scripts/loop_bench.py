@@ -841,7 +841,7 @@ def first_divider_edge(folder, vdd):
     divided = measure.edge_times(data["time"], data["v(div)"], vdd / 2)
     divided = divided[divided > 0.05e-9]
     if divided.size == 0:
-        raise BenchError("transistor run start: no divider edge")
+        raise BenchError("transistor run: no divider edge")
     return float(divided[0])
 
 
@@ -915,11 +915,9 @@ def closed_loop(setup, runs, stop_after):
                     dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
     start.update(renamed(ring_state, {"xring.": "xsynth.xring."}, {"div": "div", "out": "out", "presc": "presc"}))
 
-    # find the first divider edge, then place the reference about 4 ps to the late side of the lock point
-    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], [], ring["first_divider"] + 2e-9,
-                                  start)
-    calibration = setup.run("transistor_start", "transistor run start", deck, minutes=30, files=files)
-    divider_edge = first_divider_edge(calibration, setup.vdd)
+    # place the reference about 4 ps to the late side of the lock point
+    # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
+    divider_edge = ring["first_divider"]
     target = settle["lock_point"] + START_OFFSET
     first_edge = divider_edge - target - settle["source_delay"]
     if first_edge < TRANSISTOR_FIRST_FALL + 0.1e-9:
@@ -927,6 +925,8 @@ def closed_loop(setup, runs, stop_after):
     edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)
     files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start)
     folder = setup.run("transistor", "transistor run", deck, minutes=60, files=files)
+    log(f"transistor run: first divider edge {first_divider_edge(folder, setup.vdd) * 1e9:.5f} ns, "
+        f"placed for {divider_edge * 1e9:.5f} ns")
     transistor = judge_transistor(folder, setup, ring["kvco"])
 
     value, parts = measure.locked(settle["locked"], transistor, settle["lock_point"], N_RATIO, ERROR_WINDOW,
