@@ -706,7 +706,7 @@ a_quiet [d_quiet] [quiet] to_analog
 Rquiet quiet 0 1Meg
 {initial_conditions(start_nodes)}
 .control
-stop when v(quiet) > {setup.vdd / 2:.3f}
+stop when v(quiet) > {0.8 * setup.vdd:.3f}
 {transient(stop, SETTLE_STEP, uic=bool(start))}
 {wrdata('settle.dat', ['v(ref)', 'v(xfront.ref_dtc)', 'v(div)', 'v(vctrl)', f'v(xfront.{LOOP_CAP_NODE})',
                        'v(fld)', 'v(l_wide)', 'v(quiet)'] + [f'v(probe_p{index})' for index in range(5)])}

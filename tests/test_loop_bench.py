@@ -89,7 +89,8 @@ def test_settling_deck_stops_on_the_bench_models_flag():
     files, deck = loop_bench.settle_deck(FakeSetup(), [0.2, 0.4, 0.6], [4.6e9, 4.8e9, 5.0e9], 0.4, 18024,
                                          20e-12, 1e-9)
     lines = deck.splitlines()
-    stop = lines.index("stop when v(quiet) > 0.350")
+    # well clear of the bridge's undefined level (vdd/2) at the start
+    stop = lines.index("stop when v(quiet) > 0.560")
     assert lines[stop + 1].startswith("tran ")
     assert '"+settle_cycles=22"' in deck
     assert "d_quiet d_r4" in deck
