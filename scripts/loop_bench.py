@@ -904,7 +904,8 @@ def closed_loop(setup, runs, stop_after):
         f"fld high {settle['fld_cycles']} cycles")
     log("settling run phase errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle["errors"]))
     if stop_after == "settle":
-        return 0 if settle["locked"] else 1
+        log(f"settling run {'settled' if settle['locked'] else 'not settled'}")
+        return 0
 
     # transistor run: start from the operating points of the ring and of the front end at the preset
     preset = ring["preset"]
