@@ -894,7 +894,7 @@ def closed_loop(setup, runs, stop_after):
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
     files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"], model_delay,
                               first_edge, start=start)
-    folder = setup.run("settle", "settling run", deck, minutes=90, files=files)
+    folder = setup.run("settle", "settling run", deck, minutes=150, files=files)
     settle = judge_settling(folder, setup.vdd)
     settle["source_delay"] = first_reference_delay(folder, first_edge, setup.vdd)
     log(f"settling run: {settle['cycles']} reference cycles "
@@ -925,7 +925,7 @@ def closed_loop(setup, runs, stop_after):
         raise BenchError(f"the first divider edge at {divider_edge * 1e9:.3f} ns leaves no room for the reference")
     edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)
     files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start)
-    folder = setup.run("transistor", "transistor run", deck, minutes=60, files=files)
+    folder = setup.run("transistor", "transistor run", deck, minutes=90, files=files)
     log(f"transistor run: first divider edge {first_divider_edge(folder, setup.vdd) * 1e9:.5f} ns, "
         f"placed for {divider_edge * 1e9:.5f} ns")
     transistor = judge_transistor(folder, setup, ring["kvco"])
