@@ -941,12 +941,12 @@ def closed_loop(setup, runs, stop_after):
         f"for a reference step of {TRANSISTOR_STEP * 1e12:+.0f} ps")
     log("lock decision parts: " + ", ".join(f"{name} {'right' if right else 'wrong'}" for name, right in parts.items()))
 
-    sides = [settle["lock_point"] - bbpd[side] for side in ("after_early", "after_late")]
+    offset, sides = measure.bbpd_offset(settle["lock_point"], [bbpd["after_early"], bbpd["after_late"]])
     print(f"locked = {value} (settling run and transistor run, schematic)")
     print(f"settle_worst_error_ps = {settle['worst'] * 1e12:.3f} (settling run, schematic with behavioural ring and divider)")
     print(f"settle_frequency_error_khz = {(settle['frequency'] - F_OUT) / 1e3:.3f} (settling run, schematic with behavioural ring and divider)")
     print(f"wide_cycles = {settle['wide_cycles']} (settling run, schematic with behavioural ring and divider)")
-    print(f"bbpd_offset_ps = {max(sides, key=abs) * 1e12:.2f} (settling run's lock point "
+    print(f"bbpd_offset_ps = {offset * 1e12:.2f} (settling run's lock point "
           f"{settle['lock_point'] * 1e12:.2f} ps less the bbpd threshold run's threshold, the larger of "
           f"{sides[0] * 1e12:.2f} ps after an early and {sides[1] * 1e12:.2f} ps after a late decision, "
           f"within {bbpd['resolution'] * 1e12:.2f} ps, schematic)")

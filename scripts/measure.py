@@ -305,3 +305,12 @@ def locked(settled_run, run, lock_point, ratio, window, step, half=5):
              "fld": not bool(np.any(fld)),
              "sign": opposes}
     return int(all(parts.values())), parts
+
+
+def bbpd_offset(lock_point, thresholds):
+    """The lock point less the bang-bang flop's threshold on each side of its hysteresis, and the larger."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.size == 0 or not np.all(np.isfinite(thresholds)) or not math.isfinite(lock_point):
+        raise MeasureError("need a finite lock point and finite thresholds")
+    sides = lock_point - thresholds
+    return float(sides[np.argmax(np.abs(sides))]), [float(side) for side in sides]

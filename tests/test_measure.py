@@ -401,3 +401,16 @@ def test_locked_garbled_input_fails():
     run = transistor_run(cycles=6)
     with pytest.raises(measure.MeasureError):
         decide(run)
+
+
+def test_bbpd_offset_takes_the_larger_side_in_either_order():
+    assert measure.bbpd_offset(-3e-12, [-0.5e-12, -2.5e-12]) == (pytest.approx(-2.5e-12), [pytest.approx(-2.5e-12),
+                                                                                          pytest.approx(-0.5e-12)])
+    assert measure.bbpd_offset(-3e-12, [-2.5e-12, -0.5e-12])[0] == pytest.approx(-2.5e-12)
+    # a lock point between the two thresholds
+    assert measure.bbpd_offset(1e-12, [-0.5e-12, 3e-12])[0] == pytest.approx(-2e-12)
+    assert measure.bbpd_offset(1e-12, [3e-12, -0.5e-12])[0] == pytest.approx(-2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.bbpd_offset(1e-12, [])
+    with pytest.raises(measure.MeasureError):
+        measure.bbpd_offset(float("nan"), [1e-12])
