@@ -52,7 +52,7 @@ FILTER_CL = 10e-12
 # Band search and ring fit
 MID_CONTROL = 0.325
 KVCO_GUESS = 0.9e9
-BAND_STOP = 2.4e-9
+BAND_STOP = 2.6e-9
 BAND_SETTLE = 1.2e-9
 FIT_OFFSET = 0.02         # the fit run's distance below the estimate, for a measured slope
 RING_STOP = 4.5e-9
@@ -404,7 +404,8 @@ def search_band(setup, pool):
         if band not in measured:
             folder = pool.submit(band_run, setup, band).result()
             data = measure.read_wrdata(folder / "ring.dat")
-            measured[band] = measure.ring_frequency(data["time"], data["v(outp)"], data["v(outn)"], BAND_SETTLE)
+            measured[band] = measure.ring_frequency(data["time"], data["v(outp)"], data["v(outn)"], BAND_SETTLE,
+                                                    least=3)
         return measured[band]
 
     low, high = 0, 31
@@ -489,7 +490,11 @@ def measure_ring(setup, pool):
 
 
 def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
-    """Reference edges every spacing, with the code changing half a spacing before each."""
+    """Reference edges every spacing, with the code changing a quarter spacing before each.
+
+    The code changes halfway through the reference's low phase, away from both of its edges: at ss a
+    change on the falling edge made two extra output pulses.
+    """
     edges = [first + index * spacing for index in range(len(codes))]
     inputs = bits("l_ip", IP_CODE, 4)
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
@@ -498,7 +503,7 @@ def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
         levels = [setup.vdd if (code >> bit) & 1 else 0.0 for code in codes]
         points = [(0.0, levels[0])]
         for index in range(1, len(codes)):
-            change = edges[index] - spacing / 2
+            change = edges[index] - spacing / 4
             points += [(change, levels[index - 1]), (change + 20e-12, levels[index])]
         code_sources.append(f"Vl_c{bit} l_c{bit}_src 0 PWL(" +
                             " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")")

@@ -146,12 +146,12 @@ def correction_slope(errors, charges):
     return float(slope), correlation
 
 
-def ring_frequency(time, positive, negative, start, stop=math.inf):
+def ring_frequency(time, positive, negative, start, stop=math.inf, least=5):
     """Mean frequency of a differential oscillator over its whole cycles between start and stop."""
     edges = edge_times(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0)
     edges = edges[(edges > start) & (edges <= stop)]
-    if edges.size < 5:
-        raise MeasureError(f"{edges.size} oscillator cycles after {start:g} s, at least 5 needed")
+    if edges.size < least:
+        raise MeasureError(f"{edges.size} oscillator edges after {start:g} s, at least {least} needed")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 

@@ -197,6 +197,7 @@ def test_ring_frequency_known_answer():
     assert measure.ring_frequency(time, stepped, -stepped, 4.1e-9) == pytest.approx(5e9, rel=1e-5)
     with pytest.raises(measure.MeasureError):
         measure.ring_frequency(time, positive, -positive, 5.5e-9)
+    assert measure.ring_frequency(time, positive, -positive, 5.2e-9, least=3) == pytest.approx(4.8e9, rel=1e-4)
 
 
 def test_fit_tuning_line_and_quadratic():
