@@ -490,7 +490,8 @@ def measure_ring(setup, pool):
 
 
 def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
-    """Reference edges every spacing, with the code changing a quarter spacing before each.
+    """Reference edges every spacing, with the code changing a quarter spacing before each; the run ends
+    0.8 ns after the last edge, so the longest code leads.
 
     The code changes halfway through the reference's low phase, away from both of its edges: at ss a
     change on the falling edge made two extra output pulses.
@@ -508,7 +509,7 @@ def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
         code_sources.append(f"Vl_c{bit} l_c{bit}_src 0 PWL(" +
                             " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")")
         code_sources.append(f"Rl_c{bit} l_c{bit}_src l_c{bit} 200")
-    stop = edges[-1] + 1.0e-9
+    stop = edges[-1] + 0.8e-9
     return f"""
 {supplies_and_bias()}
 Vref ref_src 0 PWL({pwl_clock(edges, spacing, setup.vdd)})
@@ -538,7 +539,7 @@ def measure_dtc(setup, pool):
     The estimate places the settling run's first edge only; the transistor run is placed from the
     delay that the settling run's first cycle shows.
     """
-    codes = [0, 1023]
+    codes = [1023, 0]
     folder = pool.submit(setup.run, "dtc_range", f"dtc codes {codes}", dtc_deck(setup, codes),
                          options=BLOCK_OPTIONS).result()
     data = measure.read_wrdata(folder / "dtc.dat")
@@ -548,9 +549,9 @@ def measure_dtc(setup, pool):
     delayed = measure.edge_times(data["time"], data["v(xfront.ref_dtc)"], half)
     if source.size != len(codes) or buffered.size != len(codes) or delayed.size != len(codes):
         raise BenchError(f"dtc_range: {delayed.size} DTC output edges for {len(codes)} reference edges")
-    ends = delayed - buffered
+    longest, shortest = delayed - buffered
     buffer_delay = float(np.mean(buffered - source))
-    span = ends[1] - ends[0]
+    span = longest - shortest
     if span <= 0:
         raise BenchError(f"the DTC range is {span * 1e12:.1f} ps")
     gain = (1 / F_OUT) * 1023 / span
@@ -558,8 +559,8 @@ def measure_dtc(setup, pool):
     if not 0 < gain_code < 65536:
         raise BenchError(f"gain code {gain_code} is out of range")
     first_code = min(1023, gain_code >> 6)
-    first_delay = float(ends[0] + span * first_code / 1023)
-    log(f"DTC range {span * 1e12:.1f} ps, G = {gain:.2f} steps a VCO period, code 0 delays {ends[0] * 1e12:.1f} ps, "
+    first_delay = float(shortest + span * first_code / 1023)
+    log(f"DTC range {span * 1e12:.1f} ps, G = {gain:.2f} steps a VCO period, code 0 delays {shortest * 1e12:.1f} ps, "
         f"code {first_code} about {first_delay * 1e12:.1f} ps, reference buffer {buffer_delay * 1e12:.1f} ps")
     return {"gain_code": gain_code, "first_code": first_code, "first_delay": first_delay,
             "buffer_delay": buffer_delay}
@@ -852,10 +853,16 @@ def first_divider_edge(folder, vdd):
 
 def block_runs(setup, runs):
     """Ring, DTC and bang-bang flop at the corner, the ring's chain on one worker and the rest beside it."""
+    def report(future):
+        if future.exception() is not None:
+            log(f"block run failed: {future.exception()}")
+
     with concurrent.futures.ThreadPoolExecutor(3) as blocks:
         ring = blocks.submit(measure_ring, setup, runs)
         dtc = blocks.submit(measure_dtc, setup, runs)
         bbpd = blocks.submit(measure_bbpd, setup, runs)
+        for future in (ring, dtc, bbpd):
+            future.add_done_callback(report)
         return ring.result(), dtc.result(), bbpd.result()
 
 
