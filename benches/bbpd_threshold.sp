@@ -47,18 +47,34 @@ while side < 2
     alterparam offset = $&x
     reset
     tran 1p 4.2n 0 1p
+
+    * Nudge the offset and rerun if the step control gave up early
     let t_end = time[length(time)-1]
     if t_end < 4.1n
-      echo "transient stopped at $&t_end"
-      let failed = failed + 1
+      let x = x + 0.013p
+      alterparam offset = $&x
+      reset
+      tran 1p 4.2n 0 1p
+      let t_end = time[length(time)-1]
+      if t_end < 4.1n
+        echo "transient stopped at $&t_end"
+        let failed = failed + 1
+      end
     end
     let half = v(vdd)[length(time)-1]/2
+
+    * A failed measure keeps its old value, so clear each one first
+    let t_ref = 0
+    let t_div = 0
+    let early_before = -1
+    let early_min = -1
+    let early_max = -1
     meas tran t_ref when v(ref)=$&half rise=1 td=2.5n > meas.txt
     meas tran t_div when v(div)=$&half rise=1 td=2.5n > meas.txt
     meas tran early_before find v(early) at=2.9n > meas.txt
     meas tran early_min min v(early) from=3.6n to=4.1n > meas.txt
     meas tran early_max max v(early) from=3.6n to=4.1n > meas.txt
-    if (t_ref = 0) or (t_div = 0)
+    if (t_ref = 0) or (t_div = 0) or (early_before < 0) or (early_min < 0) or (early_max < 0)
       echo "measure failed at offset $&x"
       let failed = failed + 1
     end

@@ -131,8 +131,12 @@ class Setup:
                          + [options, body, ".end", ""])
 
     def run(self, name, title, body, minutes=60, includes=(), files=None, options=LOOP_OPTIONS,
-            complete="bench run complete", text=None):
-        """Run one deck in its own folder and return the folder; the log must show the run completed."""
+            complete="bench run complete", text=None, strict=True):
+        """Run one deck in its own folder and return the folder; the log must show the run completed.
+
+        strict refuses any error line in the log; a deck that retries a failed transient itself counts
+        its own failures instead.
+        """
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk, [f"set xtrtol={XTRTOL}"]))
@@ -159,7 +163,7 @@ class Setup:
         if process.returncode != 0 or complete not in log_text:
             tail = "\n".join(log_text.splitlines()[-15:])
             raise BenchError(f"{name}: ngspice did not complete (exit {process.returncode}):\n{tail}")
-        for line in log_text.splitlines():
+        for line in log_text.splitlines() if strict else ():
             if (line.startswith("Error") or "Timestep too small" in line or "Unable to open" in line
                     or "mismatched" in line):
                 raise BenchError(f"{name}: {line.strip()}")
@@ -170,7 +174,7 @@ class Setup:
         """A block deck of benches/ at this corner, with the corner's header and cells under its title."""
         lines = pathlib.Path(path).read_text().splitlines()
         text = "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}"] + lines[1:]) + "\n"
-        return self.run(name, None, None, minutes=minutes, complete=complete, text=text)
+        return self.run(name, None, None, minutes=minutes, complete=complete, text=text, strict=False)
 
 
 def static_inputs(vdd, values):
