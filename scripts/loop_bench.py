@@ -495,7 +495,8 @@ def measure_ring(setup, pool):
 
 def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
     """Reference edges every spacing, with the code changing a quarter spacing before each; the run ends
-    0.8 ns after the last edge, so the longest code leads.
+    0.8 ns after the last edge, so the longest code leads. The operating point is solved at code 0,
+    since at ff it fails with every code bit high.
 
     The code changes halfway through the reference's low phase, away from both of its edges: at ss a
     change on the falling edge made two extra output pulses.
@@ -505,11 +506,11 @@ def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
     code_sources = []
     for bit in range(10):
-        levels = [setup.vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        points = [(0.0, levels[0])]
-        for index in range(1, len(codes)):
+        levels = [0.0] + [setup.vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        points = [(0.0, 0.0)]
+        for index in range(len(codes)):
             change = edges[index] - spacing / 4
-            points += [(change, levels[index - 1]), (change + 20e-12, levels[index])]
+            points += [(change, levels[index]), (change + 20e-12, levels[index + 1])]
         code_sources.append(f"Vl_c{bit} l_c{bit}_src 0 PWL(" +
                             " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")")
         code_sources.append(f"Rl_c{bit} l_c{bit}_src l_c{bit} 200")
