@@ -233,22 +233,26 @@ def pump_charge(time, voltages, capacitances, moments):
 
 
 def count_check(counts, commanded, ratio):
-    """Whether every cycle counted its commanded ratio and every run of one fractional period (five
-    cycles at N = 19.2) adds up to ratio times its length.
+    """Whether every cycle counted its commanded ratio and the counts form a fractional pattern of ratio.
 
-    A 16-bit fraction repeats only nearly (13107 of 65536 is 0.2 less 1.5e-5), so the period is the
-    first length within 1e-3 of a whole count.
+    In a right pattern every run of L cycles holds floor or ceil of L times the fraction of cycles at
+    the upper count, so five cycles at N = 19.2 hold one 20 or, where the 16-bit fraction (0.2 less
+    1.5e-5) slips, none.
     """
     counts = list(counts)
     commanded = list(commanded)
-    period = next((length for length in range(1, len(counts) + 1)
-                   if abs(ratio * length - round(ratio * length)) < 1e-3), None)
-    if period is None or len(counts) != len(commanded):
-        raise MeasureError(f"{len(counts)} counts against {len(commanded)} commanded ratios "
-                           f"do not hold one whole period of ratio {ratio}")
-    expected = round(ratio * period)
-    pattern = all(sum(counts[index:index + period]) == expected for index in range(len(counts) - period + 1))
-    return counts == commanded and pattern and set(counts) <= {math.floor(ratio), math.ceil(ratio)}
+    if not counts or len(counts) != len(commanded):
+        raise MeasureError(f"{len(counts)} counts against {len(commanded)} commanded ratios")
+    lower = math.floor(ratio)
+    fraction = ratio - lower
+    if not set(counts) <= {lower, lower + 1}:
+        return False
+    upper = np.concatenate(([0], np.cumsum([count - lower for count in counts])))
+    for length in range(1, len(counts) + 1):
+        held = upper[length:] - upper[:-length]
+        if held.min() < math.floor(length * fraction) or held.max() > math.ceil(length * fraction):
+            return False
+    return counts == commanded
 
 
 def correction_sign(charges, step, half=5):

@@ -283,18 +283,24 @@ def test_count_check():
     assert measure.count_check(HEALTHY_COUNTS, HEALTHY_COUNTS, RATIO)
     rotated = HEALTHY_COUNTS[2:] + HEALTHY_COUNTS[:2]
     assert measure.count_check(rotated, rotated, RATIO)
-    # a miscounted cycle, one the logic did not command, and a pattern the logic got wrong
+    # from a zero residue the first carry comes on the sixth cycle, since 5 x 13107 is 65535
+    from_zero = [19, 19, 19, 19, 19, 20, 19, 19, 19, 19]
+    assert measure.count_check(from_zero, from_zero, RATIO)
+    # a miscounted cycle, one the logic did not command, and patterns the logic got wrong
     miscounted = HEALTHY_COUNTS[:3] + [18] + HEALTHY_COUNTS[4:]
     assert not measure.count_check(miscounted, HEALTHY_COUNTS, RATIO)
     assert not measure.count_check(HEALTHY_COUNTS, miscounted, RATIO)
+    assert not measure.count_check(from_zero, HEALTHY_COUNTS, RATIO)
     wrong = [19] * 10
     assert not measure.count_check(wrong, wrong, RATIO)
     bunched = [19, 19, 19, 20, 20, 19, 19, 19, 19, 19]
     assert not measure.count_check(bunched, bunched, RATIO)
+    doubled = [19, 20, 19, 20, 19, 20, 19, 20, 19, 20]
+    assert not measure.count_check(doubled, doubled, RATIO)
     with pytest.raises(measure.MeasureError):
         measure.count_check(HEALTHY_COUNTS, HEALTHY_COUNTS[:-1], RATIO)
     with pytest.raises(measure.MeasureError):
-        measure.count_check(HEALTHY_COUNTS[:3], HEALTHY_COUNTS[:3], RATIO)
+        measure.count_check([], [], RATIO)
 
 
 def test_correction_sign():
