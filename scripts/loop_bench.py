@@ -36,6 +36,11 @@ TRANSISTOR_STEP = 8e-12   # later reference edges from cycle 5 of the transistor
 LOCK_WINDOW = 10e-12
 LOCK_FREQUENCY = 100e3
 ERROR_WINDOW = 15e-12     # half of tau_AD at ff
+LOCK_POINT_CYCLES = 6     # cycles 1 to 5 of the lock-point run hold one DTC pattern at N = 19.2
+PUMP_NARROW = 2e-6 * (IP_CODE + 1)
+# Run time-outs, within the bench's own minutes in signoff/gladyn.toml
+SETTLE_MINUTES = 88
+TRANSISTOR_MINUTES = 80
 PRESET_TOLERANCE = 2e-4   # 1 MHz at 4.8 GHz
 XTRTOL = int(os.environ.get("LOOP_XTRTOL", "1"))
 TRANSISTOR_FIRST_FALL = 0.25e-9
@@ -61,8 +66,8 @@ CHECK_STOP = 5.0e-9       # the check also needs the divider's first edge, near 
 
 # Transient settings
 # A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
-BLOCK_OPTIONS = ".options method=trap"
-LOOP_OPTIONS = f".options method=trap trtol={XTRTOL}"
+BLOCK_OPTIONS = ".options method=trap klu"
+LOOP_OPTIONS = f".options method=trap klu trtol={XTRTOL}"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
@@ -223,6 +228,12 @@ def reference_source(edges, period, first_fall=0.5e-9):
             "t_rise=20p t_fall=20p)\n"
             "a_run [d_run] run_file\n"
             '.model run_file d_source(input_file="run.txt")\n')
+
+
+def save_only(vectors):
+    """A save line for the given v() and i() vectors, so a long run keeps nothing else."""
+    names = [vector[2:-1] if vector.startswith("v(") else vector[2:-1] + "#branch" for vector in vectors]
+    return "save " + " ".join(names)
 
 
 def wrdata(name, vectors):
@@ -650,12 +661,16 @@ def reference_edges(first, count, step_cycle=None, step=STEP_PS):
     return edges
 
 
+SETTLE_VECTORS = (["v(ref)", "v(xfront.ref_dtc)", "v(div)", "v(vctrl)", f"v(xfront.{LOOP_CAP_NODE})",
+                   "v(fld)", "v(l_wide)", "v(quiet)"] + [f"v(probe_p{index})" for index in range(5)])
+LOOP_VECTORS = (["v(ref)", "v(xsynth.xfront.ref_dtc)", "v(div)", "v(vctrl)", f"v(xsynth.xfront.{LOOP_CAP_NODE})",
+                 "v(fld)", "v(xsynth.xring.clk)", "i(vdd)"] + [f"v(probe_p{index})" for index in range(5)])
 FIRST_DIVIDER_EDGE = 1.9e-9   # of the behavioural divider, before its delay; under half a cycle
 RATIO_STEP = 10.0             # volts of the oscillator model's input between two ratios
 
 
 def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, first_edge, front="synth_front",
-                start=None):
+                start=None, cycles=SETTLE_CYCLES, step_cycle=STEP_CYCLE):
     """Transistor front end around a behavioural ring and divider and the co-simulated logic.
 
     The ring and divider are one controlled oscillator at the divided frequency: its input is vctrl
@@ -664,7 +679,7 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     cycles after the bench model has seen wide low for QUIET_CYCLES cycles, so the last of them is
     complete in the data, or after SETTLE_CYCLES.
     """
-    edges = reference_edges(first_edge, SETTLE_CYCLES + 1, STEP_CYCLE)
+    edges = reference_edges(first_edge, cycles + 1, step_cycle)
     stop = edges[-1] + 1e-9
     inputs = bits("l_ip", IP_CODE, 4)
     inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
@@ -677,8 +692,9 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
         cntl += [v + RATIO_STEP * (ratio - N_INT) for v in curve_volts]
         freq += [f / ratio for f in curve_hz]
     first_frequency = float(np.interp(vctrl, curve_volts, curve_hz)) / N_INT
-    # d_osc rises where its phase crosses a whole cycle and is low over the second half
-    phase = (1.0 - FIRST_DIVIDER_EDGE * first_frequency) % 1.0
+    # d_osc rises where its phase passes one half and is high over the second half.
+    # It ignores its rise and fall delays, so the divider's delay is taken into the starting phase.
+    phase = (0.5 - (FIRST_DIVIDER_EDGE + divider_delay) * first_frequency) % 1.0
     args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1,
             "settle_cycles": QUIET_CYCLES + 2}
     ratio_bits = [f"d_r{index}" for index in range(5)]
@@ -695,15 +711,17 @@ Xfront ref iref div fld early vctrl ivco ibuf
 + vdd vdd_logic 0 {front}
 
 * behavioural ring and divider, fitted at this corner
+* Clamp the ratio term at 0, because the ratio bits read 0 until the logic's first output.
+* Unclamped, the control sat near -190 V and the model toggled at every time point.
 Cvco_input vctrl 0 1f
 a_ratio [{' '.join(ratio_bits)}] [ratio0 ratio1 ratio2 ratio3 ratio4] to_ratio
 .model to_ratio dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=1p t_fall=1p)
 {chr(10).join(f'Rratio{index} ratio{index} 0 1Meg' for index in range(5))}
-Bcontrol control 0 V=v(vctrl) + {RATIO_STEP}*(v(ratio0) + 2*v(ratio1) + 4*v(ratio2) + 8*v(ratio3) + 16*v(ratio4) - {N_INT})
+Bcontrol control 0 V=v(vctrl) + {RATIO_STEP}*max(0, v(ratio0) + 2*v(ratio1) + 4*v(ratio2) + 8*v(ratio3) + 16*v(ratio4) - {N_INT})
 a_ring control d_div ring_model
 .model ring_model d_osc(cntl_array=[{' '.join(f'{v:.4f}' for v in cntl)}]
 + freq_array=[{' '.join(f'{f:.6e}' for f in freq)}] duty_cycle=0.5 init_phase={phase * 360:.6f}
-+ rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})
++ rise_delay=1e-12 fall_delay=1e-12)
 a_to_digital [fld] [d_fld] to_digital
 a_logic [{msb_first(['d_ref', 'd_fld', 'd_run', 'd_div'])}] [{msb_first(LOGIC_OUTPUTS + ratio_bits + ['d_quiet'])}] settle_logic
 {cosim_model('settle_logic', '../settle_top.vvp', args)}
@@ -717,10 +735,10 @@ a_quiet [d_quiet] [quiet] to_analog
 Rquiet quiet 0 1Meg
 {initial_conditions(start_nodes)}
 .control
+{save_only(SETTLE_VECTORS)}
 stop when v(quiet) > {0.8 * setup.vdd:.3f}
 {transient(stop, SETTLE_STEP, uic=bool(start))}
-{wrdata('settle.dat', ['v(ref)', 'v(xfront.ref_dtc)', 'v(div)', 'v(vctrl)', f'v(xfront.{LOOP_CAP_NODE})',
-                       'v(fld)', 'v(l_wide)', 'v(quiet)'] + [f'v(probe_p{index})' for index in range(5)])}
+{wrdata('settle.dat', SETTLE_VECTORS)}
 echo bench run complete
 .endc
 """
@@ -758,10 +776,9 @@ a_to_analog_p [{' '.join(LOGIC_OUTPUTS[:5])}] [{p_analog}] to_analog
 {probe_modulus()}
 {initial_conditions(start_nodes)}
 .control
+{save_only(LOOP_VECTORS)}
 {TRANSISTOR_TRANSIENT(stop)}
-{wrdata('loop.dat', ['v(ref)', 'v(xsynth.xfront.ref_dtc)', 'v(div)', 'v(vctrl)',
-                     f'v(xsynth.xfront.{LOOP_CAP_NODE})', 'v(fld)', 'v(xsynth.xring.clk)', 'i(vdd)']
-       + [f'v(probe_p{index})' for index in range(5)])}
+{wrdata('loop.dat', LOOP_VECTORS)}
 echo bench run complete
 .endc
 """
@@ -837,16 +854,6 @@ def judge_transistor(folder, setup, kvco):
             "ripple": ripple, "spur": measure.spur_dbc(ripple, kvco, F_REF), "power": power}
 
 
-def first_reference_delay(folder, first_edge, vdd):
-    """Delay from the reference source's first edge to the DTC's output, with the logic's first code."""
-    data = measure.read_wrdata(folder / "settle.dat")
-    delayed = measure.edge_times(data["time"], data["v(xfront.ref_dtc)"], vdd / 2)
-    delayed = delayed[delayed > first_edge]
-    if delayed.size == 0 or delayed[0] > first_edge + T_REF / 2:
-        raise BenchError("settling run: no DTC edge within half a cycle of the first reference edge")
-    return float(delayed[0] - first_edge)
-
-
 def first_divider_edge(folder, vdd):
     data = measure.read_wrdata(folder / "loop.dat")
     divided = measure.edge_times(data["time"], data["v(div)"], vdd / 2)
@@ -889,6 +896,60 @@ def main():
     return status
 
 
+def judge_lock_point(folder, setup, first_edge):
+    """Lock point predicted from a short run near lock: each cycle's error less its charge over I_P."""
+    vdd = setup.vdd
+    data = measure.read_wrdata(folder / "settle.dat")
+    reference, divided = loop_edges(data, vdd, "xfront.", margin=0.1e-9)
+    if reference.size != LOCK_POINT_CYCLES + 1:
+        raise BenchError(f"lock-point run: {reference.size} DTC edges for {LOCK_POINT_CYCLES + 1} reference edges")
+    errors = measure.phase_errors(reference, divided, T_REF / 2)
+    charges = measure.pump_charge(data["time"], [data["v(vctrl)"], data[f"v(xfront.{LOOP_CAP_NODE})"]],
+                                  [FILTER_CF * setup.cscale, FILTER_CL * setup.cscale], reference - 0.2e-9)
+    wide = cycle_levels(data, "v(l_wide)", reference, vdd)
+    if np.any(wide):
+        raise BenchError("lock-point run: wide mode engaged, so the narrow pump current does not hold")
+    lock_point = measure.predicted_lock_point(errors[1:-1], charges[1:], PUMP_NARROW)
+    delayed = reference[reference > first_edge]
+    if delayed.size == 0 or delayed[0] > first_edge + T_REF / 2:
+        raise BenchError("lock-point run: no DTC edge within half a cycle of the first reference edge")
+    return {"errors": errors, "charges": charges, "lock_point": lock_point,
+            "source_delay": float(delayed[0] - first_edge)}
+
+
+def log_settling(settle):
+    log(f"settling run: {settle['cycles']} reference cycles "
+        f"({'stopped on wide low' if settle['stopped'] else 'to its end'}), last 20 phase errors within "
+        f"{settle['worst'] * 1e12:.2f} ps, mean frequency {settle['frequency'] / 1e9:.7f} GHz, "
+        f"lock point {settle['lock_point'] * 1e12:.2f} ps, wide held {settle['wide_cycles']} cycles, "
+        f"fld high {settle['fld_cycles']} cycles")
+    log("settling run phase errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle["errors"]))
+
+
+def transistor_run(setup, runs, ring, dtc, predicted):
+    """Every block on transistors for ten cycles, placed about 4 ps late of the predicted lock point."""
+    preset = ring["preset"]
+    ring_state = ring["state"]
+    front_state = operating_point(setup, runs, "front_start",
+                                  front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
+    start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
+                    dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
+    start.update(renamed(ring_state, {"xring.": "xsynth.xring."}, {"div": "div", "out": "out", "presc": "presc"}))
+
+    # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
+    divider_edge = ring["first_divider"]
+    target = predicted["lock_point"] + START_OFFSET
+    first_edge = divider_edge - target - predicted["source_delay"]
+    if first_edge < TRANSISTOR_FIRST_FALL + 0.1e-9:
+        raise BenchError(f"the first divider edge at {divider_edge * 1e9:.3f} ns leaves no room for the reference")
+    edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)
+    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start)
+    folder = setup.run("transistor", "transistor run", deck, minutes=TRANSISTOR_MINUTES, files=files)
+    log(f"transistor run: first divider edge {first_divider_edge(folder, setup.vdd) * 1e9:.5f} ns, "
+        f"placed for {divider_edge * 1e9:.5f} ns")
+    return folder
+
+
 def closed_loop(setup, runs, stop_after):
     block_start = len(setup.cpu)
     ring, dtc, bbpd = block_runs(setup, runs)
@@ -901,7 +962,7 @@ def closed_loop(setup, runs, stop_after):
     if stop_after == "blocks":
         return 0
 
-    # settling run: start from the front end's operating point with the reference high
+    # settling run and lock-point run: start from the front end's operating point with the reference high
     state = operating_point(setup, runs, "settle_start",
                             front_body(setup, dtc["first_code"], setup.vdd, 0, ring["preset"], div_buffer=True))
     start = renamed(state, {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
@@ -909,42 +970,36 @@ def closed_loop(setup, runs, stop_after):
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
-    files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"], model_delay,
-                              first_edge, start=start)
-    folder = setup.run("settle", "settling run", deck, minutes=150, files=files)
-    settle = judge_settling(folder, setup.vdd)
-    settle["source_delay"] = first_reference_delay(folder, first_edge, setup.vdd)
-    log(f"settling run: {settle['cycles']} reference cycles "
-        f"({'stopped on wide low' if settle['stopped'] else 'to its end'}), last 20 phase errors within "
-        f"{settle['worst'] * 1e12:.2f} ps, mean frequency {settle['frequency'] / 1e9:.7f} GHz, "
-        f"lock point {settle['lock_point'] * 1e12:.2f} ps, wide held {settle['wide_cycles']} cycles, "
-        f"fld high {settle['fld_cycles']} cycles")
-    log("settling run phase errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle["errors"]))
-    if stop_after == "settle":
-        log(f"settling run {'settled' if settle['locked'] else 'not settled'}")
-        return 0
 
-    # transistor run: start from the operating points of the ring and of the front end at the preset
-    preset = ring["preset"]
-    ring_state = ring["state"]
-    front_state = operating_point(setup, runs, "front_start",
-                                  front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
-    start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
-                    dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
-    start.update(renamed(ring_state, {"xring.": "xsynth.xring."}, {"div": "div", "out": "out", "presc": "presc"}))
+    def settling_run():
+        files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
+                                  model_delay, first_edge, start=start)
+        folder = setup.run("settle", "settling run", deck, minutes=SETTLE_MINUTES, files=files)
+        return judge_settling(folder, setup.vdd)
 
-    # place the reference about 4 ps to the late side of the lock point
-    # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
-    divider_edge = ring["first_divider"]
-    target = settle["lock_point"] + START_OFFSET
-    first_edge = divider_edge - target - settle["source_delay"]
-    if first_edge < TRANSISTOR_FIRST_FALL + 0.1e-9:
-        raise BenchError(f"the first divider edge at {divider_edge * 1e9:.3f} ns leaves no room for the reference")
-    edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)
-    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start)
-    folder = setup.run("transistor", "transistor run", deck, minutes=90, files=files)
-    log(f"transistor run: first divider edge {first_divider_edge(folder, setup.vdd) * 1e9:.5f} ns, "
-        f"placed for {divider_edge * 1e9:.5f} ns")
+    def lock_point_run():
+        files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
+                                  model_delay, first_edge, start=start, cycles=LOCK_POINT_CYCLES, step_cycle=None)
+        folder = setup.run("lock_point", "lock-point run", deck, minutes=30, files=files)
+        return judge_lock_point(folder, setup, first_edge)
+
+    # The transistor run starts beside the settling run, placed against the lock point that a short
+    # run of the same front end predicts, so the bench's wall time is the settling run's alone.
+    with concurrent.futures.ThreadPoolExecutor(2) as closed:
+        settling = closed.submit(settling_run)
+        if stop_after == "settle":
+            settle = settling.result()
+            log_settling(settle)
+            log(f"settling run {'settled' if settle['locked'] else 'not settled'}")
+            return 0
+        predicted = lock_point_run()
+        log("lock-point run: errors (ps) " + " ".join(f"{e * 1e12:.2f}" for e in predicted["errors"])
+            + f", predicted lock point {predicted['lock_point'] * 1e12:.2f} ps, reference source to DTC output "
+            f"{predicted['source_delay'] * 1e12:.1f} ps")
+        transistor_folder = closed.submit(transistor_run, setup, runs, ring, dtc, predicted)
+        settle = settling.result()
+        log_settling(settle)
+        folder = transistor_folder.result()
     transistor = judge_transistor(folder, setup, ring["kvco"])
 
     value, parts = measure.locked(settle["locked"], transistor, settle["lock_point"], N_RATIO, ERROR_WINDOW,
@@ -967,6 +1022,9 @@ def closed_loop(setup, runs, stop_after):
           f"{settle['lock_point'] * 1e12:.2f} ps less the bbpd threshold run's threshold, the larger of "
           f"{sides[0] * 1e12:.2f} ps after an early and {sides[1] * 1e12:.2f} ps after a late decision, "
           f"within {bbpd['resolution'] * 1e12:.2f} ps, schematic)")
+    print(f"lock_point_ps = {settle['lock_point'] * 1e12:.2f} (settling run, schematic with behavioural ring and "
+          f"divider; the transistor run was placed against {predicted['lock_point'] * 1e12:.2f} ps from the "
+          f"lock-point run)")
     print(f"fld_high_cycles = {int(np.count_nonzero(transistor['fld']))} (transistor run, schematic)")
     print(f"ref_spur_dbc = {transistor['spur']:.2f} (transistor run, schematic, Kvco {ring['kvco'] / 1e9:.3f} GHz/V "
           f"from the ring fit)")

@@ -318,3 +318,18 @@ def bbpd_offset(lock_point, thresholds):
         raise MeasureError("need a finite lock point and finite thresholds")
     sides = lock_point - thresholds
     return float(sides[np.argmax(np.abs(sides))]), [float(side) for side in sides]
+
+
+def predicted_lock_point(errors, charges, slope):
+    """The phase error at which the pump would leave no charge, from cycles near lock.
+
+    Each cycle's charge is taken as slope times its error less the lock point, so every cycle gives
+    error - charge / slope, and the cycles are averaged (one whole DTC pattern cancels its own shape).
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size == 0 or errors.size != charges.size:
+        raise MeasureError(f"{errors.size} phase errors against {charges.size} charges")
+    if not slope > 0 or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
+        raise MeasureError("need finite errors and charges and a positive slope")
+    return float(np.mean(errors - charges / slope))

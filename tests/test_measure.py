@@ -421,3 +421,29 @@ def test_bbpd_offset_takes_the_larger_side_in_either_order():
         measure.bbpd_offset(1e-12, [])
     with pytest.raises(measure.MeasureError):
         measure.bbpd_offset(float("nan"), [1e-12])
+
+
+def test_predicted_lock_point_known_answer():
+    slope = 20e-6
+    errors = np.array([-1.0, 3.0, -6.5, 2.0, 0.5]) * 1e-12
+    charges = slope * (errors - (-4e-12))
+    assert measure.predicted_lock_point(errors, charges, slope) == pytest.approx(-4e-12, abs=1e-15)
+
+
+def test_predicted_lock_point_catches_a_swapped_sign_and_a_factor_of_two():
+    slope = 20e-6
+    errors = np.array([2.0, 4.0, 6.0]) * 1e-12
+    charges = slope * (errors - 1e-12)
+    assert measure.predicted_lock_point(errors, -charges, slope) == pytest.approx(7e-12, abs=1e-15)
+    assert measure.predicted_lock_point(errors, charges, 2 * slope) == pytest.approx(2.5e-12, abs=1e-15)
+
+
+def test_predicted_lock_point_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_lock_point([1e-12, 2e-12], [1e-17], 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_lock_point([], [], 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_lock_point([1e-12], [1e-17], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_lock_point([float("nan")], [1e-17], 20e-6)
