@@ -10,6 +10,7 @@ all: build
 
 # Compile the logic and the bench models
 build:
+	@for tool in iverilog yosys; do command -v $$tool > /dev/null || { echo "build: $$tool is not on the PATH" >&2; exit 1; }; done
 	@mkdir -p build/rtl
 	iverilog -g2012 -s loop_logic -o build/rtl/loop_logic.vvp rtl/*.sv
 	iverilog -g2012 -s settle_top -o build/rtl/settle_top.vvp benches/models/settle_top.v rtl/*.sv
@@ -28,8 +29,13 @@ benches:
 	@mkdir -p build
 	for deck in benches/*.sp; do $(PYTHON) scripts/spice_run.py $$deck --corner $(CORNER) > build/$$(basename $$deck .sp).$(CORNER).log || exit 1; done
 
+# Fail when pytest collects nothing or skips a test
 unit:
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	@rm -f build/unit.xml
+	$(PYTHON) -m pytest -q -rs -p no:cacheprovider tests --junitxml=build/unit.xml
+	@grep -Eq '<testsuite [^>]*tests="[1-9]' build/unit.xml || { echo "unit: no test ran" >&2; exit 1; }
+	@grep -Eq '<testsuite [^>]*skipped="0"' build/unit.xml || { echo "unit: a test was skipped" >&2; exit 1; }
 
 rtl-test:
 	bash tests/rtl/run.sh

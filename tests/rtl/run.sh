@@ -5,13 +5,20 @@ set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 BUILD=${BUILD:-$ROOT/build/rtl_tests}
 RTL=("$ROOT/rtl/accumulator.sv" "$ROOT/rtl/dtc_code.sv" "$ROOT/rtl/fld_hold.sv" "$ROOT/rtl/loop_logic.sv")
-COSIM=0
-[ "${1:-}" = "--cosim" ] && COSIM=1
 
 mkdir -p "$BUILD"
 passed=0
 failed=0
 reset_unknowns=0
+
+# Stop when a tool is missing
+for tool in iverilog vvp yosys ngspice; do
+  if ! command -v "$tool" > /dev/null; then
+    echo "FAIL $tool is not on the PATH"
+    echo "rtl tests: not run"
+    exit 1
+  fi
+done
 
 # Record one result
 result() {
@@ -65,27 +72,26 @@ run_bench loop_logic_9p6 tb_loop_logic "${RTL[@]}" "$ROOT/tests/rtl/tb_loop_logi
   +n_int=9 +fraction=39322 +gain=40000 +dapd_en=0 +residue=0
 
 # Read the design into Yosys and reject latches
-if command -v yosys > /dev/null; then
-  echo "== yosys read_slang"
-  yosys -q -l "$BUILD/yosys.log" -p "read_slang ${RTL[*]} --top loop_logic; hierarchy -check -top loop_logic; proc; select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr; check -assert; synth -top loop_logic" > /dev/null 2>&1
-  result "yosys read_slang and synth" $?
-fi
+echo "== yosys read_slang"
+yosys -q -l "$BUILD/yosys.log" -p "read_slang ${RTL[*]} --top loop_logic; hierarchy -check -top loop_logic; proc; select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr; check -assert; synth -top loop_logic" > /dev/null 2>&1
+result "yosys read_slang and synth" $?
 
 # Run the ngspice deck through d_cosim
-if [ "$COSIM" -eq 1 ]; then
-  echo "== cosim_check"
-  run_dir="$ROOT/build/cosim_check"
-  mkdir -p "$run_dir"
-  status=1
-  if iverilog -g2012 -s loop_logic -o "$run_dir/loop_logic.vvp" "${RTL[@]}"; then
-    (cd "$run_dir" && ngspice -b "$ROOT/benches/cosim_check.sp" > cosim_check.log 2>&1)
-    status=$?
-    grep -E '^cycle|latency|wide_cycles|FAIL|cosim_check failures|mismatched' "$run_dir/cosim_check.log"
-    grep -q '^cosim_check failures 0' "$run_dir/cosim_check.log" || status=1
-    grep -q 'mismatched XSPICE/co-simulator' "$run_dir/cosim_check.log" && status=1
-  fi
-  result "cosim_check" "$status"
+# ngspice can stop early and still exit 0, so the deck's last line is required too.
+echo "== cosim_check"
+run_dir="$BUILD/cosim_check"
+mkdir -p "$run_dir"
+rm -f "$run_dir/cosim_check.log"
+echo "set num_threads=1" > "$run_dir/.spiceinit"
+status=1
+if iverilog -g2012 -s loop_logic -o "$run_dir/loop_logic.vvp" "${RTL[@]}"; then
+  (cd "$run_dir" && ngspice -b "$ROOT/benches/cosim_check.sp" > cosim_check.log 2>&1)
+  status=$?
+  grep -E '^cycle|latency|wide_cycles|FAIL|cosim_check failures|mismatched' "$run_dir/cosim_check.log"
+  grep -q '^cosim_check failures 0$' "$run_dir/cosim_check.log" || status=1
+  grep -q 'mismatched XSPICE/co-simulator' "$run_dir/cosim_check.log" && status=1
 fi
+result "cosim_check" "$status"
 
 echo "rtl tests: $passed passed, $failed failed, reset_unknowns $reset_unknowns"
 [ "$failed" -eq 0 ] && [ "$reset_unknowns" -eq 0 ]

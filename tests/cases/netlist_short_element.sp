@@ -1,0 +1,7 @@
+* Transistor line cut short
+
+.subckt buffer in out vdd vss
+Np_a mid in vdd pmos_lvt l=20n nfin=2
+Nn_a mid in vss vss nmos_lvt l=20n nfin=2
+Cw_mid mid vss {0.15f*wire}
+.ends buffer
