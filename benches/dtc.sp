@@ -122,9 +122,27 @@ Nn_c9b c9 c9_b 0 0 nmos_lvt l=20n nfin=2
 Cw_c9_b c9_b 0 {0.15f*wire}
 Cw_c9 c9 0 {0.6f*wire}
 
-* Bias sink
-Iidtc idtc 0 dc 10u
+* Bias block from the chip's 10 uA reference, presets low
+Iref 0 iref 10u
+Rref_source iref 0 10Meg
+Vpre pre_src 0 0
+Rpre0 pre_src pre0 {300*rscale}
+Rpre1 pre_src pre1 {300*rscale}
+Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Cw_iref iref 0 {1f*wire}
+Cw_pre0 pre0 0 {0.6f*wire}
+Cw_pre1 pre1 0 {0.6f*wire}
 Cw_idtc idtc 0 {0.6f*wire}
+Cw_vpre vpre 0 {0.6f*wire}
+
+* Pump input diode and one ring tail unit on the other bias outputs
+Nicp_load icp icp vdd vdd pmos_lvt l=100n nfin=10
+Nunit_load unit_d ivco 0 0 nmos_lvt l=40n nfin=16
+Runit_load vdd unit_d {10k*rscale}
+Cw_icp icp 0 {0.6f*wire}
+Cw_ivco ivco 0 {0.6f*wire}
+Cw_ibuf ibuf 0 {0.6f*wire}
+Cw_unit_d unit_d 0 {0.15f*wire}
 
 * Device under test
 Xdtc in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 idtc out vdd_dtc 0 dtc
