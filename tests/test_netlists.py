@@ -23,7 +23,7 @@ class NetlistError(Exception):
 
 
 def logical_lines(path):
-    """Yield (line number, text) with comments removed and continuations joined."""
+    """Return (line number, text) pairs with comments removed and continuations joined."""
     lines = []
     for number, raw in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
         text = re.split(r"\s\$|\s;", raw, maxsplit=1)[0].rstrip()
@@ -49,7 +49,7 @@ def element_nodes(tokens, where):
     if kind not in NODES:
         raise NetlistError(f"{where}: unknown element {tokens[0]}")
     count = NODES[kind]
-    if kind in "eg" and len(tokens) > 3 and "=" in " ".join(tokens[3:4]).lower():
+    if kind in "eg" and len(tokens) > 3 and "=" in tokens[3]:
         count = 2
     nodes = tokens[1:1 + count]
     short = len(tokens) < count + 2 or any("=" in node or "{" in node for node in nodes)
@@ -106,8 +106,8 @@ def is_wire_load(tokens, nodes):
     return None
 
 
-def loaded_ports(name, library, seen=()):
-    """Ports of a subcircuit that carry a wire load inside it."""
+def loaded_nets(name, library, seen=()):
+    """Nets of a subcircuit with a wire load, their own or one inside a called subcircuit."""
     cell = library[name]
     if name in seen:
         raise NetlistError(f"{name} calls itself")
@@ -121,9 +121,9 @@ def loaded_ports(name, library, seen=()):
         if callee in library:
             if len(nodes) != len(library[callee]["ports"]):
                 raise NetlistError(f"{tokens[0]} in {name} gives {len(nodes)} nodes to {callee}")
-            inner = loaded_ports(callee, library, seen + (name,))
+            inner = loaded_nets(callee, library, seen + (name,))
             loaded.update(node for node, port in zip(nodes, library[callee]["ports"]) if port in inner)
-    return loaded & set(cell["ports"]) if seen else loaded
+    return loaded
 
 
 def unloaded_nets(path, others=()):
@@ -140,7 +140,7 @@ def unloaded_nets(path, others=()):
     for name, cell in cells.items():
         nets = {node for _, nodes in cell["elements"] for node in nodes}
         internal = {net for net in nets if net not in cell["ports"] and not SUPPLY.match(net)}
-        missing.extend((name, net) for net in sorted(internal - loaded_ports(name, library)))
+        missing.extend((name, net) for net in sorted(internal - loaded_nets(name, library)))
     return missing
 
 
