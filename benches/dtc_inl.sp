@@ -106,7 +106,7 @@ Rpre0 pre_src pre0 {300*rscale}
 Rpre1 pre_src pre1 {300*rscale}
 Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
 * Start the operating point near the mirror's levels, because at ff and -40 C every
-* stepping method fails from a cold start with the DTC's fine-stage capacitors.
+* stepping method fails on this deck from a cold start.
 .nodeset v(iref)=0.32 v(idtc)=0.28
 Cw_iref iref 0 {1f*wire}
 Cw_pre0 pre0 0 {0.6f*wire}
