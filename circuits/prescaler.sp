@@ -31,6 +31,10 @@ Cw_ckb ckb vss {0.15f*wire}
 Cw_m1 m1 vss {0.15f*wire}
 Cw_m2 m2 vss {0.15f*wire}
 Cw_s1 s1 vss {0.15f*wire}
+Cw_fm1a fm1a vss {0.15f*wire}
+Cw_fm1b fm1b vss {0.15f*wire}
+Cw_fs1a fs1a vss {0.15f*wire}
+Cw_fs1b fs1b vss {0.15f*wire}
 .ends pre_dff
 
 .subckt prescaler in out vdd vss

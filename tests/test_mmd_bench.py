@@ -1,0 +1,136 @@
+"""Divider bench measurements"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+import mmd_bench  # noqa: E402
+
+VDD = 0.7
+PERIOD = 100e-12
+STEP = 2e-12
+
+
+def divider_run(ratios, clock_delay=30e-12, bit_delay=150e-12, counts=None):
+    """Clock, divider output and program bits of an ideal divider; counts overrides the cycle lengths."""
+    counts = list(counts or ratios)
+    total = sum(counts) + 40
+    time_axis = np.arange(0, total * PERIOD, STEP)
+    phase = (time_axis / PERIOD) % 1
+    clock = np.where(phase < 0.5, VDD, 0.0)
+
+    # divider edges a fixed delay after the clock edge that ends each cycle
+    edges = [5 * PERIOD + clock_delay]
+    for count in counts:
+        edges.append(edges[-1] + count * PERIOD)
+    divided = np.zeros_like(time_axis)
+    for edge in edges:
+        divided[(time_axis >= edge) & (time_axis < edge + 1.5 * PERIOD)] = VDD
+
+    # ratio j is held at edge j and changes a bit delay after it
+    bits = [np.zeros_like(time_axis) for _ in range(5)]
+    starts = [0.0] + [edge + bit_delay for edge in edges[:len(ratios) - 1]]
+    stops = starts[1:] + [time_axis[-1] + STEP]
+    for ratio, start, stop in zip(ratios, starts, stops):
+        span = (time_axis >= start) & (time_axis < stop)
+        for weight in range(5):
+            if ratio >> weight & 1:
+                bits[weight][span] = VDD
+    return time_axis, clock, divided, bits
+
+
+def test_ring_frequency_known_answer():
+    print("ring frequency of a 3.2 GHz sine")
+    time_axis = np.arange(0, 4e-9, 1e-12)
+    outp = 0.5 + 0.15 * np.sin(2 * np.pi * 3.2e9 * time_axis)
+    outn = 0.5 - 0.15 * np.sin(2 * np.pi * 3.2e9 * time_axis)
+    frequency = mmd_bench.ring_frequency(time_axis, outp, outn, settle=1e-9)
+    assert frequency == pytest.approx(3.2e9, rel=1e-3)
+
+
+def test_ring_frequency_too_few_cycles_fails():
+    print("a ring that stops gives no frequency")
+    time_axis = np.arange(0, 4e-9, 1e-12)
+    flat = np.full_like(time_axis, 0.5)
+    with pytest.raises(measure.MeasureError):
+        mmd_bench.ring_frequency(time_axis, flat, flat, settle=1e-9)
+
+
+def test_output_levels_known_answer():
+    print("common mode and amplitude of the ring's output")
+    time_axis = np.arange(0, 4e-9, 1e-12)
+    outp = 0.53 + 0.12 * np.sin(2 * np.pi * 2e9 * time_axis)
+    outn = 0.53 - 0.12 * np.sin(2 * np.pi * 2e9 * time_axis)
+    common_mode, amplitude = mmd_bench.output_levels(time_axis, outp, outn, settle=1e-9)
+    assert common_mode == pytest.approx(0.53, abs=2e-3)
+    assert amplitude == pytest.approx(0.12, abs=2e-3)
+
+
+def test_every_ratio_counts_right():
+    print("an ideal divider over the bench's sequence gives no error")
+    ratios = mmd_bench.RATIOS
+    run = divider_run(ratios)
+    errors, cycles, judged = mmd_bench.count_errors(*run, VDD, skip=0)
+    assert errors == 0
+    assert cycles == len(ratios)
+    assert judged == set(ratios)
+
+
+def test_one_miscounted_cycle_is_caught():
+    print("one cycle a clock short and one a clock long")
+    ratios = [8, 31, 9, 30, 15, 16]
+    counts = [8, 30, 9, 30, 16, 16]
+    errors, cycles, _ = mmd_bench.count_errors(*divider_run(ratios, counts=counts), VDD, skip=0)
+    assert (errors, cycles) == (2, len(ratios))
+
+
+def test_ratio_of_the_cycle_before_is_caught():
+    print("a divider that obeys the ratio of the edge before")
+    ratios = [8, 31, 9, 30, 10, 29]
+    late = [ratios[0]] + ratios[:-1]
+    errors, _, _ = mmd_bench.count_errors(*divider_run(ratios, counts=late), VDD, skip=0)
+    assert errors == 5
+
+
+def test_swapped_bit_order_is_caught():
+    print("p0 and p4 swapped at the pins")
+    # 8, 31 and 17 read the same either way round
+    ratios = [8, 31, 9, 30, 17, 24]
+    time_axis, clock, divided, bits = divider_run(ratios)
+    swapped = [bits[4], bits[1], bits[2], bits[3], bits[0]]
+    errors, _, _ = mmd_bench.count_errors(time_axis, clock, divided, swapped, VDD, skip=0)
+    assert errors == 3
+
+
+def test_bit_switching_at_an_edge_fails():
+    print("a program bit between the rails at a divider edge")
+    time_axis, clock, divided, bits = divider_run([8, 9, 10, 11])
+    bits[0][:] = VDD / 2
+    with pytest.raises(measure.MeasureError):
+        mmd_bench.count_errors(time_axis, clock, divided, bits, VDD, skip=0)
+
+
+def test_missing_bit_fails():
+    print("four program bits in place of five")
+    time_axis, clock, divided, bits = divider_run([8, 9, 10, 11])
+    with pytest.raises(measure.MeasureError):
+        mmd_bench.count_errors(time_axis, clock, divided, bits[:4], VDD, skip=0)
+
+
+def test_stalled_divider_fails():
+    print("a divider output with no edge")
+    time_axis, clock, divided, bits = divider_run([8, 9, 10, 11])
+    with pytest.raises(measure.MeasureError):
+        mmd_bench.count_errors(time_axis, clock, np.zeros_like(divided), bits, VDD, skip=0)
+
+
+def test_garbled_data_file_fails(tmp_path):
+    print("a waveform file with a field that is not a number")
+    path = tmp_path / "divider.dat"
+    path.write_text("time v(clk) v(div)\n0 0 0\n1e-12 0.7 x\n2e-12 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
