@@ -1,10 +1,11 @@
 * Multi-modulus divider 8 to 31
 
-* TSPC front gates, transparent while clk is low
+* TSPC front gates, transparent while clk is low. The clocked pmos sits next
+* to x, so the stack node cannot share its charge onto x while clk is high.
 .subckt mmd_nand2 a b clk x vdd vss
-Nc pc clk vdd vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
-Npa x a pc vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
-Npb x b pc vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Npa pc a vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Npb pc b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Nc x clk pc vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
 Nna x a na vss nmos_lvt l=20n nfin=1 $ two in series
 Nnb na b vss vss nmos_lvt l=20n nfin=1 $ two in series
 Cw_pc pc vss {0.15f*wire}
@@ -12,10 +13,10 @@ Cw_na na vss {0.15f*wire}
 .ends mmd_nand2
 
 .subckt mmd_nand3 a b c clk x vdd vss
-Nc pc clk vdd vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
-Npa x a pc vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
-Npb x b pc vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
-Npc x c pc vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Npa pc a vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Npb pc b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Npc pc c vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one gate load
+Nc x clk pc vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
 Nna x a na vss nmos_lvt l=20n nfin=2 $ three in series
 Nnb na b nb vss nmos_lvt l=20n nfin=2 $ three in series
 Nnc nb c vss vss nmos_lvt l=20n nfin=2 $ three in series
@@ -25,21 +26,21 @@ Cw_nb nb vss {0.15f*wire}
 .ends mmd_nand3
 
 .subckt mmd_nor2 a b clk x vdd vss
-Nc pc clk vdd vdd pmos_lvt l=20n nfin=1 $ slow cell, three in series
-Npa pb a pc vdd pmos_lvt l=20n nfin=1 $ slow cell, three in series
-Npb x b pb vdd pmos_lvt l=20n nfin=1 $ slow cell, three in series
+Npa pa a vdd vdd pmos_lvt l=20n nfin=1 $ slow cell, three in series
+Npb pc b pa vdd pmos_lvt l=20n nfin=1 $ slow cell, three in series
+Nc x clk pc vdd pmos_lvt l=20n nfin=1 $ slow cell, three in series
 Nna x a vss vss nmos_lvt l=20n nfin=1 $ minimum pull-down
 Nnb x b vss vss nmos_lvt l=20n nfin=1 $ minimum pull-down
+Cw_pa pa vss {0.15f*wire}
 Cw_pc pc vss {0.15f*wire}
-Cw_pb pb vss {0.15f*wire}
 .ends mmd_nor2
 
 * x = not (p and (a or h))
 .subckt mmd_oai21 p a h clk x vdd vss
-Nc pc clk vdd vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
-Npp x p pc vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
-Npa pa a pc vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
-Nph x h pa vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
+Npp pc p vdd vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
+Npa pa a vdd vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
+Nph pc h pa vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
+Nc x clk pc vdd pmos_lvt l=20n nfin=1 $ slow cell, minimum
 Nnp x p na vss nmos_lvt l=20n nfin=1 $ slow cell, minimum
 Nna na a vss vss nmos_lvt l=20n nfin=1 $ slow cell, minimum
 Nnh na h vss vss nmos_lvt l=20n nfin=1 $ slow cell, minimum
@@ -49,8 +50,8 @@ Cw_na na vss {0.15f*wire}
 .ends mmd_oai21
 
 .subckt mmd_inv_clocked a clk x vdd vss
-Nc pc clk vdd vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
-Np x a pc vdd pmos_lvt l=20n nfin=1 $ minimum
+Np pc a vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nc x clk pc vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
 Nn x a vss vss nmos_lvt l=20n nfin=1 $ minimum
 Cw_pc pc vss {0.15f*wire}
 .ends mmd_inv_clocked
@@ -58,11 +59,11 @@ Cw_pc pc vss {0.15f*wire}
 * TSPC back end, rising edge: q takes x when clk rises and floats while clk is low
 .subckt mmd_back x clk q vdd vss nq=1
 Np3 y clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge
-Nn2 y x n2 vss nmos_lvt l=20n nfin=1 $ one fin discharges 0.3 fF in a few ps
-Nn3 n2 clk vss vss nmos_lvt l=20n nfin=1 $ one fin discharges 0.3 fF in a few ps
+Nn2 y x n2 vss nmos_lvt l=20n nfin=2 $ y falls before the q pull-down acts
+Nn3 n2 clk vss vss nmos_lvt l=20n nfin=2 $ y falls before the q pull-down acts
 Np4 q y vdd vdd pmos_lvt l=20n nfin={nq} $ output drive set per use
-Nn4 q clk n3 vss nmos_lvt l=20n nfin={nq} $ output drive set per use
-Nn5 n3 y vss vss nmos_lvt l=20n nfin={nq} $ output drive set per use
+Nn4 q clk n3 vss nmos_lvt l=20n nfin=1 $ small, limits the dip of a high q at the edge
+Nn5 n3 y vss vss nmos_lvt l=20n nfin=1 $ small, limits the dip of a high q at the edge
 Cw_y y vss {0.15f*wire}
 Cw_n2 n2 vss {0.15f*wire}
 Cw_n3 n3 vss {0.15f*wire}
@@ -158,8 +159,8 @@ Cw_mn mn vss {0.15f*wire}
 * Falling-edge TSPC flop, q = not d taken when clk falls
 .subckt mmd_fall d clk q vdd vss
 Np1 x d vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nn1 x d k1 vss nmos_lvt l=20n nfin=1 $ minimum
-Nc1 k1 clk vss vss nmos_lvt l=20n nfin=1 $ clocked pull-down
+Nc1 x clk k1 vss nmos_lvt l=20n nfin=1 $ clocked pull-down, next to x
+Nn1 k1 d vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nc2 k2 clk vdd vdd pmos_lvt l=20n nfin=2 $ two pmos in series
 Np2 y x k2 vdd pmos_lvt l=20n nfin=2 $ two pmos in series
 Nd2 y clk vss vss nmos_lvt l=20n nfin=1 $ predischarge
