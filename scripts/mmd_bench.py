@@ -217,6 +217,11 @@ Rcn outn_src outn {{300*rscale}}
 Cw_outp outp 0 {{1f*wire}}
 Cw_outn outn 0 {{1f*wire}}
 
+* The ring's output node carries gates of its next cell (20 fF stands in). With 1 fF alone the
+* node is far stiffer than the ring's, and the step collapsed in mid-run at ff.
+Cring_p outp 0 20f
+Cring_n outn 0 20f
+
 * buffer tail gate, at the bias block's level and through its output resistor
 Vibuf ibuf_src 0 {ibuf:.4f}
 Ribuf ibuf_src ibuf {{20k*rscale}}
