@@ -1,102 +1,146 @@
 * Ring oscillator range, band overlap and Kvco
 
-* supply, reference current and control voltage
+* supplies, reference current and control voltage
 Vdd vdd 0 {vdd}
+Vdd_div vdd_div 0 {vdd}
 Iref 0 iref 10u
 Rref iref 0 1meg
 Vctrl vctrl_src 0 0.2
 Rctrl vctrl_src vctrl 300
 
-* band bits
-Vb0 b0_src 0 0
-Vb1 b1_src 0 0
-Vb2 b2_src 0 0
-Vb3 b3_src 0 0
-Vb4 b4_src 0 0
-Rb0 b0_src b0 300
-Rb1 b1_src b1 300
-Rb2 b2_src b2 300
-Rb3 b3_src b3 300
-Rb4 b4_src b4 300
+* Band bits and logic levels through source resistors. The kit's inverter cells of
+* the logic's input pairs end ring runs in "timestep too small", like the flip-flops.
+Vb0 l_b0_src 0 0
+Vb1 l_b1_src 0 0
+Vb2 l_b2_src 0 0
+Vb3 l_b3_src 0 0
+Vb4 l_b4_src 0 0
+Rb0 l_b0_src b0 300
+Rb1 l_b1_src b1 300
+Rb2 l_b2_src b2 300
+Rb3 l_b3_src b3 300
+Rb4 l_b4_src b4 300
+Vp_low l_low_src 0 0
+Rp_low l_low_src l_low 300
+Rpre0 l_low pre0 1k
+Rpre1 l_low pre1 1k
 
-* bias with its other outputs into diode-like loads
-Xbias iref 0 0 icp ivco ibuf idtc vpre vdd 0 bias
-Vcp_load vdd icp 0.3
-Vdtc_load vdd idtc 0.3
+* bias, with the pump's and the DTC's bias diodes on icp and idtc
+Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Ncp_en cp_en 0 vdd vdd pmos_lvt l=20n nfin=10
+Ncp_sw cp_s 0 cp_en vdd pmos_lvt l=20n nfin=10
+Ncp_diode icp icp cp_s vdd pmos_lvt l=100n nfin=10
+Ndtc_diode idtc idtc vdd vdd pmos_lvt l=44n nfin=2
+Cw_cp_en cp_en 0 {0.15f*wire}
+Cw_cp_s cp_s 0 {0.15f*wire}
 
-* ring
+* ring and its two buffers
 Xvco vctrl b0 b1 b2 b3 b4 ivco outp outn vdd 0 vco
-Cw_ivco ivco 0 {0.6f*wire}
+Xbuf_mmd outp outn ibuf clk vdd 0 cml2cmos
+Xbuf_out outp outn ibuf out vdd 0 cml2cmos
+
+* Clock pins of the divider (three flops and an inverter, 24 fins) and of the
+* prescaler (one flop, 8 fins) as transistors. The flops themselves run in
+* vco_prescaler.sp, because with them the sweep's 6 ps steps end in "timestep too small".
+Nmmd_pin_p clk_pin clk vdd_div vdd_div pmos_lvt l=20n nfin=12
+Nmmd_pin_n clk_pin clk 0 0 nmos_lvt l=20n nfin=12
+Npre_pin_p out_pin out vdd_div vdd_div pmos_lvt l=20n nfin=4
+Npre_pin_n out_pin out 0 0 nmos_lvt l=20n nfin=4
+Cw_clk_pin clk_pin 0 {0.15f*wire}
+Cw_out_pin out_pin 0 {0.15f*wire}
+
+* wires between blocks
+Cw_outp outp 0 {1f*wire}
+Cw_outn outn 0 {1f*wire}
+Cw_clk clk 0 {0.6f*wire}
+Cw_out out 0 {0.6f*wire}
 Cw_vctrl vctrl 0 {0.6f*wire}
-
-* two buffers, one to the divider clock pin and one to the prescaler
-Xbuf_mmd outp outn ibuf clk_mmd vdd 0 cml2cmos
-Xbuf_pre outp outn ibuf clk_pre vdd 0 cml2cmos
-Cmmd_pin clk_mmd 0 2f
-* The prescaler runs in vco_prescaler.sp, since its switching needs steps of 2 ps.
-* Its input pin is stood in by a capacitor here; it loads only the buffer's output, not the ring.
-Cpre_in clk_pre 0 1f
-Cw_outp outp 0 {0.6f*wire}
-Cw_outn outn 0 {0.6f*wire}
+Cw_ivco ivco 0 {0.6f*wire}
 Cw_ibuf ibuf 0 {0.6f*wire}
-Cw_clk_mmd clk_mmd 0 {0.6f*wire}
-Cw_clk_pre clk_pre 0 {0.6f*wire}
+Cw_icp icp 0 {0.6f*wire}
+Cw_idtc idtc 0 {0.6f*wire}
+Cw_vpre vpre 0 {0.6f*wire}
+Cw_b0 b0 0 {0.6f*wire}
+Cw_b1 b1 0 {0.6f*wire}
+Cw_b2 b2 0 {0.6f*wire}
+Cw_b3 b3 0 {0.6f*wire}
+Cw_b4 b4 0 {0.6f*wire}
+Cw_pre0 pre0 0 {0.6f*wire}
+Cw_pre1 pre1 0 {0.6f*wire}
 
+* Kick the ring at its outputs. The kick's offset stays on the buffers' 8 ns coupling
+* capacitors for this whole run, which matters to the buffers' outputs only.
 .ic v(outp)={vdd} v(outn)={vdd-0.3}
 .options method=trap
 .save v(outp) v(outn) v(vdd) i(vdd)
 
 .control
+let vd = @vdd[dc]
 let flo = vector(32)
 let fhi = vector(32)
 let fails = vector(2)
+let speed = 0.8
+let fnow = vector(2)
+let bits = vector(5)
 
-* sweep every band at both ends of the window
+* Sweep every band at both ends of the window. Cycles 2 to 5 read about 0.3 %
+* fast against the settled ring, and each run's length follows the last one.
+* Steps are held to 2 ps, because at 3 to 6 ps runs of this deck stop at random
+* with "timestep too small" (reported at iref).
 let band = 0
 while band < 32
   let k = 0
   while k < 5
-    let bitv = 0.7*(floor(band/(2^k)) - 2*floor(band/(2^(k+1))))
-    if k = 0
-      alter vb0 dc = bitv
-    end
-    if k = 1
-      alter vb1 dc = bitv
-    end
-    if k = 2
-      alter vb2 dc = bitv
-    end
-    if k = 3
-      alter vb3 dc = bitv
-    end
-    if k = 4
-      alter vb4 dc = bitv
-    end
+    let bits[k] = vd*(floor(band/(2^k)) - 2*floor(band/(2^(k+1))))
     let k = k + 1
   end
+  let bit0 = bits[0]
+  let bit1 = bits[1]
+  let bit2 = bits[2]
+  let bit3 = bits[3]
+  let bit4 = bits[4]
+  alter vb0 dc = bit0
+  alter vb1 dc = bit1
+  alter vb2 dc = bit2
+  alter vb3 dc = bit3
+  alter vb4 dc = bit4
   let side = 0
   while side < 2
     let vc = 0.2 + 0.25*side
     alter vctrl dc = vc
-    let fest = 1.5 + 0.14*band
-    let tstep = 1/(50*fest*1e9)
-    if tstep > 3p
-      let tstep = 3p
-    end
-    let tstop = 0.3n + 6/(fest*1e9)
-    tran $&tstep $&tstop 0 $&tstep
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(outp)=v(outn) rise=2
-    meas tran tb when v(outp)=v(outn) rise=5
-    let f = 0
-    if ta > 0
-      if tb > ta
-        let f = 3/(tb - ta)/1e9
+    let fest = speed*(1.4 + 0.155*band + 0.2*side)*1e9
+    let tries = 0
+    let fnow[0] = 0
+    while tries < 2
+      let tstep = 1/(50*fest)
+      if tstep > 2p
+        let tstep = 2p
+      end
+      let tstop = 0.1n + 5.8/fest
+      tran $&tstep $&tstop 0 $&tstep
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(outp)=v(outn) rise=2
+      meas tran tb when v(outp)=v(outn) rise=5
+      if ta > 0
+        if tb > ta
+          let fnow[0] = 3/(tb - ta)/1e9
+        end
+      end
+      destroy
+      if fnow[0] > 0
+        let tries = 2
+      else
+        let fest = fest/2
+        let tries = tries + 1
       end
     end
+    let f = fnow[0]
     if f = 0
       let fails[0] = fails[0] + 1
+    end
+    if f > 0
+      let speed = f/(1.4 + 0.155*band + 0.2*side)
     end
     if side = 0
       let flo[band] = f
@@ -104,7 +148,6 @@ while band < 32
       let fhi[band] = f
     end
     echo band $&band vctrl $&vc f_GHz $&f
-    destroy
     let side = side + 1
   end
   let band = band + 1
@@ -112,8 +155,6 @@ end
 
 * least overlap of adjacent bands
 let ovmin = 1
-let best = 0
-let bestdist = 100
 let band = 0
 while band < 31
   let span0 = fhi[band] - flo[band]
@@ -128,6 +169,10 @@ while band < 31
   end
   let band = band + 1
 end
+
+* band nearest 4.8 GHz at mid window
+let best = 0
+let bestdist = 100
 let band = 0
 while band < 32
   let dist = abs((flo[band] + fhi[band])/2 - 4.8)
@@ -138,27 +183,22 @@ while band < 32
   let band = band + 1
 end
 
-* Kvco over three thirds of the window in the band nearest 4.8 GHz
+* Kvco over three thirds of the window in that band
 let k = 0
 while k < 5
-  let bitv = 0.7*(floor(best/(2^k)) - 2*floor(best/(2^(k+1))))
-  if k = 0
-    alter vb0 dc = bitv
-  end
-  if k = 1
-    alter vb1 dc = bitv
-  end
-  if k = 2
-    alter vb2 dc = bitv
-  end
-  if k = 3
-    alter vb3 dc = bitv
-  end
-  if k = 4
-    alter vb4 dc = bitv
-  end
+  let bits[k] = vd*(floor(best/(2^k)) - 2*floor(best/(2^(k+1))))
   let k = k + 1
 end
+let bit0 = bits[0]
+let bit1 = bits[1]
+let bit2 = bits[2]
+let bit3 = bits[3]
+let bit4 = bits[4]
+alter vb0 dc = bit0
+alter vb1 dc = bit1
+alter vb2 dc = bit2
+alter vb3 dc = bit3
+alter vb4 dc = bit4
 let fk = vector(4)
 let fk[0] = flo[best]
 let fk[3] = fhi[best]
@@ -167,12 +207,12 @@ let j = 1
 while j < 3
   let vc = 0.2 + 0.25*j/3
   alter vctrl dc = vc
-  let fest = 1.5 + 0.14*best
-  let tstep = 1/(50*fest*1e9)
-  if tstep > 3p
-    let tstep = 3p
+  let fest = (fk[0] + (fk[3] - fk[0])*j/3)*1e9
+  let tstep = 1/(50*fest)
+  if tstep > 2p
+    let tstep = 2p
   end
-  let tstop = 0.3n + 6/(fest*1e9)
+  let tstop = 0.1n + 5.8/fest
   tran $&tstep $&tstop 0 $&tstep
   let ta = -1
   let tb = -1
@@ -189,9 +229,11 @@ while j < 3
   end
   let fk[j] = f
   if j = 2
-    let psup = -i(vdd)*v(vdd)
-    meas tran pavg avg psup from=$&ta to=$&tb
-    let pwr[0] = pavg
+    if f > 0
+      let psup = -i(vdd)*v(vdd)
+      meas tran pavg avg psup from=$&ta to=$&tb
+      let pwr[0] = pavg
+    end
   end
   echo band $&best vctrl $&vc f_GHz $&f
   destroy

@@ -39,7 +39,7 @@ def main():
     decks = [pathlib.Path(name) for name in sys.argv[1:]]
     if not decks or not all(deck.exists() for deck in decks):
         sys.exit("usage: deck_bench.py DECK [DECK ...], each an existing file")
-    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/decks"))
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/decks")).resolve()
     print(f"decks: {', '.join(deck.name for deck in decks)} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
         results = list(pool.map(lambda deck: run(deck, base), decks))
