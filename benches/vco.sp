@@ -83,8 +83,9 @@ let speed = 0.8
 let fnow = vector(2)
 let bits = vector(5)
 
-* Sweep every band at both ends of the window. Cycles 2 to 5 read about 0.3 %
-* fast against the settled ring, and each run's length follows the last one.
+* Sweep every band at both ends of the window. The kicked ring runs about 3 % fast
+* over its first nanosecond at band 31, so three cycles are counted from 1.5 ns.
+* Each run's length follows the last one.
 * Steps are held to 2 ps, because at 3 to 6 ps runs of this deck stop at random
 * with "timestep too small" (reported at iref).
 let band = 0
@@ -116,12 +117,12 @@ while band < 32
       if tstep > 2p
         let tstep = 2p
       end
-      let tstop = 0.1n + 5.8/fest
+      let tstop = 1.5n + 4.5/fest
       tran $&tstep $&tstop 0 $&tstep
       let ta = -1
       let tb = -1
-      meas tran ta when v(outp)=v(outn) rise=2
-      meas tran tb when v(outp)=v(outn) rise=5
+      meas tran ta when v(outp)=v(outn) rise=1 td=1.5n
+      meas tran tb when v(outp)=v(outn) rise=4 td=1.5n
       if ta > 0
         if tb > ta
           let fnow[0] = 3/(tb - ta)/1e9
@@ -212,12 +213,12 @@ while j < 3
   if tstep > 2p
     let tstep = 2p
   end
-  let tstop = 0.1n + 5.8/fest
+  let tstop = 1.5n + 4.5/fest
   tran $&tstep $&tstop 0 $&tstep
   let ta = -1
   let tb = -1
-  meas tran ta when v(outp)=v(outn) rise=2
-  meas tran tb when v(outp)=v(outn) rise=5
+  meas tran ta when v(outp)=v(outn) rise=1 td=1.5n
+  meas tran tb when v(outp)=v(outn) rise=4 td=1.5n
   let f = 0
   if ta > 0
     if tb > ta

@@ -10,14 +10,13 @@ R2 vdd outp {2k*rscale}
 
 * AC coupling into self-biased inverters, so the slicing point sits at
 * each inverter's own threshold at every corner
-* The coupling time constant is 8 ns (5.1 ns at ff), so the input droops less
-* than 0.04 V over a half period at the ring's lowest frequency (about 1 GHz).
-* Kick a ring that drives this buffer inside the ring, with its outputs balanced
-* at the operating point, because an offset stored on C1 and C2 lasts several ns.
-C1 outp ina {20f*cscale}
-C2 outn inb {20f*cscale}
-R3 ina sa {400k*rscale}
-R4 inb sb {400k*rscale}
+* The coupling time constant is 0.5 ns (0.32 ns at ff), which droops at the ring's
+* lowest bands. With 5 to 8 ns (20 fF with 400 kohm, or 100 fF with 50 kohm) the
+* vco bench's runs at ff stop with "timestep too small" as the output diverges.
+C1 outp ina {10f*cscale}
+C2 outn inb {10f*cscale}
+R3 ina sa {50k*rscale}
+R4 inb sb {50k*rscale}
 Npa sa ina vdd vdd pmos_lvt l=20n nfin=2 $ gain stage, modest crowbar current
 Nna sa ina vss vss nmos_lvt l=20n nfin=2 $ gain stage, modest crowbar current
 Npb sb inb vdd vdd pmos_lvt l=20n nfin=2 $ twin keeps the pair loads equal
