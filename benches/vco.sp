@@ -1,32 +1,26 @@
 * Ring oscillator range, band overlap and Kvco
 
-* supplies, reference current and control voltage
+* supply, reference current and control voltage
 Vdd vdd 0 {vdd}
-Vdd_div vdd_div 0 {vdd}
 Iref 0 iref 10u
 Rref iref 0 1meg
 Vctrl vctrl_src 0 0.2
 Rctrl vctrl_src vctrl 300
 
-* Band bits and logic levels through source resistors. The kit's inverter cells of
-* the logic's input pairs end ring runs in "timestep too small", like the flip-flops.
-Vb0 l_b0_src 0 0
-Vb1 l_b1_src 0 0
-Vb2 l_b2_src 0 0
-Vb3 l_b3_src 0 0
-Vb4 l_b4_src 0 0
-Rb0 l_b0_src b0 300
-Rb1 l_b1_src b1 300
-Rb2 l_b2_src b2 300
-Rb3 l_b3_src b3 300
-Rb4 l_b4_src b4 300
-Vp_low l_low_src 0 0
-Rp_low l_low_src l_low 300
-Rpre0 l_low pre0 1k
-Rpre1 l_low pre1 1k
+* band bits
+Vb0 b0_src 0 0
+Vb1 b1_src 0 0
+Vb2 b2_src 0 0
+Vb3 b3_src 0 0
+Vb4 b4_src 0 0
+Rb0 b0_src b0 300
+Rb1 b1_src b1 300
+Rb2 b2_src b2 300
+Rb3 b3_src b3 300
+Rb4 b4_src b4 300
 
 * bias, with the pump's and the DTC's bias diodes on icp and idtc
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref 0 0 icp ivco ibuf idtc vpre vdd 0 bias
 Ncp_en cp_en 0 vdd vdd pmos_lvt l=20n nfin=10
 Ncp_sw cp_s 0 cp_en vdd pmos_lvt l=20n nfin=10
 Ncp_diode icp icp cp_s vdd pmos_lvt l=100n nfin=10
@@ -34,42 +28,30 @@ Ndtc_diode idtc idtc vdd vdd pmos_lvt l=44n nfin=2
 Cw_cp_en cp_en 0 {0.15f*wire}
 Cw_cp_s cp_s 0 {0.15f*wire}
 
-* ring and its two buffers
+* ring
 Xvco vctrl b0 b1 b2 b3 b4 ivco outp outn vdd 0 vco
-Xbuf_mmd outp outn ibuf clk vdd 0 cml2cmos
-Xbuf_out outp outn ibuf out vdd 0 cml2cmos
-
-* Clock pins of the divider (three flops and an inverter, 24 fins) and of the
-* prescaler (one flop, 8 fins) as transistors. The flops themselves run in
-* vco_prescaler.sp, because with them the sweep's 6 ps steps end in "timestep too small".
-Nmmd_pin_p clk_pin clk vdd_div vdd_div pmos_lvt l=20n nfin=12
-Nmmd_pin_n clk_pin clk 0 0 nmos_lvt l=20n nfin=12
-Npre_pin_p out_pin out vdd_div vdd_div pmos_lvt l=20n nfin=4
-Npre_pin_n out_pin out 0 0 nmos_lvt l=20n nfin=4
-Cw_clk_pin clk_pin 0 {0.15f*wire}
-Cw_out_pin out_pin 0 {0.15f*wire}
-
-* wires between blocks
-Cw_outp outp 0 {1f*wire}
-Cw_outn outn 0 {1f*wire}
-Cw_clk clk 0 {0.6f*wire}
-Cw_out out 0 {0.6f*wire}
-Cw_vctrl vctrl 0 {0.6f*wire}
 Cw_ivco ivco 0 {0.6f*wire}
-Cw_ibuf ibuf 0 {0.6f*wire}
-Cw_icp icp 0 {0.6f*wire}
-Cw_idtc idtc 0 {0.6f*wire}
-Cw_vpre vpre 0 {0.6f*wire}
-Cw_b0 b0 0 {0.6f*wire}
-Cw_b1 b1 0 {0.6f*wire}
-Cw_b2 b2 0 {0.6f*wire}
-Cw_b3 b3 0 {0.6f*wire}
-Cw_b4 b4 0 {0.6f*wire}
-Cw_pre0 pre0 0 {0.6f*wire}
-Cw_pre1 pre1 0 {0.6f*wire}
+Cw_vctrl vctrl 0 {0.6f*wire}
 
-* Kick the ring at its outputs. The kick's offset stays on the buffers' 8 ns coupling
-* capacitors for this whole run, which matters to the buffers' outputs only.
+* Two buffers, into the clock pins of the divider (three flip-flops and an inverter,
+* 24 fins) and of the prescaler (one flip-flop, 8 fins) as transistors. The divider
+* and prescaler themselves run in vco_prescaler.sp, because with their flip-flops
+* this sweep's runs stop with "timestep too small".
+Xbuf_mmd outp outn ibuf clk_mmd vdd 0 cml2cmos
+Xbuf_pre outp outn ibuf clk_pre vdd 0 cml2cmos
+Nmmd_pin_p clk_pin clk_mmd vdd vdd pmos_lvt l=20n nfin=12
+Nmmd_pin_n clk_pin clk_mmd 0 0 nmos_lvt l=20n nfin=12
+Cw_clk_pin clk_pin 0 {0.15f*wire}
+Npre_pin_p pre_pin clk_pre vdd vdd pmos_lvt l=20n nfin=4
+Npre_pin_n pre_pin clk_pre 0 0 nmos_lvt l=20n nfin=4
+Cw_pre_pin pre_pin 0 {0.15f*wire}
+Cw_outp outp 0 {0.6f*wire}
+Cw_outn outn 0 {0.6f*wire}
+Cw_ibuf ibuf 0 {0.6f*wire}
+Cw_clk_mmd clk_mmd 0 {0.6f*wire}
+Cw_clk_pre clk_pre 0 {0.6f*wire}
+
+* kick the ring at its outputs
 .ic v(outp)={vdd} v(outn)={vdd-0.3}
 .options method=trap
 .save v(outp) v(outn) v(vdd) i(vdd)
@@ -86,8 +68,9 @@ let bits = vector(5)
 * Sweep every band at both ends of the window. The kicked ring runs about 3 % fast
 * over its first nanosecond at band 31, so three cycles are counted from 1.5 ns.
 * Each run's length follows the last one.
-* Steps are held to 2 ps, because at 3 to 6 ps runs of this deck stop at random
-* with "timestep too small" (reported at iref).
+* Steps are held to 2 ps, because at 3 to 6 ps runs stopped at random with
+* "timestep too small" (reported at iref). At -40 C runs stop so even at 2 ps, so a
+* run that ends early is repeated up to twice, longer and at 1.7 and 1.4 ps.
 let band = 0
 while band < 32
   let k = 0
@@ -112,10 +95,10 @@ while band < 32
     let fest = speed*(1.4 + 0.155*band + 0.2*side)*1e9
     let tries = 0
     let fnow[0] = 0
-    while tries < 2
+    while tries < 3
       let tstep = 1/(50*fest)
-      if tstep > 2p
-        let tstep = 2p
+      if tstep > 2p*(1 - 0.15*tries)
+        let tstep = 2p*(1 - 0.15*tries)
       end
       let tstop = 1.5n + 4.5/fest
       tran $&tstep $&tstop 0 $&tstep
@@ -130,9 +113,9 @@ while band < 32
       end
       destroy
       if fnow[0] > 0
-        let tries = 2
+        let tries = 3
       else
-        let fest = fest/2
+        let fest = fest*0.75
         let tries = tries + 1
       end
     end
@@ -209,35 +192,43 @@ while j < 3
   let vc = 0.2 + 0.25*j/3
   alter vctrl dc = vc
   let fest = (fk[0] + (fk[3] - fk[0])*j/3)*1e9
-  let tstep = 1/(50*fest)
-  if tstep > 2p
-    let tstep = 2p
-  end
-  let tstop = 1.5n + 4.5/fest
-  tran $&tstep $&tstop 0 $&tstep
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(outp)=v(outn) rise=1 td=1.5n
-  meas tran tb when v(outp)=v(outn) rise=4 td=1.5n
-  let f = 0
-  if ta > 0
-    if tb > ta
-      let f = 3/(tb - ta)/1e9
+  let tries = 0
+  let fnow[0] = 0
+  while tries < 3
+    let tstep = 1/(50*fest)
+    if tstep > 2p*(1 - 0.15*tries)
+      let tstep = 2p*(1 - 0.15*tries)
+    end
+    let tstop = 1.5n + 4.5/fest
+    tran $&tstep $&tstop 0 $&tstep
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(outp)=v(outn) rise=1 td=1.5n
+    meas tran tb when v(outp)=v(outn) rise=4 td=1.5n
+    if ta > 0
+      if tb > ta
+        let fnow[0] = 3/(tb - ta)/1e9
+        if j = 2
+          let psup = -i(vdd)*v(vdd)
+          meas tran pavg avg psup from=$&ta to=$&tb
+          let pwr[0] = pavg
+        end
+      end
+    end
+    destroy
+    if fnow[0] > 0
+      let tries = 3
+    else
+      let fest = fest*0.75
+      let tries = tries + 1
     end
   end
+  let f = fnow[0]
   if f = 0
     let fails[0] = fails[0] + 1
   end
   let fk[j] = f
-  if j = 2
-    if f > 0
-      let psup = -i(vdd)*v(vdd)
-      meas tran pavg avg psup from=$&ta to=$&tb
-      let pwr[0] = pavg
-    end
-  end
   echo band $&best vctrl $&vc f_GHz $&f
-  destroy
   let j = j + 1
 end
 
