@@ -18,7 +18,7 @@ build:
 
 # Closed loop at one corner, with its figures
 loop:
-	signoff sim benches/loop.toml loop --corner $(CORNER)
+	signoff sim signoff/gladyn.toml loop --corner $(CORNER)
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build
