@@ -66,8 +66,8 @@ CHECK_STOP = 5.0e-9       # the check also needs the divider's first edge, near 
 
 # Transient settings
 # A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
-BLOCK_OPTIONS = ".options method=trap klu"
-LOOP_OPTIONS = f".options method=trap klu trtol={XTRTOL}"
+BLOCK_OPTIONS = ".options method=trap"
+LOOP_OPTIONS = f".options method=trap trtol={XTRTOL}"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
