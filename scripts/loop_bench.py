@@ -68,6 +68,10 @@ CHECK_STOP = 5.0e-9       # the check also needs the divider's first edge, near 
 # A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
 BLOCK_OPTIONS = ".options method=trap"
 LOOP_OPTIONS = f".options method=trap trtol={XTRTOL}"
+# A 10 Gohm shunt on every node gives the TSPC divider's dynamic nodes a DC path, without which the
+# operating point of the ring with its divider gives NaN at tt and ff. Only the operating points
+# carry it, and every run that starts from one of them starts from the same kind.
+OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e10"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
@@ -394,7 +398,7 @@ def initial_conditions(nodes):
 
 
 def operating_point(setup, pool, name, body):
-    folder = pool.submit(setup.run, name, f"operating point {name}", body + OP_CONTROL).result()
+    folder = pool.submit(setup.run, name, f"operating point {name}", body + OP_CONTROL, options=OP_OPTIONS).result()
     return read_op(folder)
 
 
@@ -403,7 +407,8 @@ FRONT_NETS = ["ref", "ref_drive", "vctrl", "fld", "early", "iref"]
 
 def band_run(setup, band):
     name = f"band{band:02d}"
-    start = setup.run(f"{name}_start", f"operating point {name}", band_body(setup, band, MID_CONTROL) + OP_CONTROL)
+    start = setup.run(f"{name}_start", f"operating point {name}", band_body(setup, band, MID_CONTROL) + OP_CONTROL,
+                      options=OP_OPTIONS)
     return setup.run(name, f"ring band {band}", band_deck(setup, band, MID_CONTROL, read_op(start)))
 
 
@@ -441,7 +446,8 @@ def search_band(setup, pool):
 
 def ring_start(setup, name, band, vctrl):
     """Operating point of the ring side with vctrl held, the start of its runs."""
-    folder = setup.run(f"{name}_start", f"operating point {name}", ring_body(setup, band, vctrl) + OP_CONTROL)
+    folder = setup.run(f"{name}_start", f"operating point {name}", ring_body(setup, band, vctrl) + OP_CONTROL,
+                       options=OP_OPTIONS)
     return read_op(folder)
 
 
