@@ -108,3 +108,123 @@ Second review
      - moderate
      - A thermometer DAC of 31 equal units, and the mismatch bench reporting the least band overlap over its seeds.
      - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, schematic). The thermometer DAC and the mismatch bench are not built, listed in signoff/pending.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, benches, loop bench and sign-off wiring, with a clean-clone CI run and the vco bench at four crossings. A second reading of the revised plan added R4-1 to R4-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 24 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R3-1
+     - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
+     - serious
+     - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: the settling run costs about 42 s of CPU a reference cycle at its 4 ps step and the transistor run about 50 s a nanosecond at 2 ps, so a corner costs about two core-hours (README.md, Run time, with the levers tried).
+   * - R3-2
+     - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
+     - serious
+     - The transistor run starts near lock, 4 ps late, and steps the reference 8 ps the other way after five cycles. locked also needs every error within 15 ps of the lock point, fld low throughout, and the mean charge of cycles 5 to 9 less that of cycles 0 to 4 against the step.
+     - scripts/measure.py ``locked`` and its parts, with tests: a healthy run gives 1, and a ring 0.05 % fast, a reversed pump, a miscounted cycle, an fld cycle and an unsettled settling run each give 0.
+   * - R3-3
+     - The ring was fitted on a deck whose buffers drove capacitors, and the transistor run started 1.1 % off that fit.
+     - serious
+     - Fit on synth_ring with its real bias, buffers, divider and prescaler, and check the preset by a second run, which must land within 0.02 % of 4.8 GHz.
+     - Loop bench block runs (preset check +0.0043 % at tt in the first runs of this bench). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The vco bench drives the real divider and prescaler and the bias outputs drive copies of the pump's and the DTC's bias diodes; the dtc bench takes its current from the bias block.
+   * - R3-4
+     - README and pending quoted a transistor run that no committed script made.
+     - serious
+     - Every figure comes from a committed script and names its run.
+     - README.md and signoff/pending quote the loop bench of this version.
+   * - R3-5
+     - The divider was 14 static flip-flops where TSPC 2/3 cells are asked for, and was tested only at 2.4 and 4.8 GHz.
+     - serious
+     - TSPC 2/3 cells with weak keepers where a node holds past about 0.5 ns, tested from the ring's bottom to its top.
+     - circuits/mmd.sp is TSPC throughout (232 FinFETs, was 360). The mmd bench in sign-off counts every ratio 8 to 31 at 5 % below band 0 at 0.20 V and 5 % above band 31 at 0.45 V, each measured at the corner, with rows mmd_count_low and mmd_count_high.
+   * - R3-6
+     - About 80 internal nodes of the divider's and prescaler's flip-flops carried no wire load.
+     - moderate
+     - A wire load on every internal node.
+     - tests/test_netlists.py checks that every net of every subcircuit carries at least 0.15 fF to ground, with known-answer cases in tests/cases.
+   * - R3-7
+     - The cml2cmos input is AC coupled with 0.37 ns at ff, so below 2.4 GHz its output sits near mid-rail.
+     - serious
+     - A coupling time constant of several ns, or DC coupling.
+     - Not covered yet. Couplings of 5 and 8 ns were tried and the ff runs stopped with "timestep too small", which later also stopped the 0.5 ns buffer, so the cause is not the coupling. The buffer bench runs at 0.9, 2.4 and 8 GHz into the real divider and prescaler and reaches both rails at tt; at ff it stops early. Listed in signoff/pending.
+   * - R3-8
+     - Band 0 at 0.20 V lay above 2.4 GHz at two crossings.
+     - serious
+     - Lower the band plan's bottom by about a fifth.
+     - vco bench at the corners and crossings (README.md): band 0 at 0.20 V at most 2.086 GHz, band 31 at 0.45 V at least 5.234 GHz.
+   * - R3-9
+     - The bang-bang flop's threshold sits about 3.8 ps from the lock point.
+     - serious
+     - Measure the offset at each corner, carry it into the model, and trim it if a row needs it.
+     - The loop bench prints bbpd_offset_ps (R4-2). The model and the trim are not built yet.
+   * - R3-10
+     - A stalled divider reads as fld low.
+     - serious
+     - A reference cycle with no divider edge counts as fld high.
+     - Not covered yet: lock_detect is not built.
+   * - R3-11
+     - The dapd bench holds one offset a run with ideal inputs, and no detector bench runs at ss or ff in CI.
+     - serious
+     - Stepped offsets, real driving stages, both window edges, every corner.
+     - Not covered yet. Listed in signoff/pending.
+   * - R3-12
+     - The fine stage does not track the taps at ss and ff, and INL is measured at tt only.
+     - moderate
+     - INL over codes 0 to G at three corners.
+     - Not covered yet. Listed in signoff/pending.
+   * - R3-13
+     - The dtc bench adds extra and missing edges, so one of each gives 0.
+     - moderate
+     - Judge them apart.
+     - Not covered yet. Listed in signoff/pending.
+   * - R3-14
+     - The V-to-I's output pole costs 7 to 10 degrees at the wide crossover.
+     - serious
+     - Move the gain into the mirror and measure the pole by .ac for the model.
+     - Not covered yet: the model is not built.
+   * - R3-15
+     - CI skipped the co-simulation check and passed with yosys missing.
+     - moderate
+     - Both run in CI and fail when they can't run.
+     - ``make test`` runs benches/cosim_check.sp through tests/rtl/run.sh; a missing iverilog, vvp, yosys or ngspice, a pytest run with no test or a skipped test, and a cosim log without its pass line each fail. .ci/run installs numpy and pytest into a virtual environment of the python3 on the PATH, so it works with an empty HOME.
+   * - R3-16
+     - The binary band DAC compares 16 units with 15 at the middle carry, and one of 12 seeds gave an overlap of 0.244.
+     - moderate
+     - A segmented DAC with fewer, larger devices.
+     - circuits/vco.sp: two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251). benches/vco_dac_mismatch.sp over 20 seeds at tt still gives a least overlap of 0.239 (seed 10), so the case stays open in signoff/pending; the mismatch bench is not built.
+   * - R4-1
+     - A transistor run started 8 ps off with a 16 ps step reaches -9.8 ps on a healthy loop, and a reversed pump stays inside a 10 ps window.
+     - serious
+     - Start about 4 ps off, step about 8 ps, judge the sign from the charge of the two halves, bound the errors at 15 ps.
+     - measure.py tests of the lock decision (healthy, reversed pump, ring 0.05 % fast, miscount).
+   * - R4-2
+     - The transistor run's deliberate errors hide the bang-bang flop's offset.
+     - serious
+     - The offset is the settling run's lock point against the flop's threshold from its own run, both sides of its hysteresis.
+     - The loop bench's bbpd threshold run (benches/bbpd_threshold.sp) and its figure bbpd_offset_ps.
+   * - R4-3
+     - A settling run stopped at the first 20 quiet cycles ends before wide returns low, and a transistor run beside it has no lock point.
+     - serious
+     - Stop only after 20 cycles with wide low. The transistor run follows the settling run, or runs beside it against a predicted lock point and says so.
+     - The settling run stops on a flag of its bench model two cycles after 20 cycles with wide low. The transistor run runs beside it, placed against the lock point that a six-cycle lock-point run of the same front end predicts (each cycle's error less its charge over the narrow pump current), and the loop bench prints both lock points.
+   * - R4-4
+     - The core-minute budget did not close.
+     - serious
+     - A budget from measured figures, and the freed step measured first.
+     - README.md records each bench's CPU time and the whole CI's. The freed step was measured: the cause of "timestep too small" is that ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control, and no larger step survived ten cycles.
+   * - R4-5
+     - Trap integration slows a 4.8 GHz ring by 0.03 % at 2 ps and 0.13 % at 4 ps, so a check at another step passes or fails on numerics.
+     - serious
+     - The fit and the check use exactly the transistor run's .tran line and options.
+     - scripts/loop_bench.py uses one transient function for the fit, the check and the transistor run and refuses to run otherwise; tests/test_loop_bench.py checks it.

@@ -63,7 +63,25 @@ Blocks
      - Plates held at each bit's level.
    * - mmd, prescaler
      - TSPC nodes drifted about 0.15 V in 1.5 ns at ss (125 C), and a TSPC divide-by-8 failed with a 200 MHz input.
-     - Static master-slave flip-flops in the divider and the prescaler.
+     - Static master-slave flip-flops in the prescaler. The divider is TSPC again, with weak keepers on the cells clocked by the slower cells' outputs (below).
+   * - mmd
+     - The TSPC divider's first cell divided by 1 at 1.757 GHz at tt. Its front gate had the clocked pmos at the supply side, so while clk was high the charged stack node dumped onto the dynamic node through the input pmos, and the half-discharged y pulled ab to about 0.63 V.
+     - The clocked device sits next to the dynamic node in every front gate, and y's discharge path is stronger than the output's pull-down.
+   * - mmd bench
+     - Divider runs stopped with "timestep too small" at a maximum step of 10 ps or more, and at ff also at 3.2 to 4 ps, at the clock input or the buffer's input. 20 fF on each clock source node (the gates of the ring's next cell) moved the failure but did not remove it. At ff and 4 ps the high end counted ratios 16 to 22 eight high, while the same deck at 2 ps counted every ratio right.
+     - Open. The bench caps the step at 4 ps and a 40th of the clock period; ff is listed in signoff/pending.
+   * - vco
+     - A decoder of stacked NAND and NOR gates gave NaN in the operating point at ss and -40 C with all three inputs high.
+     - Pass-gate decode with pull devices.
+   * - vco
+     - A band plan sized with ideal tail sources put band 31 at 7.5 GHz, because the ring with its real DAC runs about 20 % faster per microampere.
+     - Sized on the real ring.
+   * - vco, cml2cmos
+     - Ring decks with the divider or prescaler flip-flops or the kit's inverter cells stopped at random with "timestep too small", at ff (-40 C) about once every few ns even at 2 ps, with trap or gear and with rshunt. A buffer coupling of 5 or 8 ns was first blamed, but the 0.5 ns buffer fails the same way.
+     - Open. The vco sweep loads its buffers with transistor stand-ins of the clock pins and takes the band bits through source resistors; a run that stops early is repeated at a smaller step and accepted only if no measure failed.
+   * - dtc bench
+     - Fed from the bias block, the operating point failed at ff with every stepping method.
+     - A .nodeset of iref and idtc near the mirror's levels.
    * - mmd
      - The range extension miscounted when p4 changed (15 to 16 gave 8, 23 or 31), because the last cell ran free and p4 acted with a different latency from p0 to p3.
      - p4 registered when div rises, and the last cell held in its end-of-cycle state while p4 is 0.
@@ -121,5 +139,26 @@ Loop
      - The ring's buffers and the prescaler need a maximum step of 2 ps, as their own benches found. The run now starts from the held operating point with a 2 ps step.
    * - transistor run
      - Started at the vctrl where the fitted tuning curve gives 4.8 GHz, the ring ran at 4.853 GHz (1.1 % fast), so the phase error walked to -181 ps and fld rose in 19 of 20 cycles.
-     - Open. The tuning runs load the buffers with capacitors in place of the divider and prescaler; tuning with the real dividers is the next step.
+     - The ring has two stable oscillation states 1.13 % apart at the same bias (band 18, 0.364 V at tt): started from an operating point solved with only its outputs kicked it settles at 4.7994 GHz, started from its balanced operating point with the same kick at 4.8537 GHz, and both hold for 20 ns. The capacitors in place of the dividers move it by only 0.023 %. The fit and the preset check now start exactly as the transistor run does (the ring's own operating point, every node held, the same kick), and the check lands within 0.02 %. Which state a ring starts in on silicon is open.
+   * - settling run
+     - Every run logged 120 to 190 co-simulation events in the past, and any tighter step control stalled near 50 fs. The oscillator model's control is vctrl plus 10 V for each unit of the ratio above 19, and the ratio bits read 0 for the logic's first 20 ps, so the control sat near -190 V and the model toggled at every time point.
+     - The ratio term is clamped at 0. No event in the past is logged since.
+   * - settling run
+     - The first divider edge came 65 ps from where the bench placed it. d_osc rises where its phase passes one half, not one, and it ignores its rise and fall delays.
+     - The starting phase is (0.5 - (t + delay) f) mod 1 and the model's delays are 1 ps.
+   * - settling run, transistor run
+     - A maximum step of 10 or 20 ps ended with "timestep too small" at the first reference edge, and the whole loop failed at 3 and 4 ps. ngspice's charge tolerance (chgtol, 1e-14 C) is about a hundred times the node charges of these FinFETs, so the truncation-error control never shortens the step, the maximum step is the only accuracy control, and Newton fails after a step across a whole gate edge. With chgtol at 1e-16 the truncation error acts, but a ten-cycle settling slice then failed at 11.9 ns in a discriminator flop, and the transistor run at 10 ps failed at 0.17 ns.
+     - The settling run keeps its 4 ps step and the transistor run 2 ps. Compared with 1 ps runs these are off by 3.2 to 4.2 ps (settling) and by up to 3.1 ps after three cycles (transistor), so the 0.5 ps agreement between levers measures agreement at one step, not with the circuit.
+   * - loop bench
+     - The operating point of the ring with the TSPC divider gave NaN at tt and ff, because the divider's dynamic nodes have no DC path.
+     - The loop bench's operating points carry a 10 Gohm shunt on every node; the transients do not.
+   * - loop bench
+     - KLU failed the band runs with "out of memory" after "KLU mode cannot create a new element" for an .ic on a node with no element.
+     - The loop decks use the default sparse solver.
+   * - loop bench
+     - The preset check first ended before the divider's first edge (4.16 ns at tt), and at ss the first check missed by -0.10 % because Kvco there is 0.67 GHz/V, not 0.9.
+     - The check run lasts 5.0 ns, and a check that misses is followed by one refit and a second check.
+   * - loop bench
+     - Finding the bbpd threshold with benches/bbpd.sp costs about 13 core-minutes.
+     - benches/bbpd_threshold.sp bisects both sides of the hysteresis with two edges a transient, in about 50 s.
 

@@ -39,8 +39,8 @@ ERROR_WINDOW = 15e-12     # half of tau_AD at ff
 LOCK_POINT_CYCLES = 6     # cycles 1 to 5 of the lock-point run hold one DTC pattern at N = 19.2
 PUMP_NARROW = 2e-6 * (IP_CODE + 1)
 # Run time-outs, within the bench's own minutes in signoff/gladyn.toml
-SETTLE_MINUTES = 92
-TRANSISTOR_MINUTES = 80
+SETTLE_MINUTES = 100
+TRANSISTOR_MINUTES = 90
 PRESET_TOLERANCE = 2e-4   # 1 MHz at 4.8 GHz
 XTRTOL = int(os.environ.get("LOOP_XTRTOL", "1"))
 TRANSISTOR_FIRST_FALL = 0.25e-9
