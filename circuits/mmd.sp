@@ -84,7 +84,7 @@ Nin qb q vss vss nmos_lvt l=20n nfin=2 $ next cell clock or logic load
 Nkqp q qb vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper
 Nkqn q qb vss vss nmos_lvt l=60n nfin=1 $ weak keeper
 Nkyp y q vdd vdd pmos_lvt l=60n nfin=1 $ weak keeper
-Nkyn y q n2 vss nmos_lvt l=60n nfin=1 $ weak keeper
+Nkyn y q n2 vss nmos_lvt l=160n nfin=1 $ very weak, so y cannot fall before q at the edge
 Cw_y y vss {0.15f*wire}
 Cw_n2 n2 vss {0.15f*wire}
 Cw_n3 n3 vss {0.15f*wire}
