@@ -48,15 +48,15 @@ let run = 0
 while run < 3
   if run = 0
     let f = 0.9e9
-    set label = 0p9ghz
+    set label = at_0p9ghz
   end
   if run = 1
     let f = 2.4e9
-    set label = 2p4ghz
+    set label = at_2p4ghz
   end
   if run = 2
     let f = 8e9
-    set label = 8ghz
+    set label = at_8ghz
   end
   alterparam fin = $&f
   reset
