@@ -1,77 +1,118 @@
 * Ring band 15 to 16 step under tail DAC mismatch
 
 * unit threshold shifts per cell, all zero for the nominal ring
-.param cell1_base=0 cell1_u0=0 cell1_u1=0 cell1_seg1=0 cell1_seg2=0 cell1_seg3=0 cell1_seg4=0 cell1_seg5=0 cell1_seg6=0 cell1_seg7=0
-.param cell2_base=0 cell2_u0=0 cell2_u1=0 cell2_seg1=0 cell2_seg2=0 cell2_seg3=0 cell2_seg4=0 cell2_seg5=0 cell2_seg6=0 cell2_seg7=0
-.param cell3_base=0 cell3_u0=0 cell3_u1=0 cell3_seg1=0 cell3_seg2=0 cell3_seg3=0 cell3_seg4=0 cell3_seg5=0 cell3_seg6=0 cell3_seg7=0
-.param cell4_base=0 cell4_u0=0 cell4_u1=0 cell4_seg1=0 cell4_seg2=0 cell4_seg3=0 cell4_seg4=0 cell4_seg5=0 cell4_seg6=0 cell4_seg7=0
+.param cell1_base0=0 cell1_base1=0 cell1_base2=0 cell1_base3=0 cell1_base4=0 cell1_base5=0 cell1_base6=0 cell1_b0u0=0
+.param cell1_b1u0=0 cell1_b1u1=0 cell1_b2u0=0 cell1_b2u1=0 cell1_b2u2=0 cell1_b2u3=0 cell1_b3u0=0 cell1_b3u1=0
+.param cell1_b3u2=0 cell1_b3u3=0 cell1_b3u4=0 cell1_b3u5=0 cell1_b3u6=0 cell1_b3u7=0 cell1_b4u0=0 cell1_b4u1=0
+.param cell1_b4u2=0 cell1_b4u3=0 cell1_b4u4=0 cell1_b4u5=0 cell1_b4u6=0 cell1_b4u7=0 cell1_b4u8=0 cell1_b4u9=0
+.param cell1_b4u10=0 cell1_b4u11=0 cell1_b4u12=0 cell1_b4u13=0 cell1_b4u14=0 cell1_b4u15=0
+.param cell2_base0=0 cell2_base1=0 cell2_base2=0 cell2_base3=0 cell2_base4=0 cell2_base5=0 cell2_base6=0 cell2_b0u0=0
+.param cell2_b1u0=0 cell2_b1u1=0 cell2_b2u0=0 cell2_b2u1=0 cell2_b2u2=0 cell2_b2u3=0 cell2_b3u0=0 cell2_b3u1=0
+.param cell2_b3u2=0 cell2_b3u3=0 cell2_b3u4=0 cell2_b3u5=0 cell2_b3u6=0 cell2_b3u7=0 cell2_b4u0=0 cell2_b4u1=0
+.param cell2_b4u2=0 cell2_b4u3=0 cell2_b4u4=0 cell2_b4u5=0 cell2_b4u6=0 cell2_b4u7=0 cell2_b4u8=0 cell2_b4u9=0
+.param cell2_b4u10=0 cell2_b4u11=0 cell2_b4u12=0 cell2_b4u13=0 cell2_b4u14=0 cell2_b4u15=0
+.param cell3_base0=0 cell3_base1=0 cell3_base2=0 cell3_base3=0 cell3_base4=0 cell3_base5=0 cell3_base6=0 cell3_b0u0=0
+.param cell3_b1u0=0 cell3_b1u1=0 cell3_b2u0=0 cell3_b2u1=0 cell3_b2u2=0 cell3_b2u3=0 cell3_b3u0=0 cell3_b3u1=0
+.param cell3_b3u2=0 cell3_b3u3=0 cell3_b3u4=0 cell3_b3u5=0 cell3_b3u6=0 cell3_b3u7=0 cell3_b4u0=0 cell3_b4u1=0
+.param cell3_b4u2=0 cell3_b4u3=0 cell3_b4u4=0 cell3_b4u5=0 cell3_b4u6=0 cell3_b4u7=0 cell3_b4u8=0 cell3_b4u9=0
+.param cell3_b4u10=0 cell3_b4u11=0 cell3_b4u12=0 cell3_b4u13=0 cell3_b4u14=0 cell3_b4u15=0
+.param cell4_base0=0 cell4_base1=0 cell4_base2=0 cell4_base3=0 cell4_base4=0 cell4_base5=0 cell4_base6=0 cell4_b0u0=0
+.param cell4_b1u0=0 cell4_b1u1=0 cell4_b2u0=0 cell4_b2u1=0 cell4_b2u2=0 cell4_b2u3=0 cell4_b3u0=0 cell4_b3u1=0
+.param cell4_b3u2=0 cell4_b3u3=0 cell4_b3u4=0 cell4_b3u5=0 cell4_b3u6=0 cell4_b3u7=0 cell4_b4u0=0 cell4_b4u1=0
+.param cell4_b4u2=0 cell4_b4u3=0 cell4_b4u4=0 cell4_b4u5=0 cell4_b4u6=0 cell4_b4u7=0 cell4_b4u8=0 cell4_b4u9=0
+.param cell4_b4u10=0 cell4_b4u11=0 cell4_b4u12=0 cell4_b4u13=0 cell4_b4u14=0 cell4_b4u15=0
 
-* Tail DAC with a threshold shift on every current device. The shift is drawn at
-* 10 mV for a 16-fin unit and scaled as one over the root of the fins (Pelgrom),
-* so a 64-fin segment gets half of it. Keep this copy and the ring below in step
-* with circuits/vco.sp, because only delvtrand is added here.
-.subckt vco_dac_mm tail bias vtune b0 b1 t1 t2 t3 t4 t5 t6 t7 vss
-+ base=0 u0=0 u1=0 seg1=0 seg2=0 seg3=0 seg4=0 seg5=0 seg6=0 seg7=0
-* fixed current for band 0
-Nbase tail bias vss vss nmos_lvt l=40n nfin=72 delvtrand={base*0.471}
-* binary bits, one and two units
-Nsw0 tail b0 s0 vss nmos_lvt l=20n nfin=8
-Nu0 s0 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={u0*1}
-Nsw1 tail b1 s1 vss nmos_lvt l=20n nfin=16
-Nu1 s1 bias vss vss nmos_lvt l=40n nfin=32 delvtrand={u1*0.707}
-* seven equal segments of four units, thermometer coded
-Nsw2 tail t1 s2 vss nmos_lvt l=20n nfin=32
-Nseg1 s2 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg1*0.5}
-Nsw3 tail t2 s3 vss nmos_lvt l=20n nfin=32
-Nseg2 s3 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg2*0.5}
-Nsw4 tail t3 s4 vss nmos_lvt l=20n nfin=32
-Nseg3 s4 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg3*0.5}
-Nsw5 tail t4 s5 vss nmos_lvt l=20n nfin=32
-Nseg4 s5 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg4*0.5}
-Nsw6 tail t5 s6 vss nmos_lvt l=20n nfin=32
-Nseg5 s6 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg5*0.5}
-Nsw7 tail t6 s7 vss nmos_lvt l=20n nfin=32
-Nseg6 s7 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg6*0.5}
-Nsw8 tail t7 s8 vss nmos_lvt l=20n nfin=32
-Nseg7 s8 bias vss vss nmos_lvt l=40n nfin=64 delvtrand={seg7*0.5}
+* tail DAC with a threshold shift on every unit
+* Keep this copy and the ring below in step with circuits/vco.sp, because only delvtrand is added here.
+.subckt vco_dac_mm tail bias vtune b0 b1 b2 b3 b4 vss
++ base0=0 base1=0 base2=0 base3=0 base4=0 base5=0 base6=0 b0u0=0 b1u0=0 b1u1=0 b2u0=0 b2u1=0 b2u2=0 b2u3=0 b3u0=0 b3u1=0 b3u2=0 b3u3=0 b3u4=0
++ b3u5=0 b3u6=0 b3u7=0 b4u0=0 b4u1=0 b4u2=0 b4u3=0 b4u4=0 b4u5=0 b4u6=0 b4u7=0 b4u8=0 b4u9=0 b4u10=0 b4u11=0 b4u12=0 b4u13=0 b4u14=0 b4u15=0
+* fixed units for band 0
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base0} $ unit tail, 40 nm against flicker noise
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base1}
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base2}
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base3}
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base4}
+Nbase5 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base5}
+Nbase6 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base6}
+* bit 0
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b0u0}
+* bit 1
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=16 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b1u0}
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b1u1}
+* bit 2
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=32 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b2u0}
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b2u1}
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b2u2}
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b2u3}
+* bit 3
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=64 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u0}
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u1}
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u2}
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u3}
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u4}
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u5}
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u6}
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b3u7}
+* bit 4
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=128 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u0}
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u1}
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u2}
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u3}
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u4}
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u5}
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u6}
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u7}
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u8}
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u9}
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u10}
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u11}
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u12}
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u13}
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u14}
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b4u15}
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=84
-Cw_s0 s0 vss {0.15f*wire}
-Cw_s1 s1 vss {0.15f*wire}
-Cw_s2 s2 vss {0.15f*wire}
-Cw_s3 s3 vss {0.15f*wire}
-Cw_s4 s4 vss {0.15f*wire}
-Cw_s5 s5 vss {0.15f*wire}
-Cw_s6 s6 vss {0.15f*wire}
-Cw_s7 s7 vss {0.15f*wire}
-Cw_s8 s8 vss {0.15f*wire}
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=96 $ four times the V-to-I diode
+Cw_sw0 sw0 vss {0.15f*wire}
+Cw_sw1 sw1 vss {0.15f*wire}
+Cw_sw2 sw2 vss {0.15f*wire}
+Cw_sw3 sw3 vss {0.15f*wire}
+Cw_sw4 sw4 vss {0.15f*wire}
 .ends vco_dac_mm
 
 * ring with the shifted DACs in its four cells
 .subckt vco_mm vctrl b0 b1 b2 b3 b4 ivco outp outn vdd vss
-
-* band decode, shared by the four cells and the replica
-Xtherm b2 b3 b4 th1 th2 th3 th5 th6 th7 vdd vss vco_therm
-Cw_th1 th1 vss {0.15f*wire}
-Cw_th2 th2 vss {0.15f*wire}
-Cw_th3 th3 vss {0.15f*wire}
-Cw_th5 th5 vss {0.15f*wire}
-Cw_th6 th6 vss {0.15f*wire}
-Cw_th7 th7 vss {0.15f*wire}
 
 * ring of four cells, crossed at the last stage
 Xcell1 outn outp o1p o1n t1 vbp vdd vss vco_cell
 Xcell2 o1p o1n o2p o2n t2 vbp vdd vss vco_cell
 Xcell3 o2p o2n o3p o3n t3 vbp vdd vss vco_cell
 Xcell4 o3p o3n outp outn t4 vbp vdd vss vco_cell
-Xdac1 t1 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac_mm
-+ base={cell1_base} u0={cell1_u0} u1={cell1_u1} seg1={cell1_seg1} seg2={cell1_seg2} seg3={cell1_seg3} seg4={cell1_seg4} seg5={cell1_seg5} seg6={cell1_seg6} seg7={cell1_seg7}
-Xdac2 t2 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac_mm
-+ base={cell2_base} u0={cell2_u0} u1={cell2_u1} seg1={cell2_seg1} seg2={cell2_seg2} seg3={cell2_seg3} seg4={cell2_seg4} seg5={cell2_seg5} seg6={cell2_seg6} seg7={cell2_seg7}
-Xdac3 t3 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac_mm
-+ base={cell3_base} u0={cell3_u0} u1={cell3_u1} seg1={cell3_seg1} seg2={cell3_seg2} seg3={cell3_seg3} seg4={cell3_seg4} seg5={cell3_seg5} seg6={cell3_seg6} seg7={cell3_seg7}
-Xdac4 t4 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac_mm
-+ base={cell4_base} u0={cell4_u0} u1={cell4_u1} seg1={cell4_seg1} seg2={cell4_seg2} seg3={cell4_seg3} seg4={cell4_seg4} seg5={cell4_seg5} seg6={cell4_seg6} seg7={cell4_seg7}
+Xdac1 t1 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
++ base0={cell1_base0} base1={cell1_base1} base2={cell1_base2} base3={cell1_base3} base4={cell1_base4} base5={cell1_base5} base6={cell1_base6} b0u0={cell1_b0u0} b1u0={cell1_b1u0} b1u1={cell1_b1u1}
++ b2u0={cell1_b2u0} b2u1={cell1_b2u1} b2u2={cell1_b2u2} b2u3={cell1_b2u3} b3u0={cell1_b3u0} b3u1={cell1_b3u1} b3u2={cell1_b3u2} b3u3={cell1_b3u3} b3u4={cell1_b3u4} b3u5={cell1_b3u5}
++ b3u6={cell1_b3u6} b3u7={cell1_b3u7} b4u0={cell1_b4u0} b4u1={cell1_b4u1} b4u2={cell1_b4u2} b4u3={cell1_b4u3} b4u4={cell1_b4u4} b4u5={cell1_b4u5} b4u6={cell1_b4u6} b4u7={cell1_b4u7}
++ b4u8={cell1_b4u8} b4u9={cell1_b4u9} b4u10={cell1_b4u10} b4u11={cell1_b4u11} b4u12={cell1_b4u12} b4u13={cell1_b4u13} b4u14={cell1_b4u14} b4u15={cell1_b4u15}
+Xdac2 t2 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
++ base0={cell2_base0} base1={cell2_base1} base2={cell2_base2} base3={cell2_base3} base4={cell2_base4} base5={cell2_base5} base6={cell2_base6} b0u0={cell2_b0u0} b1u0={cell2_b1u0} b1u1={cell2_b1u1}
++ b2u0={cell2_b2u0} b2u1={cell2_b2u1} b2u2={cell2_b2u2} b2u3={cell2_b2u3} b3u0={cell2_b3u0} b3u1={cell2_b3u1} b3u2={cell2_b3u2} b3u3={cell2_b3u3} b3u4={cell2_b3u4} b3u5={cell2_b3u5}
++ b3u6={cell2_b3u6} b3u7={cell2_b3u7} b4u0={cell2_b4u0} b4u1={cell2_b4u1} b4u2={cell2_b4u2} b4u3={cell2_b4u3} b4u4={cell2_b4u4} b4u5={cell2_b4u5} b4u6={cell2_b4u6} b4u7={cell2_b4u7}
++ b4u8={cell2_b4u8} b4u9={cell2_b4u9} b4u10={cell2_b4u10} b4u11={cell2_b4u11} b4u12={cell2_b4u12} b4u13={cell2_b4u13} b4u14={cell2_b4u14} b4u15={cell2_b4u15}
+Xdac3 t3 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
++ base0={cell3_base0} base1={cell3_base1} base2={cell3_base2} base3={cell3_base3} base4={cell3_base4} base5={cell3_base5} base6={cell3_base6} b0u0={cell3_b0u0} b1u0={cell3_b1u0} b1u1={cell3_b1u1}
++ b2u0={cell3_b2u0} b2u1={cell3_b2u1} b2u2={cell3_b2u2} b2u3={cell3_b2u3} b3u0={cell3_b3u0} b3u1={cell3_b3u1} b3u2={cell3_b3u2} b3u3={cell3_b3u3} b3u4={cell3_b3u4} b3u5={cell3_b3u5}
++ b3u6={cell3_b3u6} b3u7={cell3_b3u7} b4u0={cell3_b4u0} b4u1={cell3_b4u1} b4u2={cell3_b4u2} b4u3={cell3_b4u3} b4u4={cell3_b4u4} b4u5={cell3_b4u5} b4u6={cell3_b4u6} b4u7={cell3_b4u7}
++ b4u8={cell3_b4u8} b4u9={cell3_b4u9} b4u10={cell3_b4u10} b4u11={cell3_b4u11} b4u12={cell3_b4u12} b4u13={cell3_b4u13} b4u14={cell3_b4u14} b4u15={cell3_b4u15}
+Xdac4 t4 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
++ base0={cell4_base0} base1={cell4_base1} base2={cell4_base2} base3={cell4_base3} base4={cell4_base4} base5={cell4_base5} base6={cell4_base6} b0u0={cell4_b0u0} b1u0={cell4_b1u0} b1u1={cell4_b1u1}
++ b2u0={cell4_b2u0} b2u1={cell4_b2u1} b2u2={cell4_b2u2} b2u3={cell4_b2u3} b3u0={cell4_b3u0} b3u1={cell4_b3u1} b3u2={cell4_b3u2} b3u3={cell4_b3u3} b3u4={cell4_b3u4} b3u5={cell4_b3u5}
++ b3u6={cell4_b3u6} b3u7={cell4_b3u7} b4u0={cell4_b4u0} b4u1={cell4_b4u1} b4u2={cell4_b4u2} b4u3={cell4_b4u3} b4u4={cell4_b4u4} b4u5={cell4_b4u5} b4u6={cell4_b4u6} b4u7={cell4_b4u7}
++ b4u8={cell4_b4u8} b4u9={cell4_b4u9} b4u10={cell4_b4u10} b4u11={cell4_b4u11} b4u12={cell4_b4u12} b4u13={cell4_b4u13} b4u14={cell4_b4u14} b4u15={cell4_b4u15}
 Cw_o1p o1p vss {1f*wire}
 Cw_o1n o1n vss {1f*wire}
 Cw_o2p o2p vss {1f*wire}
@@ -85,7 +126,7 @@ Cw_outn outn vss {1f*wire}
 Nrep_ld1 vbp vbp vdd vdd pmos_lvt l=160n nfin=48
 Nrep_ld2 vbp vbp vdd vdd pmos_lvt l=160n nfin=48
 Nrep_in vbp vdd rtail vss nmos_lvt l=20n nfin=48
-Xdac_rep rtail ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac_replica
+Xdac_rep rtail ivco vt b0 b1 b2 b3 b4 vss vco_dac_replica
 Cw_vbp vbp vss {0.15f*wire}
 Cw_rtail rtail vss {0.15f*wire}
 
@@ -147,7 +188,6 @@ Cw_clk_pre clk_pre 0 {0.6f*wire}
 .save v(outp) v(outn) v(vdd) i(vdd)
 
 .control
-let vd = @vdd[dc]
 let freq = vector(4)
 let early = vector(4)
 let fails = 0
@@ -156,8 +196,8 @@ let fails = 0
 let point = 0
 while point < 4
   let upper = floor(point/2)
-  let bitlow = vd*(1 - upper)
-  let bithigh = vd*upper
+  let bitlow = 0.7*(1 - upper)
+  let bithigh = 0.7*upper
   alter vb0 dc = bitlow
   alter vb1 dc = bitlow
   alter vb2 dc = bitlow

@@ -25,12 +25,12 @@ Rdiv_bot vb vss {25k*rscale}
 Nunit_ain ay va ax vss nmos_lvt l=20n nfin=64
 Runit_abias vdd ay {600k*rscale}
 Nunit_afb ax ay vdd vdd pmos_lvt l=40n nfin=24
-Runit_a ax vss {32.4k*rscale}
+Runit_a ax vss {34.2k*rscale}
 Nunit_aout ud ay vdd vdd pmos_lvt l=40n nfin=24
 Nunit_bin by vb bx vss nmos_lvt l=20n nfin=64
 Runit_bbias vdd by {600k*rscale}
 Nunit_bfb bx by vdd vdd pmos_lvt l=40n nfin=24
-Runit_b bx vss {32.4k*rscale}
+Runit_b bx vss {34.2k*rscale}
 Nunit_bout bd by vdd vdd pmos_lvt l=40n nfin=24
 Nunit_bdio bd bd vss vss nmos_lvt l=40n nfin=8
 Nunit_bsink ud bd vss vss nmos_lvt l=40n nfin=8

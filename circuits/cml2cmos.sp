@@ -10,8 +10,6 @@ R2 vdd outp {2k*rscale}
 
 * AC coupling into self-biased inverters, so the slicing point sits at
 * each inverter's own threshold at every corner
-* The coupling time constant is 0.5 ns (0.32 ns at ff), short for the ring's lowest
-* bands, where the input droops toward the trip point within a half period.
 C1 outp ina {10f*cscale}
 C2 outn inb {10f*cscale}
 R3 ina sa {50k*rscale}

@@ -9,153 +9,140 @@ Nld_pd outn outn vdd vdd pmos_lvt l=160n nfin=192
 Nld_pc outn vbp vdd vdd pmos_lvt l=160n nfin=192
 Nld_nd outp outp vdd vdd pmos_lvt l=160n nfin=192
 Nld_nc outp vbp vdd vdd pmos_lvt l=160n nfin=192
+Cw_tail tail vss {0.15f*wire}
 .ends vco_cell
 
-* Tail DAC: a fixed current, two binary bits and seven thermometer segments of
-* four units, so every carry compares at most four equal units with three.
-* A unit is 16 fins at 40 nm, against flicker noise, carrying the bias block's
-* V/R unit current of 6.2 uA.
-.subckt vco_dac tail bias vtune b0 b1 t1 t2 t3 t4 t5 t6 t7 vss
-* fixed current for band 0
-Nbase tail bias vss vss nmos_lvt l=40n nfin=72 $ 4.5 units set band 0 near 1.4 GHz at tt
-* binary bits, one and two units
-Nsw0 tail b0 s0 vss nmos_lvt l=20n nfin=8 $ half the fins of its source, for equal drop
-Nu0 s0 bias vss vss nmos_lvt l=40n nfin=16 $ one unit
-Nsw1 tail b1 s1 vss nmos_lvt l=20n nfin=16
-Nu1 s1 bias vss vss nmos_lvt l=40n nfin=32 $ two units in one device
-* seven equal segments of four units, thermometer coded
-Nsw2 tail t1 s2 vss nmos_lvt l=20n nfin=32
-Nseg1 s2 bias vss vss nmos_lvt l=40n nfin=64 $ four units in one device, mismatch of four
-Nsw3 tail t2 s3 vss nmos_lvt l=20n nfin=32
-Nseg2 s3 bias vss vss nmos_lvt l=40n nfin=64
-Nsw4 tail t3 s4 vss nmos_lvt l=20n nfin=32
-Nseg3 s4 bias vss vss nmos_lvt l=40n nfin=64
-Nsw5 tail t4 s5 vss nmos_lvt l=20n nfin=32
-Nseg4 s5 bias vss vss nmos_lvt l=40n nfin=64
-Nsw6 tail t5 s6 vss nmos_lvt l=20n nfin=32
-Nseg5 s6 bias vss vss nmos_lvt l=40n nfin=64
-Nsw7 tail t6 s7 vss nmos_lvt l=20n nfin=32
-Nseg6 s7 bias vss vss nmos_lvt l=40n nfin=64
-Nsw8 tail t7 s8 vss nmos_lvt l=20n nfin=32
-Nseg7 s8 bias vss vss nmos_lvt l=40n nfin=64
+* tail DAC, 7 fixed units plus 2^k units for bit k
+.subckt vco_dac tail bias vtune b0 b1 b2 b3 b4 vss
+* fixed units for band 0
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=16 $ unit tail, 40 nm against flicker noise
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=16
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=16
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=16
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=16
+Nbase5 tail bias vss vss nmos_lvt l=40n nfin=16
+Nbase6 tail bias vss vss nmos_lvt l=40n nfin=16
+* bit 0
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=16
+* bit 1
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=16 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=16
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=16
+* bit 2
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=32 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=16
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=16
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=16
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=16
+* bit 3
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=64 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=16
+* bit 4
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=128 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=16
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=84 $ 3.5 times the V-to-I diode, span 1.7 units
-Cw_s0 s0 vss {0.15f*wire}
-Cw_s1 s1 vss {0.15f*wire}
-Cw_s2 s2 vss {0.15f*wire}
-Cw_s3 s3 vss {0.15f*wire}
-Cw_s4 s4 vss {0.15f*wire}
-Cw_s5 s5 vss {0.15f*wire}
-Cw_s6 s6 vss {0.15f*wire}
-Cw_s7 s7 vss {0.15f*wire}
-Cw_s8 s8 vss {0.15f*wire}
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=96 $ four times the V-to-I diode
+Cw_sw0 sw0 vss {0.15f*wire}
+Cw_sw1 sw1 vss {0.15f*wire}
+Cw_sw2 sw2 vss {0.15f*wire}
+Cw_sw3 sw3 vss {0.15f*wire}
+Cw_sw4 sw4 vss {0.15f*wire}
 .ends vco_dac
 
 * replica DAC at quarter size
-.subckt vco_dac_replica tail bias vtune b0 b1 t1 t2 t3 t4 t5 t6 t7 vss
-* fixed current for band 0
-Nbase tail bias vss vss nmos_lvt l=40n nfin=18 $ every device a quarter of the cell's
-* binary bits, one and two units
-Nsw0 tail b0 s0 vss nmos_lvt l=20n nfin=2
-Nu0 s0 bias vss vss nmos_lvt l=40n nfin=4
-Nsw1 tail b1 s1 vss nmos_lvt l=20n nfin=4
-Nu1 s1 bias vss vss nmos_lvt l=40n nfin=8
-* seven equal segments of four units, thermometer coded
-Nsw2 tail t1 s2 vss nmos_lvt l=20n nfin=8
-Nseg1 s2 bias vss vss nmos_lvt l=40n nfin=16
-Nsw3 tail t2 s3 vss nmos_lvt l=20n nfin=8
-Nseg2 s3 bias vss vss nmos_lvt l=40n nfin=16
-Nsw4 tail t3 s4 vss nmos_lvt l=20n nfin=8
-Nseg3 s4 bias vss vss nmos_lvt l=40n nfin=16
-Nsw5 tail t4 s5 vss nmos_lvt l=20n nfin=8
-Nseg4 s5 bias vss vss nmos_lvt l=40n nfin=16
-Nsw6 tail t5 s6 vss nmos_lvt l=20n nfin=8
-Nseg5 s6 bias vss vss nmos_lvt l=40n nfin=16
-Nsw7 tail t6 s7 vss nmos_lvt l=20n nfin=8
-Nseg6 s7 bias vss vss nmos_lvt l=40n nfin=16
-Nsw8 tail t7 s8 vss nmos_lvt l=20n nfin=8
-Nseg7 s8 bias vss vss nmos_lvt l=40n nfin=16
+.subckt vco_dac_replica tail bias vtune b0 b1 b2 b3 b4 vss
+* fixed units for band 0
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=4 $ quarter of the cell's unit
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=4
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=4
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=4
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=4
+Nbase5 tail bias vss vss nmos_lvt l=40n nfin=4
+Nbase6 tail bias vss vss nmos_lvt l=40n nfin=4
+* bit 0
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=4 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=4
+* bit 1
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=4
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=4
+* bit 2
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=16 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=4
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=4
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=4
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=4
+* bit 3
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=32 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=4
+* bit 4
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=64 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=4
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=21
-Cw_s0 s0 vss {0.15f*wire}
-Cw_s1 s1 vss {0.15f*wire}
-Cw_s2 s2 vss {0.15f*wire}
-Cw_s3 s3 vss {0.15f*wire}
-Cw_s4 s4 vss {0.15f*wire}
-Cw_s5 s5 vss {0.15f*wire}
-Cw_s6 s6 vss {0.15f*wire}
-Cw_s7 s7 vss {0.15f*wire}
-Cw_s8 s8 vss {0.15f*wire}
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=24 $ equal to the V-to-I diode
+Cw_sw0 sw0 vss {0.15f*wire}
+Cw_sw1 sw1 vss {0.15f*wire}
+Cw_sw2 sw2 vss {0.15f*wire}
+Cw_sw3 sw3 vss {0.15f*wire}
+Cw_sw4 sw4 vss {0.15f*wire}
 .ends vco_dac_replica
 
-* thermometer decode of b4 b3 b2 into seven segment lines
-* Line k is high when the upper three bits count k or more, and line 4 is b4 itself.
-* Pass gates and pull devices, not stacked gates, because the op of stacked
-* nand and nor gates returns NaN at ss and -40 C.
-.subckt vco_therm b2 b3 b4 t1 t2 t3 t5 t6 t7 vdd vss
-* select inverters
-Ni3_p b3n b3 vdd vdd pmos_lvt l=20n nfin=2
-Ni3_n b3n b3 vss vss nmos_lvt l=20n nfin=2
-Ni4_p b4n b4 vdd vdd pmos_lvt l=20n nfin=2
-Ni4_n b4n b4 vss vss nmos_lvt l=20n nfin=2
-* b3 + b2
-Nor_n b2 b3n mor vss nmos_lvt l=20n nfin=2
-Nor_p b2 b3 mor vdd pmos_lvt l=20n nfin=2
-Nor_u mor b3n vdd vdd pmos_lvt l=20n nfin=2
-* b3 b2
-Nand_n b2 b3 mand vss nmos_lvt l=20n nfin=2
-Nand_p b2 b3n mand vdd pmos_lvt l=20n nfin=2
-Nand_d mand b3n vss vss nmos_lvt l=20n nfin=2
-* t1 t2 t3, b4 or the lower count
-Nt1_n mor b4n t1 vss nmos_lvt l=20n nfin=2
-Nt1_p mor b4 t1 vdd pmos_lvt l=20n nfin=2
-Nt1_u t1 b4n vdd vdd pmos_lvt l=20n nfin=2
-Nt2_n b3 b4n t2 vss nmos_lvt l=20n nfin=2
-Nt2_p b3 b4 t2 vdd pmos_lvt l=20n nfin=2
-Nt2_u t2 b4n vdd vdd pmos_lvt l=20n nfin=2
-Nt3_n mand b4n t3 vss nmos_lvt l=20n nfin=2
-Nt3_p mand b4 t3 vdd pmos_lvt l=20n nfin=2
-Nt3_u t3 b4n vdd vdd pmos_lvt l=20n nfin=2
-* t5 t6 t7, b4 and the lower count
-Nt5_n mor b4 t5 vss nmos_lvt l=20n nfin=2
-Nt5_p mor b4n t5 vdd pmos_lvt l=20n nfin=2
-Nt5_d t5 b4n vss vss nmos_lvt l=20n nfin=2
-Nt6_n b3 b4 t6 vss nmos_lvt l=20n nfin=2
-Nt6_p b3 b4n t6 vdd pmos_lvt l=20n nfin=2
-Nt6_d t6 b4n vss vss nmos_lvt l=20n nfin=2
-Nt7_n mand b4 t7 vss nmos_lvt l=20n nfin=2
-Nt7_p mand b4n t7 vdd pmos_lvt l=20n nfin=2
-Nt7_d t7 b4n vss vss nmos_lvt l=20n nfin=2
-Cw_b3n b3n vss {0.15f*wire}
-Cw_b4n b4n vss {0.15f*wire}
-Cw_mor mor vss {0.15f*wire}
-Cw_mand mand vss {0.15f*wire}
-.ends vco_therm
-
 .subckt vco vctrl b0 b1 b2 b3 b4 ivco outp outn vdd vss
-
-* band decode, shared by the four cells and the replica
-Xtherm b2 b3 b4 th1 th2 th3 th5 th6 th7 vdd vss vco_therm
-Cw_th1 th1 vss {0.15f*wire}
-Cw_th2 th2 vss {0.15f*wire}
-Cw_th3 th3 vss {0.15f*wire}
-Cw_th5 th5 vss {0.15f*wire}
-Cw_th6 th6 vss {0.15f*wire}
-Cw_th7 th7 vss {0.15f*wire}
 
 * ring of four cells, crossed at the last stage
 Xcell1 outn outp o1p o1n t1 vbp vdd vss vco_cell
 Xcell2 o1p o1n o2p o2n t2 vbp vdd vss vco_cell
 Xcell3 o2p o2n o3p o3n t3 vbp vdd vss vco_cell
 Xcell4 o3p o3n outp outn t4 vbp vdd vss vco_cell
-Xdac1 t1 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac
-Xdac2 t2 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac
-Xdac3 t3 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac
-Xdac4 t4 ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac
-Cw_t1 t1 vss {0.15f*wire}
-Cw_t2 t2 vss {0.15f*wire}
-Cw_t3 t3 vss {0.15f*wire}
-Cw_t4 t4 vss {0.15f*wire}
+Xdac1 t1 ivco vt b0 b1 b2 b3 b4 vss vco_dac
+Xdac2 t2 ivco vt b0 b1 b2 b3 b4 vss vco_dac
+Xdac3 t3 ivco vt b0 b1 b2 b3 b4 vss vco_dac
+Xdac4 t4 ivco vt b0 b1 b2 b3 b4 vss vco_dac
 Cw_o1p o1p vss {1f*wire}
 Cw_o1n o1n vss {1f*wire}
 Cw_o2p o2p vss {1f*wire}
@@ -169,7 +156,7 @@ Cw_outn outn vss {1f*wire}
 Nrep_ld1 vbp vbp vdd vdd pmos_lvt l=160n nfin=48
 Nrep_ld2 vbp vbp vdd vdd pmos_lvt l=160n nfin=48
 Nrep_in vbp vdd rtail vss nmos_lvt l=20n nfin=48
-Xdac_rep rtail ivco vt b0 b1 th1 th2 th3 b4 th5 th6 th7 vss vco_dac_replica
+Xdac_rep rtail ivco vt b0 b1 b2 b3 b4 vss vco_dac_replica
 Cw_vbp vbp vss {0.15f*wire}
 Cw_rtail rtail vss {0.15f*wire}
 

@@ -13,18 +13,6 @@ from spice_run import spiceinit  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|Unable to open|mismatched")
-ABORT = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error: measure .* out of interval")
-RETRIED = re.compile(r"^\s*failed_measures\s*=\s*(\S+)", re.M)
-
-
-def failures(log):
-    """Lines that fail a deck. A deck that retries aborted runs itself and prints
-    failed_measures = 0 has recovered its aborts, so those lines are not failures."""
-    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    counted = RETRIED.findall(log)
-    if counted and all(value.replace(".", "").strip("0e+-") == "" for value in counted):
-        bad = [line for line in bad if not ABORT.search(line)]
-    return bad
 
 
 def run(deck, base):
@@ -39,12 +27,8 @@ def run(deck, base):
     with open(folder / "run.log", "w") as stream:
         code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text(errors="replace")
-    bad = failures(log)
-    aborted = sum(1 for line in log.splitlines() if "simulation(s) aborted" in line)
-    if aborted and not bad:
-        print(f"decks: {deck.name}: {aborted} aborted runs, each repeated to completion", flush=True)
-    # ngspice exits 1 after any aborted run, recovered or not
-    if (code != 0 and not aborted) or bad or "bench done" not in log:
+    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if code != 0 or bad or "bench done" not in log:
         raise RuntimeError(f"{deck.name}: ngspice failed (exit {code}): {'; '.join(bad[:3]) or 'no completion line'}")
     printed = set(re.findall(r"(?m)^\s*print\s+(\w+)\s*$", deck.read_text()))
     return [line.strip() for line in log.splitlines()
@@ -55,7 +39,7 @@ def main():
     decks = [pathlib.Path(name) for name in sys.argv[1:]]
     if not decks or not all(deck.exists() for deck in decks):
         sys.exit("usage: deck_bench.py DECK [DECK ...], each an existing file")
-    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/decks")).resolve()
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/decks"))
     print(f"decks: {', '.join(deck.name for deck in decks)} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
         results = list(pool.map(lambda deck: run(deck, base), decks))
