@@ -127,7 +127,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
      - serious
      - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
-     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: the settling run costs about 42 s of CPU a reference cycle at its 4 ps step and the transistor run about 50 s a nanosecond at 2 ps, so a corner costs about two core-hours (README.md, Run time, with the levers tried).
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: at tt the bench took 5,562 core-seconds (93 core-minutes) and 64 minutes of wall time in this version's CI run, the settling run at 35 s of CPU a reference cycle (4 ps step) and the transistor run at about 34 s a nanosecond (2 ps step). At ss and ff the bench stops in its block runs (doc/failures.rst). README.md, Run time, lists the levers tried.
    * - R3-2
      - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
      - serious
@@ -137,12 +137,12 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The ring was fitted on a deck whose buffers drove capacitors, and the transistor run started 1.1 % off that fit.
      - serious
      - Fit on synth_ring with its real bias, buffers, divider and prescaler, and check the preset by a second run, which must land within 0.02 % of 4.8 GHz.
-     - Loop bench block runs (preset check +0.0043 % at tt in the first runs of this bench). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The vco bench drives the real divider and prescaler and the bias outputs drive copies of the pump's and the DTC's bias diodes; the dtc bench takes its current from the bias block.
+     - Loop bench block runs (preset check +0.0046 % at tt in this version's CI run). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The dtc bench takes its current from the bias block. The vco bench still loads its buffers with capacitors and the bias outputs with voltage sources: a version with the real divider, prescaler and bias loads stopped at ff with "timestep too small" (doc/failures.rst), so that part is open in signoff/pending.
    * - R3-4
      - README and pending quoted a transistor run that no committed script made.
      - serious
      - Every figure comes from a committed script and names its run.
-     - README.md and signoff/pending quote the loop bench of this version.
+     - README.md and signoff/pending quote the CI run of this version.
    * - R3-5
      - The divider was 14 static flip-flops where TSPC 2/3 cells are asked for, and was tested only at 2.4 and 4.8 GHz.
      - serious
@@ -157,12 +157,12 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The cml2cmos input is AC coupled with 0.37 ns at ff, so below 2.4 GHz its output sits near mid-rail.
      - serious
      - A coupling time constant of several ns, or DC coupling.
-     - Not covered yet. Couplings of 5 and 8 ns were tried and the ff runs stopped with "timestep too small", which later also stopped the 0.5 ns buffer, so the cause is not the coupling. The buffer bench runs at 0.9, 2.4 and 8 GHz into the real divider and prescaler and reaches both rails at tt; at ff it stops early. Listed in signoff/pending.
+     - Not covered yet. Couplings of 5 and 8 ns were tried and the ff runs stopped with "timestep too small", which later also stopped the 0.5 ns buffer, so the cause is not the coupling. Listed in signoff/pending.
    * - R3-8
      - Band 0 at 0.20 V lay above 2.4 GHz at two crossings.
      - serious
      - Lower the band plan's bottom by about a fifth.
-     - vco bench at the corners and crossings (README.md): band 0 at 0.20 V at most 2.086 GHz, band 31 at 0.45 V at least 5.234 GHz.
+     - Not covered yet. A lowered band plan reached band 0 at 0.20 V of at most 2.086 GHz and band 31 at 0.45 V of at least 5.234 GHz over the corners and crossings it could run, but its vco bench failed at ff (doc/failures.rst), so the landed ring stays. Listed in signoff/pending.
    * - R3-9
      - The bang-bang flop's threshold sits about 3.8 ps from the lock point.
      - serious
@@ -202,7 +202,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The binary band DAC compares 16 units with 15 at the middle carry, and one of 12 seeds gave an overlap of 0.244.
      - moderate
      - A segmented DAC with fewer, larger devices.
-     - circuits/vco.sp: two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251). benches/vco_dac_mismatch.sp over 20 seeds at tt still gives a least overlap of 0.239 (seed 10), so the case stays open in signoff/pending; the mismatch bench is not built.
+     - Not covered yet. A segmented DAC of two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251) still gave a least overlap of 0.239 over 20 seeds of the 15-to-16 carry at tt, and was not kept (R3-8). Listed in signoff/pending; the mismatch bench is not built.
    * - R4-1
      - A transistor run started 8 ps off with a 16 ps step reaches -9.8 ps on a healthy loop, and a reversed pump stays inside a 10 ps window.
      - serious

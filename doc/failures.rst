@@ -71,14 +71,11 @@ Blocks
      - Divider runs stopped with "timestep too small" at a maximum step of 10 ps or more, and at ff also at 3.2 to 4 ps, at the clock input or the buffer's input. 20 fF on each clock source node (the gates of the ring's next cell) moved the failure but did not remove it. At ff and 4 ps the high end counted ratios 16 to 22 eight high, while the same deck at 2 ps counted every ratio right.
      - Open. The bench caps the step at 4 ps and a 40th of the clock period; ff is listed in signoff/pending.
    * - vco
-     - A decoder of stacked NAND and NOR gates gave NaN in the operating point at ss and -40 C with all three inputs high.
-     - Pass-gate decode with pull devices.
-   * - vco
-     - A band plan sized with ideal tail sources put band 31 at 7.5 GHz, because the ring with its real DAC runs about 20 % faster per microampere.
-     - Sized on the real ring.
-   * - vco, cml2cmos
-     - Ring decks with the divider or prescaler flip-flops or the kit's inverter cells stopped at random with "timestep too small", at ff (-40 C) about once every few ns even at 2 ps, with trap or gear and with rshunt. A buffer coupling of 5 or 8 ns was first blamed, but the 0.5 ns buffer fails the same way.
-     - Open. The vco sweep loads its buffers with transistor stand-ins of the clock pins and takes the band bits through source resistors; a run that stops early is repeated at a smaller step and accepted only if no measure failed.
+     - A lowered band plan with a segmented DAC was built (a fixed 4.5-unit device, binary bits of 1 and 2 units and seven thermometer segments of 4 units per cell, 159 FinFETs in the ring against 251). Its first decoder of stacked NAND and NOR gates gave NaN in the operating point at ss and -40 C; a pass-gate decoder converged. Sized with ideal tail sources it put band 31 at 7.5 GHz, because the ring with its real DAC runs about 20 % faster per microampere, so it was sized on the real ring. It gave band 0 at 0.20 V at 1.396 GHz and band 31 at 0.45 V at 6.191 GHz at tt (overlap 0.319), and 2.086 GHz at the worst crossing.
+     - Not kept. Its vco bench with the real divider and prescaler stopped again and again with "timestep too small" at ff (-40 C), even at 2 ps and with gear or rshunt, and in the landed vco bench its ff overlap was 0.249, under the 0.25 row. The landed ring stays, and R3-8 and R3-16 stay open in signoff/pending.
+   * - cml2cmos
+     - Input couplings of 5 and 8 ns, for a full swing at the ring's lowest bands, stopped the vco runs at ff with "timestep too small" as the buffer output diverged; later the 0.5 ns buffer failed the same way in the same decks.
+     - Open. The buffer keeps its 0.5 ns coupling (R3-7 in signoff/pending).
    * - dtc bench
      - Fed from the bias block, the operating point failed at ff with every stepping method.
      - A .nodeset of iref and idtc near the mirror's levels.
@@ -151,7 +148,10 @@ Loop
      - The settling run keeps its 4 ps step and the transistor run 2 ps. Compared with 1 ps runs these are off by 3.2 to 4.2 ps (settling) and by up to 3.1 ps after three cycles (transistor), so the 0.5 ps agreement between levers measures agreement at one step, not with the circuit.
    * - loop bench
      - The operating point of the ring with the TSPC divider gave NaN at tt and ff, because the divider's dynamic nodes have no DC path.
-     - The loop bench's operating points carry a 10 Gohm shunt on every node; the transients do not.
+     - The loop bench's operating points carry a 10 Gohm shunt on every node; the transients do not. At ss the ring's operating point still fails with it in this version's CI run, so the loop bench gives no figure at ss. The same deck converges with a 1 Gohm shunt (checked by hand on the CI run's deck, not yet in the bench).
+   * - loop bench
+     - At ff the DTC range run's operating point failed (gmin and source stepping), so the loop bench gave no figure at ff. The dtc benches met the same failure once they were fed from the bias block, and a .nodeset of iref and idtc near the mirror's levels mended them.
+     - Open: the loop bench's DTC deck needs the same .nodeset or the operating points' shunt.
    * - loop bench
      - KLU failed the band runs with "out of memory" after "KLU mode cannot create a new element" for an .ic on a node with no element.
      - The loop decks use the default sparse solver.

@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The rows of the vco and dtc benches are the figures of `signoff run signoff/gladyn.toml` in CI at the three corners; the others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The rows of the vco, dtc, mmd and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of this version (`.ci/run` in a fresh clone with an empty HOME, 3,854 s) at the three corners; the others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -26,31 +26,37 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Least band overlap | 0.421 | 0.460 | 0.369 | at least 0.25 | vco bench |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
 | Kvco across the window (GHz/V) | 0.93 to 1.01 | 0.68 to 0.71 | 1.10 to 1.30 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
-| DTC range (ps) | 756.9 | 1047.0 | 570.1 | at least 417 | dtc bench (benches/dtc.sp) |
+| DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
+| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.759) | 0 (1.873) | not measured | 0 | mmd bench (scripts/mmd_bench.py), not met at ff: the run stops with "timestep too small" |
+| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.614) | 0 (5.695) | not measured | 0 | mmd bench, not met at ff (as above) |
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
-| Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.0 | | | 10 | `make behavioural-loop` (behavioural blocks) |
-| Settling run on the transistor front end, last 20 phase errors (ps) | 4.37 | | | 10 | loop bench settling run, outside CI |
-| Settling run, mean frequency error (kHz) | -0.8 | | | 100 | loop bench settling run, outside CI |
+| Loop locked (settling run and transistor run) | 1 | not measured | not measured | 1 | loop bench, not met at ss and ff: the bench stops in its block runs |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.53 / +56.9 | | | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Transistor run, cycles with fld high | 0 | not measured | not measured | 0 | loop bench transistor run |
+| Reference spur at 4.8 GHz (dBc) | -92.8 | not measured | not measured | at most -32 | loop bench transistor run, Kvco 0.912 GHz/V from the ring fit |
+| Power of the analog blocks at 4.8 GHz (mW) | 0.911 | | | at most 30 | loop bench transistor run, analog supply |
+| Bang-bang offset, lock point less flop threshold (ps) | 1.92 | | | | loop bench |
+| Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.37 | | | 10 | `make behavioural-loop` (behavioural blocks) |
 
-The closed loop with transistor blocks (rows lock_typical and lock) is not signed off yet. Its status is in [Closed loop](#closed-loop) below.
+The loop's rows and its status are described in [Closed loop](#closed-loop) below.
 
 ## Tools
 
-You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`).
+You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with the venv module, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`). A missing tool fails the build, the tests and CI.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make test` | What CI runs: compiles the logic, runs the measurement tests and the logic testbenches, then `signoff run` on every configuration in `signoff/`, and prints the open items |
-| `make loop` | The closed-loop bench at tt (`signoff sim signoff/gladyn.toml loop --corner tt`): block runs, settling run and transistor run, with their figures |
+| `make test` | What CI runs: compiles the logic, runs the measurement and netlist tests, the logic testbenches and the co-simulation check, then `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
 
-CI (`.ci/run`) installs numpy and pytest, checks that the machine's tools are present, and runs `make test`.
+CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the `python3` on the PATH (so it works with an empty HOME), checks that the machine's tools are present, and runs `make test`. `.ci/run build unit rtl-test` runs only those targets.
 
 ## Blocks
 
@@ -63,43 +69,67 @@ CI (`.ci/run`) installs numpy and pytest, checks that the machine's tools are pr
 | bbpd | circuits/bbpd.sp | Retiming flop, early = div before ref_dtc |
 | cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode |
 | loop_filter | circuits/loop_filter.sp | R_Z in series with C_L, C_F in parallel, a transmission gate that puts R_Z/2 across R_Z in wide mode, and the preset switches |
-| vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a 5-bit tail DAC of equal units and a degenerated V-to-I |
+| vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a 5-bit binary tail DAC of equal units and a degenerated V-to-I |
 | cml2cmos | circuits/cml2cmos.sp | Differential stage, AC coupling and inverters to rail-to-rail |
-| mmd | circuits/mmd.sp | Four 2/3 cells with the extension for ratios 8 to 31, static flip-flops; the ratio held at a divider edge sets the cycle after that edge |
+| mmd | circuits/mmd.sp | Four TSPC 2/3 cells with the extension for ratios 8 to 31, weak keepers on the cells clocked by slower cells (232 FinFETs); the ratio held at a divider edge sets the cycle after that edge |
 | prescaler | circuits/prescaler.sp | Divide by 8 with static toggle flip-flops |
 | top level | circuits/synth.sp | Every block, the wire loads between blocks, and a pair of kit inverters on every input from the logic |
 
-Because the divider takes the ratio one cycle ahead, the accumulator presents the carry that the next divider edge will take (`rtl/accumulator.sv`).
+Every net of every subcircuit carries a wire load of at least 0.15 fF, which `tests/test_netlists.py` checks. Because the divider takes the ratio one cycle ahead, the accumulator presents the carry that the next divider edge will take (`rtl/accumulator.sv`).
 
 ## Closed loop
 
-The loop bench (`scripts/loop_bench.py`) measures the blocks it needs at the corner, fits a behavioural ring and divider to them, and runs the two closed-loop decks of the plan: a 150-cycle settling run at 4.8 GHz (N = 19.2) with a 100 ps reference phase step at cycle 5, on the transistor DTC, detectors, pump, filter and bias, and a 20-cycle run with every analog block on transistors, started 5 ps off the lock point. The logic (accumulator, DTC code path and fld hold) runs in Icarus inside ngspice through d_cosim.
+The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) runs at 4.8 GHz (N = 19.2) at each corner. The logic (accumulator, DTC code path and fld hold) runs in Icarus inside ngspice through d_cosim. Its runs are these:
 
-Status at tt, from the runs of this version (schematic):
+1. Block runs. A bisection finds the band nearest 4.8 GHz at 0.325 V. The ring is fitted on synth_ring, the netlist that the transistor run instantiates (ring, bias, both buffers, divider and prescaler), and the preset is checked by a second ring run, which must land within 0.02 % of 4.8 GHz. The fit, the check and the transistor run share one .tran line and start from the same held operating point, because the ring settles into one of two oscillation states 1.13 % apart depending on its start (doc/failures.rst). One DTC run gives the gain code G, and a bisection deck (benches/bbpd_threshold.sp) gives the bang-bang flop's threshold on both sides of its hysteresis.
+2. Settling run. The DTC, detectors, pump, filter and bias are transistors, and a behavioural ring and divider are fitted at the corner. The reference steps by 100 ps at cycle 5, and the run stops two cycles after wide has been low for 20 cycles, or after 150 cycles. It has settled when the last 20 phase errors lie within 10 ps with wide low and the mean frequency lies within 100 kHz of 4.8 GHz. Its lock point is the mean of those 20 errors.
+3. Lock-point run and transistor run. Beside the settling run, a six-cycle run of the same front end predicts the lock point (each cycle's error less its pump charge over the narrow pump current), and the transistor run starts from the checked preset with every analog block on transistors, 4 ps late of that predicted lock point. Its reference steps 8 ps the other way after five cycles, and it lasts ten reference cycles.
 
-- The logic closes the loop on behavioural blocks (`make behavioural-loop`): it pulls in from a 1.9 ns start error and the 100 ps step, the last 20 phase errors lie within 2.0 ps and the mean frequency is 0.7 kHz off 4.8 GHz, with wide mode held 105 cycles.
-- The block runs of the loop bench (schematic) pick band 18 (4.767 GHz at 0.325 V), fit the ring at 0.94 GHz/V, preset vctrl to 0.364 V and G to 281.6 steps a VCO period (DTC range 756.8 ps).
-- The 150-cycle settling run on the transistor front end (DTC, detectors, pump, filter and bias, with the behavioural ring and divider fitted at tt and the co-simulated logic) locks: after the 100 ps step, fld was high in 8 cycles and wide held 73 cycles, the last 20 phase errors lie within 4.37 ps (a repeating pattern of -3.2 to -4.4 ps over the five DTC codes) and the mean frequency is 0.8 kHz below 4.8 GHz. It took 4,895 s of CPU (154,697 time points) with a 4 ps maximum step. This run was made outside sign-off with this version's decks (schematic, behavioural ring and divider).
-- A 20-cycle transistor run (schematic) was made with every analog block on transistors, started from the fitted preset (vctrl 0.3637 V, G code 18024) rather than from a finished settling run, with the reference placed to start 5 ps off (it started at -5.0 ps). The divider counted 19, 19, 19, 19, 19, 20, ... exactly as the logic commanded in all 20 cycles. The ring ran at 4.853 GHz instead of 4.8 GHz, 1.1 % above its fitted tuning curve, so the phase error walked to -181 ps by cycle 8 with fld high in 19 cycles. The pump answered with the right sign in every cycle (net charge against phase error: slope 0.19 fC/ps, correlation 0.987), pulled vctrl to 0.276 V and turned the error back to -89 ps at cycle 20, with the ring at 4.790 GHz. The analog supply drew 1.02 mW. The tuning runs load the buffers with capacitors in place of the dividers, which is the likely cause of the fit error.
+locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
-Because the bench takes about 2.5 hours a corner, it runs outside CI through `benches/loop.toml` (`make loop`), and the rows lock_typical, lock, fld_low, ref_spur and power stay open in `signoff/pending`.
+Figures of this version's CI run at tt (schematic):
+
+- Block runs (385 core-seconds): band 18 (4.8127 GHz at 0.325 V), fitted at 0.2908 and 0.3098 V with Kvco 0.912 GHz/V, preset 0.3098 V checked at 4.800218 GHz (+0.0046 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
+- Settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.53 ps (a pattern of -0.9 to +0.9 ps over the five DTC codes) and the mean frequency is 56.9 kHz above 4.8 GHz. Its lock point is -0.51 ps.
+- Lock-point run: errors of -20.0 to -15.6 ps over its six cycles gave a predicted lock point of -5.78 ps, 5.3 ps from the settling run's, so the transistor run started 1.3 to 2.2 ps late of the settling lock point rather than 4 ps.
+- Transistor run: the divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 1.27, 2.20, 1.66, 0.49 and -0.65 ps before the 8 ps reference step and -9.54 to -11.53 ps after it, fld stayed low, and the mean pump charge fell by 0.239 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -92.8 dBc, and the analog supply drew 0.911 mW.
+- At ss the ring's operating point failed in the block runs even with the 10 Gohm shunt, and at ff the DTC range run's operating point failed, so the loop bench gave no figure at either corner (signoff/pending).
+
+The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
 
 ## Run time
 
-CPU times on this machine (8 cores, schematic runs at tt; the whole CI figure is recorded after each CI run):
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores, from the CI run of this version unless a row says otherwise.
 
-| Run | CPU time |
+| Run | tt | ss | ff |
+|---|---|---|---|
+| vco bench (both decks) | 822 s | 782 s | 958 s |
+| dtc bench | 462 s | 405 s | 392 s |
+| mmd bench (two ring runs, two divider runs) | 1,159 s | 1,093 s | 324 s, stopped early |
+| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 385 s | 486 s, failed | 442 s, failed |
+| Loop bench lock-point run, six cycles | 295 s | | |
+| Loop bench transistor run, ten cycles at 2 ps (with its operating point) | 1,484 s | | |
+| Loop bench settling run, 96 cycles (with its operating point) | 3,398 s | | |
+| Loop bench, whole | 5,562 s (3,828 s wall) | | |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 12,606 s (210 core-minutes), 3,854 s wall | | |
+
+The loop bench misses its budget of about 40 core-minutes a corner. The settling run is held to its 4 ps maximum step and costs about 35 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
+
+| Lever | Effect |
 |---|---|
-| vco bench, one corner | 465 to 604 s |
-| dtc bench, one corner | about 450 s |
-| Loop bench block runs (band scan, tuning, DTC, divider delay) | about 8 minutes wall with 7 runs at once |
-| Settling run, 150 reference cycles (154,697 time points) | 4,895 s |
-| Transistor run, first 8 ns | 321 s |
-| Transistor run, 20 reference cycles (42,611 time points) | 2,917 s |
-| Whole CI run (`.ci/run` in a fresh clone, vco and dtc benches at three corners) | 405 s wall |
+| `save` of only the vectors the bench reads | about 9 % less CPU, memory from 418 to 33 MB, edges unchanged |
+| KLU in place of the sparse solver | about 5 % less CPU, edges unchanged, but it fails the runs that hold nodes by .ic, so it is not used |
+| chgtol 1e-16, xtrtol 7, 20 ps maximum step | two cycles in 109 s against 131 s, but the ten-cycle slice failed at 11.9 ns |
+| a 5, 10 or 20 ps maximum step, xmu 0.3, 1 fF or 50 fF on iref | timestep too small |
+| a step window (4 ps from each edge, 20 ps between) | no CPU saved, a quarter of the points rejected |
+| transistor run at 2.5 ps | 15 % faster, edges moved 2.8 ps, not kept |
+| transistor run at 3 ps, or chgtol 1e-16 with 10 ps | timestep too small |
+| ten transistor cycles in place of 20, block runs from about 1,350 s to about 400 s, the transistor run beside the settling run | kept |
+
+The whole CI takes about as long as the loop bench at tt, because the loop bench runs its settling run and its transistor run side by side and the other benches beside them.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the plan's review, with the test or run that covers each.
+- `doc/design_review.rst`: the findings of the plan's reviews and of the review of the first loop, with the test or run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `signoff/pending`: every row, cell and fault of the specification that is not met or not built yet.
