@@ -110,7 +110,7 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | Loop bench lock-point run, six cycles | 295 s | | |
 | Loop bench transistor run, ten cycles at 2 ps (with its operating point) | 1,484 s | | |
 | Loop bench settling run, 96 cycles (with its operating point) | 3,398 s | | |
-| Loop bench, whole | 5,562 s (3,828 s wall) | | |
+| Loop bench, whole | 5,562 s (93 core-minutes, 3,828 s wall) | | |
 | Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 12,606 s (210 core-minutes), 3,854 s wall | | |
 
 The loop bench misses its budget of about 40 core-minutes a corner. The settling run is held to its 4 ps maximum step and costs about 35 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
