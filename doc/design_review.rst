@@ -19,7 +19,7 @@ Findings
      - At N = 19.2 a DTC delay of +r VCO periods doubles the quantization error to about 167 ps instead of cancelling it, fld stays high and the gain walks to 0.
      - serious
      - The DTC delays by (1 - r) periods, code min(1023, floor((1 - r) G)), with r from the previous divider edge.
-     - tests/rtl: tb_dtc_code (every residue at six gains) and tb_accumulator (each edge early by the residue). Loop bench, outside CI: the 150-cycle settling run locks with the transistor DTC (last 20 errors within 4.37 ps at tt), and a 20-cycle transistor run at tt corrected with the right sign in every cycle (README.md). Rows lock_typical and lock are open.
+     - tests/rtl: tb_dtc_code (every residue at six gains) and tb_accumulator (each edge early by the residue). Loop bench in CI: at tt the settling run on the transistor front end settles (last 20 errors within 1.53 ps) and the ten-cycle transistor run answers the 8 ps reference step with charge against it, so row lock_typical is met. Row lock is open at ss and ff (signoff/pending).
    * - DR-2
      - At N = 9.6 a code that changes while the edge is in the tap chain gives an extra PFD edge and a 4 ns slip.
      - serious
@@ -29,7 +29,7 @@ Findings
      - With fld held two cycles the loop returns to narrow mode too early and a 100 MHz hop misses 1 us.
      - serious
      - fld_hold holds wide for 64 reference cycles after the last fld, and switches on the reference's falling edge.
-     - tests/rtl: tb_fld_hold. Loop bench: in the settling run at tt, fld was high in 8 cycles after the 100 ps step and wide held 73 cycles. Rows hop_lock and hop_speedup: not covered yet (model not built).
+     - tests/rtl: tb_fld_hold. Loop bench in CI: in the settling run at tt, fld was high in 6 cycles after the 100 ps step and wide held 69 cycles. Rows hop_lock and hop_speedup: not covered yet (model not built).
    * - DR-4
      - After a commanded hop the 8-of-64 rule declares loss of lock and a band search follows.
      - serious
@@ -38,8 +38,8 @@ Findings
    * - DR-5
      - A 125-cycle transistor run can't meet its own lock test and takes 45 to 130 minutes a corner.
      - serious
-     - A 150-cycle settling run with a behavioural ring and divider fitted at the corner, and 20 transistor cycles started in lock.
-     - Loop bench (rows lock_typical and lock), run outside CI by make loop because it takes about 2.5 hours a corner. CPU times in README.md.
+     - A settling run of at most 150 cycles with a behavioural ring and divider fitted at the corner, and transistor cycles started in lock (ten since R3-1).
+     - Loop bench in sign-off (rows lock_typical and lock): 5,562 core-seconds and 64 minutes of wall time at tt. CPU times in README.md.
    * - DR-6
      - An unfiltered 10 uA mirror to the ring gives 14 to 27 ps of jitter.
      - serious
@@ -59,7 +59,7 @@ Findings
      - A plain binary search keeps the band below the target, and a count at 0.325 V alone can't tell a reachable channel from an unreachable one.
      - serious
      - Keep the nearest band, then count it at 0.20 and 0.45 V and report failure outside that reach.
-     - Not covered yet: band_search is not built. Row prescaler_top: benches/vco_prescaler.sp gives no count error at tt, outside sign-off.
+     - Not covered yet: band_search is not built. Row prescaler_top: the vco bench gives no count error at tt, ss and ff in CI.
    * - DR-10
      - With 11 integer bits in G and a short DTC, LMS settles with clipped codes and cal_fail stays low.
      - moderate
@@ -69,12 +69,12 @@ Findings
      - A falling-edge PFD against a rising-edge bang-bang flop aligns the wrong edges and LMS walks to a rail.
      - moderate
      - Every block acts on rising edges.
-     - The pfd, dapd and bbpd benches use rising edges. The 20-cycle transistor run at tt corrected with the right sign (README.md).
+     - The pfd, dapd and bbpd benches use rising edges. The ten-cycle transistor run at tt answers the reference step with charge against it (loop bench in CI).
    * - DR-12
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md.
+     - CI time recorded in README.md: 3,854 s of wall time and 210 core-minutes for the CI run of this version.
 
 Second review
 -------------
