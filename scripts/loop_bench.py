@@ -833,23 +833,30 @@ def judge_settling(folder, vdd):
             "locked": settled}
 
 
+def cycles_near_lock(data, setup, prefix, cycles, run):
+    """Reference and divider edges, phase errors and pump charge per cycle of a run of a known length."""
+    reference, divided = loop_edges(data, setup.vdd, prefix, margin=0.1e-9)
+    if reference.size != cycles + 1:
+        raise BenchError(f"{run}: {reference.size} DTC edges for {cycles + 1} reference edges")
+    errors = measure.phase_errors(reference, divided, T_REF / 2)
+
+    # pump charge per cycle from the filter's two capacitors, before each reference edge
+    charges = measure.pump_charge(data["time"], [data["v(vctrl)"], data[f"v({prefix}{LOOP_CAP_NODE})"]],
+                                  [FILTER_CF * setup.cscale, FILTER_CL * setup.cscale], reference - 0.2e-9)
+    return reference, divided, errors, charges
+
+
 def judge_transistor(folder, setup, kvco):
     vdd = setup.vdd
     data = measure.read_wrdata(folder / "loop.dat")
-    reference, divided = loop_edges(data, vdd, "xsynth.xfront.", margin=0.1e-9)
-    if reference.size != TRANSISTOR_CYCLES + 1:
-        raise BenchError(f"transistor run: {reference.size} DTC edges for {TRANSISTOR_CYCLES + 1} reference edges")
-    errors = measure.phase_errors(reference, divided, T_REF / 2)
+    reference, divided, errors, charges = cycles_near_lock(data, setup, "xsynth.xfront.", TRANSISTOR_CYCLES,
+                                                           "transistor run")
 
     # divider edges that meet the reference edges, and the ring cycles between them
     divided = np.array([divided[np.argmin(np.abs(divided - edge))] for edge in reference])
     clock = measure.edge_times(data["time"], data["v(xsynth.xring.clk)"], vdd / 2)
     counts = measure.cycle_counts(clock, divided)
     commanded = measure.modulus_at(data["time"], probe_bits(data), divided[:-1] - 0.1e-9, vdd / 2)
-
-    # pump charge per cycle from the filter's two capacitors, before each reference edge
-    charges = measure.pump_charge(data["time"], [data["v(vctrl)"], data[f"v(xsynth.xfront.{LOOP_CAP_NODE})"]],
-                                  [FILTER_CF * setup.cscale, FILTER_CL * setup.cscale], reference - 0.2e-9)
     fld = cycle_levels(data, "v(fld)", reference, vdd)
 
     start = reference[0]
@@ -906,12 +913,7 @@ def judge_lock_point(folder, setup, first_edge):
     """Lock point predicted from a short run near lock: each cycle's error less its charge over I_P."""
     vdd = setup.vdd
     data = measure.read_wrdata(folder / "settle.dat")
-    reference, divided = loop_edges(data, vdd, "xfront.", margin=0.1e-9)
-    if reference.size != LOCK_POINT_CYCLES + 1:
-        raise BenchError(f"lock-point run: {reference.size} DTC edges for {LOCK_POINT_CYCLES + 1} reference edges")
-    errors = measure.phase_errors(reference, divided, T_REF / 2)
-    charges = measure.pump_charge(data["time"], [data["v(vctrl)"], data[f"v(xfront.{LOOP_CAP_NODE})"]],
-                                  [FILTER_CF * setup.cscale, FILTER_CL * setup.cscale], reference - 0.2e-9)
+    reference, _, errors, charges = cycles_near_lock(data, setup, "xfront.", LOCK_POINT_CYCLES, "lock-point run")
     wide = cycle_levels(data, "v(l_wide)", reference, vdd)
     if np.any(wide):
         raise BenchError("lock-point run: wide mode engaged, so the narrow pump current does not hold")
