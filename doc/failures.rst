@@ -153,6 +153,15 @@ Loop
      - At ff the DTC range run's operating point failed (gmin and source stepping), so the loop bench gave no figure at ff. The dtc benches met the same failure once they were fed from the bias block, and a .nodeset of iref and idtc near the mirror's levels mended them.
      - Open: the loop bench's DTC deck needs the same .nodeset or the operating points' shunt.
    * - loop bench
+     - The count check first rejected a right transistor run that counted 19, 19, 19, 19, 19, 20, because the 16-bit fraction of 0.2 is 13107/65536, so five cycles from a zero residue can hold no 20.
+     - The check asks that every window of L cycles holds the floor or the ceiling of L times the fraction at the upper count.
+   * - loop bench
+     - In the CI run the power row failed at 0.911 mW against a 30 mW limit, because sign-off took a figure so far below its limit for a missing unit prefix.
+     - The loop bench lists power_mw as printed in mW.
+   * - dtc, loop bench
+     - At ss, a DTC run that changed the code on the reference's falling edge gave extra output pulses (one pulse an edge at tt). In the loop the logic changes the code just after that edge.
+     - Open. The loop bench's DTC range run changes its code halfway through the low phase; extra and missing edges at ss are listed with R3-13.
+   * - loop bench
      - KLU failed the band runs with "out of memory" after "KLU mode cannot create a new element" for an .ic on a node with no element.
      - The loop decks use the default sparse solver.
    * - loop bench
