@@ -68,12 +68,19 @@ CHECK_STOP = 5.0e-9       # the check also needs the divider's first edge, near 
 # A deck with XSPICE code models runs at trtol = xtrtol, so the decks without them set it too.
 BLOCK_OPTIONS = ".options method=trap"
 LOOP_OPTIONS = f".options method=trap trtol={XTRTOL}"
-# A 10 Gohm shunt on every node gives the TSPC divider's dynamic nodes a DC path, without which the
-# operating point of the ring with its divider gives NaN at tt and ff. Only the operating points
-# carry it, and every run that starts from one of them starts from the same kind.
-OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e10"
+# A 1 Gohm shunt on every node gives the TSPC divider's dynamic nodes a DC path, without which the
+# operating point of the ring with its divider gives NaN at tt and ff (and at ss with 10 Gohm). Only
+# the operating points carry it, and every run that starts from one of them starts from the same kind.
+OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e9"
+# Where Newton, gmin and source stepping all fail, as on the DAPD's latches at ff, the operating point
+# is the end of a 2 ns transient at a 2 ps step; ngspice's own transient op steps 100 ns and stops.
+# The slow nodes this leaves unsettled (the ring's bias filter, the buffer tail line and the loop
+# filter's capacitor) are started from the ring's operating point and the preset instead.
+OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
+# At ff 4 ps ends the settling run with "timestep too small" at the first edges and 3 ps runs, at a
+# cost that keeps it outside CI (make loop-ff).
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
 
 
@@ -148,7 +155,7 @@ class Setup:
         """
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit(self.pdk, [f"set xtrtol={XTRTOL}"]))
+        (folder / ".spiceinit").write_text(spiceinit(self.pdk, [f"set xtrtol={XTRTOL}", OP_BY_TRANSIENT]))
         (folder / "deck.sp").write_text(text if text is not None else self.deck(title, body, includes, options))
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
@@ -176,6 +183,8 @@ class Setup:
             if (line.startswith("Error") or "Timestep too small" in line or "Unable to open" in line
                     or "mismatched" in line):
                 raise BenchError(f"{name}: {line.strip()}")
+        if "Transient op finished" in log_text:
+            log(f"{name}: operating point by transient ({OP_BY_TRANSIENT})")
         log(f"{name} done: {cpu:.1f} s CPU, {time.time() - wall:.0f} s wall")
         return folder
 
@@ -942,7 +951,8 @@ def transistor_run(setup, runs, ring, dtc, predicted):
                                   front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
     start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
                     dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
-    start.update(renamed(ring_state, {"xring.": "xsynth.xring."}, {"div": "div", "out": "out", "presc": "presc"}))
+    start.update(renamed(ring_state, {"xring.": "xsynth.xring."},
+                         {"div": "div", "out": "out", "presc": "presc", "ivco": "xsynth.ivco", "ibuf": "xsynth.ibuf"}))
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]
@@ -982,7 +992,7 @@ def closed_loop(setup, runs, stop_after):
     def settling_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start)
-        folder = setup.run("settle", "settling run", deck, minutes=SETTLE_MINUTES, files=files)
+        folder = setup.run("settle", "settling run", deck, minutes=SETTLE_MINUTES * 4e-12 / SETTLE_STEP, files=files)
         return judge_settling(folder, setup.vdd)
 
     def lock_point_run():
