@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches clean
+.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches vco-crossings clean
 
 all: build
 
@@ -46,6 +46,56 @@ signoff:
 test: build unit rtl-test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# Crossings of the specification's ranges, outside CI
+CROSSING_DIR := build/crossings
+CROSSING_JOBS ?= 2
+CROSSINGS := ss_cold ff_hot_low ss_passives ff_passives
+crossing_ss_cold := --corner ss --at temp=-40
+crossing_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+crossing_ss_passives := --corner ss --at rscale=0.8 --at cscale=0.8
+crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
+VCO_FIGURES := f_min_ghz f_max_ghz overlap_min kvco_band kvco_low_ghz_per_v kvco_mid_ghz_per_v kvco_high_ghz_per_v vco_bias_power_mw failed_measures prescaler_count_error
+
+# Vco bench at each crossing, then every figure, row and CPU time
+# Each run starts its two decks side by side, so two runs at once hold up to four ngspice processes.
+vco-crossings:
+	@rm -rf $(CROSSING_DIR)
+	@mkdir -p $(CROSSING_DIR)
+	@$(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) $(CROSSINGS:%=$(CROSSING_DIR)/%.summary); \
+	failed=""; for name in $(CROSSINGS); do \
+		cat $(CROSSING_DIR)/$$name.summary 2> /dev/null || echo "crossing $$name: no summary"; \
+		grep -q '^  verdict: ok' $(CROSSING_DIR)/$$name.summary 2> /dev/null || failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "vco-crossings: failed or missed a row:$$failed"; exit 1; fi; \
+	echo "vco-crossings: every crossing ran and met its rows"
+
+# Run one crossing and write its summary
+$(CROSSING_DIR)/%.summary:
+	@test -n "$(crossing_$*)" || { echo "vco-crossings: no crossing named $*" >&2; exit 1; }
+	@echo "vco-crossings: $* starts (signoff sim signoff/gladyn.toml vco $(crossing_$*))"
+	@/usr/bin/time -f "%U %S %e" -o $(CROSSING_DIR)/$*.time \
+		signoff sim signoff/gladyn.toml vco $(crossing_$*) -j 1 --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)/$*.log 2>&1; \
+		echo $$? > $(CROSSING_DIR)/$*.exit
+	@echo "vco-crossings: $* ends with exit $$(cat $(CROSSING_DIR)/$*.exit)"
+	@{ \
+		code=$$(cat $(CROSSING_DIR)/$*.exit); verdict=ok; \
+		echo "crossing $* ($(crossing_$*)), schematic, exit $$code"; \
+		logs=$$(find $(CROSSING_DIR)/$* -name run.log | sort); \
+		for figure in $(VCO_FIGURES); do \
+			value=$$(cat /dev/null $$logs | awk -v name=$$figure '$$1 == name && $$2 == "=" { print $$3; exit }'); \
+			if [ -z "$$value" ]; then value="missing"; verdict=failed; fi; \
+			echo "  $$figure = $$value"; \
+		done; \
+		failures=$$(cat /dev/null $$logs | awk '$$1 == "failed_measures" && $$2 == "=" { print $$3 + 0; exit }'); \
+		[ "$${failures:-1}" = 0 ] || verdict=failed; \
+		grep -E '^(vco |row )' $(CROSSING_DIR)/$*.log | sed 's/^/  /'; \
+		cat /dev/null $$logs | grep -E -i 'timestep too small|trouble with node|aborted|decks: failed|^error' | sort -u | sed 's/^/  fault: /'; \
+		grep -q '^row ' $(CROSSING_DIR)/$*.log || { echo "  no row was judged"; verdict=failed; }; \
+		[ "$$code" = 0 ] || verdict=failed; \
+		awk 'END { printf "  CPU %.1f core-seconds (user %.1f, system %.1f), wall %.0f s\n", $$1 + $$2, $$1, $$2, $$3 }' $(CROSSING_DIR)/$*.time; \
+		echo "  verdict: $$verdict"; \
+	} > $@
 
 clean:
 	rm -rf build
