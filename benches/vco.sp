@@ -218,6 +218,12 @@ print kvco_high_ghz_per_v
 print vco_bias_power_mw
 print failed_measures
 rusage time
-echo vco bench done
+
+* A failed measure reads as 0 GHz, which would pass range_low, so the run is left without its completion line.
+if failed_measures = 0
+  echo vco bench done
+else
+  echo vco bench stopped: $&failed_measures failed measures
+end
 .endc
 .end
