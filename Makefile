@@ -20,9 +20,9 @@ build:
 loop:
 	signoff sim signoff/gladyn.toml loop --corner $(CORNER)
 
-# The loop at ff with the settling run at 3 ps, outside CI
+# The loop at ff with the settling run at 2 ps, outside CI
 loop-ff:
-	LOOP_SETTLE_STEP=3e-12 signoff sim signoff/gladyn.toml loop --corner ff
+	LOOP_SETTLE_STEP=2e-12 signoff sim signoff/gladyn.toml loop --corner ff
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build

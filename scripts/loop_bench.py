@@ -79,8 +79,8 @@ OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e9"
 OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
-# At ff 4 ps ends the settling run with "timestep too small" at the first edges and 3 ps runs, at a
-# cost that keeps it outside CI (make loop-ff).
+# At ff 4 and 3 ps end the settling run with "timestep too small" and 2 ps runs, at a cost that
+# keeps it outside CI (make loop-ff).
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
 
 
