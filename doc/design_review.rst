@@ -127,7 +127,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
      - serious
      - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
-     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: at tt the bench took 5,562 core-seconds (93 core-minutes) and 64 minutes of wall time in this version's CI run, the settling run at 35 s of CPU a reference cycle (4 ps step) and the transistor run at about 34 s a nanosecond (2 ps step). At ss and ff the bench stops in its block runs (doc/failures.rst). README.md, Run time, lists the levers tried.
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: at tt the bench took 5,521 core-seconds (92 core-minutes) and 61 minutes of wall time (``make loop`` at this version), the settling run at about 34 s of CPU a reference cycle (4 ps step) and the transistor run at about 34 s a nanosecond (2 ps step). At ss it runs through, but its settling run stops before the frequency has settled. At ff its settling run needs a 2 ps step, about two hours, so in CI it stops and ``make loop-ff`` runs it outside CI (doc/failures.rst). README.md, Run time, lists the levers tried.
    * - R3-2
      - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
      - serious
@@ -162,7 +162,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - Band 0 at 0.20 V lay above 2.4 GHz at two crossings.
      - serious
      - Lower the band plan's bottom by about a fifth.
-     - Not covered yet. A lowered band plan reached band 0 at 0.20 V of at most 2.086 GHz and band 31 at 0.45 V of at least 5.234 GHz over the corners and crossings it could run, but its vco bench failed at ff (doc/failures.rst), so the landed ring stays. Listed in signoff/pending.
+     - Not covered yet. ``make vco-crossings`` runs the vco bench at the four crossings: on the landed ring band 0 at 0.20 V is 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss, both with passives 20 % low, and the other two crossings meet every row (README.md). A lowered band plan reached band 0 at 0.20 V of at most 2.086 GHz and band 31 at 0.45 V of at least 5.234 GHz over the corners and crossings it could run, but its vco bench failed at ff (doc/failures.rst), so the landed ring stays. Listed in signoff/pending.
    * - R3-9
      - The bang-bang flop's threshold sits about 3.8 ps from the lock point.
      - serious

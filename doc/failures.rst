@@ -147,11 +147,17 @@ Loop
      - A maximum step of 10 or 20 ps ended with "timestep too small" at the first reference edge, and the whole loop failed at 3 and 4 ps. ngspice's charge tolerance (chgtol, 1e-14 C) is about a hundred times the node charges of these FinFETs, so the truncation-error control never shortens the step, the maximum step is the only accuracy control, and Newton fails after a step across a whole gate edge. With chgtol at 1e-16 the truncation error acts, but a ten-cycle settling slice then failed at 11.9 ns in a discriminator flop, and the transistor run at 10 ps failed at 0.17 ns.
      - The settling run keeps its 4 ps step and the transistor run 2 ps. Compared with 1 ps runs these are off by 3.2 to 4.2 ps (settling) and by up to 3.1 ps after three cycles (transistor), so the 0.5 ps agreement between levers measures agreement at one step, not with the circuit.
    * - loop bench
-     - The operating point of the ring with the TSPC divider gave NaN at tt and ff, because the divider's dynamic nodes have no DC path.
-     - The loop bench's operating points carry a 10 Gohm shunt on every node; the transients do not. At ss the ring's operating point still fails with it in this version's CI run, so the loop bench gives no figure at ss. The same deck converges with a 1 Gohm shunt (checked by hand on the CI run's deck, not yet in the bench).
+     - The operating point of the ring with the TSPC divider gave NaN at tt and ff, because the divider's dynamic nodes have no DC path. A 10 Gohm shunt mended tt and ff, but at ss the ring's operating point still failed with it.
+     - The loop bench's operating points carry a 1 Gohm shunt on every node, at every corner; the transients do not. It moves the ring about 0.5 % through the 1 Mohm filter of its bias, and the fit, the preset check and the transistor run all start from operating points of the same kind.
    * - loop bench
-     - At ff the DTC range run's operating point failed (gmin and source stepping), so the loop bench gave no figure at ff. The dtc benches met the same failure once they were fed from the bias block, and a .nodeset of iref and idtc near the mirror's levels mended them.
-     - Open: the loop bench's DTC deck needs the same .nodeset or the operating points' shunt.
+     - At ff the DTC range run's operating point failed, and so did the front end's (Newton, gmin and source stepping, then ngspice's own transient op, which steps 100 ns). With blocks left out one at a time, every deck that kept the DAPD failed and the bias with the DAPD alone failed, while the front end without it converged (with the shunt, so no node floats). A .nodeset of every node taken from a settled 2 ns transient did not help. At ss the front end's operating point with the reference and divider high failed the same way.
+     - Every loop run sets ngspice's transient op to a 2 ps step over 2 ns (`optran 1 1 1 2p 2n 0`), which it uses only where the three stepping methods fail, and logs each operating point found that way. The slow nodes such a transient leaves unsettled come from elsewhere: the ring's bias filter and buffer tail line from the ring's own operating point, and the loop filter's capacitor from the preset.
+   * - transistor run
+     - At ss, with the front end's operating point taken from the 2 ns transient, the errors walked from +4.6 to -259.5 ps over ten cycles and fld rose, although the preset check had landed within 0.002 %. The transient had left the pump's replica-loop bias at 0.044 V (0.328 V at DC) and its dummy node at 0.067 V (0.262 V), so the pump drove vctrl away for the whole run.
+     - When the front end's operating point comes from the transient, the pump's nodes start from the pump's own operating point (bias and pump, detectors idle, vctrl at the preset), which Newton solves at ss and ff.
+   * - loop bench
+     - At ff the settling run and the lock-point run ended with "timestep too small" at 1.955 ns, at the first edges, where the DTC's selector, the DAPD's delay line and the PFD's outputs each swung about 0.4 V in one 4 ps step. With gear it ended at 1.949 ns.
+     - At 3 ps the lock-point run ended the same way at 13.9 ns. The six-cycle lock-point deck ran through at 2 ps (445 s of CPU) and at 4 ps with chgtol 1e-16 (571 s), so a settling run of about 100 cycles costs nearly two hours at ff. In CI the loop bench therefore fails at ff, and ``make loop-ff`` runs it with a 2 ps settling step outside CI (README.md).
    * - loop bench
      - The count check first rejected a right transistor run that counted 19, 19, 19, 19, 19, 20, because the 16-bit fraction of 0.2 is 13107/65536, so five cycles from a zero residue can hold no 20.
      - The check asks that every window of L cycles holds the floor or the ceiling of L times the fraction at the upper count.

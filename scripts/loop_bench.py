@@ -356,6 +356,21 @@ Xfront ref iref div fld early vctrl ivco ibuf
 """
 
 
+def pump_body(setup, vctrl):
+    """Bias and pump with the detectors idle and vctrl held, for the pump's own operating point."""
+    inputs = bits("ip", IP_CODE, 4)
+    inputs.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "wide": 0, "wideb": 1, "pre0": 0, "pre1": 0})
+    return f"""
+{supplies_and_bias()}
+Vctrl vctrl_src 0 {vctrl}
+Rctrl vctrl_src vctrl 10
+{static_inputs(setup.vdd, inputs)}
+Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
+Xcp up upb dn dnb wide wideb ip0 ip1 ip2 ip3 icp vctrl vdd 0 cp
+"""
+
+
 OP_CONTROL = """.control
 op
 set filetype=ascii
@@ -409,6 +424,11 @@ def initial_conditions(nodes):
 def operating_point(setup, pool, name, body):
     folder = pool.submit(setup.run, name, f"operating point {name}", body + OP_CONTROL, options=OP_OPTIONS).result()
     return read_op(folder)
+
+
+def by_transient(folder):
+    """Whether ngspice found the run's operating point by its transient op."""
+    return "Transient op finished" in (folder / "run.log").read_text(errors="replace")
 
 
 FRONT_NETS = ["ref", "ref_drive", "vctrl", "fld", "early", "iref"]
@@ -947,12 +967,20 @@ def transistor_run(setup, runs, ring, dtc, predicted):
     """Every block on transistors for ten cycles, placed about 4 ps late of the predicted lock point."""
     preset = ring["preset"]
     ring_state = ring["state"]
-    front_state = operating_point(setup, runs, "front_start",
-                                  front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
+    body = front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset)
+    front_folder = runs.submit(setup.run, "front_start", "operating point front_start", body + OP_CONTROL,
+                               options=OP_OPTIONS).result()
+    front_state = read_op(front_folder)
     start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
                     dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
     start.update(renamed(ring_state, {"xring.": "xsynth.xring."},
                          {"div": "div", "out": "out", "presc": "presc", "ivco": "xsynth.ivco", "ibuf": "xsynth.ibuf"}))
+
+    # A 2 ns transient op leaves the pump's replica loop and dummy node unsettled, and at ss they
+    # then drove vctrl away over the whole run, so the pump starts from its own operating point.
+    if by_transient(front_folder):
+        pump_state = operating_point(setup, runs, "pump_start", pump_body(setup, preset))
+        start.update(renamed(pump_state, {"xcp.": "xsynth.xfront.xcp."}))
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]

@@ -43,6 +43,19 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 
 The loop's rows and its status are described in [Closed loop](#closed-loop) below.
 
+## Corner crossings
+
+`make vco-crossings` runs the vco bench once at each crossing of the specification, outside CI, and fails when a run fails or a row is missed. The passive crossings set resistors and capacitors 20 % against the transistors. Its one run so far (schematic, vco bench before the deck stopped printing its completion line on a failed measure; no measure failed in it) gave these figures:
+
+| Crossing | Band 0 at 0.20 V (GHz) | Band 31 at 0.45 V (GHz) | Least overlap | Kvco (GHz/V) | Prescaler count error | CPU (core-s) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 1.334 | 5.454 | 0.441 | 0.73 to 0.93 | 0 | 679 |
+| ff, 125 C, 0.665 V | 2.594, not met | 6.768 | 0.440 | 0.91 to 0.94 | 0 | 668 |
+| ss, passives 0.8 | 2.492, not met | 6.740 | 0.454 | 0.94 to 0.97 | 0 | 611 |
+| ff, passives 1.2 | 1.463 | 5.919 | 0.384 | 0.78 to 0.94 | 0 | 748 |
+
+Band 0 lies above 2.4 GHz at the two hot crossings with low resistors, because the bias block sets the ring's unit current as V/R, so every band runs faster. The band plan's bottom must come down by about 8 % there (signoff/pending, review_r3_8).
+
 ## Tools
 
 You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with the venv module, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`). A missing tool fails the build, the tests and CI.
@@ -53,6 +66,8 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 |---|---|
 | `make test` | What CI runs: compiles the logic, runs the measurement and netlist tests, the logic testbenches and the co-simulation check, then `signoff run` on every configuration in `signoff/`, and prints the open items |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
+| `make loop-ff` | The loop bench at ff with its settling run at a 2 ps step, which takes about two hours and so runs outside CI |
+| `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
 
