@@ -24,8 +24,12 @@ BIT_DELAY = 100e-12        # logic's clock to output, before its bridge and inve
 DETECTOR_LOAD = 1.4e-15    # PFD, discriminator and bang-bang flop inputs on div
 SKIPPED_CYCLES = 3         # start-up from uic, before the ratio sequence is in step
 RING_SETTLE = 1.0e-9
-# A larger step stops the divider runs with "timestep too small" near the first edges.
-MAX_STEP = 4e-12
+
+# ngspice's default chgtol (1e-14 C) exceeds every charge a divider node swings, so the step was
+# never shortened at a clock edge. A Newton failure after a step across an edge cannot be retried,
+# because the kit's FinFETs restart from the failed iterate, so such runs ended with "timestep too small".
+DIVIDER_OPTIONS = ".options method=trap chgtol=1e-16"
+MAX_STEP = 10e-12
 RING_CYCLES = 5
 ENDS = {"low": (0, 0.20, 1.5e9), "high": (31, 0.45, 6.5e9)}   # band, vctrl, rough frequency
 
@@ -107,16 +111,17 @@ class Setup:
         self.dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "mmd")).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         self.kit = self.dir / "kit_cells.spice"
+        self.cpu = {}
         subprocess.run([sys.executable, str(ROOT / "scripts" / "kit_cells.py"), str(self.kit)] + KIT_CELLS,
                        check=True)
 
-    def run(self, name, body):
+    def run(self, name, body, options=".options method=trap"):
         """One deck in its own folder; the log must show that the run completed."""
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk))
         deck = [f"* {name}", f".include {self.header}", f".include {self.netlist}", f".include {self.kit}",
-                f".include {ROOT / 'circuits' / 'synth.sp'}", ".options method=trap", body, ".end", ""]
+                f".include {ROOT / 'circuits' / 'synth.sp'}", options, body, ".end", ""]
         (folder / "deck.sp").write_text("\n".join(deck))
         started = time.time()
         with open(folder / "run.log", "w") as stream:
@@ -130,8 +135,11 @@ class Setup:
         if code != 0 or "mmd run complete" not in text:
             tail = "\n".join(text.splitlines()[-10:])
             raise BenchError(f"{name}: ngspice did not complete (exit {code}):\n{tail}")
-        cpu = [line.split("=")[-1].strip() for line in text.splitlines() if "Total analysis time" in line]
-        log(f"{name} done in {time.time() - started:.0f} s, analysis CPU {cpu[-1] if cpu else '?'} s")
+        cpu = [float(line.split("=")[-1]) for line in text.splitlines() if "Total analysis time" in line]
+        if not cpu:
+            raise BenchError(f"{name}: the log gives no analysis time")
+        self.cpu[name] = cpu[-1]
+        log(f"{name} done in {time.time() - started:.0f} s, analysis CPU {cpu[-1]:.0f} s")
         return folder
 
 
@@ -204,7 +212,6 @@ def sequence_logic(vdd):
 def divider_deck(vdd, frequency, common_mode, amplitude, ibuf):
     period = 1 / frequency
     stop = (sum(RATIOS) + max(RATIOS) * (SKIPPED_CYCLES + 1)) * period
-    step = min(period / 40, MAX_STEP)
     return f"""
 Vdd vdd 0 {{vdd}}
 Vdl vdd_logic 0 {{vdd}}
@@ -240,7 +247,7 @@ Xdiv_logic div div_logic vdd_logic 0 logic_pair
 
 .ic v(ibuf)={ibuf:.4f}
 .control
-tran {step / 4:.3e} {stop:.4e} 0 {step:.3e} uic
+tran 1p {stop:.4e} 0 {MAX_STEP:.3e} uic
 {wrdata('divider.dat', ['v(clk)', 'v(div)', 'v(p0)', 'v(p1)', 'v(p2)', 'v(p3)', 'v(p4)'])}
 rusage time
 echo mmd run complete
@@ -262,7 +269,8 @@ def ring_end(setup, end):
 def divider_end(setup, end, ring):
     frequency, common_mode, amplitude, ibuf = ring
     clock = frequency * (1 - MARGIN if end == "low" else 1 + MARGIN)
-    folder = setup.run(f"divider_{end}", divider_deck(setup.vdd, clock, common_mode, amplitude, ibuf))
+    folder = setup.run(f"divider_{end}", divider_deck(setup.vdd, clock, common_mode, amplitude, ibuf),
+                       DIVIDER_OPTIONS)
     data = measure.read_wrdata(folder / "divider.dat")
     bits = [data[f"v(p{bit})"] for bit in range(5)]
     errors, cycles, ratios = count_errors(data["time"], data["v(clk)"], data["v(div)"], bits, setup.vdd)
@@ -280,13 +288,25 @@ def main():
         for end, (frequency, common_mode, amplitude, ibuf) in rings.items():
             log(f"ring {end}: {frequency / 1e9:.4f} GHz, common mode {common_mode:.3f} V, "
                 f"amplitude {amplitude:.3f} V, ibuf {ibuf:.3f} V")
-        results = dict(zip(ENDS, pool.map(lambda end: divider_end(setup, end, rings[end]), ENDS)))
-    for end in ENDS:
-        clock, errors, cycles = results[end]
+        runs = {end: pool.submit(divider_end, setup, end, rings[end]) for end in ENDS}
+
+    # report both ends, then fail if either run did
+    failures = []
+    for end, run in runs.items():
+        try:
+            clock, errors, cycles = run.result()
+        except (BenchError, measure.MeasureError) as error:
+            log(f"failed at the {end} end: {error}")
+            failures.append(end)
+            continue
         print(f"ring_{end}_ghz = {rings[end][0] / 1e9:.4f}")
         print(f"clock_{end}_ghz = {clock / 1e9:.4f}")
         print(f"cycles_{end} = {cycles}")
         print(f"count_errors_{end} = {errors}")
+    log("analysis CPU " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in setup.cpu.items())
+        + f", {sum(setup.cpu.values()):.0f} s in all")
+    if failures:
+        raise BenchError(f"the divider run failed at the {' and '.join(failures)} end")
 
 
 if __name__ == "__main__":
