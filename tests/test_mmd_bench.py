@@ -134,3 +134,44 @@ def test_garbled_data_file_fails(tmp_path):
     path.write_text("time v(clk) v(div)\n0 0 0\n1e-12 0.7 x\n2e-12 0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path)
+
+
+class FakeSetup:
+    corner = "tt"
+    vdd = VDD
+
+    def __init__(self):
+        self.cpu = {"ring_low": 10.0, "divider_high": 30.0}
+
+
+def fake_bench(monkeypatch, failing):
+    """The bench's main with its runs replaced; the ends in failing raise as a stopped run does."""
+    def divider_end(setup, end, ring):
+        if end in failing:
+            raise mmd_bench.BenchError(f"divider_{end}: Timestep too small")
+        return ring[0] * 1.05, 0, 27
+
+    monkeypatch.setattr(mmd_bench, "Setup", FakeSetup)
+    monkeypatch.setattr(mmd_bench, "ring_end", lambda setup, end: (2e9, 0.55, 0.15, 0.38))
+    monkeypatch.setattr(mmd_bench, "divider_end", divider_end)
+
+
+def test_both_ends_reported(monkeypatch, capsys):
+    print("both divider runs complete")
+    fake_bench(monkeypatch, failing=())
+    mmd_bench.main()
+    text = capsys.readouterr().out
+    assert "count_errors_low = 0" in text and "count_errors_high = 0" in text
+    assert "40 s in all" in text
+
+
+@pytest.mark.parametrize("failing", [("low",), ("high",), ("low", "high")])
+def test_a_stopped_run_fails_the_bench(monkeypatch, capsys, failing):
+    print(f"divider run stopped at the {' and '.join(failing)} end")
+    fake_bench(monkeypatch, failing)
+    with pytest.raises(mmd_bench.BenchError):
+        mmd_bench.main()
+    text = capsys.readouterr().out
+    for end in mmd_bench.ENDS:
+        assert (f"count_errors_{end}" in text) == (end not in failing)
+        assert (f"failed at the {end} end" in text) == (end in failing)
