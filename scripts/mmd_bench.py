@@ -32,6 +32,8 @@ DIVIDER_OPTIONS = ".options method=trap chgtol=1e-16"
 MAX_STEP = 10e-12
 RING_CYCLES = 5
 ENDS = {"low": (0, 0.20, 1.5e9), "high": (31, 0.45, 6.5e9)}   # band, vctrl, rough frequency
+RING_VECTORS = ["v(outp)", "v(outn)", "v(ibuf)"]
+DIVIDER_VECTORS = ["v(clk)", "v(div)"] + [f"v(p{bit})" for bit in range(5)]
 
 
 class BenchError(Exception):
@@ -143,6 +145,11 @@ class Setup:
         return folder
 
 
+def saved(vectors):
+    """Keep only the vectors the bench reads, which saves memory and CPU time."""
+    return ".save " + " ".join(vectors)
+
+
 def wrdata(name, vectors):
     return ("set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"wrdata {name} " + " ".join(vectors))
@@ -173,9 +180,10 @@ Cw_ibuf ibuf 0 {{0.6f*wire}}
 Cclk_load clk 0 {{2f + 0.6f*wire}}
 Cout_load out 0 {{3f + 0.6f*wire}}
 .ic v(outp)={vdd:.3f} v(outn)={vdd - 0.3:.3f}
+{saved(RING_VECTORS)}
 .control
 tran 1p {stop:.4e} 0 2p
-{wrdata('ring.dat', ['v(outp)', 'v(outn)', 'v(ibuf)'])}
+{wrdata('ring.dat', RING_VECTORS)}
 rusage time
 echo mmd run complete
 .endc
@@ -246,9 +254,10 @@ Xdiv_logic div div_logic vdd_logic 0 logic_pair
 {sequence_logic(vdd)}
 
 .ic v(ibuf)={ibuf:.4f}
+{saved(DIVIDER_VECTORS)}
 .control
 tran 1p {stop:.4e} 0 {MAX_STEP:.3e} uic
-{wrdata('divider.dat', ['v(clk)', 'v(div)', 'v(p0)', 'v(p1)', 'v(p2)', 'v(p3)', 'v(p4)'])}
+{wrdata('divider.dat', DIVIDER_VECTORS)}
 rusage time
 echo mmd run complete
 .endc
