@@ -146,7 +146,7 @@ class Setup:
 
 
 def saved(vectors):
-    """Keep only the vectors the bench reads, which saves memory and CPU time."""
+    """Keep only the vectors the bench reads, which saves memory."""
     return ".save " + " ".join(vectors)
 
 
