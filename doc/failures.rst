@@ -69,7 +69,7 @@ Blocks
      - The clocked device sits next to the dynamic node in every front gate, and y's discharge path is stronger than the output's pull-down.
    * - mmd bench
      - Divider runs stopped with "timestep too small" at a maximum step of 10 ps or more, and at ff also at 3.2 to 4 ps, at the clock input or the buffer's input. 20 fF on each clock source node (the gates of the ring's next cell) moved the failure but did not remove it. At ff and 4 ps the high end counted ratios 16 to 22 eight high, while the same deck at 2 ps counted every ratio right.
-     - Open. The bench caps the step at 4 ps and a 40th of the clock period; ff is listed in signoff/pending.
+     - Every stop came right after an accepted step in which a clock edge crossed half its swing in one step. ngspice's charge tolerance (1e-14 C) is more than ten times the charge any divider node swings, so the truncation error never shortened the step at an edge, and once a Newton iteration failed the retries started from its NaN iterate down to a 5e-24 s step. The divider runs now set chgtol to 1e-16 C, so the step shortens to 0.6 to 1 ps at every edge and grows between them, with a 10 ps maximum step. Every ratio counts right at both ends at tt, ss and ff (``signoff sim signoff/gladyn.toml mmd``). chgtol 1e-15 stopped at 0.40 ns.
    * - vco
      - A lowered band plan with a segmented DAC was built (a fixed 4.5-unit device, binary bits of 1 and 2 units and seven thermometer segments of 4 units per cell, 159 FinFETs in the ring against 251). Its first decoder of stacked NAND and NOR gates gave NaN in the operating point at ss and -40 C; a pass-gate decoder converged. Sized with ideal tail sources it put band 31 at 7.5 GHz, because the ring with its real DAC runs about 20 % faster per microampere, so it was sized on the real ring. It gave band 0 at 0.20 V at 1.396 GHz and band 31 at 0.45 V at 6.191 GHz at tt (overlap 0.319), and 2.086 GHz at the worst crossing.
      - Not kept. Its vco bench with the real divider and prescaler stopped again and again with "timestep too small" at ff (-40 C), even at 2 ps and with gear or rshunt, and in the landed vco bench its ff overlap was 0.249, under the 0.25 row. The landed ring stays, and R3-8 and R3-16 stay open in signoff/pending.

@@ -426,6 +426,15 @@ def operating_point(setup, pool, name, body):
     return read_op(folder)
 
 
+def pump_start(setup, pool, name, vctrl):
+    """The pump's own operating point, for its slow nodes where the front end's came from a transient.
+
+    A 2 ns transient op leaves the pump's replica loop and dummy node unsettled, and at ss they then
+    drove vctrl away over the whole transistor run.
+    """
+    return operating_point(setup, pool, name, pump_body(setup, vctrl))
+
+
 def by_transient(folder):
     """Whether ngspice found the run's operating point by its transient op."""
     return "Transient op finished" in (folder / "run.log").read_text(errors="replace")
@@ -976,11 +985,8 @@ def transistor_run(setup, runs, ring, dtc, predicted):
     start.update(renamed(ring_state, {"xring.": "xsynth.xring."},
                          {"div": "div", "out": "out", "presc": "presc", "ivco": "xsynth.ivco", "ibuf": "xsynth.ibuf"}))
 
-    # A 2 ns transient op leaves the pump's replica loop and dummy node unsettled, and at ss they
-    # then drove vctrl away over the whole run, so the pump starts from its own operating point.
     if by_transient(front_folder):
-        pump_state = operating_point(setup, runs, "pump_start", pump_body(setup, preset))
-        start.update(renamed(pump_state, {"xcp.": "xsynth.xfront.xcp."}))
+        start.update(renamed(pump_start(setup, runs, "front_pump_start", preset), {"xcp.": "xsynth.xfront.xcp."}))
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]
@@ -1009,10 +1015,14 @@ def closed_loop(setup, runs, stop_after):
         return 0
 
     # settling run and lock-point run: start from the front end's operating point with the reference high
-    state = operating_point(setup, runs, "settle_start",
-                            front_body(setup, dtc["first_code"], setup.vdd, 0, ring["preset"], div_buffer=True))
-    start = renamed(state, {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
+    body = front_body(setup, dtc["first_code"], setup.vdd, 0, ring["preset"], div_buffer=True)
+    settle_folder = runs.submit(setup.run, "settle_start", "operating point settle_start", body + OP_CONTROL,
+                                options=OP_OPTIONS).result()
+    start = renamed(read_op(settle_folder),
+                    {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
+    if by_transient(settle_folder):
+        start.update(renamed(pump_start(setup, runs, "settle_pump_start", ring["preset"]), {"xcp.": "xfront.xcp."}))
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
