@@ -147,7 +147,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The divider was 14 static flip-flops where TSPC 2/3 cells are asked for, and was tested only at 2.4 and 4.8 GHz.
      - serious
      - TSPC 2/3 cells with weak keepers where a node holds past about 0.5 ns, tested from the ring's bottom to its top.
-     - circuits/mmd.sp is TSPC throughout (232 FinFETs, was 360). The mmd bench in sign-off counts every ratio 8 to 31 at 5 % below band 0 at 0.20 V and 5 % above band 31 at 0.45 V, each measured at the corner, with rows mmd_count_low and mmd_count_high.
+     - circuits/mmd.sp is TSPC throughout (232 FinFETs, was 360). The mmd bench in sign-off counts every ratio 8 to 31 at 5 % below band 0 at 0.20 V and 5 % above band 31 at 0.45 V, each measured at the corner, with rows mmd_count_low and mmd_count_high, met at tt, ss and ff. Its runs hold chgtol at 1e-16 so that the step shortens at every clock edge, which ended the step collapse at ff (doc/failures.rst).
    * - R3-6
      - About 80 internal nodes of the divider's and prescaler's flip-flops carried no wire load.
      - moderate

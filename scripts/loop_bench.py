@@ -435,6 +435,18 @@ def pump_start(setup, pool, name, vctrl):
     return operating_point(setup, pool, name, pump_body(setup, vctrl))
 
 
+def detectors_idle(setup, prefix):
+    """The DAPD's flops and fld low, as Newton finds them, for a start taken from a transient op.
+
+    The 2 ns transient leaves these latches as they fell, and at ff fld came out high, so the logic
+    held wide for 64 cycles from the first falling reference edge.
+    """
+    nodes = {"fld": 0.0, f"{prefix}xdapd.fldb": setup.vdd}
+    for side in ("late", "early"):
+        nodes.update({f"{prefix}xdapd.{side}_q": 0.0, f"{prefix}xdapd.x{side}_flop.qb": setup.vdd})
+    return nodes
+
+
 def by_transient(folder):
     """Whether ngspice found the run's operating point by its transient op."""
     return "Transient op finished" in (folder / "run.log").read_text(errors="replace")
@@ -987,6 +999,7 @@ def transistor_run(setup, runs, ring, dtc, predicted):
 
     if by_transient(front_folder):
         start.update(renamed(pump_start(setup, runs, "front_pump_start", preset), {"xcp.": "xsynth.xfront.xcp."}))
+        start.update(detectors_idle(setup, "xsynth.xfront."))
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]
@@ -1023,6 +1036,7 @@ def closed_loop(setup, runs, stop_after):
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
     if by_transient(settle_folder):
         start.update(renamed(pump_start(setup, runs, "settle_pump_start", ring["preset"]), {"xcp.": "xfront.xcp."}))
+        start.update(detectors_idle(setup, "xfront."))
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
