@@ -156,8 +156,8 @@ Loop
      - At ss, with the front end's operating point taken from the 2 ns transient, the errors walked from +4.6 to -259.5 ps over ten cycles and fld rose, although the preset check had landed within 0.002 %. The transient had left the pump's replica-loop bias at 0.044 V (0.328 V at DC) and its dummy node at 0.067 V (0.262 V), so the pump drove vctrl away for the whole run.
      - When the front end's operating point comes from the transient, the pump's nodes start from the pump's own operating point (bias and pump, detectors idle, vctrl at the preset), which Newton solves at ss and ff.
    * - lock-point run
-     - At ff, with the pump's nodes mended, the six-cycle lock-point run at 2 ps still failed its check that wide stays low. The 2 ns transient op had left one DAPD flop set, so fld started high, the logic sampled it at the first falling reference edge and held wide for 64 cycles, although fld fell at the first edges and the phase errors fell from 22 to 2 ps.
-     - A start taken from the transient op also sets the DAPD's flops and fld low, as Newton finds them at tt and ss.
+     - At ff, with the pump's nodes mended, the six-cycle lock-point run at 2 ps (the bench's own decks driven outside sign-off while the ff path was mended) still failed its check that wide stays low. The 2 ns transient op had left one DAPD flop set, so fld started high, the logic sampled it at the first falling reference edge and held wide for 64 cycles, although fld fell at the first edges and the phase errors fell from 22 to 2 ps.
+     - A start taken from the transient op also sets the DAPD's flops and fld low, as Newton finds them at tt and ss. In the same development run the lock-point run then kept wide low, and the ten-cycle transistor run at ff counted as commanded with errors of +3.8 to +5.8 ps before the 8 ps step and -3.1 to -0.7 ps after it against the predicted lock point, fld low and the charge against the step. ``make loop-ff`` has not been run to its end with this start.
    * - loop bench
      - At ff the settling run and the lock-point run ended with "timestep too small" at 1.955 ns, at the first edges, where the DTC's selector, the DAPD's delay line and the PFD's outputs each swung about 0.4 V in one 4 ps step. With gear it ended at 1.949 ns.
      - At 3 ps the lock-point run ended the same way at 13.9 ns. The six-cycle lock-point deck ran through at 2 ps (445 s of CPU) and at 4 ps with chgtol 1e-16 (571 s), so a settling run of about 100 cycles costs nearly two hours at ff. In CI the loop bench therefore fails at ff, and ``make loop-ff`` runs it with a 2 ps settling step outside CI (README.md).

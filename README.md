@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The rows of the vco, dtc, mmd and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of this version (`.ci/run` in a fresh clone with an empty HOME, 3,854 s) at the three corners; the others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The rows of the vco, dtc, mmd and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 1b84efb (`.ci/run` in a fresh clone with an empty HOME, 5,009 s) at the three corners; the others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -29,16 +29,16 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
-| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.759) | 0 (1.873) | not measured | 0 | mmd bench (scripts/mmd_bench.py), not met at ff: the run stops with "timestep too small" |
-| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.614) | 0 (5.695) | not measured | 0 | mmd bench, not met at ff (as above) |
+| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.759) | 0 (1.873) | 0 (1.855) | 0 | mmd bench (scripts/mmd_bench.py) |
+| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.614) | 0 (5.695) | 0 (7.725) | 0 | mmd bench |
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
-| Loop locked (settling run and transistor run) | 1 | not measured | not measured | 1 | loop bench, not met at ss and ff: the bench stops in its block runs |
-| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.53 / +56.9 | | | 10 / 100 | loop bench settling run (behavioural ring and divider) |
-| Transistor run, cycles with fld high | 0 | not measured | not measured | 0 | loop bench transistor run |
-| Reference spur at 4.8 GHz (dBc) | -92.8 | not measured | not measured | at most -32 | loop bench transistor run, Kvco 0.912 GHz/V from the ring fit |
-| Power of the analog blocks at 4.8 GHz (mW) | 0.911 | | | at most 30 | loop bench transistor run, analog supply |
-| Bang-bang offset, lock point less flop threshold (ps) | 1.92 | | | | loop bench |
+| Loop locked (settling run and transistor run) | 1 | 0 | not measured | 1 | loop bench, not met at ss (settling run stopped before it settled, transistor-run errors beyond 15 ps) and at ff (the bench stops with "timestep too small" at its 4 ps settling step) |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.34 / +24.0 | 4.03 / +274.3 | not measured | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Transistor run, cycles with fld high | 0 | 1 | not measured | 0 | loop bench transistor run |
+| Reference spur at 4.8 GHz (dBc) | -99.3 | -59.4 | not measured | at most -32 | loop bench transistor run, Kvco from the ring fit (0.924 and 0.640 GHz/V) |
+| Power of the analog blocks at 4.8 GHz (mW) | 0.910 | 0.941 | | at most 30 (tt) | loop bench transistor run, analog supply |
+| Bang-bang offset, lock point less flop threshold (ps) | 2.02 | 2.21 | | | loop bench |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.37 | | | 10 | `make behavioural-loop` (behavioural blocks) |
 
 The loop's rows and its status are described in [Closed loop](#closed-loop) below.
@@ -102,33 +102,35 @@ The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) 
 
 locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
-Figures of this version's CI run at tt (schematic):
+Where Newton, gmin and source stepping all fail on an operating point (the front end at ss and ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor from the preset, and the DAPD's flops and fld low (doc/failures.rst).
 
-- Block runs (385 core-seconds): band 18 (4.8127 GHz at 0.325 V), fitted at 0.2908 and 0.3098 V with Kvco 0.912 GHz/V, preset 0.3098 V checked at 4.800218 GHz (+0.0046 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
-- Settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.53 ps (a pattern of -0.9 to +0.9 ps over the five DTC codes) and the mean frequency is 56.9 kHz above 4.8 GHz. Its lock point is -0.51 ps.
-- Lock-point run: errors of -20.0 to -15.6 ps over its six cycles gave a predicted lock point of -5.78 ps, 5.3 ps from the settling run's, so the transistor run started 1.3 to 2.2 ps late of the settling lock point rather than 4 ps.
-- Transistor run: the divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 1.27, 2.20, 1.66, 0.49 and -0.65 ps before the 8 ps reference step and -9.54 to -11.53 ps after it, fld stayed low, and the mean pump charge fell by 0.239 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -92.8 dBc, and the analog supply drew 0.911 mW.
-- At ss the ring's operating point failed in the block runs even with the 10 Gohm shunt, and at ff the DTC range run's operating point failed, so the loop bench gave no figure at either corner (signoff/pending).
+Figures of the CI run of commit 1b84efb (schematic):
+
+- tt, block runs (406 core-seconds): band 18, Kvco 0.924 GHz/V, preset 0.3317 V checked at 4.800440 GHz (+0.0092 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
+- tt, settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.34 ps and the mean frequency is 24.0 kHz above 4.8 GHz. Its lock point is -0.41 ps.
+- tt, lock-point and transistor runs: the lock-point run predicted -6.12 ps, so the transistor run started about 1 to 2 ps late of the settling lock point rather than 4 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 0.97 to -0.16 ps before the 8 ps reference step and -8.94 to -10.81 ps after it, fld stayed low, and the mean pump charge fell by 0.229 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -99.3 dBc, and the analog supply drew 0.910 mW.
+- ss: band 25, Kvco 0.640 GHz/V, preset checked at +0.0018 %. The settling run stopped on wide low after 96 cycles with the last 20 errors within 4.03 ps but the mean frequency 274.3 kHz above 4.8 GHz: the errors were still falling by about 1 ps every five cycles, because the narrow loop's tail is slow with this Kvco. The front end's operating point for the transistor run came from the transient, the divider counted as commanded and the charge opposed the step (-2.60 fC), but the first cycle drew 6.1 fC, the errors reached -24.9 ps and fld rose once. locked = 0, spur -59.4 dBc.
+- ff: the settling and lock-point runs ended with "timestep too small" at 1.955 ns, at the first edges, so the bench stopped after its block runs (band 13, Kvco 1.172 GHz/V, preset checked at -0.0018 %). At 3 ps the lock-point run ended at 13.9 ns, and at 2 ps it ran through, so `make loop-ff` runs the ff loop with a 2 ps settling step, about two hours, outside CI. It has not yet run to its end on this version.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores, from the CI run of this version unless a row says otherwise.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop and mmd rows come from the CI run of commit 1b84efb, the vco and dtc rows from the earlier CI run of commit d6e2a18, whose vco and dtc benches are unchanged.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks) | 822 s | 782 s | 958 s |
 | dtc bench | 462 s | 405 s | 392 s |
-| mmd bench (two ring runs, two divider runs) | 1,159 s | 1,093 s | 324 s, stopped early |
-| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 385 s | 486 s, failed | 442 s, failed |
-| Loop bench lock-point run, six cycles | 295 s | | |
-| Loop bench transistor run, ten cycles at 2 ps (with its operating point) | 1,484 s | | |
-| Loop bench settling run, 96 cycles (with its operating point) | 3,398 s | | |
-| Loop bench, whole | 5,562 s (93 core-minutes, 3,828 s wall) | | |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 12,606 s (210 core-minutes), 3,854 s wall | | |
+| mmd bench (two ring runs, two divider runs) | 2,864 s | 2,563 s | 2,923 s |
+| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 406 s | 381 s | 528 s |
+| Loop bench lock-point run, six cycles | 254 s | 258 s | 43 s, stopped |
+| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 1,671 s | 1,737 s | |
+| Loop bench settling run, 96 cycles (with its operating point) | 3,529 s | 3,728 s | 39 s, stopped |
+| Loop bench, whole | 5,861 s (98 core-minutes, 4,778 s wall) | 6,103 s (102 core-minutes, 4,973 s wall) | 723 s, stopped |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 22,131 s (369 core-minutes), 5,009 s wall | | |
 
-The loop bench misses its budget of about 40 core-minutes a corner. The settling run is held to its 4 ps maximum step and costs about 35 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
+The whole CI run took 83 minutes, against an aim of 30 and a limit of 45 (signoff/pending, loop_cpu and mmd_bench_cpu). The loop bench misses its budget of about 40 core-minutes a corner. The settling run is held to its 4 ps maximum step and costs about 35 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
@@ -141,7 +143,7 @@ The loop bench misses its budget of about 40 core-minutes a corner. The settling
 | transistor run at 3 ps, or chgtol 1e-16 with 10 ps | timestep too small |
 | ten transistor cycles in place of 20, block runs from about 1,350 s to about 400 s, the transistor run beside the settling run | kept |
 
-The whole CI takes about as long as the loop bench at tt, because the loop bench runs its settling run and its transistor run side by side and the other benches beside them.
+The whole CI takes about as long as the slowest loop bench, because each loop bench runs its settling run and its transistor run side by side and the other benches beside them.
 
 ## Documents
 
