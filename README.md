@@ -102,7 +102,7 @@ The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) 
 
 locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
-Where Newton, gmin and source stepping all fail on an operating point (the front end at ss and ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor from the preset, and the DAPD's flops and fld low (doc/failures.rst).
+Where Newton, gmin and source stepping all fail on an operating point (the front end at ss and ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor from the preset, and the DAPD's flops and fld low (doc/failures.rst). The CI run below predates two of these: the settling run's pump start and the idle detectors, which only the ff path and the ss transistor run's start take.
 
 Figures of the CI run of commit 1b84efb (schematic):
 
