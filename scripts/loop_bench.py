@@ -256,17 +256,22 @@ def wrdata(name, vectors):
 
 # Block runs at the corner
 
+def held_bias(setup, vctrl, inputs):
+    """Supplies, the bias block and vctrl held, with static logic inputs, for the block operating points."""
+    return f"""{supplies_and_bias()}
+Vctrl vctrl_src 0 {vctrl}
+Rctrl vctrl_src vctrl 10
+{static_inputs(setup.vdd, inputs)}
+Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias"""
+
+
 def ring_body(setup, band, vctrl):
     """Bias and the transistor run's own ring, buffers, divider and prescaler, vctrl held."""
     inputs = bits("l_b", band, 5)
     inputs.update(bits("l_p", N_INT, 5))
     inputs.update({"pre0": 0, "pre1": 0})
     return f"""
-{supplies_and_bias()}
-Vctrl vctrl_src 0 {vctrl}
-Rctrl vctrl_src vctrl 10
-{static_inputs(setup.vdd, inputs)}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+{held_bias(setup, vctrl, inputs)}
 Nicp_load icp icp vdd vdd pmos_lvt l=100n nfin=10
 Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
 Xring vctrl ivco ibuf out presc div
@@ -281,11 +286,7 @@ def band_body(setup, band, vctrl):
     inputs = bits("b", band, 5)
     inputs.update({"pre0": 0, "pre1": 0})
     return f"""
-{supplies_and_bias()}
-Vctrl vctrl_src 0 {vctrl}
-Rctrl vctrl_src vctrl 10
-{static_inputs(setup.vdd, inputs)}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+{held_bias(setup, vctrl, inputs)}
 Nicp_load icp icp vdd vdd pmos_lvt l=100n nfin=10
 Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
 Xvco vctrl b0 b1 b2 b3 b4 ivco outp outn vdd 0 vco
@@ -361,11 +362,7 @@ def pump_body(setup, vctrl):
     inputs = bits("ip", IP_CODE, 4)
     inputs.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "wide": 0, "wideb": 1, "pre0": 0, "pre1": 0})
     return f"""
-{supplies_and_bias()}
-Vctrl vctrl_src 0 {vctrl}
-Rctrl vctrl_src vctrl 10
-{static_inputs(setup.vdd, inputs)}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+{held_bias(setup, vctrl, inputs)}
 Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
 Xcp up upb dn dnb wide wideb ip0 ip1 ip2 ip3 icp vctrl vdd 0 cp
 """
@@ -421,9 +418,14 @@ def initial_conditions(nodes):
     return "\n".join(".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
 
 
-def operating_point(setup, pool, name, body):
+def solved_point(setup, pool, name, body):
+    """Node voltages of an operating point, and whether ngspice found it by its transient op."""
     folder = pool.submit(setup.run, name, f"operating point {name}", body + OP_CONTROL, options=OP_OPTIONS).result()
-    return read_op(folder)
+    return read_op(folder), by_transient(folder)
+
+
+def operating_point(setup, pool, name, body):
+    return solved_point(setup, pool, name, body)[0]
 
 
 def pump_start(setup, pool, name, vctrl):
@@ -988,16 +990,14 @@ def transistor_run(setup, runs, ring, dtc, predicted):
     """Every block on transistors for ten cycles, placed about 4 ps late of the predicted lock point."""
     preset = ring["preset"]
     ring_state = ring["state"]
-    body = front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset)
-    front_folder = runs.submit(setup.run, "front_start", "operating point front_start", body + OP_CONTROL,
-                               options=OP_OPTIONS).result()
-    front_state = read_op(front_folder)
+    front_state, settled_by_transient = solved_point(
+        setup, runs, "front_start", front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
     start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
                     dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
     start.update(renamed(ring_state, {"xring.": "xsynth.xring."},
                          {"div": "div", "out": "out", "presc": "presc", "ivco": "xsynth.ivco", "ibuf": "xsynth.ibuf"}))
 
-    if by_transient(front_folder):
+    if settled_by_transient:
         start.update(renamed(pump_start(setup, runs, "front_pump_start", preset), {"xcp.": "xsynth.xfront.xcp."}))
         start.update(detectors_idle(setup, "xsynth.xfront."))
 
@@ -1029,12 +1029,11 @@ def closed_loop(setup, runs, stop_after):
 
     # settling run and lock-point run: start from the front end's operating point with the reference high
     body = front_body(setup, dtc["first_code"], setup.vdd, 0, ring["preset"], div_buffer=True)
-    settle_folder = runs.submit(setup.run, "settle_start", "operating point settle_start", body + OP_CONTROL,
-                                options=OP_OPTIONS).result()
-    start = renamed(read_op(settle_folder),
+    state, settled_by_transient = solved_point(setup, runs, "settle_start", body)
+    start = renamed(state,
                     {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
-    if by_transient(settle_folder):
+    if settled_by_transient:
         start.update(renamed(pump_start(setup, runs, "settle_pump_start", ring["preset"]), {"xcp.": "xfront.xcp."}))
         start.update(detectors_idle(setup, "xfront."))
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
