@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md: 3,854 s of wall time and 210 core-minutes for the CI run of this version.
+     - CI time recorded in README.md: 5,009 s of wall time and 369 core-minutes for the CI run of commit 1b84efb.
 
 Second review
 -------------
@@ -137,7 +137,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The ring was fitted on a deck whose buffers drove capacitors, and the transistor run started 1.1 % off that fit.
      - serious
      - Fit on synth_ring with its real bias, buffers, divider and prescaler, and check the preset by a second run, which must land within 0.02 % of 4.8 GHz.
-     - Loop bench block runs (preset check +0.0046 % at tt in this version's CI run). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The dtc bench takes its current from the bias block. The vco bench still loads its buffers with capacitors and the bias outputs with voltage sources: a version with the real divider, prescaler and bias loads stopped at ff with "timestep too small" (doc/failures.rst), so that part is open in signoff/pending.
+     - Loop bench block runs (preset check +0.0092 % at tt, +0.0018 % at ss and -0.0018 % at ff in the CI run of commit 1b84efb). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The dtc bench takes its current from the bias block. The vco bench still loads its buffers with capacitors and the bias outputs with voltage sources: a version with the real divider, prescaler and bias loads stopped at ff with "timestep too small" (doc/failures.rst), so that part is open in signoff/pending.
    * - R3-4
      - README and pending quoted a transistor run that no committed script made.
      - serious
