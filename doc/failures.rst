@@ -158,6 +158,9 @@ Loop
    * - lock-point run
      - At ff, with the pump's nodes mended, the six-cycle lock-point run at 2 ps (the bench's own decks driven outside sign-off while the ff path was mended) still failed its check that wide stays low. The 2 ns transient op had left one DAPD flop set, so fld started high, the logic sampled it at the first falling reference edge and held wide for 64 cycles, although fld fell at the first edges and the phase errors fell from 22 to 2 ps.
      - A start taken from the transient op also sets the DAPD's flops and fld low, as Newton finds them at tt and ss. In the same development run the lock-point run then kept wide low, and the ten-cycle transistor run at ff counted as commanded with errors of +3.8 to +5.8 ps before the 8 ps step and -3.1 to -0.7 ps after it against the predicted lock point, fld low and the charge against the step. ``make loop-ff`` has not been run to its end with this start.
+   * - transistor run
+     - At ss the transistor run counted as commanded and its charge opposed the step, but cycle 0 drew 6.08 fC, fld rose in cycle 0 and the errors walked from +4.65 to -19.69 ps against the predicted lock point of -6.42 ps (``signoff sim signoff/gladyn.toml loop --corner ss`` with the bench run as ``loop_bench.py loop --stop-after transistor``, which repeated the CI run's figures; there the errors reached -24.9 ps against the settling run's lock point). The front end's operating point came from the 2 ns transient, whose first DTC pulse set the up register of the PFD and of both DAPD detectors while div was held high, so nothing reset them. Newton at tt finds every register clear. up was high from the start to 0.96 ns, which put 10.6 fC on the filter before cycle 0 (vctrl 14 mV up), and the late flop then took its stale up at the first divider edge.
+     - A start taken from the transient op also starts the PFD and the DAPD's two detectors idle, as Newton finds them at tt: both registers clear, x precharged under a low input and clear under a high one, the reset released and the outputs low. The filter's shunt node, also left near 0 V, starts at the preset. Rerun the same way at ss, the transistor run counted as commanded with errors of +4.69 to +6.93 ps before the 8 ps step and -3.39 to -6.21 ps after it against the predicted lock point (about -0.5 to -11.4 ps against the CI run's settling lock point of -1.22 ps), charges of 0.15 to 0.20 fC and then -0.01 to -0.04 fC a cycle (-0.201 fC across the step, against it) and fld low in every cycle. At tt, where Newton solves the front end and the start is unchanged, the same design-time run (driven by ``scripts/spice_run.py`` with sign-off's netlist) repeated the CI run: errors of +0.97 ps first and -10.81 ps last against its settling lock point of -0.41 ps, -0.229 fC across the step and fld low. Whether the ss loop locks waits for a whole run with its settling run.
    * - loop bench
      - At ff the settling run and the lock-point run ended with "timestep too small" at 1.955 ns, at the first edges, where the DTC's selector, the DAPD's delay line and the PFD's outputs each swung about 0.4 V in one 4 ps step. With gear it ended at 1.949 ns.
      - At 3 ps the lock-point run ended the same way at 13.9 ns. The six-cycle lock-point deck ran through at 2 ps (445 s of CPU) and at 4 ps with chgtol 1e-16 (571 s), so a settling run of about 100 cycles costs nearly two hours at ff. In CI the loop bench therefore fails at ff, and ``make loop-ff`` runs it with a 2 ps settling step outside CI (README.md).

@@ -437,15 +437,50 @@ def pump_start(setup, pool, name, vctrl):
     return operating_point(setup, pool, name, pump_body(setup, vctrl))
 
 
-def detectors_idle(setup, prefix):
-    """The DAPD's flops and fld low, as Newton finds them, for a start taken from a transient op.
+def detectors_idle(setup, prefix, state):
+    """The PFDs, the DAPD's flops and fld idle, as Newton finds them, for a start taken from a transient op.
 
-    The 2 ns transient leaves these latches as they fell, and at ff fld came out high, so the logic
-    held wide for 64 cycles from the first falling reference edge.
+    The 2 ns transient leaves these latches as they fell. At ff it left fld high, so the logic held wide
+    for 64 cycles from the first falling reference edge. At ss the DTC's first pulse set the up register
+    of the PFD and of both DAPD detectors with div held high, so up stayed on until the first divider
+    edge and the late flop then raised fld.
     """
-    nodes = {"fld": 0.0, f"{prefix}xdapd.fldb": setup.vdd}
+    vdd = setup.vdd
+    dapd = f"{prefix}xdapd."
+    nodes = {"fld": 0.0, f"{dapd}fldb": vdd, f"{dapd}nor_mid": vdd}
+    detectors = ((f"{prefix}xpfd.", [f"{prefix}{net}" for net in ("up", "upb", "dn", "dnb")],
+                  f"{prefix}ref_dtc", "div"),
+                 (f"{dapd}xlate.", [f"{dapd}late_{net}" for net in ("up", "upb", "dn", "dnb")],
+                  f"{dapd}ref_late", "div"),
+                 (f"{dapd}xearly.", [f"{dapd}early_{net}" for net in ("up", "upb", "dn", "dnb")],
+                  f"{prefix}ref_dtc", f"{dapd}div_late"))
+    for pfd, outputs, ref, div in detectors:
+        nodes.update(pfd_idle(vdd, pfd, outputs, state[ref] > vdd / 2, state[div] > vdd / 2))
+
+    # flops with data and clock low
     for side in ("late", "early"):
-        nodes.update({f"{prefix}xdapd.{side}_q": 0.0, f"{prefix}xdapd.x{side}_flop.qb": setup.vdd})
+        flop = f"{dapd}x{side}_flop."
+        nodes.update({f"{dapd}{side}_q": 0.0, f"{flop}qb": vdd, f"{flop}n1": vdd, f"{flop}s1": vdd,
+                      f"{flop}n2": vdd, f"{flop}s2": vdd, f"{flop}clkb": vdd, f"{flop}clk_late": 0.0,
+                      f"{flop}s3": 0.0, f"{flop}s4": 0.0})
+    return nodes
+
+
+def pfd_idle(vdd, pfd, outputs, ref_high, div_high):
+    """One PFD with both registers clear and its reset released.
+
+    A register's x is precharged while its input is low and must start clear while it is high, or the
+    register sets at once.
+    """
+    nodes = {f"{pfd}rstb": vdd, f"{pfd}nand_mid_a": 0.0, f"{pfd}nand_mid_b": 0.0,
+             f"{pfd}rst_d1": 0.0, f"{pfd}rst_d2": vdd, f"{pfd}rst": 0.0}
+    for register, driver, q, high in (("xref", "xup_out", "upq", ref_high), ("xdiv", "xdn_out", "dnq", div_high)):
+        x = 0.0 if high else vdd
+        nodes.update({f"{pfd}{register}.x": x, f"{pfd}{register}.pre": x, f"{pfd}{register}.xb": vdd - x,
+                      f"{pfd}{register}.mid": vdd - x, f"{pfd}{register}.y": vdd, f"{pfd}{q}": 0.0,
+                      f"{pfd}{driver}.qb": vdd, f"{pfd}{driver}.qd": 0.0})
+    up, upb, dn, dnb = outputs
+    nodes.update({up: 0.0, upb: vdd, dn: 0.0, dnb: vdd})
     return nodes
 
 
@@ -723,6 +758,9 @@ SETTLE_VECTORS = (["v(ref)", "v(xfront.ref_dtc)", "v(div)", "v(vctrl)", f"v(xfro
                    "v(fld)", "v(l_wide)", "v(quiet)"] + [f"v(probe_p{index})" for index in range(5)])
 LOOP_VECTORS = (["v(ref)", "v(xsynth.xfront.ref_dtc)", "v(div)", "v(vctrl)", f"v(xsynth.xfront.{LOOP_CAP_NODE})",
                  "v(fld)", "v(xsynth.xring.clk)", "i(vdd)"] + [f"v(probe_p{index})" for index in range(5)])
+# PFD and detector nodes, kept by the design-time transistor run only
+PFD_VECTORS = ["v(xsynth.xfront.up)", "v(xsynth.xfront.dn)", "v(xsynth.xfront.xpfd.upq)",
+               "v(xsynth.xfront.xpfd.dnq)", "v(xsynth.xfront.xpfd.rst)", "v(early)"]
 FIRST_DIVIDER_EDGE = 1.9e-9   # of the behavioural divider, before its delay; under half a cycle
 RATIO_STEP = 10.0             # volts of the oscillator model's input between two ratios
 
@@ -802,7 +840,7 @@ echo bench run complete
 """
 
 
-def transistor_deck(setup, band, vctrl, gain_code, edges, stop, start):
+def transistor_deck(setup, band, vctrl, gain_code, edges, stop, start, vectors=LOOP_VECTORS):
     """Every analog block on transistors with the co-simulated logic, started from held operating points."""
     inputs = bits("l_b", band, 5)
     inputs.update(bits("l_ip", IP_CODE, 4))
@@ -834,9 +872,9 @@ a_to_analog_p [{' '.join(LOGIC_OUTPUTS[:5])}] [{p_analog}] to_analog
 {probe_modulus()}
 {initial_conditions(start_nodes)}
 .control
-{save_only(LOOP_VECTORS)}
+{save_only(vectors)}
 {TRANSISTOR_TRANSIENT(stop)}
-{wrdata('loop.dat', LOOP_VECTORS)}
+{wrdata('loop.dat', vectors)}
 echo bench run complete
 .endc
 """
@@ -946,7 +984,8 @@ def block_runs(setup, runs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--stop-after", choices=["blocks", "settle"], help="end early while designing")
+    parser.add_argument("--stop-after", choices=["blocks", "settle", "transistor"],
+                        help="end early while designing; transistor leaves out the settling run")
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
@@ -986,7 +1025,7 @@ def log_settling(settle):
     log("settling run phase errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in settle["errors"]))
 
 
-def transistor_run(setup, runs, ring, dtc, predicted):
+def transistor_run(setup, runs, ring, dtc, predicted, vectors=LOOP_VECTORS):
     """Every block on transistors for ten cycles, placed about 4 ps late of the predicted lock point."""
     preset = ring["preset"]
     ring_state = ring["state"]
@@ -999,7 +1038,9 @@ def transistor_run(setup, runs, ring, dtc, predicted):
 
     if settled_by_transient:
         start.update(renamed(pump_start(setup, runs, "front_pump_start", preset), {"xcp.": "xsynth.xfront.xcp."}))
-        start.update(detectors_idle(setup, "xsynth.xfront."))
+        start.update(detectors_idle(setup, "xsynth.xfront.", start))
+        # The transient leaves the filter's wide-mode shunt node near 0 V, like its capacitor.
+        start["xsynth.xfront.xlf.shunt"] = preset
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]
@@ -1008,11 +1049,40 @@ def transistor_run(setup, runs, ring, dtc, predicted):
     if first_edge < TRANSISTOR_FIRST_FALL + 0.1e-9:
         raise BenchError(f"the first divider edge at {divider_edge * 1e9:.3f} ns leaves no room for the reference")
     edges = reference_edges(first_edge, TRANSISTOR_CYCLES + 1, TRANSISTOR_CYCLES // 2, TRANSISTOR_STEP)
-    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start)
+    files, deck = transistor_deck(setup, ring["band"], preset, dtc["gain_code"], edges, edges[-1] + 1e-9, start,
+                                  vectors)
     folder = setup.run("transistor", "transistor run", deck, minutes=TRANSISTOR_MINUTES, files=files)
     log(f"transistor run: first divider edge {first_divider_edge(folder, setup.vdd) * 1e9:.5f} ns, "
         f"placed for {divider_edge * 1e9:.5f} ns")
     return folder
+
+
+def log_lock_point(predicted):
+    log("lock-point run: errors (ps) " + " ".join(f"{e * 1e12:.2f}" for e in predicted["errors"])
+        + f", predicted lock point {predicted['lock_point'] * 1e12:.2f} ps, reference source to DTC output "
+        f"{predicted['source_delay'] * 1e12:.1f} ps")
+
+
+def log_transistor(transistor, lock_point, against):
+    change, _ = measure.correction_sign(transistor["charges"], TRANSISTOR_STEP, TRANSISTOR_CYCLES // 2)
+    offsets = transistor["errors"] - lock_point
+    log(f"transistor run: counts {transistor['counts']}, commanded {transistor['commanded']}")
+    log(f"transistor run errors against {against} (ps): " + " ".join(f"{e * 1e12:.2f}" for e in offsets))
+    log("transistor run pump charge per cycle (fC): " + " ".join(f"{q * 1e15:.3f}" for q in transistor["charges"]))
+    log("transistor run fld by cycle: " + " ".join(str(int(level)) for level in transistor["fld"]))
+    log(f"transistor run: mean charge of cycles 5 to 9 less cycles 0 to 4 {change * 1e15:+.4f} fC "
+        f"for a reference step of {TRANSISTOR_STEP * 1e12:+.0f} ps")
+
+
+def transistor_only(setup, runs, ring, dtc, lock_point_run):
+    """The lock-point run and the transistor run without the settling run, judged against the predicted lock point."""
+    predicted = lock_point_run()
+    log_lock_point(predicted)
+    folder = transistor_run(setup, runs, ring, dtc, predicted, LOOP_VECTORS + PFD_VECTORS)
+    transistor = judge_transistor(folder, setup, ring["kvco"])
+    log_transistor(transistor, predicted["lock_point"], "the predicted lock point")
+    log("no lock decision, since the settling run did not run")
+    return 0
 
 
 def closed_loop(setup, runs, stop_after):
@@ -1035,7 +1105,9 @@ def closed_loop(setup, runs, stop_after):
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
     if settled_by_transient:
         start.update(renamed(pump_start(setup, runs, "settle_pump_start", ring["preset"]), {"xcp.": "xfront.xcp."}))
-        start.update(detectors_idle(setup, "xfront."))
+        start.update(detectors_idle(setup, "xfront.", start))
+        # The transient leaves the filter's wide-mode shunt node near 0 V, like its capacitor.
+        start["xfront.xlf.shunt"] = ring["preset"]
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
@@ -1052,6 +1124,9 @@ def closed_loop(setup, runs, stop_after):
         folder = setup.run("lock_point", "lock-point run", deck, minutes=30, files=files)
         return judge_lock_point(folder, setup, first_edge)
 
+    if stop_after == "transistor":
+        return transistor_only(setup, runs, ring, dtc, lock_point_run)
+
     # The transistor run starts beside the settling run, placed against the lock point that a short
     # run of the same front end predicts, so the bench's wall time is the settling run's alone.
     with concurrent.futures.ThreadPoolExecutor(2) as closed:
@@ -1062,9 +1137,7 @@ def closed_loop(setup, runs, stop_after):
             log(f"settling run {'settled' if settle['locked'] else 'not settled'}")
             return 0
         predicted = lock_point_run()
-        log("lock-point run: errors (ps) " + " ".join(f"{e * 1e12:.2f}" for e in predicted["errors"])
-            + f", predicted lock point {predicted['lock_point'] * 1e12:.2f} ps, reference source to DTC output "
-            f"{predicted['source_delay'] * 1e12:.1f} ps")
+        log_lock_point(predicted)
         transistor_folder = closed.submit(transistor_run, setup, runs, ring, dtc, predicted)
         settle = settling.result()
         log_settling(settle)
@@ -1073,13 +1146,7 @@ def closed_loop(setup, runs, stop_after):
 
     value, parts = measure.locked(settle["locked"], transistor, settle["lock_point"], N_RATIO, ERROR_WINDOW,
                                   TRANSISTOR_STEP, TRANSISTOR_CYCLES // 2)
-    change, _ = measure.correction_sign(transistor["charges"], TRANSISTOR_STEP, TRANSISTOR_CYCLES // 2)
-    offsets = transistor["errors"] - settle["lock_point"]
-    log(f"transistor run: counts {transistor['counts']}, commanded {transistor['commanded']}")
-    log("transistor run errors against the lock point (ps): " + " ".join(f"{e * 1e12:.2f}" for e in offsets))
-    log("transistor run pump charge per cycle (fC): " + " ".join(f"{q * 1e15:.3f}" for q in transistor["charges"]))
-    log(f"transistor run: mean charge of cycles 5 to 9 less cycles 0 to 4 {change * 1e15:+.4f} fC "
-        f"for a reference step of {TRANSISTOR_STEP * 1e12:+.0f} ps")
+    log_transistor(transistor, settle["lock_point"], "the lock point")
     log("lock decision parts: " + ", ".join(f"{name} {'right' if right else 'wrong'}" for name, right in parts.items()))
 
     offset, sides = measure.bbpd_offset(settle["lock_point"], [bbpd["after_early"], bbpd["after_late"]])

@@ -74,6 +74,19 @@ def test_ring_fit_shares_the_transistor_runs_transient():
     assert ".ic v(xring.outp)=0.7 v(xring.outn)=0.4" in ring
 
 
+def test_detectors_start_idle():
+    state = {"xfront.ref_dtc": 0.0, "div": 0.7, "xfront.xdapd.ref_late": 0.0, "xfront.xdapd.div_late": 0.7}
+    nodes = loop_bench.detectors_idle(FakeSetup(), "xfront.", state)
+    for pfd in ("xfront.xpfd.", "xfront.xdapd.xlate.", "xfront.xdapd.xearly."):
+        assert nodes[pfd + "upq"] == nodes[pfd + "dnq"] == nodes[pfd + "rst"] == 0.0
+        assert nodes[pfd + "xref.y"] == nodes[pfd + "xdiv.y"] == nodes[pfd + "rstb"] == 0.7
+        # precharged under a low input, clear under a high one
+        assert (nodes[pfd + "xref.x"], nodes[pfd + "xdiv.x"]) == (0.7, 0.0)
+    assert [nodes["xfront." + net] for net in ("up", "upb", "dn", "dnb")] == [0.0, 0.7, 0.0, 0.7]
+    assert nodes["xfront.xdapd.late_up"] == nodes["xfront.xdapd.early_up"] == 0.0
+    assert nodes["fld"] == nodes["xfront.xdapd.late_q"] == nodes["xfront.xdapd.early_q"] == 0.0
+
+
 def test_transient_line():
     assert loop_bench.transient(4.5e-9, 2e-12) == "tran 1p 4.5000e-09 0 2p"
     assert loop_bench.transient(6e-7, 4e-12, uic=True) == "tran 1p 6.0000e-07 0 4p uic"

@@ -102,14 +102,16 @@ The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) 
 
 locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
-Where Newton, gmin and source stepping all fail on an operating point (the front end at ss and ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor from the preset, and the DAPD's flops and fld low (doc/failures.rst). The CI run below predates two of these: the settling run's pump start and the idle detectors, which only the ff path and the ss transistor run's start take.
+Where Newton, gmin and source stepping all fail on an operating point (the front end at ss and ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor and its wide-mode shunt node from the preset, and the PFD and the DAPD idle, with both registers of each detector clear and the DAPD's flops and fld low (doc/failures.rst). The CI run below predates two of these: the settling run's pump start and the idle detectors, which only the ff path and the ss transistor run's start take.
+
+While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed.
 
 Figures of the CI run of commit 1b84efb (schematic):
 
 - tt, block runs (406 core-seconds): band 18, Kvco 0.924 GHz/V, preset 0.3317 V checked at 4.800440 GHz (+0.0092 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
 - tt, settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.34 ps and the mean frequency is 24.0 kHz above 4.8 GHz. Its lock point is -0.41 ps.
 - tt, lock-point and transistor runs: the lock-point run predicted -6.12 ps, so the transistor run started about 1 to 2 ps late of the settling lock point rather than 4 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 0.97 to -0.16 ps before the 8 ps reference step and -8.94 to -10.81 ps after it, fld stayed low, and the mean pump charge fell by 0.229 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -99.3 dBc, and the analog supply drew 0.910 mW.
-- ss: band 25, Kvco 0.640 GHz/V, preset checked at +0.0018 %. The settling run stopped on wide low after 96 cycles with the last 20 errors within 4.03 ps but the mean frequency 274.3 kHz above 4.8 GHz: the errors were still falling by about 1 ps every five cycles, because the narrow loop's tail is slow with this Kvco. The front end's operating point for the transistor run came from the transient, the divider counted as commanded and the charge opposed the step (-2.60 fC), but the first cycle drew 6.1 fC, the errors reached -24.9 ps and fld rose once. locked = 0, spur -59.4 dBc.
+- ss: band 25, Kvco 0.640 GHz/V, preset checked at +0.0018 %. The settling run stopped on wide low after 96 cycles with the last 20 errors within 4.03 ps but the mean frequency 274.3 kHz above 4.8 GHz: the errors were still falling by about 1 ps every five cycles, because the narrow loop's tail is slow with this Kvco. The front end's operating point for the transistor run came from the transient, the divider counted as commanded and the charge opposed the step (-2.60 fC), but the first cycle drew 6.1 fC, the errors reached -24.9 ps and fld rose once. locked = 0, spur -59.4 dBc. The transient had left the up register of the PFD and of both DAPD detectors set. With the detectors started idle, a design-time transistor run at ss (no settling run) kept its errors within +6.93 and -6.21 ps of the predicted lock point with fld low (doc/failures.rst).
 - ff: the settling and lock-point runs ended with "timestep too small" at 1.955 ns, at the first edges, so the bench stopped after its block runs (band 13, Kvco 1.172 GHz/V, preset checked at -0.0018 %). At 3 ps the lock-point run ended at 13.9 ns, and at 2 ps it ran through, so `make loop-ff` runs the ff loop with a 2 ps settling step, about two hours, outside CI. It has not yet run to its end on this version.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
