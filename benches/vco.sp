@@ -78,7 +78,7 @@ while band < 32
   while side < 2
     let vc = 0.2 + 0.25*side
     alter vctrl dc = vc
-    let fest = 1.5 + 0.14*band
+    let fest = 1.0 + 0.16*band
     let tstep = 1/(50*fest*1e9)
     if tstep > 3p
       let tstep = 3p
@@ -167,7 +167,7 @@ let j = 1
 while j < 3
   let vc = 0.2 + 0.25*j/3
   alter vctrl dc = vc
-  let fest = 1.5 + 0.14*best
+  let fest = 1.0 + 0.16*best
   let tstep = 1/(50*fest*1e9)
   if tstep > 3p
     let tstep = 3p

@@ -1,22 +1,22 @@
 * Ring band 15 to 16 step under tail DAC mismatch
 
 * unit threshold shifts per cell, all zero for the nominal ring
-.param cell1_base0=0 cell1_base1=0 cell1_base2=0 cell1_base3=0 cell1_base4=0 cell1_base5=0 cell1_base6=0 cell1_b0u0=0
+.param cell1_base0=0 cell1_base1=0 cell1_base2=0 cell1_base3=0 cell1_base4=0 cell1_b0u0=0
 .param cell1_b1u0=0 cell1_b1u1=0 cell1_b2u0=0 cell1_b2u1=0 cell1_b2u2=0 cell1_b2u3=0 cell1_b3u0=0 cell1_b3u1=0
 .param cell1_b3u2=0 cell1_b3u3=0 cell1_b3u4=0 cell1_b3u5=0 cell1_b3u6=0 cell1_b3u7=0 cell1_b4u0=0 cell1_b4u1=0
 .param cell1_b4u2=0 cell1_b4u3=0 cell1_b4u4=0 cell1_b4u5=0 cell1_b4u6=0 cell1_b4u7=0 cell1_b4u8=0 cell1_b4u9=0
 .param cell1_b4u10=0 cell1_b4u11=0 cell1_b4u12=0 cell1_b4u13=0 cell1_b4u14=0 cell1_b4u15=0
-.param cell2_base0=0 cell2_base1=0 cell2_base2=0 cell2_base3=0 cell2_base4=0 cell2_base5=0 cell2_base6=0 cell2_b0u0=0
+.param cell2_base0=0 cell2_base1=0 cell2_base2=0 cell2_base3=0 cell2_base4=0 cell2_b0u0=0
 .param cell2_b1u0=0 cell2_b1u1=0 cell2_b2u0=0 cell2_b2u1=0 cell2_b2u2=0 cell2_b2u3=0 cell2_b3u0=0 cell2_b3u1=0
 .param cell2_b3u2=0 cell2_b3u3=0 cell2_b3u4=0 cell2_b3u5=0 cell2_b3u6=0 cell2_b3u7=0 cell2_b4u0=0 cell2_b4u1=0
 .param cell2_b4u2=0 cell2_b4u3=0 cell2_b4u4=0 cell2_b4u5=0 cell2_b4u6=0 cell2_b4u7=0 cell2_b4u8=0 cell2_b4u9=0
 .param cell2_b4u10=0 cell2_b4u11=0 cell2_b4u12=0 cell2_b4u13=0 cell2_b4u14=0 cell2_b4u15=0
-.param cell3_base0=0 cell3_base1=0 cell3_base2=0 cell3_base3=0 cell3_base4=0 cell3_base5=0 cell3_base6=0 cell3_b0u0=0
+.param cell3_base0=0 cell3_base1=0 cell3_base2=0 cell3_base3=0 cell3_base4=0 cell3_b0u0=0
 .param cell3_b1u0=0 cell3_b1u1=0 cell3_b2u0=0 cell3_b2u1=0 cell3_b2u2=0 cell3_b2u3=0 cell3_b3u0=0 cell3_b3u1=0
 .param cell3_b3u2=0 cell3_b3u3=0 cell3_b3u4=0 cell3_b3u5=0 cell3_b3u6=0 cell3_b3u7=0 cell3_b4u0=0 cell3_b4u1=0
 .param cell3_b4u2=0 cell3_b4u3=0 cell3_b4u4=0 cell3_b4u5=0 cell3_b4u6=0 cell3_b4u7=0 cell3_b4u8=0 cell3_b4u9=0
 .param cell3_b4u10=0 cell3_b4u11=0 cell3_b4u12=0 cell3_b4u13=0 cell3_b4u14=0 cell3_b4u15=0
-.param cell4_base0=0 cell4_base1=0 cell4_base2=0 cell4_base3=0 cell4_base4=0 cell4_base5=0 cell4_base6=0 cell4_b0u0=0
+.param cell4_base0=0 cell4_base1=0 cell4_base2=0 cell4_base3=0 cell4_base4=0 cell4_b0u0=0
 .param cell4_b1u0=0 cell4_b1u1=0 cell4_b2u0=0 cell4_b2u1=0 cell4_b2u2=0 cell4_b2u3=0 cell4_b3u0=0 cell4_b3u1=0
 .param cell4_b3u2=0 cell4_b3u3=0 cell4_b3u4=0 cell4_b3u5=0 cell4_b3u6=0 cell4_b3u7=0 cell4_b4u0=0 cell4_b4u1=0
 .param cell4_b4u2=0 cell4_b4u3=0 cell4_b4u4=0 cell4_b4u5=0 cell4_b4u6=0 cell4_b4u7=0 cell4_b4u8=0 cell4_b4u9=0
@@ -25,7 +25,7 @@
 * tail DAC with a threshold shift on every unit
 * Keep this copy and the ring below in step with circuits/vco.sp, because only delvtrand is added here.
 .subckt vco_dac_mm tail bias vtune b0 b1 b2 b3 b4 vss
-+ base0=0 base1=0 base2=0 base3=0 base4=0 base5=0 base6=0 b0u0=0 b1u0=0 b1u1=0 b2u0=0 b2u1=0 b2u2=0 b2u3=0 b3u0=0 b3u1=0 b3u2=0 b3u3=0 b3u4=0
++ base0=0 base1=0 base2=0 base3=0 base4=0 b0u0=0 b1u0=0 b1u1=0 b2u0=0 b2u1=0 b2u2=0 b2u3=0 b3u0=0 b3u1=0 b3u2=0 b3u3=0 b3u4=0
 + b3u5=0 b3u6=0 b3u7=0 b4u0=0 b4u1=0 b4u2=0 b4u3=0 b4u4=0 b4u5=0 b4u6=0 b4u7=0 b4u8=0 b4u9=0 b4u10=0 b4u11=0 b4u12=0 b4u13=0 b4u14=0 b4u15=0
 * fixed units for band 0
 Nbase0 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base0} $ unit tail, 40 nm against flicker noise
@@ -33,8 +33,6 @@ Nbase1 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base1}
 Nbase2 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base2}
 Nbase3 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base3}
 Nbase4 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base4}
-Nbase5 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base5}
-Nbase6 tail bias vss vss nmos_lvt l=40n nfin=16 delvtrand={base6}
 * bit 0
 Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
 Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=16 delvtrand={b0u0}
@@ -94,22 +92,22 @@ Xcell2 o1p o1n o2p o2n t2 vbp vdd vss vco_cell
 Xcell3 o2p o2n o3p o3n t3 vbp vdd vss vco_cell
 Xcell4 o3p o3n outp outn t4 vbp vdd vss vco_cell
 Xdac1 t1 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
-+ base0={cell1_base0} base1={cell1_base1} base2={cell1_base2} base3={cell1_base3} base4={cell1_base4} base5={cell1_base5} base6={cell1_base6} b0u0={cell1_b0u0} b1u0={cell1_b1u0} b1u1={cell1_b1u1}
++ base0={cell1_base0} base1={cell1_base1} base2={cell1_base2} base3={cell1_base3} base4={cell1_base4} b0u0={cell1_b0u0} b1u0={cell1_b1u0} b1u1={cell1_b1u1}
 + b2u0={cell1_b2u0} b2u1={cell1_b2u1} b2u2={cell1_b2u2} b2u3={cell1_b2u3} b3u0={cell1_b3u0} b3u1={cell1_b3u1} b3u2={cell1_b3u2} b3u3={cell1_b3u3} b3u4={cell1_b3u4} b3u5={cell1_b3u5}
 + b3u6={cell1_b3u6} b3u7={cell1_b3u7} b4u0={cell1_b4u0} b4u1={cell1_b4u1} b4u2={cell1_b4u2} b4u3={cell1_b4u3} b4u4={cell1_b4u4} b4u5={cell1_b4u5} b4u6={cell1_b4u6} b4u7={cell1_b4u7}
 + b4u8={cell1_b4u8} b4u9={cell1_b4u9} b4u10={cell1_b4u10} b4u11={cell1_b4u11} b4u12={cell1_b4u12} b4u13={cell1_b4u13} b4u14={cell1_b4u14} b4u15={cell1_b4u15}
 Xdac2 t2 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
-+ base0={cell2_base0} base1={cell2_base1} base2={cell2_base2} base3={cell2_base3} base4={cell2_base4} base5={cell2_base5} base6={cell2_base6} b0u0={cell2_b0u0} b1u0={cell2_b1u0} b1u1={cell2_b1u1}
++ base0={cell2_base0} base1={cell2_base1} base2={cell2_base2} base3={cell2_base3} base4={cell2_base4} b0u0={cell2_b0u0} b1u0={cell2_b1u0} b1u1={cell2_b1u1}
 + b2u0={cell2_b2u0} b2u1={cell2_b2u1} b2u2={cell2_b2u2} b2u3={cell2_b2u3} b3u0={cell2_b3u0} b3u1={cell2_b3u1} b3u2={cell2_b3u2} b3u3={cell2_b3u3} b3u4={cell2_b3u4} b3u5={cell2_b3u5}
 + b3u6={cell2_b3u6} b3u7={cell2_b3u7} b4u0={cell2_b4u0} b4u1={cell2_b4u1} b4u2={cell2_b4u2} b4u3={cell2_b4u3} b4u4={cell2_b4u4} b4u5={cell2_b4u5} b4u6={cell2_b4u6} b4u7={cell2_b4u7}
 + b4u8={cell2_b4u8} b4u9={cell2_b4u9} b4u10={cell2_b4u10} b4u11={cell2_b4u11} b4u12={cell2_b4u12} b4u13={cell2_b4u13} b4u14={cell2_b4u14} b4u15={cell2_b4u15}
 Xdac3 t3 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
-+ base0={cell3_base0} base1={cell3_base1} base2={cell3_base2} base3={cell3_base3} base4={cell3_base4} base5={cell3_base5} base6={cell3_base6} b0u0={cell3_b0u0} b1u0={cell3_b1u0} b1u1={cell3_b1u1}
++ base0={cell3_base0} base1={cell3_base1} base2={cell3_base2} base3={cell3_base3} base4={cell3_base4} b0u0={cell3_b0u0} b1u0={cell3_b1u0} b1u1={cell3_b1u1}
 + b2u0={cell3_b2u0} b2u1={cell3_b2u1} b2u2={cell3_b2u2} b2u3={cell3_b2u3} b3u0={cell3_b3u0} b3u1={cell3_b3u1} b3u2={cell3_b3u2} b3u3={cell3_b3u3} b3u4={cell3_b3u4} b3u5={cell3_b3u5}
 + b3u6={cell3_b3u6} b3u7={cell3_b3u7} b4u0={cell3_b4u0} b4u1={cell3_b4u1} b4u2={cell3_b4u2} b4u3={cell3_b4u3} b4u4={cell3_b4u4} b4u5={cell3_b4u5} b4u6={cell3_b4u6} b4u7={cell3_b4u7}
 + b4u8={cell3_b4u8} b4u9={cell3_b4u9} b4u10={cell3_b4u10} b4u11={cell3_b4u11} b4u12={cell3_b4u12} b4u13={cell3_b4u13} b4u14={cell3_b4u14} b4u15={cell3_b4u15}
 Xdac4 t4 ivco vt b0 b1 b2 b3 b4 vss vco_dac_mm
-+ base0={cell4_base0} base1={cell4_base1} base2={cell4_base2} base3={cell4_base3} base4={cell4_base4} base5={cell4_base5} base6={cell4_base6} b0u0={cell4_b0u0} b1u0={cell4_b1u0} b1u1={cell4_b1u1}
++ base0={cell4_base0} base1={cell4_base1} base2={cell4_base2} base3={cell4_base3} base4={cell4_base4} b0u0={cell4_b0u0} b1u0={cell4_b1u0} b1u1={cell4_b1u1}
 + b2u0={cell4_b2u0} b2u1={cell4_b2u1} b2u2={cell4_b2u2} b2u3={cell4_b2u3} b3u0={cell4_b3u0} b3u1={cell4_b3u1} b3u2={cell4_b3u2} b3u3={cell4_b3u3} b3u4={cell4_b3u4} b3u5={cell4_b3u5}
 + b3u6={cell4_b3u6} b3u7={cell4_b3u7} b4u0={cell4_b4u0} b4u1={cell4_b4u1} b4u2={cell4_b4u2} b4u3={cell4_b4u3} b4u4={cell4_b4u4} b4u5={cell4_b4u5} b4u6={cell4_b4u6} b4u7={cell4_b4u7}
 + b4u8={cell4_b4u8} b4u9={cell4_b4u9} b4u10={cell4_b4u10} b4u11={cell4_b4u11} b4u12={cell4_b4u12} b4u13={cell4_b4u13} b4u14={cell4_b4u14} b4u15={cell4_b4u15}

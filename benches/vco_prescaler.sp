@@ -49,7 +49,7 @@ Cw_pre_out pre_out 0 {0.6f*wire}
 
 .control
 * band 31 with vctrl at 0.45 V, 36 ring cycles
-tran 2p 7.5n 0 2p
+tran 2p 8.5n 0 2p
 let tr1 = -1
 let tr2 = -1
 let tp1 = -1

@@ -76,7 +76,7 @@ end
 let vc = 0.15
 while vc < 0.5001
   alter vctrl dc = vc
-  let fest = 1.5 + 0.14*band
+  let fest = 1.0 + 0.16*band
   let tstep = 1/(50*fest*1e9)
   if tstep > 3p
     let tstep = 3p

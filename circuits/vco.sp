@@ -12,7 +12,7 @@ Nld_nc outp vbp vdd vdd pmos_lvt l=160n nfin=192
 Cw_tail tail vss {0.15f*wire}
 .ends vco_cell
 
-* tail DAC, 7 fixed units plus 2^k units for bit k
+* tail DAC, 5 fixed units plus 2^k units for bit k
 .subckt vco_dac tail bias vtune b0 b1 b2 b3 b4 vss
 * fixed units for band 0
 Nbase0 tail bias vss vss nmos_lvt l=40n nfin=16 $ unit tail, 40 nm against flicker noise
@@ -20,8 +20,6 @@ Nbase1 tail bias vss vss nmos_lvt l=40n nfin=16
 Nbase2 tail bias vss vss nmos_lvt l=40n nfin=16
 Nbase3 tail bias vss vss nmos_lvt l=40n nfin=16
 Nbase4 tail bias vss vss nmos_lvt l=40n nfin=16
-Nbase5 tail bias vss vss nmos_lvt l=40n nfin=16
-Nbase6 tail bias vss vss nmos_lvt l=40n nfin=16
 * bit 0
 Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
 Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=16
@@ -80,8 +78,6 @@ Nbase1 tail bias vss vss nmos_lvt l=40n nfin=4
 Nbase2 tail bias vss vss nmos_lvt l=40n nfin=4
 Nbase3 tail bias vss vss nmos_lvt l=40n nfin=4
 Nbase4 tail bias vss vss nmos_lvt l=40n nfin=4
-Nbase5 tail bias vss vss nmos_lvt l=40n nfin=4
-Nbase6 tail bias vss vss nmos_lvt l=40n nfin=4
 * bit 0
 Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=4 $ scaled with its bit for equal drop
 Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=4

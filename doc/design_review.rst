@@ -107,7 +107,7 @@ Second review
      - Threshold mismatch in the binary band DAC makes the step from band 15 to 16 vary from chip to chip, and the overlap can fall below 0.25 with no bench to see it.
      - moderate
      - A thermometer DAC of 31 equal units, and the mismatch bench reporting the least band overlap over its seeds.
-     - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, schematic). The thermometer DAC and the mismatch bench are not built, listed in signoff/pending.
+     - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, schematic). These seeds ran on the DAC of seven fixed units. The deck now follows the five-unit DAC and has not been rerun. The thermometer DAC and the mismatch bench are not built, listed in signoff/pending.
 
 Review of the first loop
 ------------------------
@@ -162,7 +162,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - Band 0 at 0.20 V lay above 2.4 GHz at two crossings.
      - serious
      - Lower the band plan's bottom by about a fifth.
-     - Not covered yet. ``make vco-crossings`` runs the vco bench at the four crossings: on the landed ring band 0 at 0.20 V is 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss, both with passives 20 % low, and the other two crossings meet every row (README.md). A lowered band plan reached band 0 at 0.20 V of at most 2.086 GHz and band 31 at 0.45 V of at least 5.234 GHz over the corners and crossings it could run, but its vco bench failed at ff (doc/failures.rst), so the landed ring stays. Listed in signoff/pending.
+     - ``make vco-crossings`` runs the vco bench at the four crossings. With five fixed tail units instead of seven, band 0 at 0.20 V is 1.482 GHz at tt and at most 2.208 GHz at the crossings (ff, 125 C, 0.665 V), band 31 at 0.45 V is at least 5.266 GHz (ss, -40 C), and the least overlap is at least 0.380 over the corners and crossings (README.md). An earlier segmented plan that stopped the ff vco bench is recorded in doc/failures.rst.
    * - R3-9
      - The bang-bang flop's threshold sits about 3.8 ps from the lock point.
      - serious

@@ -31,7 +31,7 @@ RING_SETTLE = 1.0e-9
 DIVIDER_OPTIONS = ".options method=trap chgtol=1e-16"
 MAX_STEP = 10e-12
 RING_CYCLES = 5
-ENDS = {"low": (0, 0.20, 1.5e9), "high": (31, 0.45, 6.5e9)}   # band, vctrl, rough frequency
+ENDS = {"low": (0, 0.20, 1.4e9), "high": (31, 0.45, 6.3e9)}   # band, vctrl, rough frequency
 RING_VECTORS = ["v(outp)", "v(outn)", "v(ibuf)"]
 DIVIDER_VECTORS = ["v(clk)", "v(div)"] + [f"v(p{bit})" for bit in range(5)]
 

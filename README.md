@@ -17,15 +17,15 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The rows of the vco, dtc, mmd and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 1b84efb (`.ci/run` in a fresh clone with an empty HOME, 5,009 s) at the three corners; the others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The vco rows come from `signoff sim signoff/gladyn.toml vco` at each corner on the band plan of five fixed units. The rows of the dtc, mmd and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 1b84efb (`.ci/run` in a fresh clone with an empty HOME, 5,009 s) at the three corners, which predates that plan. The others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.20 V (GHz) | 1.873 | 1.991 | 1.976 | at most 2.4 | vco bench (benches/vco.sp) |
-| Highest frequency, band 31 at 0.45 V (GHz) | 6.484 | 5.532 | 7.655 | at least 4.8 | vco bench |
-| Least band overlap | 0.421 | 0.460 | 0.369 | at least 0.25 | vco bench |
+| Lowest frequency, band 0 at 0.20 V (GHz) | 1.482 | 1.671 | 1.514 | at most 2.4 | vco bench (benches/vco.sp) |
+| Highest frequency, band 31 at 0.45 V (GHz) | 6.285 | 5.380 | 7.408 | at least 4.8 | vco bench |
+| Least band overlap | 0.430 | 0.464 | 0.380 | at least 0.25 | vco bench |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
-| Kvco across the window (GHz/V) | 0.93 to 1.01 | 0.68 to 0.71 | 1.10 to 1.30 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
+| Kvco across the window (GHz/V) | 0.94 to 1.02 | 0.68 to 0.71 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
@@ -45,16 +45,16 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 ## Corner crossings
 
-`make vco-crossings` runs the vco bench once at each crossing of the specification, outside CI, and fails when a run fails or a row is missed. The passive crossings set resistors and capacitors 20 % against the transistors. Its one run so far (schematic, vco bench before the deck stopped printing its completion line on a failed measure; no measure failed in it) gave these figures:
+`make vco-crossings` runs the vco bench once at each crossing of the specification, outside CI, and fails when a run fails or a row is missed. The passive crossings set resistors and capacitors 20 % against the transistors. Its run on the band plan of five fixed units (schematic, `make vco-crossings CROSSING_JOBS=1`) gave these figures:
 
 | Crossing | Band 0 at 0.20 V (GHz) | Band 31 at 0.45 V (GHz) | Least overlap | Kvco (GHz/V) | Prescaler count error | CPU (core-s) |
 |---|---|---|---|---|---|---|
-| ss, -40 C | 1.334 | 5.454 | 0.441 | 0.73 to 0.93 | 0 | 679 |
-| ff, 125 C, 0.665 V | 2.594, not met | 6.768 | 0.440 | 0.91 to 0.94 | 0 | 668 |
-| ss, passives 0.8 | 2.492, not met | 6.740 | 0.454 | 0.94 to 0.97 | 0 | 611 |
-| ff, passives 1.2 | 1.463 | 5.919 | 0.384 | 0.78 to 0.94 | 0 | 748 |
+| ss, -40 C | 1.008 | 5.266 | 0.454 | 0.73 to 0.93 | 0 | 525 |
+| ff, 125 C, 0.665 V | 2.208 | 6.595 | 0.446 | 0.91 to 0.94 | 0 | 543 |
+| ss, passives 0.8 | 2.094 | 6.564 | 0.457 | 0.94 to 0.97 | 0 | 566 |
+| ff, passives 1.2 | 1.116 | 5.715 | 0.392 | 0.78 to 0.94 | 0 | 593 |
 
-Band 0 lies above 2.4 GHz at the two hot crossings with low resistors, because the bias block sets the ring's unit current as V/R, so every band runs faster. The band plan's bottom must come down by about 8 % there (signoff/pending, review_r3_8).
+The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 4.5 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case.
 
 ## Tools
 
@@ -84,7 +84,7 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 | bbpd | circuits/bbpd.sp | Retiming flop, early = div before ref_dtc |
 | cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode |
 | loop_filter | circuits/loop_filter.sp | R_Z in series with C_L, C_F in parallel, a transmission gate that puts R_Z/2 across R_Z in wide mode, and the preset switches |
-| vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a 5-bit binary tail DAC of equal units and a degenerated V-to-I |
+| vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a tail DAC of five fixed units and a 5-bit binary array of equal units, and a degenerated V-to-I |
 | cml2cmos | circuits/cml2cmos.sp | Differential stage, AC coupling and inverters to rail-to-rail |
 | mmd | circuits/mmd.sp | Four TSPC 2/3 cells with the extension for ratios 8 to 31, weak keepers on the cells clocked by slower cells (232 FinFETs); the ratio held at a divider edge sets the cycle after that edge |
 | prescaler | circuits/prescaler.sp | Divide by 8 with static toggle flip-flops |
@@ -116,11 +116,11 @@ The logic alone closes the loop on behavioural blocks (`make behavioural-loop`):
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop and mmd rows come from the CI run of commit 1b84efb, the vco and dtc rows from the earlier CI run of commit d6e2a18, whose vco and dtc benches are unchanged.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop and mmd rows come from the CI run of commit 1b84efb, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco row comes from the `signoff sim` runs of the five-unit band plan, each on two cores shared with the crossing and divider runs.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| vco bench (both decks) | 822 s | 782 s | 958 s |
+| vco bench (both decks) | 556 s | 522 s | 633 s |
 | dtc bench | 462 s | 405 s | 392 s |
 | mmd bench (two ring runs, two divider runs) | 2,864 s | 2,563 s | 2,923 s |
 | Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 406 s | 381 s | 528 s |
