@@ -75,7 +75,7 @@ Blocks
      - Not kept. Its vco bench with the real divider and prescaler stopped again and again with "timestep too small" at ff (-40 C), even at 2 ps and with gear or rshunt, and in the landed vco bench its ff overlap was 0.249, under the 0.25 row. The landed ring stays, and R3-8 and R3-16 stay open in signoff/pending.
    * - vco
      - Band 0 at 0.20 V lay above 2.4 GHz at two crossings with passives 20 % low (2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss), because the bias block sets the ring's unit current as V/R, so every band runs faster when R is low.
-     - The binary DAC stays, with five fixed units in each cell and in the replica instead of seven, so the plan moves down by about two band steps and keeps its step and overlap. Band 0 at 0.20 V is 1.482 GHz and band 31 at 0.45 V is 6.285 GHz at tt, and band 0 is at most 2.208 GHz at the crossings (figures in README.md). The vco decks sized their runs for 1.5 GHz at band 0, so band 0 at ss and -40 C (1.008 GHz, second crossing at 1.62 ns) would have missed its fifth crossing. They now size each run for 1.0 GHz plus 0.16 GHz a band, and the prescaler deck runs 8.5 ns, so its 40 ring cycles fit at 5.27 GHz. At ff the row Kvco reads 1.14 to 1.34 GHz/V against 1.10 to 1.30, because the band nearest 4.8 GHz now centres at 4.73 GHz rather than 4.89. At the same frequency the band's span is within 1 % of the seven-unit ring's (band 14 against band 12 at ff, the vco deck's circuit run at bands 12 to 15 outside sign-off).
+     - The binary DAC stays, with five fixed units in each cell and in the replica instead of seven, so the plan moves down by about two band steps and keeps its step and overlap. Band 0 at 0.20 V is 1.482 GHz and band 31 at 0.45 V is 6.285 GHz at tt, and band 0 is at most 2.208 GHz at the crossings (figures in README.md). The vco decks sized their runs for 1.5 GHz at band 0, so band 0 at ss and -40 C (1.008 GHz, second crossing at 1.62 ns) would have missed its fifth crossing. They now size each run for 1.0 GHz plus 0.16 GHz a band, and the prescaler deck runs 8.5 ns, so its 40 ring cycles fit at 5.27 GHz. At ff the row Kvco reads 1.14 to 1.34 GHz/V against 1.10 to 1.30, because the band nearest 4.8 GHz now centres at 4.73 GHz rather than 4.89. At the same frequency the band's span is within 1 % of the seven-unit ring's (band 14 against band 12 at ff, the vco deck's circuit run at bands 12 to 15 outside sign-off). Under 10 mV of threshold mismatch the binary carry from band 15 to 16 still falls to an overlap of 0.188 in one of 12 seeds, as the seven-unit ring does with the same draws (0.198), so R2-4 and R3-16 stay open.
    * - cml2cmos
      - Input couplings of 5 and 8 ns, for a full swing at the ring's lowest bands, stopped the vco runs at ff with "timestep too small" as the buffer output diverged; later the 0.5 ns buffer failed the same way in the same decks.
      - Open. The buffer keeps its 0.5 ns coupling (R3-7 in signoff/pending).

@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The vco rows come from `signoff sim signoff/gladyn.toml vco` at each corner on the band plan of five fixed units. The rows of the dtc, mmd and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 1b84efb (`.ci/run` in a fresh clone with an empty HOME, 5,009 s) at the three corners, which predates that plan. The others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The vco and mmd rows come from `signoff sim signoff/gladyn.toml vco` and `signoff sim signoff/gladyn.toml mmd` at each corner on the band plan of five fixed tail units (commit 4ddfd39). The rows of the dtc and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 1b84efb (`.ci/run` in a fresh clone with an empty HOME, 5,009 s) at the three corners, which predates that plan. The others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
-| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.759) | 0 (1.873) | 0 (1.855) | 0 | mmd bench (scripts/mmd_bench.py) |
-| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.614) | 0 (5.695) | 0 (7.725) | 0 | mmd bench |
+| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.396) | 0 (1.575) | 0 (1.426) | 0 | mmd bench (scripts/mmd_bench.py) |
+| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
 | Loop locked (settling run and transistor run) | 1 | 0 | not measured | 1 | loop bench, not met at ss (settling run stopped before it settled, transistor-run errors beyond 15 ps) and at ff (the bench stops with "timestep too small" at its 4 ps settling step) |
@@ -45,7 +45,7 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 ## Corner crossings
 
-`make vco-crossings` runs the vco bench once at each crossing of the specification, outside CI, and fails when a run fails or a row is missed. The passive crossings set resistors and capacitors 20 % against the transistors. Its run on the band plan of five fixed units (schematic, `make vco-crossings CROSSING_JOBS=1`) gave these figures:
+`make vco-crossings` runs the vco bench once at each crossing of the specification, outside CI, and fails when a run fails or a row is missed. The passive crossings set resistors and capacitors 20 % against the transistors. Its run on the band plan of five fixed tail units (schematic, `make vco-crossings CROSSING_JOBS=1` on commit 4ddfd39) gave these figures:
 
 | Crossing | Band 0 at 0.20 V (GHz) | Band 31 at 0.45 V (GHz) | Least overlap | Kvco (GHz/V) | Prescaler count error | CPU (core-s) |
 |---|---|---|---|---|---|---|
@@ -116,13 +116,13 @@ The logic alone closes the loop on behavioural blocks (`make behavioural-loop`):
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop and mmd rows come from the CI run of commit 1b84efb, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco row comes from the `signoff sim` runs of the five-unit band plan, each on two cores shared with the crossing and divider runs.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows come from the CI run of commit 1b84efb, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco and mmd rows come from the `signoff sim` runs of commit 4ddfd39, held to two cores shared with the crossing, divider and mismatch runs.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks) | 556 s | 522 s | 633 s |
 | dtc bench | 462 s | 405 s | 392 s |
-| mmd bench (two ring runs, two divider runs) | 2,864 s | 2,563 s | 2,923 s |
+| mmd bench (two ring runs, two divider runs) | 1,480 s | 1,339 s | 1,648 s |
 | Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 406 s | 381 s | 528 s |
 | Loop bench lock-point run, six cycles | 254 s | 258 s | 43 s, stopped |
 | Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 1,671 s | 1,737 s | |
