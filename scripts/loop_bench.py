@@ -79,9 +79,17 @@ OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e9"
 OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
-# At ff 4 and 3 ps end the settling run with "timestep too small" and 2 ps runs, at a cost that
-# keeps it outside CI (make loop-ff).
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
+# The default chgtol of 1e-14 C lies far above the front end's node charges, so the truncation error
+# never shortens the settling run's step. At ff a 4 ps step across a whole gate edge left Newton a NaN
+# iterate that every shorter retry started from, and the run ended with "timestep too small". Only ff
+# lowers it, because at tt the same chgtol moved the lock-point errors by 2 ps and cost a third more CPU.
+SETTLE_CHGTOL = {"ff": 5e-16}
+
+
+def settle_options(corner):
+    chgtol = SETTLE_CHGTOL.get(corner)
+    return LOOP_OPTIONS if chgtol is None else f"{LOOP_OPTIONS} chgtol={chgtol:g}"
 
 
 def transient(stop, step, uic=False):
@@ -1043,13 +1051,15 @@ def closed_loop(setup, runs, stop_after):
     def settling_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start)
-        folder = setup.run("settle", "settling run", deck, minutes=SETTLE_MINUTES * 4e-12 / SETTLE_STEP, files=files)
+        folder = setup.run("settle", "settling run", deck, minutes=SETTLE_MINUTES * 4e-12 / SETTLE_STEP, files=files,
+                           options=settle_options(setup.corner))
         return judge_settling(folder, setup.vdd)
 
     def lock_point_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start, cycles=LOCK_POINT_CYCLES, step_cycle=None)
-        folder = setup.run("lock_point", "lock-point run", deck, minutes=30, files=files)
+        folder = setup.run("lock_point", "lock-point run", deck, minutes=30, files=files,
+                           options=settle_options(setup.corner))
         return judge_lock_point(folder, setup, first_edge)
 
     # The transistor run starts beside the settling run, placed against the lock point that a short
