@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop loop-ff behavioural-loop unit rtl-test signoff test benches vco-crossings clean
+.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches vco-crossings clean
 
 all: build
 
@@ -19,10 +19,6 @@ build:
 # Closed loop at one corner, with its figures
 loop:
 	signoff sim signoff/gladyn.toml loop --corner $(CORNER)
-
-# The loop at ff with the settling run at 2 ps, outside CI
-loop-ff:
-	LOOP_SETTLE_STEP=2e-12 signoff sim signoff/gladyn.toml loop --corner ff
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build

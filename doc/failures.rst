@@ -166,7 +166,7 @@ Loop
      - A start taken from the transient op also starts the PFD and the DAPD's two detectors idle, as Newton finds them at tt: both registers clear, x precharged under a low input and clear under a high one, the reset released and the outputs low. The filter's shunt node, also left near 0 V, starts at the preset. Rerun the same way at ss, the transistor run counted as commanded with errors of +4.69 to +6.93 ps before the 8 ps step and -3.39 to -6.21 ps after it against the predicted lock point (about -0.5 to -11.4 ps against the CI run's settling lock point of -1.22 ps), charges of 0.15 to 0.20 fC and then -0.01 to -0.04 fC a cycle (-0.201 fC across the step, against it) and fld low in every cycle. At tt, where Newton solves the front end and the start is unchanged, the same design-time run (driven by ``scripts/spice_run.py`` with sign-off's netlist) repeated the CI run: errors of +0.97 ps first and -10.81 ps last against its settling lock point of -0.41 ps, -0.229 fC across the step and fld low. Whether the ss loop locks waits for a whole run with its settling run.
    * - loop bench
      - At ff the settling run and the lock-point run ended with "timestep too small" at 1.955 ns, at the first edges, where the DTC's selector, the DAPD's delay line and the PFD's outputs each swung about 0.4 V in one 4 ps step. The log named no node ("cause unrecorded"). With ngspice's debug output on, every last retry reported node iref as NaN, so a step across a whole gate edge had left Newton a NaN iterate and each shorter retry started from it. The truncation error never shortened the step, because the default chgtol (1e-14 C) lies far above these node charges. These levers were tried on the bench's ff lock-point deck, run outside sign-off (schematic). itl4 of 20, 50, 100 and 200 ended at the same 1.955 ns, after 30 to 50 s of CPU against 28 s. Gear ended at 1.949 ns at 4 ps and at 5.93 ns at 3 ps, chgtol 1e-15 at 4 ps at 5.96 ns, chgtol 7e-16 at 4 ps at 9.92 ns, and reltol 1e-4 at 4 ps at 5.96 ns. At 2 ps the deck ran through in 408 s of CPU (445 s in an earlier run). At 3 ps, where an earlier run had ended at 13.9 ns, the deck now ran through in 305 s, but its phase errors lay 1.7 to 2.2 ps from those of the 2 ps run.
-     - The settling and lock-point runs set chgtol to 5e-16 at ff, so the truncation error shortens the step at the edges and the maximum step stays 4 ps. The six-cycle lock-point deck then ran through in 332 s of CPU against 408 s at 2 ps, with every phase error within 0.26 ps of the 2 ps run and a predicted lock point of -3.06 ps against -2.96 ps. A ten-cycle slice of the settling deck, across the 100 ps step, ran through in 556 s against 663 s at 2 ps, with every error within 0.4 ps of the 2 ps slice and wide and fld high in the same cycles. Not kept were chgtol 4e-16 at 4 ps (395 s, errors within 0.26 ps), chgtol 3e-16 at 4 ps (418 s, errors up to 0.55 ps off), chgtol 1e-15 at 3 ps (328 s, up to 1.3 ps off) and chgtol 1e-16 at 4 ps (571 s). tt and ss keep the default chgtol, because at tt chgtol 5e-16 moved the lock-point errors by 1.8 to 2.2 ps and took 284 s of CPU against 213 s. Those errors lay within 1.4 ps of a 2 ps run at tt (431 s), and the default's within 3.4 ps.
+     - The settling and lock-point runs set chgtol to 5e-16 at ff, so the truncation error shortens the step at the edges. At a 4 ps maximum step the six-cycle lock-point deck then ran through in 332 s of CPU against 408 s at 2 ps, with every phase error within 0.26 ps of the 2 ps run and a predicted lock point of -3.06 ps against -2.96 ps. A ten-cycle slice of the settling deck, across the 100 ps step, ran through in 556 s against 663 s at 2 ps, with every error within 0.4 ps of the 2 ps slice and wide and fld high in the same cycles. Not kept were chgtol 4e-16 at 4 ps (395 s, errors within 0.26 ps), chgtol 3e-16 at 4 ps (418 s, errors up to 0.55 ps off), chgtol 1e-15 at 3 ps (328 s, up to 1.3 ps off) and chgtol 1e-16 at 4 ps (571 s). tt and ss keep the default chgtol, because at tt chgtol 5e-16 moved the lock-point errors by 1.8 to 2.2 ps and took 284 s of CPU against 213 s. Those errors lay within 1.4 ps of a 2 ps run at tt (431 s), and the default's within 3.4 ps. With the truncation error in control, the maximum step between edges could rise at ff: the lock-point deck ran through in 308 s at 6 ps and 286 s at 8 ps, each error within 0.3 ps of the 2 ps run, and the ten-cycle slice in 458 s at 6 ps and 449 s at 8 ps, each error within 0.3 ps of the 2 ps slice with wide and fld high in the same cycles. ff takes 6 ps, the smaller of the two at the same cost. At tt, chgtol 5e-16 with an 8 ps step ran the lock-point deck in 190 s with a predicted lock point 0.25 ps from the 2 ps run's (the default at 4 ps: 2.7 ps off), and 12 ps ended at 7.95 ns with timestep too small. tt and ss keep their tested setting until a whole settling run has passed with the new one.
    * - loop bench
      - The count check first rejected a right transistor run that counted 19, 19, 19, 19, 19, 20, because the 16-bit fraction of 0.2 is 13107/65536, so five cycles from a zero residue can hold no 20.
      - The check asks that every window of L cycles holds the floor or the ceiling of L times the fraction at the upper count.

@@ -79,12 +79,19 @@ OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e9"
 OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
-SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP", "4e-12"))
+SETTLE_STEP = 4e-12
 # The default chgtol of 1e-14 C lies far above the front end's node charges, so the truncation error
 # never shortens the settling run's step. At ff a 4 ps step across a whole gate edge left Newton a NaN
-# iterate that every shorter retry started from, and the run ended with "timestep too small". Only ff
-# lowers it, because at tt the same chgtol moved the lock-point errors by 2 ps and cost a third more CPU.
+# iterate that every shorter retry started from, and the run ended with "timestep too small". With
+# chgtol at 5e-16 the truncation error shortens the step at the edges, so ff also takes a 6 ps maximum
+# step between them at no more CPU than 4 ps. tt and ss keep their default chgtol and 4 ps.
 SETTLE_CHGTOL = {"ff": 5e-16}
+SETTLE_STEP_AT = {"ff": 6e-12}
+
+
+def settle_step(corner):
+    """The settling run's maximum step at a corner, or LOOP_SETTLE_STEP while designing."""
+    return float(os.environ.get("LOOP_SETTLE_STEP", SETTLE_STEP_AT.get(corner, SETTLE_STEP)))
 
 
 def settle_options(corner):
@@ -841,7 +848,7 @@ Rquiet quiet 0 1Meg
 .control
 {save_only(SETTLE_VECTORS)}
 stop when v(quiet) > {0.8 * setup.vdd:.3f}
-{transient(stop, SETTLE_STEP, uic=bool(start))}
+{transient(stop, settle_step(setup.corner), uic=bool(start))}
 {wrdata('settle.dat', SETTLE_VECTORS)}
 echo bench run complete
 .endc
@@ -1123,7 +1130,8 @@ def closed_loop(setup, runs, stop_after):
     def settling_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start)
-        folder = setup.run("settle", "settling run", deck, minutes=SETTLE_MINUTES * 4e-12 / SETTLE_STEP, files=files,
+        minutes = SETTLE_MINUTES * max(1.0, SETTLE_STEP / settle_step(setup.corner))
+        folder = setup.run("settle", "settling run", deck, minutes=minutes, files=files,
                            options=settle_options(setup.corner))
         return judge_settling(folder, setup.vdd)
 

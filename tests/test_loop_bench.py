@@ -56,6 +56,11 @@ def test_vector_order_most_significant_first():
 
 class FakeSetup:
     vdd = 0.7
+    corner = "tt"
+
+
+class FastSetup(FakeSetup):
+    corner = "ff"
 
 
 def tran_lines(deck):
@@ -107,6 +112,20 @@ def test_settling_deck_stops_on_the_bench_models_flag():
     assert lines[stop + 1].startswith("tran ")
     assert '"+settle_cycles=22"' in deck
     assert "d_quiet d_r4" in deck
+
+
+def test_settling_run_steps_by_corner(monkeypatch):
+    monkeypatch.delenv("LOOP_SETTLE_STEP", raising=False)
+    decks = {}
+    for setup in (FakeSetup(), FastSetup()):
+        _, deck = loop_bench.settle_deck(setup, [0.2, 0.4, 0.6], [4.6e9, 4.8e9, 5.0e9], 0.4, 18024, 20e-12, 1e-9)
+        decks[setup.corner] = tran_lines(deck)[0]
+    assert decks["tt"].endswith(" 4p")
+    assert decks["ff"].endswith(" 6p")
+    assert "chgtol=5e-16" in loop_bench.settle_options("ff")
+    assert "chgtol" not in loop_bench.settle_options("tt")
+    monkeypatch.setenv("LOOP_SETTLE_STEP", "2e-12")
+    assert loop_bench.settle_step("ff") == pytest.approx(2e-12)
 
 
 def test_read_figures(tmp_path):

@@ -66,7 +66,6 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 |---|---|
 | `make test` | What CI runs: compiles the logic, runs the measurement and netlist tests, the logic testbenches and the co-simulation check, then `signoff run` on every configuration in `signoff/`, and prints the open items |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
-| `make loop-ff` | The loop bench at ff with its settling run at a 2 ps step, which takes about two hours and so runs outside CI |
 | `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
