@@ -160,7 +160,7 @@ Loop
      - A start taken from the transient op also sets the DAPD's flops and fld low, as Newton finds them at tt and ss. In the same development run the lock-point run then kept wide low, and the ten-cycle transistor run at ff counted as commanded with errors of +3.8 to +5.8 ps before the 8 ps step and -3.1 to -0.7 ps after it against the predicted lock point, fld low and the charge against the step. ``make loop-ff`` has not been run to its end with this start.
    * - loop bench
      - At ff the settling run and the lock-point run ended with "timestep too small" at 1.955 ns, at the first edges, where the DTC's selector, the DAPD's delay line and the PFD's outputs each swung about 0.4 V in one 4 ps step. The log named no node ("cause unrecorded"). With ngspice's debug output on, every last retry reported node iref as NaN, so a step across a whole gate edge had left Newton a NaN iterate and each shorter retry started from it. The truncation error never shortened the step, because the default chgtol (1e-14 C) lies far above these node charges. These levers were tried on the bench's ff lock-point deck, run outside sign-off (schematic). itl4 of 20, 50, 100 and 200 ended at the same 1.955 ns, after 30 to 50 s of CPU against 28 s. Gear ended at 1.949 ns at 4 ps and at 5.93 ns at 3 ps, chgtol 1e-15 at 4 ps at 5.96 ns, chgtol 7e-16 at 4 ps at 9.92 ns, and reltol 1e-4 at 4 ps at 5.96 ns. At 2 ps the deck ran through in 408 s of CPU (445 s in an earlier run). At 3 ps, where an earlier run had ended at 13.9 ns, the deck now ran through in 305 s, but its phase errors lay 1.7 to 2.2 ps from those of the 2 ps run.
-     - The settling and lock-point runs set chgtol to 5e-16 at ff, so the truncation error shortens the step at the edges and the maximum step stays 4 ps. The six-cycle lock-point deck then ran through in 332 s of CPU against 408 s at 2 ps, with every phase error within 0.26 ps of the 2 ps run and a predicted lock point of -3.06 ps against -2.96 ps. A ten-cycle slice of the settling deck, across the 100 ps step, ran through in 556 s against 663 s at 2 ps, with every error within 0.4 ps of the 2 ps slice and wide and fld high in the same cycles. Not kept were chgtol 4e-16 at 4 ps (395 s, errors within 0.26 ps), chgtol 3e-16 at 4 ps (418 s, errors up to 0.55 ps off), chgtol 1e-15 at 3 ps (328 s, up to 1.3 ps off) and chgtol 1e-16 at 4 ps (571 s). tt and ss keep the default chgtol, because at tt chgtol 5e-16 moved the lock-point errors by 1.8 to 2.2 ps and took 284 s of CPU against 213 s. Those errors lay within 1.4 ps of a 2 ps run at tt (431 s), and the default's within 3.4 ps.
+     - The settling and lock-point runs set chgtol to 5e-16 at ff, so the truncation error shortens the step at the edges and the maximum step stays 4 ps. The six-cycle lock-point deck then ran through in 332 s of CPU against 408 s at 2 ps, with every phase error within 0.26 ps of the 2 ps run and a predicted lock point of -3.06 ps against -2.96 ps. A ten-cycle slice of the settling deck, across the 100 ps step, ran through in 556 s against 663 s at 2 ps, with every error within 0.4 ps of the 2 ps slice and wide and fld high in the same cycles. Not kept were chgtol 4e-16 at 4 ps (395 s, errors within 0.26 ps), chgtol 3e-16 at 4 ps (418 s, errors up to 0.55 ps off), chgtol 1e-15 at 3 ps (328 s, up to 1.3 ps off) and chgtol 1e-16 at 4 ps (571 s). tt and ss keep the default chgtol, because at tt chgtol 5e-16 moved the lock-point errors by 1.8 to 2.2 ps and took 284 s of CPU against 213 s. Those errors lay within 1.4 ps of a 2 ps run at tt (431 s), and the default's within 3.4 ps. With the fix the whole loop bench ran to its end at ff (commit 5ea14e8). Its settling run stopped on wide low after 108 cycles in 5,316 s of CPU, and the bench took 7,889 core-seconds and 5,754 s of wall time. locked was 0, because the settling run's mean frequency lay 201.4 kHz above 4.8 GHz while its errors still drifted by about 3 ps over the last 20 cycles, as at ss.
    * - loop bench
      - The count check first rejected a right transistor run that counted 19, 19, 19, 19, 19, 20, because the 16-bit fraction of 0.2 is 13107/65536, so five cycles from a zero residue can hold no 20.
      - The check asks that every window of L cycles holds the floor or the ceiling of L times the fraction at the upper count.
