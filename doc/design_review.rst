@@ -127,7 +127,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
      - serious
      - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
-     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 1b84efb the bench took 5,861 core-seconds (98 core-minutes) at tt and 6,103 at ss, the settling run at about 36 s of CPU a reference cycle (4 ps step) and the transistor run at about 34 s a nanosecond (2 ps step), and the whole CI 83 minutes. At ss the settling run stops before its frequency has settled. At ff the settling run needs a 2 ps step, about two hours, so in CI it stops and ``make loop-ff`` runs it outside CI (doc/failures.rst). README.md, Run time, lists the levers tried.
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 1b84efb the bench took 5,861 core-seconds (98 core-minutes) at tt and 6,103 at ss, the settling run at about 36 s of CPU a reference cycle (4 ps step) and the transistor run at about 34 s a nanosecond (2 ps step), and the whole CI 83 minutes. At ss the settling run stops before its frequency has settled. At ff the settling run ended with "timestep too small" at the default chgtol; with chgtol 5e-16 it runs through, and the whole ff bench took 7,889 core-seconds at a 4 ps step (signoff sim at commit 5ea14e8). ff now runs at 6 ps, which cost no more than 4 ps on ten-cycle slices (doc/failures.rst). README.md, Run time, lists the levers tried.
    * - R3-2
      - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
      - serious

@@ -111,7 +111,7 @@ Figures of the CI run of commit 1b84efb (schematic):
 - tt, settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.34 ps and the mean frequency is 24.0 kHz above 4.8 GHz. Its lock point is -0.41 ps.
 - tt, lock-point and transistor runs: the lock-point run predicted -6.12 ps, so the transistor run started about 1 to 2 ps late of the settling lock point rather than 4 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 0.97 to -0.16 ps before the 8 ps reference step and -8.94 to -10.81 ps after it, fld stayed low, and the mean pump charge fell by 0.229 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -99.3 dBc, and the analog supply drew 0.910 mW.
 - ss: band 25, Kvco 0.640 GHz/V, preset checked at +0.0018 %. The settling run stopped on wide low after 96 cycles with the last 20 errors within 4.03 ps but the mean frequency 274.3 kHz above 4.8 GHz: the errors were still falling by about 1 ps every five cycles, because the narrow loop's tail is slow with this Kvco. The front end's operating point for the transistor run came from the transient, the divider counted as commanded and the charge opposed the step (-2.60 fC), but the first cycle drew 6.1 fC, the errors reached -24.9 ps and fld rose once. locked = 0, spur -59.4 dBc.
-- ff: the settling and lock-point runs ended with "timestep too small" at 1.955 ns, at the first edges, so the bench stopped after its block runs (band 13, Kvco 1.172 GHz/V, preset checked at -0.0018 %). At 3 ps the lock-point run ended at 13.9 ns, and at 2 ps it ran through, so `make loop-ff` runs the ff loop with a 2 ps settling step, about two hours, outside CI. It has not yet run to its end on this version. Since commit 5ea14e8 the settling and lock-point runs set chgtol 5e-16 at ff and keep the 4 ps step (doc/failures.rst). `signoff sim signoff/gladyn.toml loop --corner ff` then ran to its end in 7,889 core-seconds (5,754 s wall): the settling run stopped on wide low after 108 cycles with the last 20 errors within 3.48 ps but the mean frequency 201.4 kHz above 4.8 GHz, so locked = 0, while the transistor run counted as commanded with errors of -4.1 to +4.8 ps against the lock point, fld low, the charge against the step, a spur of -83.4 dBc and 1.039 mW.
+- ff: the settling and lock-point runs ended with "timestep too small" at 1.955 ns, at the first edges, so the bench stopped after its block runs (band 13, Kvco 1.172 GHz/V, preset checked at -0.0018 %). Since commit 5ea14e8 the settling and lock-point runs set chgtol to 5e-16 at ff (doc/failures.rst). `signoff sim signoff/gladyn.toml loop --corner ff` at that commit (4 ps step) ran to its end in 7,889 core-seconds (5,754 s wall): the settling run stopped on wide low after 108 cycles with the last 20 errors within 3.48 ps but the mean frequency 201.4 kHz above 4.8 GHz, so locked = 0, while the transistor run counted as commanded with errors of -4.1 to +4.8 ps against the lock point, fld low, the charge against the step, a spur of -83.4 dBc and 1.039 mW. ff now takes a 6 ps maximum step, which cost no more than 4 ps on ten-cycle slices.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
 
