@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md: 5,009 s of wall time and 369 core-minutes for the CI run of commit 1b84efb.
+     - CI time recorded in README.md: 5,614 s of wall time and 391 core-minutes for the CI run of commit 09ef624.
 
 Second review
 -------------
@@ -127,7 +127,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
      - serious
      - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
-     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 1b84efb the bench took 5,861 core-seconds (98 core-minutes) at tt and 6,103 at ss, the settling run at about 36 s of CPU a reference cycle (4 ps step) and the transistor run at about 34 s a nanosecond (2 ps step), and the whole CI 83 minutes. At ss the settling run stops before its frequency has settled. At ff the settling run ended with "timestep too small" at the default chgtol; with chgtol 5e-16 it runs through, and the whole ff bench took 7,889 core-seconds at a 4 ps step (signoff sim at commit 5ea14e8). ff now runs at 6 ps, which cost no more than 4 ps on ten-cycle slices (doc/failures.rst). README.md, Run time, lists the levers tried.
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 09ef624 the bench took 5,046 core-seconds (84 core-minutes) at tt, 5,102 at ss and 6,816 at ff, the settling run at about 32 s of CPU a reference cycle at tt and ss (4 ps step) and 41 s at ff (6 ps step with chgtol 5e-16, where the default chgtol ended the run with "timestep too small"), the transistor run at about 34 s a nanosecond (2 ps step), and the whole CI 94 minutes. At ss and ff the settling run stops before its frequency has settled (doc/failures.rst). README.md, Run time, lists the levers tried.
    * - R3-2
      - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
      - serious
@@ -137,7 +137,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The ring was fitted on a deck whose buffers drove capacitors, and the transistor run started 1.1 % off that fit.
      - serious
      - Fit on synth_ring with its real bias, buffers, divider and prescaler, and check the preset by a second run, which must land within 0.02 % of 4.8 GHz.
-     - Loop bench block runs (preset check +0.0092 % at tt, +0.0018 % at ss and -0.0018 % at ff in the CI run of commit 1b84efb). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The dtc bench takes its current from the bias block. The vco bench still loads its buffers with capacitors and the bias outputs with voltage sources: a version with the real divider, prescaler and bias loads stopped at ff with "timestep too small" (doc/failures.rst), so that part is open in signoff/pending.
+     - Loop bench block runs (preset check +0.0091 % at tt, +0.0016 % at ss and -0.0034 % at ff in the CI run of commit 09ef624). The cause was found: the ring settles into one of two oscillation states 1.13 % apart depending on its start (4.7994 GHz from a kicked operating point, 4.8537 GHz from the balanced one with the same kick), and the fit and the transistor run started differently. The fit and check now start as the transistor run does. The dtc bench takes its current from the bias block. The vco bench still loads its buffers with capacitors and the bias outputs with voltage sources: a version with the real divider, prescaler and bias loads stopped at ff with "timestep too small" (doc/failures.rst), so that part is open in signoff/pending.
    * - R3-4
      - README and pending quoted a transistor run that no committed script made.
      - serious

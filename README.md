@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The vco and mmd rows come from `signoff sim signoff/gladyn.toml vco` and `signoff sim signoff/gladyn.toml mmd` at each corner on the band plan of five fixed tail units (commit 4ddfd39). The rows of the dtc and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 1b84efb (`.ci/run` in a fresh clone with an empty HOME, 5,009 s) at the three corners, which predates that plan. The others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The vco and mmd rows come from `signoff sim signoff/gladyn.toml vco` and `signoff sim signoff/gladyn.toml mmd` at each corner on the band plan of five fixed tail units (commit 4ddfd39). The rows of the dtc and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 09ef624 (`.ci/run` in a fresh clone with an empty HOME, 5,614 s) at the three corners, which also gave the same worst vco figures (1.671, 5.380 and 0.380). The others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -33,12 +33,12 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
-| Loop locked (settling run and transistor run) | 1 | 0 | not measured | 1 | loop bench, not met at ss (settling run stopped before it settled, transistor-run errors beyond 15 ps) and at ff (the bench stops with "timestep too small" at its 4 ps settling step) |
-| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.34 / +24.0 | 4.03 / +274.3 | not measured | 10 / 100 | loop bench settling run (behavioural ring and divider) |
-| Transistor run, cycles with fld high | 0 | 1 | not measured | 0 | loop bench transistor run |
-| Reference spur at 4.8 GHz (dBc) | -99.3 | -59.4 | not measured | at most -32 | loop bench transistor run, Kvco from the ring fit (0.924 and 0.640 GHz/V) |
-| Power of the analog blocks at 4.8 GHz (mW) | 0.910 | 0.941 | | at most 30 (tt) | loop bench transistor run, analog supply |
-| Bang-bang offset, lock point less flop threshold (ps) | 2.02 | 2.21 | | | loop bench |
+| Loop locked (settling run and transistor run) | 1 | 0 | 0 | 1 | loop bench, not met at ss and ff: the settling run stops on wide low before its mean frequency has settled, and at ss fld rose in the transistor run's first cycle |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.38 / +35.1 | 5.95 / +269.6 | 3.42 / +204.5 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Transistor run, cycles with fld high | 0 | 1 | 0 | 0 | loop bench transistor run, not met at ss |
+| Reference spur at 4.8 GHz (dBc) | -98.0 | -67.9 | -83.8 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
+| Power of the analog blocks at 4.8 GHz (mW) | 0.909 | 0.923 | 1.037 | at most 30 (tt) | loop bench transistor run, analog supply |
+| Bang-bang offset, lock point less flop threshold (ps) | 1.99 | -3.04 | -1.91 | | loop bench |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.37 | | | 10 | `make behavioural-loop` (behavioural blocks) |
 
 The loop's rows and its status are described in [Closed loop](#closed-loop) below.
@@ -101,37 +101,39 @@ The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) 
 
 locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
-Where Newton, gmin and source stepping all fail on an operating point (the front end at ss and ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor and its wide-mode shunt node from the preset, and the PFD and the DAPD idle, with both registers of each detector clear and the DAPD's flops and fld low (doc/failures.rst). The CI run below predates two of these: the settling run's pump start and the idle detectors, which only the ff path and the ss transistor run's start take.
+Where Newton, gmin and source stepping all fail on an operating point (the front end at ff, and at ss on the earlier band plan, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor and its wide-mode shunt node from the preset, and the PFD and the DAPD idle, with both registers of each detector clear and the DAPD's flops and fld low (doc/failures.rst). Where Newton does solve the front end, its start is taken as solved; at ss on the five-unit band plan that start left the pump drawing current before the first edge (below).
 
 While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed.
 
-Figures of the CI run of commit 1b84efb (schematic):
+Figures of the CI run of commit 09ef624 (schematic, five fixed tail units in the ring):
 
-- tt, block runs (406 core-seconds): band 18, Kvco 0.924 GHz/V, preset 0.3317 V checked at 4.800440 GHz (+0.0092 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
-- tt, settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.34 ps and the mean frequency is 24.0 kHz above 4.8 GHz. Its lock point is -0.41 ps.
-- tt, lock-point and transistor runs: the lock-point run predicted -6.12 ps, so the transistor run started about 1 to 2 ps late of the settling lock point rather than 4 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 0.97 to -0.16 ps before the 8 ps reference step and -8.94 to -10.81 ps after it, fld stayed low, and the mean pump charge fell by 0.229 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -99.3 dBc, and the analog supply drew 0.910 mW.
-- ss: band 25, Kvco 0.640 GHz/V, preset checked at +0.0018 %. The settling run stopped on wide low after 96 cycles with the last 20 errors within 4.03 ps but the mean frequency 274.3 kHz above 4.8 GHz: the errors were still falling by about 1 ps every five cycles, because the narrow loop's tail is slow with this Kvco. The front end's operating point for the transistor run came from the transient, the divider counted as commanded and the charge opposed the step (-2.60 fC), but the first cycle drew 6.1 fC, the errors reached -24.9 ps and fld rose once. locked = 0, spur -59.4 dBc.
-- ff: the settling and lock-point runs ended with "timestep too small" at 1.955 ns, at the first edges, so the bench stopped after its block runs (band 13, Kvco 1.172 GHz/V, preset checked at -0.0018 %). Since commit 5ea14e8 the settling and lock-point runs set chgtol to 5e-16 at ff (doc/failures.rst). `signoff sim signoff/gladyn.toml loop --corner ff` at that commit (4 ps step) ran to its end in 7,889 core-seconds (5,754 s wall): the settling run stopped on wide low after 108 cycles with the last 20 errors within 3.48 ps but the mean frequency 201.4 kHz above 4.8 GHz, so locked = 0, while the transistor run counted as commanded with errors of -4.1 to +4.8 ps against the lock point, fld low, the charge against the step, a spur of -83.4 dBc and 1.039 mW. ff now takes a 6 ps maximum step, which cost no more than 4 ps on ten-cycle slices.
+- tt, block runs (269 core-seconds): band 20, Kvco 0.923 GHz/V, preset 0.3204 V checked at 4.800438 GHz (+0.0091 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
+- tt, settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.38 ps and the mean frequency is 35.1 kHz above 4.8 GHz. Its lock point is -0.44 ps.
+- tt, lock-point and transistor runs: the lock-point run predicted -6.30 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 0.78 to -0.20 ps before the 8 ps reference step and -8.94 to -10.71 ps after it, fld stayed low, and the mean pump charge fell by 0.222 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -98.0 dBc, and the analog supply drew 0.909 mW.
+- ss: band 26, Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped on wide low after 96 cycles with the last 20 errors within 5.95 ps but the mean frequency 269.6 kHz above 4.8 GHz. Newton solved the front end's operating point, and the transistor run's pump pulled vctrl from 0.380 to 0.363 V before the first reference edge, so cycle 0 drew -2.05 fC and cycle 1 +8.63 fC, fld rose in cycle 0 and the errors reached +13.78 ps. The divider counted as commanded and the charge opposed the step (-4.59 fC). locked = 0, spur -67.9 dBc, 0.923 mW.
+- ff: band 15, Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run (6 ps, chgtol 5e-16) stopped on wide low after 108 cycles with wide held 81 cycles, the last 20 errors within 3.42 ps and the mean frequency 204.5 kHz above 4.8 GHz. The transistor run counted as commanded with errors of +4.43 to -4.39 ps against the settling lock point of -1.72 ps, fld low and -0.158 fC across the step. locked = 0, spur -83.8 dBc, 1.037 mW.
+
+At ss and ff the settling run's frequency misses because the pump leaves a fixed charge of about 0.08 to 0.13 fC on the filter every cycle, which the narrow loop answers with a lock point about 3.3 ps away from the wide loop's, so the phase is still walking when the run stops (doc/failures.rst).
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows come from the CI run of commit 1b84efb, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco and mmd rows come from the `signoff sim` runs of commit 4ddfd39, held to two cores shared with the crossing, divider and mismatch runs.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows and the whole CI come from the CI run of commit 09ef624, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco and mmd rows come from the `signoff sim` runs of commit 4ddfd39, held to two cores shared with the crossing, divider and mismatch runs.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks) | 556 s | 522 s | 633 s |
 | dtc bench | 462 s | 405 s | 392 s |
 | mmd bench (two ring runs, two divider runs) | 1,480 s | 1,339 s | 1,648 s |
-| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 406 s | 381 s | 528 s |
-| Loop bench lock-point run, six cycles | 254 s | 258 s | 43 s, stopped |
-| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 1,671 s | 1,737 s | |
-| Loop bench settling run, 96 cycles (with its operating point) | 3,529 s | 3,728 s | 39 s, stopped |
-| Loop bench, whole | 5,861 s (98 core-minutes, 4,778 s wall) | 6,103 s (102 core-minutes, 4,973 s wall) | 723 s, stopped |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 22,131 s (369 core-minutes), 5,009 s wall | | |
+| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 269 s | 289 s | 402 s |
+| Loop bench lock-point run, six cycles | 212 s | 214 s | 306 s (6 ps, chgtol 5e-16) |
+| Loop bench transistor run, ten cycles at 2 ps (with its operating point) | 1,433 s | 1,352 s | 1,566 s |
+| Loop bench settling run (with its operating point) | 3,132 s, 96 cycles | 3,247 s, 96 cycles | 4,543 s, 108 cycles (6 ps, chgtol 5e-16) |
+| Loop bench, whole | 5,046 s (84 core-minutes, 3,774 s wall) | 5,102 s (85 core-minutes, 3,936 s wall) | 6,816 s (114 core-minutes, 5,138 s wall) |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 23,444 s (391 core-minutes), 5,614 s wall | | |
 
-The whole CI run took 83 minutes, against an aim of 30 and a limit of 45 (signoff/pending, loop_cpu and mmd_bench_cpu). The loop bench misses its budget of about 40 core-minutes a corner. The settling run is held to its 4 ps maximum step and costs about 35 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
+The whole CI run took 94 minutes, against an aim of 30 and a limit of 45 (signoff/pending, loop_cpu and mmd_bench_cpu), and the ff loop bench set its length. The loop bench misses its budget of about 40 core-minutes a corner. At tt and ss the settling run is held to its 4 ps maximum step and costs about 32 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). At ff chgtol 5e-16 lets the truncation error shorten the step at the edges, and the settling run takes a 6 ps maximum step at about 41 s a cycle. These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
