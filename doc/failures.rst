@@ -189,3 +189,6 @@ Loop
    * - settling run, cp
      - At ss and ff the settling run stops on wide low with its mean frequency outside 100 kHz (+274.3 kHz at ss in the CI run of commit 1b84efb, +201.4 kHz at ff in the whole ff run of commit 5ea14e8), while tt lands at +35.1 kHz (new band plan). Read cycle by cycle, the ff run's pump charge against phase error gives 0.182 fC/ps with +0.045 fC at zero error in wide mode and 0.021 fC/ps with +0.076 fC in narrow mode, so a charge of about 0.08 fC a cycle does not scale with the pump current. It lands within 90 ps of each reference edge, in the switching transients, and nothing flows between pulses (under 0.03 nA). The loop cancels it with a static error of -0.25 ps in wide mode and -3.6 ps in narrow mode, so the lock point steps by about -3.3 ps when wide falls and the slow narrow loop walks the phase there, which averages about +200 kHz over the judged window. These fits and the following model runs were made by analysis scripts outside the repository. A cycle model of the plan's loop with the fitted charges gives +204 kHz at ff (+276 kHz at ss with 0.13 fC) and less than 40 kHz without the charge. The behavioural loop (a copy of ``make behavioural-loop`` outside the repository) with only this offset added into vctrl gives +203 kHz with the ff passives and Kvco (+16.2 kHz without it). The charge is about 0.01 fC at tt. The wide steering switches (96 fins each for up, down and their dummies) toggle on every pump pulse in narrow mode too, and their charge is the likely source; the pump bench's locked-pulse charge with the wide switches held has not been run yet.
      - Open. A pump in which each wide steering switch has its own gate from the first buffer stage and wide (NAND with wide for the up and down-dummy switches, NOR with wideb for the up-dummy and down switches), so the wide branch stays parked on the dummy side while wide is low, was tried outside the landed design. Driven by the real PFD at vctrl 0.325 V, the charge left in narrow mode went from +0.077, +0.104 and +0.071 fC to -0.013, -0.012 and -0.017 fC at tt, ss and ff, and the lock-point step when wide falls from about -3.4 to -5.2 ps to +0.6 to +0.8 ps (pump with the PFD, decks outside the repository, schematic). With benches/cp.sp's own drivers its wide-mode charge at vctrl 0.45 V rose by 0.047 to 0.090 fC at every corner, so its gate sizing is not settled, and no loop run has used it yet. The fixed charge left in narrow mode must stay below about 0.04 fC a cycle at every corner (each 0.01 fC costs about 21 to 26 kHz in the model). Keeping the wide steering switches parked on the dummy side while wide is low would leave about 0.009 fC if the charge divides by switch width, about +20 to 25 kHz. Releasing wide in two steps (about 145 kHz) or a narrow pump current twice as large (107 kHz) does not reach the limit in the model.
+   * - transistor run
+     - In the CI run of commit 09ef624 (five fixed tail units) Newton solved the ss front end's operating point, so the idle detector start, taken only after a transient op, was not used. The transistor run's pump pulled vctrl from 0.380 to 0.363 V before the first reference edge, cycle 0 drew -2.05 fC and cycle 1 +8.63 fC, fld rose in cycle 0 and the errors reached +13.78 ps against the settling lock point, so fld_low failed at ss. Newton's solution of these latches is one of several DC states, not always the idle one.
+     - Open. Taking the pump's own operating point and the idle PFD and DAPD at every start, whichever way the front end was solved, was tried by the design-time transistor-only run (``--stop-after transistor``, schematic, outside the landed bench): at ss fld stayed low and the errors lay within +7.10 and -5.78 ps of the predicted lock point of -5.81 ps, and at tt, where Newton's state is already idle, the errors moved by at most 0.06 ps and the predicted lock point from -6.30 to -6.24 ps. No whole loop run has used it yet.
