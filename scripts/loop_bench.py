@@ -481,6 +481,18 @@ def detectors_idle(setup, prefix, state):
     return nodes
 
 
+def after_transient_op(setup, pool, name, prefix, vctrl, state):
+    """The front end's nodes that a 2 ns transient op leaves unsettled, taken from elsewhere.
+
+    The pump's come from its own operating point, the detectors start idle, and the filter's wide-mode
+    shunt node, left near 0 V like the capacitor, starts at the preset.
+    """
+    nodes = renamed(pump_start(setup, pool, name, vctrl), {"xcp.": f"{prefix}xcp."})
+    nodes.update(detectors_idle(setup, prefix, state))
+    nodes[f"{prefix}xlf.shunt"] = vctrl
+    return nodes
+
+
 def pfd_idle(vdd, pfd, outputs, ref_high, div_high):
     """One PFD with both registers clear and its reset released.
 
@@ -1052,10 +1064,7 @@ def transistor_run(setup, runs, ring, dtc, predicted, vectors=LOOP_VECTORS):
                          {"div": "div", "out": "out", "presc": "presc", "ivco": "xsynth.ivco", "ibuf": "xsynth.ibuf"}))
 
     if settled_by_transient:
-        start.update(renamed(pump_start(setup, runs, "front_pump_start", preset), {"xcp.": "xsynth.xfront.xcp."}))
-        start.update(detectors_idle(setup, "xsynth.xfront.", start))
-        # The transient leaves the filter's wide-mode shunt node near 0 V, like its capacitor.
-        start["xsynth.xfront.xlf.shunt"] = preset
+        start.update(after_transient_op(setup, runs, "front_pump_start", "xsynth.xfront.", preset, start))
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]
@@ -1119,10 +1128,7 @@ def closed_loop(setup, runs, stop_after):
                     {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
     if settled_by_transient:
-        start.update(renamed(pump_start(setup, runs, "settle_pump_start", ring["preset"]), {"xcp.": "xfront.xcp."}))
-        start.update(detectors_idle(setup, "xfront.", start))
-        # The transient leaves the filter's wide-mode shunt node near 0 V, like its capacitor.
-        start["xfront.xlf.shunt"] = ring["preset"]
+        start.update(after_transient_op(setup, runs, "settle_pump_start", "xfront.", ring["preset"], start))
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
