@@ -202,7 +202,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The binary band DAC compares 16 units with 15 at the middle carry, and one of 12 seeds gave an overlap of 0.244.
      - moderate
      - A segmented DAC with fewer, larger devices.
-     - Not covered yet. A segmented DAC of two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251) still gave a least overlap of 0.239 over 20 seeds of the 15-to-16 carry at tt, and was not kept (R3-8). Listed in signoff/pending; the mismatch bench is not built.
+     - Not covered yet. A segmented DAC of two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251) still gave a least overlap of 0.239 over 20 seeds of the 15-to-16 carry at tt, and was not kept together with the earlier lowered band plan it came with (doc/failures.rst). The landed ring keeps the binary DAC with five fixed units, where seeds 1 to 12 give a least overlap of 0.188 (benches/vco_dac_mismatch.sp, tt). Listed in signoff/pending; the mismatch bench is not built.
    * - R4-1
      - A transistor run started 8 ps off with a 16 ps step reaches -9.8 ps on a healthy loop, and a reversed pump stays inside a 10 ps window.
      - serious
@@ -222,7 +222,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The core-minute budget did not close.
      - serious
      - A budget from measured figures, and the freed step measured first.
-     - README.md records each bench's CPU time and the whole CI's. The freed step was measured: the cause of "timestep too small" is that ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control, and no larger step survived ten cycles.
+     - README.md records each bench's CPU time and the whole CI's. The freed step was measured: the cause of "timestep too small" is that ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control, and at the default chgtol no larger step survived ten cycles. With chgtol 5e-16 the truncation error shortens the step at the edges: the ff settling run takes a 6 ps step (41 s of CPU a cycle in the CI run of commit 09ef624), and at tt an 8 ps step ran the six-cycle lock-point deck in 190 s against 213 s, not yet used at tt and ss (doc/failures.rst).
    * - R4-5
      - Trap integration slows a 4.8 GHz ring by 0.03 % at 2 ps and 0.13 % at 4 ps, so a check at another step passes or fails on numerics.
      - serious

@@ -113,19 +113,19 @@ Figures of the CI run of commit 09ef624 (schematic, five fixed tail units in the
 - ss: band 26, Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped on wide low after 96 cycles with the last 20 errors within 5.95 ps but the mean frequency 269.6 kHz above 4.8 GHz. Newton solved the front end's operating point, and the transistor run's pump pulled vctrl from 0.380 to 0.363 V before the first reference edge, so cycle 0 drew -2.05 fC and cycle 1 +8.63 fC, fld rose in cycle 0 and the errors reached +13.78 ps. The divider counted as commanded and the charge opposed the step (-4.59 fC). locked = 0, spur -67.9 dBc, 0.923 mW.
 - ff: band 15, Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run (6 ps, chgtol 5e-16) stopped on wide low after 108 cycles with wide held 81 cycles, the last 20 errors within 3.42 ps and the mean frequency 204.5 kHz above 4.8 GHz. The transistor run counted as commanded with errors of +4.43 to -4.39 ps against the settling lock point of -1.72 ps, fld low and -0.158 fC across the step. locked = 0, spur -83.8 dBc, 1.037 mW.
 
-At ss and ff the settling run's frequency misses because the pump leaves a fixed charge of about 0.08 to 0.13 fC on the filter every cycle, which the narrow loop answers with a lock point about 3.3 ps away from the wide loop's, so the phase is still walking when the run stops (doc/failures.rst).
+At ss and ff the settling run's frequency misses because the pump leaves a fixed charge on the filter every cycle that does not scale with its current, so the narrow loop's lock point lies a few picoseconds from the wide loop's and the phase is still walking when the run stops. The figures of that analysis come from scripts outside the repository and are given in doc/failures.rst.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows and the whole CI come from the CI run of commit 09ef624, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco and mmd rows come from the `signoff sim` runs of commit 4ddfd39, held to two cores shared with the crossing, divider and mismatch runs.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows and the whole CI come from the CI run of commit 09ef624, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco and mmd rows come from the `signoff sim` runs of commit 4ddfd39, held to two cores shared with the crossing, divider and mismatch runs; the mmd figures in parentheses are the ngspice analysis time that the bench printed in the CI run of commit 09ef624.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks) | 556 s | 522 s | 633 s |
 | dtc bench | 462 s | 405 s | 392 s |
-| mmd bench (two ring runs, two divider runs) | 1,480 s | 1,339 s | 1,648 s |
+| mmd bench (two ring runs, two divider runs) | 1,480 s (1,862 s in CI) | 1,339 s (1,578 s in CI) | 1,648 s (1,925 s in CI) |
 | Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 269 s | 289 s | 402 s |
 | Loop bench lock-point run, six cycles | 212 s | 214 s | 306 s (6 ps, chgtol 5e-16) |
 | Loop bench transistor run, ten cycles at 2 ps (with its operating point) | 1,433 s | 1,352 s | 1,566 s |
