@@ -433,18 +433,14 @@ def initial_conditions(nodes):
     return "\n".join(".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
 
 
-def solved_point(setup, pool, name, body):
-    """Node voltages of an operating point, and whether ngspice found it by its transient op."""
-    folder = pool.submit(setup.run, name, f"operating point {name}", body + OP_CONTROL, options=OP_OPTIONS).result()
-    return read_op(folder), by_transient(folder)
-
-
 def operating_point(setup, pool, name, body):
-    return solved_point(setup, pool, name, body)[0]
+    """Node voltages of an operating point; the run logs whether ngspice found it by its transient op."""
+    folder = pool.submit(setup.run, name, f"operating point {name}", body + OP_CONTROL, options=OP_OPTIONS).result()
+    return read_op(folder)
 
 
 def pump_start(setup, pool, name, vctrl):
-    """The pump's own operating point, for its slow nodes where the front end's came from a transient.
+    """The pump's own operating point, with the detectors idle and vctrl held at the preset.
 
     A 2 ns transient op leaves the pump's replica loop and dummy node unsettled, and at ss they then
     drove vctrl away over the whole transistor run.
@@ -453,12 +449,12 @@ def pump_start(setup, pool, name, vctrl):
 
 
 def detectors_idle(setup, prefix, state):
-    """The PFDs, the DAPD's flops and fld idle, as Newton finds them, for a start taken from a transient op.
+    """The PFDs, the DAPD's flops and fld idle, as Newton finds them at tt.
 
-    The 2 ns transient leaves these latches as they fell. At ff it left fld high, so the logic held wide
-    for 64 cycles from the first falling reference edge. At ss the DTC's first pulse set the up register
-    of the PFD and of both DAPD detectors with div held high, so up stayed on until the first divider
-    edge and the late flop then raised fld.
+    A 2 ns transient op leaves these latches as they fell, and Newton may pick another of their DC
+    states. At ff the transient left fld high, so the logic held wide from the first falling reference
+    edge. At ss the DTC's first pulse set the up register of the PFD and of both DAPD detectors with div
+    held high, so up stayed on until the first divider edge and the late flop then raised fld.
     """
     vdd = setup.vdd
     dapd = f"{prefix}xdapd."
@@ -481,11 +477,13 @@ def detectors_idle(setup, prefix, state):
     return nodes
 
 
-def after_transient_op(setup, pool, name, prefix, vctrl, state):
-    """The front end's nodes that a 2 ns transient op leaves unsettled, taken from elsewhere.
+def quiet_start(setup, pool, name, prefix, vctrl, state):
+    """The front end's pump, detectors and filter shunt node, set for every start however it was solved.
 
-    The pump's come from its own operating point, the detectors start idle, and the filter's wide-mode
-    shunt node, left near 0 V like the capacitor, starts at the preset.
+    The pump's nodes come from its own operating point, the detectors start idle, and the filter's
+    wide-mode shunt node starts at the preset. A 2 ns transient op leaves these nodes unsettled, and
+    Newton can settle the latches in a state with a register set: at ss it left the pump pulling vctrl
+    17 mV before the first reference edge, and fld rose in the first cycle.
     """
     nodes = renamed(pump_start(setup, pool, name, vctrl), {"xcp.": f"{prefix}xcp."})
     nodes.update(detectors_idle(setup, prefix, state))
@@ -509,11 +507,6 @@ def pfd_idle(vdd, pfd, outputs, ref_high, div_high):
     up, upb, dn, dnb = outputs
     nodes.update({up: 0.0, upb: vdd, dn: 0.0, dnb: vdd})
     return nodes
-
-
-def by_transient(folder):
-    """Whether ngspice found the run's operating point by its transient op."""
-    return "Transient op finished" in (folder / "run.log").read_text(errors="replace")
 
 
 FRONT_NETS = ["ref", "ref_drive", "vctrl", "fld", "early", "iref"]
@@ -1056,15 +1049,14 @@ def transistor_run(setup, runs, ring, dtc, predicted, vectors=LOOP_VECTORS):
     """Every block on transistors for ten cycles, placed about 4 ps late of the predicted lock point."""
     preset = ring["preset"]
     ring_state = ring["state"]
-    front_state, settled_by_transient = solved_point(
+    front_state = operating_point(
         setup, runs, "front_start", front_body(setup, dtc["first_code"], setup.vdd, ring_state["div"], preset))
     start = renamed(front_state, {"xfront.": "xsynth.xfront.", "xref_buffer.": "xref_buffer."},
                     dict({net: net for net in FRONT_NETS}, ivco="xsynth.ivco", ibuf="xsynth.ibuf"))
     start.update(renamed(ring_state, {"xring.": "xsynth.xring."},
                          {"div": "div", "out": "out", "presc": "presc", "ivco": "xsynth.ivco", "ibuf": "xsynth.ibuf"}))
 
-    if settled_by_transient:
-        start.update(after_transient_op(setup, runs, "front_pump_start", "xsynth.xfront.", preset, start))
+    start.update(quiet_start(setup, runs, "front_pump_start", "xsynth.xfront.", preset, start))
 
     # The ring check starts from the same state, so its first divider edge stands for this run's (0.9 ps apart at tt).
     divider_edge = ring["first_divider"]
@@ -1123,12 +1115,11 @@ def closed_loop(setup, runs, stop_after):
 
     # settling run and lock-point run: start from the front end's operating point with the reference high
     body = front_body(setup, dtc["first_code"], setup.vdd, 0, ring["preset"], div_buffer=True)
-    state, settled_by_transient = solved_point(setup, runs, "settle_start", body)
+    state = operating_point(setup, runs, "settle_start", body)
     start = renamed(state,
                     {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
-    if settled_by_transient:
-        start.update(after_transient_op(setup, runs, "settle_pump_start", "xfront.", ring["preset"], start))
+    start.update(quiet_start(setup, runs, "settle_pump_start", "xfront.", ring["preset"], start))
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]

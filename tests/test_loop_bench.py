@@ -92,11 +92,11 @@ def test_detectors_start_idle():
     assert nodes["fld"] == nodes["xfront.xdapd.late_q"] == nodes["xfront.xdapd.early_q"] == 0.0
 
 
-def test_start_after_a_transient_op(monkeypatch):
+def test_quiet_start_of_every_run(monkeypatch):
     monkeypatch.setattr(loop_bench, "pump_start", lambda setup, pool, name, vctrl: {"xcp.vbn": 0.33, "xcp.vdum": vctrl})
     state = {"xsynth.xfront.ref_dtc": 0.7, "div": 0.0, "xsynth.xfront.xdapd.ref_late": 0.7,
              "xsynth.xfront.xdapd.div_late": 0.0}
-    nodes = loop_bench.after_transient_op(FakeSetup(), None, "front_pump_start", "xsynth.xfront.", 0.32, state)
+    nodes = loop_bench.quiet_start(FakeSetup(), None, "front_pump_start", "xsynth.xfront.", 0.32, state)
     assert nodes["xsynth.xfront.xcp.vbn"] == 0.33
     assert nodes["xsynth.xfront.xcp.vdum"] == nodes["xsynth.xfront.xlf.shunt"] == 0.32
     assert nodes["xsynth.xfront.xpfd.upq"] == nodes["fld"] == 0.0
