@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches vco-crossings clean
+.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches vco-crossings plots clean
 
 all: build
 
@@ -96,6 +96,13 @@ $(CROSSING_DIR)/%.summary:
 		awk 'END { printf "  CPU %.1f core-seconds (user %.1f, system %.1f), wall %.0f s\n", $$1 + $$2, $$1, $$2, $$3 }' $(CROSSING_DIR)/$*.time; \
 		echo "  verdict: $$verdict"; \
 	} > $@
+
+# Tuning curves and the tt lock transient from a sign-off run's outputs, outside CI
+RUN ?= build/signoff/gladyn
+plots:
+	@test -d $(RUN)/spec || { echo "plots: $(RUN) holds no sign-off run" >&2; exit 1; }
+	@test -x build/plot-python/bin/python || { python3 -m venv build/plot-python && build/plot-python/bin/pip install -q numpy matplotlib; }
+	build/plot-python/bin/python scripts/plots.py $(RUN)
 
 clean:
 	rm -rf build

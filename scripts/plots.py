@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Plots of a sign-off run: tuning curves and the settling run's lock transient."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+BAND_LINE = re.compile(rf"^band\s+(\d+)\s+vctrl\s+{NUMBER}\s+f_GHz\s+{NUMBER}\s*$")
+T_REF = 4e-9
+
+
+def log(message):
+    print(f"plots: {message}", flush=True)
+
+
+def corner_folder(run, bench, corner):
+    """The folder of one bench at one corner in a sign-off output folder."""
+    found = sorted(path for path in (run / "spec" / bench).glob(f"{corner}*") if path.is_dir())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{run}/spec/{bench}: {len(found)} folders for corner {corner}, one needed")
+    return found[0]
+
+
+def read_tuning(path):
+    """{band: [(vctrl, GHz), ...]} from the vco deck's log, every band at both ends of the window."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    bands = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("band ") and " f_GHz " in line:
+            match = BAND_LINE.match(line.strip())
+            if not match:
+                raise measure.MeasureError(f"{path}: unreadable band line: {line.strip()}")
+            frequency = float(match[3])
+            if not frequency > 0:
+                raise measure.MeasureError(f"{path}: band {match[1]} has no frequency at {match[2]} V")
+            bands.setdefault(int(match[1]), []).append((float(match[2]), frequency))
+    if sorted(bands) != list(range(32)) or any(len(points) != 2 for points in bands.values()):
+        raise measure.MeasureError(f"{path}: every band 0 to 31 needs two points, found {len(bands)} bands")
+    return bands
+
+
+def lock_transient(path, vdd):
+    """Phase error, vctrl, fld and wide by reference cycle of a settling run's data."""
+    data = measure.read_wrdata(path)
+    reference = measure.edge_times(data["time"], data["v(xfront.ref_dtc)"], vdd / 2)
+    reference = reference[reference < data["time"][-1] - T_REF / 2]
+    divided = measure.edge_times(data["time"], data["v(div)"], vdd / 2)
+    errors = measure.phase_errors(reference, divided, T_REF / 2)
+    falling = measure.edge_times(data["time"], data["v(ref)"], vdd / 2, rising=False)
+    falling = falling[(falling > reference[0]) & (falling < reference[-1])]
+    levels = {name: np.interp(falling, data["time"], data[f"v({name})"]) > vdd / 2 for name in ("fld", "l_wide")}
+    return {"errors": errors, "vctrl": np.interp(reference, data["time"], data["v(vctrl)"]),
+            "fld": levels["fld"], "wide": levels["l_wide"]}
+
+
+def plot_tuning(run, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        bands = read_tuning(corner_folder(run, "vco", corner) / "vco" / "run.log")
+        log(f"tuning curves at {corner}: band 0 from {bands[0][0][1]:.3f} GHz, band 31 to {bands[31][1][1]:.3f} GHz")
+        for band, points in sorted(bands.items()):
+            volts, ghz = zip(*points)
+            axis.plot(volts, ghz, color="tab:blue" if band % 2 else "tab:orange", linewidth=0.8)
+        axis.axhspan(2.4, 4.8, color="0.9", zorder=0)
+        axis.set_title(f"{corner}", fontsize=9)
+        axis.set_xlabel("vctrl (V)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("f (GHz)", fontsize=8)
+    figure.suptitle(f"Ring tuning, 32 bands at 0.20 and 0.45 V (schematic, vco bench, {run.name})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_lock(run, output, vdd):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = corner_folder(run, "loop", "tt")
+    transient = lock_transient(folder / "settle" / "settle.dat", vdd)
+    cycles = np.arange(transient["errors"].size)
+    log(f"lock transient at tt: {cycles.size} cycles, wide high in {int(np.count_nonzero(transient['wide']))}")
+    figure, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
+    axes[0].plot(cycles, transient["errors"] * 1e12, marker=".", linewidth=0.8)
+    axes[0].set_ylabel("phase error (ps)", fontsize=8)
+    axes[1].plot(cycles, transient["vctrl"] * 1e3, linewidth=0.8)
+    axes[1].set_ylabel("vctrl (mV)", fontsize=8)
+    steps = np.arange(transient["fld"].size) + 0.5
+    axes[2].step(steps, transient["fld"].astype(int) + 1.5, where="mid", label="fld + 1.5")
+    axes[2].step(steps, transient["wide"].astype(int), where="mid", label="wide")
+    axes[2].set_yticks([])
+    axes[2].legend(fontsize=7, loc="upper right")
+    axes[2].set_xlabel("reference cycle", fontsize=8)
+    for axis in axes:
+        axis.tick_params(labelsize=7)
+    figure.suptitle(f"Settling run at tt, 100 ps reference step "
+                    f"(schematic front end, behavioural ring and divider, {run.name})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=pathlib.Path, help="a sign-off output folder, such as build/signoff/gladyn")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
+    parser.add_argument("--vdd", type=float, default=0.7, help="supply of the tt corner")
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    plot_tuning(args.run, args.out / "tuning_curves.png")
+    plot_lock(args.run, args.out / "lock_transient.png", args.vdd)
+    log(f"wrote {args.out / 'tuning_curves.png'} and {args.out / 'lock_transient.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"plots: failed: {error}", flush=True)
+        sys.exit(1)
