@@ -31,7 +31,10 @@ def corner_folder(run, bench, corner):
 
 
 def read_tuning(path):
-    """{band: [(vctrl, GHz), ...]} from the vco deck's log, every band at both ends of the window."""
+    """{band: [(vctrl, GHz), ...]} by vctrl from the vco deck's log, every band at both ends of the window.
+
+    The band nearest 4.8 GHz also holds the points of the Kvco runs inside the window.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise measure.MeasureError(f"{path} is missing")
@@ -45,9 +48,11 @@ def read_tuning(path):
             if not frequency > 0:
                 raise measure.MeasureError(f"{path}: band {match[1]} has no frequency at {match[2]} V")
             bands.setdefault(int(match[1]), []).append((float(match[2]), frequency))
-    if sorted(bands) != list(range(32)) or any(len(points) != 2 for points in bands.values()):
-        raise measure.MeasureError(f"{path}: every band 0 to 31 needs two points, found {len(bands)} bands")
-    return bands
+    ends = {0.2, 0.45}
+    short = [band for band in range(32) if not ends <= {vctrl for vctrl, _ in bands.get(band, [])}]
+    if short or len(bands) != 32:
+        raise measure.MeasureError(f"{path}: bands {short} lack a point at 0.20 or 0.45 V, {len(bands)} bands found")
+    return {band: sorted(points) for band, points in bands.items()}
 
 
 def lock_transient(path, vdd):
@@ -72,7 +77,7 @@ def plot_tuning(run, output):
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         bands = read_tuning(corner_folder(run, "vco", corner) / "vco" / "run.log")
-        log(f"tuning curves at {corner}: band 0 from {bands[0][0][1]:.3f} GHz, band 31 to {bands[31][1][1]:.3f} GHz")
+        log(f"tuning curves at {corner}: band 0 from {bands[0][0][1]:.3f} GHz, band 31 to {bands[31][-1][1]:.3f} GHz")
         for band, points in sorted(bands.items()):
             volts, ghz = zip(*points)
             axis.plot(volts, ghz, color="tab:blue" if band % 2 else "tab:orange", linewidth=0.8)

@@ -35,6 +35,11 @@ def test_tuning_fails_on_a_missing_band_or_a_garbled_line(tmp_path):
         plots.read_tuning(tmp_path / "absent.log")
 
 
+def test_tuning_keeps_the_kvco_points_in_order(tmp_path):
+    path = tuning_log(tmp_path / "run.log", extra="band 20 vctrl 0.3 f_GHz 4.6\n")
+    assert [vctrl for vctrl, _ in plots.read_tuning(path)[20]] == [0.2, 0.3, 0.45]
+
+
 def test_tuning_fails_on_a_failed_frequency(tmp_path):
     path = tuning_log(tmp_path / "run.log")
     path.write_text(path.read_text().replace("band 7 vctrl 0.2 f_GHz 2.5500", "band 7 vctrl 0.2 f_GHz 0"))
