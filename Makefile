@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop behavioural-loop unit rtl-test signoff test benches vco-crossings clean
+.PHONY: all build loop behavioural-loop fld-hold-sweep unit rtl-test signoff test benches vco-crossings clean
 
 all: build
 
@@ -23,6 +23,11 @@ loop:
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build
 	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/behavioural_loop.py" --dir build/behavioural --corner tt
+
+# FLD_HOLD sweep on the behavioural loop, outside CI
+FLD_HOLDS ?= 16,24,32,40,48,56,64,72
+fld-hold-sweep: build
+	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/behavioural_loop.py --sweep $(FLD_HOLDS)" --dir build/fld_hold_sweep --corner tt
 
 # Block benches at one corner, outside sign-off
 benches:

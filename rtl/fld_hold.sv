@@ -2,22 +2,24 @@
 `timescale 1ps/1ps
 
 module fld_hold #(
-  parameter int FLD_HOLD = 64
+  parameter int WIDTH = 7
 ) (
-  input  wire  clk_ref,
-  input  wire  rst_n,
-  input  wire  fld,
-  input  wire  dapd_en,
-  output logic wide,
-  output logic wideb
+  input  wire             clk_ref,
+  input  wire             rst_n,
+  input  wire             fld,
+  input  wire             dapd_en,
+  input  wire [WIDTH-1:0] hold,
+  output logic            wide,
+  output logic            wideb
 );
 
-  localparam int WIDTH = $clog2(FLD_HOLD);
-
   logic [WIDTH-1:0] count;
+  logic [WIDTH-1:0] hold_rest;
   logic             wide_next;
 
   // Keep wide mode while fld is high or the hold is running
+  // The cycle with fld high is the first held cycle, and a hold of 0 acts as 1.
+  assign hold_rest = (hold == '0) ? '0 : hold - 1'b1;
   assign wide_next = dapd_en && (fld || count != '0);
 
   // Sample fld after the pump pulses have ended
@@ -30,7 +32,7 @@ module fld_hold #(
       if (!dapd_en)
         count <= '0;
       else if (fld)
-        count <= WIDTH'(FLD_HOLD - 1);
+        count <= hold_rest;
       else if (count != '0)
         count <= count - 1'b1;
       wide  <= wide_next;

@@ -6,7 +6,8 @@ module loop_logic #(
   parameter int FRACTION      = 13107,
   parameter int GAIN          = 19232,
   parameter int DAPD_EN       = 1,
-  parameter int RESIDUE_START = 13107
+  parameter int RESIDUE_START = 13107,
+  parameter int FLD_HOLD      = 64
 ) (
   input  wire [3:0]  in,
   output wire [16:0] out
@@ -33,21 +34,31 @@ module loop_logic #(
   wire [15:0] gain          = GAIN[15:0];
   wire        dapd_en       = DAPD_EN[0];
   wire [15:0] residue_start = RESIDUE_START[15:0];
+  wire [6:0]  hold          = FLD_HOLD[6:0];
 `else
   logic [4:0]  n_int;
   logic [15:0] fraction;
   logic [15:0] gain;
   logic        dapd_en;
   logic [15:0] residue_start;
+  logic [6:0]  hold;
+  int          hop_cycle;
+  int          hop_n_int;
+  int          hop_fraction;
+  int          hop_gain;
+  int          falling_edges;
 
   // Read the run's configuration from the simulator arguments
   initial begin
     int value;
+    hop_cycle     = -1;
+    falling_edges = 0;
     n_int         = N_INT[4:0];
     fraction      = FRACTION[15:0];
     gain          = GAIN[15:0];
     dapd_en       = DAPD_EN[0];
     residue_start = RESIDUE_START[15:0];
+    hold          = FLD_HOLD[6:0];
     if ($value$plusargs("n_int=%d", value))
       n_int = value[4:0];
     if ($value$plusargs("fraction=%d", value))
@@ -58,10 +69,38 @@ module loop_logic #(
       dapd_en = value[0];
     if ($value$plusargs("residue=%d", value))
       residue_start = value[15:0];
+    if ($value$plusargs("fld_hold=%d", value))
+      hold = value[6:0];
+    if ($value$plusargs("hop_cycle=%d", hop_cycle)) begin
+      hop_n_int    = n_int;
+      hop_fraction = fraction;
+      hop_gain     = gain;
+      void'($value$plusargs("hop_n_int=%d", hop_n_int));
+      void'($value$plusargs("hop_fraction=%d", hop_fraction));
+      void'($value$plusargs("hop_gain=%d", hop_gain));
+    end
     if (!$test$plusargs("quiet"))
-      $display("loop_logic: n_int=%0d fraction=%0d gain=%0d dapd_en=%0d residue=%0d",
-               n_int, fraction, gain, dapd_en, residue_start);
+      $display("loop_logic: n_int=%0d fraction=%0d gain=%0d dapd_en=%0d residue=%0d fld_hold=%0d",
+               n_int, fraction, gain, dapd_en, residue_start, hold);
   end
+
+  // Hop to a new channel on a falling reference edge, counted from run
+  // The falling edge keeps the change 2 ns away from the divider edges,
+  // like the DTC code's crossing.
+  always @(negedge clk_ref or negedge run)
+    if (!run)
+      falling_edges <= 0;
+    else begin
+      if (falling_edges == hop_cycle) begin
+        n_int    <= hop_n_int[4:0];
+        fraction <= hop_fraction[15:0];
+        gain     <= hop_gain[15:0];
+        if (!$test$plusargs("quiet"))
+          $display("loop_logic: hop at %0t ps to n_int=%0d fraction=%0d gain=%0d",
+                   $time, hop_n_int, hop_fraction, hop_gain);
+      end
+      falling_edges <= falling_edges + 1;
+    end
 `endif
 
   accumulator accumulator (
@@ -82,13 +121,12 @@ module loop_logic #(
     .code    (code)
   );
 
-  fld_hold #(
-    .FLD_HOLD (64)
-  ) fld_hold (
+  fld_hold fld_hold (
     .clk_ref (clk_ref),
     .rst_n   (run),
     .fld     (fld),
     .dapd_en (dapd_en),
+    .hold    (hold),
     .wide    (wide),
     .wideb   (wideb)
   );

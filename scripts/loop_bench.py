@@ -793,14 +793,15 @@ RATIO_STEP = 10.0             # volts of the oscillator model's input between tw
 
 
 def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, first_edge, front="synth_front",
-                start=None, cycles=SETTLE_CYCLES, step_cycle=STEP_CYCLE):
+                start=None, cycles=SETTLE_CYCLES, step_cycle=STEP_CYCLE, logic_args=None, stop_on_quiet=True):
     """Transistor front end around a behavioural ring and divider and the co-simulated logic.
 
     The ring and divider are one controlled oscillator at the divided frequency: its input is vctrl
     plus RATIO_STEP volts for each unit of the ratio above N_INT, and its table holds f(vctrl) / ratio.
     Its edges are the divider's edges, so no 4.8 GHz events slow the run. The run stops two reference
     cycles after the bench model has seen wide low for QUIET_CYCLES cycles, so the last of them is
-    complete in the data, or after SETTLE_CYCLES.
+    complete in the data, or after SETTLE_CYCLES. logic_args adds or replaces the logic's plusargs
+    (fld_hold, a channel hop), and a run with stop_on_quiet false lasts all its cycles.
     """
     edges = reference_edges(first_edge, cycles + 1, step_cycle)
     stop = edges[-1] + 1e-9
@@ -820,6 +821,7 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     phase = (0.5 - (FIRST_DIVIDER_EDGE + divider_delay) * first_frequency) % 1.0
     args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1,
             "settle_cycles": QUIET_CYCLES + 2}
+    args.update(logic_args or {})
     ratio_bits = [f"d_r{index}" for index in range(5)]
     files, reference = reference_source(edges, T_REF)
     return files, f"""
@@ -859,7 +861,7 @@ Rquiet quiet 0 1Meg
 {initial_conditions(start_nodes)}
 .control
 {save_only(SETTLE_VECTORS)}
-stop when v(quiet) > {0.8 * setup.vdd:.3f}
+{f"stop when v(quiet) > {0.8 * setup.vdd:.3f}" if stop_on_quiet else ""}
 {transient(stop, settle_step(setup.corner), uic=bool(start))}
 {wrdata('settle.dat', SETTLE_VECTORS)}
 echo bench run complete

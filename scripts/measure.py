@@ -333,3 +333,39 @@ def predicted_lock_point(errors, charges, slope):
     if not slope > 0 or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
         raise MeasureError("need finite errors and charges and a positive slope")
     return float(np.mean(errors - charges / slope))
+
+
+def hop_settling(divided_edges, ratios, hop, target, tolerance, window):
+    """Time from a hop until the output frequency stays within tolerance of target.
+
+    The frequency is the mean over window divider cycles, a whole number of the new ratio's fractional
+    patterns, for every window that starts at a divider edge after the hop. The result is the end of the
+    last window outside the band less the hop, 0 when no window lies outside, and inf when the record's
+    last window still does.
+    """
+    edges = np.asarray(divided_edges, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if window < 1 or int(window) != window:
+        raise MeasureError(f"the averaging window must be a whole number of cycles, not {window}")
+    if edges.ndim != 1 or ratios.ndim != 1 or ratios.size != edges.size - 1:
+        raise MeasureError("need one ratio for each interval between divider edges")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(ratios)) and math.isfinite(hop)
+            and math.isfinite(target) and target > 0 and tolerance > 0):
+        raise MeasureError("need finite edges, ratios, hop, target and tolerance")
+    if np.any(np.diff(edges) <= 0) or np.any(ratios <= 0):
+        raise MeasureError("divider edges do not advance")
+    window = int(window)
+
+    # mean frequency over each window from the hop on
+    first = int(np.searchsorted(edges, hop, side="left"))
+    starts = np.arange(first, edges.size - window)
+    if starts.size == 0:
+        raise MeasureError(f"fewer than {window + 1} divider edges after the hop")
+    counts = np.concatenate([[0.0], np.cumsum(ratios)])
+    frequency = (counts[starts + window] - counts[starts]) / (edges[starts + window] - edges[starts])
+    outside = np.flatnonzero(np.abs(frequency - target) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == starts.size - 1:
+        return math.inf
+    return float(edges[starts[outside[-1]] + window] - hop)

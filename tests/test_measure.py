@@ -447,3 +447,63 @@ def test_predicted_lock_point_refuses_bad_input():
         measure.predicted_lock_point([1e-12], [1e-17], 0.0)
     with pytest.raises(measure.MeasureError):
         measure.predicted_lock_point([float("nan")], [1e-17], 20e-6)
+
+
+def hop_record(offsets, target=4.85e9, pattern=(20, 19, 19, 20, 19), start=1e-9):
+    """Divider edges whose intervals run at target plus the given offset each, on a repeating pattern."""
+    ratios = [pattern[index % len(pattern)] for index in range(len(offsets))]
+    periods = [ratio / (target + offset) for ratio, offset in zip(ratios, offsets)]
+    return start + np.concatenate([[0.0], np.cumsum(periods)]), ratios
+
+
+def test_hop_settling_ends_at_last_window_outside():
+    hop = 0.5e-9
+    offsets = [10e6] * 30 + [0.0] * 100
+    for sign in (1, -1):
+        edges, ratios = hop_record([sign * offset for offset in offsets])
+        settling = measure.hop_settling(edges, ratios, hop, 4.85e9, 100e3, 5)
+        # the last window outside starts at the last fast interval, 29, and ends at edge 34
+        assert settling == pytest.approx(edges[34] - hop, abs=1e-15)
+
+
+def test_hop_settling_tolerance_on_both_sides():
+    edges, ratios = hop_record([80e3] * 100)
+    assert measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 5) == 0.0
+    edges, ratios = hop_record([-80e3] * 100)
+    assert measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 5) == 0.0
+    edges, ratios = hop_record([120e3] * 100)
+    assert measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 5) == math.inf
+    edges, ratios = hop_record([-120e3] * 100)
+    assert measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 5) == math.inf
+
+
+def test_hop_settling_averages_whole_patterns():
+    # 300 kHz in the first 4 cycles averages 60 kHz over 20, and over 5 falls inside from the window at 3
+    edges, ratios = hop_record([300e3] * 4 + [0.0] * 96)
+    assert measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 20) == 0.0
+    assert measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 5) == pytest.approx(edges[7], abs=1e-15)
+
+
+def test_hop_settling_counts_only_windows_after_the_hop():
+    edges, ratios = hop_record([10e6] * 20 + [0.0] * 80)
+    assert measure.hop_settling(edges, ratios, edges[20], 4.85e9, 100e3, 5) == 0.0
+    assert measure.hop_settling(edges, ratios, edges[19], 4.85e9, 100e3, 5) == pytest.approx(
+        edges[24] - edges[19], abs=1e-15)
+
+
+def test_hop_settling_rejects_garbled_input():
+    edges, ratios = hop_record([0.0] * 40)
+    with pytest.raises(measure.MeasureError):
+        measure.hop_settling(edges, ratios[:-1], 0.0, 4.85e9, 100e3, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.hop_settling(edges[::-1], ratios, 0.0, 4.85e9, 100e3, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.hop_settling(edges, ratios, edges[-3], 4.85e9, 100e3, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.hop_settling(edges, ratios, 0.0, 4.85e9, 100e3, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.hop_settling([], [], 0.0, 4.85e9, 100e3, 5)
+    garbled = edges.copy()
+    garbled[7] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.hop_settling(garbled, ratios, 0.0, 4.85e9, 100e3, 5)

@@ -65,11 +65,13 @@ run_bench accumulator tb_accumulator "${RTL[0]}" "$ROOT/tests/rtl/tb_accumulator
 run_bench dtc_code tb_dtc_code "${RTL[0]}" "${RTL[1]}" "$ROOT/tests/rtl/tb_dtc_code.sv"
 run_bench fld_hold tb_fld_hold "${RTL[2]}" "$ROOT/tests/rtl/tb_fld_hold.sv"
 
-# Run the co-simulation top with two configurations from plusargs
+# Run the co-simulation top with three configurations from plusargs
 run_bench loop_logic_19p2 tb_loop_logic "${RTL[@]}" "$ROOT/tests/rtl/tb_loop_logic.sv" -- \
   +n_int=19 +fraction=13107 +gain=19232 +dapd_en=1 +residue=13107
 run_bench loop_logic_9p6 tb_loop_logic "${RTL[@]}" "$ROOT/tests/rtl/tb_loop_logic.sv" -- \
   +n_int=9 +fraction=39322 +gain=40000 +dapd_en=0 +residue=0
+run_bench loop_logic_hold_24 tb_loop_logic "${RTL[@]}" "$ROOT/tests/rtl/tb_loop_logic.sv" -- \
+  +n_int=19 +fraction=13107 +gain=19232 +dapd_en=1 +residue=13107 +fld_hold=24
 
 # Read the design into Yosys and reject latches
 echo "== yosys read_slang"

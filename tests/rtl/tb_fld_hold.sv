@@ -10,6 +10,7 @@ module tb_fld_hold;
   logic rst_n;
   logic fld = 1'b0;
   logic dapd_en = 1'b1;
+  logic [6:0] hold = 7'(FLD_HOLD);
   wire  wide;
   wire  wideb;
 
@@ -19,13 +20,12 @@ module tb_fld_hold;
   time wide_change = 0;
   time wideb_change = 0;
 
-  fld_hold #(
-    .FLD_HOLD (FLD_HOLD)
-  ) dut (
+  fld_hold dut (
     .clk_ref (clk_ref),
     .rst_n   (rst_n),
     .fld     (fld),
     .dapd_en (dapd_en),
+    .hold    (hold),
     .wide    (wide),
     .wideb   (wideb)
   );
@@ -115,6 +115,16 @@ module tb_fld_hold;
     measure_hold(150, 5, 1, 68, 63 + FLD_HOLD, "retrigger in the last held cycle");
     measure_hold(150, 5, 1, 70, 2 * FLD_HOLD, "new fld one cycle after the hold");
     measure_hold(150, 5, 10, -1, 10 + FLD_HOLD - 1, "ten fld cycles");
+
+    // Hold for other lengths set at run time
+    hold = 7'd16;
+    measure_hold(100, 5, 1, -1, 16, "single fld cycle, hold 16");
+    measure_hold(100, 5, 1, 15, 10 + 16, "retrigger after 10 cycles, hold 16");
+    hold = 7'd72;
+    measure_hold(150, 5, 1, -1, 72, "single fld cycle, hold 72");
+    hold = 7'd1;
+    measure_hold(50, 5, 3, -1, 3, "three fld cycles, hold 1");
+    hold = 7'(FLD_HOLD);
 
     // Keep wide low while the DAPD is disabled
     dapd_en = 1'b0;

@@ -22,6 +22,7 @@ module tb_loop_logic;
   int fraction = 13107;
   int gain = 19232;
   int dapd_en = 1;
+  int fld_hold = dut.FLD_HOLD;
   int residue_start = 13107;
 
   int failures = 0;
@@ -76,13 +77,14 @@ module tb_loop_logic;
     void'($value$plusargs("gain=%d", gain));
     void'($value$plusargs("dapd_en=%d", dapd_en));
     void'($value$plusargs("residue=%d", residue_start));
+    void'($value$plusargs("fld_hold=%d", fld_hold));
     $display("tb_loop_logic: starting with n_int=%0d fraction=%0d gain=%0d dapd_en=%0d residue=%0d",
              n_int, fraction, gain, dapd_en, residue_start);
 
     // Check that the configuration reached the design
     #1;
     if (dut.n_int != n_int || dut.fraction != fraction || dut.gain != gain ||
-        dut.dapd_en != dapd_en || dut.residue_start != residue_start)
+        dut.dapd_en != dapd_en || dut.residue_start != residue_start || dut.hold != fld_hold)
       fail("configuration from plusargs did not reach the design");
     else
       $display("PASS configuration taken from plusargs");
@@ -145,8 +147,8 @@ module tb_loop_logic;
 
     if (p_sum * 65536 != LENGTH * (n_int * 65536 + fraction) + residue_start - model_residue)
       fail($sformatf("mean modulus %0d/%0d does not match N", p_sum, LENGTH));
-    if (wide_cycles != (dapd_en ? 64 : 0))
-      fail($sformatf("wide high for %0d cycles, expected %0d", wide_cycles, dapd_en ? 64 : 0));
+    if (wide_cycles != (dapd_en ? fld_hold : 0))
+      fail($sformatf("wide high for %0d cycles, expected %0d", wide_cycles, dapd_en ? fld_hold : 0));
     if (failures == 0)
       $display("PASS %0d cycles: p, code and wide (%0d cycles) match the model", LENGTH, wide_cycles);
 
