@@ -26,8 +26,10 @@ behavioural-loop: build
 
 # FLD_HOLD sweep on the behavioural loop, outside CI
 FLD_HOLDS ?= 16,24,32,40,48,56,64,72
+FLD_HOLD_CASES ?= step,up,down
+FLD_HOLD_DIR ?= build/fld_hold_sweep
 fld-hold-sweep: build
-	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/behavioural_loop.py --sweep $(FLD_HOLDS)" --dir build/fld_hold_sweep --corner tt
+	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/behavioural_loop.py --sweep $(FLD_HOLDS) --cases $(FLD_HOLD_CASES)" --dir $(FLD_HOLD_DIR) --corner tt
 
 # Block benches at one corner, outside sign-off
 benches:

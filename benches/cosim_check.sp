@@ -24,7 +24,7 @@ arun  [run] [run_d] to_logic
 * that ngspice runs in.
 .model loop d_cosim simulation="ivlng" delay=20p
 + sim_args=["loop_logic.vvp" "+n_int=19" "+fraction=13107" "+gain=19232"
-+           "+dapd_en=1" "+residue=13107"]
++           "+dapd_en=1" "+residue=13107" "+fld_hold=64"]
 alogic [run_d fld_d div_d ref_d]
 + [wideb_d wide_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
 +  p4_d p3_d p2_d p1_d p0_d] loop

@@ -118,19 +118,26 @@ def hop_figures(label, hop, limit=HOP_LIMIT):
             f"over {HOP_WINDOW} cycles, G {hop['gain']} to {hop['hop_gain']}, wide {hop['wide_cycles']} cycles"), settled
 
 
-def submit_hold(setup, hold, pool):
+CASES = ("step", "up", "down")
+
+
+def submit_hold(setup, hold, pool, cases=CASES):
     """The step case and both hops for one hold, each in its own folder."""
     tag = "default" if hold is None else f"hold{hold}"
     names = {"step": f"{tag}_step", "up": f"{tag}_hop_up", "down": f"{tag}_hop_down"}
-    jobs = {"step": pool.submit(step_case, setup, names["step"], hold),
-            "up": pool.submit(hop_case, setup, names["up"], HOP_LOW, HOP_HIGH, hold),
-            "down": pool.submit(hop_case, setup, names["down"], HOP_HIGH, HOP_LOW, hold)}
+    calls = {"step": (step_case, setup, names["step"], hold),
+             "up": (hop_case, setup, names["up"], HOP_LOW, HOP_HIGH, hold),
+             "down": (hop_case, setup, names["down"], HOP_HIGH, HOP_LOW, hold)}
+    jobs = {case: pool.submit(*calls[case]) if case in cases else None for case in CASES}
     return tag, names, jobs
 
 
 def collect_hold(setup, tag, names, jobs):
     results = {}
     for case, job in jobs.items():
+        if job is None:
+            results[case] = "not run"
+            continue
         try:
             results[case] = job.result()
         except (loop_bench.BenchError, measure.MeasureError) as error:
@@ -146,16 +153,16 @@ def run_hold(setup, hold, pool):
 def table_row(hold, results, cpu):
     step, up, down = results["step"], results["up"], results["down"]
     cells = [str(hold)]
-    if step is None:
-        cells += ["failed"] * 5
+    if step is None or step == "not run":
+        cells += ["failed" if step is None else step] * 5
     else:
         cells += [str(step["cycles"]), f"{step['worst'] * 1e12:.2f}", f"{(step['frequency'] - F_OUT) / 1e3:+.1f}",
                   str(step["wide_cycles"]), "yes" if step["locked"] else "no"]
     for hop in (up, down):
-        cells += ["failed"] if hop is None else [f"{hop['settling'] * 1e6:.3f}"]
-    cells += [" / ".join("-" if cpu[case] is None else f"{cpu[case]:.0f}" for case in ("step", "up", "down"))]
-    passed = (step is not None and step["locked"]
-              and all(hop is not None and hop_figures("", hop)[1] for hop in (up, down)))
+        cells += ["failed" if hop is None else hop if hop == "not run" else f"{hop['settling'] * 1e6:.3f}"]
+    cells += [" / ".join("-" if cpu[case] is None else f"{cpu[case]:.0f}" for case in CASES)]
+    passed = (isinstance(step, dict) and step["locked"]
+              and all(isinstance(hop, dict) and hop_figures("", hop)[1] for hop in (up, down)))
     cells.append("yes" if passed else "no")
     return "| " + " | ".join(cells) + " |", passed
 
@@ -165,11 +172,11 @@ TABLE_HEAD = ("| FLD_HOLD | step run cycles | last 20 errors (ps) | frequency er
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
 
 
-def sweep(setup, holds):
+def sweep(setup, holds, cases=CASES):
     workers = int(os.environ.get("LOOP_WORKERS", "2"))
     rows, chosen = [], None
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        submitted = [(hold, submit_hold(setup, hold, pool)) for hold in holds]
+        submitted = [(hold, submit_hold(setup, hold, pool, cases)) for hold in holds]
         for hold, jobs in submitted:
             results, cpu = collect_hold(setup, *jobs)
             row, passed = table_row(hold, results, cpu)
@@ -180,6 +187,9 @@ def sweep(setup, holds):
     table = "\n".join([TABLE_HEAD] + rows) + "\n"
     (setup.dir / "fld_hold_sweep.md").write_text(table)
     print(table)
+    if set(cases) != set(CASES):
+        print("fld_hold_smallest_passing = not judged, cases " + ",".join(cases) + " only (behavioural loop, tt)")
+        return 0
     if chosen is None:
         print("fld_hold_smallest_passing = none (behavioural loop, tt)")
         return 1
@@ -191,10 +201,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--hold", type=int, help="FLD_HOLD for this run, instead of the logic's default")
     parser.add_argument("--sweep", help="comma-separated holds, each with the step case and both hops")
+    parser.add_argument("--cases", default=",".join(CASES), help="the sweep's cases, of step, up and down")
     args = parser.parse_args()
     setup = loop_bench.Setup()
     if args.sweep:
-        return sweep(setup, [int(hold) for hold in args.sweep.split(",")])
+        cases = args.cases.split(",")
+        if not cases or not set(cases) <= set(CASES):
+            print(f"loop: failed: cases must be taken from {', '.join(CASES)}", flush=True)
+            return 1
+        return sweep(setup, [int(hold) for hold in args.sweep.split(",")], cases)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_WORKERS", "2"))) as pool:
         results, cpu = run_hold(setup, args.hold, pool)
