@@ -76,23 +76,36 @@ Cw_g_dn_w1 g_dn_w1 vss {0.15f*wire}
 Cw_g_dn_w2 g_dn_w2 vss {0.15f*wire}
 Cw_g_dn_w3 g_dn_w3 vss {0.15f*wire}
 
-* Buffer the pfd outputs with equal chains so the pairs stay complementary
-Xbuf_up1 up up_i vdd vss cp_inv wp=4 wn=4
-Xbuf_up2 up_i up_d vdd vss cp_inv wp=16 wn=16 $ drives 108 switch fins
-Xbuf_upb1 upb upb_i vdd vss cp_inv wp=4 wn=4
-Xbuf_upb2 upb_i upb_d vdd vss cp_inv wp=16 wn=16
-Xbuf_dn1 dn dn_i vdd vss cp_inv wp=4 wn=4
-Xbuf_dn2 dn_i dn_d vdd vss cp_inv wp=16 wn=16
-Xbuf_dnb1 dnb dnb_i vdd vss cp_inv wp=4 wn=4
-Xbuf_dnb2 dnb_i dnb_d vdd vss cp_inv wp=16 wn=16
+* Buffer the pfd outputs
+Xbuf_up up up_i vdd vss cp_inv wp=4 wn=4
+Xbuf_upb upb upb_i vdd vss cp_inv wp=4 wn=4
+Xbuf_dn dn dn_i vdd vss cp_inv wp=4 wn=4
+Xbuf_dnb dnb dnb_i vdd vss cp_inv wp=4 wn=4
 Cw_up_i up_i vss {0.15f*wire}
-Cw_up_d up_d vss {0.15f*wire}
 Cw_upb_i upb_i vss {0.15f*wire}
-Cw_upb_d upb_d vss {0.15f*wire}
 Cw_dn_i dn_i vss {0.15f*wire}
-Cw_dn_d dn_d vss {0.15f*wire}
 Cw_dnb_i dnb_i vss {0.15f*wire}
-Cw_dnb_d dnb_d vss {0.15f*wire}
+
+* Drive the steering switches through gates that park the wide branch on the dummy side
+* While wide is low the wide up and down switches stay off and their dummies on, so the wide
+* branch leaves no charge on vctrl. The narrow gates have the same stacks with the enable tied on,
+* so both branches switch alike and the charge of a locked cycle scales with the current.
+Xgate_upb_n upb_i vdd upb_gn vdd vss cp_nand2 wp=2 wn=4 $ smallest with the nmos stack matched
+Xgate_up_n up_i vss up_gn vdd vss cp_nor2 wp=4 wn=2
+Xgate_dn_n dn_i vss dn_gn vdd vss cp_nor2 wp=4 wn=2
+Xgate_dnb_n dnb_i vdd dnb_gn vdd vss cp_nand2 wp=2 wn=4
+Xgate_upb_w upb_i wide upb_gw vdd vss cp_nand2 wp=20 wn=40 $ ten times narrow, for its wire
+Xgate_up_w up_i wideb up_gw vdd vss cp_nor2 wp=40 wn=20
+Xgate_dn_w dn_i wideb dn_gw vdd vss cp_nor2 wp=40 wn=20
+Xgate_dnb_w dnb_i wide dnb_gw vdd vss cp_nand2 wp=20 wn=40
+Cw_upb_gn upb_gn vss {0.15f*wire}
+Cw_up_gn up_gn vss {0.15f*wire}
+Cw_dn_gn dn_gn vss {0.15f*wire}
+Cw_dnb_gn dnb_gn vss {0.15f*wire}
+Cw_upb_gw upb_gw vss {0.15f*wire}
+Cw_up_gw up_gw vss {0.15f*wire}
+Cw_dn_gw dn_gw vss {0.15f*wire}
+Cw_dnb_gw dnb_gw vss {0.15f*wire}
 
 * Up sources, narrow: one unit always on, then 1, 2, 4 and 8 units
 * Code switches sit at the supply side, where they cost only a few millivolts of headroom.
@@ -233,14 +246,14 @@ Np_clamp_dn_w3 dn_w3 w3 vdd vdd pmos_lvt l=20n nfin=1
 
 * Steer each current to vctrl or to the dummy node
 * Switches at the output end act as cascodes near the window edges and keep the sources saturated
-Np_up_narrow vctrl upb_d up_narrow vdd pmos_lvt l=20n nfin=12 $ about 15 mV drop at 20 uA
-Np_updum_narrow vdum up_d up_narrow vdd pmos_lvt l=20n nfin=12
-Nn_dn_narrow vctrl dn_d dn_narrow vss nmos_lvt l=20n nfin=12
-Nn_dndum_narrow vdum dnb_d dn_narrow vss nmos_lvt l=20n nfin=12
-Np_up_wide vctrl upb_d up_wide vdd pmos_lvt l=20n nfin=96 $ same drop per unit as narrow
-Np_updum_wide vdum up_d up_wide vdd pmos_lvt l=20n nfin=96
-Nn_dn_wide vctrl dn_d dn_wide vss nmos_lvt l=20n nfin=96
-Nn_dndum_wide vdum dnb_d dn_wide vss nmos_lvt l=20n nfin=96
+Np_up_narrow vctrl upb_gn up_narrow vdd pmos_lvt l=20n nfin=12 $ about 15 mV drop at 20 uA
+Np_updum_narrow vdum up_gn up_narrow vdd pmos_lvt l=20n nfin=12
+Nn_dn_narrow vctrl dn_gn dn_narrow vss nmos_lvt l=20n nfin=12
+Nn_dndum_narrow vdum dnb_gn dn_narrow vss nmos_lvt l=20n nfin=12
+Np_up_wide vctrl upb_gw up_wide vdd pmos_lvt l=20n nfin=96 $ same drop per unit as narrow
+Np_updum_wide vdum up_gw up_wide vdd pmos_lvt l=20n nfin=96
+Nn_dn_wide vctrl dn_gw dn_wide vss nmos_lvt l=20n nfin=96
+Nn_dndum_wide vdum dnb_gw dn_wide vss nmos_lvt l=20n nfin=96
 
 * Hold the dummy node at vctrl
 Xbuf_dummy vctrl vdum vdum vdd vss cp_amp rtail=10k
@@ -276,13 +289,22 @@ Nn out in vss vss nmos_lvt l=20n nfin={wn}
 .ends cp_inv
 
 * Nand gate
-.subckt cp_nand2 a b out vdd vss
-Np_a out a vdd vdd pmos_lvt l=20n nfin=1
-Np_b out b vdd vdd pmos_lvt l=20n nfin=1
-Nn_a out a mid vss nmos_lvt l=20n nfin=2
-Nn_b mid b vss vss nmos_lvt l=20n nfin=2
+.subckt cp_nand2 a b out vdd vss wp=1 wn=2
+Np_a out a vdd vdd pmos_lvt l=20n nfin={wp}
+Np_b out b vdd vdd pmos_lvt l=20n nfin={wp}
+Nn_a out a mid vss nmos_lvt l=20n nfin={wn}
+Nn_b mid b vss vss nmos_lvt l=20n nfin={wn}
 Cw_mid mid vss {0.15f*wire}
 .ends cp_nand2
+
+* Nor gate, input b nearest the rail
+.subckt cp_nor2 a b out vdd vss wp=2 wn=1
+Np_b mid b vdd vdd pmos_lvt l=20n nfin={wp}
+Np_a out a mid vdd pmos_lvt l=20n nfin={wp}
+Nn_a out a vss vss nmos_lvt l=20n nfin={wn}
+Nn_b out b vss vss nmos_lvt l=20n nfin={wn}
+Cw_mid mid vss {0.15f*wire}
+.ends cp_nor2
 
 * Gate selector for pmos sources
 .subckt cp_select_p en enb bias gate vdd vss
