@@ -188,7 +188,16 @@ Loop
 
    * - settling run, cp
      - At ss and ff the settling run stops on wide low with its mean frequency outside 100 kHz (+274.3 kHz at ss in the CI run of commit 1b84efb, +201.4 kHz at ff in the whole ff run of commit 5ea14e8), while tt lands at +35.1 kHz (new band plan). Read cycle by cycle, the ff run's pump charge against phase error gives 0.182 fC/ps with +0.045 fC at zero error in wide mode and 0.021 fC/ps with +0.076 fC in narrow mode, so a charge of about 0.08 fC a cycle does not scale with the pump current. It lands within 90 ps of each reference edge, in the switching transients, and nothing flows between pulses (under 0.03 nA). The loop cancels it with a static error of -0.25 ps in wide mode and -3.6 ps in narrow mode, so the lock point steps by about -3.3 ps when wide falls and the slow narrow loop walks the phase there, which averages about +200 kHz over the judged window. These fits and the following model runs were made by analysis scripts outside the repository. A cycle model of the plan's loop with the fitted charges gives +204 kHz at ff (+276 kHz at ss with 0.13 fC) and less than 40 kHz without the charge. The behavioural loop (a copy of ``make behavioural-loop`` outside the repository) with only this offset added into vctrl gives +203 kHz with the ff passives and Kvco (+16.2 kHz without it). The charge is about 0.01 fC at tt. The wide steering switches (96 fins each for up, down and their dummies) toggle on every pump pulse in narrow mode too, and their charge is the likely source; the pump bench's locked-pulse charge with the wide switches held has not been run yet.
-     - Open. A pump in which each wide steering switch has its own gate from the first buffer stage and wide (NAND with wide for the up and down-dummy switches, NOR with wideb for the up-dummy and down switches), so the wide branch stays parked on the dummy side while wide is low, was tried outside the landed design. Driven by the real PFD at vctrl 0.325 V, the charge left in narrow mode went from +0.077, +0.104 and +0.071 fC to -0.013, -0.012 and -0.017 fC at tt, ss and ff, and the lock-point step when wide falls from about -3.4 to -5.2 ps to +0.6 to +0.8 ps (pump with the PFD, decks outside the repository, schematic). With benches/cp.sp's own drivers its wide-mode charge at vctrl 0.45 V rose by 0.047 to 0.090 fC at every corner, so its gate sizing is not settled, and no loop run has used it yet. The fixed charge left in narrow mode must stay below about 0.04 fC a cycle at every corner (each 0.01 fC costs about 21 to 26 kHz in the model). Keeping the wide steering switches parked on the dummy side while wide is low would leave about 0.009 fC if the charge divides by switch width, about +20 to 25 kHz. Releasing wide in two steps (about 145 kHz) or a narrow pump current twice as large (107 kHz) does not reach the limit in the model.
+     - Each steering switch of the pump now has its own gate from the first buffer stage. The wide up switch and the wide down dummy take a NAND with wide, the wide up dummy and the wide down switch a NOR with wideb, so while wide is low the wide current flows only into the dummy node and never reaches vctrl. The narrow switches take the same gate types with the enable tied on, so both branches switch through the same stacks. The wide gates are ten times the narrow ones (NAND wp=20 wn=40, NOR wp=40 wn=20), chosen on the pump bench (benches/cp_charge.sp, the real PFD with coincident edges, code 9) after 16/32 left 0.0249 fC at ss and 14/28 gave 0.0284 fC. The largest abs(q_n - q_w/9) over vctrl 0.20, 0.325 and 0.45 V is now 0.0097, 0.0143 and 0.0191 fC at tt, ss and ff, against 0.149 and 0.230 fC at tt and ss (an earlier 15 ns version of the deck) and 0.141 fC at ff for the old pump (``signoff sim signoff/gladyn.toml cp``, commit 329201c), so the lock point steps by at most 1 ps when wide falls. The wide-mode charge alone still grew at some points (worst over the window 0.096 to 0.147 fC at tt, while ss fell from 0.320 to 0.177 fC and ff from 0.146 to 0.135 fC), because it follows the overlap pulse times the static up/down mismatch. Stronger series stacks made it worse. It moves the wide-mode lock point by under 0.8 ps.
    * - transistor run
      - In the CI run of commit 09ef624 (five fixed tail units) Newton solved the ss front end's operating point, so the idle detector start, taken only after a transient op, was not used. The transistor run's pump pulled vctrl from 0.380 to 0.363 V before the first reference edge, cycle 0 drew -2.05 fC and cycle 1 +8.63 fC, fld rose in cycle 0 and the errors reached +13.78 ps against the settling lock point, so fld_low failed at ss. Newton's solution of these latches is one of several DC states, not always the idle one.
-     - Open. Taking the pump's own operating point and the idle PFD and DAPD at every start, whichever way the front end was solved, was tried by the design-time transistor-only run (``--stop-after transistor``, schematic, outside the landed bench): at ss fld stayed low and the errors lay within +7.10 and -5.78 ps of the predicted lock point of -5.81 ps, and at tt, where Newton's state is already idle, the errors moved by at most 0.06 ps and the predicted lock point from -6.30 to -6.24 ps. No whole loop run has used it yet.
+     - Every lock-point, settling and transistor run now starts from the pump's own operating point with the PFD and the DAPD idle and the filter's shunt node at the preset, however the front end's operating point was found (``quiet_start`` in scripts/loop_bench.py). In the design-time transistor-only run (``--stop-after transistor``, before the pump's wide branch was parked) fld stayed low at ss with errors within +7.10 and -5.78 ps of the predicted lock point of -5.81 ps, and at tt the errors moved by at most 0.06 ps.
+   * - cp bench
+     - With the PFD in the pump bench and only a .nodeset on its registers, Newton, gmin and source stepping all failed the operating point at ff, and once at tt. A PFD on a ramped supply left the pump 0.37 to 0.42 fC from settled between cycles.
+     - An .ic holds both registers clear (their x and y nodes) in the transient's operating point.
+   * - fld_hold
+     - With FLD_HOLD at 32 or below the behavioural loop missed the settling test after the 100 ps step (32 cycles: 9.64 ps and -108.5 kHz, 24: 14.43 ps, 16: 31.58 ps and -681.8 kHz; ``make fld-hold-sweep``, tt, commit 58fd42a). Wide falls while the wide loop still holds 6 to 10 ps, and the narrow loop does not take it out within the 22 judged cycles.
+     - FLD_HOLD is 34, the smallest hold that settles (6.13 ps, -26.7 kHz at the deck's 4 ps step, 4.22 ps and -42.3 kHz at 1 ps). Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.326 and 0.310 us with it, and the hold limits the hop only at 16 cycles (0.586 us down).
+   * - behavioural loop
+     - At the settling deck's 4 ps step the behavioural loop's phase errors move on plateaus about 3.9 ps apart, so holds of 42 to 48 cycles missed on frequency (+113 to +151 kHz) while 40 and 50 settled. At 1 ps holds of 32 to 50 landed between -49.1 and +6.4 kHz. The likely cause is that the edges passed between the analog and the digital parts of the deck fall on time steps.
+     - The hold was checked at 1 ps as well (``LOOP_SETTLE_STEP=1e-12``). The behavioural deck is unchanged.
