@@ -37,6 +37,9 @@ LOCK_WINDOW = 10e-12
 LOCK_FREQUENCY = 100e3
 ERROR_WINDOW = 15e-12     # half of tau_AD at ff
 LOCK_POINT_CYCLES = 6     # cycles 1 to 5 of the lock-point run hold one DTC pattern at N = 19.2
+SLICE_CYCLES = 10         # design-time slice of the settling deck, across the reference step
+SLICE_TOLERANCE = 0.5e-12 # a slice's largest phase-error difference from the reference slice
+SLICE_MINUTES = 60
 PUMP_NARROW = 2e-6 * (IP_CODE + 1)
 # Run time-outs, within the bench's own minutes in signoff/gladyn.toml
 SETTLE_MINUTES = 100
@@ -95,7 +98,10 @@ def settle_step(corner):
 
 
 def settle_options(corner):
-    chgtol = SETTLE_CHGTOL.get(corner)
+    return chgtol_options(SETTLE_CHGTOL.get(corner))
+
+
+def chgtol_options(chgtol):
     return LOOP_OPTIONS if chgtol is None else f"{LOOP_OPTIONS} chgtol={chgtol:g}"
 
 
@@ -136,6 +142,7 @@ class Setup:
         self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.wall = {}
         self.lock = threading.Lock()
         self.kit = self.dir / "kit_cells.spice"
         subprocess.run([sys.executable, str(ROOT / "scripts" / "kit_cells.py"), str(self.kit)] + KIT_CELLS,
@@ -188,6 +195,7 @@ class Setup:
         cpu = usage.ru_utime + usage.ru_stime
         with self.lock:
             self.cpu[name] = cpu
+            self.wall[name] = time.time() - wall
         log_text = (folder / "run.log").read_text(errors="replace")
         if time.time() - wall >= minutes * 60:
             raise BenchError(f"{name}: ngspice ran over {minutes} minutes")
@@ -793,7 +801,7 @@ RATIO_STEP = 10.0             # volts of the oscillator model's input between tw
 
 
 def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, first_edge, front="synth_front",
-                start=None, cycles=SETTLE_CYCLES, step_cycle=STEP_CYCLE):
+                start=None, cycles=SETTLE_CYCLES, step_cycle=STEP_CYCLE, step=None):
     """Transistor front end around a behavioural ring and divider and the co-simulated logic.
 
     The ring and divider are one controlled oscillator at the divided frequency: its input is vctrl
@@ -860,7 +868,7 @@ Rquiet quiet 0 1Meg
 .control
 {save_only(SETTLE_VECTORS)}
 stop when v(quiet) > {0.8 * setup.vdd:.3f}
-{transient(stop, settle_step(setup.corner), uic=bool(start))}
+{transient(stop, step or settle_step(setup.corner), uic=bool(start))}
 {wrdata('settle.dat', SETTLE_VECTORS)}
 echo bench run complete
 .endc
@@ -1008,18 +1016,106 @@ def block_runs(setup, runs):
         return ring.result(), dtc.result(), bbpd.result()
 
 
+# Design-time slices of the settling deck
+
+def slice_setting(text):
+    """A slice's maximum step and chgtol from 8p or 8p@5e-16; without @ the slice keeps ngspice's chgtol."""
+    step, at, chgtol = text.partition("@")
+    try:
+        if not step.endswith("p"):
+            raise ValueError
+        seconds = float(step[:-1]) * 1e-12
+        charge = float(chgtol) if at else None
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"a slice setting reads STEPp or STEPp@CHGTOL, not {text!r}") from None
+    if seconds <= 0 or (charge is not None and charge <= 0):
+        raise argparse.ArgumentTypeError(f"a slice setting needs a positive step and chgtol, not {text!r}")
+    return {"name": text, "step": seconds, "chgtol": charge}
+
+
+def judge_slice(folder, setup, name):
+    """Phase errors, and fld and wide at each cycle's falling reference edge, of a slice."""
+    data = measure.read_wrdata(folder / "settle.dat")
+    reference, _, errors, _ = cycles_near_lock(data, setup, "xfront.", SLICE_CYCLES, name)
+    return {"errors": errors, "fld": cycle_levels(data, "v(fld)", reference, setup.vdd),
+            "wide": cycle_levels(data, "v(l_wide)", reference, setup.vdd)}
+
+
+def compare_slices(reference, other, tolerance=SLICE_TOLERANCE):
+    """Largest phase-error difference of a slice from the reference slice, and whether fld and wide agree."""
+    for key in ("errors", "fld", "wide"):
+        if len(reference[key]) != len(other[key]) or len(reference[key]) == 0:
+            raise BenchError(f"the slices hold {len(reference[key])} and {len(other[key])} cycles of {key}")
+    largest = float(np.max(np.abs(np.asarray(other["errors"]) - np.asarray(reference["errors"]))))
+    levels = bool(np.array_equal(reference["fld"], other["fld"]) and np.array_equal(reference["wide"], other["wide"]))
+    return {"largest": largest, "levels": levels, "held": largest <= tolerance and levels}
+
+
+def settle_slices(setup, runs, settings, deck):
+    """One slice a setting, side by side, each compared with the slice of the smallest step."""
+    def one(setting):
+        name = f"slice_{setting['name'].replace('@', '_')}"
+        files, text = deck(setting["step"])
+        folder = setup.run(name, f"settling slice at {setting['name']}", text, minutes=SLICE_MINUTES, files=files,
+                           options=chgtol_options(setting["chgtol"]))
+        return dict(judge_slice(folder, setup, name), cpu=setup.cpu[name], wall=setup.wall[name])
+
+    futures = [runs.submit(one, setting) for setting in settings]
+    results = []
+    for setting, future in zip(settings, futures):
+        try:
+            results.append(future.result())
+        except (BenchError, measure.MeasureError) as error:
+            log(f"slice {setting['name']} failed: {error}")
+            results.append(None)
+
+    # per-cycle table
+    log(f"slices at {setup.corner}, {SLICE_CYCLES} cycles with the {STEP_PS * 1e12:.0f} ps step at cycle "
+        f"{STEP_CYCLE}; phase error (ps), fld, wide per setting")
+    ran = [(setting, result) for setting, result in zip(settings, results) if result is not None]
+    log("cycle " + " ".join(f"{setting['name']:>22}" for setting, _ in ran))
+    for cycle in range(SLICE_CYCLES + 1):
+        cells = []
+        for _, result in ran:
+            if cycle < SLICE_CYCLES:
+                cells.append(f"{result['errors'][cycle] * 1e12:8.2f} {int(result['fld'][cycle])} "
+                             f"{int(result['wide'][cycle])}")
+            else:
+                cells.append(f"{result['errors'][cycle] * 1e12:8.2f}    ")
+        log(f"{cycle:5d} " + " ".join(f"{cell:>22}" for cell in cells))
+
+    # each against the smallest step
+    first = min(range(len(settings)), key=lambda index: settings[index]["step"])
+    reference = results[first]
+    for setting, result in zip(settings, results):
+        if result is None:
+            log(f"slice {setting['name']}: failed")
+            continue
+        line = f"slice {setting['name']}: {result['cpu']:.0f} s CPU, {result['wall']:.0f} s wall"
+        if reference is not None and result is not reference:
+            compared = compare_slices(reference, result)
+            line += (f", largest error difference {compared['largest'] * 1e12:.2f} ps from {settings[0]['name']}, "
+                     f"fld and wide {'agree' if compared['levels'] else 'differ'}, "
+                     f"{'holds' if compared['held'] else 'does not hold'}")
+        log(line)
+    return 0 if all(result is not None for result in results) else 1
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--stop-after", choices=["blocks", "settle", "transistor"],
                         help="end early while designing; transistor leaves out the settling run")
+    parser.add_argument("--slice", nargs="+", type=slice_setting, metavar="SETTING",
+                        help="after the block runs, one settling slice a setting (8p or 8p@5e-16), each "
+                             "compared with the slice of the smallest step")
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
     log(f"corner {setup.corner}, vdd {setup.vdd} V, runs in {setup.dir}, {WORKERS} ngspice runs at once")
     runs = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
-        status = closed_loop(setup, runs, args.stop_after)
+        status = closed_loop(setup, runs, args.stop_after, args.slice)
     finally:
         runs.shutdown(cancel_futures=True)
         log("CPU by run (s): " + " ".join(f"{name} {cpu:.1f}" for name, cpu in setup.cpu.items()))
@@ -1109,7 +1205,7 @@ def transistor_only(setup, runs, ring, dtc, lock_point_run):
     return 0
 
 
-def closed_loop(setup, runs, stop_after):
+def closed_loop(setup, runs, stop_after, slices=None):
     block_start = len(setup.cpu)
     ring, dtc, bbpd = block_runs(setup, runs)
     block_cpu = sum(list(setup.cpu.values())[block_start:])
@@ -1132,6 +1228,11 @@ def closed_loop(setup, runs, stop_after):
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
+
+    if slices:
+        return settle_slices(setup, runs, slices, lambda step: settle_deck(
+            setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"], model_delay, first_edge,
+            start=start, cycles=SLICE_CYCLES, step=step))
 
     def settling_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],

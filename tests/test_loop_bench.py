@@ -1,5 +1,6 @@
 """Known-answer tests of the loop bench's decks, readers and start state."""
 
+import argparse
 import pathlib
 import sys
 
@@ -176,3 +177,48 @@ def test_cycle_levels_sampled_on_each_falling_edge():
     data = loop_waveforms(12e-9)
     reference, _ = loop_bench.loop_edges(data, 0.7, margin=0.1e-9)
     assert list(loop_bench.cycle_levels(data, "v(l_wide)", reference, 0.7)) == [False, True]
+
+
+def test_slice_setting():
+    assert loop_bench.slice_setting("8p@5e-16") == {"name": "8p@5e-16", "step": pytest.approx(8e-12),
+                                                    "chgtol": pytest.approx(5e-16)}
+    assert loop_bench.slice_setting("2p")["chgtol"] is None
+    assert loop_bench.slice_setting("2p")["step"] == pytest.approx(2e-12)
+    for text in ("8", "8n", "p", "8p@", "8p@small", "-2p", "0p@5e-16"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            loop_bench.slice_setting(text)
+
+
+def slice_result(errors_ps, fld, wide):
+    return {"errors": np.array(errors_ps) * 1e-12, "fld": np.array(fld, dtype=bool), "wide": np.array(wide, dtype=bool)}
+
+
+def test_compare_slices_known_answer():
+    reference = slice_result([20.0, 10.0, -90.0], [0, 1], [0, 1])
+    close = slice_result([20.3, 9.6, -90.1], [0, 1], [0, 1])
+    compared = loop_bench.compare_slices(reference, close)
+    assert compared["largest"] == pytest.approx(0.4e-12)
+    assert compared["levels"] and compared["held"]
+
+    # a late slice by 0.6 ps, in both orders
+    late = slice_result([20.6, 10.6, -89.4], [0, 1], [0, 1])
+    for first, second in ((reference, late), (late, reference)):
+        compared = loop_bench.compare_slices(first, second)
+        assert compared["largest"] == pytest.approx(0.6e-12)
+        assert compared["levels"] and not compared["held"]
+
+
+def test_compare_slices_levels_differ():
+    reference = slice_result([20.0, 10.0, -90.0], [0, 1], [0, 1])
+    for fld, wide in (([1, 1], [0, 1]), ([0, 1], [1, 0])):
+        compared = loop_bench.compare_slices(reference, slice_result([20.0, 10.0, -90.0], fld, wide))
+        assert compared["largest"] == 0.0
+        assert not compared["levels"] and not compared["held"]
+
+
+def test_compare_slices_refuses_unequal_or_empty():
+    reference = slice_result([20.0, 10.0, -90.0], [0, 1], [0, 1])
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.compare_slices(reference, slice_result([20.0, 10.0], [0, 1], [0, 1]))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.compare_slices(slice_result([], [], []), slice_result([], [], []))
