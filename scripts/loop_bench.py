@@ -1094,7 +1094,7 @@ def settle_slices(setup, runs, settings, deck):
         line = f"slice {setting['name']}: {result['cpu']:.0f} s CPU, {result['wall']:.0f} s wall"
         if reference is not None and result is not reference:
             compared = compare_slices(reference, result)
-            line += (f", largest error difference {compared['largest'] * 1e12:.2f} ps from {settings[0]['name']}, "
+            line += (f", largest error difference {compared['largest'] * 1e12:.2f} ps from {settings[first]['name']}, "
                      f"fld and wide {'agree' if compared['levels'] else 'differ'}, "
                      f"{'holds' if compared['held'] else 'does not hold'}")
         log(line)
