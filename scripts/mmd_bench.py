@@ -20,15 +20,18 @@ KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
 # Every ratio once, with p4 rising and falling and all bits turning at 15 to 16
 RATIOS = [8, 31, 9, 30, 10, 29, 11, 28, 12, 27, 13, 26, 14, 25, 15, 16, 24, 17, 23, 18, 22, 19, 21, 20]
 MARGIN = 0.05              # clock beyond each end of the ring's range
-BIT_DELAY = 100e-12        # logic's clock to output, before its bridge and inverter pair
+BIT_DELAY = 100e-12        # logic's clock to output, before its bridge
+BIT_SOURCE = "2k"          # output resistance of the logic's bit drivers
 DETECTOR_LOAD = 1.4e-15    # PFD, discriminator and bang-bang flop inputs on div
-SKIPPED_CYCLES = 3         # start-up from uic, before the ratio sequence is in step
+SKIPPED_CYCLES = 1         # start-up from uic, before the ratio sequence is in step
 RING_SETTLE = 1.0e-9
 
 # ngspice's default chgtol (1e-14 C) exceeds every charge a divider node swings, so the step was
 # never shortened at a clock edge. A Newton failure after a step across an edge cannot be retried,
 # because the kit's FinFETs restart from the failed iterate, so such runs ended with "timestep too small".
-DIVIDER_OPTIONS = ".options method=trap chgtol=1e-16"
+# The code models would otherwise hold trtol at 1. At 2 the edges take a fifth fewer points, and at 4
+# or with a longer maximum step the tt run stopped within its first nanoseconds.
+DIVIDER_OPTIONS = ".options method=trap chgtol=1e-16 xtrtol=2"
 MAX_STEP = 10e-12
 RING_CYCLES = 5
 ENDS = {"low": (0, 0.20, 1.4e9), "high": (31, 0.45, 6.3e9)}   # band, vctrl, rough frequency
@@ -207,19 +210,22 @@ def sequence_logic(vdd):
         states = [f"st{index}" for index, ratio in enumerate(RATIOS) if ratio >> bit & 1]
         lines.append(f"Abit{bit} [{' '.join(states)}] d_p{bit} any_state")
     lines.append(".model any_state d_or(rise_delay=1p fall_delay=1p)")
-    lines.append("Abridge [d_p0 d_p1 d_p2 d_p3 d_p4] [l_p0_src l_p1_src l_p2_src l_p3_src l_p4_src] to_analog")
+    lines.append("Abridge [d_p0 d_p1 d_p2 d_p3 d_p4] [l_p0 l_p1 l_p2 l_p3 l_p4] to_analog")
     lines.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} "
                  "t_rise=20p t_fall=20p)")
     for bit in range(5):
-        lines.append(f"Rl_p{bit} l_p{bit}_src l_p{bit} 200")
-        lines.append(f"Xp{bit} l_p{bit} p{bit} vdd_logic 0 logic_pair")
+        lines.append(f"Rl_p{bit} l_p{bit} p{bit} {{{BIT_SOURCE}*rscale}}")
         lines.append(f"Cw_p{bit} p{bit} 0 {{0.6f*wire}}")
     return "\n".join(lines)
 
 
+def divider_stop(frequency):
+    """End of a divider run: the skipped start-up, every ratio once, and two clocks for the last edge."""
+    return (max(RATIOS) * SKIPPED_CYCLES + sum(RATIOS) + 2) / frequency
+
+
 def divider_deck(vdd, frequency, common_mode, amplitude, ibuf):
-    period = 1 / frequency
-    stop = (sum(RATIOS) + max(RATIOS) * (SKIPPED_CYCLES + 1)) * period
+    stop = divider_stop(frequency)
     return f"""
 Vdd vdd 0 {{vdd}}
 Vdl vdd_logic 0 {{vdd}}

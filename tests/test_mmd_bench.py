@@ -80,6 +80,26 @@ def test_every_ratio_counts_right():
     assert judged == set(ratios)
 
 
+def test_run_length_holds_every_ratio():
+    print("a run of the bench's length judges every ratio after the longest start-up cycle")
+    ratios = [8] + mmd_bench.RATIOS[1:] + mmd_bench.RATIOS[:1]
+    time_axis, clock, divided, bits = divider_run(ratios, counts=[31] + ratios[1:])
+    start = 5 * PERIOD
+    frequency = 1 / PERIOD
+    kept = time_axis < start + mmd_bench.divider_stop(frequency)
+    run = [time_axis[kept], clock[kept], divided[kept], [bit[kept] for bit in bits]]
+    errors, cycles, judged = mmd_bench.count_errors(*run, VDD)
+    assert (errors, cycles) == (0, len(mmd_bench.RATIOS))
+    assert judged == set(mmd_bench.RATIOS)
+
+    print("three clocks fewer lose the last ratio")
+    kept = time_axis < start + mmd_bench.divider_stop(frequency) - 3 * PERIOD
+    run = [time_axis[kept], clock[kept], divided[kept], [bit[kept] for bit in bits]]
+    _, cycles, judged = mmd_bench.count_errors(*run, VDD)
+    assert cycles == len(mmd_bench.RATIOS) - 1
+    assert judged != set(mmd_bench.RATIOS)
+
+
 def test_one_miscounted_cycle_is_caught():
     print("one cycle a clock short and one a clock long")
     ratios = [8, 31, 9, 30, 15, 16]
