@@ -29,9 +29,11 @@ RING_SETTLE = 1.0e-9
 # ngspice's default chgtol (1e-14 C) exceeds every charge a divider node swings, so the step was
 # never shortened at a clock edge. A Newton failure after a step across an edge cannot be retried,
 # because the kit's FinFETs restart from the failed iterate, so such runs ended with "timestep too small".
-# The code models would otherwise hold trtol at 1. At 2 the edges take a fifth fewer points, and at 4
-# or with a longer maximum step the tt run stopped within its first nanoseconds.
-DIVIDER_OPTIONS = ".options method=trap chgtol=1e-16 xtrtol=2"
+# The code models hold trtol at xtrtol (an integer, default 1). At 2 the low end's edges take a fifth
+# fewer points, but the high end stopped at 1.9 ns at ff. At 4, or with a longer maximum step, the tt
+# low end stopped within its first nanoseconds.
+DIVIDER_OPTIONS = {"low": ".options method=trap chgtol=1e-16 xtrtol=2",
+                   "high": ".options method=trap chgtol=1e-16 xtrtol=1"}
 MAX_STEP = 10e-12
 RING_CYCLES = 5
 ENDS = {"low": (0, 0.20, 1.4e9), "high": (31, 0.45, 6.3e9)}   # band, vctrl, rough frequency
@@ -285,7 +287,7 @@ def divider_end(setup, end, ring):
     frequency, common_mode, amplitude, ibuf = ring
     clock = frequency * (1 - MARGIN if end == "low" else 1 + MARGIN)
     folder = setup.run(f"divider_{end}", divider_deck(setup.vdd, clock, common_mode, amplitude, ibuf),
-                       DIVIDER_OPTIONS)
+                       DIVIDER_OPTIONS[end])
     data = measure.read_wrdata(folder / "divider.dat")
     bits = [data[f"v(p{bit})"] for bit in range(5)]
     errors, cycles, ratios = count_errors(data["time"], data["v(clk)"], data["v(div)"], bits, setup.vdd)
