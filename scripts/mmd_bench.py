@@ -23,7 +23,7 @@ MARGIN = 0.05              # clock beyond each end of the ring's range
 BIT_DELAY = 100e-12        # logic's clock to output, before its bridge
 BIT_SOURCE = "2k"          # output resistance of the logic's bit drivers
 DETECTOR_LOAD = 1.4e-15    # PFD, discriminator and bang-bang flop inputs on div
-SKIPPED_CYCLES = 1         # start-up from uic, before the ratio sequence is in step
+SKIPPED_CYCLES = 3         # start-up from uic, before the ratio sequence is in step
 RING_SETTLE = 1.0e-9
 
 # ngspice's default chgtol (1e-14 C) exceeds every charge a divider node swings, so the step was
@@ -222,7 +222,7 @@ def sequence_logic(vdd):
 
 
 def divider_stop(frequency):
-    """End of a divider run: the skipped start-up, every ratio once, and two clocks for the last edge."""
+    """End of a divider run: the skipped start-up cycles, every ratio once, two clocks for the last edge."""
     return (max(RATIOS) * SKIPPED_CYCLES + sum(RATIOS) + 2) / frequency
 
 

@@ -81,9 +81,11 @@ def test_every_ratio_counts_right():
 
 
 def test_run_length_holds_every_ratio():
-    print("a run of the bench's length judges every ratio after the longest start-up cycle")
-    ratios = [8] + mmd_bench.RATIOS[1:] + mmd_bench.RATIOS[:1]
-    time_axis, clock, divided, bits = divider_run(ratios, counts=[31] + ratios[1:])
+    print("a run of the bench's length judges every ratio after the longest start-up cycles")
+    skipped = mmd_bench.SKIPPED_CYCLES
+    order = mmd_bench.RATIOS[skipped:] + mmd_bench.RATIOS[:skipped]
+    ratios = mmd_bench.RATIOS[:skipped] + order
+    time_axis, clock, divided, bits = divider_run(ratios, counts=[31] * skipped + order)
     start = 5 * PERIOD
     frequency = 1 / PERIOD
     kept = time_axis < start + mmd_bench.divider_stop(frequency)
