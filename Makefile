@@ -47,8 +47,12 @@ unit:
 rtl-test:
 	bash tests/rtl/run.sh
 
+# Sign-off starts its runs in the order of the rows, and the locked rows of the vco and dtc benches
+# come before the loop's. Nine slots start the loop bench at all three corners at once with those
+# six runs, because the ff settling run sets the length of CI.
+SIGNOFF_SLOTS ?= 9
 signoff:
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config"; signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
 
 test: build unit rtl-test signoff
 	@echo "open items (signoff/pending):"
