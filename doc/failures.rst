@@ -201,3 +201,6 @@ Loop
    * - behavioural loop
      - At the settling deck's 4 ps step the behavioural loop's phase errors move on plateaus about 3.9 ps apart, so holds of 42 to 48 cycles missed on frequency (+113 to +151 kHz) while 40 and 50 settled. At 1 ps holds of 32 to 50 landed between -49.1 and +6.4 kHz. The likely cause is that the edges passed between the analog and the digital parts of the deck fall on time steps.
      - The hold was checked at 1 ps as well (``LOOP_SETTLE_STEP=1e-12``). The behavioural deck is unchanged.
+   * - mmd bench
+     - The divider bench cost 27 core-minutes a corner at tt (680 s of CPU for the high end, about 930 s for the low end, commit 6d93148), against 10. A point costs 3.5 to 5.3 Newton iterations of every FinFET, and at chgtol 1e-16 each clock takes 60 to 96 points. With xtrtol 2 the high-end run stopped with "timestep too small" at 1.88 ns at ff, while the low end ran through. xtrtol 4 and 7 stopped the low end at 8.6 and 0.36 ns, a 25 or 50 ps maximum step at xtrtol 2 at 0.32 ns, and breakpoints before each clock crossing with a 20 or 30 ps step at 0.64 ns. With one skipped start-up cycle the ss high end counted one error in a start-up cycle.
+     - The low end runs at xtrtol 2 (edges within 0.12 ps of trtol 1) and the high end at trtol 1, both with chgtol 1e-16 and a 10 ps maximum step. The five ratio bits are driven from their bridge through 2 k with 20 ps edges instead of a pair of kit inverters each (high-end edges within 0.07 ps), and each run lasts three skipped cycles, every ratio once and two clocks (563 clocks). The bench costs 14.7 to 18.4 core-minutes a corner on a loaded machine, still above 10 (signoff/pending).
