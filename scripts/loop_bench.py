@@ -28,7 +28,7 @@ F_OUT = N_RATIO * F_REF
 IP_CODE = 9               # 20 uA narrow, the register table's entry near 4.8 GHz
 STEP_PS = 100e-12         # reference phase step of the settling run
 STEP_CYCLE = 5
-SETTLE_CYCLES = 150
+SETTLE_CYCLES = 100       # ceiling: with a 34-cycle hold the run stops near cycle 70 to 80
 QUIET_CYCLES = 20         # cycles with wide low before the settling run may stop
 TRANSISTOR_CYCLES = 10
 START_OFFSET = 4e-12      # transistor run's first errors against the lock point
@@ -82,23 +82,23 @@ OP_OPTIONS = f"{LOOP_OPTIONS} rshunt=1e9"
 OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 BLOCK_STEP = 2e-12
 RING_STEP = 2e-12         # the ring's buffers and the prescaler need 2 ps
-SETTLE_STEP = 4e-12
 # The default chgtol of 1e-14 C lies far above the front end's node charges, so the truncation error
-# never shortens the settling run's step. At ff a 4 ps step across a whole gate edge left Newton a NaN
-# iterate that every shorter retry started from, and the run ended with "timestep too small". With
-# chgtol at 5e-16 the truncation error shortens the step at the edges, so ff also takes a 6 ps maximum
-# step between them at no more CPU than 4 ps. tt and ss keep their default chgtol and 4 ps.
-SETTLE_CHGTOL = {"ff": 5e-16}
-SETTLE_STEP_AT = {"ff": 6e-12}
+# never shortens the step at an edge, and a step across a whole gate edge left Newton a NaN iterate
+# that every shorter retry started from. At chgtol 5e-16 it shortens the step at the edges. One
+# setting serves every corner: on ten-cycle slices across the 100 ps step, 3 ps lands within 0.93,
+# 0.67 and 0.35 ps (ff at 4 ps) of a 2 ps run at tt, ss and ff, and 2 ps itself would make the ff
+# settling run too long for CI.
+SETTLE_STEP = 3e-12
+SETTLE_CHGTOL = 5e-16
 
 
-def settle_step(corner):
-    """The settling run's maximum step at a corner, or LOOP_SETTLE_STEP while designing."""
-    return float(os.environ.get("LOOP_SETTLE_STEP", SETTLE_STEP_AT.get(corner, SETTLE_STEP)))
+def settle_step():
+    """The settling run's maximum step, or LOOP_SETTLE_STEP while designing."""
+    return float(os.environ.get("LOOP_SETTLE_STEP", SETTLE_STEP))
 
 
-def settle_options(corner):
-    return chgtol_options(SETTLE_CHGTOL.get(corner))
+def settle_options():
+    return chgtol_options(SETTLE_CHGTOL)
 
 
 def chgtol_options(chgtol):
@@ -864,7 +864,7 @@ Rquiet quiet 0 1Meg
 .control
 {save_only(SETTLE_VECTORS)}
 {f"stop when v(quiet) > {0.8 * setup.vdd:.3f}" if stop_on_quiet else ""}
-{transient(stop, step or settle_step(setup.corner), uic=bool(start))}
+{transient(stop, step or settle_step(), uic=bool(start))}
 {wrdata('settle.dat', SETTLE_VECTORS)}
 echo bench run complete
 .endc
@@ -1231,16 +1231,16 @@ def closed_loop(setup, runs, stop_after, slices=None):
     def settling_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start)
-        minutes = SETTLE_MINUTES * max(1.0, SETTLE_STEP / settle_step(setup.corner))
+        minutes = SETTLE_MINUTES
         folder = setup.run("settle", "settling run", deck, minutes=minutes, files=files,
-                           options=settle_options(setup.corner))
+                           options=settle_options())
         return judge_settling(folder, setup.vdd)
 
     def lock_point_run():
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start, cycles=LOCK_POINT_CYCLES, step_cycle=None)
         folder = setup.run("lock_point", "lock-point run", deck, minutes=30, files=files,
-                           options=settle_options(setup.corner))
+                           options=settle_options())
         return judge_lock_point(folder, setup, first_edge)
 
     if stop_after == "transistor":

@@ -127,18 +127,16 @@ def test_settling_deck_stops_on_the_bench_models_flag():
     assert "d_quiet d_r4" in deck
 
 
-def test_settling_run_steps_by_corner(monkeypatch):
+def test_settling_run_takes_one_step_control(monkeypatch):
     monkeypatch.delenv("LOOP_SETTLE_STEP", raising=False)
     decks = {}
     for setup in (FakeSetup(), FastSetup()):
         _, deck = loop_bench.settle_deck(setup, [0.2, 0.4, 0.6], [4.6e9, 4.8e9, 5.0e9], 0.4, 18024, 20e-12, 1e-9)
         decks[setup.corner] = tran_lines(deck)[0]
-    assert decks["tt"].endswith(" 4p")
-    assert decks["ff"].endswith(" 6p")
-    assert "chgtol=5e-16" in loop_bench.settle_options("ff")
-    assert "chgtol" not in loop_bench.settle_options("tt")
+    assert decks["tt"].endswith(" 3p") and decks["ff"].endswith(" 3p")
+    assert "chgtol=5e-16" in loop_bench.settle_options()
     monkeypatch.setenv("LOOP_SETTLE_STEP", "2e-12")
-    assert loop_bench.settle_step("ff") == pytest.approx(2e-12)
+    assert loop_bench.settle_step() == pytest.approx(2e-12)
 
 
 def test_read_figures(tmp_path):
