@@ -228,3 +228,53 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - serious
      - The fit and the check use exactly the transistor run's .tran line and options.
      - scripts/loop_bench.py uses one transient function for the fit, the check and the transistor run and refuses to run otherwise; tests/test_loop_bench.py checks it.
+
+Review of the loop in CI
+------------------------
+
+The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benches, logs and the settling runs' phase errors, with a clean-clone CI run and a diagnosis of the settling deck's step failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 24 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R5-1
+     - The pump's 96-fin wide steering switches toggled on every pulse in narrow mode too, so about 0.08 fC a locked cycle at ss and ff did not scale with I_P. The lock point stepped by about 3.3 ps when wide fell, and the settling run ended 200 to 270 kHz off.
+     - serious
+     - The wide branch is parked on the dummy side while wide is low, with a gate of its own for every steering switch, and abs(q_n - q_w/9) is bounded at 0.025 fC.
+     - The pump bench (benches/cp_charge.sp, bench cp, the real PFD at code 9 and vctrl 0.20, 0.325 and 0.45 V) with the row cp_charge_step at tt, ss and ff: 0.0097, 0.0143 and 0.0191 fC (``signoff sim``, commit 329201c, schematic). Rows lock at ss and ff in the loop bench. The model does not exist yet, so it does not take the two charges.
+   * - R5-2
+     - At ss Newton solved the front end with a detector register set, and only a start from the transient op was made idle, so fld rose in the transistor run's first cycle.
+     - serious
+     - Every transistor, lock-point and settling run starts from the pump's own operating point with the PFD and the DAPD idle (``quiet_start`` in scripts/loop_bench.py).
+     - tests/test_loop_bench.py (the start's nodes); row fld_low at ss.
+   * - R5-3
+     - tt and ss ran the settling run at the default chgtol and 4 ps, about 3 ps off a 2 ps run, and ff at chgtol 5e-16 and 6 ps.
+     - moderate
+     - One setting at every corner, chosen on ten-cycle slices against a 2 ps run.
+     - ``loop_bench.py loop --slice`` at tt, ss and ff (doc/failures.rst). No setting cheaper than 2 ps came within 0.5 ps at tt and ss. Every corner now runs chgtol 5e-16 at 3 ps, within 0.93 ps (tt) and 0.67 ps (ss) of 2 ps, listed in signoff/pending.
+   * - R5-4
+     - The divider bench cost 43 to 49 core-minutes a corner in CI.
+     - serious
+     - Every ratio at both ends in 10 core-minutes a corner or less.
+     - The mmd bench's CPU in README.md. It now costs 14.7 to 18.4 core-minutes a corner (xtrtol 2 at the low end, resistor-driven ratio bits, every ratio once), still above 10 and listed in signoff/pending.
+   * - R5-5
+     - The CI budget was below the measured time, a settling run left to run to 150 cycles at ff would pass its time-out, and the ff loop bench waited for a free slot in sign-off's pool.
+     - serious
+     - The settling run stops 22 cycles after wide falls, FLD_HOLD is chosen with the behavioural loop (34 cycles), the run is unsettled at cycle 100, and sign-off runs with nine slots so the loop bench starts at all three corners at once.
+     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md. A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
+   * - R5-6
+     - At 2.4 GHz 0.025 fC of fixed pump charge moves the lock point by 2.5 ps, which the residual-phase budget did not carry.
+     - minor
+     - The budget carries the pump's share at the table's smallest current.
+     - Not covered yet. tau_ad_margin needs the mismatch bench.
+   * - R5-7
+     - The tuning curves and the lock transient existed only as numbers in logs.
+     - minor
+     - Small PNG plots made by one committed script from a named CI run.
+     - ``make plots`` (scripts/plots.py, tests/test_plots.py) writes doc/tuning_curves.png and doc/lock_transient.png from a sign-off run's outputs.
