@@ -67,10 +67,12 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make test` | What CI runs: compiles the logic, runs the measurement and netlist tests, the logic testbenches and the co-simulation check, then `signoff run` on every configuration in `signoff/`, and prints the open items |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
+| `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
+| `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff and the tt settling run's lock transient, from a sign-off run's outputs, into `doc/` |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
 
-CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the `python3` on the PATH (so it works with an empty HOME), checks that the machine's tools are present, and runs `make test`. `.ci/run build unit rtl-test` runs only those targets.
+CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the `python3` on the PATH (so it works with an empty HOME), checks that the machine's tools are present, and runs `make test`. `.ci/run build unit rtl-test` runs only those targets. `make test` runs `signoff run -j 9`, because sign-off starts its runs in the order of the rows and the vco and dtc rows come first: nine slots start the loop bench at all three corners at once with them, and the ff settling run sets the length of CI.
 
 ## Blocks
 
@@ -81,7 +83,7 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 | pfd | circuits/pfd.sp | Two half-transparent registers with a NAND reset, rising edges, 55 ps minimum pulse at tt |
 | dapd | circuits/dapd.sp | Two more PFDs behind inverter delay cells that set tau_AD, and flops that pass only the order of the edges to fld |
 | bbpd | circuits/bbpd.sp | Retiming flop, early = div before ref_dtc |
-| cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode |
+| cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode; every steering switch has its own gate, and the wide branch stays on the dummy side while wide is low |
 | loop_filter | circuits/loop_filter.sp | R_Z in series with C_L, C_F in parallel, a transmission gate that puts R_Z/2 across R_Z in wide mode, and the preset switches |
 | vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a tail DAC of five fixed units and a 5-bit binary array of equal units, and a degenerated V-to-I |
 | cml2cmos | circuits/cml2cmos.sp | Differential stage, AC coupling and inverters to rail-to-rail |
@@ -96,14 +98,14 @@ Every net of every subcircuit carries a wire load of at least 0.15 fF, which `te
 The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) runs at 4.8 GHz (N = 19.2) at each corner. The logic (accumulator, DTC code path and fld hold) runs in Icarus inside ngspice through d_cosim. Its runs are these:
 
 1. Block runs. A bisection finds the band nearest 4.8 GHz at 0.325 V. The ring is fitted on synth_ring, the netlist that the transistor run instantiates (ring, bias, both buffers, divider and prescaler), and the preset is checked by a second ring run, which must land within 0.02 % of 4.8 GHz. The fit, the check and the transistor run share one .tran line and start from the same held operating point, because the ring settles into one of two oscillation states 1.13 % apart depending on its start (doc/failures.rst). One DTC run gives the gain code G, and a bisection deck (benches/bbpd_threshold.sp) gives the bang-bang flop's threshold on both sides of its hysteresis.
-2. Settling run. The DTC, detectors, pump, filter and bias are transistors, and a behavioural ring and divider are fitted at the corner. The reference steps by 100 ps at cycle 5, and the run stops two cycles after wide has been low for 20 cycles, or after 150 cycles. It has settled when the last 20 phase errors lie within 10 ps with wide low and the mean frequency lies within 100 kHz of 4.8 GHz. Its lock point is the mean of those 20 errors.
+2. Settling run. The DTC, detectors, pump, filter and bias are transistors, and a behavioural ring and divider are fitted at the corner. The reference steps by 100 ps at cycle 5, the logic holds wide for FLD_HOLD = 34 cycles after the last cycle with fld high, and the run stops 22 cycles after wide falls, or at cycle 100, and is judged there. It runs at a 3 ps maximum step with chgtol 5e-16 at every corner, so the truncation error shortens the step at the front end's edges (doc/failures.rst, signoff/pending). It has settled when the last 20 phase errors lie within 10 ps with wide low and the mean frequency lies within 100 kHz of 4.8 GHz. Its lock point is the mean of those 20 errors.
 3. Lock-point run and transistor run. Beside the settling run, a six-cycle run of the same front end predicts the lock point (each cycle's error less its pump charge over the narrow pump current), and the transistor run starts from the checked preset with every analog block on transistors, 4 ps late of that predicted lock point. Its reference steps 8 ps the other way after five cycles, and it lasts ten reference cycles.
 
 locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
-Where Newton, gmin and source stepping all fail on an operating point (the front end at ff, and at ss on the earlier band plan, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The nodes such a transient leaves unsettled are then taken from elsewhere: the ring's bias filter from the ring's own operating point, the pump's replica loop and dummy node from the pump's own, the loop filter's capacitor and its wide-mode shunt node from the preset, and the PFD and the DAPD idle, with both registers of each detector clear and the DAPD's flops and fld low (doc/failures.rst). Where Newton does solve the front end, its start is taken as solved; at ss on the five-unit band plan that start left the pump drawing current before the first edge (below).
+Where Newton, gmin and source stepping all fail on an operating point (the front end at ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The ring's bias filter then starts from the ring's own operating point and the loop filter's capacitor from the preset. Every lock-point, settling and transistor run, however its front end was solved, starts the pump from the pump's own operating point, the filter's wide-mode shunt node at the preset, and the PFD and the DAPD idle, with both registers of each detector clear and the DAPD's flops and fld low, because the latches have several DC states and Newton found one with a register set at ss (doc/failures.rst).
 
-While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed.
+While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed. `--slice 2p 3p@5e-16` runs, after the block runs, a ten-cycle slice of the settling deck across the 100 ps step at each maximum step and chgtol given, and compares each with the slice of the smallest step.
 
 Figures of the CI run of commit 09ef624 (schematic, five fixed tail units in the ring):
 
