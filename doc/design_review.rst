@@ -222,7 +222,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The core-minute budget did not close.
      - serious
      - A budget from measured figures, and the freed step measured first.
-     - README.md records each bench's CPU time and the whole CI's. The freed step was measured: the cause of "timestep too small" is that ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control, and at the default chgtol no larger step survived ten cycles. With chgtol 5e-16 the truncation error shortens the step at the edges: the ff settling run takes a 6 ps step (41 s of CPU a cycle in the CI run of commit 09ef624), and at tt an 8 ps step ran the six-cycle lock-point deck in 190 s against 213 s, not yet used at tt and ss (doc/failures.rst).
+     - README.md records each bench's CPU time and the whole CI's. The freed step was measured: the cause of "timestep too small" is that ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control, and at the default chgtol no larger step survived ten cycles. With chgtol 5e-16 the truncation error shortens the step at the edges: the ff settling run takes a 6 ps step (41 s of CPU a cycle in the CI run of commit 09ef624), and at tt an 8 ps step ran the six-cycle lock-point deck in 190 s against 213 s (doc/failures.rst). Every corner now runs chgtol 5e-16 at 3 ps (R5-3).
    * - R4-5
      - Trap integration slows a 4.8 GHz ring by 0.03 % at 2 ps and 0.13 % at 4 ps, so a check at another step passes or fails on numerics.
      - serious
