@@ -110,10 +110,11 @@ $(CROSSING_DIR)/%.summary:
 
 # Tuning curves and the tt lock transient from a sign-off run's outputs, outside CI
 RUN ?= build/signoff/gladyn
+LABEL ?= $(RUN)
 plots:
 	@test -d $(RUN)/spec || { echo "plots: $(RUN) holds no sign-off run" >&2; exit 1; }
 	@test -x build/plot-python/bin/python || { python3 -m venv build/plot-python && build/plot-python/bin/pip install -q numpy matplotlib; }
-	build/plot-python/bin/python scripts/plots.py $(RUN)
+	build/plot-python/bin/python scripts/plots.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build

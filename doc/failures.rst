@@ -204,3 +204,6 @@ Loop
    * - mmd bench
      - The divider bench cost 27 core-minutes a corner at tt (680 s of CPU for the high end, about 930 s for the low end, commit 6d93148), against 10. A point costs 3.5 to 5.3 Newton iterations of every FinFET, and at chgtol 1e-16 each clock takes 60 to 96 points. With xtrtol 2 the high-end run stopped with "timestep too small" at 1.88 ns at ff, while the low end ran through. xtrtol 4 and 7 stopped the low end at 8.6 and 0.36 ns, a 25 or 50 ps maximum step at xtrtol 2 at 0.32 ns, and breakpoints before each clock crossing with a 20 or 30 ps step at 0.64 ns. With one skipped start-up cycle the ss high end counted one error in a start-up cycle.
      - The low end runs at xtrtol 2 (edges within 0.12 ps of trtol 1) and the high end at trtol 1, both with chgtol 1e-16 and a 10 ps maximum step. The five ratio bits are driven from their bridge through 2 k with 20 ps edges instead of a pair of kit inverters each (high-end edges within 0.07 ps), and each run lasts three skipped cycles, every ratio once and two clocks (563 clocks). The bench costs 14.7 to 18.4 core-minutes a corner on a loaded machine, still above 10 (signoff/pending).
+   * - settling run
+     - In the CI run of commit 61bd19a (parked pump, FLD_HOLD 34, chgtol 5e-16 at 3 ps) the ss settling run stopped 22 cycles after wide fell, at cycle 66, with the last 20 errors within 10.01 ps and the mean frequency 163.0 kHz below 4.8 GHz, so it was judged unsettled and locked = 0 at ss. tt settled there (3.40 ps, +18.5 kHz). After wide fell the ss errors first fell to about 5 ps and then walked up to about 10 ps, with the DTC pattern of about 2 ps on top. The pump's fixed charge moves the ss lock point by under 0.4 ps now (pump bench), so the walk is the narrow loop still taking out the state that wide mode left. At ss the narrow loop is slower than at tt (Kvco 0.68 against 0.92 GHz/V at the same pump code 9, resistors 1.2 times), and the 34-cycle hold, chosen with the behavioural loop at tt, leaves it a larger residual. With a 64-cycle hold and the old pump the ss run had ended at +269.6 kHz.
+     - Open (lock in signoff/pending). The hold must be confirmed at every corner with the model, and the pump code of the band nearest 4.8 GHz at ss (band 26) may need to follow N over Kvco, as the register table intends.

@@ -69,7 +69,7 @@ def lock_transient(path, vdd):
             "fld": levels["fld"], "wide": levels["l_wide"]}
 
 
-def plot_tuning(run, output):
+def plot_tuning(run, output, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -86,13 +86,13 @@ def plot_tuning(run, output):
         axis.set_xlabel("vctrl (V)", fontsize=8)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("f (GHz)", fontsize=8)
-    figure.suptitle(f"Ring tuning, 32 bands at 0.20 and 0.45 V (schematic, vco bench, {run.name})", fontsize=9)
+    figure.suptitle(f"Ring tuning, 32 bands at 0.20 and 0.45 V (schematic, vco bench, {label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
 
 
-def plot_lock(run, output, vdd):
+def plot_lock(run, output, vdd, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -115,7 +115,7 @@ def plot_lock(run, output, vdd):
     for axis in axes:
         axis.tick_params(labelsize=7)
     figure.suptitle(f"Settling run at tt, 100 ps reference step "
-                    f"(schematic front end, behavioural ring and divider, {run.name})", fontsize=9)
+                    f"(schematic front end, behavioural ring and divider, {label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
@@ -126,10 +126,12 @@ def main():
     parser.add_argument("run", type=pathlib.Path, help="a sign-off output folder, such as build/signoff/gladyn")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--vdd", type=float, default=0.7, help="supply of the tt corner")
+    parser.add_argument("--label", default=None, help="the run named on the plots, such as 'CI run of commit 61bd19a'")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    plot_tuning(args.run, args.out / "tuning_curves.png")
-    plot_lock(args.run, args.out / "lock_transient.png", args.vdd)
+    label = args.label or str(args.run)
+    plot_tuning(args.run, args.out / "tuning_curves.png", label)
+    plot_lock(args.run, args.out / "lock_transient.png", args.vdd, label)
     log(f"wrote {args.out / 'tuning_curves.png'} and {args.out / 'lock_transient.png'}")
     return 0
 
