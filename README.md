@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. The vco and mmd rows come from `signoff sim signoff/gladyn.toml vco` and `signoff sim signoff/gladyn.toml mmd` at each corner on the band plan of five fixed tail units (commit 4ddfd39). The rows of the dtc and loop benches are the figures of `signoff run signoff/gladyn.toml` in the CI run of commit 09ef624 (`.ci/run` in a fresh clone with an empty HOME, 5,614 s) at the three corners, which also gave the same worst vco figures (1.671, 5.380 and 0.380). The others come from the block benches run once with `scripts/spice_run.py`. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 61bd19a (`.ci/run` in a fresh clone with an empty HOME, 4,495 s). Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -31,17 +31,22 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
 | Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.396) | 0 (1.575) | 0 (1.426) | 0 | mmd bench (scripts/mmd_bench.py) |
 | Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
-| tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp |
-| Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.21 to 0.28 | 0.52 to 1.34 | 0.13 to 0.19 | 2 (plan) | benches/cp.sp |
-| Loop locked (settling run and transistor run) | 1 | 0 | 0 | 1 | loop bench, not met at ss and ff: the settling run stops on wide low before its mean frequency has settled, and at ss fld rose in the transistor run's first cycle |
-| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.38 / +35.1 | 5.95 / +269.6 | 3.42 / +204.5 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
-| Transistor run, cycles with fld high | 0 | 1 | 0 | 0 | loop bench transistor run, not met at ss |
-| Reference spur at 4.8 GHz (dBc) | -98.0 | -67.9 | -83.8 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
-| Power of the analog blocks at 4.8 GHz (mW) | 0.909 | 0.923 | 1.037 | at most 30 (tt) | loop bench transistor run, analog supply |
-| Bang-bang offset, lock point less flop threshold (ps) | 1.99 | -3.04 | -1.91 | | loop bench |
-| Loop closed on behavioural blocks, last 20 phase errors (ps) | 2.37 | | | 10 | `make behavioural-loop` (behavioural blocks) |
+| Pump charge step, largest abs(q_n - q_w/9) over vctrl 0.20 to 0.45 V (fC) | 0.0097 | 0.0143 | 0.0191 | at most 0.025 | cp bench (benches/cp_charge.sp, the real PFD, code 9) |
+| Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.23 to 0.32 | 0.55 to 1.38 | 0.16 to 0.22 | 2 (plan) | benches/cp.sp, `scripts/spice_run.py` on commit 329201c |
+| tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp, earlier block run |
+| Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.40 / +18.5 | 10.01 / -163.0 | 1.27 / +15.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Transistor run, cycles with fld high | 0 | 0 | 0 | 0 | loop bench transistor run |
+| Reference spur at 4.8 GHz (dBc) | -102.3 | -100.5 | -83.8 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
+| Power of the analog blocks at 4.8 GHz (mW) | 0.907 | 0.835 | 1.035 | at most 30 (tt) | loop bench transistor run, analog supply |
+| Bang-bang offset, lock point less flop threshold (ps) | 5.31 | 10.77 | 1.26 | | loop bench (ss from an unsettled lock point) |
+| Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 6.13 / -26.7 | | | 10 / 100 | `make behavioural-loop` on commit 6fb0c8c (behavioural blocks) |
 
-The loop's rows and its status are described in [Closed loop](#closed-loop) below.
+The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the same CI run.
+
+![Tuning curves of every band at tt, ss and ff](doc/tuning_curves.png)
+
+![Settling run at tt](doc/lock_transient.png)
 
 ## Corner crossings
 
@@ -107,48 +112,50 @@ Where Newton, gmin and source stepping all fail on an operating point (the front
 
 While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed. `--slice 2p 3p@5e-16` runs, after the block runs, a ten-cycle slice of the settling deck across the 100 ps step at each maximum step and chgtol given, and compares each with the slice of the smallest step.
 
-Figures of the CI run of commit 09ef624 (schematic, five fixed tail units in the ring):
+Figures of the CI run of commit 61bd19a (schematic, parked pump, FLD_HOLD 34, settling and lock-point runs at chgtol 5e-16 and 3 ps):
 
-- tt, block runs (269 core-seconds): band 20, Kvco 0.923 GHz/V, preset 0.3204 V checked at 4.800438 GHz (+0.0091 %), divider delay 44.5 ps modulo one ring period, DTC range 756.7 ps and G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
-- tt, settling run: it stopped on wide low after 96 reference cycles. After the 100 ps step fld was high in 6 cycles and wide held 69 cycles, the last 20 phase errors lie within 1.38 ps and the mean frequency is 35.1 kHz above 4.8 GHz. Its lock point is -0.44 ps.
-- tt, lock-point and transistor runs: the lock-point run predicted -6.30 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 0.78 to -0.20 ps before the 8 ps reference step and -8.94 to -10.71 ps after it, fld stayed low, and the mean pump charge fell by 0.222 fC a cycle across the step, against it. locked = 1. vctrl's 250 MHz tone gives -98.0 dBc, and the analog supply drew 0.909 mW.
-- ss: band 26, Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped on wide low after 96 cycles with the last 20 errors within 5.95 ps but the mean frequency 269.6 kHz above 4.8 GHz. Newton solved the front end's operating point, and the transistor run's pump pulled vctrl from 0.380 to 0.363 V before the first reference edge, so cycle 0 drew -2.05 fC and cycle 1 +8.63 fC, fld rose in cycle 0 and the errors reached +13.78 ps. The divider counted as commanded and the charge opposed the step (-4.59 fC). locked = 0, spur -67.9 dBc, 0.923 mW.
-- ff: band 15, Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run (6 ps, chgtol 5e-16) stopped on wide low after 108 cycles with wide held 81 cycles, the last 20 errors within 3.42 ps and the mean frequency 204.5 kHz above 4.8 GHz. The transistor run counted as commanded with errors of +4.43 to -4.39 ps against the settling lock point of -1.72 ps, fld low and -0.158 fC across the step. locked = 0, spur -83.8 dBc, 1.037 mW.
+- tt, block runs (272 core-seconds): band 20, Kvco 0.923 GHz/V, preset 0.3204 V checked at 4.800438 GHz (+0.0091 %), divider delay 44.5 ps modulo one ring period, G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
+- tt, settling run: it stopped 22 cycles after wide fell, at cycle 66. After the 100 ps step fld was high in 6 cycles and wide held 39 cycles, the last 20 phase errors lie within 3.40 ps and the mean frequency is 18.5 kHz above 4.8 GHz. Its lock point is 2.88 ps.
+- tt, lock-point and transistor runs: the lock-point run predicted -0.32 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 2.27 to 0.08 ps before the 8 ps reference step and -8.67 to -10.39 ps after it, fld stayed low, and the mean pump charge fell by 0.223 fC a cycle across the step, against it. locked = 1, spur -102.3 dBc, 0.907 mW.
+- ss: band 26, Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped at cycle 66 with wide held 39 cycles. After wide fell its errors first fell to about 5 ps and then walked up to about 10 ps, so the last 20 lie within 10.01 ps and the mean frequency is 163.0 kHz below 4.8 GHz, and the run is judged unsettled (doc/failures.rst). The transistor run counted as commanded, fld stayed low in every cycle and the charge opposed the step (-0.187 fC), but against the unsettled lock point of 7.34 ps its errors reached -15.10 ps. locked = 0, spur -100.5 dBc, 0.835 mW.
+- ff: band 15, Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run stopped at cycle 78 with wide held 51 cycles, the last 20 errors within 1.27 ps and the mean frequency 15.3 kHz above 4.8 GHz. The transistor run counted as commanded with errors of +6.42 to -2.61 ps against the settling lock point of -0.42 ps, fld low and -0.157 fC across the step. locked = 1, spur -83.8 dBc, 1.035 mW.
 
-At ss and ff the settling run's frequency misses because the pump leaves a fixed charge on the filter every cycle that does not scale with its current, so the narrow loop's lock point lies a few picoseconds from the wide loop's and the phase is still walking when the run stops. The figures of that analysis come from scripts outside the repository and are given in doc/failures.rst.
+With the pump's wide branch parked the lock point no longer steps by about 3 ps when wide falls, and ff now settles where it ended 204.5 kHz off before. At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, leaves it still walking when the run is judged.
 
-The logic alone closes the loop on behavioural blocks (`make behavioural-loop`): from a start 27 ps off and the 100 ps step, it stops after 96 cycles with the last 20 phase errors within 2.37 ps, the mean frequency 16.2 kHz above 4.8 GHz, and wide held 69 cycles (42 s of CPU, behavioural blocks).
+The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 6fb0c8c): from a start 27 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 6.13 ps, the mean frequency 26.7 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.326 and 0.310 us. `make fld-hold-sweep` chose the hold: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows and the whole CI come from the CI run of commit 09ef624, the dtc row from the earlier CI run of commit d6e2a18, whose dtc bench is unchanged. The vco and mmd rows come from the `signoff sim` runs of commit 4ddfd39, held to two cores shared with the crossing, divider and mismatch runs; the mmd figures in parentheses are the ngspice analysis time that the bench printed in the CI run of commit 09ef624.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows, the mmd rows (the ngspice analysis time that the bench printed) and the whole CI come from the CI run of commit 61bd19a. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, whose circuits and benches are those of commit 61bd19a, run beside that CI run's three settling runs.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| vco bench (both decks) | 556 s | 522 s | 633 s |
-| dtc bench | 462 s | 405 s | 392 s |
-| mmd bench (two ring runs, two divider runs) | 1,480 s (1,862 s in CI) | 1,339 s (1,578 s in CI) | 1,648 s (1,925 s in CI) |
-| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 269 s | 289 s | 402 s |
-| Loop bench lock-point run, six cycles | 212 s | 214 s | 306 s (6 ps, chgtol 5e-16) |
-| Loop bench transistor run, ten cycles at 2 ps (with its operating point) | 1,433 s | 1,352 s | 1,566 s |
-| Loop bench settling run (with its operating point) | 3,132 s, 96 cycles | 3,247 s, 96 cycles | 4,543 s, 108 cycles (6 ps, chgtol 5e-16) |
-| Loop bench, whole | 5,046 s (84 core-minutes, 3,774 s wall) | 5,102 s (85 core-minutes, 3,936 s wall) | 6,816 s (114 core-minutes, 5,138 s wall) |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 23,444 s (391 core-minutes), 5,614 s wall | | |
+| vco bench (both decks side by side) | 469 s | 386 s | 540 s |
+| dtc bench | 366 s | 307 s | 349 s |
+| cp bench (pump charge) | 150 s | 145 s | 195 s |
+| mmd bench (two ring runs, two divider runs) | 1,442 s | 1,246 s | 1,503 s |
+| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 272 s | 324 s | 354 s |
+| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 301 s | 268 s | 345 s |
+| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 1,264 s | 1,140 s | 1,332 s |
+| Loop bench settling run (3 ps, chgtol 5e-16) | 2,676 s, 66 cycles | 2,531 s, 66 cycles | 3,697 s, 78 cycles |
+| Loop bench, whole | 4,561 s (76 core-minutes, 3,329 s wall) | 4,310 s (72 core-minutes, 3,237 s wall) | 5,824 s (97 core-minutes, 4,473 s wall) |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 20,361 s (339 core-minutes), 4,495 s wall | | |
 
-The whole CI run took 94 minutes, against an aim of 30 and a limit of 45 (signoff/pending, loop_cpu and mmd_bench_cpu), and the ff loop bench set its length. The loop bench misses its budget of about 40 core-minutes a corner. At tt and ss the settling run is held to its 4 ps maximum step and costs about 32 s of CPU a reference cycle, and the transistor run to 2 ps, about 34 s a nanosecond, because ngspice's charge tolerance is about a hundred times the node charges of these FinFETs, so the maximum step is the only accuracy control and a larger one ends with "timestep too small" (doc/failures.rst). At ff chgtol 5e-16 lets the truncation error shorten the step at the edges, and the settling run takes a 6 ps maximum step at about 41 s a cycle. These levers were measured on ten-cycle slices at tt (schematic, outside sign-off):
+The whole CI run took 75 minutes, against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco and dtc benches, because sign-off runs with nine slots. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu) and the divider bench its 10 (mmd_bench_cpu). The settling run costs 38 to 47 s of CPU a reference cycle at 3 ps with chgtol 5e-16, and the transistor run about 30 s a nanosecond at 2 ps. A 2 ps settling run costs about 64 s a cycle, and a larger step or a looser chgtol lands more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
 | `save` of only the vectors the bench reads | about 9 % less CPU, memory from 418 to 33 MB, edges unchanged |
 | KLU in place of the sparse solver | about 5 % less CPU, edges unchanged, but it fails the runs that hold nodes by .ic, so it is not used |
-| chgtol 1e-16, xtrtol 7, 20 ps maximum step | two cycles in 109 s against 131 s, but the ten-cycle slice failed at 11.9 ns |
-| a 5, 10 or 20 ps maximum step, xmu 0.3, 1 fF or 50 fF on iref | timestep too small |
+| chgtol 5e-16 at 3, 4, 6 and 8 ps against 2 ps (settling slice) | 451 to 500 s against 680 to 712 s at 3 ps, within 0.93 ps (tt) and 0.67 ps (ss); 1.46 to 1.51 ps at 4 ps (0.35 ps at ff); 1.7 to 3.7 ps at 6 and 8 ps, and 8 ps stopped at ff |
+| chgtol 2e-16 at 6 ps | within 0.54, 1.09 and 0.86 ps at tt, ss and ff, at 1.2 to 1.4 times the cost of 5e-16 |
+| a 5, 10 or 20 ps maximum step at the default chgtol, xmu 0.3, 1 fF or 50 fF on iref | timestep too small |
 | a step window (4 ps from each edge, 20 ps between) | no CPU saved, a quarter of the points rejected |
 | transistor run at 2.5 ps | 15 % faster, edges moved 2.8 ps, not kept |
-| transistor run at 3 ps, or chgtol 1e-16 with 10 ps | timestep too small |
+| FLD_HOLD of 34 in place of 64 cycles | settling runs of 66 to 78 cycles in place of 96 to 108 |
 | ten transistor cycles in place of 20, block runs from about 1,350 s to about 400 s, the transistor run beside the settling run | kept |
 
-The whole CI takes about as long as the slowest loop bench, because each loop bench runs its settling run and its transistor run side by side and the other benches beside them.
+The whole CI takes about as long as the slowest loop bench, because each loop bench runs its settling run and its transistor run side by side and the other benches beside them. A machine of 2 cores can't run it inside 120 minutes (signoff/pending, ci_two_cores).
 
 ## Documents
 
