@@ -207,3 +207,6 @@ Loop
    * - settling run
      - In the CI run of commit 61bd19a (parked pump, FLD_HOLD 34, chgtol 5e-16 at 3 ps) the ss settling run stopped 22 cycles after wide fell, at cycle 66, with the last 20 errors within 10.01 ps and the mean frequency 163.0 kHz below 4.8 GHz, so it was judged unsettled and locked = 0 at ss. tt settled there (3.40 ps, +18.5 kHz). After wide fell the ss errors first fell to about 5 ps and then walked up to about 10 ps, with the DTC pattern of about 2 ps on top. The pump's fixed charge moves the ss lock point by under 0.4 ps now (pump bench), so the walk is the narrow loop still taking out the state that wide mode left. At ss the narrow loop is slower than at tt (Kvco 0.68 against 0.92 GHz/V at the same pump code 9, resistors 1.2 times), and the 34-cycle hold, chosen with the behavioural loop at tt, leaves it a larger residual. With a 64-cycle hold and the old pump the ss run had ended at +269.6 kHz.
      - Open (lock in signoff/pending). The hold must be confirmed at every corner with the model, and the pump code of the band nearest 4.8 GHz at ss (band 26) may need to follow N over Kvco, as the register table intends.
+   * - settling run
+     - No truncation-error setting cheaper than a 2 ps step lands every phase error of a ten-cycle slice across the 100 ps step within 0.5 ps of the 2 ps run at tt and ss (``loop_bench.py loop --slice``, schematic). With chgtol 5e-16 the slices came within 0.93 and 0.67 ps at tt and ss at 3 ps, 1.46, 1.51 and 0.35 ps at tt, ss and ff at 4 ps (commit 9d63a1a), and, with the pump before its wide branch was parked (commit b32a37d), 1.78 and 3.59 ps at 6 ps and 1.70 and 3.65 ps at 8 ps, while 8 ps stopped at ff with timestep too small 134 ps after the stepped cycle's falling reference edge. chgtol 2e-16 at 6 ps came within 0.54, 1.09 and 0.86 ps. The differences lie mostly in the first cycles after the start and shrink after the step, and a 2 ps slice at chgtol 5e-16 lies within 0.18 ps (tt) and 0.05 ps (ss) of the 2 ps run at the default. The 2 ps run costs about 64 s of CPU a cycle against about 45 s at 3 ps.
+     - Every corner runs chgtol 5e-16 at 3 ps, because 2 ps would take the ff settling run near 96 minutes and CI past 100. The miss against 0.5 ps stays in signoff/pending (settle_step).
