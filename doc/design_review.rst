@@ -247,12 +247,12 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
      - The pump's 96-fin wide steering switches toggled on every pulse in narrow mode too, so about 0.08 fC a locked cycle at ss and ff did not scale with I_P. The lock point stepped by about 3.3 ps when wide fell, and the settling run ended 200 to 270 kHz off.
      - serious
      - The wide branch is parked on the dummy side while wide is low, with a gate of its own for every steering switch, and abs(q_n - q_w/9) is bounded at 0.025 fC.
-     - The pump bench (benches/cp_charge.sp, bench cp, the real PFD at code 9 and vctrl 0.20, 0.325 and 0.45 V) with the row cp_charge_step at tt, ss and ff: 0.0097, 0.0143 and 0.0191 fC (``signoff sim``, commit 329201c, schematic). Rows lock at ss and ff in the loop bench. The model does not exist yet, so it does not take the two charges.
+     - The pump bench (benches/cp_charge.sp, bench cp, the real PFD at code 9 and vctrl 0.20, 0.325 and 0.45 V) with the row cp_charge_step at tt, ss and ff: 0.0097, 0.0143 and 0.0191 fC (``signoff sim``, commit 329201c, schematic). Rows lock at ss and ff in the loop bench: in the CI run of commit 61bd19a ff settles at +15.3 kHz and locks, and ss misses at -163.0 kHz for another cause (doc/failures.rst, signoff/pending). The model does not exist yet, so it does not take the two charges.
    * - R5-2
      - At ss Newton solved the front end with a detector register set, and only a start from the transient op was made idle, so fld rose in the transistor run's first cycle.
      - serious
      - Every transistor, lock-point and settling run starts from the pump's own operating point with the PFD and the DAPD idle (``quiet_start`` in scripts/loop_bench.py).
-     - tests/test_loop_bench.py (the start's nodes); row fld_low at ss.
+     - tests/test_loop_bench.py (the start's nodes); row fld_low, met at tt, ss and ff with 0 cycles in the CI run of commit 61bd19a.
    * - R5-3
      - tt and ss ran the settling run at the default chgtol and 4 ps, about 3 ps off a 2 ps run, and ff at chgtol 5e-16 and 6 ps.
      - moderate
@@ -267,7 +267,7 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
      - The CI budget was below the measured time, a settling run left to run to 150 cycles at ff would pass its time-out, and the ff loop bench waited for a free slot in sign-off's pool.
      - serious
      - The settling run stops 22 cycles after wide falls, FLD_HOLD is chosen with the behavioural loop (34 cycles), the run is unsettled at cycle 100, and sign-off runs with nine slots so the loop bench starts at all three corners at once.
-     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md. A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
+     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md: 4,495 s and 339 core-minutes in the CI run of commit 61bd19a, where the ff loop bench took 4,473 s. A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
    * - R5-6
      - At 2.4 GHz 0.025 fC of fixed pump charge moves the lock point by 2.5 ps, which the residual-phase budget did not carry.
      - minor
