@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md: 5,614 s of wall time and 391 core-minutes for the CI run of commit 09ef624.
+     - CI time recorded in README.md: 4,495 s of wall time and 339 core-minutes for the CI run of commit 61bd19a.
 
 Second review
 -------------
@@ -127,7 +127,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
      - serious
      - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
-     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 09ef624 the bench took 5,046 core-seconds (84 core-minutes) at tt, 5,102 at ss and 6,816 at ff, the settling run at about 32 s of CPU a reference cycle at tt and ss (4 ps step) and 41 s at ff (6 ps step with chgtol 5e-16, where the default chgtol ended the run with "timestep too small"), the transistor run at about 34 s a nanosecond (2 ps step), and the whole CI 94 minutes. At ss and ff the settling run stops before its frequency has settled (doc/failures.rst). README.md, Run time, lists the levers tried.
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 61bd19a the bench took 4,561 core-seconds (76 core-minutes) at tt, 4,310 at ss and 5,824 at ff, the settling run 38 to 47 s of CPU a reference cycle (3 ps step with chgtol 5e-16 at every corner) over 66 to 78 cycles with a 34-cycle hold, the transistor run about 30 s a nanosecond (2 ps step), and the whole CI 75 minutes. ss misses its settling test (doc/failures.rst). README.md, Run time, lists the levers tried.
    * - R3-2
      - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
      - serious
