@@ -63,7 +63,7 @@ The bias block sets the ring's unit current as V/R, so every band runs faster at
 
 ## Tools
 
-You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with the venv module, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`). A missing tool fails the build, the tests and CI.
+You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with the venv module, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`). A missing tool fails the build, the tests and CI. `make plots` installs numpy and matplotlib into a virtual environment of its own under `build/`.
 
 ## Commands
 
