@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md: 4,495 s of wall time and 339 core-minutes for the CI run of commit 61bd19a.
+     - CI time recorded in README.md: 2,895 s of wall time and 238 core-minutes for the CI run of commit c7b943c.
 
 Second review
 -------------
@@ -127,7 +127,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The loop bench needed 4,895 s for the settling run and 2,917 s for the transistor run at tt, one after the other, so it stood outside CI and the loop rows were unjudged.
      - serious
      - The loop bench in sign-off at every corner, with a CPU budget of about 40 core-minutes a corner, ten transistor cycles, fewer block runs, a settling run that stops once settled, and the transistor run beside the settling run.
-     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit 61bd19a the bench took 4,561 core-seconds (76 core-minutes) at tt, 4,310 at ss and 5,824 at ff, the settling run 38 to 47 s of CPU a reference cycle (3 ps step with chgtol 5e-16 at every corner) over 66 to 78 cycles with a 34-cycle hold, the transistor run about 30 s a nanosecond (2 ps step), and the whole CI 75 minutes. ss misses its settling test (doc/failures.rst). README.md, Run time, lists the levers tried.
+     - The loop bench runs in ``signoff run`` at tt, ss and ff. The budget is missed: in the CI run of commit c7b943c the bench took 3,061 core-seconds (51 core-minutes) at tt, 2,928 at ss and 3,779 at ff, the settling run 25 to 29 s of CPU a reference cycle (3 ps step with chgtol 5e-16 at every corner) over 66 to 78 cycles with a 34-cycle hold, the transistor run about 20 s a nanosecond (2 ps step), and the whole CI 48 minutes. ss misses its settling test (doc/failures.rst). README.md, Run time, lists the levers tried.
    * - R3-2
      - locked took the settling result and the transistor run's count and first-cycle sign, so a ring 1.1 % fast with errors walking to -181 ps still gave locked = 1.
      - serious
@@ -267,7 +267,7 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
      - The CI budget was below the measured time, a settling run left to run to 150 cycles at ff would pass its time-out, and the ff loop bench waited for a free slot in sign-off's pool.
      - serious
      - The settling run stops 22 cycles after wide falls, FLD_HOLD is chosen with the behavioural loop (34 cycles), the run is unsettled at cycle 100, and sign-off runs with nine slots so the loop bench starts at all three corners at once.
-     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md: 4,495 s and 339 core-minutes in the CI run of commit 61bd19a, where the ff loop bench took 4,473 s. A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
+     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md: 2,895 s and 238 core-minutes in the CI run of commit c7b943c, where the ff loop bench took 2,880 s. A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
    * - R5-6
      - At 2.4 GHz 0.025 fC of fixed pump charge moves the lock point by 2.5 ps, which the residual-phase budget did not carry.
      - minor

@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 61bd19a (`.ci/run` in a fresh clone with an empty HOME, 4,495 s). Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 61bd19a (`.ci/run` in a fresh clone with an empty HOME), which the CI run of commit c7b943c repeated exactly. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -126,22 +126,22 @@ The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, 
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 30 % above an idle one. The loop rows, the mmd rows (the ngspice analysis time that the bench printed) and the whole CI come from the CI run of commit 61bd19a. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, whose circuits and benches are those of commit 61bd19a, run beside that CI run's three settling runs.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop rows, the mmd rows (the ngspice analysis time that the bench printed) and the whole CI come from the CI run of commit c7b943c, the last one, whose circuits, benches and figures are those of commit 61bd19a. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a. That earlier CI run, on a machine loaded by those runs, took 4,495 s of wall time and 20,361 core-seconds, with the ff loop bench at 5,824 core-seconds.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks side by side) | 469 s | 386 s | 540 s |
 | dtc bench | 366 s | 307 s | 349 s |
 | cp bench (pump charge) | 150 s | 145 s | 195 s |
-| mmd bench (two ring runs, two divider runs) | 1,442 s | 1,246 s | 1,503 s |
-| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 272 s | 324 s | 354 s |
-| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 301 s | 268 s | 345 s |
-| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 1,264 s | 1,140 s | 1,332 s |
-| Loop bench settling run (3 ps, chgtol 5e-16) | 2,676 s, 66 cycles | 2,531 s, 66 cycles | 3,697 s, 78 cycles |
-| Loop bench, whole | 4,561 s (76 core-minutes, 3,329 s wall) | 4,310 s (72 core-minutes, 3,237 s wall) | 5,824 s (97 core-minutes, 4,473 s wall) |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 20,361 s (339 core-minutes), 4,495 s wall | | |
+| mmd bench (two ring runs, two divider runs) | 1,157 s | 1,039 s | 1,129 s |
+| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 230 s | 268 s | 307 s |
+| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 233 s | 217 s | 264 s |
+| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 820 s | 789 s | 884 s |
+| Loop bench settling run (3 ps, chgtol 5e-16) | 1,737 s, 66 cycles | 1,623 s, 66 cycles | 2,248 s, 78 cycles |
+| Loop bench, whole | 3,061 s (51 core-minutes, 2,280 s wall) | 2,928 s (49 core-minutes, 2,175 s wall) | 3,779 s (63 core-minutes, 2,880 s wall) |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 14,295 s (238 core-minutes), 2,895 s wall | | |
 
-The whole CI run took 75 minutes, against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco and dtc benches, because sign-off runs with nine slots. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu) and the divider bench its 10 (mmd_bench_cpu). The settling run costs 38 to 47 s of CPU a reference cycle at 3 ps with chgtol 5e-16, and the transistor run about 30 s a nanosecond at 2 ps. A 2 ps settling run costs about 64 s a cycle, and a larger step or a looser chgtol lands more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
+The whole CI run took 48 minutes, against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco and dtc benches, because sign-off runs with nine slots. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu) and the divider bench its 10 (mmd_bench_cpu). The settling run costs 25 to 29 s of CPU a reference cycle at 3 ps with chgtol 5e-16 in this run (38 to 47 s in the loaded one), and the transistor run about 20 s a nanosecond at 2 ps. On the slices a 2 ps settling run cost about 1.4 times as much as 3 ps, and a larger step or a looser chgtol landed more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
