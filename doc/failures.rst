@@ -197,7 +197,7 @@ Loop
      - An .ic holds both registers clear (their x and y nodes) in the transient's operating point.
    * - fld_hold
      - With FLD_HOLD at 32 or below the behavioural loop missed the settling test after the 100 ps step (32 cycles: 9.64 ps and -108.5 kHz, 24: 14.43 ps, 16: 31.58 ps and -681.8 kHz; ``make fld-hold-sweep``, tt, commit 58fd42a). Wide falls while the wide loop still holds 6 to 10 ps, and the narrow loop does not take it out within the 22 judged cycles.
-     - FLD_HOLD is 34, the smallest hold that settles (6.13 ps, -26.7 kHz at the deck's 4 ps step, 4.22 ps and -42.3 kHz at 1 ps). Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.326 and 0.310 us with it, and the hold limits the hop only at 16 cycles (0.586 us down).
+     - FLD_HOLD is 34, the smallest hold that settles (6.13 ps, -26.7 kHz at the deck's 4 ps step, 4.22 ps and -42.3 kHz at 1 ps, and 4.38 ps and -43.5 kHz at the 3 ps step that the settling run now takes, ``make behavioural-loop`` on commit 5b4fe30). Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.326 and 0.310 us with it, and the hold limits the hop only at 16 cycles (0.586 us down).
    * - behavioural loop
      - At the settling deck's 4 ps step the behavioural loop's phase errors move on plateaus about 3.9 ps apart, so holds of 42 to 48 cycles missed on frequency (+113 to +151 kHz) while 40 and 50 settled. At 1 ps holds of 32 to 50 landed between -49.1 and +6.4 kHz. The likely cause is that the edges passed between the analog and the digital parts of the deck fall on time steps.
      - The hold was checked at 1 ps as well (``LOOP_SETTLE_STEP=1e-12``). The behavioural deck is unchanged.

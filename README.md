@@ -40,7 +40,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Reference spur at 4.8 GHz (dBc) | -102.3 | -100.5 | -83.8 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
 | Power of the analog blocks at 4.8 GHz (mW) | 0.907 | 0.835 | 1.035 | at most 30 (tt) | loop bench transistor run, analog supply |
 | Bang-bang offset, lock point less flop threshold (ps) | 5.31 | 10.77 | 1.26 | | loop bench (ss from an unsettled lock point) |
-| Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 6.13 / -26.7 | | | 10 / 100 | `make behavioural-loop` on commit 6fb0c8c (behavioural blocks) |
+| Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
 
 The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the same CI run.
 
@@ -122,7 +122,7 @@ Figures of the CI run of commit 61bd19a (schematic, parked pump, FLD_HOLD 34, se
 
 With the pump's wide branch parked the lock point no longer steps by about 3 ps when wide falls, and ff now settles where it ended 204.5 kHz off before. At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, leaves it still walking when the run is judged.
 
-The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 6fb0c8c): from a start 27 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 6.13 ps, the mean frequency 26.7 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.326 and 0.310 us. `make fld-hold-sweep` chose the hold: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
+The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 5b4fe30, at the settling run's 3 ps step): from a start 25 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 4.38 ps, the mean frequency 43.5 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.286 and 0.302 us (201 s of CPU for the three runs). `make fld-hold-sweep` chose the hold on commit 58fd42a, at the deck's earlier 4 ps step: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
 
 ## Run time
 
