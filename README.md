@@ -33,7 +33,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
 | Pump charge step, largest abs(q_n - q_w/9) over vctrl 0.20 to 0.45 V (fC) | 0.0097 | 0.0143 | 0.0191 | at most 0.025 | cp bench (benches/cp_charge.sp, the real PFD, code 9) |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.23 to 0.32 | 0.55 to 1.38 | 0.16 to 0.22 | 2 (plan) | benches/cp.sp, `scripts/spice_run.py` on commit 329201c |
-| tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp, run with `scripts/spice_run.py` on the first-cut commit 6ebb154, whose dapd and its bench are unchanged since |
+| tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp, `scripts/spice_run.py benches/dapd.sp --corner C` on commit 2976590 (about 310 s of CPU a corner) |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
 | Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.40 / +18.5 | 10.01 / -163.0 | 1.27 / +15.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
 | Transistor run, cycles with fld high | 0 | 0 | 0 | 0 | loop bench transistor run |
