@@ -783,7 +783,7 @@ def reference_edges(first, count, step_cycle=None, step=STEP_PS):
 
 
 SETTLE_VECTORS = (["v(ref)", "v(xfront.ref_dtc)", "v(div)", "v(vctrl)", f"v(xfront.{LOOP_CAP_NODE})",
-                   "v(fld)", "v(l_wide)", "v(quiet)"] + [f"v(probe_p{index})" for index in range(5)])
+                   "v(fld)", "v(early)", "v(l_wide)", "v(quiet)"] + [f"v(probe_p{index})" for index in range(5)])
 LOOP_VECTORS = (["v(ref)", "v(xsynth.xfront.ref_dtc)", "v(div)", "v(vctrl)", f"v(xsynth.xfront.{LOOP_CAP_NODE})",
                  "v(fld)", "v(xsynth.xring.clk)", "i(vdd)"] + [f"v(probe_p{index})" for index in range(5)])
 # PFD and detector nodes, kept by the design-time transistor run only
@@ -946,10 +946,12 @@ def judge_settling(folder, vdd):
 
     wide = cycle_levels(data, "v(l_wide)", reference, vdd)
     fld = cycle_levels(data, "v(fld)", reference, vdd)
+    early = cycle_levels(data, "v(early)", reference, vdd)
     worst, settled = measure.settled(last, frequency, F_OUT, LOCK_WINDOW, LOCK_FREQUENCY, wide, QUIET_CYCLES)
     return {"errors": errors, "worst": worst, "frequency": frequency, "ratios": ratios,
             "lock_point": float(np.mean(last)), "wide_cycles": int(np.count_nonzero(wide)),
             "fld_cycles": int(np.count_nonzero(fld)), "cycles": int(reference.size),
+            "early_share": measure.early_share(early[-QUIET_CYCLES:]),
             "stopped": bool(data["v(quiet)"][-1] > vdd / 2) if "v(quiet)" in data else False,
             "locked": settled}
 
@@ -1277,6 +1279,8 @@ def closed_loop(setup, runs, stop_after, slices=None):
           f"{settle['lock_point'] * 1e12:.2f} ps less the bbpd threshold run's threshold, the larger of "
           f"{sides[0] * 1e12:.2f} ps after an early and {sides[1] * 1e12:.2f} ps after a late decision, "
           f"within {bbpd['resolution'] * 1e12:.2f} ps, schematic)")
+    print(f"bbpd_early_share = {settle['early_share']:.2f} (settling run's last {QUIET_CYCLES} cycles, schematic "
+          f"with behavioural ring and divider)")
     print(f"lock_point_ps = {settle['lock_point'] * 1e12:.2f} (settling run, schematic with behavioural ring and "
           f"divider; the transistor run was placed against {predicted['lock_point'] * 1e12:.2f} ps from the "
           f"lock-point run)")

@@ -369,3 +369,28 @@ def hop_settling(divided_edges, ratios, hop, target, tolerance, window):
     if outside[-1] == starts.size - 1:
         return math.inf
     return float(edges[starts[outside[-1]] + window] - hop)
+
+
+def agreement(model_errors, run_errors, step, first):
+    """Largest difference of the model's phase error from the run's at each reference edge from first on,
+    as a percentage of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    run_errors = np.asarray(run_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != run_errors.shape:
+        raise MeasureError(f"{model_errors.size} model errors against {run_errors.size} run errors")
+    if not 0 <= first < run_errors.size:
+        raise MeasureError(f"no reference edge from {first} on in {run_errors.size}")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(run_errors)) and math.isfinite(step)
+            and step != 0):
+        raise MeasureError("need finite phase errors and a nonzero step")
+    difference = np.abs(model_errors[first:] - run_errors[first:])
+    worst = int(np.argmax(difference))
+    return float(difference[worst] / abs(step) * 100), first + worst
+
+
+def early_share(early):
+    """Share of reference cycles with early high."""
+    early = np.asarray(early)
+    if early.ndim != 1 or early.size == 0 or early.dtype != bool:
+        raise MeasureError("need one early decision a cycle")
+    return float(np.count_nonzero(early) / early.size)

@@ -507,3 +507,42 @@ def test_hop_settling_rejects_garbled_input():
     garbled[7] = math.nan
     with pytest.raises(measure.MeasureError):
         measure.hop_settling(garbled, ratios, 0.0, 4.85e9, 100e3, 5)
+
+
+def test_agreement_takes_the_largest_difference_after_the_step():
+    run = np.array([0.0, 0.0, -100e-12, -60e-12, -20e-12, -5e-12])
+    model = np.array([9e-12, 0.0, -100e-12, -70e-12, -22e-12, -5e-12])
+    # cycle 0 lies before the step and is left out
+    assert measure.agreement(model, run, 100e-12, 2) == (pytest.approx(10.0), 3)
+    assert measure.agreement(run, model, -100e-12, 2) == (pytest.approx(10.0), 3)
+    assert measure.agreement(model, run, 100e-12, 0) == (pytest.approx(10.0), 3)
+    assert measure.agreement(model, run, 50e-12, 2)[0] == pytest.approx(20.0)
+
+
+def test_agreement_finds_the_worst_cycle_in_either_order():
+    run = np.zeros(6)
+    early = np.array([0.0, 0.0, 30e-12, 5e-12, 0.0, 0.0])
+    late = early[::-1].copy()
+    assert measure.agreement(early, run, 100e-12, 1) == (pytest.approx(30.0), 2)
+    assert measure.agreement(late, run, 100e-12, 1) == (pytest.approx(30.0), 3)
+    assert measure.agreement(-late, run, 100e-12, 1) == (pytest.approx(30.0), 3)
+
+
+def test_agreement_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(np.zeros(5), np.zeros(6), 100e-12, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(np.zeros(5), np.zeros(5), 100e-12, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(np.array([0.0, float("nan")]), np.zeros(2), 100e-12, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(np.zeros(3), np.zeros(3), 0.0, 0)
+
+
+def test_early_share_counts_high_cycles():
+    assert measure.early_share(np.array([True, False, False, False])) == pytest.approx(0.25)
+    assert measure.early_share(np.array([False, True, True, True])) == pytest.approx(0.75)
+    with pytest.raises(measure.MeasureError):
+        measure.early_share(np.array([], dtype=bool))
+    with pytest.raises(measure.MeasureError):
+        measure.early_share(np.array([0.3, 0.7]))
