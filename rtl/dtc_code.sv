@@ -10,7 +10,10 @@ module dtc_code (
 );
 
   logic [16:0] span;
+  // Keep the full product, of which the code takes the top ten bits
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [31:0] product;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // Scale one VCO period less the residue by the gain
   assign span = 17'h10000 - {1'b0, residue};

@@ -1,0 +1,113 @@
+// Start-up sequencer
+`timescale 1ps/1ps
+
+module sequencer #(
+  parameter int LMS_CYCLES = 4096
+) (
+  input  wire         clk_ref,
+  input  wire         rst_n,
+  input  wire         enable,
+  input  wire         start,
+  input  wire         force_band,
+  input  wire         preset_mode,
+  input  wire         lms_en,
+  input  wire         fractional,
+  input  wire  [15:0] bias_wait,
+  input  wire         channel_write,
+  input  wire  [12:0] target,
+  input  wire  [12:0] count_low,
+  input  wire  [12:0] count_high,
+  input  wire         reach_valid,
+  input  wire         search_done,
+  input  wire         locked,
+  input  wire         monitor_fail,
+  output logic [2:0]  state,
+  output logic        search_start,
+  output logic        gain_load,
+  output logic        closed,
+  output logic        adapt,
+  output logic        monitor_enable,
+  output logic        preset
+);
+
+  localparam logic [2:0] RESET  = 3'd0;
+  localparam logic [2:0] BIAS   = 3'd1;
+  localparam logic [2:0] SEARCH = 3'd2;
+  localparam logic [2:0] CLOSED = 3'd3;
+  localparam logic [2:0] LMS    = 3'd4;
+  localparam logic [2:0] LOCKED = 3'd5;
+
+  logic [15:0] timer;
+  logic        searching_allowed;
+  logic        out_of_reach;
+  logic        calibrate;
+
+  assign searching_allowed = !force_band && !preset_mode;
+  assign out_of_reach      = reach_valid && (target < count_low || target > count_high);
+  assign calibrate         = lms_en && fractional && !preset_mode;
+
+  // Step through the states
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= RESET;
+      timer        <= '0;
+      search_start <= 1'b0;
+      gain_load    <= 1'b0;
+    end else begin
+      search_start <= 1'b0;
+      gain_load    <= 1'b0;
+      timer        <= timer + 1'b1;
+      if (!enable) begin
+        state <= RESET;
+      end else if (start) begin
+        state     <= BIAS;
+        timer     <= '0;
+        gain_load <= 1'b1;
+      end else begin
+        case (state)
+          BIAS:
+            if (timer >= bias_wait) begin
+              if (searching_allowed) begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+              end else begin
+                state <= CLOSED;
+              end
+            end
+
+          SEARCH:
+            if (channel_write)
+              search_start <= 1'b1;
+            else if (search_done)
+              state <= CLOSED;
+
+          CLOSED, LMS, LOCKED:
+            // Search again for a channel beyond the band's reach or a failed count
+            if (searching_allowed && ((channel_write && out_of_reach) ||
+                                      (state == LOCKED && monitor_fail))) begin
+              state        <= SEARCH;
+              search_start <= 1'b1;
+            end else if (state == CLOSED) begin
+              if (locked) begin
+                state <= calibrate ? LMS : LOCKED;
+                timer <= '0;
+              end
+            end else if (!locked) begin
+              state <= CLOSED;
+            end else if (state == LMS && (!calibrate || timer == 16'(LMS_CYCLES - 1))) begin
+              state <= LOCKED;
+            end
+
+          default:
+            state <= RESET;
+        endcase
+      end
+    end
+  end
+
+  assign closed         = state == CLOSED || state == LMS || state == LOCKED;
+  assign adapt          = (state == LMS || state == LOCKED) && calibrate;
+  assign monitor_enable = state == LOCKED;
+  assign preset         = !closed;
+
+endmodule
