@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop behavioural-loop fld-hold-sweep unit rtl-test signoff test benches vco-crossings plots clean
+.PHONY: all build loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots clean
 
 all: build
 
@@ -13,8 +13,10 @@ build:
 	@for tool in iverilog yosys; do command -v $$tool > /dev/null || { echo "build: $$tool is not on the PATH" >&2; exit 1; }; done
 	@mkdir -p build/rtl
 	iverilog -g2012 -s loop_logic -o build/rtl/loop_logic.vvp rtl/*.sv
+	iverilog -g2012 -s gladyn_ctrl -o build/rtl/gladyn_ctrl.vvp rtl/*.sv
 	iverilog -g2012 -s settle_top -o build/rtl/settle_top.vvp benches/models/settle_top.v rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; hierarchy -top loop_logic; synth -top loop_logic" -l build/rtl/yosys.log > /dev/null
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top gladyn_ctrl; synth -top gladyn_ctrl" -l build/rtl/yosys_ctrl.log > /dev/null
 
 # Closed loop at one corner, with its figures
 loop:
@@ -46,6 +48,10 @@ unit:
 
 rtl-test:
 	bash tests/rtl/run.sh
+
+# Reset test of the logic top alone
+rtl-reset-test:
+	bash tests/rtl/run.sh gladyn_reset
 
 # Sign-off starts its runs in the order of the rows, and the locked rows of the vco and dtc benches
 # come before the loop's. Nine slots start the loop bench at all three corners at once with those
