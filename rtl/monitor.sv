@@ -10,7 +10,7 @@ module monitor #(
   input  wire         presc_rst_n,
   input  wire         enable,
   input  wire  [4:0]  n_int,
-  // Only the top seven fraction bits reach 128 N
+  // Only the top eight fraction bits reach the rounded 128 N
   /* verilator lint_off UNUSEDSIGNAL */
   input  wire  [15:0] fraction,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -33,7 +33,8 @@ module monitor #(
   logic [12:0] start_count;
   logic [10:0] fld_sum;
   logic [12:0] measured;
-  logic [11:0] expected;
+  logic [7:0]  fraction_counts;
+  logic [12:0] expected;
   logic [12:0] error;
   logic [12:0] tolerance;
   logic        window_end;
@@ -66,13 +67,13 @@ module monitor #(
     end
   end
 
-  // Compare with 128 N counts, allowing N/4 of them
-  assign measured   = presc_count - start_count;
-  assign expected   = {n_int, 7'd0} + {5'd0, fraction[15:9]};
-  assign error      = (measured > {1'b0, expected}) ? measured - {1'b0, expected}
-                                                    : {1'b0, expected} - measured;
-  assign tolerance  = {10'd0, expected[11:9]};
-  assign window_end = running && cycle == 10'(WINDOW_CYCLES - 1);
+  // Compare with 128 N counts rounded, allowing N/4 of them
+  assign measured        = presc_count - start_count;
+  assign fraction_counts = {1'b0, fraction[15:9]} + {7'd0, fraction[8]};
+  assign expected        = {1'b0, n_int, 7'd0} + {5'd0, fraction_counts};
+  assign error           = (measured > expected) ? measured - expected : expected - measured;
+  assign tolerance       = {9'd0, expected[12:9]};
+  assign window_end      = running && cycle == 10'(WINDOW_CYCLES - 1);
 
   // Run back-to-back windows while enabled
   always_ff @(posedge clk_ref or negedge rst_n) begin
