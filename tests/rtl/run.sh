@@ -90,6 +90,9 @@ run_bench dtc_lms tb_dtc_lms "$ROOT/rtl/dtc_lms.sv" "$ROOT/tests/rtl/tb_dtc_lms.
 run_bench band_search tb_band_search "$ROOT/rtl/band_search.sv" "$ROOT/tests/rtl/tb_band_search.sv"
 run_bench monitor tb_monitor "$ROOT/rtl/monitor.sv" "$ROOT/tests/rtl/tb_monitor.sv"
 
+# Run the logic top around a behavioural loop
+run_bench gladyn_ctrl tb_gladyn_ctrl "${CTRL[@]}" "$ROOT/tests/rtl/tb_gladyn_ctrl.sv"
+
 # Check the logic top for unknown outputs after reset
 run_bench gladyn_reset tb_gladyn_reset "${CTRL[@]}" "$ROOT/tests/rtl/tb_gladyn_reset.sv"
 if wanted gladyn_reset && ! grep -q '^reset_unknowns = [0-9]*$' "$BUILD/gladyn_reset.log" 2> /dev/null; then
