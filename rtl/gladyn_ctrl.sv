@@ -147,7 +147,7 @@ module gladyn_ctrl (
     .monitor_fld   (monitor_fld)
   );
 
-  // Target count over 256 reference cycles, 32 N
+  // Form the target count of a 256-cycle window, 32 N
   assign target = {3'd0, n_int, fraction[15:11]};
 
   sequencer sequencer (
