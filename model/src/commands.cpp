@@ -1,0 +1,181 @@
+// Model commands
+#include "commands.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+
+#include "loop_analysis.h"
+#include "loop_runner.h"
+#include "registers.h"
+#include "verilated_control.h"
+
+namespace gladyn {
+
+namespace {
+
+constexpr long kResetCycles = 4;
+constexpr long kPresetTimeoutCycles = 100000;
+constexpr int kStepBiasWait = 16;
+
+const std::string& params_path(const Arguments& arguments) {
+  if (arguments.size() < 2)
+    throw CommandError(arguments.at(0) + ": parameter file missing");
+  return arguments[1];
+}
+
+void release_reset(LoopRunner& runner) {
+  runner.set_reset(true);
+  runner.run_cycles(kResetCycles);
+  runner.set_reset(false);
+  runner.run_cycles(kResetCycles);
+}
+
+// Pick the band nearest the channel at the starting voltage
+int nearest_band(const Params& params, double target, double volts) {
+  int best = 0;
+  for (int band = 1; band < kBands; ++band)
+    if (std::abs(params.band_frequency(band, volts) - target) < std::abs(params.band_frequency(best, volts) - target))
+      best = band;
+  return best;
+}
+
+void print_rows(const std::vector<LoopRow>& rows) {
+  std::printf("%4s %-6s %7s %7s %10s %3s %8s %8s %7s %10s %10s\n", "band", "mode", "f_ghz", "n", "kvco_ghz_v", "ip",
+              "i_p_ua", "fc_mhz", "pm_deg", "zero_ratio", "pole_ratio");
+  for (const LoopRow& row : rows)
+    std::printf("%4d %-6s %7.3f %7.3f %10.3f %3d %8.2f %8.3f %7.2f %10.3f %10.3f\n", row.point.band,
+                mode_name(row.point.wide).c_str(), row.point.frequency / 1e9, row.point.ratio, row.point.kvco / 1e9,
+                row.point.ip, row.point.pump * 1e6, row.margins.crossover_hz / 1e6, row.margins.phase_margin_deg,
+                row.margins.zero_ratio, row.margins.pole_ratio);
+}
+
+}  // namespace
+
+OptionList::OptionList(const Arguments& arguments, std::size_t first, const std::vector<std::string>& known) {
+  for (std::size_t i = first; i < arguments.size(); i += 2) {
+    const std::string& name = arguments[i];
+    bool listed = false;
+    for (const std::string& option : known)
+      listed = listed || name == "--" + option;
+    if (!listed)
+      throw CommandError("unknown option " + name);
+    if (i + 1 >= arguments.size())
+      throw CommandError(name + " needs a value");
+    values_[name.substr(2)] = arguments[i + 1];
+  }
+}
+
+double OptionList::number(const std::string& name, double fallback) const {
+  auto found = values_.find(name);
+  if (found == values_.end())
+    return fallback;
+  char* end = nullptr;
+  double value = std::strtod(found->second.c_str(), &end);
+  if (found->second.empty() || *end != '\0' || !std::isfinite(value))
+    throw CommandError("--" + name + ": '" + found->second + "' is not a number");
+  return value;
+}
+
+long OptionList::integer(const std::string& name, long fallback) const {
+  double value = number(name, static_cast<double>(fallback));
+  if (value != std::floor(value))
+    throw CommandError("--" + name + ": not an integer");
+  return static_cast<long>(value);
+}
+
+// Read IP_TABLE after a reset, eight registers of four 4-bit entries
+std::array<int, kBands> read_ip_table(const Params& params, Logic& logic) {
+  RunnerOptions options;
+  options.prescaler_events = false;
+  double middle = params.preset_v[1];
+  LoopRunner runner(params, logic, {middle, middle, middle}, options);
+  release_reset(runner);
+
+  std::array<int, kBands> codes{};
+  for (int address = 0; address < kBands / 4; ++address) {
+    int word = runner.read_register(registers::kIpTable + address);
+    for (int j = 0; j < 4; ++j)
+      codes[4 * address + j] = (word >> (4 * j)) & 0xF;
+  }
+  return codes;
+}
+
+int rows_command(const Arguments& arguments) {
+  Params params = read_params(params_path(arguments));
+  OptionList(arguments, 2, {});
+  VerilatedControl logic;
+  std::vector<LoopRow> rows = loop_rows(params, read_ip_table(params, logic));
+
+  print_rows(rows);
+  for (const Figure& figure : loop_figures(rows))
+    std::printf("%s = %.4g (model, %s, %s)\n", figure.name.c_str(), figure.value, params.corner.c_str(),
+                figure.where.c_str());
+  return 0;
+}
+
+// Run from a held preset through a reference phase step
+int step_command(const Arguments& arguments) {
+  Params params = read_params(params_path(arguments));
+  OptionList options(arguments, 2,
+                     {"band", "vctrl", "gain", "n-int", "fraction", "fld-hold", "first-error", "step", "step-cycle",
+                      "cycles"});
+  double vctrl = options.number("vctrl", params.preset_v[1]);
+  long n_int = options.integer("n-int", 19);
+  long fraction = options.integer("fraction", 13107);
+  long gain = options.integer("gain", 19232);
+  long fld_hold = options.integer("fld-hold", 34);
+  double first_error = options.number("first-error", 0.0);
+  double step = options.number("step", 100e-12);
+  long step_cycle = options.integer("step-cycle", 5);
+  long cycles = options.integer("cycles", 100);
+  double channel = (n_int + fraction / 65536.0) * params.f_ref;
+  long band = options.integer("band", nearest_band(params, channel, vctrl));
+  if (band < 0 || band >= kBands || n_int < 8 || n_int > 31 || fraction < 0 || fraction > 0xFFFF || gain < 0 ||
+      gain > 0xFFFF || fld_hold < 0 || fld_hold > 127 || step_cycle < 1 || cycles < 1)
+    throw CommandError("step: an option lies outside its range");
+
+  VerilatedControl logic;
+  LoopRunner runner(params, logic, {vctrl, vctrl, vctrl});
+  runner.hold_filter(vctrl);
+  release_reset(runner);
+
+  // Configure the preset start
+  using namespace registers;
+  int control = kCtrlEnable | kCtrlDapdEnable | kCtrlForceBand | kCtrlPreset |
+                static_cast<int>(fld_hold << kCtrlFldHoldShift);
+  runner.write_register(kCtrl, control);
+  runner.write_register(kBand, static_cast<int>(band));
+  runner.write_register(kDtcGain, static_cast<int>(gain));
+  runner.write_register(kChannelInt, static_cast<int>(n_int));
+  runner.write_register(kChannelFrac, static_cast<int>(fraction));
+  runner.write_register(kBiasWait, kStepBiasWait);
+  runner.write_register(kCtrl, control | kCtrlStart);
+
+  // Wait for the sequencer to release the preset
+  long waited = 0;
+  while (runner.outputs().preset) {
+    if (++waited > kPresetTimeoutCycles)
+      throw CommandError("step: the logic kept the filter preset");
+    runner.run_cycles(1);
+  }
+
+  // Close the loop once the falling edge has loaded the first code
+  runner.run_until(runner.next_reference_time() - 0.5 * params.t_ref());
+  long first = runner.reference_edges();
+  runner.set_reference_offset(step, first + step_cycle);
+  runner.hold_filter(std::nullopt);
+  runner.place_divider_edge(runner.next_delayed_reference_time() + first_error);
+  runner.run_cycles(cycles + 1);
+
+  const std::vector<CycleRecord>& records = runner.records();
+  for (long k = 0; k < cycles; ++k) {
+    const CycleRecord& cycle = records.at(static_cast<std::size_t>(first + k));
+    if (std::isnan(cycle.error))
+      throw CommandError("step: reference edge " + std::to_string(k) + " met no divider edge at the PFD");
+    std::printf("edge %ld %.6e %d %d\n", k, cycle.error, cycle.fld ? 1 : 0, cycle.wide ? 1 : 0);
+  }
+  return 0;
+}
+
+}  // namespace gladyn

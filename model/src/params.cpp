@@ -1,0 +1,237 @@
+// Model parameter file
+#include "params.h"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <set>
+#include <sstream>
+#include <vector>
+
+namespace gladyn {
+
+namespace {
+
+struct Line {
+  std::string origin;
+  int number = 0;
+  std::string key;
+  std::vector<std::string> fields;
+
+  [[noreturn]] void fail(const std::string& message) const {
+    throw ParamsError(origin + ":" + std::to_string(number) + ": " + key + ": " + message);
+  }
+
+  void expect_fields(std::size_t count) const {
+    if (fields.size() != count)
+      fail("expected " + std::to_string(count) + " fields, found " + std::to_string(fields.size()));
+  }
+
+  double number_at(std::size_t index) const { return to_number(fields.at(index)); }
+
+  double to_number(const std::string& text) const {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || end != text.c_str() + text.size() || !std::isfinite(value))
+      fail("'" + text + "' is not a number");
+    return value;
+  }
+
+  int code_at(std::size_t index, int limit) const {
+    double value = number_at(index);
+    if (value != std::floor(value) || value < 0 || value >= limit)
+      fail("code '" + fields.at(index) + "' outside 0.." + std::to_string(limit - 1));
+    return static_cast<int>(value);
+  }
+};
+
+std::vector<Line> split_lines(const std::string& text, const std::string& origin) {
+  std::vector<Line> lines;
+  std::istringstream stream(text);
+  std::string raw;
+  int number = 0;
+  while (std::getline(stream, raw)) {
+    ++number;
+    raw = raw.substr(0, raw.find('#'));
+    std::istringstream words(raw);
+    Line line{origin, number, "", {}};
+    if (!(words >> line.key))
+      continue;
+    for (std::string word; words >> word;)
+      line.fields.push_back(word);
+    lines.push_back(line);
+  }
+  return lines;
+}
+
+// Read one band line of V:F pairs
+LinearTable band_table(const Line& line) {
+  std::vector<double> volts, hertz;
+  for (std::size_t i = 1; i < line.fields.size(); ++i) {
+    const std::string& pair = line.fields[i];
+    std::size_t colon = pair.find(':');
+    if (colon == std::string::npos)
+      line.fail("'" + pair + "' is not V:F");
+    volts.push_back(line.to_number(pair.substr(0, colon)));
+    hertz.push_back(line.to_number(pair.substr(colon + 1)));
+  }
+  if (volts.size() < 2)
+    line.fail("at least two points needed");
+  try {
+    return LinearTable(volts, hertz);
+  } catch (const std::invalid_argument& error) {
+    line.fail(error.what());
+  }
+}
+
+class Reader {
+public:
+  Reader(Params& params) : params_(params) {}
+
+  void read(const Line& line) {
+    auto handler = handlers().find(line.key);
+    if (handler == handlers().end())
+      line.fail("unknown key");
+    bool repeated = line.key == "band" || line.key == "pump" || line.key == "dtc";
+    if (!repeated && !seen_.insert(line.key).second)
+      line.fail("given twice");
+    handler->second(*this, line);
+  }
+
+  void finish(const std::string& origin) {
+    for (const auto& entry : handlers())
+      if (!seen_.count(entry.first) && entry.first != "band" && entry.first != "pump" && entry.first != "dtc")
+        throw ParamsError(origin + ": missing key " + entry.first);
+    for (int b = 0; b < kBands; ++b)
+      if (params_.bands[b].empty())
+        throw ParamsError(origin + ": missing key band " + std::to_string(b));
+    for (int code = 0; code < kPumpCodes; ++code)
+      if (!pump_seen_.count(code))
+        throw ParamsError(origin + ": missing key pump " + std::to_string(code));
+    if (dtc_codes_.size() < 2)
+      throw ParamsError(origin + ": missing key dtc (at least two codes)");
+    try {
+      params_.dtc = LinearTable(dtc_codes_, dtc_delays_);
+    } catch (const std::invalid_argument& error) {
+      throw ParamsError(origin + ": dtc: " + error.what());
+    }
+  }
+
+private:
+  using Handler = std::function<void(Reader&, const Line&)>;
+
+  static const std::map<std::string, Handler>& handlers() {
+    static const std::map<std::string, Handler> table = {
+        {"corner", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.corner = l.fields[0]; }},
+        {"source", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.source = l.fields[0]; }},
+        {"vdd", [](Reader& r, const Line& l) { r.params_.vdd = positive(l); }},
+        {"f_ref", [](Reader& r, const Line& l) { r.params_.f_ref = positive(l); }},
+        {"filter", &Reader::filter},
+        {"band", &Reader::band},
+        {"tail_pole_hz", [](Reader& r, const Line& l) { r.params_.tail_pole_hz = non_negative(l); }},
+        {"pump", &Reader::pump},
+        {"pump_fixed_c", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.pump_fixed_c = l.number_at(0); }},
+        {"dtc", &Reader::dtc},
+        {"tau_ad_s", [](Reader& r, const Line& l) { r.params_.tau_ad_s = positive(l); }},
+        {"pfd_reset_s", [](Reader& r, const Line& l) { r.params_.pfd_reset_s = positive(l); }},
+        {"bbpd_threshold_s", &Reader::bbpd},
+        {"preset_v", &Reader::preset},
+        {"divider_delay_s", [](Reader& r, const Line& l) { r.params_.divider_delay_s = non_negative(l); }},
+    };
+    return table;
+  }
+
+  static double positive(const Line& line) {
+    line.expect_fields(1);
+    double value = line.number_at(0);
+    if (!(value > 0))
+      line.fail("must be positive");
+    return value;
+  }
+
+  static double non_negative(const Line& line) {
+    line.expect_fields(1);
+    double value = line.number_at(0);
+    if (value < 0)
+      line.fail("must not be negative");
+    return value;
+  }
+
+  void filter(const Line& line) {
+    line.expect_fields(4);
+    for (std::size_t i = 0; i < 4; ++i)
+      if (!(line.number_at(i) > 0))
+        line.fail("values must be positive");
+    params_.r_zero = line.number_at(0);
+    params_.c_loop = line.number_at(1);
+    params_.c_shunt = line.number_at(2);
+    params_.r_wide = line.number_at(3);
+  }
+
+  void band(const Line& line) {
+    if (line.fields.empty())
+      line.fail("band number missing");
+    int b = line.code_at(0, kBands);
+    if (!params_.bands[b].empty())
+      line.fail("band " + std::to_string(b) + " given twice");
+    params_.bands[b] = band_table(line);
+  }
+
+  void pump(const Line& line) {
+    line.expect_fields(5);
+    int code = line.code_at(0, kPumpCodes);
+    if (!pump_seen_.insert(code).second)
+      line.fail("code " + std::to_string(code) + " given twice");
+    params_.pump[code] = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};
+  }
+
+  void dtc(const Line& line) {
+    line.expect_fields(2);
+    dtc_codes_.push_back(line.code_at(0, 1024));
+    dtc_delays_.push_back(line.number_at(1));
+  }
+
+  void bbpd(const Line& line) {
+    line.expect_fields(2);
+    params_.bbpd_threshold_s = {line.number_at(0), line.number_at(1)};
+  }
+
+  void preset(const Line& line) {
+    line.expect_fields(3);
+    params_.preset_v = {line.number_at(0), line.number_at(1), line.number_at(2)};
+  }
+
+  Params& params_;
+  std::set<std::string> seen_;
+  std::set<int> pump_seen_;
+  std::vector<double> dtc_codes_;
+  std::vector<double> dtc_delays_;
+};
+
+}  // namespace
+
+double Params::band_frequency(int band, double volts) const {
+  return bands.at(static_cast<std::size_t>(band)).value(volts);
+}
+
+Params parse_params(const std::string& text, const std::string& origin) {
+  Params params;
+  Reader reader(params);
+  for (const Line& line : split_lines(text, origin))
+    reader.read(line);
+  reader.finish(origin);
+  return params;
+}
+
+Params read_params(const std::string& path) {
+  std::ifstream file(path);
+  if (!file)
+    throw ParamsError(path + ": cannot be read");
+  std::ostringstream text;
+  text << file.rdbuf();
+  return parse_params(text.str(), path);
+}
+
+}  // namespace gladyn

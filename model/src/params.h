@@ -1,0 +1,57 @@
+// Model parameters
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+
+#include "table.h"
+
+namespace gladyn {
+
+constexpr int kBands = 32;
+constexpr int kPumpCodes = 16;
+
+struct ParamsError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct PumpCurrents {
+  double narrow_up = 0.0;
+  double narrow_dn = 0.0;
+  double wide_up = 0.0;
+  double wide_dn = 0.0;
+};
+
+struct Params {
+  std::string corner;
+  std::string source;
+  double vdd = 0.0;
+  double f_ref = 0.0;
+
+  double r_zero = 0.0;
+  double c_loop = 0.0;
+  double c_shunt = 0.0;
+  double r_wide = 0.0;
+
+  std::array<LinearTable, kBands> bands;
+  double tail_pole_hz = 0.0;
+  std::array<PumpCurrents, kPumpCodes> pump;
+  double pump_fixed_c = 0.0;
+  LinearTable dtc;
+  double tau_ad_s = 0.0;
+  double pfd_reset_s = 0.0;
+  std::array<double, 2> bbpd_threshold_s{};
+  std::array<double, 3> preset_v{};
+  double divider_delay_s = 0.0;
+
+  double t_ref() const { return 1.0 / f_ref; }
+  double band_frequency(int band, double volts) const;
+  double dtc_delay(int code) const { return dtc.value(code); }
+  double preset_level(int select) const { return preset_v[select >= 2 ? 2 : select]; }
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& origin);
+
+}  // namespace gladyn

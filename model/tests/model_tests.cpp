@@ -1,0 +1,435 @@
+// Unit tests of the loop model
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "filter.h"
+#include "logic.h"
+#include "loop_analysis.h"
+#include "loop_runner.h"
+#include "params.h"
+
+using namespace gladyn;
+
+namespace {
+
+int failures = 0;
+
+void check(bool good, const std::string& what) {
+  std::printf("  %s %s\n", good ? "ok  " : "FAIL", what.c_str());
+  if (!good)
+    ++failures;
+}
+
+void check_near(double actual, double expected, double tolerance, const std::string& what) {
+  bool good = std::abs(actual - expected) <= tolerance;
+  char line[256];
+  std::snprintf(line, sizeof line, "%s: %.9g, expected %.9g within %.3g", what.c_str(), actual, expected, tolerance);
+  check(good, line);
+}
+
+std::string cases_dir() {
+  return GLADYN_CASES_DIR;
+}
+
+Params synthetic() {
+  return read_params(cases_dir() + "/model_synthetic.params");
+}
+
+// Stub logic with fixed outputs and a modulus list
+class StubLogic : public Logic {
+public:
+  LogicOutputs fixed;
+  std::vector<int> moduli;
+  std::function<double()> clock;
+  std::vector<double> divider_rises;
+  std::vector<double> divider_falls;
+  std::vector<double> prescaler_edges;
+  std::vector<int> modulus_before_rise;
+
+  LogicOutputs eval(const LogicInputs& inputs) override {
+    double now = clock ? clock() : 0.0;
+    if (inputs.div && !last_.div) {
+      divider_rises.push_back(now);
+      modulus_before_rise.push_back(fixed.p);
+      if (!moduli.empty())
+        fixed.p = moduli[next_++ % moduli.size()];
+    }
+    if (!inputs.div && last_.div)
+      divider_falls.push_back(now);
+    if (inputs.presc != last_.presc)
+      prescaler_edges.push_back(now);
+    last_ = inputs;
+    return fixed;
+  }
+
+private:
+  LogicInputs last_;
+  std::size_t next_ = 0;
+};
+
+StubLogic stub_at(int band, int ip) {
+  StubLogic logic;
+  logic.fixed.p = 19;
+  logic.fixed.band = band;
+  logic.fixed.ip = ip;
+  return logic;
+}
+
+double total_charge(const Params& params, const FilterState& state) {
+  return params.c_shunt * state.v_control + params.c_loop * state.v_cap;
+}
+
+// Control voltage at which band 21 runs at exactly 19 f_ref
+double exact_ratio_volts(const Params& params) {
+  return params.bands[21].inverse(19.0 * params.f_ref);
+}
+
+void expect_params_error(const std::string& file, const std::string& needle) {
+  try {
+    read_params(cases_dir() + "/" + file);
+    check(false, file + " was accepted");
+  } catch (const ParamsError& error) {
+    std::string message = error.what();
+    check(message.find(needle) != std::string::npos, file + " refused: " + message);
+  }
+}
+
+// Parameter files
+
+void test_params_good() {
+  Params params = synthetic();
+  check(params.corner == "tt" && params.source == "schematic", "corner and source");
+  check_near(params.r_zero, 21e3, 0.0, "R_Z");
+  check_near(params.c_loop, 10e-12, 0.0, "C_L");
+  check_near(params.c_shunt, 0.67e-12, 0.0, "C_F");
+  check_near(params.r_wide, 7e3, 0.0, "R_WIDE");
+  check_near(params.band_frequency(21, 0.325), 1.48e9 + 0.155e9 * 21, 1.0, "band 21 at 0.325 V");
+  check_near(params.band_frequency(3, 0.6), 1.48e9 + 0.155e9 * 3 + 0.9e9 * 0.275, 1.0, "band 3 beyond its end");
+  check_near(params.pump[9].narrow_up, 20e-6, 1e-12, "narrow up current at code 9");
+  check_near(params.pump[9].wide_dn, 180e-6, 1e-12, "wide down current at code 9");
+  check_near(params.bbpd_threshold_s[1], -2.4e-12, 0.0, "bbpd threshold after late");
+  check_near(params.preset_level(3), 0.45, 0.0, "preset level for 11");
+}
+
+void test_params_bad() {
+  expect_params_error("model_missing_key.params", "missing key tau_ad_s");
+  expect_params_error("model_unknown_key.params", "unknown key");
+  expect_params_error("model_garbled_number.params", "55e-1x2");
+  expect_params_error("model_absent.params", "cannot be read");
+  try {
+    parse_params("corner tt\nband 0 0.2:1e9\n", "inline");
+    check(false, "one-point band accepted");
+  } catch (const ParamsError& error) {
+    check(true, std::string("one-point band refused: ") + error.what());
+  }
+}
+
+// Filter and tail
+
+void test_filter_constant_current() {
+  Params params = synthetic();
+  FilterValues values{params.c_shunt, params.c_loop, params.tail_pole_hz};
+  FilterState start{0.30, 0.28, 0.31};
+  double current = 20e-6;
+  double dt = 5e-9;
+  FilterState exact = FilterSegment(values, start, current, params.r_zero, std::nullopt).at(dt);
+
+  // Integrate the same equations with RK4
+  double r = params.r_zero;
+  double omega = 2 * M_PI * params.tail_pole_hz;
+  auto slope = [&](const std::array<double, 3>& x) {
+    double through_r = (x[0] - x[1]) / r;
+    return std::array<double, 3>{(current - through_r) / params.c_shunt, through_r / params.c_loop,
+                                 omega * (x[0] - x[2])};
+  };
+  std::array<double, 3> x{start.v_control, start.v_cap, start.v_tail};
+  int steps = 50000;
+  double h = dt / steps;
+  for (int i = 0; i < steps; ++i) {
+    auto k1 = slope(x);
+    std::array<double, 3> y;
+    for (int j = 0; j < 3; ++j) y[j] = x[j] + 0.5 * h * k1[j];
+    auto k2 = slope(y);
+    for (int j = 0; j < 3; ++j) y[j] = x[j] + 0.5 * h * k2[j];
+    auto k3 = slope(y);
+    for (int j = 0; j < 3; ++j) y[j] = x[j] + h * k3[j];
+    auto k4 = slope(y);
+    for (int j = 0; j < 3; ++j) x[j] += h / 6 * (k1[j] + 2 * k2[j] + 2 * k3[j] + k4[j]);
+  }
+  check_near(exact.v_control, x[0], 1e-9, "vctrl after 5 ns at 20 uA against RK4");
+  check_near(exact.v_cap, x[1], 1e-9, "C_L node after 5 ns against RK4");
+  check_near(exact.v_tail, x[2], 1e-9, "tail after 5 ns against RK4");
+
+  // Charge and the steady drop across R_Z
+  check_near(total_charge(params, exact) - total_charge(params, start), current * dt, 1e-22, "charge I t");
+  FilterState late = FilterSegment(values, start, current, params.r_zero, std::nullopt).at(1e-6);
+  double drop = current * params.r_zero * params.c_loop / (params.c_loop + params.c_shunt);
+  check_near(late.v_control - late.v_cap, drop, 1e-9, "steady drop I R C_L / (C_L + C_F)");
+}
+
+void test_tail_pole() {
+  Params params = synthetic();
+  StubLogic logic = stub_at(21, 9);
+  logic.fixed.preset = true;
+  logic.fixed.preset_sel = 2;
+  LoopRunner runner(params, logic, {0.30, 0.30, 0.30});
+  double tau = 1.0 / (2 * M_PI * params.tail_pole_hz);
+  runner.run_until(tau);
+  check_near(runner.filter_state().v_tail, 0.45 - 0.15 / std::exp(1.0), 1e-12, "tail one time constant after a step");
+
+  double t = 3e-9;
+  runner.run_until(t);
+  double kvco = 0.9e9;
+  double expected = params.band_frequency(21, 0.45) * t - kvco * 0.15 * tau * (1 - std::exp(-t / tau));
+  check_near(runner.ring_phase(), expected, 1e-6, "ring cycles through the tail pole after 3 ns");
+}
+
+// Ring and dividers
+
+void test_ring_constant_vctrl() {
+  Params params = synthetic();
+  StubLogic logic = stub_at(21, 9);
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  logic.clock = [&] { return runner.now(); };
+  runner.hold_filter(0.325);
+  runner.run_until(40e-9);
+
+  double f = params.band_frequency(21, 0.325);
+  const auto& rises = logic.divider_rises;
+  check(rises.size() > 5, "divider edges seen: " + std::to_string(rises.size()));
+  check_near(rises[3] - rises[2], 19 / f, 1e-16, "divider period 19 / f");
+  check_near(logic.divider_falls[3] - rises[3], 9.5 / f, 1e-16, "divider high for half a period");
+  check_near(logic.prescaler_edges[5] - logic.prescaler_edges[4], 4 / f, 1e-16, "prescaler toggles every 4 cycles");
+  check_near(rises[0], 10 / f + params.divider_delay_s, 1e-16, "first edge after 10 cycles and the divider delay");
+}
+
+void test_divider_modulus_ahead() {
+  Params params = synthetic();
+  StubLogic logic = stub_at(21, 9);
+  logic.moduli = {20, 9, 31, 19, 12};
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  logic.clock = [&] { return runner.now(); };
+  runner.hold_filter(0.325);
+  runner.run_until(60e-9);
+
+  double f = params.band_frequency(21, 0.325);
+  const auto& rises = logic.divider_rises;
+  check(rises.size() > 6, "divider edges seen: " + std::to_string(rises.size()));
+  for (std::size_t j = 0; j + 1 < 6; ++j)
+    check_near((rises[j + 1] - rises[j]) * f, logic.modulus_before_rise[j], 1e-6,
+               "cycles after edge " + std::to_string(j) + " = p held at that edge");
+}
+
+// Phase detectors and pump
+
+double pulse_charge(Params params, double offset, bool wide) {
+  StubLogic logic = stub_at(21, 9);
+  logic.fixed.wide = wide;
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  runner.place_divider_edge(runner.next_delayed_reference_time() + offset);
+  runner.run_until(3.9e-9);
+  double before = total_charge(params, runner.filter_state());
+  runner.run_until(4.4e-9);
+  return total_charge(params, runner.filter_state()) - before;
+}
+
+void test_pfd_charge() {
+  Params params = synthetic();
+  params.pump[9].narrow_dn = 15e-6;
+  double fixed = params.pump_fixed_c;
+  double late = 20e-6 * 30e-12 + 5e-6 * 55e-12 + fixed;
+  double early = -15e-6 * 30e-12 + 5e-6 * 55e-12 + fixed;
+  check_near(pulse_charge(params, 30e-12, false), late, 1e-19, "divider 30 ps late: up, reset overlap, fixed charge");
+  check_near(pulse_charge(params, -30e-12, false), early, 1e-19, "divider 30 ps early: dn, reset overlap, fixed charge");
+}
+
+void test_wide_mode() {
+  Params params = synthetic();
+  double expected = 180e-6 * 30e-12 + params.pump_fixed_c;
+  check_near(pulse_charge(params, 30e-12, true), expected, 1e-19, "wide: 9 I_P from the wide columns");
+
+  // Decay of the drop across R_WIDE after the pulse
+  StubLogic logic = stub_at(21, 9);
+  logic.fixed.wide = true;
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  runner.place_divider_edge(runner.next_delayed_reference_time() + 30e-12);
+  runner.run_until(4.5e-9);
+  double first = runner.filter_state().v_control - runner.filter_state().v_cap;
+  runner.run_until(5.5e-9);
+  double second = runner.filter_state().v_control - runner.filter_state().v_cap;
+  double lambda = (1 / params.c_shunt + 1 / params.c_loop) / params.r_wide;
+  check_near(std::log(first / second) / 1e-9, lambda, lambda * 1e-6, "drop decays through R_WIDE");
+}
+
+// Preset at the voltage where the divider edges repeat every reference period
+Params exact_ratio_params() {
+  Params params = synthetic();
+  params.preset_v[1] = exact_ratio_volts(params);
+  return params;
+}
+
+StubLogic preset_stub() {
+  StubLogic logic = stub_at(21, 9);
+  logic.fixed.preset = true;
+  logic.fixed.preset_sel = 1;
+  return logic;
+}
+
+struct DetectorRun {
+  Params params = exact_ratio_params();
+  StubLogic logic = preset_stub();
+  LoopRunner runner;
+
+  explicit DetectorRun(double first_error)
+      : runner(params, logic, {params.preset_v[1], params.preset_v[1], params.preset_v[1]}) {
+    runner.place_divider_edge(runner.next_delayed_reference_time() + first_error);
+  }
+};
+
+void test_dapd() {
+  for (double error : {50e-12, -50e-12, 41e-12, -41e-12, 39e-12, -39e-12}) {
+    DetectorRun run(error);
+    bool expected = std::abs(error) > 40e-12;
+    double later = 4.05e-9 + std::max(error, 0.0);
+    run.runner.run_until(later + 40e-12 - 1e-13);
+    check(!run.runner.inputs().fld, "fld still low 0.1 ps before later edge + tau_AD, error " +
+                                        std::to_string(error * 1e12) + " ps");
+    run.runner.run_until(later + 40e-12 + 1e-13);
+    check(run.runner.inputs().fld == expected,
+          "fld " + std::to_string(expected) + " after later edge + tau_AD, error " + std::to_string(error * 1e12) + " ps");
+  }
+
+  // Set, then cleared in a cycle within tau_AD
+  DetectorRun run(50e-12);
+  run.runner.set_reference_offset(45e-12, 1);
+  run.runner.run_cycles(3);
+  const auto& records = run.runner.records();
+  check_near(records[0].error, 50e-12, 1e-16, "cycle 0 error");
+  check_near(records[1].error, 5e-12, 1e-16, "cycle 1 error after the 45 ps step");
+  check(records[0].fld && !records[1].fld, "fld set in cycle 0 and cleared in cycle 1");
+}
+
+void test_bbpd() {
+  // Errors -1, -3, -1, +1, -1 ps give late, early, early (hysteresis), late, late (hysteresis)
+  std::vector<double> errors = {-1e-12, -3e-12, -1e-12, 1e-12, -1e-12};
+  std::vector<bool> expected = {false, true, true, false, false};
+  DetectorRun run(errors[0]);
+  run.runner.set_reference_offset(errors[0] - errors[1], 1);
+  for (std::size_t k = 0; k < errors.size(); ++k) {
+    run.runner.run_cycles(1);
+    if (k + 2 < errors.size())
+      run.runner.set_reference_offset(errors[0] - errors[k + 2], static_cast<long>(k) + 2);
+    run.runner.run_until(run.runner.next_reference_time() - 1e-9);
+    double error = run.runner.records()[k].error;
+    check(std::abs(error - errors[k]) < 1e-16 && run.runner.inputs().early == expected[k],
+          "cycle " + std::to_string(k) + ": error " + std::to_string(error * 1e12) + " ps, early " +
+              std::to_string(run.runner.inputs().early));
+  }
+}
+
+void test_dtc_code() {
+  Params params = synthetic();
+  check_near(params.dtc_delay(0), 50e-12, 1e-18, "code 0");
+  check_near(params.dtc_delay(128), 145e-12, 1e-18, "code 128 between measured codes 0 and 256");
+  check_near(params.dtc_delay(384), 0.5 * (240e-12 + 428.88e-12), 1e-18, "code 384");
+
+  StubLogic logic = stub_at(21, 9);
+  logic.fixed.code = 128;
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  runner.run_cycles(3);
+  const auto& records = runner.records();
+  check_near(records[0].delayed_time - records[0].reference_time, 50e-12, 1e-16, "edge 0 uses the code held at reset");
+  check_near(records[1].delayed_time - records[1].reference_time, 145e-12, 1e-16,
+             "edge 1 uses the code held from the falling edge");
+}
+
+void test_preset() {
+  Params params = synthetic();
+  for (int select = 0; select < 4; ++select) {
+    StubLogic logic = stub_at(21, 9);
+    logic.fixed.preset = true;
+    logic.fixed.preset_sel = select;
+    LoopRunner runner(params, logic, {0.30, 0.27, 0.30});
+    runner.run_until(12e-9);
+    const FilterState& state = runner.filter_state();
+    double level = params.preset_v[select >= 2 ? 2 : select];
+    check(state.v_control == level && state.v_cap == level,
+          "preset_sel " + std::to_string(select) + " holds both nodes at " + std::to_string(level) + " V");
+  }
+}
+
+// Linearised loop and worst-case picks
+
+void test_loop_gain() {
+  Params params = synthetic();
+  std::array<int, kBands> codes;
+  codes.fill(9);
+  std::vector<LoopRow> rows = loop_rows(params, codes);
+  check(rows.size() == 34, "bands 6 to 22 in both modes: " + std::to_string(rows.size()) + " rows");
+  check(rows.front().point.band == 6 && rows.back().point.band == 22, "first band 6, last band 22");
+  check_near(rows.back().point.frequency, 4.8e9, 1.0, "band 22 centre clipped to 4.8 GHz");
+
+  const LoopRow* band21 = nullptr;
+  for (const LoopRow& row : rows)
+    if (row.point.band == 21 && !row.point.wide)
+      band21 = &row;
+  check_near(band21->margins.crossover_hz, 2978629.43, 3.0, "band 21 narrow crossover");
+  check_near(band21->margins.phase_margin_deg, 56.874984, 1e-4, "band 21 narrow phase margin");
+  double at = band21->margins.crossover_hz;
+  check_near(std::abs(open_loop_gain(params, band21->point, at)), 1.0, 1e-9, "|G| = 1 at crossover");
+  check_near(std::arg(open_loop_gain(params, band21->point, at)) * 180 / M_PI,
+             open_loop_phase_deg(params, band21->point, at), 1e-9, "phase sum matches arg G");
+  check_near(band21->margins.zero_ratio, at * 2 * M_PI * 21e3 * 10e-12, 1e-9, "zero ratio");
+}
+
+void test_picks() {
+  Labelled a{5.0, "a"}, b{3.0, "b"};
+  check(least({a, b}).where == "b" && least({b, a}).where == "b", "least in both orders");
+  Labelled inside_near{3.4, "near"}, inside_far{4.0, "far"};
+  check(nearest_limit({inside_near, inside_far}, 3.2, 4.8).where == "near" &&
+            nearest_limit({inside_far, inside_near}, 3.2, 4.8).where == "near",
+        "nearest a limit in both orders");
+  Labelled outside{5.0, "outside"}, close{3.3, "close"};
+  check(nearest_limit({outside, close}, 3.2, 4.8).where == "outside" &&
+            nearest_limit({close, outside}, 3.2, 4.8).where == "outside",
+        "furthest outside in both orders");
+  Labelled low{2.0, "low"}, high{4.9, "high"};
+  check(nearest_limit({low, high}, 3.2, 4.8).where == "low" && nearest_limit({high, low}, 3.2, 4.8).where == "low",
+        "the one further outside, below against above");
+}
+
+}  // namespace
+
+int main() {
+  const std::vector<std::pair<const char*, void (*)()>> tests = {
+      {"params_good", test_params_good},
+      {"params_bad", test_params_bad},
+      {"filter_constant_current", test_filter_constant_current},
+      {"tail_pole", test_tail_pole},
+      {"ring_constant_vctrl", test_ring_constant_vctrl},
+      {"divider_modulus_ahead", test_divider_modulus_ahead},
+      {"pfd_charge", test_pfd_charge},
+      {"wide_mode", test_wide_mode},
+      {"dapd", test_dapd},
+      {"bbpd", test_bbpd},
+      {"dtc_code", test_dtc_code},
+      {"preset", test_preset},
+      {"loop_gain", test_loop_gain},
+      {"picks", test_picks},
+  };
+  for (const auto& [name, run] : tests) {
+    std::printf("%s\n", name);
+    try {
+      run();
+    } catch (const std::exception& error) {
+      std::printf("  FAIL %s threw: %s\n", name, error.what());
+      ++failures;
+    }
+  }
+  std::printf("failures = %d\n", failures);
+  return failures == 0 ? 0 : 1;
+}
