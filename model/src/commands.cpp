@@ -107,6 +107,7 @@ int rows_command(const Arguments& arguments) {
   VerilatedControl logic;
   std::vector<LoopRow> rows = loop_rows(params, read_ip_table(params, logic));
 
+  std::printf("loop rows from the model, corner %s, %s parameters\n", params.corner.c_str(), params.source.c_str());
   print_rows(rows);
   for (const Figure& figure : loop_figures(rows))
     std::printf("%s = %.4g (model, %s, %s)\n", figure.name.c_str(), figure.value, params.corner.c_str(),

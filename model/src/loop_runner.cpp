@@ -22,7 +22,6 @@ LoopRunner::LoopRunner(const Params& params, Logic& logic, const FilterState& st
   schedule(options_.first_reference_edge, EventKind::frequency_sample, 0);
   divider_target_ = options_.first_divider_phase;
   divider_fall_target_ = divider_target_ - 0.5 * outputs_.p;
-  divider_fall_pending_ = divider_fall_target_ > 0.0;
 }
 
 // Public controls

@@ -205,6 +205,7 @@ void test_ring_constant_vctrl() {
   check_near(logic.divider_falls[3] - rises[3], 9.5 / f, 1e-16, "divider high for half a period");
   check_near(logic.prescaler_edges[5] - logic.prescaler_edges[4], 4 / f, 1e-16, "prescaler toggles every 4 cycles");
   check_near(rises[0], 10 / f + params.divider_delay_s, 1e-16, "first edge after 10 cycles and the divider delay");
+  check_near(runner.records()[4].mean_frequency, f, 10.0, "mean frequency of reference cycle 4");
 }
 
 void test_divider_modulus_ahead() {
@@ -313,6 +314,17 @@ void test_dapd() {
   check(records[0].fld && !records[1].fld, "fld set in cycle 0 and cleared in cycle 1");
 }
 
+void test_detectors_idle_while_held() {
+  Params params = synthetic();
+  StubLogic logic = stub_at(21, 9);
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  runner.hold_filter(0.325);
+  runner.place_divider_edge(runner.next_delayed_reference_time() + 100e-12);
+  runner.run_cycles(3);
+  check(!runner.inputs().fld && !runner.inputs().early, "fld and early stay low while the bench holds the filter");
+  check_near(runner.records()[0].error, 100e-12, 1e-16, "the error is still recorded");
+}
+
 void test_bbpd() {
   // Errors -1, -3, -1, +1, -1 ps give late, early, early (hysteresis), late, late (hysteresis)
   std::vector<double> errors = {-1e-12, -3e-12, -1e-12, 1e-12, -1e-12};
@@ -415,6 +427,7 @@ int main() {
       {"pfd_charge", test_pfd_charge},
       {"wide_mode", test_wide_mode},
       {"dapd", test_dapd},
+      {"detectors_idle_while_held", test_detectors_idle_while_held},
       {"bbpd", test_bbpd},
       {"dtc_code", test_dtc_code},
       {"preset", test_preset},
