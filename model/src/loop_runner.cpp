@@ -7,6 +7,13 @@
 
 namespace gladyn {
 
+namespace {
+
+constexpr int kDividerLowest = 8;
+constexpr int kDividerHighest = 31;
+
+}  // namespace
+
 LoopRunner::LoopRunner(const Params& params, Logic& logic, const FilterState& start, const RunnerOptions& options)
     : params_(params),
       logic_(logic),
@@ -179,8 +186,8 @@ void LoopRunner::handle_ring(RingEdge edge) {
 // Take the modulus held at this edge for the next divider cycle
 void LoopRunner::divider_ring_edge() {
   int modulus = outputs_.p;
-  if (modulus < 1)
-    throw std::runtime_error("divider modulus " + std::to_string(modulus) + " from the logic");
+  if (modulus < kDividerLowest || modulus > kDividerHighest)
+    throw std::runtime_error("divider modulus " + std::to_string(modulus) + " from the logic, outside 8 to 31");
   divider_target_ = ring_phase_ + modulus;
   divider_fall_target_ = ring_phase_ + 0.5 * modulus;
   divider_fall_pending_ = true;

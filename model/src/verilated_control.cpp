@@ -7,7 +7,22 @@
 namespace gladyn {
 
 VerilatedControl::VerilatedControl()
-    : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vgladyn_ctrl>(context_.get())) {}
+    : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vgladyn_ctrl>(context_.get())) {
+  // Power on with the clocks running, then assert the reset
+  // Verilated registers start at zero, and an asynchronous reset acts only on
+  // its falling edge. The logic's synchronised resets therefore must first be
+  // clocked high, so that asserting rst_n gives every domain its reset edge.
+  LogicInputs inputs;
+  inputs.rst_n = true;
+  for (int i = 0; i < 8; ++i) {
+    inputs.clk_ref = inputs.div = inputs.presc = !inputs.clk_ref;
+    eval(inputs);
+  }
+  inputs.rst_n = false;
+  eval(inputs);
+  inputs.clk_ref = inputs.div = inputs.presc = false;
+  eval(inputs);
+}
 
 VerilatedControl::~VerilatedControl() {
   top_->final();
