@@ -103,7 +103,8 @@ std::array<int, kBands> read_ip_table(const Params& params, Logic& logic) {
 
 int rows_command(const Arguments& arguments) {
   Params params = read_params(params_path(arguments));
-  OptionList(arguments, 2, {});
+  if (arguments.size() > 2)
+    throw CommandError("rows takes no options");
   VerilatedControl logic;
   std::vector<LoopRow> rows = loop_rows(params, read_ip_table(params, logic));
 
