@@ -4,12 +4,12 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots clean
+.PHONY: all build model-build model model-test loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots clean
 
 all: build
 
 # Compile the logic and the bench models
-build:
+build: model-build
 	@for tool in iverilog yosys; do command -v $$tool > /dev/null || { echo "build: $$tool is not on the PATH" >&2; exit 1; }; done
 	@mkdir -p build/rtl
 	iverilog -g2012 -s loop_logic -o build/rtl/loop_logic.vvp rtl/*.sv
@@ -18,8 +18,22 @@ build:
 	yosys -q -p "read_slang rtl/*.sv; hierarchy -top loop_logic; synth -top loop_logic" -l build/rtl/yosys.log > /dev/null
 	yosys -q -p "read_slang rtl/*.sv; hierarchy -top gladyn_ctrl; synth -top gladyn_ctrl" -l build/rtl/yosys_ctrl.log > /dev/null
 
+# Build the loop model around the Verilated logic
+model-build:
+	@for tool in cmake verilator g++; do command -v $$tool > /dev/null || { echo "model-build: $$tool is not on the PATH" >&2; exit 1; }; done
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/model -j2
+
+# Run the model's own tests
+model-test: model-build
+	cd build/model && ctest --output-on-failure
+
+# Model bench at one corner: block runs, then the model's rows
+model: model-build
+	signoff sim signoff/gladyn.toml model --corner $(CORNER)
+
 # Closed loop at one corner, with its figures
-loop:
+loop: model-build
 	signoff sim signoff/gladyn.toml loop --corner $(CORNER)
 
 # Loop closed on behavioural blocks, the first closure
@@ -39,7 +53,7 @@ benches:
 	for deck in benches/*.sp; do $(PYTHON) scripts/spice_run.py $$deck --corner $(CORNER) > build/$$(basename $$deck .sp).$(CORNER).log || exit 1; done
 
 # Fail when pytest collects nothing or skips a test
-unit:
+unit: model-test
 	@mkdir -p build
 	@rm -f build/unit.xml
 	$(PYTHON) -m pytest -q -rs -p no:cacheprovider tests --junitxml=build/unit.xml
