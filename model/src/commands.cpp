@@ -33,9 +33,10 @@ void release_reset(LoopRunner& runner) {
 
 // Pick the band nearest the channel at the starting voltage
 int nearest_band(const Params& params, double target, double volts) {
-  int best = 0;
-  for (int band = 1; band < kBands; ++band)
-    if (std::abs(params.band_frequency(band, volts) - target) < std::abs(params.band_frequency(best, volts) - target))
+  int best = -1;
+  for (int band = 0; band < kBands; ++band)
+    if (params.has_band(band) && (best < 0 || std::abs(params.band_frequency(band, volts) - target) <
+                                                  std::abs(params.band_frequency(best, volts) - target)))
       best = band;
   return best;
 }
@@ -103,6 +104,7 @@ std::array<int, kBands> read_ip_table(const Params& params, Logic& logic) {
 
 int rows_command(const Arguments& arguments) {
   Params params = read_params(params_path(arguments));
+  require_every_band(params);
   if (arguments.size() > 2)
     throw CommandError("rows takes no options");
   VerilatedControl logic;
@@ -133,7 +135,7 @@ int step_command(const Arguments& arguments) {
   long cycles = options.integer("cycles", 100);
   double channel = (n_int + fraction / 65536.0) * params.f_ref;
   long band = options.integer("band", nearest_band(params, channel, vctrl));
-  if (band < 0 || band >= kBands || n_int < 8 || n_int > 31 || fraction < 0 || fraction > 0xFFFF || gain < 0 ||
+  if (band < 0 || band >= kBands || !params.has_band(band) || n_int < 8 || n_int > 31 || fraction < 0 || fraction > 0xFFFF || gain < 0 ||
       gain > 0xFFFF || fld_hold < 0 || fld_hold > 127 || step_cycle < 1 || cycles < 1)
     throw CommandError("step: an option lies outside its range");
 

@@ -104,9 +104,11 @@ public:
     for (const auto& entry : handlers())
       if (!seen_.count(entry.first) && entry.first != "band" && entry.first != "pump" && entry.first != "dtc")
         throw ParamsError(origin + ": missing key " + entry.first);
+    bool any_band = false;
     for (int b = 0; b < kBands; ++b)
-      if (params_.bands[b].empty())
-        throw ParamsError(origin + ": missing key band " + std::to_string(b));
+      any_band = any_band || !params_.bands[b].empty();
+    if (!any_band)
+      throw ParamsError(origin + ": missing key band");
     for (int code = 0; code < kPumpCodes; ++code)
       if (!pump_seen_.count(code))
         throw ParamsError(origin + ": missing key pump " + std::to_string(code));
@@ -213,7 +215,21 @@ private:
 }  // namespace
 
 double Params::band_frequency(int band, double volts) const {
-  return bands.at(static_cast<std::size_t>(band)).value(volts);
+  const LinearTable& table = bands.at(static_cast<std::size_t>(band));
+  if (table.empty())
+    throw ParamsError("band " + std::to_string(band) + " has no tuning table");
+  return table.value(volts);
+}
+
+bool Params::has_band(int band) const {
+  return band >= 0 && band < kBands && !bands[static_cast<std::size_t>(band)].empty();
+}
+
+// The rows cover every band, while a step run needs only its own
+void require_every_band(const Params& params) {
+  for (int b = 0; b < kBands; ++b)
+    if (!params.has_band(b))
+      throw ParamsError(params.corner + " parameters: missing key band " + std::to_string(b));
 }
 
 Params parse_params(const std::string& text, const std::string& origin) {

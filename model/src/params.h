@@ -47,11 +47,13 @@ struct Params {
 
   double t_ref() const { return 1.0 / f_ref; }
   double band_frequency(int band, double volts) const;
+  bool has_band(int band) const;
   double dtc_delay(int code) const { return dtc.value(code); }
   double preset_level(int select) const { return preset_v[select >= 2 ? 2 : select]; }
 };
 
 Params read_params(const std::string& path);
+void require_every_band(const Params& params);
 Params parse_params(const std::string& text, const std::string& origin);
 
 }  // namespace gladyn

@@ -1,7 +1,9 @@
 // Unit tests of the loop model
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -120,6 +122,29 @@ void test_params_bad() {
   expect_params_error("model_unknown_key.params", "unknown key");
   expect_params_error("model_garbled_number.params", "55e-1x2");
   expect_params_error("model_absent.params", "cannot be read");
+  std::string one_band;
+  std::ifstream file(cases_dir() + "/model_synthetic.params");
+  std::stringstream text;
+  text << file.rdbuf();
+  std::istringstream lines(text.str());
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("band ", 0) != 0 || line.rfind("band 21 ", 0) == 0)
+      one_band += line + "\n";
+  Params single = parse_params(one_band, "one band");
+  check(single.has_band(21) && !single.has_band(20), "a file with band 21 alone is read");
+  try {
+    require_every_band(single);
+    check(false, "a file with one band passed the rows' check");
+  } catch (const ParamsError& error) {
+    check(std::string(error.what()).find("band 0") != std::string::npos,
+          std::string("the rows refuse one band: ") + error.what());
+  }
+  try {
+    single.band_frequency(20, 0.325);
+    check(false, "an absent band gave a frequency");
+  } catch (const ParamsError& error) {
+    check(true, std::string("an absent band is refused: ") + error.what());
+  }
   try {
     parse_params("corner tt\nband 0 0.2:1e9\n", "inline");
     check(false, "one-point band accepted");
