@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <cstdlib>
 
+#include "closed_loop.h"
 #include "loop_analysis.h"
 #include "loop_runner.h"
 #include "registers.h"
@@ -48,6 +49,11 @@ void print_rows(const std::vector<LoopRow>& rows) {
                 mode_name(row.point.wide).c_str(), row.point.frequency / 1e9, row.point.ratio, row.point.kvco / 1e9,
                 row.point.ip, row.point.pump * 1e6, row.margins.crossover_hz / 1e6, row.margins.phase_margin_deg,
                 row.margins.zero_ratio, row.margins.pole_ratio);
+}
+
+void print_figure(const Params& params, const Figure& figure) {
+  std::printf("%s = %.4g (model, %s, %s)\n", figure.name.c_str(), figure.value, params.corner.c_str(),
+              figure.where.c_str());
 }
 
 }  // namespace
@@ -111,9 +117,29 @@ int rows_command(const Arguments& arguments) {
   std::printf("loop rows from the model, corner %s, %s parameters\n", params.corner.c_str(), params.source.c_str());
   print_rows(rows);
   for (const Figure& figure : loop_figures(rows))
-    std::printf("%s = %.4g (model, %s, %s)\n", figure.name.c_str(), figure.value, params.corner.c_str(),
-                figure.where.c_str());
-  return 0;
+    print_figure(params, figure);
+  std::fflush(stdout);
+
+  // Run the closed-loop cases, keeping on after a figure that fails
+  int failed = 0;
+  auto progress = [](const std::string& line) {
+    std::printf("%s\n", line.c_str());
+    std::fflush(stdout);
+  };
+  for (const ClosedLoopFigure& entry : closed_loop_figures(params, progress)) {
+    try {
+      Figure figure = entry.compute();
+      if (!std::isfinite(figure.value))
+        throw std::runtime_error("not a finite number");
+      print_figure(params, figure);
+    } catch (const std::exception& error) {
+      std::fprintf(stderr, "gladyn_model: rows: %s cannot be computed: %s\n", entry.name.c_str(), error.what());
+      std::printf("%s: not computed\n", entry.name.c_str());
+      ++failed;
+    }
+    std::fflush(stdout);
+  }
+  return failed == 0 ? 0 : 1;
 }
 
 // Run from a held preset through a reference phase step

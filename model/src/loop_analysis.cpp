@@ -133,6 +133,13 @@ Labelled least(const std::vector<Labelled>& values) {
                            [](const Labelled& a, const Labelled& b) { return a.value < b.value; });
 }
 
+Labelled largest(const std::vector<Labelled>& values) {
+  if (values.empty())
+    throw std::runtime_error("no value to pick from");
+  return *std::max_element(values.begin(), values.end(),
+                           [](const Labelled& a, const Labelled& b) { return a.value < b.value; });
+}
+
 // The value with the least room to a limit, negative room meaning outside
 Labelled nearest_limit(const std::vector<Labelled>& values, double low, double high) {
   if (values.empty())

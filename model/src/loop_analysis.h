@@ -59,6 +59,7 @@ LoopMargins loop_margins(const Params& params, const LoopPoint& point);
 std::vector<LoopRow> loop_rows(const Params& params, const std::array<int, kBands>& ip_codes);
 
 Labelled least(const std::vector<Labelled>& values);
+Labelled largest(const std::vector<Labelled>& values);
 Labelled nearest_limit(const std::vector<Labelled>& values, double low, double high);
 std::vector<Figure> loop_figures(const std::vector<LoopRow>& rows);
 

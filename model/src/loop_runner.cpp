@@ -123,6 +123,15 @@ void LoopRunner::clear_detectors() {
   evaluate();
 }
 
+// Hold the divider output low from now on while the ring runs
+void LoopRunner::stall_divider() {
+  divider_stalled_ = true;
+  divider_target_ = std::numeric_limits<double>::infinity();
+  divider_fall_pending_ = false;
+  if (inputs_.div)
+    schedule(now_ + params_.divider_delay_s, EventKind::divider_fall);
+}
+
 double LoopRunner::next_delayed_reference_time() const {
   return next_rise_time_ + params_.dtc_delay(held_code_);
 }
@@ -279,6 +288,8 @@ void LoopRunner::on_delayed_reference(long edge) {
 }
 
 void LoopRunner::on_divider(bool level) {
+  if (level && divider_stalled_)
+    return;
   inputs_.div = level;
   evaluate();
   if (!level)

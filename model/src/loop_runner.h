@@ -44,6 +44,7 @@ public:
   void hold_filter(std::optional<double> level);
   void place_divider_edge(double time);
   void clear_detectors();
+  void stall_divider();
 
   double now() const { return now_; }
   long reference_edges() const { return next_edge_; }
@@ -127,6 +128,7 @@ private:
   double divider_target_ = 0.0;
   double divider_fall_target_ = 0.0;
   bool divider_fall_pending_ = false;
+  bool divider_stalled_ = false;
   double prescaler_target_ = 4.0;
   std::vector<double> sampled_phase_;
 

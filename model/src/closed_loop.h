@@ -1,0 +1,31 @@
+// Closed-loop figures
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "loop_analysis.h"
+#include "loop_session.h"
+#include "params.h"
+
+namespace gladyn {
+
+constexpr long kLockTimeoutCycles = 80000;
+constexpr long kSettleCycles = 2000;
+constexpr std::size_t kFrequencyWindow = 20;
+constexpr double kFrequencyTolerance = 100e3;
+
+using Progress = std::function<void(const std::string&)>;
+
+void start_locked(LoopSession& session, const StartSettings& settings, long settle);
+double channel_grid(const Params& params);
+
+struct ClosedLoopFigure {
+  std::string name;
+  std::function<Figure()> compute;
+};
+
+std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Progress& progress);
+
+}  // namespace gladyn
