@@ -10,6 +10,7 @@
 #include "logic.h"
 #include "loop_analysis.h"
 #include "loop_runner.h"
+#include "measure.h"
 #include "params.h"
 
 using namespace gladyn;
@@ -414,6 +415,126 @@ void test_picks() {
         "the one further outside, below against above");
 }
 
+// Closed-loop measures
+
+template <typename Call>
+void expect_measure_error(Call call, const std::string& what) {
+  try {
+    call();
+    check(false, what + " was accepted");
+  } catch (const MeasureError& error) {
+    check(true, what + " refused: " + error.what());
+  }
+}
+
+void test_settling_time() {
+  // Ten samples at 1 then thirty at 0: the last window touching a 1 starts at sample 9
+  std::vector<double> falling(10, 1.0);
+  falling.resize(40, 0.0);
+  check_near(settling_time(falling, 2.0, 4, 0.0, 0.1), 28.0, 1e-12, "settles at the end of window 10, period 2");
+
+  // The same approach from below, and towards a target of 1 from above
+  std::vector<double> rising(10, -1.0);
+  rising.resize(40, 0.0);
+  check_near(settling_time(rising, 2.0, 4, 0.0, 0.1), 28.0, 1e-12, "approach from below");
+  std::vector<double> above(10, 3.0);
+  above.resize(40, 1.0);
+  check_near(settling_time(above, 1.0, 4, 1.0, 0.1), 14.0, 1e-12, "target 1 approached from above");
+
+  // A window leaving the tolerance late sets the time
+  std::vector<double> late(40, 0.0);
+  late[25] = 1.0;
+  check_near(settling_time(late, 1.0, 5, 0.0, 0.1), 31.0, 1e-12, "a late excursion counts");
+  check_near(settling_time(std::vector<double>(40, 0.05), 1.0, 5, 0.0, 0.1), 5.0, 1e-12,
+             "inside from the start: one window");
+  check_near(largest_window_error({0.0, 0.0, 4.0, 0.0, 0.0, -8.0}, 2, 0.0), 4.0, 1e-12,
+             "largest window error, negative excursion larger");
+  check_near(largest_window_error({0.0, 0.0, -8.0, 0.0, 0.0, 4.0}, 2, 0.0), 4.0, 1e-12,
+             "largest window error, the other order");
+
+  expect_measure_error([] { settling_time({}, 1.0, 4, 0.0, 0.1); }, "empty record");
+  expect_measure_error([] { settling_time({1.0, 0.0, 0.0}, 1.0, 4, 0.0, 0.1); }, "record shorter than the window");
+  expect_measure_error([] { settling_time({0.0, NAN, 0.0, 0.0, 0.0}, 1.0, 2, 0.0, 0.1); }, "NaN sample");
+  expect_measure_error([] { settling_time(std::vector<double>(10, 1.0), 1.0, 2, 0.0, 0.1); }, "never settles");
+  expect_measure_error([] { settling_time(std::vector<double>(10, 0.0), 1.0, 0, 0.0, 0.1); }, "empty window");
+}
+
+std::vector<double> tones(std::size_t count, const std::vector<std::pair<double, double>>& parts) {
+  std::vector<double> phase(count, 0.0);
+  for (std::size_t k = 0; k < count; ++k)
+    for (const auto& [amplitude, frequency] : parts)
+      phase[k] += amplitude * std::sin(2 * M_PI * frequency * static_cast<double>(k) + 0.3);
+  return phase;
+}
+
+void test_phase_deviation() {
+  std::vector<double> phase = phase_deviation({19.2e9 / 4, 4.8e9 + 250e3, 4.8e9}, 250e6, 19.2);
+  check(phase.size() == 4, "one phase more than frequencies");
+  check_near(phase[1], 0.0, 1e-12, "on channel: no phase");
+  check_near(phase[2], 2 * M_PI * 1e-3, 1e-12, "250 kHz high for one cycle: 1e-3 cycle");
+  check_near(phase[3], 2 * M_PI * 1e-3, 1e-12, "then held");
+  check_near(phase_deviation({4.8e9 - 250e3}, 250e6, 19.2)[1], -2 * M_PI * 1e-3, 1e-12, "low frequency, negative");
+  expect_measure_error([] { phase_deviation({}, 250e6, 19.2); }, "no frequencies");
+  expect_measure_error([] { phase_deviation({4.8e9, NAN}, 250e6, 19.2); }, "NaN frequency");
+}
+
+void test_spur() {
+  // A = 0.01 rad between two bins gives 20 log10(0.005) = -46.02 dBc
+  Spur spur = largest_spur(tones(4096, {{0.01, 0.1237}}));
+  check_near(spur.dbc, 20 * std::log10(0.005), 0.02, "single tone between bins");
+  check_near(spur.cycles_per_sample, 0.1237, 2.0 / 4096, "single tone frequency");
+
+  // A ramp and an offset change nothing
+  std::vector<double> tilted = tones(4096, {{0.01, 0.1237}});
+  for (std::size_t k = 0; k < tilted.size(); ++k)
+    tilted[k] += 3.0 + 0.002 * static_cast<double>(k);
+  check_near(largest_spur(tilted).dbc, 20 * std::log10(0.005), 0.02, "tone on a ramp");
+
+  // The larger of two tones in both orders
+  Spur first = largest_spur(tones(2048, {{0.004, 0.05}, {0.001, 0.31}}));
+  Spur second = largest_spur(tones(2048, {{0.001, 0.05}, {0.004, 0.31}}));
+  check_near(first.cycles_per_sample, 0.05, 2.0 / 2048, "larger tone at 0.05 picked");
+  check_near(second.cycles_per_sample, 0.31, 2.0 / 2048, "larger tone at 0.31 picked");
+  check_near(first.dbc, 20 * std::log10(0.002), 0.02, "larger tone's level, first order");
+  check_near(second.dbc, 20 * std::log10(0.002), 0.02, "larger tone's level, second order");
+
+  expect_measure_error([] { largest_spur({}); }, "empty phase");
+  expect_measure_error([] { largest_spur(std::vector<double>(32, 0.0)); }, "too short a phase");
+  expect_measure_error([] {
+    std::vector<double> phase = tones(1024, {{0.01, 0.1}});
+    phase[500] = NAN;
+    largest_spur(phase);
+  }, "NaN phase");
+  expect_measure_error([] { largest_spur(std::vector<double>(1024, 0.5)); }, "flat phase with no spur");
+}
+
+void test_residual() {
+  Residual above = residual_about_mean({1.0, 3.0, 2.0, 2.0});
+  check_near(above.mean, 2.0, 1e-15, "mean of 1, 3, 2, 2");
+  check_near(above.largest, 1.0, 1e-15, "largest residual 1");
+  Residual below = residual_about_mean({-1.0, -1.0, -1.0, -5.0});
+  check_near(below.mean, -2.0, 1e-15, "mean of a negative set");
+  check_near(below.largest, 3.0, 1e-15, "largest residual below the mean");
+  check_near(residual_about_mean({-5.0, -1.0, -1.0, -1.0}).largest, 3.0, 1e-15, "the other order");
+  check_near(residual_about_mean({0.0, 4.0, 0.0, 0.0}).largest, 3.0, 1e-15, "largest residual above the mean");
+  expect_measure_error([] { residual_about_mean({}); }, "empty residual");
+  expect_measure_error([] { residual_about_mean({1.0, INFINITY}); }, "infinite residual");
+}
+
+void test_largest_pick() {
+  Labelled a{0.4, "a"}, b{0.9, "b"};
+  check(largest({a, b}).where == "b" && largest({b, a}).where == "b", "largest in both orders");
+  Labelled low{-52.0, "low"}, high{-48.0, "high"};
+  check(largest({low, high}).where == "high" && largest({high, low}).where == "high",
+        "largest of two negative levels in both orders");
+  try {
+    largest({});
+    check(false, "largest of nothing accepted");
+  } catch (const std::runtime_error&) {
+    check(true, "largest of nothing refused");
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -433,6 +554,11 @@ int main() {
       {"preset", test_preset},
       {"loop_gain", test_loop_gain},
       {"picks", test_picks},
+      {"settling_time", test_settling_time},
+      {"phase_deviation", test_phase_deviation},
+      {"spur", test_spur},
+      {"residual", test_residual},
+      {"largest_pick", test_largest_pick},
   };
   for (const auto& [name, run] : tests) {
     std::printf("%s\n", name);
