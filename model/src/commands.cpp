@@ -6,6 +6,7 @@
 #include <cstdlib>
 
 #include "closed_loop.h"
+#include "logic_bench.h"
 #include "loop_analysis.h"
 #include "loop_runner.h"
 #include "registers.h"
@@ -204,6 +205,19 @@ int step_command(const Arguments& arguments) {
     std::printf("edge %ld %.6e %d %d\n", k, cycle.error, cycle.fld ? 1 : 0, cycle.wide ? 1 : 0);
   }
   return 0;
+}
+
+}  // namespace gladyn
+
+namespace gladyn {
+
+int logic_bench_command(const Arguments& arguments) {
+  Params params = read_params(params_path(arguments));
+  if (arguments.size() > 2)
+    throw CommandError("logic-bench takes no options");
+  std::printf("logic bench on the model, corner %s, %s parameters\n", params.corner.c_str(), params.source.c_str());
+  std::fflush(stdout);
+  return run_logic_bench(params);
 }
 
 }  // namespace gladyn

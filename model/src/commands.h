@@ -33,5 +33,6 @@ std::array<int, kBands> read_ip_table(const Params& params, Logic& logic);
 
 int rows_command(const Arguments& arguments);
 int step_command(const Arguments& arguments);
+int logic_bench_command(const Arguments& arguments);
 
 }  // namespace gladyn
