@@ -100,7 +100,7 @@ Figure hop_lock_figure(const Params& params, const Progress& progress, HopTimes&
   if (!times.failures.empty())
     throw std::runtime_error(times.failures.front());
   Labelled worst = largest(locks);
-  return {"hop_lock_us", worst.value, worst.where + ", forced band after the sequence with LMS"};
+  return {"hop_lock_us", worst.value, worst.where + ", sequence with the band forced and LMS"};
 }
 
 Figure hop_ratio_figure(const Params& params, const Progress& progress, const HopTimes& times) {

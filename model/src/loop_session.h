@@ -7,6 +7,7 @@
 
 #include "loop_runner.h"
 #include "params.h"
+#include "registers.h"
 #include "verilated_control.h"
 
 namespace gladyn {
@@ -72,10 +73,10 @@ public:
   void clear_loss_of_lock();
 
   int read(int address) { return runner_.read_register(address); }
-  int status() { return read(0x07); }
+  int status() { return read(registers::kStatus); }
   int sequencer_state() { return (status() >> status::kStateShift) & 7; }
-  int found_band() { return (read(0x03) >> 8) & 31; }
-  int gain() { return read(0x06); }
+  int found_band() { return (read(registers::kBand) >> 8) & 31; }
+  int gain() { return read(registers::kDtcGain); }
 
   long edge() const { return runner_.reference_edges(); }
   const std::vector<CycleStatus>& log() const { return log_; }

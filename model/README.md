@@ -18,10 +18,11 @@ The logic is taken from `rtl/` (`GLADYN_RTL_DIR`), and the build stops when `rtl
 
 | Command | Prints |
 |---|---|
-| `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio` |
+| `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio`, then the closed-loop figures |
 | `gladyn_model step PARAMS [options]` | `edge K ERROR_S FLD WIDE` for each reference edge after the loop closes |
+| `gladyn_model logic-bench PARAMS` | `case NAME: pass` or `case NAME: FAIL` with its figures for each case, then `failures = N` |
 
-Both commands exit non-zero on any error, and a figure that cannot be computed is an error.
+Every command exits non-zero on any error, and a figure that cannot be computed is an error. `rows` still prints the figures it could compute, names the missing one as `not computed` and gives the reason on stderr. `logic-bench` exits non-zero when a case fails.
 
 `rows` places each band at the centre of its window, clipped into 2.4 to 4.8 GHz, and takes Kvco from the band's table there. I_P is the mean of the pump's up and down currents at the band's code in IP_TABLE, read from the logic after reset. The open-loop gain contains the filter, the ring's tail pole and half a reference period of delay. Of the phase margins the least is printed, and of the crossovers and ratios the one nearest a limit or furthest outside it (crossover 2.4 to 3.6 MHz narrow and 7.2 to 10.8 MHz wide, ratios 3.2 to 4.8). Each figure names the band and mode that gave it.
 
@@ -37,6 +38,39 @@ Both commands exit non-zero on any error, and a figure that cannot be computed i
 | `--first-error` | first divider edge less the first delayed reference edge (s) | 0 |
 | `--step`, `--step-cycle` | reference phase step (s) and the edge it starts at | 100e-12, 5 |
 | `--cycles` | reference edges printed | 100 |
+
+## Closed-loop figures
+
+The closed-loop figures of `rows` run the Verilated logic around the loop. Every run starts from a reset, writes CHANNEL and a G preset and starts the sequence. The G preset is the reset value of DTC_GAIN scaled by the reset channel's N over the new N, because a start loads the preset without the rescale that a channel write applies. A frequency is judged as the mean over a sliding window of 20 reference cycles, and a lock time ends with the first window after which every window of the record stays within 100 kHz of the channel.
+
+| Figure | Run | Reported |
+|---|---|---|
+| `hop_lock_us` | In the bands nearest 2.4, 3.6 and 4.8 GHz at 0.325 V, the sequence with the band forced and LMS locks 50 MHz below (above) the band's frequency at 0.325 V, rounded to a multiple of f_ref/20. CHANNEL is then written 100 MHz up (down) and 5 us are recorded. | The longest of the six lock times from the CHANNEL write, each printed as it is measured |
+| `hop_ratio` | The same six hops with CTRL.dapd_en cleared just before the write | The largest ratio of the lock time with the discriminator to the time without |
+| `monitor_error_pct` | Cold start with band search at N = 9.6, 14.4 and 19.2, then two whole monitor windows in LOCKED | The largest abs(MONITOR_COUNT - 128 N) / 128 N in percent, with MONITOR_FLD of each case |
+| `frac_spur_dbc` | Cold start at N = 9.6, 14.4, 19 + 1/32 and 19.2, 8,000 cycles after LOCKED, then 4,096 cycles recorded | The largest spur of the ring's phase at the ideal reference instants less N cycles per reference cycle, with a flat-top window and a straight line removed, as 20 log10(A/2) for a phase modulation of A rad |
+| `bbpd_offset_ps` | Cold start at N = 19.2 with G preset 10 % above its ideal, 8,000 cycles after LOCKED, then 1,000 cycles recorded | The mean PFD error (divider edge less delayed reference edge) less the mean of the bang-bang flop's two thresholds |
+| `lms_gain_error_pct` | The same run | G in use against 64 times the DTC code whose delay exceeds code 0's by one VCO period, in percent |
+| `lms_residual_ps` | The same run | The largest PFD error about its mean over the last 1,000 cycles |
+
+The spur search skips the six lowest bins, which the window's main lobe at zero covers, so tones below 1.5/1,024 of f_ref are not seen.
+
+## Logic bench
+
+`logic-bench` closes the logic's loops around the model and judges each case from the registers, the logic's outputs and the model's records. A case that cannot be set up fails with the reason.
+
+| Case | Run | Pass |
+|---|---|---|
+| `cold_start_2g4`, `cold_start_3g6`, `cold_start_4g8` | Cold start with band search at N = 9.6, 14.4 and 19.2 | search_fail and cal_fail low, the found band's count at 0.325 V within one count of the band nearest the target, locked and the LMS state seen, G moved from its preset, every 20-cycle mean frequency over the last 1,000 cycles within 100 kHz |
+| `search_unreachable` | Band search for 1 % above band 31 at 0.45 V, and 1 % below band 0 at 0.20 V when that needs N of 8 or more | search_fail raised for each channel run |
+| `dtc_short` | DTC table scaled to 95 % of one VCO period at N = 19.2, G preset from reset | cal_fail raised within 120,000 cycles |
+| `dtc_short_preset_high` | The same DTC with G preset 5 % under the rail | cal_fail raised within 120,000 cycles |
+| `hop_no_false_loss` | Cold start at 3.6 GHz, then a 100 MHz hop towards the found band's centre, which must lie inside the band's counted reach | Sticky loss_of_lock 0, no SEARCH state, band unchanged, locked at the end, the frequency settled |
+| `stalled_divider` | Lock at N = 19.2, then the divider held low for 200 cycles | locked drops, sticky loss_of_lock set, wide raised |
+| `integer_dwell` | Lock at N_int + 0.2 in the band nearest 4.8 GHz, then 5,100 cycles at N_int, then a hop to N_int + 0.4 | G unchanged over the last 5,000 cycles of the dwell, no loss of lock, locked at the end, the frequency settled |
+| `out_of_reach_search` | Lock at 3.6 GHz, then a channel 100 MHz beyond BAND_COUNT_HIGH | SEARCH within 4 cycles of the write, a new band without search_fail, LOCKED again and the frequency within 100 kHz |
+
+`scripts/logic_bench.py` runs `logic-bench` on `tests/cases/model_tt.params` (or `--params`) and the Icarus reset test of `gladyn_ctrl`, and closes with one `failures = N` and one `reset_unknowns = N` line. It builds nothing, so you build the model first. The tools' own count lines are relayed without their equals sign.
 
 ## Parameter file
 
@@ -62,4 +96,4 @@ The band and DTC tables are interpolated linearly and extended with their end sl
 
 The DTC delays each reference edge by the delay of the code held since the previous falling reference edge. The divider counts p ring cycles after each of its edges, p being the logic's output at that edge, and its output follows by the divider delay and stays high for half the count. The prescaler output toggles every four ring cycles.
 
-The PFD sets up at the delayed reference edge and dn at the divider edge, and clears both a reset pulse after the later one. The pump sources the up current, sinks the down current, and gives their difference while both are on, from the wide columns while wide is high. Each reset adds `pump_fixed_c` to vctrl. At the later edge the bang-bang flop decides early when the divider edge less the delayed reference edge lies below the threshold for its previous decision, and one tau_AD later fld shows whether the error exceeded tau_AD. While preset is asserted vctrl and the C_L node are forced to the level of preset_sel.
+The PFD sets up at the delayed reference edge and dn at the divider edge, and clears both a reset pulse after the later one. The pump sources the up current, sinks the down current, and gives their difference while both are on, from the wide columns while wide is high. Each reset adds `pump_fixed_c` to vctrl. At the later edge the bang-bang flop decides early when the divider edge less the delayed reference edge lies below the threshold for its previous decision, and one tau_AD later fld shows whether the error exceeded tau_AD. While preset is asserted vctrl and the C_L node are forced to the level of preset_sel. A bench can stall the divider, which then holds its output low while the ring runs on.
