@@ -140,8 +140,8 @@ Outcome cold_start(const Params& params, double ratio) {
   return outcome;
 }
 
-// Run a band search and report the sticky flags once it ends
-Outcome search_once(const Params& params, const Channel& channel, Outcome& outcome, const std::string& label) {
+// Run a band search and judge search_fail once it ends
+void search_once(const Params& params, const Channel& channel, Outcome& outcome, const std::string& label) {
   LoopSession session(params);
   StartSettings settings;
   settings.channel = channel;
@@ -155,7 +155,6 @@ Outcome search_once(const Params& params, const Channel& channel, Outcome& outco
                format(", reach %.0f to %.0f counts", session.read(registers::kBandCountLow),
                       session.read(registers::kBandCountHigh)) +
                format(" against %.0f", target_count(channel)));
-  return outcome;
 }
 
 Outcome unreachable_search(const Params& params) {
@@ -163,7 +162,7 @@ Outcome unreachable_search(const Params& params) {
   double above = params.band_frequency(kBands - 1, 0.45) * kReachMargin;
   search_once(params, channel_at(above, params.f_ref), outcome, "above band 31");
 
-  // The divider stops at N = 8
+  // Try below band 0 only where the divider reaches, at N of 8 or more
   double below = params.band_frequency(0, 0.20) / kReachMargin;
   if (below / params.f_ref >= 8.0)
     search_once(params, channel_at(below, params.f_ref), outcome, "below band 0");
