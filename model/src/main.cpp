@@ -15,6 +15,7 @@ const std::map<std::string, Command>& commands() {
       {"rows", gladyn::rows_command},
       {"step", gladyn::step_command},
       {"ip-table", gladyn::ip_table_command},
+      {"logic-bench", gladyn::logic_bench_command},
   };
   return table;
 }
