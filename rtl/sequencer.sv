@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module sequencer #(
-  parameter int LMS_CYCLES = 4096
+  parameter int LMS_CYCLES     = 4096,
+  parameter int ACQUIRE_CYCLES = 1024
 ) (
   input  wire         clk_ref,
   input  wire         rst_n,
@@ -56,7 +57,8 @@ module sequencer #(
     end else begin
       search_start <= 1'b0;
       gain_load    <= 1'b0;
-      timer        <= timer + 1'b1;
+      if (timer != '1)
+        timer <= timer + 1'b1;
       if (!enable) begin
         state <= RESET;
       end else if (start) begin
@@ -72,14 +74,17 @@ module sequencer #(
                 search_start <= 1'b1;
               end else begin
                 state <= CLOSED;
+                timer <= '0;
               end
             end
 
           SEARCH:
-            if (channel_write)
+            if (channel_write) begin
               search_start <= 1'b1;
-            else if (search_done)
+            end else if (search_done) begin
               state <= CLOSED;
+              timer <= '0;
+            end
 
           CLOSED, LMS, LOCKED:
             // Search again for a channel beyond the band's reach or a failed count
@@ -94,6 +99,7 @@ module sequencer #(
               end
             end else if (!locked) begin
               state <= CLOSED;
+              timer <= '0;
             end else if (state == LMS && (!calibrate || timer == 16'(LMS_CYCLES - 1))) begin
               state <= LOCKED;
             end
@@ -106,7 +112,11 @@ module sequencer #(
   end
 
   assign closed         = state == CLOSED || state == LMS || state == LOCKED;
-  assign adapt          = (state == LMS || state == LOCKED) && calibrate;
+  // Calibrate also when the loop has not locked after ACQUIRE_CYCLES
+  // A DTC gain far off keeps the pattern error above tau_AD, so the loop can't lock before G is near
+  // its value, and a DTC too short never locks: G must still reach its rail to raise cal_fail.
+  assign adapt          = calibrate && (state == LMS || state == LOCKED ||
+                                        (state == CLOSED && timer >= 16'(ACQUIRE_CYCLES)));
   assign monitor_enable = state == LOCKED;
   assign preset         = !closed;
 
