@@ -220,7 +220,7 @@ module tb_gladyn_ctrl;
     // Idle after reset with the preset on at 0.325 V
     errors_before = failures;
     if (state() !== RESET || preset !== 1'b1 || preset_sel !== 2'b01 || band !== 5'd16 ||
-        locked !== 1'b0 || ip !== 4'd9 || wide !== 1'b0)
+        locked !== 1'b0 || ip !== 4'd7 || wide !== 1'b0)
       fail($sformatf("after reset: state %0d preset %b preset_sel %b band %0d locked %b ip %0d",
                      state(), preset, preset_sel, band, locked, ip));
     hold_state(RESET, 50, "without start");

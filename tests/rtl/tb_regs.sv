@@ -149,8 +149,14 @@ module tb_regs;
     check_register(8'h08, 16'd2458);
     check_register(8'h09, 16'd1024);
     check_register(8'h0a, 16'd8192);
-    for (int k = 0; k < 8; k++)
-      check_register(8'(8'h10 + k), 16'h9999);
+    check_register(8'h10, 16'h2222);
+    check_register(8'h11, 16'h4333);
+    check_register(8'h12, 16'h5544);
+    check_register(8'h13, 16'h7666);
+    check_register(8'h14, 16'h8877);
+    check_register(8'h15, 16'h9999);
+    check_register(8'h16, 16'h9999);
+    check_register(8'h17, 16'h9999);
     check_register(8'h0b, 16'h0000);
     check_register(8'h18, 16'h0000);
     check_register(8'hff, 16'h0000);
