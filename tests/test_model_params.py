@@ -1,0 +1,361 @@
+"""Known-answer tests of the model parameter file and the block runs' measurements."""
+
+import cmath
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import model_params as params  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def sample_values():
+    volts = params.CONTROL_VOLTS
+    return {"corner": "tt",
+            "source": "schematic",
+            "vdd": 0.7,
+            "f_ref": 250e6,
+            "filter": (21000.0, 1e-11, 6.7e-13, 6989.5),
+            "band": {band: [(v, 1.5e9 + 0.15e9 * band + 0.9e9 * (v - 0.2)) for v in volts]
+                     for band in range(params.BANDS)},
+            "tail_pole_hz": 3.5e9,
+            "pump": {code: (2e-6 * (code + 1), 1.99e-6 * (code + 1), 1.8e-5 * (code + 1), 1.79e-5 * (code + 1))
+                     for code in range(params.PUMP_CODES)},
+            "pump_fixed_c": -1.75e-17,
+            "dtc": [(0, 3.1e-10), (1, 3.11e-10), (32, 3.35e-10), (1023, 1.07e-9)],
+            "tau_ad_s": 4.06e-11,
+            "pfd_reset_s": 5.5e-11,
+            "bbpd_threshold_s": (-6e-14, -2.43e-12),
+            "preset_v": (0.2, 0.325, 0.45),
+            "divider_delay_s": 4.45e-11}
+
+
+def written(tmp_path, values=None):
+    path = tmp_path / "model.params"
+    params.write_params(path, values or sample_values(), "written by a test at corner tt")
+    return path
+
+
+# Parameter file
+
+def test_round_trip(tmp_path):
+    values = sample_values()
+    path = written(tmp_path, values)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# written by a test at corner tt"
+    assert sum(line.startswith("band ") for line in lines) == 32
+    assert sum(line.startswith("pump ") for line in lines) == 16
+    read = params.read_params(path)
+    for key in params.KEYS:
+        if key in ("band", "pump"):
+            for index, row in values[key].items():
+                assert np.allclose(np.array(read[key][index], dtype=float), np.array(row, dtype=float), rtol=1e-7)
+        elif key == "dtc":
+            assert [code for code, _ in read[key]] == [code for code, _ in values[key]]
+            assert np.allclose([d for _, d in read[key]], [d for _, d in values[key]], rtol=1e-7)
+        elif key in ("corner", "source"):
+            assert read[key] == values[key]
+        else:
+            assert np.allclose(read[key], values[key], rtol=1e-7)
+    again = tmp_path / "again.params"
+    params.write_params(again, read, "written by a test at corner tt")
+    assert again.read_text() == path.read_text()
+
+
+def test_interface_lines(tmp_path):
+    text = written(tmp_path).read_text()
+    assert "\nband 0 0.2:1.5e+09 0.2625:1.55625e+09 " in text
+    assert "\npump 9 2e-05 1.99e-05 0.00018 0.000179\n" in text
+    assert "\npreset_v 0.2 0.325 0.45\n" in text
+    assert "\nbbpd_threshold_s -6e-14 -2.43e-12\n" in text
+
+
+def edited(tmp_path, old, new):
+    path = written(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tau_ad_s 4.06e-11\n", ""),                               # missing key
+    ("pump 15 ", "pump 16 "),                                  # missing pump code
+    ("band 31 ", "band 30 "),                                  # band twice
+    ("divider_delay_s", "bbpd_offset_s"),                      # unknown key
+    ("pfd_reset_s 5.5e-11", "pfd_reset_s 5.5e-1l"),            # garbled number
+    ("pfd_reset_s 5.5e-11", "pfd_reset_s nan"),                # not finite
+    ("preset_v 0.2 0.325 0.45", "preset_v 0.2 0.325"),         # wrong count
+    ("filter 21000 1e-11 6.7e-13 6989.5", "filter 21000 1e-11 6.7e-13"),
+    ("band 3 0.2:", "band 3 0.2;"),                            # garbled point
+    ("dtc 32 ", "dtc 0 "),                                     # codes not ascending
+    ("\ncorner tt\n", "\ncorner tt ss\n"),
+])
+def test_bad_file_fails(tmp_path, old, new):
+    with pytest.raises(params.ParamsError):
+        params.read_params(edited(tmp_path, old, new))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(params.ParamsError):
+        params.read_params(tmp_path / "none.params")
+
+
+def test_write_refuses_incomplete(tmp_path):
+    values = sample_values()
+    del values["preset_v"]
+    with pytest.raises(params.ParamsError):
+        params.write_params(tmp_path / "model.params", values, "test")
+
+
+def test_comment_and_blank_lines(tmp_path):
+    path = edited(tmp_path, "tail_pole_hz 3.5e+09\n", "\n# bandwidth\ntail_pole_hz 3.5e+09   # ac run\n")
+    assert params.read_params(path)["tail_pole_hz"] == pytest.approx(3.5e9)
+
+
+# Tuning table
+
+def test_table_known_answer():
+    text = "\n".join(f"point {band} {v:g} {1e-9:.6E} {1e-9 + 4 / (2e9 + band * 1e8 + v * 1e9):.6E}"
+                     for band in (0, 3) for v in params.CONTROL_VOLTS)
+    table = params.table_from_log(text, [0, 3], params.CONTROL_VOLTS)
+    assert table[0][0] == pytest.approx(2.2e9, rel=1e-5)
+    assert table[3][-1] == pytest.approx(2.75e9, rel=1e-5)
+
+
+def test_table_failed_or_missing_point():
+    good = [f"point 0 {v:g} 1E-09 3E-09" for v in params.CONTROL_VOLTS]
+    assert params.table_from_log("\n".join(good), [0], params.CONTROL_VOLTS)[0][0] == pytest.approx(2e9)
+    with pytest.raises(params.ParamsError):
+        params.table_from_log("\n".join(good[:-1]), [0], params.CONTROL_VOLTS)
+    with pytest.raises(params.ParamsError):
+        params.table_from_log("\n".join(good[:-1] + ["point 0 0.45 -1 -1"]), [0], params.CONTROL_VOLTS)
+    with pytest.raises(params.ParamsError):
+        params.table_from_log("\n".join(good[:-1] + ["point 0 0.45 1E-09 x"]), [0], params.CONTROL_VOLTS)
+    with pytest.raises(params.ParamsError):
+        params.table_from_log("\n".join(good[:-1] + ["point 0 0.45 1E-09"]), [0], params.CONTROL_VOLTS)
+
+
+def test_table_control_measures_four_periods():
+    class Corner:
+        vdd = 0.7
+    text = params.table_control(Corner(), [0, 3])
+    assert text.count("\ntran ") == 10
+    assert "rise=11" in text and "rise=15" in text
+    assert "alter vb0 dc = 0.7" in text and "alter vb1 dc = 0.7" in text
+
+
+# Tail pole
+
+def test_minus_3db_single_pole():
+    frequency = np.logspace(3, 11, 161)
+    response = 0.14 / (1 + 1j * frequency / 3.5e9)
+    assert params.minus_3db(frequency, response) == pytest.approx(3.5e9, rel=0.01)
+
+
+def test_minus_3db_two_poles():
+    frequency = np.logspace(3, 11, 161)
+    response = 1 / ((1 + 1j * frequency / 1e8) * (1 + 1j * frequency / 1e8))
+    assert params.minus_3db(frequency, response) == pytest.approx(1e8 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_minus_3db_fails():
+    frequency = np.logspace(3, 6, 61)
+    with pytest.raises(params.ParamsError):
+        params.minus_3db(frequency, 1 / (1 + 1j * frequency / 1e9))          # no -3 dB point
+    with pytest.raises(params.ParamsError):
+        params.minus_3db(frequency[::-1], 1 / (1 + 1j * frequency / 1e4))   # descending
+    with pytest.raises(params.ParamsError):
+        params.minus_3db(frequency[:2], [1, 0.5])
+    broken = 1 / (1 + 1j * frequency / 1e4)
+    broken[5] = np.nan
+    with pytest.raises(params.ParamsError):
+        params.minus_3db(frequency, broken)
+
+
+# Pump
+
+def pump_points(scale=1.0):
+    points = {}
+    for code in range(params.PUMP_CODES):
+        unit = 2e-6 * (code + 1) * scale
+        points.update({(code, "narrow_up"): unit, (code, "narrow_dn"): -unit,
+                       (code, "wide_up"): 9 * unit, (code, "wide_dn"): -9 * unit})
+    return points
+
+
+def test_pump_known_answer():
+    table = params.pump_currents(pump_points())
+    assert table[0] == pytest.approx((2e-6, 2e-6, 18e-6, 18e-6))
+    assert table[9] == pytest.approx((20e-6, 20e-6, 180e-6, 180e-6))
+
+
+def test_pump_wrong_sign_or_missing():
+    points = pump_points()
+    points[(4, "narrow_dn")] = 10e-6
+    with pytest.raises(params.ParamsError):
+        params.pump_currents(points)
+    points = pump_points()
+    points[(4, "wide_up")] = -90e-6
+    with pytest.raises(params.ParamsError):
+        params.pump_currents(points)
+    points = pump_points()
+    del points[(15, "wide_dn")]
+    with pytest.raises(params.ParamsError):
+        params.pump_currents(points)
+
+
+def test_pump_log():
+    text = "pump_point 9 narrow_up 1.9982E-05\nnoise\npump_point 9 narrow_dn -1.99319E-05\n"
+    assert params.pump_points_from_log(text) == {(9, "narrow_up"): pytest.approx(1.9982e-5),
+                                                 (9, "narrow_dn"): pytest.approx(-1.99319e-5)}
+    with pytest.raises(params.ParamsError):
+        params.pump_points_from_log("pump_point 9 narrow_up 1.99E-05Note: gmin")
+    with pytest.raises(params.ParamsError):
+        params.pump_points_from_log("pump_point 9 sideways 1e-5")
+
+
+# DTC
+
+def test_dtc_known_answer():
+    codes = [0, 1023, 31, 32]
+    inputs = 0.3e-9 + 2e-9 * np.arange(4)
+    delays = [300e-12, 1057e-12, 323e-12, 324e-12]
+    result = params.dtc_delays(codes, inputs, inputs + np.array(delays))
+    assert [code for code, _ in result] == [0, 31, 32, 1023]
+    assert [delay for _, delay in result] == pytest.approx([300e-12, 323e-12, 324e-12, 1057e-12])
+
+
+def test_dtc_extra_missing_or_late_edge():
+    codes = [0, 1023]
+    inputs = np.array([0.3e-9, 2.3e-9])
+    with pytest.raises(params.ParamsError):
+        params.dtc_delays(codes, inputs, inputs[:1] + 0.3e-9)
+    with pytest.raises(params.ParamsError):
+        params.dtc_delays(codes, inputs, [0.6e-9, 0.7e-9, 2.6e-9])
+    with pytest.raises(params.ParamsError):
+        params.dtc_delays(codes, inputs, [2.4e-9, 2.6e-9])
+    with pytest.raises(params.ParamsError):
+        params.dtc_delays([0, 0], inputs, inputs + 0.3e-9)
+    with pytest.raises(params.ParamsError):
+        params.dtc_delays([0, 1, 2], inputs, inputs + 0.3e-9)
+
+
+def test_dtc_deck_codes():
+    class Corner:
+        header = "header.spice"
+        netlist = "cells.spice"
+    text = params.dtc_text(Corner(), [0, 1023, 1])
+    source = next(line for line in text.splitlines() if line.startswith("Vc0 "))
+    levels = [field.rstrip(")") for field in source.split()[4:] if field.startswith("{")]
+    assert levels[0] == "{vdd*0}" and levels[1:3] == ["{vdd*0}", "{vdd*1}"] and levels[-1] == "{vdd*1}"
+    assert text.count("\nVc") == 10 and text.count("\nVref ") == 1
+
+
+# DAPD
+
+def test_smaller_magnitude_both_orders():
+    assert params.smaller_magnitude(-40e-12, 45e-12) == pytest.approx(40e-12)
+    assert params.smaller_magnitude(-45e-12, 40e-12) == pytest.approx(40e-12)
+    with pytest.raises(params.ParamsError):
+        params.smaller_magnitude(40e-12, 45e-12)
+    with pytest.raises(params.ParamsError):
+        params.smaller_magnitude(-40e-12, -45e-12)
+
+
+def bisection(threshold, inner, outer, count, shift=0.0):
+    low, high, steps = inner, outer, []
+    for _ in range(count):
+        x = (low + high) / 2
+        flag = abs(x) > abs(threshold)
+        steps.append((x, flag, shift, 10e-9))
+        if flag:
+            high = x
+        else:
+            low = x
+    return steps
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bisect_threshold_known_answer(sign):
+    inner, outer = sign * 20e-12, sign * 70e-12
+    steps = bisection(sign * 41e-12, inner, outer, 5, shift=1e-12)
+    assert params.bisect_threshold(inner, outer, steps, 9.9e-9) == pytest.approx(sign * 41e-12 + 1e-12, abs=1e-12)
+
+
+def test_bisect_threshold_outside_bracket_or_broken():
+    steps = bisection(80e-12, 20e-12, 70e-12, 5)
+    with pytest.raises(params.ParamsError):
+        params.bisect_threshold(20e-12, 70e-12, steps, 9.9e-9)
+    steps = bisection(10e-12, 20e-12, 70e-12, 5)
+    with pytest.raises(params.ParamsError):
+        params.bisect_threshold(20e-12, 70e-12, steps, 9.9e-9)
+    steps = bisection(41e-12, 20e-12, 70e-12, 5)
+    steps[2] = (steps[2][0], steps[2][1], 0.0, 5e-9)
+    with pytest.raises(params.ParamsError):
+        params.bisect_threshold(20e-12, 70e-12, steps, 9.9e-9)
+    with pytest.raises(params.ParamsError):
+        params.bisect_threshold(20e-12, 70e-12, [], 9.9e-9)
+    steps = bisection(41e-12, 20e-12, 70e-12, 5)
+    steps[1] = (steps[1][0] + 1e-12,) + steps[1][1:]
+    with pytest.raises(params.ParamsError):
+        params.bisect_threshold(20e-12, 70e-12, steps, 9.9e-9)
+
+
+def test_dapd_log():
+    text = "dapd_step 4.5E-11 1 6.01E-09 6.056E-09 1E-08 1E-12\n"
+    assert params.dapd_steps_from_log(text) == [(pytest.approx(45e-12), True, pytest.approx(1e-12),
+                                                 pytest.approx(10e-9))]
+    with pytest.raises(params.ParamsError):
+        params.dapd_steps_from_log("dapd_step 4.5E-11 1 0 6.056E-09 1E-08 1E-12")
+    with pytest.raises(params.ParamsError):
+        params.dapd_steps_from_log("dapd_step 4.5E-11 1 6.01E-09")
+
+
+# Filter and presets
+
+def test_filter_values():
+    r_z, c_l, c_f, r_wide = params.filter_values(1.2, 0.8, 250.0)
+    assert r_z == pytest.approx(25200)
+    assert c_l == pytest.approx(8e-12) and c_f == pytest.approx(0.536e-12)
+    assert r_wide == pytest.approx(25200 * 12600 / 37800)
+    with pytest.raises(params.ParamsError):
+        params.filter_values(0, 1, 250)
+
+
+def test_series_resistance_known_answer():
+    frequency, c_f, c_l = 1e6, 0.67e-12, 10e-12
+    for resistance in (21000.0, 7000.0):
+        omega = 2 * math.pi * frequency
+        admittance = 1j * omega * c_f + 1 / (resistance + 1 / (1j * omega * c_l))
+        assert params.series_resistance(frequency, admittance, c_f, c_l) == pytest.approx(resistance, rel=1e-9)
+    with pytest.raises(params.ParamsError):
+        params.series_resistance(frequency, 1j * omega * c_f + 1 / (7000 + 1 / (1j * omega * 2 * c_l)), c_f, c_l)
+    with pytest.raises(params.ParamsError):
+        params.series_resistance(frequency, 1j * omega * c_f, c_f, c_l)
+
+
+def test_admittance_log():
+    assert params.admittance_from_log("filter_admittance 4.1E-05 -6.5E-06\n") == (pytest.approx(4.1e-5),
+                                                                                  pytest.approx(-6.5e-6))
+    with pytest.raises(params.ParamsError):
+        params.admittance_from_log("")
+    with pytest.raises(params.ParamsError):
+        params.admittance_from_log("filter_admittance 4.1E-05 x\n")
+
+
+def test_preset_levels():
+    assert params.preset_levels([0.2, 0.325, 0.45]) == (0.2, 0.325, 0.45)
+    for levels in ([0.325, 0.2, 0.45], [0.2, 0.45, 0.325], [0.2, 0.325], [0, 0.325, 0.45]):
+        with pytest.raises(params.ParamsError):
+            params.preset_levels(levels)
+
+
+def test_parallel():
+    assert params.parallel(21000, 10500) == pytest.approx(7000)
+    assert cmath.isclose(params.parallel(2, 2), 1)
