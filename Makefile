@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build loop behavioural-loop fld-hold-sweep unit rtl-test signoff test benches vco-crossings plots clean
+.PHONY: all build loop behavioural-loop fld-hold-sweep unit rtl-test signoff test benches vco-crossings plots model-params clean
 
 all: build
 
@@ -30,6 +30,10 @@ FLD_HOLD_CASES ?= step,up,down
 FLD_HOLD_DIR ?= build/fld_hold_sweep
 fld-hold-sweep: build
 	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/behavioural_loop.py --sweep $(FLD_HOLDS) --cases $(FLD_HOLD_CASES)" --dir $(FLD_HOLD_DIR) --corner tt
+
+# Loop model parameters from the block runs at one corner, kept as a test case
+model-params:
+	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/model_bench.py --params-only --write tests/cases/model_$(CORNER).params --origin 'make model-params CORNER=$(CORNER)'" --dir build/model_$(CORNER) --corner $(CORNER)
 
 # Block benches at one corner, outside sign-off
 benches:

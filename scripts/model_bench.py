@@ -146,6 +146,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params-only", action="store_true", help="stop after writing the parameter file")
     parser.add_argument("--write", metavar="PATH", help="also copy the parameter file to PATH")
+    parser.add_argument("--origin", help="the command to name in the file's first line, such as a make target")
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
@@ -158,9 +159,10 @@ def main():
     values, narrow = parameter_values(setup, results)
     report(values, results, narrow)
 
-    command = " ".join(["python3 scripts/model_bench.py"] + [shlex.quote(arg) for arg in sys.argv[1:]])
+    command = args.origin or " ".join(["python3 scripts/model_bench.py"] + [shlex.quote(arg) for arg in sys.argv[1:]])
     path = setup.dir / "model.params"
-    params.write_params(path, values, f"written by {command} at corner {setup.corner} from schematic block runs")
+    params.write_params(path, values, f"written by scripts/model_bench.py at corner {setup.corner} from schematic "
+                                      f"block runs ({command})")
     params.read_params(path)
     log(f"parameters written to {path}")
     if args.write:

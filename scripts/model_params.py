@@ -617,10 +617,14 @@ def run_bbpd(setup):
 DAPD_INNER = 20e-12
 DAPD_OUTER = 70e-12
 DAPD_STEPS = 5
+DAPD_NUDGE = 0.1e-12          # largest distance of a rerun step from its bracket's middle
 
 
 def dapd_control(side):
-    """Bisect one edge of the window with benches/dapd.sp's runs; each step echoes its offset and flag."""
+    """Bisect one edge of the window with benches/dapd.sp's runs; each step echoes its offset and flag.
+
+    A run whose step control gives up early is rerun 0.013 ps later, as benches/dapd.sp does.
+    """
     sign = -1 if side == "early" else 1
     return f"""set noaskquit
 let inner = {sign * DAPD_INNER:.4e}
@@ -632,6 +636,13 @@ while k < {DAPD_STEPS}
   reset
   tran 1p 10n 0 1p
   let t_end = time[length(time)-1]
+  if t_end < 9.9n
+    let x = x + 0.013p
+    alterparam offset = $&x
+    reset
+    tran 1p 10n 0 1p
+    let t_end = time[length(time)-1]
+  end
   let half = v(vdd)[length(time)-1]/2
   let t_ref = 0
   let t_div = 0
@@ -666,7 +677,7 @@ def bisect_threshold(inner, outer, steps, stop):
     low, high = inner, outer
     shifts = []
     for offset, flag, shift, end in steps:
-        if abs(offset - (low + high) / 2) > 1e-15:
+        if abs(offset - (low + high) / 2) > DAPD_NUDGE:
             raise ParamsError(f"dapd: step at {offset:g} s is not the middle of its bracket")
         if end < stop:
             raise ParamsError(f"dapd: a run stopped at {end:g} s")

@@ -288,6 +288,12 @@ def test_bisect_threshold_known_answer(sign):
     assert params.bisect_threshold(inner, outer, steps, 9.9e-9) == pytest.approx(sign * 41e-12 + 1e-12, abs=1e-12)
 
 
+def test_bisect_threshold_accepts_a_rerun_step():
+    steps = bisection(41e-12, 20e-12, 70e-12, 5)
+    steps[0] = (steps[0][0] + 0.013e-12,) + steps[0][1:]
+    assert params.bisect_threshold(20e-12, 70e-12, steps, 9.9e-9) == pytest.approx(41e-12, abs=1.6e-12)
+
+
 def test_bisect_threshold_outside_bracket_or_broken():
     steps = bisection(80e-12, 20e-12, 70e-12, 5)
     with pytest.raises(params.ParamsError):
