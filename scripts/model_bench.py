@@ -11,7 +11,6 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop_bench  # noqa: E402
 import measure  # noqa: E402
 import model_params as params  # noqa: E402
 from loop_bench import ROOT, BenchError, Setup  # noqa: E402

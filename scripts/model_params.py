@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop model parameters from block runs."""
 
-import concurrent.futures
 import math
 import pathlib
 import re
@@ -20,11 +19,9 @@ CONTROL_VOLTS = (0.20, 0.2625, 0.325, 0.3875, 0.45)
 MID_CONTROL = 0.325
 PUMP_CODES = 16
 PUMP_STATES = ("narrow_up", "narrow_dn", "wide_up", "wide_dn")
-PUMP_UNIT = 2e-6
 FIXED_CHARGE_CODE = 9
 DTC_CODES = list(range(0, 1024, 32)) + [1023] + [1, 2, 4, 8, 16, 31]
 PRESET_CODES = ((0, 0), (1, 0), (0, 1))      # (pre0, pre1) for 0.20, 0.325 and 0.45 V
-PRESET_DESIGN = (0.20, 0.325, 0.45)
 
 # Loop filter of circuits/loop_filter.sp
 FILTER_RZ = 21e3
@@ -65,10 +62,6 @@ VECTORS = {"filter": 4, "bbpd_threshold_s": 2, "preset_v": 3}
 
 class ParamsError(Exception):
     """A parameter file or a figure that does not hold."""
-
-
-def log(message):
-    print(f"model: {message}", flush=True)
 
 
 # Parameter file

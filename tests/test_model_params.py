@@ -365,3 +365,22 @@ def test_preset_levels():
 def test_parallel():
     assert params.parallel(21000, 10500) == pytest.approx(7000)
     assert cmath.isclose(params.parallel(2, 2), 1)
+
+
+# Bench
+
+def test_model_missing_fails(tmp_path, monkeypatch):
+    import model_bench
+    monkeypatch.setattr(model_bench, "MODEL", model_bench.ROOT / "build" / "model" / "no_such_model")
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.run_model(written(tmp_path))
+
+
+def test_nearest_band_both_orders():
+    import model_bench
+    index = params.CONTROL_VOLTS.index(params.MID_CONTROL)
+    row = [0.0] * len(params.CONTROL_VOLTS)
+    low, high = list(row), list(row)
+    low[index], high[index] = 4.79e9, 4.82e9
+    assert model_bench.nearest_band({3: low, 4: high}, 4.8e9) == 3
+    assert model_bench.nearest_band({3: high, 4: low}, 4.8e9) == 4
