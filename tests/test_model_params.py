@@ -384,3 +384,11 @@ def test_nearest_band_both_orders():
     low[index], high[index] = 4.79e9, 4.82e9
     assert model_bench.nearest_band({3: low, 4: high}, 4.8e9) == 3
     assert model_bench.nearest_band({3: high, 4: low}, 4.8e9) == 4
+
+
+def test_tt_case_reads():
+    path = ROOT / "tests" / "cases" / "model_tt.params"
+    assert path.read_text().startswith("# written by scripts/model_bench.py at corner tt")
+    values = params.read_params(path)
+    assert values["corner"] == "tt" and values["source"] == "schematic"
+    assert values["pump"][9][0] == pytest.approx(20e-6, rel=0.02)
