@@ -372,15 +372,11 @@ def read_points(folder):
         raise ParamsError(f"{folder.name}: no {POINTS} was written")
     return path.read_text()
 
-def bench_text(setup, path, control, replace=()):
+
+def bench_text(setup, path, control):
     """A deck of benches/ with the corner's header and cells, its control block replaced."""
     lines = pathlib.Path(path).read_text().splitlines()
-    start = lines.index(".control")
-    body = "\n".join(lines[1:start])
-    for old, new in replace:
-        if body.count(old) != 1:
-            raise BenchError(f"{pathlib.Path(path).name}: {old!r} found {body.count(old)} times, once expected")
-        body = body.replace(old, new)
+    body = "\n".join(lines[1:lines.index(".control")])
     return "\n".join([lines[0], f".include {setup.header}", f".include {setup.netlist}", body,
                       ".control", control, ".endc", ".end", ""])
 
@@ -413,7 +409,7 @@ def table_control(setup, bands, volts=CONTROL_VOLTS):
                       "  if tb > ta",
                       f"    let fz = {TABLE_PERIODS}/(tb - ta)",
                       f"    let sz = 1/({TABLE_STEPS * rise:g}*fz)",
-                      "    if sz > " + f"{TABLE_STEP_CAP:.4e}",
+                      f"    if sz > {TABLE_STEP_CAP:.4e}",
                       f"      let sz = {TABLE_STEP_CAP:.4e}",
                       "    end",
                       f"    let pz = {TABLE_START:.4e} + {TABLE_LAST_RISE + 1}/fz",
