@@ -454,7 +454,7 @@ echo bench run complete
 
 
 def read_columns(path, names):
-    """Named columns of a wrdata file; ngspice writes the scale first, and a complex scale twice."""
+    """Named columns of a wrdata file, each of which must be present."""
     data = measure.read_wrdata(path)
     missing = [name for name in names if name not in data]
     if missing:
