@@ -45,6 +45,7 @@ TABLE_MINUTES = 30
 AC_POINTS = 20                                # a decade
 AC_START = 1e3
 AC_STOP = 1e11
+TAIL_PHASE_FREQUENCY = 10e6                 # near the wide crossover
 
 # DTC deck: benches/dtc_inl.sp's 500 MHz reference, the code changing 1.61 ns after each rising edge
 # The chain is idle about 1.2 ns after an edge at ss and 0.4 ns after the falling edge at 1 ns.
@@ -230,26 +231,27 @@ def table_from_log(text, bands, volts, periods=TABLE_PERIODS):
     return table
 
 
-def minus_3db(frequency, response):
-    """Frequency at which |response| falls 3 dB below its value at the lowest frequency, log-interpolated."""
+def phase_pole(frequency, response, at):
+    """The single pole whose phase lag at the frequency at equals the transfer's, against its lowest frequency.
+
+    The tail's transfer peaks above 1 GHz, so its -3 dB point says little about the lag near the loop's
+    crossovers, which is what the model's pole must carry.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response))
-    if frequency.size < 3 or frequency.size != magnitude.size or not np.all(np.isfinite(magnitude)):
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 3 or frequency.size != response.size or not np.all(np.isfinite(response)):
         raise ParamsError("the ac sweep holds too few points or a value that is not finite")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ParamsError("the ac sweep's frequencies do not ascend from above zero")
-    if magnitude[0] <= 0:
+    if not frequency[0] < at <= frequency[-1]:
+        raise ParamsError(f"the ac sweep does not reach from below {at:g} Hz to it")
+    if abs(response[0]) <= 0:
         raise ParamsError("the ac transfer is zero at its lowest frequency")
-    level = magnitude[0] / math.sqrt(2)
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0:
-        raise ParamsError(f"the ac transfer stays within 3 dB up to {frequency[-1]:g} Hz")
-    index = int(below[0])
-    if index == 0:
-        raise ParamsError("the ac transfer starts below its own 3 dB level")
-    x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
-    y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
-    return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+    lag = -np.unwrap(np.angle(response / response[0]))
+    lag_at = float(np.interp(math.log(at), np.log(frequency), lag))
+    if not 0 < lag_at < math.pi / 2:
+        raise ParamsError(f"the ac transfer lags {math.degrees(lag_at):.2f} degrees at {at:g} Hz, not a low-pass")
+    return at / math.tan(lag_at)
 
 
 def pump_currents(points):
@@ -463,7 +465,7 @@ def read_columns(path, names):
 
 
 def run_tail_pole(setup, band):
-    """-3 dB frequency from vctrl to the tail DAC's gate vt, whose devices turn it into tail current."""
+    """Pole from vctrl to the tail DAC's gate vt, whose devices turn it into tail current, by its lag at 10 MHz."""
     body = loop_bench.band_body(setup, band, MID_CONTROL)
     old = f"Vctrl vctrl_src 0 {MID_CONTROL}"
     if body.count(old) != 1:
@@ -471,7 +473,7 @@ def run_tail_pole(setup, band):
     body = body.replace(old, f"Vctrl vctrl_src 0 dc {MID_CONTROL} ac 1")
     folder = run_deck(setup, "tail_pole", f"vctrl to tail, band {band}", body + AC_CONTROL, options=loop_bench.OP_OPTIONS)
     real, imaginary, frequency = read_columns(folder / "ac.dat", ["hr", "hi", "fr"])
-    return minus_3db(frequency, real + 1j * imaginary)
+    return phase_pole(frequency, real + 1j * imaginary, TAIL_PHASE_FREQUENCY)
 
 
 def filter_body(setup, wide):

@@ -152,30 +152,34 @@ def test_table_control_measures_four_periods():
 
 # Tail pole
 
-def test_minus_3db_single_pole():
+def test_phase_pole_single_pole():
     frequency = np.logspace(3, 11, 161)
-    response = 0.14 / (1 + 1j * frequency / 3.5e9)
-    assert params.minus_3db(frequency, response) == pytest.approx(3.5e9, rel=0.01)
+    for pole in (4.6e8, 5e7):
+        response = 0.14 / (1 + 1j * frequency / pole)
+        assert params.phase_pole(frequency, response, 10e6) == pytest.approx(pole, rel=0.01)
 
 
-def test_minus_3db_two_poles():
+def test_phase_pole_two_poles_and_a_delay():
     frequency = np.logspace(3, 11, 161)
-    response = 1 / ((1 + 1j * frequency / 1e8) * (1 + 1j * frequency / 1e8))
-    assert params.minus_3db(frequency, response) == pytest.approx(1e8 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+    response = 1 / ((1 + 1j * frequency / 1e9) * (1 + 1j * frequency / 5e8))
+    # lags add at 10 MHz, so the pole is near their parallel value
+    assert params.phase_pole(frequency, response, 10e6) == pytest.approx(1 / (1 / 1e9 + 1 / 5e8), rel=0.01)
+    inverted = -response
+    assert params.phase_pole(frequency, inverted, 10e6) == pytest.approx(1 / (1 / 1e9 + 1 / 5e8), rel=0.01)
 
 
-def test_minus_3db_fails():
+def test_phase_pole_fails():
     frequency = np.logspace(3, 6, 61)
     with pytest.raises(params.ParamsError):
-        params.minus_3db(frequency, 1 / (1 + 1j * frequency / 1e9))          # no -3 dB point
+        params.phase_pole(frequency, 1 / (1 + 1j * frequency / 1e4), 10e6)          # sweep ends below
     with pytest.raises(params.ParamsError):
-        params.minus_3db(frequency[::-1], 1 / (1 + 1j * frequency / 1e4))   # descending
+        params.phase_pole(frequency[::-1], 1 / (1 + 1j * frequency / 1e4), 1e5)     # descending
     with pytest.raises(params.ParamsError):
-        params.minus_3db(frequency[:2], [1, 0.5])
+        params.phase_pole(frequency, 1 + 1j * frequency / 1e4, 1e5)                 # a zero leads
     broken = 1 / (1 + 1j * frequency / 1e4)
     broken[5] = np.nan
     with pytest.raises(params.ParamsError):
-        params.minus_3db(frequency, broken)
+        params.phase_pole(frequency, broken, 1e5)
 
 
 # Pump
