@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import threading
@@ -41,6 +42,9 @@ SLICE_CYCLES = 10         # design-time slice of the settling deck, across the r
 SLICE_TOLERANCE = 0.5e-12 # a slice's largest phase-error difference from the reference slice
 SLICE_MINUTES = 60
 PUMP_NARROW = 2e-6 * (IP_CODE + 1)
+FLD_HOLD = 34             # the co-simulated logic's hold, and the register's reset value
+MODEL = ROOT / "build" / "model" / "gladyn_model"
+MODEL_MINUTES = 5
 # Run time-outs, within the bench's own minutes in signoff/gladyn.toml
 SETTLE_MINUTES = 100
 TRANSISTOR_MINUTES = 90
@@ -700,7 +704,7 @@ def measure_dtc(setup, pool):
     log(f"DTC range {span * 1e12:.1f} ps, G = {gain:.2f} steps a VCO period, code 0 delays {shortest * 1e12:.1f} ps, "
         f"code {first_code} about {first_delay * 1e12:.1f} ps, reference buffer {buffer_delay * 1e12:.1f} ps")
     return {"gain_code": gain_code, "first_code": first_code, "first_delay": first_delay,
-            "buffer_delay": buffer_delay}
+            "buffer_delay": buffer_delay, "shortest": float(shortest), "longest": float(longest)}
 
 
 def read_figures(folder, names):
@@ -1099,6 +1103,109 @@ def settle_slices(setup, runs, settings, deck):
     return 0 if all(result is not None for result in results) else 1
 
 
+# Model against the settling run
+
+def model_params_module():
+    """scripts/model_params.py, imported late because it builds on this bench's decks."""
+    import model_params
+    return model_params
+
+
+def model_front_runs(setup):
+    """The front end's parameters that the model needs beyond the block runs, one run after another.
+
+    model_params raises its own copy of this bench's errors, so each becomes a BenchError here.
+    """
+    params = model_params_module()
+    runs = {"pump": lambda: params.run_pump(setup),
+            "filter": lambda: params.run_filter(setup),
+            "preset": lambda: params.run_preset(setup),
+            "pfd": lambda: params.run_pfd(setup),
+            "dapd_early": lambda: params.run_dapd_side(setup, "early"),
+            "dapd_late": lambda: params.run_dapd_side(setup, "late")}
+    results = {}
+    for name, run in runs.items():
+        try:
+            results[name] = run()
+        except Exception as error:
+            raise BenchError(f"model block run {name}: {error}") from error
+    return results
+
+
+def model_values(setup, ring, dtc, bbpd, front, lock_point):
+    """The settling run's parameters: its fitted ring and the front end's block runs.
+
+    The behavioural ring follows vctrl at once, so the tail has no pole, and the pump's fixed charge
+    places the model's lock point where the lock-point run predicts it.
+    """
+    params = model_params_module()
+    r_z, c_l, c_f, _ = params.filter_values(setup.rscale, setup.cscale, 0.0)
+    narrow_up, narrow_down = front["pump"][IP_CODE][:2]
+    return {"corner": setup.corner, "source": "schematic", "vdd": setup.vdd, "f_ref": F_REF,
+            "filter": (r_z, c_l, c_f, front["filter"][1]),
+            "band": {ring["band"]: [(float(v), float(f)) for v, f in zip(ring["volts"], ring["curve"])]},
+            "tail_pole_hz": 0.0,
+            "pump": front["pump"],
+            "pump_fixed_c": -lock_point * 0.5 * (narrow_up + narrow_down),
+            "dtc": [(0, dtc["shortest"]), (1023, dtc["longest"])],
+            "tau_ad_s": params.smaller_magnitude(front["dapd_early"], front["dapd_late"]),
+            "pfd_reset_s": front["pfd"],
+            "bbpd_threshold_s": (bbpd["after_early"], bbpd["after_late"]),
+            "preset_v": front["preset"],
+            "divider_delay_s": ring["divider_delay"]}
+
+
+def read_model_edges(text, count):
+    """Phase error, fld and wide of each reference edge from the model's step output, edges 0 to count - 1."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "edge":
+            continue
+        if len(fields) != 5:
+            raise BenchError(f"model: unreadable line {line.strip()!r}")
+        try:
+            index, error, fld, wide = int(fields[1]), float(fields[2]), int(fields[3]), int(fields[4])
+        except ValueError:
+            raise BenchError(f"model: unreadable line {line.strip()!r}") from None
+        if index != len(rows) or fld not in (0, 1) or wide not in (0, 1) or not np.isfinite(error):
+            raise BenchError(f"model: line {line.strip()!r} out of order or out of range")
+        rows.append((error, fld, wide))
+    if len(rows) != count:
+        raise BenchError(f"model: {len(rows)} reference edges, {count} expected")
+    errors, fld, wide = (np.array(column) for column in zip(*rows))
+    return errors, fld.astype(bool), wide.astype(bool)
+
+
+def model_step(setup, ring, dtc, bbpd, front, lock_point, settle):
+    """The model from the settling run's preset through its 100 ps step, started at its first error."""
+    path = setup.dir / "model_step.params"
+    try:
+        model_params_module().write_params(
+            path, model_values(setup, ring, dtc, bbpd, front, lock_point),
+            f"written by scripts/loop_bench.py at corner {setup.corner} for the model's step run", every_band=False)
+    except Exception as error:
+        raise BenchError(f"model parameters: {error}") from error
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL.relative_to(ROOT)} is missing; build the model first (make model-build)")
+    errors = settle["errors"]
+    command = [str(MODEL), "step", str(path), "--band", str(ring["band"]), "--vctrl", f"{ring['preset']:.6f}",
+               "--gain", str(dtc["gain_code"]), "--n-int", str(N_INT), "--fraction", str(FRACTION),
+               "--fld-hold", str(FLD_HOLD), "--first-error", f"{errors[0]:.6e}", "--step", f"{STEP_PS:.6e}",
+               "--step-cycle", str(STEP_CYCLE), "--cycles", str(errors.size)]
+    log("model step run: " + " ".join(command[1:]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=MODEL_MINUTES * 60)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (setup.dir / "model_step.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"model step run exited with {result.returncode}: {result.stderr.strip()}")
+    model_errors, fld, wide = read_model_edges(result.stdout, errors.size)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log(f"model step run done: {cpu:.1f} s CPU")
+    return model_errors, fld, wide
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
@@ -1259,10 +1366,14 @@ def closed_loop(setup, runs, stop_after, slices=None):
             return 0
         predicted = lock_point_run()
         log_lock_point(predicted)
-        transistor_folder = closed.submit(transistor_run, setup, runs, ring, dtc, predicted)
+        def transistor_then_front():
+            folder = transistor_run(setup, runs, ring, dtc, predicted)
+            return folder, model_front_runs(setup)
+
+        transistor_folder = closed.submit(transistor_then_front)
         settle = settling.result()
         log_settling(settle)
-        folder = transistor_folder.result()
+        folder, front = transistor_folder.result()
     transistor = judge_transistor(folder, setup, ring["kvco"])
 
     value, parts = measure.locked(settle["locked"], transistor, settle["lock_point"], N_RATIO, ERROR_WINDOW,
@@ -1288,6 +1399,17 @@ def closed_loop(setup, runs, stop_after, slices=None):
     print(f"ref_spur_dbc = {transistor['spur']:.2f} (transistor run, schematic, Kvco {ring['kvco'] / 1e9:.3f} GHz/V "
           f"from the ring fit)")
     print(f"power_mw = {transistor['power'] * 1e3:.3f} (transistor run, schematic, analog supply)")
+
+    # model against the settling run over the step
+    model_errors, model_fld, model_wide = model_step(setup, ring, dtc, bbpd, front, predicted["lock_point"], settle)
+    log("model phase errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
+    log(f"model: fld high {int(np.count_nonzero(model_fld))} cycles, wide {int(np.count_nonzero(model_wide))} "
+        f"cycles; settling run: fld {settle['fld_cycles']}, wide {settle['wide_cycles']}")
+    share, worst = measure.agreement(model_errors, settle["errors"], STEP_PS, STEP_CYCLE)
+    print(f"agreement_pct = {share:.2f} (model against the settling run, largest phase-error difference "
+          f"{abs(model_errors[worst] - settle['errors'][worst]) * 1e12:.2f} ps at cycle {worst} over cycles "
+          f"{STEP_CYCLE} to {settle['errors'].size - 1}, as a share of the {STEP_PS * 1e12:.0f} ps step; model with "
+          f"the settling run's ring fit and schematic block runs)")
     return 0
 
 

@@ -87,16 +87,19 @@ def format_number(value):
     return f"{float(value):.7g}"
 
 
-def write_params(path, values, origin):
-    """Write the parameter file; origin names the script, command and corner on the first line."""
-    check_values(values)
+def write_params(path, values, origin, every_band=True):
+    """Write the parameter file; origin names the script, command and corner on the first line.
+
+    A step run needs only its own band, so every_band false writes the bands given.
+    """
+    check_values(values, every_band=every_band)
     lines = [f"# {origin}",
              f"corner {values['corner']}",
              f"source {values['source']}",
              f"vdd {format_number(values['vdd'])}",
              f"f_ref {format_number(values['f_ref'])}",
              "filter " + " ".join(format_number(item) for item in values["filter"])]
-    for band in range(BANDS):
+    for band in sorted(values["band"]):
         points = values["band"][band]
         lines.append(f"band {band} " + " ".join(f"{format_number(v)}:{format_number(f)}" for v, f in points))
     lines.append(f"tail_pole_hz {format_number(values['tail_pole_hz'])}")
@@ -175,12 +178,15 @@ def read_params(path):
     return values
 
 
-def check_values(values, where="parameters"):
-    """Every key present, 32 bands, 16 pump codes and ascending DTC codes."""
+def check_values(values, where="parameters", every_band=True):
+    """Every key present, 32 bands (or one or more), 16 pump codes and ascending DTC codes."""
     missing = [key for key in KEYS if key not in values]
     if missing:
         raise ParamsError(f"{where}: missing " + ", ".join(missing))
-    if sorted(values["band"]) != list(range(BANDS)):
+    bands = sorted(values["band"])
+    if not every_band and (not bands or bands[0] < 0 or bands[-1] >= BANDS):
+        raise ParamsError(f"{where}: bands {bands} given, one or more of 0 to {BANDS - 1} needed")
+    if every_band and bands != list(range(BANDS)):
         raise ParamsError(f"{where}: bands {sorted(values['band'])} given, 0 to {BANDS - 1} needed")
     if sorted(values["pump"]) != list(range(PUMP_CODES)):
         raise ParamsError(f"{where}: pump codes {sorted(values['pump'])} given, 0 to {PUMP_CODES - 1} needed")

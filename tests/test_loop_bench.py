@@ -220,3 +220,26 @@ def test_compare_slices_refuses_unequal_or_empty():
         loop_bench.compare_slices(reference, slice_result([20.0, 10.0], [0, 1], [0, 1]))
     with pytest.raises(loop_bench.BenchError):
         loop_bench.compare_slices(slice_result([], [], []), slice_result([], [], []))
+
+
+def test_read_model_edges_known_answer():
+    text = "loop rows\nedge 0 -1.2e-11 0 0\nedge 1 -1.1e-10 1 1\nedge 2 3.0e-12 0 1\n"
+    errors, fld, wide = loop_bench.read_model_edges(text, 3)
+    assert errors == pytest.approx([-12e-12, -110e-12, 3e-12])
+    assert list(fld) == [False, True, False]
+    assert list(wide) == [False, True, True]
+
+
+def test_read_model_edges_rejects_missing_and_garbled_lines():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_edges("edge 0 1e-12 0 0\nedge 1 2e-12 0 0\n", 3)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_edges("edge 0 1e-12 0 0\nedge 2 2e-12 0 0\n", 2)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_edges("edge 0 1e-12x 0 0\n", 1)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_edges("edge 0 1e-12 2 0\n", 1)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_edges("edge 0 nan 0 0\n", 1)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_edges("edge 0 1e-12 0\n", 1)

@@ -396,3 +396,20 @@ def test_tt_case_reads():
     values = params.read_params(path)
     assert values["corner"] == "tt" and values["source"] == "schematic"
     assert values["pump"][9][0] == pytest.approx(20e-6, rel=0.02)
+
+
+def test_write_one_band_for_a_step_run(tmp_path):
+    values = sample_values()
+    values["band"] = {20: values["band"][20]}
+    path = tmp_path / "step.params"
+    with pytest.raises(params.ParamsError):
+        params.write_params(path, values, "test")
+    params.write_params(path, values, "test", every_band=False)
+    lines = path.read_text().splitlines()
+    assert [line.split()[1] for line in lines if line.startswith("band ")] == ["20"]
+    values["band"] = {}
+    with pytest.raises(params.ParamsError):
+        params.write_params(path, values, "test", every_band=False)
+    values["band"] = {32: [(0.2, 1e9), (0.45, 1.2e9)]}
+    with pytest.raises(params.ParamsError):
+        params.write_params(path, values, "test", every_band=False)

@@ -166,6 +166,13 @@ int step_command(const Arguments& arguments) {
       gain > 0xFFFF || fld_hold < 0 || fld_hold > 127 || step_cycle < 1 || cycles < 1)
     throw CommandError("step: an option lies outside its range");
 
+  // Give the bands that a step file leaves out its own band's table
+  // The logic drives its reset band until BAND is written, while the filter is held, and the loop
+  // closes only on the band asked for.
+  for (int other = 0; other < kBands; ++other)
+    if (!params.has_band(other))
+      params.bands[static_cast<std::size_t>(other)] = params.bands[static_cast<std::size_t>(band)];
+
   VerilatedControl logic;
   LoopRunner runner(params, logic, {vctrl, vctrl, vctrl});
   runner.hold_filter(vctrl);
@@ -190,6 +197,10 @@ int step_command(const Arguments& arguments) {
       throw CommandError("step: the logic kept the filter preset");
     runner.run_cycles(1);
   }
+
+  if (runner.outputs().band != band)
+    throw CommandError("step: the logic drives band " + std::to_string(runner.outputs().band) + ", not " +
+                       std::to_string(band));
 
   // Close the loop once the falling edge has loaded the first code
   runner.run_until(runner.next_reference_time() - 0.5 * params.t_ref());
