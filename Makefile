@@ -71,10 +71,10 @@ rtl-test:
 rtl-reset-test:
 	bash tests/rtl/run.sh gladyn_reset
 
-# Sign-off starts its runs in the order of the rows, and the locked rows of the vco and dtc benches
-# come before the loop's. Nine slots start the loop bench at all three corners at once with those
-# six runs, because the ff settling run sets the length of CI.
-SIGNOFF_SLOTS ?= 9
+# Sign-off starts its runs in the order of the rows, and the locked rows of the vco, dtc and model
+# benches come before the loop's. Twelve slots start the loop bench at all three corners at once with
+# those nine runs, because the ff settling run sets the length of CI.
+SIGNOFF_SLOTS ?= 12
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config"; signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
 

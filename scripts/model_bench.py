@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import model_params as params  # noqa: E402
 from loop_bench import ROOT, BenchError, Setup  # noqa: E402
 
-WORKERS = 3
+WORKERS = 2
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 TAIL_BAND = 16
 F_TARGET = 4.8e9
