@@ -39,8 +39,10 @@ TABLE_STEPS = 50                              # a cycle, at the fastest frequenc
 TABLE_POINT_RISE = 1.08                       # next control voltage against this one
 TABLE_BAND_RISE = 1.4                         # next band of the group against this band's top
 TABLE_FIRST_RISE = 2.0                        # first band of a group against its estimate
-# Steps of 10 ps and more stop the low bands with "timestep too small" at iref; 6 ps runs.
+# Steps of 10 ps and more stop the low bands with "timestep too small" at iref. 6 ps runs at tt and ss
+# but not at ff, where 3 ps, the cap of benches/vco.sp, serves the retries.
 TABLE_STEP_CAP = 6e-12
+TABLE_RETRY_CAP = 3e-12
 TABLE_MINUTES = 30
 AC_POINTS = 20                                # a decade
 AC_START = 1e3
@@ -386,11 +388,18 @@ def table_control(setup, bands, volts=CONTROL_VOLTS):
 
     The ring starts from the kick of benches/vco.sp and slows over about ten cycles as its swing
     builds, so the periods measured are cycles 11 to 15, within about 0.06 % of the settled ring.
-    Each point's step gives TABLE_STEPS a cycle at its expected frequency, at most TABLE_STEP_CAP, and
+    Each point's step gives TABLE_STEPS a cycle at its expected frequency, at most the step cap, and
     a new band is assumed up to TABLE_BAND_RISE times faster than the last point of the band before it.
+    A point whose transient stops short is rerun at half its step, and the cap falls to TABLE_RETRY_CAP
+    for the rest of the group.
     """
     first = (1.0 + 0.16 * bands[0]) * 1e9
+    measures = ["let ta = -1",
+                "let tb = -1",
+                f"meas tran ta when v(outp)=v(outn) rise={TABLE_LAST_RISE - TABLE_PERIODS}",
+                f"meas tran tb when v(outp)=v(outn) rise={TABLE_LAST_RISE}"]
     lines = ["set noaskquit",
+             f"set step_cap = {TABLE_STEP_CAP:.4e}",
              f"set point_step = {min(TABLE_STEP_CAP, 1 / (TABLE_STEPS * TABLE_FIRST_RISE * first)):.4e}",
              f"set point_stop = {TABLE_START + (TABLE_LAST_RISE + 1) / first:.4e}"]
     for band in bands:
@@ -400,17 +409,22 @@ def table_control(setup, bands, volts=CONTROL_VOLTS):
             rise = TABLE_POINT_RISE if index + 1 < len(volts) else TABLE_BAND_RISE
             lines += [f"alter vctrl dc = {vctrl:g}",
                       "tran $point_step $point_stop 0 $point_step",
-                      "let ta = -1",
-                      "let tb = -1",
-                      f"meas tran ta when v(outp)=v(outn) rise={TABLE_LAST_RISE - TABLE_PERIODS}",
-                      f"meas tran tb when v(outp)=v(outn) rise={TABLE_LAST_RISE}",
+                      *measures,
+                      "if (ta < 0) or (tb < 0)",
+                      "  let rs = $point_step/2",
+                      "  set retry_step = \"$&rs\"",
+                      f"  set step_cap = {TABLE_RETRY_CAP:.4e}",
+                      "  destroy",
+                      "  tran $retry_step $point_stop 0 $retry_step",
+                      *[f"  {line}" for line in measures],
+                      "end",
                       f"echo point {band} {vctrl:g} $&ta $&tb >> {POINTS}",
                       "if ta > 0",
                       "  if tb > ta",
                       f"    let fz = {TABLE_PERIODS}/(tb - ta)",
                       f"    let sz = 1/({TABLE_STEPS * rise:g}*fz)",
-                      f"    if sz > {TABLE_STEP_CAP:.4e}",
-                      f"      let sz = {TABLE_STEP_CAP:.4e}",
+                      "    if sz > $step_cap",
+                      "      let sz = $step_cap",
                       "    end",
                       f"    let pz = {TABLE_START:.4e} + {TABLE_LAST_RISE + 1}/fz",
                       "    set point_step = \"$&sz\"",
@@ -424,7 +438,16 @@ def table_control(setup, bands, volts=CONTROL_VOLTS):
 
 def run_table(setup, bands, name):
     text = bench_text(setup, ROOT / "benches" / "vco.sp", table_control(setup, bands))
-    folder = run_deck(setup, name, None, None, minutes=TABLE_MINUTES, complete="table run complete", text=text)
+    try:
+        folder = run_deck(setup, name, None, None, minutes=TABLE_MINUTES, complete="table run complete", text=text,
+                          strict=False)
+    except BenchError as error:
+        # A transient stopped by the step control makes ngspice exit 1 even where its rerun measured the
+        # point, so a completed run is judged by its points alone.
+        folder = setup.dir / name
+        if "(exit 1)" not in str(error) or "table run complete" not in (folder / "run.log").read_text(errors="replace"):
+            raise
+        print(f"model: {name}: ngspice exited 1 after a stopped transient, so each point is judged alone", flush=True)
     return table_from_log(read_points(folder), bands, CONTROL_VOLTS)
 
 
