@@ -392,3 +392,12 @@ def test_tt_case_reads():
     values = params.read_params(path)
     assert values["corner"] == "tt" and values["source"] == "schematic"
     assert values["pump"][9][0] == pytest.approx(20e-6, rel=0.02)
+
+
+def test_table_control_reruns_a_stopped_point():
+    class Corner:
+        vdd = 0.7
+    text = params.table_control(Corner(), [5])
+    assert text.count("\n  tran $retry_step $point_stop 0 $retry_step") == 5
+    assert f"set step_cap = {params.TABLE_RETRY_CAP:.4e}" in text
+    assert text.index("  tran $retry_step") < text.index("echo point 5 0.2 ")
