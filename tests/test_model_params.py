@@ -413,3 +413,12 @@ def test_write_one_band_for_a_step_run(tmp_path):
     values["band"] = {32: [(0.2, 1e9), (0.45, 1.2e9)]}
     with pytest.raises(params.ParamsError):
         params.write_params(path, values, "test", every_band=False)
+
+
+def test_table_control_reruns_a_stopped_point():
+    class Corner:
+        vdd = 0.7
+    text = params.table_control(Corner(), [5])
+    assert text.count("\n  tran $retry_step $point_stop 0 $retry_step") == 5
+    assert f"set step_cap = {params.TABLE_RETRY_CAP:.4e}" in text
+    assert text.index("  tran $retry_step") < text.index("echo point 5 0.2 ")
