@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -26,7 +27,8 @@ N_INT = 19
 FRACTION = 13107          # 0.2 of 2^16, so N = 19.2
 N_RATIO = N_INT + FRACTION / 65536
 F_OUT = N_RATIO * F_REF
-IP_CODE = 9               # 20 uA narrow, the register table's entry near 4.8 GHz
+IP_CODE = 9               # pump code of the block runs before the band is known
+REGISTERS = ROOT / "rtl" / "regs.sv"
 STEP_PS = 100e-12         # reference phase step of the settling run
 STEP_CYCLE = 5
 SETTLE_CYCLES = 100       # ceiling: with a 34-cycle hold the run stops near cycle 70 to 80
@@ -41,7 +43,6 @@ LOCK_POINT_CYCLES = 6     # cycles 1 to 5 of the lock-point run hold one DTC pat
 SLICE_CYCLES = 10         # design-time slice of the settling deck, across the reference step
 SLICE_TOLERANCE = 0.5e-12 # a slice's largest phase-error difference from the reference slice
 SLICE_MINUTES = 60
-PUMP_NARROW = 2e-6 * (IP_CODE + 1)
 FLD_HOLD = 34             # the co-simulated logic's hold, and the register's reset value
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 MODEL_MINUTES = 5
@@ -122,6 +123,22 @@ TRANSISTOR_TRANSIENT = ring_transient
 FIT_TRANSIENT = ring_transient
 
 
+def reset_pump_codes(text):
+    """The pump code of every band in the register table's reset value (IP_TABLE_RESET in rtl/regs.sv)."""
+    match = re.search(r"IP_TABLE_RESET\s*=\s*\{(.*?)\};", text, re.S)
+    if not match:
+        raise BenchError("no IP_TABLE_RESET in the register block")
+    words = re.findall(r"32'h([0-9A-Fa-f_]+)", match.group(1))
+    digits = "".join(word.replace("_", "") for word in words)
+    if len(words) != 4 or len(digits) != 32:
+        raise BenchError(f"IP_TABLE_RESET holds {len(words)} words and {len(digits)} digits, not 4 and 32")
+    return [int(digit, 16) for digit in reversed(digits)]
+
+
+def pump_narrow(setup):
+    return 2e-6 * (setup.ip_code + 1)
+
+
 class BenchError(Exception):
     """A run that failed or a figure that could not be measured."""
 
@@ -145,6 +162,7 @@ class Setup:
         self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
         self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.dir.mkdir(parents=True, exist_ok=True)
+        self.ip_code = IP_CODE
         self.cpu = {}
         self.wall = {}
         self.lock = threading.Lock()
@@ -366,7 +384,7 @@ def front_body(setup, code, ref_level, div_level, vctrl, div_buffer=False):
     else:
         divider = f"Vdiv div_src 0 {div_level}\nRdiv div_src div 200"
     inputs = bits("l_c", code, 10)
-    inputs.update(bits("l_ip", IP_CODE, 4))
+    inputs.update(bits("l_ip", setup.ip_code, 4))
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
     return f"""
 {supplies_and_bias()}
@@ -386,7 +404,7 @@ Xfront ref iref div fld early vctrl ivco ibuf
 
 def pump_body(setup, vctrl):
     """Bias and pump with the detectors idle and vctrl held, for the pump's own operating point."""
-    inputs = bits("ip", IP_CODE, 4)
+    inputs = bits("ip", setup.ip_code, 4)
     inputs.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "wide": 0, "wideb": 1, "pre0": 0, "pre1": 0})
     return f"""
 {held_bias(setup, vctrl, inputs)}
@@ -811,7 +829,7 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     """
     edges = reference_edges(first_edge, cycles + 1, step_cycle)
     stop = edges[-1] + 1e-9
-    inputs = bits("l_ip", IP_CODE, 4)
+    inputs = bits("l_ip", setup.ip_code, 4)
     inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
     start_nodes = dict(start or {})
     start_nodes.update({"vctrl": vctrl, f"xfront.{LOOP_CAP_NODE}": vctrl})
@@ -878,7 +896,7 @@ echo bench run complete
 def transistor_deck(setup, band, vctrl, gain_code, edges, stop, start, vectors=LOOP_VECTORS):
     """Every analog block on transistors with the co-simulated logic, started from held operating points."""
     inputs = bits("l_b", band, 5)
-    inputs.update(bits("l_ip", IP_CODE, 4))
+    inputs.update(bits("l_ip", setup.ip_code, 4))
     inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
     args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1}
     files, reference = reference_source(edges, T_REF, first_fall=TRANSISTOR_FIRST_FALL)
@@ -1140,7 +1158,7 @@ def model_values(setup, ring, dtc, bbpd, front, lock_point):
     """
     params = model_params_module()
     r_z, c_l, c_f, _ = params.filter_values(setup.rscale, setup.cscale, 0.0)
-    narrow_up, narrow_down = front["pump"][IP_CODE][:2]
+    narrow_up, narrow_down = front["pump"][setup.ip_code][:2]
     return {"corner": setup.corner, "source": "schematic", "vdd": setup.vdd, "f_ref": F_REF,
             "filter": (r_z, c_l, c_f, front["filter"][1]),
             "band": {ring["band"]: [(float(v), float(f)) for v, f in zip(ring["volts"], ring["curve"])]},
@@ -1236,7 +1254,7 @@ def judge_lock_point(folder, setup, first_edge):
     wide = cycle_levels(data, "v(l_wide)", reference, vdd)
     if np.any(wide):
         raise BenchError("lock-point run: wide mode engaged, so the narrow pump current does not hold")
-    lock_point = measure.predicted_lock_point(errors[1:-1], charges[1:], PUMP_NARROW)
+    lock_point = measure.predicted_lock_point(errors[1:-1], charges[1:], pump_narrow(setup))
     delayed = reference[reference > first_edge]
     if delayed.size == 0 or delayed[0] > first_edge + T_REF / 2:
         raise BenchError("lock-point run: no DTC edge within half a cycle of the first reference edge")
@@ -1313,6 +1331,9 @@ def closed_loop(setup, runs, stop_after, slices=None):
     block_start = len(setup.cpu)
     ring, dtc, bbpd = block_runs(setup, runs)
     block_cpu = sum(list(setup.cpu.values())[block_start:])
+    setup.ip_code = reset_pump_codes(REGISTERS.read_text())[ring["band"]]
+    log(f"pump code {setup.ip_code} ({pump_narrow(setup) * 1e6:.0f} uA narrow), the register table's reset value "
+        f"for band {ring['band']}")
     log(f"preset vctrl {ring['preset']:.4f} V (checked {(ring['checked'] / F_OUT - 1) * 100:+.4f} %), "
         f"Kvco {ring['kvco'] / 1e9:.3f} GHz/V, divider delay {ring['divider_delay'] * 1e12:.1f} ps "
         f"modulo one period, G code {dtc['gain_code']}, bbpd threshold {bbpd['after_early'] * 1e12:.2f} ps after "

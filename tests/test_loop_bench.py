@@ -58,6 +58,7 @@ def test_vector_order_most_significant_first():
 class FakeSetup:
     vdd = 0.7
     corner = "tt"
+    ip_code = 9
 
 
 class FastSetup(FakeSetup):
@@ -243,3 +244,30 @@ def test_read_model_edges_rejects_missing_and_garbled_lines():
         loop_bench.read_model_edges("edge 0 nan 0 0\n", 1)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.read_model_edges("edge 0 1e-12 0\n", 1)
+
+
+def test_reset_pump_codes_reads_every_band():
+    text = """  localparam logic [127:0] IP_TABLE_RESET = {
+    32'hFEDC_BA98,   // bands 31 to 24
+    32'h9999_8877,   // bands 23 to 16
+    32'h7666_5544,   // bands 15 to 8
+    32'h4333_2210    // bands 7 to 0
+  };"""
+    codes = loop_bench.reset_pump_codes(text)
+    assert codes[0] == 0 and codes[1] == 1 and codes[7] == 4 and codes[15] == 7 and codes[20] == 9
+    assert codes[24] == 8 and codes[31] == 15
+    assert len(codes) == 32
+
+
+def test_reset_pump_codes_of_the_register_block():
+    codes = loop_bench.reset_pump_codes(loop_bench.REGISTERS.read_text())
+    assert len(codes) == 32 and all(0 <= code <= 15 for code in codes)
+
+
+def test_reset_pump_codes_rejects_garbled_tables():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reset_pump_codes("localparam logic [15:0] BIAS_WAIT_RESET = 16'd8192;")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reset_pump_codes("IP_TABLE_RESET = {32'h9999_9999, 32'h9999_9999, 32'h9999_9999};")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reset_pump_codes("IP_TABLE_RESET = {32'h9999_999, 32'h9999_9999, 32'h9999_9999, 32'h9999_9999};")
