@@ -63,13 +63,16 @@ The bias block sets the ring's unit current as V/R, so every band runs faster at
 
 ## Tools
 
-You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with the venv module, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`). A missing tool fails the build, the tests and CI. `make plots` installs numpy and matplotlib into a virtual environment of its own under `build/`.
+You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library (ivlng), Icarus Verilog (iverilog and vvp), Yosys with read_slang, Verilator 5 with its CMake package, CMake and g++ for the loop model, Python 3 with the venv module, and `signoff`, the sign-off command of this machine. `signoff` is a tool that the project needs but does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is on the open list in `signoff/pending`. The ASAP7 kit is read from `$PDK_ROOT` (default `/opt/pdk`). A missing tool fails the build, the tests and CI. `make plots` installs numpy and matplotlib into a virtual environment of its own under `build/`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make test` | What CI runs: compiles the logic, runs the measurement and netlist tests, the logic testbenches and the co-simulation check, then `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make test` | What CI runs: compiles the logic and the loop model, runs the model's tests, the measurement and netlist tests, the logic testbenches and the co-simulation check, then `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make model` | The model bench at one corner (`signoff sim signoff/gladyn.toml model --corner tt`): block runs, then the model's rows; `CORNER=ss` picks another corner |
+| `make model-build`, `make model-test` | Build the loop model around the Verilated logic into `build/model`, and run its own tests (ctest) |
+| `make model-params CORNER=tt` | The model bench's block runs alone, written to `tests/cases/model_tt.params` (the logic bench's parameters) |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
@@ -77,7 +80,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
 
-CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the `python3` on the PATH (so it works with an empty HOME), checks that the machine's tools are present, and runs `make test`. `.ci/run build unit rtl-test` runs only those targets. `make test` runs `signoff run -j 9`, because sign-off starts its runs in the order of the rows and the vco and dtc rows come first: nine slots start the loop bench at all three corners at once with them, and the ff settling run sets the length of CI.
+CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the `python3` on the PATH (so it works with an empty HOME), checks that the machine's tools are present, and runs `make test`. `.ci/run build unit rtl-test` runs only those targets. `make test` runs `signoff run -j 12`, because sign-off starts its runs in the order of the rows and the vco, dtc and model rows come first: twelve slots start the loop bench at all three corners at once with them, and the ff settling run sets the length of CI.
 
 ## Blocks
 
