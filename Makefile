@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots model-params clean
+.PHONY: all build model-build model model-test loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots model-params model-hold-sweep clean
 
 all: build
 
@@ -131,6 +131,12 @@ $(CROSSING_DIR)/%.summary:
 		awk 'END { printf "  CPU %.1f core-seconds (user %.1f, system %.1f), wall %.0f s\n", $$1 + $$2, $$1, $$2, $$3 }' $(CROSSING_DIR)/$*.time; \
 		echo "  verdict: $$verdict"; \
 	} > $@
+
+# The model through each loop bench's settling step at several FLD_HOLD values, outside CI
+HOLDS ?= 34,40,48,56,64,72
+model-hold-sweep: model-build
+	@test -d $(RUN)/spec/loop || { echo "model-hold-sweep: $(RUN) holds no loop bench run" >&2; exit 1; }
+	$(PYTHON) scripts/hold_sweep.py $(RUN) --holds $(HOLDS)
 
 # Tuning curves and the tt lock transient from a sign-off run's outputs, outside CI
 RUN ?= build/signoff/gladyn
