@@ -20,6 +20,7 @@ The logic is taken from `rtl/` (`GLADYN_RTL_DIR`), and the build stops when `rtl
 |---|---|
 | `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio`, then the closed-loop figures |
 | `gladyn_model step PARAMS [options]` | `edge K ERROR_S FLD WIDE` for each reference edge after the loop closes |
+| `gladyn_model ip-table PARAMS` | The pump code table's reset value for `rtl/regs.sv`: each band whose window reaches into 2.4 to 4.8 GHz takes the code whose narrow crossover lies nearest 3 MHz, and every other band its nearest such neighbour's code |
 | `gladyn_model logic-bench PARAMS` | `case NAME: pass` or `case NAME: FAIL` with its figures for each case, then `failures = N` |
 
 Every command exits non-zero on any error, and a figure that cannot be computed is an error. `rows` still prints the figures it could compute, names the missing one as `not computed` and gives the reason on stderr. `logic-bench` exits non-zero when a case fails.
@@ -74,15 +75,15 @@ The spur search skips the six lowest bins, which the window's main lobe at zero 
 
 ## Parameter file
 
-One item a line in SI units, with `#` starting a comment. Every key is required, and an unknown key, a repeated key or a field that is not a number stops the model.
+One item a line in SI units, with `#` starting a comment. Every key is required (bands as below), and an unknown key, a repeated key or a field that is not a number stops the model.
 
 | Key | Fields |
 |---|---|
 | `corner`, `source` | names |
 | `vdd`, `f_ref` | volts, hertz |
 | `filter` | R_Z, C_L, C_F, R_WIDE |
-| `band` | band number, then V:F pairs with V ascending (32 lines) |
-| `tail_pole_hz` | bandwidth from vctrl to the tail current, 0 for none |
+| `band` | band number, then V:F pairs with V ascending (32 lines; a file for `step` may hold only its band, and `rows` needs all 32) |
+| `tail_pole_hz` | the single pole from vctrl to the tail current with the transfer's phase lag at 10 MHz, 0 for none |
 | `pump` | code, narrow up, narrow down, wide up, wide down (16 lines) |
 | `pump_fixed_c` | charge left on vctrl at each PFD reset (C) |
 | `dtc` | code and delay from the reference input, two or more lines |
