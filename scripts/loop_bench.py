@@ -1195,33 +1195,77 @@ def read_model_edges(text, count):
     return errors, fld.astype(bool), wide.astype(bool)
 
 
-def model_step(setup, ring, dtc, bbpd, front, lock_point, settle):
-    """The model from the settling run's preset through its 100 ps step, started at its first error."""
-    path = setup.dir / "model_step.params"
-    try:
-        model_params_module().write_params(
-            path, model_values(setup, ring, dtc, bbpd, front, lock_point),
-            f"written by scripts/loop_bench.py at corner {setup.corner} for the model's step run", every_band=False)
-    except Exception as error:
-        raise BenchError(f"model parameters: {error}") from error
+LMS_FIGURES = ("bbpd_offset_ps", "lms_gain_error_pct", "lms_residual_ps")
+
+
+def read_model_figures(text, names):
+    """Figures printed by the model as name = value (model, ...); each name exactly once, as a number."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, rest = line.partition(" = ")
+        if not equals or name not in names:
+            continue
+        if name in figures:
+            raise BenchError(f"model: {name} printed twice")
+        try:
+            figures[name] = float(rest.split()[0])
+        except (ValueError, IndexError):
+            raise BenchError(f"model: unreadable line {line.strip()!r}") from None
+        if not np.isfinite(figures[name]):
+            raise BenchError(f"model: {name} is not finite")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError("model: no figure for " + ", ".join(missing))
+    return figures
+
+
+def run_model(setup, name, arguments):
+    """One run of the model on the bench's own parameter file; its output is kept beside the file."""
     if not MODEL.exists():
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing; build the model first (make model-build)")
-    errors = settle["errors"]
-    command = [str(MODEL), "step", str(path), "--band", str(ring["band"]), "--vctrl", f"{ring['preset']:.6f}",
-               "--gain", str(dtc["gain_code"]), "--n-int", str(N_INT), "--fraction", str(FRACTION),
-               "--fld-hold", str(FLD_HOLD), "--first-error", f"{errors[0]:.6e}", "--step", f"{STEP_PS:.6e}",
-               "--step-cycle", str(STEP_CYCLE), "--cycles", str(errors.size)]
-    log("model step run: " + " ".join(command[1:]))
+    log(f"model {name} run: " + " ".join(arguments))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, capture_output=True, text=True, timeout=MODEL_MINUTES * 60)
+    result = subprocess.run([str(MODEL)] + arguments, capture_output=True, text=True, timeout=MODEL_MINUTES * 60)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (setup.dir / "model_step.log").write_text(result.stdout + result.stderr)
+    (setup.dir / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"model step run exited with {result.returncode}: {result.stderr.strip()}")
-    model_errors, fld, wide = read_model_edges(result.stdout, errors.size)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log(f"model step run done: {cpu:.1f} s CPU")
-    return model_errors, fld, wide
+        raise BenchError(f"model {name} run exited with {result.returncode}: {result.stderr.strip()}")
+    log(f"model {name} run done: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s CPU")
+    return result.stdout
+
+
+def write_model_params(setup, name, values):
+    path = setup.dir / f"model_{name}.params"
+    try:
+        model_params_module().write_params(
+            path, values, f"written by scripts/loop_bench.py at corner {setup.corner} for the model's {name} run",
+            every_band=False)
+    except Exception as error:
+        raise BenchError(f"model parameters: {error}") from error
+    return path
+
+
+def model_lms(setup, ring, dtc, bbpd, front, lock_point):
+    """The model's LMS at 4.8 GHz with its lock point placed at the settling run's, so the bang-bang flop
+    sees the loop's own offset (R3-9)."""
+    path = write_model_params(setup, "lms", model_values(setup, ring, dtc, bbpd, front, lock_point))
+    text = run_model(setup, "lms", ["lms", str(path), "--band", str(ring["band"])])
+    for line in text.splitlines():
+        if line.startswith("lms: "):
+            log(f"model {line}")
+    return read_model_figures(text, LMS_FIGURES)
+
+
+def model_step(setup, ring, dtc, bbpd, front, lock_point, settle):
+    """The model from the settling run's preset through its 100 ps step, started at its first error."""
+    path = write_model_params(setup, "step", model_values(setup, ring, dtc, bbpd, front, lock_point))
+    errors = settle["errors"]
+    text = run_model(setup, "step", [
+        "step", str(path), "--band", str(ring["band"]), "--vctrl", f"{ring['preset']:.6f}",
+        "--gain", str(dtc["gain_code"]), "--n-int", str(N_INT), "--fraction", str(FRACTION),
+        "--fld-hold", str(FLD_HOLD), "--first-error", f"{errors[0]:.6e}", "--step", f"{STEP_PS:.6e}",
+        "--step-cycle", str(STEP_CYCLE), "--cycles", str(errors.size)])
+    return read_model_edges(text, errors.size)
 
 
 def main():
@@ -1431,6 +1475,16 @@ def closed_loop(setup, runs, stop_after, slices=None):
           f"{abs(model_errors[worst] - settle['errors'][worst]) * 1e12:.2f} ps at cycle {worst} over cycles "
           f"{STEP_CYCLE} to {settle['errors'].size - 1}, as a share of the {STEP_PS * 1e12:.0f} ps step; model with "
           f"the settling run's ring fit and schematic block runs)")
+
+    # LMS with the loop's own bang-bang offset
+    lms = model_lms(setup, ring, dtc, bbpd, front, settle["lock_point"])
+    where = (f"model at N = 19.2 in band {ring['band']} with its lock point at the settling run's "
+             f"{settle['lock_point'] * 1e12:.2f} ps, G preset 10 % high, schematic block runs")
+    print(f"model_bbpd_offset_ps = {lms['bbpd_offset_ps']:.2f} ({where}; lock point less the mean of the flop's "
+          f"two thresholds)")
+    print(f"lms_gain_error_pct = {lms['lms_gain_error_pct']:.2f} ({where}; G after LMS against its ideal)")
+    print(f"lms_residual_ps = {lms['lms_residual_ps']:.2f} ({where}; largest error about the lock point over "
+          f"1,000 cycles)")
     return 0
 
 

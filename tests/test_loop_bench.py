@@ -271,3 +271,22 @@ def test_reset_pump_codes_rejects_garbled_tables():
         loop_bench.reset_pump_codes("IP_TABLE_RESET = {32'h9999_9999, 32'h9999_9999, 32'h9999_9999};")
     with pytest.raises(loop_bench.BenchError):
         loop_bench.reset_pump_codes("IP_TABLE_RESET = {32'h9999_999, 32'h9999_9999, 32'h9999_9999, 32'h9999_9999};")
+
+
+def test_read_model_figures_known_answer():
+    text = ("lms: N 19.2 band 20\nbbpd_offset_ps = 3.98 (model, tt)\nlms_gain_error_pct = -6.173 (model, tt)\n"
+            "lms_residual_ps = 5.912 (model, tt)\n")
+    figures = loop_bench.read_model_figures(text, loop_bench.LMS_FIGURES)
+    assert figures == {"bbpd_offset_ps": 3.98, "lms_gain_error_pct": -6.173, "lms_residual_ps": 5.912}
+
+
+def test_read_model_figures_rejects_missing_repeated_and_garbled():
+    good = "bbpd_offset_ps = 1 (m)\nlms_gain_error_pct = 2 (m)\nlms_residual_ps = 3 (m)\n"
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_figures(good.replace("lms_residual_ps = 3 (m)\n", ""), loop_bench.LMS_FIGURES)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_figures(good + "lms_residual_ps = 4 (m)\n", loop_bench.LMS_FIGURES)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_figures(good.replace("= 2 (m)", "= 2x (m)"), loop_bench.LMS_FIGURES)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_model_figures(good.replace("= 2 (m)", "= nan (m)"), loop_bench.LMS_FIGURES)

@@ -198,13 +198,17 @@ struct LmsRun {
   std::string where;
 };
 
-LmsRun lms_run(const Params& params, const Progress& progress) {
+LmsRun lms_run(const Params& params, const Progress& progress, std::optional<int> band = std::nullopt) {
   Channel channel = channel_at(19.2 * params.f_ref, params.f_ref);
   LmsRun run;
   run.ideal = ideal_gain(params, 1.0 / channel.hertz(params.f_ref));
   LoopSession session(params);
   StartSettings settings;
   settings.channel = channel;
+  if (band) {
+    settings.band_search = false;
+    settings.band = *band;
+  }
   settings.gain = static_cast<int>(std::lround(run.ideal * (1.0 + kGainPresetError)));
   start_locked(session, settings, kLmsSettleCycles);
   long first = session.edge();
@@ -213,7 +217,7 @@ LmsRun lms_run(const Params& params, const Progress& progress) {
   run.gain = session.gain();
   run.lock_point = residual.mean;
   run.residual = residual.largest;
-  run.where = format("N 19.2 band %.0f, G preset %.0f", session.found_band(), *settings.gain);
+  run.where = format("N 19.2 band %.0f, G preset %.0f", band ? *band : session.found_band(), *settings.gain);
   progress("lms: " + run.where + format(", G %.0f against ideal %.1f", run.gain, run.ideal) +
            format(", lock point %.3f ps", run.lock_point * 1e12));
   return run;
@@ -236,6 +240,18 @@ void start_locked(LoopSession& session, const StartSettings& settings, long sett
   if (session.sequencer_state() != state::kLocked)
     throw std::runtime_error("the sequencer left LOCKED while settling at " +
                              settings.channel.name(session.params().f_ref));
+}
+
+std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band) {
+  LmsRun run = lms_run(params, progress, band);
+  double threshold = 0.5 * (params.bbpd_threshold_s[0] + params.bbpd_threshold_s[1]);
+  return {{"bbpd_offset_ps", (run.lock_point - threshold) * 1e12,
+           run.where + format(", mean error %.3f ps less the threshold %.3f ps", run.lock_point * 1e12,
+                              threshold * 1e12)},
+          {"lms_gain_error_pct", (run.gain - run.ideal) / run.ideal * 100.0,
+           run.where + format(", G %.0f against ideal %.1f", run.gain, run.ideal)},
+          {"lms_residual_ps", run.residual * 1e12,
+           run.where + ", largest error about the lock point over the last 1000 cycles"}};
 }
 
 std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Progress& progress) {

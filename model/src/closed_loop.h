@@ -2,6 +2,7 @@
 #pragma once
 
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,5 +28,6 @@ struct ClosedLoopFigure {
 };
 
 std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Progress& progress);
+std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band);
 
 }  // namespace gladyn

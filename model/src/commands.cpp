@@ -145,6 +145,35 @@ int rows_command(const Arguments& arguments) {
   return failed == 0 ? 0 : 1;
 }
 
+// Give the bands that a one-band file leaves out that band's table
+// The logic drives its reset band until BAND is written, while the filter is held, and the loop
+// closes only on the band asked for.
+void fill_absent_bands(Params& params, int band) {
+  for (int other = 0; other < kBands; ++other)
+    if (!params.has_band(other))
+      params.bands[static_cast<std::size_t>(other)] = params.bands[static_cast<std::size_t>(band)];
+}
+
+// LMS at N = 19.2 from a G preset 10 % high, in the band given
+int lms_command(const Arguments& arguments) {
+  Params params = read_params(params_path(arguments));
+  OptionList options(arguments, 2, {"band"});
+  long band = options.integer("band", -1);
+  if (band < 0 || band >= kBands || !params.has_band(static_cast<int>(band)))
+    throw CommandError("lms: --band must name a band of the parameter file");
+  fill_absent_bands(params, static_cast<int>(band));
+  auto progress = [](const std::string& line) {
+    std::printf("%s\n", line.c_str());
+    std::fflush(stdout);
+  };
+  for (const Figure& figure : lms_figures(params, progress, static_cast<int>(band))) {
+    if (!std::isfinite(figure.value))
+      throw CommandError("lms: " + figure.name + " is not a finite number");
+    print_figure(params, figure);
+  }
+  return 0;
+}
+
 // Run from a held preset through a reference phase step
 int step_command(const Arguments& arguments) {
   Params params = read_params(params_path(arguments));
@@ -166,12 +195,7 @@ int step_command(const Arguments& arguments) {
       gain > 0xFFFF || fld_hold < 0 || fld_hold > 127 || step_cycle < 1 || cycles < 1)
     throw CommandError("step: an option lies outside its range");
 
-  // Give the bands that a step file leaves out its own band's table
-  // The logic drives its reset band until BAND is written, while the filter is held, and the loop
-  // closes only on the band asked for.
-  for (int other = 0; other < kBands; ++other)
-    if (!params.has_band(other))
-      params.bands[static_cast<std::size_t>(other)] = params.bands[static_cast<std::size_t>(band)];
+  fill_absent_bands(params, static_cast<int>(band));
 
   VerilatedControl logic;
   LoopRunner runner(params, logic, {vctrl, vctrl, vctrl});

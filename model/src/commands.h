@@ -33,6 +33,7 @@ std::array<int, kBands> read_ip_table(const Params& params, Logic& logic);
 
 int rows_command(const Arguments& arguments);
 int step_command(const Arguments& arguments);
+int lms_command(const Arguments& arguments);
 int ip_table_command(const Arguments& arguments);
 int logic_bench_command(const Arguments& arguments);
 

@@ -14,6 +14,7 @@ const std::map<std::string, Command>& commands() {
   static const std::map<std::string, Command> table = {
       {"rows", gladyn::rows_command},
       {"step", gladyn::step_command},
+      {"lms", gladyn::lms_command},
       {"ip-table", gladyn::ip_table_command},
       {"logic-bench", gladyn::logic_bench_command},
   };

@@ -20,6 +20,7 @@ The logic is taken from `rtl/` (`GLADYN_RTL_DIR`), and the build stops when `rtl
 |---|---|
 | `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio`, then the closed-loop figures |
 | `gladyn_model step PARAMS [options]` | `edge K ERROR_S FLD WIDE` for each reference edge after the loop closes |
+| `gladyn_model lms PARAMS --band B` | The LMS case of `rows` (N = 19.2, G preset 10 % high) in the forced band B, for a file that holds only that band: `bbpd_offset_ps`, `lms_gain_error_pct` and `lms_residual_ps` |
 | `gladyn_model ip-table PARAMS` | The pump code table's reset value for `rtl/regs.sv`: each band whose window reaches into 2.4 to 4.8 GHz takes the code whose narrow crossover lies nearest 3 MHz, and every other band its nearest such neighbour's code |
 | `gladyn_model logic-bench PARAMS` | `case NAME: pass` or `case NAME: FAIL` with its figures for each case, then `failures = N` |
 
