@@ -1140,7 +1140,8 @@ def model_front_runs(setup):
             "preset": lambda: params.run_preset(setup),
             "pfd": lambda: params.run_pfd(setup),
             "dapd_early": lambda: params.run_dapd_side(setup, "early"),
-            "dapd_late": lambda: params.run_dapd_side(setup, "late")}
+            "dapd_late": lambda: params.run_dapd_side(setup, "late"),
+            "bbpd_trim": lambda: params.run_bbpd_trim(setup)}
     results = {}
     for name, run in runs.items():
         try:
@@ -1169,6 +1170,7 @@ def model_values(setup, ring, dtc, bbpd, front, lock_point):
             "tau_ad_s": params.smaller_magnitude(front["dapd_early"], front["dapd_late"]),
             "pfd_reset_s": front["pfd"],
             "bbpd_threshold_s": (bbpd["after_early"], bbpd["after_late"]),
+            "bbpd_trim_s": (front["bbpd_trim"], TRIM_CODE),
             "preset_v": front["preset"],
             "divider_delay_s": ring["divider_delay"]}
 

@@ -45,6 +45,7 @@ def block_runs(setup):
         jobs["pump_charge"] = pool.submit(params.run_fixed_charge, setup)
         jobs["pfd"] = pool.submit(params.run_pfd, setup)
         jobs["bbpd"] = pool.submit(params.run_bbpd, setup)
+        jobs["bbpd_trim"] = pool.submit(params.run_bbpd_trim, setup)
         jobs["tail_pole"] = pool.submit(params.run_tail_pole, setup, TAIL_BAND)
         jobs["filter"] = pool.submit(params.run_filter, setup)
         jobs["preset"] = pool.submit(params.run_preset, setup)
@@ -94,6 +95,7 @@ def parameter_values(setup, results):
             "tau_ad_s": params.smaller_magnitude(early, late),
             "pfd_reset_s": results["pfd"],
             "bbpd_threshold_s": results["bbpd"],
+            "bbpd_trim_s": (results["bbpd_trim"], params.loop_bench.TRIM_CODE),
             "preset_v": results["preset"],
             "divider_delay_s": results["divider"]}, narrow
 
@@ -126,6 +128,8 @@ def report(values, results, narrow):
     after_early, after_late = values["bbpd_threshold_s"]
     log(f"bbpd threshold (schematic, bbpd_threshold run): {after_early * 1e12:.2f} ps after early, "
         f"{after_late * 1e12:.2f} ps after late")
+    log(f"bbpd trim (schematic, bbpd_trim runs): {values['bbpd_trim_s'][0] * 1e12:.3f} ps a code about code "
+        f"{values['bbpd_trim_s'][1]}")
     log("preset levels (schematic, preset run): " + " ".join(f"{level:.4f}" for level in values["preset_v"]) + " V")
     log(f"divider delay (schematic, divider run, band {band}): {values['divider_delay_s'] * 1e12:.2f} ps")
 

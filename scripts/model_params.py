@@ -58,9 +58,9 @@ DTC_STEP = 2e-12
 DTC_MINUTES = 40
 
 KEYS = ("corner", "source", "vdd", "f_ref", "filter", "band", "tail_pole_hz", "pump", "pump_fixed_c",
-        "dtc", "tau_ad_s", "pfd_reset_s", "bbpd_threshold_s", "preset_v", "divider_delay_s")
+        "dtc", "tau_ad_s", "pfd_reset_s", "bbpd_threshold_s", "bbpd_trim_s", "preset_v", "divider_delay_s")
 SCALARS = ("vdd", "f_ref", "tail_pole_hz", "pump_fixed_c", "tau_ad_s", "pfd_reset_s", "divider_delay_s")
-VECTORS = {"filter": 4, "bbpd_threshold_s": 2, "preset_v": 3}
+VECTORS = {"filter": 4, "bbpd_threshold_s": 2, "bbpd_trim_s": 2, "preset_v": 3}
 
 
 class ParamsError(Exception):
@@ -113,6 +113,7 @@ def write_params(path, values, origin, every_band=True):
     for key in ("tau_ad_s", "pfd_reset_s"):
         lines.append(f"{key} {format_number(values[key])}")
     lines.append("bbpd_threshold_s " + " ".join(format_number(item) for item in values["bbpd_threshold_s"]))
+    lines.append("bbpd_trim_s " + " ".join(format_number(item) for item in values["bbpd_trim_s"]))
     lines.append("preset_v " + " ".join(format_number(item) for item in values["preset_v"]))
     lines.append(f"divider_delay_s {format_number(values['divider_delay_s'])}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")

@@ -31,6 +31,7 @@ def sample_values():
             "tau_ad_s": 4.06e-11,
             "pfd_reset_s": 5.5e-11,
             "bbpd_threshold_s": (-6e-14, -2.43e-12),
+            "bbpd_trim_s": (1.1e-12, 4),
             "preset_v": (0.2, 0.325, 0.45),
             "divider_delay_s": 4.45e-11}
 

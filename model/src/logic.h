@@ -26,6 +26,7 @@ struct LogicOutputs {
   bool preset = false;
   int preset_sel = 0;
   bool locked = false;
+  int trim = 0;
   std::uint16_t reg_rdata = 0;
 };
 

@@ -320,8 +320,9 @@ void LoopRunner::on_pfd_pair() {
     return;
   }
 
-  // Bang-bang flop with its hysteresis
-  double threshold = last_early_ ? params_.bbpd_threshold_s[0] : params_.bbpd_threshold_s[1];
+  // Bang-bang flop with its hysteresis and trim
+  double threshold = (last_early_ ? params_.bbpd_threshold_s[0] : params_.bbpd_threshold_s[1]) +
+                     (outputs_.trim - params_.bbpd_trim_code) * params_.bbpd_trim_step_s;
   last_early_ = error < threshold;
   inputs_.early = last_early_;
   evaluate();

@@ -139,6 +139,7 @@ private:
         {"tau_ad_s", [](Reader& r, const Line& l) { r.params_.tau_ad_s = positive(l); }},
         {"pfd_reset_s", [](Reader& r, const Line& l) { r.params_.pfd_reset_s = positive(l); }},
         {"bbpd_threshold_s", &Reader::bbpd},
+        {"bbpd_trim_s", &Reader::bbpd_trim},
         {"preset_v", &Reader::preset},
         {"divider_delay_s", [](Reader& r, const Line& l) { r.params_.divider_delay_s = non_negative(l); }},
     };
@@ -198,6 +199,12 @@ private:
   void bbpd(const Line& line) {
     line.expect_fields(2);
     params_.bbpd_threshold_s = {line.number_at(0), line.number_at(1)};
+  }
+
+  void bbpd_trim(const Line& line) {
+    line.expect_fields(2);
+    params_.bbpd_trim_step_s = line.number_at(0);
+    params_.bbpd_trim_code = line.code_at(1, kTrimCodes);
   }
 
   void preset(const Line& line) {

@@ -11,6 +11,7 @@ namespace gladyn {
 
 constexpr int kBands = 32;
 constexpr int kPumpCodes = 16;
+constexpr int kTrimCodes = 16;
 
 struct ParamsError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -42,6 +43,8 @@ struct Params {
   double tau_ad_s = 0.0;
   double pfd_reset_s = 0.0;
   std::array<double, 2> bbpd_threshold_s{};
+  double bbpd_trim_step_s = 0.0;
+  int bbpd_trim_code = 0;
   std::array<double, 3> preset_v{};
   double divider_delay_s = 0.0;
 

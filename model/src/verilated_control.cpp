@@ -49,6 +49,7 @@ LogicOutputs VerilatedControl::eval(const LogicInputs& inputs) {
   outputs.preset = top_->preset;
   outputs.preset_sel = top_->preset_sel;
   outputs.locked = top_->locked;
+  outputs.trim = top_->trim;
   outputs.reg_rdata = top_->reg_rdata;
   return outputs;
 }

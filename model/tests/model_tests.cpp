@@ -311,9 +311,16 @@ struct DetectorRun {
   StubLogic logic = preset_stub();
   LoopRunner runner;
 
-  explicit DetectorRun(double first_error)
-      : runner(params, logic, {params.preset_v[1], params.preset_v[1], params.preset_v[1]}) {
+  explicit DetectorRun(double first_error, int trim_offset = 0)
+      : logic(trimmed_stub(params.bbpd_trim_code + trim_offset)),
+        runner(params, logic, {params.preset_v[1], params.preset_v[1], params.preset_v[1]}) {
     runner.place_divider_edge(runner.next_delayed_reference_time() + first_error);
+  }
+
+  static StubLogic trimmed_stub(int trim) {
+    StubLogic stub = preset_stub();
+    stub.fixed.trim = trim;
+    return stub;
   }
 };
 
@@ -367,6 +374,29 @@ void test_bbpd() {
           "cycle " + std::to_string(k) + ": error " + std::to_string(error * 1e12) + " ps, early " +
               std::to_string(run.runner.inputs().early));
   }
+}
+
+void run_bbpd_sequence(const std::vector<double>& errors, const std::vector<bool>& expected, int trim_offset) {
+  DetectorRun run(errors[0], trim_offset);
+  if (errors.size() > 1)
+    run.runner.set_reference_offset(errors[0] - errors[1], 1);
+  for (std::size_t k = 0; k < errors.size(); ++k) {
+    run.runner.run_cycles(1);
+    if (k + 2 < errors.size())
+      run.runner.set_reference_offset(errors[0] - errors[k + 2], static_cast<long>(k) + 2);
+    run.runner.run_until(run.runner.next_reference_time() - 1e-9);
+    double error = run.runner.records()[k].error;
+    check(std::abs(error - errors[k]) < 1e-16 && run.runner.inputs().early == expected[k],
+          "trim " + std::to_string(trim_offset) + " codes from the measured one, cycle " + std::to_string(k) +
+              ": error " + std::to_string(error * 1e12) + " ps, early " + std::to_string(run.runner.inputs().early));
+  }
+}
+
+void test_bbpd_trim() {
+  // Three codes up raise both thresholds by 3 ps (to +0.6 after late, +3 after early)
+  run_bbpd_sequence({0.5e-12, 2e-12, 3.5e-12}, {true, true, false}, 3);
+  // Two codes down lower them to -4.4 and -2 ps, so -3 ps reads late
+  run_bbpd_sequence({-3e-12, -5e-12}, {false, true}, -2);
 }
 
 void test_dtc_code() {
@@ -575,6 +605,7 @@ int main() {
       {"dapd", test_dapd},
       {"detectors_idle_while_held", test_detectors_idle_while_held},
       {"bbpd", test_bbpd},
+      {"bbpd trim", test_bbpd_trim},
       {"dtc_code", test_dtc_code},
       {"preset", test_preset},
       {"loop_gain", test_loop_gain},
