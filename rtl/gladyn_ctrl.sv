@@ -20,12 +20,16 @@ module gladyn_ctrl (
   output logic [4:0] band,
   output logic       preset,
   output logic [1:0] preset_sel,
-  output wire        locked
+  output wire        locked,
+  output wire  [3:0] trim
 );
 
   localparam int N_INT_RESET    = 19;
   localparam int FRACTION_RESET = 13107;
   localparam int GAIN_RESET     = 19232;
+  localparam int TRIM_RESET     = 4;
+  localparam logic [2:0] STATE_LMS    = 3'd4;
+  localparam logic [2:0] STATE_LOCKED = 3'd5;
 
   logic [1:0]  ref_reset_sync;
   logic [1:0]  div_reset_sync;
@@ -48,6 +52,10 @@ module gladyn_ctrl (
   wire  [15:0] gain_preset;
   wire         gain_write;
   wire  [15:0] bias_wait;
+  wire         trim_en;
+  wire  [3:0]  trim_preset;
+  wire         trim_write;
+  wire         trim_enable;
 
   wire  [2:0]  state;
   wire         search_start;
@@ -109,7 +117,8 @@ module gladyn_ctrl (
   regs #(
     .N_INT_RESET    (N_INT_RESET),
     .FRACTION_RESET (FRACTION_RESET),
-    .GAIN_RESET     (GAIN_RESET)
+    .GAIN_RESET     (GAIN_RESET),
+    .TRIM_RESET     (TRIM_RESET)
   ) regs (
     .clk_ref       (clk_ref),
     .rst_n         (ref_rst_n),
@@ -123,6 +132,7 @@ module gladyn_ctrl (
     .lms_en        (lms_en),
     .force_band    (force_band),
     .preset_mode   (preset_mode),
+    .trim_en       (trim_en),
     .fld_hold      (fld_hold_cycles),
     .n_int         (n_int),
     .fraction      (fraction),
@@ -131,6 +141,8 @@ module gladyn_ctrl (
     .gain_preset   (gain_preset),
     .gain_write    (gain_write),
     .bias_wait     (bias_wait),
+    .trim_preset   (trim_preset),
+    .trim_write    (trim_write),
     .band          (band),
     .ip            (ip),
     .found_band    (found_band),
@@ -144,7 +156,8 @@ module gladyn_ctrl (
     .monitor_fail  (monitor_fail),
     .state         (state),
     .monitor_count (monitor_count),
-    .monitor_fld   (monitor_fld)
+    .monitor_fld   (monitor_fld),
+    .trim          (trim)
   );
 
   // Form the target count of a 256-cycle window, 32 N
@@ -283,6 +296,22 @@ module gladyn_ctrl (
     .fld_count    (monitor_fld),
     .fail         (monitor_fail),
     .fail_event   (monitor_fail_event)
+  );
+
+  // Trim the bang-bang flop in lock, outside the channel blanking
+  assign trim_enable = trim_en && locked && !blanking &&
+                       (state == STATE_LMS || state == STATE_LOCKED);
+
+  bbpd_trim #(
+    .TRIM_RESET (TRIM_RESET)
+  ) bbpd_trim (
+    .clk_ref     (clk_ref),
+    .rst_n       (ref_rst_n),
+    .early       (early),
+    .enable      (trim_enable),
+    .trim_preset (trim_preset),
+    .trim_write  (trim_write),
+    .trim        (trim)
   );
 
   // Choose the band: the search's trial, the forced band or the band found

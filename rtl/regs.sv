@@ -4,7 +4,8 @@
 module regs #(
   parameter int N_INT_RESET    = 19,
   parameter int FRACTION_RESET = 13107,
-  parameter int GAIN_RESET     = 19232
+  parameter int GAIN_RESET     = 19232,
+  parameter int TRIM_RESET     = 4
 ) (
   input  wire         clk_ref,
   input  wire         rst_n,
@@ -19,6 +20,7 @@ module regs #(
   output logic        lms_en,
   output logic        force_band,
   output logic        preset_mode,
+  output logic        trim_en,
   output logic [6:0]  fld_hold,
   output logic [4:0]  n_int,
   output logic [15:0] fraction,
@@ -27,6 +29,8 @@ module regs #(
   output logic [15:0] gain_preset,
   output logic        gain_write,
   output logic [15:0] bias_wait,
+  output logic [3:0]  trim_preset,
+  output logic        trim_write,
   input  wire  [4:0]  band,
   output logic [3:0]  ip,
 
@@ -41,7 +45,8 @@ module regs #(
   input  wire         monitor_fail,
   input  wire  [2:0]  state,
   input  wire  [12:0] monitor_count,
-  input  wire  [10:0] monitor_fld
+  input  wire  [10:0] monitor_fld,
+  input  wire  [3:0]  trim
 );
 
   // Addresses
@@ -56,6 +61,7 @@ module regs #(
   localparam logic [7:0] MONITOR_COUNT   = 8'h08;
   localparam logic [7:0] MONITOR_FLD     = 8'h09;
   localparam logic [7:0] BIAS_WAIT       = 8'h0A;
+  localparam logic [7:0] BBPD_TRIM       = 8'h0B;
   localparam logic [4:0] IP_TABLE        = 5'b00010;
 
   // Pump current code of each band after reset, one hex digit a band
@@ -87,6 +93,7 @@ module regs #(
       lms_en        <= 1'b1;
       force_band    <= 1'b0;
       preset_mode   <= 1'b0;
+      trim_en       <= 1'b1;
       fld_hold      <= FLD_HOLD_RESET;
       n_int_shadow  <= N_INT_RESET[4:0];
       n_int         <= N_INT_RESET[4:0];
@@ -96,11 +103,14 @@ module regs #(
       gain_preset   <= GAIN_RESET[15:0];
       gain_write    <= 1'b0;
       bias_wait     <= BIAS_WAIT_RESET;
+      trim_preset   <= 4'(TRIM_RESET);
+      trim_write    <= 1'b0;
       ip_table      <= IP_TABLE_RESET;
     end else begin
       start         <= 1'b0;
       channel_write <= 1'b0;
       gain_write    <= 1'b0;
+      trim_write    <= 1'b0;
       if (write) begin
         case (addr)
           CTRL: begin
@@ -110,6 +120,7 @@ module regs #(
             lms_en      <= wdata[3];
             force_band  <= wdata[4];
             preset_mode <= wdata[5];
+            trim_en     <= wdata[6];
             fld_hold    <= wdata[14:8];
           end
           CHANNEL_INT:
@@ -127,6 +138,10 @@ module regs #(
           end
           BIAS_WAIT:
             bias_wait <= wdata;
+          BBPD_TRIM: begin
+            trim_preset <= wdata[3:0];
+            trim_write  <= 1'b1;
+          end
           default:
             if (ip_address)
               ip_table[16 * addr[2:0] +: 16] <= wdata;
@@ -154,7 +169,7 @@ module regs #(
 
   always_comb begin
     case (addr)
-      CTRL:            rdata = {1'b0, fld_hold, 2'b00, preset_mode, force_band, lms_en, dapd_en, 1'b0, enable};
+      CTRL:            rdata = {1'b0, fld_hold, 1'b0, trim_en, preset_mode, force_band, lms_en, dapd_en, 1'b0, enable};
       CHANNEL_INT:     rdata = {11'd0, n_int_shadow};
       CHANNEL_FRAC:    rdata = fraction;
       BAND:            rdata = {3'd0, found_band, 3'd0, forced_band};
@@ -165,6 +180,7 @@ module regs #(
       MONITOR_COUNT:   rdata = {3'd0, monitor_count};
       MONITOR_FLD:     rdata = {5'd0, monitor_fld};
       BIAS_WAIT:       rdata = bias_wait;
+      BBPD_TRIM:       rdata = {12'd0, trim};
       default:         rdata = ip_address ? ip_word : 16'd0;
     endcase
   end

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
 CTRL_SOURCES = ["accumulator.sv", "dtc_code.sv", "fld_hold.sv", "regs.sv", "sequencer.sv", "band_search.sv",
-                "dtc_lms.sv", "lock_detect.sv", "monitor.sv", "gladyn_ctrl.sv"]
+                "dtc_lms.sv", "lock_detect.sv", "monitor.sv", "bbpd_trim.sv", "gladyn_ctrl.sv"]
 RESET_BENCH = ROOT / "tests" / "rtl" / "tb_gladyn_reset.sv"
 COUNT = re.compile(r"^\s*(failures|reset_unknowns)\s*=\s*")
 

@@ -14,6 +14,7 @@ constexpr int kStatus = 0x07;
 constexpr int kMonitorCount = 0x08;
 constexpr int kMonitorFld = 0x09;
 constexpr int kBiasWait = 0x0A;
+constexpr int kBbpdTrim = 0x0B;
 constexpr int kIpTable = 0x10;
 
 constexpr int kCtrlEnable = 1 << 0;
@@ -22,6 +23,7 @@ constexpr int kCtrlDapdEnable = 1 << 2;
 constexpr int kCtrlLmsEnable = 1 << 3;
 constexpr int kCtrlForceBand = 1 << 4;
 constexpr int kCtrlPreset = 1 << 5;
+constexpr int kCtrlTrimEnable = 1 << 6;
 constexpr int kCtrlFldHoldShift = 8;
 
 }  // namespace gladyn::registers

@@ -8,7 +8,7 @@ BUILD=${BUILD:-$ROOT/build/rtl_tests}
 RTL=("$ROOT/rtl/accumulator.sv" "$ROOT/rtl/dtc_code.sv" "$ROOT/rtl/fld_hold.sv" "$ROOT/rtl/loop_logic.sv")
 CTRL=("$ROOT/rtl/accumulator.sv" "$ROOT/rtl/dtc_code.sv" "$ROOT/rtl/fld_hold.sv" "$ROOT/rtl/regs.sv"
       "$ROOT/rtl/sequencer.sv" "$ROOT/rtl/band_search.sv" "$ROOT/rtl/dtc_lms.sv" "$ROOT/rtl/lock_detect.sv"
-      "$ROOT/rtl/monitor.sv" "$ROOT/rtl/gladyn_ctrl.sv")
+      "$ROOT/rtl/monitor.sv" "$ROOT/rtl/bbpd_trim.sv" "$ROOT/rtl/gladyn_ctrl.sv")
 WANTED=("$@")
 
 mkdir -p "$BUILD"
@@ -89,6 +89,9 @@ run_bench lock_detect tb_lock_detect "$ROOT/rtl/lock_detect.sv" "$ROOT/tests/rtl
 run_bench dtc_lms tb_dtc_lms "$ROOT/rtl/dtc_lms.sv" "$ROOT/tests/rtl/tb_dtc_lms.sv"
 run_bench band_search tb_band_search "$ROOT/rtl/band_search.sv" "$ROOT/tests/rtl/tb_band_search.sv"
 run_bench monitor tb_monitor "$ROOT/rtl/monitor.sv" "$ROOT/tests/rtl/tb_monitor.sv"
+
+# Run the trim alone and in the logic top
+run_bench bbpd_trim tb_bbpd_trim "${CTRL[@]}" "$ROOT/tests/rtl/tb_bbpd_trim.sv"
 
 # Run the logic top around a behavioural loop
 run_bench gladyn_ctrl tb_gladyn_ctrl "${CTRL[@]}" "$ROOT/tests/rtl/tb_gladyn_ctrl.sv"

@@ -32,6 +32,7 @@ module tb_gladyn_ctrl;
   wire         preset;
   wire  [1:0]  preset_sel;
   wire         locked;
+  wire  [3:0]  trim;
 
   // Behavioural loop state
   real  ratio = 19.2;
@@ -65,7 +66,8 @@ module tb_gladyn_ctrl;
     .band       (band),
     .preset     (preset),
     .preset_sel (preset_sel),
-    .locked     (locked)
+    .locked     (locked),
+    .trim       (trim)
   );
 
   always #(REF_PERIOD / 2.0) clk_ref = !clk_ref;

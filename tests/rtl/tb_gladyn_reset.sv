@@ -25,6 +25,7 @@ module tb_gladyn_reset;
   wire         preset;
   wire  [1:0]  preset_sel;
   wire         locked;
+  wire  [3:0]  trim;
 
   int unknowns = 0;
 
@@ -47,7 +48,8 @@ module tb_gladyn_reset;
     .band       (band),
     .preset     (preset),
     .preset_sel (preset_sel),
-    .locked     (locked)
+    .locked     (locked),
+    .trim       (trim)
   );
 
   // Run the reference, a divider 300 ps behind it and the prescaler
@@ -107,6 +109,9 @@ module tb_gladyn_reset;
     check_output("preset", 32'(preset), 1);
     check_output("preset_sel", 32'(preset_sel), 2);
     check_output("locked", 32'(locked), 1);
+    check_output("trim", 32'(trim), 4);
+    if (trim !== 4'd4)
+      $display("FAIL trim is %b after reset, expected 0100", trim);
 
     // Read every address
     register_unknowns = 0;
@@ -119,6 +124,16 @@ module tb_gladyn_reset;
       register_unknowns += unknown_bits(32'(reg_rdata), 16);
     end
     unknowns += register_unknowns;
+
+    // Check the trim register and its enable
+    reg_addr = 8'h00;
+    #10;
+    if (reg_rdata[6] !== 1'b1)
+      $display("FAIL CTRL.trim_en reads %b after reset, expected 1", reg_rdata[6]);
+    reg_addr = 8'h0b;
+    #10;
+    if (reg_rdata !== 16'h0004)
+      $display("FAIL BBPD_TRIM reads %h after reset, expected 0004", reg_rdata);
     reg_addr = 8'h00;
 
     if (unknowns == 0)

@@ -18,6 +18,7 @@ module tb_regs;
   wire         lms_en;
   wire         force_band;
   wire         preset_mode;
+  wire         trim_en;
   wire  [6:0]  fld_hold;
   wire  [4:0]  n_int;
   wire  [15:0] fraction;
@@ -26,6 +27,8 @@ module tb_regs;
   wire  [15:0] gain_preset;
   wire         gain_write;
   wire  [15:0] bias_wait;
+  wire  [3:0]  trim_preset;
+  wire         trim_write;
   logic [4:0]  band = 5'd0;
   wire  [3:0]  ip;
 
@@ -41,11 +44,13 @@ module tb_regs;
   logic [2:0]  state = 3'd5;
   logic [12:0] monitor_count = 13'd2458;
   logic [10:0] monitor_fld = 11'd1024;
+  logic [3:0]  trim = 4'd4;
 
   int failures = 0;
   int start_pulses = 0;
   int channel_pulses = 0;
   int gain_pulses = 0;
+  int trim_pulses = 0;
 
   regs dut (
     .clk_ref       (clk_ref),
@@ -60,6 +65,7 @@ module tb_regs;
     .lms_en        (lms_en),
     .force_band    (force_band),
     .preset_mode   (preset_mode),
+    .trim_en       (trim_en),
     .fld_hold      (fld_hold),
     .n_int         (n_int),
     .fraction      (fraction),
@@ -68,6 +74,8 @@ module tb_regs;
     .gain_preset   (gain_preset),
     .gain_write    (gain_write),
     .bias_wait     (bias_wait),
+    .trim_preset   (trim_preset),
+    .trim_write    (trim_write),
     .band          (band),
     .ip            (ip),
     .found_band    (found_band),
@@ -81,7 +89,8 @@ module tb_regs;
     .monitor_fail  (monitor_fail),
     .state         (state),
     .monitor_count (monitor_count),
-    .monitor_fld   (monitor_fld)
+    .monitor_fld   (monitor_fld),
+    .trim          (trim)
   );
 
   always #(REF_PERIOD / 2) clk_ref = !clk_ref;
@@ -94,6 +103,8 @@ module tb_regs;
       channel_pulses++;
     if (gain_write === 1'b1)
       gain_pulses++;
+    if (trim_write === 1'b1)
+      trim_pulses++;
   end
 
   // Compare and report one value
@@ -138,7 +149,7 @@ module tb_regs;
 
     // Check the reset values
     errors_before = failures;
-    check_register(8'h00, 16'h220c);
+    check_register(8'h00, 16'h224c);
     check_register(8'h01, 16'd19);
     check_register(8'h02, 16'd13107);
     check_register(8'h03, 16'h1510);
@@ -157,11 +168,14 @@ module tb_regs;
     check_register(8'h15, 16'h9999);
     check_register(8'h16, 16'h9999);
     check_register(8'h17, 16'h9999);
-    check_register(8'h0b, 16'h0000);
+    check_register(8'h0b, 16'h0004);
+    check_register(8'h0c, 16'h0000);
     check_register(8'h18, 16'h0000);
     check_register(8'hff, 16'h0000);
     expect_value("enable, start, force_band, preset_mode", {12'd0, enable, start, force_band, preset_mode}, 16'h0);
-    expect_value("dapd_en, lms_en", {14'd0, dapd_en, lms_en}, 16'h3);
+    expect_value("dapd_en, lms_en, trim_en", {13'd0, dapd_en, lms_en, trim_en}, 16'h7);
+    expect_value("trim_preset", {12'd0, trim_preset}, 16'd4);
+    expect_value("trim_write", {15'd0, trim_write}, 16'd0);
     expect_value("fld_hold", {9'd0, fld_hold}, 16'd34);
     expect_value("n_int", {11'd0, n_int}, 16'd19);
     expect_value("fraction", fraction, 16'd13107);
@@ -181,6 +195,9 @@ module tb_regs;
       failures++;
     end
     write_register(8'h00, 16'h2209);
+    write_register(8'h00, 16'h2249);
+    check_register(8'h00, 16'h2249);
+    expect_value("trim_en", {15'd0, trim_en}, 16'd1);
     if (failures == errors_before)
       $display("PASS CTRL write, read-back and one start pulse");
 
@@ -223,6 +240,20 @@ module tb_regs;
     check_register(8'h04, 16'd601);
     if (failures == errors_before)
       $display("PASS BAND, DTC_GAIN and BIAS_WAIT writes, read-only counts");
+
+    // Write the trim and read back the code in use
+    errors_before = failures;
+    write_register(8'h0b, 16'hfff9);
+    expect_value("trim_preset", {12'd0, trim_preset}, 16'd9);
+    check_register(8'h0b, 16'h0004);
+    if (trim_pulses != 1) begin
+      $display("FAIL trim_write pulsed %0d times, expected once", trim_pulses);
+      failures++;
+    end
+    trim = 4'd11;
+    check_register(8'h0b, 16'h000b);
+    if (failures == errors_before)
+      $display("PASS BBPD_TRIM write with one trim_write pulse, read-back of the code in use");
 
     // Fill the pump table and look up every band
     errors_before = failures;
