@@ -89,6 +89,8 @@ void LoopSession::write_control() {
     control |= kCtrlLmsEnable;
   if (!settings_.band_search)
     control |= kCtrlForceBand;
+  if (settings_.trim)
+    control |= kCtrlTrimEnable;
   runner_.write_register(kCtrl, control);
 }
 

@@ -53,6 +53,7 @@ struct StartSettings {
   bool scale_gain = true;
   bool dapd = true;
   bool lms = true;
+  bool trim = true;
 };
 
 struct CycleStatus {
