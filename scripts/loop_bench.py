@@ -1197,7 +1197,7 @@ def read_model_edges(text, count):
     return errors, fld.astype(bool), wide.astype(bool)
 
 
-LMS_FIGURES = ("bbpd_offset_ps", "lms_gain_error_pct", "lms_residual_ps")
+LMS_FIGURES = ("bbpd_offset_ps", "bbpd_trim_code", "bbpd_trimmed_offset_ps", "lms_gain_error_pct", "lms_residual_ps")
 
 
 def read_model_figures(text, names):
@@ -1484,6 +1484,9 @@ def closed_loop(setup, runs, stop_after, slices=None):
              f"{settle['lock_point'] * 1e12:.2f} ps, G preset 10 % high, schematic block runs")
     print(f"model_bbpd_offset_ps = {lms['bbpd_offset_ps']:.2f} ({where}; lock point less the mean of the flop's "
           f"two thresholds)")
+    print(f"bbpd_trim_code = {lms['bbpd_trim_code']:.0f} ({where}; the trim code that LMS left)")
+    print(f"model_bbpd_trimmed_offset_ps = {lms['bbpd_trimmed_offset_ps']:.2f} ({where}; lock point less the "
+          f"flop's threshold at that code)")
     print(f"lms_gain_error_pct = {lms['lms_gain_error_pct']:.2f} ({where}; G after LMS against its ideal)")
     print(f"lms_residual_ps = {lms['lms_residual_ps']:.2f} ({where}; largest error about the lock point over "
           f"1,000 cycles)")

@@ -276,12 +276,14 @@ def test_reset_pump_codes_rejects_garbled_tables():
 def test_read_model_figures_known_answer():
     text = ("lms: N 19.2 band 20\nbbpd_offset_ps = 3.98 (model, tt)\nlms_gain_error_pct = -6.173 (model, tt)\n"
             "lms_residual_ps = 5.912 (model, tt)\n")
-    figures = loop_bench.read_model_figures(text, loop_bench.LMS_FIGURES)
+    names = ("bbpd_offset_ps", "lms_gain_error_pct", "lms_residual_ps")
+    figures = loop_bench.read_model_figures(text, names)
     assert figures == {"bbpd_offset_ps": 3.98, "lms_gain_error_pct": -6.173, "lms_residual_ps": 5.912}
 
 
 def test_read_model_figures_rejects_missing_repeated_and_garbled():
-    good = "bbpd_offset_ps = 1 (m)\nlms_gain_error_pct = 2 (m)\nlms_residual_ps = 3 (m)\n"
+    good = ("bbpd_offset_ps = 1 (m)\nbbpd_trim_code = 6 (m)\nbbpd_trimmed_offset_ps = 0.2 (m)\n"
+            "lms_gain_error_pct = 2 (m)\nlms_residual_ps = 3 (m)\n")
     with pytest.raises(loop_bench.BenchError):
         loop_bench.read_model_figures(good.replace("lms_residual_ps = 3 (m)\n", ""), loop_bench.LMS_FIGURES)
     with pytest.raises(loop_bench.BenchError):

@@ -191,6 +191,7 @@ double ideal_gain(const Params& params, double period) {
 }
 
 struct LmsRun {
+  int trim = 0;
   double gain = 0.0;
   double ideal = 0.0;
   double lock_point = 0.0;
@@ -215,6 +216,7 @@ LmsRun lms_run(const Params& params, const Progress& progress, std::optional<int
   session.run(kResidualCycles + 1);
   Residual residual = residual_about_mean(session.errors(first, kResidualCycles));
   run.gain = session.gain();
+  run.trim = session.read(registers::kBbpdTrim) & 0xF;
   run.lock_point = residual.mean;
   run.residual = residual.largest;
   run.where = format("N 19.2 band %.0f, G preset %.0f", band ? *band : session.found_band(), *settings.gain);
@@ -245,9 +247,13 @@ void start_locked(LoopSession& session, const StartSettings& settings, long sett
 std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band) {
   LmsRun run = lms_run(params, progress, band);
   double threshold = 0.5 * (params.bbpd_threshold_s[0] + params.bbpd_threshold_s[1]);
+  double trimmed = threshold + (run.trim - params.bbpd_trim_code) * params.bbpd_trim_step_s;
   return {{"bbpd_offset_ps", (run.lock_point - threshold) * 1e12,
-           run.where + format(", mean error %.3f ps less the threshold %.3f ps", run.lock_point * 1e12,
-                              threshold * 1e12)},
+           run.where + format(", mean error %.3f ps less the threshold %.3f ps at the untrimmed code",
+                              run.lock_point * 1e12, threshold * 1e12)},
+          {"bbpd_trim_code", static_cast<double>(run.trim), run.where + ", BBPD_TRIM after LMS"},
+          {"bbpd_trimmed_offset_ps", (run.lock_point - trimmed) * 1e12,
+           run.where + format(", mean error less the threshold %.3f ps at trim code %.0f", trimmed * 1e12, run.trim)},
           {"lms_gain_error_pct", (run.gain - run.ideal) / run.ideal * 100.0,
            run.where + format(", G %.0f against ideal %.1f", run.gain, run.ideal)},
           {"lms_residual_ps", run.residual * 1e12,
@@ -286,6 +292,19 @@ std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Pr
          return Figure{"bbpd_offset_ps", (run.lock_point - threshold) * 1e12,
                        run.where + format(", mean error %.3f ps less the threshold %.3f ps", run.lock_point * 1e12,
                                           threshold * 1e12)};
+       }},
+      {"bbpd_trim_code",
+       [lms_once] {
+         const LmsRun& run = lms_once();
+         return Figure{"bbpd_trim_code", static_cast<double>(run.trim), run.where + ", BBPD_TRIM after LMS"};
+       }},
+      {"bbpd_trimmed_offset_ps",
+       [p, lms_once, threshold] {
+         const LmsRun& run = lms_once();
+         double trimmed = threshold + (run.trim - p->bbpd_trim_code) * p->bbpd_trim_step_s;
+         return Figure{"bbpd_trimmed_offset_ps", (run.lock_point - trimmed) * 1e12,
+                       run.where + format(", mean error less the threshold %.3f ps at trim code %.0f",
+                                          trimmed * 1e12, run.trim)};
        }},
       {"lms_gain_error_pct",
        [lms_once] {
