@@ -1,5 +1,6 @@
 * Bang-bang flop offset and resolution
 .param offset=0 edge=18p period=4n
+.param trim=4
 .options method=trap
 
 * Ramp the supply, since the kept nodes leave no unique operating point
@@ -20,7 +21,17 @@ Ndiv_n div div_in vss vss nmos_lvt l=20n nfin=3
 Cw_ref ref vss {1f*wire}
 Cw_div div vss {1f*wire}
 
-Xbbpd ref div early vdd vss bbpd
+* Hold the trim code's bits through the logic's source resistance
+Vt0 t0_src 0 {vdd*(trim - 2*floor(trim/2))}
+Vt1 t1_src 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+Vt2 t2_src 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+Vt3 t3_src 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+Rt0 t0_src t0 200
+Rt1 t1_src t1 200
+Rt2 t2_src t2 200
+Rt3 t3_src t3 200
+
+Xbbpd ref div early t0 t1 t2 t3 vdd vss bbpd
 
 * Load early with a logic input
 Nload_p early_in early vdd vdd pmos_lvt l=20n nfin=2

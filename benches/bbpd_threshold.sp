@@ -1,5 +1,6 @@
 * Bang-bang flop threshold after an early and after a late decision
 .param offset=0 preset=-20p edge=18p
+.param trim=4
 .options method=trap
 
 * Ramp the supply, since the kept nodes leave no unique operating point
@@ -21,7 +22,17 @@ Ndiv_n div div_in vss vss nmos_lvt l=20n nfin=3
 Cw_ref ref vss {1f*wire}
 Cw_div div vss {1f*wire}
 
-Xbbpd ref div early vdd vss bbpd
+* Hold the trim code's bits through the logic's source resistance
+Vt0 t0_src 0 {vdd*(trim - 2*floor(trim/2))}
+Vt1 t1_src 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+Vt2 t2_src 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+Vt3 t3_src 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+Rt0 t0_src t0 200
+Rt1 t1_src t1 200
+Rt2 t2_src t2 200
+Rt3 t3_src t3 200
+
+Xbbpd ref div early t0 t1 t2 t3 vdd vss bbpd
 
 * Load early with a logic input
 Nload_p early_in early vdd vdd pmos_lvt l=20n nfin=2
@@ -34,15 +45,17 @@ set noaskquit
 * Bisect the second edge's offset from each side: the first edge leaves early high, then low
 compose presets values -20p 20p
 let thresholds = vector(2)
+let bracket = 16p
+let nstep = 8
 let failed = 0
 let side = 0
 while side < 2
-  let low = -8p
-  let high = 8p
+  let low = -bracket
+  let high = bracket
   let step = 0
   let p = presets[side]
   alterparam preset = $&p
-  while step < 7
+  while step < nstep
     let x = (low + high)/2
     alterparam offset = $&x
     reset
@@ -98,7 +111,7 @@ while side < 2
   end
 
   * A bound never moved means the threshold lies outside the bracket
-  if (low = -8p) or (high = 8p)
+  if (low = -bracket) or (high = bracket)
     echo "threshold outside the bracket on side $&side"
     let failed = failed + 1
   end
@@ -108,7 +121,7 @@ end
 
 let early_ps = thresholds[0]*1e12
 let late_ps = thresholds[1]*1e12
-let resolution_ps = 8/128
+let resolution_ps = bracket*1e12/2^nstep
 echo "threshold_after_early_ps = $&early_ps"
 echo "threshold_after_late_ps = $&late_ps"
 echo "threshold_resolution_ps = $&resolution_ps"

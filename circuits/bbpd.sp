@@ -1,5 +1,5 @@
 * Bang-bang retiming flop
-.subckt bbpd ref div early vdd vss
+.subckt bbpd ref div early t0 t1 t2 t3 vdd vss
 * Buffer both inputs. A dummy gate slows the data path to cancel the
 * flop's window, in which div can still rise after clk and be taken as early.
 Np_ref_a refb ref vdd vdd pmos_lvt l=20n nfin=2 $ small load on ref
@@ -12,11 +12,45 @@ Np_div_b data divb vdd vdd pmos_lvt l=20n nfin=1
 Nn_div_b data divb vss vss nmos_lvt l=20n nfin=1
 Np_dummy data_dummy data vdd vdd pmos_lvt l=20n nfin=4 $ gate load sets the data delay
 Nn_dummy data_dummy data vss vss nmos_lvt l=20n nfin=4
+Np_data_load vdd data vdd vdd pmos_lvt l=100n nfin=3 $ 1.5 trim units on the weaker data driver, so code 4 lands near the untrimmed threshold
 Cw_data_dummy data_dummy vss {0.15f*wire}
 Cw_refb refb vss {0.15f*wire}
 Cw_clk clk vss {0.15f*wire}
 Cw_divb divb vss {0.15f*wire}
 Cw_data data vss {0.15f*wire}
+
+* Threshold trim
+* Each varactor's source and drain form a plate at its bit's level. A high plate keeps the channel
+* inverted through the lower half of the clock's rise, where the flop's clock gates switch, and a low
+* plate leaves it off, so each high bit delays clk and raises the threshold.
+Np_bit0 t0b t0 vdd vdd pmos_lvt l=20n nfin=1 $ static code line
+Nn_bit0 t0b t0 vss vss nmos_lvt l=20n nfin=1
+Np_plate0 plate0 t0b vdd vdd pmos_lvt l=20n nfin=1 $ scaled with the weight, so every unit sees the same plate bounce
+Nn_plate0 plate0 t0b vss vss nmos_lvt l=20n nfin=1
+Np_trim0 plate0 clk plate0 vdd pmos_lvt l=100n nfin=2 $ unit of about 1 ps, which tracks the corner through the inversion point
+Cw_t0b t0b vss {0.15f*wire}
+Cw_plate0 plate0 vss {0.15f*wire}
+Np_bit1 t1b t1 vdd vdd pmos_lvt l=20n nfin=1 $ static code line
+Nn_bit1 t1b t1 vss vss nmos_lvt l=20n nfin=1
+Np_plate1 plate1 t1b vdd vdd pmos_lvt l=20n nfin=2 $ scaled with the weight, so every unit sees the same plate bounce
+Nn_plate1 plate1 t1b vss vss nmos_lvt l=20n nfin=2
+Np_trim1 plate1 clk plate1 vdd pmos_lvt l=100n nfin=4 $ 2 units
+Cw_t1b t1b vss {0.15f*wire}
+Cw_plate1 plate1 vss {0.15f*wire}
+Np_bit2 t2b t2 vdd vdd pmos_lvt l=20n nfin=1 $ static code line
+Nn_bit2 t2b t2 vss vss nmos_lvt l=20n nfin=1
+Np_plate2 plate2 t2b vdd vdd pmos_lvt l=20n nfin=4 $ scaled with the weight, so every unit sees the same plate bounce
+Nn_plate2 plate2 t2b vss vss nmos_lvt l=20n nfin=4
+Np_trim2 plate2 clk plate2 vdd pmos_lvt l=100n nfin=8 $ 4 units
+Cw_t2b t2b vss {0.15f*wire}
+Cw_plate2 plate2 vss {0.15f*wire}
+Np_bit3 t3b t3 vdd vdd pmos_lvt l=20n nfin=1 $ static code line
+Nn_bit3 t3b t3 vss vss nmos_lvt l=20n nfin=1
+Np_plate3 plate3 t3b vdd vdd pmos_lvt l=20n nfin=8 $ scaled with the weight, so every unit sees the same plate bounce
+Nn_plate3 plate3 t3b vss vss nmos_lvt l=20n nfin=8
+Np_trim3 plate3 clk plate3 vdd pmos_lvt l=100n nfin=16 $ 8 units
+Cw_t3b t3b vss {0.15f*wire}
+Cw_plate3 plate3 vss {0.15f*wire}
 
 Xflop data clk q vdd vss bbpd_flop
 Cw_q q vss {0.15f*wire}

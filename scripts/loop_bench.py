@@ -44,6 +44,7 @@ SLICE_CYCLES = 10         # design-time slice of the settling deck, across the r
 SLICE_TOLERANCE = 0.5e-12 # a slice's largest phase-error difference from the reference slice
 SLICE_MINUTES = 60
 FLD_HOLD = 34             # the co-simulated logic's hold, and the register's reset value
+TRIM_CODE = 4             # bang-bang flop's threshold trim, held at its reset code
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 MODEL_MINUTES = 5
 # Run time-outs, within the bench's own minutes in signoff/gladyn.toml
@@ -386,6 +387,7 @@ def front_body(setup, code, ref_level, div_level, vctrl, div_buffer=False):
     inputs = bits("l_c", code, 10)
     inputs.update(bits("l_ip", setup.ip_code, 4))
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update(bits("l_t", TRIM_CODE, 4))
     return f"""
 {supplies_and_bias()}
 Vref ref_src 0 {ref_level}
@@ -397,7 +399,7 @@ Rctrl vctrl_src vctrl 10
 {static_inputs(setup.vdd, inputs)}
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
 + vdd vdd_logic 0 synth_front
 """
 
@@ -658,6 +660,7 @@ def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
     edges = [first + index * spacing for index in range(len(codes))]
     inputs = bits("l_ip", IP_CODE, 4)
     inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update(bits("l_t", TRIM_CODE, 4))
     code_sources = []
     for bit in range(10):
         levels = [0.0] + [setup.vdd if (code >> bit) & 1 else 0.0 for code in codes]
@@ -682,7 +685,7 @@ Rdiv div_src div 200
 {chr(10).join(code_sources)}
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
 + vdd vdd_logic 0 synth_front
 .control
 {transient(stop, BLOCK_STEP)}
@@ -831,6 +834,7 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     stop = edges[-1] + 1e-9
     inputs = bits("l_ip", setup.ip_code, 4)
     inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update(bits("l_t", TRIM_CODE, 4))
     start_nodes = dict(start or {})
     start_nodes.update({"vctrl": vctrl, f"xfront.{LOOP_CAP_NODE}": vctrl})
 
@@ -856,7 +860,7 @@ Xref_buffer ref_drive ref vdd_logic 0 logic_pair
 {static_inputs(setup.vdd, inputs)}
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
 + vdd vdd_logic 0 {front}
 
 * behavioural ring and divider, fitted at this corner
@@ -898,6 +902,7 @@ def transistor_deck(setup, band, vctrl, gain_code, edges, stop, start, vectors=L
     inputs = bits("l_b", band, 5)
     inputs.update(bits("l_ip", setup.ip_code, 4))
     inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update(bits("l_t", TRIM_CODE, 4))
     args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1}
     files, reference = reference_source(edges, T_REF, first_fall=TRANSISTOR_FIRST_FALL)
     start_nodes = dict(start)
@@ -912,7 +917,7 @@ Xref_buffer ref_drive ref vdd_logic 0 logic_pair
 {static_inputs(setup.vdd, inputs)}
 Xsynth ref iref out presc div fld early vctrl
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
 + l_b0 l_b1 l_b2 l_b3 l_b4 l_p0 l_p1 l_p2 l_p3 l_p4
 + vdd vdd_logic 0 synth
 a_to_digital [div fld] [d_div d_fld] to_digital
