@@ -624,13 +624,64 @@ def run_pfd(setup):
     return loop_bench.read_figures(folder, ["min_pulse_ps"])["min_pulse_ps"] * 1e-12
 
 
-def run_bbpd(setup):
-    folder = setup.run_bench_deck("bbpd_threshold", ROOT / "benches" / "bbpd_threshold.sp", "bbpd threshold done")
+def bbpd_figures(folder):
     figures = loop_bench.read_figures(folder, ["threshold_after_early_ps", "threshold_after_late_ps",
                                                "threshold_failures"])
     if figures["threshold_failures"]:
-        raise BenchError(f"bbpd_threshold: {figures['threshold_failures']:.0f} failed runs or unsettled outputs")
+        raise BenchError(f"{folder.name}: {figures['threshold_failures']:.0f} failed runs or unsettled outputs")
     return (figures["threshold_after_early_ps"] * 1e-12, figures["threshold_after_late_ps"] * 1e-12)
+
+
+def run_bbpd(setup):
+    """Threshold after an early and after a late decision, at the trim's reset code."""
+    folder = setup.run_bench_deck("bbpd_threshold", ROOT / "benches" / "bbpd_threshold.sp", "bbpd threshold done")
+    return bbpd_figures(folder)
+
+
+# Trim codes measured besides the reset code
+TRIM_ENDS = (0, 15)
+
+
+def trim_step(thresholds):
+    """Trim step in seconds a code from {code: (after early, after late)}, positive when the threshold rises.
+
+    The step is the mean slope of the mean of both sides from the lowest to the highest code. Every
+    code between them must lie strictly between their thresholds, so a trim that folds back fails.
+    """
+    if len(thresholds) < 2:
+        raise ParamsError(f"bbpd trim: {len(thresholds)} codes measured, at least 2 needed")
+    means = {}
+    for code, sides in thresholds.items():
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
+            raise ParamsError(f"bbpd trim: code {code!r} is not a 4-bit code")
+        if not isinstance(sides, (tuple, list)) or len(sides) != 2:
+            raise ParamsError(f"bbpd trim: code {code} has {sides!r}, not the thresholds of both sides")
+        early, late = (number(str(side), f"bbpd trim code {code}") for side in sides)
+        means[code] = (early + late) / 2
+    codes = sorted(means)
+    low, high = means[codes[0]], means[codes[-1]]
+    if low == high:
+        raise ParamsError(f"bbpd trim: codes {codes[0]} and {codes[-1]} give the same threshold")
+    for code in codes[1:-1]:
+        if not min(low, high) < means[code] < max(low, high):
+            raise ParamsError(f"bbpd trim: code {code} at {means[code]:g} s lies outside the ends "
+                              f"{low:g} and {high:g} s")
+    return (high - low) / (codes[-1] - codes[0])
+
+
+def run_bbpd_trim(setup, reset=None):
+    """Trim step of the bang-bang flop from its thresholds at codes 0 and 15 and at the reset code.
+
+    reset is run_bbpd's result at the reset code, or None to run it here.
+    """
+    default = f".param trim={loop_bench.TRIM_CODE}"
+    thresholds = {loop_bench.TRIM_CODE: reset if reset is not None else run_bbpd(setup)}
+    for code in TRIM_ENDS:
+        text = variant_text(setup, ROOT / "benches" / "bbpd_threshold.sp", [(default, f".param trim={code}")])
+        folder = run_deck(setup, f"bbpd_trim{code}", None, None, complete="bbpd threshold done", text=text,
+                          strict=False)
+        thresholds[code] = bbpd_figures(folder)
+    return trim_step(thresholds)
 
 
 # DAPD window by bisection from a bracket on each side

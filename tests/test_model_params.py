@@ -380,6 +380,40 @@ def test_model_missing_fails(tmp_path, monkeypatch):
         model_bench.run_model(written(tmp_path))
 
 
+# Bang-bang trim step
+
+TRIM_THRESHOLDS = {0: (-4.2e-12, -6.2e-12), 4: (0.1e-12, -2.3e-12), 15: (10.8e-12, 8.8e-12)}
+
+
+def test_trim_step_known_answer():
+    assert params.trim_step(TRIM_THRESHOLDS) == pytest.approx(1e-12, rel=1e-9)
+    assert params.trim_step({0: [-4e-12, -6e-12], 15: [26e-12, 24e-12]}) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_trim_step_swapped_sign():
+    swapped = {code: tuple(-side for side in sides) for code, sides in TRIM_THRESHOLDS.items()}
+    assert params.trim_step(swapped) == pytest.approx(-1e-12, rel=1e-9)
+
+
+LOW, RESET, HIGH = (TRIM_THRESHOLDS[code] for code in (0, 4, 15))
+
+
+@pytest.mark.parametrize("thresholds", [
+    {0: LOW},                                               # one code
+    {0: LOW, 15: (10.8e-12,)},                              # one side
+    {0: LOW, 15: 10.8e-12},                                 # no pair
+    {0: LOW, 15: (10.8e-12, "8.8e-l2")},                    # garbled number
+    {0: LOW, 15: (10.8e-12, None)},
+    {0: LOW, 15: (10.8e-12, float("nan"))},                 # not finite
+    {0: LOW, 4: (12e-12, 10e-12), 15: HIGH},                # folds back
+    {0: LOW, 15: LOW},                                      # no slope
+    {0: LOW, 4: RESET, 16: HIGH},                           # not a 4-bit code
+    {0: LOW, 4: RESET, "15": HIGH},
+])
+def test_trim_step_bad_input_fails(thresholds):
+    with pytest.raises(params.ParamsError):
+        params.trim_step(thresholds)
+
 def test_nearest_band_both_orders():
     import model_bench
     index = params.CONTROL_VOLTS.index(params.MID_CONTROL)
