@@ -90,7 +90,7 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 | dtc | circuits/dtc.sp | Pulse-forming input stage, 32 buffer taps with a 32:1 selector and a 5-bit capacitive fine stage (0.74 ps step at tt) |
 | pfd | circuits/pfd.sp | Two half-transparent registers with a NAND reset, rising edges, 55 ps minimum pulse at tt |
 | dapd | circuits/dapd.sp | Two more PFDs behind inverter delay cells that set tau_AD, and flops that pass only the order of the edges to fld |
-| bbpd | circuits/bbpd.sp | Retiming flop, early = div before ref_dtc |
+| bbpd | circuits/bbpd.sp | Retiming flop, early = div before ref_dtc, with a 4-bit threshold trim (t0 to t3) of binary-weighted PMOS varactors on its clock |
 | cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode; every steering switch has its own gate, and the wide branch stays on the dummy side while wide is low |
 | loop_filter | circuits/loop_filter.sp | R_Z in series with C_L, C_F in parallel, a transmission gate that puts R_Z/2 across R_Z in wide mode, and the preset switches |
 | vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a tail DAC of five fixed units and a 5-bit binary array of equal units, and a degenerated V-to-I |
@@ -100,6 +100,22 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 | top level | circuits/synth.sp | Every block, the wire loads between blocks, and a pair of kit inverters on every input from the logic |
 
 Every net of every subcircuit carries a wire load of at least 0.15 fF, which `tests/test_netlists.py` checks. Because the divider takes the ratio one cycle ahead, the accumulator presents the carry that the next divider edge will take (`rtl/accumulator.sv`).
+
+### Bang-bang threshold trim
+
+The flop's clock node carries 15 units of PMOS varactor (l = 100 nm, two fins a unit) in binary groups. Each group's source and drain form a plate at its trim bit's level, so a high bit keeps the channel inverted through the lower half of the clock's rise and delays clk, which raises the threshold (div less ref_dtc at which early flips) by about 1 ps a code. A fixed varactor of 1.5 units on the data path puts the reset code 4 near the untrimmed threshold. The delay of an inverted varactor grows at the fast corner as the channel inverts earlier in the edge, so the step moves only from 0.96 ps (ff) to 1.13 ps (ss). synth_front and synth take the code as l_t0 to l_t3, and the loop bench holds it at the reset code (TRIM_CODE in `scripts/loop_bench.py`).
+
+`benches/bbpd_threshold.sp` takes the code as its parameter trim. These thresholds (ps) come from that deck run by `scripts/spice_run.py` on commit 950153a (schematic), with the trim line changed for codes 0 and 15. The untrimmed flop gave -0.06 / -2.43 ps at tt, -0.29 / -3.43 ps at ss and 0.19 / -1.68 ps at ff.
+
+| Code | tt after early / late | ss after early / late | ff after early / late |
+|---|---|---|---|
+| 0 | -3.80 / -6.68 | -4.05 / -7.80 | -3.80 / -6.05 |
+| 4 (reset) | 0.32 / -2.55 | 0.44 / -3.43 | -0.06 / -2.30 |
+| 15 | 11.69 / 8.57 | 13.07 / 8.95 | 10.69 / 8.19 |
+| Mean step, code 0 to 15 | 1.025 | 1.129 | 0.958 |
+| Largest step over all 16 codes | 1.12 | 1.25 | 1.00 |
+
+Every code from 0 to 15 raised the threshold on both sides at every corner in the same runs. The range reaches 4.0 to 4.2 ps below and 10.2 ps (ff) to 12.9 ps (ss) above the untrimmed threshold, taken as the mean of both sides. At ss the flop resolves an input 0.04 ps from its threshold only after about 0.4 to 0.6 ns (a design-time scan of the second edge in steps of 0.02 ps at code 4, schematic), so a bisection step that lands that close leaves early unsettled in the deck's window and counts as a failure. Codes 1, 6, 7, 12 and 13 met this at ss, and the untrimmed flop resolves no faster there.
 
 ## Closed loop
 
