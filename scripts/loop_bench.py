@@ -1134,7 +1134,7 @@ def model_params_module():
     return model_params
 
 
-def model_front_runs(setup):
+def model_front_runs(setup, bbpd):
     """The front end's parameters that the model needs beyond the block runs, one run after another.
 
     model_params raises its own copy of this bench's errors, so each becomes a BenchError here.
@@ -1146,7 +1146,7 @@ def model_front_runs(setup):
             "pfd": lambda: params.run_pfd(setup),
             "dapd_early": lambda: params.run_dapd_side(setup, "early"),
             "dapd_late": lambda: params.run_dapd_side(setup, "late"),
-            "bbpd_trim": lambda: params.run_bbpd_trim(setup)}
+            "bbpd_trim": lambda: params.run_bbpd_trim(setup, reset=(bbpd["after_early"], bbpd["after_late"]))}
     results = {}
     for name, run in runs.items():
         try:
@@ -1440,7 +1440,7 @@ def closed_loop(setup, runs, stop_after, slices=None):
         log_lock_point(predicted)
         def transistor_then_front():
             folder = transistor_run(setup, runs, ring, dtc, predicted)
-            return folder, model_front_runs(setup)
+            return folder, model_front_runs(setup, bbpd)
 
         transistor_folder = closed.submit(transistor_then_front)
         settle = settling.result()

@@ -45,7 +45,8 @@ def block_runs(setup):
         jobs["pump_charge"] = pool.submit(params.run_fixed_charge, setup)
         jobs["pfd"] = pool.submit(params.run_pfd, setup)
         jobs["bbpd"] = pool.submit(params.run_bbpd, setup)
-        jobs["bbpd_trim"] = pool.submit(params.run_bbpd_trim, setup)
+        # trim ends after the reset code's run, whose folder they would share otherwise
+        jobs["bbpd_trim"] = pool.submit(lambda: params.run_bbpd_trim(setup, reset=jobs["bbpd"].result()))
         jobs["tail_pole"] = pool.submit(params.run_tail_pole, setup, TAIL_BAND)
         jobs["filter"] = pool.submit(params.run_filter, setup)
         jobs["preset"] = pool.submit(params.run_preset, setup)
