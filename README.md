@@ -127,6 +127,121 @@ With the pump's wide branch parked the lock point no longer steps by about 3 ps 
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 5b4fe30, at the settling run's 3 ps step): from a start 25 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 4.38 ps, the mean frequency 43.5 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.286 and 0.302 us (201 s of CPU for the three runs). `make fld-hold-sweep` chose the hold on commit 58fd42a, at the deck's earlier 4 ps step: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
 
+## Logic
+
+The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at the top. It runs on the 250 MHz reference (rising edge, with the falling edge for the DTC code, fld, early and wide), the accumulator on the divider output and the counters on the prescaler's output. Counts cross from the prescaler's domain in Gray code through two flops, and every reset is released through a synchroniser. `make build` compiles it with Icarus and synthesises it with Yosys, and the loop model Verilates it.
+
+| Module | Function |
+|---|---|
+| gladyn_ctrl | Top, with the ports below |
+| regs | Register block behind an 8-bit address and 16-bit data port |
+| sequencer | Reset, bias wait, band search, loop closed, LMS and locked. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
+| band_search | Five-step binary search at 0.325 V, 256 reference cycles a count, keeps the band nearest the target, then counts it at 0.20 and 0.45 V and sets search_fail when the target lies outside |
+| accumulator | First-order, 16-bit fraction, modulus presented one divider cycle ahead |
+| dtc_code | code = min(1023, floor((1 - r) G)), loaded on the falling reference edge |
+| dtc_lms | Sign-sign LMS of G from early, with the residue that set each code. Frozen on an integer channel, rescaled by N_old/N_new on a channel write, cal_fail after 256 cycles at a rail |
+| fld_hold | wide for FLD_HOLD cycles after the last cycle with fld high |
+| lock_detect | locked after 64 cycles with fld low, lost when fld is high in 8 of 64, not judged for 250 cycles after a CHANNEL write. A reference cycle with no divider edge counts as fld high |
+| monitor | Prescaler count over 1,024 reference cycles against 128 N, monitor_fail beyond 1/512 of it, and the cycles with fld high |
+| loop_logic | The accumulator, DTC code and fld hold alone, for the co-simulation inside ngspice |
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| div, presc | in | 1, 1 | divider output, prescaler output (divide by 8) |
+| fld, early | in | 1, 1 | DAPD flag, bang-bang decision (divider edge first) |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 8, 16, 1, 16 | register port, written on the rising reference edge |
+| p | out | 5 | divider modulus |
+| code | out | 10 | DTC code |
+| wide, wideb | out | 1, 1 | wide mode and its complement |
+| ip | out | 4 | pump code, IP_TABLE of the band in use |
+| band | out | 5 | ring tail DAC |
+| preset, preset_sel | out | 1, 2 | filter preset and its level (00: 0.20 V, 01: 0.325 V, 1x: 0.45 V) |
+| locked | out | 1 | lock indication |
+
+| Address | Register | Fields (reset) |
+|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] start (self-clearing), [2] dapd_en (1), [3] lms_en (1), [4] force_band, [5] preset, [14:8] FLD_HOLD (34) |
+| 0x01 | CHANNEL_INT | [4:0] N_int (19), taken when CHANNEL_FRAC is written |
+| 0x02 | CHANNEL_FRAC | [15:0] fraction (13107); a write commits the channel |
+| 0x03 | BAND | [4:0] forced band (16); read [12:8] found band |
+| 0x04, 0x05 | BAND_COUNT_LOW, BAND_COUNT_HIGH | counts of the found band over 256 cycles at 0.20 and 0.45 V |
+| 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232); read G in use |
+| 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state |
+| 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
+| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (8192, 32.8 us, against 22.6 us for the ring's bias at ss) |
+| 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
+
+IP_TABLE's reset value gives every band whose window reaches into 2.4 to 4.8 GHz the code whose narrow crossover lies nearest 3 MHz at tt, from `gladyn_model ip-table tests/cases/model_tt.params` (codes 2 in band 3 to 9 in band 20). The loop bench runs the pump at the code of the band it finds.
+
+`tests/rtl/run.sh` runs a self-checking Icarus testbench of each module and of gladyn_ctrl around a behavioural loop, the co-simulation check in ngspice, and the reset test, which holds rst_n low with known inputs, releases it and counts every output bit and every register bit that is still unknown (`make rtl-reset-test`).
+
+## Loop model
+
+The loop model (`model/`, see model/README.md) is an event-driven C++ simulator of the loop around the Verilated `gladyn_ctrl`. Its events are the reference and delayed reference edges, the divider and prescaler edges, the PFD's pulses and reset, the DAPD and bang-bang decisions and every change of the logic's outputs. Between two events the pump current is constant, so the filter and the ring's tail pole are advanced in closed form and the ring's phase is integrated over the tail voltage. Every figure it prints says that it comes from the model. The prescaler in the model is an exact divide by 8, which the vco bench's prescaler_count_error row backs at the ring's top.
+
+The model bench (`scripts/model_bench.py`, bench `model` of `signoff/gladyn.toml`, `make model CORNER=tt`) measures the model's parameters at its corner through the corner's netlists (`scripts/model_params.py`, schematic), writes them to `model.params` in its run folder and runs `gladyn_model rows` on them. `make model-params CORNER=tt` stops after the parameter file and writes it to `tests/cases/model_tt.params`, which the logic bench uses.
+
+| Parameter | Block run |
+|---|---|
+| Tuning table, every band at 0.20, 0.2625, 0.325, 0.3875 and 0.45 V | The ring with its bias, buffers and dividers as in the vco bench, periods 11 to 15 of each point |
+| Tail pole | .ac from vctrl to the tail DAC's gate at band 16 and 0.325 V, as the single pole with the same phase lag at 10 MHz, because the transfer peaks above 1 GHz (doc/failures.rst) |
+| Pump currents, narrow and wide, up and down, every code | Operating points of the pump at 0.325 V with its steering held |
+| Pump's fixed charge | The pump charge deck (benches/cp_charge.sp) at code 9, narrow mode, 0.325 V |
+| DTC delay per code | The DTC fed by the bias block at codes 0, 32, ..., 992, 1023 and the fine codes 1, 2, 4, 8, 16 and 31, at 500 MHz |
+| tau_AD | Both edges of the DAPD's window by bisection on benches/dapd.sp's runs, the smaller magnitude |
+| PFD reset pulse, bang-bang thresholds | benches/pfd.sp near lock, benches/bbpd_threshold.sp on both sides of the hysteresis |
+| Filter, preset levels, divider delay | R_WIDE from the filter's admittance at 1 MHz, the preset levels at vctrl by operating point, the divider's delay from one ring run |
+
+Figures of the model bench in the CI run of commit 7470688 (model, with schematic block runs):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Least phase margin over bands and modes (deg) | 53.19 (band 4 wide) | 51.46 (band 4 wide) | 51.06 (band 9 wide) | at least 45 |
+| Narrow crossover nearest a limit (MHz) | 3.378 (band 4) | 2.212 (band 27) | 2.579 (band 9) | 2.4 to 3.6, tt |
+| Wide crossover nearest a limit (MHz) | 10.12 (band 4) | 6.676 (band 27) | 7.697 (band 9) | 7.2 to 10.8, tt |
+| Crossover over zero, nearest a limit | 4.457 (band 4 narrow) | 6.021 (band 4 wide) | 2.149 (band 9 wide) | 3.2 to 4.8, tt |
+| Pole over crossover, nearest a limit | 4.431 (band 3 wide) | 2.645 (band 4 wide) | 7.411 (band 9 wide) | 3.2 to 4.8, tt |
+| Lock after a 100 MHz hop, worst of six (us) | 0.452 | 0.840 | 0.396 | at most 1 |
+| Hop lock time with the discriminator over without, largest (stretch) | 0.447 | 0.589 | 0.461 | at most 0.5 |
+| Monitor error, worst of 2.4, 3.6 and 4.8 GHz (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 |
+| Largest fractional spur after LMS (dBc, stretch) | -40.32 (N = 19 + 1/32) | -42.46 | -40.93 | at most -35 |
+| Bang-bang offset, model's lock point less the flop's threshold (ps) | 1.98 | 1.75 | 2.17 | |
+| G after LMS against its ideal (%) | -3.73 | -4.96 | -2.36 | |
+| LMS residual, largest error about the lock point over 1,000 cycles (ps) | 3.66 | 4.53 | 3.49 | |
+| Tail pole (MHz) | 466.6 | 342.2 | 580.4 | |
+| Block runs (core-seconds, wall in the loaded CI run) | 1,492 (1,531 s) | 1,413 (1,478 s) | 1,718 (1,640 s) | |
+
+The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.675 against 0.939 GHz/V in the band of 4.8 GHz) and at ff faster, and the phase margin holds at every corner. The jitter row waits for the noise runs (signoff/pending). The bang-bang flop's offset leaves sign-sign LMS a dead zone, so G settles 2.4 to 5.0 % below its ideal with a residual of 3.5 to 4.5 ps. That lies inside the residual-phase budget, and the trim that adapts the flop to half early is not built (signoff/pending, review_r3_9).
+
+The loop bench runs the model through its settling run's 100 ps step. It measures the pump, filter, preset levels, PFD and DAPD of its own corner beside the transistor run, takes the ring fit, the DTC's two ends and the bang-bang thresholds of its block runs, places the model's lock point at the lock-point run's prediction, and starts the model at the settling run's first phase error. agreement_pct is the largest difference of the two runs' phase errors from the step on, as a share of the step. It also prints bbpd_early_share, the share of early decisions over the settling run's last 20 cycles.
+
+| Loop bench figure | tt | ss | ff |
+|---|---|---|---|
+| Model against the settling run, largest phase-error difference over the step (% of 100 ps) | 7.79 (cycle 10) | 7.27 (cycle 15) | 8.96 (cycle 10) |
+| Cycles with fld high and wide, model / settling run | 5 and 38 / 6 and 39 | 5 and 38 / 6 and 39 | 6 and 39 / 15 and 56 |
+| Share of early over the settling run's last 20 cycles | 0.00 | 0.00 | 0.25 |
+| Settling run's lock point less the flop's threshold, larger side (ps) | 5.31 | 10.77 (unsettled run) | 1.03 |
+
+The figures are those of the CI run of commit 7470688 (limit 20 % for the agreement). At tt and ss the flop read late in every one of the last 20 cycles, because the loop's lock point lies 3 to 10 ps after the flop's threshold. Sign-sign LMS then sees no sign and G walks, which the model shows with the loop's own lock point (see below).
+
+The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its ten cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 7470688 every case passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), in about 10 s of CPU for the model's cases.
+
+`make model-hold-sweep RUN=build/signoff/gladyn` reruns the model through each loop bench's settling step at several values of FLD_HOLD and judges each as the settling run is judged, outside CI.
+
+Run on the CI run of commit 7470688 (model with each corner's schematic block runs, 200 cycles a run, under 1 s of CPU in all):
+
+| FLD_HOLD | tt: stop cycle, last 20 errors (ps), frequency (kHz) | ss | ff |
+|---|---|---|---|
+| 34 | 65, 5.98, -126.9 (unsettled) | 65, 10.35, -256.5 (unsettled) | 66, 3.29, +201.2 (unsettled) |
+| 40 | 71, 3.42, -66.4 | 71, 7.40, -171.5 (unsettled) | 72, 3.08, +107.0 (unsettled) |
+| 48 | 79, 1.63, -26.0 | 79, 4.45, -90.1 | 80, 1.52, +26.8 |
+| 56 | 87, 0.73, -4.2 | 87, 2.42, -38.7 | 88, 0.67, +2.0 |
+| 64 | 95, 0.43, +4.9 | 95, 1.37, -8.4 | 96, 0.39, +2.6 |
+
+The model is more pessimistic than the transistor front end at the hold in use: with 34 cycles the settling runs settled at tt and ff (+18.5 and -36.0 kHz) and missed at ss (-163.0 kHz), while the model misses all three. It confirms that the ss miss comes from the hold, and that about 48 cycles settle every corner in the model. At ff the transistor front end held fld high for 15 cycles against the model's 6, so a longer hold would move the ff settling run's stop towards its ceiling of 100 cycles, and FLD_HOLD stays 34 for now (signoff/pending, lock).
+
 ## Run time
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop rows, the mmd rows (the ngspice analysis time that the bench printed) and the whole CI come from the CI run of commit c7b943c, the last one, whose circuits, benches and figures are those of commit 61bd19a. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a. That earlier CI run, on a machine loaded by those runs, took 4,495 s of wall time and 20,361 core-seconds, with the ff loop bench at 5,824 core-seconds.
