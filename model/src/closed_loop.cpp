@@ -290,8 +290,8 @@ std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Pr
        [lms_once, threshold] {
          const LmsRun& run = lms_once();
          return Figure{"bbpd_offset_ps", (run.lock_point - threshold) * 1e12,
-                       run.where + format(", mean error %.3f ps less the threshold %.3f ps", run.lock_point * 1e12,
-                                          threshold * 1e12)};
+                       run.where + format(", mean error %.3f ps less the threshold %.3f ps at the untrimmed code",
+                                          run.lock_point * 1e12, threshold * 1e12)};
        }},
       {"bbpd_trim_code",
        [lms_once] {

@@ -157,6 +157,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | dtc_code | code = min(1023, floor((1 - r) G)), loaded on the falling reference edge |
 | dtc_lms | Sign-sign LMS of G from early, with the residue that set each code. Frozen on an integer channel, rescaled by N_old/N_new on a channel write, cal_fail after 256 cycles at a rail |
 | fld_hold | wide for FLD_HOLD cycles after the last cycle with fld high |
+| bbpd_trim | Counts early over windows of 256 locked cycles and moves the flop's trim code one step down above 144 and one step up below 112, so early is high in about half the cycles and sign-sign LMS sees the gain error's sign |
 | lock_detect | locked after 64 cycles with fld low, lost when fld is high in 8 of 64, not judged for 250 cycles after a CHANNEL write. A reference cycle with no divider edge counts as fld high |
 | monitor | Prescaler count over 1,024 reference cycles against 128 N, monitor_fail beyond 1/512 of it, and the cycles with fld high |
 | loop_logic | The accumulator, DTC code and fld hold alone, for the co-simulation inside ngspice |
@@ -175,10 +176,11 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | band | out | 5 | ring tail DAC |
 | preset, preset_sel | out | 1, 2 | filter preset and its level (00: 0.20 V, 01: 0.325 V, 1x: 0.45 V) |
 | locked | out | 1 | lock indication |
+| trim | out | 4 | bang-bang flop's threshold trim |
 
 | Address | Register | Fields (reset) |
 |---|---|---|
-| 0x00 | CTRL | [0] enable, [1] start (self-clearing), [2] dapd_en (1), [3] lms_en (1), [4] force_band, [5] preset, [14:8] FLD_HOLD (34) |
+| 0x00 | CTRL | [0] enable, [1] start (self-clearing), [2] dapd_en (1), [3] lms_en (1), [4] force_band, [5] preset, [6] trim_en (1), [14:8] FLD_HOLD (34) |
 | 0x01 | CHANNEL_INT | [4:0] N_int (19), taken when CHANNEL_FRAC is written |
 | 0x02 | CHANNEL_FRAC | [15:0] fraction (13107); a write commits the channel |
 | 0x03 | BAND | [4:0] forced band (16); read [12:8] found band |
@@ -187,6 +189,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
 | 0x0A | BIAS_WAIT | cycles of bias settling before the first count (8192, 32.8 us, against 22.6 us for the ring's bias at ss) |
+| 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
 IP_TABLE's reset value gives every band whose window reaches into 2.4 to 4.8 GHz the code whose narrow crossover lies nearest 3 MHz at tt, from `gladyn_model ip-table tests/cases/model_tt.params` (codes 2 in band 3 to 9 in band 20). The loop bench runs the pump at the code of the band it finds.
