@@ -20,7 +20,7 @@ The logic is taken from `rtl/` (`GLADYN_RTL_DIR`), and the build stops when `rtl
 |---|---|
 | `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio`, then the closed-loop figures |
 | `gladyn_model step PARAMS [options]` | `edge K ERROR_S FLD WIDE` for each reference edge after the loop closes |
-| `gladyn_model lms PARAMS --band B` | The LMS case of `rows` (N = 19.2, G preset 10 % high) in the forced band B, for a file that holds only that band: `bbpd_offset_ps`, `lms_gain_error_pct` and `lms_residual_ps` |
+| `gladyn_model lms PARAMS --band B` | The LMS case of `rows` (N = 19.2, G preset 10 % high) in the forced band B, for a file that holds only that band: `bbpd_offset_ps`, `bbpd_trim_code`, `bbpd_trimmed_offset_ps`, `lms_gain_error_pct` and `lms_residual_ps` |
 | `gladyn_model ip-table PARAMS` | The pump code table's reset value for `rtl/regs.sv`: each band whose window reaches into 2.4 to 4.8 GHz takes the code whose narrow crossover lies nearest 3 MHz, and every other band its nearest such neighbour's code |
 | `gladyn_model logic-bench PARAMS` | `case NAME: pass` or `case NAME: FAIL` with its figures for each case, then `failures = N` |
 
@@ -51,7 +51,8 @@ The closed-loop figures of `rows` run the Verilated logic around the loop. Every
 | `hop_ratio` | The same six hops with CTRL.dapd_en cleared just before the write | The largest ratio of the lock time with the discriminator to the time without |
 | `monitor_error_pct` | Cold start with band search at N = 9.6, 14.4 and 19.2, then two whole monitor windows in LOCKED | The largest abs(MONITOR_COUNT - 128 N) / 128 N in percent, with MONITOR_FLD of each case |
 | `frac_spur_dbc` | Cold start at N = 9.6, 14.4, 19 + 1/32 and 19.2, 8,000 cycles after LOCKED, then 4,096 cycles recorded | The largest spur of the ring's phase at the ideal reference instants less N cycles per reference cycle, with a flat-top window and a straight line removed, as 20 log10(A/2) for a phase modulation of A rad |
-| `bbpd_offset_ps` | Cold start at N = 19.2 with G preset 10 % above its ideal, 8,000 cycles after LOCKED, then 1,000 cycles recorded | The mean PFD error (divider edge less delayed reference edge) less the mean of the bang-bang flop's two thresholds |
+| `bbpd_offset_ps` | Cold start at N = 19.2 with G preset 10 % above its ideal and the trim adapting, 8,000 cycles after LOCKED, then 1,000 cycles recorded | The mean PFD error (divider edge less delayed reference edge) less the mean of the bang-bang flop's two thresholds at the untrimmed code |
+| `bbpd_trim_code`, `bbpd_trimmed_offset_ps` | The same run | BBPD_TRIM at the end, and the mean PFD error less the threshold at that code |
 | `lms_gain_error_pct` | The same run | G in use against 64 times the DTC code whose delay exceeds code 0's by one VCO period, in percent |
 | `lms_residual_ps` | The same run | The largest PFD error about its mean over the last 1,000 cycles |
 
@@ -90,12 +91,13 @@ One item a line in SI units, with `#` starting a comment. Every key is required 
 | `dtc` | code and delay from the reference input, two or more lines |
 | `tau_ad_s`, `pfd_reset_s`, `divider_delay_s` | seconds |
 | `bbpd_threshold_s` | threshold after an early decision, after a late one |
+| `bbpd_trim_s` | threshold step per trim code (s) and the trim code at which `bbpd_threshold_s` was measured |
 | `preset_v` | preset levels for preset_sel 00, 01 and 1x |
 
 The band and DTC tables are interpolated linearly and extended with their end slopes. `tests/cases/model_synthetic.params` is a synthetic set for the tests.
 
 ## Loop rules
 
-The DTC delays each reference edge by the delay of the code held since the previous falling reference edge. The divider counts p ring cycles after each of its edges, p being the logic's output at that edge, and its output follows by the divider delay and stays high for half the count. The prescaler output toggles every four ring cycles.
+The DTC delays each reference edge by the delay of the code held since the previous falling reference edge. The divider counts p ring cycles after each of its edges, p being the logic's output at that edge, and its output follows by the divider delay and stays high for half the count. The prescaler output toggles every four ring cycles. The bang-bang flop's threshold moves by one trim step for each code that the logic's trim output lies above the code at which its thresholds were measured.
 
 The PFD sets up at the delayed reference edge and dn at the divider edge, and clears both a reset pulse after the later one. The pump sources the up current, sinks the down current, and gives their difference while both are on, from the wide columns while wide is high. Each reset adds `pump_fixed_c` to vctrl. At the later edge the bang-bang flop decides early when the divider edge less the delayed reference edge lies below the threshold for its previous decision, and one tau_AD later fld shows whether the error exceeded tau_AD. While preset is asserted vctrl and the C_L node are forced to the level of preset_sel. A bench can stall the divider, which then holds its output low while the ring runs on.
