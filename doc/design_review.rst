@@ -29,12 +29,12 @@ Findings
      - With fld held two cycles the loop returns to narrow mode too early and a 100 MHz hop misses 1 us.
      - serious
      - fld_hold holds wide for 64 reference cycles after the last fld, and switches on the reference's falling edge.
-     - tests/rtl: tb_fld_hold. Loop bench in CI: in the settling run at tt, fld was high in 6 cycles after the 100 ps step and wide held 39 cycles. Row hop_lock (model bench, CI run of commit 7470688): 0.452, 0.840 and 0.396 us at tt, ss and ff. Stretch row hop_speedup: 0.447 and 0.461 at tt and ff, 0.589 at ss, where it is missed.
+     - tests/rtl: tb_fld_hold. Loop bench in CI: in the settling run at tt, fld was high in 6 cycles after the 100 ps step and wide held 39 cycles. Row hop_lock (model bench, CI run of commit 64e9edb): 0.416, 0.856 and 0.396 us at tt, ss and ff. Stretch row hop_speedup: 0.411 and 0.458 at tt and ff, 0.585 at ss, where it is missed.
    * - DR-4
      - After a commanded hop the 8-of-64 rule declares loss of lock and a band search follows.
      - serious
      - No loss-of-lock judgement for 250 cycles after a CHANNEL write; a relock keeps band, G and vctrl.
-     - tests/rtl: tb_lock_detect (loss judged again 250 cycles after a CHANNEL write). Logic bench in sign-off, case hop_no_false_loss: a 100 MHz hop at 3.6 GHz locks in 0.356 us with loss_of_lock 0, no band search and the band unchanged (CI run of commit 7470688, model with the tt parameters).
+     - tests/rtl: tb_lock_detect (loss judged again 250 cycles after a CHANNEL write). Logic bench in sign-off, case hop_no_false_loss: a 100 MHz hop at 3.6 GHz locks in 0.352 us with loss_of_lock 0, no band search and the band unchanged (CI run of commit 64e9edb, model with the tt parameters).
    * - DR-5
      - A 125-cycle transistor run can't meet its own lock test and takes 45 to 130 minutes a corner.
      - serious
@@ -49,7 +49,7 @@ Findings
      - A bare V-to-I gives a local Kvco of 0.5 to 2 times its average, and the wide-mode margin falls to 37.7 degrees.
      - serious
      - A resistor-degenerated V-to-I on R_Z's resistor type.
-     - The vco bench prints Kvco at three points: within 15 % of 0.9 GHz/V at tt, not at ss (0.68 to 0.71) or ff (1.10 to 1.30). Open, listed in signoff/pending. Row phase_margin (model bench with the table of every band, CI run of commit 7470688): at least 51.06 degrees at every corner.
+     - The vco bench prints Kvco at three points: within 15 % of 0.9 GHz/V at tt, not at ss (0.68 to 0.71) or ff (1.10 to 1.30). Open, listed in signoff/pending. Row phase_margin (model bench with the table of every band, CI run of commit 64e9edb): at least 51.06 degrees at every corner.
    * - DR-8
      - The band plan's numbers end at 6.52 GHz and a resistor-set span against an iref-set step cuts the overlap to 0.227 at ss.
      - serious
@@ -59,12 +59,12 @@ Findings
      - A plain binary search keeps the band below the target, and a count at 0.325 V alone can't tell a reachable channel from an unreachable one.
      - serious
      - Keep the nearest band, then count it at 0.20 and 0.45 V and report failure outside that reach.
-     - tests/rtl: tb_band_search (targets between band centres, band 31's reach just inside and just beyond). Logic bench, cases cold_start_2g4, cold_start_3g6 and cold_start_4g8 (the nearest band found, bands 4, 11 and 20 at tt) and search_unreachable (search_fail for N = 24.66, beyond band 31 at 0.45 V), CI run of commit 7470688. A channel below band 0's reach would need N under 8, which the divider does not take. Row prescaler_top: the vco bench gives no count error at tt, ss and ff in CI.
+     - tests/rtl: tb_band_search (targets between band centres, band 31's reach just inside and just beyond). Logic bench, cases cold_start_2g4, cold_start_3g6 and cold_start_4g8 (the nearest band found, bands 4, 11 and 20 at tt) and search_unreachable (search_fail for N = 24.66, beyond band 31 at 0.45 V), CI run of commit 64e9edb. A channel below band 0's reach would need N under 8, which the divider does not take. Row prescaler_top: the vco bench gives no count error at tt, ss and ff in CI.
    * - DR-10
      - With 11 integer bits in G and a short DTC, LMS settles with clipped codes and cal_fail stays low.
      - moderate
      - G of 10 integer bits, code clipped at 1023, cal_fail after 256 cycles at a rail, DTC range of at least 512 ps at ff.
-     - Rows dtc_range and dtc_gain_code (dtc bench: 570 ps and a share of 0.73 at ff). tests/rtl: tb_dtc_lms (both rails, cal_fail after 256 cycles). Logic bench, cases dtc_short and dtc_short_preset_high: a DTC of 95 % of one VCO period raises cal_fail from the reset preset and from a preset 5 % under the rail (CI run of commit 7470688). The first case failed until G was let adapt in an unlocked loop (doc/failures.rst).
+     - Rows dtc_range and dtc_gain_code (dtc bench: 570 ps and a share of 0.73 at ff). tests/rtl: tb_dtc_lms (both rails, cal_fail after 256 cycles). Logic bench, cases dtc_short and dtc_short_preset_high: a DTC of 95 % of one VCO period raises cal_fail from the reset preset and from a preset 5 % under the rail (CI run of commit 64e9edb). The first case failed until G was let adapt in an unlocked loop (doc/failures.rst).
    * - DR-11
      - A falling-edge PFD against a rising-edge bang-bang flop aligns the wrong edges and LMS walks to a rail.
      - moderate
@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md: 2,895 s of wall time and 238 core-minutes for the CI run of commit c7b943c.
+     - CI time recorded in README.md: 3,460 s of wall time and 313 core-minutes for the CI run of commit 64e9edb.
 
 Second review
 -------------
@@ -97,12 +97,12 @@ Second review
      - On an integer channel the residue stays 0, so the DTC gain can't be observed, the bang-bang sign is constant and LMS walks G to a rail, raising cal_fail on a healthy loop.
      - serious
      - dtc_lms must freeze G while the fraction is zero (or within the tracking range of an integer), and the logic bench must hold an integer channel long and then hop to a fractional one.
-     - tests/rtl: tb_dtc_lms (G frozen for 400 cycles on an integer channel). Logic bench, case integer_dwell: G is unchanged over 5,000 cycles at N = 19 and the hop to N = 19.4 locks in 0.404 us without a loss of lock (CI run of commit 7470688).
+     - tests/rtl: tb_dtc_lms (G frozen for 400 cycles on an integer channel). Logic bench, case integer_dwell: G is unchanged over 5,000 cycles at N = 19 and the hop to N = 19.4 locks in 0.392 us without a loss of lock (CI run of commit 64e9edb).
    * - R2-3
      - A hop just beyond the current band's reach locks with vctrl above the control window, and no band search follows because the monitor count is right.
      - serious
      - On each CHANNEL write the sequencer compares the target with the band's stored counts at 0.20 and 0.45 V and starts a search when it lies outside, unless force_band is set.
-     - Logic bench, case out_of_reach_search: a channel 100 MHz beyond the band's count at 0.45 V starts a band search, which finds band 13 and locks again (CI run of commit 7470688).
+     - Logic bench, case out_of_reach_search: a channel 100 MHz beyond the band's count at 0.45 V starts a band search, which finds band 13 and locks again (CI run of commit 64e9edb).
    * - R2-4
      - Threshold mismatch in the binary band DAC makes the step from band 15 to 16 vary from chip to chip, and the overlap can fall below 0.25 with no bench to see it.
      - moderate
@@ -167,12 +167,12 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The bang-bang flop's threshold sits about 3.8 ps from the lock point.
      - serious
      - Measure the offset at each corner, carry it into the model, and trim it if a row needs it.
-     - The loop bench prints bbpd_offset_ps and bbpd_early_share (the share of early over the settling run's last 20 cycles). The model bench carries the flop's thresholds and the pump's fixed charge, and prints the offset (1.98, 1.75 and 2.17 ps at tt, ss and ff), G after LMS (3.73, 4.96 and 2.36 % below its ideal) and the LMS residual (3.66, 4.53 and 3.49 ps), CI run of commit 7470688. No row needs the trim yet, so it is not built, and tau_ad_margin decides it (signoff/pending).
+     - A 4-bit threshold trim on the flop's clock (circuits/bbpd.sp, about 1 ps a code) and bbpd_trim in the logic, which moves it until early is high in about half the locked cycles. The loop bench prints bbpd_offset_ps and bbpd_early_share, and runs the model's LMS with its lock point at the settling run's: the trim ends at codes 7, 12 and 5 at tt, ss and ff, G within 1.7 % of its ideal and a residual of 1.5 to 1.8 ps (CI run of commit 64e9edb, model with schematic block runs). Without the trim the same tt run left G 6.2 % low and 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code. tests/rtl: tb_bbpd_trim.
    * - R3-10
      - A stalled divider reads as fld low.
      - serious
      - A reference cycle with no divider edge counts as fld high.
-     - tests/rtl: tb_lock_detect (stalled divider). Logic bench, case stalled_divider: with the divider held low, locked falls after 9 cycles, loss_of_lock is set and wide rises, while the model's fld stays low (CI run of commit 7470688).
+     - tests/rtl: tb_lock_detect (stalled divider). Logic bench, case stalled_divider: with the divider held low, locked falls after 9 cycles, loss_of_lock is set and wide rises, while the model's fld stays low (CI run of commit 64e9edb).
    * - R3-11
      - The dapd bench holds one offset a run with ideal inputs, and no detector bench runs at ss or ff in CI.
      - serious
@@ -192,7 +192,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The V-to-I's output pole costs 7 to 10 degrees at the wide crossover.
      - serious
      - Move the gain into the mirror and measure the pole by .ac for the model.
-     - The model bench measures the transfer from vctrl to the tail DAC's gate by .ac at each corner. It peaks above 1 GHz and lags like a single pole at 467, 342 and 581 MHz at tt, ss and ff at 10 MHz (doc/failures.rst), which costs about 1 degree at the wide crossover, so the gain was not moved. Row phase_margin is met with it at every corner: 53.19, 51.46 and 51.06 degrees (CI run of commit 7470688, model).
+     - The model bench measures the transfer from vctrl to the tail DAC's gate by .ac at each corner. It peaks above 1 GHz and lags like a single pole at 467, 342 and 581 MHz at tt, ss and ff at 10 MHz (doc/failures.rst), which costs about 1 degree at the wide crossover, so the gain was not moved. Row phase_margin is met with it at every corner: 53.19, 51.46 and 51.06 degrees (CI run of commit 64e9edb, model).
    * - R3-15
      - CI skipped the co-simulation check and passed with yosys missing.
      - moderate

@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 61bd19a (`.ci/run` in a fresh clone with an empty HOME), which the CI run of commit c7b943c repeated exactly. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 64e9edb (`.ci/run` in a fresh clone with an empty HOME), the last one. Its vco, dtc, mmd and cp figures repeat those of the CI runs of commits 61bd19a, c7b943c and 7470688 exactly. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -35,14 +35,24 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.23 to 0.32 | 0.55 to 1.38 | 0.16 to 0.22 | 2 (plan) | benches/cp.sp, `scripts/spice_run.py` on commit 329201c |
 | tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp, `scripts/spice_run.py benches/dapd.sp --corner C` on commit 2976590 (about 310 s of CPU a corner) |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
-| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.40 / +18.5 | 10.01 / -163.0 | 1.27 / +15.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Pump code of the band at 4.8 GHz (register table) | 9 (band 20) | 9 (band 26) | 7 (band 15) | | loop bench |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.45 / +15.7 | 9.98 / -163.1 | 1.65 / -36.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
 | Transistor run, cycles with fld high | 0 | 0 | 0 | 0 | loop bench transistor run |
-| Reference spur at 4.8 GHz (dBc) | -102.3 | -100.5 | -83.8 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
-| Power of the analog blocks at 4.8 GHz (mW) | 0.907 | 0.835 | 1.035 | at most 30 (tt) | loop bench transistor run, analog supply |
-| Bang-bang offset, lock point less flop threshold (ps) | 5.31 | 10.77 | 1.26 | | loop bench (ss from an unsettled lock point) |
+| Reference spur at 4.8 GHz (dBc) | -102.6 | -100.4 | -84.7 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
+| Power of the analog blocks at 4.8 GHz (mW) | 0.907 | 0.835 | 1.033 | at most 30 (tt) | loop bench transistor run, analog supply |
+| Bang-bang offset at the reset trim code, lock point less flop threshold (ps) | 5.48 | 10.76 | 1.64 | | loop bench (ss from an unsettled lock point) |
+| Model against the settling run over the 100 ps step (%) | 7.81 | 7.25 | 9.02 | at most 20 | loop bench (model with the settling run's ring fit) |
+| Phase margin, least over every band and mode (deg) | 53.19 | 51.46 | 51.06 | at least 45 | model bench (model) |
+| Narrow / wide crossover nearest a limit (MHz) | 3.378 / 10.12 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
+| Crossover over zero / pole over crossover, nearest a limit | 4.457 / 4.431 | | | 3.2 to 4.8 (tt) | model bench (model) |
+| Lock after a 100 MHz hop, worst of six (us) | 0.416 | 0.856 | 0.396 | at most 1 | model bench (model with the Verilated logic) |
+| Monitor error at 2.4, 3.6 and 4.8 GHz, worst (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 | model bench (model with the Verilated logic) |
+| Fractional spur after LMS, largest (dBc) | -45.36 | -48.39 | -50.07 | at most -35 (stretch) | model bench (model with the Verilated logic) |
+| Hop lock time with the discriminator over without | 0.411 | 0.585 | 0.458 | at most 0.5 (stretch), missed at ss | model bench (model with the Verilated logic) |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | logic bench (model at tt, Icarus) |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
 
-The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the same CI run.
+The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the CI run of commit 61bd19a. In the last run the ring is the same, and the tt settling run differs only by the bang-bang flop's trim load (last 20 errors within 3.45 ps against 3.40 ps).
 
 ![Tuning curves of every band at tt, ss and ff](doc/tuning_curves.png)
 
@@ -124,6 +134,7 @@ The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) 
 1. Block runs. A bisection finds the band nearest 4.8 GHz at 0.325 V. The ring is fitted on synth_ring, the netlist that the transistor run instantiates (ring, bias, both buffers, divider and prescaler), and the preset is checked by a second ring run, which must land within 0.02 % of 4.8 GHz. The fit, the check and the transistor run share one .tran line and start from the same held operating point, because the ring settles into one of two oscillation states 1.13 % apart depending on its start (doc/failures.rst). One DTC run gives the gain code G, and a bisection deck (benches/bbpd_threshold.sp) gives the bang-bang flop's threshold on both sides of its hysteresis.
 2. Settling run. The DTC, detectors, pump, filter and bias are transistors, and a behavioural ring and divider are fitted at the corner. The reference steps by 100 ps at cycle 5, the logic holds wide for FLD_HOLD = 34 cycles after the last cycle with fld high, and the run stops 22 cycles after wide falls, or at cycle 100, and is judged there. It runs at a 3 ps maximum step with chgtol 5e-16 at every corner, so the truncation error shortens the step at the front end's edges (doc/failures.rst, signoff/pending). It has settled when the last 20 phase errors lie within 10 ps with wide low and the mean frequency lies within 100 kHz of 4.8 GHz. Its lock point is the mean of those 20 errors.
 3. Lock-point run and transistor run. Beside the settling run, a six-cycle run of the same front end predicts the lock point (each cycle's error less its pump charge over the narrow pump current), and the transistor run starts from the checked preset with every analog block on transistors, 4 ps late of that predicted lock point. Its reference steps 8 ps the other way after five cycles, and it lasts ten reference cycles.
+4. Model runs. Beside the transistor run the bench measures the model's front-end parameters, and after the settling run it runs the loop model through the same step and through its LMS case ([Loop model](#loop-model)).
 
 locked is 1 when the settling run has settled, the transistor run counts as the logic commanded in every cycle, every transistor-run error lies within 15 ps of the settling run's lock point, fld stays low, and the mean pump charge of cycles 5 to 9 less that of cycles 0 to 4 opposes the step (`measure.locked`, with tests in `tests/test_measure.py`). fld_high_cycles, ref_spur_dbc (the 250 MHz component of vctrl with the fitted Kvco) and power_mw (the analog supply) come from the transistor run. bbpd_offset_ps is the settling run's lock point less the flop's threshold.
 
@@ -131,15 +142,15 @@ Where Newton, gmin and source stepping all fail on an operating point (the front
 
 While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed. `--slice 2p 3p@5e-16` runs, after the block runs, a ten-cycle slice of the settling deck across the 100 ps step at each maximum step and chgtol given, and compares each with the slice of the smallest step.
 
-Figures of the CI run of commit 61bd19a (schematic, parked pump, FLD_HOLD 34, settling and lock-point runs at chgtol 5e-16 and 3 ps):
+Figures of the CI run of commit 64e9edb (schematic, parked pump, FLD_HOLD 34, the pump at the register table's code for the band found, the bang-bang trim held at its reset code 4, settling and lock-point runs at chgtol 5e-16 and 3 ps):
 
-- tt, block runs (272 core-seconds): band 20, Kvco 0.923 GHz/V, preset 0.3204 V checked at 4.800438 GHz (+0.0091 %), divider delay 44.5 ps modulo one ring period, G = 281.64 steps a VCO period, bbpd threshold -0.06 ps after an early and -2.43 ps after a late decision.
-- tt, settling run: it stopped 22 cycles after wide fell, at cycle 66. After the 100 ps step fld was high in 6 cycles and wide held 39 cycles, the last 20 phase errors lie within 3.40 ps and the mean frequency is 18.5 kHz above 4.8 GHz. Its lock point is 2.88 ps.
-- tt, lock-point and transistor runs: the lock-point run predicted -0.32 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 2.27 to 0.08 ps before the 8 ps reference step and -8.67 to -10.39 ps after it, fld stayed low, and the mean pump charge fell by 0.223 fC a cycle across the step, against it. locked = 1, spur -102.3 dBc, 0.907 mW.
-- ss: band 26, Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped at cycle 66 with wide held 39 cycles. After wide fell its errors first fell to about 5 ps and then walked up to about 10 ps, so the last 20 lie within 10.01 ps and the mean frequency is 163.0 kHz below 4.8 GHz, and the run is judged unsettled (doc/failures.rst). The transistor run counted as commanded, fld stayed low in every cycle and the charge opposed the step (-0.187 fC), but against the unsettled lock point of 7.34 ps its errors reached -15.10 ps. locked = 0, spur -100.5 dBc, 0.835 mW.
-- ff: band 15, Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run stopped at cycle 78 with wide held 51 cycles, the last 20 errors within 1.27 ps and the mean frequency 15.3 kHz above 4.8 GHz. The transistor run counted as commanded with errors of +6.42 to -2.61 ps against the settling lock point of -0.42 ps, fld low and -0.157 fC across the step. locked = 1, spur -83.8 dBc, 1.035 mW.
+- tt, block runs (180 core-seconds): band 20 (pump code 9), Kvco 0.923 GHz/V, preset 0.3204 V checked at +0.0091 %, divider delay 44.5 ps modulo one ring period, G = 281.64 steps a VCO period, bbpd threshold 0.32 ps after an early and -2.55 ps after a late decision.
+- tt, settling run: it stopped 22 cycles after wide fell, at cycle 66. After the 100 ps step fld was high in 6 cycles and wide held 39 cycles, the last 20 phase errors lie within 3.45 ps and the mean frequency is 15.7 kHz above 4.8 GHz. Its lock point is 2.93 ps.
+- tt, lock-point and transistor runs: the lock-point run predicted -0.30 ps. The divider counted 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, exactly as the logic commanded. The errors against the settling run's lock point were 2.25 to 0.05 ps before the 8 ps reference step and -8.69 to -10.43 ps after it, fld stayed low, and the mean pump charge fell by 0.224 fC a cycle across the step, against it. locked = 1, spur -102.6 dBc, 0.907 mW.
+- ss: band 26 (pump code 9), Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped at cycle 66 with wide held 39 cycles. After wide fell its errors first fell to about 5 ps and then walked up to about 10 ps, so the last 20 lie within 9.98 ps and the mean frequency is 163.1 kHz below 4.8 GHz, and the run is judged unsettled (doc/failures.rst). The transistor run counted as commanded, fld stayed low in every cycle and the charge opposed the step (-0.187 fC), but against the unsettled lock point of 7.34 ps its errors reached -15.09 ps. locked = 0, spur -100.4 dBc, 0.835 mW.
+- ff: band 15 (pump code 7, 16 uA), Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run stopped at cycle 83 with fld high in 15 cycles and wide held 56 cycles, the last 20 errors within 1.65 ps and the mean frequency 36.3 kHz below 4.8 GHz. The transistor run counted as commanded with errors of +6.44 to -2.17 ps against the settling lock point of -0.66 ps, fld low and -0.117 fC across the step. locked = 1, spur -84.7 dBc, 1.033 mW.
 
-With the pump's wide branch parked the lock point no longer steps by about 3 ps when wide falls, and ff now settles where it ended 204.5 kHz off before. At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, leaves it still walking when the run is judged.
+At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, leaves it still walking when the run is judged. The model's hold sweep below confirms this. At ff the band that serves 4.8 GHz takes code 7 from the table chosen at tt, so the loop there is slower than with code 9 in earlier runs, and fld stays high longer after the step.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 5b4fe30, at the settling run's 3 ps step): from a start 25 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 4.38 ps, the mean frequency 43.5 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.286 and 0.302 us (201 s of CPU for the three runs). `make fld-hold-sweep` chose the hold on commit 58fd42a, at the deck's earlier 4 ps step: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
 
@@ -213,7 +224,7 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/gladyn.toml
 | PFD reset pulse, bang-bang thresholds | benches/pfd.sp near lock, benches/bbpd_threshold.sp on both sides of the hysteresis |
 | Filter, preset levels, divider delay | R_WIDE from the filter's admittance at 1 MHz, the preset levels at vctrl by operating point, the divider's delay from one ring run |
 
-Figures of the model bench in the CI run of commit 7470688 (model, with schematic block runs):
+Figures of the model bench in the CI run of commit 64e9edb (model, with schematic block runs):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -222,63 +233,70 @@ Figures of the model bench in the CI run of commit 7470688 (model, with schemati
 | Wide crossover nearest a limit (MHz) | 10.12 (band 4) | 6.676 (band 27) | 7.697 (band 9) | 7.2 to 10.8, tt |
 | Crossover over zero, nearest a limit | 4.457 (band 4 narrow) | 6.021 (band 4 wide) | 2.149 (band 9 wide) | 3.2 to 4.8, tt |
 | Pole over crossover, nearest a limit | 4.431 (band 3 wide) | 2.645 (band 4 wide) | 7.411 (band 9 wide) | 3.2 to 4.8, tt |
-| Lock after a 100 MHz hop, worst of six (us) | 0.452 | 0.840 | 0.396 | at most 1 |
-| Hop lock time with the discriminator over without, largest (stretch) | 0.447 | 0.589 | 0.461 | at most 0.5 |
+| Lock after a 100 MHz hop, worst of six (us) | 0.416 | 0.856 | 0.396 | at most 1 |
+| Hop lock time with the discriminator over without, largest (stretch) | 0.411 | 0.585 | 0.458 | at most 0.5 |
 | Monitor error, worst of 2.4, 3.6 and 4.8 GHz (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 |
-| Largest fractional spur after LMS (dBc, stretch) | -40.32 (N = 19 + 1/32) | -42.46 | -40.93 | at most -35 |
-| Bang-bang offset, model's lock point less the flop's threshold (ps) | 1.98 | 1.75 | 2.17 | |
-| G after LMS against its ideal (%) | -3.73 | -4.96 | -2.36 | |
-| LMS residual, largest error about the lock point over 1,000 cycles (ps) | 3.66 | 4.53 | 3.49 | |
+| Largest fractional spur after LMS (dBc, stretch) | -45.36 (N = 19 + 1/32) | -48.39 (N = 14.4) | -50.07 (N = 19 + 1/32) | at most -35 |
+| Bang-bang offset at the reset trim code, model's lock point less the flop's threshold (ps) | 1.86 | 1.38 | 2.61 | |
+| Trim code after LMS, and the offset left against its threshold (ps) | 7, -1.22 | 6, -0.88 | 7, -0.27 | |
+| G after LMS against its ideal (%) | +1.12 | +1.46 | +1.74 | |
+| LMS residual, largest error about the lock point over 1,000 cycles (ps) | 1.76 | 2.11 | 1.67 | |
 | Tail pole (MHz) | 466.6 | 342.2 | 580.4 | |
-| Block runs (core-seconds, wall in the loaded CI run) | 1,492 (1,531 s) | 1,413 (1,478 s) | 1,718 (1,640 s) | |
+| Trim step (ps a code, about code 4) | 1.025 | 1.129 | 0.958 | |
+| Block runs (core-seconds, wall in the loaded CI run) | 1,586 (1,589 s) | 1,509 (1,559 s) | 1,802 (1,720 s) | |
 
-The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.675 against 0.939 GHz/V in the band of 4.8 GHz) and at ff faster, and the phase margin holds at every corner. The jitter row waits for the noise runs (signoff/pending). The bang-bang flop's offset leaves sign-sign LMS a dead zone, so G settles 2.4 to 5.0 % below its ideal with a residual of 3.5 to 4.5 ps. That lies inside the residual-phase budget, and the trim that adapts the flop to half early is not built (signoff/pending, review_r3_9).
+The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.675 against 0.939 GHz/V in the band of 4.8 GHz) and at ff faster, and the phase margin holds at every corner. The jitter row waits for the noise runs (signoff/pending). The model's pump and flop place its lock point 1.4 to 2.6 ps after the flop's threshold at the reset trim code. The trim that the logic adapts takes that out to about one trim step, and sign-sign LMS then leaves G within 1.8 % of its ideal with a residual of 1.7 to 2.1 ps.
 
-The loop bench runs the model through its settling run's 100 ps step. It measures the pump, filter, preset levels, PFD and DAPD of its own corner beside the transistor run, takes the ring fit, the DTC's two ends and the bang-bang thresholds of its block runs, places the model's lock point at the lock-point run's prediction, and starts the model at the settling run's first phase error. agreement_pct is the largest difference of the two runs' phase errors from the step on, as a share of the step. It also prints bbpd_early_share, the share of early decisions over the settling run's last 20 cycles.
+The loop bench runs the model through its settling run's 100 ps step. It measures the pump, filter, preset levels, PFD, DAPD and trim step of its own corner beside the transistor run, takes the ring fit, the DTC's two ends and the bang-bang thresholds of its block runs, places the model's lock point at the lock-point run's prediction, and starts the model at the settling run's first phase error. agreement_pct is the largest difference of the two runs' phase errors from the step on, as a share of the step. The bench also prints bbpd_early_share, the share of early decisions over the settling run's last 20 cycles, and runs the model's LMS case in its own band with the model's lock point at the settling run's, so that the flop sees the loop's own offset.
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
-| Model against the settling run, largest phase-error difference over the step (% of 100 ps) | 7.79 (cycle 10) | 7.27 (cycle 15) | 8.96 (cycle 10) |
+| Model against the settling run, largest phase-error difference over the step (% of 100 ps) | 7.81 (cycle 10) | 7.25 (cycle 15) | 9.02 (cycle 10) |
 | Cycles with fld high and wide, model / settling run | 5 and 38 / 6 and 39 | 5 and 38 / 6 and 39 | 6 and 39 / 15 and 56 |
-| Share of early over the settling run's last 20 cycles | 0.00 | 0.00 | 0.25 |
-| Settling run's lock point less the flop's threshold, larger side (ps) | 5.31 | 10.77 (unsettled run) | 1.03 |
+| Share of early over the settling run's last 20 cycles (trim held at code 4) | 0.00 | 0.00 | 0.25 |
+| Settling run's lock point less the flop's threshold, larger side (ps) | 5.48 | 10.76 (unsettled run) | 1.64 |
+| Model's LMS with the settling run's lock point: trim code, offset left (ps) | 7, 0.83 | 12, -1.00 | 5, -0.52 |
+| G after LMS against its ideal (%) / residual (ps) | +1.63 / 1.75 | +0.94 / 1.63 | +1.30 / 1.48 |
 
-The figures are those of the CI run of commit 7470688 (limit 20 % for the agreement). At tt and ss the flop read late in every one of the last 20 cycles, because the loop's lock point lies 3 to 10 ps after the flop's threshold. Sign-sign LMS then sees no sign and G walks, which the model shows with the loop's own lock point (see below).
+The figures are those of the CI run of commit 64e9edb (limit 20 % for the agreement). At tt and ss the flop read late in every one of the last 20 cycles at its reset trim code, because the loop's lock point lies 3 to 10 ps after its threshold, and untrimmed that left the model's G 6.2 % low with a residual of 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code, since they are shorter than one trim window.
 
-The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its ten cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 7470688 every case passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), in about 10 s of CPU for the model's cases.
+The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its ten cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 64e9edb every case passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0). The model's cases take about 10 s of CPU.
 
 `make model-hold-sweep RUN=build/signoff/gladyn` reruns the model through each loop bench's settling step at several values of FLD_HOLD and judges each as the settling run is judged, outside CI.
 
-Run on the CI run of commit 7470688 (model with each corner's schematic block runs, 200 cycles a run, under 1 s of CPU in all):
+Run on the CI run of commit 64e9edb (model with each corner's schematic block runs, 200 cycles a run, under 1 s of CPU in all):
 
 | FLD_HOLD | tt: stop cycle, last 20 errors (ps), frequency (kHz) | ss | ff |
 |---|---|---|---|
-| 34 | 65, 5.98, -126.9 (unsettled) | 65, 10.35, -256.5 (unsettled) | 66, 3.29, +201.2 (unsettled) |
-| 40 | 71, 3.42, -66.4 | 71, 7.40, -171.5 (unsettled) | 72, 3.08, +107.0 (unsettled) |
-| 48 | 79, 1.63, -26.0 | 79, 4.45, -90.1 | 80, 1.52, +26.8 |
-| 56 | 87, 0.73, -4.2 | 87, 2.42, -38.7 | 88, 0.67, +2.0 |
-| 64 | 95, 0.43, +4.9 | 95, 1.37, -8.4 | 96, 0.39, +2.6 |
+| 34 | 65, 6.00, -127.9 (unsettled) | 65, 10.36, -257.6 (unsettled) | 66, 3.40, +207.4 (unsettled) |
+| 40 | 71, 3.44, -67.5 | 71, 7.42, -172.6 (unsettled) | 72, 3.20, +113.2 (unsettled) |
+| 48 | 79, 1.65, -27.0 | 79, 4.47, -91.3 | 80, 1.63, +33.0 |
+| 56 | 87, 0.75, -5.3 | 87, 2.44, -39.8 | 88, 0.78, +8.2 |
+| 64 | 95, 0.44, +3.8 | 95, 1.39, -9.5 | 96, 0.49, +8.7 |
 
-The model is more pessimistic than the transistor front end at the hold in use: with 34 cycles the settling runs settled at tt and ff (+18.5 and -36.0 kHz) and missed at ss (-163.0 kHz), while the model misses all three. It confirms that the ss miss comes from the hold, and that about 48 cycles settle every corner in the model. At ff the transistor front end held fld high for 15 cycles against the model's 6, so a longer hold would move the ff settling run's stop towards its ceiling of 100 cycles, and FLD_HOLD stays 34 for now (signoff/pending, lock).
+The model is more pessimistic than the transistor front end at the hold in use: with 34 cycles the settling runs settled at tt and ff (+15.7 and -36.3 kHz) and missed at ss (-163.1 kHz), while the model misses all three. It confirms that the ss miss comes from the hold, and that about 48 cycles settle every corner in the model. At ff the transistor front end held fld high for 15 cycles against the model's 6, so a longer hold would move the ff settling run's stop towards its ceiling of 100 cycles, and FLD_HOLD stays 34 for now (signoff/pending, lock).
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop rows, the mmd rows (the ngspice analysis time that the bench printed) and the whole CI come from the CI run of commit c7b943c, the last one, whose circuits, benches and figures are those of commit 61bd19a. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a. That earlier CI run, on a machine loaded by those runs, took 4,495 s of wall time and 20,361 core-seconds, with the ff loop bench at 5,824 core-seconds.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop, model, mmd (the ngspice analysis time that the bench printed) and logic rows and the whole CI come from the CI run of commit 64e9edb, the last one. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks side by side) | 469 s | 386 s | 540 s |
 | dtc bench | 366 s | 307 s | 349 s |
 | cp bench (pump charge) | 150 s | 145 s | 195 s |
-| mmd bench (two ring runs, two divider runs) | 1,157 s | 1,039 s | 1,129 s |
-| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 230 s | 268 s | 307 s |
-| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 233 s | 217 s | 264 s |
-| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 820 s | 789 s | 884 s |
-| Loop bench settling run (3 ps, chgtol 5e-16) | 1,737 s, 66 cycles | 1,623 s, 66 cycles | 2,248 s, 78 cycles |
-| Loop bench, whole | 3,061 s (51 core-minutes, 2,280 s wall) | 2,928 s (49 core-minutes, 2,175 s wall) | 3,779 s (63 core-minutes, 2,880 s wall) |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 14,295 s (238 core-minutes), 2,895 s wall | | |
+| mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
+| Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
+| Logic bench (model's cases and the Icarus reset test) | about 10 s | | |
+| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 180 s | 201 s | 235 s |
+| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 172 s | 163 s | 223 s |
+| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 815 s | 759 s | 867 s |
+| Loop bench model block runs (pump, filter, preset, PFD, DAPD, trim), after the transistor run | 321 s | 313 s | 308 s |
+| Loop bench settling run (3 ps, chgtol 5e-16) | 1,668 s, 66 cycles | 1,589 s, 66 cycles | 2,414 s, 83 cycles |
+| Loop bench, whole | 3,183 s (53 core-minutes, 2,588 s wall) | 3,047 s (51 core-minutes, 2,532 s wall) | 4,103 s (68 core-minutes, 3,410 s wall) |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 18,797 s (313 core-minutes), 3,460 s wall | | |
 
-The whole CI run took 48 minutes, against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco and dtc benches, because sign-off runs with nine slots. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu) and the divider bench its 10 (mmd_bench_cpu). The settling run costs 25 to 29 s of CPU a reference cycle at 3 ps with chgtol 5e-16 in this run (38 to 47 s in the loaded one), and the transistor run about 20 s a nanosecond at 2 ps. On the slices a 2 ps settling run cost about 1.4 times as much as 3 ps, and a larger step or a looser chgtol landed more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
+The whole CI run took 58 minutes, against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco, dtc and model benches, because sign-off runs with twelve slots, and the first quarter hour runs about 20 ngspice processes on 8 cores. The ff settling run now lasts 83 cycles, because the band that serves 4.8 GHz at ff takes pump code 7. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu), the divider bench its 10 (mmd_bench_cpu) and the model bench its share of the noise runs' and model's 45 (model_bench_cpu). The settling run costs 24 to 29 s of CPU a reference cycle at 3 ps with chgtol 5e-16, and the transistor run about 20 s a nanosecond at 2 ps. On the slices a 2 ps settling run cost about 1.4 times as much as 3 ps, and a larger step or a looser chgtol landed more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
@@ -292,10 +310,11 @@ The whole CI run took 48 minutes, against the specification's aim of 30 (signoff
 | FLD_HOLD of 34 in place of 64 cycles | settling runs of 66 to 78 cycles in place of 96 to 108 |
 | ten transistor cycles in place of 20, block runs from about 1,350 s to about 400 s, the transistor run beside the settling run | kept |
 
-The whole CI takes about as long as the slowest loop bench, because each loop bench runs its settling run and its transistor run side by side and the other benches beside them. A machine of 2 cores can't run it inside 120 minutes (signoff/pending, ci_two_cores).
+The whole CI takes about as long as the slowest loop bench, because each loop bench runs its settling run beside its transistor run and its model block runs, and the other benches beside them. A machine of 2 cores can't run it inside 120 minutes (signoff/pending, ci_two_cores).
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's reviews and of the review of the first loop, with the test or run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `model/README.md`: the loop model's commands, parameter file, closed-loop figures and logic bench cases.
 - `signoff/pending`: every row, cell and fault of the specification that is not met or not built yet.
