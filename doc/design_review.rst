@@ -267,7 +267,7 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
      - The CI budget was below the measured time, a settling run left to run to 150 cycles at ff would pass its time-out, and the ff loop bench waited for a free slot in sign-off's pool.
      - serious
      - The settling run stops 22 cycles after wide falls, FLD_HOLD is chosen with the behavioural loop (34 cycles), the run is unsettled at cycle 100, and sign-off runs with nine slots so the loop bench starts at all three corners at once.
-     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md: 2,895 s and 238 core-minutes in the CI run of commit c7b943c, where the ff loop bench took 2,880 s. A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
+     - ``make fld-hold-sweep`` (doc/failures.rst) and the CI wall and CPU time in README.md: 3,460 s and 313 core-minutes in the CI run of commit 64e9edb, where the ff loop bench took 3,410 s and sign-off ran with twelve slots, because the model bench's rows come before the loop's. ``make model-hold-sweep`` on that run confirms the hold with the model at every corner: 34 cycles leave the model unsettled at all three corners, and 48 settle all three (README.md). A 2-core machine can't run CI inside 120 minutes, listed in signoff/pending.
    * - R5-6
      - At 2.4 GHz 0.025 fC of fixed pump charge moves the lock point by 2.5 ps, which the residual-phase budget did not carry.
      - minor

@@ -83,6 +83,8 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make model` | The model bench at one corner (`signoff sim signoff/gladyn.toml model --corner tt`): block runs, then the model's rows; `CORNER=ss` picks another corner |
 | `make model-build`, `make model-test` | Build the loop model around the Verilated logic into `build/model`, and run its own tests (ctest) |
 | `make model-params CORNER=tt` | The model bench's block runs alone, written to `tests/cases/model_tt.params` (the logic bench's parameters) |
+| `make model-hold-sweep RUN=build/signoff/gladyn` | The model through each loop bench's settling step at FLD_HOLD of 34 to 72 cycles, judged as the settling run is, outside CI |
+| `make rtl-test`, `make rtl-reset-test` | The logic's testbenches and the co-simulation check, or the Icarus reset test alone |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
