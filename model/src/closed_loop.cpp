@@ -244,8 +244,8 @@ void start_locked(LoopSession& session, const StartSettings& settings, long sett
                              settings.channel.name(session.params().f_ref));
 }
 
-std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band) {
-  LmsRun run = lms_run(params, progress, band);
+// The LMS case's figures, from one run
+std::vector<Figure> lms_run_figures(const Params& params, const LmsRun& run) {
   double threshold = 0.5 * (params.bbpd_threshold_s[0] + params.bbpd_threshold_s[1]);
   double trimmed = threshold + (run.trim - params.bbpd_trim_code) * params.bbpd_trim_step_s;
   return {{"bbpd_offset_ps", (run.lock_point - threshold) * 1e12,
@@ -258,6 +258,10 @@ std::vector<Figure> lms_figures(const Params& params, const Progress& progress, 
            run.where + format(", G %.0f against ideal %.1f", run.gain, run.ideal)},
           {"lms_residual_ps", run.residual * 1e12,
            run.where + ", largest error about the lock point over the last 1000 cycles"}};
+}
+
+std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band) {
+  return lms_run_figures(params, lms_run(params, progress, band));
 }
 
 std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Progress& progress) {
@@ -279,46 +283,24 @@ std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Pr
     }
     return **lms;
   };
-  double threshold = 0.5 * (params.bbpd_threshold_s[0] + params.bbpd_threshold_s[1]);
   const Params* p = &params;
-  return {
+  std::vector<ClosedLoopFigure> figures = {
       {"hop_lock_us", [p, progress, hops] { return hop_lock_figure(*p, progress, *hops); }},
       {"hop_ratio", [p, progress, hops] { return hop_ratio_figure(*p, progress, *hops); }},
       {"monitor_error_pct", [p, progress] { return monitor_figure(*p, progress); }},
       {"frac_spur_dbc", [p, progress] { return spur_figure(*p, progress); }},
-      {"bbpd_offset_ps",
-       [lms_once, threshold] {
-         const LmsRun& run = lms_once();
-         return Figure{"bbpd_offset_ps", (run.lock_point - threshold) * 1e12,
-                       run.where + format(", mean error %.3f ps less the threshold %.3f ps at the untrimmed code",
-                                          run.lock_point * 1e12, threshold * 1e12)};
-       }},
-      {"bbpd_trim_code",
-       [lms_once] {
-         const LmsRun& run = lms_once();
-         return Figure{"bbpd_trim_code", static_cast<double>(run.trim), run.where + ", BBPD_TRIM after LMS"};
-       }},
-      {"bbpd_trimmed_offset_ps",
-       [p, lms_once, threshold] {
-         const LmsRun& run = lms_once();
-         double trimmed = threshold + (run.trim - p->bbpd_trim_code) * p->bbpd_trim_step_s;
-         return Figure{"bbpd_trimmed_offset_ps", (run.lock_point - trimmed) * 1e12,
-                       run.where + format(", mean error less the threshold %.3f ps at trim code %.0f",
-                                          trimmed * 1e12, run.trim)};
-       }},
-      {"lms_gain_error_pct",
-       [lms_once] {
-         const LmsRun& run = lms_once();
-         return Figure{"lms_gain_error_pct", (run.gain - run.ideal) / run.ideal * 100.0,
-                       run.where + format(", G %.0f against ideal %.1f", run.gain, run.ideal)};
-       }},
-      {"lms_residual_ps",
-       [lms_once] {
-         const LmsRun& run = lms_once();
-         return Figure{"lms_residual_ps", run.residual * 1e12,
-                       run.where + ", largest error about the lock point over the last 1000 cycles"};
-       }},
   };
+
+  // Take each LMS figure from the one run
+  for (const char* name : {"bbpd_offset_ps", "bbpd_trim_code", "bbpd_trimmed_offset_ps", "lms_gain_error_pct",
+                           "lms_residual_ps"})
+    figures.push_back({name, [p, lms_once, wanted = std::string(name)] {
+                         for (Figure& figure : lms_run_figures(*p, lms_once()))
+                           if (figure.name == wanted)
+                             return figure;
+                         throw std::logic_error("no LMS figure " + wanted);
+                       }});
+  return figures;
 }
 
 }  // namespace gladyn

@@ -53,6 +53,12 @@ void print_rows(const std::vector<LoopRow>& rows) {
                 row.margins.zero_ratio, row.margins.pole_ratio);
 }
 
+// Print a progress line at once
+void print_progress(const std::string& line) {
+  std::printf("%s\n", line.c_str());
+  std::fflush(stdout);
+}
+
 void print_figure(const Params& params, const Figure& figure) {
   std::printf("%s = %.4g (model, %s, %s)\n", figure.name.c_str(), figure.value, params.corner.c_str(),
               figure.where.c_str());
@@ -125,11 +131,7 @@ int rows_command(const Arguments& arguments) {
 
   // Run the closed-loop cases, keeping on after a figure that fails
   int failed = 0;
-  auto progress = [](const std::string& line) {
-    std::printf("%s\n", line.c_str());
-    std::fflush(stdout);
-  };
-  for (const ClosedLoopFigure& entry : closed_loop_figures(params, progress)) {
+  for (const ClosedLoopFigure& entry : closed_loop_figures(params, print_progress)) {
     try {
       Figure figure = entry.compute();
       if (!std::isfinite(figure.value))
@@ -162,11 +164,7 @@ int lms_command(const Arguments& arguments) {
   if (band < 0 || band >= kBands || !params.has_band(static_cast<int>(band)))
     throw CommandError("lms: --band must name a band of the parameter file");
   fill_absent_bands(params, static_cast<int>(band));
-  auto progress = [](const std::string& line) {
-    std::printf("%s\n", line.c_str());
-    std::fflush(stdout);
-  };
-  for (const Figure& figure : lms_figures(params, progress, static_cast<int>(band))) {
+  for (const Figure& figure : lms_figures(params, print_progress, static_cast<int>(band))) {
     if (!std::isfinite(figure.value))
       throw CommandError("lms: " + figure.name + " is not a finite number");
     print_figure(params, figure);
