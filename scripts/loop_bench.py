@@ -1162,22 +1162,16 @@ def model_values(setup, ring, dtc, bbpd, front, lock_point):
     The behavioural ring follows vctrl at once, so the tail has no pole, and the pump's fixed charge
     places the model's lock point where the lock-point run predicts it.
     """
-    params = model_params_module()
-    r_z, c_l, c_f, _ = params.filter_values(setup.rscale, setup.cscale, 0.0)
     narrow_up, narrow_down = front["pump"][setup.ip_code][:2]
-    return {"corner": setup.corner, "source": "schematic", "vdd": setup.vdd, "f_ref": F_REF,
-            "filter": (r_z, c_l, c_f, front["filter"][1]),
-            "band": {ring["band"]: [(float(v), float(f)) for v, f in zip(ring["volts"], ring["curve"])]},
-            "tail_pole_hz": 0.0,
-            "pump": front["pump"],
-            "pump_fixed_c": -lock_point * 0.5 * (narrow_up + narrow_down),
-            "dtc": [(0, dtc["shortest"]), (1023, dtc["longest"])],
-            "tau_ad_s": params.smaller_magnitude(front["dapd_early"], front["dapd_late"]),
-            "pfd_reset_s": front["pfd"],
-            "bbpd_threshold_s": (bbpd["after_early"], bbpd["after_late"]),
-            "bbpd_trim_s": (front["bbpd_trim"], TRIM_CODE),
-            "preset_v": front["preset"],
-            "divider_delay_s": ring["divider_delay"]}
+    values = {"corner": setup.corner, "source": "schematic", "vdd": setup.vdd, "f_ref": F_REF,
+              "band": {ring["band"]: [(float(v), float(f)) for v, f in zip(ring["volts"], ring["curve"])]},
+              "tail_pole_hz": 0.0,
+              "pump_fixed_c": -lock_point * 0.5 * (narrow_up + narrow_down),
+              "dtc": [(0, dtc["shortest"]), (1023, dtc["longest"])],
+              "bbpd_threshold_s": (bbpd["after_early"], bbpd["after_late"]),
+              "divider_delay_s": ring["divider_delay"]}
+    values.update(model_params_module().front_values(setup, front))
+    return values
 
 
 def read_model_edges(text, count):

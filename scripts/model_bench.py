@@ -80,25 +80,18 @@ def block_runs(setup):
 
 def parameter_values(setup, results):
     table = results["table"]
-    narrow, wide = results["filter"]
-    r_z, c_l, c_f, _ = params.filter_values(setup.rscale, setup.cscale, 0.0)
-    early, late = results["dapd_early"], results["dapd_late"]
-    return {"corner": setup.corner,
-            "source": "schematic",
-            "vdd": setup.vdd,
-            "f_ref": params.F_REF,
-            "filter": (r_z, c_l, c_f, wide),
-            "band": {band: list(zip(params.CONTROL_VOLTS, table[band])) for band in range(params.BANDS)},
-            "tail_pole_hz": results["tail_pole"],
-            "pump": results["pump"],
-            "pump_fixed_c": results["pump_charge"],
-            "dtc": results["dtc"],
-            "tau_ad_s": params.smaller_magnitude(early, late),
-            "pfd_reset_s": results["pfd"],
-            "bbpd_threshold_s": results["bbpd"],
-            "bbpd_trim_s": (results["bbpd_trim"], params.loop_bench.TRIM_CODE),
-            "preset_v": results["preset"],
-            "divider_delay_s": results["divider"]}, narrow
+    values = {"corner": setup.corner,
+              "source": "schematic",
+              "vdd": setup.vdd,
+              "f_ref": params.F_REF,
+              "band": {band: list(zip(params.CONTROL_VOLTS, table[band])) for band in range(params.BANDS)},
+              "tail_pole_hz": results["tail_pole"],
+              "pump_fixed_c": results["pump_charge"],
+              "dtc": results["dtc"],
+              "bbpd_threshold_s": results["bbpd"],
+              "divider_delay_s": results["divider"]}
+    values.update(params.front_values(setup, results))
+    return values, results["filter"][0]
 
 
 def report(values, results, narrow):

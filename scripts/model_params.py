@@ -342,6 +342,17 @@ def filter_values(rscale, cscale, switch_resistance):
     return (r_z, FILTER_CL * cscale, FILTER_CF * cscale, parallel(r_z, shunt))
 
 
+def front_values(setup, results):
+    """The front end's items of a parameter file from its runs: filter, pump, DAPD, PFD, trim and preset."""
+    r_z, c_l, c_f, _ = filter_values(setup.rscale, setup.cscale, 0.0)
+    return {"filter": (r_z, c_l, c_f, results["filter"][1]),
+            "pump": results["pump"],
+            "tau_ad_s": smaller_magnitude(results["dapd_early"], results["dapd_late"]),
+            "pfd_reset_s": results["pfd"],
+            "bbpd_trim_s": (results["bbpd_trim"], loop_bench.TRIM_CODE),
+            "preset_v": results["preset"]}
+
+
 def series_resistance(frequency, admittance, c_f, c_l):
     """Series resistance of the zero branch from the filter's admittance at vctrl at one frequency.
 

@@ -457,3 +457,18 @@ def test_table_control_reruns_a_stopped_point():
     assert text.count("\n  tran $retry_step $point_stop 0 $retry_step") == 5
     assert f"set step_cap = {params.TABLE_RETRY_CAP:.4e}" in text
     assert text.index("  tran $retry_step") < text.index("echo point 5 0.2 ")
+
+
+def test_front_values_from_runs():
+    class Corner:
+        rscale, cscale = 1.2, 0.8
+    results = {"filter": [25200.0, 8440.0], "pump": {0: (1e-6, 1e-6, 9e-6, 9e-6)}, "dapd_early": -54e-12,
+               "dapd_late": 56e-12, "pfd": 74e-12, "bbpd_trim": 1.13e-12, "preset": (0.19, 0.31, 0.43)}
+    values = params.front_values(Corner(), results)
+    assert values["filter"] == pytest.approx((25200.0, 8e-12, 0.536e-12, 8440.0))
+    assert values["tau_ad_s"] == pytest.approx(54e-12)
+    assert values["bbpd_trim_s"] == (1.13e-12, params.loop_bench.TRIM_CODE)
+    assert values["pfd_reset_s"] == 74e-12 and values["preset_v"] == (0.19, 0.31, 0.43)
+    results["dapd_early"], results["dapd_late"] = 56e-12, -54e-12
+    with pytest.raises(params.ParamsError):
+        params.front_values(Corner(), results)
