@@ -117,7 +117,7 @@ Every net of every subcircuit carries a wire load of at least 0.15 fF, which `te
 
 The flop's clock node carries 15 units of PMOS varactor (l = 100 nm, two fins a unit) in binary groups. Each group's source and drain form a plate at its trim bit's level, so a high bit keeps the channel inverted through the lower half of the clock's rise and delays clk, which raises the threshold (div less ref_dtc at which early flips) by about 1 ps a code. A fixed varactor of 1.5 units on the data path puts the reset code 4 near the untrimmed threshold. The delay of an inverted varactor grows at the fast corner as the channel inverts earlier in the edge, so the step moves only from 0.96 ps (ff) to 1.13 ps (ss). synth_front and synth take the code as l_t0 to l_t3, and the loop bench holds it at the reset code (TRIM_CODE in `scripts/loop_bench.py`).
 
-`benches/bbpd_threshold.sp` takes the code as its parameter trim. These thresholds (ps) come from that deck run by `scripts/spice_run.py` on commit 950153a (schematic), with the trim line changed for codes 0 and 15. The untrimmed flop gave -0.06 / -2.43 ps at tt, -0.29 / -3.43 ps at ss and 0.19 / -1.68 ps at ff.
+`benches/bbpd_threshold.sp` takes the code as its parameter trim. These thresholds (ps) come from that deck's runs at codes 4, 0 and 15 in the model bench of the CI run of commit 64e9edb (`run_bbpd` and `run_bbpd_trim` in `scripts/model_params.py`, schematic); the largest single steps come from a design-time sweep of all 16 codes on commit 950153a (`scripts/spice_run.py` on copies of the deck). The untrimmed flop gave -0.06 / -2.43 ps at tt, -0.29 / -3.43 ps at ss and 0.19 / -1.68 ps at ff.
 
 | Code | tt after early / late | ss after early / late | ff after early / late |
 |---|---|---|---|
