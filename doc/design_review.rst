@@ -74,7 +74,7 @@ Findings
      - The CI budget left out the loop bench's block runs, the mismatch seeds and the faults.
      - moderate
      - A core-minute table, with the block runs of one bench in parallel.
-     - CI time recorded in README.md: 3,460 s of wall time and 313 core-minutes for the CI run of commit 64e9edb.
+     - CI time recorded in README.md: 3,478 s of wall time and 312 core-minutes for the CI run of commit 1e45ea8 (3,460 s and 313 for commit 64e9edb).
 
 Second review
 -------------

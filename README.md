@@ -280,7 +280,7 @@ The model is more pessimistic than the transistor front end at the hold in use: 
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop, model, mmd (the ngspice analysis time that the bench printed) and logic rows and the whole CI come from the CI run of commit 64e9edb, the last one. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop, model, mmd (the ngspice analysis time that the bench printed) and logic rows come from the CI run of commit 64e9edb. The last CI run, of commit 1e45ea8, repeated every figure of that run exactly and gives the whole CI row; its loop benches took 3,200, 3,049 and 4,113 core-seconds (2,614, 2,528 and 3,427 s wall) at tt, ss and ff, and its model benches' block runs 1,570, 1,493 and 1,824 core-seconds. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
@@ -296,9 +296,9 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | Loop bench model block runs (pump, filter, preset, PFD, DAPD, trim), after the transistor run | 321 s | 313 s | 308 s |
 | Loop bench settling run (3 ps, chgtol 5e-16) | 1,668 s, 66 cycles | 1,589 s, 66 cycles | 2,414 s, 83 cycles |
 | Loop bench, whole | 3,183 s (53 core-minutes, 2,588 s wall) | 3,047 s (51 core-minutes, 2,532 s wall) | 4,103 s (68 core-minutes, 3,410 s wall) |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners) | 18,797 s (313 core-minutes), 3,460 s wall | | |
+| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners), commit 1e45ea8 | 18,709 s (312 core-minutes), 3,478 s wall | | |
 
-The whole CI run took 58 minutes, against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco, dtc and model benches, because sign-off runs with twelve slots, and the first quarter hour runs about 20 ngspice processes on 8 cores. The ff settling run now lasts 83 cycles, because the band that serves 4.8 GHz at ff takes pump code 7. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu), the divider bench its 10 (mmd_bench_cpu) and the model bench its share of the noise runs' and model's 45 (model_bench_cpu). The settling run costs 24 to 29 s of CPU a reference cycle at 3 ps with chgtol 5e-16, and the transistor run about 20 s a nanosecond at 2 ps. On the slices a 2 ps settling run cost about 1.4 times as much as 3 ps, and a larger step or a looser chgtol landed more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
+The whole CI run took 58 minutes (3,460 s for commit 64e9edb, 3,478 s for commit 1e45ea8), against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco, dtc and model benches, because sign-off runs with twelve slots, and the first quarter hour runs about 20 ngspice processes on 8 cores. The ff settling run now lasts 83 cycles, because the band that serves 4.8 GHz at ff takes pump code 7. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu), the divider bench its 10 (mmd_bench_cpu) and the model bench its share of the noise runs' and model's 45 (model_bench_cpu). The settling run costs 24 to 29 s of CPU a reference cycle at 3 ps with chgtol 5e-16, and the transistor run about 20 s a nanosecond at 2 ps. On the slices a 2 ps settling run cost about 1.4 times as much as 3 ps, and a larger step or a looser chgtol landed more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
