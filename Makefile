@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots model-params model-hold-sweep clean
+.PHONY: all build model-build model model-test loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings plots model-params model-hold-sweep clean
 
 all: build
 
@@ -90,47 +90,48 @@ crossing_ss_cold := --corner ss --at temp=-40
 crossing_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
 crossing_ss_passives := --corner ss --at rscale=0.8 --at cscale=0.8
 crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
-VCO_FIGURES := f_min_ghz f_max_ghz overlap_min kvco_band kvco_low_ghz_per_v kvco_mid_ghz_per_v kvco_high_ghz_per_v vco_bias_power_mw failed_measures prescaler_count_error
 
-# Vco bench at each crossing, then every figure, row and CPU time
-# Each run starts its two decks side by side, so two runs at once hold up to four ngspice processes.
+# Each block's shortest bench: a bench of signoff/gladyn.toml by name, or a deck (.sp) run by scripts/spice_run.py.
+# The vco and mmd benches start two ngspice runs each, so CROSSING_JOBS=2 can hold four processes.
+CROSSING_BENCHES ?= vco dtc cp mmd benches/bias.sp benches/loop_filter.sp benches/prescaler.sp
+
+crossing_id = $(notdir $(1))
+crossing_command = $(if $(filter %.sp,$(1)),$(PYTHON) scripts/spice_run.py $(1) $(crossing_$(2)) --dir $(3),signoff sim signoff/gladyn.toml $(1) $(crossing_$(2)) -j 1 --out $(3))
+crossing_runs = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-run/$(call crossing_id,$(bench))/$(crossing)))
+crossing_summaries = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-summary/$(call crossing_id,$(bench))/$(crossing)))
+
+# Every bench at every crossing, then the summary of each run and the table of all
+crossings:
+	@$(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) $(crossing_runs); \
+	$(MAKE) --no-print-directory crossings-summary
+
+# Summaries of the runs already in CROSSING_DIR, without running them again
+crossings-summary: $(crossing_summaries)
+	@$(PYTHON) scripts/crossing_summary.py table $(CROSSING_DIR) --benches "$(CROSSING_BENCHES)" --crossings "$(CROSSINGS)" --write $(CROSSING_DIR)/summary.md
+
+# The vco bench alone
 vco-crossings:
-	@rm -rf $(CROSSING_DIR)
-	@mkdir -p $(CROSSING_DIR)
-	@$(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) $(CROSSINGS:%=$(CROSSING_DIR)/%.summary); \
-	failed=""; for name in $(CROSSINGS); do \
-		cat $(CROSSING_DIR)/$$name.summary 2> /dev/null || echo "crossing $$name: no summary"; \
-		grep -q '^  verdict: ok' $(CROSSING_DIR)/$$name.summary 2> /dev/null || failed="$$failed $$name"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "vco-crossings: failed or missed a row:$$failed"; exit 1; fi; \
-	echo "vco-crossings: every crossing ran and met its rows"
+	@$(MAKE) --no-print-directory crossings CROSSING_BENCHES=vco
 
-# Run one crossing and write its summary
-$(CROSSING_DIR)/%.summary:
-	@test -n "$(crossing_$*)" || { echo "vco-crossings: no crossing named $*" >&2; exit 1; }
-	@echo "vco-crossings: $* starts (signoff sim signoff/gladyn.toml vco $(crossing_$*))"
-	@/usr/bin/time -f "%U %S %e" -o $(CROSSING_DIR)/$*.time \
-		signoff sim signoff/gladyn.toml vco $(crossing_$*) -j 1 --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)/$*.log 2>&1; \
-		echo $$? > $(CROSSING_DIR)/$*.exit
-	@echo "vco-crossings: $* ends with exit $$(cat $(CROSSING_DIR)/$*.exit)"
-	@{ \
-		code=$$(cat $(CROSSING_DIR)/$*.exit); verdict=ok; \
-		echo "crossing $* ($(crossing_$*)), schematic, exit $$code"; \
-		logs=$$(find $(CROSSING_DIR)/$* -name run.log | sort); \
-		for figure in $(VCO_FIGURES); do \
-			value=$$(cat /dev/null $$logs | awk -v name=$$figure '$$1 == name && $$2 == "=" { print $$3; exit }'); \
-			if [ -z "$$value" ]; then value="missing"; verdict=failed; fi; \
-			echo "  $$figure = $$value"; \
-		done; \
-		failures=$$(cat /dev/null $$logs | awk '$$1 == "failed_measures" && $$2 == "=" { print $$3 + 0; exit }'); \
-		[ "$${failures:-1}" = 0 ] || verdict=failed; \
-		grep -E '^(vco |row )' $(CROSSING_DIR)/$*.log | sed 's/^/  /'; \
-		cat /dev/null $$logs | grep -E -i 'timestep too small|trouble with node|aborted|decks: failed|^error' | sort -u | sed 's/^/  fault: /'; \
-		grep -q '^row ' $(CROSSING_DIR)/$*.log || { echo "  no row was judged"; verdict=failed; }; \
-		[ "$$code" = 0 ] || verdict=failed; \
-		awk 'END { printf "  CPU %.1f core-seconds (user %.1f, system %.1f), wall %.0f s\n", $$1 + $$2, $$1, $$2, $$3 }' $(CROSSING_DIR)/$*.time; \
-		echo "  verdict: $$verdict"; \
-	} > $@
+define crossing_rule
+.PHONY: crossing-run/$(call crossing_id,$(1))/$(2) crossing-summary/$(call crossing_id,$(1))/$(2)
+
+# Run one bench at one crossing, with its exit, CPU time and commit
+crossing-run/$(call crossing_id,$(1))/$(2):
+	@rm -rf $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)
+	@mkdir -p $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)
+	@echo "$$$$(git rev-parse --short HEAD)$$$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" > $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/commit
+	@echo "crossings: $(1) at $(2) starts ($(call crossing_command,$(1),$(2),$(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/out))"
+	@/usr/bin/time -f "%U %S %e" -o $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/time \
+		$(call crossing_command,$(1),$(2),$(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/out) > $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/log 2>&1; \
+		echo $$$$? > $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/exit
+	@echo "crossings: $(1) at $(2) ends with exit $$$$(cat $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/exit)"
+
+# Summarise one run
+crossing-summary/$(call crossing_id,$(1))/$(2):
+	@$(PYTHON) scripts/crossing_summary.py run $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2) --bench $(1) --crossing $(2) --arguments "$(crossing_$(2))" > /dev/null
+endef
+$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_rule,$(bench),$(crossing)))))
 
 # The model through each loop bench's settling step at several FLD_HOLD values, outside CI
 HOLDS ?= 34,40,48,56,64,72

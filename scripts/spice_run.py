@@ -26,10 +26,38 @@ def corner_table():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def write_environment(run_dir, corner, overrides):
+def parse_overrides(items):
+    """Overrides from --at items, each one or more KEY=VALUE joined by commas."""
+    overrides = {}
+    for item in items:
+        for part in filter(None, (text.strip() for text in item.split(","))):
+            key, equals, value = part.partition("=")
+            if not equals or not key.strip():
+                raise ValueError(f"--at {part!r} is not KEY=VALUE")
+            try:
+                overrides[key.strip()] = float(value)
+            except ValueError:
+                raise ValueError(f"--at {part!r} has no number") from None
+    return overrides
+
+
+def apply_overrides(corner, overrides):
+    """The corner with temp, vdd and its parameters replaced; an unknown key fails."""
+    corner = dict(corner, params=dict(corner["params"]))
+    for key, value in overrides.items():
+        if key in ("temp", "vdd"):
+            corner[key] = value
+        elif key in corner["params"]:
+            corner["params"][key] = value
+        else:
+            raise ValueError(f"--at {key}: the corner has no temp, vdd or parameter of that name")
+    return corner
+
+
+def write_environment(run_dir, corner, overrides=None):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    params = dict(corner["params"])
-    params.update(overrides)
+    corner = apply_overrides(corner, overrides or {})
+    params = corner["params"]
 
     # header as signoff writes it
     lines = [f"* {corner['name']}",
@@ -69,15 +97,17 @@ def main():
     parser.add_argument("target", help="a deck (.sp) or, with --command, a shell command")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", help="run folder (default build/sim/NAME/CORNER)")
-    parser.add_argument("--at", default="", help="parameter overrides, as wire=2,rscale=1.2")
+    parser.add_argument("--at", action="append", default=[],
+                        help="temp, vdd or a parameter, as temp=-40 or wire=2,rscale=1.2; may be repeated")
     parser.add_argument("--command", action="store_true")
     args = parser.parse_args()
 
     corner = corner_table()[args.corner]
-    overrides = {}
-    for item in filter(None, args.at.split(",")):
-        key, value = item.split("=")
-        overrides[key.strip()] = float(value)
+    try:
+        overrides = parse_overrides(args.at)
+        apply_overrides(corner, overrides)
+    except ValueError as error:
+        parser.error(str(error))
 
     name = "command" if args.command else pathlib.Path(args.target).stem
     run_dir = pathlib.Path(args.dir or ROOT / "build" / "sim" / name / args.corner).resolve()
