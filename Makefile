@@ -92,11 +92,11 @@ crossing_ss_passives := --corner ss --at rscale=0.8 --at cscale=0.8
 crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
 
 # Each block's shortest bench: a bench of signoff/gladyn.toml by name, or a deck (.sp) run by scripts/spice_run.py.
-# The vco and mmd benches start two ngspice runs each, so CROSSING_JOBS=2 can hold four processes.
-CROSSING_BENCHES ?= vco dtc cp mmd benches/bias.sp benches/loop_filter.sp benches/prescaler.sp
+# benches/mmd.sp stands in for the mmd bench, which costs about three times as much and can be added as mmd.
+# The vco bench starts two ngspice runs at once, so CROSSING_JOBS=2 can hold three processes.
+CROSSING_BENCHES ?= vco dtc cp benches/mmd.sp benches/bias.sp benches/loop_filter.sp benches/prescaler.sp
 
 crossing_id = $(notdir $(1))
-crossing_command = $(if $(filter %.sp,$(1)),$(PYTHON) scripts/spice_run.py $(1) $(crossing_$(2)) --dir $(3),signoff sim signoff/gladyn.toml $(1) $(crossing_$(2)) -j 1 --out $(3))
 crossing_runs = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-run/$(call crossing_id,$(bench))/$(crossing)))
 crossing_summaries = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-summary/$(call crossing_id,$(bench))/$(crossing)))
 
@@ -107,7 +107,7 @@ crossings:
 
 # Summaries of the runs already in CROSSING_DIR, without running them again
 crossings-summary: $(crossing_summaries)
-	@$(PYTHON) scripts/crossing_summary.py table $(CROSSING_DIR) --benches "$(CROSSING_BENCHES)" --crossings "$(CROSSINGS)" --write $(CROSSING_DIR)/summary.md
+	@$(PYTHON) scripts/crossings.py table $(CROSSING_DIR) --benches "$(CROSSING_BENCHES)" --crossings "$(CROSSINGS)" --write $(CROSSING_DIR)/summary.md
 
 # The vco bench alone
 vco-crossings:
@@ -120,16 +120,15 @@ define crossing_rule
 crossing-run/$(call crossing_id,$(1))/$(2):
 	@rm -rf $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)
 	@mkdir -p $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)
-	@echo "$$$$(git rev-parse --short HEAD)$$$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" > $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/commit
-	@echo "crossings: $(1) at $(2) starts ($(call crossing_command,$(1),$(2),$(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/out))"
+	@echo "crossings: $(1) at $(2) starts ($(crossing_$(2)))"
 	@/usr/bin/time -f "%U %S %e" -o $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/time \
-		$(call crossing_command,$(1),$(2),$(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/out) > $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/log 2>&1; \
-		echo $$$$? > $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/exit
-	@echo "crossings: $(1) at $(2) ends with exit $$$$(cat $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/exit)"
+		$(PYTHON) scripts/crossings.py run $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2) --bench $(1) --arguments "$(crossing_$(2))" \
+		> $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/runner.log 2>&1; \
+		echo "crossings: $(1) at $(2) ends with exit $$$$(cat $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2)/exit 2> /dev/null || echo none)"
 
 # Summarise one run
 crossing-summary/$(call crossing_id,$(1))/$(2):
-	@$(PYTHON) scripts/crossing_summary.py run $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2) --bench $(1) --crossing $(2) --arguments "$(crossing_$(2))" > /dev/null
+	@$(PYTHON) scripts/crossings.py summary $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2) --bench $(1) --crossing $(2) --arguments "$(crossing_$(2))" > /dev/null
 endef
 $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_rule,$(bench),$(crossing)))))
 

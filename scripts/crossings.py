@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Crossing run summaries"""
+"""Block benches at the crossings"""
 
 import argparse
 import json
 import math
 import pathlib
 import re
+import shlex
+import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -17,11 +20,16 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # A deck run by spice_run.py fails on any of these; ngspice can stop with exit 0.
 DECK_FAULT = re.compile(r"^\s*(Error|ERROR)\b|timestep too small|simulation\(s\) aborted|trouble with node"
-                        r"|meas\s.*\bfailed!|no such vector|Unable to open|cannot open|Segmentation", re.IGNORECASE)
+                        r"|meas\s.*\bfailed!|no such vector|Unable to open|cannot open|Segmentation|^\s*FAILED\b",
+                        re.IGNORECASE)
 
 # A bench of the configuration is judged by signoff sim's exit; these lines only point at the cause.
 BENCH_FAULT = re.compile(r"timestep too small|simulation\(s\) aborted|trouble with node|\bfailed:|Traceback"
                          r"|timed out|time-out", re.IGNORECASE)
+
+
+# signoff sim refuses an --at parameter that a deck bench's own deck never names
+REFUSED = re.compile(r"SIGNOFF ERROR: the deck of bench \S+ never uses \{(\w+)\}")
 
 
 class SummaryError(Exception):
@@ -157,9 +165,9 @@ def judge(row, values, as_printed=()):
 
 # One run
 
-def run_files(bench, out):
+def run_files(bench, out, through_deck=False):
     """The bench's own output: command.log of a command bench, run.log of a deck, under signoff's folder."""
-    if bench.endswith(".sp"):
+    if bench.endswith(".sp") or through_deck:
         return sorted(out.glob("run.log"))
     found = []
     for folder in sorted((out / "spec" / bench).glob("*")):
@@ -189,9 +197,12 @@ def summarise(bench, crossing, arguments, folder, config):
     summary["cpu"] = read_time(folder / "time")
     if summary["cpu"] is None:
         reasons.append("no CPU time")
+    runner = json.loads((folder / "runner.json").read_text()) if (folder / "runner.json").exists() else {}
+    summary["runner"] = runner
+    deck_name = bench if bench.endswith(".sp") else runner.get("deck")
 
     # figures from the bench's own output
-    files = run_files(bench, out)
+    files = run_files(bench, out, through_deck=bool(deck_name))
     text = "\n".join(path.read_text(errors="replace") for path in files)
     if not files:
         reasons.append("no output of the bench")
@@ -203,26 +214,26 @@ def summarise(bench, crossing, arguments, folder, config):
         reasons.append("no figure printed")
 
     # faults and missing figures
-    if bench.endswith(".sp"):
+    if deck_name:
         summary["faults"] = sorted({line.strip() for line in text.splitlines() if DECK_FAULT.search(line)})
         if summary["faults"]:
             reasons.append(f"{len(summary['faults'])} fault lines in the ngspice log")
-        deck = ROOT / bench
+        deck = ROOT / deck_name
         if deck.exists():
             missing = [name for name, pattern in expected_figures(deck.read_text())
                        if not any(pattern.match(figure) for figure in figures)]
             if missing:
                 reasons.append("missing " + ", ".join(missing))
         else:
-            reasons.append(f"{bench} is missing")
-    else:
+            reasons.append(f"{deck_name} is missing")
+    if not bench.endswith(".sp"):
         logs = [folder / "log"] + sorted(out.glob(f"spec/{bench}/**/*.log"))
         lines = set()
         for path in logs:
             if path.exists():
                 lines.update(line.strip() for line in path.read_text(errors="replace").splitlines()
                              if BENCH_FAULT.search(line))
-        summary["faults"] = sorted(lines)
+        summary["faults"] = sorted(set(summary["faults"]) | lines)
         if bench_entry(config, bench) is None:
             reasons.append(f"no bench {bench} in the configuration")
 
@@ -272,6 +283,54 @@ def read_time(path):
     return None
 
 
+def bench_command(bench, arguments, out, python=sys.executable):
+    """The command that runs a bench at a crossing: signoff sim, or spice_run.py for a deck."""
+    if bench.endswith(".sp"):
+        return [python, "scripts/spice_run.py", bench, *shlex.split(arguments), "--dir", str(out)]
+    return ["signoff", "sim", "signoff/gladyn.toml", bench, *shlex.split(arguments), "-j", "1", "--out", str(out)]
+
+
+def commit_text():
+    """Short commit of the worktree, and whether tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown"
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return head.stdout.strip() + (" with local changes" if status.stdout.strip() else "")
+
+
+def run_bench(bench, arguments, folder, config, python=sys.executable, command=None):
+    """Run one bench at one crossing into folder; returns the exit code, also written to folder/exit.
+
+    signoff sim refuses an --at parameter that a deck bench's deck does not name itself, even where its
+    cells use it (cscale on the dtc and cp decks). Such a run is repeated through spice_run.py with the
+    bench's deck and the whole crossing, and runner.json says so."""
+    folder = pathlib.Path(folder)
+    out = folder / "out"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit").write_text(commit_text() + "\n")
+    command = command or bench_command(bench, arguments, out, python)
+    with open(folder / "log", "w") as log:
+        code = subprocess.call(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "log").read_text(errors="replace")
+    refused = REFUSED.search(text)
+    entry = bench_entry(config, bench) if not bench.endswith(".sp") else None
+    if code != 0 and refused and entry and entry.get("deck"):
+        shutil.rmtree(out, ignore_errors=True)
+        command = bench_command(entry["deck"], arguments, out, python)
+        (folder / "runner.json").write_text(json.dumps({
+            "command": " ".join(["scripts/spice_run.py", *command[2:]]), "deck": entry["deck"],
+            "reason": f"signoff sim refuses {{{refused[1]}}}, which the deck does not name"}) + "\n")
+        with open(folder / "log", "a") as log:
+            log.write(f"crossings: signoff sim refused {{{refused[1]}}}; running {entry['deck']} "
+                      f"through scripts/spice_run.py\n")
+            log.flush()
+            code = subprocess.call(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    (folder / "exit").write_text(f"{code}\n")
+    return code
+
+
 def format_value(value):
     return f"{value:.6g}"
 
@@ -284,6 +343,8 @@ def render(summary):
     cpu_text = (f"CPU {cpu['core_seconds']:.1f} core-seconds (user {cpu['user']:.1f}, system {cpu['system']:.1f}), "
                 f"wall {cpu['wall']:.0f} s" if cpu else "CPU unknown")
     lines.append(f"  exit {summary['exit']}, {cpu_text}")
+    if summary.get("runner"):
+        lines.append(f"  run as {summary['runner']['command']}, because {summary['runner']['reason']}")
     for name, values in summary["figures"].items():
         lines.append(f"  {name} = {', '.join(format_value(value) for value in values)}")
     for line in summary["garbled"]:
@@ -337,7 +398,11 @@ def table(summaries):
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("run", help="summarise one run folder")
+    start = commands.add_parser("run", help="run one bench at one crossing into a folder")
+    start.add_argument("folder")
+    start.add_argument("--bench", required=True)
+    start.add_argument("--arguments", required=True, help="the crossing's signoff arguments")
+    one = commands.add_parser("summary", help="summarise one run folder")
     one.add_argument("folder")
     one.add_argument("--bench", required=True)
     one.add_argument("--crossing", required=True)
@@ -351,6 +416,10 @@ def main():
 
     try:
         if args.command == "run":
+            crossing_point(load_config(), args.arguments)
+            return run_bench(args.bench, args.arguments, args.folder, load_config())
+
+        if args.command == "summary":
             summary = summarise(args.bench, args.crossing, args.arguments, args.folder, load_config())
             (pathlib.Path(args.folder) / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
             text = render(summary)

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "crossings"
 sys.path.insert(0, str(ROOT / "scripts"))
-import crossing_summary  # noqa: E402
+import crossings  # noqa: E402
 
 SS_COLD = "--corner ss --at temp=-40"
 FF_HOT_LOW = "--corner ff --at temp=125 --at vdd=0.665"
@@ -19,7 +19,7 @@ FF_HOT_LOW = "--corner ff --at temp=125 --at vdd=0.665"
 
 @pytest.fixture(scope="module")
 def config():
-    return crossing_summary.load_config()
+    return crossings.load_config()
 
 
 def bench_folder(tmp_path, bench, log_text, exit_code="0", time_text="520.5 4.5 301.2", corner="ss",
@@ -62,36 +62,36 @@ def rows(summary):
 
 def test_configuration_merges_the_limits_file(config):
     print("rows of the vco bench from signoff/gladyn.toml and its limits file")
-    names = [row["name"] for row in crossing_summary.bench_rows(config, "vco")]
+    names = [row["name"] for row in crossings.bench_rows(config, "vco")]
     assert names == ["range_low", "range_high", "band_overlap", "prescaler_top"]
-    assert [row["name"] for row in crossing_summary.bench_rows(config, "mmd")] == ["mmd_count_low",
+    assert [row["name"] for row in crossings.bench_rows(config, "mmd")] == ["mmd_count_low",
                                                                                   "mmd_count_high"]
-    assert crossing_summary.bench_entry(config, "cp")["deck"] == "benches/cp_charge.sp"
+    assert crossings.bench_entry(config, "cp")["deck"] == "benches/cp_charge.sp"
 
 
 def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(crossing_summary.SummaryError):
-        crossing_summary.load_config(tmp_path / "absent.toml")
+    with pytest.raises(crossings.SummaryError):
+        crossings.load_config(tmp_path / "absent.toml")
 
 
 def test_crossing_point(config):
-    point = crossing_summary.crossing_point(config, FF_HOT_LOW)
+    point = crossings.crossing_point(config, FF_HOT_LOW)
     assert (point["corner"], point["temp"], point["vdd"], point["rscale"]) == ("ff", 125.0, 0.665, 0.8)
-    point = crossing_summary.crossing_point(config, "--corner ss --at rscale=0.8 --at cscale=0.8")
+    point = crossings.crossing_point(config, "--corner ss --at rscale=0.8 --at cscale=0.8")
     assert (point["temp"], point["vdd"], point["rscale"], point["cscale"]) == (125, 0.665, 0.8, 0.8)
 
 
 @pytest.mark.parametrize("arguments", ["--corner xx --at temp=-40", "--at temp=-40", "--corner ss --at tmep=-40",
                                        "--corner ss --at temp"])
 def test_garbled_crossing_fails(config, arguments):
-    with pytest.raises(crossing_summary.SummaryError):
-        crossing_summary.crossing_point(config, arguments)
+    with pytest.raises(crossings.SummaryError):
+        crossings.crossing_point(config, arguments)
 
 
 # Figures and rows
 
 def test_figures_keep_every_value_in_order():
-    figures, garbled = crossing_summary.read_figures((CASES / "dtc_run.log").read_text())
+    figures, garbled = crossings.read_figures((CASES / "dtc_run.log").read_text())
     assert figures["gain_code_share"] == [0.39752, 0.19876]
     assert figures["t_code0"] == [1.6447e-10]
     assert figures["range_ps"] == [1047.2]
@@ -100,7 +100,7 @@ def test_figures_keep_every_value_in_order():
 
 
 def test_nan_and_unexpanded_values_are_garbled():
-    figures, garbled = crossing_summary.read_figures("a = nan\nb = -nan\nc = $&err\nd = 1.5\n")
+    figures, garbled = crossings.read_figures("a = nan\nb = -nan\nc = $&err\nd = 1.5\n")
     assert figures == {"d": [1.5]}
     assert len(garbled) == 3
 
@@ -111,7 +111,7 @@ def test_nan_and_unexpanded_values_are_garbled():
 def test_worst_value_of_a_range_row(config, values, worst, met):
     print(f"dtc_gain_code on {values}")
     row = next(row for row in config["spec"] if row["name"] == "dtc_gain_code")
-    verdict, value, limit = crossing_summary.judge(row, values)
+    verdict, value, limit = crossings.judge(row, values)
     assert (verdict, value) == (met, worst)
     assert limit == "at least 0.1 and at most 0.9"
 
@@ -120,21 +120,21 @@ def test_worst_value_of_a_range_row(config, values, worst, met):
                                                 ([1.2, 2.3], 2.3, True)])
 def test_worst_value_of_a_max_row(config, values, worst, met):
     row = next(row for row in config["spec"] if row["name"] == "range_low")
-    assert crossing_summary.judge(row, values)[:2] == (met, worst)
+    assert crossings.judge(row, values)[:2] == (met, worst)
 
 
 def test_negative_value_meets_no_lone_max(config):
     row = next(row for row in config["spec"] if row["name"] == "prescaler_top")
-    assert crossing_summary.judge(row, [0, -1])[:2] == (False, -1)
-    assert crossing_summary.judge(row, [-1], as_printed=["prescaler_count_error"])[0] is True
+    assert crossings.judge(row, [0, -1])[:2] == (False, -1)
+    assert crossings.judge(row, [-1], as_printed=["prescaler_count_error"])[0] is True
     agreement = next(row for row in config["spec"] if row["name"] == "model_agreement")
-    assert crossing_summary.judge(agreement, [-5, 8])[:2] == (True, 8)
-    assert crossing_summary.judge(agreement, [8, -25])[:2] == (False, -25)
+    assert crossings.judge(agreement, [-5, 8])[:2] == (True, 8)
+    assert crossings.judge(agreement, [8, -25])[:2] == (False, -25)
 
 
 def test_no_value_gives_no_verdict(config):
     row = next(row for row in config["spec"] if row["name"] == "range_high")
-    assert crossing_summary.judge(row, [])[0] is None
+    assert crossings.judge(row, [])[0] is None
 
 
 # One run
@@ -142,7 +142,7 @@ def test_no_value_gives_no_verdict(config):
 def test_vco_run_meets_every_row(tmp_path, config):
     print("vco bench at ss and -40 C, every row met")
     folder = bench_folder(tmp_path, "vco", vco_text())
-    summary = crossing_summary.summarise("vco", "ss_cold", SS_COLD, folder, config)
+    summary = crossings.summarise("vco", "ss_cold", SS_COLD, folder, config)
     assert summary["verdict"] == "ok", summary["reasons"]
     judged = rows(summary)
     assert judged["range_low"]["value"] == 1.008 and judged["range_low"]["verdict"] == "met"
@@ -150,7 +150,7 @@ def test_vco_run_meets_every_row(tmp_path, config):
     assert judged["prescaler_top"]["verdict"] == "met"
     assert summary["cpu"]["core_seconds"] == pytest.approx(525.0)
     assert summary["figures"]["kvco_band"] == [25.0]
-    text = crossing_summary.render(summary)
+    text = crossings.render(summary)
     assert "row range_low: met, 1.008 GHz (at most 2.4)" in text
     assert "CPU 525.0 core-seconds (user 520.5, system 4.5), wall 301 s" in text
     assert text.rstrip().endswith("verdict: ok")
@@ -161,21 +161,21 @@ def test_vco_run_meets_every_row(tmp_path, config):
                                           ({"prescaler_count_error": "1"}, "prescaler_top")])
 def test_vco_row_missed(tmp_path, config, changes, row):
     print(f"vco bench with {changes}")
-    summary = crossing_summary.summarise("vco", "ss_cold", SS_COLD, bench_folder(tmp_path, "vco", vco_text(**changes)),
+    summary = crossings.summarise("vco", "ss_cold", SS_COLD, bench_folder(tmp_path, "vco", vco_text(**changes)),
                                          config)
     assert summary["verdict"] == "missed"
     assert [name for name, judged in rows(summary).items() if judged["verdict"] == "missed"] == [row]
 
 
 def test_failed_run_is_failed_even_with_rows_met(tmp_path, config):
-    summary = crossing_summary.summarise("vco", "ss_cold", SS_COLD,
+    summary = crossings.summarise("vco", "ss_cold", SS_COLD,
                                          bench_folder(tmp_path, "vco", vco_text(), exit_code="1"), config)
     assert summary["verdict"] == "failed"
     assert "exit 1" in summary["reasons"]
 
 
 def test_run_without_figures_is_failed(tmp_path, config):
-    summary = crossing_summary.summarise("mmd", "ss_cold", SS_COLD,
+    summary = crossings.summarise("mmd", "ss_cold", SS_COLD,
                                          bench_folder(tmp_path, "mmd", "mmd: failed: timestep too small\n"), config)
     assert summary["verdict"] == "failed"
     assert {row["verdict"] for row in summary["rows"]} == {"no figure"}
@@ -186,25 +186,25 @@ def test_missing_output_time_or_exit_is_failed(tmp_path, config):
     folder = bench_folder(tmp_path, "vco", vco_text())
     (folder / "time").write_text("Command terminated by signal 9\n")
     (folder / "exit").unlink()
-    summary = crossing_summary.summarise("vco", "ss_cold", SS_COLD, folder, config)
+    summary = crossings.summarise("vco", "ss_cold", SS_COLD, folder, config)
     assert summary["verdict"] == "failed"
     assert "no exit code" in summary["reasons"] and "no CPU time" in summary["reasons"]
     empty = tmp_path / "empty"
     empty.mkdir()
-    assert crossing_summary.summarise("vco", "ss_cold", SS_COLD, empty, config)["verdict"] == "failed"
+    assert crossings.summarise("vco", "ss_cold", SS_COLD, empty, config)["verdict"] == "failed"
 
 
 def test_deck_bench_range_row(tmp_path, config):
     print("dtc bench: gain code share printed twice, smaller first and larger first")
     text = (CASES / "dtc_run.log").read_text()
     folder = bench_folder(tmp_path, "dtc", text, name="run.log")
-    summary = crossing_summary.summarise("dtc", "ss_cold", SS_COLD, folder, config)
+    summary = crossings.summarise("dtc", "ss_cold", SS_COLD, folder, config)
     assert summary["verdict"] == "ok", summary["reasons"]
     assert rows(summary)["dtc_gain_code"]["value"] == 0.19876
     assert rows(summary)["dtc_gain_code"]["count"] == 2
     shutil.rmtree(tmp_path / "dtc")
     folder = bench_folder(tmp_path, "dtc", text.replace("0.19876", "0.04"), name="run.log")
-    summary = crossing_summary.summarise("dtc", "ss_cold", SS_COLD, folder, config)
+    summary = crossings.summarise("dtc", "ss_cold", SS_COLD, folder, config)
     assert summary["verdict"] == "missed"
     assert rows(summary)["dtc_gain_code"]["value"] == 0.04
 
@@ -212,7 +212,7 @@ def test_deck_bench_range_row(tmp_path, config):
 def test_row_of_another_corner_is_not_judged(tmp_path, config):
     folder = bench_folder(tmp_path, "loop", "locked = 1\nfld_high_cycles = 0\nref_spur_dbc = -90\n"
                                             "power_mw = 1.0\nagreement_pct = 8\n")
-    summary = crossing_summary.summarise("loop", "ss_cold", SS_COLD, folder, config)
+    summary = crossings.summarise("loop", "ss_cold", SS_COLD, folder, config)
     judged = rows(summary)
     assert judged["lock_typical"]["verdict"] == "not judged"
     assert judged["power"]["verdict"] == "not judged"
@@ -222,32 +222,32 @@ def test_row_of_another_corner_is_not_judged(tmp_path, config):
 
 def test_deck_run_with_every_figure(tmp_path, config):
     folder = deck_folder(tmp_path, (CASES / "prescaler_run.log").read_text())
-    summary = crossing_summary.summarise("benches/prescaler.sp", "ff_hot_low", FF_HOT_LOW, folder, config)
+    summary = crossings.summarise("benches/prescaler.sp", "ff_hot_low", FF_HOT_LOW, folder, config)
     assert summary["verdict"] == "ok", summary["reasons"]
     assert summary["rows"] == []
-    assert "rows: none on this bench" in crossing_summary.render(summary)
+    assert "rows: none on this bench" in crossings.render(summary)
 
 
 def test_deck_run_with_failed_measure_is_failed(tmp_path, config):
     print("prescaler deck whose last count fell back on a stale value after a failed measure, exit 0")
     folder = deck_folder(tmp_path, (CASES / "prescaler_failed_run.log").read_text())
-    summary = crossing_summary.summarise("benches/prescaler.sp", "ff_hot_low", FF_HOT_LOW, folder, config)
+    summary = crossings.summarise("benches/prescaler.sp", "ff_hot_low", FF_HOT_LOW, folder, config)
     assert summary["verdict"] == "failed"
     assert len(summary["faults"]) == 2
 
 
 def test_deck_run_missing_a_figure_is_failed(tmp_path, config):
     text = (CASES / "prescaler_run.log").read_text().replace("power_4p8ghz_mw = 0.0412\n", "")
-    summary = crossing_summary.summarise("benches/prescaler.sp", "ff_hot_low", FF_HOT_LOW,
+    summary = crossings.summarise("benches/prescaler.sp", "ff_hot_low", FF_HOT_LOW,
                                          deck_folder(tmp_path, text), config)
     assert summary["verdict"] == "failed"
     assert "missing power_4p8ghz_mw" in summary["reasons"]
 
 
 def test_expected_figures_of_the_decks():
-    names = [name for name, _ in crossing_summary.expected_figures((ROOT / "benches" / "bias.sp").read_text())]
+    names = [name for name, _ in crossings.expected_figures((ROOT / "benches" / "bias.sp").read_text())]
     assert names[:2] == ["icp_ua", "idtc_ua"] and "ivco_startup_us" in names
-    patterns = dict(crossing_summary.expected_figures((ROOT / "benches" / "loop_filter.sp").read_text()))
+    patterns = dict(crossings.expected_figures((ROOT / "benches" / "loop_filter.sp").read_text()))
     assert patterns["r_z_kohm_$tag"].match("r_z_kohm_wide_vctrl200")
     assert not patterns["r_z_kohm_$tag"].match("c_l_pf_wide_vctrl200")
     assert "preset_final_v" in patterns
@@ -259,11 +259,11 @@ def test_table_fails_on_a_missing_or_bad_run(tmp_path, config):
     print("two runs summarised, one absent, then one missed")
     for crossing, arguments in (("ss_cold", SS_COLD), ("ff_hot_low", FF_HOT_LOW)):
         folder = bench_folder(tmp_path / crossing, "vco", vco_text())
-        summary = crossing_summary.summarise("vco", crossing, arguments, folder, config)
+        summary = crossings.summarise("vco", crossing, arguments, folder, config)
         target = tmp_path / "runs" / "vco" / crossing
         target.mkdir(parents=True)
         (target / "summary.json").write_text(json.dumps(summary))
-    command = [sys.executable, str(ROOT / "scripts" / "crossing_summary.py"), "table", str(tmp_path / "runs"),
+    command = [sys.executable, str(ROOT / "scripts" / "crossings.py"), "table", str(tmp_path / "runs"),
                "--benches", "vco", "--write", str(tmp_path / "summary.md")]
     result = subprocess.run(command + ["--crossings", "ss_cold ff_hot_low"], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
@@ -279,3 +279,68 @@ def test_table_fails_on_a_missing_or_bad_run(tmp_path, config):
     result = subprocess.run(command + ["--crossings", "ss_cold ff_hot_low"], capture_output=True, text=True)
     assert result.returncode == 1
     assert "vco at ss_cold (missed)" in result.stdout
+
+
+# Running
+
+def test_bench_commands():
+    out = pathlib.Path("build/x/out")
+    assert crossings.bench_command("vco", SS_COLD, out) == [
+        "signoff", "sim", "signoff/gladyn.toml", "vco", "--corner", "ss", "--at", "temp=-40", "-j", "1",
+        "--out", "build/x/out"]
+    assert crossings.bench_command("benches/bias.sp", FF_HOT_LOW, out, python="py") == [
+        "py", "scripts/spice_run.py", "benches/bias.sp", "--corner", "ff", "--at", "temp=125", "--at", "vdd=0.665",
+        "--dir", "build/x/out"]
+
+
+def test_run_records_exit_and_commit(tmp_path, config):
+    folder = tmp_path / "run"
+    code = crossings.run_bench("vco", SS_COLD, folder, config,
+                               command=[sys.executable, "-c", "import sys; print('f_min_ghz = 1'); sys.exit(3)"])
+    assert code == 3
+    assert (folder / "exit").read_text() == "3\n"
+    assert "f_min_ghz = 1" in (folder / "log").read_text()
+    assert (folder / "commit").read_text().strip()
+    assert not (folder / "runner.json").exists()
+
+
+REFUSAL = "SIGNOFF ERROR: the deck of bench dtc never uses {cscale}, which this row or its corners set"
+
+
+def test_refused_deck_bench_runs_its_deck(tmp_path, config):
+    print("signoff sim refuses cscale on the dtc bench, so its deck runs through spice_run.py")
+    folder = tmp_path / "run"
+    code = crossings.run_bench("dtc", "--corner ss --at rscale=0.8 --at cscale=0.8", folder, config,
+                               python=str(CASES / "echo_command.sh"),
+                               command=[sys.executable, "-c", f"import sys; print({REFUSAL!r}); sys.exit(2)"])
+    assert code == 0
+    log = (folder / "log").read_text()
+    assert "echo_command: scripts/spice_run.py benches/dtc.sp --corner ss --at rscale=0.8 --at cscale=0.8" in log
+    runner = json.loads((folder / "runner.json").read_text())
+    assert runner["deck"] == "benches/dtc.sp"
+    assert "cscale" in runner["reason"]
+
+
+@pytest.mark.parametrize("bench, text", [("dtc", "SIGNOFF ERROR: no corner named sx"), ("vco", REFUSAL),
+                                         ("benches/bias.sp", REFUSAL)])
+def test_other_failures_are_not_repeated(tmp_path, config, bench, text):
+    print(f"{bench}: {text}")
+    folder = tmp_path / "run"
+    code = crossings.run_bench(bench, SS_COLD, folder, config, python=str(CASES / "echo_command.sh"),
+                               command=[sys.executable, "-c", f"import sys; print({text!r}); sys.exit(2)"])
+    assert code == 2
+    assert (folder / "exit").read_text() == "2\n"
+    assert "echo_command" not in (folder / "log").read_text()
+
+
+def test_deck_run_of_a_refused_bench_is_judged_on_its_rows(tmp_path, config):
+    folder = bench_folder(tmp_path, "dtc", "")
+    shutil.rmtree(folder / "out")
+    (folder / "out").mkdir()
+    (folder / "out" / "run.log").write_text((CASES / "dtc_run.log").read_text().replace("1047.2", "400.5"))
+    (folder / "runner.json").write_text(json.dumps({"command": "scripts/spice_run.py benches/dtc.sp",
+                                                    "deck": "benches/dtc.sp", "reason": "refused"}))
+    summary = crossings.summarise("dtc", "ss_passives", "--corner ss --at rscale=0.8 --at cscale=0.8", folder, config)
+    assert rows(summary)["dtc_range"]["verdict"] == "missed"
+    assert rows(summary)["dtc_range"]["value"] == 400.5
+    assert "run as scripts/spice_run.py benches/dtc.sp" in crossings.render(summary)
