@@ -261,6 +261,11 @@ def summarise(bench, crossing, arguments, folder, config):
         summary["rows"].append({"name": name, "verdict": verdict, "value": worst, "limit": limit,
                                 "unit": row.get("unit", ""), "stretch": stretch, "count": len(values)})
 
+    # signoff sim exits 1 when a row is missed: that exit is the miss, not a failed run
+    signoff_log = (folder / "log").read_text(errors="replace") if (folder / "log").exists() else ""
+    if (summary["exit"] == 1 and missed and not runner and not bench.endswith(".sp")
+            and all(re.search(rf"^row {re.escape(name)}, missed\b", signoff_log, re.MULTILINE) for name in missed)):
+        reasons.remove("exit 1")
     if reasons:
         summary["verdict"] = "failed"
     elif missed:

@@ -344,3 +344,16 @@ def test_deck_run_of_a_refused_bench_is_judged_on_its_rows(tmp_path, config):
     assert rows(summary)["dtc_range"]["verdict"] == "missed"
     assert rows(summary)["dtc_range"]["value"] == 400.5
     assert "run as scripts/spice_run.py benches/dtc.sp" in crossings.render(summary)
+
+
+@pytest.mark.parametrize("signoff_line, verdict", [
+    ("row range_low, missed on the schematic: 2.5 GHz (at most 2.4) at ss temp=-40.0", "missed"),
+    ("row range_high, missed on the schematic: 4.7 GHz (at least 4.8) at ss temp=-40.0", "failed"),
+    ("", "failed")])
+def test_exit_of_a_missed_row_is_a_miss(tmp_path, config, signoff_line, verdict):
+    print(f"signoff sim exit 1 with {signoff_line or 'no row line'}")
+    folder = bench_folder(tmp_path, "vco", vco_text(f_min_ghz="2.5"), exit_code="1")
+    (folder / "log").write_text(signoff_line + "\n")
+    summary = crossings.summarise("vco", "ss_cold", SS_COLD, folder, config)
+    assert summary["verdict"] == verdict
+    assert rows(summary)["range_low"]["verdict"] == "missed"
