@@ -426,6 +426,9 @@ def main():
 
         if args.command == "summary":
             summary = summarise(args.bench, args.crossing, args.arguments, args.folder, load_config())
+            if not pathlib.Path(args.folder).is_dir():
+                summary["reasons"].insert(0, "no run folder")
+                pathlib.Path(args.folder).mkdir(parents=True)
             (pathlib.Path(args.folder) / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
             text = render(summary)
             (pathlib.Path(args.folder) / "summary").write_text(text)

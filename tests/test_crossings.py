@@ -357,3 +357,15 @@ def test_exit_of_a_missed_row_is_a_miss(tmp_path, config, signoff_line, verdict)
     summary = crossings.summarise("vco", "ss_cold", SS_COLD, folder, config)
     assert summary["verdict"] == verdict
     assert rows(summary)["range_low"]["verdict"] == "missed"
+
+
+def test_absent_run_is_summarised_as_failed(tmp_path):
+    folder = tmp_path / "mmd.sp" / "ff_passives"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "crossings.py"), "summary", str(folder),
+                             "--bench", "benches/mmd.sp", "--crossing", "ff_passives", "--arguments",
+                             "--corner ff --at rscale=1.2 --at cscale=1.2"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    summary = json.loads((folder / "summary.json").read_text())
+    assert summary["verdict"] == "failed"
+    assert summary["reasons"][0] == "no run folder"
+    assert "verdict: failed (no run folder" in (folder / "summary").read_text()
