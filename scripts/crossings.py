@@ -85,8 +85,8 @@ def crossing_point(config, arguments):
         elif word == "--at" and index + 1 < len(words):
             for part in words[index + 1].split(","):
                 key, equals, value = part.partition("=")
-                if not equals:
-                    raise SummaryError(f"crossing argument --at {part!r} is not KEY=VALUE")
+                if not equals or not NUMBER.match(value):
+                    raise SummaryError(f"crossing argument --at {part!r} is not KEY=NUMBER")
                 overrides[key] = float(value)
     corners = {corner["name"]: corner for corner in config.get("corner", [])}
     if corner_name not in corners:

@@ -82,6 +82,7 @@ def test_crossing_point(config):
 
 
 @pytest.mark.parametrize("arguments", ["--corner xx --at temp=-40", "--at temp=-40", "--corner ss --at tmep=-40",
+                                       "--corner ss --at temp=cold",
                                        "--corner ss --at temp"])
 def test_garbled_crossing_fails(config, arguments):
     with pytest.raises(crossings.SummaryError):
