@@ -86,7 +86,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make model-hold-sweep RUN=build/signoff/gladyn` | The model through each loop bench's settling step at FLD_HOLD of 34 to 72 cycles, judged as the settling run is, outside CI |
 | `make rtl-test`, `make rtl-reset-test` | The logic's testbenches and the co-simulation check, or the Icarus reset test alone |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
-| `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
+| `make crossings` | Each block's shortest bench at the four corner crossings, outside CI, summarised in `build/crossings/summary.md` (`CROSSING_BENCHES` lists the benches, `CROSSING_JOBS` runs at once, 2 by default); `make vco-crossings` runs the vco bench alone, and `make crossings-summary` summarises the runs already made |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff and the tt settling run's lock transient, from a sign-off run's outputs, into `doc/` |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
