@@ -257,8 +257,8 @@ Crossings
      - Failure and cause
      - Fix
    * - cp
-     - At ff, 125 C and 0.665 V the pump charge step is 0.0288 fC against 0.025 (`make crossings`). The wide-mode charge of a locked cycle at vctrl 0.45 V rose to 0.273 fC (0.165 fC at ss and -40 C), while the static up/down mismatch there is only 0.48 % (benches/cp.sp at the crossing, 174.6 against 173.8 uA). The wide up sources (Np_wsrc_*) have about 0.19 V across them with up_wide at 0.471 V, and their current falls 7.6 % from 0.20 to 0.45 V, so they work at the edge of saturation and the charge comes from the switching transient on up_wide.
+     - At ff, 125 C and 0.665 V the pump charge step is 0.0288 fC against 0.025 (`make crossings`). The wide-mode charge of a locked cycle at vctrl 0.45 V rose to 0.273 fC (0.165 fC at ss and -40 C), while the static up/down mismatch there is only 0.48 % (benches/cp.sp through scripts/spice_run.py at the crossing, 174.6 against 173.8 uA). The wide up sources (Np_wsrc_* with their enable and code switches) have 0.194 V across them with up_wide at 0.471 V (operating point of a copy of the cp bench's netlist, wide mode), and their current falls 7.6 % from 0.20 to 0.45 V, so they most likely work at the edge of saturation and the charge comes from the switching transient on up_wide.
      - Not fixed yet. More headroom for the wide up sources (a lower saturation voltage, or smaller drops in their enable and code switches), checked with up_wide across the overlap pulse and the cp bench at the three corners.
    * - dtc
      - At ff, -40 C with passives at 1.2 the dtc bench's operating point fails with every stepping method and the transient op ("timestep too small", singular matrix at the fine stage's weight devices and at the bias block's xbias.va), so the deck prints no figure. The same netlist solves at ff with passives at 0.8.
-     - Not fixed yet. A 1 Gohm rshunt, as in benches/cp_charge.sp, solves the operating point there; the dtc bench's figures at the three corners must be checked with it before it is kept.
+     - Not fixed yet. On a copy of the deck with a 1 Gohm rshunt, as in benches/cp_charge.sp, the operating point solves there in 4 s and the run met the dtc rows (range 570.2 ps). The dtc bench's figures at the three corners must be checked with it before it is kept.
