@@ -64,7 +64,7 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 Note that `signoff sim` refuses `--at cscale` for the dtc and cp benches, because their decks do not name cscale although their cells do. At the passive crossings those two decks therefore run through `scripts/spice_run.py` with the same header, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged at the crossings. Add `mmd` to `CROSSING_BENCHES` to run them.
 
-These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (schematic, commits 0a3b3dd to ab672ee, which hold the same circuits, benches and `scripts/spice_run.py` and differ only in the crossing scripts and documents; `build/crossings/summary.md` names each run's commit). CPU is each run's user and system time.
+These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (schematic, commits 0a3b3dd to c8c787f, which hold the same circuits, benches and `scripts/spice_run.py` and differ only in the crossing scripts and documents; `build/crossings/summary.md` names each run's commit). CPU is each run's user and system time.
 
 | Bench | Figure | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (sc
 | vco | Least band overlap | 0.454 | 0.446 | 0.457 | 0.392 | at least 0.25 |
 | vco | Kvco (GHz/V) | 0.73 to 0.93 | 0.91 to 0.94 | 0.94 to 0.97 | 0.78 to 0.94 | |
 | vco | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | 0 |
-| vco | CPU (core-s), verdict | 277, met | 264, met | 267, met | 284, met | |
+| vco | CPU (core-s), verdict | 279, met | 269, met | 267, met | 284, met | |
 | dtc | Range (ps) | 798.7 | 828.4 | 1047.0 | failed | at least 417 |
 | dtc | Gain code share at 2.4 / 4.8 GHz | 0.521 / 0.261 | 0.502 / 0.251 | 0.398 / 0.199 | failed | 0.1 to 0.9 |
 | dtc | Extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | failed | 0 |
