@@ -262,3 +262,9 @@ Crossings
    * - dtc
      - At ff, -40 C with passives at 1.2 the dtc bench's operating point fails with every stepping method and the transient op ("timestep too small", singular matrix at the fine stage's weight devices and at the bias block's xbias.va), so the deck prints no figure. The same netlist solves at ff with passives at 0.8.
      - Not fixed yet. On a copy of the deck with a 1 Gohm rshunt, as in benches/cp_charge.sp, the operating point solves there in 4 s and the run met the dtc rows (range 570.2 ps). The dtc bench's figures at the three corners must be checked with it before it is kept.
+   * - mmd
+     - The mmd bench failed at ss and -40 C before its divider runs: the ring run at band 0 lasts 1 ns and five cycles of 1.4 GHz, and band 0 at 0.20 V runs at 1.008 GHz there, so the ring gave 3 rising crossings after 1 ns where 4 are needed. The vco decks met the same trap earlier.
+     - Not fixed yet. Size the band-0 ring run for 1.0 GHz, as the vco decks do.
+   * - mmd
+     - At ff with passives 1.2 the mmd bench's high-end divider run (5.789 GHz, chgtol 1e-16, xtrtol 1) stopped with "timestep too small" at 56.75 of 97.26 ns, just after a divider output edge at ratio 23, with no node named. The low end counted every ratio without error.
+     - Not fixed yet.

@@ -62,9 +62,9 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 `make crossings` runs each block's shortest bench once at each crossing of the specification's ranges, outside CI: slow and cold (ss, -40 C), fast and hot at low supply (ff, 125 C, 0.665 V), and the passives 20 % against the transistors (ss with rscale and cscale 0.8, ff with both 1.2). `CROSSING_BENCHES` lists the benches, each either a bench of `signoff/gladyn.toml` by name, run by `signoff sim`, or a deck, run by `scripts/spice_run.py` with the crossing's temperature, supply and parameters. At most `CROSSING_JOBS` runs (2 by default) go at once, and the vco bench starts two ngspice runs of its own. `scripts/crossings.py` writes a summary of every run to `build/crossings/BENCH/CROSSING/summary` and a table of all runs to `build/crossings/summary.md`: every figure the bench printed, each row of the configuration on that bench judged against its limit at the crossing, the exit, the CPU time and the commit. A run that fails, prints no figure, lacks a figure that its deck prints, or logs an ngspice error is reported as failed, and the target then fails. This is the project's own reading of the runs, not a sign-off. `make crossings-summary` summarises the runs already made, and `make vco-crossings` runs the vco bench alone.
 
-Note that `signoff sim` refuses `--at cscale` for the dtc and cp benches, because their decks do not name cscale although their cells do. At the passive crossings those two decks therefore run through `scripts/spice_run.py` with the same header, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged at the crossings. Add `mmd` to `CROSSING_BENCHES` to run them.
+Note that `signoff sim` refuses `--at cscale` for the dtc and cp benches, because their decks do not name cscale although their cells do. At the passive crossings those two decks therefore run through `scripts/spice_run.py` with the same header, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged by the default list. Add `mmd` to `CROSSING_BENCHES` to run them. The mmd bench was also run alone at each crossing (`make crossing-run/mmd/CROSSING`, commit dcb89e0), and its rows appear in the table below. It cost 460 and 402 core-seconds at the two crossings where it ran through, both at 125 C, against about 1,300 a corner at tt, ss and ff.
 
-These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (schematic, commits 0a3b3dd to c8c787f, which hold the same circuits, benches and `scripts/spice_run.py` and differ only in the crossing scripts and documents; `build/crossings/summary.md` names each run's commit). CPU is each run's user and system time.
+These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (schematic, commits 0a3b3dd to dcb89e0, which hold the same circuits, benches and `scripts/spice_run.py` and differ only in the crossing scripts and documents; `build/crossings/summary.md` names each run's commit). CPU is each run's user and system time.
 
 | Bench | Figure | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|---|
@@ -80,6 +80,9 @@ These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (sc
 | dtc | CPU (core-s), verdict | 205, met | 184, met | 185, met | 137, failed: no operating point | |
 | cp | Charge step (fC) | 0.0181 | 0.0288 | 0.0140 | 0.0194 | at most 0.025 |
 | cp | CPU (core-s), verdict | 97, met | 92, missed | 96, met | 96, met | |
+| mmd bench | Count errors, every ratio, low end (clock GHz) | failed | 0 (2.076) | 0 (1.968) | 0 (1.052) | 0 |
+| mmd bench | Count errors, every ratio, high end (clock GHz) | failed | 0 (6.761) | 0 (6.750) | failed | 0 |
+| mmd bench | CPU (core-s), verdict | 15, failed: ring run too short | 460, met | 402, met | 520, failed: timestep too small | |
 | mmd (benches/mmd.sp) | Count errors in the next cycle, all four cases | 0 | 0 | 0 | 0 | |
 | mmd (benches/mmd.sp) | Clock to div (ps) | 29.8 | 26.9 | 34.6 | 20.8 | |
 | mmd (benches/mmd.sp) | CPU (core-s), verdict | 464, ran | 472, ran | 503, ran | 502, ran | |
@@ -94,10 +97,12 @@ These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (sc
 | prescaler | Count errors at 1.3, 4.8, 7.04 and 9.7 GHz | 0 | 0 | 0 | 0 | |
 | prescaler | CPU (core-s), verdict | 120, ran | 119, ran | 116, ran | 126, ran | |
 
-"ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Two runs fall short, and both are listed in `signoff/pending` (corner_crossings) and in doc/failures.rst:
+"ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Four runs fall short, and each is listed in `signoff/pending` and in doc/failures.rst:
 
 - cp at ff, 125 C, 0.665 V misses cp_charge_step. The wide mode's net charge of a locked cycle at vctrl 0.45 V is 0.273 fC, against 0.165 fC at ss and -40 C, while the pump's static up/down mismatch there is 0.48 % (benches/cp.sp through `scripts/spice_run.py` at the crossing, commit 5e3ae55). At the low supply the wide up sources most likely work at the edge of saturation, so the charge comes from the switching transient at their drain (up_wide).
 - dtc at ff with passives 1.2 prints no figure, because the operating point of benches/dtc.sp fails with every stepping method and the transient op at ff and -40 C with rscale 1.2, while it solves with rscale 0.8.
+- The mmd bench at ss and -40 C fails before its divider runs. `scripts/mmd_bench.py` sizes the ring run at band 0 for 1.4 GHz (1 ns, then five cycles), and band 0 at 0.20 V runs at 1.008 GHz there, so the ring gives 3 rising crossings after 1 ns where 4 are needed.
+- The mmd bench at ff with passives 1.2 counts the low end without error, but its high-end divider run (5.789 GHz) stops with "timestep too small" at 56.75 of 97.26 ns, just after a divider output edge at ratio 23, as runs at ff and -40 C did before chgtol was lowered (doc/failures.rst).
 
 The vco figures repeat those of the earlier `make vco-crossings` run on commit 4ddfd39 exactly. The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 4.5 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reaches 99 % of its current 25.1 us after power-up at ss and -40 C, inside the 32.8 us of BIAS_WAIT.
 
