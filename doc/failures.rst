@@ -266,5 +266,5 @@ Crossings
      - The mmd bench failed at ss and -40 C before its divider runs: the ring run at band 0 lasts 1 ns and five cycles of 1.4 GHz, and band 0 at 0.20 V runs at 1.008 GHz there, so the ring gave 3 rising crossings after 1 ns where 4 are needed. The vco decks met the same trap earlier.
      - Not fixed yet. Size the band-0 ring run for 1.0 GHz, as the vco decks do.
    * - mmd
-     - At ff with passives 1.2 the mmd bench's high-end divider run (5.789 GHz, chgtol 1e-16, xtrtol 1) stopped with "timestep too small" at 56.75 of 97.26 ns, just after a divider output edge at ratio 23, with no node named. The low end counted every ratio without error.
-     - Not fixed yet.
+     - At ff with passives 1.2 the mmd bench's high-end divider run (5.789 GHz, chgtol 1e-16, xtrtol 1) stopped with "timestep too small" at 56.75 of 97.26 ns, just after a divider output edge at ratio 23, with no node named. The low end counted every ratio without error. On a copy that saved every node, the last accepted step (7.2 ps) moved the divider's clock buffer (cml2cmos: ina, inb, outp, outn, sb) by about 60 mV while the divider's own nodes hardly moved, so the step collapsed on a clock edge in the buffer, as the ff vco runs with longer buffer couplings did (review_r3_7).
+     - Not fixed yet. A shorter maximum step at the high end at ff (5 ps in place of 10 ps), compared on the whole run at tt, ss and ff for its cost.
