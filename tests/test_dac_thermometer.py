@@ -29,3 +29,22 @@ def test_the_dac_has_every_unit_and_a_leak_on_each_inner_node():
     inner = set(re.findall(r"\bs\d+_\d\b", text))
     assert inner and all(f"Rleak_{node} {node} vss" in text for node in inner)
     assert len(re.findall(r"^Nsw", text, re.MULTILINE)) == 1 + 49
+
+
+def test_a_split_dac_has_four_devices_a_unit():
+    text = thermometer.dac("vco_dac_replica", 4, 160, 8, 96, split=4)
+    units = re.findall(r"^N\S+ \S+ bias vss vss nmos_lvt l=160n nfin=1$", text, re.MULTILINE)
+    assert len(units) == 4 * 36
+    assert not re.search(r"bias vss vss nmos_lvt l=160n nfin=4$", text, re.MULTILINE)
+
+
+def test_the_full_replica_ring_has_cell_sized_replica_devices():
+    ring = thermometer.ring_with_full_replica()
+    assert len(re.findall(r"^Nrep_\w+ .* nfin=192$", ring, re.MULTILINE)) == 3
+    assert "nfin=48" not in ring
+
+
+def test_the_control_current_mirror_splits_into_equal_devices():
+    text = thermometer.dac("vco_dac", 4, 160, 8, 96, tune_split=16)
+    assert len(re.findall(r"^Ntune\d+ tail vtune vss vss nmos_lvt l=40n nfin=6$", text, re.MULTILINE)) == 16
+    assert len(re.findall(r"^Ntune", thermometer.dac("vco_dac", 4, 160, 8, 96), re.MULTILINE)) == 1
