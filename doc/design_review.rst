@@ -107,7 +107,7 @@ Second review
      - Threshold mismatch in the binary band DAC makes the step from band 15 to 16 vary from chip to chip, and the overlap can fall below 0.25 with no bench to see it.
      - moderate
      - A thermometer DAC of 31 equal units, and the mismatch bench reporting the least band overlap over its seeds.
-     - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, schematic). These seeds ran on the DAC of seven fixed units. On the five-unit DAC, seeds 1 to 12 (drawn anew, since the deck has fewer units) give a least overlap of 0.188 (seed 5, a step of 211 MHz), and the step has a mean of 122 MHz and a sigma of 33 %. The seven-unit ring with the same draws on its shared units gives 0.198 for seed 5, so the carry's exposure comes from the binary DAC, not from the lower plan. Those decks shifted only the cells' units. scripts/dac_mismatch.py now shifts every FinFET of each DAC, the replica's included, and seeds 1 to 20 then give a least overlap of -0.858 at tt (seed 16: -0.402 at ss, -1.284 at ff), because the replica's current sets the loads' gate and moves the ring about seven times more than one cell's tail (doc/failures.rst). No DAC tried holds 0.25, so the binary DAC stays, listed in signoff/pending. The mismatch bench is not built.
+     - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, since replaced by scripts/dac_mismatch.py, schematic). These seeds ran on the DAC of seven fixed units. On the five-unit DAC, seeds 1 to 12 (drawn anew, since the deck has fewer units) give a least overlap of 0.188 (seed 5, a step of 211 MHz), and the step has a mean of 122 MHz and a sigma of 33 %. The seven-unit ring with the same draws on its shared units gives 0.198 for seed 5, so the carry's exposure comes from the binary DAC, not from the lower plan. Those decks shifted only the cells' units. scripts/dac_mismatch.py now shifts every FinFET of each DAC, the replica's included, and seeds 1 to 20 then give a least overlap of -0.858 at tt (seed 16: -0.402 at ss, -1.284 at ff), because the replica's current sets the loads' gate and moves the ring about seven times more than one cell's tail (doc/failures.rst). No DAC tried holds 0.25, so the binary DAC stays, listed in signoff/pending. The mismatch bench is not built.
 
 Review of the first loop
 ------------------------

@@ -77,8 +77,8 @@ Blocks
      - Band 0 at 0.20 V lay above 2.4 GHz at two crossings with passives 20 % low (2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss), because the bias block sets the ring's unit current as V/R, so every band runs faster when R is low.
      - The binary DAC stays, with five fixed units in each cell and in the replica instead of seven, so the plan moves down by about two band steps and keeps its step and overlap. Band 0 at 0.20 V is 1.482 GHz and band 31 at 0.45 V is 6.285 GHz at tt, and band 0 is at most 2.208 GHz at the crossings (figures in README.md). The vco decks sized their runs for 1.5 GHz at band 0, so band 0 at ss and -40 C (1.008 GHz, second crossing at 1.62 ns) would have missed its fifth crossing. They now size each run for 1.0 GHz plus 0.16 GHz a band, and the prescaler deck runs 8.5 ns, so its 40 ring cycles fit at 5.27 GHz. At ff the row Kvco reads 1.14 to 1.34 GHz/V against 1.10 to 1.30, because the band nearest 4.8 GHz now centres at 4.73 GHz rather than 4.89. At the same frequency the band's span is within 1 % of the seven-unit ring's (band 14 against band 12 at ff, the vco deck's circuit run at bands 12 to 15 outside sign-off). Under 10 mV of threshold mismatch the binary carry from band 15 to 16 still falls to an overlap of 0.188 in one of 12 seeds, as the seven-unit ring does with the same draws (0.198), so R2-4 and R3-16 stay open.
    * - vco
-     - With a 10 mV delvtrand on every FinFET of the band DAC, the replica's included, the binary carry from band 15 to 16 falls to an overlap of -0.858 over seeds 1 to 20 at tt (seed 16 gives -0.402 at ss and -1.284 at ff), and its step of 130 MHz varies with a sigma of 220 MHz, so some seeds put band 16 below band 15. The replica's DAC sets the loads' gate, and the ring follows its current about seven times more than one cell's tail: +10 mV on every replica unit moves band 15 at 0.20 V from 4.029 to 4.664 GHz, on every unit of one cell to 4.110 GHz. The units run in weak inversion (gm/I of 31 /V), so 10 mV moves a unit's current by about 30 %. The earlier deck shifted only the cells' units and read 0.188.
-     - Open (R2-4, R3-16). A thermometer of fifteen 2-unit segments for the upper four bits, switched by series-parallel networks of the band bits, with units of 4 fins at 160 nm (gm/I 14 /V) and 1-fin replica units (scripts/dac_thermometer.py), gave 0.382 at 15 to 16 over the same seeds at tt, with a step sigma of 24 MHz, and its worst seed gave 0.522 at ss and 0.182 at ff. It was not kept: besides ff, its bands 15 and 16 ran 9 % slow because the longer units lose current as the tail node falls, each DAC grew from 42 to 87 FinFETs, and the networks' inner nodes float when both their switches are off, which failed the operating point at band 16 until each had a leak resistor.
+     - With a 10 mV delvtrand on every FinFET of the band DAC, the replica's included, the binary carry from band 15 to 16 falls to an overlap of -0.858 over seeds 1 to 20 at tt (seed 16 gives -0.402 at ss and -1.284 at ff), and its step of 130 MHz varies with a sigma of 220 MHz, so some seeds put band 16 below band 15. The replica's DAC sets the loads' gate, and the ring follows its current about seven times more than one cell's tail: +10 mV on every replica unit moves band 15 at 0.20 V from 4.029 to 4.664 GHz, on every unit of one cell to 4.110 GHz. The units run in weak inversion (gm/I of 31 /V), so 10 mV moves a unit's current by about 30 %. Each DAC's control-current mirror (Ntune) is one FinFET in deep weak inversion, so the span varies as well (band 15: 276 MHz with a sigma of 61 MHz). The earlier deck shifted only the cells' units and read 0.188.
+     - Open (R2-4, R3-16). A thermometer of fifteen 2-unit segments for the upper four bits, switched by series-parallel networks of the band bits, with units of 4 fins at 160 nm (gm/I 14 /V) and 1-fin replica units (scripts/dac_thermometer.py), gave 0.382 at 15 to 16 over the same seeds at tt and 0.182 for its worst seed at ff. With the replica at a cell's size, its units as four 1-fin devices, and each Ntune as 16 devices of 6 fins, it gave 0.465 at tt (step sigma 12 MHz, span sigma 16 MHz) and 0.534 for the worst seed at ss, but at ff the operating point of band 16 at 0.45 V failed. Neither was kept: the networks' inner nodes float when both their switches are off and need a leak resistor to converge, bands 15 and 16 ran 9 % slow because the longer units lose current as the tail node falls, and the ring's DACs grew from 210 FinFETs to 435 and 618.
    * - cml2cmos
      - Input couplings of 5 and 8 ns, for a full swing at the ring's lowest bands, stopped the vco runs at ff with "timestep too small" as the buffer output diverged; later the 0.5 ns buffer failed the same way in the same decks.
      - Open. The buffer keeps its 0.5 ns coupling (R3-7 in signoff/pending).
