@@ -1,137 +1,86 @@
-* CML to CMOS buffer testbench
+* CML to CMOS buffer swing across the ring's range
 
-.options method=trap
+* Ring output levels, about the smallest swing the ring runs at its ends (mmd bench ring runs)
+.param cm_drop=0.15 amplitude=0.13 f_low=0.95g f_mid=2.4g
 
-* supplies, the 4.8 GHz pair of buffers on its own for power
 Vdd vdd 0 {vdd}
-Vdd48 vdd48 0 {vdd}
 
-* bias line, as the bias block's reference diode
-Iref vdd ibuf 25u
-Rref vdd ibuf {1meg*rscale}
-Nref ibuf ibuf 0 0 nmos_lvt l=40n nfin=4
+* Bias block from the chip's 10 uA reference, presets low
+Iref 0 iref 10u
+Rref_source iref 0 10Meg
+Vpre pre_src 0 0
+Rpre0 pre_src pre0 {300*rscale}
+Rpre1 pre_src pre1 {300*rscale}
+Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+* Start near the mirror's levels, as the dtc bench does at ff and -40 C.
+.nodeset v(iref)=0.32 v(idtc)=0.28
+Cw_iref iref 0 {1f*wire}
+Cw_pre0 pre0 0 {0.6f*wire}
+Cw_pre1 pre1 0 {0.6f*wire}
+Cw_vpre vpre 0 {0.6f*wire}
 Cw_ibuf ibuf 0 {0.6f*wire}
 
-* Ring outputs: top near vdd, 0.35 V swing per side, behind 300 ohm.
-* Buffer one drives the divider clock input, buffer two the prescaler and the pin.
-.subckt tb ibuf vbuf vdd vss inp inn o1 o2 f=4.8g
-Vp sp vss sin({vdd-0.175} 0.175 {f} 0 0 0)
-Vn sn vss sin({vdd-0.175} 0.175 {f} 0 0 180)
-Rp sp inp {300*rscale}
-Rn sn inn {300*rscale}
-Cw_inp inp vss {1f*wire}
-Cw_inn inn vss {1f*wire}
-X1 inp inn ibuf o1 vbuf vss cml2cmos
-X2 inp inn ibuf o2 vbuf vss cml2cmos
-* divider clock input: three flops and an inverter, 24 fins
-Nlp ld o1 vdd vdd pmos_lvt l=20n nfin=12
-Nln ld o1 vss vss nmos_lvt l=20n nfin=12
-Cw_o1 o1 vss {0.6f*wire}
-Xpre o2 pout vdd vss prescaler
-Cpin o2 vss {2f*cscale}
-Cw_o2 o2 vss {0.6f*wire}
-Cw_pout pout vss {0.6f*wire}
-.ends tb
+* Pump and DTC input diodes and one ring tail unit on the other bias outputs
+Nicp_load icp icp vdd vdd pmos_lvt l=100n nfin=10
+Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
+Nunit_load unit_d ivco 0 0 nmos_lvt l=40n nfin=16
+Runit_load vdd unit_d {10k*rscale}
+Cw_icp icp 0 {0.6f*wire}
+Cw_idtc idtc 0 {0.6f*wire}
+Cw_ivco ivco 0 {0.6f*wire}
+Cw_unit_d unit_d 0 {0.15f*wire}
 
-Xa ibuf vdd48 vdd 0 ina inb oa1 oa2 tb f=4.8g
-Xb ibuf vdd vdd 0 inc ind ob1 ob2 tb f=6.4g
-Xc ibuf vdd vdd 0 ine inf oc1 oc2 tb f=9.7g
+* Ring output through the ring's load impedance, both buffers, divider and prescaler as in synth_ring
+.subckt ring_buffers ibuf clk out vdd vss f=1g
+Vp sp vss sin({vdd-cm_drop} {amplitude} {f} 0 0 0)
+Vn sn vss sin({vdd-cm_drop} {amplitude} {f} 0 0 180)
+Rp sp outp {300*rscale}
+Rn sn outn {300*rscale}
+* gates of the ring's next cell
+Cring_p outp vss 20f
+Cring_n outn vss 20f
+Cw_outp outp vss {1f*wire}
+Cw_outn outn vss {1f*wire}
+Xbuf_mmd outp outn ibuf clk vdd vss cml2cmos
+Xbuf_out outp outn ibuf out vdd vss cml2cmos
+Xmmd clk p0 p1 p2 p3 p4 div vdd vss mmd
+Xpresc out presc vdd vss prescaler
+Cw_clk clk vss {0.6f*wire}
+Cw_out out vss {0.6f*wire}
+* ratio 19, held by the logic's bit drivers
+Rp0 vdd p0 {2k*rscale}
+Rp1 vdd p1 {2k*rscale}
+Rp2 vss p2 {2k*rscale}
+Rp3 vss p3 {2k*rscale}
+Rp4 vdd p4 {2k*rscale}
+Cw_p0 p0 vss {0.6f*wire}
+Cw_p1 p1 vss {0.6f*wire}
+Cw_p2 p2 vss {0.6f*wire}
+Cw_p3 p3 vss {0.6f*wire}
+Cw_p4 p4 vss {0.6f*wire}
+* PFD, discriminator and bang-bang inputs on div, the monitor counter on presc
+Cdiv_load div vss 1.4f
+Cw_div div vss {0.6f*wire}
+Cpresc_load presc vss 1f
+Cw_presc presc vss {0.6f*wire}
+.ends ring_buffers
 
-.tran 1p 8n 0 1p uic
+Xlow ibuf clk_low out_low vdd 0 ring_buffers f={f_low}
+Xmid ibuf clk_mid out_mid vdd 0 ring_buffers f={f_mid}
+
+* The dividers' nodes swing far less charge than ngspice's default chgtol, so the step is
+* shortened at each edge only with a tighter one (mmd bench). A 10 ps maximum step stopped
+* at ff with timestep too small in the first 15 ps.
+.options method=trap chgtol=1e-16 rshunt=1e9
+.save v(clk_low) v(out_low) v(clk_mid) v(out_mid)
 
 .control
-run
-
-* duty cycle and input-to-output delay of each buffer
-
-meas tran r1a1 when v(oa1)=0.35 rise=1 td=5n > /dev/null
-meas tran f1a1 when v(oa1)=0.35 fall=1 td=$&r1a1 > /dev/null
-meas tran r2a1 when v(oa1)=0.35 rise=1 td=$&f1a1 > /dev/null
-let duty = (f1a1 - r1a1) / (r2a1 - r1a1) * 100
-echo "duty_4p8ghz_buffer1_pct = $&duty"
-meas tran tia1 when v(ina)=v(inb) rise=1 td=5n > /dev/null
-meas tran toa1 when v(oa1)=0.35 rise=1 td=$&tia1 > /dev/null
-let dly = (toa1 - tia1) * 1e12
-echo "delay_4p8ghz_buffer1_ps = $&dly"
-meas tran hia1 max v(oa1) from=5n to=8n > /dev/null
-meas tran loa1 min v(oa1) from=5n to=8n > /dev/null
-let swing = hia1 - loa1
-echo "swing_4p8ghz_buffer1_v = $&swing"
-
-meas tran r1a2 when v(oa2)=0.35 rise=1 td=5n > /dev/null
-meas tran f1a2 when v(oa2)=0.35 fall=1 td=$&r1a2 > /dev/null
-meas tran r2a2 when v(oa2)=0.35 rise=1 td=$&f1a2 > /dev/null
-let duty = (f1a2 - r1a2) / (r2a2 - r1a2) * 100
-echo "duty_4p8ghz_buffer2_pct = $&duty"
-meas tran tia2 when v(ina)=v(inb) rise=1 td=5n > /dev/null
-meas tran toa2 when v(oa2)=0.35 rise=1 td=$&tia2 > /dev/null
-let dly = (toa2 - tia2) * 1e12
-echo "delay_4p8ghz_buffer2_ps = $&dly"
-meas tran hia2 max v(oa2) from=5n to=8n > /dev/null
-meas tran loa2 min v(oa2) from=5n to=8n > /dev/null
-let swing = hia2 - loa2
-echo "swing_4p8ghz_buffer2_v = $&swing"
-
-meas tran r1b1 when v(ob1)=0.35 rise=1 td=5n > /dev/null
-meas tran f1b1 when v(ob1)=0.35 fall=1 td=$&r1b1 > /dev/null
-meas tran r2b1 when v(ob1)=0.35 rise=1 td=$&f1b1 > /dev/null
-let duty = (f1b1 - r1b1) / (r2b1 - r1b1) * 100
-echo "duty_6p4ghz_buffer1_pct = $&duty"
-meas tran tib1 when v(inc)=v(ind) rise=1 td=5n > /dev/null
-meas tran tob1 when v(ob1)=0.35 rise=1 td=$&tib1 > /dev/null
-let dly = (tob1 - tib1) * 1e12
-echo "delay_6p4ghz_buffer1_ps = $&dly"
-meas tran hib1 max v(ob1) from=5n to=8n > /dev/null
-meas tran lob1 min v(ob1) from=5n to=8n > /dev/null
-let swing = hib1 - lob1
-echo "swing_6p4ghz_buffer1_v = $&swing"
-
-meas tran r1b2 when v(ob2)=0.35 rise=1 td=5n > /dev/null
-meas tran f1b2 when v(ob2)=0.35 fall=1 td=$&r1b2 > /dev/null
-meas tran r2b2 when v(ob2)=0.35 rise=1 td=$&f1b2 > /dev/null
-let duty = (f1b2 - r1b2) / (r2b2 - r1b2) * 100
-echo "duty_6p4ghz_buffer2_pct = $&duty"
-meas tran tib2 when v(inc)=v(ind) rise=1 td=5n > /dev/null
-meas tran tob2 when v(ob2)=0.35 rise=1 td=$&tib2 > /dev/null
-let dly = (tob2 - tib2) * 1e12
-echo "delay_6p4ghz_buffer2_ps = $&dly"
-meas tran hib2 max v(ob2) from=5n to=8n > /dev/null
-meas tran lob2 min v(ob2) from=5n to=8n > /dev/null
-let swing = hib2 - lob2
-echo "swing_6p4ghz_buffer2_v = $&swing"
-
-meas tran r1c1 when v(oc1)=0.35 rise=1 td=5n > /dev/null
-meas tran f1c1 when v(oc1)=0.35 fall=1 td=$&r1c1 > /dev/null
-meas tran r2c1 when v(oc1)=0.35 rise=1 td=$&f1c1 > /dev/null
-let duty = (f1c1 - r1c1) / (r2c1 - r1c1) * 100
-echo "duty_9p7ghz_buffer1_pct = $&duty"
-meas tran tic1 when v(ine)=v(inf) rise=1 td=5n > /dev/null
-meas tran toc1 when v(oc1)=0.35 rise=1 td=$&tic1 > /dev/null
-let dly = (toc1 - tic1) * 1e12
-echo "delay_9p7ghz_buffer1_ps = $&dly"
-meas tran hic1 max v(oc1) from=5n to=8n > /dev/null
-meas tran loc1 min v(oc1) from=5n to=8n > /dev/null
-let swing = hic1 - loc1
-echo "swing_9p7ghz_buffer1_v = $&swing"
-
-meas tran r1c2 when v(oc2)=0.35 rise=1 td=5n > /dev/null
-meas tran f1c2 when v(oc2)=0.35 fall=1 td=$&r1c2 > /dev/null
-meas tran r2c2 when v(oc2)=0.35 rise=1 td=$&f1c2 > /dev/null
-let duty = (f1c2 - r1c2) / (r2c2 - r1c2) * 100
-echo "duty_9p7ghz_buffer2_pct = $&duty"
-meas tran tic2 when v(ine)=v(inf) rise=1 td=5n > /dev/null
-meas tran toc2 when v(oc2)=0.35 rise=1 td=$&tic2 > /dev/null
-let dly = (toc2 - tic2) * 1e12
-echo "delay_9p7ghz_buffer2_ps = $&dly"
-meas tran hic2 max v(oc2) from=5n to=8n > /dev/null
-meas tran loc2 min v(oc2) from=5n to=8n > /dev/null
-let swing = hic2 - loc2
-echo "swing_9p7ghz_buffer2_v = $&swing"
-
-* both buffers at 4.8 GHz
-meas tran ib avg i(Vdd48) from=4n to=8n > /dev/null
-meas tran vb avg v(vdd48) from=4n to=8n > /dev/null
-let pw = -ib * vb * 1e3
-echo "power_two_buffers_4p8ghz_mw = $&pw"
+tran 1p 10.5n 0 2p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata buffer.dat v(clk_low) v(out_low) v(clk_mid) v(out_mid)
+rusage time
+echo cml2cmos bench done
 .endc
 .end

@@ -9,11 +9,15 @@ R1 vdd outn {2k*rscale}
 R2 vdd outp {2k*rscale}
 
 * AC coupling into self-biased inverters, so the slicing point sits at
-* each inverter's own threshold at every corner
-C1 outp ina {10f*cscale}
-C2 outn inb {10f*cscale}
-R3 ina sa {50k*rscale}
-R4 inb sb {50k*rscale}
+* each inverter's own threshold at every corner. While an inverter rests at a
+* rail, its feedback resistor pulls the input back to that threshold. With
+* 10 fF and 50 k the input kept a third of its swing, and below 1.5 GHz the
+* edges came from that drift rather than from the ring. 10 fF and 500 k held
+* the swing but left the vco deck's operating point unsolvable at ff.
+C1 outp ina {50f*cscale} $ in series with the inverter's input, little load on the pair
+C2 outn inb {50f*cscale}
+R3 ina sa {100k*rscale} $ 5 ns with C1, a small drift in a half period at 0.95 GHz
+R4 inb sb {100k*rscale}
 Npa sa ina vdd vdd pmos_lvt l=20n nfin=2 $ gain stage, modest crowbar current
 Nna sa ina vss vss nmos_lvt l=20n nfin=2 $ gain stage, modest crowbar current
 Npb sb inb vdd vdd pmos_lvt l=20n nfin=2 $ twin keeps the pair loads equal
