@@ -18,9 +18,10 @@ CODE_CHANGE = 2.300e-9        # just after the falling reference edge
 TAPS = 32
 FINE = 32
 
-# Fixed codes: the range first, then every fine code on tap 0. The taps come from the chain's own
-# nodes at every edge, and the sequence's codes check the composition.
-FIXED_CODES = [0, 1023, 31] + list(range(1, 31))
+# Fixed codes: the range first, then each fine bit alone and code 15 on tap 0. The taps come from the
+# chain's own nodes at every edge, and codes 15 and 1023 and the sequence's codes check the composition.
+FINE_BITS = [1, 2, 4, 8, 16]
+FIXED_CODES = [0, 1023, 31] + FINE_BITS + [15]
 # Residues of the sequence of N = 9.6, one divider edge after another
 SEQUENCE = [0.4, 0.8, 0.2, 0.6, 1.0, 0.4, 0.8, 0.2, 0.6, 1.0, 0.4]
 EDGES = max(len(FIXED_CODES), len(SEQUENCE))
@@ -62,6 +63,23 @@ def edge_delays(input_rises, output_rises):
         inside = output_rises[(output_rises >= start) & (output_rises < stop)]
         delays.append(inside[0] - start if inside.size else np.nan)
     return np.array(delays)
+
+
+def fine_steps(bit_steps, full_scale):
+    """Fine delay of every fine code, code 0 first, from its bits' own steps and code 31's delay.
+
+    The bits add up to more than code 31 gives, about 0.5 ps at tt and 0.8 ps at ss, and the
+    shortfall grows with the square of the load. So each code's sum of bit steps loses the share
+    of its square that makes code 31 come out as measured.
+    """
+    bit_steps = np.asarray(bit_steps, dtype=float)
+    if bit_steps.size != len(FINE_BITS):
+        raise measure.MeasureError(f"{bit_steps.size} fine bits, {len(FINE_BITS)} expected")
+    sums = np.array([sum(step for bit, step in enumerate(bit_steps) if code >> bit & 1) for code in range(FINE)])
+    if not sums[-1] > 0:
+        raise measure.MeasureError("the fine bits add up to no delay")
+    curvature = (sums[-1] - full_scale) / sums[-1] ** 2
+    return sums - curvature * sums ** 2
 
 
 def composed_delays(code_zero, taps, fine, codes):
@@ -136,10 +154,10 @@ def figures(fixed, sequence, gain, vdd, found=None):
         raise measure.MeasureError(f"{missing} input edges gave no output edge, so no INL can be composed")
     delays = {code: float(np.mean(values)) for code, values in delays.items()}
 
-    # compose every code from the taps and the fine codes on tap 0
-    fine = np.array([delays[code] - delays[0] for code in range(FINE)])
+    # compose every code from the taps, the fine bits and code 31 on tap 0
+    fine = fine_steps([delays[bit] - delays[0] for bit in FINE_BITS], delays[FINE - 1] - delays[0])
     checks = {code: delay - composed_delays(delays[0], taps, fine, [code])[0]
-              for code, delay in delays.items() if code >= FINE}
+              for code, delay in delays.items() if code not in FINE_BITS + [0, FINE - 1]}
     top = int(np.floor(gain))
     fitted, ends = inl(composed_delays(delays[0], taps, fine, range(top + 1)))
     tap_step = np.diff(taps)

@@ -18,13 +18,13 @@ FINE_STEP = 0.6e-12
 BASE = 150e-12
 
 
-def ideal_delay(code, bow=0.0):
+def ideal_delay(code, bow=0.0, fine_step=FINE_STEP):
     """A DTC whose fine stage bows by bow at its middle code."""
     fine = code % 32
-    return BASE + (code // 32) * TAP + fine * FINE_STEP + bow * np.sin(np.pi * fine / 31)
+    return BASE + (code // 32) * TAP + fine * fine_step + bow * np.sin(np.pi * fine / 31)
 
 
-def run(codes, bow=0.0, drop=(), double=()):
+def run(codes, bow=0.0, drop=(), double=(), fine_step=FINE_STEP):
     """Input and output pulses of a DTC run, with the taps; drop and double name edges to spoil."""
     stop = dtc_bench.FIRST_EDGE + (len(codes) - 1) * dtc_bench.PERIOD + dtc_bench.LAST_EDGE_SPAN
     time = np.arange(0, stop, STEP)
@@ -43,9 +43,9 @@ def run(codes, bow=0.0, drop=(), double=()):
         for tap in range(dtc_bench.TAPS):
             pulse(f"v(xdtc.t{tap})", edge + 50e-12 + tap * TAP)
         if index not in drop:
-            pulse("v(out)", edge + ideal_delay(code, bow))
+            pulse("v(out)", edge + ideal_delay(code, bow, fine_step))
         if index in double:
-            pulse("v(out)", edge + ideal_delay(code, bow) + 400e-12)
+            pulse("v(out)", edge + ideal_delay(code, bow, fine_step) + 400e-12)
     return data
 
 
@@ -103,23 +103,56 @@ def test_sequence_codes():
     assert max(dtc_bench.sequence_codes(2000)) == 1023
 
 
-@pytest.mark.parametrize("bow", [0.0, 2e-12])
-def test_figures_of_an_ideal_dtc(bow):
-    print(f"a DTC with fine steps of 0.6 ps and a fine bow of {bow * 1e12:.0f} ps")
+def test_fine_steps_known_answer():
+    print("fine code 21 is bits 1, 4 and 16 when code 31 is their sum")
+    fine = dtc_bench.fine_steps([1.0, 2.0, 4.5, 8.0, 16.5], 32.0)
+    assert fine[0] == 0.0
+    assert fine[21] == pytest.approx(1.0 + 4.5 + 16.5)
+    assert fine[31] == pytest.approx(32.0)
+    with pytest.raises(measure.MeasureError):
+        dtc_bench.fine_steps([1.0, 2.0], 3.0)
+
+
+def test_fine_steps_follow_a_square_shortfall():
+    print("bits that add up 1 too high at code 31 lose a quarter of that at half load")
+    fine = dtc_bench.fine_steps([1.0, 2.0, 4.0, 8.0, 16.0], 30.0)
+    assert fine[31] == pytest.approx(30.0)
+    assert fine[16] == pytest.approx(16.0 - 16.0 ** 2 / 31.0 ** 2)
+    assert fine[15] < 15.0
+
+
+def test_figures_of_a_short_fine_stage():
+    print("fine steps of 0.5 ps against 20 ps taps: INL from the gap at every tap")
     gain = 500.7
-    fixed = run(dtc_bench.FIXED_CODES, bow)
-    sequence = run(dtc_bench.sequence_codes(gain), bow)
+    fixed = run(dtc_bench.FIXED_CODES, fine_step=0.5e-12)
+    sequence = run(dtc_bench.sequence_codes(gain), fine_step=0.5e-12)
     found = dtc_bench.figures(fixed, sequence, gain, VDD)
     assert found["extra_edges"] == 0
     assert found["missing_edges"] == 0
     assert found["inl_codes"] == 500
-    assert found["composition_error_ps"] < 1.1
-    assert found["tap_step_min_ps"] == pytest.approx(20.0, abs=1.1)
-    assert found["fine_scale_share"] == pytest.approx(0.6 * 32 / 20, rel=0.1)
-    expected = dtc_bench.inl([ideal_delay(code, bow) for code in range(501)])[0] * 1e12
-    assert found["inl_ps"] == pytest.approx(expected, abs=0.7)
-    if bow:
-        assert found["inl_ps"] > 1.0
+    assert found["composition_error_ps"] < 0.1
+    assert found["tap_step_min_ps"] == pytest.approx(20.0, abs=0.1)
+    assert found["fine_scale_share"] == pytest.approx(0.5 * 32 / 20, rel=0.02)
+    expected = dtc_bench.inl([ideal_delay(code, fine_step=0.5e-12) for code in range(501)])[0] * 1e12
+    assert expected > 2.0
+    assert found["inl_ps"] == pytest.approx(expected, abs=0.1)
+
+
+def test_figures_of_a_linear_dtc():
+    print("fine steps of 0.625 ps fill the 20 ps tap: no INL")
+    gain = 500.7
+    found = dtc_bench.figures(run(dtc_bench.FIXED_CODES, fine_step=0.625e-12),
+                              run(dtc_bench.sequence_codes(gain), fine_step=0.625e-12), gain, VDD)
+    assert found["inl_ps"] < 0.1
+    assert found["fine_scale_share"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_composition_error_shows_a_bowed_fine_stage():
+    print("a fine stage that bows by 2 ps breaks the sum of its bits, and the checks see it")
+    gain = 500.7
+    found = dtc_bench.figures(run(dtc_bench.FIXED_CODES, bow=2e-12), run(dtc_bench.sequence_codes(gain), bow=2e-12),
+                              gain, VDD)
+    assert found["composition_error_ps"] > 0.5
 
 
 def test_figures_count_a_missing_and_an_extra_edge():
