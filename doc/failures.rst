@@ -78,10 +78,19 @@ Blocks
      - The binary DAC stays, with five fixed units in each cell and in the replica instead of seven, so the plan moves down by about two band steps and keeps its step and overlap. Band 0 at 0.20 V is 1.482 GHz and band 31 at 0.45 V is 6.285 GHz at tt, and band 0 is at most 2.208 GHz at the crossings (figures in README.md). The vco decks sized their runs for 1.5 GHz at band 0, so band 0 at ss and -40 C (1.008 GHz, second crossing at 1.62 ns) would have missed its fifth crossing. They now size each run for 1.0 GHz plus 0.16 GHz a band, and the prescaler deck runs 8.5 ns, so its 40 ring cycles fit at 5.27 GHz. At ff the row Kvco reads 1.14 to 1.34 GHz/V against 1.10 to 1.30, because the band nearest 4.8 GHz now centres at 4.73 GHz rather than 4.89. At the same frequency the band's span is within 1 % of the seven-unit ring's (band 14 against band 12 at ff, the vco deck's circuit run at bands 12 to 15 outside sign-off). Under 10 mV of threshold mismatch the binary carry from band 15 to 16 still falls to an overlap of 0.188 in one of 12 seeds, as the seven-unit ring does with the same draws (0.198), so R2-4 and R3-16 stay open.
    * - cml2cmos
      - Input couplings of 5 and 8 ns, for a full swing at the ring's lowest bands, stopped the vco runs at ff with "timestep too small" as the buffer output diverged; later the 0.5 ns buffer failed the same way in the same decks.
-     - Open. The buffer keeps its 0.5 ns coupling (R3-7 in signoff/pending).
+     - Superseded by the next two entries.
+   * - cml2cmos
+     - With 10 fF and 50 k, the self-biased inverter's input kept about 80 mV of the pair's 230 mV at ff and 0.95 GHz, and the inverter rested near mid-rail before each edge, so the output's edges came from the input drifting back to the threshold, not from the ring. The output still reached both rails (benches/cml2cmos.sp with its nodes saved, ff).
+     - 50 fF with 100 k (5 ns at tt, 3.2 ns at ff): the input swings 0.24 to 0.47 V and the inverter reaches both rails in every half period.
+   * - cml2cmos
+     - 10 fF with 500 k held the swing too, but the vco deck's operating point at band 5 and 0.20 V failed at ff with gmin and source stepping and the transient op. A stronger nmos in the second inverter, to hold the chain off its threshold at DC, did not help.
+     - The same time constant with five times the capacitor and a fifth of the resistor, whose operating point solves as the 50 k buffer's did.
    * - dtc bench
      - Fed from the bias block, the operating point failed at ff with every stepping method.
      - A .nodeset of iref and idtc near the mirror's levels.
+   * - dtc bench
+     - Measuring every fine code at 250 MHz took the bench from about 200 to 536 s of CPU at tt. A 10 or 20 ps maximum step with chgtol 1e-16 stopped with timestep too small, and 4 ps, or 3 ps with chgtol 5e-16, moved the delays by 2 to 6 ps depending on the code. The five fine bits alone add up 0.5 to 0.8 ps more than code 31, which left the INL 0.6 ps low at ss.
+     - Each fine code is its bits' sum less the share of its square that makes code 31 come out as measured, within 0.16 ps of every measured fine code at tt and ss, checked on codes 15, 1023 and the sequence's codes every run.
    * - mmd
      - The range extension miscounted when p4 changed (15 to 16 gave 8, 23 or 31), because the last cell ran free and p4 acted with a different latency from p0 to p3.
      - p4 registered when div rises, and the last cell held in its end-of-cycle state while p4 is 0.
@@ -190,7 +199,7 @@ Loop
      - The loop bench lists power_mw as printed in mW.
    * - dtc, loop bench
      - At ss, a DTC run that changed the code on the reference's falling edge gave extra output pulses (one pulse an edge at tt). In the loop the logic changes the code just after that edge.
-     - Open. The loop bench's DTC range run changes its code halfway through the low phase; extra and missing edges at ss are listed with R3-13.
+     - Open for that timing. The loop bench's DTC range run changes its code halfway through the low phase. The dtc bench, whose code changes just after the falling edge, now judges extra and missing edges apart and counts none at tt, ss and ff (commit 06c68ee).
    * - loop bench
      - KLU failed the band runs with "out of memory" after "KLU mode cannot create a new element" for an .ic on a node with no element.
      - The loop decks use the default sparse solver.

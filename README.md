@@ -29,6 +29,9 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
+| DTC missing edges, fixed codes and code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench (scripts/dtc_bench.py), `signoff sim` on commit 06c68ee |
+| DTC INL over codes 0 to G of 2.4 GHz at 250 MHz, from the least-squares line (ps) | 0.261 | 1.682 | 0.923 | at most 3.0 | dtc bench, `signoff sim` on commit 06c68ee |
+| Buffer output edges short of a rail or missing, 0.95 and 2.4 GHz | 0 | 0 | 0 | 0 | cml2cmos bench (benches/cml2cmos.sp), `signoff sim` on commit 06c68ee |
 | Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.396) | 0 (1.575) | 0 (1.426) | 0 | mmd bench (scripts/mmd_bench.py) |
 | Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
 | Pump charge step, largest abs(q_n - q_w/9) over vctrl 0.20 to 0.45 V (fC) | 0.0097 | 0.0143 | 0.0191 | at most 0.025 | cp bench (benches/cp_charge.sp, the real PFD, code 9) |
@@ -51,6 +54,12 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Hop lock time with the discriminator over without | 0.411 | 0.585 | 0.458 | at most 0.5 (stretch), missed at ss | model bench (model with the Verilated logic) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | logic bench (model at tt, Icarus) |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
+
+The buffer's coupling changed to 5 ns after the CI run of commit 64e9edb. With it, `signoff sim` of the vco and mmd benches on commit 2810842 (schematic) gave band 0 at 0.20 V of 1.4815, 1.6701 and 1.5138 GHz and band 31 at 0.45 V of 6.2837, 5.3790 and 7.4065 GHz at tt, ss and ff, least overlaps of 0.430, 0.464 and 0.380, no prescaler count error, and no divider count error at 1.395, 1.575 and 1.426 GHz or at 6.412, 5.540 and 7.475 GHz.
+
+The dtc bench composes each code's delay from the 32 tap steps, which it reads at the tap chain's own nodes on every edge, and from the fine stage's five bits and code 31 on tap 0, all at 250 MHz (scripts/dtc_bench.py, the bench's post). Codes 15 and 1023 and the five codes of the N = 9.6 sequence check the composition every run, within 0.44, 0.48 and 0.18 ps at tt, ss and ff. The fine stage's full scale is 1.003, 0.910 and 1.096 of a tap, and that sets the INL at ss and ff. The row's 3.0 ps is under half the 6.5 ps that the residual-phase budget gives the DTC at 3 sigma, because the nominal INL adds to the share of mismatch rather than in quadrature, and the mismatch bench will show whether a fine-stage trim or a second LMS coefficient is needed. benches/dtc.sp is generated from benches/dtc.sp.in by `python3 scripts/dtc_bench.py deck benches/dtc.sp.in benches/dtc.sp`.
+
+The cml2cmos bench drives both buffers from a ring-like differential source through the ring's output impedance at 0.95 GHz, below band 0 at every corner and crossing, and at 2.4 GHz, fed by the bias block and loaded by the divider and the prescaler as in synth_ring. Every output edge came after a level within 10 % of the rail it left: the high levels reached at least 0.716, 0.679 and 0.751 V and the low levels at most -0.009 V at tt, ss and ff, with a duty of 0.491 to 0.510.
 
 The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the CI run of commit 61bd19a. In the last run the ring is the same, and the tt settling run differs only by the bang-bang flop's trim load (last 20 errors within 3.45 ps against 3.40 ps).
 
@@ -106,7 +115,7 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 | cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode; every steering switch has its own gate, and the wide branch stays on the dummy side while wide is low |
 | loop_filter | circuits/loop_filter.sp | R_Z in series with C_L, C_F in parallel, a transmission gate that puts R_Z/2 across R_Z in wide mode, and the preset switches |
 | vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a tail DAC of five fixed units and a 5-bit binary array of equal units, and a degenerated V-to-I |
-| cml2cmos | circuits/cml2cmos.sp | Differential stage, AC coupling and inverters to rail-to-rail |
+| cml2cmos | circuits/cml2cmos.sp | Differential stage, 5 ns AC coupling (50 fF, 100 k) into self-biased inverters, and inverters to rail-to-rail |
 | mmd | circuits/mmd.sp | Four TSPC 2/3 cells with the extension for ratios 8 to 31, weak keepers on the cells clocked by slower cells (232 FinFETs); the ratio held at a divider edge sets the cycle after that edge |
 | prescaler | circuits/prescaler.sp | Divide by 8 with static toggle flip-flops |
 | top level | circuits/synth.sp | Every block, the wire loads between blocks, and a pair of kit inverters on every input from the logic |
@@ -285,7 +294,8 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks side by side) | 469 s | 386 s | 540 s |
-| dtc bench | 366 s | 307 s | 349 s |
+| dtc bench, nine fixed codes with the taps and the sequence of N = 9.6 (`signoff sim` on commit 06c68ee) | 238 s | 221 s | 227 s |
+| cml2cmos bench, 10.5 ns at 0.95 and 2.4 GHz (`signoff sim` on commit 06c68ee) | 49 s | 48 s | 51 s |
 | cp bench (pump charge) | 150 s | 145 s | 195 s |
 | mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
 | Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
