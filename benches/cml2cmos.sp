@@ -73,13 +73,14 @@ Xmid ibuf clk_mid out_mid vdd 0 ring_buffers f={f_mid}
 * at ff with timestep too small in the first 15 ps.
 .options method=trap chgtol=1e-16 rshunt=1e9
 .save v(clk_low) v(out_low) v(clk_mid) v(out_mid)
++ v(xlow.xbuf_mmd.sa) v(xlow.xbuf_out.sa) v(xmid.xbuf_mmd.sa) v(xmid.xbuf_out.sa)
 
 .control
 tran 1p 10.5n 0 2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata buffer.dat v(clk_low) v(out_low) v(clk_mid) v(out_mid)
+wrdata buffer.dat v(clk_low) v(out_low) v(clk_mid) v(out_mid) v(xlow.xbuf_mmd.sa) v(xlow.xbuf_out.sa) v(xmid.xbuf_mmd.sa) v(xmid.xbuf_out.sa)
 rusage time
 echo cml2cmos bench done
 .endc

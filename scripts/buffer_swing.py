@@ -72,30 +72,38 @@ def swing(time, value, vdd, frequency, start=SETTLE, share=RAIL_SHARE):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("outputs", nargs="+", help="VECTOR:FREQUENCY_HZ, one for each buffer output")
+    parser.add_argument("--inner", nargs="*", default=[], help="VECTOR:FREQUENCY_HZ of inner nodes, counted apart")
     parser.add_argument("--data", default="buffer.dat")
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = measure.read_wrdata(folder / args.data)
+    print(f"short_edges = {judge(data, args.outputs, vdd)}")
+    if args.inner:
+        print(f"inner_short_edges = {judge(data, args.inner, vdd)}")
 
+
+def judge(data, items, vdd):
+    """Print each node's figures and return its short edges, summed."""
     total = 0
-    for item in args.outputs:
+    for item in items:
         name, _, frequency = item.partition(":")
         vector = f"v({name})"
         if vector not in data:
-            raise measure.MeasureError(f"{args.data} holds no {vector}")
+            raise measure.MeasureError(f"the data hold no {vector}")
         found = swing(data["time"], data[vector], vdd, float(frequency))
         print(f"buffer: {name} at {float(frequency) / 1e9:.3f} GHz, {found['edges']} edges, "
               f"{found['short']} short, highs down to {found['high_v']:.3f} V, lows up to {found['low_v']:.3f} V, "
               f"duty {found['duty_min']:.3f} to {found['duty_max']:.3f}",
               flush=True)
+        name = name.replace(".", "_")
         print(f"edges_{name} = {found['edges']}")
         print(f"high_v_{name} = {found['high_v']:.4f}")
         print(f"low_v_{name} = {found['low_v']:.4f}")
         print(f"duty_min_{name} = {found['duty_min']:.4f}")
         print(f"duty_max_{name} = {found['duty_max']:.4f}")
         total += found["short"]
-    print(f"short_edges = {total}")
+    return total
 
 
 if __name__ == "__main__":

@@ -98,3 +98,18 @@ def test_missing_file_or_vector_fails(tmp_path):
                          env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout
     assert "short_edges = 0" in run.stdout
+    assert "inner_short_edges" not in run.stdout
+
+
+def test_inner_nodes_counted_apart(tmp_path):
+    print("a short inner node counts in inner_short_edges, not in short_edges")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    lines = [" time v(out) v(x1.sa)"] + [f" {t:.6e} {v:.6e} {w:.6e}" for t, v, w in
+                                         zip(TIME[::5], square()[::5], square(high=0.6)[::5])]
+    (tmp_path / "buffer.dat").write_text("\n".join(lines) + "\n")
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "buffer_swing.py"), "out:1e9", "--inner", "x1.sa:1e9"],
+                         env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout
+    assert "short_edges = 0" in run.stdout.splitlines()
+    assert "inner_short_edges = 8" in run.stdout.splitlines()
+    assert "high_v_x1_sa = 0.6000" in run.stdout.splitlines()
