@@ -157,7 +157,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The cml2cmos input is AC coupled with 0.37 ns at ff, so below 2.4 GHz its output sits near mid-rail.
      - serious
      - A coupling time constant of several ns, or DC coupling.
-     - The coupling is 50 fF with 100 k (5 ns at tt, 3.2 ns at ff). With the old 10 fF and 50 k the output still reached both rails at ff and 0.95 GHz, but the first inverter rested near mid-rail before each edge, so the edges came from the input's drift (doc/failures.rst). The cml2cmos bench (benches/cml2cmos.sp, scripts/buffer_swing.py) drives both buffers from a ring-like source through the ring's impedance at 0.95 GHz, below band 0 at every corner and crossing, and at 2.4 GHz, loaded by the divider and the prescaler, and row cml2cmos_swing counts the edges before which the output stayed more than 10 % of vdd from a rail, or that are missing: 0 at tt, ss and ff. The vco and mmd rows hold with it at every corner (README.md).
+     - The coupling is 50 fF with 100 k (5 ns at tt, 3.2 ns at ff). With the old 10 fF and 50 k the output still reached both rails at ff and 0.95 GHz, but the first inverter rested near mid-rail before each edge, so the edges came from the input's drift (doc/failures.rst). The cml2cmos bench (benches/cml2cmos.sp, scripts/buffer_swing.py) drives both buffers from a ring-like source through the ring's impedance at 0.95 GHz, below band 0 at every corner and crossing, and at 2.4 GHz, loaded by the divider and the prescaler, and row cml2cmos_swing counts the edges before which the output stayed more than 10 % of vdd from a rail, or that are missing: 0 at tt, ss and ff. The output restores the rails even with the old coupling, so row cml2cmos_inner_swing judges each buffer's first inverter the same way: 0 at tt, ss and ff, against 15 of 16 edges short at 0.95 GHz for the old buffer at ff (commit 6efb592). The vco and mmd rows hold with it at every corner (README.md).
    * - R3-8
      - Band 0 at 0.20 V lay above 2.4 GHz at two crossings.
      - serious
@@ -182,12 +182,12 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The fine stage does not track the taps at ss and ff, and INL is measured at tt only.
      - moderate
      - INL over codes 0 to G at three corners.
-     - The dtc bench composes every code's delay from the 32 tap steps (the chain's own nodes), the five fine bits and code 31 at 250 MHz, checks the composition on codes 15, 1023 and the sequence's codes (within 0.48 ps), and prints dtc.inl_ps, the largest distance from the least-squares line over codes 0 to G. Row dtc_inl (3.0 ps, under half the DTC's 6.5 ps budget at 3 sigma) is met: 0.26, 1.68 and 0.92 ps at tt, ss and ff (commit 06c68ee), with the fine stage 9 % short of a tap at ss and 10 % long at ff. The INL over mismatch seeds waits for the mismatch bench (signoff/pending).
+     - The dtc bench composes every code's delay from the 32 tap steps (the chain's own nodes), the five fine bits and code 31 at 250 MHz, checks the composition on codes 15, 1023 and the sequence's codes (within 0.48 ps), and prints dtc.inl_ps, the largest distance from the least-squares line over codes 0 to G. Row dtc_inl (3.0 ps, under half the DTC's 6.5 ps budget at 3 sigma) is met: 0.26, 1.68 and 0.92 ps at tt, ss and ff (commit 6efb592), with the fine stage 9 % short of a tap at ss and 10 % long at ff. The INL over mismatch seeds waits for the mismatch bench (signoff/pending).
    * - R3-13
      - The dtc bench adds extra and missing edges, so one of each gives 0.
      - moderate
      - Judge them apart.
-     - scripts/dtc_bench.py counts the output rising edges between successive reference edges in both runs of the dtc bench, edges beyond one as extra and intervals with none as missing, with tests. Rows dtc_clean_edges and dtc_missing_edges: 0 and 0 at tt, ss and ff (commit 06c68ee).
+     - scripts/dtc_bench.py counts the output rising edges between successive reference edges in both runs of the dtc bench, edges beyond one as extra and intervals with none as missing, with tests. Rows dtc_clean_edges and dtc_missing_edges: 0 and 0 at tt, ss and ff (commit 6efb592).
    * - R3-14
      - The V-to-I's output pole costs 7 to 10 degrees at the wide crossover.
      - serious

@@ -199,7 +199,7 @@ Loop
      - The loop bench lists power_mw as printed in mW.
    * - dtc, loop bench
      - At ss, a DTC run that changed the code on the reference's falling edge gave extra output pulses (one pulse an edge at tt). In the loop the logic changes the code just after that edge.
-     - Open for that timing. The loop bench's DTC range run changes its code halfway through the low phase. The dtc bench, whose code changes just after the falling edge, now judges extra and missing edges apart and counts none at tt, ss and ff (commit 06c68ee).
+     - Open for that timing. The loop bench's DTC range run changes its code halfway through the low phase. The dtc bench, whose code changes just after the falling edge, now judges extra and missing edges apart and counts none at tt, ss and ff (commit 6efb592).
    * - loop bench
      - KLU failed the band runs with "out of memory" after "KLU mode cannot create a new element" for an .ic on a node with no element.
      - The loop decks use the default sparse solver.

@@ -29,9 +29,10 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
-| DTC missing edges, fixed codes and code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench (scripts/dtc_bench.py), `signoff sim` on commit 06c68ee |
-| DTC INL over codes 0 to G of 2.4 GHz at 250 MHz, from the least-squares line (ps) | 0.261 | 1.682 | 0.923 | at most 3.0 | dtc bench, `signoff sim` on commit 06c68ee |
-| Buffer output edges short of a rail or missing, 0.95 and 2.4 GHz | 0 | 0 | 0 | 0 | cml2cmos bench (benches/cml2cmos.sp), `signoff sim` on commit 06c68ee |
+| DTC missing edges, fixed codes and code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench (scripts/dtc_bench.py), `signoff sim` on commit 6efb592 |
+| DTC INL over codes 0 to G of 2.4 GHz at 250 MHz, from the least-squares line (ps) | 0.261 | 1.682 | 0.923 | at most 3.0 | dtc bench, `signoff sim` on commit 6efb592 |
+| Buffer output edges short of a rail or missing, 0.95 and 2.4 GHz | 0 | 0 | 0 | 0 | cml2cmos bench (benches/cml2cmos.sp), `signoff sim` on commit 6efb592 |
+| Buffer first-inverter edges short of a rail or missing, 0.95 and 2.4 GHz | 0 | 0 | 0 | 0 | cml2cmos bench, `signoff sim` on commit 6efb592 |
 | Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.396) | 0 (1.575) | 0 (1.426) | 0 | mmd bench (scripts/mmd_bench.py) |
 | Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
 | Pump charge step, largest abs(q_n - q_w/9) over vctrl 0.20 to 0.45 V (fC) | 0.0097 | 0.0143 | 0.0191 | at most 0.025 | cp bench (benches/cp_charge.sp, the real PFD, code 9) |
@@ -59,7 +60,7 @@ The buffer's coupling changed to 5 ns after the CI run of commit 64e9edb. With i
 
 The dtc bench composes each code's delay from the 32 tap steps, which it reads at the tap chain's own nodes on every edge, and from the fine stage's five bits and code 31 on tap 0, all at 250 MHz (scripts/dtc_bench.py, the bench's post). Codes 15 and 1023 and the five codes of the N = 9.6 sequence check the composition every run, within 0.44, 0.48 and 0.18 ps at tt, ss and ff. The fine stage's full scale is 1.003, 0.910 and 1.096 of a tap, and that sets the INL at ss and ff. The row's 3.0 ps is under half the 6.5 ps that the residual-phase budget gives the DTC at 3 sigma, because the nominal INL adds to the share of mismatch rather than in quadrature, and the mismatch bench will show whether a fine-stage trim or a second LMS coefficient is needed. benches/dtc.sp is generated from benches/dtc.sp.in by `python3 scripts/dtc_bench.py deck benches/dtc.sp.in benches/dtc.sp`.
 
-The cml2cmos bench drives both buffers from a ring-like differential source through the ring's output impedance at 0.95 GHz, below band 0 at every corner and crossing, and at 2.4 GHz, fed by the bias block and loaded by the divider and the prescaler as in synth_ring. Every output edge came after a level within 10 % of the rail it left: the high levels reached at least 0.716, 0.679 and 0.751 V and the low levels at most -0.009 V at tt, ss and ff, with a duty of 0.491 to 0.510.
+The cml2cmos bench drives both buffers from a ring-like differential source through the ring's output impedance at 0.95 GHz, below band 0 at every corner and crossing, and at 2.4 GHz, fed by the bias block and loaded by the divider and the prescaler as in synth_ring. Every output edge came after a level within 10 % of the rail it left: the high levels reached at least 0.716, 0.679 and 0.751 V and the low levels at most -0.009 V at tt, ss and ff, with a duty of 0.491 to 0.510. The output alone can't show a coupling that droops, because the inverter chain restores the rails whatever the first inverter does, so the bench judges the first self-biased inverter as well. It reached at least 0.670, 0.622 and 0.708 V and at most 0.025, 0.038 and 0.022 V. The buffer before the change (10 fF and 50 k) also gave full output levels at ff, but its first inverter stayed between 0.089 and 0.617 V at 0.95 GHz, and 15 of its 16 edges there were short.
 
 The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the CI run of commit 61bd19a. In the last run the ring is the same, and the tt settling run differs only by the bang-bang flop's trim load (last 20 errors within 3.45 ps against 3.40 ps).
 
@@ -294,8 +295,8 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | vco bench (both decks side by side) | 469 s | 386 s | 540 s |
-| dtc bench, nine fixed codes with the taps and the sequence of N = 9.6 (`signoff sim` on commit 06c68ee) | 238 s | 221 s | 227 s |
-| cml2cmos bench, 10.5 ns at 0.95 and 2.4 GHz (`signoff sim` on commit 06c68ee) | 49 s | 48 s | 51 s |
+| dtc bench, nine fixed codes with the taps and the sequence of N = 9.6 (`signoff sim` on commit 6efb592) | 238 s | 228 s | 225 s |
+| cml2cmos bench, 10.5 ns at 0.95 and 2.4 GHz (`signoff sim` on commit 6efb592) | 47 s | 47 s | 49 s |
 | cp bench (pump charge) | 150 s | 145 s | 195 s |
 | mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
 | Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
