@@ -1,30 +1,21 @@
 * DTC sign-off bench
 
-* Phase 1 steps through fixed codes, and phase 2 follows the code sequence of N = 9.6 with gain code gcode
+* Generated from benches/dtc.sp.in by "python3 scripts/dtc_bench.py deck benches/dtc.sp.in benches/dtc.sp".
+* The fixed codes give the range and every fine code on tap 0, and the chain's nodes the taps.
+* The sequence of N = 9.6 follows with the gain code of 2.4 GHz.
 .param phase=1 gcode=500
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
-.param seq0={min(1023, floor(0.4*gcode))}
-.param seq1={min(1023, floor(0.8*gcode))}
-.param seq2={min(1023, floor(0.2*gcode))}
-.param seq3={min(1023, floor(0.6*gcode))}
-.param seq4={min(1023, floor(1.0*gcode))}
-.param seq5={min(1023, floor(0.4*gcode))}
-.param seq6={min(1023, floor(0.8*gcode))}
-.param seq7={min(1023, floor(0.2*gcode))}
-.param seq8={min(1023, floor(0.6*gcode))}
-.param seq9={min(1023, floor(1.0*gcode))}
-.param seq10={min(1023, floor(0.4*gcode))}
-.param code0={phase == 1 ? 0 : seq0}
-.param code1={phase == 1 ? 1023 : seq1}
-.param code2={phase == 1 ? 31 : seq2}
-.param code3={phase == 1 ? 32 : seq3}
-.param code4={phase == 1 ? 511 : seq4}
-.param code5={phase == 1 ? 512 : seq5}
-.param code6={phase == 1 ? 0 : seq6}
-.param code7={phase == 1 ? 0 : seq7}
-.param code8={phase == 1 ? 0 : seq8}
-.param code9={phase == 1 ? 0 : seq9}
-.param code10={phase == 1 ? 0 : seq10}
+.param code0={phase == 1 ? 0 : min(1023, floor(0.4*gcode))}
+.param code1={phase == 1 ? 1023 : min(1023, floor(0.8*gcode))}
+.param code2={phase == 1 ? 31 : min(1023, floor(0.2*gcode))}
+.param code3={phase == 1 ? 1 : min(1023, floor(0.6*gcode))}
+.param code4={phase == 1 ? 2 : min(1023, floor(1.0*gcode))}
+.param code5={phase == 1 ? 4 : min(1023, floor(0.4*gcode))}
+.param code6={phase == 1 ? 8 : min(1023, floor(0.8*gcode))}
+.param code7={phase == 1 ? 16 : min(1023, floor(0.2*gcode))}
+.param code8={phase == 1 ? 15 : min(1023, floor(0.6*gcode))}
+.param code9={phase == 1 ? 0 : min(1023, floor(1.0*gcode))}
+.param code10={phase == 1 ? 0 : min(1023, floor(0.4*gcode))}
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -170,26 +161,18 @@ Cw_out out 0 {0.6f*wire}
 
 .options method=trap
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 
 * Run the fixed codes
-tran 1p 22.3n 0 2p
+tran 1p 33.9n 0 2p
+wrdata dtc_fixed.dat v(in) v(out) v(xdtc.t0) v(xdtc.t1) v(xdtc.t2) v(xdtc.t3) v(xdtc.t4) v(xdtc.t5) v(xdtc.t6) v(xdtc.t7) v(xdtc.t8) v(xdtc.t9) v(xdtc.t10) v(xdtc.t11) v(xdtc.t12) v(xdtc.t13) v(xdtc.t14) v(xdtc.t15) v(xdtc.t16) v(xdtc.t17) v(xdtc.t18) v(xdtc.t19) v(xdtc.t20) v(xdtc.t21) v(xdtc.t22) v(xdtc.t23) v(xdtc.t24) v(xdtc.t25) v(xdtc.t26) v(xdtc.t27) v(xdtc.t28) v(xdtc.t29) v(xdtc.t30) v(xdtc.t31)
 let half = mean(v(vdd)) / 2
 meas tran t_code0 trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
 meas tran t_code1023 trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
 meas tran t_code31 trig v(in) val=$&half rise=3 targ v(out) val=$&half rise=3
-meas tran t_code32 trig v(in) val=$&half rise=4 targ v(out) val=$&half rise=4
-meas tran t_code511 trig v(in) val=$&half rise=5 targ v(out) val=$&half rise=5
-meas tran t_code512 trig v(in) val=$&half rise=6 targ v(out) val=$&half rise=6
 meas tran supply avg i(Vdtc) from=0.3n to=20.3n
-
-* Count output and input edges at mid-rail
-let high_out = v(out) gt half
-let high_in = v(in) gt half
-let n = length(high_out)
-let rises_out = mean(high_out[1,n-1] * (1 - high_out[0,n-2])) * (n - 1)
-let rises_in = mean(high_in[1,n-1] * (1 - high_in[0,n-2])) * (n - 1)
-let fixed_extra = rises_out - rises_in
-echo fixed codes: $&rises_in input edges, $&rises_out output edges
 
 * Derive range and gain codes
 let range_ps = (t_code1023 - t_code0) * 1e12
@@ -199,12 +182,7 @@ let share_24 = gain_24 / 1024
 let share_48 = gain_48 / 1024
 let delay_code0_ps = t_code0 * 1e12
 let delay_code31_ps = t_code31 * 1e12
-let delay_code32_ps = t_code32 * 1e12
-let delay_code511_ps = t_code511 * 1e12
-let delay_code512_ps = t_code512 * 1e12
 let delay_code1023_ps = t_code1023 * 1e12
-let step_31_32_ps = (t_code32 - t_code31) * 1e12
-let step_511_512_ps = (t_code512 - t_code511) * 1e12
 let power_uw = -supply * mean(v(vdd)) * 1e6
 
 * Figures from the fixed codes
@@ -213,72 +191,18 @@ echo gain_code_share = $&share_24
 echo gain_code_share = $&share_48
 echo delay_code0_ps = $&delay_code0_ps
 echo delay_code31_ps = $&delay_code31_ps
-echo delay_code32_ps = $&delay_code32_ps
-echo delay_code511_ps = $&delay_code511_ps
-echo delay_code512_ps = $&delay_code512_ps
 echo delay_code1023_ps = $&delay_code1023_ps
-echo step_31_32_ps = $&step_31_32_ps
-echo step_511_512_ps = $&step_511_512_ps
 echo power_uw = $&power_uw
-set fixed_extra = $&fixed_extra
 set gain_24 = $&gain_24
+echo sequence_gain_code = $gain_24
 
 * Run the code sequence of N = 9.6 with that gain
 alterparam phase=2
 alterparam gcode=$gain_24
 reset
-tran 1p 42.3n 0 2p
-let half = mean(v(vdd)) / 2
-let high_out = v(out) gt half
-let high_in = v(in) gt half
-let n = length(high_out)
-let rises_out = mean(high_out[1,n-1] * (1 - high_out[0,n-2])) * (n - 1)
-let rises_in = mean(high_in[1,n-1] * (1 - high_in[0,n-2])) * (n - 1)
-echo code sequence: $&rises_in input edges, $&rises_out output edges
-echo delay at each edge of the sequence, ps:
-meas tran t_seq0 trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
-let seq_ps = t_seq0 * 1e12
-echo edge 0 $&seq_ps
-meas tran t_seq1 trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
-let seq_ps = t_seq1 * 1e12
-echo edge 1 $&seq_ps
-meas tran t_seq2 trig v(in) val=$&half rise=3 targ v(out) val=$&half rise=3
-let seq_ps = t_seq2 * 1e12
-echo edge 2 $&seq_ps
-meas tran t_seq3 trig v(in) val=$&half rise=4 targ v(out) val=$&half rise=4
-let seq_ps = t_seq3 * 1e12
-echo edge 3 $&seq_ps
-meas tran t_seq4 trig v(in) val=$&half rise=5 targ v(out) val=$&half rise=5
-let seq_ps = t_seq4 * 1e12
-echo edge 4 $&seq_ps
-meas tran t_seq5 trig v(in) val=$&half rise=6 targ v(out) val=$&half rise=6
-let seq_ps = t_seq5 * 1e12
-echo edge 5 $&seq_ps
-meas tran t_seq6 trig v(in) val=$&half rise=7 targ v(out) val=$&half rise=7
-let seq_ps = t_seq6 * 1e12
-echo edge 6 $&seq_ps
-meas tran t_seq7 trig v(in) val=$&half rise=8 targ v(out) val=$&half rise=8
-let seq_ps = t_seq7 * 1e12
-echo edge 7 $&seq_ps
-meas tran t_seq8 trig v(in) val=$&half rise=9 targ v(out) val=$&half rise=9
-let seq_ps = t_seq8 * 1e12
-echo edge 8 $&seq_ps
-meas tran t_seq9 trig v(in) val=$&half rise=10 targ v(out) val=$&half rise=10
-let seq_ps = t_seq9 * 1e12
-echo edge 9 $&seq_ps
-meas tran t_seq10 trig v(in) val=$&half rise=11 targ v(out) val=$&half rise=11
-let seq_ps = t_seq10 * 1e12
-echo edge 10 $&seq_ps
-let extra_edges = rises_out - rises_in + $fixed_extra
-let missing_edges = 0
-if extra_edges < 0
-  let missing_edges = -extra_edges
-  let extra_edges = 0
-end
-
-* Figures from the code sequence
-echo extra_edges = $&extra_edges
-echo missing_edges = $&missing_edges
+tran 1p 41.9n 0 2p
+wrdata dtc_sequence.dat v(in) v(out)
 rusage time
+echo dtc bench done
 .endc
 .end

@@ -81,10 +81,19 @@ Blocks
      - Open (R2-4, R3-16). A thermometer of fifteen 2-unit segments for the upper four bits, switched by series-parallel networks of the band bits, with units of 4 fins at 160 nm (gm/I 14 /V) and 1-fin replica units (scripts/dac_thermometer.py), gave 0.382 at 15 to 16 over the same seeds at tt and 0.182 for its worst seed at ff. With the replica at a cell's size, its units as four 1-fin devices, and each Ntune as 16 devices of 6 fins, it gave 0.465 at tt (step sigma 12 MHz, span sigma 16 MHz) and 0.534 for the worst seed at ss, but at ff the operating point of band 16 at 0.45 V failed. Neither was kept: the networks' inner nodes float when both their switches are off and need a leak resistor to converge, bands 15 and 16 ran 9 % slow because the longer units lose current as the tail node falls, and the ring's DACs grew from 210 FinFETs to 435 and 618.
    * - cml2cmos
      - Input couplings of 5 and 8 ns, for a full swing at the ring's lowest bands, stopped the vco runs at ff with "timestep too small" as the buffer output diverged; later the 0.5 ns buffer failed the same way in the same decks.
-     - Open. The buffer keeps its 0.5 ns coupling (R3-7 in signoff/pending).
+     - Superseded by the next two entries.
+   * - cml2cmos
+     - With 10 fF and 50 k, the self-biased inverter's input kept about 80 mV of the pair's 230 mV at ff and 0.95 GHz, and the inverter rested near mid-rail before each edge, so the output's edges came from the input drifting back to the threshold, not from the ring. The output still reached both rails (benches/cml2cmos.sp with its nodes saved, ff).
+     - 50 fF with 100 k (5 ns at tt, 3.2 ns at ff): the input swings 0.24 to 0.47 V and the inverter reaches both rails in every half period.
+   * - cml2cmos
+     - 10 fF with 500 k held the swing too, but the vco deck's operating point at band 5 and 0.20 V failed at ff with gmin and source stepping and the transient op. A stronger nmos in the second inverter, to hold the chain off its threshold at DC, did not help.
+     - The same time constant with five times the capacitor and a fifth of the resistor, whose operating point solves as the 50 k buffer's did.
    * - dtc bench
      - Fed from the bias block, the operating point failed at ff with every stepping method.
      - A .nodeset of iref and idtc near the mirror's levels.
+   * - dtc bench
+     - Measuring every fine code at 250 MHz took the bench from about 200 to 536 s of CPU at tt. A 10 or 20 ps maximum step with chgtol 1e-16 stopped with timestep too small, and 4 ps, or 3 ps with chgtol 5e-16, moved the delays by 2 to 6 ps depending on the code. The five fine bits alone add up 0.5 to 0.8 ps more than code 31, which left the INL 0.6 ps low at ss.
+     - Each fine code is its bits' sum less the share of its square that makes code 31 come out as measured, within 0.16 ps of every measured fine code at tt and ss, checked on codes 15, 1023 and the sequence's codes every run.
    * - mmd
      - The range extension miscounted when p4 changed (15 to 16 gave 8, 23 or 31), because the last cell ran free and p4 acted with a different latency from p0 to p3.
      - p4 registered when div rises, and the last cell held in its end-of-cycle state while p4 is 0.
@@ -193,7 +202,7 @@ Loop
      - The loop bench lists power_mw as printed in mW.
    * - dtc, loop bench
      - At ss, a DTC run that changed the code on the reference's falling edge gave extra output pulses (one pulse an edge at tt). In the loop the logic changes the code just after that edge.
-     - Open. The loop bench's DTC range run changes its code halfway through the low phase; extra and missing edges at ss are listed with R3-13.
+     - Open for that timing. The loop bench's DTC range run changes its code halfway through the low phase. The dtc bench, whose code changes just after the falling edge, now judges extra and missing edges apart and counts none at tt, ss and ff (commit 6efb592).
    * - loop bench
      - KLU failed the band runs with "out of memory" after "KLU mode cannot create a new element" for an .ic on a node with no element.
      - The loop decks use the default sparse solver.
