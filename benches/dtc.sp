@@ -159,7 +159,7 @@ Np_load4 load4 out vdd vdd pmos_lvt l=20n nfin=15
 Cw_load4 load4 0 {0.15f*wire}
 Cw_out out 0 {0.6f*wire}
 
-.options method=trap
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

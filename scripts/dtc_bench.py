@@ -27,7 +27,9 @@ SEQUENCE = [0.4, 0.8, 0.2, 0.6, 1.0, 0.4, 0.8, 0.2, 0.6, 1.0, 0.4]
 EDGES = max(len(FIXED_CODES), len(SEQUENCE))
 LAST_EDGE_SPAN = 1.6e-9       # from the last input edge to the end of a run, 1.3 ns at ss
 MAX_STEP = "2p"
-OPTIONS = ".options method=trap"
+# A 1 Gohm shunt on every node lets the operating point solve at ff with passives 1.2, where the
+# fine stage's weight nodes and the bias block's mirror are otherwise singular.
+OPTIONS = ".options method=trap rshunt=1e9"
 
 
 def log(text):

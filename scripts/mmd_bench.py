@@ -36,7 +36,7 @@ DIVIDER_OPTIONS = {"low": ".options method=trap chgtol=1e-16 xtrtol=2",
                    "high": ".options method=trap chgtol=1e-16 xtrtol=1"}
 MAX_STEP = 10e-12
 RING_CYCLES = 5
-ENDS = {"low": (0, 0.20, 1.4e9), "high": (31, 0.45, 6.3e9)}   # band, vctrl, rough frequency
+ENDS = {"low": (0, 0.20, 1.0e9), "high": (31, 0.45, 6.3e9)}   # band, vctrl, lowest frequency expected (band 0 runs at 1.008 GHz at ss and -40 C)
 RING_VECTORS = ["v(outp)", "v(outn)", "v(ibuf)"]
 DIVIDER_VECTORS = ["v(clk)", "v(div)"] + [f"v(p{bit})" for bit in range(5)]
 
