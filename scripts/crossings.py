@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import os
 import pathlib
 import re
 import shlex
@@ -305,6 +306,19 @@ def commit_text():
     return head.stdout.strip() + (" with local changes" if status.stdout.strip() else "")
 
 
+def run_post(post, arguments, out, config):
+    """Run a deck bench's post script on a spice_run.py run, as signoff sim would, and add its figures to run.log."""
+    point = crossing_point(config, arguments)
+    environment = dict(os.environ, SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=str(point["vdd"]),
+                       SIGNOFF_TEMP=str(point["temp"]), SIGNOFF_CORNER=point["corner"])
+    result = subprocess.run(shlex.split(post), cwd=ROOT, env=environment, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / "run.log", "a") as log:
+        log.write(result.stdout)
+        log.write(result.stderr)
+    return result.returncode
+
+
 def run_bench(bench, arguments, folder, config, python=sys.executable, command=None):
     """Run one bench at one crossing into folder; returns the exit code, also written to folder/exit.
 
@@ -332,6 +346,8 @@ def run_bench(bench, arguments, folder, config, python=sys.executable, command=N
                       f"through scripts/spice_run.py\n")
             log.flush()
             code = subprocess.call(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        if code == 0 and entry.get("post"):
+            code = run_post(entry["post"], arguments, out, config)
     (folder / "exit").write_text(f"{code}\n")
     return code
 

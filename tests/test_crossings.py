@@ -1,5 +1,6 @@
 """Crossing run summaries"""
 
+import copy
 import json
 import pathlib
 import shutil
@@ -308,10 +309,19 @@ def test_run_records_exit_and_commit(tmp_path, config):
 REFUSAL = "SIGNOFF ERROR: the deck of bench dtc never uses {cscale}, which this row or its corners set"
 
 
+def without_post(config, bench):
+    """The configuration with one bench's post script left out."""
+    copied = copy.deepcopy(config)
+    for entry in copied["bench"]:
+        if entry["name"] == bench:
+            entry.pop("post", None)
+    return copied
+
+
 def test_refused_deck_bench_runs_its_deck(tmp_path, config):
     print("signoff sim refuses cscale on the dtc bench, so its deck runs through spice_run.py")
     folder = tmp_path / "run"
-    code = crossings.run_bench("dtc", "--corner ss --at rscale=0.8 --at cscale=0.8", folder, config,
+    code = crossings.run_bench("dtc", "--corner ss --at rscale=0.8 --at cscale=0.8", folder, without_post(config, "dtc"),
                                python=str(CASES / "echo_command.sh"),
                                command=[sys.executable, "-c", f"import sys; print({REFUSAL!r}); sys.exit(2)"])
     assert code == 0
@@ -370,3 +380,27 @@ def test_absent_run_is_summarised_as_failed(tmp_path):
     assert summary["verdict"] == "failed"
     assert summary["reasons"][0] == "no run folder"
     assert "verdict: failed (no run folder" in (folder / "summary").read_text()
+
+
+def test_refused_deck_bench_runs_its_post(tmp_path, config):
+    print("the dtc deck's post script runs on the spice_run.py folder and adds its figures to run.log")
+    folder = tmp_path / "run"
+    changed = copy.deepcopy(config)
+    for entry in changed["bench"]:
+        if entry["name"] == "dtc":
+            entry["post"] = (f"{sys.executable} -c \"import os; print('inl_ps =', os.environ['SIGNOFF_VDD'], "
+                             "os.environ['SIGNOFF_TEMP'])\"")
+    command = [sys.executable, "-c", f"import sys; print({REFUSAL!r}); sys.exit(2)"]
+    fake_run = str(CASES / "echo_command.sh")
+    (folder / "out").mkdir(parents=True)
+    code = crossings.run_bench("dtc", "--corner ff --at rscale=1.2 --at cscale=1.2", folder, changed,
+                               python=fake_run, command=command)
+    assert code == 0
+    assert "inl_ps = 0.735 -40" in (folder / "out" / "run.log").read_text()
+
+    print("a post script that fails fails the run")
+    for entry in changed["bench"]:
+        if entry["name"] == "dtc":
+            entry["post"] = f"{sys.executable} -c \"import sys; sys.exit(1)\""
+    assert crossings.run_bench("dtc", "--corner ff --at rscale=1.2 --at cscale=1.2", tmp_path / "again", changed,
+                               python=fake_run, command=command) == 1
