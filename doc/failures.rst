@@ -82,6 +82,12 @@ Blocks
    * - dtc bench
      - Fed from the bias block, the operating point failed at ff with every stepping method.
      - A .nodeset of iref and idtc near the mirror's levels.
+   * - detectors bench
+     - The first reference was a behavioural source whose edge time followed a node that the control section set between edges. It gives ngspice no breakpoints, and the run stopped with "timestep too small" at the reference's driver at 5 ps. With a pulse source, 8 ps stopped in the first DTC ripple at tt, and 4 and 3 ps stopped at ff 6 ps after fld first rose.
+     - The control section alters the pulse source's delay between edges, which keeps its breakpoints, and the bench runs at 2 ps with chgtol 5e-16. The ff operating point comes from a 2 ns transient op.
+   * - detectors bench
+     - A reference started at once met the divider's first edge up to 2 ns away at ff, so four cycles went on aligning it, and the PFD's up stayed set for 5 ns while the divider started.
+     - The reference waits for the divider's first edge and then starts 0.2 ns ahead of one, so the second cycle is aligned.
    * - mmd
      - The range extension miscounted when p4 changed (15 to 16 gave 8, 23 or 31), because the last cell ran free and p4 acted with a different latency from p0 to p3.
      - p4 registered when div rises, and the last cell held in its end-of-cycle state while p4 is 0.
