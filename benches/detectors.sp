@@ -223,8 +223,12 @@ let t_first = -1
 stop when time > $&look
 tran 1p $&t_stop 0 $&max_step
 while look < 20n
-  meas tran t_first when v(div)=$&half rise=1 > meas.txt
-  if t_first > 0
+  * Count div's rising crossings first, so the measure never runs before an edge and fails
+  let div_high = v(div) gt half
+  let samples = length(div_high)
+  let div_rises = mean(div_high[1,samples-1] * (1 - div_high[0,samples-2])) * (samples - 1)
+  if div_rises > 0.5
+    meas tran t_first when v(div)=$&half rise=1 > meas.txt
     break
   end
   let look = look + 4n
