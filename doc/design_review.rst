@@ -177,7 +177,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The dapd bench holds one offset a run with ideal inputs, and no detector bench runs at ss or ff in CI.
      - serious
      - Stepped offsets, real driving stages, both window edges, every corner.
-     - Not covered yet. Listed in signoff/pending.
+     - The detectors bench (benches/detectors.sp, scripts/detector_bench.py) drives the PFD, the DAPD and the bang-bang flop from the DTC and the divider, steps the offset within one run and bisects both window edges and both thresholds in the same transient. Its rows pfd_reset, fld_steps, tau_ad_early, tau_ad_late, bbpd_threshold_early, bbpd_threshold_late and bbpd_hysteresis are met at tt, ss and ff (signoff sim on commits 1ea2d79 and e4c6f1c). tests/test_detector_bench.py.
    * - R3-12
      - The fine stage does not track the taps at ss and ff, and INL is measured at tt only.
      - moderate

@@ -33,7 +33,11 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
 | Pump charge step, largest abs(q_n - q_w/9) over vctrl 0.20 to 0.45 V (fC) | 0.0097 | 0.0143 | 0.0191 | at most 0.025 | cp bench (benches/cp_charge.sp, the real PFD, code 9) |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.23 to 0.32 | 0.55 to 1.38 | 0.16 to 0.22 | 2 (plan) | benches/cp.sp, `scripts/spice_run.py` on commit 329201c |
-| tau_AD (ps) | 40.6 | 55.5 | 30.5 | 40 at tt, at least 25 at ff (plan) | benches/dapd.sp, `scripts/spice_run.py benches/dapd.sp --corner C` on commit 2976590 (about 310 s of CPU a corner) |
+| PFD reset pulse, least over offsets of -100 to +100 ps (ps) | 55.1 | 73.5 | 43.3 | at least 30 | detectors bench (benches/detectors.sp, ref_dtc from the DTC and div from the divider), `signoff sim signoff/gladyn.toml detectors --corner C` on commit 1ea2d79 (tt, ss) and e4c6f1c (ff) |
+| Cycles with fld wrong as the offset steps -100, 0, +100, 0, +20, -20 ps, two cycles each | 0 | 0 | 0 | 0 | detectors bench, judged against the window of the same run |
+| tau_AD, window edge with div early / late (ps) | 42.5 / 36.4 | 60.5 / 51.5 | 30.6 / 27.4 | at least 25 | detectors bench, bisected within the run to 3.5 ps |
+| Bang-bang threshold at the reset trim code, after early / after late, div less ref_dtc (ps) | -1.50 / -4.40 | -1.40 / -5.43 | -1.41 / -3.25 | -7.5 to 0.8 | detectors bench, bisected within the run to 1.5 ps |
+| Bang-bang hysteresis at the reset trim code (ps) | 2.89 | 4.04 | 1.84 | at most 6 | detectors bench |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
 | Pump code of the band at 4.8 GHz (register table) | 9 (band 20) | 9 (band 26) | 7 (band 15) | | loop bench |
 | Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.45 / +15.7 | 9.98 / -163.1 | 1.65 / -36.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
@@ -128,6 +132,10 @@ The flop's clock node carries 15 units of PMOS varactor (l = 100 nm, two fins a 
 | Largest step over all 16 codes | 1.12 | 1.25 | 1.00 |
 
 Every code from 0 to 15 raised the threshold on both sides at every corner in the same runs. The range reaches 4.0 to 4.2 ps below and 10.2 ps (ff) to 12.9 ps (ss) above the untrimmed threshold, taken as the mean of both sides. At ss the flop resolves an input 0.04 ps from its threshold only after about 0.4 to 0.6 ns (a design-time scan of the second edge in steps of 0.02 ps at code 4, schematic), so a bisection step that lands that close leaves early unsettled in the deck's window and counts as a failure. Codes 1, 6, 7, 12 and 13 met this at ss, and the untrimmed flop resolves no faster there.
+
+### Detector bench
+
+`scripts/detector_bench.py` (bench `detectors`) runs `benches/detectors.sp` once at the corner. A DTC at code 140, fed by the bias block and by a 250 MHz reference through its source resistance, drives ref_dtc, and the divider at ratio 8 on a 2 GHz clock drives div. Both nets carry the PFD (into the pump at code 9), the DAPD and the bang-bang flop (at its reset trim code), and fld, early and div each load a pair of kit inverters as the logic's inputs. The reference waits for the divider's first edge. The control section then pauses the transient after every cycle and moves the next reference edge, so the offset (div less ref_dtc at the pins) steps through -100, 0, +100, 0, +20 and -20 ps for two cycles each. Four bisections follow in the same transient: each discriminator edge from a cycle with fld low, and the flop's threshold after an early and after a late decision, each right after a discriminator trial on the same side. The script reads every edge from the waveforms and judges fld from 1.5 ns after each edge to the next against the window found in the run. It fails when a window edge stays bracketed wider than 3.5 ps or a threshold wider than 1.5 ps, when a decision is not monotonic in the offset, or when the log shows a failed step or measure (tests in `tests/test_detector_bench.py`).
 
 ## Closed loop
 
@@ -287,6 +295,7 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | vco bench (both decks side by side) | 469 s | 386 s | 540 s |
 | dtc bench | 366 s | 307 s | 349 s |
 | cp bench (pump charge) | 150 s | 145 s | 195 s |
+| detectors bench (one run of about 31 reference cycles at 2 ps), commits 1ea2d79 and e4c6f1c | 1,329 s (1,684 s wall) | 1,309 s (1,359 s wall) | 1,307 s (1,356 s wall) |
 | mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
 | Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
 | Logic bench (model's cases and the Icarus reset test) | about 10 s | | |
