@@ -94,6 +94,12 @@ Blocks
    * - dtc bench
      - Measuring every fine code at 250 MHz took the bench from about 200 to 536 s of CPU at tt. A 10 or 20 ps maximum step with chgtol 1e-16 stopped with timestep too small, and 4 ps, or 3 ps with chgtol 5e-16, moved the delays by 2 to 6 ps depending on the code. The five fine bits alone add up 0.5 to 0.8 ps more than code 31, which left the INL 0.6 ps low at ss.
      - Each fine code is its bits' sum less the share of its square that makes code 31 come out as measured, within 0.16 ps of every measured fine code at tt and ss, checked on codes 15, 1023 and the sequence's codes every run.
+   * - detectors bench
+     - The first reference was a behavioural source whose edge time followed a node that the control section set between edges. It gives ngspice no breakpoints, and the run stopped with "timestep too small" at the reference's driver at 5 ps. With a pulse source, 8 ps stopped in the first DTC ripple at tt, and 4 and 3 ps stopped at ff 6 ps after fld first rose.
+     - The control section alters the pulse source's delay between edges, which keeps its breakpoints, and the bench runs at 2 ps with chgtol 5e-16. The ff operating point comes from a 2 ns transient op.
+   * - detectors bench
+     - A reference started at once met the divider's first edge up to 2 ns away at ff, so four cycles went on aligning it, and the PFD's up stayed set for 5 ns while the divider started.
+     - The reference waits for the divider's first edge and then starts 0.2 ns ahead of one, so the second cycle is aligned.
    * - mmd
      - The range extension miscounted when p4 changed (15 to 16 gave 8, 23 or 31), because the last cell ran free and p4 acted with a different latency from p0 to p3.
      - p4 registered when div rises, and the last cell held in its end-of-cycle state while p4 is 0.
