@@ -94,7 +94,7 @@ crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
 # Each block's shortest bench: a bench of signoff/gladyn.toml by name, or a deck (.sp) run by scripts/spice_run.py.
 # benches/mmd.sp stands in for the mmd bench, which costs about three times as much and can be added as mmd.
 # The vco bench starts two ngspice runs at once, so CROSSING_JOBS=2 can hold three processes.
-CROSSING_BENCHES ?= vco dtc cp benches/mmd.sp benches/bias.sp benches/loop_filter.sp benches/prescaler.sp
+CROSSING_BENCHES ?= vco dtc cp cml2cmos detectors benches/mmd.sp benches/bias.sp benches/loop_filter.sp benches/prescaler.sp
 
 crossing_id = $(notdir $(1))
 crossing_runs = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-run/$(call crossing_id,$(bench))/$(crossing)))
