@@ -167,7 +167,7 @@ def judge(row, values, as_printed=()):
 # One run
 
 def run_files(bench, out, through_deck=False):
-    """The bench's own output: command.log of a command bench, run.log of a deck, under signoff's folder."""
+    """The bench's own output: command.log of a command bench, run.log and post.log of a deck, under signoff's folder."""
     if bench.endswith(".sp") or through_deck:
         return sorted(out.glob("run.log"))
     found = []
@@ -176,6 +176,9 @@ def run_files(bench, out, through_deck=False):
             if (folder / name).exists():
                 found.append(folder / name)
                 break
+        # a deck bench's post script prints its figures apart
+        if (folder / "post.log").exists():
+            found.append(folder / "post.log")
     return found
 
 

@@ -404,3 +404,18 @@ def test_refused_deck_bench_runs_its_post(tmp_path, config):
             entry["post"] = f"{sys.executable} -c \"import sys; sys.exit(1)\""
     assert crossings.run_bench("dtc", "--corner ff --at rscale=1.2 --at cscale=1.2", tmp_path / "again", changed,
                                python=fake_run, command=command) == 1
+
+
+def test_deck_bench_post_figures_are_read(tmp_path, config):
+    print("cml2cmos bench: the post script's figures are read beside the deck's own")
+    folder = bench_folder(tmp_path, "cml2cmos", "Circuit: * buffer\n", name="run.log")
+    spec = folder / "out" / "spec" / "cml2cmos" / "ss"
+    (spec / "post.log").write_text("short_edges = 0\ninner_short_edges = 3\n")
+    summary = crossings.summarise("cml2cmos", "ss_cold", SS_COLD, folder, config)
+    assert rows(summary)["cml2cmos_swing"]["value"] == 0
+    assert rows(summary)["cml2cmos_inner_swing"]["value"] == 3
+    assert summary["verdict"] == "missed"
+
+    print("without post.log the rows have no figure and the run fails")
+    (spec / "post.log").unlink()
+    assert crossings.summarise("cml2cmos", "ss_cold", SS_COLD, folder, config)["verdict"] == "failed"
