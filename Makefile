@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots model-params model-hold-sweep clean
+.PHONY: all build model-build model model-test loop mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches vco-crossings plots model-params model-hold-sweep clean
 
 all: build
 
@@ -35,6 +35,10 @@ model: model-build
 # Closed loop at one corner, with its figures
 loop: model-build
 	signoff sim signoff/gladyn.toml loop --corner $(CORNER)
+
+# Mismatch bench at one corner: 20 seeds, tau_AD margin and band overlap
+mismatch:
+	signoff sim signoff/gladyn.toml mismatch --corner $(CORNER) -j 1
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build
