@@ -168,8 +168,11 @@ class Bench:
             log(f"seed {seed}: {count} FinFETs drawn")
         return str(path)
 
-    def run(self, name, text, complete, minutes=20):
-        """Run one deck in its own folder; the log must show the completion line and no error."""
+    def run(self, name, text, complete, minutes=20, strict=False):
+        """Run one deck in its own folder; the log must show the completion line and no error.
+
+        strict also refuses a stopped transient, for decks that do not rerun one themselves.
+        """
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / model_params.POINTS).unlink(missing_ok=True)
@@ -192,7 +195,8 @@ class Bench:
             tail = "\n".join(text.splitlines()[-12:])
             raise MismatchError(f"{name}: ngspice did not complete (exit {code}):\n{tail}")
         for line in text.splitlines():
-            if line.startswith("Error") or "Unable to open" in line or "mismatched" in line:
+            if (line.startswith("Error") or "Unable to open" in line or "mismatched" in line
+                    or strict and ("Timestep too small" in line or "simulation(s) aborted" in line)):
                 raise MismatchError(f"{name}: {line.strip()}")
         return folder
 
@@ -261,7 +265,7 @@ while k < {steps}
     alterparam oe = $&xe
     alterparam ol = $&xl
     reset
-    tran 1p {DAPD_STOP:.4e} 0 {DAPD_TMAX}
+    tran 1p {DAPD_STOP:.4e} 0 1p
     let t_end = time[length(time)-1]
   end
   let half = v(vdd)[length(time)-1]/2
@@ -321,7 +325,8 @@ def bbpd_text(header, netlist, steps=BBPD_STEPS):
                             ("tran 1p 4.2n 0 1p", f"tran 1p 4.2n 0 {BBPD_TMAX}", 2)):
         if text.count(old) != count:
             raise MismatchError(f"bbpd_threshold.sp: {old!r} found {text.count(old)} times, {count} expected")
-        text = text.replace(old, new)
+        # The deck's rerun after a stopped run keeps its own 1 ps step.
+        text = text.replace(old, new, 1)
     return text
 
 
@@ -657,12 +662,18 @@ def pump_charge(bench, name, netlist, code):
 
 
 def dtc_delays(bench, name, netlist, codes):
+    """Delay by code; a run that stops is run again at the model bench's own 2 ps step."""
     setup = type("Setup", (), {"header": bench.header, "netlist": netlist})
     text = model_params.dtc_text(setup, list(codes))
     step = f" 0 {model_params.DTC_STEP * 1e12:g}p\n"
     if text.count(step) != 1:
         raise MismatchError(f"{name}: the DTC deck's step {step.strip()!r} is not found once")
-    folder = bench.run(name, text.replace(step, f" 0 {DTC_TMAX}\n"), "bench run complete")
+    try:
+        folder = bench.run(name, text.replace(step, f" 0 {DTC_TMAX}\n"), "bench run complete", strict=True)
+    except MismatchError as error:
+        log(f"{name} runs again at {step.strip()[2:]}: {str(error).splitlines()[0]}")
+        name += "_again"
+        folder = bench.run(name, text, "bench run complete", strict=True)
     time_, inputs, outputs, supply = model_params.read_columns(folder / "dtc.dat",
                                                                ["time", "v(in)", "v(out)", "v(vdd)"])
     half = float(np.mean(supply)) / 2

@@ -233,7 +233,8 @@ def test_decks_are_built_from_the_project_benches():
     assert "{2.8000e-09+oe}" in dapd and "{4.8000e-09+ol}" in dapd and "while k < 5" in dapd
     assert "Xdapd ref div fld vdd vss dapd" in dapd
     bbpd = mb.bbpd_text("h.spice", "n.spice")
-    assert "let nstep = 5" in bbpd and "let bracket = 10p" in bbpd and "0 2p" in bbpd
+    assert "let nstep = 5" in bbpd and "let bracket = 10p" in bbpd
+    assert "tran 1p 4.2n 0 2p" in bbpd and "tran 1p 4.2n 0 1p" in bbpd
     pump = mb.pump_text("h.spice", "n.spice", 2)
     assert "Vip0 ip0_src 0 0" in pump and "Vip1 ip1_src 0 {vdd}" in pump and "Vip3 ip3_src 0 0" in pump
     tail = mb.tail_text("h.spice", "n.spice", ["xvco.xcell1.nin_p"])
