@@ -168,7 +168,7 @@ class Bench:
             log(f"seed {seed}: {count} FinFETs drawn")
         return str(path)
 
-    def run(self, name, text, complete, minutes=20, strict=False):
+    def run(self, name, text, complete, minutes=20, strict=False, init=()):
         """Run one deck in its own folder; the log must show the completion line and no error.
 
         strict also refuses a stopped transient, for decks that do not rerun one themselves.
@@ -176,7 +176,7 @@ class Bench:
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / model_params.POINTS).unlink(missing_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit(self.pdk))
+        (folder / ".spiceinit").write_text(spiceinit(self.pdk, init))
         (folder / "deck.sp").write_text(text)
         with open(folder / "run.log", "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
@@ -661,19 +661,25 @@ def pump_charge(bench, name, netlist, code):
     return float(charge[1]) * 1e-15
 
 
+# Some seeds leave the DTC's operating point to fail through gmin and source stepping (singular at the
+# fine stage's weights, tt seed 10), so such a run is started again from an operating point by transient.
+OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
+
+
 def dtc_delays(bench, name, netlist, codes):
-    """Delay by code; a run that stops is run again at the model bench's own 2 ps step."""
+    """Delay by code; a run that stops is run again from an operating point found by transient."""
     setup = type("Setup", (), {"header": bench.header, "netlist": netlist})
     text = model_params.dtc_text(setup, list(codes))
     step = f" 0 {model_params.DTC_STEP * 1e12:g}p\n"
     if text.count(step) != 1:
         raise MismatchError(f"{name}: the DTC deck's step {step.strip()!r} is not found once")
+    text = text.replace(step, f" 0 {DTC_TMAX}\n")
     try:
-        folder = bench.run(name, text.replace(step, f" 0 {DTC_TMAX}\n"), "bench run complete", strict=True)
-    except MismatchError as error:
-        log(f"{name} runs again at {step.strip()[2:]}: {str(error).splitlines()[0]}")
-        name += "_again"
         folder = bench.run(name, text, "bench run complete", strict=True)
+    except MismatchError as error:
+        log(f"{name} runs again with {OP_BY_TRANSIENT}: {' '.join(str(error).split())[:160]}")
+        name += "_again"
+        folder = bench.run(name, text, "bench run complete", strict=True, init=[OP_BY_TRANSIENT])
     time_, inputs, outputs, supply = model_params.read_columns(folder / "dtc.dat",
                                                                ["time", "v(in)", "v(out)", "v(vdd)"])
     half = float(np.mean(supply)) / 2
