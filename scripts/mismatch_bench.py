@@ -667,17 +667,17 @@ OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 
 
 def dtc_delays(bench, name, netlist, codes):
-    """Delay by code; a run that stops is run again from an operating point found by transient."""
+    """Delay by code; a run that stops is run again from an operating point found by transient, at the
+    model bench's own step."""
     setup = type("Setup", (), {"header": bench.header, "netlist": netlist})
     text = model_params.dtc_text(setup, list(codes))
     step = f" 0 {model_params.DTC_STEP * 1e12:g}p\n"
     if text.count(step) != 1:
         raise MismatchError(f"{name}: the DTC deck's step {step.strip()!r} is not found once")
-    text = text.replace(step, f" 0 {DTC_TMAX}\n")
     try:
-        folder = bench.run(name, text, "bench run complete", strict=True)
+        folder = bench.run(name, text.replace(step, f" 0 {DTC_TMAX}\n"), "bench run complete", strict=True)
     except MismatchError as error:
-        log(f"{name} runs again with {OP_BY_TRANSIENT}: {' '.join(str(error).split())[:160]}")
+        log(f"{name} runs again with {OP_BY_TRANSIENT} at {step.strip()[2:]}: {' '.join(str(error).split())[:160]}")
         name += "_again"
         folder = bench.run(name, text, "bench run complete", strict=True, init=[OP_BY_TRANSIENT])
     time_, inputs, outputs, supply = model_params.read_columns(folder / "dtc.dat",
