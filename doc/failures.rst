@@ -245,3 +245,26 @@ Model
    * - step run
      - The loop bench's parameter file holds only the fitted band, and the step run stopped at once, because the logic drives its reset band (16) until BAND is written.
      - The step run gives the absent bands its own band's table while the filter is held, and fails unless the logic drives the band asked for when the loop closes.
+
+Mismatch bench
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - tail currents
+     - Operating points of the ring, one for each band and end of the window, took 30 s of CPU for the 64 points at tt, because every point went through gmin stepping. In a DC sweep a point that turns a tail bit off still needs it (16 s), while one that turns a bit on starts from the point before.
+     - The sweep steps one index through chains of band codes along which bits only turn on (10 chains for 5 bits): 64 points in 7.5 s, with the same currents.
+   * - band frequency
+     - One quadratic of ring frequency against total tail current over both ends of the window put each band's span about 13 % high (band 10 at tt) and the nominal least overlap at 0.495 against 0.430 from the vco bench, because the control current and the DAC current do not move the ring alike.
+     - A quadratic for each end of the window: the nominal least overlap through it is 0.440 at tt.
+   * - DAPD window
+     - At tt a seed's DAPD run stopped at 4.89 ns at the 4 ps step, and again after the deck's nudge of 0.013 ps, and the bench failed on the late edge's measure.
+     - A stopped run is run again at 1 ps.
+   * - DTC
+     - At tt a seed's DTC operating point failed through gmin and source stepping, singular at the fine stage's weights, at 4 ps and at 2 ps.
+     - A failed DTC run is run again from an operating point found by transient, at the model bench's 2 ps step.

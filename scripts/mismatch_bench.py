@@ -310,18 +310,21 @@ echo dapd window complete
 
 # Bang-bang flop: threshold after an early and after a late decision, at the trim's reset code
 
-BBPD_BRACKET = "10p"
+# A step that lands within about 0.05 ps of the threshold leaves the flop unsettled in the deck's
+# window, which the deck counts as a failure, so such a run is repeated on the next bracket, whose
+# steps fall elsewhere.
+BBPD_BRACKETS = ("10p", "10.7p", "11.3p")
 BBPD_STEPS = 5
 # 4 ps moves the threshold after a late decision by 0.5 ps against 2 ps at tt, and 2 ps by 0.02 ps against 1 ps.
 BBPD_TMAX = "2p"
 
 
-def bbpd_text(header, netlist, steps=BBPD_STEPS):
+def bbpd_text(header, netlist, steps=BBPD_STEPS, bracket=BBPD_BRACKETS[0]):
     """benches/bbpd_threshold.sp with fewer bisection steps and the bench's step cap."""
     lines = (ROOT / "benches" / "bbpd_threshold.sp").read_text().splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     for old, new, count in (("let nstep = 8", f"let nstep = {steps}", 1),
-                            ("let bracket = 16p", f"let bracket = {BBPD_BRACKET}", 1),
+                            ("let bracket = 16p", f"let bracket = {bracket}", 1),
                             ("tran 1p 4.2n 0 1p", f"tran 1p 4.2n 0 {BBPD_TMAX}", 2)):
         if text.count(old) != count:
             raise MismatchError(f"bbpd_threshold.sp: {old!r} found {text.count(old)} times, {count} expected")
@@ -637,9 +640,9 @@ def dapd_window(bench, name, netlist, brackets, steps):
     return tuple(edges)
 
 
-def bbpd_thresholds(bench, name, netlist):
-    folder = bench.run(name, bbpd_text(bench.header, netlist), "bbpd threshold done")
-    text = (folder / "run.log").read_text(errors="replace")
+def bbpd_figures(text, name):
+    """Thresholds after an early and after a late decision (s) from the deck's log, or None when a run
+    left the flop unsettled and nothing else failed."""
     figures = {}
     for key in ("threshold_after_early_ps", "threshold_after_late_ps", "threshold_failures"):
         match = re.search(rf"^{key} = (\S+)", text, re.M)
@@ -647,8 +650,22 @@ def bbpd_thresholds(bench, name, netlist):
             raise MismatchError(f"{name}: no {key}")
         figures[key] = float(match[1])
     if figures["threshold_failures"]:
+        unsettled = len(re.findall(r"^early unsettled at offset", text, re.M))
+        if unsettled == figures["threshold_failures"]:
+            return None
         raise MismatchError(f"{name}: {figures['threshold_failures']:.0f} failed or unsettled runs")
     return figures["threshold_after_early_ps"] * 1e-12, figures["threshold_after_late_ps"] * 1e-12
+
+
+def bbpd_thresholds(bench, name, netlist):
+    for attempt, bracket in enumerate(BBPD_BRACKETS):
+        run = name if attempt == 0 else f"{name}_{bracket}"
+        folder = bench.run(run, bbpd_text(bench.header, netlist, bracket=bracket), "bbpd threshold done")
+        thresholds = bbpd_figures((folder / "run.log").read_text(errors="replace"), run)
+        if thresholds is not None:
+            return thresholds
+        log(f"{run}: a step left the flop unsettled, so the bracket of {bracket} is left for the next")
+    raise MismatchError(f"{name}: a step left the flop unsettled on every bracket {', '.join(BBPD_BRACKETS)}")
 
 
 def pump_charge(bench, name, netlist, code):

@@ -274,3 +274,19 @@ def test_margin_is_tau_low_edge_less_residual_high_edge():
     assert mb.figures_from(nominal, swapped)["overlap_worst_seed"] == 1
     with pytest.raises(mb.MismatchError):
         mb.figures_from(nominal, {1: seeds[1]})
+
+
+def bbpd_log(early, late, failures, unsettled=0):
+    lines = ["early unsettled at offset 6.25E-13"] * unsettled
+    lines += [f"threshold_after_early_ps = {early}", f"threshold_after_late_ps = {late}",
+              "threshold_resolution_ps = 0.3125", f"threshold_failures = {failures}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_bbpd_figures_read_both_sides_and_tell_unsettled_from_failed():
+    assert mb.bbpd_figures(bbpd_log(0.3, -2.2, 0), "b") == (pytest.approx(0.3e-12), pytest.approx(-2.2e-12))
+    assert mb.bbpd_figures(bbpd_log(0.3, -2.2, 1, unsettled=1), "b") is None
+    with pytest.raises(mb.MismatchError):
+        mb.bbpd_figures(bbpd_log(0.3, -2.2, 2, unsettled=1), "b")
+    with pytest.raises(mb.MismatchError):
+        mb.bbpd_figures(bbpd_log(0.3, -2.2, 0).replace("threshold_after_late_ps", "late"), "b")
