@@ -268,3 +268,6 @@ Mismatch bench
    * - DTC
      - At tt a seed's DTC operating point failed through gmin and source stepping, singular at the fine stage's weights, at 4 ps and at 2 ps.
      - A failed DTC run is run again from an operating point found by transient, at the model bench's 2 ps step.
+   * - bbpd threshold
+     - At tt a seed's bisection step at +0.625 ps lay 0.31 ps from the flop's threshold and left early unsettled in the deck's window, which the deck counts as a failed run.
+     - Such a run is repeated on a bracket of 10.7 ps and then 11.3 ps, whose steps fall elsewhere.
