@@ -210,6 +210,8 @@ DAPD_STOP = 6.4e-9
 DAPD_NOMINAL = (10e-12, 100e-12, 8)   # inner and outer bracket of each side, and steps, for the nominal run
 DAPD_SEED_REACH = 6e-12            # a seed's bracket about the nominal threshold
 DAPD_SEED_STEPS = 4
+DAPD_WIDE_REACH = 24e-12           # and the bracket of a seed whose edge lies outside that one
+DAPD_WIDE_STEPS = 6
 # 4 ps moves the window's edges by 0.3 to 0.6 ps against 1 ps at tt, at a quarter of the cost.
 DAPD_TMAX = "4p"
 
@@ -754,7 +756,15 @@ def seed_figures(bench, seed, plan):
     tag = f"seed{seed}"
     if seed == 0:
         return {"currents": tail_currents(bench, f"{tag}_tail", netlist, plan["tail_devices"])}
-    early, late = dapd_window(bench, f"{tag}_dapd", netlist, plan["dapd_brackets"], plan["dapd_steps"])
+    try:
+        early, late = dapd_window(bench, f"{tag}_dapd", netlist, plan["dapd_brackets"], plan["dapd_steps"])
+    except MismatchError as error:
+        if "at an end of the bracket" not in str(error):
+            raise
+        log(f"{tag}_dapd: an edge lies outside {DAPD_SEED_REACH * 1e12:g} ps of the nominal window, "
+            f"so both are bisected within {DAPD_WIDE_REACH * 1e12:g} ps")
+        early, late = dapd_window(bench, f"{tag}_dapd_wide", netlist,
+                                  seed_brackets(*plan["nominal_window"], DAPD_WIDE_REACH), DAPD_WIDE_STEPS)
     bbpd = bbpd_thresholds(bench, f"{tag}_bbpd", netlist)
     charge = pump_charge(bench, f"{tag}_pump", netlist, plan["pump_code"])
     delays = dtc_delays(bench, f"{tag}_dtc", netlist, plan["dtc_codes"])
@@ -847,6 +857,7 @@ def main():
         plan["dtc_codes"] = gain_codes(ranged.result())
         tuned = tuned.result()
     plan["dapd_brackets"] = seed_brackets(early, late)
+    plan["nominal_window"] = (early, late)
     plan["dapd_steps"] = DAPD_SEED_STEPS
     log(f"nominal window {early * 1e12:.2f} to {late * 1e12:.2f} ps, DTC codes {plan['dtc_codes']}")
 
