@@ -313,8 +313,8 @@ echo dapd window complete
 # Bang-bang flop: threshold after an early and after a late decision, at the trim's reset code
 
 # A step that lands within about 0.05 ps of the threshold leaves the flop unsettled in the deck's
-# window, which the deck counts as a failure, so such a run is repeated on the next bracket, whose
-# steps fall elsewhere.
+# window, and a stopped step can fail its measures, which the deck counts as failures, so such a run
+# is repeated on the next bracket, whose steps fall elsewhere.
 BBPD_BRACKETS = ("10p", "10.7p", "11.3p")
 BBPD_STEPS = 5
 # 4 ps moves the threshold after a late decision by 0.5 ps against 2 ps at tt, and 2 ps by 0.02 ps against 1 ps.
@@ -643,8 +643,8 @@ def dapd_window(bench, name, netlist, brackets, steps):
 
 
 def bbpd_figures(text, name):
-    """Thresholds after an early and after a late decision (s) from the deck's log, or None when a run
-    left the flop unsettled and nothing else failed."""
+    """Thresholds after an early and after a late decision (s) from the deck's log, or None when the
+    deck counted a failed step."""
     figures = {}
     for key in ("threshold_after_early_ps", "threshold_after_late_ps", "threshold_failures"):
         match = re.search(rf"^{key} = (\S+)", text, re.M)
@@ -652,10 +652,7 @@ def bbpd_figures(text, name):
             raise MismatchError(f"{name}: no {key}")
         figures[key] = float(match[1])
     if figures["threshold_failures"]:
-        unsettled = len(re.findall(r"^early unsettled at offset", text, re.M))
-        if unsettled == figures["threshold_failures"]:
-            return None
-        raise MismatchError(f"{name}: {figures['threshold_failures']:.0f} failed or unsettled runs")
+        return None
     return figures["threshold_after_early_ps"] * 1e-12, figures["threshold_after_late_ps"] * 1e-12
 
 
@@ -666,8 +663,8 @@ def bbpd_thresholds(bench, name, netlist):
         thresholds = bbpd_figures((folder / "run.log").read_text(errors="replace"), run)
         if thresholds is not None:
             return thresholds
-        log(f"{run}: a step left the flop unsettled, so the bracket of {bracket} is left for the next")
-    raise MismatchError(f"{name}: a step left the flop unsettled on every bracket {', '.join(BBPD_BRACKETS)}")
+        log(f"{run}: a step failed or left the flop unsettled, so the bracket of {bracket} is left for the next")
+    raise MismatchError(f"{name}: a step failed on every bracket {', '.join(BBPD_BRACKETS)}")
 
 
 def pump_charge(bench, name, netlist, code):

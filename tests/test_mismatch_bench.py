@@ -283,10 +283,9 @@ def bbpd_log(early, late, failures, unsettled=0):
     return "\n".join(lines) + "\n"
 
 
-def test_bbpd_figures_read_both_sides_and_tell_unsettled_from_failed():
+def test_bbpd_figures_read_both_sides_and_refuse_a_failed_step():
     assert mb.bbpd_figures(bbpd_log(0.3, -2.2, 0), "b") == (pytest.approx(0.3e-12), pytest.approx(-2.2e-12))
     assert mb.bbpd_figures(bbpd_log(0.3, -2.2, 1, unsettled=1), "b") is None
-    with pytest.raises(mb.MismatchError):
-        mb.bbpd_figures(bbpd_log(0.3, -2.2, 2, unsettled=1), "b")
+    assert mb.bbpd_figures(bbpd_log(0.3, -2.2, 2), "b") is None
     with pytest.raises(mb.MismatchError):
         mb.bbpd_figures(bbpd_log(0.3, -2.2, 0).replace("threshold_after_late_ps", "late"), "b")
