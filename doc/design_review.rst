@@ -107,7 +107,7 @@ Second review
      - Threshold mismatch in the binary band DAC makes the step from band 15 to 16 vary from chip to chip, and the overlap can fall below 0.25 with no bench to see it.
      - moderate
      - A thermometer DAC of 31 equal units, and the mismatch bench reporting the least band overlap over its seeds.
-     - The case holds at tt: with 10 mV of delvtrand on the 152 DAC units of bands 15 and 16, the least overlap over 12 fixed seeds is 0.244, and the step varies with a sigma of 27 % of its nominal 124.8 MHz (benches/vco_dac_mismatch.sp with seeds 1 to 12 written by scripts/dac_mismatch_seeds.py, schematic). These seeds ran on the DAC of seven fixed units. On the five-unit DAC, seeds 1 to 12 (drawn anew, since the deck has fewer units) give a least overlap of 0.188 (seed 5, a step of 211 MHz), and the step has a mean of 122 MHz and a sigma of 33 %. The seven-unit ring with the same draws on its shared units gives 0.198 for seed 5, so the carry's exposure comes from the binary DAC, not from the lower plan. The thermometer DAC and the mismatch bench are not built, listed in signoff/pending.
+     - The mismatch bench (scripts/mismatch_bench.py) prints the least band overlap over 20 seeds with 10 mV of delvtrand on every FinFET of the bias and the ring, from each band's tail current by a DC sweep turned into frequency by nominal ring runs at the corner. It replaces benches/vco_dac_mismatch.sp, whose ring runs of the 15-to-16 carry gave 0.188 for seed 5 of 12 on the binary DAC of five fixed units. At tt (commit f52805f, schematic) it gives -4.148 (seed 5, band 5 to 6), because the DC sweep moves the bias block's unit current and the V-to-I far under mismatch (band 16's tail current at 0.06 to 2.22 times nominal) and the fit extrapolates outside its runs, so the figure waits for ring transients of those seeds. The thermometer DAC is not built. Listed in signoff/pending.
 
 Review of the first loop
 ------------------------
@@ -182,7 +182,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The fine stage does not track the taps at ss and ff, and INL is measured at tt only.
      - moderate
      - INL over codes 0 to G at three corners.
-     - Not covered yet. Listed in signoff/pending.
+     - Partly covered. The mismatch bench measures the INL of each of 20 seeds at code 0, the tap boundary nearest G/2 on both sides and the code nearest G at 4.8 GHz, at tt, ss and ff: at tt 1.52 ps on average and 3.10 ps at the 3-sigma high edge (commit f52805f, schematic). INL over every code from 0 to G in the dtc bench is not built, listed in signoff/pending.
    * - R3-13
      - The dtc bench adds extra and missing edges, so one of each gives 0.
      - moderate
@@ -202,7 +202,7 @@ The first transistor loop was reviewed by reading its netlists, benches, loop be
      - The binary band DAC compares 16 units with 15 at the middle carry, and one of 12 seeds gave an overlap of 0.244.
      - moderate
      - A segmented DAC with fewer, larger devices.
-     - Not covered yet. A segmented DAC of two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251) still gave a least overlap of 0.239 over 20 seeds of the 15-to-16 carry at tt, and was not kept together with the earlier lowered band plan it came with (doc/failures.rst). The landed ring keeps the binary DAC with five fixed units, where seeds 1 to 12 give a least overlap of 0.188 (benches/vco_dac_mismatch.sp, tt). Listed in signoff/pending; the mismatch bench is not built.
+     - Not covered yet. A segmented DAC of two binary bits and seven thermometer segments of 4 units (159 FinFETs in the ring, was 251) still gave a least overlap of 0.239 over 20 seeds of the 15-to-16 carry at tt, and was not kept together with the earlier lowered band plan it came with (doc/failures.rst). The mismatch bench now prints the least overlap over 20 seeds and every carry at each corner, reading the DAC from the netlist (R2-4); its tt figure waits for ring transients of the seeds whose bias moves far at DC. Listed in signoff/pending.
    * - R4-1
      - A transistor run started 8 ps off with a 16 ps step reaches -9.8 ps on a healthy loop, and a reversed pump stays inside a 10 ps window.
      - serious
@@ -272,7 +272,7 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
      - At 2.4 GHz 0.025 fC of fixed pump charge moves the lock point by 2.5 ps, which the residual-phase budget did not carry.
      - minor
      - The budget carries the pump's share at the table's smallest current.
-     - Not covered yet. tau_ad_margin needs the mismatch bench.
+     - The mismatch bench runs the pump charge deck with the real PFD at the register table's smallest code (2, 6 uA) for each of 20 seeds and adds the locked cycle's charge over 6 uA to the residual. At tt (commit f52805f, schematic) that share is 9.25 ps on average and 33.21 ps at the 3-sigma high edge, against 2.5 ps in the budget, and it misses tau_ad_margin (-4.23 ps). Listed in signoff/pending.
    * - R5-7
      - The tuning curves and the lock transient existed only as numbers in logs.
      - minor

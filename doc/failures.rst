@@ -270,4 +270,7 @@ Mismatch bench
      - A failed DTC run is run again from an operating point found by transient, at the model bench's 2 ps step.
    * - bbpd threshold
      - At tt a seed's bisection step at +0.625 ps lay 0.31 ps from the flop's threshold and left early unsettled in the deck's window, which the deck counts as a failed run.
-     - Such a run is repeated on a bracket of 10.7 ps and then 11.3 ps, whose steps fall elsewhere.
+     - Such a run is repeated on a bracket of 10.7 ps and then 11.3 ps, whose steps fall elsewhere. At ss a seed's step at -2.5 ps failed its edge measures, and a run with any failed step is now repeated the same way.
+   * - DAPD window
+     - At ss a seed's early edge lay outside 6 ps of the nominal -54.87 ps, and the bisection ended at its bracket's end.
+     - Such a seed's window is bisected again in 6 steps within 24 ps of the nominal edges.

@@ -86,6 +86,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make model-hold-sweep RUN=build/signoff/gladyn` | The model through each loop bench's settling step at FLD_HOLD of 34 to 72 cycles, judged as the settling run is, outside CI |
 | `make rtl-test`, `make rtl-reset-test` | The logic's testbenches and the co-simulation check, or the Icarus reset test alone |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
+| `make mismatch` | The mismatch bench at one corner (`signoff sim signoff/gladyn.toml mismatch --corner tt -j 1`): 20 seeds, tau_AD against the residual phase error, and the least band overlap; `CORNER=ss` picks another corner |
 | `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff and the tt settling run's lock transient, from a sign-off run's outputs, into `doc/` |
@@ -278,6 +279,45 @@ Run on the CI run of commit 64e9edb (model with each corner's schematic block ru
 
 The model is more pessimistic than the transistor front end at the hold in use: with 34 cycles the settling runs settled at tt and ff (+15.7 and -36.3 kHz) and missed at ss (-163.1 kHz), while the model misses all three. It confirms that the ss miss comes from the hold, and that about 48 cycles settle every corner in the model. At ff the transistor front end held fld high for 15 cycles against the model's 6, so a longer hold would move the ff settling run's stop towards its ceiling of 100 cycles, and FLD_HOLD stays 34 for now (signoff/pending, lock).
 
+## Mismatch
+
+The mismatch bench (`scripts/mismatch_bench.py`, bench `mismatch` of `signoff/gladyn.toml`, `make mismatch CORNER=tt`) runs the blocks at one corner under 20 fixed seeds of threshold mismatch. The kit has no mismatch models, so each seed's netlist sets the BSIM-CMG instance parameter delvtrand on every FinFET of the bias, dtc, pfd, dapd, cp, vco and bbpd blocks (1,283 devices) from a Gaussian of 10 mV sigma. Every placement of a subcircuit gets its own copy, so the ring's four cells, the DAPD's two detectors and the DTC's 33 taps draw apart. A device's draw is seeded by the seed and the device's path inside its block (for example `dtc/xtap3/np_1`), so a seed gives a device the same draw in every run. The benches' own drivers and loads are not drawn. The netlists come from `$SIGNOFF_NETLIST`, so the bench measures the band DAC that `circuits/vco.sp` holds.
+
+Each seed runs these decks at the corner, two ngspice runs at a time unless MISMATCH_JOBS sets another count:
+
+| Part | Deck | Figure of the seed |
+|---|---|---|
+| tau_AD | benches/dapd.sp's DAPD and drivers with a priming edge, then one early-side and one late-side edge a run (2 ns apart), both edges bisected in 4 steps within 6 ps of the nominal window (4 ps maximum step) | the smaller magnitude of the two edges |
+| DTC INL | the model bench's DTC deck (benches/dtc_inl.sp at 500 MHz) at code 0, the tap boundary nearest G/2 on both sides and the code nearest G at 4.8 GHz (0, 127, 128 and 280 at tt), 4 ps maximum step | G from code 0 and the last code, and the largest distance of the four codes from the line through code 0 and G |
+| bbpd offset | benches/bbpd_threshold.sp at the trim's reset code, 5 bisection steps within 10 ps (2 ps step) | the larger magnitude of the thresholds after an early and after a late decision |
+| pump offset | benches/cp_charge.sp with the real PFD at code 2, the register table's smallest, narrow mode, 0.325 V, cycles of 2 ns (2 ps step) | the locked cycle's net charge over the table's smallest narrow current, 6 uA |
+| quantization | the DTC runs | half the mean DTC step at G, T/(2G) |
+| band overlap | a DC sweep of every band at 0.20 and 0.45 V, summing the four cells' tail currents (their input pairs' drain currents) | frequency per band through the ring's tuning, then the least overlap of the 31 carries |
+
+The residual phase error of a seed is the worst-case sum of its INL, bbpd offset, pump offset and quantization. tau_ad_margin_ps is tau_AD at its 3-sigma low edge (mean less three sample standard deviations over the 20 seeds) less the residual at its 3-sigma high edge. The bench prints each part's mean and 3-sigma edge, the nominal window and a table of the seeds. The trim of the bang-bang flop stays at its reset code, so the bbpd offset is that of the untrimmed flop and includes its hysteresis, which the trim that the logic adapts would partly take out.
+
+The ring's frequency is taken from its tail current, because a ring run per band, end and seed would cost about 9,000 s of CPU a corner. At each corner the bench runs the nominal ring (benches/vco.sp's deck) at bands 0, 10, 21 and 31 at both ends of the window, fits frequency against total tail current by a quadratic at each end, and turns each seed's tail currents into frequencies. This assumes that the cells' currents count only through their sum and leaves out the replica's own mismatch in the load bias. Through the fit the nominal ring's least overlap at tt is 0.440, against 0.430 from the vco bench's 64 ring runs. A DC point that turns a tail bit off needs gmin stepping, so the sweep follows chains of band codes along which bits only turn on (10 chains for 5 bits), which took 64 points in about 8 s of CPU against 30 s as separate operating points in design-time runs at tt.
+
+A run whose transient stops is repeated: a DAPD run at 1 ps, a bang-bang bisection with a failed step on a bracket of 10.7 and then 11.3 ps (a step that lands within about 0.05 ps of the threshold leaves the flop unsettled), and a DTC run from an operating point found by transient at 2 ps. A seed whose DAPD edge lies outside 6 ps of the nominal window is bisected again in 6 steps within 24 ps. The steps were chosen against finer runs of the same decks on the nominal netlist at tt (design-time runs, schematic): the DAPD's edges move by 0.26 ps (early) and 0.6 ps (late) at 4 ps against 1 ps, the DTC's INL at the fine stage's full scale by 0.37 ps at 4 ps against 2 ps, the bang-bang thresholds by 0.02 ps at 2 ps against 1 ps, and the pump's charge by 0.0006 fC at 2 ps against 1 ps.
+
+Figures of `signoff sim signoff/gladyn.toml mismatch --corner C -j 1` (schematic): tt on commit f52805f with two runs at once, ff on commit d442bd7 and ss on commit bacfe09 with one run each, side by side. The later commits add only a log line, the number of runs at once, a wider DAPD bracket for a seed whose edge lies outside the first and a repeated bang-bang bisection after any failed step, which no tt seed needed. Sign-off voided the tt run, because its log quoted ngspice's "Timestep too small" for a DTC run that then ran again and completed, which the later commits no longer print.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| tau_AD, nominal netlist (ps) | 39.49 | 54.70 | not finished | |
+| tau_AD, mean / 3-sigma low edge over 20 seeds (ps) | 38.86 / 33.47 | 53.90 / 46.60 | not finished | |
+| DTC INL, mean / 3-sigma high edge (ps) | 1.52 / 3.10 | 3.28 / 7.35 | not finished | 6.5 (plan) |
+| bbpd offset, mean / 3-sigma high edge (ps) | 2.45 / 3.99 | 3.05 / 5.23 | not finished | 3 (plan) |
+| Pump's fixed charge over 6 uA, mean / 3-sigma high edge (ps) | 9.25 / 33.21 | 9.09 / 30.13 | not finished | 2.5 (plan) |
+| Quantization, 3-sigma high edge (ps) | 0.38 | 0.53 | not finished | 0.5 (plan) |
+| Residual, mean / 3-sigma high edge (ps) | 13.59 / 37.70 | 15.93 / 37.29 | not finished | 12.5 (plan) |
+| tau_ad_margin_ps | -4.23 | 9.31 | not finished | at least 0, not met |
+| Least band overlap, nominal netlist through the fit | 0.440 | 0.318 | not finished | |
+| overlap_min over 20 seeds (seed, lower band) | -4.148 (5, 5) | -1.898 (5, 9) | not finished | at least 0.25, not met |
+| CPU (core-seconds, wall) | 1,518 (960 s, two runs at once) | 1,400 (1,409 s wall, one run at once) | not finished | about 900 |
+
+The ff run had not finished when this table was written (16 of 20 seeds done after 43 minutes with one run at once, because three of its DTC runs had to run again at 2 ps). The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
+
 ## Run time
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop, model, mmd (the ngspice analysis time that the bench printed) and logic rows come from the CI run of commit 64e9edb. The last CI run, of commit 1e45ea8, repeated every figure of that run exactly and gives the whole CI row; its loop benches took 3,200, 3,049 and 4,113 core-seconds (2,614, 2,528 and 3,427 s wall) at tt, ss and ff, and its model benches' block runs 1,570, 1,493 and 1,824 core-seconds. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a.
@@ -290,6 +330,7 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
 | Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
 | Logic bench (model's cases and the Icarus reset test) | about 10 s | | |
+| Mismatch bench, 20 seeds (`signoff sim`, tt two runs at once, ss and ff one run each, side by side) | 1,518 s (960 s wall) | 1,400 (1,409 s wall, one run at once) | not finished |
 | Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 180 s | 201 s | 235 s |
 | Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 172 s | 163 s | 223 s |
 | Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 815 s | 759 s | 867 s |
