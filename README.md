@@ -316,7 +316,7 @@ Figures of `signoff sim signoff/gladyn.toml mismatch --corner C -j 1` (schematic
 | overlap_min over 20 seeds (seed, lower band) | -4.148 (5, 5) | -1.898 (5, 9) | not finished | at least 0.25, not met |
 | CPU (core-seconds, wall) | 1,518 (960 s, two runs at once) | 1,400 (1,409 s wall, one run at once) | not finished | about 900 |
 
-The ff run had not finished when this table was written (16 of 20 seeds done after 43 minutes with one run at once, because three of its DTC runs had to run again at 2 ps). The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
+The ff run had not finished when this table was written (16 of 20 seeds done after 38 minutes with one run at once, because three of its DTC runs had to run again at 2 ps). The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
 
 ## Run time
 
