@@ -304,19 +304,19 @@ Figures of `signoff sim signoff/gladyn.toml mismatch --corner C -j 1` (schematic
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| tau_AD, nominal netlist (ps) | 39.49 | 54.70 | not finished | |
-| tau_AD, mean / 3-sigma low edge over 20 seeds (ps) | 38.86 / 33.47 | 53.90 / 46.60 | not finished | |
-| DTC INL, mean / 3-sigma high edge (ps) | 1.52 / 3.10 | 3.28 / 7.35 | not finished | 6.5 (plan) |
-| bbpd offset, mean / 3-sigma high edge (ps) | 2.45 / 3.99 | 3.05 / 5.23 | not finished | 3 (plan) |
-| Pump's fixed charge over 6 uA, mean / 3-sigma high edge (ps) | 9.25 / 33.21 | 9.09 / 30.13 | not finished | 2.5 (plan) |
-| Quantization, 3-sigma high edge (ps) | 0.38 | 0.53 | not finished | 0.5 (plan) |
-| Residual, mean / 3-sigma high edge (ps) | 13.59 / 37.70 | 15.93 / 37.29 | not finished | 12.5 (plan) |
-| tau_ad_margin_ps | -4.23 | 9.31 | not finished | at least 0, not met |
-| Least band overlap, nominal netlist through the fit | 0.440 | 0.318 | not finished | |
-| overlap_min over 20 seeds (seed, lower band) | -4.148 (5, 5) | -1.898 (5, 9) | not finished | at least 0.25, not met |
-| CPU (core-seconds, wall) | 1,518 (960 s, two runs at once) | 1,400 (1,409 s wall, one run at once) | not finished | about 900 |
+| tau_AD, nominal netlist (ps) | 39.49 | 54.70 | timed out | |
+| tau_AD, mean / 3-sigma low edge over 20 seeds (ps) | 38.86 / 33.47 | 53.90 / 46.60 | timed out | |
+| DTC INL, mean / 3-sigma high edge (ps) | 1.52 / 3.10 | 3.28 / 7.35 | timed out | 6.5 (plan) |
+| bbpd offset, mean / 3-sigma high edge (ps) | 2.45 / 3.99 | 3.05 / 5.23 | timed out | 3 (plan) |
+| Pump's fixed charge over 6 uA, mean / 3-sigma high edge (ps) | 9.25 / 33.21 | 9.09 / 30.13 | timed out | 2.5 (plan) |
+| Quantization, 3-sigma high edge (ps) | 0.38 | 0.53 | timed out | 0.5 (plan) |
+| Residual, mean / 3-sigma high edge (ps) | 13.59 / 37.70 | 15.93 / 37.29 | timed out | 12.5 (plan) |
+| tau_ad_margin_ps | -4.23 | 9.31 | timed out | at least 0, not met |
+| Least band overlap, nominal netlist through the fit | 0.440 | 0.318 | timed out | |
+| overlap_min over 20 seeds (seed, lower band) | -4.148 (5, 5) | -1.898 (5, 9) | timed out | at least 0.25, not met |
+| CPU (core-seconds, wall) | 1,518 (960 s, two runs at once) | 1,400 (1,409 s wall, one run at once) | timed out | about 900 |
 
-The ff run had not finished when this table was written (16 of 20 seeds done after 38 minutes with one run at once, because three of its DTC runs had to run again at 2 ps). The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
+The ff run timed out at the bench's 45 minutes with one run at once (19 of 20 seeds done, commit d442bd7), because four of its DTC runs stopped at 4 ps and ran again at 2 ps, so ff has no figure yet. The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
 
 ## Run time
 
@@ -330,7 +330,7 @@ CPU time is each run's own user and system time (core-seconds), on this machine 
 | mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
 | Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
 | Logic bench (model's cases and the Icarus reset test) | about 10 s | | |
-| Mismatch bench, 20 seeds (`signoff sim`, tt two runs at once, ss and ff one run each, side by side) | 1,518 s (960 s wall) | 1,400 (1,409 s wall, one run at once) | not finished |
+| Mismatch bench, 20 seeds (`signoff sim`, tt two runs at once, ss and ff one run each, side by side) | 1,518 s (960 s wall) | 1,400 (1,409 s wall, one run at once) | timed out |
 | Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 180 s | 201 s | 235 s |
 | Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 172 s | 163 s | 223 s |
 | Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 815 s | 759 s | 867 s |
