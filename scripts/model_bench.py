@@ -13,13 +13,14 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_params as params  # noqa: E402
+import noise_runs  # noqa: E402
 from loop_bench import ROOT, BenchError, Setup  # noqa: E402
 
 WORKERS = 2
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 TAIL_BAND = 16
 F_TARGET = 4.8e9
-FAILURES = (BenchError, measure.MeasureError, params.ParamsError)
+FAILURES = (BenchError, measure.MeasureError, params.ParamsError, noise_runs.NoiseError)
 
 
 def log(message):
@@ -61,6 +62,10 @@ def block_runs(setup):
         if not failed:
             band = nearest_band(table, F_TARGET)
             jobs["divider"] = pool.submit(params.run_divider, setup, band)
+            try:
+                jobs.update(noise_runs.submit(pool, setup, table, band))
+            except FAILURES as error:
+                failed.append(f"noise runs: {error}")
 
         results = {}
         for name, job in jobs.items():
@@ -91,6 +96,7 @@ def parameter_values(setup, results):
               "bbpd_threshold_s": results["bbpd"],
               "divider_delay_s": results["divider"]}
     values.update(params.front_values(setup, results))
+    values["noise"] = noise_runs.values(setup, results, results["dtc"])
     return values, results["filter"][0]
 
 
@@ -152,7 +158,9 @@ def main():
         results = block_runs(setup)
     finally:
         log("CPU by run (s): " + " ".join(f"{name} {cpu:.1f}" for name, cpu in setup.cpu.items()))
-        log(f"block runs: {sum(setup.cpu.values()):.0f} core-seconds, wall {time.time() - started:.0f} s")
+        noise = sum(cpu for name, cpu in setup.cpu.items() if name.startswith("noise_"))
+        log(f"block runs: {sum(setup.cpu.values()):.0f} core-seconds, of which the noise runs {noise:.0f}, "
+            f"wall {time.time() - started:.0f} s")
     values, narrow = parameter_values(setup, results)
     report(values, results, narrow)
 

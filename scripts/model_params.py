@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop_bench  # noqa: E402
 import measure  # noqa: E402
+import noise_runs  # noqa: E402
 from loop_bench import ROOT, BenchError  # noqa: E402
 
 F_REF = 250e6
@@ -116,6 +117,11 @@ def write_params(path, values, origin, every_band=True):
     lines.append("bbpd_trim_s " + " ".join(format_number(item) for item in values["bbpd_trim_s"]))
     lines.append("preset_v " + " ".join(format_number(item) for item in values["preset_v"]))
     lines.append(f"divider_delay_s {format_number(values['divider_delay_s'])}")
+    if "noise" in values:
+        try:
+            lines += noise_runs.lines(values["noise"])
+        except noise_runs.NoiseError as error:
+            raise ParamsError(str(error)) from None
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -131,6 +137,12 @@ def read_params(path):
         if not fields:
             continue
         key, items = fields[0], fields[1:]
+        if key in noise_runs.KEYS:
+            try:
+                noise_runs.parse_line(key, items, values.setdefault("noise", {}), where)
+            except noise_runs.NoiseError as error:
+                raise ParamsError(str(error)) from None
+            continue
         if key not in KEYS:
             raise ParamsError(f"{where}: unknown key {key!r}")
         if key in ("corner", "source"):
@@ -178,6 +190,11 @@ def read_params(path):
                 raise ParamsError(f"{where}: a dtc line takes a code and a delay, not {len(items)} fields")
             values["dtc"].append((integer(items[0], where), number(items[1], where)))
     check_values(values, path)
+    if "noise" in values:
+        try:
+            noise_runs.check(values["noise"], str(path))
+        except noise_runs.NoiseError as error:
+            raise ParamsError(str(error)) from None
     return values
 
 

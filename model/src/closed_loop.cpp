@@ -8,6 +8,7 @@
 #include <optional>
 #include <stdexcept>
 
+#include "jitter.h"
 #include "measure.h"
 #include "registers.h"
 
@@ -262,6 +263,27 @@ std::vector<Figure> lms_run_figures(const Params& params, const LmsRun& run) {
 
 std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band) {
   return lms_run_figures(params, lms_run(params, progress, band));
+}
+
+// The ring's phase at the reference instants at N = 19.2 after LMS, over the jitter's band
+double residual_phase_rms(const Params& params, const Progress& progress, double low, double high) {
+  Channel channel = channel_at(19.2 * params.f_ref, params.f_ref);
+  LoopSession session(params);
+  StartSettings settings;
+  settings.channel = channel;
+  start_locked(session, settings, kLmsSettleCycles);
+  long first = session.edge();
+  session.run(static_cast<long>(kSpurCycles) + 1);
+  for (std::size_t k = session.log().size() - kSpurCycles; k < session.log().size(); ++k)
+    if (!(session.log()[k].status & status::kLocked))
+      throw std::runtime_error("lock lost during the residual record at " + channel.name(params.f_ref));
+  std::vector<double> phase =
+      phase_deviation(session.frequencies(first, static_cast<long>(kSpurCycles)), params.f_ref, channel.ratio());
+  double rms = band_rms(phase, params.f_ref, low, high);
+  progress("residual: N 19.2 band " + format("%.0f", session.found_band()) +
+           format(", ring phase after LMS %.4g rad rms over %.0f kHz", rms, low / 1e3) +
+           format(" to %.0f MHz (model estimate)", high / 1e6));
+  return rms;
 }
 
 std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Progress& progress) {

@@ -28,6 +28,7 @@ struct ClosedLoopFigure {
 };
 
 std::vector<ClosedLoopFigure> closed_loop_figures(const Params& params, const Progress& progress);
+double residual_phase_rms(const Params& params, const Progress& progress, double low, double high);
 std::vector<Figure> lms_figures(const Params& params, const Progress& progress, std::optional<int> band);
 
 }  // namespace gladyn

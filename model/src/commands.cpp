@@ -6,6 +6,7 @@
 #include <cstdlib>
 
 #include "closed_loop.h"
+#include "jitter.h"
 #include "logic_bench.h"
 #include "loop_analysis.h"
 #include "loop_runner.h"
@@ -115,13 +116,67 @@ std::array<int, kBands> read_ip_table(const Params& params, Logic& logic) {
   return codes;
 }
 
+constexpr const char* kEstimate = "estimate from simulated sensitivities and device noise";
+constexpr double kCurvePerDecade = 5.0;
+constexpr double kOffsets[] = {100e3, 1e6, 10e6};
+
+// Jitter at 4.8 GHz by source, the phase noise at three offsets, and the curve of each source
+void print_jitter(const Params& params, const std::array<int, kBands>& ip_codes) {
+  if (!params.noise.present())
+    throw std::runtime_error("the parameter file holds no noise runs");
+  double residual = residual_phase_rms(params, print_progress, kJitterLow, kJitterHigh);
+  double residual_ps = residual / (2.0 * M_PI * kJitterOutput) * 1e12;
+  JitterResult result = jitter_estimate(params, ip_codes, residual_ps);
+  const LoopPoint& point = result.loop.point;
+  char where[320];
+  std::snprintf(where, sizeof where,
+                "%s, 4.8 GHz from 10 kHz to 100 MHz, band %d narrow at %.4f V, Kvco %.3f GHz/V, pump code %d, "
+                "I_P %.2f uA, on-time share %.4f",
+                kEstimate, point.band, result.loop.lock_volts, point.kvco / 1e9, point.ip, point.pump * 1e6,
+                result.loop.on_share);
+  print_figure(params, {"jitter_ps", result.total_ps, where});
+  for (int k = 0; k < kNoiseSources; ++k) {
+    NoiseSource source = static_cast<NoiseSource>(k);
+    std::string transfer = k <= static_cast<int>(NoiseSource::kFilter) ? "the loop's high-pass"
+                                                                          : "the loop's low-pass times N";
+    print_figure(params, {"jitter_" + source_name(source) + "_ps", result.source_ps[k],
+                          std::string(kEstimate) + ", through " + transfer});
+  }
+  print_figure(params, {"jitter_residual_ps", result.residual_ps,
+                        "ring phase at the reference instants at N 19.2 after LMS, the fractional error's "
+                        "residue, deterministic, model"});
+  for (double offset : kOffsets) {
+    char name[40];
+    std::snprintf(name, sizeof name, "pn_%s_dbc", offset < 1e6 ? "100k" : offset < 10e6 ? "1m" : "10m");
+    print_figure(params, {name, ssb_dbc(phase_noise_total(params, result.loop, offset)),
+                          std::string(kEstimate) + ", single sideband at 4.8 GHz"});
+  }
+  print_figure(params, {"isf_rms", params.noise.isf_rms, "rad/C at the ring's outp, from charge kicks"});
+  print_figure(params, {"isf_mean", params.noise.isf_mean, "rad/C at the ring's outp, from charge kicks"});
+
+  std::printf("phase noise curve (dBc/Hz at 4.8 GHz, %s): offset total", kEstimate);
+  for (int k = 0; k < kNoiseSources; ++k)
+    std::printf(" %s", source_name(static_cast<NoiseSource>(k)).c_str());
+  std::printf("\n");
+  int points = static_cast<int>(std::lround(std::log10(kJitterHigh / kJitterLow) * kCurvePerDecade));
+  for (int i = 0; i <= points; ++i) {
+    double offset = kJitterLow * std::pow(10.0, i / kCurvePerDecade);
+    std::printf("pn_curve %.6g %.3f", offset, ssb_dbc(phase_noise_total(params, result.loop, offset)));
+    for (int k = 0; k < kNoiseSources; ++k)
+      std::printf(" %.3f", ssb_dbc(phase_noise(params, result.loop, static_cast<NoiseSource>(k), offset)));
+    std::printf(" (model estimate)\n");
+  }
+  std::fflush(stdout);
+}
+
 int rows_command(const Arguments& arguments) {
   Params params = read_params(params_path(arguments));
   require_every_band(params);
   if (arguments.size() > 2)
     throw CommandError("rows takes no options");
   VerilatedControl logic;
-  std::vector<LoopRow> rows = loop_rows(params, read_ip_table(params, logic));
+  std::array<int, kBands> ip_codes = read_ip_table(params, logic);
+  std::vector<LoopRow> rows = loop_rows(params, ip_codes);
 
   std::printf("loop rows from the model, corner %s, %s parameters\n", params.corner.c_str(), params.source.c_str());
   print_rows(rows);
@@ -143,6 +198,13 @@ int rows_command(const Arguments& arguments) {
       ++failed;
     }
     std::fflush(stdout);
+  }
+  try {
+    print_jitter(params, ip_codes);
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "gladyn_model: rows: jitter_ps cannot be computed: %s\n", error.what());
+    std::printf("jitter_ps: not computed\n");
+    ++failed;
   }
   return failed == 0 ? 0 : 1;
 }

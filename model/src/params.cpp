@@ -94,7 +94,7 @@ public:
     auto handler = handlers().find(line.key);
     if (handler == handlers().end())
       line.fail("unknown key");
-    bool repeated = line.key == "band" || line.key == "pump" || line.key == "dtc";
+    bool repeated = line.key == "band" || line.key == "pump" || line.key == "dtc" || noise_table(line.key);
     if (!repeated && !seen_.insert(line.key).second)
       line.fail("given twice");
     handler->second(*this, line);
@@ -102,8 +102,10 @@ public:
 
   void finish(const std::string& origin) {
     for (const auto& entry : handlers())
-      if (!seen_.count(entry.first) && entry.first != "band" && entry.first != "pump" && entry.first != "dtc")
+      if (!seen_.count(entry.first) && entry.first != "band" && entry.first != "pump" && entry.first != "dtc" &&
+          !noise_key(entry.first))
         throw ParamsError(origin + ": missing key " + entry.first);
+    finish_noise(origin);
     bool any_band = false;
     for (int b = 0; b < kBands; ++b)
       any_band = any_band || !params_.bands[b].empty();
@@ -142,6 +144,15 @@ private:
         {"bbpd_trim_s", &Reader::bbpd_trim},
         {"preset_v", &Reader::preset},
         {"divider_delay_s", [](Reader& r, const Line& l) { r.params_.divider_delay_s = non_negative(l); }},
+        {"noise_band", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.noise.band = l.code_at(0, kBands); }},
+        {"noise_vctrl", [](Reader& r, const Line& l) { r.params_.noise.vctrl = positive(l); }},
+        {"isf_rms", [](Reader& r, const Line& l) { r.params_.noise.isf_rms = positive(l); }},
+        {"isf_mean", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.noise.isf_mean = l.number_at(0); }},
+        {"noise_ring", &Reader::noise_point},
+        {"noise_bias", &Reader::noise_point},
+        {"noise_filter", &Reader::noise_point},
+        {"noise_cp", &Reader::noise_point},
+        {"noise_dtc", &Reader::noise_point},
     };
     return table;
   }
@@ -196,6 +207,61 @@ private:
     dtc_delays_.push_back(line.number_at(1));
   }
 
+  static bool noise_table(const std::string& key) {
+    return key == "noise_ring" || key == "noise_bias" || key == "noise_filter" || key == "noise_cp" ||
+           key == "noise_dtc";
+  }
+
+  static bool noise_key(const std::string& key) {
+    return noise_table(key) || key == "noise_band" || key == "noise_vctrl" || key == "isf_rms" || key == "isf_mean";
+  }
+
+  void noise_point(const Line& line) {
+    line.expect_fields(2);
+    double hertz = line.number_at(0);
+    double value = line.number_at(1);
+    if (!(hertz > 0.0) || !(value > 0.0))
+      line.fail("frequency and PSD must be positive");
+    auto& points = noise_points_[line.key];
+    if (!points.first.empty() && !(hertz > points.first.back()))
+      line.fail("frequencies must ascend");
+    points.first.push_back(hertz);
+    points.second.push_back(value);
+  }
+
+  // The noise items come all together or not at all
+  void finish_noise(const std::string& origin) {
+    std::vector<std::string> present, absent;
+    for (const auto& entry : handlers())
+      if (noise_key(entry.first))
+        (seen_.count(entry.first) || noise_points_.count(entry.first) ? present : absent).push_back(entry.first);
+    if (present.empty())
+      return;
+    if (!absent.empty())
+      throw ParamsError(origin + ": missing key " + absent.front() + " beside the other noise items");
+    NoiseParams& noise = params_.noise;
+    for (auto& [key, points] : noise_points_) {
+      if (points.first.size() < 2)
+        throw ParamsError(origin + ": " + key + " needs two or more points");
+      std::vector<double> logs_x, logs_y;
+      for (std::size_t i = 0; i < points.first.size(); ++i) {
+        logs_x.push_back(std::log10(points.first[i]));
+        logs_y.push_back(std::log10(points.second[i]));
+      }
+      LinearTable table(logs_x, logs_y);
+      if (key == "noise_ring")
+        noise.ring = table;
+      else if (key == "noise_bias")
+        noise.bias = table;
+      else if (key == "noise_filter")
+        noise.filter = table;
+      else if (key == "noise_cp")
+        noise.pump = table;
+      else
+        noise.dtc = table;
+    }
+  }
+
   void bbpd(const Line& line) {
     line.expect_fields(2);
     params_.bbpd_threshold_s = {line.number_at(0), line.number_at(1)};
@@ -217,6 +283,7 @@ private:
   std::set<int> pump_seen_;
   std::vector<double> dtc_codes_;
   std::vector<double> dtc_delays_;
+  std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> noise_points_;
 };
 
 }  // namespace

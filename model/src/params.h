@@ -24,6 +24,21 @@ struct PumpCurrents {
   double wide_dn = 0.0;
 };
 
+// Noise of the loop's blocks from the model bench's noise runs, one-sided PSD tables
+struct NoiseParams {
+  int band = -1;
+  double vctrl = 0.0;
+  double isf_rms = 0.0;
+  double isf_mean = 0.0;
+  LinearTable ring;    // ring cells' frequency noise, Hz^2/Hz
+  LinearTable bias;    // bias path's frequency noise, Hz^2/Hz
+  LinearTable filter;  // loop filter's open-circuit voltage noise at vctrl, V^2/Hz
+  LinearTable pump;    // pump's output noise current with up and down on, A^2/Hz
+  LinearTable dtc;     // delay noise of the DTC's edge, s^2/Hz
+
+  bool present() const { return band >= 0; }
+};
+
 struct Params {
   std::string corner;
   std::string source;
@@ -47,6 +62,7 @@ struct Params {
   int bbpd_trim_code = 0;
   std::array<double, 3> preset_v{};
   double divider_delay_s = 0.0;
+  NoiseParams noise;
 
   double t_ref() const { return 1.0 / f_ref; }
   double band_frequency(int band, double volts) const;

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "filter.h"
+#include "jitter.h"
 #include "logic.h"
 #include "loop_analysis.h"
 #include "loop_runner.h"
@@ -592,6 +593,170 @@ void test_largest_pick() {
 
 }  // namespace
 
+// Noise and jitter
+
+std::string synthetic_text() {
+  std::ifstream file(cases_dir() + "/model_synthetic.params");
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// The synthetic file with every line of a key dropped, or one line replaced
+std::string edited(const std::string& drop, const std::string& old_line = "", const std::string& new_line = "") {
+  std::istringstream stream(synthetic_text());
+  std::ostringstream out;
+  for (std::string line; std::getline(stream, line);) {
+    if (!drop.empty() && line.rfind(drop + " ", 0) == 0)
+      continue;
+    out << (!old_line.empty() && line == old_line ? new_line : line) << "\n";
+  }
+  return out.str();
+}
+
+void expect_text_refused(const std::string& text, const std::string& what) {
+  try {
+    parse_params(text, "edited");
+    check(false, what + " was accepted");
+  } catch (const ParamsError& error) {
+    check(true, what + " refused: " + error.what());
+  }
+}
+
+// A loop whose gain is set by the pump current alone, tail pole and shunt capacitor removed
+Params jitter_params(double pump) {
+  Params params = synthetic();
+  params.tail_pole_hz = 0.0;
+  params.c_shunt = 1e-18;
+  for (PumpCurrents& currents : params.pump)
+    currents = {pump, pump, 9 * pump, 9 * pump};
+  return params;
+}
+
+// A flat table of value over the whole sweep, in the model's log-log form
+LinearTable flat(double value) {
+  return LinearTable({3.0, 9.0}, {std::log10(value), std::log10(value)});
+}
+
+// A table rising as f^2 from value at 1 Hz
+LinearTable rising(double value) {
+  return LinearTable({3.0, 9.0}, {std::log10(value) + 6.0, std::log10(value) + 18.0});
+}
+
+void silence(Params& params) {
+  for (LinearTable* table : {&params.noise.ring, &params.noise.bias, &params.noise.filter, &params.noise.pump,
+                             &params.noise.dtc})
+    *table = flat(1e-60);
+}
+
+void test_noise_params() {
+  Params params = synthetic();
+  check(params.noise.present() && params.noise.band == 22, "noise items read, band 22");
+  check_near(std::pow(10.0, params.noise.ring.value(std::log10(1e6))), 100.0, 1e-9, "ring table at 1 MHz");
+  check_near(std::pow(10.0, params.noise.ring.value(std::log10(1e4))), 1e4, 1e-6, "ring table log-log between points");
+  check_near(std::pow(10.0, params.noise.pump.value(std::log10(1e7))), 1e-23, 1e-32, "pump table");
+  expect_text_refused(edited("noise_dtc"), "a file without its DTC noise table");
+  expect_text_refused(edited("isf_rms"), "a file without isf_rms");
+  expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e6 1e-2x"), "a garbled noise value");
+  expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e6"), "a noise line with one field");
+  expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e2 1e-23"), "noise frequencies that do not ascend");
+  expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e6 0"), "a zero PSD");
+  std::string without = edited("noise_band");
+  for (const char* key : {"noise_vctrl", "isf_rms", "isf_mean", "noise_ring", "noise_bias", "noise_filter",
+                          "noise_cp", "noise_dtc"}) {
+    std::istringstream stream(without);
+    std::ostringstream out;
+    for (std::string line; std::getline(stream, line);)
+      if (line.rfind(std::string(key) + " ", 0) != 0)
+        out << line << "\n";
+    without = out.str();
+  }
+  Params none = parse_params(without, "without noise");
+  check(!none.noise.present(), "a file without any noise item reads, and holds no noise");
+  std::array<int, kBands> codes{};
+  codes.fill(9);
+  try {
+    jitter_estimate(none, codes, 0.0);
+    check(false, "jitter computed without noise runs");
+  } catch (const std::runtime_error& error) {
+    check(true, std::string("jitter refused without noise runs: ") + error.what());
+  }
+}
+
+void test_jitter_known() {
+  std::array<int, kBands> codes{};
+  codes.fill(9);
+  double band = kJitterHigh - kJitterLow;
+  double output = 2.0 * M_PI * kJitterOutput;
+
+  // A very fast loop passes reference-side noise whole over the band
+  Params fast = jitter_params(1.0);
+  silence(fast);
+  fast.noise.dtc = flat(1e-28);
+  JitterResult dtc = jitter_estimate(fast, codes, 0.0);
+  double expected = std::sqrt(1e-28 * band) * 1e12;
+  check_near(dtc.source_ps[static_cast<int>(NoiseSource::kDtc)], expected, 0.01 * expected, "flat DTC delay noise");
+  check_near(dtc.total_ps, expected, 0.01 * expected, "total of the DTC alone");
+  fast.noise.dtc = flat(2e-28);
+  double doubled = jitter_estimate(fast, codes, 0.0).total_ps;
+  check(doubled > 1.3 * expected, "twice the DTC's PSD raises the jitter by the root of 2");
+
+  // Pump noise over its on-time share, referred to the PFD and multiplied by N
+  silence(fast);
+  fast.noise.pump = flat(1e-20);
+  JitterResult pump = jitter_estimate(fast, codes, 0.0);
+  double share = fast.pfd_reset_s * fast.f_ref;
+  double ratio = kJitterOutput / fast.f_ref;
+  double pump_ps = std::sqrt(1e-20 * share * band) * 2.0 * M_PI / 1.0 * ratio / output * 1e12;
+  check_near(pump.source_ps[static_cast<int>(NoiseSource::kPump)], pump_ps, 0.01 * pump_ps, "flat pump noise");
+
+  // A very slow loop passes ring noise whole; S_f rising as f^2 gives a flat phase PSD
+  Params slow = jitter_params(1e-15);
+  silence(slow);
+  slow.noise.ring = rising(1e-10);
+  JitterResult ring = jitter_estimate(slow, codes, 0.0);
+  double ring_ps = std::sqrt(1e-10 * band) / output * 1e12;
+  check_near(ring.source_ps[static_cast<int>(NoiseSource::kRing)], ring_ps, 0.01 * ring_ps, "ring noise, open loop");
+  slow.noise.ring = flat(1e-60);
+  slow.noise.bias = rising(2e-10);
+  double bias_ps = std::sqrt(2e-10 * band) / output * 1e12;
+  check_near(jitter_estimate(slow, codes, 0.0).source_ps[static_cast<int>(NoiseSource::kBias)], bias_ps,
+             0.01 * bias_ps, "bias noise, open loop");
+
+  // Sources and the residual add by their squares
+  slow.noise.ring = rising(1e-10);
+  JitterResult both = jitter_estimate(slow, codes, 0.3);
+  check_near(both.total_ps, std::sqrt(ring_ps * ring_ps + bias_ps * bias_ps + 0.09), 0.01 * both.total_ps,
+             "ring, bias and residual by root sum of squares");
+
+  // The loop's high-pass removes ring noise well inside the crossover
+  Params locked = jitter_params(20e-6);
+  JitterLoop loop = jitter_loop(locked, codes);
+  double inside = phase_noise(locked, loop, NoiseSource::kRing, 10e3) * 10e3 * 10e3;
+  double open = std::pow(10.0, locked.noise.ring.value(std::log10(10e3)));
+  check(inside < 0.01 * open, "the loop suppresses ring noise at 10 kHz");
+  double outside = phase_noise(locked, loop, NoiseSource::kRing, 90e6) * 90e6 * 90e6;
+  double open_far = std::pow(10.0, locked.noise.ring.value(std::log10(90e6)));
+  check_near(outside / open_far, 1.0, 0.1, "ring noise passes far above the crossover");
+}
+
+void test_band_rms() {
+  // A sine of amplitude A at a known bin has rms A / sqrt(2) inside the band and none outside
+  std::vector<double> phase(1024);
+  double rate = 250e6;
+  for (std::size_t i = 0; i < phase.size(); ++i)
+    phase[i] = 0.02 * std::sin(2.0 * M_PI * 40.0 * i / 1024.0) + 1e-3 * i;
+  double in_band = band_rms(phase, rate, 1e6, 100e6);
+  check_near(in_band, 0.02 / std::sqrt(2.0), 1e-4, "sine inside the band, ramp removed");
+  check_near(band_rms(phase, rate, 20e6, 100e6), 0.0, 1e-4, "sine below the band");
+  try {
+    band_rms(std::vector<double>(4, 0.0), rate, 1e6, 100e6);
+    check(false, "a short record gave a band rms");
+  } catch (const std::runtime_error&) {
+    check(true, "a short record is refused");
+  }
+}
+
 int main() {
   const std::vector<std::pair<const char*, void (*)()>> tests = {
       {"params_good", test_params_good},
@@ -615,6 +780,9 @@ int main() {
       {"spur", test_spur},
       {"residual", test_residual},
       {"largest_pick", test_largest_pick},
+      {"noise_params", test_noise_params},
+      {"jitter_known", test_jitter_known},
+      {"band_rms", test_band_rms},
   };
   for (const auto& [name, run] : tests) {
     std::printf("%s\n", name);
