@@ -138,13 +138,14 @@ model-hold-sweep: model-build
 	@test -d $(RUN)/spec/loop || { echo "model-hold-sweep: $(RUN) holds no loop bench run" >&2; exit 1; }
 	$(PYTHON) scripts/hold_sweep.py $(RUN) --holds $(HOLDS)
 
-# Tuning curves and the tt lock transient from a sign-off run's outputs, outside CI
+# Tuning curves, the tt lock transient and the tt phase noise from a sign-off run's outputs, outside CI
 RUN ?= build/signoff/gladyn
 LABEL ?= $(RUN)
+PLOTS ?= tuning lock phase_noise
 plots:
 	@test -d $(RUN)/spec || { echo "plots: $(RUN) holds no sign-off run" >&2; exit 1; }
 	@test -x build/plot-python/bin/python || { python3 -m venv build/plot-python && build/plot-python/bin/pip install -q numpy matplotlib; }
-	build/plot-python/bin/python scripts/plots.py $(RUN) --label "$(LABEL)"
+	build/plot-python/bin/python scripts/plots.py $(RUN) --label "$(LABEL)" --plots $(PLOTS)
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of a sign-off run: tuning curves and the settling run's lock transient."""
+"""Plots of a sign-off run: tuning curves, the settling run's lock transient and phase noise."""
 
 import argparse
 import pathlib
@@ -16,6 +16,9 @@ CORNERS = ("tt", "ss", "ff")
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 BAND_LINE = re.compile(rf"^band\s+(\d+)\s+vctrl\s+{NUMBER}\s+f_GHz\s+{NUMBER}\s*$")
 T_REF = 4e-9
+PLOTS = ("tuning", "lock", "phase_noise")
+CURVE_HEADER = "phase noise curve"
+SOURCES = ("ring", "bias", "filter", "cp", "dtc")
 
 
 def log(message):
@@ -121,18 +124,78 @@ def plot_lock(run, output, vdd, label):
     plt.close(figure)
 
 
+def read_phase_noise(path):
+    """Offsets and the single-sideband phase noise (dBc/Hz) in total and by source from the model's curve lines."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    header, rows = None, []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith(CURVE_HEADER):
+            header = line.split(":", 1)[1].split()
+        elif line.startswith("pn_curve "):
+            fields = line.split()
+            if len(fields) != len(SOURCES) + 5 or fields[-2:] != ["(model", "estimate)"]:
+                raise measure.MeasureError(f"{path}: unreadable curve line: {line.strip()}")
+            try:
+                rows.append([float(field) for field in fields[1:-2]])
+            except ValueError:
+                raise measure.MeasureError(f"{path}: unreadable curve line: {line.strip()}") from None
+    if header != ["offset", "total", *SOURCES]:
+        raise measure.MeasureError(f"{path}: no phase noise curve header naming {', '.join(SOURCES)}")
+    if len(rows) < 3:
+        raise measure.MeasureError(f"{path}: {len(rows)} curve lines, at least 3 needed")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0) or not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{path}: the curve's offsets do not ascend or a value is not finite")
+    curves = {name: table[:, index + 1] for index, name in enumerate(["total", *SOURCES])}
+    return table[:, 0], curves
+
+
+def plot_phase_noise(run, output, label, corner="tt"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets, curves = read_phase_noise(corner_folder(run, "model", corner) / "command.log")
+    log(f"phase noise at {corner}: {curves['total'][0]:.1f} dBc/Hz at {offsets[0] / 1e3:.0f} kHz, "
+        f"{curves['total'][-1]:.1f} dBc/Hz at {offsets[-1] / 1e6:.0f} MHz")
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    axis.semilogx(offsets, curves["total"], color="black", linewidth=1.6, label="total")
+    for name in SOURCES:
+        axis.semilogx(offsets, curves[name], linewidth=0.9, label=name)
+    axis.set_xlabel("offset from 4.8 GHz (Hz)", fontsize=8)
+    axis.set_ylabel("phase noise (dBc/Hz)", fontsize=8)
+    axis.set_ylim(max(-180.0, float(np.min(curves["total"])) - 60.0), float(np.max(curves["total"])) + 10.0)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=3, loc="lower left")
+    axis.tick_params(labelsize=7)
+    axis.set_title(f"Phase noise at 4.8 GHz by source, {corner}, narrow loop after LMS\n"
+                   f"(model estimate from simulated sensitivities and device noise, {label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=pathlib.Path, help="a sign-off output folder, such as build/signoff/gladyn")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--vdd", type=float, default=0.7, help="supply of the tt corner")
     parser.add_argument("--label", default=None, help="the run named on the plots, such as 'CI run of commit 61bd19a'")
+    parser.add_argument("--plots", nargs="+", choices=PLOTS, default=list(PLOTS), help="the plots to draw")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     label = args.label or str(args.run)
-    plot_tuning(args.run, args.out / "tuning_curves.png", label)
-    plot_lock(args.run, args.out / "lock_transient.png", args.vdd, label)
-    log(f"wrote {args.out / 'tuning_curves.png'} and {args.out / 'lock_transient.png'}")
+    outputs = {"tuning": "tuning_curves.png", "lock": "lock_transient.png", "phase_noise": "phase_noise.png"}
+    for name in args.plots:
+        if name == "tuning":
+            plot_tuning(args.run, args.out / outputs[name], label)
+        elif name == "lock":
+            plot_lock(args.run, args.out / outputs[name], args.vdd, label)
+        else:
+            plot_phase_noise(args.run, args.out / outputs[name], label)
+        log(f"wrote {args.out / outputs[name]}")
     return 0
 
 

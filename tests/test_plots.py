@@ -71,3 +71,35 @@ def test_lock_transient_by_cycle(tmp_path):
     assert transient["vctrl"][1] == pytest.approx(0.305, abs=1e-4)
     assert list(transient["fld"]) == [True, False, False, False, False]
     assert list(transient["wide"]) == [True, True, False, False, False]
+
+
+def curve_log(path, rows=5, extra=""):
+    lines = ["jitter_ps = 6.2 (model, tt, estimate)",
+             "phase noise curve (dBc/Hz at 4.8 GHz, estimate): offset total ring bias filter cp dtc"]
+    for index in range(rows):
+        offset = 1e4 * 10 ** index
+        lines.append(f"pn_curve {offset:g} {-80 - 5 * index} {-85 - 5 * index} -90 -120 -110 -130 (model estimate)")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_phase_noise_curve_reads_total_and_sources(tmp_path):
+    offsets, curves = plots.read_phase_noise(curve_log(tmp_path / "command.log"))
+    assert list(offsets) == [1e4, 1e5, 1e6, 1e7, 1e8]
+    assert curves["total"][1] == -85 and curves["ring"][4] == -105
+    assert curves["bias"][0] == -90 and curves["dtc"][2] == -130
+
+
+def test_phase_noise_curve_fails_on_garbled_short_or_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(curve_log(tmp_path / "garbled.log", extra="pn_curve 2e8 -130 x -1 -1 -1 -1 (model estimate)\n"))
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(curve_log(tmp_path / "short.log", rows=2))
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(curve_log(tmp_path / "descending.log", extra="pn_curve 1e3 -60 -60 -60 -60 -60 -60 (model estimate)\n"))
+    path = curve_log(tmp_path / "headless.log")
+    path.write_text(path.read_text().replace("phase noise curve", "noise"))
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(path)
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(tmp_path / "absent.log")

@@ -18,7 +18,7 @@ The logic is taken from `rtl/` (`GLADYN_RTL_DIR`), and the build stops when `rtl
 
 | Command | Prints |
 |---|---|
-| `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio`, then the closed-loop figures |
+| `gladyn_model rows PARAMS` | The linearised loop of every band whose window of 0.20 to 0.45 V reaches into 2.4 to 4.8 GHz, in narrow and wide mode, then `pm_deg`, `fc_narrow_mhz`, `fc_wide_mhz`, `zero_ratio` and `pole_ratio`, then the closed-loop figures and the jitter estimate (below) |
 | `gladyn_model step PARAMS [options]` | `edge K ERROR_S FLD WIDE` for each reference edge after the loop closes |
 | `gladyn_model lms PARAMS --band B` | The LMS case of `rows` (N = 19.2, G preset 10 % high) in the forced band B, for a file that holds only that band: `bbpd_offset_ps`, `bbpd_trim_code`, `bbpd_trimmed_offset_ps`, `lms_gain_error_pct` and `lms_residual_ps` |
 | `gladyn_model ip-table PARAMS` | The pump code table's reset value for `rtl/regs.sv`: each band whose window reaches into 2.4 to 4.8 GHz takes the code whose narrow crossover lies nearest 3 MHz, and every other band its nearest such neighbour's code |
@@ -58,6 +58,19 @@ The closed-loop figures of `rows` run the Verilated logic around the loop. Every
 
 The spur search skips the six lowest bins, which the window's main lobe at zero covers, so tones below 1.5/1,024 of f_ref are not seen.
 
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so `rows` estimates the jitter from the noise runs' sensitivities and device noise, and every line it prints says so. The loop is the narrow loop of `noise_band` locked at 4.8 GHz (N = 19.2), with Kvco from the band's table at its lock voltage and I_P the mean narrow current at the band's IP_TABLE code. G(f) is the open-loop gain of the phase margin rows.
+
+| Source | Output phase noise (one-sided, rad^2/Hz) |
+|---|---|
+| ring, bias | S_f / f^2 / abs(1 + G)^2 |
+| filter | Kvco^2 S_v / f^2 times the tail pole's response / abs(1 + G)^2 |
+| cp | S_i (pfd_reset_s f_ref) (2 pi / I_P)^2 N^2 abs(G / (1 + G))^2 |
+| dtc | S_t (2 pi 4.8 GHz)^2 abs(G / (1 + G))^2 |
+
+Each source is integrated from 10 kHz to 100 MHz and printed as `jitter_ring_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_cp_ps` and `jitter_dtc_ps`. `jitter_residual_ps` is the ring's phase at the reference instants over the same band, from a cold start at N = 19.2 after LMS (8,000 cycles after LOCKED, 4,096 cycles recorded, a straight line removed). `jitter_ps` is the root sum of squares of all six. `pn_100k_dbc`, `pn_1m_dbc` and `pn_10m_dbc` give the total single-sideband phase noise at three offsets, and the `pn_curve` lines give it five points a decade, in total and by source, for `scripts/plots.py`.
+
 ## Logic bench
 
 `logic-bench` closes the logic's loops around the model and judges each case from the registers, the logic's outputs and the model's records. A case that cannot be set up fails with the reason.
@@ -93,8 +106,15 @@ One item a line in SI units, with `#` starting a comment. Every key is required 
 | `bbpd_threshold_s` | threshold after an early decision, after a late one |
 | `bbpd_trim_s` | threshold step per trim code (s) and the trim code at which `bbpd_threshold_s` was measured |
 | `preset_v` | preset levels for preset_sel 00, 01 and 1x |
+| `noise_band`, `noise_vctrl` | band and control voltage of the noise runs, where the ring serves 4.8 GHz |
+| `isf_rms`, `isf_mean` | rms and mean of the ring's impulse sensitivity at outp (rad/C) |
+| `noise_ring` | frequency and the ring cells' frequency noise (Hz, Hz^2/Hz), two or more lines |
+| `noise_bias` | frequency and the bias path's frequency noise, from the mirror gate ivco and the V-to-I's vt (Hz, Hz^2/Hz) |
+| `noise_filter` | frequency and the loop filter's open-circuit noise voltage at vctrl (Hz, V^2/Hz) |
+| `noise_cp` | frequency and the pump's output noise current with up and down on (Hz, A^2/Hz) |
+| `noise_dtc` | frequency and the delay noise of the DTC's output edge (Hz, s^2/Hz) |
 
-The band and DTC tables are interpolated linearly and extended with their end slopes. `tests/cases/model_synthetic.params` is a synthetic set for the tests.
+The noise items are optional but come all together, and `rows` fails without them. Every PSD is one-sided and positive, with frequencies ascending. The band and DTC tables are interpolated linearly and extended with their end slopes. The noise tables are interpolated the same way in log frequency and log PSD. `tests/cases/model_synthetic.params` is a synthetic set for the tests.
 
 ## Loop rules
 
