@@ -24,7 +24,7 @@ NOISE_OPTIONS = f"{loop_bench.OP_OPTIONS} sparse"
 KICKS = 20
 KICK_SPACING = 3              # whole cycles between kicks, plus 1/KICKS of a cycle
 KICK_FIRST_CYCLE = 12         # the ring's swing has settled by then
-KICK_CHARGE = 1e-15
+KICK_CHARGE = 0.25e-15        # 1 fC near the falling crossing made the ring cross again at ss
 KICK_HALF_WIDTH = 3e-12       # triangle of 6 ps
 KICK_SKIP = 1.2               # periods after a kick left out of the fit, while the swing recovers
 ISF_STEPS = 200               # a cycle, as for jitter
@@ -110,6 +110,10 @@ def fit_isf(crossings, kicks, period_guess, charge=KICK_CHARGE, skip=KICK_SKIP):
         raise NoiseError("crossings and kicks must ascend")
     if kicks[0] <= crossings[0] or kicks[-1] >= crossings[-1] - skip * period_guess:
         raise NoiseError("the crossings do not reach before the first kick and after the last")
+    intervals = np.diff(crossings)
+    if np.any(intervals < 0.75 * period_guess) or np.any(intervals > 1.25 * period_guess):
+        raise NoiseError(f"crossings {intervals.min():g} to {intervals.max():g} s apart against a period of "
+                         f"{period_guess:g} s, so a kick was not small")
     index = np.arange(crossings.size)
     keep = np.ones(crossings.size, dtype=bool)
     for kick in kicks:

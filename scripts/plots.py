@@ -160,7 +160,7 @@ def plot_phase_noise(run, output, label, corner="tt"):
     offsets, curves = read_phase_noise(corner_folder(run, "model", corner) / "command.log")
     log(f"phase noise at {corner}: {curves['total'][0]:.1f} dBc/Hz at {offsets[0] / 1e3:.0f} kHz, "
         f"{curves['total'][-1]:.1f} dBc/Hz at {offsets[-1] / 1e6:.0f} MHz")
-    figure, axis = plt.subplots(figsize=(6, 3.6))
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
     axis.semilogx(offsets, curves["total"], color="black", linewidth=1.6, label="total")
     for name in SOURCES:
         axis.semilogx(offsets, curves[name], linewidth=0.9, label=name)
@@ -171,7 +171,7 @@ def plot_phase_noise(run, output, label, corner="tt"):
     axis.legend(fontsize=7, ncol=3, loc="lower left")
     axis.tick_params(labelsize=7)
     axis.set_title(f"Phase noise at 4.8 GHz by source, {corner}, narrow loop after LMS\n"
-                   f"(model estimate from simulated sensitivities and device noise, {label})", fontsize=8)
+                   f"model estimate from simulated sensitivities and device noise\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)

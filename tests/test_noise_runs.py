@@ -63,6 +63,10 @@ def test_isf_fit_refuses_short_or_garbled_records():
         noise_runs.fit_isf(crossings[::-1], kicks, PERIOD)
     with pytest.raises(noise_runs.NoiseError):
         noise_runs.fit_isf(crossings, kicks[:2], PERIOD)
+    # a kick that makes the ring cross again adds a crossing half a period early
+    glitch = np.sort(np.append(crossings, crossings[40] + PERIOD / 2))
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.fit_isf(glitch, kicks, PERIOD)
 
 
 def test_isf_summary_of_a_sine():
