@@ -23,7 +23,8 @@ NOISE_OPTIONS = f"{loop_bench.OP_OPTIONS} sparse"
 # Impulse sensitivity: charge kicks into the ring's outp, one every few cycles at stepped phases
 KICKS = 20
 KICK_SPACING = 3              # whole cycles between kicks, plus 1/KICKS of a cycle
-KICK_FIRST_CYCLE = 12         # the ring's swing has settled by then
+KICK_FIRST_CYCLE = 20         # the ring's swing has nearly settled by then
+FIT_LEAD = 3                  # periods before the first kick that the fit takes
 KICK_CHARGE = 0.25e-15        # 1 fC near the falling crossing made the ring cross again at ss
 KICK_HALF_WIDTH = 3e-12       # triangle of 6 ps
 KICK_SKIP = 1.2               # periods after a kick left out of the fit, while the swing recovers
@@ -86,8 +87,9 @@ def kick_times(first_crossing, period, kicks=KICKS, spacing=KICK_SPACING, first_
     return [first_crossing + first_cycle * period + index * step for index in range(kicks)]
 
 
-def kick_source(node, times, charge=KICK_CHARGE, half=KICK_HALF_WIDTH):
+def kick_source(node, times, charge=None, half=KICK_HALF_WIDTH):
     """A current source of triangular pulses into node, each carrying charge."""
+    charge = KICK_CHARGE if charge is None else charge
     peak = charge / half
     points = ["0 0"]
     for start in times:
@@ -95,13 +97,16 @@ def kick_source(node, times, charge=KICK_CHARGE, half=KICK_HALF_WIDTH):
     return f"Ikick 0 {node} pwl(" + " ".join(points) + ")"
 
 
-def fit_isf(crossings, kicks, period_guess, charge=KICK_CHARGE, skip=KICK_SKIP):
+def fit_isf(crossings, kicks, period_guess, charge=None, skip=KICK_SKIP):
     """Phase shift per unit charge (rad/C) of each kick, and its phase (rad) within the period.
 
-    Every crossing is fitted as a + n T + the sum of the steps of the kicks before it; crossings
-    within skip periods after a kick are left out while the swing recovers. A step that delays
-    the crossings is a negative phase shift.
+    The crossings from FIT_LEAD periods before the first kick are fitted as a + n T + a slow drift
+    (square and cube of n) + the sum of the steps of the kicks before each crossing. The ring still
+    slows by about 0.1 ps a period as its swing settles, which would otherwise bias every step the
+    same way. Crossings within skip periods after a kick are left out while the swing recovers. A
+    step that delays the crossings is a negative phase shift.
     """
+    charge = KICK_CHARGE if charge is None else charge
     crossings = np.asarray(crossings, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size < 3 or crossings.size < kicks.size + 3:
@@ -115,25 +120,24 @@ def fit_isf(crossings, kicks, period_guess, charge=KICK_CHARGE, skip=KICK_SKIP):
         raise NoiseError(f"crossings {intervals.min():g} to {intervals.max():g} s apart against a period of "
                          f"{period_guess:g} s, so a kick was not small")
     index = np.arange(crossings.size)
-    keep = np.ones(crossings.size, dtype=bool)
+    keep = crossings > kicks[0] - FIT_LEAD * period_guess
     for kick in kicks:
         keep &= ~((crossings > kick) & (crossings < kick + skip * period_guess))
-    rows = [np.ones(crossings.size), index.astype(float)]
+    span = (index - index[keep].mean()) / max(1.0, float(np.ptp(index[keep])))
+    rows = [np.ones(crossings.size), index.astype(float), span ** 2, span ** 3]
     rows += [(crossings > kick).astype(float) for kick in kicks]
     matrix = np.column_stack(rows)[keep]
-    counts = matrix[:, 2:].sum(axis=0)
+    counts = matrix[:, 4:].sum(axis=0)
     if np.any(np.diff(np.append(counts, 0)) >= 0) or counts[-1] < 1:
         raise NoiseError("a kick has no crossing of its own after it")
     solution, *_ = np.linalg.lstsq(matrix, crossings[keep], rcond=None)
     period = solution[1]
     if not 0.5 * period_guess < period < 1.5 * period_guess:
         raise NoiseError(f"fitted period {period:g} s against {period_guess:g} s expected")
-    sensitivity = -2 * math.pi * solution[2:] / period / charge
+    sensitivity = -2 * math.pi * solution[4:] / period / charge
     phases = []
     for kick in kicks:
         before = crossings[crossings <= kick]
-        if before.size == 0:
-            raise NoiseError("a kick lies before the first crossing")
         phases.append(2 * math.pi * ((kick - before[-1]) / period % 1.0))
     return np.asarray(phases), sensitivity, period
 

@@ -15,10 +15,14 @@ from test_model_params import sample_values, written  # noqa: E402
 PERIOD = 208e-12
 
 
-def kicked_crossings(steps, period=PERIOD, cycles=90, first=0.6e-9):
-    """Crossings of a ring kicked at noise_runs' times, each kick moving later crossings by its step (s)."""
-    kicks = noise_runs.kick_times(first, period, kicks=len(steps), spacing=3, first_cycle=12)
-    crossings = first + period * np.arange(cycles)
+def kicked_crossings(steps, period=PERIOD, cycles=100, first=0.6e-9, slowing=0.0):
+    """Crossings of a ring kicked at noise_runs' times, each kick moving later crossings by its step (s).
+
+    slowing lengthens each period by that much over the one before, as a ring whose swing still builds.
+    """
+    kicks = noise_runs.kick_times(first, period, kicks=len(steps), spacing=3, first_cycle=20)
+    cycle = np.arange(cycles)
+    crossings = first + period * cycle + slowing * cycle * (cycle - 1) / 2
     for kick, step in zip(kicks, steps):
         crossings[crossings > kick] += step
     return crossings, kicks
@@ -46,6 +50,15 @@ def test_isf_fit_recovers_steps_and_sign():
     assert sensitivity[0] < 0
     # kicks one twentieth of a period apart step across the period, less the earlier kicks' steps
     assert np.diff(phases) == pytest.approx(np.full(19, 2 * math.pi / 20), abs=0.02)
+
+
+def test_isf_fit_removes_a_slowing_ring():
+    steps = [0.2e-12 * math.cos(2 * math.pi * k / 20) for k in range(20)]
+    crossings, kicks = kicked_crossings(steps, slowing=0.02e-12)
+    _, sensitivity, _ = noise_runs.fit_isf(crossings, kicks, PERIOD, charge=1e-15)
+    expected = -2 * math.pi * np.array(steps) / PERIOD / 1e-15
+    assert sensitivity == pytest.approx(expected, abs=0.01 * np.max(np.abs(expected)))
+    assert abs(np.mean(sensitivity)) < 0.01 * np.max(np.abs(expected))
 
 
 def test_isf_fit_scales_with_charge():
