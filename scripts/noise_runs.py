@@ -235,12 +235,18 @@ def dtc_stages(code):
 
 
 def half_period_code(dtc, period):
-    """The code whose delay exceeds code 0's by half a VCO period, G/2."""
+    """The code where the DTC's delay first exceeds code 0's by half a VCO period, G/2.
+
+    At ff each coarse step moves the delay back about 1 ps, so the table need not rise everywhere.
+    """
     codes = np.array([code for code, _ in dtc], dtype=float)
     delays = np.array([delay for _, delay in dtc], dtype=float) - dtc[0][1]
-    if np.any(np.diff(delays) <= 0) or delays[-1] < period / 2:
-        raise NoiseError("the DTC's delays must rise and reach half a VCO period")
-    return int(round(float(np.interp(period / 2, delays, codes))))
+    if np.any(np.diff(codes) <= 0) or delays.max() < period / 2:
+        raise NoiseError("the DTC's codes must ascend and its delay reach half a VCO period")
+    above = int(np.argmax(delays >= period / 2))
+    low, high = above - 1, above
+    share = (period / 2 - delays[low]) / (delays[high] - delays[low])
+    return int(round(codes[low] + share * (codes[high] - codes[low])))
 
 
 # Parameter file items

@@ -146,6 +146,9 @@ def test_dtc_stages_and_half_period_code():
     assert noise_runs.half_period_code(table, 200e-12) == 128
     with pytest.raises(noise_runs.NoiseError):
         noise_runs.half_period_code([(0, 3e-10), (1023, 3.5e-10)], 200e-12)
+    # a coarse step that moves back a little, as at ff, still gives the first crossing
+    folded = [(0, 3e-10), (32, 3.8e-10), (64, 3.79e-10), (96, 4.3e-10), (1023, 1.1e-9)]
+    assert noise_runs.half_period_code(folded, 200e-12) == 77
 
 
 def test_bias_frequency_noise_known():
