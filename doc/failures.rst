@@ -245,3 +245,12 @@ Model
    * - step run
      - The loop bench's parameter file holds only the fitted band, and the step run stopped at once, because the logic drives its reset band (16) until BAND is written.
      - The step run gives the absent bands its own band's table while the filter is held, and fails unless the logic drives the band asked for when the loop closes.
+   * - impulse sensitivity
+     - At ss a kick of 1 fC near the ring's falling crossing pushed outp - outn back through zero, so the fit counted one crossing too many and gave 9.7e14 rad/C rms against 7.8e13 at tt (model bench, commit 3f88eac). With 0.25 fC the tt fit then read 1.04e14 rad/C rms with a mean of 7.2e13, because the ring still slows by about 0.1 ps a period twelve cycles after its start, which adds the same step to every kick (commit 95bcce5).
+     - Kicks of 0.25 fC from cycle 20, a fit with a square and a cube of the cycle count for the drift, and a fit that fails when two crossings lie less than 0.75 or more than 1.25 periods apart. At tt 0.25 and 1 fC then agree within 1 % in rms.
+   * - noise sweeps
+     - A .noise line with a points-per-summary field wrote the output spectrum only at the summary points, one a decade.
+     - The noise runs give no summary field. Every .noise deck also selects the sparse solver, because KLU breaks .noise.
+   * - jitter
+     - The estimates miss 5 ps at tt and ss, and the bias path leads: the ring's mirror gate ivco carries the thermal noise of the bias block's 1 Mohm filter resistor, about 130 nV/rtHz below its 64 kHz corner, and the ring moves 87.7 GHz/V with ivco at tt, so that path gives 11.33 ps at tt and 10.00 ps at ss, against 5.16 and 6.47 ps from the ring's cells (model bench, commit a6ea3c2).
+     - Not fixed yet (signoff/pending, jitter). A smaller filter resistor with a larger capacitor keeps the corner and lowers the bias path's noise as the root of R, and the ring's cells need more current or a wider loop.

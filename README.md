@@ -88,7 +88,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make vco-crossings` | The vco bench at the four corner crossings, outside CI (`CROSSING_JOBS` runs at once, 2 by default) |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
-| `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff and the tt settling run's lock transient, from a sign-off run's outputs, into `doc/` |
+| `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff, the tt settling run's lock transient and the model's tt phase noise by source, from a sign-off run's outputs, into `doc/`; `PLOTS=phase_noise` draws only the last |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
 
@@ -247,7 +247,44 @@ Figures of the model bench in the CI run of commit 64e9edb (model, with schemati
 | Trim step (ps a code, about code 4) | 1.025 | 1.129 | 0.958 | |
 | Block runs (core-seconds, wall in the loaded CI run) | 1,586 (1,589 s) | 1,509 (1,559 s) | 1,802 (1,720 s) | |
 
-The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.675 against 0.939 GHz/V in the band of 4.8 GHz) and at ff faster, and the phase margin holds at every corner. The jitter row waits for the noise runs (signoff/pending). The model's pump and flop place its lock point 1.4 to 2.6 ps after the flop's threshold at the reset trim code. The trim that the logic adapts takes that out to about one trim step, and sign-sign LMS then leaves G within 1.8 % of its ideal with a residual of 1.7 to 2.1 ps.
+The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.675 against 0.939 GHz/V in the band of 4.8 GHz) and at ff faster, and the phase margin holds at every corner. The jitter row is missed at tt and ss (see the jitter estimate below). The model's pump and flop place its lock point 1.4 to 2.6 ps after the flop's threshold at the reset trim code. The trim that the logic adapts takes that out to about one trim step, and sign-sign LMS then leaves G within 1.8 % of its ideal with a residual of 1.7 to 2.1 ps.
+
+
+### Jitter estimate
+
+The model bench also runs the noise runs of `scripts/noise_runs.py` at its corner, in the band that serves 4.8 GHz and at the control voltage where it does, and writes each source into `model.params` as a PSD table. ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase noise figure below is an estimate from simulated sensitivities and device noise. The kit's BSIM-CMG FinFETs do give thermal and flicker noise in .noise. Every .noise deck selects the sparse solver.
+
+| Source | Noise run (schematic) | Transfer in the model |
+|---|---|---|
+| Ring cells | 20 kicks of 0.25 fC into outp in one transient at 200 steps a cycle (the ring with both buffers and their loads), fitted as steps of the crossings for the impulse sensitivity; .noise of the fourth cell and its tail DAC held at eight points of its cycle, weighted by the sensitivity at outp and outn | Frequency noise through the narrow loop's high-pass |
+| Bias path | .noise at the mirror gate ivco and the V-to-I's output vt, turned into frequency noise by df/d(ivco) and df/d(vctrl) from short ring transients and vt over vctrl by .ac | High-pass |
+| Loop filter | .noise of the filter at vctrl in narrow mode | Kvco and the tail pole, high-pass |
+| Pump | .noise of the pump's output current with up and down on, at the band's code | Share of the PFD reset pulse in the reference period, low-pass times N |
+| DTC | A tap's slew in its chain, and its noise current and load at its threshold, for the taps passed at code G/2 and five more stages | Delay noise, low-pass times N |
+| Residual | The model's ring phase at the reference instants after LMS at N = 19.2 | Added by squares |
+
+The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. Figures of `signoff sim signoff/gladyn.toml model --corner C -j 1` on commit a6ea3c2 at tt and ss (model, from schematic noise runs). The ff run on commit a6ea3c2 stopped after its block runs, because the DTC's table at ff does not rise everywhere, and commit 3cb7074 takes G/2 from its first crossing; the ff run on that commit was not finished when this table was written.
+
+| Figure, 4.8 GHz, 10 kHz to 100 MHz | tt | ss | Limit |
+|---|---|---|---|
+| Jitter (ps) | 12.47 | 11.93 | at most 5 |
+| Ring cells (ps) | 5.16 | 6.47 | |
+| Bias path (ps) | 11.33 | 10.00 | |
+| Loop filter (ps) | 0.42 | 0.41 | |
+| Pump (ps) | 0.54 | 0.57 | |
+| DTC (ps) | 0.10 | 0.10 | |
+| Residual fractional error after LMS (ps) | 0.17 | 0.16 | |
+| Phase noise at 100 kHz (dBc/Hz) | -75.0 | -74.2 | |
+| Phase noise at 1 MHz (dBc/Hz) | -76.1 | -77.2 | |
+| Phase noise at 10 MHz (dBc/Hz) | -93.9 | -93.9 | |
+| Impulse sensitivity at outp, rms / mean (rad/C) | 7.33e+13 / 9.65e+12 | 7.55e+13 / 5.46e+12 | |
+| Band, pump code | 20, 9 | 26, 9 | |
+| Noise runs (core-seconds) | 78 | 76 | |
+| Model bench, whole (core-seconds) | 1,601 | 1,534 | |
+
+The jitter row is missed at tt and ss (signoff/pending). The bias path leads at tt: the ring's mirror gate ivco carries the thermal noise of the bias block's 1 Mohm filter resistor, about 130 nV/rtHz below its 64 kHz corner, and the ring's frequency moves 87.7 GHz/V with ivco at tt. The noise runs add 76 to 78 core-seconds a corner to the model bench, whose block runs took 1,584 (tt) and 1,514 (ss) core-seconds with two runs at once.
+
+![Phase noise at 4.8 GHz by source at tt](doc/phase_noise.png)
 
 The loop bench runs the model through its settling run's 100 ps step. It measures the pump, filter, preset levels, PFD, DAPD and trim step of its own corner beside the transistor run, takes the ring fit, the DTC's two ends and the bang-bang thresholds of its block runs, places the model's lock point at the lock-point run's prediction, and starts the model at the settling run's first phase error. agreement_pct is the largest difference of the two runs' phase errors from the step on, as a share of the step. The bench also prints bbpd_early_share, the share of early decisions over the settling run's last 20 cycles, and runs the model's LMS case in its own band with the model's lock point at the settling run's, so that the flop sees the loop's own offset.
 
