@@ -75,10 +75,10 @@ rtl-test:
 rtl-reset-test:
 	bash tests/rtl/run.sh gladyn_reset
 
-# Sign-off starts its runs in the order of the rows, and the locked rows of the vco, dtc and model
-# benches come before the loop's. Twelve slots start the loop bench at all three corners at once with
-# those nine runs, because the ff settling run sets the length of CI.
-SIGNOFF_SLOTS ?= 12
+# Sign-off starts its runs in the order of the rows, and the locked rows of the vco, dtc, mismatch and
+# model benches come before the loop's. Fifteen slots start the loop bench at all three corners at once
+# with those twelve runs, because the ff settling run sets the length of CI.
+SIGNOFF_SLOTS ?= 15
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config"; signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
 
