@@ -44,7 +44,7 @@ Findings
      - An unfiltered 10 uA mirror to the ring gives 14 to 27 ps of jitter.
      - serious
      - An RC filter of 100 kHz or lower on every mirror gate to the ring.
-     - The filter is in circuits/bias.sp (64 kHz at tt, 99 kHz at ff). Row jitter: not covered yet (noise runs and model not built).
+     - The filter is in circuits/bias.sp (64 kHz at tt, 99 kHz at ff). Row jitter: the model bench's noise runs (scripts/noise_runs.py) take the bias path's .noise at ivco and the V-to-I's output into the model, and the estimate is missed at every corner (12.47, 11.93 and 16.42 ps at tt, ss and ff by `signoff sim`, model from schematic noise runs), with the bias path leading: the filter's 1 Mohm resistor puts about 130 nV/rtHz on the mirror gate below the corner, and the ring moves 87.7 GHz/V with it at tt. A smaller resistor with a larger capacitor is the fix left open (signoff/pending, jitter).
    * - DR-7
      - A bare V-to-I gives a local Kvco of 0.5 to 2 times its average, and the wide-mode margin falls to 37.7 degrees.
      - serious

@@ -96,6 +96,11 @@ def count_errors(time_axis, clock, divided, bits, vdd, skip=SKIPPED_CYCLES):
         raise measure.MeasureError("five program bits are needed")
     clock_edges = measure.edge_times(time_axis, clock, vdd / 2)
     divider_edges = measure.edge_times(time_axis, divided, vdd / 2)[skip:]
+
+    # Drop a divider edge that the run ends on before the next clock edge, because it follows its own
+    # clock edge by the divider's delay and the clock can't be shown to span it.
+    if clock_edges.size and divider_edges.size and divider_edges[-1] > clock_edges[-1]:
+        divider_edges = divider_edges[:-1]
     if divider_edges.size < 2:
         raise measure.MeasureError("fewer than two divider edges after start-up")
     counts = measure.cycle_counts(clock_edges, divider_edges)

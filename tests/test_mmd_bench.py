@@ -102,6 +102,25 @@ def test_run_length_holds_every_ratio():
     assert judged != set(mmd_bench.RATIOS)
 
 
+def test_run_ending_on_a_divider_edge_is_judged():
+    print("a run that ends between a divider edge and the next clock edge judges every cycle before it")
+    ratios = [8, 9, 10, 31, 12]
+    time_axis, clock, divided, bits = divider_run(ratios)
+    edges = measure.edge_times(time_axis, divided, VDD / 2)
+    stop = edges[-1] + 10e-12
+    keep = time_axis <= stop
+    errors, cycles, judged = mmd_bench.count_errors(time_axis[keep], clock[keep], divided[keep],
+                                                    [bit[keep] for bit in bits], VDD, skip=0)
+    assert errors == 0
+    assert cycles == len(ratios) - 1
+    assert judged == set(ratios[:-1])
+
+    print("a clock that stops long before the last divider edges still fails")
+    clock_stopped = np.where(time_axis > edges[2] + 3 * PERIOD, 0.0, clock)
+    with pytest.raises(measure.MeasureError):
+        mmd_bench.count_errors(time_axis, clock_stopped, divided, bits, VDD, skip=0)
+
+
 def test_one_miscounted_cycle_is_caught():
     print("one cycle a clock short and one a clock long")
     ratios = [8, 31, 9, 30, 15, 16]
