@@ -295,6 +295,15 @@ Crossings
    * - mmd
      - At ff with passives 1.2 the mmd bench's high-end divider run (5.789 GHz, chgtol 1e-16, xtrtol 1) stopped with "timestep too small" at 56.75 of 97.26 ns, just after a divider output edge at ratio 23, with no node named. The low end counted every ratio without error. On a copy that saved every node, the last accepted step (7.2 ps) moved the divider's clock buffer (cml2cmos: ina, inb, outp, outn, sb) by about 60 mV while the divider's own nodes hardly moved, so the step collapsed on a clock edge in the buffer, as the ff vco runs with longer buffer couplings did (review_r3_7).
      - Not fixed yet. A shorter maximum step at the high end at ff (5 ps in place of 10 ps), compared on the whole run at tt, ss and ff for its cost.
+   * - mmd
+     - At ff, 125 C and 0.665 V with the 5 ns buffer coupling the mmd bench's high-end run ended 27 ps after a divider edge and before the next clock edge, and the count refused the run because the clock did not span its last divider edge.
+     - Fixed: a last divider edge with no clock edge after it is left out, with a test. The crossing then counted every ratio without error at both ends (commit 5c2365b).
+   * - vco
+     - At ss and -40 C with the 5 ns buffer coupling the vco deck's operating point of band 13 at 0.20 V failed ("Transient op failed, timestep too small" at iref) after gmin stepping, while bands 0 to 12 solved.
+     - Fixed: a 1 Gohm shunt on every node of the deck. The crossing then met every vco row (commit 055703b).
+   * - cml2cmos
+     - At ss with passives 0.8 the buffer's first inverter swings from 0.068 to 0.586 V at 0.95 and 2.4 GHz, short of 10 % of each rail at 0.665 V, while its output reaches both rails. At ss alone its high level clears the threshold by 23 mV.
+     - Not fixed yet. The first inverter needs more drive or a trip point nearer mid-rail, checked again at the vco, mmd and loop benches.
 
 Mismatch bench
 --------------

@@ -76,29 +76,39 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 `make crossings` runs each block's shortest bench once at each crossing of the specification's ranges, outside CI: slow and cold (ss, -40 C), fast and hot at low supply (ff, 125 C, 0.665 V), and the passives 20 % against the transistors (ss with rscale and cscale 0.8, ff with both 1.2). `CROSSING_BENCHES` lists the benches, each either a bench of `signoff/gladyn.toml` by name, run by `signoff sim`, or a deck, run by `scripts/spice_run.py` with the crossing's temperature, supply and parameters. At most `CROSSING_JOBS` runs (2 by default) go at once, and the vco bench starts two ngspice runs of its own. `scripts/crossings.py` writes a summary of every run to `build/crossings/BENCH/CROSSING/summary` and a table of all runs to `build/crossings/summary.md`: every figure the bench printed, each row of the configuration on that bench judged against its limit at the crossing, the exit, the CPU time and the commit. A run that fails, prints no figure, lacks a figure that its deck prints, or logs an ngspice error is reported as failed, and the target then fails. This is the project's own reading of the runs, not a sign-off. `make crossings-summary` summarises the runs already made, and `make vco-crossings` runs the vco bench alone.
 
-Note that `signoff sim` refuses `--at cscale` for the dtc and cp benches, because their decks do not name cscale although their cells do. At the passive crossings those two decks therefore run through `scripts/spice_run.py` with the same header, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged by the default list. Add `mmd` to `CROSSING_BENCHES` to run them. The mmd bench was also run alone at each crossing (`make crossing-run/mmd/CROSSING`, commit dcb89e0), and its rows appear in the table below. It cost 460 and 402 core-seconds at the two crossings where it ran through, both at 125 C, against about 1,300 a corner at tt, ss and ff.
+Note that `signoff sim` refuses `--at cscale` for the dtc, cp and cml2cmos benches, because their decks do not name cscale although their cells do. At the passive crossings those decks therefore run through `scripts/spice_run.py` with the same header, followed by the bench's post script where it has one, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged by the default list. Add `mmd` to `CROSSING_BENCHES` to run them. The mmd bench was also run alone at each crossing (`make crossing-run/mmd/CROSSING CROSSING_BENCHES=mmd`), and its rows appear in the table below.
 
-These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (schematic, commits 0a3b3dd to dcb89e0, which hold the same circuits, benches and `scripts/spice_run.py` and differ only in the crossing scripts and documents; `build/crossings/summary.md` names each run's commit). CPU is each run's user and system time.
+These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` run in parts (schematic, `build/crossings/summary.md` names each run's commit). The buffer, the vco deck's shunt, the dtc bench and the divider bench changed while the crossings ran, so each run that a change touched was made again on a later commit: the vco bench on commits 2b60ac5 (ff, 125 C and ss with passives 0.8) and 055703b (ss, -40 C and ff with passives 1.2), the dtc bench on 34341ca and be96829, the cml2cmos bench on acdbe99, the detectors bench on acdbe99, and the mmd bench on f66e37d, b9ca03a and 5c2365b. The cp bench and the decks ran on commits 0a3b3dd to 5e3ae55, whose pump, bias block, filter and prescaler are those of today. CPU is each run's user and system time on a machine loaded by other runs.
 
 | Bench | Figure | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|---|
-| vco | Band 0 at 0.20 V (GHz) | 1.008 | 2.208 | 2.094 | 1.116 | at most 2.4 |
-| vco | Band 31 at 0.45 V (GHz) | 5.266 | 6.595 | 6.564 | 5.715 | at least 4.8 |
-| vco | Least band overlap | 0.454 | 0.446 | 0.457 | 0.392 | at least 0.25 |
-| vco | Kvco (GHz/V) | 0.73 to 0.93 | 0.91 to 0.94 | 0.94 to 0.97 | 0.78 to 0.94 | |
+| vco | Band 0 at 0.20 V (GHz) | 0.998 | 2.208 | 2.094 | 1.105 | at most 2.4 |
+| vco | Band 31 at 0.45 V (GHz) | 5.222 | 6.594 | 6.564 | 5.670 | at least 4.8 |
+| vco | Least band overlap | 0.461 | 0.446 | 0.457 | 0.400 | at least 0.25 |
+| vco | Kvco (GHz/V) | 0.72 to 0.93 | 0.91 to 0.94 | 0.94 to 0.97 | 0.78 to 0.93 | |
 | vco | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | 0 |
-| vco | CPU (core-s), verdict | 279, met | 269, met | 267, met | 284, met | |
-| dtc | Range (ps) | 798.7 | 828.4 | 1047.0 | failed | at least 417 |
-| dtc | Gain code share at 2.4 / 4.8 GHz | 0.521 / 0.261 | 0.502 / 0.251 | 0.398 / 0.199 | failed | 0.1 to 0.9 |
-| dtc | Extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | failed | 0 |
-| dtc | CPU (core-s), verdict | 205, met | 184, met | 185, met | 137, failed: no operating point | |
+| vco | CPU (core-s), verdict | 287, met | 278, met | 277, met | 289, met | |
+| dtc | Range (ps) | 798.7 | 828.4 | 1046.9 | 570.2 | at least 417 |
+| dtc | Gain code share at 2.4 / 4.8 GHz | 0.521 / 0.261 | 0.502 / 0.251 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 |
+| dtc | Extra / missing edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| dtc | INL over codes 0 to G (ps) | 1.86 | 1.11 | 1.76 | 0.97 | at most 3.0 |
+| dtc | CPU (core-s), verdict | 268, met | 249, met | 250, met | 215, met | |
 | cp | Charge step (fC) | 0.0181 | 0.0288 | 0.0140 | 0.0194 | at most 0.025 |
 | cp | CPU (core-s), verdict | 97, met | 92, missed | 96, met | 96, met | |
-| mmd bench | Count errors, every ratio, low end (clock GHz) | failed | 0 (2.076) | 0 (1.968) | 0 (1.052) | 0 |
-| mmd bench | Count errors, every ratio, high end (clock GHz) | failed | 0 (6.761) | 0 (6.750) | failed | 0 |
-| mmd bench | CPU (core-s), verdict | 15, failed: ring run too short | 460, met | 402, met | 520, failed: timestep too small | |
+| cml2cmos | Output high / low level at 0.95 GHz (V) | 0.687 / -0.018 | 0.678 / -0.009 | 0.678 / -0.008 | 0.754 / -0.017 | within 10 % of each rail |
+| cml2cmos | First inverter high / low level at 0.95 GHz (V) | 0.640 / 0.018 | 0.614 / 0.046 | 0.586 / 0.068 | 0.720 / 0.012 | within 10 % of each rail |
+| cml2cmos | Short output / first-inverter edges | 0 / 0 | 0 / 0 | 0 / 60 | 0 / 0 | 0 / 0 |
+| cml2cmos | CPU (core-s), verdict | 52, met | 50, met | 49, missed | 52, met | |
+| detectors | PFD reset pulse, least (ps) | 62.8 | 53.0 | 71.7 | 43.3 | at least 30 |
+| detectors | Cycles with fld wrong | 0 | 0 | 0 | 0 | 0 |
+| detectors | tau_AD, early / late edge (ps) | 48.4 / 42.5 | 42.5 / 36.5 | 60.5 / 51.5 | 30.6 / 27.3 | at least 25 |
+| detectors | Bang-bang threshold after early / after late (ps) | -1.57 / -5.52 | -1.51 / -4.48 | -1.45 / -5.43 | -1.41 / -3.31 | -7.5 to 0.8 |
+| detectors | Bang-bang hysteresis (ps) | 3.95 | 2.97 | 3.98 | 1.89 | at most 6 |
+| detectors | CPU (core-s), verdict | 1,429, met | 1,276, met | 1,329, met | 1,342, met | |
+| mmd bench | Count errors, every ratio, low end (clock GHz) | 0 (0.949) | 0 (2.074) | 0 (1.966) | 0 (1.051) | 0 |
+| mmd bench | Count errors, every ratio, high end (clock GHz) | 0 (5.380) | 0 (6.760) | 0 (6.750) | failed | 0 |
+| mmd bench | CPU (core-s), verdict | 587, met | 503, met | 430, met | 375, failed: timestep too small | |
 | mmd (benches/mmd.sp) | Count errors in the next cycle, all four cases | 0 | 0 | 0 | 0 | |
-| mmd (benches/mmd.sp) | Clock to div (ps) | 29.8 | 26.9 | 34.6 | 20.8 | |
 | mmd (benches/mmd.sp) | CPU (core-s), verdict | 464, ran | 472, ran | 503, ran | 502, ran | |
 | bias | Pump and DTC reference (uA) | 9.46 | 9.98 | 9.69 | 9.86 | |
 | bias | Ring unit current (uA) | 4.50 | 7.50 | 7.11 | 5.30 | |
@@ -111,14 +121,15 @@ These figures come from `make crossings` run in parts with `CROSSING_JOBS=1` (sc
 | prescaler | Count errors at 1.3, 4.8, 7.04 and 9.7 GHz | 0 | 0 | 0 | 0 | |
 | prescaler | CPU (core-s), verdict | 120, ran | 119, ran | 116, ran | 126, ran | |
 
-"ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Four runs fall short, and each is listed in `signoff/pending` and in doc/failures.rst:
+"ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Three runs fall short, and each is listed in `signoff/pending` and in doc/failures.rst:
 
 - cp at ff, 125 C, 0.665 V misses cp_charge_step. The wide mode's net charge of a locked cycle at vctrl 0.45 V is 0.273 fC, against 0.165 fC at ss and -40 C, while the pump's static up/down mismatch there is 0.48 % (benches/cp.sp through `scripts/spice_run.py` at the crossing, commit 5e3ae55). At the low supply the wide up sources most likely work at the edge of saturation, so the charge comes from the switching transient at their drain (up_wide).
-- dtc at ff with passives 1.2 prints no figure, because the operating point of benches/dtc.sp fails with every stepping method and the transient op at ff and -40 C with rscale 1.2, while it solves with rscale 0.8.
-- The mmd bench at ss and -40 C fails before its divider runs. `scripts/mmd_bench.py` sizes the ring run at band 0 for 1.4 GHz (1 ns, then five cycles), and band 0 at 0.20 V runs at 1.008 GHz there, so the ring gives 3 rising crossings after 1 ns where 4 are needed.
-- The mmd bench at ff with passives 1.2 counts the low end without error, but its high-end divider run (5.789 GHz) stops with "timestep too small" at 56.75 of 97.26 ns, just after a divider output edge at ratio 23, as runs at ff and -40 C did before chgtol was lowered (doc/failures.rst).
+- cml2cmos at ss with passives 0.8 misses cml2cmos_inner_swing. Its output reaches both rails, but the first inverter swings from 0.068 to 0.586 V, short of 10 % of each rail at 0.665 V.
+- The mmd bench at ff with passives 1.2 counts the low end without error, but its high-end divider run (5.789 GHz) stops with "timestep too small" (at 3.19 ns on commit b9ca03a, at 56.75 ns with the earlier buffer).
 
-The vco figures repeat those of the earlier `make vco-crossings` run on commit 4ddfd39 exactly. The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 4.5 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reaches 99 % of its current 25.1 us after power-up at ss and -40 C, inside the 32.8 us of BIAS_WAIT.
+Four failures were mended and their crossings run again: the dtc bench's operating point at ff with passives 1.2 (a 1 Gohm shunt on every node), the mmd bench at ss and -40 C (its band-0 ring run was sized for 1.4 GHz, and band 0 runs at 1.0 GHz there), the vco deck's operating point of band 13 at ss and -40 C with the 5 ns buffer coupling (a 1 Gohm shunt), and the mmd bench at ff, 125 C, 0.665 V, whose high-end run ended between a divider edge and the next clock edge, so the count refused the run (the last divider edge is now left out when no clock edge follows it).
+
+The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reaches 99 % of its current 25.1 us after power-up at ss and -40 C, inside the 32.8 us of BIAS_WAIT.
 
 ## Tools
 
