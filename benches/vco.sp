@@ -43,9 +43,7 @@ Cw_clk_mmd clk_mmd 0 {0.6f*wire}
 Cw_clk_pre clk_pre 0 {0.6f*wire}
 
 .ic v(outp)={vdd} v(outn)={vdd-0.3}
-* A 1 Tohm shunt on every node lets the operating point of band 13 solve at ss and -40 C. A 1 Gohm
-* shunt moved the ring about 1 % and stopped the model bench's table runs with timestep too small.
-.options method=trap rshunt=1e12
+.options method=trap
 .save v(outp) v(outn) v(vdd) i(vdd)
 
 .control
