@@ -11,7 +11,7 @@ Vpre1 pre1_src 0 dc 0 pwl(0 0 10n 0 10.02n {vdd})
 Rpre0 pre0_src pre0 300
 Rpre1 pre1_src pre1 300
 
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias
 
 * pump and DTC diode loads
 Vicp_meas vdd icp_ld 0
@@ -33,7 +33,7 @@ Vunit_d unit_d 0 0.3
 Vdd_start vdd_start 0 pwl(0 0 100n {vdd})
 Iref_start 0 iref_start pwl(0 0 100n 10u)
 Rref_start iref_start 0 1meg
-Xbias_start iref_start 0 0 icp_start ivco_start ibuf_start idtc_start vpre_start vdd_start 0 bias
+Xbias_start iref_start 0 0 0 icp_start ivco_start ibuf_start idtc_start vpre_start vdd_start 0 bias
 Vcp_start vdd_start icp_start 0.3
 Vdtc_start vdd_start idtc_start 0.3
 Nunit_start unit_start ivco_start 0 0 nmos_lvt l=40n nfin=16

@@ -28,7 +28,7 @@ Rref_source iref 0 10Meg
 Vpre pre_src 0 0
 Rpre0 pre_src pre0 {300*rscale}
 Rpre1 pre_src pre1 {300*rscale}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias
 .nodeset v(iref)=0.32 v(idtc)=0.28
 Cw_iref iref 0 {1f*wire}
 Cw_pre0 pre0 0 {0.6f*wire}

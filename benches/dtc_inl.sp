@@ -104,7 +104,7 @@ Rref_source iref 0 10Meg
 Vpre pre_src 0 0
 Rpre0 pre_src pre0 {300*rscale}
 Rpre1 pre_src pre1 {300*rscale}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias
 * Start the operating point near the mirror's levels, because at ff and -40 C every
 * stepping method fails on this deck from a cold start.
 .nodeset v(iref)=0.32 v(idtc)=0.28

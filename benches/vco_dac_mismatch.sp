@@ -23,7 +23,7 @@ Rb3 b3_src b3 300
 Rb4 b4_src b4 300
 
 * bias with its other outputs into diode-like loads
-Xbias iref 0 0 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref 0 0 0 icp ivco ibuf idtc vpre vdd 0 bias
 Vcp_load vdd icp 0.3
 Vdtc_load vdd idtc 0.3
 

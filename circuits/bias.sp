@@ -1,6 +1,6 @@
 * Bias and preset levels
 
-.subckt bias iref pre0 pre1 icp ivco ibuf idtc vpre vdd vss
+.subckt bias iref pre0 pre1 fast icp ivco ibuf idtc vpre vdd vss
 
 * reference diode and 10 uA sinks
 Nref iref iref vss vss nmos_lvt l=40n nfin=4
@@ -39,9 +39,18 @@ Nunit_d1 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d2 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d3 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d4 ud ud vss vss nmos_lvt l=40n nfin=4
-* Filter the ring's mirror gate below 100 kHz at every corner (64 kHz at tt), so start-up takes about 17 us.
+* Filter the ring's mirror gate by its noise, not its corner: the resistor's share of the jitter goes as
+* 1/(C sqrt(R)), and 40 pF on 1 Mohm keeps it near 1 ps at ff. The corner then lies near 4 kHz, so the
+* bypass gate below shorts the resistor while fast is high and the filter charges in well under 1 us.
 Rvco_filt ud ivco {1meg*rscale}
-Cvco_filt ivco vss {2.5p*cscale}
+Cvco_filt ivco vss {40p*cscale}
+
+* filter bypass while fast is high
+Nfast_p fastb fast vdd vdd pmos_lvt l=20n nfin=2
+Nfast_n fastb fast vss vss nmos_lvt l=20n nfin=2
+Nbypass_n ud fast ivco vss nmos_lvt l=20n nfin=4
+Nbypass_p ud fastb ivco vdd pmos_lvt l=20n nfin=4
+Cw_fastb fastb vss {0.15f*wire}
 Cw_va va vss {0.15f*wire}
 Cw_vb vb vss {0.15f*wire}
 Cw_ax ax vss {0.15f*wire}

@@ -10,7 +10,7 @@ Cw_mid mid vss {0.15f*wire}
 * Reference path, detectors, pump, filter and bias
 .subckt synth_front ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + vdd vdd_logic vss
 
 * Logic inputs
@@ -37,9 +37,10 @@ Xt0 l_t0 t0 vdd_logic vss logic_pair
 Xt1 l_t1 t1 vdd_logic vss logic_pair
 Xt2 l_t2 t2 vdd_logic vss logic_pair
 Xt3 l_t3 t3 vdd_logic vss logic_pair
+Xfast l_fast fast vdd_logic vss logic_pair
 
 * Blocks
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd vss bias
+Xbias iref pre0 pre1 fast icp ivco ibuf idtc vpre vdd vss bias
 Xdtc ref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 idtc ref_dtc vdd vss dtc
 Xpfd ref_dtc div up upb dn dnb vdd vss pfd
 Xdapd ref_dtc div fld vdd vss dapd
@@ -86,6 +87,7 @@ Cw_t0 t0 vss {0.6f*wire}
 Cw_t1 t1 vss {0.6f*wire}
 Cw_t2 t2 vss {0.6f*wire}
 Cw_t3 t3 vss {0.6f*wire}
+Cw_fast fast vss {0.6f*wire}
 .ends synth_front
 
 * Oscillator, buffers and dividers
@@ -133,12 +135,12 @@ Cw_p4 p4 vss {0.6f*wire}
 * Whole synthesizer
 .subckt synth ref iref out presc div fld early vctrl
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + l_b0 l_b1 l_b2 l_b3 l_b4 l_p0 l_p1 l_p2 l_p3 l_p4
 + vdd vdd_logic vss
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + vdd vdd_logic vss synth_front
 Xring vctrl ivco ibuf out presc div
 + l_b0 l_b1 l_b2 l_b3 l_b4 l_p0 l_p1 l_p2 l_p3 l_p4

@@ -1,68 +1,70 @@
 * Ring oscillator, four CML cells
 
 * delay cell
+* Every ring, DAC, replica and V-to-I device is ten times the first cut at the same frequency, since the
+* first cut's cells alone gave 5 to 6.5 ps of jitter at about 0.4 mW.
 .subckt vco_cell inp inn outp outn tail vbp vdd vss
-Nin_p outn inp tail vss nmos_lvt l=20n nfin=192 $ minimum length for gain at the top band
-Nin_n outp inn tail vss nmos_lvt l=20n nfin=192
+Nin_p outn inp tail vss nmos_lvt l=20n nfin=1920 $ minimum length for gain at the top band
+Nin_n outp inn tail vss nmos_lvt l=20n nfin=1920
 * Symmetric loads at 160 nm set a swing near 0.3 V at the ring's current density and lower flicker noise.
-Nld_pd outn outn vdd vdd pmos_lvt l=160n nfin=192
-Nld_pc outn vbp vdd vdd pmos_lvt l=160n nfin=192
-Nld_nd outp outp vdd vdd pmos_lvt l=160n nfin=192
-Nld_nc outp vbp vdd vdd pmos_lvt l=160n nfin=192
+Nld_pd outn outn vdd vdd pmos_lvt l=160n nfin=1920
+Nld_pc outn vbp vdd vdd pmos_lvt l=160n nfin=1920
+Nld_nd outp outp vdd vdd pmos_lvt l=160n nfin=1920
+Nld_nc outp vbp vdd vdd pmos_lvt l=160n nfin=1920
 Cw_tail tail vss {0.15f*wire}
 .ends vco_cell
 
 * tail DAC, 5 fixed units plus 2^k units for bit k
 .subckt vco_dac tail bias vtune b0 b1 b2 b3 b4 vss
 * fixed units for band 0
-Nbase0 tail bias vss vss nmos_lvt l=40n nfin=16 $ unit tail, 40 nm against flicker noise
-Nbase1 tail bias vss vss nmos_lvt l=40n nfin=16
-Nbase2 tail bias vss vss nmos_lvt l=40n nfin=16
-Nbase3 tail bias vss vss nmos_lvt l=40n nfin=16
-Nbase4 tail bias vss vss nmos_lvt l=40n nfin=16
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=160 $ unit tail, 40 nm against flicker noise
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=160
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=160
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=160
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=160
 * bit 0
-Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
-Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=16
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=80 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=160
 * bit 1
-Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=16 $ scaled with its bit for equal drop
-Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=16
-Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=16
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=160 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=160
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=160
 * bit 2
-Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=32 $ scaled with its bit for equal drop
-Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=16
-Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=16
-Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=16
-Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=16
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=320 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=160
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=160
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=160
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=160
 * bit 3
-Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=64 $ scaled with its bit for equal drop
-Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=16
-Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=16
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=640 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=160
 * bit 4
-Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=128 $ scaled with its bit for equal drop
-Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=16
-Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=16
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=1280 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=160
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=96 $ four times the V-to-I diode
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=960 $ four times the V-to-I diode
 Cw_sw0 sw0 vss {0.15f*wire}
 Cw_sw1 sw1 vss {0.15f*wire}
 Cw_sw2 sw2 vss {0.15f*wire}
@@ -73,54 +75,54 @@ Cw_sw4 sw4 vss {0.15f*wire}
 * replica DAC at quarter size
 .subckt vco_dac_replica tail bias vtune b0 b1 b2 b3 b4 vss
 * fixed units for band 0
-Nbase0 tail bias vss vss nmos_lvt l=40n nfin=4 $ quarter of the cell's unit
-Nbase1 tail bias vss vss nmos_lvt l=40n nfin=4
-Nbase2 tail bias vss vss nmos_lvt l=40n nfin=4
-Nbase3 tail bias vss vss nmos_lvt l=40n nfin=4
-Nbase4 tail bias vss vss nmos_lvt l=40n nfin=4
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=40 $ quarter of the cell's unit
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=40
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=40
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=40
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=40
 * bit 0
-Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=4 $ scaled with its bit for equal drop
-Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=4
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=40 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=40
 * bit 1
-Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=8 $ scaled with its bit for equal drop
-Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=4
-Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=4
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=80 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=40
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=40
 * bit 2
-Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=16 $ scaled with its bit for equal drop
-Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=4
-Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=4
-Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=4
-Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=4
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=160 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=40
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=40
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=40
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=40
 * bit 3
-Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=32 $ scaled with its bit for equal drop
-Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=4
-Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=4
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=320 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=40
 * bit 4
-Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=64 $ scaled with its bit for equal drop
-Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=4
-Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=4
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=640 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=40
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=24 $ equal to the V-to-I diode
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=240 $ equal to the V-to-I diode
 Cw_sw0 sw0 vss {0.15f*wire}
 Cw_sw1 sw1 vss {0.15f*wire}
 Cw_sw2 sw2 vss {0.15f*wire}
@@ -149,21 +151,23 @@ Cw_outp outp vss {1f*wire}
 Cw_outn outn vss {1f*wire}
 
 * replica half cell at quarter size sets the load gate
-Nrep_ld1 vbp vbp vdd vdd pmos_lvt l=160n nfin=48
-Nrep_ld2 vbp vbp vdd vdd pmos_lvt l=160n nfin=48
-Nrep_in vbp vdd rtail vss nmos_lvt l=20n nfin=48
+Nrep_ld1 vbp vbp vdd vdd pmos_lvt l=160n nfin=480
+Nrep_ld2 vbp vbp vdd vdd pmos_lvt l=160n nfin=480
+Nrep_in vbp vdd rtail vss nmos_lvt l=20n nfin=480
 Xdac_rep rtail ivco vt b0 b1 b2 b3 b4 vss vco_dac_replica
 Cw_vbp vbp vss {0.15f*wire}
 Cw_rtail rtail vss {0.15f*wire}
 
 * control voltage to current, degenerated by the loop filter's resistor type
+* Its resistors are a tenth and its devices ten times the first cut's, so its noise at vt falls by sqrt(10)
+* at the same Kvco.
 * The follower runs at a fixed current set by Rvi_bias, so x tracks vctrl one Vgs lower.
-Nvi_in y vctrl x vss nmos_lvt l=20n nfin=64
-Rvi_bias vdd y {600k*rscale}
-Nvi_fb x y vdd vdd pmos_lvt l=40n nfin=24
-Rvi x vss {84k*rscale}
-Nvi_out vt y vdd vdd pmos_lvt l=40n nfin=24
-Nvi_dio vt vt vss vss nmos_lvt l=40n nfin=24
+Nvi_in y vctrl x vss nmos_lvt l=20n nfin=640
+Rvi_bias vdd y {60k*rscale}
+Nvi_fb x y vdd vdd pmos_lvt l=40n nfin=240
+Rvi x vss {8.4k*rscale}
+Nvi_out vt y vdd vdd pmos_lvt l=40n nfin=240
+Nvi_dio vt vt vss vss nmos_lvt l=40n nfin=240
 Cw_x x vss {0.15f*wire}
 Cw_y y vss {0.15f*wire}
 Cw_vt vt vss {0.15f*wire}

@@ -308,7 +308,7 @@ def held_bias(setup, vctrl, inputs):
 Vctrl vctrl_src 0 {vctrl}
 Rctrl vctrl_src vctrl 10
 {static_inputs(setup.vdd, inputs)}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias"""
+Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias"""
 
 
 def ring_body(setup, band, vctrl):
@@ -386,7 +386,7 @@ def front_body(setup, code, ref_level, div_level, vctrl, div_buffer=False):
         divider = f"Vdiv div_src 0 {div_level}\nRdiv div_src div 200"
     inputs = bits("l_c", code, 10)
     inputs.update(bits("l_ip", setup.ip_code, 4))
-    inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0, "l_fast": 0})
     inputs.update(bits("l_t", TRIM_CODE, 4))
     return f"""
 {supplies_and_bias()}
@@ -399,7 +399,7 @@ Rctrl vctrl_src vctrl 10
 {static_inputs(setup.vdd, inputs)}
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + vdd vdd_logic 0 synth_front
 """
 
@@ -659,7 +659,7 @@ def dtc_deck(setup, codes, spacing=T_REF / 2, first=0.6e-9):
     """
     edges = [first + index * spacing for index in range(len(codes))]
     inputs = bits("l_ip", IP_CODE, 4)
-    inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update({"l_wide": 0, "l_wideb": 1, "l_pre0": 0, "l_pre1": 0, "l_preset": 0, "l_fast": 0})
     inputs.update(bits("l_t", TRIM_CODE, 4))
     code_sources = []
     for bit in range(10):
@@ -685,7 +685,7 @@ Rdiv div_src div 200
 {chr(10).join(code_sources)}
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + vdd vdd_logic 0 synth_front
 .control
 {transient(stop, BLOCK_STEP)}
@@ -833,7 +833,7 @@ def settle_deck(setup, curve_volts, curve_hz, vctrl, gain_code, divider_delay, f
     edges = reference_edges(first_edge, cycles + 1, step_cycle)
     stop = edges[-1] + 1e-9
     inputs = bits("l_ip", setup.ip_code, 4)
-    inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0, "l_fast": 0})
     inputs.update(bits("l_t", TRIM_CODE, 4))
     start_nodes = dict(start or {})
     start_nodes.update({"vctrl": vctrl, f"xfront.{LOOP_CAP_NODE}": vctrl})
@@ -860,7 +860,7 @@ Xref_buffer ref_drive ref vdd_logic 0 logic_pair
 {static_inputs(setup.vdd, inputs)}
 Xfront ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + vdd vdd_logic 0 {front}
 
 * behavioural ring and divider, fitted at this corner
@@ -901,7 +901,7 @@ def transistor_deck(setup, band, vctrl, gain_code, edges, stop, start, vectors=L
     """Every analog block on transistors with the co-simulated logic, started from held operating points."""
     inputs = bits("l_b", band, 5)
     inputs.update(bits("l_ip", setup.ip_code, 4))
-    inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0})
+    inputs.update({"l_pre0": 0, "l_pre1": 0, "l_preset": 0, "l_fast": 0})
     inputs.update(bits("l_t", TRIM_CODE, 4))
     args = {"n_int": N_INT, "fraction": FRACTION, "gain": gain_code, "dapd_en": 1, "residue": 0, "quiet": 1}
     files, reference = reference_source(edges, T_REF, first_fall=TRANSISTOR_FIRST_FALL)
@@ -917,7 +917,7 @@ Xref_buffer ref_drive ref vdd_logic 0 logic_pair
 {static_inputs(setup.vdd, inputs)}
 Xsynth ref iref out presc div fld early vctrl
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + l_b0 l_b1 l_b2 l_b3 l_b4 l_p0 l_p1 l_p2 l_p3 l_p4
 + vdd vdd_logic 0 synth
 a_to_digital [div fld] [d_div d_fld] to_digital

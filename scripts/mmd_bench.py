@@ -178,7 +178,7 @@ Rctrl vctrl_src vctrl 10
 Vpre0 pre0 0 0
 Vpre1 pre1 0 0
 {bits}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias
 Nicp_load icp icp vdd vdd pmos_lvt l=100n nfin=10
 Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
 Xvco vctrl b0 b1 b2 b3 b4 ivco outp outn vdd 0 vco

@@ -586,7 +586,7 @@ def run_preset(setup):
     body = f"""
 {loop_bench.supplies_and_bias()}
 {loop_bench.static_inputs(setup.vdd, inputs)}
-Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias
+Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias
 Nicp_load icp icp vdd vdd pmos_lvt l=100n nfin=10
 Nidtc_load idtc idtc vdd vdd pmos_lvt l=44n nfin=2
 Xlf vctrl wide wideb preset vpre vdd 0 loop_filter

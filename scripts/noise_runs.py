@@ -458,7 +458,7 @@ def gain_control(setup, vctrl):
 def run_gains(setup, band, vctrl, frequency, state):
     """df/d(ivco) and df/d(vctrl) of the ring (Hz/V) at the table's step and window."""
     body = loop_bench.band_body(setup, band, vctrl)
-    old = "Xbias iref pre0 pre1 icp ivco ibuf idtc vpre vdd 0 bias"
+    old = "Xbias iref pre0 pre1 0 icp ivco ibuf idtc vpre vdd 0 bias"
     if body.count(old) != 1:
         raise BenchError("noise gains: the bias instance is not where expected")
     body = body.replace(old, old.replace(" ivco ", " ivco_bias ") + "\nVivco_step ivco ivco_bias 0")

@@ -12,7 +12,7 @@ Swide nwide zero wide vss wide_switch
 
 .subckt front_model ref iref div fld early vctrl ivco ibuf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9
-+ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3
++ l_wide l_wideb l_ip0 l_ip1 l_ip2 l_ip3 l_pre0 l_pre1 l_preset l_t0 l_t1 l_t2 l_t3 l_fast
 + vdd vdd_logic vss
 .param dtc_offset=50p dtc_step=0.68p reset_delay=30p tau_ad=40p pump=20u
 
