@@ -15,56 +15,58 @@ Cw_tail tail vss {0.15f*wire}
 .ends vco_cell
 
 * tail DAC, 5 fixed units plus 2^k units for bit k
+* Its devices are 9.25 times the first cut's against the cells' ten, since the fixed wire and buffer loads
+* no longer slow the wider ring and the band plan must stay where the first cut put it.
 .subckt vco_dac tail bias vtune b0 b1 b2 b3 b4 vss
 * fixed units for band 0
-Nbase0 tail bias vss vss nmos_lvt l=40n nfin=160 $ unit tail, 40 nm against flicker noise
-Nbase1 tail bias vss vss nmos_lvt l=40n nfin=160
-Nbase2 tail bias vss vss nmos_lvt l=40n nfin=160
-Nbase3 tail bias vss vss nmos_lvt l=40n nfin=160
-Nbase4 tail bias vss vss nmos_lvt l=40n nfin=160
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=148 $ unit tail, 40 nm against flicker noise
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=148
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=148
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=148
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=148
 * bit 0
-Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=80 $ scaled with its bit for equal drop
-Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=160
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=74 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=148
 * bit 1
-Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=160 $ scaled with its bit for equal drop
-Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=160
-Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=160
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=148 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=148
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=148
 * bit 2
-Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=320 $ scaled with its bit for equal drop
-Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=160
-Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=160
-Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=160
-Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=160
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=296 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=148
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=148
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=148
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=148
 * bit 3
-Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=640 $ scaled with its bit for equal drop
-Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=160
-Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=160
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=592 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=148
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=148
 * bit 4
-Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=1280 $ scaled with its bit for equal drop
-Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=160
-Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=160
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=1184 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=148
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=148
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=960 $ four times the V-to-I diode
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=888 $ four times the V-to-I diode
 Cw_sw0 sw0 vss {0.15f*wire}
 Cw_sw1 sw1 vss {0.15f*wire}
 Cw_sw2 sw2 vss {0.15f*wire}
@@ -75,54 +77,54 @@ Cw_sw4 sw4 vss {0.15f*wire}
 * replica DAC at quarter size
 .subckt vco_dac_replica tail bias vtune b0 b1 b2 b3 b4 vss
 * fixed units for band 0
-Nbase0 tail bias vss vss nmos_lvt l=40n nfin=40 $ quarter of the cell's unit
-Nbase1 tail bias vss vss nmos_lvt l=40n nfin=40
-Nbase2 tail bias vss vss nmos_lvt l=40n nfin=40
-Nbase3 tail bias vss vss nmos_lvt l=40n nfin=40
-Nbase4 tail bias vss vss nmos_lvt l=40n nfin=40
+Nbase0 tail bias vss vss nmos_lvt l=40n nfin=37 $ quarter of the cell's unit
+Nbase1 tail bias vss vss nmos_lvt l=40n nfin=37
+Nbase2 tail bias vss vss nmos_lvt l=40n nfin=37
+Nbase3 tail bias vss vss nmos_lvt l=40n nfin=37
+Nbase4 tail bias vss vss nmos_lvt l=40n nfin=37
 * bit 0
-Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=40 $ scaled with its bit for equal drop
-Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=40
+Nsw0 tail b0 sw0 vss nmos_lvt l=20n nfin=37 $ scaled with its bit for equal drop
+Nb0u0 sw0 bias vss vss nmos_lvt l=40n nfin=37
 * bit 1
-Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=80 $ scaled with its bit for equal drop
-Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=40
-Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=40
+Nsw1 tail b1 sw1 vss nmos_lvt l=20n nfin=74 $ scaled with its bit for equal drop
+Nb1u0 sw1 bias vss vss nmos_lvt l=40n nfin=37
+Nb1u1 sw1 bias vss vss nmos_lvt l=40n nfin=37
 * bit 2
-Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=160 $ scaled with its bit for equal drop
-Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=40
-Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=40
-Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=40
-Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=40
+Nsw2 tail b2 sw2 vss nmos_lvt l=20n nfin=148 $ scaled with its bit for equal drop
+Nb2u0 sw2 bias vss vss nmos_lvt l=40n nfin=37
+Nb2u1 sw2 bias vss vss nmos_lvt l=40n nfin=37
+Nb2u2 sw2 bias vss vss nmos_lvt l=40n nfin=37
+Nb2u3 sw2 bias vss vss nmos_lvt l=40n nfin=37
 * bit 3
-Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=320 $ scaled with its bit for equal drop
-Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=40
-Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=40
+Nsw3 tail b3 sw3 vss nmos_lvt l=20n nfin=296 $ scaled with its bit for equal drop
+Nb3u0 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u1 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u2 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u3 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u4 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u5 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u6 sw3 bias vss vss nmos_lvt l=40n nfin=37
+Nb3u7 sw3 bias vss vss nmos_lvt l=40n nfin=37
 * bit 4
-Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=640 $ scaled with its bit for equal drop
-Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=40
-Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=40
+Nsw4 tail b4 sw4 vss nmos_lvt l=20n nfin=592 $ scaled with its bit for equal drop
+Nb4u0 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u1 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u2 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u3 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u4 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u5 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u6 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u7 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u8 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u9 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u10 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u11 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u12 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u13 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u14 sw4 bias vss vss nmos_lvt l=40n nfin=37
+Nb4u15 sw4 bias vss vss nmos_lvt l=40n nfin=37
 * control current
-Ntune tail vtune vss vss nmos_lvt l=40n nfin=240 $ equal to the V-to-I diode
+Ntune tail vtune vss vss nmos_lvt l=40n nfin=222 $ equal to the V-to-I diode
 Cw_sw0 sw0 vss {0.15f*wire}
 Cw_sw1 sw1 vss {0.15f*wire}
 Cw_sw2 sw2 vss {0.15f*wire}
