@@ -34,11 +34,12 @@ Cw_unit_d unit_d 0 {0.15f*wire}
 .subckt ring_buffers ibuf clk out vdd vss f=1g
 Vp sp vss sin({vdd-cm_drop} {amplitude} {f} 0 0 0)
 Vn sn vss sin({vdd-cm_drop} {amplitude} {f} 0 0 180)
-Rp sp outp {300*rscale}
-Rn sn outn {300*rscale}
+* The ring's loads and next cell's gates, ten times the first cut's, keep the same time constant.
+Rp sp outp {30*rscale}
+Rn sn outn {30*rscale}
 * gates of the ring's next cell
-Cring_p outp vss 20f
-Cring_n outn vss 20f
+Cring_p outp vss 200f
+Cring_n outn vss 200f
 Cw_outp outp vss {1f*wire}
 Cw_outn outn vss {1f*wire}
 Xbuf_mmd outp outn ibuf clk vdd vss cml2cmos

@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
 from spice_run import spiceinit  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -24,7 +25,7 @@ def run(deck, base):
     text = deck.read_text().splitlines()
     body = [text[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     (folder / "deck.sp").write_text("\n".join(body + text[1:]) + "\n")
-    with open(folder / "run.log", "w") as stream:
+    with cores.claim(deck.stem), open(folder / "run.log", "w") as stream:
         code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text(errors="replace")
     bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]

@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spice_run import spiceinit  # noqa: E402
@@ -280,10 +281,10 @@ def run_deck(folder, header, netlist, kit, deck=DECK):
     body = [text[0], f".include {header}", f".include {netlist}", f".include {kit}",
             f".include {ROOT / 'circuits' / 'synth.sp'}"] + text[1:]
     (folder / "deck.sp").write_text("\n".join(body) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as stream:
+    with cores.claim(folder.name), open(folder / "run.log", "w") as stream:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
     check_log(text, code)

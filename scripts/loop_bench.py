@@ -15,6 +15,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import measure  # noqa: E402
 from spice_run import spiceinit  # noqa: E402
 
@@ -164,6 +165,7 @@ class Setup:
         self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.ip_code = IP_CODE
+        self.priority = 1
         self.cpu = {}
         self.wall = {}
         self.lock = threading.Lock()
@@ -204,8 +206,8 @@ class Setup:
         (folder / "deck.sp").write_text(text if text is not None else self.deck(title, body, includes, options))
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
-        wall = time.time()
-        with open(folder / "run.log", "w") as stream:
+        with cores.claim(name, self.priority), open(folder / "run.log", "w") as stream:
+            wall = time.time()
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT)
             timer = threading.Timer(minutes * 60, process.kill)
@@ -1280,6 +1282,8 @@ def main():
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
+    # Take cores before the other benches, because the ff settling run sets the length of a sign-off run.
+    setup.priority = 0
     log(f"corner {setup.corner}, vdd {setup.vdd} V, runs in {setup.dir}, {WORKERS} ngspice runs at once")
     runs = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:

@@ -15,6 +15,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import measure  # noqa: E402
 import model_params  # noqa: E402
 from spice_run import spiceinit  # noqa: E402
@@ -178,7 +179,7 @@ class Bench:
         (folder / model_params.POINTS).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk, init))
         (folder / "deck.sp").write_text(text)
-        with open(folder / "run.log", "w") as stream:
+        with cores.claim(name), open(folder / "run.log", "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT)
             timer = threading.Timer(minutes * 60, process.kill)

@@ -11,6 +11,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import measure  # noqa: E402
 from spice_run import spiceinit  # noqa: E402
 
@@ -135,8 +136,8 @@ class Setup:
         deck = [f"* {name}", f".include {self.header}", f".include {self.netlist}", f".include {self.kit}",
                 f".include {ROOT / 'circuits' / 'synth.sp'}", options, body, ".end", ""]
         (folder / "deck.sp").write_text("\n".join(deck))
-        started = time.time()
-        with open(folder / "run.log", "w") as stream:
+        with cores.claim(name), open(folder / "run.log", "w") as stream:
+            started = time.time()
             code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         text = (folder / "run.log").read_text(errors="replace")

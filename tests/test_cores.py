@@ -1,0 +1,140 @@
+"""Core tokens shared by the benches"""
+
+import os
+import pathlib
+import sys
+import threading
+import time
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import cores  # noqa: E402
+
+
+def busiest(monkeypatch, tmp_path, size, runs, hold=0.3, priorities=None):
+    """The most runs holding a core at once, and the order in which they started."""
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path / "pool"))
+    monkeypatch.setenv("GLADYN_CORES", str(size))
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0, "order": []}
+
+    def work(index):
+        with cores.claim(f"run{index}", priorities[index] if priorities else 1):
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+                state["order"].append(index)
+            time.sleep(hold)
+            with lock:
+                state["now"] -= 1
+
+    threads = []
+    for index in range(runs):
+        threads.append(threading.Thread(target=work, args=(index,)))
+        threads[-1].start()
+        time.sleep(0.05)
+    for thread in threads:
+        thread.join(30)
+    return state["most"], state["order"]
+
+
+def test_one_core_runs_one_at_a_time_in_order(monkeypatch, tmp_path):
+    print("checking a pool of one core against four runs")
+    most, order = busiest(monkeypatch, tmp_path, 1, 4)
+    assert most == 1
+    assert order == [0, 1, 2, 3]
+
+
+def test_two_cores_run_two_at_once(monkeypatch, tmp_path):
+    print("checking a pool of two cores against four runs")
+    most, order = busiest(monkeypatch, tmp_path, 2, 4)
+    assert most == 2
+    assert sorted(order) == [0, 1, 2, 3]
+
+
+def test_three_cores_against_two_runs_hold_two(monkeypatch, tmp_path):
+    print("checking a pool of three cores against two runs")
+    most, _ = busiest(monkeypatch, tmp_path, 3, 2)
+    assert most == 2
+
+
+def test_no_pool_runs_at_once(monkeypatch):
+    print("checking that no pool set means no limit")
+    monkeypatch.delenv("GLADYN_CORES_DIR", raising=False)
+    started = time.time()
+    with cores.claim("alone"):
+        pass
+    assert time.time() - started < 0.1
+
+
+@pytest.mark.parametrize("size", ["", "0", "two", "-1"])
+def test_garbled_size_fails(monkeypatch, tmp_path, size):
+    print(f"checking that GLADYN_CORES={size!r} fails")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", size)
+    with pytest.raises(cores.CoreError):
+        with cores.claim("bad"):
+            pass
+
+
+def test_ticket_of_an_ended_process_is_dropped(monkeypatch, tmp_path):
+    print("checking that a ticket left by an ended process does not block the queue")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    pid = os.fork()
+    if pid == 0:
+        os._exit(0)
+    os.waitpid(pid, 0)
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    stale = queue / f"0-{0:020d}-{pid}-1"
+    stale.write_text("ended\n")
+    with cores.claim("live"):
+        assert not stale.exists()
+
+
+def test_garbled_ticket_fails(monkeypatch, tmp_path):
+    print("checking that a file in the queue that is no ticket fails")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    (tmp_path / "queue").mkdir()
+    (tmp_path / "queue" / "notes.txt").write_text("x\n")
+    with pytest.raises(cores.CoreError):
+        with cores.claim("live"):
+            pass
+
+
+def test_core_is_given_back_after_an_error(monkeypatch, tmp_path):
+    print("checking that a run that raises gives its core back")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    with pytest.raises(RuntimeError):
+        with cores.claim("failing"):
+            raise RuntimeError("run failed")
+    started = time.time()
+    with cores.claim("next"):
+        pass
+    assert time.time() - started < 1
+
+
+def test_priority_zero_goes_first(monkeypatch, tmp_path):
+    print("checking that a run of priority 0 passes runs of priority 1 in the queue")
+    most, order = busiest(monkeypatch, tmp_path, 1, 4, priorities=[1, 1, 1, 0])
+    assert most == 1
+    assert order == [0, 3, 1, 2]
+
+
+def test_priority_one_in_order_behind_zero(monkeypatch, tmp_path):
+    print("checking the queue with the priorities the other way round")
+    most, order = busiest(monkeypatch, tmp_path, 1, 4, priorities=[0, 1, 0, 0])
+    assert order == [0, 2, 3, 1]
+
+
+def test_unknown_priority_fails(monkeypatch, tmp_path):
+    print("checking that an unknown priority fails")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    with pytest.raises(cores.CoreError):
+        with cores.claim("bad", 2):
+            pass
