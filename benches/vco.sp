@@ -42,7 +42,10 @@ Cw_ibuf ibuf 0 {0.6f*wire}
 Cw_clk_mmd clk_mmd 0 {0.6f*wire}
 Cw_clk_pre clk_pre 0 {0.6f*wire}
 
-.ic v(outp)={vdd} v(outn)={vdd-0.3}
+* Start every cell of the ring from one state of its cycle, so only the last cell switches first. With only
+* the last cell's outputs held, the wider ring's operating point did not solve at ff in bands 2 and 14.
+.ic v(outp)={vdd} v(outn)={vdd-0.3} v(xvco.o1p)={vdd-0.3} v(xvco.o1n)={vdd} v(xvco.o2p)={vdd-0.3} v(xvco.o2n)={vdd}
++ v(xvco.o3p)={vdd-0.3} v(xvco.o3n)={vdd}
 .options method=trap
 .save v(outp) v(outn) v(vdd) i(vdd)
 

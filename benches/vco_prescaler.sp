@@ -43,7 +43,10 @@ Cw_clk_pre clk_pre 0 {0.6f*wire}
 Cw_pre_out pre_out 0 {0.6f*wire}
 
 * rshunt gives the static flip-flops a DC path, without which the operating point fails at ff
-.ic v(outp)={vdd} v(outn)={vdd-0.3}
+* Start every cell of the ring from one state of its cycle, so only the last cell switches first. With only
+* the last cell's outputs held, the wider ring's operating point did not solve at ff in bands 2 and 14.
+.ic v(outp)={vdd} v(outn)={vdd-0.3} v(xvco.o1p)={vdd-0.3} v(xvco.o1n)={vdd} v(xvco.o2p)={vdd-0.3} v(xvco.o2n)={vdd}
++ v(xvco.o3p)={vdd-0.3} v(xvco.o3n)={vdd}
 .options method=trap rshunt=1e9
 .save v(outp) v(outn) v(vdd) i(vdd) v(pre_out) v(clk_pre)
 

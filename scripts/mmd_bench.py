@@ -190,7 +190,9 @@ Cw_outn outn 0 {{1f*wire}}
 Cw_ibuf ibuf 0 {{0.6f*wire}}
 Cclk_load clk 0 {{2f + 0.6f*wire}}
 Cout_load out 0 {{3f + 0.6f*wire}}
-.ic v(outp)={vdd:.3f} v(outn)={vdd - 0.3:.3f}
+* Start every cell of the ring from one state of its cycle, as the vco bench does.
+.ic v(outp)={vdd:.3f} v(outn)={vdd - 0.3:.3f} v(xvco.o1p)={vdd - 0.3:.3f} v(xvco.o1n)={vdd:.3f}
++ v(xvco.o2p)={vdd - 0.3:.3f} v(xvco.o2n)={vdd:.3f} v(xvco.o3p)={vdd - 0.3:.3f} v(xvco.o3n)={vdd:.3f}
 {saved(RING_VECTORS)}
 .control
 tran 1p {stop:.4e} 0 2p
