@@ -107,7 +107,7 @@ Blocks
      - A ratio that arrives after a divider edge can't set the cycle that starts at that edge, because the swallow decision of the third cell is made about 7 clock periods before the cycle ends.
      - The accumulator presents each ratio one cycle ahead (the carry that the next edge will take).
    * - vco
-     - With every ring, DAC, replica and V-to-I device ten times the first cut's, the ring ran 6 to 9 % faster at tt (band 0 at 0.20 V 1.617 GHz, band 31 at 0.45 V 6.681 GHz, `signoff sim` of the vco bench on commit fc5f0e2), because the fixed wire and buffer loads no longer slowed it. Band 0 at ff, 125 C, 0.665 V would then have come near 2.41 GHz.
+     - With every ring, DAC, replica and V-to-I device ten times the first cut's, the ring ran 6 to 9 % faster at tt (band 0 at 0.20 V 1.617 GHz, band 31 at 0.45 V 6.681 GHz, ``signoff sim`` of the vco bench on commit fc5f0e2), because the fixed wire and buffer loads no longer slowed it. Band 0 at ff, 125 C, 0.665 V would then have come near 2.41 GHz.
      - The DAC devices are 9.25 times the first cut's against the cells' ten. At tt band 0 then starts at 1.515 GHz and band 31 ends at 6.369 GHz (commit 0cafd34), and at ff, 125 C, 0.665 V band 0 starts at 2.237 GHz.
    * - vco deck
      - With the wider ring the deck's operating point failed at ff, in band 2 at 0.20 V and then in band 14 at 0.45 V, after gmin and source stepping ("Transient op failed" at iref). Only the last cell's outputs were held by .ic, so the other cells' gains fought the held state. A .nodeset on iref solved band 2 but not band 14, and a 1 Gohm shunt on every node solved band 14 but moved it 1.6 %.
