@@ -20,6 +20,7 @@ module gladyn_ctrl (
   output logic [4:0] band,
   output logic       preset,
   output logic [1:0] preset_sel,
+  output logic       fast,
   output wire        locked,
   output wire  [3:0] trim
 );
@@ -64,6 +65,8 @@ module gladyn_ctrl (
   wire         adapt;
   wire         monitor_enable;
   wire         sequence_preset;
+  wire         sequence_fast;
+  wire         lock_timeout;
 
   wire  [12:0] target;
   wire  [4:0]  search_band;
@@ -154,6 +157,7 @@ module gladyn_ctrl (
     .search_fail   (search_fail),
     .cal_fail      (cal_fail),
     .monitor_fail  (monitor_fail),
+    .lock_timeout  (lock_timeout),
     .state         (state),
     .monitor_count (monitor_count),
     .monitor_fld   (monitor_fld),
@@ -179,6 +183,7 @@ module gladyn_ctrl (
     .count_high     (count_high),
     .reach_valid    (reach_valid),
     .search_done    (search_done),
+    .search_fail    (search_fail),
     .locked         (locked),
     .monitor_fail   (monitor_fail_event),
     .state          (state),
@@ -187,7 +192,9 @@ module gladyn_ctrl (
     .closed         (closed),
     .adapt          (adapt),
     .monitor_enable (monitor_enable),
-    .preset         (sequence_preset)
+    .preset         (sequence_preset),
+    .fast           (sequence_fast),
+    .lock_timeout   (lock_timeout)
   );
 
   band_search band_search (
@@ -330,10 +337,12 @@ module gladyn_ctrl (
       band       <= 5'd16;
       preset     <= 1'b1;
       preset_sel <= 2'b01;
+      fast       <= 1'b0;
     end else begin
       band       <= band_next;
       preset     <= sequence_preset;
       preset_sel <= search_busy ? search_preset_sel : 2'b01;
+      fast       <= sequence_fast;
     end
 
 endmodule

@@ -43,6 +43,7 @@ module regs #(
   input  wire         search_fail,
   input  wire         cal_fail,
   input  wire         monitor_fail,
+  input  wire         lock_timeout,
   input  wire  [2:0]  state,
   input  wire  [12:0] monitor_count,
   input  wire  [10:0] monitor_fld,
@@ -74,7 +75,8 @@ module regs #(
     32'h4333_2222    // bands 7 to 0
   };
 
-  localparam logic [15:0] BIAS_WAIT_RESET = 16'd8192;
+  // The bias wait covers the ring's bias filter relaxing after its bypass opens, about 58 us at ss
+  localparam logic [15:0] BIAS_WAIT_RESET = 16'd24576;
   localparam logic [6:0]  FLD_HOLD_RESET  = 7'd34;
   localparam logic [4:0]  BAND_RESET      = 5'd16;
 
@@ -176,7 +178,7 @@ module regs #(
       BAND_COUNT_LOW:  rdata = {3'd0, count_low};
       BAND_COUNT_HIGH: rdata = {3'd0, count_high};
       DTC_GAIN:        rdata = gain;
-      STATUS:          rdata = {8'd0, state, monitor_fail, cal_fail, search_fail, loss_of_lock, locked};
+      STATUS:          rdata = {7'd0, lock_timeout, state, monitor_fail, cal_fail, search_fail, loss_of_lock, locked};
       MONITOR_COUNT:   rdata = {3'd0, monitor_count};
       MONITOR_FLD:     rdata = {5'd0, monitor_fld};
       BIAS_WAIT:       rdata = bias_wait;

@@ -2,8 +2,11 @@
 `timescale 1ps/1ps
 
 module sequencer #(
-  parameter int LMS_CYCLES     = 4096,
-  parameter int ACQUIRE_CYCLES = 1024
+  parameter int LMS_CYCLES       = 4096,
+  parameter int ACQUIRE_CYCLES   = 1024,
+  parameter int FAST_CYCLES      = 1024,
+  parameter int LOCK_WAIT_CYCLES = 4096,
+  parameter int RETRY_LIMIT      = 3
 ) (
   input  wire         clk_ref,
   input  wire         rst_n,
@@ -20,6 +23,7 @@ module sequencer #(
   input  wire  [12:0] count_high,
   input  wire         reach_valid,
   input  wire         search_done,
+  input  wire         search_fail,
   input  wire         locked,
   input  wire         monitor_fail,
   output logic [2:0]  state,
@@ -28,7 +32,9 @@ module sequencer #(
   output logic        closed,
   output logic        adapt,
   output logic        monitor_enable,
-  output logic        preset
+  output logic        preset,
+  output logic        fast,
+  output logic        lock_timeout
 );
 
   localparam logic [2:0] RESET  = 3'd0;
@@ -38,20 +44,28 @@ module sequencer #(
   localparam logic [2:0] LMS    = 3'd4;
   localparam logic [2:0] LOCKED = 3'd5;
 
-  logic [15:0] timer;
-  logic        searching_allowed;
-  logic        out_of_reach;
-  logic        calibrate;
+  localparam int RETRY_BITS = $clog2(RETRY_LIMIT + 1);
+
+  logic [15:0]           timer;
+  logic [RETRY_BITS-1:0] retries;
+  logic                  searching_allowed;
+  logic                  out_of_reach;
+  logic                  calibrate;
+  logic                  lock_overdue;
 
   assign searching_allowed = !force_band && !preset_mode;
   assign out_of_reach      = reach_valid && (target < count_low || target > count_high);
   assign calibrate         = lms_en && fractional && !preset_mode;
+  assign lock_overdue      = state == CLOSED && !locked && searching_allowed && !search_fail &&
+                             timer >= 16'(LOCK_WAIT_CYCLES - 1);
 
   // Step through the states
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state        <= RESET;
       timer        <= '0;
+      retries      <= '0;
+      lock_timeout <= 1'b0;
       search_start <= 1'b0;
       gain_load    <= 1'b0;
     end else begin
@@ -60,12 +74,17 @@ module sequencer #(
       if (timer != '1)
         timer <= timer + 1'b1;
       if (!enable) begin
-        state <= RESET;
+        state        <= RESET;
+        lock_timeout <= 1'b0;
       end else if (start) begin
-        state     <= BIAS;
-        timer     <= '0;
-        gain_load <= 1'b1;
+        state        <= BIAS;
+        timer        <= '0;
+        retries      <= '0;
+        lock_timeout <= 1'b0;
+        gain_load    <= 1'b1;
       end else begin
+        if (channel_write)
+          retries <= '0;
         case (state)
           BIAS:
             if (timer >= bias_wait) begin
@@ -92,16 +111,32 @@ module sequencer #(
                                       (state == LOCKED && monitor_fail))) begin
               state        <= SEARCH;
               search_start <= 1'b1;
+              retries      <= '0;
+              lock_timeout <= 1'b0;
             end else if (state == CLOSED) begin
               if (locked) begin
-                state <= calibrate ? LMS : LOCKED;
-                timer <= '0;
+                state        <= calibrate ? LMS : LOCKED;
+                timer        <= '0;
+                lock_timeout <= 1'b0;
+                if (!calibrate)
+                  retries <= '0;
+              end else if (lock_overdue && !lock_timeout) begin
+                // Search again when the loop stays unlocked, because the ring may have moved since the
+                // search counted it. The tries are bounded, so a DTC too short still walks G to its rail.
+                if (retries != RETRY_BITS'(RETRY_LIMIT)) begin
+                  state        <= SEARCH;
+                  search_start <= 1'b1;
+                  retries      <= retries + 1'b1;
+                end else begin
+                  lock_timeout <= 1'b1;
+                end
               end
             end else if (!locked) begin
               state <= CLOSED;
               timer <= '0;
             end else if (state == LMS && (!calibrate || timer == 16'(LMS_CYCLES - 1))) begin
-              state <= LOCKED;
+              state   <= LOCKED;
+              retries <= '0;
             end
 
           default:
@@ -119,5 +154,7 @@ module sequencer #(
                                         (state == CLOSED && timer >= 16'(ACQUIRE_CYCLES)));
   assign monitor_enable = state == LOCKED;
   assign preset         = !closed;
+  // Bypass the ring's bias filter over the first part of the bias wait
+  assign fast           = state == BIAS && timer < 16'(FAST_CYCLES);
 
 endmodule

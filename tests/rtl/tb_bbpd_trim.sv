@@ -34,6 +34,7 @@ module tb_bbpd_trim;
   wire  [4:0]  band;
   wire         preset;
   wire  [1:0]  preset_sel;
+  wire         fast;
   wire         locked;
   wire  [3:0]  top_trim;
 
@@ -68,6 +69,7 @@ module tb_bbpd_trim;
     .band       (band),
     .preset     (preset),
     .preset_sel (preset_sel),
+    .fast       (fast),
     .locked     (locked),
     .trim       (top_trim)
   );

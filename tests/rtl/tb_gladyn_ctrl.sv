@@ -31,6 +31,7 @@ module tb_gladyn_ctrl;
   wire  [4:0]  band;
   wire         preset;
   wire  [1:0]  preset_sel;
+  wire         fast;
   wire         locked;
   wire  [3:0]  trim;
 
@@ -38,12 +39,17 @@ module tb_gladyn_ctrl;
   real  ratio = 19.2;
   real  ring_error = 0.0;
   real  presc_half_period = 833.0;
+  real  ring_shift = 0.0;
+  int   acquire_cycles = 40;
   int   acquiring = 0;
   logic was_preset = 1'b1;
   logic in_lock = 1'b0;
   logic div_stopped = 1'b0;
   logic fld_forced = 1'b0;
   int   wide_cycles = 0;
+  int   fast_cycles = 0;
+  int   searches = 0;
+  logic [2:0] last_state = 3'd0;
 
   int failures = 0;
 
@@ -66,6 +72,7 @@ module tb_gladyn_ctrl;
     .band       (band),
     .preset     (preset),
     .preset_sel (preset_sel),
+    .fast       (fast),
     .locked     (locked),
     .trim       (trim)
   );
@@ -78,13 +85,14 @@ module tb_gladyn_ctrl;
   end
 
   // Ring frequency of a band at a control voltage given as the preset level
+  // ring_shift moves every band, as the ring's bias does while it relaxes after the bypass.
   function automatic real ring_frequency(input int code, input logic [1:0] level);
     real centre;
     centre = 1.596e9 + code * 143.0e6 + code * code * 0.3e6;
     case (level)
-      2'b00:   return centre - 114.0e6;
-      2'b01:   return centre;
-      default: return centre + 114.0e6;
+      2'b00:   return (centre - 114.0e6) * (1.0 + ring_shift);
+      2'b01:   return centre * (1.0 + ring_shift);
+      default: return (centre + 114.0e6) * (1.0 + ring_shift);
     endcase
   endfunction
 
@@ -102,7 +110,7 @@ module tb_gladyn_ctrl;
       in_lock = 1'b0;
     end else begin
       if (was_preset)
-        acquiring = 40;
+        acquiring = acquire_cycles;
       low = ring_frequency(band, 2'b00);
       high = ring_frequency(band, 2'b10);
       frequency = ratio * F_REF;
@@ -131,9 +139,15 @@ module tb_gladyn_ctrl;
     join_none
   end
 
-  always @(negedge clk_ref)
+  always @(negedge clk_ref) begin
     if (wide === 1'b1)
       wide_cycles++;
+    if (fast === 1'b1)
+      fast_cycles++;
+    if (dut.state === SEARCH && last_state !== SEARCH)
+      searches++;
+    last_state = dut.state;
+  end
 
   task automatic fail(input string what);
     $display("FAIL %s at %0t ps", what, $realtime);
@@ -212,6 +226,13 @@ module tb_gladyn_ctrl;
     int          expected_band;
     int          errors_before;
     int          locked_band;
+    int          first_band;
+    int          searches_before;
+    int          fast_before;
+    int          fast_first;
+    int          fast_last;
+    logic [15:0] gain_closed;
+    logic [15:0] gain_searched;
     longint      expected_gain;
 
     $display("tb_gladyn_ctrl: starting");
@@ -229,12 +250,37 @@ module tb_gladyn_ctrl;
     if (failures == errors_before)
       $display("PASS idle after reset with the preset at 0.325 V and band 16");
 
-    // Start: bias wait, band search, loop closed, LMS, locked
+    // Start with the reset bias wait: the filter bypass for its first 1,024 cycles
     errors_before = failures;
-    write_register(8'h0a, 16'd300);
+    read_register(8'h0a, data);
+    if (data !== 16'd24576)
+      fail($sformatf("BIAS_WAIT %0d after reset, expected 24576", data));
     write_register(8'h00, 16'h220f);
     wait_state(BIAS, 3, cycles);
-    hold_state(BIAS, 290, "bias wait");
+    fast_before = fast_cycles;
+    fast_first = -1;
+    fast_last = -1;
+    cycles = 0;
+    while (state() === BIAS && cycles < 30000) begin
+      if (fast === 1'b1) begin
+        if (fast_first < 0)
+          fast_first = cycles;
+        fast_last = cycles;
+      end
+      @(negedge clk_ref);
+      cycles++;
+    end
+    if (cycles != 24577)
+      fail($sformatf("bias wait of %0d cycles, expected 24577", cycles));
+    if (fast_cycles - fast_before != 1024 || fast_last - fast_first != 1023 || fast_first > 1)
+      fail($sformatf("fast high in %0d cycles, from cycle %0d to %0d of the bias wait, expected 1024 from its start",
+                     fast_cycles - fast_before, fast_first, fast_last));
+    if (failures == errors_before)
+      $display("PASS BIAS_WAIT 24576 after reset, fast high for the first 1024 of its 24577 cycles");
+
+    // Then band search, loop closed, LMS, locked
+    errors_before = failures;
+    fast_before = fast_cycles;
     wait_state(SEARCH, 20, cycles);
     if (preset !== 1'b1)
       fail("preset off during the search");
@@ -257,6 +303,8 @@ module tb_gladyn_ctrl;
     if (wide_cycles == 0)
       fail("wide never rose during the acquisition");
     wait_state(LOCKED, 4200, cycles);
+    if (fast_cycles != fast_before)
+      fail("fast high after the bias wait");
     if (failures == errors_before)
       $display("PASS start, bias wait, search to band %0d, lock, LMS and LOCKED", band);
 
@@ -350,6 +398,116 @@ module tb_gladyn_ctrl;
     wait_state(LOCKED, 7000, cycles);
     if (failures == errors_before)
       $display("PASS a monitor count 1 %% off starts a new search and the loop locks again");
+
+    // Ring fast while the search counts and slower once the loop closes: search again after 4,096 cycles
+    errors_before = failures;
+    write_register(8'h0a, 16'd300);
+    ring_shift = 0.06;
+    fast_before = fast_cycles;
+    write_register(8'h00, 16'h220f);
+    wait_state(SEARCH, 400, cycles);
+    if (fast_cycles - fast_before != 301)
+      fail($sformatf("fast high in %0d cycles of a 301-cycle bias wait", fast_cycles - fast_before));
+    wait_state(CLOSED, 2100, cycles);
+    ring_shift = 0.0;
+    first_band = band;
+    if (first_band == nearest_band(ratio))
+      fail($sformatf("band %0d found with the ring 6 %% fast, the band nearest 3.6 GHz", first_band));
+    searches_before = searches;
+    wait_state(SEARCH, 4200, cycles);
+    if (cycles != 4096)
+      fail($sformatf("new search %0d cycles after the loop closed, expected 4096", cycles));
+    read_register(8'h06, gain_closed);
+    wait_state(CLOSED, 2100, cycles);
+    read_register(8'h06, gain_searched);
+    if (gain_searched !== gain_closed)
+      fail($sformatf("G %0d before the new search and %0d after it", gain_closed, gain_searched));
+    if (band !== 5'(nearest_band(ratio)))
+      fail($sformatf("band %0d after the new search, expected %0d", band, nearest_band(ratio)));
+    wait_state(LMS, 200, cycles);
+    wait_state(LOCKED, 4200, cycles);
+    read_register(8'h07, data);
+    if (data[8] !== 1'b0 || data[2] !== 1'b0)
+      fail($sformatf("STATUS 0x%04h after the new search", data));
+    if (searches - searches_before != 1)
+      fail($sformatf("%0d searches after the first", searches - searches_before));
+    if (failures == errors_before)
+      $display("PASS band %0d found with the ring 6 %% fast, no lock, a new search 4096 cycles later finds band %0d, G %0d kept",
+               first_band, band, gain_searched);
+
+    // Lock late but inside 4,096 cycles: no new search
+    errors_before = failures;
+    acquire_cycles = 3900;
+    write_register(8'h00, 16'h220f);
+    wait_state(SEARCH, 400, cycles);
+    wait_state(CLOSED, 2100, cycles);
+    searches_before = searches;
+    wait_state(LMS, 4096, cycles);
+    if (searches != searches_before)
+      fail("new search although the loop locked inside 4096 cycles");
+    if (failures == errors_before)
+      $display("PASS lock %0d cycles after the loop closed, without a new search", cycles);
+
+    // Lock later than 4,096 cycles each time: three new searches, then lock_timeout with G adapting
+    errors_before = failures;
+    acquire_cycles = 4100;
+    searches_before = searches;
+    write_register(8'h00, 16'h220f);
+    wait_state(SEARCH, 400, cycles);
+    for (int attempt = 0; attempt < 4; attempt++) begin
+      wait_state(CLOSED, 2100, cycles);
+      read_register(8'h07, data);
+      if (data[8] !== 1'b0)
+        fail($sformatf("lock_timeout set at closure %0d", attempt + 1));
+      if (attempt < 3)
+        wait_state(SEARCH, 4200, cycles);
+    end
+    repeat (4100) @(negedge clk_ref);
+    read_register(8'h07, data);
+    if (data[8] !== 1'b1 || state() !== CLOSED)
+      fail($sformatf("STATUS 0x%04h after the fourth closure without lock", data));
+    read_register(8'h06, gain_closed);
+    wait_state(LMS, 200, cycles);
+    read_register(8'h07, data);
+    if (data[8] !== 1'b0)
+      fail("lock_timeout still set in LMS");
+    if (searches - searches_before != 4)
+      fail($sformatf("%0d searches from one start, expected 4", searches - searches_before));
+    if (gain_closed === gain_searched)
+      fail("G did not adapt while the loop stayed closed without lock");
+    acquire_cycles = 40;
+    if (failures == errors_before)
+      $display("PASS lock 4100 cycles after each closure: 4 searches, lock_timeout, then LMS");
+
+    // Lose lock for good: a new search 4,096 cycles after the loop returns to closed
+    errors_before = failures;
+    wait_state(LOCKED, 4200, cycles);
+    fld_forced = 1'b1;
+    wait_state(CLOSED, 20, cycles);
+    wait_state(SEARCH, 4200, cycles);
+    if (cycles != 4096)
+      fail($sformatf("new search %0d cycles after the lock was lost, expected 4096", cycles));
+    fld_forced = 1'b0;
+    wait_state(LOCKED, 7000, cycles);
+    if (failures == errors_before)
+      $display("PASS lock lost for good: a new search 4096 cycles later, and the loop locks again");
+
+    // Target beyond every band: search_fail, no new search
+    errors_before = failures;
+    set_channel(27.0);
+    wait_state(SEARCH, 3, cycles);
+    wait_state(CLOSED, 2100, cycles);
+    searches_before = searches;
+    hold_state(CLOSED, 5000, "target beyond every band");
+    read_register(8'h07, data);
+    if (data[2] !== 1'b1 || data[8] !== 1'b0 || searches != searches_before)
+      fail($sformatf("STATUS 0x%04h and %0d new searches with the target beyond every band", data,
+                     searches - searches_before));
+    set_channel(14.4);
+    wait_state(SEARCH, 3, cycles);
+    wait_state(LOCKED, 7000, cycles);
+    if (failures == errors_before)
+      $display("PASS search_fail at 6.75 GHz keeps the loop closed without a new search");
 
     // Force the neighbour of the band found and skip the search
     errors_before = failures;

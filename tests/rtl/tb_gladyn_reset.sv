@@ -24,6 +24,7 @@ module tb_gladyn_reset;
   wire  [4:0]  band;
   wire         preset;
   wire  [1:0]  preset_sel;
+  wire         fast;
   wire         locked;
   wire  [3:0]  trim;
 
@@ -48,6 +49,7 @@ module tb_gladyn_reset;
     .band       (band),
     .preset     (preset),
     .preset_sel (preset_sel),
+    .fast       (fast),
     .locked     (locked),
     .trim       (trim)
   );
@@ -108,10 +110,13 @@ module tb_gladyn_reset;
     check_output("band", 32'(band), 5);
     check_output("preset", 32'(preset), 1);
     check_output("preset_sel", 32'(preset_sel), 2);
+    check_output("fast", 32'(fast), 1);
     check_output("locked", 32'(locked), 1);
     check_output("trim", 32'(trim), 4);
     if (trim !== 4'd4)
       $display("FAIL trim is %b after reset, expected 0100", trim);
+    if (fast !== 1'b0)
+      $display("FAIL fast is %b after reset, expected 0", fast);
 
     // Read every address
     register_unknowns = 0;

@@ -41,6 +41,7 @@ module tb_regs;
   logic        search_fail = 1'b0;
   logic        cal_fail = 1'b0;
   logic        monitor_fail = 1'b0;
+  logic        lock_timeout = 1'b0;
   logic [2:0]  state = 3'd5;
   logic [12:0] monitor_count = 13'd2458;
   logic [10:0] monitor_fld = 11'd1024;
@@ -87,6 +88,7 @@ module tb_regs;
     .search_fail   (search_fail),
     .cal_fail      (cal_fail),
     .monitor_fail  (monitor_fail),
+    .lock_timeout  (lock_timeout),
     .state         (state),
     .monitor_count (monitor_count),
     .monitor_fld   (monitor_fld),
@@ -159,7 +161,7 @@ module tb_regs;
     check_register(8'h07, 16'h00a0);
     check_register(8'h08, 16'd2458);
     check_register(8'h09, 16'd1024);
-    check_register(8'h0a, 16'd8192);
+    check_register(8'h0a, 16'd24576);
     check_register(8'h10, 16'h2222);
     check_register(8'h11, 16'h4333);
     check_register(8'h12, 16'h5544);
@@ -180,7 +182,7 @@ module tb_regs;
     expect_value("n_int", {11'd0, n_int}, 16'd19);
     expect_value("fraction", fraction, 16'd13107);
     expect_value("gain_preset", gain_preset, 16'd19232);
-    expect_value("bias_wait", bias_wait, 16'd8192);
+    expect_value("bias_wait", bias_wait, 16'd24576);
     if (failures == errors_before)
       $display("PASS reset values");
 
@@ -285,6 +287,9 @@ module tb_regs;
     check_register(8'h07, 16'h009f);
     write_register(8'h07, 16'h0002);
     check_register(8'h07, 16'h009d);
+    lock_timeout = 1'b1;
+    check_register(8'h07, 16'h019d);
+    lock_timeout = 1'b0;
     if (failures == errors_before)
       $display("PASS STATUS fields, sticky loss of lock cleared by writing 1");
 
