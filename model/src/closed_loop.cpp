@@ -233,8 +233,11 @@ double channel_grid(const Params& params) {
   return params.f_ref / static_cast<double>(kFrequencyWindow);
 }
 
+// Start with the ring's bias settled, so the figures taken in lock see no relaxation after the bypass opens
 void start_locked(LoopSession& session, const StartSettings& settings, long settle) {
-  session.start(settings);
+  StartSettings settled = settings;
+  settled.bias_lag = false;
+  session.start(settled);
   if (!session.run_until_state(state::kLocked, kLockTimeoutCycles))
     throw std::runtime_error("no LOCKED state within " + std::to_string(kLockTimeoutCycles) + " cycles at " +
                              settings.channel.name(session.params().f_ref) + ", state " +

@@ -25,6 +25,7 @@ struct LogicOutputs {
   int band = 0;
   bool preset = false;
   int preset_sel = 0;
+  bool fast = false;
   bool locked = false;
   int trim = 0;
   std::uint16_t reg_rdata = 0;

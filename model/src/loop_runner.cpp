@@ -41,7 +41,7 @@ void LoopRunner::run_until(double stop) {
 
     // Find the next ring edge before the next timed event
     auto [target, edge] = next_ring_target();
-    double dt = ring_.time_to_advance(present, outputs_.band, target - ring_phase_, limit - now_);
+    double dt = ring_.time_to_advance(present, outputs_.band, now_, target - ring_phase_, limit - now_);
     if (dt <= limit - now_) {
       filter_ = present.at(dt);
       now_ += dt;
@@ -94,6 +94,14 @@ void LoopRunner::set_reference_offset(double offset, long from_edge) {
   offset_from_edge_ = from_edge;
 }
 
+void LoopRunner::follow_bias(bool on) {
+  ring_.bias().follow(on);
+}
+
+void LoopRunner::limit_ring_to_table(bool on) {
+  ring_.limit_to_table(on);
+}
+
 void LoopRunner::hold_filter(std::optional<double> level) {
   hold_level_ = level;
   if (level)
@@ -106,7 +114,7 @@ void LoopRunner::hold_filter(std::optional<double> level) {
 void LoopRunner::place_divider_edge(double time) {
   clear_detectors();
   FilterSegment present = segment();
-  double advance = ring_.phase_advance(present, outputs_.band, time - params_.divider_delay_s - now_);
+  double advance = ring_.phase_advance(present, outputs_.band, now_, time - params_.divider_delay_s - now_);
   if (!(advance > 0.0))
     throw std::logic_error("divider edge must lie after the present time and the divider delay");
   divider_target_ = ring_phase_ + advance;
@@ -161,7 +169,7 @@ FilterSegment LoopRunner::segment() const {
 void LoopRunner::advance(const FilterSegment& present, double dt) {
   if (dt <= 0.0)
     return;
-  ring_phase_ += ring_.phase_advance(present, outputs_.band, dt);
+  ring_phase_ += ring_.phase_advance(present, outputs_.band, now_, dt);
   filter_ = present.at(dt);
   now_ += dt;
 }
@@ -244,6 +252,7 @@ void LoopRunner::handle(const Event& event) {
 
 void LoopRunner::evaluate() {
   outputs_ = logic_.eval(inputs_);
+  ring_.bias().set_fast(outputs_.fast, now_);
 }
 
 CycleRecord& LoopRunner::record(long edge) {

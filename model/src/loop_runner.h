@@ -41,6 +41,8 @@ public:
   int read_register(int address);
   void set_reset(bool asserted);
   void set_reference_offset(double offset, long from_edge);
+  void follow_bias(bool on);
+  void limit_ring_to_table(bool on);
   void hold_filter(std::optional<double> level);
   void place_divider_edge(double time);
   void clear_detectors();

@@ -55,6 +55,8 @@ LoopSession::LoopSession(const Params& params)
 void LoopSession::start(const StartSettings& settings) {
   using namespace registers;
   settings_ = settings;
+  runner_.follow_bias(settings.bias_lag);
+  runner_.limit_ring_to_table(settings.ring_within_table);
   runner_.set_reset(true);
   runner_.run_cycles(kResetCycles);
   runner_.set_reset(false);
@@ -74,6 +76,8 @@ void LoopSession::start(const StartSettings& settings) {
     long scaled = std::lround(read(kDtcGain) * reset_ratio / settings.channel.ratio());
     runner_.write_register(kDtcGain, static_cast<int>(std::min(scaled, 0xFFFFL)));
   }
+  if (settings.bias_wait)
+    runner_.write_register(kBiasWait, *settings.bias_wait);
   runner_.write_register(kChannelInt, settings.channel.n_int);
   runner_.write_register(kChannelFrac, settings.channel.fraction);
   int control = read(kCtrl);

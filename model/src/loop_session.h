@@ -30,6 +30,7 @@ constexpr int kSearchFail = 1 << 2;
 constexpr int kCalFail = 1 << 3;
 constexpr int kMonitorFail = 1 << 4;
 constexpr int kStateShift = 5;
+constexpr int kLockTimeout = 1 << 8;
 }  // namespace status
 
 struct Channel {
@@ -50,10 +51,13 @@ struct StartSettings {
   bool band_search = true;
   int band = 16;
   std::optional<int> gain;
+  std::optional<int> bias_wait;
   bool scale_gain = true;
   bool dapd = true;
   bool lms = true;
   bool trim = true;
+  bool bias_lag = true;
+  bool ring_within_table = false;
 };
 
 struct CycleStatus {

@@ -135,6 +135,7 @@ private:
         {"filter", &Reader::filter},
         {"band", &Reader::band},
         {"tail_pole_hz", [](Reader& r, const Line& l) { r.params_.tail_pole_hz = non_negative(l); }},
+        {"bias_relax", &Reader::bias_relax},
         {"pump", &Reader::pump},
         {"pump_fixed_c", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.pump_fixed_c = l.number_at(0); }},
         {"dtc", &Reader::dtc},
@@ -191,6 +192,18 @@ private:
     if (!params_.bands[b].empty())
       line.fail("band " + std::to_string(b) + " given twice");
     params_.bands[b] = band_table(line);
+  }
+
+  // The ring must keep running at the offset, so the share lies above -1
+  void bias_relax(const Line& line) {
+    line.expect_fields(2);
+    double share = line.number_at(0);
+    double tau = line.number_at(1);
+    if (!(share > -1.0))
+      line.fail("share must lie above -1");
+    if (!(tau > 0.0))
+      line.fail("time constant must be positive");
+    params_.bias_relax = {share, tau};
   }
 
   void pump(const Line& line) {

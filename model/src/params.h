@@ -39,6 +39,12 @@ struct NoiseParams {
   bool present() const { return band >= 0; }
 };
 
+// Ring frequency's offset when the bias filter's bypass opens, and its decay after
+struct BiasRelax {
+  double share = 0.0;
+  double tau_s = 0.0;
+};
+
 struct Params {
   std::string corner;
   std::string source;
@@ -52,6 +58,7 @@ struct Params {
 
   std::array<LinearTable, kBands> bands;
   double tail_pole_hz = 0.0;
+  BiasRelax bias_relax;
   std::array<PumpCurrents, kPumpCodes> pump;
   double pump_fixed_c = 0.0;
   LinearTable dtc;

@@ -48,6 +48,7 @@ LogicOutputs VerilatedControl::eval(const LogicInputs& inputs) {
   outputs.band = top_->band;
   outputs.preset = top_->preset;
   outputs.preset_sel = top_->preset_sel;
+  outputs.fast = top_->fast;
   outputs.locked = top_->locked;
   outputs.trim = top_->trim;
   outputs.reg_rdata = top_->reg_rdata;

@@ -92,6 +92,44 @@ double exact_ratio_volts(const Params& params) {
   return params.bands[21].inverse(19.0 * params.f_ref);
 }
 
+std::string synthetic_text() {
+  std::ifstream file(cases_dir() + "/model_synthetic.params");
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// The synthetic file with every line of a key dropped, or one line replaced
+std::string edited(const std::string& drop, const std::string& old_line = "", const std::string& new_line = "") {
+  std::istringstream stream(synthetic_text());
+  std::ostringstream out;
+  for (std::string line; std::getline(stream, line);) {
+    if (!drop.empty() && line.rfind(drop + " ", 0) == 0)
+      continue;
+    out << (!old_line.empty() && line == old_line ? new_line : line) << "\n";
+  }
+  return out.str();
+}
+
+void expect_text_refused(const std::string& text, const std::string& what) {
+  try {
+    parse_params(text, "edited");
+    check(false, what + " was accepted");
+  } catch (const ParamsError& error) {
+    check(true, what + " refused: " + error.what());
+  }
+}
+
+void expect_text_error(const std::string& text, const std::string& needle, const std::string& what) {
+  try {
+    parse_params(text, "edited");
+    check(false, what + " was accepted");
+  } catch (const ParamsError& error) {
+    std::string message = error.what();
+    check(message.find(needle) != std::string::npos, what + " refused: " + message);
+  }
+}
+
 void expect_params_error(const std::string& file, const std::string& needle) {
   try {
     read_params(cases_dir() + "/" + file);
@@ -117,6 +155,20 @@ void test_params_good() {
   check_near(params.pump[9].wide_dn, 180e-6, 1e-12, "wide down current at code 9");
   check_near(params.bbpd_threshold_s[1], -2.4e-12, 0.0, "bbpd threshold after late");
   check_near(params.preset_level(3), 0.45, 0.0, "preset level for 11");
+  check_near(params.bias_relax.share, 0.05, 0.0, "bias relaxation share");
+  check_near(params.bias_relax.tau_s, 40e-6, 0.0, "bias relaxation time constant");
+}
+
+void test_params_bias_relax() {
+  expect_text_error(edited("bias_relax"), "missing key bias_relax", "a file without bias_relax");
+  expect_text_error(edited("", "bias_relax 0.05 40e-6", "bias_relax 0.05 4e-5x"), "'4e-5x' is not a number", "a garbled time constant");
+  expect_text_error(edited("", "bias_relax 0.05 40e-6", "bias_relax 0.05"), "expected 2 fields", "bias_relax with one field");
+  expect_text_error(edited("", "bias_relax 0.05 40e-6", "bias_relax 0.05 40e-6 1"), "expected 2 fields", "bias_relax with three fields");
+  expect_text_error(edited("", "bias_relax 0.05 40e-6", "bias_relax -1 40e-6"), "share must lie above -1", "a share of -1");
+  expect_text_error(edited("", "bias_relax 0.05 40e-6", "bias_relax 0.05 0"), "time constant must be positive", "a zero time constant");
+  expect_text_error(synthetic_text() + "bias_relax 0.05 40e-6\n", "given twice", "bias_relax given twice");
+  Params negative = parse_params(edited("", "bias_relax 0.05 40e-6", "bias_relax -0.02 1e-6"), "edited");
+  check_near(negative.bias_relax.share, -0.02, 0.0, "a ring slow at the bypass's opening is read");
 }
 
 void test_params_bad() {
@@ -233,6 +285,69 @@ void test_ring_constant_vctrl() {
   check_near(logic.prescaler_edges[5] - logic.prescaler_edges[4], 4 / f, 1e-16, "prescaler toggles every 4 cycles");
   check_near(rises[0], 10 / f + params.divider_delay_s, 1e-16, "first edge after 10 cycles and the divider delay");
   check_near(runner.records()[4].mean_frequency, f, 10.0, "mean frequency of reference cycle 4");
+}
+
+// Ring cycles with fast high, then after it falls, against the closed form
+void test_bias_lag() {
+  Params params = synthetic();
+  params.bias_relax = {0.05, 50e-9};
+  double f = params.band_frequency(21, 0.325);
+  double share = params.bias_relax.share;
+  double tau = params.bias_relax.tau_s;
+
+  StubLogic logic = stub_at(21, 9);
+  logic.fixed.fast = true;
+  LoopRunner runner(params, logic, {0.325, 0.325, 0.325});
+  runner.hold_filter(0.325);
+  runner.follow_bias(true);
+  double opened = 20e-9;
+  runner.run_until(opened);
+  check_near(runner.ring_phase(), f * (1 + share) * opened, 1e-6, "cycles in 20 ns with fast high, 5 % fast");
+
+  // Open the bypass
+  logic.fixed.fast = false;
+  runner.read_register(0);
+  double start = runner.ring_phase();
+  double dt = 100e-9;
+  runner.run_until(opened + dt);
+  double expected = f * (dt + share * tau * -std::expm1(-dt / tau));
+  check_near(runner.ring_phase() - start, expected, 1e-6, "cycles in 100 ns after fast falls, relaxing over 50 ns");
+  double from = 84e-9 - opened;
+  double mean = f * (1 + share * tau / 4e-9 * (std::exp(-from / tau) - std::exp(-(from + 4e-9) / tau)));
+  check_near(runner.records()[20].mean_frequency, mean, f * 1e-9, "mean frequency of reference cycle 20, 64 ns after fast falls");
+
+  // A second bypass sets the offset again
+  logic.fixed.fast = true;
+  runner.read_register(0);
+  start = runner.ring_phase();
+  runner.run_until(opened + dt + 10e-9);
+  check_near(runner.ring_phase() - start, f * (1 + share) * 10e-9, 1e-6, "cycles in 10 ns of a second bypass");
+
+  // Without the lag the table's frequency holds whatever fast does
+  StubLogic plain = stub_at(21, 9);
+  plain.fixed.fast = true;
+  LoopRunner settled(params, plain, {0.325, 0.325, 0.325});
+  settled.hold_filter(0.325);
+  settled.run_until(opened);
+  plain.fixed.fast = false;
+  settled.read_register(0);
+  settled.run_until(opened + dt);
+  check_near(settled.ring_phase(), f * (opened + dt), 1e-6, "cycles in 120 ns with the lag off");
+}
+
+// The table's end holds the ring when its reach is limited
+void test_table_reach() {
+  Params params = synthetic();
+  for (bool limited : {false, true}) {
+    StubLogic logic = stub_at(21, 9);
+    LoopRunner runner(params, logic, {0.6, 0.6, 0.6});
+    runner.hold_filter(0.6);
+    runner.limit_ring_to_table(limited);
+    runner.run_until(40e-9);
+    double f = params.band_frequency(21, limited ? 0.5 : 0.6);
+    check_near(runner.ring_phase(), f * 40e-9, 1e-6,
+               std::string("cycles in 40 ns at 0.6 V, ") + (limited ? "held at 0.5 V" : "extrapolated"));
+  }
 }
 
 void test_divider_modulus_ahead() {
@@ -595,34 +710,6 @@ void test_largest_pick() {
 
 // Noise and jitter
 
-std::string synthetic_text() {
-  std::ifstream file(cases_dir() + "/model_synthetic.params");
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
-
-// The synthetic file with every line of a key dropped, or one line replaced
-std::string edited(const std::string& drop, const std::string& old_line = "", const std::string& new_line = "") {
-  std::istringstream stream(synthetic_text());
-  std::ostringstream out;
-  for (std::string line; std::getline(stream, line);) {
-    if (!drop.empty() && line.rfind(drop + " ", 0) == 0)
-      continue;
-    out << (!old_line.empty() && line == old_line ? new_line : line) << "\n";
-  }
-  return out.str();
-}
-
-void expect_text_refused(const std::string& text, const std::string& what) {
-  try {
-    parse_params(text, "edited");
-    check(false, what + " was accepted");
-  } catch (const ParamsError& error) {
-    check(true, what + " refused: " + error.what());
-  }
-}
-
 // A loop whose gain is set by the pump current alone, tail pole and shunt capacitor removed
 Params jitter_params(double pump) {
   Params params = synthetic();
@@ -761,9 +848,12 @@ int main() {
   const std::vector<std::pair<const char*, void (*)()>> tests = {
       {"params_good", test_params_good},
       {"params_bad", test_params_bad},
+      {"params_bias_relax", test_params_bias_relax},
       {"filter_constant_current", test_filter_constant_current},
       {"tail_pole", test_tail_pole},
       {"ring_constant_vctrl", test_ring_constant_vctrl},
+      {"bias_lag", test_bias_lag},
+      {"table_reach", test_table_reach},
       {"divider_modulus_ahead", test_divider_modulus_ahead},
       {"pfd_charge", test_pfd_charge},
       {"wide_mode", test_wide_mode},
