@@ -28,6 +28,9 @@ constexpr long kRailTimeoutCycles = 120000;
 constexpr long kSearchStartCycles = 4;
 constexpr double kDtcShortShare = 0.95;
 constexpr double kReachMargin = 1.01;
+constexpr int kShortBiasWait = 1100;
+constexpr double kMovedShare = 0.045;
+constexpr double kRelaxSpans = 5.0;
 
 struct Outcome {
   std::vector<std::string> misses;
@@ -74,6 +77,12 @@ double landing_error(LoopSession& session, const Channel& channel, long cycles) 
   long first = session.edge() - cycles - 1;
   return largest_window_error(session.frequencies(first, cycles), kFrequencyWindow,
                               channel.hertz(session.params().f_ref));
+}
+
+// Whether a band's counts at the search's outer levels, with the ring settled, hold the target
+bool band_reaches(const Params& params, int band, int target) {
+  return prescaler_count(params, band, params.preset_level(0)) <= target &&
+         target <= prescaler_count(params, band, params.preset_level(2));
 }
 
 // Hop and time the settling, with no judgement
@@ -209,6 +218,67 @@ Outcome short_dtc(const Params& params, bool preset_near_rail) {
                format(" after %.0f cycles", static_cast<double>(cycles)));
   bool locked = any_cycle(session, 0, [](const CycleStatus& c) { return c.status & status::kLocked; });
   outcome.note(std::string("locked ") + (locked ? "rose" : "never rose"));
+  return outcome;
+}
+
+// Cold start with BIAS_WAIT cut short, so the search counts the ring while its bias still relaxes
+// The ring's reach is held at its table, the window that the search counts, because the model
+// otherwise extrapolates the table and the loop holds lock far outside the window.
+Outcome ring_moved(const Params& base) {
+  Outcome outcome;
+  Params params = base;
+  params.bias_relax.share = std::max(base.bias_relax.share, kMovedShare);
+  LoopSession session(params);
+  StartSettings settings;
+  settings.channel = channel_at(19.2 * params.f_ref, params.f_ref);
+  settings.bias_wait = kShortBiasWait;
+  settings.ring_within_table = true;
+  session.start(settings);
+  int target = target_count(settings.channel);
+
+  // Take the band of the first search
+  bool searched = session.run_until_state(state::kSearch, kSearchTimeoutCycles) &&
+                  session.run_until_state(state::kClosed, kSearchTimeoutCycles);
+  outcome.expect(searched, "first search ended");
+  int first = session.found_band();
+  outcome.expect(!band_reaches(params, first, target), "first band out of reach once the ring has settled");
+
+  // Run until the ring has settled, then judge
+  long cycles = static_cast<long>(std::ceil(kRelaxSpans * params.bias_relax.tau_s * params.f_ref));
+  std::size_t from = session.log().size();
+  session.run(cycles);
+  int searches = 1;
+  long last_lock = -1;
+  for (std::size_t k = std::max<std::size_t>(from, 1); k < session.log().size(); ++k) {
+    int now = state_of(session.log()[k]);
+    int before = state_of(session.log()[k - 1]);
+    searches += now == state::kSearch && before != state::kSearch ? 1 : 0;
+    if (now == state::kLocked && before != state::kLocked)
+      last_lock = static_cast<long>(k - from);
+  }
+  int status_word = session.status();
+  int found = session.found_band();
+  outcome.expect(session.sequencer_state() == state::kLocked, "LOCKED at the end");
+  outcome.expect(band_reaches(params, found, target), "band in use reaches the target");
+  outcome.expect(searches >= 2, "a new band search followed");
+  outcome.expect(!(status_word & status::kCalFail), "cal_fail low");
+  outcome.expect(!(status_word & status::kSearchFail), "search_fail low");
+  outcome.expect(!(status_word & status::kLockTimeout), "lock_timeout low");
+  double error = landing_error(session, settings.channel, kLandCycles);
+  outcome.expect(error <= kFrequencyTolerance, "frequency within 100 kHz");
+
+  outcome.note(format("ring %.1f %% fast as the bypass opens, relaxing over %.1f us", 100.0 * params.bias_relax.share,
+                      params.bias_relax.tau_s * 1e6));
+  outcome.note(format("BIAS_WAIT %.0f, target %.0f, band %.0f first", kShortBiasWait, target, first) +
+               format(" (settled reach %.0f to %.0f counts)", prescaler_count(params, first, params.preset_level(0)),
+                      prescaler_count(params, first, params.preset_level(2))));
+  outcome.note(format("%.0f searches, band %.0f in use", searches, found) +
+               format(" (settled reach %.0f to %.0f counts)", prescaler_count(params, found, params.preset_level(0)),
+                      prescaler_count(params, found, params.preset_level(2))));
+  outcome.note(format("last LOCKED entry %.1f us after the first search", last_lock * params.t_ref() * 1e6) +
+               format(", state %.0f, G %.0f", session.sequencer_state(), session.gain()) +
+               format(", vctrl %.3f V", session.runner().filter_state().v_control));
+  outcome.note(format("largest 20-cycle frequency error over the last %.0f cycles %.1f kHz", kLandCycles, error / 1e3));
   return outcome;
 }
 
@@ -350,6 +420,10 @@ int run_logic_bench(const Params& params) {
       {"cold_start_2g4", "cold start at N 9.6", [&] { return cold_start(params, 9.6); }},
       {"cold_start_3g6", "cold start at N 14.4", [&] { return cold_start(params, 14.4); }},
       {"cold_start_4g8", "cold start at N 19.2", [&] { return cold_start(params, 19.2); }},
+      {"ring_moved_search",
+       "cold start at N 19.2 with BIAS_WAIT 1,100 and the ring's reach held at its table, the ring relaxing after "
+       "the search",
+       [&] { return ring_moved(params); }},
       {"search_unreachable", "search_fail for channels beyond every band's reach", [&] { return unreachable_search(params); }},
       {"dtc_short", "cal_fail with a DTC shorter than one VCO period, G preset from reset",
        [&] { return short_dtc(params, false); }},
