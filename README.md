@@ -131,7 +131,7 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 
 Three failures were mended and their crossings run again: the dtc bench's operating point at ff with passives 1.2 (a 1 Gohm shunt on every node), the mmd bench at ss and -40 C (its band-0 ring run was sized for 1.4 GHz, and band 0 runs at 1.0 GHz there), and the mmd bench at ff, 125 C, 0.665 V, whose high-end run ended between a divider edge and the next clock edge, so the count refused the run (the last divider edge is now left out when no clock edge follows it).
 
-The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reaches 99 % of its current 25.1 us after power-up at ss and -40 C, inside the 32.8 us of BIAS_WAIT.
+The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reached 99 % of its current 25.1 us after power-up at ss and -40 C with the earlier 2.5 pF filter. The 40 pF filter charges through its bypass while fast is high and then relaxes with R C, which the bias wait of 98.3 us covers (R6-15).
 
 ## Tools
 
@@ -231,7 +231,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 |---|---|
 | gladyn_ctrl | Top, with the ports below |
 | regs | Register block behind an 8-bit address and 16-bit data port |
-| sequencer | Reset, bias wait, band search, loop closed, LMS and locked. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
+| sequencer | Reset, bias wait (fast high for its first 1,024 cycles), band search, loop closed, LMS and locked. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. So does a loop that has stayed closed for 4,096 cycles without lock, unless the band is forced or search_fail is set, because the ring may have moved since the search counted it. Such a search keeps G. At most three of them follow each other without LOCKED (the count restarts with a start, a CHANNEL write, a monitor's search and LOCKED). After the third the sequencer stays in loop closed and sets lock_timeout. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
 | band_search | Five-step binary search at 0.325 V, 256 reference cycles a count, keeps the band nearest the target, then counts it at 0.20 and 0.45 V and sets search_fail when the target lies outside |
 | accumulator | First-order, 16-bit fraction, modulus presented one divider cycle ahead |
 | dtc_code | code = min(1023, floor((1 - r) G)), loaded on the falling reference edge |
@@ -255,6 +255,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | ip | out | 4 | pump code, IP_TABLE of the band in use |
 | band | out | 5 | ring tail DAC |
 | preset, preset_sel | out | 1, 2 | filter preset and its level (00: 0.20 V, 01: 0.325 V, 1x: 0.45 V) |
+| fast | out | 1 | bypass of the ring's bias filter, high for the first 1,024 cycles (4.1 us) of the bias wait |
 | locked | out | 1 | lock indication |
 | trim | out | 4 | bang-bang flop's threshold trim |
 
@@ -266,9 +267,9 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x03 | BAND | [4:0] forced band (16); read [12:8] found band |
 | 0x04, 0x05 | BAND_COUNT_LOW, BAND_COUNT_HIGH | counts of the found band over 256 cycles at 0.20 and 0.45 V |
 | 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232); read G in use |
-| 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state |
+| 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state, [8] lock_timeout (no lock after the last search allowed, cleared by a start, a search or lock) |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
-| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (8192, 32.8 us, against 22.6 us for the ring's bias at ss) |
+| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us), covering the ring's bias filter as it relaxes after its bypass opens, with R C of about 58 us at ss |
 | 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
@@ -366,7 +367,7 @@ The loop bench runs the model through its settling run's 100 ps step. It measure
 
 The figures are those of the CI run of commit 64e9edb (limit 20 % for the agreement). At tt and ss the flop read late in every one of the last 20 cycles at its reset trim code, because the loop's lock point lies 3 to 10 ps after its threshold, and untrimmed that left the model's G 6.2 % low with a residual of 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code, since they are shorter than one trim window.
 
-The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its ten cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 64e9edb every case passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0). The model's cases take about 10 s of CPU.
+The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its eleven cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
 
 `make model-hold-sweep RUN=build/signoff/gladyn` reruns the model through each loop bench's settling step at several values of FLD_HOLD and judges each as the settling run is judged, outside CI.
 

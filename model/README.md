@@ -43,7 +43,7 @@ Every command exits non-zero on any error, and a figure that cannot be computed 
 
 ## Closed-loop figures
 
-The closed-loop figures of `rows` run the Verilated logic around the loop. Every run starts from a reset, writes CHANNEL and a G preset and starts the sequence. The G preset is the reset value of DTC_GAIN scaled by the reset channel's N over the new N, because a start loads the preset without the rescale that a channel write applies. A frequency is judged as the mean over a sliding window of 20 reference cycles, and a lock time ends with the first window after which every window of the record stays within 100 kHz of the channel.
+The closed-loop figures of `rows` run the Verilated logic around the loop. Every run starts from a reset, writes CHANNEL and a G preset and starts the sequence, with the ring's bias taken as settled (no `bias_relax` lag). The G preset is the reset value of DTC_GAIN scaled by the reset channel's N over the new N, because a start loads the preset without the rescale that a channel write applies. A frequency is judged as the mean over a sliding window of 20 reference cycles, and a lock time ends with the first window after which every window of the record stays within 100 kHz of the channel.
 
 | Figure | Run | Reported |
 |---|---|---|
@@ -77,8 +77,9 @@ Each source is integrated from 10 kHz to 100 MHz and printed as `jitter_ring_ps`
 
 | Case | Run | Pass |
 |---|---|---|
-| `cold_start_2g4`, `cold_start_3g6`, `cold_start_4g8` | Cold start with band search at N = 9.6, 14.4 and 19.2 | search_fail and cal_fail low, the found band's count at 0.325 V within one count of the band nearest the target, locked and the LMS state seen, G moved from its preset, every 20-cycle mean frequency over the last 1,000 cycles within 100 kHz |
-| `search_unreachable` | Band search for 1 % above band 31 at 0.45 V, and 1 % below band 0 at 0.20 V when that needs N of 8 or more | search_fail raised for each channel run |
+| `cold_start_2g4`, `cold_start_3g6`, `cold_start_4g8` | Cold start with band search at N = 9.6, 14.4 and 19.2, the reset BIAS_WAIT and the ring's bias lag | search_fail and cal_fail low, the found band's count at 0.325 V within one count of the band nearest the target, locked and the LMS state seen, G moved from its preset, every 20-cycle mean frequency over the last 1,000 cycles within 100 kHz |
+| `ring_moved_search` | Cold start at N = 19.2 with BIAS_WAIT written to 1,100 cycles, so the search counts the ring just after fast falls, a share of at least 0.045 and the ring held at its table's ends. The case runs five time constants of the lag after the first search | The first band's counts at the 0.20 and 0.45 V presets, with the ring settled, miss the target. At the end the sequencer is in LOCKED after two or more searches in a band whose settled counts hold the target, with cal_fail, search_fail and lock_timeout low and the frequency within 100 kHz |
+| `search_unreachable` | Cold start with a band search for 1 % above band 31 at 0.45 V, and 1 % below band 0 at 0.20 V when that needs N of 8 or more | search_fail raised for each channel run |
 | `dtc_short` | DTC table scaled to 95 % of one VCO period at N = 19.2, G preset from reset | cal_fail raised within 120,000 cycles |
 | `dtc_short_preset_high` | The same DTC with G preset 5 % under the rail | cal_fail raised within 120,000 cycles |
 | `hop_no_false_loss` | Cold start at 3.6 GHz, then a 100 MHz hop towards the found band's centre, which must lie inside the band's counted reach | Sticky loss_of_lock 0, no SEARCH state, band unchanged, locked at the end, the frequency settled |
@@ -99,6 +100,7 @@ One item a line in SI units, with `#` starting a comment. Every key is required 
 | `filter` | R_Z, C_L, C_F, R_WIDE |
 | `band` | band number, then V:F pairs with V ascending (32 lines; a file for `step` may hold only its band, and `rows` needs all 32) |
 | `tail_pole_hz` | the single pole from vctrl to the tail current with the transfer's phase lag at 10 MHz, 0 for none |
+| `bias_relax` | the ring frequency's offset from its settled value as the bias filter's bypass opens, as a share (positive when the ring runs fast and then falls, above -1), and the time constant of its decay (s) |
 | `pump` | code, narrow up, narrow down, wide up, wide down (16 lines) |
 | `pump_fixed_c` | charge left on vctrl at each PFD reset (C) |
 | `dtc` | code and delay from the reference input, two or more lines |
@@ -114,9 +116,11 @@ One item a line in SI units, with `#` starting a comment. Every key is required 
 | `noise_cp` | frequency and the pump's output noise current with up and down on (Hz, A^2/Hz) |
 | `noise_dtc` | frequency and the delay noise of the DTC's output edge (Hz, s^2/Hz) |
 
-The noise items are optional but come all together, and `rows` fails without them. Every PSD is one-sided and positive, with frequencies ascending. The band and DTC tables are interpolated linearly and extended with their end slopes. The noise tables are interpolated the same way in log frequency and log PSD. `tests/cases/model_synthetic.params` is a synthetic set for the tests.
+The noise items are optional but come all together, and `rows` fails without them. Every PSD is one-sided and positive, with frequencies ascending. The band and DTC tables are interpolated linearly and extended with their end slopes. The noise tables are interpolated the same way in log frequency and log PSD. `tests/cases/model_synthetic.params` is a synthetic set for the tests. `tests/cases/model_tt.params` holds `bias_relax 0.045 5.0e-05` set by hand until the model bench measures it.
 
 ## Loop rules
+
+In a cold start the ring's frequency is the band table's times (1 + SHARE) while the logic's fast output is high, and times (1 + SHARE exp(-(t - t_fall) / TAU_S)) after it falls at t_fall, from `bias_relax SHARE TAU_S`. Before the first start the factor is 1. The runs of `rows`, the logic bench's cases that start in lock and `step` take the bias as settled. A case can also hold the ring's frequency at its table's ends, so that no band reaches beyond the window that the band search counts. Without that hold the model extrapolates the table, and a loop can hold lock far outside the window.
 
 The DTC delays each reference edge by the delay of the code held since the previous falling reference edge. The divider counts p ring cycles after each of its edges, p being the logic's output at that edge, and its output follows by the divider delay and stays high for half the count. The prescaler output toggles every four ring cycles. The bang-bang flop's threshold moves by one trim step for each code that the logic's trim output lies above the code at which its thresholds were measured.
 
