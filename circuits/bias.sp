@@ -40,10 +40,12 @@ Nunit_d2 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d3 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d4 ud ud vss vss nmos_lvt l=40n nfin=4
 * Filter the ring's mirror gate by its noise, not its corner: the resistor's share of the jitter goes as
-* 1/(C sqrt(R)), and 40 pF on 1 Mohm keeps it near 1 ps at ff. The corner then lies near 4 kHz, so the
-* bypass gate below shorts the resistor while fast is high and the filter charges in well under 1 us.
+* 1/(C sqrt(R)), and 56 pF on 1 Mohm keeps C sqrt(R / 1 Mohm) at 40 pF with ff's passives, which holds
+* that share near 1 ps there (40 pF gave 0.75 ps at tt and about 1.4 ps at ff). The corner then lies near
+* 3 kHz, so the bypass gate below shorts the resistor while fast is high and the filter charges in well
+* under 1 us.
 Rvco_filt ud ivco {1meg*rscale}
-Cvco_filt ivco vss {40p*cscale}
+Cvco_filt ivco vss {56p*cscale}
 
 * filter bypass while fast is high
 Nfast_p fastb fast vdd vdd pmos_lvt l=20n nfin=2
