@@ -40,8 +40,8 @@ Nunit_d2 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d3 ud ud vss vss nmos_lvt l=40n nfin=4
 Nunit_d4 ud ud vss vss nmos_lvt l=40n nfin=4
 * Filter the ring's mirror gate by its noise, not its corner: the resistor's share of the jitter goes as
-* 1/(C sqrt(R)), and 56 pF on 1 Mohm keeps C sqrt(R / 1 Mohm) at 40 pF with ff's passives, which holds
-* that share near 1 ps there (40 pF gave 0.75 ps at tt and about 1.4 ps at ff). The corner then lies near
+* 1/(C sqrt(R)), and 56 pF on 1 Mohm keeps C sqrt(R / 1 Mohm) at 40 pF with ff's passives, where tt's
+* 40 pF gave the mirror gate's part 0.75 ps. The corner then lies near
 * 3 kHz, so the bypass gate below shorts the resistor while fast is high and the filter charges in well
 * under 1 us.
 Rvco_filt ud ivco {1meg*rscale}
