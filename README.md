@@ -78,16 +78,16 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 Note that `signoff sim` refuses `--at cscale` for the dtc, cp and cml2cmos benches, because their decks do not name cscale although their cells do. At the passive crossings those decks therefore run through `scripts/spice_run.py` with the same header, followed by the bench's post script where it has one, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged by the default list. Add `mmd` to `CROSSING_BENCHES` to run them. The mmd bench was also run alone at each crossing (`make crossing-run/mmd/CROSSING CROSSING_BENCHES=mmd`), and its rows appear in the table below.
 
-These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` run in parts (schematic, `build/crossings/summary.md` names each run's commit). The buffer, the vco deck's shunt, the dtc bench and the divider bench changed while the crossings ran, so each run that a change touched was made again on a later commit: the vco bench on commits 2b60ac5 (ff, 125 C and ss with passives 0.8, no shunt), 055703b (ss, -40 C and ff with passives 1.2, a 1 Gohm shunt on every node) and 29c3f28 (ss, -40 C, the 1 Tohm shunt kept), the dtc bench on 34341ca and be96829, the cml2cmos bench on acdbe99, the detectors bench on acdbe99, and the mmd bench on f66e37d, b9ca03a and 5c2365b. The cp bench and the decks ran on commits 0a3b3dd to 5e3ae55, whose pump, bias block, filter and prescaler are those of today. CPU is each run's user and system time on a machine loaded by other runs.
+These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` run in parts (schematic, `build/crossings/summary.md` names each run's commit). The buffer, the vco deck's shunt, the dtc bench and the divider bench changed while the crossings ran, so each run that a change touched was made again on a later commit: the vco bench with the widened ring by `make vco-crossings CROSSING_JOBS=1` on commits bbda1bc (ss, -40 C) and ea5e019 (the other three), the dtc bench on 34341ca and be96829, the cml2cmos bench on acdbe99, the detectors bench on acdbe99, and the mmd bench on f66e37d, b9ca03a and 5c2365b. The cp bench and the decks ran on commits 0a3b3dd to 5e3ae55, whose pump, bias block, filter and prescaler are those of today. CPU is each run's user and system time on a machine loaded by other runs.
 
 | Bench | Figure | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|---|
-| vco | Band 0 at 0.20 V (GHz) | 0.998 | 2.208 | 2.094 | 1.105 | at most 2.4 |
-| vco | Band 31 at 0.45 V (GHz) | 5.222 | 6.594 | 6.564 | 5.670 | at least 4.8 |
-| vco | Least band overlap | 0.461 | 0.446 | 0.457 | 0.400 | at least 0.25 |
-| vco | Kvco (GHz/V) | 0.72 to 0.93 | 0.91 to 0.94 | 0.94 to 0.97 | 0.78 to 0.93 | |
+| vco | Band 0 at 0.20 V (GHz) | 1.037 | 2.232 | 2.126 | 1.140 | at most 2.4 |
+| vco | Band 31 at 0.45 V (GHz) | 5.363 | 6.626 | 6.616 | 5.805 | at least 4.8 |
+| vco | Least band overlap | 0.468 | 0.447 | 0.468 | 0.403 | at least 0.25 |
+| vco | Kvco (GHz/V) | 0.71 to 0.97 | 0.92 to 0.95 | 0.93 to 0.98 | 0.78 to 0.94 | |
 | vco | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | 0 |
-| vco | CPU (core-s), verdict | 287, met with a 1 Gohm shunt; failed with the 1 Tohm shunt kept | 278, met | 277, met | 289, met | |
+| vco | CPU (core-s), verdict | 308, met | 284, met | 294, met | 319, met | |
 | dtc | Range (ps) | 798.7 | 828.4 | 1046.9 | 570.2 | at least 417 |
 | dtc | Gain code share at 2.4 / 4.8 GHz | 0.521 / 0.261 | 0.502 / 0.251 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 |
 | dtc | Extra / missing edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -121,15 +121,14 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 | prescaler | Count errors at 1.3, 4.8, 7.04 and 9.7 GHz | 0 | 0 | 0 | 0 | |
 | prescaler | CPU (core-s), verdict | 120, ran | 119, ran | 116, ran | 126, ran | |
 
-"ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Four cases fall short, and each is listed in `signoff/pending` and in doc/failures.rst:
+"ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Three cases fall short, and each is listed in `signoff/pending` and in doc/failures.rst:
 
-- The vco deck's operating point fails at ss and -40 C with the 5 ns buffer coupling: at band 13 without a shunt, and at band 27 with the 1 Tohm shunt that the deck keeps. A 1 Gohm shunt solved every band there (the figures in the table), but it moved the ring about 1 % and stopped two of the model bench's table runs at ff, so it was not kept.
 
 - cp at ff, 125 C, 0.665 V misses cp_charge_step. The wide mode's net charge of a locked cycle at vctrl 0.45 V is 0.273 fC, against 0.165 fC at ss and -40 C, while the pump's static up/down mismatch there is 0.48 % (benches/cp.sp through `scripts/spice_run.py` at the crossing, commit 5e3ae55). At the low supply the wide up sources most likely work at the edge of saturation, so the charge comes from the switching transient at their drain (up_wide).
 - cml2cmos at ss with passives 0.8 misses cml2cmos_inner_swing. Its output reaches both rails, but the first inverter swings from 0.068 to 0.586 V, short of 10 % of each rail at 0.665 V.
 - The mmd bench at ff with passives 1.2 counts the low end without error, but its high-end divider run (5.789 GHz) stops with "timestep too small" (at 3.19 ns on commit b9ca03a, at 56.75 ns with the earlier buffer).
 
-Three failures were mended and their crossings run again: the dtc bench's operating point at ff with passives 1.2 (a 1 Gohm shunt on every node), the mmd bench at ss and -40 C (its band-0 ring run was sized for 1.4 GHz, and band 0 runs at 1.0 GHz there), and the mmd bench at ff, 125 C, 0.665 V, whose high-end run ended between a divider edge and the next clock edge, so the count refused the run (the last divider edge is now left out when no clock edge follows it).
+The vco deck's operating point at ss and -40 C, which failed with the first ring and the 5 ns buffer coupling, solves with the widened ring at every band with no shunt, and every vco row is met at all four crossings. The bias filter rose from 40 to 56 pF after these runs, which the vco deck does not see, because its runs start from an operating point and ivco is static. Three more failures were mended and their crossings run again: the dtc bench's operating point at ff with passives 1.2 (a 1 Gohm shunt on every node), the mmd bench at ss and -40 C (its band-0 ring run was sized for 1.4 GHz, and band 0 runs at 1.0 GHz there), and the mmd bench at ff, 125 C, 0.665 V, whose high-end run ended between a divider edge and the next clock edge, so the count refused the run (the last divider edge is now left out when no clock edge follows it).
 
 The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reached 99 % of its current 25.1 us after power-up at ss and -40 C with the earlier 2.5 pF filter. The 40 pF filter charges through its bypass while fast is high and then relaxes with R C, which the bias wait of 98.3 us covers (R6-15).
 
