@@ -306,7 +306,7 @@ Crossings
      - Fixed: a last divider edge with no clock edge after it is left out, with a test. The crossing then counted every ratio without error at both ends (commit 5c2365b).
    * - vco
      - At ss and -40 C with the 5 ns buffer coupling the vco deck's operating point of band 13 at 0.20 V failed ("Transient op failed, timestep too small" at iref) after gmin stepping, while bands 0 to 12 solved.
-     - Not fixed. A 1 Gohm shunt on every node of the deck solved every band there (commit 055703b), but it moved the ring about 1 % and stopped two of the model bench's table runs at ff with timestep too small in the CI run of commit 5c2365b. The deck keeps a 1 Tohm shunt, with which band 13 solves and band 27 at 0.45 V fails there (commit 29c3f28).
+     - Fixed by the widened ring: its deck solves every band there with no shunt, and every vco row is met (``make vco-crossings CROSSING_JOBS=1`` on commit bbda1bc, band 0 at 0.20 V 1.037 GHz, band 31 at 0.45 V 5.363 GHz, overlap 0.468). A 1 Gohm shunt on every node had solved the first ring there (commit 055703b) but moved it about 1 % and stopped two of the model bench's table runs at ff, so it was not kept.
    * - cml2cmos
      - At ss with passives 0.8 the buffer's first inverter swings from 0.068 to 0.586 V at 0.95 and 2.4 GHz, short of 10 % of each rail at 0.665 V, while its output reaches both rails. At ss alone its high level clears the threshold by 23 mV.
      - Not fixed yet. The first inverter needs more drive or a trip point nearer mid-rail, checked again at the vco, mmd and loop benches.
