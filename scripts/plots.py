@@ -117,7 +117,7 @@ def plot_lock(run, output, vdd, label):
     axes[2].set_xlabel("reference cycle", fontsize=8)
     for axis in axes:
         axis.tick_params(labelsize=7)
-    figure.suptitle(f"Settling run at tt, 100 ps reference step "
+    figure.suptitle(f"Settling run at tt, 100 ps reference step\n"
                     f"(schematic front end, behavioural ring and divider, {label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
