@@ -46,11 +46,12 @@ DTC_NOISE_STOP = 1e12         # the tap's own bandwidth lies far above the refer
 DTC_OTHER_STAGES = 5          # input stage, selector, fine stage and output, counted as taps
 AC_PROBE = 1e9
 NOISE_MINUTES = 20
+SPOT_HZ = 100e3
 
-KEYS = ("noise_band", "noise_vctrl", "isf_rms", "isf_mean", "noise_ring", "noise_bias", "noise_filter",
-        "noise_cp", "noise_dtc")
-TABLES = {"noise_ring": "Hz^2/Hz", "noise_bias": "Hz^2/Hz", "noise_filter": "V^2/Hz", "noise_cp": "A^2/Hz",
-          "noise_dtc": "s^2/Hz"}
+KEYS = ("noise_band", "noise_vctrl", "isf_rms", "isf_mean", "noise_ring", "noise_bias_ivco", "noise_bias_vt",
+        "noise_filter", "noise_cp", "noise_dtc")
+TABLES = {"noise_ring": "Hz^2/Hz", "noise_bias_ivco": "Hz^2/Hz", "noise_bias_vt": "Hz^2/Hz", "noise_filter": "V^2/Hz",
+          "noise_cp": "A^2/Hz", "noise_dtc": "s^2/Hz"}
 
 
 class NoiseError(Exception):
@@ -502,13 +503,15 @@ def run_bias(setup, band, vctrl):
 
 
 def bias_frequency_noise(ivco, vt, gain_ivco, kvco, vt_gain):
-    """Frequency noise (Hz^2/Hz) of the mirror gate's and the V-to-I's noise voltages."""
+    """Frequency noise (Hz^2/Hz) of the mirror gate ivco and of the V-to-I's output vt, kept apart by node."""
     (hertz, s_ivco), (hertz_vt, s_vt) = ivco, vt
+    hertz, hertz_vt = np.asarray(hertz, dtype=float), np.asarray(hertz_vt, dtype=float)
     if hertz.shape != hertz_vt.shape or np.any(np.abs(hertz / hertz_vt - 1) > 1e-6):
         raise NoiseError("the bias spectra have different frequencies")
     if not kvco > 0 or not vt_gain > 0 or not math.isfinite(gain_ivco):
         raise NoiseError(f"bias gains: Kvco {kvco:g}, vt over vctrl {vt_gain:g}, ivco {gain_ivco:g}")
-    return hertz, gain_ivco ** 2 * s_ivco + (kvco / vt_gain) ** 2 * s_vt
+    return {"noise_bias_ivco": (hertz, gain_ivco ** 2 * np.asarray(s_ivco, dtype=float)),
+            "noise_bias_vt": (hertz, (kvco / vt_gain) ** 2 * np.asarray(s_vt, dtype=float))}
 
 
 def run_pump(setup, code, vctrl):
@@ -657,7 +660,7 @@ def values(setup, results, dtc):
     kept = hertz <= NOISE_STOP * 1.001
     delay = (hertz[kept], delay[kept])
     found = {"noise_band": band, "noise_vctrl": vctrl, "isf_rms": ring["isf_rms"], "isf_mean": ring["isf_mean"],
-             "noise_ring": ring["ring"], "noise_bias": bias, "noise_filter": results["noise_filter"],
+             "noise_ring": ring["ring"], **bias, "noise_filter": results["noise_filter"],
              "noise_cp": results["noise_cp"], "noise_dtc": delay}
     check(found)
     log(f"noise runs (schematic, band {band} at {vctrl:.4f} V, pump code {code}): ring {ring['frequency'] / 1e9:.4f} "
@@ -665,4 +668,15 @@ def values(setup, results, dtc):
         f"{vt_gain:.3f}; ISF rms {ring['isf_rms']:.4g} rad/C, mean {ring['isf_mean']:.4g} rad/C over "
         f"{len(ring['phases'])} kicks; DTC tap slew {slew / 1e9:.2f} V/ns, load {capacitance * 1e15:.2f} fF, "
         f"{stages} stages")
+    log(f"bias noise at {SPOT_HZ / 1e3:.0f} kHz (schematic, noise_bias run): ivco {spot(ivco) * 1e9:.1f} nV/rtHz, "
+        f"vt {spot(vt) * 1e9:.1f} nV/rtHz")
     return found
+
+
+def spot(spectrum, hertz=None):
+    """The rms density (per root hertz) of a one-sided PSD at one frequency, interpolated in log-log."""
+    hertz = SPOT_HZ if hertz is None else hertz
+    frequency, psd = (np.asarray(column, dtype=float) for column in spectrum)
+    if not frequency[0] <= hertz <= frequency[-1]:
+        raise NoiseError(f"{hertz:g} Hz lies outside the spectrum's {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.sqrt(10 ** np.interp(math.log10(hertz), np.log10(frequency), np.log10(psd))))

@@ -18,7 +18,9 @@ BAND_LINE = re.compile(rf"^band\s+(\d+)\s+vctrl\s+{NUMBER}\s+f_GHz\s+{NUMBER}\s*
 T_REF = 4e-9
 PLOTS = ("tuning", "lock", "phase_noise")
 CURVE_HEADER = "phase noise curve"
-SOURCES = ("ring", "bias", "filter", "cp", "dtc")
+SOURCES = ("ring", "bias_ivco", "bias_vt", "filter", "cp", "dtc")
+LABELS = {"ring": "ring cells", "bias_ivco": "bias, ivco", "bias_vt": "bias, vt", "filter": "loop filter",
+          "cp": "pump", "dtc": "DTC"}
 
 
 def log(message):
@@ -163,7 +165,7 @@ def plot_phase_noise(run, output, label, corner="tt"):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     axis.semilogx(offsets, curves["total"], color="black", linewidth=1.6, label="total")
     for name in SOURCES:
-        axis.semilogx(offsets, curves[name], linewidth=0.9, label=name)
+        axis.semilogx(offsets, curves[name], linewidth=0.9, label=LABELS[name])
     axis.set_xlabel("offset from 4.8 GHz (Hz)", fontsize=8)
     axis.set_ylabel("phase noise (dBc/Hz)", fontsize=8)
     axis.set_ylim(max(-180.0, float(np.min(curves["total"])) - 60.0), float(np.max(curves["total"])) + 10.0)

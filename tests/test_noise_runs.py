@@ -151,22 +151,49 @@ def test_dtc_stages_and_half_period_code():
     assert noise_runs.half_period_code(folded, 200e-12) == 77
 
 
-def test_bias_frequency_noise_known():
+def test_bias_frequency_noise_known_and_kept_by_node():
     hertz = np.array([1e3, 1e9])
     ivco = (hertz, np.array([1e-14, 1e-18]))
     vt = (hertz, np.array([4e-16, 4e-16]))
-    _, noise = noise_runs.bias_frequency_noise(ivco, vt, 80e9, 1e9, 0.125)
-    assert noise == pytest.approx([80e9 ** 2 * 1e-14 + 8e9 ** 2 * 4e-16, 80e9 ** 2 * 1e-18 + 8e9 ** 2 * 4e-16])
+    parts = noise_runs.bias_frequency_noise(ivco, vt, 80e9, 1e9, 0.125)
+    assert sorted(parts) == ["noise_bias_ivco", "noise_bias_vt"]
+    assert parts["noise_bias_ivco"][1] == pytest.approx([80e9 ** 2 * 1e-14, 80e9 ** 2 * 1e-18], rel=1e-9)
+    assert parts["noise_bias_vt"][1] == pytest.approx([8e9 ** 2 * 4e-16, 8e9 ** 2 * 4e-16], rel=1e-9)
+    assert list(parts["noise_bias_vt"][0]) == [1e3, 1e9]
+
+    # each gain moves its own node's part only, by its square
+    faster = noise_runs.bias_frequency_noise(ivco, vt, 160e9, 1e9, 0.125)
+    assert faster["noise_bias_ivco"][1] == pytest.approx(4 * parts["noise_bias_ivco"][1], rel=1e-9)
+    assert faster["noise_bias_vt"][1] == pytest.approx(parts["noise_bias_vt"][1], rel=1e-9)
+    steeper = noise_runs.bias_frequency_noise(ivco, vt, 80e9, 1e9, 0.25)
+    assert steeper["noise_bias_vt"][1] == pytest.approx(parts["noise_bias_vt"][1] / 4, rel=1e-9)
+    assert steeper["noise_bias_ivco"][1] == pytest.approx(parts["noise_bias_ivco"][1], rel=1e-9)
+
+    # the spectra given in the other order land in the other tables
+    swapped = noise_runs.bias_frequency_noise(vt, ivco, 80e9, 1e9, 0.125)
+    assert swapped["noise_bias_ivco"][1] == pytest.approx([80e9 ** 2 * 4e-16] * 2, rel=1e-9)
+
     with pytest.raises(noise_runs.NoiseError):
         noise_runs.bias_frequency_noise(ivco, (hertz * 2, vt[1]), 80e9, 1e9, 0.125)
     with pytest.raises(noise_runs.NoiseError):
         noise_runs.bias_frequency_noise(ivco, vt, 80e9, 1e9, -0.1)
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.bias_frequency_noise(ivco, vt, float("nan"), 1e9, 0.125)
+
+
+def test_spot_density_known():
+    spectrum = (np.array([1e3, 1e4, 1e6]), np.array([4e-14, 1e-14, 1e-16]))
+    assert noise_runs.spot(spectrum, 1e4) == pytest.approx(1e-7)
+    assert noise_runs.spot(spectrum, 1e5) == pytest.approx(math.sqrt(1e-15), rel=1e-9)
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.spot(spectrum, 1e7)
 
 
 def sample_noise():
     hertz = [1e3, 1e6, 1e9]
     return {"noise_band": 20, "noise_vctrl": 0.3315, "isf_rms": 7.8e13, "isf_mean": 2.6e13,
-            "noise_ring": (hertz, [1e6, 4e4, 4e4]), "noise_bias": (hertz, [2e8, 1e3, 1e2]),
+            "noise_ring": (hertz, [1e6, 4e4, 4e4]), "noise_bias_ivco": (hertz, [2e8, 1e3, 1e2]),
+            "noise_bias_vt": (hertz, [5e6, 3e3, 7e2]),
             "noise_filter": (hertz, [1.6e-14, 3e-16, 4e-18]), "noise_cp": (hertz, [2.4e-21, 8e-23, 3e-23]),
             "noise_dtc": (hertz, [2e-32, 1.5e-33, 5e-34])}
 
@@ -179,6 +206,11 @@ def test_parameter_file_round_trip(tmp_path):
     assert back["noise_band"] == 20
     assert back["noise_cp"][1] == pytest.approx([2.4e-21, 8e-23, 3e-23])
     assert back["isf_mean"] == pytest.approx(2.6e13)
+    assert back["noise_bias_ivco"][1] == pytest.approx([2e8, 1e3, 1e2])
+    assert back["noise_bias_vt"][1] == pytest.approx([5e6, 3e3, 7e2])
+    text = path.read_text()
+    assert "noise_bias_ivco 1000 2e+08" in text and "noise_bias_vt 1000 5000000" in text
+    assert "noise_bias " not in text
 
 
 def test_parameter_file_without_noise_still_reads(tmp_path):
@@ -190,7 +222,9 @@ def test_parameter_file_without_noise_still_reads(tmp_path):
                                       ("noise_cp 1000000 8e-23", "noise_cp 1 8e-23"),
                                       ("noise_cp 1000000 8e-23", "noise_cp 1000000 0"),
                                       ("noise_band 20", "noise_band 40"),
-                                      ("isf_rms 7.8e+13", "")])
+                                      ("isf_rms 7.8e+13", ""),
+                                      ("noise_bias_vt 1000000 3000", "noise_bias_vt 1000000 3e3 1"),
+                                      ("noise_bias_ivco 1000 2e+08", "noise_bias 1000 2e+08")])
 def test_parameter_file_garbled_or_missing_noise_fails(tmp_path, old, new):
     values = sample_values()
     values["noise"] = sample_noise()
@@ -202,12 +236,24 @@ def test_parameter_file_garbled_or_missing_noise_fails(tmp_path, old, new):
         params.read_params(path)
 
 
-def test_missing_table_cannot_be_written(tmp_path):
+@pytest.mark.parametrize("key", ["noise_dtc", "noise_bias_ivco", "noise_bias_vt"])
+def test_missing_table_cannot_be_written(tmp_path, key):
     values = sample_values()
     values["noise"] = sample_noise()
-    del values["noise"]["noise_dtc"]
+    del values["noise"][key]
     with pytest.raises(params.ParamsError):
         params.write_params(tmp_path / "model.params", values, "test")
+
+
+@pytest.mark.parametrize("key", ["noise_bias_ivco", "noise_bias_vt"])
+def test_file_without_one_bias_table_fails(tmp_path, key):
+    values = sample_values()
+    values["noise"] = sample_noise()
+    path = written(tmp_path, values)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(key + " ")))
+    with pytest.raises(params.ParamsError):
+        params.read_params(path)
 
 
 def test_spectrum_and_echo_readers(tmp_path):

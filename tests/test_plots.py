@@ -75,10 +75,10 @@ def test_lock_transient_by_cycle(tmp_path):
 
 def curve_log(path, rows=5, extra=""):
     lines = ["jitter_ps = 6.2 (model, tt, estimate)",
-             "phase noise curve (dBc/Hz at 4.8 GHz, estimate): offset total ring bias filter cp dtc"]
+             "phase noise curve (dBc/Hz at 4.8 GHz, estimate): offset total ring bias_ivco bias_vt filter cp dtc"]
     for index in range(rows):
         offset = 1e4 * 10 ** index
-        lines.append(f"pn_curve {offset:g} {-80 - 5 * index} {-85 - 5 * index} -90 -120 -110 -130 (model estimate)")
+        lines.append(f"pn_curve {offset:g} {-80 - 5 * index} {-85 - 5 * index} -90 -96 -120 -110 -130 (model estimate)")
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
@@ -87,16 +87,36 @@ def test_phase_noise_curve_reads_total_and_sources(tmp_path):
     offsets, curves = plots.read_phase_noise(curve_log(tmp_path / "command.log"))
     assert list(offsets) == [1e4, 1e5, 1e6, 1e7, 1e8]
     assert curves["total"][1] == -85 and curves["ring"][4] == -105
-    assert curves["bias"][0] == -90 and curves["dtc"][2] == -130
+    assert curves["bias_ivco"][0] == -90 and curves["bias_vt"][0] == -96
+    assert curves["filter"][3] == -120 and curves["cp"][3] == -110 and curves["dtc"][2] == -130
+    assert "bias" not in curves
+
+
+def test_phase_noise_curve_fails_on_the_single_bias_column(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("phase noise curve (dBc/Hz at 4.8 GHz, estimate): offset total ring bias filter cp dtc\n"
+                    + "".join(f"pn_curve {1e4 * 10 ** index:g} -80 -85 -90 -120 -110 -130 (model estimate)\n"
+                              for index in range(5)))
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(path)
+    swapped = curve_log(tmp_path / "swapped.log")
+    swapped.write_text(swapped.read_text().replace("ring bias_ivco bias_vt", "ring bias_vt bias_ivco"))
+    with pytest.raises(measure.MeasureError):
+        plots.read_phase_noise(swapped)
+
+
+def test_every_source_has_its_own_label():
+    assert sorted(plots.LABELS) == sorted(plots.SOURCES)
+    assert len(set(plots.LABELS.values())) == len(plots.SOURCES)
 
 
 def test_phase_noise_curve_fails_on_garbled_short_or_missing(tmp_path):
     with pytest.raises(measure.MeasureError):
-        plots.read_phase_noise(curve_log(tmp_path / "garbled.log", extra="pn_curve 2e8 -130 x -1 -1 -1 -1 (model estimate)\n"))
+        plots.read_phase_noise(curve_log(tmp_path / "garbled.log", extra="pn_curve 2e8 -130 x -1 -1 -1 -1 -1 (model estimate)\n"))
     with pytest.raises(measure.MeasureError):
         plots.read_phase_noise(curve_log(tmp_path / "short.log", rows=2))
     with pytest.raises(measure.MeasureError):
-        plots.read_phase_noise(curve_log(tmp_path / "descending.log", extra="pn_curve 1e3 -60 -60 -60 -60 -60 -60 (model estimate)\n"))
+        plots.read_phase_noise(curve_log(tmp_path / "descending.log", extra="pn_curve 1e3 -60 -60 -60 -60 -60 -60 -60 (model estimate)\n"))
     path = curve_log(tmp_path / "headless.log")
     path.write_text(path.read_text().replace("phase noise curve", "noise"))
     with pytest.raises(measure.MeasureError):

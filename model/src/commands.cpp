@@ -137,6 +137,10 @@ void print_jitter(const Params& params, const std::array<int, kBands>& ip_codes)
   print_figure(params, {"jitter_ps", result.total_ps, where});
   for (int k = 0; k < kNoiseSources; ++k) {
     NoiseSource source = static_cast<NoiseSource>(k);
+    if (source == NoiseSource::kBiasIvco)
+      print_figure(params, {"jitter_bias_ps", result.bias_ps,
+                            std::string(kEstimate) + ", through the loop's high-pass, jitter_bias_ivco_ps and "
+                                                     "jitter_bias_vt_ps by root sum of squares"});
     std::string transfer = k <= static_cast<int>(NoiseSource::kFilter) ? "the loop's high-pass"
                                                                           : "the loop's low-pass times N";
     print_figure(params, {"jitter_" + source_name(source) + "_ps", result.source_ps[k],

@@ -20,7 +20,8 @@ double table_psd(const LinearTable& table, double hertz) {
 std::string source_name(NoiseSource source) {
   switch (source) {
     case NoiseSource::kRing: return "ring";
-    case NoiseSource::kBias: return "bias";
+    case NoiseSource::kBiasIvco: return "bias_ivco";
+    case NoiseSource::kBiasVt: return "bias_vt";
     case NoiseSource::kFilter: return "filter";
     case NoiseSource::kPump: return "cp";
     case NoiseSource::kDtc: return "dtc";
@@ -72,8 +73,10 @@ double phase_noise(const Params& params, const JitterLoop& loop, NoiseSource sou
     // Frequency noise S_f gives phase noise S_f / f^2
     case NoiseSource::kRing:
       return table_psd(noise.ring, hertz) / (hertz * hertz) * high_pass;
-    case NoiseSource::kBias:
-      return table_psd(noise.bias, hertz) / (hertz * hertz) * high_pass;
+    case NoiseSource::kBiasIvco:
+      return table_psd(noise.bias_ivco, hertz) / (hertz * hertz) * high_pass;
+    case NoiseSource::kBiasVt:
+      return table_psd(noise.bias_vt, hertz) / (hertz * hertz) * high_pass;
     case NoiseSource::kFilter:
       return point.kvco * point.kvco * tail * table_psd(noise.filter, hertz) / (hertz * hertz) * high_pass;
     // Reference-side sources, referred to the PFD and multiplied by N
@@ -152,6 +155,9 @@ JitterResult jitter_estimate(const Params& params, const std::array<int, kBands>
     result.source_ps[k] = source_jitter(params, result.loop, static_cast<NoiseSource>(k)) * 1e12;
     sum += result.source_ps[k] * result.source_ps[k];
   }
+  double ivco_ps = result.source_ps[static_cast<int>(NoiseSource::kBiasIvco)];
+  double vt_ps = result.source_ps[static_cast<int>(NoiseSource::kBiasVt)];
+  result.bias_ps = std::sqrt(ivco_ps * ivco_ps + vt_ps * vt_ps);
   result.residual_ps = residual_ps;
   result.total_ps = std::sqrt(sum);
   return result;

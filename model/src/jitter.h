@@ -13,9 +13,9 @@ constexpr double kJitterLow = 10e3;
 constexpr double kJitterHigh = 100e6;
 constexpr double kJitterOutput = 4.8e9;
 
-// Sources in the order they are printed
-enum class NoiseSource { kRing, kBias, kFilter, kPump, kDtc };
-constexpr int kNoiseSources = 5;
+// Sources in the order they are printed; the bias path is kept apart by node
+enum class NoiseSource { kRing, kBiasIvco, kBiasVt, kFilter, kPump, kDtc };
+constexpr int kNoiseSources = 6;
 
 struct JitterLoop {
   LoopPoint point;
@@ -26,6 +26,7 @@ struct JitterLoop {
 struct JitterResult {
   JitterLoop loop;
   double source_ps[kNoiseSources] = {};
+  double bias_ps = 0.0;
   double residual_ps = 0.0;
   double total_ps = 0.0;
 };

@@ -149,7 +149,8 @@ private:
         {"isf_rms", [](Reader& r, const Line& l) { r.params_.noise.isf_rms = positive(l); }},
         {"isf_mean", [](Reader& r, const Line& l) { l.expect_fields(1); r.params_.noise.isf_mean = l.number_at(0); }},
         {"noise_ring", &Reader::noise_point},
-        {"noise_bias", &Reader::noise_point},
+        {"noise_bias_ivco", &Reader::noise_point},
+        {"noise_bias_vt", &Reader::noise_point},
         {"noise_filter", &Reader::noise_point},
         {"noise_cp", &Reader::noise_point},
         {"noise_dtc", &Reader::noise_point},
@@ -208,8 +209,8 @@ private:
   }
 
   static bool noise_table(const std::string& key) {
-    return key == "noise_ring" || key == "noise_bias" || key == "noise_filter" || key == "noise_cp" ||
-           key == "noise_dtc";
+    return key == "noise_ring" || key == "noise_bias_ivco" || key == "noise_bias_vt" || key == "noise_filter" ||
+           key == "noise_cp" || key == "noise_dtc";
   }
 
   static bool noise_key(const std::string& key) {
@@ -251,14 +252,18 @@ private:
       LinearTable table(logs_x, logs_y);
       if (key == "noise_ring")
         noise.ring = table;
-      else if (key == "noise_bias")
-        noise.bias = table;
+      else if (key == "noise_bias_ivco")
+        noise.bias_ivco = table;
+      else if (key == "noise_bias_vt")
+        noise.bias_vt = table;
       else if (key == "noise_filter")
         noise.filter = table;
       else if (key == "noise_cp")
         noise.pump = table;
-      else
+      else if (key == "noise_dtc")
         noise.dtc = table;
+      else
+        throw std::logic_error("noise table " + key + " has no place");
     }
   }
 

@@ -31,7 +31,8 @@ struct NoiseParams {
   double isf_rms = 0.0;
   double isf_mean = 0.0;
   LinearTable ring;    // ring cells' frequency noise, Hz^2/Hz
-  LinearTable bias;    // bias path's frequency noise, Hz^2/Hz
+  LinearTable bias_ivco;  // bias path's frequency noise from the ring's mirror gate ivco, Hz^2/Hz
+  LinearTable bias_vt;    // bias path's frequency noise from the V-to-I's output vt, Hz^2/Hz
   LinearTable filter;  // loop filter's open-circuit voltage noise at vctrl, V^2/Hz
   LinearTable pump;    // pump's output noise current with up and down on, A^2/Hz
   LinearTable dtc;     // delay noise of the DTC's edge, s^2/Hz

@@ -644,8 +644,8 @@ LinearTable rising(double value) {
 }
 
 void silence(Params& params) {
-  for (LinearTable* table : {&params.noise.ring, &params.noise.bias, &params.noise.filter, &params.noise.pump,
-                             &params.noise.dtc})
+  for (LinearTable* table : {&params.noise.ring, &params.noise.bias_ivco, &params.noise.bias_vt, &params.noise.filter,
+                             &params.noise.pump, &params.noise.dtc})
     *table = flat(1e-60);
 }
 
@@ -655,15 +655,22 @@ void test_noise_params() {
   check_near(std::pow(10.0, params.noise.ring.value(std::log10(1e6))), 100.0, 1e-9, "ring table at 1 MHz");
   check_near(std::pow(10.0, params.noise.ring.value(std::log10(1e4))), 1e4, 1e-6, "ring table log-log between points");
   check_near(std::pow(10.0, params.noise.pump.value(std::log10(1e7))), 1e-23, 1e-32, "pump table");
+  check_near(std::pow(10.0, params.noise.bias_ivco.value(std::log10(1e3))), 1e4, 1e-6, "ivco's bias table");
+  check_near(std::pow(10.0, params.noise.bias_vt.value(std::log10(1e3))), 2.5e3, 1e-6, "vt's bias table");
+  check_near(std::pow(10.0, params.noise.bias_vt.value(std::log10(1e8))), 0.4, 1e-9, "vt's bias table, flat part");
   expect_text_refused(edited("noise_dtc"), "a file without its DTC noise table");
+  expect_text_refused(edited("noise_bias_ivco"), "a file without ivco's bias table");
+  expect_text_refused(edited("noise_bias_vt"), "a file without vt's bias table");
+  expect_text_refused(edited("", "noise_bias_vt 1e3 2.5e3", "noise_bias 1e3 2.5e3"), "the single bias table");
+  expect_text_refused(edited("", "noise_bias_vt 1e6 4e-1", "noise_bias_vt 1e6 4e-1 1"), "a bias line with three fields");
   expect_text_refused(edited("isf_rms"), "a file without isf_rms");
   expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e6 1e-2x"), "a garbled noise value");
   expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e6"), "a noise line with one field");
   expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e2 1e-23"), "noise frequencies that do not ascend");
   expect_text_refused(edited("", "noise_cp 1e6 1e-23", "noise_cp 1e6 0"), "a zero PSD");
   std::string without = edited("noise_band");
-  for (const char* key : {"noise_vctrl", "isf_rms", "isf_mean", "noise_ring", "noise_bias", "noise_filter",
-                          "noise_cp", "noise_dtc"}) {
+  for (const char* key : {"noise_vctrl", "isf_rms", "isf_mean", "noise_ring", "noise_bias_ivco", "noise_bias_vt",
+                          "noise_filter", "noise_cp", "noise_dtc"}) {
     std::istringstream stream(without);
     std::ostringstream out;
     for (std::string line; std::getline(stream, line);)
@@ -717,11 +724,26 @@ void test_jitter_known() {
   JitterResult ring = jitter_estimate(slow, codes, 0.0);
   double ring_ps = std::sqrt(1e-10 * band) / output * 1e12;
   check_near(ring.source_ps[static_cast<int>(NoiseSource::kRing)], ring_ps, 0.01 * ring_ps, "ring noise, open loop");
+  // The bias path's two nodes, unequal so that a factor of 2 or a swap shows
   slow.noise.ring = flat(1e-60);
-  slow.noise.bias = rising(2e-10);
-  double bias_ps = std::sqrt(2e-10 * band) / output * 1e12;
-  check_near(jitter_estimate(slow, codes, 0.0).source_ps[static_cast<int>(NoiseSource::kBias)], bias_ps,
-             0.01 * bias_ps, "bias noise, open loop");
+  slow.noise.bias_ivco = rising(2e-10);
+  slow.noise.bias_vt = rising(8e-10);
+  double ivco_ps = std::sqrt(2e-10 * band) / output * 1e12;
+  double vt_ps = std::sqrt(8e-10 * band) / output * 1e12;
+  double bias_ps = std::sqrt(ivco_ps * ivco_ps + vt_ps * vt_ps);
+  JitterResult bias = jitter_estimate(slow, codes, 0.0);
+  check_near(bias.source_ps[static_cast<int>(NoiseSource::kBiasIvco)], ivco_ps, 0.01 * ivco_ps,
+             "bias noise at ivco, open loop");
+  check_near(bias.source_ps[static_cast<int>(NoiseSource::kBiasVt)], vt_ps, 0.01 * vt_ps, "bias noise at vt, open loop");
+  check_near(bias.bias_ps, bias_ps, 0.01 * bias_ps, "bias path by root sum of squares of its two nodes");
+  check_near(bias.total_ps, bias_ps, 0.01 * bias_ps, "total of the bias path alone");
+  double ivco_pn = phase_noise(slow, bias.loop, NoiseSource::kBiasIvco, 1e6);
+  double vt_pn = phase_noise(slow, bias.loop, NoiseSource::kBiasVt, 1e6);
+  check_near(vt_pn / ivco_pn, 4.0, 0.01, "vt's phase noise four times ivco's at 1 MHz");
+  check_near(phase_noise_total(slow, bias.loop, 1e6), ivco_pn + vt_pn, 1e-3 * (ivco_pn + vt_pn),
+             "both bias nodes in the total phase noise");
+  check(source_name(NoiseSource::kBiasIvco) == "bias_ivco" && source_name(NoiseSource::kBiasVt) == "bias_vt",
+        "bias sources named by their nodes");
 
   // Sources and the residual add by their squares
   slow.noise.ring = rising(1e-10);

@@ -324,13 +324,13 @@ The model bench also runs the noise runs of `scripts/noise_runs.py` at its corne
 | Source | Noise run (schematic) | Transfer in the model |
 |---|---|---|
 | Ring cells | 20 kicks of 0.25 fC into outp in one transient at 200 steps a cycle (the ring with both buffers and their loads), fitted as steps of the crossings for the impulse sensitivity; .noise of the fourth cell and its tail DAC held at eight points of its cycle, weighted by the sensitivity at outp and outn | Frequency noise through the narrow loop's high-pass |
-| Bias path | .noise at the mirror gate ivco and the V-to-I's output vt, turned into frequency noise by df/d(ivco) and df/d(vctrl) from short ring transients and vt over vctrl by .ac | High-pass |
+| Bias path | .noise at the mirror gate ivco and the V-to-I's output vt, turned into frequency noise by df/d(ivco) and df/d(vctrl) from short ring transients and vt over vctrl by .ac, one table for each node | High-pass |
 | Loop filter | .noise of the filter at vctrl in narrow mode | Kvco and the tail pole, high-pass |
 | Pump | .noise of the pump's output current with up and down on, at the band's code | Share of the PFD reset pulse in the reference period, low-pass times N |
 | DTC | A tap's slew in its chain, and its noise current and load at its threshold, for the taps passed at code G/2 and five more stages | Delay noise, low-pass times N |
 | Residual | The model's ring phase at the reference instants after LMS at N = 19.2 | Added by squares |
 
-The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. Figures of `signoff sim signoff/gladyn.toml model --corner C -j 1` on commit a6ea3c2 at tt and ss (model, from schematic noise runs). The ff run on commit a6ea3c2 stopped after its block runs, because the DTC's table at ff does not rise everywhere, and commit 3cb7074 takes G/2 from its first crossing; the ff run on that commit was not finished when this table was written.
+The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. The bias path's two nodes are kept apart in `model.params` (`noise_bias_ivco`, `noise_bias_vt`), and the model prints them as `jitter_bias_ivco_ps` and `jitter_bias_vt_ps`, with `jitter_bias_ps` their root sum of squares. The phase noise plot draws both nodes. Figures of `signoff sim signoff/gladyn.toml model --corner C -j 1` on commit a6ea3c2 at tt and ss (model, from schematic noise runs). The ff run on commit a6ea3c2 stopped after its block runs, because the DTC's table at ff does not rise everywhere, and commit 3cb7074 takes G/2 from its first crossing; the ff run on that commit was not finished when this table was written.
 
 | Figure, 4.8 GHz, 10 kHz to 100 MHz | tt | ss | Limit |
 |---|---|---|---|

@@ -64,12 +64,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Source | Output phase noise (one-sided, rad^2/Hz) |
 |---|---|
-| ring, bias | S_f / f^2 / abs(1 + G)^2 |
+| ring, bias_ivco, bias_vt | S_f / f^2 / abs(1 + G)^2 |
 | filter | Kvco^2 S_v / f^2 times the tail pole's response / abs(1 + G)^2 |
 | cp | S_i (pfd_reset_s f_ref) (2 pi / I_P)^2 N^2 abs(G / (1 + G))^2 |
 | dtc | S_t (2 pi 4.8 GHz)^2 abs(G / (1 + G))^2 |
 
-Each source is integrated from 10 kHz to 100 MHz and printed as `jitter_ring_ps`, `jitter_bias_ps`, `jitter_filter_ps`, `jitter_cp_ps` and `jitter_dtc_ps`. `jitter_residual_ps` is the ring's phase at the reference instants over the same band, from a cold start at N = 19.2 after LMS (8,000 cycles after LOCKED, 4,096 cycles recorded, a straight line removed). `jitter_ps` is the root sum of squares of all six. `pn_100k_dbc`, `pn_1m_dbc` and `pn_10m_dbc` give the total single-sideband phase noise at three offsets, and the `pn_curve` lines give it five points a decade, in total and by source, for `scripts/plots.py`.
+Each source is integrated from 10 kHz to 100 MHz and printed as `jitter_ring_ps`, `jitter_bias_ivco_ps`, `jitter_bias_vt_ps`, `jitter_filter_ps`, `jitter_cp_ps` and `jitter_dtc_ps`. `jitter_bias_ps` is the root sum of squares of the bias path's two nodes. `jitter_residual_ps` is the ring's phase at the reference instants over the same band, from a cold start at N = 19.2 after LMS (8,000 cycles after LOCKED, 4,096 cycles recorded, a straight line removed). `jitter_ps` is the root sum of squares of the six sources and the residual. `pn_100k_dbc`, `pn_1m_dbc` and `pn_10m_dbc` give the total single-sideband phase noise at three offsets, and the `pn_curve` lines give it five points a decade, in total and by source, for `scripts/plots.py`.
 
 ## Logic bench
 
@@ -109,7 +109,8 @@ One item a line in SI units, with `#` starting a comment. Every key is required 
 | `noise_band`, `noise_vctrl` | band and control voltage of the noise runs, where the ring serves 4.8 GHz |
 | `isf_rms`, `isf_mean` | rms and mean of the ring's impulse sensitivity at outp (rad/C) |
 | `noise_ring` | frequency and the ring cells' frequency noise (Hz, Hz^2/Hz), two or more lines |
-| `noise_bias` | frequency and the bias path's frequency noise, from the mirror gate ivco and the V-to-I's vt (Hz, Hz^2/Hz) |
+| `noise_bias_ivco` | frequency and the frequency noise of the ring's mirror gate ivco, df/d(ivco) squared times its noise voltage (Hz, Hz^2/Hz) |
+| `noise_bias_vt` | frequency and the frequency noise of the V-to-I's output vt, (Kvco over dvt/dvctrl) squared times its noise voltage (Hz, Hz^2/Hz) |
 | `noise_filter` | frequency and the loop filter's open-circuit noise voltage at vctrl (Hz, V^2/Hz) |
 | `noise_cp` | frequency and the pump's output noise current with up and down on (Hz, A^2/Hz) |
 | `noise_dtc` | frequency and the delay noise of the DTC's output edge (Hz, s^2/Hz) |
