@@ -349,6 +349,8 @@ The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so t
 | Noise runs (core-seconds) | 78 | 76 | |
 | Model bench, whole (core-seconds) | 1,601 | 1,534 | |
 
+The kit's model cards (`7nm_TT.pm`, `7nm_SS.pm` and `7nm_FF.pm`) set no noise parameter, and their noise sections are empty for every device. Every FinFET's flicker and thermal noise therefore comes from the defaults of the kit's BSIM-CMG 111 model (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EM 4.1e7 V/m, EF 1, TNOIMOD 0), the same for n and p devices at every corner, so the flicker in these figures is not calibrated to a process.
+
 The jitter row is missed at tt and ss (signoff/pending). The bias path leads at tt: the ring's mirror gate ivco carries the thermal noise of the bias block's 1 Mohm filter resistor, about 130 nV/rtHz below its 64 kHz corner, and the ring's frequency moves 87.7 GHz/V with ivco at tt. The noise runs add 76 to 78 core-seconds a corner to the model bench, whose block runs took 1,584 (tt) and 1,514 (ss) core-seconds with two runs at once.
 
 ![Phase noise at 4.8 GHz by source at tt](doc/phase_noise.png)
