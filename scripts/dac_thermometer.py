@@ -91,10 +91,13 @@ def bias(fins, length):
 
 def ring_with_full_replica():
     """The ring with its replica half cell at a cell's size."""
-    text = dac_mismatch.subcircuits((ROOT / "circuits" / "vco.sp").read_text())["vco"]
-    text, count = re.subn(r"^(Nrep_\w+ .*) nfin=48$", r"\1 nfin=192", text, flags=re.MULTILINE)
+    circuits = dac_mismatch.subcircuits((ROOT / "circuits" / "vco.sp").read_text())
+    cell = re.findall(r"^Nin_[pn] .* nfin=(\d+)", circuits["vco_cell"], flags=re.MULTILINE)
+    if len(cell) != 2 or cell[0] != cell[1]:
+        raise SystemExit(f"dac_thermometer: the cell's input pair in circuits/vco.sp has fins {cell}, two equal needed")
+    text, count = re.subn(r"^(Nrep_\w+ .*) nfin=\d+$", rf"\1 nfin={cell[0]}", circuits["vco"], flags=re.MULTILINE)
     if count != 3:
-        raise SystemExit(f"dac_thermometer: found {count} replica devices of 48 fins in circuits/vco.sp, not 3")
+        raise SystemExit(f"dac_thermometer: found {count} replica devices in circuits/vco.sp, not 3")
     return text
 
 

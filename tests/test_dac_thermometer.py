@@ -40,8 +40,11 @@ def test_a_split_dac_has_four_devices_a_unit():
 
 def test_the_full_replica_ring_has_cell_sized_replica_devices():
     ring = thermometer.ring_with_full_replica()
-    assert len(re.findall(r"^Nrep_\w+ .* nfin=192$", ring, re.MULTILINE)) == 3
-    assert "nfin=48" not in ring
+    source = (thermometer.ROOT / "circuits" / "vco.sp").read_text()
+    cell = re.search(r"^Nin_p .* nfin=(\d+)", source, re.MULTILINE)[1]
+    replica = re.findall(r"^Nrep_\w+ .* nfin=(\d+)$", ring, re.MULTILINE)
+    assert replica == [cell] * 3
+    assert re.findall(r"^Nrep_\w+ .* nfin=(\d+)$", source, re.MULTILINE) != replica
 
 
 def test_the_control_current_mirror_splits_into_equal_devices():
