@@ -324,13 +324,13 @@ The model bench also runs the noise runs of `scripts/noise_runs.py` at its corne
 | Source | Noise run (schematic) | Transfer in the model |
 |---|---|---|
 | Ring cells | 20 kicks of 0.25 fC into outp in one transient at 200 steps a cycle (the ring with both buffers and their loads), fitted as steps of the crossings for the impulse sensitivity; .noise of the fourth cell and its tail DAC held at eight points of its cycle, weighted by the sensitivity at outp and outn | Frequency noise through the narrow loop's high-pass |
-| Bias path | .noise at the mirror gate ivco and the V-to-I's output vt, turned into frequency noise by df/d(ivco) and df/d(vctrl) from short ring transients and vt over vctrl by .ac | High-pass |
+| Bias path | .noise at the mirror gate ivco and the V-to-I's output vt, turned into frequency noise by df/d(ivco) and df/d(vctrl) from short ring transients and vt over vctrl by .ac, one table for each node | High-pass |
 | Loop filter | .noise of the filter at vctrl in narrow mode | Kvco and the tail pole, high-pass |
 | Pump | .noise of the pump's output current with up and down on, at the band's code | Share of the PFD reset pulse in the reference period, low-pass times N |
 | DTC | A tap's slew in its chain, and its noise current and load at its threshold, for the taps passed at code G/2 and five more stages | Delay noise, low-pass times N |
 | Residual | The model's ring phase at the reference instants after LMS at N = 19.2 | Added by squares |
 
-The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. Figures of `signoff sim signoff/gladyn.toml model --corner C -j 1` on commit a6ea3c2 at tt and ss (model, from schematic noise runs). The ff run on commit a6ea3c2 stopped after its block runs, because the DTC's table at ff does not rise everywhere, and commit 3cb7074 takes G/2 from its first crossing; the ff run on that commit was not finished when this table was written.
+The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. The bias path's two nodes are kept apart in `model.params` (`noise_bias_ivco`, `noise_bias_vt`), and the model prints them as `jitter_bias_ivco_ps` and `jitter_bias_vt_ps`, with `jitter_bias_ps` their root sum of squares. The phase noise plot draws both nodes. Figures of `signoff sim signoff/gladyn.toml model --corner C -j 1` on commit a6ea3c2 at tt and ss (model, from schematic noise runs). The ff run on commit a6ea3c2 stopped after its block runs, because the DTC's table at ff does not rise everywhere, and commit 3cb7074 takes G/2 from its first crossing; the ff run on that commit was not finished when this table was written.
 
 | Figure, 4.8 GHz, 10 kHz to 100 MHz | tt | ss | Limit |
 |---|---|---|---|
@@ -348,6 +348,8 @@ The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so t
 | Band, pump code | 20, 9 | 26, 9 | |
 | Noise runs (core-seconds) | 78 | 76 | |
 | Model bench, whole (core-seconds) | 1,601 | 1,534 | |
+
+The kit's model cards (`7nm_TT.pm`, `7nm_SS.pm` and `7nm_FF.pm`) set no noise parameter, and their noise sections are empty for every device. Every FinFET's flicker and thermal noise therefore comes from the defaults of the kit's BSIM-CMG 111 model (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EM 4.1e7 V/m, EF 1, TNOIMOD 0), the same for n and p devices at every corner, so the flicker in these figures is not calibrated to a process.
 
 The jitter row is missed at tt and ss (signoff/pending). The bias path leads at tt: the ring's mirror gate ivco carries the thermal noise of the bias block's 1 Mohm filter resistor, about 130 nV/rtHz below its 64 kHz corner, and the ring's frequency moves 87.7 GHz/V with ivco at tt. The noise runs add 76 to 78 core-seconds a corner to the model bench, whose block runs took 1,584 (tt) and 1,514 (ss) core-seconds with two runs at once.
 
