@@ -278,3 +278,43 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
      - minor
      - Small PNG plots made by one committed script from a named CI run.
      - ``make plots`` (scripts/plots.py, tests/test_plots.py) writes doc/tuning_curves.png and doc/lock_transient.png from a sign-off run's outputs.
+
+Review of the corners, noise and mismatch
+-----------------------------------------
+
+The design after the noise runs, the mismatch bench, the detector bench and the crossings was reviewed from its netlists, benches, logs and the phase-noise plot, with a clean-clone CI run. The findings below are those on the jitter and on the run's load. The others of this review (the pump's balance trim, the signed mismatch statistics, the band overlap from ring transients, FLD_HOLD at every corner, band 0 in the search, the DTC gain's start and the residue-to-code path) are on the open list, ``signoff/pending``, under keys that begin with review_r6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 24 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R6-1
+     - The ring's bias filter (1 Mohm with 2.5 pF) was sized by its corner, and its resistor's noise at the mirror gate ivco gave 10.7, 9.3 and 15.1 ps of the jitter at tt, ss and ff.
+     - serious
+     - The filter is sized by its noise: 1 Mohm with 56 pF, so C sqrt(R / 1 Mohm) is 40 pF with ff's passives. A transmission gate across the resistor, driven by the new bias port fast, charges the filter while the sequencer holds fast high for the first 1,024 cycles of its bias state. BIAS_WAIT resets to 24,576 cycles (98.3 us).
+     - Row jitter at tt, ss and ff with the bias path printed by node (jitter_bias_ivco_ps); the bias bench's start with fast (benches/bias.sp) at three corners and at ss, -40 C and ff, 125 C, 0.665 V.
+   * - R6-2
+     - An unfiltered floor of about 3.6 ps in the bias path, most likely the V-to-I.
+     - serious
+     - The V-to-I's resistors are a tenth and its devices ten times the first cut's at the same Kvco. The noise runs keep ivco and vt apart, and the model prints jitter_bias_ivco_ps and jitter_bias_vt_ps.
+     - Row jitter with jitter_bias_vt_ps at three corners.
+   * - R6-3
+     - The ring's cells alone gave 5.16, 6.47 and 4.95 ps at about 0.4 mW.
+     - serious
+     - Every ring cell, replica and V-to-I device is ten times the first cut's, and every band DAC device 9.25 times, because the fixed wire and buffer loads no longer slow the wider ring and the band plan must stay where it was. The ring and its bias draw about 4.7 mW at tt.
+     - Row jitter (jitter_ring_ps); the vco bench's rows at three corners and at the four crossings; the cml2cmos, mmd and loop benches with the wider ring as their source.
+   * - R6-13
+     - Fifteen sign-off slots beside the command benches' own parallel runs held the load at 20 to 27 on 8 cores, and the settling runs had about 40 % of a core.
+     - moderate
+     - The command benches take every ngspice run from one pool of a core each (scripts/cores.py), the loop bench's runs first, so a run holds about as many simulations as cores beside the short deck benches. Fifteen slots still start the loop bench at all three corners at once.
+     - tests/test_cores.py; the CI wall and CPU time in README.md.
+   * - R6-15
+     - After the bypass opens, the ring's bias relaxes with R C, and a ring that falls after the band search leaves the target outside the band's reach while the sequencer waits in CLOSED.
+     - serious
+     - BIAS_WAIT covers the relaxation, the sequencer searches again when the loop has not locked within 4,096 cycles of closing it (at most three times in a row, then STATUS.lock_timeout), and the model's cold start gives the ring's frequency a first-order lag (bias_relax).
+     - tests/rtl/tb_gladyn_ctrl.sv (the bypass, the wait, the new search and its bound); the logic bench's case ring_moved_search; the bias bench's start at ss, -40 C and ff, 125 C, 0.665 V.
