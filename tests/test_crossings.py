@@ -248,7 +248,7 @@ def test_deck_run_missing_a_figure_is_failed(tmp_path, config):
 
 def test_expected_figures_of_the_decks():
     names = [name for name, _ in crossings.expected_figures((ROOT / "benches" / "bias.sp").read_text())]
-    assert names[:2] == ["icp_ua", "idtc_ua"] and "ivco_startup_us" in names
+    assert names[:2] == ["icp_ua", "idtc_ua"] and "settle_us" in names and "wait_share_pct" in names
     patterns = dict(crossings.expected_figures((ROOT / "benches" / "loop_filter.sp").read_text()))
     assert patterns["r_z_kohm_$tag"].match("r_z_kohm_wide_vctrl200")
     assert not patterns["r_z_kohm_$tag"].match("c_l_pf_wide_vctrl200")
