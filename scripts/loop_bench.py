@@ -1145,6 +1145,7 @@ def model_front_runs(setup, bbpd):
     runs = {"pump": lambda: params.run_pump(setup),
             "filter": lambda: params.run_filter(setup),
             "preset": lambda: params.run_preset(setup),
+            "bias_relax": lambda: params.run_bias_relax(setup),
             "pfd": lambda: params.run_pfd(setup),
             "dapd_early": lambda: params.run_dapd_side(setup, "early"),
             "dapd_late": lambda: params.run_dapd_side(setup, "late"),

@@ -51,6 +51,7 @@ def block_runs(setup):
         jobs["tail_pole"] = pool.submit(params.run_tail_pole, setup, TAIL_BAND)
         jobs["filter"] = pool.submit(params.run_filter, setup)
         jobs["preset"] = pool.submit(params.run_preset, setup)
+        jobs["bias_relax"] = pool.submit(params.run_bias_relax, setup)
 
         # divider delay in the band of 4.8 GHz, once the table has found it
         table, failed = {}, []
@@ -131,6 +132,9 @@ def report(values, results, narrow):
     log(f"bbpd trim (schematic, bbpd_trim runs): {values['bbpd_trim_s'][0] * 1e12:.3f} ps a code about code "
         f"{values['bbpd_trim_s'][1]}")
     log("preset levels (schematic, preset run): " + " ".join(f"{level:.4f}" for level in values["preset_v"]) + " V")
+    share, tau = values["bias_relax"]
+    log(f"bias start (schematic, bias_relax run): ring's tail current {100 * share:+.3f} % off its settled value "
+        f"as fast falls, relaxing with {tau * 1e6:.1f} us")
     log(f"divider delay (schematic, divider run, band {band}): {values['divider_delay_s'] * 1e12:.2f} ps")
 
 

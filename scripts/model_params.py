@@ -58,10 +58,15 @@ DTC_CODE_CHANGE = 1.609e-9
 DTC_STEP = 2e-12
 DTC_MINUTES = 40
 
-KEYS = ("corner", "source", "vdd", "f_ref", "filter", "band", "tail_pole_hz", "pump", "pump_fixed_c",
+# Ring bias start: benches/bias.sp's start-up copy, whose filter is the one slow pole from supply to tails
+BIAS_DECK = ROOT / "benches" / "bias.sp"
+BIAS_LAG_FREQUENCY = 1e3
+BIAS_MINUTES = 10
+
+KEYS = ("corner", "source", "vdd", "f_ref", "filter", "band", "tail_pole_hz", "bias_relax", "pump", "pump_fixed_c",
         "dtc", "tau_ad_s", "pfd_reset_s", "bbpd_threshold_s", "bbpd_trim_s", "preset_v", "divider_delay_s")
 SCALARS = ("vdd", "f_ref", "tail_pole_hz", "pump_fixed_c", "tau_ad_s", "pfd_reset_s", "divider_delay_s")
-VECTORS = {"filter": 4, "bbpd_threshold_s": 2, "bbpd_trim_s": 2, "preset_v": 3}
+VECTORS = {"filter": 4, "bias_relax": 2, "bbpd_threshold_s": 2, "bbpd_trim_s": 2, "preset_v": 3}
 
 
 class ParamsError(Exception):
@@ -106,6 +111,7 @@ def write_params(path, values, origin, every_band=True):
         points = values["band"][band]
         lines.append(f"band {band} " + " ".join(f"{format_number(v)}:{format_number(f)}" for v, f in points))
     lines.append(f"tail_pole_hz {format_number(values['tail_pole_hz'])}")
+    lines.append("bias_relax " + " ".join(format_number(item) for item in values["bias_relax"]))
     for code in range(PUMP_CODES):
         lines.append(f"pump {code} " + " ".join(format_number(item) for item in values["pump"][code]))
     lines.append(f"pump_fixed_c {format_number(values['pump_fixed_c'])}")
@@ -222,6 +228,10 @@ def check_values(values, where="parameters", every_band=True):
     for key, count in VECTORS.items():
         if len(values[key]) != count:
             raise ParamsError(f"{where}: {key} needs {count} numbers")
+    share, tau = values["bias_relax"]
+    if not (share > -1 and tau > 0):
+        raise ParamsError(f"{where}: bias_relax needs a share above -1 and a positive time constant, "
+                          f"not {share:g} and {tau:g} s")
 
 
 # Figures from raw run data
@@ -360,14 +370,16 @@ def filter_values(rscale, cscale, switch_resistance):
 
 
 def front_values(setup, results):
-    """The front end's items of a parameter file from its runs: filter, pump, DAPD, PFD, trim and preset."""
+    """The front end's items of a parameter file from its runs: filter, pump, DAPD, PFD, trim, preset and
+    the ring's bias start."""
     r_z, c_l, c_f, _ = filter_values(setup.rscale, setup.cscale, 0.0)
     return {"filter": (r_z, c_l, c_f, results["filter"][1]),
             "pump": results["pump"],
             "tau_ad_s": smaller_magnitude(results["dapd_early"], results["dapd_late"]),
             "pfd_reset_s": results["pfd"],
             "bbpd_trim_s": (results["bbpd_trim"], loop_bench.TRIM_CODE),
-            "preset_v": results["preset"]}
+            "preset_v": results["preset"],
+            "bias_relax": results["bias_relax"]}
 
 
 def series_resistance(frequency, admittance, c_f, c_l):
@@ -391,6 +403,49 @@ def preset_levels(levels):
     if len(levels) != 3 or not (0 < levels[0] < levels[1] < levels[2]):
         raise ParamsError(f"preset: levels {levels} do not ascend")
     return levels
+
+
+def bias_relax(time, tail, settled, fall, frequency, response):
+    """SHARE and TAU_S of the bias_relax line from the start-up run, its settled point and its ac sweep.
+
+    The replica holds the ring's swing, so its frequency goes with its tail current, and SHARE is the
+    tail current's offset from its settled value as fast falls. TAU_S is the pole whose lag at
+    BIAS_LAG_FREQUENCY equals the tails' lag behind the supply, because the filter's R and C on ivco
+    are the only slow pole on that path and set ivco's decay whatever its offset. The tail current
+    follows that decay closely for shares of a few percent.
+    """
+    time = np.asarray(time, dtype=float)
+    tail = np.asarray(tail, dtype=float)
+    if time.size < 2 or time.size != tail.size or not (np.all(np.isfinite(time)) and np.all(np.isfinite(tail))):
+        raise ParamsError("bias: the start-up run holds too few points or a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ParamsError("bias: the start-up run's times do not ascend")
+    if not (math.isfinite(settled) and settled > 0):
+        raise ParamsError(f"bias: settled tail current {settled:g} A is not positive")
+    if not time[0] < fall <= time[-1]:
+        raise ParamsError(f"bias: the start-up run from {time[0]:g} to {time[-1]:g} s misses the fall of fast "
+                          f"at {fall:g} s")
+    share = float(np.interp(fall, time, tail)) / settled - 1
+    if not share > -1:
+        raise ParamsError(f"bias: the tails carry no current as fast falls (share {share:g})")
+    tau = 1 / (2 * math.pi * phase_pole(frequency, response, BIAS_LAG_FREQUENCY))
+    return share, tau
+
+
+def bias_points_from_log(text):
+    """Settled tail current and the time fast falls, from `bias_settled AMPERES` and `bias_fall SECONDS`."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("bias_settled", "bias_fall"):
+            continue
+        if len(fields) != 2 or fields[0] in found:
+            raise ParamsError(f"bias: garbled or repeated line {line.strip()!r}")
+        found[fields[0]] = number(fields[1], "bias")
+    missing = [key for key in ("bias_settled", "bias_fall") if key not in found]
+    if missing:
+        raise ParamsError("bias: no " + " or ".join(missing) + " line")
+    return found["bias_settled"], found["bias_fall"]
 
 
 # Block runs
@@ -607,6 +662,43 @@ echo bench run complete
     if sorted(found) != sorted(codes):
         raise ParamsError(f"preset: operating points for {sorted(found)}, {codes} needed")
     return preset_levels([found[code] for code in codes])
+
+
+TAIL_CURRENT = "-(i(vtail1) + i(vtail2) + i(vtail3) + i(vtail4))"
+
+
+def bias_control():
+    """The settled point, the ac sweep and the start-up to just past the fall of fast, as benches/bias.sp
+    runs them."""
+    return f"""option reltol=1e-5
+op
+let settled = {TAIL_CURRENT}
+echo bias_settled $&settled >> {POINTS}
+ac dec 10 1 10k
+let hr = real({TAIL_CURRENT})
+let hi = imag({TAIL_CURRENT})
+let fr = real(frequency)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata bias_ac.dat hr hi fr
+option reltol=1e-4
+let stop = const.t_fast + 1u
+tran 2n $&stop 0 50n
+let tail = {TAIL_CURRENT}
+wrdata bias_tran.dat tail
+echo bias_fall $&const.t_fast >> {POINTS}
+echo bench run complete"""
+
+
+def run_bias_relax(setup):
+    """The ring's offset as its bias filter's bypass opens, and the time constant of its decay."""
+    text = bench_text(setup, BIAS_DECK, bias_control())
+    folder = run_deck(setup, "bias_relax", None, None, minutes=BIAS_MINUTES, text=text)
+    settled, fall = bias_points_from_log(read_points(folder))
+    time, tail = read_columns(folder / "bias_tran.dat", ["time", "tail"])
+    real, imaginary, frequency = read_columns(folder / "bias_ac.dat", ["hr", "hi", "fr"])
+    return bias_relax(time, tail, settled, fall, frequency, real + 1j * imaginary)
 
 
 def pump_control(setup):

@@ -24,6 +24,7 @@ def sample_values():
             "band": {band: [(v, 1.5e9 + 0.15e9 * band + 0.9e9 * (v - 0.2)) for v in volts]
                      for band in range(params.BANDS)},
             "tail_pole_hz": 3.5e9,
+            "bias_relax": (-0.0054, 5.7e-5),
             "pump": {code: (2e-6 * (code + 1), 1.99e-6 * (code + 1), 1.8e-5 * (code + 1), 1.79e-5 * (code + 1))
                      for code in range(params.PUMP_CODES)},
             "pump_fixed_c": -1.75e-17,
@@ -74,6 +75,7 @@ def test_interface_lines(tmp_path):
     assert "\npump 9 2e-05 1.99e-05 0.00018 0.000179\n" in text
     assert "\npreset_v 0.2 0.325 0.45\n" in text
     assert "\nbbpd_threshold_s -6e-14 -2.43e-12\n" in text
+    assert "\nbias_relax -0.0054 5.7e-05\n" in text
 
 
 def edited(tmp_path, old, new):
@@ -96,6 +98,11 @@ def edited(tmp_path, old, new):
     ("band 3 0.2:", "band 3 0.2;"),                            # garbled point
     ("dtc 32 ", "dtc 0 "),                                     # codes not ascending
     ("\ncorner tt\n", "\ncorner tt ss\n"),
+    ("bias_relax -0.0054 5.7e-05\n", ""),                      # no bias lag
+    ("bias_relax -0.0054 5.7e-05", "bias_relax -0.0054"),      # time constant missing
+    ("bias_relax -0.0054 5.7e-05", "bias_relax -0.0054 5.7e-5s"),
+    ("bias_relax -0.0054 5.7e-05", "bias_relax -1 5.7e-05"),   # ring stopped
+    ("bias_relax -0.0054 5.7e-05", "bias_relax -0.0054 0"),
 ])
 def test_bad_file_fails(tmp_path, old, new):
     with pytest.raises(params.ParamsError):
@@ -463,12 +470,85 @@ def test_front_values_from_runs():
     class Corner:
         rscale, cscale = 1.2, 0.8
     results = {"filter": [25200.0, 8440.0], "pump": {0: (1e-6, 1e-6, 9e-6, 9e-6)}, "dapd_early": -54e-12,
-               "dapd_late": 56e-12, "pfd": 74e-12, "bbpd_trim": 1.13e-12, "preset": (0.19, 0.31, 0.43)}
+               "dapd_late": 56e-12, "pfd": 74e-12, "bbpd_trim": 1.13e-12, "preset": (0.19, 0.31, 0.43),
+               "bias_relax": (-0.081, 8.2e-5)}
     values = params.front_values(Corner(), results)
     assert values["filter"] == pytest.approx((25200.0, 8e-12, 0.536e-12, 8440.0))
     assert values["tau_ad_s"] == pytest.approx(54e-12)
     assert values["bbpd_trim_s"] == (1.13e-12, params.loop_bench.TRIM_CODE)
     assert values["pfd_reset_s"] == 74e-12 and values["preset_v"] == (0.19, 0.31, 0.43)
+    assert values["bias_relax"] == (-0.081, 8.2e-5)
     results["dapd_early"], results["dapd_late"] = 56e-12, -54e-12
     with pytest.raises(params.ParamsError):
         params.front_values(Corner(), results)
+
+
+# Ring bias start
+
+def bias_start(share, tau, settled=5.9e-3, fall=4.096e-6):
+    """A start-up run whose tails reach settled * (1 + share) by the fall of fast and then relax, and the
+    tails' ac response to the supply with the filter's pole and a fast one."""
+    time = np.linspace(0, fall + 1e-6, 5001)
+    tail = np.where(time <= fall, settled * (1 + share) * (1 - np.exp(-time / 0.2e-6)),
+                    settled * (1 + share * np.exp(-(time - fall) / tau)))
+    frequency = np.logspace(0, 4, 41)
+    response = -2e-5 / ((1 + 2j * math.pi * frequency * tau) * (1 + 1j * frequency / 2e6))
+    return time, tail, settled, fall, frequency, response
+
+
+@pytest.mark.parametrize("share, tau", [(0.045, 50e-6), (-0.081, 82e-6), (-0.0054, 57e-6)])
+def test_bias_relax_known_answer(share, tau):
+    print(f"ring {100 * share:+.2f} % off as fast falls, relaxing with {tau * 1e6:.0f} us")
+    measured_share, measured_tau = params.bias_relax(*bias_start(share, tau))
+    assert measured_share == pytest.approx(share, rel=1e-3)
+    assert measured_tau == pytest.approx(tau, rel=0.01)
+
+
+def test_bias_relax_takes_the_value_as_fast_falls():
+    time, tail, settled, fall, frequency, response = bias_start(0.045, 50e-6)
+    # the same waveform read 1 us later would give 0.045 exp(-1/50), not the share at the fall
+    late = params.bias_relax(time, tail, settled, fall + 1e-6, frequency, response)[0]
+    assert late == pytest.approx(0.045 * math.exp(-1 / 50), rel=1e-3)
+    assert params.bias_relax(time, tail, settled, fall, frequency, response)[0] == pytest.approx(0.045, rel=1e-3)
+
+
+def test_bias_relax_fails():
+    time, tail, settled, fall, frequency, response = bias_start(0.045, 50e-6)
+    with pytest.raises(params.ParamsError):
+        params.bias_relax([], [], settled, fall, frequency, response)
+    broken = tail.copy()
+    broken[10] = np.nan
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time, broken, settled, fall, frequency, response)
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time, tail, settled, time[-1] + 1e-6, frequency, response)    # run ends before the fall
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time[::-1], tail, settled, fall, frequency, response)
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time, tail, 0.0, fall, frequency, response)
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time, tail * 0, settled, fall, frequency, response)           # no current
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time, tail, settled, fall, frequency[:20], response[:20])    # sweep ends below 1 kHz
+    with pytest.raises(params.ParamsError):
+        params.bias_relax(time, tail, settled, fall, frequency, 1 + 1j * frequency / 1e3)   # a zero leads
+
+
+def test_bias_points_log():
+    text = "noise\nbias_settled 5.869e-03\nbias_fall 4.096e-06\n"
+    assert params.bias_points_from_log(text) == pytest.approx((5.869e-3, 4.096e-6))
+    for bad in ("bias_settled 5.869e-03\n",                                  # no fall
+                "bias_settled 5.869e-03\nbias_fall 4.096e-06x\n",
+                "bias_settled 5.869e-03 1\nbias_fall 4.096e-06\n",
+                "bias_settled 5.869e-03\nbias_settled 5.9e-03\nbias_fall 4.096e-06\n"):
+        with pytest.raises(params.ParamsError):
+            params.bias_points_from_log(bad)
+
+
+def test_bias_run_uses_the_bench_deck():
+    class Corner:
+        header, netlist = "header.spice", "cells.spice"
+    text = params.bench_text(Corner(), params.BIAS_DECK, params.bias_control())
+    assert ".csparam t_fast=" in text and "Xdac_rep rtail ivco_start" in text
+    assert text.index("\nop\n") < text.index("\nac dec") < text.index("\ntran ")
+    assert text.count(".control") == 1 and "const.t_fast + 1u" in text
