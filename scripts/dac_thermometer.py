@@ -92,9 +92,10 @@ def bias(fins, length):
 def ring_with_full_replica():
     """The ring with its replica half cell at a cell's size."""
     text = dac_mismatch.subcircuits((ROOT / "circuits" / "vco.sp").read_text())["vco"]
-    text, count = re.subn(r"^(Nrep_\w+ .*) nfin=48$", r"\1 nfin=192", text, flags=re.MULTILINE)
+    text, count = re.subn(r"^(Nrep_\w+ .*) nfin=(\d+)$", lambda match: f"{match[1]} nfin={4 * int(match[2])}", text,
+                          flags=re.MULTILINE)
     if count != 3:
-        raise SystemExit(f"dac_thermometer: found {count} replica devices of 48 fins in circuits/vco.sp, not 3")
+        raise SystemExit(f"dac_thermometer: found {count} quarter-size replica devices in circuits/vco.sp, not 3")
     return text
 
 

@@ -39,9 +39,11 @@ def test_a_split_dac_has_four_devices_a_unit():
 
 
 def test_the_full_replica_ring_has_cell_sized_replica_devices():
-    ring = thermometer.ring_with_full_replica()
-    assert len(re.findall(r"^Nrep_\w+ .* nfin=192$", ring, re.MULTILINE)) == 3
-    assert "nfin=48" not in ring
+    quarter = re.findall(r"^(Nrep_\w+) .* nfin=(\d+)$", (thermometer.ROOT / "circuits" / "vco.sp").read_text(),
+                         re.MULTILINE)
+    full = re.findall(r"^(Nrep_\w+) .* nfin=(\d+)$", thermometer.ring_with_full_replica(), re.MULTILINE)
+    assert len(full) == 3
+    assert [(name, 4 * int(fins)) for name, fins in quarter] == [(name, int(fins)) for name, fins in full]
 
 
 def test_the_control_current_mirror_splits_into_equal_devices():
