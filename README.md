@@ -42,6 +42,9 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | tau_AD, window edge with div early / late (ps) | 42.5 / 36.4 | 60.5 / 51.5 | 30.6 / 27.4 | at least 25 | detectors bench, bisected within the run to 3.5 ps |
 | Bang-bang threshold at the reset trim code, after early / after late, div less ref_dtc (ps) | -1.50 / -4.40 | -1.40 / -5.43 | -1.41 / -3.25 | -7.5 to 0.8 | detectors bench, bisected within the run to 1.5 ps |
 | Bang-bang hysteresis at the reset trim code (ps) | 2.89 | 4.04 | 1.84 | at most 6 | detectors bench |
+| Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT, 24,576 cycles (%) | -0.54 / -0.09 | -8.11 / -2.63 | +0.08 / -0.00 | | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit 1c53559; the wait aims at 0.5 % |
+| Ring's tail current within 0.5 % of its settled value from (us after power-up) | 8.1 | 235.3 | 2.5 | | bias bench |
+| Ring's bias relaxation, time constant (us) / drop across the filter resistor (mV) | 57.1 / 0.039 | 81.6 / 0.084 | 36.8 / 0.022 | | bias bench |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
 | Pump code of the band at 4.8 GHz (register table) | 9 (band 20) | 9 (band 26) | 7 (band 15) | | loop bench |
 | Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.45 / +15.7 | 9.98 / -163.1 | 1.65 / -36.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
@@ -78,7 +81,7 @@ The loop's rows and its status are described in [Closed loop](#closed-loop) belo
 
 Note that `signoff sim` refuses `--at cscale` for the dtc, cp and cml2cmos benches, because their decks do not name cscale although their cells do. At the passive crossings those decks therefore run through `scripts/spice_run.py` with the same header, followed by the bench's post script where it has one, and the summary names that command. benches/mmd.sp stands in for the mmd bench, because it costs about 480 core-seconds a crossing against about 1,300 a corner. It counts ratios 19/20 and 9/10 with the program bits 150 and 400 ps after the divider edge, and the fixed ratios 8 and 31, at a 4.8 and 2.4 GHz clock only, so the rows mmd_count_low and mmd_count_high (every ratio 5 % beyond the ring's range) are not judged by the default list. Add `mmd` to `CROSSING_BENCHES` to run them. The mmd bench was also run alone at each crossing (`make crossing-run/mmd/CROSSING CROSSING_BENCHES=mmd`), and its rows appear in the table below.
 
-These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` run in parts (schematic, `build/crossings/summary.md` names each run's commit). The buffer, the vco deck's shunt, the dtc bench and the divider bench changed while the crossings ran, so each run that a change touched was made again on a later commit: the vco bench with the widened ring by `make vco-crossings CROSSING_JOBS=1` on commits bbda1bc (ss, -40 C) and ea5e019 (the other three), the dtc bench on 34341ca and be96829, the cml2cmos bench on acdbe99, the detectors bench on acdbe99, and the mmd bench on f66e37d, b9ca03a and 5c2365b. The cp bench and the decks ran on commits 0a3b3dd to 5e3ae55, whose pump, bias block, filter and prescaler are those of today. CPU is each run's user and system time on a machine loaded by other runs.
+These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` run in parts (schematic, `build/crossings/summary.md` names each run's commit). The buffer, the vco deck's shunt, the dtc bench and the divider bench changed while the crossings ran, so each run that a change touched was made again on a later commit: the vco bench with the widened ring by `make vco-crossings CROSSING_JOBS=1` on commits bbda1bc (ss, -40 C) and ea5e019 (the other three), the dtc bench on 34341ca and be96829, the cml2cmos bench on acdbe99, the detectors bench on acdbe99, and the mmd bench on f66e37d, b9ca03a and 5c2365b. The cp bench and the decks ran on commits 0a3b3dd to 5e3ae55, whose pump, bias block, filter and prescaler are those of today, except the bias deck, which ran with its new start on commit 742dbdb. CPU is each run's user and system time on a machine loaded by other runs.
 
 | Bench | Figure | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|---|
@@ -112,8 +115,10 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 | mmd (benches/mmd.sp) | CPU (core-s), verdict | 464, ran | 472, ran | 503, ran | 502, ran | |
 | bias | Pump and DTC reference (uA) | 9.46 | 9.98 | 9.69 | 9.86 | |
 | bias | Ring unit current (uA) | 4.50 | 7.50 | 7.11 | 5.30 | |
-| bias | Ring bias at 99 % after power-up (us) | 25.1 | 10.0 | 10.1 | 25.0 | |
-| bias | CPU (core-s), verdict | 14, ran | 14, ran | 14, ran | 14, ran | |
+| bias | Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT (%) | -44.67 / -16.53 | +0.03 / +0.00 | +0.18 / +0.02 | -5.73 / -1.84 | |
+| bias | Ring's tail current within 0.5 % from (us after power-up) | 386.5 | 2.6 | 3.1 | 205.5 | |
+| bias | Relaxation time constant (us) / drop across the filter resistor (mV) | 81.8 / 0.055 | 36.6 / 0.018 | 36.6 / 0.117 | 82.0 / 0.010 | |
+| bias | CPU (core-s), verdict | 50, ran | 45, ran | 49, ran | 44, ran | |
 | loop_filter | R_Z (kohm) and zero (MHz), narrow, 0.325 V | 25.2, 0.526 | 16.8, 1.18 | 16.8, 1.18 | 25.2, 0.526 | |
 | loop_filter | Preset switch leakage, larger (pA) | 61 | 367 | 199 | 121 | |
 | loop_filter | Preset to 0.45 V within 1 % (ns) | 415 | 244 | 274 | 348 | |
@@ -130,7 +135,11 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 
 The vco deck's operating point at ss and -40 C, which failed with the first ring and the 5 ns buffer coupling, solves with the widened ring at every band with no shunt, and every vco row is met at all four crossings. The bias filter rose from 40 to 56 pF after these runs, which the vco deck does not see, because its runs start from an operating point and ivco is static. Three more failures were mended and their crossings run again: the dtc bench's operating point at ff with passives 1.2 (a 1 Gohm shunt on every node), the mmd bench at ss and -40 C (its band-0 ring run was sized for 1.4 GHz, and band 0 runs at 1.0 GHz there), and the mmd bench at ff, 125 C, 0.665 V, whose high-end run ended between a divider edge and the next clock edge, so the count refused the run (the last divider edge is now left out when no clock edge follows it).
 
-The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reached 99 % of its current 25.1 us after power-up at ss and -40 C with the earlier 2.5 pF filter. The 40 pF filter charges through its bypass while fast is high and then relaxes with R C, which the bias wait of 98.3 us covers (R6-15).
+The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reached 99 % of its current 25.1 us after power-up at ss and -40 C with the earlier 2.5 pF filter.
+
+The bias deck starts a second copy of the bias block as the sequencer does. The supply ramps in 100 ns with fast high, fast falls after 1,024 reference cycles (4.096 us) through the logic's source impedance, and ivco drives the ring's four tail DACs and its replica DAC at band 20. Their tails are held at the ring's operating point at band 20 and 0.325 V at tt (0.297 V, the replica's 0.375 V and vt 0.205 V), while the oscillating ring's tail averages 0.367 V there. The deck compares the tails' current with its settled value from an operating point with fast low, and the run fails when its last point, 800 us after power-up, lies more than 0.05 % from that value (at most 0.016 % in these runs). It takes 44 to 50 core-seconds a run.
+
+The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor, and with the bypass closed the ring's current lies at most 0.23 % above its settled value. What takes long is the filter's charge. While fast is high the unit current charges the 56 pF through the bypass, and at ss that charge is not done when fast falls. The rest then follows through 1 Mohm with R C, 82 us at ss. The ring's current is 8.1 % low as fast falls at ss and 2.6 % low at the end of BIAS_WAIT, and at ss and -40 C it is 44.7 % and 16.5 % low, so the ring speeds up after the band search has counted it. At ss and -40 C it stays within 0.5 % only from 386.5 us after power-up, which would take a bias wait of 97,280 cycles against the register's 65,535. With fast held for 2,048 cycles (8.2 us) in place of 1,024, the deck finds the current within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, and within 0.23 % as fast falls at every one of them. A BIAS_WAIT of 2,048 cycles would then cover every case with 1.5 us to spare.
 
 ## Tools
 
@@ -160,7 +169,7 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 
 | Block | File | Function |
 |---|---|---|
-| bias | circuits/bias.sp | 10 uA reference mirrors for the pump and the DTC, the buffer tail line, the ring's unit current as V/R on the V-to-I's resistor type behind a 64 kHz RC filter, and the preset levels 0.20, 0.325 and 0.45 V |
+| bias | circuits/bias.sp | 10 uA reference mirrors for the pump and the DTC, the buffer tail line, the ring's unit current as V/R on the V-to-I's resistor type behind a 1 Mohm, 56 pF filter with a bypass for the start, and the preset levels 0.20, 0.325 and 0.45 V |
 | dtc | circuits/dtc.sp | Pulse-forming input stage, 32 buffer taps with a 32:1 selector and a 5-bit capacitive fine stage (0.74 ps step at tt) |
 | pfd | circuits/pfd.sp | Two half-transparent registers with a NAND reset, rising edges, 55 ps minimum pulse at tt |
 | dapd | circuits/dapd.sp | Two more PFDs behind inverter delay cells that set tau_AD, and flops that pass only the order of the edges to fld |
@@ -268,7 +277,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232); read G in use |
 | 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state, [8] lock_timeout (no lock after the last search allowed, cleared by a start, a search or lock) |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
-| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us), covering the ring's bias filter as it relaxes after its bypass opens, with R C of about 58 us at ss |
+| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us). The bias bench finds the ring's bias within 0.5 % by then at tt and ff but not at ss (see [Corner crossings](#corner-crossings)) |
 | 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
@@ -292,6 +301,7 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/gladyn.toml
 | tau_AD | Both edges of the DAPD's window by bisection on benches/dapd.sp's runs, the smaller magnitude |
 | PFD reset pulse, bang-bang thresholds | benches/pfd.sp near lock, benches/bbpd_threshold.sp on both sides of the hysteresis |
 | Filter, preset levels, divider delay | R_WIDE from the filter's admittance at 1 MHz, the preset levels at vctrl by operating point, the divider's delay from one ring run |
+| Ring's bias lag (bias_relax) | The bias bench's start-up copy (benches/bias.sp): the ring's tail current as fast falls against its settled operating point, and the time constant of the single pole with the tails' lag behind the supply at 1 kHz |
 
 Figures of the model bench in the CI run of commit 64e9edb (model, with schematic block runs):
 
