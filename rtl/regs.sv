@@ -76,7 +76,7 @@ module regs #(
   };
 
   // The bias wait covers the ring's bias filter relaxing after its bypass opens, about 58 us at ss
-  localparam logic [15:0] BIAS_WAIT_RESET = 16'd24576;
+  localparam logic [15:0] BIAS_WAIT_RESET = 16'd4096;
   localparam logic [6:0]  FLD_HOLD_RESET  = 7'd34;
   localparam logic [4:0]  BAND_RESET      = 5'd16;
 

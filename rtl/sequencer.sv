@@ -4,7 +4,7 @@
 module sequencer #(
   parameter int LMS_CYCLES       = 4096,
   parameter int ACQUIRE_CYCLES   = 1024,
-  parameter int FAST_CYCLES      = 1024,
+  parameter int FAST_CYCLES      = 2048,
   parameter int LOCK_WAIT_CYCLES = 4096,
   parameter int RETRY_LIMIT      = 3
 ) (
@@ -155,6 +155,8 @@ module sequencer #(
   assign monitor_enable = state == LOCKED;
   assign preset         = !closed;
   // Bypass the ring's bias filter over the first part of the bias wait
+  // The generator charges the filter with its own unit current, which took up to 6.7 us at ss and -40 C,
+  // so the bypass holds for 2,048 cycles (8.2 us).
   assign fast           = state == BIAS && timer < 16'(FAST_CYCLES);
 
 endmodule

@@ -161,7 +161,7 @@ module tb_regs;
     check_register(8'h07, 16'h00a0);
     check_register(8'h08, 16'd2458);
     check_register(8'h09, 16'd1024);
-    check_register(8'h0a, 16'd24576);
+    check_register(8'h0a, 16'd4096);
     check_register(8'h10, 16'h2222);
     check_register(8'h11, 16'h4333);
     check_register(8'h12, 16'h5544);
@@ -182,7 +182,7 @@ module tb_regs;
     expect_value("n_int", {11'd0, n_int}, 16'd19);
     expect_value("fraction", fraction, 16'd13107);
     expect_value("gain_preset", gain_preset, 16'd19232);
-    expect_value("bias_wait", bias_wait, 16'd24576);
+    expect_value("bias_wait", bias_wait, 16'd4096);
     if (failures == errors_before)
       $display("PASS reset values");
 
