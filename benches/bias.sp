@@ -211,8 +211,10 @@ end
 let fast_share_pct = share_fast
 let wait_share_pct = share_wait
 let end_share_pct = share_end
+let wait_offset_pct = abs(share_wait)
 print fast_share_pct
 print wait_share_pct
+print wait_offset_pct
 print end_share_pct
 
 * last time outside 0.5 %, from below and, when the share rose above the band afterwards, from above

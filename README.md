@@ -42,8 +42,8 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | tau_AD, window edge with div early / late (ps) | 42.5 / 36.4 | 60.5 / 51.5 | 30.6 / 27.4 | at least 25 | detectors bench, bisected within the run to 3.5 ps |
 | Bang-bang threshold at the reset trim code, after early / after late, div less ref_dtc (ps) | -1.50 / -4.40 | -1.40 / -5.43 | -1.41 / -3.25 | -7.5 to 0.8 | detectors bench, bisected within the run to 1.5 ps |
 | Bang-bang hysteresis at the reset trim code (ps) | 2.89 | 4.04 | 1.84 | at most 6 | detectors bench |
-| Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT, 24,576 cycles (%) | -0.54 / -0.09 | -8.11 / -2.63 | +0.08 / -0.00 | | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit 1c53559; the wait aims at 0.5 % |
-| Ring's tail current within 0.5 % of its settled value from (us after power-up) | 8.1 | 235.3 | 2.5 | | bias bench |
+| Ring's tail current off its settled value as fast falls after 2,048 cycles / at the end of BIAS_WAIT, 4,096 cycles (%) | +0.113 / +0.098 | +0.140 / +0.125 | +0.079 / +0.059 | at most 0.5 at the end (project row bias_settle) | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit c43d711 |
+| Ring's tail current within 0.5 % of its settled value from (us after power-up) | 4.12 | 5.95 | 2.53 | | bias bench |
 | Ring's bias relaxation, time constant (us) / drop across the filter resistor (mV) | 57.1 / 0.039 | 81.6 / 0.084 | 36.8 / 0.022 | | bias bench |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
 | Pump code of the band at 4.8 GHz (register table) | 9 (band 20) | 9 (band 26) | 7 (band 15) | | loop bench |
@@ -115,8 +115,8 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 | mmd (benches/mmd.sp) | CPU (core-s), verdict | 464, ran | 472, ran | 503, ran | 502, ran | |
 | bias | Pump and DTC reference (uA) | 9.46 | 9.98 | 9.69 | 9.86 | |
 | bias | Ring unit current (uA) | 4.50 | 7.50 | 7.11 | 5.30 | |
-| bias | Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT (%) | -44.67 / -16.53 | +0.03 / +0.00 | +0.18 / +0.02 | -5.73 / -1.84 | |
-| bias | Ring's tail current within 0.5 % from (us after power-up) | 386.5 | 2.6 | 3.1 | 205.5 | |
+| bias | Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT (%) | +0.160 / +0.146 | +0.033 / +0.026 | +0.233 / +0.187 | +0.040 / +0.035 | at most 0.5 at the end |
+| bias | Ring's tail current within 0.5 % from (us after power-up) | 6.65 | 2.60 | 3.09 | 5.06 | |
 | bias | Relaxation time constant (us) / drop across the filter resistor (mV) | 81.8 / 0.055 | 36.6 / 0.018 | 36.6 / 0.117 | 82.0 / 0.010 | |
 | bias | CPU (core-s), verdict | 50, ran | 45, ran | 49, ran | 44, ran | |
 | loop_filter | R_Z (kohm) and zero (MHz), narrow, 0.325 V | 25.2, 0.526 | 16.8, 1.18 | 16.8, 1.18 | 25.2, 0.526 | |
@@ -137,9 +137,9 @@ The vco deck's operating point at ss and -40 C, which failed with the first ring
 
 The bias block sets the ring's unit current as V/R, so every band runs faster at the hot crossings with low resistors. With seven fixed units band 0 reached 2.594 GHz at ff, 125 C, 0.665 V and 2.492 GHz at ss with passives 0.8, and five fixed units bring it to 2.208 GHz there. Band 31 at 0.45 V stays 3.6 % above 5.04 GHz (4.8 GHz with 5 % to spare) at ss and -40 C, the slowest case. The ring's bias reached 99 % of its current 25.1 us after power-up at ss and -40 C with the earlier 2.5 pF filter.
 
-The bias deck starts a second copy of the bias block as the sequencer does. The supply ramps in 100 ns with fast high, fast falls after 1,024 reference cycles (4.096 us) through the logic's source impedance, and ivco drives the ring's four tail DACs and its replica DAC at band 20. Their tails are held at the ring's operating point at band 20 and 0.325 V at tt (0.297 V, the replica's 0.375 V and vt 0.205 V), while the oscillating ring's tail averages 0.367 V there. The deck compares the tails' current with its settled value from an operating point with fast low, and the run fails when its last point, 800 us after power-up, lies more than 0.05 % from that value (at most 0.016 % in these runs). It takes 44 to 50 core-seconds a run.
+The bias deck starts a second copy of the bias block as the sequencer does. The supply ramps in 100 ns with fast high, fast falls after 2,048 reference cycles (8.192 us) through the logic's source impedance, and ivco drives the ring's four tail DACs and its replica DAC at band 20. Their tails are held at the ring's operating point at band 20 and 0.325 V at tt (0.297 V, the replica's 0.375 V and vt 0.205 V), while the oscillating ring's tail averages 0.367 V there. The deck compares the tails' current with its settled value from an operating point with fast low, and the run fails when its last point, 800 us after power-up, lies more than 0.05 % from that value (at most 0.016 % in these runs). It takes 44 to 50 core-seconds a run.
 
-The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor, and with the bypass closed the ring's current lies at most 0.23 % above its settled value. What takes long is the filter's charge. While fast is high the unit current charges the 56 pF through the bypass, and at ss that charge is not done when fast falls. The rest then follows through 1 Mohm with R C, 82 us at ss. The ring's current is 8.1 % low as fast falls at ss and 2.6 % low at the end of BIAS_WAIT, and at ss and -40 C it is 44.7 % and 16.5 % low, so the ring speeds up after the band search has counted it. At ss and -40 C it stays within 0.5 % only from 386.5 us after power-up, which would take a bias wait of 97,280 cycles against the register's 65,535. With fast held for 2,048 cycles (8.2 us) in place of 1,024, the deck finds the current within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, and within 0.23 % as fast falls at every one of them. A BIAS_WAIT of 2,048 cycles would then cover every case with 1.5 us to spare.
+The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor and moves the ring's current by at most 0.23 %. What takes long is the filter's charge, because the generator charges the 56 pF through the bypass with its own unit current. With fast high for the first 1,024 cycles that charge was not done when fast fell at ss: the current was 8.1 % low then and 2.6 % low after 24,576 cycles, and at ss and -40 C 44.7 % and 16.5 % low, settling within 0.5 % only from 386.5 us, because the rest followed through 1 Mohm with R C of 82 us (`scripts/spice_run.py` on commit 1c53559). The bypass therefore holds for 2,048 cycles (8.2 us). The current is then within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, within 0.23 % as fast falls at every one of them, and BIAS_WAIT resets to 4,096 cycles (16.4 us), which leaves 9.7 us to spare (commit c43d711, the figures in the tables). The bias bench is in sign-off at tt, ss and ff with the project row bias_settle.
 
 ## Tools
 
@@ -239,7 +239,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 |---|---|
 | gladyn_ctrl | Top, with the ports below |
 | regs | Register block behind an 8-bit address and 16-bit data port |
-| sequencer | Reset, bias wait (fast high for its first 1,024 cycles), band search, loop closed, LMS and locked. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. So does a loop that has stayed closed for 4,096 cycles without lock, unless the band is forced or search_fail is set, because the ring may have moved since the search counted it. Such a search keeps G. At most three of them follow each other without LOCKED (the count restarts with a start, a CHANNEL write, a monitor's search and LOCKED). After the third the sequencer stays in loop closed and sets lock_timeout. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
+| sequencer | Reset, bias wait (fast high for its first 2,048 cycles), band search, loop closed, LMS and locked. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. So does a loop that has stayed closed for 4,096 cycles without lock, unless the band is forced or search_fail is set, because the ring may have moved since the search counted it. Such a search keeps G. At most three of them follow each other without LOCKED (the count restarts with a start, a CHANNEL write, a monitor's search and LOCKED). After the third the sequencer stays in loop closed and sets lock_timeout. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
 | band_search | Five-step binary search at 0.325 V, 256 reference cycles a count, keeps the band nearest the target, then counts it at 0.20 and 0.45 V and sets search_fail when the target lies outside |
 | accumulator | First-order, 16-bit fraction, modulus presented one divider cycle ahead |
 | dtc_code | code = min(1023, floor((1 - r) G)), loaded on the falling reference edge |
@@ -263,7 +263,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | ip | out | 4 | pump code, IP_TABLE of the band in use |
 | band | out | 5 | ring tail DAC |
 | preset, preset_sel | out | 1, 2 | filter preset and its level (00: 0.20 V, 01: 0.325 V, 1x: 0.45 V) |
-| fast | out | 1 | bypass of the ring's bias filter, high for the first 1,024 cycles (4.1 us) of the bias wait |
+| fast | out | 1 | bypass of the ring's bias filter, high for the first 2,048 cycles (8.2 us) of the bias wait |
 | locked | out | 1 | lock indication |
 | trim | out | 4 | bang-bang flop's threshold trim |
 
@@ -277,7 +277,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232); read G in use |
 | 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state, [8] lock_timeout (no lock after the last search allowed, cleared by a start, a search or lock) |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
-| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us). The bias bench finds the ring's bias within 0.5 % by then at tt and ff but not at ss (see [Corner crossings](#corner-crossings)) |
+| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (4096, 16.4 us). The bias bench finds the ring's bias within 0.5 % from 6.65 us at the slowest corner or crossing (see [Corner crossings](#corner-crossings)) |
 | 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
