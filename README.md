@@ -42,7 +42,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | tau_AD, window edge with div early / late (ps) | 42.5 / 36.4 | 60.5 / 51.5 | 30.6 / 27.4 | at least 25 | detectors bench, bisected within the run to 3.5 ps |
 | Bang-bang threshold at the reset trim code, after early / after late, div less ref_dtc (ps) | -1.50 / -4.40 | -1.40 / -5.43 | -1.41 / -3.25 | -7.5 to 0.8 | detectors bench, bisected within the run to 1.5 ps |
 | Bang-bang hysteresis at the reset trim code (ps) | 2.89 | 4.04 | 1.84 | at most 6 | detectors bench |
-| Ring's tail current off its settled value as fast falls after 2,048 cycles / at the end of BIAS_WAIT, 4,096 cycles (%) | +0.113 / +0.098 | +0.140 / +0.125 | +0.079 / +0.059 | at most 0.5 at the end (project row bias_settle) | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit c43d711 |
+| Ring's tail current off its settled value as fast falls after 2,048 cycles / at the end of BIAS_WAIT, 4,096 cycles (%) | +0.113 / +0.098 | +0.140 / +0.125 | +0.079 / +0.059 | at most 0.5 at the end (plan) | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit c43d711 |
 | Ring's tail current within 0.5 % of its settled value from (us after power-up) | 4.12 | 5.95 | 2.53 | | bias bench |
 | Ring's bias relaxation, time constant (us) / drop across the filter resistor (mV) | 57.1 / 0.039 | 81.6 / 0.084 | 36.8 / 0.022 | | bias bench |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
@@ -139,7 +139,7 @@ The bias block sets the ring's unit current as V/R, so every band runs faster at
 
 The bias deck starts a second copy of the bias block as the sequencer does. The supply ramps in 100 ns with fast high, fast falls after 2,048 reference cycles (8.192 us) through the logic's source impedance, and ivco drives the ring's four tail DACs and its replica DAC at band 20. Their tails are held at the ring's operating point at band 20 and 0.325 V at tt (0.297 V, the replica's 0.375 V and vt 0.205 V), while the oscillating ring's tail averages 0.367 V there. The deck compares the tails' current with its settled value from an operating point with fast low, and the run fails when its last point, 800 us after power-up, lies more than 0.05 % from that value (at most 0.016 % in these runs). It takes 44 to 50 core-seconds a run.
 
-The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor and moves the ring's current by at most 0.23 %. What takes long is the filter's charge, because the generator charges the 56 pF through the bypass with its own unit current. With fast high for the first 1,024 cycles that charge was not done when fast fell at ss: the current was 8.1 % low then and 2.6 % low after 24,576 cycles, and at ss and -40 C 44.7 % and 16.5 % low, settling within 0.5 % only from 386.5 us, because the rest followed through 1 Mohm with R C of 82 us (`scripts/spice_run.py` on commit 1c53559). The bypass therefore holds for 2,048 cycles (8.2 us). The current is then within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, within 0.23 % as fast falls at every one of them, and BIAS_WAIT resets to 4,096 cycles (16.4 us), which leaves 9.7 us to spare (commit c43d711, the figures in the tables). The bias bench is in sign-off at tt, ss and ff with the project row bias_settle.
+The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor and moves the ring's current by at most 0.23 %. What takes long is the filter's charge, because the generator charges the 56 pF through the bypass with its own unit current. With fast high for the first 1,024 cycles that charge was not done when fast fell at ss: the current was 8.1 % low then and 2.6 % low after 24,576 cycles, and at ss and -40 C 44.7 % and 16.5 % low, settling within 0.5 % only from 386.5 us, because the rest followed through 1 Mohm with R C of 82 us (`scripts/spice_run.py` on commit 1c53559). The bypass therefore holds for 2,048 cycles (8.2 us). The current is then within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, within 0.23 % as fast falls at every one of them, and BIAS_WAIT resets to 4,096 cycles (16.4 us), which leaves 9.7 us to spare (commit c43d711, the figures in the tables). The bias bench stays outside sign-off, because its deck holds the ring's tail DACs without the ring, and sign-off requires a deck to instantiate every cell it names.
 
 ## Tools
 
