@@ -78,13 +78,14 @@ rtl-reset-test:
 # Sign-off starts its runs in the order of the rows, and the locked rows of the vco, dtc, mismatch and
 # model benches come before the loop's. Fifteen slots start the loop bench at all three corners at once
 # with those twelve runs, because the ff settling run sets the length of CI. The command benches then take
-# their ngspice runs from one pool of a core each, first come first served (scripts/cores.py), so the run
-# holds about as many simulations as the machine has cores beside the short deck benches.
+# their ngspice runs from one pool, first come first served but the settling runs first (scripts/cores.py).
+# The pool holds two more runs than the machine has cores, so the cores stay busy while a bench works
+# between its runs, and the short deck benches run outside it.
 SIGNOFF_SLOTS ?= 15
-SIGNOFF_CORES ?= $(shell nproc)
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
 signoff:
 	@rm -rf build/cores
-	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config, $(SIGNOFF_CORES) cores for the command benches' runs"; GLADYN_CORES_DIR=$(abspath build/cores) GLADYN_CORES=$(SIGNOFF_CORES) signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config, at most $(SIGNOFF_CORES) ngspice runs of the command benches at once"; GLADYN_CORES_DIR=$(abspath build/cores) GLADYN_CORES=$(SIGNOFF_CORES) signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
 
 test: build unit rtl-test signoff
 	@echo "open items (signoff/pending):"

@@ -165,7 +165,6 @@ class Setup:
         self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.ip_code = IP_CODE
-        self.priority = 1
         self.cpu = {}
         self.wall = {}
         self.lock = threading.Lock()
@@ -194,7 +193,7 @@ class Setup:
                          + [options, body, ".end", ""])
 
     def run(self, name, title, body, minutes=60, includes=(), files=None, options=LOOP_OPTIONS,
-            complete="bench run complete", text=None, strict=True):
+            complete="bench run complete", text=None, strict=True, priority=1):
         """Run one deck in its own folder and return the folder; the log must show the run completed.
 
         strict refuses any error line in the log; a deck that retries a failed transient itself counts
@@ -206,7 +205,7 @@ class Setup:
         (folder / "deck.sp").write_text(text if text is not None else self.deck(title, body, includes, options))
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
-        with cores.claim(name, self.priority), open(folder / "run.log", "w") as stream:
+        with cores.claim(name, priority), open(folder / "run.log", "w") as stream:
             wall = time.time()
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT)
@@ -1283,8 +1282,6 @@ def main():
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
-    # Take cores before the other benches, because the ff settling run sets the length of a sign-off run.
-    setup.priority = 0
     log(f"corner {setup.corner}, vdd {setup.vdd} V, runs in {setup.dir}, {WORKERS} ngspice runs at once")
     runs = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
@@ -1412,8 +1409,9 @@ def closed_loop(setup, runs, stop_after, slices=None):
         files, deck = settle_deck(setup, ring["volts"], ring["curve"], ring["preset"], dtc["gain_code"],
                                   model_delay, first_edge, start=start)
         minutes = SETTLE_MINUTES
+        # Take a core before the other benches' runs, because the ff settling run sets the length of CI.
         folder = setup.run("settle", "settling run", deck, minutes=minutes, files=files,
-                           options=settle_options())
+                           options=settle_options(), priority=0)
         return judge_settling(folder, setup.vdd)
 
     def lock_point_run():
