@@ -296,7 +296,7 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
    * - R6-1
      - The ring's bias filter (1 Mohm with 2.5 pF) was sized by its corner, and its resistor's noise at the mirror gate ivco gave 10.7, 9.3 and 15.1 ps of the jitter at tt, ss and ff.
      - serious
-     - The filter is sized by its noise: 1 Mohm with 56 pF, so C sqrt(R / 1 Mohm) is 40 pF with ff's passives. A transmission gate across the resistor, driven by the new bias port fast, charges the filter while the sequencer holds fast high for the first 1,024 cycles of its bias state. BIAS_WAIT resets to 24,576 cycles (98.3 us).
+     - The filter is sized by its noise: 1 Mohm with 56 pF, so C sqrt(R / 1 Mohm) is 40 pF with ff's passives. A transmission gate across the resistor, driven by the new bias port fast, lets the generator charge the filter while the sequencer holds fast high for the first 2,048 cycles of its bias state. BIAS_WAIT resets to 4,096 cycles (16.4 us).
      - Row jitter at tt, ss and ff with the bias path printed by node (jitter_bias_ivco_ps); the bias bench's start with fast (benches/bias.sp) at three corners and at ss, -40 C and ff, 125 C, 0.665 V.
    * - R6-2
      - An unfiltered floor of about 3.6 ps in the bias path, most likely the V-to-I.
@@ -311,10 +311,10 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
    * - R6-13
      - Fifteen sign-off slots beside the command benches' own parallel runs held the load at 20 to 27 on 8 cores, and the settling runs had about 40 % of a core.
      - moderate
-     - The command benches take every ngspice run from one pool of a core each (scripts/cores.py), the loop bench's runs first, so a run holds about as many simulations as cores beside the short deck benches. Fifteen slots still start the loop bench at all three corners at once.
+     - The command benches take every ngspice run from one pool (scripts/cores.py) of two more runs than cores, first come first served but the settling runs first, so a run holds about as many simulations as cores beside the short deck benches. Fifteen slots still start the loop bench at all three corners at once.
      - tests/test_cores.py; the CI wall and CPU time in README.md.
    * - R6-15
-     - After the bypass opens, the ring's bias relaxes with R C, and a ring that falls after the band search leaves the target outside the band's reach while the sequencer waits in CLOSED.
+     - After the bypass opens, the ring's bias relaxes with R C, and a ring that falls after the band search leaves the target outside the band's reach while the sequencer waits in CLOSED. The bias bench found the gate leakage's drop across the resistor small (0.010 to 0.117 mV), but the generator charges the filter with its unit current, so with a bypass of 1,024 cycles the ring's current was still 44.7 % low as it opened at ss and -40 C.
      - serious
-     - BIAS_WAIT covers the relaxation, the sequencer searches again when the loop has not locked within 4,096 cycles of closing it (at most three times in a row, then STATUS.lock_timeout), and the model's cold start gives the ring's frequency a first-order lag (bias_relax).
+     - The bypass holds for 2,048 cycles, after which the current lies within 0.23 % at every corner and crossing, BIAS_WAIT covers the rest, the sequencer searches again when the loop has not locked within 4,096 cycles of closing it (at most three times in a row, then STATUS.lock_timeout), and the model's cold start gives the ring's frequency a first-order lag (bias_relax).
      - tests/rtl/tb_gladyn_ctrl.sv (the bypass, the wait, the new search and its bound); the logic bench's case ring_moved_search; the bias bench's start at ss, -40 C and ff, 125 C, 0.665 V.
