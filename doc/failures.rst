@@ -112,6 +112,9 @@ Blocks
    * - vco deck
      - With the wider ring the deck's operating point failed at ff, in band 2 at 0.20 V and then in band 14 at 0.45 V, after gmin and source stepping ("Transient op failed" at iref). Only the last cell's outputs were held by .ic, so the other cells' gains fought the held state. A .nodeset on iref solved band 2 but not band 14, and a 1 Gohm shunt on every node solved band 14 but moved it 1.6 %.
      - Every cell's outputs start from one state of the ring's cycle, so only the last cell switches first. Band 14 then solves at both ends with its frequency unchanged within 0.01 MHz (4.607 and 4.921 GHz).
+   * - bias
+     - With the filter bypass closed for the first 1,024 cycles of the bias wait, the 56 pF filter was still charging when it opened at ss, because the generator charges it with its own unit current. The ring's current was 8.1 % low then and 2.6 % low after 24,576 cycles at ss, and 44.7 % and 16.5 % low at ss and -40 C, where it settled within 0.5 % only after 386.5 us (benches/bias.sp on commit 1c53559).
+     - The bypass holds for 2,048 cycles (8.2 us). The current then lies within 0.5 % from 6.65 us at the slowest corner or crossing, and BIAS_WAIT resets to 4,096 cycles.
 
 Logic and co-simulation
 -----------------------
