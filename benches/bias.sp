@@ -41,9 +41,9 @@ Cw_ivco ivco 0 {0.6f*wire}
 Cw_vpre vpre 0 {0.6f*wire}
 
 * Start-up copy, sequenced as the logic does: the supply ramps with fast high, fast falls after 2,048
-* reference cycles and BIAS_WAIT ends after 4,096. Each source's dc value is its settled level with
+* reference cycles and BIAS_WAIT ends after 24,576. Each source's dc value is its settled level with
 * fast low, which the operating points use, while the transient starts from the ramp's zero.
-.param t_fast=8.192u t_wait=16.384u t_stop=800u
+.param t_fast=8.192u t_wait=98.304u t_stop=800u
 .csparam t_fast={t_fast}
 .csparam t_wait={t_wait}
 .csparam t_stop={t_stop}

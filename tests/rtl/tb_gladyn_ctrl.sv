@@ -253,8 +253,8 @@ module tb_gladyn_ctrl;
     // Start with the reset bias wait: the filter bypass for its first 2,048 cycles
     errors_before = failures;
     read_register(8'h0a, data);
-    if (data !== 16'd4096)
-      fail($sformatf("BIAS_WAIT %0d after reset, expected 4096", data));
+    if (data !== 16'd24576)
+      fail($sformatf("BIAS_WAIT %0d after reset, expected 24576", data));
     write_register(8'h00, 16'h220f);
     wait_state(BIAS, 3, cycles);
     fast_before = fast_cycles;
@@ -270,13 +270,13 @@ module tb_gladyn_ctrl;
       @(negedge clk_ref);
       cycles++;
     end
-    if (cycles != 4097)
-      fail($sformatf("bias wait of %0d cycles, expected 4097", cycles));
+    if (cycles != 24577)
+      fail($sformatf("bias wait of %0d cycles, expected 24577", cycles));
     if (fast_cycles - fast_before != 2048 || fast_last - fast_first != 2047 || fast_first > 1)
       fail($sformatf("fast high in %0d cycles, from cycle %0d to %0d of the bias wait, expected 2048 from its start",
                      fast_cycles - fast_before, fast_first, fast_last));
     if (failures == errors_before)
-      $display("PASS BIAS_WAIT 4096 after reset, fast high for the first 2048 of its 4097 cycles");
+      $display("PASS BIAS_WAIT 24576 after reset, fast high for the first 2048 of its 24577 cycles");
 
     // Then band search, loop closed, LMS, locked
     errors_before = failures;

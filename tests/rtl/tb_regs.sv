@@ -161,15 +161,15 @@ module tb_regs;
     check_register(8'h07, 16'h00a0);
     check_register(8'h08, 16'd2458);
     check_register(8'h09, 16'd1024);
-    check_register(8'h0a, 16'd4096);
+    check_register(8'h0a, 16'd24576);
     check_register(8'h10, 16'h2222);
     check_register(8'h11, 16'h4333);
     check_register(8'h12, 16'h5544);
     check_register(8'h13, 16'h7666);
-    check_register(8'h14, 16'h8877);
-    check_register(8'h15, 16'h9999);
-    check_register(8'h16, 16'h9999);
-    check_register(8'h17, 16'h9999);
+    check_register(8'h14, 16'h8887);
+    check_register(8'h15, 16'haaaa);
+    check_register(8'h16, 16'haaaa);
+    check_register(8'h17, 16'haaaa);
     check_register(8'h0b, 16'h0004);
     check_register(8'h0c, 16'h0000);
     check_register(8'h18, 16'h0000);
@@ -182,7 +182,7 @@ module tb_regs;
     expect_value("n_int", {11'd0, n_int}, 16'd19);
     expect_value("fraction", fraction, 16'd13107);
     expect_value("gain_preset", gain_preset, 16'd19232);
-    expect_value("bias_wait", bias_wait, 16'd4096);
+    expect_value("bias_wait", bias_wait, 16'd24576);
     if (failures == errors_before)
       $display("PASS reset values");
 
@@ -298,7 +298,7 @@ module tb_regs;
     rst_n = 1'b0;
     #100;
     expect_value("n_int in reset", {11'd0, n_int}, 16'd19);
-    expect_value("ip of band 31 in reset", {12'd0, ip}, 16'd9);
+    expect_value("ip of band 31 in reset", {12'd0, ip}, 16'd10);
     rst_n = 1'b1;
     if (failures == errors_before)
       $display("PASS asynchronous reset restores the registers");

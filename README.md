@@ -281,7 +281,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
-IP_TABLE's reset value gives every band whose window reaches into 2.4 to 4.8 GHz the code whose narrow crossover lies nearest 3 MHz at tt, from `gladyn_model ip-table tests/cases/model_tt.params` (codes 2 in band 3 to 9 in band 20). The loop bench runs the pump at the code of the band it finds.
+IP_TABLE's reset value gives every band whose window reaches into 2.4 to 4.8 GHz the code whose narrow crossover lies nearest 3 MHz at tt, from `gladyn_model ip-table tests/cases/model_tt.params` (codes 2 in band 3 to 10 in band 20). The loop bench runs the pump at the code of the band it finds.
 
 `tests/rtl/run.sh` runs a self-checking Icarus testbench of each module and of gladyn_ctrl around a behavioural loop, the co-simulation check in ngspice, and the reset test, which holds rst_n low with known inputs, releases it and counts every output bit and every register bit that is still unknown (`make rtl-reset-test`).
 
