@@ -296,7 +296,7 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
    * - R6-1
      - The ring's bias filter (1 Mohm with 2.5 pF) was sized by its corner, and its resistor's noise at the mirror gate ivco gave 10.7, 9.3 and 15.1 ps of the jitter at tt, ss and ff.
      - serious
-     - The filter is sized by its noise: 1 Mohm with 56 pF, so C sqrt(R / 1 Mohm) is 40 pF with ff's passives. A transmission gate across the resistor, driven by the new bias port fast, lets the generator charge the filter while the sequencer holds fast high for the first 2,048 cycles of its bias state. BIAS_WAIT resets to 4,096 cycles (16.4 us).
+     - The filter is sized by its noise: 1 Mohm with 56 pF, so C sqrt(R / 1 Mohm) is 40 pF with ff's passives. A transmission gate across the resistor, driven by the new bias port fast, lets the generator charge the filter while the sequencer holds fast high for the first 2,048 cycles of its bias state. BIAS_WAIT resets to 24,576 cycles (98.3 us), where the ring's current lies within 0.07 % at every corner and crossing.
      - Row jitter at tt, ss and ff with the bias path printed by node (jitter_bias_ivco_ps); the bias bench's start with fast (benches/bias.sp) at three corners and at ss, -40 C and ff, 125 C, 0.665 V.
    * - R6-2
      - An unfiltered floor of about 3.6 ps in the bias path, most likely the V-to-I.

@@ -42,7 +42,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | tau_AD, window edge with div early / late (ps) | 42.5 / 36.4 | 60.5 / 51.5 | 30.6 / 27.4 | at least 25 | detectors bench, bisected within the run to 3.5 ps |
 | Bang-bang threshold at the reset trim code, after early / after late, div less ref_dtc (ps) | -1.50 / -4.40 | -1.40 / -5.43 | -1.41 / -3.25 | -7.5 to 0.8 | detectors bench, bisected within the run to 1.5 ps |
 | Bang-bang hysteresis at the reset trim code (ps) | 2.89 | 4.04 | 1.84 | at most 6 | detectors bench |
-| Ring's tail current off its settled value as fast falls after 2,048 cycles / at the end of BIAS_WAIT, 4,096 cycles (%) | +0.113 / +0.098 | +0.140 / +0.125 | +0.079 / +0.059 | at most 0.5 at the end (plan) | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit c43d711 |
+| Ring's tail current off its settled value as fast falls after 2,048 cycles / at the end of BIAS_WAIT, 24,576 cycles (%) | +0.113 / +0.031 | +0.140 / +0.044 | +0.079 / -0.000 | at most 0.5 at the end (plan) | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit 85803e9 |
 | Ring's tail current within 0.5 % of its settled value from (us after power-up) | 4.12 | 5.95 | 2.53 | | bias bench |
 | Ring's bias relaxation, time constant (us) / drop across the filter resistor (mV) | 57.1 / 0.039 | 81.6 / 0.084 | 36.8 / 0.022 | | bias bench |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
@@ -115,7 +115,7 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 | mmd (benches/mmd.sp) | CPU (core-s), verdict | 464, ran | 472, ran | 503, ran | 502, ran | |
 | bias | Pump and DTC reference (uA) | 9.46 | 9.98 | 9.69 | 9.86 | |
 | bias | Ring unit current (uA) | 4.50 | 7.50 | 7.11 | 5.30 | |
-| bias | Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT (%) | +0.160 / +0.146 | +0.033 / +0.026 | +0.233 / +0.187 | +0.040 / +0.035 | at most 0.5 at the end |
+| bias | Ring's tail current off its settled value as fast falls / at the end of BIAS_WAIT (%) | +0.160 / +0.069 | +0.033 / +0.005 | +0.233 / +0.027 | +0.040 / +0.015 | at most 0.5 at the end |
 | bias | Ring's tail current within 0.5 % from (us after power-up) | 6.65 | 2.60 | 3.09 | 5.06 | |
 | bias | Relaxation time constant (us) / drop across the filter resistor (mV) | 81.8 / 0.055 | 36.6 / 0.018 | 36.6 / 0.117 | 82.0 / 0.010 | |
 | bias | CPU (core-s), verdict | 50, ran | 45, ran | 49, ran | 44, ran | |
@@ -139,7 +139,7 @@ The bias block sets the ring's unit current as V/R, so every band runs faster at
 
 The bias deck starts a second copy of the bias block as the sequencer does. The supply ramps in 100 ns with fast high, fast falls after 2,048 reference cycles (8.192 us) through the logic's source impedance, and ivco drives the ring's four tail DACs and its replica DAC at band 20. Their tails are held at the ring's operating point at band 20 and 0.325 V at tt (0.297 V, the replica's 0.375 V and vt 0.205 V), while the oscillating ring's tail averages 0.367 V there. The deck compares the tails' current with its settled value from an operating point with fast low, and the run fails when its last point, 800 us after power-up, lies more than 0.05 % from that value (at most 0.016 % in these runs). It takes 44 to 50 core-seconds a run.
 
-The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor and moves the ring's current by at most 0.23 %. What takes long is the filter's charge, because the generator charges the 56 pF through the bypass with its own unit current. With fast high for the first 1,024 cycles that charge was not done when fast fell at ss: the current was 8.1 % low then and 2.6 % low after 24,576 cycles, and at ss and -40 C 44.7 % and 16.5 % low, settling within 0.5 % only from 386.5 us, because the rest followed through 1 Mohm with R C of 82 us (`scripts/spice_run.py` on commit 1c53559). The bypass therefore holds for 2,048 cycles (8.2 us). The current is then within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, within 0.23 % as fast falls at every one of them, and BIAS_WAIT resets to 4,096 cycles (16.4 us), which leaves 9.7 us to spare (commit c43d711, the figures in the tables). The bias bench stays outside sign-off, because its deck holds the ring's tail DACs without the ring, and sign-off requires a deck to instantiate every cell it names.
+The tails' gate leakage is small. It drops 0.010 to 0.117 mV across the filter resistor and moves the ring's current by at most 0.23 %. What takes long is the filter's charge, because the generator charges the 56 pF through the bypass with its own unit current. With fast high for the first 1,024 cycles that charge was not done when fast fell at ss: the current was 8.1 % low then and 2.6 % low after 24,576 cycles, and at ss and -40 C 44.7 % and 16.5 % low, settling within 0.5 % only from 386.5 us, because the rest followed through 1 Mohm with R C of 82 us (`scripts/spice_run.py` on commit 1c53559). The bypass therefore holds for 2,048 cycles (8.2 us). The current is then within 0.5 % from 6.65 us at ss and -40 C, the slowest of the three corners and four crossings, and within 0.23 % as fast falls at every one of them (commit c43d711). The band search counts the ring to a fraction of one count (0.16 % at 4.8 GHz), and with a wait of 4,096 cycles the ring's 0.1 % step after the bypass opened made the logic bench's cold start at 4.8 GHz count band 19 in place of band 20. BIAS_WAIT therefore resets to 24,576 cycles (98.3 us), about 1.5 R C past the bypass, where the current lies within 0.07 % at every corner and crossing (commit 85803e9, the figures in the tables). The bias bench stays outside sign-off, because its deck holds the ring's tail DACs without the ring, and sign-off requires a deck to instantiate every cell it names.
 
 ## Tools
 
@@ -277,7 +277,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232); read G in use |
 | 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state, [8] lock_timeout (no lock after the last search allowed, cleared by a start, a search or lock) |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
-| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (4096, 16.4 us). The bias bench finds the ring's bias within 0.5 % from 6.65 us at the slowest corner or crossing (see [Corner crossings](#corner-crossings)) |
+| 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us). The bias bench finds the ring's bias within 0.5 % from 6.65 us and within 0.07 % at the end of the wait at every corner and crossing (see [Corner crossings](#corner-crossings)) |
 | 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
