@@ -176,7 +176,7 @@ CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the
 | bbpd | circuits/bbpd.sp | Retiming flop, early = div before ref_dtc, with a 4-bit threshold trim (t0 to t3) of binary-weighted PMOS varactors on its clock |
 | cp | circuits/cp.sp | Steered current sources with a dummy branch held at vctrl and a replica loop that matches up and down, 2 uA (code + 1), nine times in wide mode; every steering switch has its own gate, and the wide branch stays on the dummy side while wide is low |
 | loop_filter | circuits/loop_filter.sp | R_Z in series with C_L, C_F in parallel, a transmission gate that puts R_Z/2 across R_Z in wide mode, and the preset switches |
-| vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a tail DAC of five fixed units and a 5-bit binary array of equal units, and a degenerated V-to-I |
+| vco | circuits/vco.sp | Four CML cells with symmetric replica-biased loads, a tail DAC of five fixed units and a 5-bit binary array of equal units, and a degenerated V-to-I, every device ten times the first cut (the DAC 9.25 times) for about 4.7 mW at 4.8 GHz |
 | cml2cmos | circuits/cml2cmos.sp | Differential stage, 5 ns AC coupling (50 fF, 100 k) into self-biased inverters, and inverters to rail-to-rail |
 | mmd | circuits/mmd.sp | Four TSPC 2/3 cells with the extension for ratios 8 to 31, weak keepers on the cells clocked by slower cells (232 FinFETs); the ratio held at a divider edge sets the cycle after that edge |
 | prescaler | circuits/prescaler.sp | Divide by 8 with static toggle flip-flops |
