@@ -4,9 +4,13 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAF_BLOCKS = ["bias", "dtc", "pfd", "dapd", "cp", "loop_filter", "vco",
@@ -76,6 +80,13 @@ def write_environment(run_dir, corner, overrides=None):
             cells.append(path.read_text())
     (run_dir / "cells.spice").write_text("\n".join(cells) + "\n")
 
+    # top levels with the kit cells of their logic pairs, for a deck that includes levels.spice
+    levels = (ROOT / "circuits" / "synth.sp").read_text()
+    kit = sorted(set(re.findall(r"\b\w+_ASAP7_\w+", levels)))
+    blocks = kit_cells.read_subcircuits(pathlib.Path(pdk) / kit_cells.KIT_NETLIST)
+    (run_dir / "levels.spice").write_text("\n".join([levels] + [kit_cells.cell_text(blocks, cell) for cell in kit])
+                                          + "\n")
+
     (run_dir / ".spiceinit").write_text(spiceinit(pdk))
 
     env = dict(os.environ)
@@ -92,6 +103,34 @@ def write_environment(run_dir, corner, overrides=None):
     return env
 
 
+def parse_params(items):
+    """Deck parameters from --param items, each NAME=VALUE; a value must be a number."""
+    params = {}
+    for item in items:
+        key, equals, value = item.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_]\w*", key.strip()):
+            raise ValueError(f"--param {item!r} is not NAME=VALUE")
+        try:
+            float(value)
+        except ValueError:
+            raise ValueError(f"--param {item!r} has no number") from None
+        params[key.strip()] = value.strip()
+    return params
+
+
+def compose_deck(path, params=None):
+    """The deck with the header and cells under its title, and the given parameters placed after its
+    own, so they replace them."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    body = lines[1:]
+    extra = [f".param {key}={value}" for key, value in (params or {}).items()]
+    if extra:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        at = ends[-1] if ends else len(body)
+        body[at:at] = extra
+    return [lines[0], ".include header.spice", ".include cells.spice"] + body
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("target", help="a deck (.sp) or, with --command, a shell command")
@@ -99,6 +138,8 @@ def main():
     parser.add_argument("--dir", help="run folder (default build/sim/NAME/CORNER)")
     parser.add_argument("--at", action="append", default=[],
                         help="temp, vdd or a parameter, as temp=-40 or wire=2,rscale=1.2; may be repeated")
+    parser.add_argument("--param", action="append", default=[],
+                        help="a deck parameter as NAME=VALUE, in place of the deck's own; may be repeated")
     parser.add_argument("--command", action="store_true")
     args = parser.parse_args()
 
@@ -106,6 +147,10 @@ def main():
     try:
         overrides = parse_overrides(args.at)
         apply_overrides(corner, overrides)
+        params = parse_params(args.param)
+        if params and args.command:
+            raise ValueError("--param sets a deck's parameters, not a command's")
+        deck = None if args.command else compose_deck(args.target, params)
     except ValueError as error:
         parser.error(str(error))
 
@@ -117,9 +162,6 @@ def main():
     if args.command:
         sys.exit(subprocess.call(args.target, shell=True, cwd=ROOT, env=env))
 
-    # deck with header and cells placed under its title line
-    text = pathlib.Path(args.target).read_text().splitlines()
-    deck = [text[0], ".include header.spice", ".include cells.spice"] + text[1:]
     (run_dir / "deck.sp").write_text("\n".join(deck) + "\n")
     with open(run_dir / "run.log", "w") as log:
         code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,

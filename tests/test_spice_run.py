@@ -1,6 +1,7 @@
 """Corner and crossing settings of spice_run.py"""
 
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -84,3 +85,36 @@ def test_command_sees_the_crossing(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.split() == ["125.0", "0.665", "1.2"]
+
+
+def test_deck_parameters_come_after_the_deck_own(tmp_path):
+    print("--param band=26 replaces the deck's band=20, placed before .end")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param band=20 vctrl=0.3\nV1 a 0 {band}\n.end\n")
+    lines = spice_run.compose_deck(deck, spice_run.parse_params(["band=26", "vctrl=0.41"]))
+    assert lines[:3] == ["* title", ".include header.spice", ".include cells.spice"]
+    assert lines[-3:] == [".param band=26", ".param vctrl=0.41", ".end"]
+    assert lines.index(".param band=20 vctrl=0.3") < lines.index(".param band=26")
+    assert spice_run.compose_deck(deck)[3:] == [".param band=20 vctrl=0.3", "V1 a 0 {band}", ".end"]
+
+
+@pytest.mark.parametrize("items", [["band"], ["band=high"], ["=3"], ["2band=3"]])
+def test_garbled_deck_parameter_fails(items):
+    print(f"--param {items}")
+    with pytest.raises(ValueError):
+        spice_run.parse_params(items)
+
+
+def test_command_refuses_deck_parameters(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "spice_run.py"), "--command", "true",
+                             "--param", "band=26", "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "--param" in result.stderr
+
+
+def test_levels_hold_the_top_levels_and_their_kit_cells(tmp_path):
+    header(tmp_path, "tt", [])
+    levels = (tmp_path / "levels.spice").read_text()
+    assert ".subckt synth_front" in levels and ".subckt logic_pair" in levels
+    assert ".subckt INVx1_ASAP7_75t_L" in levels and ".subckt INVx2_ASAP7_75t_L" in levels
+    assert re.search(r"(?m)^N\w+ ", levels)
