@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings plots model-params model-hold-sweep clean
+.PHONY: all build model-build model model-test loop mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
 
 all: build
 
@@ -89,6 +89,13 @@ signoff:
 test: build unit rtl-test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# Power of each analog block at 4.8 GHz near lock, outside CI. POWER_PARAMS_<corner> holds the band, control
+# voltage, pump code and DTC code step that serve 4.8 GHz at that corner, in place of the deck's tt values.
+POWER_PARAMS_tt :=
+power:
+	@test "$(origin POWER_PARAMS_$(CORNER))" != undefined || { echo "power: no POWER_PARAMS_$(CORNER) for corner $(CORNER)" >&2; exit 1; }
+	$(PYTHON) scripts/spice_run.py benches/power.sp --corner $(CORNER) $(foreach param,$(POWER_PARAMS_$(CORNER)),--param $(param))
 
 # Crossings of the specification's ranges, outside CI
 CROSSING_DIR := build/crossings
