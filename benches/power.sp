@@ -273,7 +273,7 @@ let t_vco = 1/4.8g
 let failed = 0
 save vdd_bias#branch vdd_vco#branch vdd_buf_mmd#branch vdd_buf_out#branch vdd_mmd#branch vdd_presc#branch
 + vdd_dtc#branch vdd_pfd#branch vdd_dapd#branch vdd_bbpd#branch vdd_cp#branch vdd_lf#branch vdl#branch
-+ v(ref_src) v(ref_dtc) v(div) v(clk) v(outp) v(outn) v(fld) v(vctrl)
++ v(ref_src) v(ref_dtc) v(div) v(clk) v(out) v(presc) v(outp) v(outn) v(fld) v(vctrl)
 
 * Run to the divider's first rising edge
 stop when time > 10p
@@ -450,6 +450,19 @@ let clk_rises = clk_high[1,samples-1]*(1 - clk_high[0,samples-2])
 let later = time[1,samples-1]
 let count_first = mean(clk_rises*(later gt div_edges[0])*(later lt div_edges[1]))*(samples - 1)
 let count_second = mean(clk_rises*(later gt div_edges[1])*(later lt div_edges[2]))*(samples - 1)
+
+* Ring cycles in the prescaler's first whole cycle of the window
+let t_presc0 = -1
+let t_presc1 = -1
+meas tran t_presc0 when v(presc)=$&half rise=1 td=$&window_start
+meas tran t_presc1 when v(presc)=$&half rise=2 td=$&window_start
+if (t_presc0 < 0) or (t_presc1 <= t_presc0)
+  echo "FAILED: the prescaler did not complete a cycle in the window"
+  let failed = failed + 1
+end
+let out_high = v(out) gt half
+let out_rises = out_high[1,samples-1]*(1 - out_high[0,samples-2])
+let count_prescaler = mean(out_rises*(later gt t_presc0)*(later lt t_presc1))*(samples - 1)
 let offset_first_ps = offsets[0]
 let offset_second_ps = offsets[1]
 let offset_third_ps = offsets[2]
@@ -517,6 +530,7 @@ let dtc_delay_ps = delay*1e12
 print ring_ghz
 print count_first
 print count_second
+print count_prescaler
 print offset_first_ps
 print offset_second_ps
 print offset_third_ps
@@ -541,7 +555,7 @@ print total_mw
 print logic_pairs_mw
 rusage time
 
-* Judge the run: near 4.8 GHz, the divider counting its ratio, the edges within 25 ps and fld low
+* Judge the run: near 4.8 GHz, both dividers counting, the edges within 25 ps and fld low
 if abs(ring_ghz/4.8 - 1) > 0.01
   echo "FAILED: the ring runs at $&ring_ghz GHz, not within 1 % of 4.8 GHz"
   let failed = failed + 1
@@ -552,6 +566,10 @@ if (abs(count_first - ratio) > 0.5) or (abs(count_second - ratio) > 0.5)
 end
 if vecmax(abs(offsets)) > 25
   echo "FAILED: a divider edge lies more than 25 ps from its DTC edge"
+  let failed = failed + 1
+end
+if abs(count_prescaler - 8) > 0.5
+  echo "FAILED: the prescaler counted $&count_prescaler ring cycles, not 8"
   let failed = failed + 1
 end
 if fld_cycles > 0
