@@ -154,6 +154,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff, the tt settling run's lock transient and the model's tt phase noise by source, from a sign-off run's outputs, into `doc/`; `PLOTS=phase_noise` draws only the last |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
 | `make benches CORNER=ss` | Every block deck at one corner, outside sign-off |
+| `make power` | The supply power of each analog block at 4.8 GHz near lock (`benches/power.sp` through `scripts/spice_run.py`), outside CI; `CORNER=ss` picks another corner, with that corner's band, control voltage, pump code and DTC code step from `POWER_PARAMS_ss` |
 
 CI (`.ci/run`) installs numpy and pytest into a fresh virtual environment of the `python3` on the PATH (so it works with an empty HOME), checks that the machine's tools are present, and runs `make test`. `.ci/run build unit rtl-test` runs only those targets. `make test` runs `signoff run -j 12`, because sign-off starts its runs in the order of the rows and the vco, dtc and model rows come first: twelve slots start the loop bench at all three corners at once with them, and the ff settling run sets the length of CI.
 
@@ -222,6 +223,37 @@ Figures of the CI run of commit 64e9edb (schematic, parked pump, FLD_HOLD 34, th
 At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, leaves it still walking when the run is judged. The model's hold sweep below confirms this. At ff the band that serves 4.8 GHz takes code 7 from the table chosen at tt, so the loop there is slower than with code 9 in earlier runs, and fld stays high longer after the step.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 5b4fe30, at the settling run's 3 ps step): from a start 25 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 4.38 ps, the mean frequency 43.5 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.286 and 0.302 us (201 s of CPU for the three runs). `make fld-hold-sweep` chose the hold on commit 58fd42a, at the deck's earlier 4 ps step: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
+
+## Power by block
+
+`benches/power.sp` measures the supply power of each analog block at 4.8 GHz near lock. The blocks are connected as synth_front and synth_ring connect them, with the same wire loads, but each block has its own supply source of vdd, so its power is that source's mean current times vdd. The logic's input pairs, and the pairs that load div, fld, early and presc as the logic's inputs, sit on a separate logic supply, which the deck reports apart and leaves out of the total. Every input comes through 200 ohm and a logic pair, the reference and the DTC code bits with 20 ps edges.
+
+The ring runs in band 20 with vctrl started at 0.3365 V, the divider at ratio 19, the pump in narrow mode at code 9 and the bang-bang trim at its reset code. At ratio 19 the divider edge moves 0.2 of a ring period earlier each reference cycle, so the DTC code steps down by code_step (56 at tt, 0.2 of G) halfway through each low reference phase, from 196 to 140 and 84, as the residue does in lock. The control section starts the reference at the divider's first edge and then places two more reference edges so that each DTC edge meets a divider edge, the second of them from a divider cycle of the full length. From that edge the reference runs at 250 MHz, and the powers are the means over the next two reference cycles. The run lasts about 17 ns at a 2 ps maximum step.
+
+The deck fails (exit 1) when a measure fails, when the ring runs more than 1 % off 4.8 GHz, when the divider does not count 19 or the prescaler 8 ring cycles, when a divider edge lies more than 25 ps (tau_AD's lower limit) from its DTC edge, when fld is high after a window cycle, or when a supply takes power in. `tests/test_power_deck.py` checks the deck's netlist against synth_front and synth_ring and runs its power measure on known loads.
+
+Note that the operating point of the whole front end and ring does not solve on its own. The deck therefore holds the DTC idle and the PFD clear by .ic, and the DAPD and the bang-bang flop power up in the first 20 ps of the run. The pump runs at code 0 until 1.2 ns after the first reference edge, because the divider's first edge comes before any reference edge and the pump sinks until the DTC's edge answers it.
+
+Figures of `make power` on commit 68b1132 (tt, schematic, 436 core-seconds): ring 4.7997 GHz with vctrl at 0.3356 to 0.3360 V over the window, divider edges 2.1 to 2.6 ps ahead of their DTC edges, fld low.
+
+| Block | Power (mW) | Budget (mW) |
+|---|---|---|
+| vco: ring, tail DACs, replica and V-to-I | 4.408 | 8, with its bias |
+| bias | 0.104 | |
+| cml2cmos to the divider | 0.110 | 2, both buffers |
+| cml2cmos to the output and the prescaler | 0.108 | |
+| mmd | 0.018 | 1.5 |
+| prescaler | 0.008 | 0.8 |
+| dtc | 0.024 | 0.5 |
+| pfd | 0.003 | 0.3, with the dapd and the bbpd |
+| dapd | 0.006 | |
+| bbpd | 0.002 | |
+| cp | 0.035 | 0.4, with the filter |
+| loop_filter | 0.000 | |
+| Total of the analog blocks | 4.825 | 13.5 (30 limit) |
+| Logic input pairs, not in the total | 0.003 | |
+
+The ring and its bias draw 4.51 mW, and every other block lies far inside its budget. The loop bench's power_mw of 0.907 mW in the results above comes from the ring before it was widened ten times.
 
 ## Logic
 
