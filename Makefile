@@ -94,6 +94,7 @@ test: build unit rtl-test signoff
 # voltage, pump code and DTC code step that serve 4.8 GHz at that corner, in place of the deck's tt values.
 POWER_PARAMS_tt :=
 POWER_PARAMS_ss := lock_band=26 lock_vctrl=0.340 code_step=41
+POWER_PARAMS_ff := lock_band=15 lock_vctrl=0.375 ip_code=7 code_step=75
 power:
 	@test "$(origin POWER_PARAMS_$(CORNER))" != undefined || { echo "power: no POWER_PARAMS_$(CORNER) for corner $(CORNER)" >&2; exit 1; }
 	$(PYTHON) scripts/spice_run.py benches/power.sp --corner $(CORNER) $(foreach param,$(POWER_PARAMS_$(CORNER)),--param $(param))

@@ -234,24 +234,24 @@ The deck fails (exit 1) when a measure fails, when the ring runs more than 1 % o
 
 Note that the operating point of the whole front end and ring does not solve on its own. The deck therefore holds the DTC idle and the PFD clear by .ic, and the DAPD and the bang-bang flop power up in the first 20 ps of the run. The pump runs at code 0 until 1.2 ns after the first reference edge, because the divider's first edge comes before any reference edge and the pump sinks until the DTC's edge answers it.
 
-Figures of `make power` on commit 68b1132 at tt (schematic, 436 core-seconds): ring 4.7997 GHz with vctrl at 0.3356 to 0.3360 V over the window, divider edges 2.1 to 2.6 ps ahead of their DTC edges, fld low. The ss column comes from `scripts/spice_run.py benches/power.sp --corner ss` with the settings of POWER_PARAMS_ss (band 26, vctrl started at 0.340 V, code step 41, pump code 9) on commit cbb216d, which `make power CORNER=ss` runs (schematic, 525 core-seconds): ring 4.8031 GHz, divider edges 3.2 to 10.0 ps ahead, fld low. At ff a first run in band 15 at 0.300 V put the ring at 4.712 GHz, 1.8 % low, and the deck failed, so ff has no column yet.
+Figures of `make power` on commit 68b1132 at tt (schematic, 436 core-seconds): ring 4.7997 GHz with vctrl at 0.3356 to 0.3360 V over the window, divider edges 2.1 to 2.6 ps ahead of their DTC edges, fld low. The ss column comes from `scripts/spice_run.py benches/power.sp --corner ss` with the settings of POWER_PARAMS_ss (band 26, vctrl started at 0.340 V, code step 41, pump code 9) on commit cbb216d, which `make power CORNER=ss` runs (schematic, 525 core-seconds): ring 4.8031 GHz, divider edges 3.2 to 10.0 ps ahead, fld low. The ff column comes the same way from POWER_PARAMS_ff (band 15, vctrl started at 0.375 V, code step 75, pump code 7) on commit cbb216d (schematic, 496 core-seconds): ring 4.8030 GHz, divider edges 0.6 to 4.5 ps ahead, fld low. A first ff run at 0.300 V put the ring 1.8 % low, and the deck failed on it.
 
-| Block | tt (mW) | ss (mW) | Budget at tt (mW) |
-|---|---|---|---|
-| vco: ring, tail DACs, replica and V-to-I | 4.408 | 4.338 | 8, with its bias |
-| bias | 0.104 | 0.089 | |
-| cml2cmos to the divider | 0.110 | 0.091 | 2, both buffers |
-| cml2cmos to the output and the prescaler | 0.108 | 0.090 | |
-| mmd | 0.018 | 0.015 | 1.5 |
-| prescaler | 0.008 | 0.007 | 0.8 |
-| dtc | 0.024 | 0.021 | 0.5 |
-| pfd | 0.003 | 0.003 | 0.3, with the dapd and the bbpd |
-| dapd | 0.006 | 0.006 | |
-| bbpd | 0.002 | 0.001 | |
-| cp | 0.035 | 0.033 | 0.4, with the filter |
-| loop_filter | 0.000 | 0.000 | |
-| Total of the analog blocks | 4.825 | 4.695 | 13.5 (30 limit) |
-| Logic input pairs, not in the total | 0.003 | 0.004 | |
+| Block | tt (mW) | ss (mW) | ff (mW) | Budget at tt (mW) |
+|---|---|---|---|---|
+| vco: ring, tail DACs, replica and V-to-I | 4.408 | 4.338 | 4.861 | 8, with its bias |
+| bias | 0.104 | 0.089 | 0.129 | |
+| cml2cmos to the divider | 0.110 | 0.091 | 0.128 | 2, both buffers |
+| cml2cmos to the output and the prescaler | 0.108 | 0.090 | 0.125 | |
+| mmd | 0.018 | 0.015 | 0.022 | 1.5 |
+| prescaler | 0.008 | 0.007 | 0.010 | 0.8 |
+| dtc | 0.024 | 0.021 | 0.027 | 0.5 |
+| pfd | 0.003 | 0.003 | 0.004 | 0.3, with the dapd and the bbpd |
+| dapd | 0.006 | 0.006 | 0.008 | |
+| bbpd | 0.002 | 0.001 | 0.002 | |
+| cp | 0.035 | 0.033 | 0.033 | 0.4, with the filter |
+| loop_filter | 0.000 | 0.000 | 0.000 | |
+| Total of the analog blocks | 4.825 | 4.695 | 5.347 | 13.5 (30 limit) |
+| Logic input pairs, not in the total | 0.003 | 0.004 | 0.004 | |
 
 The ring and its bias draw 4.51 mW, and every other block lies far inside its budget. The loop bench's power_mw of 0.907 mW in the results above comes from the ring before it was widened ten times.
 
