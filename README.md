@@ -17,15 +17,15 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 64e9edb (`.ci/run` in a fresh clone with an empty HOME), the last one. Its vco, dtc, mmd and cp figures repeat those of the CI runs of commits 61bd19a, c7b943c and 7470688 exactly. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), the last one, with the ring, its DAC, replica and V-to-I ten times wider and the bias filter at 56 pF. Its dtc, cp and detector figures repeat those of the CI run of commit 64e9edb exactly. Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.20 V (GHz) | 1.482 | 1.671 | 1.514 | at most 2.4 | vco bench (benches/vco.sp) |
-| Highest frequency, band 31 at 0.45 V (GHz) | 6.285 | 5.380 | 7.408 | at least 4.8 | vco bench |
-| Least band overlap | 0.430 | 0.464 | 0.380 | at least 0.25 | vco bench |
+| Lowest frequency, band 0 at 0.20 V (GHz) | 1.514 | 1.698 | 1.542 | at most 2.4 | vco bench (benches/vco.sp) |
+| Highest frequency, band 31 at 0.45 V (GHz) | 6.378 | 5.454 | 7.493 | at least 4.8 | vco bench |
+| Least band overlap | 0.440 | 0.466 | 0.393 | at least 0.25 | vco bench |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
-| Kvco across the window (GHz/V) | 0.94 to 1.02 | 0.68 to 0.71 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
+| Kvco across the window (GHz/V) | 0.94 to 1.01 | 0.68 to 0.72 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
 | DTC gain code share at 2.4 / 4.8 GHz | 0.550 / 0.275 | 0.398 / 0.199 | 0.730 / 0.365 | 0.1 to 0.9 | dtc bench |
 | DTC extra edges, code sequence of N = 9.6 | 0 | 0 | 0 | 0 | dtc bench |
@@ -33,8 +33,8 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | DTC INL over codes 0 to G of 2.4 GHz at 250 MHz, from the least-squares line (ps) | 0.261 | 1.682 | 0.923 | at most 3.0 | dtc bench, `signoff sim` on commit 6efb592 |
 | Buffer output edges short of a rail or missing, 0.95 and 2.4 GHz | 0 | 0 | 0 | 0 | cml2cmos bench (benches/cml2cmos.sp), `signoff sim` on commit 6efb592 |
 | Buffer first-inverter edges short of a rail or missing, 0.95 and 2.4 GHz | 0 | 0 | 0 | 0 | cml2cmos bench, `signoff sim` on commit 6efb592 |
-| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.396) | 0 (1.575) | 0 (1.426) | 0 | mmd bench (scripts/mmd_bench.py) |
-| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.413) | 0 (5.541) | 0 (7.476) | 0 | mmd bench |
+| Divider count errors, every ratio 8 to 31, 5 % below band 0 at 0.20 V (clock GHz) | 0 (1.433) | 0 (1.610) | 0 (1.460) | 0 | mmd bench (scripts/mmd_bench.py) |
+| Divider count errors, every ratio 8 to 31, 5 % above band 31 at 0.45 V (clock GHz) | 0 (6.524) | 0 (5.632) | 0 (7.565) | 0 | mmd bench |
 | Pump charge step, largest abs(q_n - q_w/9) over vctrl 0.20 to 0.45 V (fC) | 0.0097 | 0.0143 | 0.0191 | at most 0.025 | cp bench (benches/cp_charge.sp, the real PFD, code 9) |
 | Pump up/down mismatch, code 9, 0.20 to 0.45 V (%) | 0.23 to 0.32 | 0.55 to 1.38 | 0.16 to 0.22 | 2 (plan) | benches/cp.sp, `scripts/spice_run.py` on commit 329201c |
 | PFD reset pulse, least over offsets of -100 to +100 ps (ps) | 55.1 | 73.5 | 43.3 | at least 30 | detectors bench (benches/detectors.sp, ref_dtc from the DTC and div from the divider), `signoff sim signoff/gladyn.toml detectors --corner C` on commit 1ea2d79 (tt, ss) and e4c6f1c (ff) |
@@ -46,30 +46,31 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Ring's tail current within 0.5 % of its settled value from (us after power-up) | 4.12 | 5.95 | 2.53 | | bias bench |
 | Ring's bias relaxation, time constant (us) / drop across the filter resistor (mV) | 57.1 / 0.039 | 81.6 / 0.084 | 36.8 / 0.022 | | bias bench |
 | Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
-| Pump code of the band at 4.8 GHz (register table) | 9 (band 20) | 9 (band 26) | 7 (band 15) | | loop bench |
-| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.45 / +15.7 | 9.98 / -163.1 | 1.65 / -36.3 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Pump code of the band at 4.8 GHz (register table) | 10 (band 20) | 10 (band 26) | 7 (band 15) | | loop bench |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.40 / -7.3 | 10.44 / -153.8 | 1.76 / -29.7 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
 | Transistor run, cycles with fld high | 0 | 0 | 0 | 0 | loop bench transistor run |
-| Reference spur at 4.8 GHz (dBc) | -102.6 | -100.4 | -84.7 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.923, 0.680 and 1.165 GHz/V) |
-| Power of the analog blocks at 4.8 GHz (mW) | 0.907 | 0.835 | 1.033 | at most 30 (tt) | loop bench transistor run, analog supply |
-| Bang-bang offset at the reset trim code, lock point less flop threshold (ps) | 5.48 | 10.76 | 1.64 | | loop bench (ss from an unsettled lock point) |
-| Model against the settling run over the 100 ps step (%) | 7.81 | 7.25 | 9.02 | at most 20 | loop bench (model with the settling run's ring fit) |
-| Phase margin, least over every band and mode (deg) | 53.19 | 51.46 | 51.06 | at least 45 | model bench (model) |
-| Narrow / wide crossover nearest a limit (MHz) | 3.378 / 10.12 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
-| Crossover over zero / pole over crossover, nearest a limit | 4.457 / 4.431 | | | 3.2 to 4.8 (tt) | model bench (model) |
-| Lock after a 100 MHz hop, worst of six (us) | 0.416 | 0.856 | 0.396 | at most 1 | model bench (model with the Verilated logic) |
+| Reference spur at 4.8 GHz (dBc) | -85.7 | -100.3 | -105.2 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.936, 0.668 and 1.220 GHz/V) |
+| Power of the analog blocks at 4.8 GHz (mW) | 4.825 | 4.691 | 5.339 | at most 30 (tt) | loop bench transistor run, analog supply; by block in [Power by block](#power-by-block) |
+| Bang-bang offset at the reset trim code, lock point less flop threshold (ps) | 5.39 | 11.16 | 1.29 | | loop bench (ss from an unsettled lock point) |
+| Model against the settling run over the 100 ps step (%) | 8.30 | 6.19 | 11.01 | at most 20 | loop bench (model with the settling run's ring fit) |
+| Phase margin, least over every band and mode (deg) | 53.28 | 50.68 | 51.03 | at least 45 | model bench (model) |
+| Narrow / wide crossover nearest a limit (MHz) | 3.356 / 10.06 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
+| Crossover over zero / pole over crossover, nearest a limit | 4.428 / 4.405 | | | 3.2 to 4.8 (tt) | model bench (model) |
+| Lock after a 100 MHz hop, worst of six (us) | 0.404 | 0.848 | 0.300 | at most 1 | model bench (model with the Verilated logic) |
 | Monitor error at 2.4, 3.6 and 4.8 GHz, worst (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 | model bench (model with the Verilated logic) |
-| Fractional spur after LMS, largest (dBc) | -45.36 | -48.39 | -50.07 | at most -35 (stretch) | model bench (model with the Verilated logic) |
-| Hop lock time with the discriminator over without | 0.411 | 0.585 | 0.458 | at most 0.5 (stretch), missed at ss | model bench (model with the Verilated logic) |
+| Integrated jitter at 4.8 GHz, 10 kHz to 100 MHz, after LMS (ps) | 2.175 | 2.407 | 2.232 | at most 5 | model bench (estimate from simulated sensitivities and device noise, see [Jitter estimate](#jitter-estimate)) |
+| Fractional spur after LMS, largest (dBc) | -52.57 | -51.58 | -50.02 | at most -35 (stretch) | model bench (model with the Verilated logic) |
+| Hop lock time with the discriminator over without | 0.409 | 0.584 | 0.351 | at most 0.5 (stretch), missed at ss | model bench (model with the Verilated logic) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | logic bench (model at tt, Icarus) |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
 
-The buffer's coupling changed to 5 ns after the CI run of commit 64e9edb. With it, `signoff sim` of the vco and mmd benches on commit 2810842 (schematic) gave band 0 at 0.20 V of 1.4815, 1.6701 and 1.5138 GHz and band 31 at 0.45 V of 6.2837, 5.3790 and 7.4065 GHz at tt, ss and ff, least overlaps of 0.430, 0.464 and 0.380, no prescaler count error, and no divider count error at 1.395, 1.575 and 1.426 GHz or at 6.412, 5.540 and 7.475 GHz.
+The buffer's coupling changed to 5 ns before the ring was widened, and every vco and mmd figure above comes from the widened ring with it.
 
 The dtc bench composes each code's delay from the 32 tap steps, which it reads at the tap chain's own nodes on every edge, and from the fine stage's five bits and code 31 on tap 0, all at 250 MHz (scripts/dtc_bench.py, the bench's post). Codes 15 and 1023 and the five codes of the N = 9.6 sequence check the composition every run, within 0.44, 0.48 and 0.18 ps at tt, ss and ff. The fine stage's full scale is 1.003, 0.910 and 1.096 of a tap, and that sets the INL at ss and ff. The row's 3.0 ps is under half the 6.5 ps that the residual-phase budget gives the DTC at 3 sigma, because the nominal INL adds to the share of mismatch rather than in quadrature, and the mismatch bench will show whether a fine-stage trim or a second LMS coefficient is needed. benches/dtc.sp is generated from benches/dtc.sp.in by `python3 scripts/dtc_bench.py deck benches/dtc.sp.in benches/dtc.sp`.
 
 The cml2cmos bench drives both buffers from a ring-like differential source through the ring's output impedance at 0.95 GHz, below band 0 at every corner and crossing, and at 2.4 GHz, fed by the bias block and loaded by the divider and the prescaler as in synth_ring. Every output edge came after a level within 10 % of the rail it left: the high levels reached at least 0.716, 0.679 and 0.751 V and the low levels at most -0.009 V at tt, ss and ff, with a duty of 0.491 to 0.510. The output alone can't show a coupling that droops, because the inverter chain restores the rails whatever the first inverter does, so the bench judges the first self-biased inverter as well. It reached at least 0.670, 0.622 and 0.708 V and at most 0.025, 0.038 and 0.022 V. The buffer before the change (10 fF and 50 k) also gave full output levels at ff, but its first inverter stayed between 0.089 and 0.617 V at 0.95 GHz, and 15 of its 16 edges there were short.
 
-The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots` drew the ring's tuning curves (doc/tuning_curves.png) and the tt settling run (doc/lock_transient.png) from the outputs of the CI run of commit 61bd19a. In the last run the ring is the same, and the tt settling run differs only by the bang-bang flop's trim load (last 20 errors within 3.45 ps against 3.40 ps).
+The loop's rows and its status are described in [Closed loop](#closed-loop) below. `make plots RUN=build/signoff/gladyn` drew the ring's tuning curves (doc/tuning_curves.png), the tt settling run (doc/lock_transient.png) and the tt phase noise by source (doc/phase_noise.png) from the outputs of the CI run of commit 8ae35e6.
 
 ![Tuning curves of every band at tt, ss and ff](doc/tuning_curves.png)
 
@@ -372,28 +373,30 @@ The model bench also runs the noise runs of `scripts/noise_runs.py` at its corne
 | DTC | A tap's slew in its chain, and its noise current and load at its threshold, for the taps passed at code G/2 and five more stages | Delay noise, low-pass times N |
 | Residual | The model's ring phase at the reference instants after LMS at N = 19.2 | Added by squares |
 
-The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. The bias path's two nodes are kept apart in `model.params` (`noise_bias_ivco`, `noise_bias_vt`), and the model prints them as `jitter_bias_ivco_ps` and `jitter_bias_vt_ps`, with `jitter_bias_ps` their root sum of squares. The phase noise plot draws both nodes. Figures of `signoff sim signoff/gladyn.toml model --corner C -j 1` on commit a6ea3c2 at tt and ss (model, from schematic noise runs). The ff run on commit a6ea3c2 stopped after its block runs, because the DTC's table at ff does not rise everywhere, and commit 3cb7074 takes G/2 from its first crossing; the ff run on that commit was not finished when this table was written.
+The ring cells' flicker is weighted by the sensitivity's rms, not its mean, so their figure is an upper bound below the flicker corner. The bias path's two nodes are kept apart in `model.params` (`noise_bias_ivco`, `noise_bias_vt`), and the model prints them as `jitter_bias_ivco_ps` and `jitter_bias_vt_ps`, with `jitter_bias_ps` their root sum of squares. The phase noise plot draws both nodes. Figures of the model bench in the CI run of commit 8ae35e6 (model, from schematic noise runs), with the widened ring, the 56 pF bias filter and the V-to-I at a tenth of its first resistors. The first cut gave 12.47, 11.93 and 16.42 ps at tt, ss and ff, the bias path 11.33 ps of it at tt (signoff/pending until then).
 
-| Figure, 4.8 GHz, 10 kHz to 100 MHz | tt | ss | Limit |
-|---|---|---|---|
-| Jitter (ps) | 12.47 | 11.93 | at most 5 |
-| Ring cells (ps) | 5.16 | 6.47 | |
-| Bias path (ps) | 11.33 | 10.00 | |
-| Loop filter (ps) | 0.42 | 0.41 | |
-| Pump (ps) | 0.54 | 0.57 | |
-| DTC (ps) | 0.10 | 0.10 | |
-| Residual fractional error after LMS (ps) | 0.17 | 0.16 | |
-| Phase noise at 100 kHz (dBc/Hz) | -75.0 | -74.2 | |
-| Phase noise at 1 MHz (dBc/Hz) | -76.1 | -77.2 | |
-| Phase noise at 10 MHz (dBc/Hz) | -93.9 | -93.9 | |
-| Impulse sensitivity at outp, rms / mean (rad/C) | 7.33e+13 / 9.65e+12 | 7.55e+13 / 5.46e+12 | |
-| Band, pump code | 20, 9 | 26, 9 | |
-| Noise runs (core-seconds) | 78 | 76 | |
-| Model bench, whole (core-seconds) | 1,601 | 1,534 | |
+| Figure, 4.8 GHz, 10 kHz to 100 MHz | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Jitter (ps) | 2.175 | 2.407 | 2.232 | at most 5 |
+| Ring cells (ps) | 1.770 | 2.033 | 1.669 | |
+| Bias path, both nodes (ps) | 1.073 | 1.047 | 1.321 | |
+| Bias path, mirror gate ivco (ps) | 0.548 | 0.422 | 0.888 | |
+| Bias path, V-to-I output vt (ps) | 0.923 | 0.958 | 0.979 | |
+| Loop filter (ps) | 0.371 | 0.386 | 0.452 | |
+| Pump (ps) | 0.530 | 0.588 | 0.459 | |
+| DTC (ps) | 0.101 | 0.105 | 0.071 | |
+| Residual fractional error after LMS (ps) | 0.123 | 0.248 | 0.172 | |
+| Phase noise at 100 kHz (dBc/Hz) | -98.8 | -98.5 | -97.6 | |
+| Phase noise at 1 MHz (dBc/Hz) | -94.6 | -93.1 | -93.9 | |
+| Phase noise at 10 MHz (dBc/Hz) | -104.2 | -104.1 | -105.0 | |
+| Impulse sensitivity at outp, rms / mean (rad/C) | 8.27e+12 / 2.44e+12 | 8.14e+12 / 5.84e+11 | 7.33e+12 / 1.01e+12 | |
+| df/d(ivco) (GHz/V), vt over vctrl | 88.6, 0.193 | 59.4, 0.150 | 116.8, 0.177 | |
+| Band, pump code | 20, 10 | 26, 10 | 15, 7 | |
+| Noise runs / block runs (core-seconds) | 91 / 1,833 | 82 / 1,716 | 89 / 2,064 | |
 
 The kit's model cards (`7nm_TT.pm`, `7nm_SS.pm` and `7nm_FF.pm`) set no noise parameter, and their noise sections are empty for every device. Every FinFET's flicker and thermal noise therefore comes from the defaults of the kit's BSIM-CMG 111 model (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EM 4.1e7 V/m, EF 1, TNOIMOD 0), the same for n and p devices at every corner, so the flicker in these figures is not calibrated to a process.
 
-The jitter row is missed at tt and ss (signoff/pending). The bias path leads at tt: the ring's mirror gate ivco carries the thermal noise of the bias block's 1 Mohm filter resistor, about 130 nV/rtHz below its 64 kHz corner, and the ring's frequency moves 87.7 GHz/V with ivco at tt. The noise runs add 76 to 78 core-seconds a corner to the model bench, whose block runs took 1,584 (tt) and 1,514 (ss) core-seconds with two runs at once.
+The jitter row is met at every corner. The ring's cells lead. Their share fell by about the square root of their current, ten times the first cut's, and the bias path's two nodes now lie within the plan's 1.0 and 1.2 ps: the mirror gate carries the filter resistor's thermal noise through 56 pF (C sqrt(R / 1 Mohm) of 40 pF with ff's passives, where ivco gives 0.89 ps), and the V-to-I's floor fell from about 3.6 ps to 0.92 to 0.98 ps. The noise runs add 82 to 91 core-seconds a corner to the model bench.
 
 ![Phase noise at 4.8 GHz by source at tt](doc/phase_noise.png)
 
