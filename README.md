@@ -470,28 +470,30 @@ The ff run timed out at the bench's 45 minutes with one run at once (19 of 20 se
 
 ## Run time
 
-CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run, so a loaded run reads 10 to 50 % above a quiet one. The loop, model, mmd (the ngspice analysis time that the bench printed) and logic rows come from the CI run of commit 64e9edb. The last CI run, of commit 1e45ea8, repeated every figure of that run exactly and gives the whole CI row; its loop benches took 3,200, 3,049 and 4,113 core-seconds (2,614, 2,528 and 3,427 s wall) at tt, ss and ff, and its model benches' block runs 1,570, 1,493 and 1,824 core-seconds. The vco, dtc and cp rows come from `signoff sim` at each corner on commit 141c735, which has the same circuits and benches, run beside the three settling runs of the CI run of commit 61bd19a.
+CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
+
+Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs), first come first served, and the settling runs go first. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| vco bench (both decks side by side) | 469 s | 386 s | 540 s |
-| dtc bench, nine fixed codes with the taps and the sequence of N = 9.6 (`signoff sim` on commit 6efb592) | 238 s | 228 s | 225 s |
-| cml2cmos bench, 10.5 ns at 0.95 and 2.4 GHz (`signoff sim` on commit 6efb592) | 47 s | 47 s | 49 s |
-| cp bench (pump charge) | 150 s | 145 s | 195 s |
-| detectors bench (one run of about 31 reference cycles at 2 ps), commits 1ea2d79 and e4c6f1c | 1,329 s (1,684 s wall) | 1,309 s (1,359 s wall) | 1,307 s (1,356 s wall) |
-| mmd bench (two ring runs, two divider runs) | 1,337 s | 1,161 s | 1,419 s |
-| Model bench block runs (two runs at once), the model's rows under 20 s | 1,586 s (1,589 s wall) | 1,509 s (1,559 s wall) | 1,802 s (1,720 s wall) |
-| Logic bench (model's cases and the Icarus reset test) | about 10 s | | |
-| Mismatch bench, 20 seeds (`signoff sim`, tt two runs at once, ss and ff one run each, side by side) | 1,518 s (960 s wall) | 1,400 (1,409 s wall, one run at once) | timed out |
-| Loop bench block runs (band search, ring fit and check, DTC, bbpd threshold) | 180 s | 201 s | 235 s |
-| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 172 s | 163 s | 223 s |
-| Loop bench transistor run, ten cycles at 2 ps (with its operating points) | 815 s | 759 s | 867 s |
-| Loop bench model block runs (pump, filter, preset, PFD, DAPD, trim), after the transistor run | 321 s | 313 s | 308 s |
-| Loop bench settling run (3 ps, chgtol 5e-16) | 1,668 s, 66 cycles | 1,589 s, 66 cycles | 2,414 s, 83 cycles |
-| Loop bench, whole | 3,183 s (53 core-minutes, 2,588 s wall) | 3,047 s (51 core-minutes, 2,532 s wall) | 4,103 s (68 core-minutes, 3,410 s wall) |
-| Whole CI run (`.ci/run` in a fresh clone, empty HOME, all corners), commit 1e45ea8 | 18,709 s (312 core-minutes), 3,478 s wall | | |
+| vco bench (both decks side by side, `signoff sim` on commit 0cafd34 and 5c9cd69, outside CI) | about 470 s | about 400 s | about 540 s |
+| mmd bench (ngspice analysis time that the bench prints) | 901 s | 795 s | 797 s |
+| detectors bench | 1,477 s | 1,462 s | 1,375 s |
+| Model bench block runs with the noise runs (two runs at once) | 1,833 s (2,699 s wall) | 1,716 s (2,829 s wall) | 2,064 s (3,330 s wall) |
+| Noise runs, inside the model bench | 91 s | 82 s | 89 s |
+| Bias bench (`scripts/spice_run.py`, outside CI) | 45 s | 52 s | 43 s |
+| Power deck (`make power`, outside CI) | 436 s | 525 s | 496 s |
+| Logic bench (model's cases and the Icarus reset test) | about 25 s | | |
+| Mismatch bench, 20 seeds | timed out at 60 minutes with 12 seeds done | timed out with 19 seeds | timed out with 10 seeds |
+| Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 173 s | 183 s | 212 s |
+| Loop bench transistor run, ten cycles at 2 ps | 887 s | 767 s | 903 s |
+| Loop bench settling run (3 ps, chgtol 5e-16) | 1,897 s, 66 cycles | 1,625 s, 65 cycles | 2,653 s, 82 cycles |
+| Loop bench, whole | 3,560 s (59 core-minutes, 4,055 s wall) | 3,145 s (52 core-minutes, 5,012 s wall) | 4,485 s (75 core-minutes, 4,668 s wall) |
+| Whole CI run (`.ci/run`, all corners), commit 8ae35e6 | 29,455 s of user time (491 core-minutes), 5,107 s (85 minutes) wall | | |
 
-The whole CI run took 58 minutes (3,460 s for commit 64e9edb, 3,478 s for commit 1e45ea8), against the specification's aim of 30 (signoff/pending, ci_time), and the ff loop bench set its length. It starts at once with the vco, dtc and model benches, because sign-off runs with twelve slots, and the first quarter hour runs about 20 ngspice processes on 8 cores. The ff settling run now lasts 83 cycles, because the band that serves 4.8 GHz at ff takes pump code 7. The loop bench misses its budget of about 40 core-minutes a corner (loop_cpu), the divider bench its 10 (mmd_bench_cpu) and the model bench its share of the noise runs' and model's 45 (model_bench_cpu). The settling run costs 24 to 29 s of CPU a reference cycle at 3 ps with chgtol 5e-16, and the transistor run about 20 s a nanosecond at 2 ps. On the slices a 2 ps settling run cost about 1.4 times as much as 3 ps, and a larger step or a looser chgtol landed more than 0.5 ps from it (doc/failures.rst). These levers were measured on ten-cycle slices (schematic, outside sign-off):
+The whole CI run took 85 minutes, under the 100 that the plan holds and against the specification's aim of 30 (signoff/pending, ci_time). The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
+
+These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
 | Lever | Effect |
 |---|---|
