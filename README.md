@@ -221,6 +221,14 @@ Where Newton, gmin and source stepping all fail on an operating point (the front
 
 While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed. `--slice 2p 3p@5e-16` runs, after the block runs, a ten-cycle slice of the settling deck across the 100 ps step at each maximum step and chgtol given, and compares each with the slice of the smallest step.
 
+In the CI run of commit 8ae35e6, with the widened ring and the pump table regenerated from it (schematic, FLD_HOLD 34, the bang-bang trim held at its reset code 4):
+
+- tt: band 20 (pump code 10, 22 uA), Kvco 0.936 GHz/V, preset 0.3197 V checked at +0.0138 %. The settling run stopped at cycle 66 with wide held 39 cycles, its last 20 errors within 3.40 ps and the mean frequency 7.3 kHz below 4.8 GHz. The transistor run counted as commanded, kept fld low and opposed the step. locked = 1, spur -85.7 dBc, 4.825 mW.
+- ss: band 26 (pump code 10), Kvco 0.668 GHz/V, preset 0.3409 V checked at -0.0005 % after refits. The settling run stopped at cycle 65 with wide held 38 cycles, its last 20 errors within 10.44 ps and the mean frequency 153.8 kHz below 4.8 GHz, so it is judged unsettled. locked = 0, spur -100.3 dBc, 4.691 mW.
+- ff: band 15 (pump code 7, 16 uA), Kvco 1.220 GHz/V, preset 0.3368 V checked at -0.0011 %. The settling run stopped at cycle 82 with wide held 55 cycles, its last 20 errors within 1.76 ps and the mean frequency 29.7 kHz below 4.8 GHz. locked = 1, spur -105.2 dBc, 5.339 mW.
+
+The figures below are those of the CI run of commit 64e9edb, on the first ring, and are kept for the detail of each run.
+
 Figures of the CI run of commit 64e9edb (schematic, parked pump, FLD_HOLD 34, the pump at the register table's code for the band found, the bang-bang trim held at its reset code 4, settling and lock-point runs at chgtol 5e-16 and 3 ps):
 
 - tt, block runs (180 core-seconds): band 20 (pump code 9), Kvco 0.923 GHz/V, preset 0.3204 V checked at +0.0091 %, divider delay 44.5 ps modulo one ring period, G = 281.64 steps a VCO period, bbpd threshold 0.32 ps after an early and -2.55 ps after a late decision.
