@@ -344,28 +344,28 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/gladyn.toml
 | Filter, preset levels, divider delay | R_WIDE from the filter's admittance at 1 MHz, the preset levels at vctrl by operating point, the divider's delay from one ring run |
 | Ring's bias lag (bias_relax) | The bias bench's start-up copy (benches/bias.sp): the ring's tail current as fast falls against its settled operating point, and the time constant of the single pole with the tails' lag behind the supply at 1 kHz |
 
-Figures of the model bench in the CI run of commit 64e9edb (model, with schematic block runs):
+Figures of the model bench in the CI run of commit 8ae35e6 (model, with schematic block runs):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Least phase margin over bands and modes (deg) | 53.19 (band 4 wide) | 51.46 (band 4 wide) | 51.06 (band 9 wide) | at least 45 |
-| Narrow crossover nearest a limit (MHz) | 3.378 (band 4) | 2.212 (band 27) | 2.579 (band 9) | 2.4 to 3.6, tt |
-| Wide crossover nearest a limit (MHz) | 10.12 (band 4) | 6.676 (band 27) | 7.697 (band 9) | 7.2 to 10.8, tt |
-| Crossover over zero, nearest a limit | 4.457 (band 4 narrow) | 6.021 (band 4 wide) | 2.149 (band 9 wide) | 3.2 to 4.8, tt |
-| Pole over crossover, nearest a limit | 4.431 (band 3 wide) | 2.645 (band 4 wide) | 7.411 (band 9 wide) | 3.2 to 4.8, tt |
-| Lock after a 100 MHz hop, worst of six (us) | 0.416 | 0.856 | 0.396 | at most 1 |
-| Hop lock time with the discriminator over without, largest (stretch) | 0.411 | 0.585 | 0.458 | at most 0.5 |
+| Least phase margin over bands and modes (deg) | 53.28 (band 4 wide) | 50.68 (band 20 wide) | 51.03 (band 9 wide) | at least 45 |
+| Narrow crossover nearest a limit (MHz) | 3.356 (band 4) | 2.534 (band 3) | 2.564 (band 9) | 2.4 to 3.6, tt |
+| Wide crossover nearest a limit (MHz) | 10.06 (band 4) | 7.613 (band 3) | 7.653 (band 9) | 7.2 to 10.8, tt |
+| Crossover over zero, nearest a limit | 4.428 (band 4 narrow) | 6.286 (band 20 wide) | 2.136 (band 9 wide) | 3.2 to 4.8, tt |
+| Pole over crossover, nearest a limit | 4.405 (band 3 wide) | 2.534 (band 20 wide) | 7.454 (band 9 wide) | 3.2 to 4.8, tt |
+| Lock after a 100 MHz hop, worst of six (us) | 0.404 | 0.848 | 0.300 | at most 1 |
+| Hop lock time with the discriminator over without, largest (stretch) | 0.409 | 0.584 | 0.351 | at most 0.5 |
 | Monitor error, worst of 2.4, 3.6 and 4.8 GHz (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 |
-| Largest fractional spur after LMS (dBc, stretch) | -45.36 (N = 19 + 1/32) | -48.39 (N = 14.4) | -50.07 (N = 19 + 1/32) | at most -35 |
-| Bang-bang offset at the reset trim code, model's lock point less the flop's threshold (ps) | 1.86 | 1.38 | 2.61 | |
-| Trim code after LMS, and the offset left against its threshold (ps) | 7, -1.22 | 6, -0.88 | 7, -0.27 | |
-| G after LMS against its ideal (%) | +1.12 | +1.46 | +1.74 | |
-| LMS residual, largest error about the lock point over 1,000 cycles (ps) | 1.76 | 2.11 | 1.67 | |
-| Tail pole (MHz) | 466.6 | 342.2 | 580.4 | |
+| Largest fractional spur after LMS (dBc, stretch) | -52.57 (N = 19 + 1/32) | -51.58 (N = 19 + 1/32) | -50.02 (N = 19 + 1/32) | at most -35 |
+| Bang-bang offset at the reset trim code, model's lock point less the flop's threshold (ps) | 1.79 | 1.37 | 2.60 | |
+| Trim code after LMS, and the offset left against its threshold (ps) | 7, -1.29 | 5, 0.24 | 7, -0.27 | |
+| G after LMS against its ideal (%) | +1.00 | +0.82 | +1.31 | |
+| LMS residual, largest error about the lock point over 1,000 cycles (ps) | 0.93 | 2.35 | 1.34 | |
+| Tail pole (MHz) | 473.8 | 346.9 | 591.8 | |
 | Trim step (ps a code, about code 4) | 1.025 | 1.129 | 0.958 | |
-| Block runs (core-seconds, wall in the loaded CI run) | 1,586 (1,589 s) | 1,509 (1,559 s) | 1,802 (1,720 s) | |
+| Block runs (core-seconds, wall in the loaded CI run) | 1,833 (2,699 s) | 1,716 (2,829 s) | 2,064 (3,330 s) | |
 
-The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.675 against 0.939 GHz/V in the band of 4.8 GHz) and at ff faster, and the phase margin holds at every corner. The jitter row is missed at tt and ss (see the jitter estimate below). The model's pump and flop place its lock point 1.4 to 2.6 ps after the flop's threshold at the reset trim code. The trim that the logic adapts takes that out to about one trim step, and sign-sign LMS then leaves G within 1.8 % of its ideal with a residual of 1.7 to 2.1 ps.
+The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.668 against 0.936 GHz/V in the band of 4.8 GHz, loop bench ring fits of the same run) and at ff faster, and the phase margin holds at every corner. The jitter row is met at every corner (see the jitter estimate below). The model's pump and flop place its lock point 1.4 to 2.6 ps after the flop's threshold at the reset trim code. The trim that the logic adapts takes that out to about one trim step, and sign-sign LMS then leaves G within 1.4 % of its ideal with a residual of 0.9 to 2.4 ps.
 
 
 ### Jitter estimate
@@ -412,14 +412,14 @@ The loop bench runs the model through its settling run's 100 ps step. It measure
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
-| Model against the settling run, largest phase-error difference over the step (% of 100 ps) | 7.81 (cycle 10) | 7.25 (cycle 15) | 9.02 (cycle 10) |
-| Cycles with fld high and wide, model / settling run | 5 and 38 / 6 and 39 | 5 and 38 / 6 and 39 | 6 and 39 / 15 and 56 |
-| Share of early over the settling run's last 20 cycles (trim held at code 4) | 0.00 | 0.00 | 0.25 |
-| Settling run's lock point less the flop's threshold, larger side (ps) | 5.48 | 10.76 (unsettled run) | 1.64 |
-| Model's LMS with the settling run's lock point: trim code, offset left (ps) | 7, 0.83 | 12, -1.00 | 5, -0.52 |
-| G after LMS against its ideal (%) / residual (ps) | +1.63 / 1.75 | +0.94 / 1.63 | +1.30 / 1.48 |
+| Model against the settling run, largest phase-error difference over the step (% of 100 ps) | 8.30 (cycle 10) | 6.19 (cycle 10) | 11.01 (cycle 10) |
+| Cycles with fld high and wide, model / settling run | 5 and 38 / 6 and 39 | 5 and 38 / 5 and 38 | 6 and 39 / 14 and 55 |
+| Share of early over the settling run's last 20 cycles (trim held at code 4) | 0.00 | 0.00 | 1.00 |
+| Settling run's lock point less the flop's threshold, larger side (ps) | 5.39 | 11.16 (unsettled run) | 1.29 |
+| Model's LMS with the settling run's lock point: trim code, offset left (ps) | 7, 0.75 | 12, -0.56 | 5, -0.87 |
+| G after LMS against its ideal (%) / residual (ps) | +0.81 / 1.75 | +2.15 / 2.44 | +1.06 / 1.27 |
 
-The figures are those of the CI run of commit 64e9edb (limit 20 % for the agreement). At tt and ss the flop read late in every one of the last 20 cycles at its reset trim code, because the loop's lock point lies 3 to 10 ps after its threshold, and untrimmed that left the model's G 6.2 % low with a residual of 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code, since they are shorter than one trim window.
+The figures are those of the CI run of commit 8ae35e6 (limit 20 % for the agreement). The rest of this paragraph reads the earlier CI run of commit 64e9edb. At tt and ss the flop read late in every one of the last 20 cycles at its reset trim code, because the loop's lock point lies 3 to 10 ps after its threshold, and untrimmed that left the model's G 6.2 % low with a residual of 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code, since they are shorter than one trim window.
 
 The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its eleven cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
 
