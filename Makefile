@@ -151,7 +151,7 @@ endef
 $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_rule,$(bench),$(crossing)))))
 
 # The model through each loop bench's settling step at several FLD_HOLD values, outside CI
-HOLDS ?= 34,40,48,56,64,72
+HOLDS ?= 34,40,44,48,52,56,64
 model-hold-sweep: model-build
 	@test -d $(RUN)/spec/loop || { echo "model-hold-sweep: $(RUN) holds no loop bench run" >&2; exit 1; }
 	$(PYTHON) scripts/hold_sweep.py $(RUN) --holds $(HOLDS)

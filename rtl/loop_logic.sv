@@ -7,7 +7,7 @@ module loop_logic #(
   parameter int GAIN          = 19232,
   parameter int DAPD_EN       = 1,
   parameter int RESIDUE_START = 13107,
-  parameter int FLD_HOLD      = 34
+  parameter int FLD_HOLD      = 52
 ) (
   input  wire [3:0]  in,
   output wire [16:0] out

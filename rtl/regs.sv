@@ -80,7 +80,7 @@ module regs #(
   // search counts it to a fraction of one count (0.16 % at 4.8 GHz), so the wait runs about 1.5 R C past
   // the bypass, where the leakage's step of 0.1 to 0.2 % has fallen to a fifth.
   localparam logic [15:0] BIAS_WAIT_RESET = 16'd24576;
-  localparam logic [6:0]  FLD_HOLD_RESET  = 7'd34;
+  localparam logic [6:0]  FLD_HOLD_RESET  = 7'd52;
   localparam logic [4:0]  BAND_RESET      = 5'd16;
 
   logic [4:0]   n_int_shadow;

@@ -84,7 +84,7 @@ def sweep(run, holds, model):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="a sign-off run's folder, such as build/signoff/gladyn")
-    parser.add_argument("--holds", default="34,40,48,56,64,72")
+    parser.add_argument("--holds", default="34,40,44,48,52,56,64")
     parser.add_argument("--model", default=str(ROOT / "build" / "model" / "gladyn_model"))
     args = parser.parse_args()
     holds = [int(item) for item in args.holds.split(",")]

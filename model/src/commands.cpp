@@ -248,7 +248,7 @@ int step_command(const Arguments& arguments) {
   long n_int = options.integer("n-int", 19);
   long fraction = options.integer("fraction", 13107);
   long gain = options.integer("gain", 19232);
-  long fld_hold = options.integer("fld-hold", 34);
+  long fld_hold = options.integer("fld-hold", 52);
   double first_error = options.number("first-error", 0.0);
   double step = options.number("step", 100e-12);
   long step_cycle = options.integer("step-cycle", 5);

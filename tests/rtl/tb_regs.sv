@@ -178,7 +178,7 @@ module tb_regs;
     expect_value("dapd_en, lms_en, trim_en", {13'd0, dapd_en, lms_en, trim_en}, 16'h7);
     expect_value("trim_preset", {12'd0, trim_preset}, 16'd4);
     expect_value("trim_write", {15'd0, trim_write}, 16'd0);
-    expect_value("fld_hold", {9'd0, fld_hold}, 16'd34);
+    expect_value("fld_hold", {9'd0, fld_hold}, 16'd52);
     expect_value("n_int", {11'd0, n_int}, 16'd19);
     expect_value("fraction", fraction, 16'd13107);
     expect_value("gain_preset", gain_preset, 16'd19232);

@@ -310,7 +310,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 
 | Address | Register | Fields (reset) |
 |---|---|---|
-| 0x00 | CTRL | [0] enable, [1] start (self-clearing), [2] dapd_en (1), [3] lms_en (1), [4] force_band, [5] preset, [6] trim_en (1), [14:8] FLD_HOLD (34) |
+| 0x00 | CTRL | [0] enable, [1] start (self-clearing), [2] dapd_en (1), [3] lms_en (1), [4] force_band, [5] preset, [6] trim_en (1), [14:8] FLD_HOLD (52) |
 | 0x01 | CHANNEL_INT | [4:0] N_int (19), taken when CHANNEL_FRAC is written |
 | 0x02 | CHANNEL_FRAC | [15:0] fraction (13107); a write commits the channel |
 | 0x03 | BAND | [4:0] forced band (16); read [12:8] found band |
