@@ -282,7 +282,7 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
 Review of the corners, noise and mismatch
 -----------------------------------------
 
-The design after the noise runs, the mismatch bench, the detector bench and the crossings was reviewed from its netlists, benches, logs and the phase-noise plot, with a clean-clone CI run. The findings below are those on the jitter and on the run's load. The others of this review (the pump's balance trim, the signed mismatch statistics, the band overlap from ring transients, FLD_HOLD at every corner, band 0 in the search, the DTC gain's start and the residue-to-code path) are on the open list, ``signoff/pending``, under keys that begin with review_r6.
+The design after the noise runs, the mismatch bench, the detector bench and the crossings was reviewed from its netlists, benches, logs and the phase-noise plot, with a clean-clone CI run. The findings below are those on the jitter, on the run's load and on lock at every corner. The others of this review (the pump's balance trim, the signed mismatch statistics, the band overlap from ring transients, band 0 in the search, the DTC gain's start and the residue-to-code path) are on the open list, ``signoff/pending``, under keys that begin with review_r6.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +318,8 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - serious
      - The bypass holds for 2,048 cycles, after which the current lies within 0.23 % at every corner and crossing, BIAS_WAIT covers the rest, the sequencer searches again when the loop has not locked within 4,096 cycles of closing it (at most three times in a row, then STATUS.lock_timeout), and the model's cold start gives the ring's frequency a first-order lag (bias_relax).
      - tests/rtl/tb_gladyn_ctrl.sv (the bypass, the wait, the new search and its bound); the logic bench's case ring_moved_search; the bias bench's start at ss, -40 C and ff, 125 C, 0.665 V.
+   * - R6-8
+     - At ss the settling run was judged on the wide mode's leftover filter-zero transient: with a hold of 34 cycles the narrow loop was still walking the phase 22 cycles after wide fell, 153.8 kHz below 4.8 GHz.
+     - serious
+     - FLD_HOLD resets to 52 cycles, the smallest with which the model's settling step settles at tt, ss and ff on the corners' block runs, and the settling run's ceiling is 120 cycles.
+     - The model's hold sweep (``make model-hold-sweep``, README.md) and the hop rows at each corner; the loop bench's lock row at tt, ss and ff in CI.

@@ -154,7 +154,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make model` | The model bench at one corner (`signoff sim signoff/gladyn.toml model --corner tt`): block runs, then the model's rows; `CORNER=ss` picks another corner |
 | `make model-build`, `make model-test` | Build the loop model around the Verilated logic into `build/model`, and run its own tests (ctest) |
 | `make model-params CORNER=tt` | The model bench's block runs alone, written to `tests/cases/model_tt.params` (the logic bench's parameters) |
-| `make model-hold-sweep RUN=build/signoff/gladyn` | The model through each loop bench's settling step at FLD_HOLD of 34 to 72 cycles, judged as the settling run is, outside CI |
+| `make model-hold-sweep RUN=build/signoff/gladyn` | The model through each loop bench's settling step at FLD_HOLD of 34 to 64 cycles, judged as the settling run is, outside CI |
 | `make rtl-test`, `make rtl-reset-test` | The logic's testbenches and the co-simulation check, or the Icarus reset test alone |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make crossings` | Each block's shortest bench at the four corner crossings, outside CI, summarised in `build/crossings/summary.md` (`CROSSING_BENCHES` lists the benches, `CROSSING_JOBS` runs at once, 2 by default); `make vco-crossings` runs the vco bench alone, and `make crossings-summary` summarises the runs already made |
@@ -211,7 +211,7 @@ Every code from 0 to 15 raised the threshold on both sides at every corner in th
 The loop bench (`scripts/loop_bench.py`, bench `loop` of `signoff/gladyn.toml`) runs at 4.8 GHz (N = 19.2) at each corner. The logic (accumulator, DTC code path and fld hold) runs in Icarus inside ngspice through d_cosim. Its runs are these:
 
 1. Block runs. A bisection finds the band nearest 4.8 GHz at 0.325 V. The ring is fitted on synth_ring, the netlist that the transistor run instantiates (ring, bias, both buffers, divider and prescaler), and the preset is checked by a second ring run, which must land within 0.02 % of 4.8 GHz. The fit, the check and the transistor run share one .tran line and start from the same held operating point, because the ring settles into one of two oscillation states 1.13 % apart depending on its start (doc/failures.rst). One DTC run gives the gain code G, and a bisection deck (benches/bbpd_threshold.sp) gives the bang-bang flop's threshold on both sides of its hysteresis.
-2. Settling run. The DTC, detectors, pump, filter and bias are transistors, and a behavioural ring and divider are fitted at the corner. The reference steps by 100 ps at cycle 5, the logic holds wide for FLD_HOLD = 34 cycles after the last cycle with fld high, and the run stops 22 cycles after wide falls, or at cycle 100, and is judged there. It runs at a 3 ps maximum step with chgtol 5e-16 at every corner, so the truncation error shortens the step at the front end's edges (doc/failures.rst, signoff/pending). It has settled when the last 20 phase errors lie within 10 ps with wide low and the mean frequency lies within 100 kHz of 4.8 GHz. Its lock point is the mean of those 20 errors.
+2. Settling run. The DTC, detectors, pump, filter and bias are transistors, and a behavioural ring and divider are fitted at the corner. The reference steps by 100 ps at cycle 5, the logic holds wide for FLD_HOLD = 52 cycles after the last cycle with fld high, and the run stops 22 cycles after wide falls, or at cycle 120, and is judged there. It runs at a 3 ps maximum step with chgtol 5e-16 at every corner, so the truncation error shortens the step at the front end's edges (doc/failures.rst, signoff/pending). It has settled when the last 20 phase errors lie within 10 ps with wide low and the mean frequency lies within 100 kHz of 4.8 GHz. Its lock point is the mean of those 20 errors.
 3. Lock-point run and transistor run. Beside the settling run, a six-cycle run of the same front end predicts the lock point (each cycle's error less its pump charge over the narrow pump current), and the transistor run starts from the checked preset with every analog block on transistors, 4 ps late of that predicted lock point. Its reference steps 8 ps the other way after five cycles, and it lasts ten reference cycles.
 4. Model runs. Beside the transistor run the bench measures the model's front-end parameters, and after the settling run it runs the loop model through the same step and through its LMS case ([Loop model](#loop-model)).
 
@@ -423,19 +423,21 @@ The figures are those of the CI run of commit 8ae35e6 (limit 20 % for the agreem
 
 The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its eleven cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
 
-`make model-hold-sweep RUN=build/signoff/gladyn` reruns the model through each loop bench's settling step at several values of FLD_HOLD and judges each as the settling run is judged, outside CI.
+`make model-hold-sweep RUN=build/signoff/gladyn` reruns the model through each loop bench's settling step at several values of FLD_HOLD and judges each as the settling run is judged, outside CI. FLD_HOLD's reset value is the smallest hold with which the step settles at tt, ss and ff.
 
-Run on the CI run of commit 64e9edb (model with each corner's schematic block runs, 200 cycles a run, under 1 s of CPU in all):
+Run on the CI run of commit 8ae35e6 (`make model-hold-sweep RUN=<that run> HOLDS=34,40,44,48,52,56,64` on commit ed4c44f, model with each corner's schematic block runs, 200 cycles a run, about 1 s of CPU in all):
 
 | FLD_HOLD | tt: stop cycle, last 20 errors (ps), frequency (kHz) | ss | ff |
 |---|---|---|---|
-| 34 | 65, 6.00, -127.9 (unsettled) | 65, 10.36, -257.6 (unsettled) | 66, 3.40, +207.4 (unsettled) |
-| 40 | 71, 3.44, -67.5 | 71, 7.42, -172.6 (unsettled) | 72, 3.20, +113.2 (unsettled) |
-| 48 | 79, 1.65, -27.0 | 79, 4.47, -91.3 | 80, 1.63, +33.0 |
-| 56 | 87, 0.75, -5.3 | 87, 2.44, -39.8 | 88, 0.78, +8.2 |
-| 64 | 95, 0.44, +3.8 | 95, 1.39, -9.5 | 96, 0.49, +8.7 |
+| 34 | 65, 5.61, -141.0 (unsettled) | 65, 10.06, -275.4 (unsettled) | 66, 2.80, +165.5 (unsettled) |
+| 40 | 71, 3.40, -81.7 | 71, 7.37, -191.6 (unsettled) | 72, 2.59, +88.2 |
+| 44 | 75, 2.54, -58.0 | 75, 5.82, -149.6 (unsettled) | 76, 1.89, +50.4 |
+| 48 | 79, 1.77, -39.1 | 79, 4.63, -110.6 (unsettled) | 80, 1.32, +26.2 |
+| 52 | 83, 1.32, -26.7 | 83, 3.82, -88.0 | 84, 0.92, +13.1 |
+| 56 | 87, 0.92, -15.4 | 87, 2.70, -58.7 | 88, 0.69, +8.2 |
+| 64 | 95, 0.56, -3.8 | 95, 1.71, -27.7 | 96, 0.48, +9.1 |
 
-The model is more pessimistic than the transistor front end at the hold in use: with 34 cycles the settling runs settled at tt and ff (+15.7 and -36.3 kHz) and missed at ss (-163.1 kHz), while the model misses all three. It confirms that the ss miss comes from the hold, and that about 48 cycles settle every corner in the model. At ff the transistor front end held fld high for 15 cycles against the model's 6, so a longer hold would move the ff settling run's stop towards its ceiling of 100 cycles, and FLD_HOLD stays 34 for now (signoff/pending, lock).
+FLD_HOLD therefore resets to 52 cycles. With it the model's rows on the same parameters (`gladyn_model rows` on each corner's model.params of that run, commit ed4c44f) keep every hop within 1 us: hop_lock_us is 0.364, 0.700 and 0.424 at tt, ss and ff (0.404, 0.848 and 0.300 with 34), and hop_ratio is 0.360, 0.481 and 0.489 (0.409, 0.584 and 0.351). The logic bench's cases all pass with it (`gladyn_model logic-bench tests/cases/model_tt.params`). In the earlier CI run of commit 64e9edb the same sweep settled every corner from 48 cycles. At ff the transistor front end holds fld high for about 14 cycles against the model's 6, so its settling run stops near cycle 100, and the run's ceiling is 120 cycles so that such a run is judged on its own figures.
 
 ## Mismatch
 
