@@ -165,6 +165,7 @@ class Setup:
         self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.ip_code = IP_CODE
+        self.priority = 1
         self.cpu = {}
         self.wall = {}
         self.lock = threading.Lock()
@@ -193,8 +194,10 @@ class Setup:
                          + [options, body, ".end", ""])
 
     def run(self, name, title, body, minutes=60, includes=(), files=None, options=LOOP_OPTIONS,
-            complete="bench run complete", text=None, strict=True, priority=1):
+            complete="bench run complete", text=None, strict=True, priority=None):
         """Run one deck in its own folder and return the folder; the log must show the run completed.
+
+        priority is the core pool's (0 first); by default the set-up's own.
 
         strict refuses any error line in the log; a deck that retries a failed transient itself counts
         its own failures instead.
@@ -205,7 +208,8 @@ class Setup:
         (folder / "deck.sp").write_text(text if text is not None else self.deck(title, body, includes, options))
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
-        with cores.claim(name, priority), open(folder / "run.log", "w") as stream:
+        with cores.claim(name, self.priority if priority is None else priority), \
+                open(folder / "run.log", "w") as stream:
             wall = time.time()
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT)
@@ -1375,6 +1379,8 @@ def transistor_only(setup, runs, ring, dtc, lock_point_run):
 
 
 def closed_loop(setup, runs, stop_after, slices=None):
+    # Take cores first for every run that leads to the settling run, which sets the length of CI
+    setup.priority = 0
     block_start = len(setup.cpu)
     ring, dtc, bbpd = block_runs(setup, runs)
     block_cpu = sum(list(setup.cpu.values())[block_start:])
@@ -1396,6 +1402,7 @@ def closed_loop(setup, runs, stop_after, slices=None):
                     {"xfront.": "xfront.", "xref_buffer.": "xref_buffer.", "xdiv_buffer.": "xdiv_buffer."},
                     {net: net for net in FRONT_NETS + ["div", "div_drive", "ivco", "ibuf"]})
     start.update(quiet_start(setup, runs, "settle_pump_start", "xfront.", ring["preset"], start))
+    setup.priority = 1
     model_delay = max(1e-12, ring["divider_delay"] - 25e-12)
     first_divider = FIRST_DIVIDER_EDGE + ring["divider_delay"]
     first_edge = first_divider - dtc["first_delay"] - dtc["buffer_delay"]
