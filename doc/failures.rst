@@ -243,6 +243,9 @@ Loop
    * - fld_hold
      - With FLD_HOLD at 32 or below the behavioural loop missed the settling test after the 100 ps step (32 cycles: 9.64 ps and -108.5 kHz, 24: 14.43 ps, 16: 31.58 ps and -681.8 kHz; ``make fld-hold-sweep``, tt, commit 58fd42a). Wide falls while the wide loop still holds 6 to 10 ps, and the narrow loop does not take it out within the 22 judged cycles.
      - FLD_HOLD is 34, the smallest hold that settles (6.13 ps, -26.7 kHz at the deck's 4 ps step, 4.22 ps and -42.3 kHz at 1 ps, and 4.38 ps and -43.5 kHz at the 3 ps step that the settling run now takes, ``make behavioural-loop`` on commit 5b4fe30). Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.326 and 0.310 us with it, and the hold limits the hop only at 16 cycles (0.586 us down).
+   * - fld_hold at ss
+     - With FLD_HOLD at 34, chosen on the behavioural loop at tt, the ss settling run missed lock in every CI run since the parked pump (-163.1 kHz on commit 64e9edb, -153.8 kHz on commit 8ae35e6). At ss the filter zero R_Z C_L is 302 ns with the passives at 1.2, so the wide mode's leftover transient was still walking the phase when the run was judged. A pump code that follows Kvco or a flatter Kvco does not move R_Z C_L.
+     - FLD_HOLD resets to 52 cycles, the smallest with which the model's settling step settles at tt, ss and ff on the block runs of the CI run of commit 8ae35e6 (``make model-hold-sweep``, README.md). The settling run's ceiling is 120 cycles, because the ff run stops near cycle 100 with it.
    * - behavioural loop
      - At the settling deck's 4 ps step the behavioural loop's phase errors move on plateaus about 3.9 ps apart, so holds of 42 to 48 cycles missed on frequency (+113 to +151 kHz) while 40 and 50 settled. At 1 ps holds of 32 to 50 landed between -49.1 and +6.4 kHz. The likely cause is that the edges passed between the analog and the digital parts of the deck fall on time steps.
      - The hold was checked at 1 ps as well (``LOOP_SETTLE_STEP=1e-12``). The behavioural deck is unchanged.
