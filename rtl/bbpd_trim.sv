@@ -8,6 +8,7 @@ module bbpd_trim #(
   input  wire        rst_n,
   input  wire        early,
   input  wire        enable,
+  input  wire        hold,
   input  wire  [3:0] trim_preset,
   input  wire        trim_write,
   output logic [3:0] trim
@@ -39,8 +40,8 @@ module bbpd_trim #(
   assign window_end  = cycles == 8'(WINDOW - 1);
 
   // Count early over each window and step the code at its end
-  // A write or a disabled cycle restarts the window to keep out decisions taken out of lock or
-  // with another code.
+  // A write, a disabled cycle or a held cycle restarts the window, so that no window counts
+  // decisions taken out of lock, with another code or on a channel where the code holds.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       trim        <= 4'(TRIM_RESET);
@@ -50,7 +51,7 @@ module bbpd_trim #(
       trim        <= trim_preset;
       cycles      <= '0;
       early_count <= '0;
-    end else if (!enable) begin
+    end else if (!enable || hold) begin
       cycles      <= '0;
       early_count <= '0;
     end else if (window_end) begin

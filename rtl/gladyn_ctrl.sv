@@ -57,6 +57,7 @@ module gladyn_ctrl (
   wire  [3:0]  trim_preset;
   wire         trim_write;
   wire         trim_enable;
+  wire         trim_hold;
 
   wire  [2:0]  state;
   wire         search_start;
@@ -309,6 +310,11 @@ module gladyn_ctrl (
   assign trim_enable = trim_en && locked && !blanking &&
                        (state == STATE_LMS || state == STATE_LOCKED);
 
+  // Hold the trim within 1/128 of an integer ratio
+  // There the residue's sawtooth spans many windows, and a trim that centres early over a window
+  // places the threshold between its two halves, where both raise G.
+  assign trim_hold = fraction[15:9] == 7'h00 || fraction[15:9] == 7'h7f;
+
   bbpd_trim #(
     .TRIM_RESET (TRIM_RESET)
   ) bbpd_trim (
@@ -316,6 +322,7 @@ module gladyn_ctrl (
     .rst_n       (ref_rst_n),
     .early       (early),
     .enable      (trim_enable),
+    .hold        (trim_hold),
     .trim_preset (trim_preset),
     .trim_write  (trim_write),
     .trim        (trim)

@@ -13,6 +13,7 @@ module tb_bbpd_trim;
   // Trim block alone
   logic        early = 1'b0;
   logic        enable = 1'b0;
+  logic        hold = 1'b0;
   logic [3:0]  trim_preset = 4'd0;
   logic        trim_write = 1'b0;
   wire  [3:0]  trim;
@@ -38,6 +39,11 @@ module tb_bbpd_trim;
   wire         locked;
   wire  [3:0]  top_trim;
 
+  // Early share of the top, in quarters, when the pattern runs
+  logic        pattern_on = 1'b0;
+  int          early_quarters = 0;
+  int          pattern_step = 0;
+
   int failures = 0;
 
   bbpd_trim dut (
@@ -45,6 +51,7 @@ module tb_bbpd_trim;
     .rst_n       (rst_n),
     .early       (early),
     .enable      (enable),
+    .hold        (hold),
     .trim_preset (trim_preset),
     .trim_write  (trim_write),
     .trim        (trim)
@@ -83,6 +90,13 @@ module tb_bbpd_trim;
     #1000 div = 1'b0;
   end
 
+  // Drive the top's early high in a share of the cycles
+  always @(posedge clk_ref)
+    if (pattern_on) begin
+      #1 top_early = pattern_step < early_quarters;
+      pattern_step = (pattern_step + 1) % 4;
+    end
+
   // Give up if the run hangs
   initial begin
     #(200_000 * REF_PERIOD);
@@ -108,6 +122,16 @@ module tb_bbpd_trim;
     #1;
     early  = decision;
     enable = enabled;
+    hold   = 1'b0;
+  endtask
+
+  // Drive one enabled cycle with the hold on
+  task automatic drive_held(input logic decision);
+    @(posedge clk_ref);
+    #1;
+    early  = decision;
+    enable = 1'b1;
+    hold   = 1'b1;
   endtask
 
   // Count the last enabled cycle and stop
@@ -173,6 +197,8 @@ module tb_bbpd_trim;
     logic [15:0] data;
     int          errors_before;
     int          cycles;
+    int          adapting[5] = '{512, 1024, 22101, 32768, 65023};
+    int          holding[5] = '{0, 256, 511, 65024, 65280};
 
     $display("tb_bbpd_trim: starting");
     repeat (5) @(posedge clk_ref);
@@ -284,6 +310,31 @@ module tb_bbpd_trim;
     if (failures == errors_before)
       $display("PASS a write sets the code and restarts the window");
 
+    // Hold the code and restart the window while held
+    errors_before = failures;
+    for (int k = 0; k < 20 * WINDOW; k++)
+      drive_held(1'b0);
+    idle();
+    expect_trim("20 held windows with early low", 4'd8);
+    for (int k = 0; k < 200; k++)
+      drive(1'b0, 1'b1);
+    drive_held(1'b0);
+    for (int k = 0; k < 100; k++)
+      drive(1'b0, 1'b1);
+    idle();
+    expect_trim("200 and 100 cycles split by a held cycle", 4'd8);
+    for (int k = 0; k < 100; k++)
+      drive_held(1'b1);
+    for (int k = 0; k < WINDOW; k++) begin
+      drive(1'b0, 1'b1);
+      expect_trim($sformatf("cycle %0d after the hold ended", k), 4'd8);
+    end
+    idle();
+    expect_trim("one window after the hold ended", 4'd9);
+    load(4'd8);
+    if (failures == errors_before)
+      $display("PASS held cycles neither count nor step, and the window restarts when the hold ends");
+
     // Hold the top's code until the loop locks
     errors_before = failures;
     top_early = 1'b0;
@@ -362,6 +413,46 @@ module tb_bbpd_trim;
       fail($sformatf("top trim %0d with early high, expected 1", top_trim));
     if (failures == errors_before)
       $display("PASS BBPD_TRIM write and read-back in the top, code lowered with early high");
+
+    // Hold the top's code within 1/128 of an integer and adapt elsewhere
+    // Each fraction is written in turn, held ones between adapting ones, with early high in one
+    // or three quarters of the cycles, so an adapting code steps one window after the blanking.
+    errors_before = failures;
+    top_early = 1'b0;
+    pattern_on = 1'b1;
+    write_register(8'h0b, 16'd8);
+    @(negedge clk_ref);
+    for (int k = 0; k < 10; k++) begin
+      int          fraction;
+      logic        held;
+      logic [3:0]  from;
+      logic [3:0]  expected;
+
+      fraction = k % 2 == 0 ? adapting[k / 2] : holding[k / 2];
+      held = k % 2 == 1;
+      early_quarters = k % 4 < 2 ? 1 : 3;
+      from = top_trim;
+      expected = held ? from : (early_quarters == 1 ? from + 4'd1 : from - 4'd1);
+      write_register(8'h02, 16'(fraction));
+      if (top.trim_hold !== held)
+        fail($sformatf("fraction %0d: trim_hold %b, expected %b", fraction, top.trim_hold, held));
+      if (held) begin
+        hold_top(250 + 3 * WINDOW, from, $sformatf("fraction %0d, early in %0d of 4", fraction, early_quarters));
+      end else begin
+        wait_step(from, 250 + WINDOW + 20, cycles);
+        if (top_trim !== expected)
+          fail($sformatf("fraction %0d, early in %0d of 4: trim %0d, expected %0d", fraction, early_quarters,
+                         top_trim, expected));
+        else if (cycles < 250 + WINDOW - 4 || cycles > 250 + WINDOW + 4)
+          fail($sformatf("fraction %0d: trim stepped %0d cycles after the write, expected about %0d", fraction,
+                         cycles, 250 + WINDOW));
+      end
+      if (locked !== 1'b1)
+        fail($sformatf("fraction %0d: locked low", fraction));
+    end
+    pattern_on = 1'b0;
+    if (failures == errors_before)
+      $display("PASS top holds the code for fractions 0, 256, 511, 65024, 65280 and adapts for 512, 1024, 22101, 32768, 65023");
 
     $display("tb_bbpd_trim: failures=%0d", failures);
     if (failures != 0)
