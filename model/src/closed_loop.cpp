@@ -175,22 +175,6 @@ Figure spur_figure(const Params& params, const Progress& progress) {
   return {"frac_spur_dbc", worst.value, worst.where + ", ring phase at the reference instants, after LMS"};
 }
 
-// Code at which the DTC's delay has grown by one VCO period
-double ideal_gain(const Params& params, double period) {
-  double base = params.dtc_delay(0);
-  const std::vector<double>& codes = params.dtc.x();
-  double top = codes.back();
-  if (!(params.dtc_delay(static_cast<int>(top)) - base >= period))
-    throw std::runtime_error("the DTC's full scale is shorter than one VCO period");
-  double low = 0.0;
-  double high = top;
-  for (int i = 0; i < 60; ++i) {
-    double middle = 0.5 * (low + high);
-    (params.dtc.value(middle) - base < period ? low : high) = middle;
-  }
-  return 64.0 * 0.5 * (low + high);
-}
-
 struct LmsRun {
   int trim = 0;
   double gain = 0.0;
@@ -227,6 +211,22 @@ LmsRun lms_run(const Params& params, const Progress& progress, std::optional<int
 }
 
 }  // namespace
+
+// G whose code delays by one VCO period more than code 0, 64 times that code
+double ideal_gain(const Params& params, double period) {
+  double base = params.dtc_delay(0);
+  const std::vector<double>& codes = params.dtc.x();
+  double top = codes.back();
+  if (!(params.dtc_delay(static_cast<int>(top)) - base >= period))
+    throw std::runtime_error("the DTC's full scale is shorter than one VCO period");
+  double low = 0.0;
+  double high = top;
+  for (int i = 0; i < 60; ++i) {
+    double middle = 0.5 * (low + high);
+    (params.dtc.value(middle) - base < period ? low : high) = middle;
+  }
+  return 64.0 * 0.5 * (low + high);
+}
 
 // 20 reference cycles hold whole patterns of the channels on this grid
 double channel_grid(const Params& params) {

@@ -21,6 +21,7 @@ using Progress = std::function<void(const std::string&)>;
 
 void start_locked(LoopSession& session, const StartSettings& settings, long settle);
 double channel_grid(const Params& params);
+double ideal_gain(const Params& params, double period);
 
 struct ClosedLoopFigure {
   std::string name;

@@ -31,6 +31,10 @@ constexpr double kReachMargin = 1.01;
 constexpr int kShortBiasWait = 1100;
 constexpr double kMovedShare = 0.045;
 constexpr double kRelaxSpans = 5.0;
+constexpr long kTrackCycles = 20000;
+constexpr long kGainSampleCycles = 100;
+constexpr double kGainTolerance = 0.05;
+constexpr long kCentreRecordCycles = 1000;
 
 struct Outcome {
   std::vector<std::string> misses;
@@ -408,6 +412,86 @@ Outcome out_of_reach(const Params& params) {
   return outcome;
 }
 
+// Lock near an integer ratio and follow G and the lock for 20,000 cycles from LOCKED
+Outcome near_integer(const Params& params, const Channel& channel) {
+  Outcome outcome;
+  double ideal = ideal_gain(params, 1.0 / channel.hertz(params.f_ref));
+  LoopSession session(params);
+  StartSettings settings;
+  settings.channel = channel;
+  start_locked(session, settings, 0);
+  int trim = session.read(registers::kBbpdTrim) & 0xF;
+  int first_gain = session.gain();
+  std::size_t from = session.log().size();
+
+  // Sample G every 100 cycles and keep the one furthest from its ideal
+  int worst_gain = first_gain;
+  for (long done = 0; done < kTrackCycles; done += kGainSampleCycles) {
+    session.run(kGainSampleCycles);
+    int gain = session.gain();
+    if (std::abs(gain - ideal) > std::abs(worst_gain - ideal))
+      worst_gain = gain;
+  }
+  double worst_share = (worst_gain - ideal) / ideal;
+  bool lost = any_cycle(session, 0, [](const CycleStatus& c) { return c.status & status::kLossOfLock; });
+  long unlocked = 0;
+  for (std::size_t k = from; k < session.log().size(); ++k)
+    unlocked += session.log()[k].status & status::kLocked ? 0 : 1;
+  outcome.expect(std::abs(worst_share) <= kGainTolerance, "G within 5 % of its ideal");
+  outcome.expect(!lost, "loss_of_lock never rose");
+
+  outcome.note(channel.name(params.f_ref) + format(", band %.0f", session.found_band()));
+  outcome.note(format("G %.0f at LOCKED and %.0f after %.0f cycles", first_gain, session.gain(),
+                      static_cast<double>(kTrackCycles)) +
+               format(" against ideal %.1f, furthest %.2f %%", ideal, 100.0 * worst_share));
+  outcome.note(format("trim %.0f at LOCKED and %.0f at the end", trim, session.read(registers::kBbpdTrim) & 0xF));
+  outcome.note(format("loss_of_lock %.0f, locked low in %.0f cycles, state %.0f", lost, unlocked,
+                      session.sequencer_state()));
+  return outcome;
+}
+
+// Lock at N 9.6 and judge the trim after 20,000 cycles in LOCKED
+// The centring code is the one whose threshold, the mean of the flop's two, lies nearest the mean
+// PFD error over the last 1,000 cycles. The trim's band of 112 to 144 early cycles a window lets
+// it rest one code to either side.
+Outcome trim_moves(const Params& params) {
+  Outcome outcome;
+  Channel channel = channel_at(9.6 * params.f_ref, params.f_ref);
+  double ideal = ideal_gain(params, 1.0 / channel.hertz(params.f_ref));
+  StartSettings settings;
+  settings.channel = channel;
+
+  // Read the trim's reset code from a session of its own
+  LoopSession probe(params);
+  probe.start(settings);
+  int reset = probe.read(registers::kBbpdTrim) & 0xF;
+
+  LoopSession session(params);
+  start_locked(session, settings, kTrackCycles - kCentreRecordCycles);
+  long first = session.edge();
+  session.run(kCentreRecordCycles + 1);
+  std::vector<double> errors = session.errors(first, kCentreRecordCycles);
+  Residual residual = residual_about_mean(errors);
+  auto [low, high] = std::minmax_element(errors.begin(), errors.end());
+  int trim = session.read(registers::kBbpdTrim) & 0xF;
+  double threshold = 0.5 * (params.bbpd_threshold_s[0] + params.bbpd_threshold_s[1]);
+  double centring = (residual.mean - threshold) / params.bbpd_trim_step_s + params.bbpd_trim_code;
+  int centre = static_cast<int>(std::clamp(std::lround(centring), 0L, static_cast<long>(kTrimCodes - 1)));
+  outcome.expect(trim != reset, "trim moved from its reset code");
+  outcome.expect(std::abs(trim - centre) <= 1, "trim within one code of the centring code");
+  outcome.expect(session.sequencer_state() == state::kLocked, "LOCKED at the end");
+
+  outcome.note(channel.name(params.f_ref) + format(", band %.0f", session.found_band()));
+  outcome.note(format("trim %.0f from reset %.0f, centring code %.0f", trim, reset, centre) +
+               format(" (%.2f)", centring));
+  outcome.note(format("errors %.2f to %.2f ps about a mean of %.2f ps", *low * 1e12, *high * 1e12,
+                      residual.mean * 1e12) +
+               format(" over the last %.0f cycles", static_cast<double>(kCentreRecordCycles)));
+  outcome.note(format("G %.0f against ideal %.1f (%.2f %%)", session.gain(), ideal,
+                      100.0 * (session.gain() - ideal) / ideal));
+  return outcome;
+}
+
 }  // namespace
 
 int run_logic_bench(const Params& params) {
@@ -433,6 +517,11 @@ int run_logic_bench(const Params& params) {
       {"stalled_divider", "divider held low in lock", [&] { return stalled_divider(params); }},
       {"integer_dwell", "G frozen on an integer channel, then a fractional hop", [&] { return integer_dwell(params); }},
       {"out_of_reach_search", "CHANNEL write beyond the band's counted reach", [&] { return out_of_reach(params); }},
+      {"near_integer_above_14", "20,000 cycles from LOCKED at N 14 + 256/65536",
+       [&] { return near_integer(params, {14, 256}); }},
+      {"near_integer_below_15", "20,000 cycles from LOCKED at N 14 + 65280/65536",
+       [&] { return near_integer(params, {14, 65280}); }},
+      {"trim_moves_2g4", "trim after 20,000 cycles in LOCKED at N 9.6", [&] { return trim_moves(params); }},
   };
 
   int failures = 0;
