@@ -286,7 +286,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | dtc_code | code = min(1023, floor((1 - r) G)), loaded on the falling reference edge |
 | dtc_lms | Sign-sign LMS of G from early, with the residue that set each code. Frozen on an integer channel, rescaled by N_old/N_new on a channel write, cal_fail after 256 cycles at a rail |
 | fld_hold | wide for FLD_HOLD cycles after the last cycle with fld high |
-| bbpd_trim | Counts early over windows of 256 locked cycles and moves the flop's trim code one step down above 144 and one step up below 112, so early is high in about half the cycles and sign-sign LMS sees the gain error's sign |
+| bbpd_trim | Counts early over windows of 256 locked cycles and moves the flop's trim code one step down above 144 and one step up below 112, so early is high in about half the cycles and sign-sign LMS sees the gain error's sign. It holds its code on channels near an integer ratio (see BBPD_TRIM) |
 | lock_detect | locked after 64 cycles with fld low, lost when fld is high in 8 of 64, not judged for 250 cycles after a CHANNEL write. A reference cycle with no divider edge counts as fld high |
 | monitor | Prescaler count over 1,024 reference cycles against 128 N, monitor_fail beyond 1/512 of it, and the cycles with fld high |
 | loop_logic | The accumulator, DTC code and fld hold alone, for the co-simulation inside ngspice |
@@ -319,7 +319,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state, [8] lock_timeout (no lock after the last search allowed, cleared by a start, a search or lock) |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
 | 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us). The bias bench finds the ring's bias within 0.5 % from 6.65 us and within 0.07 % at the end of the wait at every corner and crossing (see [Corner crossings](#corner-crossings)) |
-| 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write |
+| 0x0B | BBPD_TRIM | [3:0] trim code (4); a write sets it, and it adapts while trim_en is set and the loop is locked outside the 250 cycles after a CHANNEL write. Within 1/128 of an integer ratio (CHANNEL_FRAC bits 15 to 9 all 0 or all 1, an integer channel included) the code holds and the 256-cycle window restarts, because there the residue's sawtooth spans many windows and a trim that centres early would place the threshold between its two halves, where both raise G. A write still sets the code on such a channel |
 | 0x10 to 0x17 | IP_TABLE | 32 pump codes of 4 bits, band 4k+j at address 0x10+k bits [4j+3:4j] |
 
 IP_TABLE's reset value gives every band whose window reaches into 2.4 to 4.8 GHz the code whose narrow crossover lies nearest 3 MHz at tt, from `gladyn_model ip-table tests/cases/model_tt.params` (codes 2 in band 3 to 10 in band 20). The loop bench runs the pump at the code of the band it finds.
@@ -421,7 +421,17 @@ The loop bench runs the model through its settling run's 100 ps step. It measure
 
 The figures are those of the CI run of commit 8ae35e6 (limit 20 % for the agreement). The rest of this paragraph reads the earlier CI run of commit 64e9edb. At tt and ss the flop read late in every one of the last 20 cycles at its reset trim code, because the loop's lock point lies 3 to 10 ps after its threshold, and untrimmed that left the model's G 6.2 % low with a residual of 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code, since they are shorter than one trim window.
 
-The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its eleven cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, and a channel beyond the band's counted reach. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
+The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its fourteen cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, a channel beyond the band's counted reach, 20,000 cycles in LOCKED at N = 14 + 256/65536 and 14 + 65280/65536, where the trim holds, and the trim's adaptation over 20,000 cycles in LOCKED at N = 9.6. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
+
+On commit daa1a6b (`signoff sim signoff/gladyn.toml logic`, model at tt) thirteen of the fourteen cases pass with reset_unknowns = 0, and the bench takes 25.8 s of CPU. The earlier cases give the same figures as before the trim's hold. The cases added with the hold give these figures (model):
+
+| Case | G at LOCKED, after 20,000 cycles, ideal | Furthest from ideal | Trim code | loss_of_lock | Result |
+|---|---|---|---|---|---|
+| `near_integer_above_14` | 25,742, 25,150, 24,717 | 4.15 % | 4 held | 0 | pass |
+| `near_integer_below_15` | 24,623, 24,591, 23,078 | 6.97 % | 4 held | 0 | fail |
+| `trim_moves_2g4` | 36,171 after 20,000 cycles, ideal 36,053 | | 8 from 4, centring code 7 (7.05) | | pass |
+
+At N = 9.6 the PFD errors of the last 1,000 cycles span 1.40 to 3.11 ps about a mean of 2.01 ps. At N = 14 + 65280/65536 G enters LOCKED with the reset G scaled to the channel, 6.7 % above its ideal, and keeps that error, because the held trim leaves the flop's threshold at the reset code and sign-sign LMS then has a dead band. The loop still holds lock. The same bench built on the RTL of commit ed4c44f, before the hold, lets the trim adapt on both channels, and G runs to 30,910 (25.5 % above its ideal) and 39,423 (70.8 %) within the 20,000 cycles.
 
 `make model-hold-sweep RUN=build/signoff/gladyn` reruns the model through each loop bench's settling step at several values of FLD_HOLD and judges each as the settling run is judged, outside CI.
 

@@ -86,6 +86,10 @@ Each source is integrated from 10 kHz to 100 MHz and printed as `jitter_ring_ps`
 | `stalled_divider` | Lock at N = 19.2, then the divider held low for 200 cycles | locked drops, sticky loss_of_lock set, wide raised |
 | `integer_dwell` | Lock at N_int + 0.2 in the band nearest 4.8 GHz, then 5,100 cycles at N_int, then a hop to N_int + 0.4 | G unchanged over the last 5,000 cycles of the dwell, no loss of lock, locked at the end, the frequency settled |
 | `out_of_reach_search` | Lock at 3.6 GHz, then a channel 100 MHz beyond BAND_COUNT_HIGH | SEARCH within 4 cycles of the write, a new band without search_fail, LOCKED again and the frequency within 100 kHz |
+| `near_integer_above_14`, `near_integer_below_15` | Lock with band search at N = 14 + 256/65536 and 14 + 65280/65536, where the trim holds, then 20,000 cycles from the first cycle in LOCKED with G read every 100 cycles | G within 5 % of its ideal at LOCKED and at every reading, and sticky loss_of_lock never set from the start |
+| `trim_moves_2g4` | Lock with band search at N = 9.6, then 20,000 cycles in LOCKED, the last 1,000 recorded | BBPD_TRIM differs from its reset code and lies within one code of the centring code, the code whose threshold (the mean of the flop's two) lies nearest the mean PFD error of the record. The trim's band of 112 to 144 early cycles a window lets it rest one code from the centre |
+
+G's ideal is 64 times the DTC code whose delay exceeds code 0's by one VCO period, as in `lms_gain_error_pct`. The cases near an integer ratio start from the reset G scaled to the channel, like every start, and so enter LOCKED with whatever error the LMS state has left.
 
 `scripts/logic_bench.py` runs `logic-bench` on `tests/cases/model_tt.params` (or `--params`) and the Icarus reset test of `gladyn_ctrl`, and closes with one `failures = N` and one `reset_unknowns = N` line. It builds nothing, so you build the model first. The tools' own count lines are relayed without their equals sign.
 
