@@ -151,7 +151,7 @@ module tb_regs;
 
     // Check the reset values
     errors_before = failures;
-    check_register(8'h00, 16'h224c);
+    check_register(8'h00, 16'h344c);
     check_register(8'h01, 16'd19);
     check_register(8'h02, 16'd13107);
     check_register(8'h03, 16'h1510);
