@@ -423,7 +423,7 @@ The figures are those of the CI run of commit 8ae35e6 (limit 20 % for the agreem
 
 The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its fourteen cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, a channel beyond the band's counted reach, 20,000 cycles in LOCKED at N = 14 + 256/65536 and 14 + 65280/65536, where the trim holds, and the trim's adaptation over 20,000 cycles in LOCKED at N = 9.6. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
 
-On commit daa1a6b (`signoff sim signoff/gladyn.toml logic`, model at tt) thirteen of the fourteen cases pass with reset_unknowns = 0, and the bench takes 25.8 s of CPU. The earlier cases give the same figures as before the trim's hold. The cases added with the hold give these figures (model):
+On commit daa1a6b (`signoff sim signoff/gladyn.toml logic`, model at tt) thirteen of the fourteen cases pass with reset_unknowns = 0, and the bench takes 25.8 s of CPU. A case that fails stays in the bench as a listed miss: `scripts/logic_bench.py` names it in LISTED_MISSES with its reason, prints it apart as `listed_misses`, and leaves it out of `failures`, while a listed case that passes counts as a failure until it is taken off the list. signoff/pending carries each listed miss with its figures. The earlier cases give the same figures as before the trim's hold. The cases added with the hold give these figures (model):
 
 | Case | G at LOCKED, after 20,000 cycles, ideal | Furthest from ideal | Trim code | loss_of_lock | Result |
 |---|---|---|---|---|---|
