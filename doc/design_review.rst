@@ -323,3 +323,8 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - serious
      - FLD_HOLD resets to 52 cycles, the smallest with which the model's settling step settles at tt, ss and ff on the corners' block runs, and the settling run's ceiling is 120 cycles.
      - The model's hold sweep (``make model-hold-sweep``, README.md) and the hop rows at each corner; the loop bench's lock row at tt, ss and ff in CI.
+   * - R6-9, R6-14
+     - On channels within 1/256 of an integer ratio the trim put the flop's threshold between the two halves of the residue's slow sawtooth, where both read as "raise G", and the loop lost lock. A trim that adapted only while the fractional pattern repeats within 128 cycles would never move on the rows' channels.
+     - serious
+     - The trim holds its code while CHANNEL_FRAC bits 15 to 9 are all 0 or all 1 and restarts its 256-cycle window while held, and adapts on every other channel.
+     - tests/rtl/tb_bbpd_trim.sv (held and adapting fractions, the window's restart); the logic bench's cases near_integer_above_14, near_integer_below_15 and trim_moves_2g4. near_integer_below_15 still misses (G 6.97 % off, no loss of lock), because G enters LOCKED 6.7 % high and the held trim leaves the LMS a dead band (R6-17, R6-18); it is a listed miss on the open list.
