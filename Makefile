@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
+.PHONY: all build model-build model model-test loop mismatch pump-mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
 
 all: build
 
@@ -36,9 +36,14 @@ model: model-build
 loop: model-build
 	signoff sim signoff/gladyn.toml loop --corner $(CORNER)
 
-# Mismatch bench at one corner: 20 seeds, tau_AD margin and band overlap
+# Mismatch bench at one corner: 20 seeds and the tau_AD margin per side
 mismatch:
 	signoff sim signoff/gladyn.toml mismatch --corner $(CORNER) -j 1
+
+# Pump deck alone over seeds 1 to 100 at the loop's 4.8 GHz code, with the lock point's shift
+PUMP_SEEDS ?= 100
+pump-mismatch:
+	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/mismatch_bench.py --pump-seeds $(PUMP_SEEDS)" --dir build/pump_mismatch_$(CORNER) --corner $(CORNER)
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Mismatch bench over fixed seeds."""
 
+import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import random
@@ -25,6 +25,7 @@ SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.010
 JOBS = int(os.environ.get("MISMATCH_JOBS", "2"))   # ngspice runs at once
 BLOCKS = ("bias", "dtc", "pfd", "dapd", "cp", "vco", "bbpd")
+PUMP_BLOCKS = ("pfd", "cp")
 
 
 class MismatchError(Exception):
@@ -158,13 +159,13 @@ class Bench:
         self.cpu = {}
         self.lock = threading.Lock()
 
-    def netlist_for(self, seed):
-        """The seed's netlist file; seed 0 is the corner's own netlist."""
+    def netlist_for(self, seed, blocks=BLOCKS):
+        """The seed's netlist file of the given blocks; seed 0 is the corner's own netlist."""
         if seed == 0:
             return self.netlist
-        path = self.dir / f"seed{seed}.spice"
+        path = self.dir / (f"seed{seed}.spice" if blocks == BLOCKS else f"seed{seed}_{'_'.join(blocks)}.spice")
         if not path.exists():
-            text, count = seeded_netlist(pathlib.Path(self.netlist).read_text(), seed)
+            text, count = seeded_netlist(pathlib.Path(self.netlist).read_text(), seed, blocks)
             path.write_text(text)
             log(f"seed {seed}: {count} FinFETs drawn")
         return str(path)
@@ -311,7 +312,8 @@ echo dapd window complete
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + control
 
 
-# Bang-bang flop: threshold after an early and after a late decision, at the trim's reset code
+# Bang-bang flop: threshold after an early and after a late decision, at the trim's reset code, and the
+# trim's reach from its ends on the nominal netlist
 
 # A step that lands within about 0.05 ps of the threshold leaves the flop unsettled in the deck's
 # window, and a stopped step can fail its measures, which the deck counts as failures, so such a run
@@ -320,13 +322,21 @@ BBPD_BRACKETS = ("10p", "10.7p", "11.3p")
 BBPD_STEPS = 5
 # 4 ps moves the threshold after a late decision by 0.5 ps against 2 ps at tt, and 2 ps by 0.02 ps against 1 ps.
 BBPD_TMAX = "2p"
+TRIM_RESET = 4
+TRIM_ENDS = (0, 15)
+# The ends' thresholds lie near -4 and +13 ps at tt, so their bracket is wider.
+TRIM_BRACKETS = ("20p", "20.7p", "21.3p")
+TRIM_STEPS = 6
 
 
-def bbpd_text(header, netlist, steps=BBPD_STEPS, bracket=BBPD_BRACKETS[0]):
-    """benches/bbpd_threshold.sp with fewer bisection steps and the bench's step cap."""
+def bbpd_text(header, netlist, steps=BBPD_STEPS, bracket=BBPD_BRACKETS[0], trim=TRIM_RESET):
+    """benches/bbpd_threshold.sp at a trim code, with fewer bisection steps and the bench's step cap."""
+    if not 0 <= trim <= 15:
+        raise MismatchError(f"bbpd: trim code {trim} is not a 4-bit code")
     lines = (ROOT / "benches" / "bbpd_threshold.sp").read_text().splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-    for old, new, count in (("let nstep = 8", f"let nstep = {steps}", 1),
+    for old, new, count in ((f".param trim={TRIM_RESET}", f".param trim={trim}", 1),
+                            ("let nstep = 8", f"let nstep = {steps}", 1),
                             ("let bracket = 16p", f"let bracket = {bracket}", 1),
                             ("tran 1p 4.2n 0 1p", f"tran 1p 4.2n 0 {BBPD_TMAX}", 2)):
         if text.count(old) != count:
@@ -336,225 +346,140 @@ def bbpd_text(header, netlist, steps=BBPD_STEPS, bracket=BBPD_BRACKETS[0]):
     return text
 
 
-# Pump: net charge of a locked cycle in narrow mode at the table's smallest code, with the real PFD
+# Pump: net charge of a locked cycle in narrow mode at the loop's codes, with the real PFD
 
-# 3 ps moves the charge by 0.006 fC against 1 ps at tt, 2 ps by 0.0006 fC.
+# 3 ps moves the charge by 0.006 fC against 1 ps at tt, 2 ps by 0.0006 fC. The cycle around the edge at
+# 3 ns gives the charge of the one at 5 ns within 0.0004 fC (tt, nominal and seeds 1 to 3, codes 3 and 10).
 PUMP_TMAX = "2p"
+PUMP_STOP = 4e-9
 UNIT_CURRENT = 2e-6               # I_P = 2 uA (code + 1)
 
 
-def smallest_table_code(text):
-    """The smallest pump code of the register table's reset value in rtl/regs.sv."""
+def table_codes(text):
+    """The pump code of every band, band 0 first, from the register table's reset value in rtl/regs.sv."""
     match = re.search(r"IP_TABLE_RESET\s*=\s*\{([^}]*)\}", text)
     if not match:
         raise MismatchError("regs.sv: no IP_TABLE_RESET")
-    digits = "".join(re.findall(r"32'h([0-9a-fA-F_]+)", match[1])).replace("_", "")
-    if len(digits) != 32:
-        raise MismatchError(f"regs.sv: IP_TABLE_RESET holds {len(digits)} codes, 32 expected")
-    return min(int(digit, 16) for digit in digits)
+    words = re.findall(r"32'h([0-9a-fA-F_]+)", match[1])
+    digits = "".join(words).replace("_", "")
+    if len(words) != 4 or len(digits) != 32:
+        raise MismatchError(f"regs.sv: IP_TABLE_RESET holds {len(words)} words and {len(digits)} codes, 4 and 32 expected")
+    return [int(digit, 16) for digit in reversed(digits)]
 
 
-def pump_text(header, netlist, code):
-    """benches/cp_charge.sp at one code, narrow mode and 0.325 V, with its cycles shortened to 2 ns."""
+def narrow_current(code):
+    return UNIT_CURRENT * (code + 1)
+
+
+def pump_text(header, netlist, codes):
+    """benches/cp_charge.sp's PFD and pump in narrow mode at 0.325 V, with cycles of 2 ns, one run a code.
+
+    Each run echoes its code, its end and the net charge into vctrl over the last cycle.
+    """
     lines = (ROOT / "benches" / "cp_charge.sp").read_text().splitlines()
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-    levels = {bit: "{vdd}" if (code >> bit) & 1 else "0" for bit in range(4)}
-    replace = [("Vip0 ip0_src 0 {vdd}", f"Vip0 ip0_src 0 {levels[0]}"),
-               ("Vip1 ip1_src 0 0", f"Vip1 ip1_src 0 {levels[1]}"),
-               ("Vip2 ip2_src 0 0", f"Vip2 ip2_src 0 {levels[2]}"),
-               ("Vip3 ip3_src 0 {vdd}", f"Vip3 ip3_src 0 {levels[3]}"),
-               ("PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)", "PULSE(0 {vdd} 1n 20p 20p 0.98n 2n)"),
-               ("compose vset values 0.2 0.325 0.45 0.2 0.325 0.45", "compose vset values 0.325 0.325"),
-               ("compose wmode values 0 0 0 1 1 1", "compose wmode values 0 0"),
-               ("while k < 6", "while k < 1"),
-               ("tran 1p 11n 0 2p", f"tran 1p 6n 0 {PUMP_TMAX}"),
-               ("if t_end < 10.99n", "if t_end < 5.99n"),
-               ("integ i(vctrl) from=3n to=7n", "integ i(vctrl) from=2n to=4n"),
-               ("integ i(vctrl) from=7n to=11n", "integ i(vctrl) from=4n to=6n")]
-    for old, new in replace:
-        count = 2 if old.startswith("PULSE") else 1
-        if text.count(old) != count:
-            raise MismatchError(f"cp_charge.sp: {old!r} found {text.count(old)} times, {count} expected")
-        text = text.replace(old, new)
-    return text
+    body = lines[1:lines.index(".control")]
+    old = "PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)"
+    if sum(line.count(old) for line in body) != 2:
+        raise MismatchError(f"cp_charge.sp: {old!r} is not found twice")
+    body = [line.replace(old, "PULSE(0 {vdd} 1n 20p 20p 0.98n 2n)") for line in body]
+    control = [".control", "set noaskquit", "let vdd_level = @vdd[dc]"]
+    for code in codes:
+        if not 0 <= code <= 15:
+            raise MismatchError(f"pump: code {code} is not a 4-bit code")
+        control += [f"alter vip{bit} dc = " + ("$&vdd_level" if code >> bit & 1 else "0") for bit in range(4)]
+        control += [f"tran 1p {PUMP_STOP:.4e} 0 {PUMP_TMAX}",
+                    "let t_end = time[length(time)-1]",
+                    f"if t_end < {PUMP_STOP * 0.998:.4e}",
+                    f"  tran 1p {PUMP_STOP:.4e} 0 1p",
+                    "  let t_end = time[length(time)-1]",
+                    "end",
+                    "let q = 1",
+                    f"meas tran q integ i(vctrl) from={PUMP_STOP - 2e-9:.4e} to={PUMP_STOP:.4e}",
+                    f"echo pump_charge {code} $&t_end $&q >> {model_params.POINTS}",
+                    "destroy all"]
+    control += ["echo pump charge runs complete", ".endc", ".end"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + control) + "\n"
 
 
-# Band overlap: each cell's tail current by operating points, turned into frequency by the ring's tuning
+def lock_shift(charge, code):
+    """The lock point's shift (s) from a locked cycle's net charge into vctrl: the loop settles where the
+    phase error's charge cancels it, at -charge / I_P."""
+    return -charge / narrow_current(code)
+
+
+# Bands: the one nearest each channel at mid-window, as the loop bench finds it
 
 BANDS = 32
-WINDOW = (0.20, 0.45)
-TUNING_POINTS = ((0, 0.20), (0, 0.45), (10, 0.20), (10, 0.45), (21, 0.20), (21, 0.45), (31, 0.20), (31, 0.45))
+MID_CONTROL = 0.325
+CHANNELS = (2.4e9, 4.8e9)
 
 
-def tail_devices(text):
-    """Paths of the devices that carry the ring's tail currents, from the vco subcircuit of the netlist.
-
-    They are the FinFETs whose source is the port named tail, in every cell that the vco places.
-    """
-    cells = parse_subcircuits(text)
-    if "vco" not in cells:
-        raise MismatchError("netlist: no vco subcircuit")
-    paths = []
-    for line in cells["vco"][1]:
-        words = line.split()
-        if words[0][0].lower() != "x":
-            continue
-        inner = instance_cell(words, cells)
-        ports = [port.lower() for port in cells[inner][0] if "=" not in port]
-        if "tail" not in ports:
-            continue
-        for device in cells[inner][1]:
-            fields = device.split()
-            if fields[0][0].lower() == "n" and len(fields) > 4 and fields[3].lower() == "tail":
-                paths.append(f"xvco.{words[0].lower()}.{fields[0].lower()}")
-    if not paths:
-        raise MismatchError("netlist: no ring cell of the vco has a device with its source on tail")
-    return paths
-
-
-def vco_body(buffers=True):
-    """benches/vco.sp's bias, ring and buffers, with the band bits and vctrl set by its sources.
-
-    The operating points leave the buffers out, since their coupled inputs have no DC path and they
-    draw no DC current from the ring.
-    """
+def vco_body():
+    """benches/vco.sp's bias, ring and buffers, with the band bits and vctrl set by its sources."""
     lines = (ROOT / "benches" / "vco.sp").read_text().splitlines()
-    body = []
-    for line in lines[1:lines.index(".control")]:
-        if not buffers and (line.startswith((".ic", ".save")) or re.search(r"\b(xbuf_\w+|clk_mmd|clk_pre)\b", line, re.I)):
-            continue
-        body.append(line)
-    return body
+    return lines[1:lines.index(".control")]
 
 
 def band_bits(band):
     return [f"alter vb{bit} dc = {0.7 * ((band >> bit) & 1):g}" for bit in range(5)]
 
 
-def band_order(bands=BANDS):
-    """Every band once, in runs along which bits only turn on.
-
-    A DC point that turns a tail bit off needs gmin stepping, one that turns a bit on starts from
-    the point before, so the sweep follows chains of the code lattice (10 for 5 bits).
-    """
-    width = max(1, (bands - 1).bit_length())
-    used, order = set(), []
-    while len(used) < bands:
-        code = min(set(range(bands)) - used)
-        while True:
-            order.append(code)
-            used.add(code)
-            higher = [code | 1 << bit for bit in range(width)
-                      if not code >> bit & 1 and (code | 1 << bit) < bands and (code | 1 << bit) not in used]
-            if not higher:
-                break
-            code = min(higher)
-    return order
-
-
-def tail_text(header, netlist, devices):
-    """A DC sweep of every band at both ends of the window, writing the sum of the ring's tail currents.
-
-    The band bits follow one swept index through band_order, so each point starts from the one before.
-    """
-    order = band_order()
-    body = []
-    for line in vco_body(buffers=False):
-        match = re.match(r"Vb(\d) b\d_src 0 ", line)
-        if match:
-            bit = int(match[1])
-            table = ", ".join(f"{index}, {band >> bit & 1}" for index, band in enumerate(order))
-            line = f"Bb{bit} b{bit}_src 0 v={{vdd}}*pwl(v(index), {table})"
-        body.append(line)
-    body += ["Vindex index 0 0",
-             "* A point that fails its Newton iterations goes to gmin stepping sooner.",
-             ".options itl2=12"]
-    total = " + ".join(f"@n.{path}[ids]" for path in devices)
-    control = [".control", "set noaskquit"] + [f"save @n.{path}[ids]" for path in devices] + [
-        f"dc vindex 0 {len(order) - 1} 1 vctrl {WINDOW[0]:g} {WINDOW[1]:g} {WINDOW[1] - WINDOW[0]:g}",
-        f"let tail = {total}",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-        "wrdata tail.dat tail", "echo tail currents complete", ".endc", ".end"]
-    return "\n".join(["* Ring tail currents by band", f".include {header}", f".include {netlist}"]
-                     + body + control) + "\n"
-
-
-def tuning_text(header, netlist, points=TUNING_POINTS):
-    """benches/vco.sp's ring run at a few bands and control voltages; each run echoes its frequency."""
-    control = [".control", "set noaskquit"]
-    for band, volts in points:
-        estimate = 1.0e9 + 0.16e9 * band
-        step = min(1 / (50 * estimate), 3e-12)
-        control += band_bits(band) + [
-            f"alter vctrl dc = {volts:g}",
-            f"tran {step:.4e} {0.3e-9 + 6 / estimate:.4e} 0 {step:.4e}",
-            "let ta = -1", "let tb = -1",
-            "meas tran ta when v(outp)=v(outn) rise=2",
-            "meas tran tb when v(outp)=v(outn) rise=5",
-            f"echo tuning_point {band} {volts:g} $&ta $&tb >> {model_params.POINTS}",
-            "destroy all"]
-    control += ["echo tuning runs complete", ".endc", ".end"]
-    return "\n".join(["* Ring frequency at a few points", f".include {header}", f".include {netlist}"]
+def ring_text(header, netlist, band, volts=MID_CONTROL):
+    """benches/vco.sp's ring run at one band and control voltage, echoing its second and fifth crossings."""
+    estimate = 1.0e9 + 0.16e9 * band
+    step = min(1 / (50 * estimate), 3e-12)
+    control = [".control", "set noaskquit"] + band_bits(band) + [
+        f"alter vctrl dc = {volts:g}",
+        f"tran {step:.4e} {0.3e-9 + 6 / estimate:.4e} 0 {step:.4e}",
+        "let ta = -1", "let tb = -1",
+        "meas tran ta when v(outp)=v(outn) rise=2",
+        "meas tran tb when v(outp)=v(outn) rise=5",
+        f"echo ring_point {band} $&ta $&tb >> {model_params.POINTS}",
+        "echo ring run complete", ".endc", ".end"]
+    return "\n".join(["* Ring frequency at one band", f".include {header}", f".include {netlist}"]
                      + vco_body() + control) + "\n"
 
 
-# Figures
+def search_band(frequency, target, bands=BANDS):
+    """The band whose frequency at mid-window lies nearest target, by bisection over the bands.
 
-def tail_table(data, order, window=WINDOW):
-    """{(band, vctrl): tail current} from the sweep's rows, vctrl outer and the band index inner."""
-    index, current = data
-    expected = len(order) * len(window)
-    if len(index) != expected or len(current) != expected:
-        raise MismatchError(f"tail sweep: {len(index)} points, {expected} expected")
-    table = {}
-    for row, (position, value) in enumerate(zip(index, current)):
-        if abs(position - row % len(order)) > 1e-6:
-            raise MismatchError(f"tail sweep: row {row} is index {position:g}, {row % len(order)} expected")
-        if not math.isfinite(value) or value <= 0:
-            raise MismatchError(f"tail sweep: row {row} carries {value!r} A")
-        table[(order[row % len(order)], window[row // len(order)])] = float(value)
-    return table
-
-
-def tuning_fit(currents, frequencies):
-    """Ring frequency against total tail current, a quadratic through the nominal runs.
-
-    Returns the fit and its largest residual as a share of the frequency; frequency must rise with current.
+    frequency(band) gives a band's frequency, which must rise with the band.
     """
-    currents = np.asarray(currents, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if currents.size < 4 or currents.size != frequencies.size:
-        raise MismatchError(f"tuning: {currents.size} currents for {frequencies.size} frequencies, at least 4")
-    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise MismatchError("tuning: a ring run gave no frequency")
-    fit = np.polynomial.Polynomial.fit(currents, frequencies, 2)
-    span = np.linspace(currents.min(), currents.max(), 50)
-    if np.any(fit.deriv()(span) <= 0):
-        raise MismatchError("tuning: the fitted frequency does not rise with the tail current")
-    residual = float(np.max(np.abs(fit(currents) - frequencies) / frequencies))
-    return fit, residual
+    low, high = 0, bands - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) < target:
+            low = middle
+        else:
+            high = middle
+    if frequency(low) > target or frequency(high) < target:
+        raise MismatchError(f"bands: no band reaches {target / 1e9:.3f} GHz at {MID_CONTROL} V (band {low} "
+                            f"{frequency(low) / 1e9:.4f} GHz, band {high} {frequency(high) / 1e9:.4f} GHz)")
+    return min((low, high), key=lambda band: (abs(frequency(band) - target), band))
 
 
-def least_overlap(frequency, bands=BANDS, window=WINDOW):
-    """Least overlap of adjacent bands as a share of the smaller span, and the lower band of that carry.
+# DTC: delay by code, and G, INL and quantization at each channel
 
-    frequency maps (band, vctrl) to Hz; every band's span must be positive.
-    """
-    low, high = window
-    worst = (math.inf, None)
-    for band in range(bands - 1):
-        spans = [frequency[(b, high)] - frequency[(b, low)] for b in (band, band + 1)]
-        if min(spans) <= 0:
-            raise MismatchError(f"overlap: band {band} or {band + 1} has no span")
-        overlap = (frequency[(band, high)] - frequency[(band + 1, low)]) / min(spans)
-        if overlap < worst[0]:
-            worst = (overlap, band)
-    return worst
+# 4 ps moves the INL at the fine stage's full scale by about 0.4 ps against 2 ps at tt, at 60 % of the cost.
+DTC_TMAX = "4p"
+DTC_RANGE_CODES = (0, 1023)
+
+
+def gain_codes(range_delays, cycle):
+    """Codes measured on every seed for one channel: 0, the tap boundary nearest mid-way to G (both sides),
+    and the code nearest G, with G estimated from the nominal range."""
+    span = range_delays[DTC_RANGE_CODES[1]] - range_delays[DTC_RANGE_CODES[0]]
+    if span <= cycle:
+        raise MismatchError(f"dtc: the range {span * 1e12:.1f} ps does not cover a cycle of {cycle * 1e12:.1f} ps")
+    gain = DTC_RANGE_CODES[1] * cycle / span
+    middle = 32 * max(1, round(gain / 64))
+    return (0, middle - 1, middle, int(round(gain)))
 
 
 def inl_parts(delays, cycle, gain_code):
-    """DTC figures of one seed from {code: delay}: the gain G for one cycle, the largest INL against the
-    line from code 0 through G, and half the mean step.
+    """DTC figures of one channel from {code: delay}: the gain G for one cycle, the largest negative and
+    largest positive distance of a delay from the line through code 0 and G (codes up to gain_code), and
+    half the mean step, T/(2G).
 
     gain_code is the measured code nearest G; G is found from it with the mean step from code 0.
     """
@@ -565,9 +490,11 @@ def inl_parts(delays, cycle, gain_code):
         raise MismatchError(f"dtc: code {gain_code} is not later than code 0")
     step = span / gain_code
     gain = gain_code + (cycle - span) / step
-    inl = max(abs(delay - delays[0] - code * cycle / gain) for code, delay in delays.items())
-    return gain, inl, cycle / gain / 2
+    distances = [delay - delays[0] - code * cycle / gain for code, delay in delays.items() if code <= gain_code]
+    return gain, min(distances), max(distances), cycle / gain / 2
 
+
+# Signed statistics
 
 def three_sigma(values, side):
     """Mean less (side 'low') or plus (side 'high') three sample standard deviations."""
@@ -582,29 +509,109 @@ def three_sigma(values, side):
     raise MismatchError(f"statistics: side {side!r}")
 
 
-def read_sweep(path, name):
-    """The sweep index and one named column of a wrdata file of a nested DC sweep."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise MismatchError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or name not in lines[0]:
-        raise MismatchError(f"{path}: no column {name}")
-    column = lines[0].index(name)
-    try:
-        rows = [(float(fields[0]), float(fields[column])) for fields in lines[1:]]
-    except (ValueError, IndexError):
-        raise MismatchError(f"{path}: a row is garbled") from None
-    return [row[0] for row in rows], [row[1] for row in rows]
+def unreached(distance, reaches):
+    """The part of distance that no trim takes out, signed (s).
+
+    distance is the lock point less the flop's threshold. Each reach is the (low, high) range of
+    distance that one trim can take out from its reset code: the flop's trim moves the threshold
+    by its own range, and a balance trim on the pump, moving the lock point by (low, high), enters as
+    (-high, -low). The reaches add.
+    """
+    low = sum(reach[0] for reach in reaches)
+    high = sum(reach[1] for reach in reaches)
+    if not low <= 0 <= high:
+        raise MismatchError(f"trim: a reach of {low * 1e12:.2f} to {high * 1e12:.2f} ps leaves out the reset code")
+    return distance - min(max(distance, low), high)
 
 
-# Bench
+def seed_sides(parts, channel, reaches):
+    """Every signed term of one seed at one channel, toward the early and toward the late edge (s).
 
-CYCLE = 1 / 4.8e9
-# 4 ps moves the INL at the fine stage's full scale by about 0.4 ps against 2 ps at tt, at 60 % of the cost.
-DTC_TMAX = "4p"
-DTC_RANGE_CODES = (0, 1023)
+    Phase error is div less ref_dtc throughout, so the DAPD window's early edge is negative (div before
+    ref_dtc) and its late edge positive, and a bang-bang threshold, like the DAPD's, is read as that
+    offset of div from the reference edge at the block's pins. The pump's locked cycle with both edges
+    together leaves a net charge q into vctrl, and a late div adds up charge, so the loop locks at
+    -q / I_P. A DTC delay above the line through code 0 and G holds ref_dtc late, so the INL's largest
+    positive distance moves the error toward the early edge and its largest negative distance toward
+    the late edge. Quantization adds -T/(2G) and +T/(2G). The flop's threshold enters with the lower of
+    its two sides (after an early and after a late decision) on the early side and the higher on the
+    late side, and the part of the lock point's distance from the threshold's middle that the trims
+    can't take out is an LMS dead band on its own side.
+    """
+    shift = parts["shift"][channel]
+    thresholds = (parts["after_early"], parts["after_late"])
+    inl_low, inl_high = parts["inl"][channel]
+    quantization = parts["quantization"][channel]
+    dead = unreached(shift - sum(thresholds) / 2, reaches)
+    early = {"pump": shift, "bbpd": min(thresholds), "inl": -inl_high, "quantization": -quantization,
+             "dead_band": min(dead, 0.0)}
+    late = {"pump": shift, "bbpd": max(thresholds), "inl": -inl_low, "quantization": quantization,
+            "dead_band": max(dead, 0.0)}
+    return early, late
 
+
+TERMS = ("pump", "bbpd", "inl", "quantization", "dead_band")
+
+
+def channel_name(channel):
+    return f"{channel / 1e6:.0f}mhz"
+
+
+def figures_from(seeds, reaches, channels=CHANNELS):
+    """The bench's figures (ps) from every seed's parts (seconds).
+
+    On each side the offset toward that edge at its own 3-sigma edge (early: mean less three sample
+    sigma, late: mean plus) is judged against the edge's 3-sigma edge toward zero, and
+    tau_ad_margin_ps is the least of both sides at both channels.
+    """
+    if len(seeds) < 2:
+        raise MismatchError(f"{len(seeds)} seeds, at least 2 needed")
+    ps = 1e12
+    values = list(seeds.values())
+    window = {"early": [parts["early"] for parts in values], "late": [parts["late"] for parts in values]}
+    if not all(early < 0 < late for early, late in zip(window["early"], window["late"])):
+        raise MismatchError("a seed's DAPD window does not lie either side of zero")
+    figures = {}
+    for side in ("early", "late"):
+        figures[f"window_{side}_mean_ps"] = float(np.mean(window[side])) * ps
+        figures[f"window_{side}_3sigma_low_ps"] = three_sigma(window[side], "low") * ps
+        figures[f"window_{side}_3sigma_high_ps"] = three_sigma(window[side], "high") * ps
+    edge = {"early": three_sigma(window["early"], "high"), "late": three_sigma(window["late"], "low")}
+    margins = {}
+    for channel in channels:
+        sides = [seed_sides(parts, channel, reaches) for parts in values]
+        name = channel_name(channel)
+        for index, side in enumerate(("early", "late")):
+            terms = [sided[index] for sided in sides]
+            for term in TERMS:
+                series = [entry[term] for entry in terms]
+                figures[f"{side}_{term}_{name}_mean_ps"] = float(np.mean(series)) * ps
+                figures[f"{side}_{term}_{name}_3sigma_low_ps"] = three_sigma(series, "low") * ps
+                figures[f"{side}_{term}_{name}_3sigma_high_ps"] = three_sigma(series, "high") * ps
+            offsets = [sum(entry.values()) for entry in terms]
+            figures[f"{side}_offset_{name}_mean_ps"] = float(np.mean(offsets)) * ps
+            if side == "early":
+                reach = three_sigma(offsets, "low")
+                margin = reach - edge["early"]
+            else:
+                reach = three_sigma(offsets, "high")
+                margin = edge["late"] - reach
+            figures[f"{side}_offset_{name}_3sigma_ps"] = reach * ps
+            figures[f"margin_{side}_{name}_ps"] = margin * ps
+            margins[(side, channel)] = margin
+    for side in ("early", "late"):
+        figures[f"tau_ad_margin_{side}_ps"] = min(margins[(side, channel)] for channel in channels) * ps
+    figures["tau_ad_margin_ps"] = min(margins.values()) * ps
+    return figures
+
+
+def worst_margin(figures, channels=CHANNELS):
+    """The side and channel of the least margin; the first in order wins a tie."""
+    keys = [(side, channel) for channel in channels for side in ("early", "late")]
+    return min(keys, key=lambda key: figures[f"margin_{key[0]}_{channel_name(key[1])}_ps"])
+
+
+# Runs of one seed
 
 def points_of(folder, tag, fields):
     """Rows of the points file that start with tag, each with the given number of numbers."""
@@ -651,31 +658,51 @@ def bbpd_figures(text, name):
         match = re.search(rf"^{key} = (\S+)", text, re.M)
         if not match:
             raise MismatchError(f"{name}: no {key}")
-        figures[key] = float(match[1])
+        try:
+            figures[key] = float(match[1])
+        except ValueError:
+            raise MismatchError(f"{name}: {key} reads {match[1]!r}") from None
     if figures["threshold_failures"]:
         return None
     return figures["threshold_after_early_ps"] * 1e-12, figures["threshold_after_late_ps"] * 1e-12
 
 
-def bbpd_thresholds(bench, name, netlist):
-    for attempt, bracket in enumerate(BBPD_BRACKETS):
+def bbpd_thresholds(bench, name, netlist, brackets=BBPD_BRACKETS, steps=BBPD_STEPS, trim=TRIM_RESET):
+    for attempt, bracket in enumerate(brackets):
         run = name if attempt == 0 else f"{name}_{bracket}"
-        folder = bench.run(run, bbpd_text(bench.header, netlist, bracket=bracket), "bbpd threshold done")
+        text = bbpd_text(bench.header, netlist, steps=steps, bracket=bracket, trim=trim)
+        folder = bench.run(run, text, "bbpd threshold done")
         thresholds = bbpd_figures((folder / "run.log").read_text(errors="replace"), run)
         if thresholds is not None:
             return thresholds
         log(f"{run}: a step failed or left the flop unsettled, so the bracket of {bracket} is left for the next")
-    raise MismatchError(f"{name}: a step failed on every bracket {', '.join(BBPD_BRACKETS)}")
+    raise MismatchError(f"{name}: a step failed on every bracket {', '.join(brackets)}")
 
 
-def pump_charge(bench, name, netlist, code):
-    folder = bench.run(name, pump_text(bench.header, netlist, code), "pump charge bench done")
-    text = (folder / "run.log").read_text(errors="replace")
-    charge = re.search(r"^q_n_fc_vctrl325 = (\S+)", text, re.M)
-    failed = re.search(r"^failed_runs = (\S+)", text, re.M)
-    if not charge or not failed or float(failed[1]) != 0:
-        raise MismatchError(f"{name}: the locked-cycle run failed or printed no charge")
-    return float(charge[1]) * 1e-15
+def trim_reach(thresholds):
+    """The flop trim's reach about its reset code (s, low and high) from {code: (after early, after late)}
+    at the reset code and both ends, each code by the middle of its two sides."""
+    middles = {code: sum(sides) / 2 for code, sides in thresholds.items()}
+    if set(middles) != {TRIM_RESET, *TRIM_ENDS}:
+        raise MismatchError(f"trim: codes {sorted(middles)} measured, {sorted({TRIM_RESET, *TRIM_ENDS})} needed")
+    ends = [middles[code] - middles[TRIM_RESET] for code in TRIM_ENDS]
+    if not min(ends) < 0 < max(ends):
+        raise MismatchError(f"trim: the ends move the threshold by {ends[0] * 1e12:.2f} and "
+                            f"{ends[1] * 1e12:.2f} ps, not to both sides of the reset code")
+    return min(ends), max(ends)
+
+
+def pump_charges(bench, name, netlist, codes):
+    """Net charge of a locked cycle into vctrl (C) at each code."""
+    folder = bench.run(name, pump_text(bench.header, netlist, codes), "pump charge runs complete")
+    charges = {}
+    for code, end, charge in points_of(folder, "pump_charge", 3):
+        if end < PUMP_STOP * 0.998 or not abs(charge) < 1e-13:
+            raise MismatchError(f"{name}: the run at code {code:g} stopped at {end:g} s or gave no charge")
+        charges[int(code)] = charge
+    if sorted(charges) != sorted(codes):
+        raise MismatchError(f"{name}: charges at codes {sorted(charges)}, {sorted(codes)} expected")
+    return charges
 
 
 # Some seeds leave the DTC's operating point to fail through gmin and source stepping (singular at the
@@ -693,7 +720,7 @@ def dtc_delays(bench, name, netlist, codes):
         raise MismatchError(f"{name}: the DTC deck's step {step.strip()!r} is not found once")
     try:
         folder = bench.run(name, text.replace(step, f" 0 {DTC_TMAX}\n"), "bench run complete", strict=True)
-    except MismatchError as error:
+    except MismatchError:
         # The log must not quote ngspice's failure, which would void the bench's run.
         log(f"{name} stopped, so it runs again with {OP_BY_TRANSIENT} at {step.strip()[2:]}")
         name += "_again"
@@ -708,54 +735,37 @@ def dtc_delays(bench, name, netlist, codes):
         raise MismatchError(f"{name}: {error}") from None
 
 
-def tail_currents(bench, name, netlist, devices):
-    folder = bench.run(name, tail_text(bench.header, netlist, devices), "tail currents complete")
-    return tail_table(read_sweep(folder / "tail.dat", "tail"), band_order())
+def ring_frequency(bench, band):
+    folder = bench.run(f"nominal_band{band:02d}", ring_text(bench.header, bench.netlist, band), "ring run complete")
+    rows = points_of(folder, "ring_point", 3)
+    if len(rows) != 1 or rows[0][1] <= 0 or rows[0][2] <= rows[0][1]:
+        raise MismatchError(f"nominal_band{band:02d}: the ring gave no frequency")
+    return 3 / (rows[0][2] - rows[0][1])
 
 
-def tuning(bench, name):
-    folder = bench.run(name, tuning_text(bench.header, bench.netlist), "tuning runs complete")
-    frequency = {}
-    for band, volts, first, last in points_of(folder, "tuning_point", 4):
-        if first <= 0 or last <= first:
-            raise MismatchError(f"{name}: band {band:g} at {volts:g} V gave no frequency")
-        frequency[(int(band), round(volts, 4))] = 3 / (last - first)
-    return frequency
+def channel_bands(bench, channels):
+    """{channel: (band, frequency)} from nominal ring runs at mid-window, each band run once."""
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = ring_frequency(bench, band)
+        return measured[band]
+
+    found = {}
+    for channel in channels:
+        band = search_band(frequency, channel)
+        found[channel] = (band, measured[band])
+    log("band frequencies at 0.325 V (GHz): " + " ".join(f"{b}:{measured[b] / 1e9:.4f}" for b in sorted(measured)))
+    return found
 
 
-def band_frequencies(currents, nominal_currents, tuned):
-    """Every band's frequency at both ends of the window from its tail current, through a quadratic of
-    frequency against tail current at each end, fitted on the nominal ring runs."""
-    frequency = {}
-    for volts in WINDOW:
-        runs = [(nominal_currents[(band, volts)], value) for (band, at), value in tuned.items() if at == round(volts, 4)]
-        fit, residual = tuning_fit(*zip(*runs))
-        if residual > 0.01:
-            raise MismatchError(f"tuning: the fit at {volts:g} V misses a run by {residual:.2%}")
-        for band in range(BANDS):
-            frequency[(band, volts)] = float(fit(currents[(band, volts)]))
-    return frequency
-
-
-def gain_codes(range_delays, cycle=CYCLE):
-    """Codes measured on every seed: 0, the tap boundary nearest mid-way to G (both sides), and the code
-    nearest G, with G estimated from the nominal range."""
-    span = range_delays[DTC_RANGE_CODES[1]] - range_delays[DTC_RANGE_CODES[0]]
-    if span <= cycle:
-        raise MismatchError(f"dtc: the range {span * 1e12:.1f} ps does not cover one cycle")
-    gain = DTC_RANGE_CODES[1] * cycle / span
-    middle = 32 * max(1, round(gain / 64))
-    return (0, middle - 1, middle, int(round(gain)))
-
-
-def seed_figures(bench, seed, plan):
-    """Every figure of one seed; seed 0, the nominal netlist, runs the tail sweep only."""
+def seed_parts(bench, seed, plan):
+    """Every measured part of one seed (s and C)."""
     netlist = bench.netlist_for(seed)
     tag = f"seed{seed}"
-    if seed == 0:
-        return {"currents": tail_currents(bench, f"{tag}_tail", netlist, plan["tail_devices"])}
     try:
-        early, late = dapd_window(bench, f"{tag}_dapd", netlist, plan["dapd_brackets"], plan["dapd_steps"])
+        early, late = dapd_window(bench, f"{tag}_dapd", netlist, plan["dapd_brackets"], DAPD_SEED_STEPS)
     except MismatchError as error:
         if "at an end of the bracket" not in str(error):
             raise
@@ -763,15 +773,19 @@ def seed_figures(bench, seed, plan):
             f"so both are bisected within {DAPD_WIDE_REACH * 1e12:g} ps")
         early, late = dapd_window(bench, f"{tag}_dapd_wide", netlist,
                                   seed_brackets(*plan["nominal_window"], DAPD_WIDE_REACH), DAPD_WIDE_STEPS)
-    bbpd = bbpd_thresholds(bench, f"{tag}_bbpd", netlist)
-    charge = pump_charge(bench, f"{tag}_pump", netlist, plan["pump_code"])
+    after_early, after_late = bbpd_thresholds(bench, f"{tag}_bbpd", netlist)
+    charges = pump_charges(bench, f"{tag}_pump", netlist, plan["pump_codes"])
     delays = dtc_delays(bench, f"{tag}_dtc", netlist, plan["dtc_codes"])
-    currents = tail_currents(bench, f"{tag}_tail", netlist, plan["tail_devices"])
-    gain, inl, quantization = inl_parts(delays, CYCLE, plan["dtc_codes"][-1])
-    current = UNIT_CURRENT * (plan["pump_code"] + 1)
-    parts = {"tau_ad": model_params.smaller_magnitude(early, late), "early": early, "late": late,
-             "inl": inl, "bbpd": max(abs(side) for side in bbpd), "pump": abs(charge) / current,
-             "quantization": quantization, "gain": gain, "charge": charge, "currents": currents}
+    parts = {"early": early, "late": late, "after_early": after_early, "after_late": after_late,
+             "charge": {}, "shift": {}, "gain": {}, "inl": {}, "quantization": {}}
+    for channel, setting in plan["channels"].items():
+        code = setting["code"]
+        parts["charge"][channel] = charges[code]
+        parts["shift"][channel] = lock_shift(charges[code], code)
+        gain, inl_low, inl_high, quantization = inl_parts(delays, 1 / channel, setting["gain_code"])
+        parts["gain"][channel] = gain
+        parts["inl"][channel] = (inl_low, inl_high)
+        parts["quantization"][channel] = quantization
     return parts
 
 
@@ -779,112 +793,164 @@ def seed_brackets(early, late, reach=DAPD_SEED_REACH):
     return ((early + reach, early - reach), (late - reach, late + reach))
 
 
-PARTS = ("inl", "bbpd", "pump", "quantization")
+# Report
+
+def cpu_by_part(cpu):
+    """{part: [CPU of each seed]} from the runs' names (seedN_part...), and the nominal runs' CPU."""
+    parts, nominal = {}, {}
+    for name, seconds in cpu.items():
+        match = re.match(r"seed(\d+)_([a-z]+)", name)
+        if match:
+            parts.setdefault(match[2], {}).setdefault(int(match[1]), 0.0)
+            parts[match[2]][int(match[1])] += seconds
+        else:
+            nominal[name] = seconds
+    return parts, nominal
 
 
-def residual(parts):
-    """The locked loop's residual phase error of one seed, the worst-case sum of its parts."""
-    return sum(parts[part] for part in PARTS)
-
-
-def figures_from(nominal, seeds):
-    """The bench's figures from the nominal window and overlap and from every seed's parts (seconds).
-
-    The margin is tau_AD at its 3-sigma low edge less the residual at its 3-sigma high edge.
-    """
-    if len(seeds) < 2:
-        raise MismatchError(f"{len(seeds)} seeds, at least 2 needed")
+def report(seeds, plan, reaches):
+    """Print the plan, the per-seed table and the figures."""
     ps = 1e12
-    values = list(seeds.values())
-    tau_low = three_sigma([parts["tau_ad"] for parts in values], "low")
-    residual_high = three_sigma([residual(parts) for parts in values], "high")
-    figures = {"tau_ad_nominal_ps": nominal["tau_ad"] * ps,
-               "tau_ad_mean_ps": float(np.mean([parts["tau_ad"] for parts in values])) * ps,
-               "tau_ad_3sigma_low_ps": tau_low * ps}
-    for part in PARTS:
-        figures[f"{part}_mean_ps"] = float(np.mean([parts[part] for parts in values])) * ps
-        figures[f"{part}_3sigma_high_ps"] = three_sigma([parts[part] for parts in values], "high") * ps
-    figures["residual_mean_ps"] = float(np.mean([residual(parts) for parts in values])) * ps
-    figures["residual_3sigma_high_ps"] = residual_high * ps
-    figures["tau_ad_margin_ps"] = (tau_low - residual_high) * ps
-    worst = min(seeds, key=lambda seed: (seeds[seed]["overlap"], seed))
-    figures["overlap_nominal"] = nominal["overlap"]
-    figures["overlap_worst_seed"] = worst
-    figures["overlap_worst_carry"] = seeds[worst]["carry"]
-    figures["overlap_min"] = seeds[worst]["overlap"]
-    return figures
-
-
-def report(nominal, seeds, plan):
-    """Print the per-seed table and the figures."""
-    ps = 1e12
-    for name, value in (("seeds", len(seeds)), ("sigma_mv", SIGMA_V * 1e3), ("pump_code", plan["pump_code"]),
-                        ("dtc_codes", " ".join(map(str, plan["dtc_codes"])))):
-        log(f"{name}: {value}")
-    log(f"nominal: tau_AD {nominal['tau_ad'] * ps:.2f} ps (window {nominal['early'] * ps:.2f} to "
-        f"{nominal['late'] * ps:.2f} ps), least overlap {nominal['overlap']:.3f} at band "
-        f"{nominal['carry']} to {nominal['carry'] + 1}")
-    log("seed  tau_ad_ps  early_ps  late_ps  inl_ps  bbpd_ps  pump_ps  quant_ps  residual_ps      G  overlap  carry")
+    log(f"seeds: {len(seeds)} of {SIGMA_V * 1e3:g} mV")
+    for channel, setting in plan["channels"].items():
+        log(f"{channel / 1e9:g} GHz: band {setting['band']} ({setting['frequency'] / 1e9:.4f} GHz at "
+            f"{MID_CONTROL} V), pump code {setting['code']} ({narrow_current(setting['code']) * 1e6:g} uA), "
+            f"DTC codes {' '.join(map(str, setting['codes']))}")
+    log(f"nominal window {plan['nominal_window'][0] * ps:.2f} to {plan['nominal_window'][1] * ps:.2f} ps")
+    log("trim reach about the reset code (ps): " + ", ".join(
+        f"{name} {low * ps:.2f} to {high * ps:.2f}" for name, (low, high) in reaches.items()))
+    header = "seed  early_ps  late_ps  bbpd_e_ps  bbpd_l_ps"
+    for channel in plan["channels"]:
+        name = f"{channel / 1e9:g}G"
+        header += f"  shift_{name}  inl-_{name}  inl+_{name}  G_{name}"
+    log(header)
     for seed, parts in seeds.items():
-        log(f"{seed:>4}  {parts['tau_ad'] * ps:9.2f}  {parts['early'] * ps:8.2f}  {parts['late'] * ps:7.2f}  "
-            f"{parts['inl'] * ps:6.2f}  {parts['bbpd'] * ps:7.2f}  {parts['pump'] * ps:7.2f}  "
-            f"{parts['quantization'] * ps:8.2f}  {residual(parts) * ps:11.2f}  {parts['gain']:6.1f}  "
-            f"{parts['overlap']:7.3f}  {parts['carry']}-{parts['carry'] + 1}")
-    figures = figures_from(nominal, seeds)
+        line = (f"{seed:>4}  {parts['early'] * ps:8.2f}  {parts['late'] * ps:7.2f}  "
+                f"{parts['after_early'] * ps:9.2f}  {parts['after_late'] * ps:9.2f}")
+        for channel in plan["channels"]:
+            inl_low, inl_high = parts["inl"][channel]
+            line += (f"  {parts['shift'][channel] * ps:10.2f}  {inl_low * ps:8.2f}  {inl_high * ps:8.2f}  "
+                     f"{parts['gain'][channel]:6.1f}")
+        log(line)
+    figures = figures_from(seeds, list(reaches.values()), tuple(plan["channels"]))
+    side, channel = worst_margin(figures, tuple(plan["channels"]))
+    log(f"least margin on the {side} side at {channel / 1e9:g} GHz")
     for key, value in figures.items():
-        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+        print(f"{key} = {value:.4f}")
     return figures
 
 
-def main():
-    seeds = SEEDS[:int(sys.argv[1])] if len(sys.argv) > 1 else SEEDS
-    started = time.time()
-    bench = Bench()
-    log(f"corner {bench.corner}, {len(seeds)} seeds of {SIGMA_V * 1e3:g} mV, {JOBS} runs at once")
-    text = pathlib.Path(bench.netlist).read_text()
-    plan = {"pump_code": smallest_table_code((ROOT / "rtl" / "regs.sv").read_text()),
-            "tail_devices": tail_devices(text)}
-
-    # Nominal runs that place the seeds' brackets and codes
-    low, high, steps = DAPD_NOMINAL
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        window = pool.submit(dapd_window, bench, "nominal_dapd", bench.netlist, ((-low, -high), (low, high)), steps)
-        ranged = pool.submit(dtc_delays, bench, "nominal_range", bench.netlist, DTC_RANGE_CODES)
-        tuned = pool.submit(tuning, bench, "nominal_tuning")
-        early, late = window.result()
-        plan["dtc_codes"] = gain_codes(ranged.result())
-        tuned = tuned.result()
-    plan["dapd_brackets"] = seed_brackets(early, late)
-    plan["nominal_window"] = (early, late)
-    plan["dapd_steps"] = DAPD_SEED_STEPS
-    log(f"nominal window {early * 1e12:.2f} to {late * 1e12:.2f} ps, DTC codes {plan['dtc_codes']}")
-
-    # Every seed, and the nominal netlist through the same runs; the first failure stops the rest
-    pool = concurrent.futures.ThreadPoolExecutor(JOBS)
-    futures = {pool.submit(seed_figures, bench, seed, plan): seed for seed in (0,) + seeds}
-    results = {}
-    try:
-        for future in concurrent.futures.as_completed(futures):
-            results[futures[future]] = future.result()
-            log(f"seed {futures[future]} done")
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-    results = {seed: results[seed] for seed in sorted(results)}
-    nominal = results.pop(0)
-    nominal.update({"tau_ad": model_params.smaller_magnitude(early, late), "early": early, "late": late})
-    for parts in [nominal] + list(results.values()):
-        frequency = band_frequencies(parts["currents"], nominal["currents"], tuned)
-        parts["overlap"], parts["carry"] = least_overlap(frequency)
-    report(nominal, results, plan)
+def report_cpu(bench, started):
+    parts, nominal = cpu_by_part(bench.cpu)
+    for name, seconds in sorted(nominal.items()):
+        log(f"cpu {name}: {seconds:.1f} s")
+    for part, by_seed in sorted(parts.items()):
+        values = list(by_seed.values())
+        worst = max(by_seed, key=lambda seed: (by_seed[seed], -seed))
+        log(f"cpu {part}: {sum(values):.1f} s over {len(values)} seeds, {np.mean(values):.1f} s a seed, "
+            f"most {by_seed[worst]:.1f} s (seed {worst})")
     cpu = sum(bench.cpu.values())
     print(f"mismatch_cpu_s = {cpu:.1f}")
     log(f"{len(bench.cpu)} ngspice runs, {cpu:.0f} s of CPU, {time.time() - started:.0f} s wall")
+
+
+# Bench
+
+def plan_channels(bands, codes, range_delays):
+    """Each channel's band, pump code and measured DTC codes."""
+    channels = {}
+    for channel, (band, frequency) in bands.items():
+        codes_here = gain_codes(range_delays, 1 / channel)
+        channels[channel] = {"band": band, "frequency": frequency, "code": codes[band], "codes": codes_here,
+                             "gain_code": codes_here[-1]}
+    return channels
+
+
+def run_bench(seeds):
+    started = time.time()
+    bench = Bench()
+    log(f"corner {bench.corner}, {len(seeds)} seeds of {SIGMA_V * 1e3:g} mV, {JOBS} runs at once")
+    table = table_codes((ROOT / "rtl" / "regs.sv").read_text())
+
+    # Nominal runs: the window, the DTC's range, the channels' bands and the flop trim's reach
+    low, high, steps = DAPD_NOMINAL
+    pool = concurrent.futures.ThreadPoolExecutor(JOBS)
+    try:
+        bands = pool.submit(channel_bands, bench, CHANNELS)
+        window = pool.submit(dapd_window, bench, "nominal_dapd", bench.netlist, ((-low, -high), (low, high)), steps)
+        ranged = pool.submit(dtc_delays, bench, "nominal_range", bench.netlist, DTC_RANGE_CODES)
+        trims = {code: pool.submit(bbpd_thresholds, bench, f"nominal_trim{code}", bench.netlist,
+                                   TRIM_BRACKETS, TRIM_STEPS, code) for code in (TRIM_RESET, *TRIM_ENDS)}
+        early, late = window.result()
+        plan = {"channels": plan_channels(bands.result(), table, ranged.result()),
+                "nominal_window": (early, late), "dapd_brackets": seed_brackets(early, late)}
+        plan["pump_codes"] = sorted({setting["code"] for setting in plan["channels"].values()})
+        plan["dtc_codes"] = sorted({code for setting in plan["channels"].values() for code in setting["codes"]})
+        log(f"nominal window {early * 1e12:.2f} to {late * 1e12:.2f} ps, pump codes {plan['pump_codes']}, "
+            f"DTC codes {plan['dtc_codes']}")
+
+        # Every seed; the first failure stops the rest
+        futures = {pool.submit(seed_parts, bench, seed, plan): seed for seed in seeds}
+        results = {}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+            log(f"seed {futures[future]} done")
+        reaches = {"bbpd trim": trim_reach({code: future.result() for code, future in trims.items()})}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    report({seed: results[seed] for seed in sorted(results)}, plan, reaches)
+    report_cpu(bench, started)
     log("bench done")
+
+
+def run_pump_population(count):
+    """The pump deck alone over seeds 1 to count at the loop's 4.8 GHz code, with the lock point's shift."""
+    started = time.time()
+    bench = Bench()
+    channel = CHANNELS[-1]
+    table = table_codes((ROOT / "rtl" / "regs.sv").read_text())
+    band, frequency = channel_bands(bench, (channel,))[channel]
+    code = table[band]
+    log(f"corner {bench.corner}, pump alone over seeds 1 to {count}: {channel / 1e9:g} GHz in band {band} "
+        f"({frequency / 1e9:.4f} GHz at {MID_CONTROL} V), code {code} ({narrow_current(code) * 1e6:g} uA)")
+
+    def one(seed):
+        netlist = bench.netlist_for(seed, PUMP_BLOCKS)
+        return pump_charges(bench, f"seed{seed}_pump", netlist, [code])[code]
+
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        charges = dict(zip(range(1, count + 1), pool.map(one, range(1, count + 1))))
+    shifts = [lock_shift(charge, code) * 1e12 for charge in charges.values()]
+    for seed, charge in charges.items():
+        log(f"seed {seed}: {charge * 1e15:.4f} fC, shift {lock_shift(charge, code) * 1e12:.2f} ps")
+    figures = {"pump_seeds": count, "pump_band": band, "pump_code": code,
+               "pump_shift_mean_ps": float(np.mean(shifts)), "pump_shift_sigma_ps": float(np.std(shifts, ddof=1)),
+               "pump_shift_3sigma_low_ps": three_sigma(shifts, "low"),
+               "pump_shift_3sigma_high_ps": three_sigma(shifts, "high")}
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    report_cpu(bench, started)
+    log("pump population done")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Mismatch bench over fixed seeds")
+    parser.add_argument("seeds", nargs="?", type=int, default=len(SEEDS), help="number of seeds from seed 1")
+    parser.add_argument("--pump-seeds", type=int, help="run the pump deck alone over this many seeds")
+    args = parser.parse_args(argv)
+    if args.pump_seeds is not None:
+        if args.pump_seeds < 2:
+            raise MismatchError("--pump-seeds needs at least 2 seeds")
+        run_pump_population(args.pump_seeds)
+    else:
+        if not 2 <= args.seeds <= len(SEEDS):
+            raise MismatchError(f"seeds: {args.seeds}, 2 to {len(SEEDS)} expected")
+        run_bench(SEEDS[:args.seeds])
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MismatchError, model_params.ParamsError, measure.MeasureError, OSError) as error:
         print(f"mismatch: failed: {error}", flush=True)
         sys.exit(1)

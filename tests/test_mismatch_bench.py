@@ -79,120 +79,61 @@ def test_project_netlist_draws_every_device_of_the_blocks():
     assert count == len(device_lines) > 1000
 
 
-# Register table and ring cells
+# Register table and bands
 
-def test_smallest_table_code():
-    assert mb.smallest_table_code((ROOT / "rtl" / "regs.sv").read_text()) == 2
-    table = "IP_TABLE_RESET = {32'h9999_9999, 32'h9999_8877, 32'h7666_5544, 32'h4333_%s};"
-    assert mb.smallest_table_code(table % "2223") == 2
-    assert mb.smallest_table_code(table % "3322") == 2
-    assert mb.smallest_table_code(table % "1333") == 1
+def test_table_codes_read_band_zero_first():
+    codes = mb.table_codes((ROOT / "rtl" / "regs.sv").read_text())
+    assert len(codes) == 32
+    table = "IP_TABLE_RESET = {32'hAAAA_AAAA, 32'h9999_8877, 32'h7666_5544, 32'h4333_%s};"
+    assert mb.table_codes(table % "2223")[:5] == [3, 2, 2, 2, 3]
+    assert mb.table_codes(table % "2223")[31] == 10
     with pytest.raises(mb.MismatchError):
-        mb.smallest_table_code(table % "222")
+        mb.table_codes(table % "222")
     with pytest.raises(mb.MismatchError):
-        mb.smallest_table_code("no table here")
+        mb.table_codes("no table here")
 
 
-def test_tail_devices_are_the_cells_devices_on_tail():
-    assert mb.tail_devices(netlist().replace(".subckt ring", ".subckt vco").replace(".ends ring", ".ends vco")) == [
-        f"xvco.xc{index}.nin_{side}" for index in range(1, 5) for side in "pn"]
+def test_search_band_picks_the_nearest_band_from_either_side():
+    def rising(band):
+        return 2.0e9 + 0.1e9 * band
+    calls = []
+
+    def counted(band):
+        calls.append(band)
+        return rising(band)
+    assert mb.search_band(counted, 2.42e9) == 4
+    assert mb.search_band(rising, 2.48e9) == 5
+    assert mb.search_band(rising, 4.8e9) == 28
+    assert len(set(calls)) <= 7
     with pytest.raises(mb.MismatchError):
-        mb.tail_devices(netlist())
-
-
-# Tail sweep
-
-def test_band_order_covers_every_band_and_turns_bits_off_only_between_chains():
-    order = mb.band_order()
-    assert sorted(order) == list(range(32))
-    offs = sum(1 for before, after in zip(order, order[1:]) if before & ~after)
-    assert offs == 9
-    assert mb.band_order(4) == [0, 1, 3, 2]
-
-
-def test_tail_table_maps_rows_to_bands_and_ends():
-    order = [0, 1, 3, 2]
-    index = [0, 1, 2, 3, 0, 1, 2, 3]
-    current = [10, 11, 13, 12, 20, 21, 23, 22]
-    table = mb.tail_table((index, current), order, window=(0.2, 0.45))
-    assert table[(3, 0.2)] == 13
-    assert table[(2, 0.45)] == 22
+        mb.search_band(rising, 1.9e9)
     with pytest.raises(mb.MismatchError):
-        mb.tail_table((index[:-1], current[:-1]), order, window=(0.2, 0.45))
-    with pytest.raises(mb.MismatchError):
-        mb.tail_table(([0, 1, 3, 2] * 2, current), order, window=(0.2, 0.45))
-    with pytest.raises(mb.MismatchError):
-        mb.tail_table((index, current[:-1] + [-1.0]), order, window=(0.2, 0.45))
-
-
-def test_read_sweep(tmp_path):
-    path = tmp_path / "tail.dat"
-    path.write_text(" v-sweep tail\n 0 1e-4\n 1 2e-4\n 0 3e-4\n")
-    assert mb.read_sweep(path, "tail") == ([0.0, 1.0, 0.0], [1e-4, 2e-4, 3e-4])
-    with pytest.raises(mb.MismatchError):
-        mb.read_sweep(path, "other")
-    path.write_text(" v-sweep tail\n 0 x\n")
-    with pytest.raises(mb.MismatchError):
-        mb.read_sweep(path, "tail")
-    with pytest.raises(mb.MismatchError):
-        mb.read_sweep(tmp_path / "missing.dat", "tail")
-
-
-# Tuning and overlap
-
-def test_tuning_fit_follows_a_quadratic_and_refuses_a_falling_one():
-    currents = np.array([100e-6, 300e-6, 500e-6, 800e-6])
-    frequencies = 1e9 + 8e12 * currents - 2e15 * currents ** 2
-    fit, residual = mb.tuning_fit(currents, frequencies)
-    assert residual < 1e-9
-    assert fit(400e-6) == pytest.approx(1e9 + 8e12 * 400e-6 - 2e15 * 400e-6 ** 2, rel=1e-9)
-    with pytest.raises(mb.MismatchError):
-        mb.tuning_fit(currents, frequencies[::-1])
-    with pytest.raises(mb.MismatchError):
-        mb.tuning_fit(currents[:3], frequencies[:3])
-    with pytest.raises(mb.MismatchError):
-        mb.tuning_fit(currents, np.append(frequencies[:3], 0.0))
-
-
-def overlap_table(steps):
-    """Bands whose span is 200 MHz and whose starts follow the given steps (MHz)."""
-    table, start = {}, 2e9
-    for band in range(len(steps) + 1):
-        table[(band, 0.2)] = start
-        table[(band, 0.45)] = start + 200e6
-        if band < len(steps):
-            start += steps[band] * 1e6
-    return table
-
-
-def test_least_overlap_picks_the_widest_step_in_either_order():
-    assert mb.least_overlap(overlap_table([120, 150, 130]), bands=4) == (pytest.approx(0.25), 1)
-    assert mb.least_overlap(overlap_table([150, 120, 120]), bands=4) == (pytest.approx(0.25), 0)
-    assert mb.least_overlap(overlap_table([120, 120, 150]), bands=4) == (pytest.approx(0.25), 2)
-
-
-def test_least_overlap_uses_the_smaller_span_and_fails_without_one():
-    table = overlap_table([100])
-    table[(1, 0.45)] = table[(1, 0.2)] + 400e6
-    assert mb.least_overlap(table, bands=2)[0] == pytest.approx(0.5)
-    table[(1, 0.45)] = table[(1, 0.2)]
-    with pytest.raises(mb.MismatchError):
-        mb.least_overlap(table, bands=2)
+        mb.search_band(rising, 5.2e9)
 
 
 # DTC figures
 
-def test_inl_parts_find_gain_and_a_bump_of_either_sign():
+def test_inl_parts_find_gain_and_a_bump_with_its_sign():
     cycle = 208.333e-12
     step = 0.75e-12
-    codes = (0, 127, 128, 278)
+    codes = (0, 127, 128, 278, 555)
     for bump in (2e-12, -2e-12):
         delays = {code: 100e-12 + code * step for code in codes}
         delays[127] += bump
-        gain, inl, quantization = mb.inl_parts(delays, cycle, 278)
+        gain, low, high, quantization = mb.inl_parts(delays, cycle, 278)
         assert gain == pytest.approx(cycle / step)
-        assert inl == pytest.approx(abs(bump))
+        assert (low, high) == (pytest.approx(min(bump, 0.0), abs=1e-18), pytest.approx(max(bump, 0.0), abs=1e-18))
         assert quantization == pytest.approx(step / 2)
+
+
+def test_inl_parts_leave_out_codes_beyond_gain_and_halve_gain_at_half_the_frequency():
+    step = 0.75e-12
+    delays = {code: 100e-12 + code * step for code in (0, 127, 128, 278, 287, 288, 555)}
+    delays[288] += 3e-12
+    assert mb.inl_parts(delays, 208.5e-12, 278)[1:3] == (pytest.approx(0.0, abs=1e-18), pytest.approx(0.0, abs=1e-18))
+    gain, low, high, _ = mb.inl_parts(delays, 417e-12, 555)
+    assert gain == pytest.approx(556, rel=1e-3)
+    assert high == pytest.approx(3e-12, rel=1e-3) and low == pytest.approx(0.0, abs=1e-15)
 
 
 def test_inl_parts_refuse_missing_or_reversed_codes():
@@ -202,12 +143,15 @@ def test_inl_parts_refuse_missing_or_reversed_codes():
         mb.inl_parts({0: 3e-10, 278: 1e-10}, 208e-12, 278)
 
 
-def test_gain_codes_from_the_range():
-    codes = mb.gain_codes({0: 120e-12, 1023: 120e-12 + 756.8e-12})
-    assert codes == (0, 127, 128, 282)
-    assert mb.gain_codes({0: 120e-12, 1023: 120e-12 + 520e-12}) == (0, 191, 192, 410)
+def test_gain_codes_at_both_channels():
+    span = {0: 120e-12, 1023: 120e-12 + 756.8e-12}
+    assert mb.gain_codes(span, 1 / 4.8e9) == (0, 127, 128, 282)
+    assert mb.gain_codes(span, 1 / 2.4e9) == (0, 287, 288, 563)
+    assert mb.gain_codes({0: 120e-12, 1023: 120e-12 + 520e-12}, 1 / 4.8e9) == (0, 191, 192, 410)
     with pytest.raises(mb.MismatchError):
-        mb.gain_codes({0: 120e-12, 1023: 300e-12})
+        mb.gain_codes({0: 120e-12, 1023: 300e-12}, 1 / 4.8e9)
+    with pytest.raises(mb.MismatchError):
+        mb.gain_codes(span, 1 / 1.2e9)
 
 
 # Statistics
@@ -226,6 +170,135 @@ def test_three_sigma_edges():
         mb.three_sigma(values, "middle")
 
 
+def test_lock_shift_takes_the_charge_against_its_sign():
+    # 0.1 fC of net up charge at code 3 (8 uA) holds the lock point 12.5 ps early
+    assert mb.lock_shift(0.1e-15, 3) == pytest.approx(-12.5e-12)
+    assert mb.lock_shift(-0.1e-15, 10) == pytest.approx(0.1e-15 / 22e-6)
+
+
+# Trim's unreached part
+
+REACH = (-6e-12, 9e-12)
+
+
+def test_unreached_part_inside_and_outside_the_reach_on_both_sides():
+    assert mb.unreached(5e-12, [REACH]) == 0.0
+    assert mb.unreached(-5e-12, [REACH]) == 0.0
+    assert mb.unreached(12e-12, [REACH]) == pytest.approx(3e-12)
+    assert mb.unreached(-10e-12, [REACH]) == pytest.approx(-4e-12)
+
+
+def test_a_second_reach_adds_to_the_first():
+    pump_trim = (-2e-12, 2e-12)
+    assert mb.unreached(12e-12, [REACH, pump_trim]) == pytest.approx(1e-12)
+    assert mb.unreached(-10e-12, [REACH, pump_trim]) == pytest.approx(-2e-12)
+    with pytest.raises(mb.MismatchError):
+        mb.unreached(1e-12, [(1e-12, 4e-12)])
+
+
+def test_trim_reach_from_the_ends_about_the_reset_code():
+    thresholds = {4: (1e-12, 3e-12), 0: (-5e-12, -3e-12), 15: (12e-12, 14e-12)}
+    assert mb.trim_reach(thresholds) == (pytest.approx(-6e-12), pytest.approx(11e-12))
+    swapped = {4: (1e-12, 3e-12), 0: (12e-12, 14e-12), 15: (-5e-12, -3e-12)}
+    assert mb.trim_reach(swapped) == (pytest.approx(-6e-12), pytest.approx(11e-12))
+    with pytest.raises(mb.MismatchError):
+        mb.trim_reach({4: (1e-12, 3e-12), 0: (-5e-12, -3e-12)})
+    with pytest.raises(mb.MismatchError):
+        mb.trim_reach({4: (1e-12, 3e-12), 0: (4e-12, 5e-12), 15: (12e-12, 14e-12)})
+
+
+# Signed margins per side
+
+CHANNEL = 4.8e9
+WIDE = [(-1e-9, 1e-9)]
+
+
+def parts(early, late, shift=0.0, after_early=0.0, after_late=0.0, inl=(0.0, 0.0), quantization=0.0):
+    return {"early": early, "late": late, "after_early": after_early, "after_late": after_late,
+            "shift": {CHANNEL: shift}, "inl": {CHANNEL: inl}, "quantization": {CHANNEL: quantization},
+            "charge": {CHANNEL: 0.0}, "gain": {CHANNEL: 280.0}}
+
+
+def base_seeds(**terms):
+    # window edges -40/+36 ps with a sample sigma of 1 ps, so their 3-sigma edges toward zero are -37 and +33
+    return {1: parts(-41e-12, 35e-12, **terms), 2: parts(-40e-12, 36e-12, **terms),
+            3: parts(-39e-12, 37e-12, **terms)}
+
+
+def margins(seeds, reaches=WIDE):
+    figures = mb.figures_from(seeds, reaches, (CHANNEL,))
+    return figures["tau_ad_margin_early_ps"], figures["tau_ad_margin_late_ps"], figures
+
+
+def test_margin_per_side_from_known_terms():
+    early, late, figures = margins(base_seeds(after_early=1e-12, after_late=-2e-12, inl=(-0.5e-12, 1.5e-12),
+                                              quantization=0.4e-12))
+    # early: -2 (flop) - 1.5 (INL) - 0.4 against -37; late: +1 (flop) + 0.5 (INL) + 0.4 against +33
+    assert early == pytest.approx(37 - 3.9)
+    assert late == pytest.approx(33 - 1.9)
+    assert figures["tau_ad_margin_ps"] == pytest.approx(31.1)
+    assert figures["window_early_3sigma_high_ps"] == pytest.approx(-37.0)
+    assert figures["early_inl_4800mhz_mean_ps"] == pytest.approx(-1.5)
+    assert figures["late_inl_4800mhz_mean_ps"] == pytest.approx(0.5)
+
+
+def test_an_early_offset_reduces_only_the_early_margin_and_a_late_one_only_the_late():
+    early, late, _ = margins(base_seeds())
+    assert (early, late) == (pytest.approx(37.0), pytest.approx(33.0))
+    for shift in (-5e-12, 5e-12):
+        moved_early, moved_late, figures = margins(base_seeds(shift=shift))
+        if shift < 0:
+            assert moved_early == pytest.approx(32.0) and moved_late == pytest.approx(38.0)
+        else:
+            assert moved_early == pytest.approx(42.0) and moved_late == pytest.approx(28.0)
+        assert figures["tau_ad_margin_ps"] == pytest.approx(min(moved_early, moved_late))
+    # the INL's positive distance holds ref_dtc late, so it spends the early margin alone
+    inl_early, inl_late, _ = margins(base_seeds(inl=(0.0, 4e-12)))
+    assert (inl_early, inl_late) == (pytest.approx(33.0), pytest.approx(33.0 + 0.0))
+    inl_early, inl_late, _ = margins(base_seeds(inl=(-4e-12, 0.0)))
+    assert (inl_early, inl_late) == (pytest.approx(37.0), pytest.approx(29.0))
+
+
+def test_an_unequal_seed_moves_its_side_in_either_order():
+    seeds = base_seeds()
+    seeds[2] = parts(-40e-12, 36e-12, shift=-6e-12)
+    swapped = {1: seeds[2], 2: seeds[1], 3: seeds[3]}
+    first = margins(seeds)
+    second = margins(swapped)
+    assert first[0] == pytest.approx(second[0]) and first[1] == pytest.approx(second[1])
+    shifts = [0.0, -6.0, 0.0]
+    edge = np.mean(shifts) - 3 * np.std(shifts, ddof=1)
+    assert first[0] == pytest.approx(37.0 + edge)
+    assert first[1] == pytest.approx(33.0 - (np.mean(shifts) + 3 * np.std(shifts, ddof=1)))
+
+
+def test_dead_band_adds_on_its_own_side():
+    reach = [(-3e-12, 3e-12)]
+    inside = margins(base_seeds(shift=2e-12), reach)
+    assert inside[0] == pytest.approx(39.0) and inside[1] == pytest.approx(31.0)
+    outside_late = margins(base_seeds(shift=5e-12), reach)
+    assert outside_late[0] == pytest.approx(42.0) and outside_late[1] == pytest.approx(33.0 - 5.0 - 2.0)
+    outside_early = margins(base_seeds(shift=-5e-12), reach)
+    assert outside_early[0] == pytest.approx(37.0 - 5.0 - 2.0) and outside_early[1] == pytest.approx(38.0)
+
+
+def test_worst_margin_is_picked_in_both_orders():
+    figures = {"margin_early_2400mhz_ps": 5.0, "margin_late_2400mhz_ps": 3.0,
+               "margin_early_4800mhz_ps": 4.0, "margin_late_4800mhz_ps": 6.0}
+    assert mb.worst_margin(figures) == ("late", 2.4e9)
+    figures["margin_late_2400mhz_ps"], figures["margin_early_4800mhz_ps"] = 4.0, 3.0
+    assert mb.worst_margin(figures) == ("early", 4.8e9)
+
+
+def test_figures_refuse_one_seed_and_a_window_on_one_side():
+    with pytest.raises(mb.MismatchError):
+        mb.figures_from({1: parts(-40e-12, 36e-12)}, WIDE, (CHANNEL,))
+    seeds = base_seeds()
+    seeds[3] = parts(2e-12, 36e-12)
+    with pytest.raises(mb.MismatchError):
+        mb.figures_from(seeds, WIDE, (CHANNEL,))
+
+
 # Decks and their logs
 
 def test_decks_are_built_from_the_project_benches():
@@ -233,13 +306,20 @@ def test_decks_are_built_from_the_project_benches():
     assert "{2.8000e-09+oe}" in dapd and "{4.8000e-09+ol}" in dapd and "while k < 5" in dapd
     assert "Xdapd ref div fld vdd vss dapd" in dapd
     bbpd = mb.bbpd_text("h.spice", "n.spice")
-    assert "let nstep = 5" in bbpd and "let bracket = 10p" in bbpd
+    assert "let nstep = 5" in bbpd and "let bracket = 10p" in bbpd and ".param trim=4" in bbpd
     assert "tran 1p 4.2n 0 2p" in bbpd and "tran 1p 4.2n 0 1p" in bbpd
-    pump = mb.pump_text("h.spice", "n.spice", 2)
-    assert "Vip0 ip0_src 0 0" in pump and "Vip1 ip1_src 0 {vdd}" in pump and "Vip3 ip3_src 0 0" in pump
-    tail = mb.tail_text("h.spice", "n.spice", ["xvco.xcell1.nin_p"])
-    assert "Xbuf_mmd" not in tail and "@n.xvco.xcell1.nin_p[ids]" in tail
-    assert tail.count("Bb") == 5
+    trim = mb.bbpd_text("h.spice", "n.spice", 6, "20p", 15)
+    assert ".param trim=15" in trim and "let nstep = 6" in trim
+    with pytest.raises(mb.MismatchError):
+        mb.bbpd_text("h.spice", "n.spice", trim=16)
+    pump = mb.pump_text("h.spice", "n.spice", [3, 10])
+    first, second = pump.split("echo pump_charge 3")
+    assert "alter vip0 dc = $&vdd_level" in first and "alter vip2 dc = 0" in first
+    assert "alter vip0 dc = 0" in second and "alter vip3 dc = $&vdd_level" in second
+    assert "Xpfd ref div up upb dn dnb vdd vss pfd" in pump and "0.98n 2n" in pump
+    ring = mb.ring_text("h.spice", "n.spice", 5)
+    assert "alter vb0 dc = 0.7" in ring and "alter vb2 dc = 0.7" in ring and "alter vb1 dc = 0" in ring
+    assert "alter vctrl dc = 0.325" in ring
 
 
 def test_points_of_reads_rows_and_refuses_garbled_ones(tmp_path):
@@ -248,32 +328,47 @@ def test_points_of_reads_rows_and_refuses_garbled_ones(tmp_path):
     with pytest.raises(mb.MismatchError):
         mb.points_of(tmp_path, "dapd_step", 7)
     with pytest.raises(mb.MismatchError):
-        mb.points_of(tmp_path, "tuning_point", 4)
+        mb.points_of(tmp_path, "ring_point", 3)
     (tmp_path / "points.txt").write_text("dapd_step early -3e-11 1 1 2 3 4 x7\n")
     with pytest.raises(mb.MismatchError):
         mb.points_of(tmp_path, "dapd_step", 8)
 
 
-def seed_parts(tau, inl, bbpd=2e-12, pump=1e-12, quantization=0.4e-12, overlap=0.4, carry=15):
-    return {"tau_ad": tau, "inl": inl, "bbpd": bbpd, "pump": pump, "quantization": quantization,
-            "overlap": overlap, "carry": carry, "early": -tau, "late": tau, "gain": 280.0}
+class FakeBench:
+    """Stands in for the runs: each run's folder holds the given points file, or none."""
+
+    header = "h.spice"
+    netlist = "n.spice"
+
+    def __init__(self, folder, points):
+        self.folder = folder
+        self.points = points
+
+    def run(self, name, text, complete, **options):
+        folder = self.folder / name
+        folder.mkdir(parents=True)
+        if self.points is not None:
+            (folder / "points.txt").write_text(self.points)
+        return folder
 
 
-def test_margin_is_tau_low_edge_less_residual_high_edge():
-    nominal = {"tau_ad": 40e-12, "overlap": 0.44, "carry": 16}
-    seeds = {1: seed_parts(38e-12, 1e-12, overlap=0.30, carry=7),
-             2: seed_parts(40e-12, 2e-12, overlap=0.20, carry=15),
-             3: seed_parts(42e-12, 3e-12)}
-    figures = mb.figures_from(nominal, seeds)
-    # tau: mean 40, sigma 2; residual: 3.4 + inl (mean 2, sigma 1)
-    assert figures["tau_ad_3sigma_low_ps"] == pytest.approx(34.0)
-    assert figures["residual_3sigma_high_ps"] == pytest.approx(8.4)
-    assert figures["tau_ad_margin_ps"] == pytest.approx(25.6)
-    assert (figures["overlap_min"], figures["overlap_worst_seed"], figures["overlap_worst_carry"]) == (0.20, 2, 15)
-    swapped = {1: seeds[2], 2: seeds[1], 3: seeds[3]}
-    assert mb.figures_from(nominal, swapped)["overlap_worst_seed"] == 1
+def test_pump_charges_read_each_code_and_refuse_a_bad_run(tmp_path):
+    good = "pump_charge 3 4e-09 -1.2e-17\npump_charge 10 4e-09 3.8e-16\n"
+    assert mb.pump_charges(FakeBench(tmp_path, good), "a", "n", [3, 10]) == {3: -1.2e-17, 10: 3.8e-16}
+    for index, points in enumerate(["pump_charge 3 4e-09 -1.2e-17\n",
+                                    "pump_charge 3 3.1e-09 -1.2e-17\npump_charge 10 4e-09 3.8e-16\n",
+                                    "pump_charge 3 4e-09 1\npump_charge 10 4e-09 3.8e-16\n",
+                                    "pump_charge 3 4e-09 x\npump_charge 10 4e-09 3.8e-16\n",
+                                    "", None]):
+        with pytest.raises((mb.MismatchError, mb.model_params.ParamsError)):
+            mb.pump_charges(FakeBench(tmp_path, points), f"b{index}", "n", [3, 10])
+
+
+def test_ring_frequency_reads_three_periods_and_refuses_a_missing_crossing(tmp_path):
+    bench = FakeBench(tmp_path, "ring_point 4 1e-09 2.25e-09\n")
+    assert mb.ring_frequency(bench, 4) == pytest.approx(2.4e9)
     with pytest.raises(mb.MismatchError):
-        mb.figures_from(nominal, {1: seeds[1]})
+        mb.ring_frequency(FakeBench(tmp_path / "x", "ring_point 4 -1 2.25e-09\n"), 4)
 
 
 def bbpd_log(early, late, failures, unsettled=0):
@@ -289,3 +384,12 @@ def test_bbpd_figures_read_both_sides_and_refuse_a_failed_step():
     assert mb.bbpd_figures(bbpd_log(0.3, -2.2, 2), "b") is None
     with pytest.raises(mb.MismatchError):
         mb.bbpd_figures(bbpd_log(0.3, -2.2, 0).replace("threshold_after_late_ps", "late"), "b")
+    with pytest.raises(mb.MismatchError):
+        mb.bbpd_figures(bbpd_log(0.3, "nan?", 0), "b")
+
+
+def test_cpu_by_part_groups_the_runs():
+    parts, nominal = mb.cpu_by_part({"seed1_dapd": 20.0, "seed1_dapd_wide": 30.0, "seed2_pump": 9.0,
+                                     "seed1_dtc_again": 50.0, "nominal_range": 5.0})
+    assert parts == {"dapd": {1: 50.0}, "pump": {2: 9.0}, "dtc": {1: 50.0}}
+    assert nominal == {"nominal_range": 5.0}
