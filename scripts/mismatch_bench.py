@@ -706,25 +706,31 @@ def pump_charges(bench, name, netlist, codes):
 
 
 # Some seeds leave the DTC's operating point to fail through gmin and source stepping (singular at the
-# fine stage's weights, tt seed 10), so such a run is started again from an operating point by transient.
+# fine stage's weights, tt seed 10), so such a run is started again from an operating point by transient,
+# first at the bench's step and then at the model bench's own. The failure is the operating point, and
+# the rerun at 2 ps cost tt seed 10 twice its other seeds' DTC time.
 OP_BY_TRANSIENT = "optran 1 1 1 2p 2n 0"
 
 
 def dtc_delays(bench, name, netlist, codes):
-    """Delay by code; a run that stops is run again from an operating point found by transient, at the
-    model bench's own step."""
+    """Delay by code; a run that stops is run again from an operating point found by transient."""
     setup = type("Setup", (), {"header": bench.header, "netlist": netlist})
     text = model_params.dtc_text(setup, list(codes))
     step = f" 0 {model_params.DTC_STEP * 1e12:g}p\n"
     if text.count(step) != 1:
         raise MismatchError(f"{name}: the DTC deck's step {step.strip()!r} is not found once")
-    try:
-        folder = bench.run(name, text.replace(step, f" 0 {DTC_TMAX}\n"), "bench run complete", strict=True)
-    except MismatchError:
-        # The log must not quote ngspice's failure, which would void the bench's run.
-        log(f"{name} stopped, so it runs again with {OP_BY_TRANSIENT} at {step.strip()[2:]}")
-        name += "_again"
-        folder = bench.run(name, text, "bench run complete", strict=True, init=[OP_BY_TRANSIENT])
+    attempts = [(name, DTC_TMAX, ()), (f"{name}_again", DTC_TMAX, [OP_BY_TRANSIENT]),
+                (f"{name}_again2p", step.strip()[2:], [OP_BY_TRANSIENT])]
+    for index, (run, tmax, init) in enumerate(attempts):
+        try:
+            folder = bench.run(run, text.replace(step, f" 0 {tmax}\n"), "bench run complete", strict=True, init=init)
+            break
+        except MismatchError:
+            if index == len(attempts) - 1:
+                raise
+            # The log must not quote ngspice's failure, which would void the bench's run.
+            next_tmax = attempts[index + 1][1]
+            log(f"{run} stopped, so it runs again with {OP_BY_TRANSIENT} at {next_tmax}")
     time_, inputs, outputs, supply = model_params.read_columns(folder / "dtc.dat",
                                                                ["time", "v(in)", "v(out)", "v(vdd)"])
     half = float(np.mean(supply)) / 2
