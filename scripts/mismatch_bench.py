@@ -214,8 +214,12 @@ DAPD_SEED_REACH = 6e-12            # a seed's bracket about the nominal threshol
 DAPD_SEED_STEPS = 4
 DAPD_WIDE_REACH = 24e-12           # and the bracket of a seed whose edge lies outside that one
 DAPD_WIDE_STEPS = 6
-# 4 ps moves the window's edges by 0.3 to 0.6 ps against 1 ps at tt, at a quarter of the cost.
-DAPD_TMAX = "4p"
+# 4 ps moves the window's edges by 0.3 to 0.6 ps against 1 ps at tt, at a quarter of the cost. At ff
+# every run at 4 ps (and at 3 ps, or at 4 ps with chgtol 5e-16) stops at the priming edge, and its rerun
+# at 1 ps tripled the DAPD's cost, so a run that stops is rerun at 2 ps and the later steps keep 2 ps.
+# At 2 ps the nominal ff edges lie within 0.01 ps of a 1 ps run, at 55 % of its cost.
+DAPD_TMAX = 4e-12
+DAPD_RETRY = 2e-12
 
 
 def falling_pwl(edges, offsets, high, vdd_expr="{vdd}", edge="{edge}"):
@@ -255,22 +259,33 @@ let e_out = {early_outer:.4e}
 let l_in = {late_inner:.4e}
 let l_out = {late_outer:.4e}
 let k = 0
+let dt = {DAPD_TMAX:.4e}
 while k < {steps}
   let xe = (e_in + e_out)/2
   let xl = (l_in + l_out)/2
   alterparam oe = $&xe
   alterparam ol = $&xl
   reset
-  tran 1p {DAPD_STOP:.4e} 0 {DAPD_TMAX}
+  tran 1p {DAPD_STOP:.4e} 0 $&dt
   let t_end = time[length(time)-1]
   if t_end < {DAPD_STOP * 0.995:.4e}
+    let dt = {DAPD_RETRY:.4e}
     let xe = xe + 0.013p
     let xl = xl + 0.013p
     alterparam oe = $&xe
     alterparam ol = $&xl
     reset
-    tran 1p {DAPD_STOP:.4e} 0 1p
+    tran 1p {DAPD_STOP:.4e} 0 $&dt
     let t_end = time[length(time)-1]
+    if t_end < {DAPD_STOP * 0.995:.4e}
+      let xe = xe + 0.013p
+      let xl = xl + 0.013p
+      alterparam oe = $&xe
+      alterparam ol = $&xl
+      reset
+      tran 1p {DAPD_STOP:.4e} 0 1p
+      let t_end = time[length(time)-1]
+    end
   end
   let half = v(vdd)[length(time)-1]/2
   let re = 0

@@ -305,6 +305,8 @@ def test_decks_are_built_from_the_project_benches():
     dapd = mb.dapd_text("h.spice", "n.spice", ((-30e-12, -50e-12), (30e-12, 50e-12)), 5)
     assert "{2.8000e-09+oe}" in dapd and "{4.8000e-09+ol}" in dapd and "while k < 5" in dapd
     assert "Xdapd ref div fld vdd vss dapd" in dapd
+    assert "let dt = 4.0000e-12" in dapd and "let dt = 2.0000e-12" in dapd and "0 $&dt" in dapd
+    assert "tran 1p 6.4000e-09 0 1p" in dapd
     bbpd = mb.bbpd_text("h.spice", "n.spice")
     assert "let nstep = 5" in bbpd and "let bracket = 10p" in bbpd and ".param trim=4" in bbpd
     assert "tran 1p 4.2n 0 2p" in bbpd and "tran 1p 4.2n 0 1p" in bbpd
