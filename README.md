@@ -158,7 +158,8 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make rtl-test`, `make rtl-reset-test` | The logic's testbenches and the co-simulation check, or the Icarus reset test alone |
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make crossings` | Each block's shortest bench at the four corner crossings, outside CI, summarised in `build/crossings/summary.md` (`CROSSING_BENCHES` lists the benches, `CROSSING_JOBS` runs at once, 2 by default); `make vco-crossings` runs the vco bench alone, and `make crossings-summary` summarises the runs already made |
-| `make mismatch` | The mismatch bench at one corner (`signoff sim signoff/gladyn.toml mismatch --corner tt -j 1`): 20 seeds, tau_AD against the residual phase error, and the least band overlap; `CORNER=ss` picks another corner |
+| `make mismatch` | The mismatch bench at one corner (`signoff sim signoff/gladyn.toml mismatch --corner tt -j 1`): 20 seeds, and the tau_AD margin on each side of the DAPD window at 2.4 and 4.8 GHz; `CORNER=ss` picks another corner |
+| `make pump-mismatch CORNER=tt` | The pump deck alone over seeds 1 to 100 (`PUMP_SEEDS`) at the loop's 4.8 GHz code, with the lock point's shift, outside sign-off, in `build/pump_mismatch_tt` |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff, the tt settling run's lock transient and the model's tt phase noise by source, from a sign-off run's outputs, into `doc/`; `PLOTS=phase_noise` draws only the last |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
@@ -439,42 +440,81 @@ The model is more pessimistic than the transistor front end at the hold in use: 
 
 ## Mismatch
 
-The mismatch bench (`scripts/mismatch_bench.py`, bench `mismatch` of `signoff/gladyn.toml`, `make mismatch CORNER=tt`) runs the blocks at one corner under 20 fixed seeds of threshold mismatch. The kit has no mismatch models, so each seed's netlist sets the BSIM-CMG instance parameter delvtrand on every FinFET of the bias, dtc, pfd, dapd, cp, vco and bbpd blocks (1,283 devices) from a Gaussian of 10 mV sigma. Every placement of a subcircuit gets its own copy, so the ring's four cells, the DAPD's two detectors and the DTC's 33 taps draw apart. A device's draw is seeded by the seed and the device's path inside its block (for example `dtc/xtap3/np_1`), so a seed gives a device the same draw in every run. The benches' own drivers and loads are not drawn. The netlists come from `$SIGNOFF_NETLIST`, so the bench measures the band DAC that `circuits/vco.sp` holds.
+The mismatch bench (`scripts/mismatch_bench.py`, bench `mismatch` of `signoff/gladyn.toml`, `make mismatch CORNER=tt`) runs the blocks at one corner under 20 fixed seeds of threshold mismatch. The kit has no mismatch models, so each seed's netlist sets the BSIM-CMG instance parameter delvtrand on every FinFET of the bias, dtc, pfd, dapd, cp, vco and bbpd blocks (1,287 devices) from a Gaussian of 10 mV sigma. Every placement of a subcircuit gets its own copy, so the ring's four cells, the DAPD's two detectors and the DTC's 33 taps draw apart. A device's draw is seeded by the seed and the device's path inside its block (for example `dtc/xtap3/np_1`), so a seed gives a device the same draw in every run and in every bench that draws its block. The benches' own drivers and loads are not drawn. The band overlap under mismatch is measured by its own bench from ring transients (`scripts/ring_overlap.py`).
 
-Each seed runs these decks at the corner, two ngspice runs at a time unless MISMATCH_JOBS sets another count:
+### Method
+
+Phase error is div less ref_dtc throughout. The DAPD window's early edge is negative (div before ref_dtc) and its late edge positive. In lock the phase error sits at the lock point plus the excursions that the DTC leaves, and the bench takes every term with its sign:
+
+| Term | Toward the early edge | Toward the late edge |
+|---|---|---|
+| Pump's lock-point shift, -q / I_P | the shift | the shift |
+| Bang-bang flop's threshold at the trim's reset code | the lower of the thresholds after an early and after a late decision | the higher |
+| DTC INL against the line through code 0 and G | less the largest positive distance (a late ref_dtc) | less the largest negative distance |
+| Quantization | -T/(2G) | +T/(2G) |
+| LMS dead band | the unreached part, when negative | the unreached part, when positive |
+
+q is the net charge into vctrl of a locked cycle with both edges together. A late div adds up charge, so the loop locks where the error's charge cancels q, at -q / I_P. The bang-bang threshold is the offset of div from the reference at the flop's pins, as the DAPD's edges are. The flop's trim (codes 0 to 15 about its reset code 4) moves its threshold to follow the lock point. Its reach is the middle of the two thresholds at codes 0 and 15 less that at code 4, on the nominal netlist at the corner, and a seed's lock point that lies further from the middle of its own thresholds than that reach leaves the unreached part to the sign-sign LMS as a dead band. A later balance trim on the pump adds its own reach (`unreached` in the script takes a list).
+
+For each seed and channel the bench sums the terms of each side. The early side's sum at its 3-sigma low edge (mean less three sample standard deviations over the seeds) is judged against the early edge's 3-sigma high edge (toward zero), and the late side's sum at its 3-sigma high edge against the late edge's 3-sigma low edge. tau_ad_margin_ps is the least of both sides at both channels. The bench prints each term's signed mean and both 3-sigma edges per side and channel, both sides' margins and a table of the seeds.
+
+Each term is taken at the band and pump code that the loop runs. The bench finds the band nearest 2.4 and 4.8 GHz at 0.325 V by bisection on nominal ring runs (benches/vco.sp's deck, about 9 runs of 3 to 7 s), as the loop bench finds its band, and reads the band's pump code from IP_TABLE_RESET in rtl/regs.sv. G at 2.4 GHz is twice that at 4.8 GHz, so the DTC is measured at both channels' codes.
 
 | Part | Deck | Figure of the seed |
 |---|---|---|
-| tau_AD | benches/dapd.sp's DAPD and drivers with a priming edge, then one early-side and one late-side edge a run (2 ns apart), both edges bisected in 4 steps within 6 ps of the nominal window (4 ps maximum step) | the smaller magnitude of the two edges |
-| DTC INL | the model bench's DTC deck (benches/dtc_inl.sp at 500 MHz) at code 0, the tap boundary nearest G/2 on both sides and the code nearest G at 4.8 GHz (0, 127, 128 and 280 at tt), 4 ps maximum step | G from code 0 and the last code, and the largest distance of the four codes from the line through code 0 and G |
-| bbpd offset | benches/bbpd_threshold.sp at the trim's reset code, 5 bisection steps within 10 ps (2 ps step) | the larger magnitude of the thresholds after an early and after a late decision |
-| pump offset | benches/cp_charge.sp with the real PFD at code 2, the register table's smallest, narrow mode, 0.325 V, cycles of 2 ns (2 ps step) | the locked cycle's net charge over the table's smallest narrow current, 6 uA |
-| quantization | the DTC runs | half the mean DTC step at G, T/(2G) |
-| band overlap | a DC sweep of every band at 0.20 and 0.45 V, summing the four cells' tail currents (their input pairs' drain currents) | frequency per band through the ring's tuning, then the least overlap of the 31 carries |
+| DAPD window | benches/dapd.sp's DAPD and drivers with a priming edge, then one early-side and one late-side edge a run (2 ns apart), both bisected in 4 steps within 6 ps of the nominal window (4 ps maximum step, 2 ps once a run stops) | both edges, signed |
+| Pump | benches/cp_charge.sp's PFD and pump in narrow mode at 0.325 V, cycles of 2 ns, one run at each channel's code (2 ps step) | the net charge of the cycle around the edge at 3 ns |
+| Bang-bang flop | benches/bbpd_threshold.sp at trim code 4, 5 bisection steps within 10 ps (2 ps step) | thresholds after an early and after a late decision |
+| DTC | the model bench's DTC deck (benches/dtc_inl.sp at 500 MHz) at code 0, the tap boundary nearest G/2 on both sides and the code nearest G of each channel, seven codes in one run (4 ps step) | G, the largest positive and negative INL, and T/(2G), at each channel |
+| Trim reach (nominal netlist only) | benches/bbpd_threshold.sp at codes 0, 4 and 15, 6 steps within 20 ps | the reach about code 4 |
 
-The residual phase error of a seed is the worst-case sum of its INL, bbpd offset, pump offset and quantization. tau_ad_margin_ps is tau_AD at its 3-sigma low edge (mean less three sample standard deviations over the 20 seeds) less the residual at its 3-sigma high edge. The bench prints each part's mean and 3-sigma edge, the nominal window and a table of the seeds. The trim of the bang-bang flop stays at its reset code, so the bbpd offset is that of the untrimmed flop and includes its hysteresis, which the trim that the logic adapts would partly take out.
+A run whose transient stops is repeated: a DAPD step at 2 ps and then 1 ps, a bang-bang bisection with a failed step on a bracket of 10.7 and then 11.3 ps, a pump run at 1 ps, and a DTC run whose operating point fails from an operating point found by transient, at 4 ps and then 2 ps. A seed whose DAPD edge lies outside 6 ps of the nominal window is bisected again in 6 steps within 24 ps.
 
-The ring's frequency is taken from its tail current, because a ring run per band, end and seed would cost about 9,000 s of CPU a corner. At each corner the bench runs the nominal ring (benches/vco.sp's deck) at bands 0, 10, 21 and 31 at both ends of the window, fits frequency against total tail current by a quadratic at each end, and turns each seed's tail currents into frequencies. This assumes that the cells' currents count only through their sum and leaves out the replica's own mismatch in the load bias. Through the fit the nominal ring's least overlap at tt is 0.440, against 0.430 from the vco bench's 64 ring runs. A DC point that turns a tail bit off needs gmin stepping, so the sweep follows chains of band codes along which bits only turn on (10 chains for 5 bits), which took 64 points in about 8 s of CPU against 30 s as separate operating points in design-time runs at tt.
+The steps were chosen against finer runs of the same decks (design-time runs, schematic). At tt the DAPD's edges move by 0.26 ps (early) and 0.6 ps (late) at 4 ps against 1 ps, the DTC's INL at the fine stage's full scale by 0.37 ps at 4 ps against 2 ps, the bang-bang thresholds by 0.02 ps at 2 ps against 1 ps, and the pump's charge by 0.0006 fC at 2 ps against 1 ps. At ff every DAPD run at 4 ps, at 3 ps and at 4 ps with chgtol 5e-16 stopped at the priming edge, and 2 ps placed the nominal edges within 0.01 ps of a 1 ps run at 55 % of its cost. The pump's cycle around the edge at 3 ns gives the charge of the edge at 5 ns within 0.0004 fC (tt, nominal and seeds 1 to 3, codes 3 and 10), so the pump runs stop at 4 ns. Two cuts were tried on the tt run's own data and left out: three DAPD steps in place of four place the edges within 0.38 ps but leave 2 of the 20 seeds' early edges at an end of the bracket, and dropping the tap boundary nearest G/2 at 2.4 GHz (codes 287 and 288) loses up to 1.77 ps of INL (seed 5).
 
-A run whose transient stops is repeated: a DAPD run at 1 ps, a bang-bang bisection with a failed step on a bracket of 10.7 and then 11.3 ps (a step that lands within about 0.05 ps of the threshold leaves the flop unsettled), and a DTC run from an operating point found by transient at 2 ps. A seed whose DAPD edge lies outside 6 ps of the nominal window is bisected again in 6 steps within 24 ps. The steps were chosen against finer runs of the same decks on the nominal netlist at tt (design-time runs, schematic): the DAPD's edges move by 0.26 ps (early) and 0.6 ps (late) at 4 ps against 1 ps, the DTC's INL at the fine stage's full scale by 0.37 ps at 4 ps against 2 ps, the bang-bang thresholds by 0.02 ps at 2 ps against 1 ps, and the pump's charge by 0.0006 fC at 2 ps against 1 ps.
+### Figures
 
-Figures of `signoff sim signoff/gladyn.toml mismatch --corner C -j 1` (schematic): tt on commit f52805f with two runs at once, ff on commit d442bd7 and ss on commit bacfe09 with one run each, side by side. The later commits add only a log line, the number of runs at once, a wider DAPD bracket for a seed whose edge lies outside the first and a repeated bang-bang bisection after any failed step, which no tt seed needed. Sign-off voided the tt run, because its log quoted ngspice's "Timestep too small" for a DTC run that then ran again and completed, which the later commits no longer print.
+Figures of `signoff sim signoff/gladyn.toml mismatch --corner C --out build/sim_mm_C` (schematic), one corner at a time with two runs at once in a pool of two cores (`GLADYN_CORES_DIR=... GLADYN_CORES=2 MISMATCH_JOBS=2`): tt on commit 08afa0c, ss and ff on commit ed37624. The later commits change only how a DTC run whose operating point fails and a DAPD step that stops are repeated. The row mismatch_band_overlap gives no value in these runs, because its figure now comes from the overlap bench.
 
-| Figure | tt | ss | ff | Limit |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, pump code at 2.4 GHz | 4, code 3 (8 uA) | 4, code 3 (8 uA) | 3, code 2 (6 uA) |
+| Band, pump code at 4.8 GHz | 19, code 8 (18 uA) | 24, code 10 (22 uA) | 14, code 6 (14 uA) |
+| DAPD early edge, mean / 3-sigma high edge (ps) | -39.35 / -33.42 | -54.52 / -46.34 | -29.44 / -24.74 |
+| DAPD late edge, mean / 3-sigma low edge (ps) | 40.58 / 35.99 | 56.47 / 49.70 | 30.13 / 26.98 |
+| Pump's lock-point shift at 2.4 GHz, mean / 3-sigma low / high (ps) | 3.47 / -27.85 / 34.78 | 2.72 / -26.93 / 32.37 | 4.70 / -32.78 / 42.18 |
+| Pump's lock-point shift at 4.8 GHz, mean / 3-sigma low / high (ps) | 1.81 / -58.95 / 62.56 | 2.07 / -48.21 / 52.36 | 4.17 / -47.08 / 55.42 |
+| Bang-bang threshold, early side 3-sigma low / late side 3-sigma high (ps) | -4.23 / 2.31 | -5.55 / 3.16 | -3.56 / 1.61 |
+| Trim reach about code 4, nominal (ps) | -3.74 to 11.25 | -4.37 to 12.50 | -3.73 to 10.92 |
+| INL at 2.4 GHz, early side 3-sigma low / late side 3-sigma high (ps) | -3.66 / 4.55 | -5.78 / 8.34 | -3.95 / 2.77 |
+| Quantization at 2.4 GHz (ps) | 0.37 | 0.51 | 0.28 |
+| Dead band at 2.4 GHz, early 3-sigma low / late 3-sigma high (ps) | -12.87 / 14.01 | -11.93 / 9.42 | -14.25 / 18.72 |
+| Sum at 2.4 GHz, early 3-sigma low / late 3-sigma high (ps) | -42.08 / 49.84 | -42.46 / 44.23 | -48.57 / 60.65 |
+| Margin at 2.4 GHz, early / late (ps) | -8.66 / -13.85 | 3.87 / 5.47 | -23.83 / -33.67 |
+| INL at 4.8 GHz, early side 3-sigma low / late side 3-sigma high (ps) | -3.61 / 2.96 | -4.14 / 8.20 | -3.86 / 2.60 |
+| Quantization at 4.8 GHz (ps) | 0.37 | 0.51 | 0.28 |
+| Dead band at 4.8 GHz, early 3-sigma low / late 3-sigma high (ps) | -36.20 / 25.68 | -28.22 / 17.84 | -21.50 / 28.92 |
+| Sum at 4.8 GHz, early 3-sigma low / late 3-sigma high (ps) | -96.64 / 85.83 | -79.41 / 72.31 | -68.53 / 82.74 |
+| Margin at 4.8 GHz, early / late (ps) | -63.21 / -49.84 | -33.07 / -22.61 | -43.79 / -55.76 |
+| tau_ad_margin_ps (at least 0) | -63.21 | -33.07 | -55.76 |
+| CPU, core-seconds (two runs at once) | 1,873 (968 s wall) | 1,625 (890 s wall) | 2,415 (1,238 s wall) |
+| CPU of the dapd runs, a seed (s) | 18 (most 31, seed 19) | 16 (most 34, seed 18) | 40 (most 64, seed 7) |
+| CPU of the bbpd runs, a seed (s) | 13 (most 24, seed 12) | 12 (most 21, seed 4) | 15 (most 26, seed 11) |
+| CPU of the pump runs, a seed (s) | 15 (most 22, seed 20) | 14 (most 17, seed 12) | 14 (most 17, seed 6) |
+| CPU of the dtc runs, a seed (s) | 41 (most 88, seed 10) | 34 (most 43, seed 9) | 42 (most 64, seed 6) |
+
+The margin is missed at every corner, on both sides at 4.8 GHz, and the pump sets it. At 4.8 GHz its lock-point shift reaches -47 to -59 ps and +52 to +63 ps at the 3-sigma edges, and the flop's trim, which reaches only -3.7 to +11 ps about its reset code, leaves most of that shift as a dead band on the same side, so the pump counts nearly twice. The other terms stay smaller: the flop's threshold within -5.6 and +3.2 ps and the INL within -5.8 and +8.3 ps at the 3-sigma edges (both at ss), and the quantization at 0.5 ps or less. Only ss, whose window is widest, meets the margin at 2.4 GHz. The pump's shift at 2.4 GHz (codes 2 and 3) is about half that at 4.8 GHz (codes 6 to 10), so a larger pump current does not shrink the shift. The pump's up and down currents must match by design (repeated source instances), or a balance trim must hold the lock point near the flop's threshold, before the margin can be met (signoff/pending, review_r6_4). Such a trim enters the bench as one more reach.
+
+The pump deck alone over seeds 1 to 100 at the loop's 4.8 GHz code gives the population's figure beside the row's 20 seeds (`make pump-mismatch CORNER=C` on commit ed37624, schematic, the same pump deck as the bench's):
+
+| Corner | Band, pump code | Lock-point shift, mean / sample sigma (ps) | 3-sigma low / high edge (ps) | CPU, core-seconds |
 |---|---|---|---|---|
-| tau_AD, nominal netlist (ps) | 39.49 | 54.70 | timed out | |
-| tau_AD, mean / 3-sigma low edge over 20 seeds (ps) | 38.86 / 33.47 | 53.90 / 46.60 | timed out | |
-| DTC INL, mean / 3-sigma high edge (ps) | 1.52 / 3.10 | 3.28 / 7.35 | timed out | 6.5 (plan) |
-| bbpd offset, mean / 3-sigma high edge (ps) | 2.45 / 3.99 | 3.05 / 5.23 | timed out | 3 (plan) |
-| Pump's fixed charge over 6 uA, mean / 3-sigma high edge (ps) | 9.25 / 33.21 | 9.09 / 30.13 | timed out | 2.5 (plan) |
-| Quantization, 3-sigma high edge (ps) | 0.38 | 0.53 | timed out | 0.5 (plan) |
-| Residual, mean / 3-sigma high edge (ps) | 13.59 / 37.70 | 15.93 / 37.29 | timed out | 12.5 (plan) |
-| tau_ad_margin_ps | -4.23 | 9.31 | timed out | at least 0, not met |
-| Least band overlap, nominal netlist through the fit | 0.440 | 0.318 | timed out | |
-| overlap_min over 20 seeds (seed, lower band) | -4.148 (5, 5) | -1.898 (5, 9) | timed out | at least 0.25, not met |
-| CPU (core-seconds, wall) | 1,518 (960 s, two runs at once) | 1,400 (1,409 s wall, one run at once) | timed out | about 900 |
+| tt | 19, code 8 (18 uA) | 0.29 / 21.88 | -65.34 / 65.92 | 696 (585 s wall, beside the ss bench for its first 7 minutes) |
+| ss | 24, code 10 (22 uA) | 0.73 / 18.01 | -53.31 / 54.78 | 674 (348 s wall) |
+| ff | 14, code 6 (14 uA) | 0.70 / 18.48 | -54.74 / 56.15 | 668 (347 s wall) |
+At the same codes the bench's 20 seeds place the 3-sigma edges at -58.95 / 62.56 ps (tt), -48.21 / 52.36 ps (ss) and -47.08 / 55.42 ps (ff), within 5.1 to 7.7 ps of the population's low edge and 0.7 to 3.4 ps of its high edge.
 
-The ff run timed out at the bench's 45 minutes with one run at once (19 of 20 seeds done, commit d442bd7), because four of its DTC runs stopped at 4 ps and ran again at 2 ps, so ff has no figure yet. The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
+The bench's CPU lies above the aim of 25 core-minutes a corner. The DTC run of seven codes takes 34 to 42 s a seed, and a DTC run whose operating point fails (1 of 20 seeds at tt, none at ss, 10 at ff) spends about 10 s on the failed operating point and 10 s more on the transient start. At ff every DAPD step at 4 ps stops at the priming edge and some steps stop again at 2 ps near the late edge and run at 1 ps, so the DAPD takes 40 s a seed against 16 to 18 at ss and tt. The nominal runs (window, DTC range, about nine ring runs and three trim codes) take about 150 to 250 s.
 
 ## Run time
 
@@ -493,6 +533,7 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | Power deck (`make power`, outside CI) | 436 s | 525 s | 496 s |
 | Logic bench (model's cases and the Icarus reset test) | about 25 s | | |
 | Mismatch bench, 20 seeds | timed out at 60 minutes with 12 seeds done | timed out with 19 seeds | timed out with 10 seeds |
+| Mismatch bench, 20 seeds, per side at both channels (`signoff sim` with two runs at once in a pool of two cores, outside CI, commit 08afa0c at tt and ed37624 at ss and ff) | 1,873 s (31 core-minutes, 968 s wall) | 1,625 s (27 core-minutes, 890 s wall) | 2,415 s (40 core-minutes, 1,238 s wall) |
 | Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 173 s | 183 s | 212 s |
 | Loop bench transistor run, ten cycles at 2 ps | 887 s | 767 s | 903 s |
 | Loop bench settling run (3 ps, chgtol 5e-16) | 1,897 s, 66 cycles | 1,625 s, 65 cycles | 2,653 s, 82 cycles |
