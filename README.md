@@ -512,6 +512,7 @@ The pump deck alone over seeds 1 to 100 at the loop's 4.8 GHz code gives the pop
 | tt | 19, code 8 (18 uA) | 0.29 / 21.88 | -65.34 / 65.92 | 696 (585 s wall, beside the ss bench for its first 7 minutes) |
 | ss | 24, code 10 (22 uA) | 0.73 / 18.01 | -53.31 / 54.78 | 674 (348 s wall) |
 | ff | 14, code 6 (14 uA) | 0.70 / 18.48 | -54.74 / 56.15 | 668 (347 s wall) |
+
 At the same codes the bench's 20 seeds place the 3-sigma edges at -58.95 / 62.56 ps (tt), -48.21 / 52.36 ps (ss) and -47.08 / 55.42 ps (ff), within 5.1 to 7.7 ps of the population's low edge and 0.7 to 3.4 ps of its high edge.
 
 The bench's CPU lies above the aim of 25 core-minutes a corner. The DTC run of seven codes takes 34 to 42 s a seed, and a DTC run whose operating point fails (1 of 20 seeds at tt, none at ss, 10 at ff) spends about 10 s on the failed operating point and 10 s more on the transient start. At ff every DAPD step at 4 ps stops at the priming edge and some steps stop again at 2 ps near the late edge and run at 1 ps, so the DAPD takes 40 s a seed against 16 to 18 at ss and tt. The nominal runs (window, DTC range, about nine ring runs and three trim codes) take about 150 to 250 s.
