@@ -460,6 +460,8 @@ For each seed and channel the bench sums the terms of each side. The early side'
 
 Each term is taken at the band and pump code that the loop runs. The bench finds the band nearest 2.4 and 4.8 GHz at 0.325 V by bisection on nominal ring runs (benches/vco.sp's deck, about 9 runs of 3 to 7 s), as the loop bench finds its band, and reads the band's pump code from IP_TABLE_RESET in rtl/regs.sv. G at 2.4 GHz is twice that at 4.8 GHz, so the DTC is measured at both channels' codes.
 
+The ring runs read cycles 2 to 5 of a run started from benches/vco.sp's initial conditions, and these run about 2.5 % faster than cycles 10 to 13 of the same run (tt, bands 19 and 20: 4.856 and 4.988 GHz against 4.738 and 4.864 GHz, design-time runs on commit 8ea41b1). At tt and ff the bench therefore takes the band below the one that the loop bench settles in (band 19, code 8 at tt and band 14, code 6 at ff, against band 20, code 10 and band 15, code 7 in the CI run of commit 8ae35e6), while at ss both take code 10. The pump's terms at 4.8 GHz at tt and ff come from a code below the loop's until the band search reads a settled ring as the loop bench does.
+
 | Part | Deck | Figure of the seed |
 |---|---|---|
 | DAPD window | benches/dapd.sp's DAPD and drivers with a priming edge, then one early-side and one late-side edge a run (2 ns apart), both bisected in 4 steps within 6 ps of the nominal window (4 ps maximum step, 2 ps once a run stops) | both edges, signed |
