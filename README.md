@@ -507,7 +507,7 @@ Figures of `signoff sim signoff/gladyn.toml mismatch --corner C --out build/sim_
 
 The margin is missed at every corner, on both sides at 4.8 GHz, and the pump sets it. At 4.8 GHz its lock-point shift reaches -47 to -59 ps and +52 to +63 ps at the 3-sigma edges, and the flop's trim, which reaches only -3.7 to +11 ps about its reset code, leaves most of that shift as a dead band on the same side, so the pump counts nearly twice. The other terms stay smaller: the flop's threshold within -5.6 and +3.2 ps and the INL within -5.8 and +8.3 ps at the 3-sigma edges (both at ss), and the quantization at 0.5 ps or less. Only ss, whose window is widest, meets the margin at 2.4 GHz. The pump's shift at 2.4 GHz (codes 2 and 3) is about half that at 4.8 GHz (codes 6 to 10), so a larger pump current does not shrink the shift. The pump's up and down currents must match by design (repeated source instances), or a balance trim must hold the lock point near the flop's threshold, before the margin can be met (signoff/pending, review_r6_4). Such a trim enters the bench as one more reach.
 
-The pump deck alone over seeds 1 to 100 at the loop's 4.8 GHz code gives the population's figure beside the row's 20 seeds (`make pump-mismatch CORNER=C` on commit ed37624, schematic, the same pump deck as the bench's):
+The pump deck alone over seeds 1 to 100 at the 4.8 GHz code that the bench's band search finds (one code below the loop's at tt and ff, above) gives the population's figure beside the row's 20 seeds (`make pump-mismatch CORNER=C` on commit ed37624, schematic, the same pump deck as the bench's):
 
 | Corner | Band, pump code | Lock-point shift, mean / sample sigma (ps) | 3-sigma low / high edge (ps) | CPU, core-seconds |
 |---|---|---|---|---|
