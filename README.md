@@ -476,34 +476,34 @@ The steps were chosen against finer runs of the same decks (design-time runs, sc
 
 ### Figures
 
-Figures of `signoff sim signoff/gladyn.toml mismatch --corner C --out build/sim_mm_C` (schematic), one corner at a time with two runs at once in a pool of two cores (`GLADYN_CORES_DIR=... GLADYN_CORES=2 MISMATCH_JOBS=2`): tt on commit 08afa0c, ss and ff on commit ed37624. The later commits change only how a DTC run whose operating point fails and a DAPD step that stops are repeated. The row mismatch_band_overlap gives no value in these runs, because its figure now comes from the overlap bench.
+Figures of `signoff sim signoff/gladyn.toml mismatch --corner C --out build/sim_mm_C` (schematic), one corner at a time with two runs at once in a pool of two cores (`GLADYN_CORES_DIR=... GLADYN_CORES=2 MISMATCH_JOBS=2`): tt on commit 286e74d, ss and ff on commit ed37624 (the bench's code is the same). A first tt run on commit 08afa0c, before a DTC run whose operating point fails and a DAPD step that stops were repeated at 4 and 2 ps, gave tau_ad_margin_ps -63.21 at 1,873 core-seconds. The row mismatch_band_overlap gives no value in these runs, because its figure now comes from the overlap bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band, pump code at 2.4 GHz | 4, code 3 (8 uA) | 4, code 3 (8 uA) | 3, code 2 (6 uA) |
 | Band, pump code at 4.8 GHz | 19, code 8 (18 uA) | 24, code 10 (22 uA) | 14, code 6 (14 uA) |
-| DAPD early edge, mean / 3-sigma high edge (ps) | -39.35 / -33.42 | -54.52 / -46.34 | -29.44 / -24.74 |
-| DAPD late edge, mean / 3-sigma low edge (ps) | 40.58 / 35.99 | 56.47 / 49.70 | 30.13 / 26.98 |
+| DAPD early edge, mean / 3-sigma high edge (ps) | -39.38 / -33.53 | -54.52 / -46.34 | -29.44 / -24.74 |
+| DAPD late edge, mean / 3-sigma low edge (ps) | 40.52 / 36.11 | 56.47 / 49.70 | 30.13 / 26.98 |
 | Pump's lock-point shift at 2.4 GHz, mean / 3-sigma low / high (ps) | 3.47 / -27.85 / 34.78 | 2.72 / -26.93 / 32.37 | 4.70 / -32.78 / 42.18 |
 | Pump's lock-point shift at 4.8 GHz, mean / 3-sigma low / high (ps) | 1.81 / -58.95 / 62.56 | 2.07 / -48.21 / 52.36 | 4.17 / -47.08 / 55.42 |
 | Bang-bang threshold, early side 3-sigma low / late side 3-sigma high (ps) | -4.23 / 2.31 | -5.55 / 3.16 | -3.56 / 1.61 |
 | Trim reach about code 4, nominal (ps) | -3.74 to 11.25 | -4.37 to 12.50 | -3.73 to 10.92 |
-| INL at 2.4 GHz, early side 3-sigma low / late side 3-sigma high (ps) | -3.66 / 4.55 | -5.78 / 8.34 | -3.95 / 2.77 |
+| INL at 2.4 GHz, early side 3-sigma low / late side 3-sigma high (ps) | -3.56 / 4.54 | -5.78 / 8.34 | -3.95 / 2.77 |
 | Quantization at 2.4 GHz (ps) | 0.37 | 0.51 | 0.28 |
 | Dead band at 2.4 GHz, early 3-sigma low / late 3-sigma high (ps) | -12.87 / 14.01 | -11.93 / 9.42 | -14.25 / 18.72 |
-| Sum at 2.4 GHz, early 3-sigma low / late 3-sigma high (ps) | -42.08 / 49.84 | -42.46 / 44.23 | -48.57 / 60.65 |
-| Margin at 2.4 GHz, early / late (ps) | -8.66 / -13.85 | 3.87 / 5.47 | -23.83 / -33.67 |
-| INL at 4.8 GHz, early side 3-sigma low / late side 3-sigma high (ps) | -3.61 / 2.96 | -4.14 / 8.20 | -3.86 / 2.60 |
+| Sum at 2.4 GHz, early 3-sigma low / late 3-sigma high (ps) | -42.07 / 49.87 | -42.46 / 44.23 | -48.57 / 60.65 |
+| Margin at 2.4 GHz, early / late (ps) | -8.55 / -13.75 | 3.87 / 5.47 | -23.83 / -33.67 |
+| INL at 4.8 GHz, early side 3-sigma low / late side 3-sigma high (ps) | -3.57 / 2.96 | -4.14 / 8.20 | -3.86 / 2.60 |
 | Quantization at 4.8 GHz (ps) | 0.37 | 0.51 | 0.28 |
 | Dead band at 4.8 GHz, early 3-sigma low / late 3-sigma high (ps) | -36.20 / 25.68 | -28.22 / 17.84 | -21.50 / 28.92 |
-| Sum at 4.8 GHz, early 3-sigma low / late 3-sigma high (ps) | -96.64 / 85.83 | -79.41 / 72.31 | -68.53 / 82.74 |
-| Margin at 4.8 GHz, early / late (ps) | -63.21 / -49.84 | -33.07 / -22.61 | -43.79 / -55.76 |
-| tau_ad_margin_ps (at least 0) | -63.21 | -33.07 | -55.76 |
-| CPU, core-seconds (two runs at once) | 1,873 (968 s wall) | 1,625 (890 s wall) | 2,415 (1,238 s wall) |
-| CPU of the dapd runs, a seed (s) | 18 (most 31, seed 19) | 16 (most 34, seed 18) | 40 (most 64, seed 7) |
-| CPU of the bbpd runs, a seed (s) | 13 (most 24, seed 12) | 12 (most 21, seed 4) | 15 (most 26, seed 11) |
-| CPU of the pump runs, a seed (s) | 15 (most 22, seed 20) | 14 (most 17, seed 12) | 14 (most 17, seed 6) |
-| CPU of the dtc runs, a seed (s) | 41 (most 88, seed 10) | 34 (most 43, seed 9) | 42 (most 64, seed 6) |
+| Sum at 4.8 GHz, early 3-sigma low / late 3-sigma high (ps) | -96.61 / 85.83 | -79.41 / 72.31 | -68.53 / 82.74 |
+| Margin at 4.8 GHz, early / late (ps) | -63.09 / -49.72 | -33.07 / -22.61 | -43.79 / -55.76 |
+| tau_ad_margin_ps (at least 0) | -63.09 | -33.07 | -55.76 |
+| CPU, core-seconds (two runs at once) | 1,649 (844 s wall) | 1,625 (890 s wall) | 2,415 (1,238 s wall) |
+| CPU of the dapd runs, a seed (s) | 15 (most 29, seed 17) | 16 (most 34, seed 18) | 40 (most 64, seed 7) |
+| CPU of the bbpd runs, a seed (s) | 12 (most 22, seed 12) | 12 (most 21, seed 4) | 15 (most 26, seed 11) |
+| CPU of the pump runs, a seed (s) | 14 (most 19, seed 16) | 14 (most 17, seed 12) | 14 (most 17, seed 6) |
+| CPU of the dtc runs, a seed (s) | 35 (most 50, seed 10) | 34 (most 43, seed 9) | 42 (most 64, seed 6) |
 
 The margin is missed at every corner, on both sides at 4.8 GHz, and the pump sets it. At 4.8 GHz its lock-point shift reaches -47 to -59 ps and +52 to +63 ps at the 3-sigma edges, and the flop's trim, which reaches only -3.7 to +11 ps about its reset code, leaves most of that shift as a dead band on the same side, so the pump counts nearly twice. The other terms stay smaller: the flop's threshold within -5.6 and +3.2 ps and the INL within -5.8 and +8.3 ps at the 3-sigma edges (both at ss), and the quantization at 0.5 ps or less. Only ss, whose window is widest, meets the margin at 2.4 GHz. The pump's shift at 2.4 GHz (codes 2 and 3) is about half that at 4.8 GHz (codes 6 to 10), so a larger pump current does not shrink the shift. The pump's up and down currents must match by design (repeated source instances), or a balance trim must hold the lock point near the flop's threshold, before the margin can be met (signoff/pending, review_r6_4). Such a trim enters the bench as one more reach.
 
@@ -517,7 +517,7 @@ The pump deck alone over seeds 1 to 100 at the 4.8 GHz code that the bench's ban
 
 At the same codes the bench's 20 seeds place the 3-sigma edges at -58.95 / 62.56 ps (tt), -48.21 / 52.36 ps (ss) and -47.08 / 55.42 ps (ff), within 5.1 to 7.7 ps of the population's low edge and 0.7 to 3.4 ps of its high edge.
 
-The bench's CPU lies above the aim of 25 core-minutes a corner. The DTC run of seven codes takes 34 to 42 s a seed, and a DTC run whose operating point fails (1 of 20 seeds at tt, none at ss, 10 at ff) spends about 10 s on the failed operating point and 10 s more on the transient start. At ff every DAPD step at 4 ps stops at the priming edge and some steps stop again at 2 ps near the late edge and run at 1 ps, so the DAPD takes 40 s a seed against 16 to 18 at ss and tt. The nominal runs (window, DTC range, about nine ring runs and three trim codes) take about 150 to 250 s.
+The bench's CPU lies above the aim of 25 core-minutes a corner. The DTC run of seven codes takes 34 to 42 s a seed, and a DTC run whose operating point fails (1 of 20 seeds at tt, none at ss, 10 at ff) spends about 10 s on the failed operating point and 10 s more on the transient start. At ff every DAPD step at 4 ps stops at the priming edge and some steps stop again at 2 ps near the late edge and run at 1 ps, so the DAPD takes 40 s a seed against 15 to 16 at tt and ss. The nominal runs (window, DTC range, about nine ring runs and three trim codes) take about 150 to 250 s.
 
 ## Run time
 
@@ -536,7 +536,7 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | Power deck (`make power`, outside CI) | 436 s | 525 s | 496 s |
 | Logic bench (model's cases and the Icarus reset test) | about 25 s | | |
 | Mismatch bench, 20 seeds | timed out at 60 minutes with 12 seeds done | timed out with 19 seeds | timed out with 10 seeds |
-| Mismatch bench, 20 seeds, per side at both channels (`signoff sim` with two runs at once in a pool of two cores, outside CI, commit 08afa0c at tt and ed37624 at ss and ff) | 1,873 s (31 core-minutes, 968 s wall) | 1,625 s (27 core-minutes, 890 s wall) | 2,415 s (40 core-minutes, 1,238 s wall) |
+| Mismatch bench, 20 seeds, per side at both channels (`signoff sim` with two runs at once in a pool of two cores, outside CI, commit 286e74d at tt and ed37624 at ss and ff) | 1,649 s (27 core-minutes, 844 s wall) | 1,625 s (27 core-minutes, 890 s wall) | 2,415 s (40 core-minutes, 1,238 s wall) |
 | Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 173 s | 183 s | 212 s |
 | Loop bench transistor run, ten cycles at 2 ps | 887 s | 767 s | 903 s |
 | Loop bench settling run (3 ps, chgtol 5e-16) | 1,897 s, 66 cycles | 1,625 s, 65 cycles | 2,653 s, 82 cycles |
