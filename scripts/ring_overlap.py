@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Band overlap under mismatch from ring transients."""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import threading
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
+import mismatch_bench  # noqa: E402
+from mismatch_bench import Bench, parse_subcircuits, seeded_netlist  # noqa: E402
+from spice_run import spiceinit  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEEDS = tuple(range(1, 21))
+SIGMA_V = 0.010
+BLOCKS = ("bias", "vco")
+JOBS = int(os.environ.get("OVERLAP_JOBS", "2"))     # ngspice runs at once
+BANDS = 32
+WINDOW = (0.20, 0.45)
+TARGETS = (2.4e9, 4.8e9)
+# The binary DAC's largest carry, where bits 0 to 3 turn off as bit 4 turns on.
+MAJOR_CARRY = 15
+
+# Ring runs: benches/vco.sp's kicked ring, whose period settles within about 0.1 % by 2.5 ns at tt
+SETTLE = 2.5e-9
+PERIODS = 4
+STEPS = 50                  # a cycle
+# 10 ps steps stop the low bands at iref, and 6 ps is the model bench's cap for the same ring.
+STEP_CAP = 6e-12
+STOP_MARGIN = 2             # cycles run past the measured periods at the expected frequency
+RUN_MINUTES = 20
+POINTS = "points.txt"
+COMPLETE = "ring runs complete"
+
+
+class OverlapError(Exception):
+    """A run or a figure of the overlap bench that does not hold."""
+
+
+def log(text):
+    print(f"overlap: {text}", flush=True)
+
+
+# Overlap
+
+def overlap(low, high):
+    """Overlap of two adjacent bands as a share of the smaller span.
+
+    low and high are (frequency at 0.20 V, frequency at 0.45 V) of band k and band k + 1. A carry
+    whose upper band starts below the lower band's start gives an overlap above 1.
+    """
+    spans = [band[1] - band[0] for band in (low, high)]
+    if not all(math.isfinite(value) and value > 0 for value in (*low, *high)):
+        raise OverlapError(f"overlap: a frequency is missing or not positive ({low}, {high})")
+    if min(spans) <= 0:
+        raise OverlapError(f"overlap: a band does not rise across the window ({low}, {high})")
+    return (low[1] - high[0]) / min(spans)
+
+
+def pair_overlaps(frequency, pairs):
+    """{lower band: overlap} of each pair, from {(band, vctrl): Hz}."""
+    result = {}
+    for band in pairs:
+        ends = []
+        for member in (band, band + 1):
+            keys = [(member, volts) for volts in WINDOW]
+            missing = [key for key in keys if key not in frequency]
+            if missing:
+                raise OverlapError(f"overlap: no ring run for band {member} at {missing[0][1]:g} V")
+            ends.append(tuple(frequency[key] for key in keys))
+        result[band] = overlap(*ends)
+    return result
+
+
+def carry_near(frequency, target, bands=BANDS):
+    """Lower band of the pair whose overlap holds target, or whose overlap's middle lies nearest it."""
+    best = None
+    for band in range(bands - 1):
+        top, bottom = frequency[(band, WINDOW[1])], frequency[(band + 1, WINDOW[0])]
+        held = bottom <= target <= top
+        distance = abs((top + bottom) / 2 - target)
+        key = (not held, distance, band)
+        if best is None or key < best:
+            best = key
+    if best is None:
+        raise OverlapError("carry: no pair of bands")
+    return best[2]
+
+
+def least(per_seed):
+    """(overlap, seed, lower band) of the least overlap over seeds and pairs; ties go to the first."""
+    found = [(value, seed, band) for seed, pairs in per_seed.items() for band, value in pairs.items()]
+    if not found:
+        raise OverlapError("no overlap was measured")
+    return min(found)
+
+
+def select_pairs(nominal):
+    """Pairs each seed runs: the carries near 2.4 and 4.8 GHz, the nominal ring's least overlap and
+    the binary DAC's major carry, each named by its lower band."""
+    carries = {target: carry_near(nominal, target) for target in TARGETS}
+    weakest = min(pair_overlaps(nominal, range(BANDS - 1)).items(), key=lambda item: (item[1], item[0]))[0]
+    return carries, weakest, sorted({*carries.values(), weakest, MAJOR_CARRY})
+
+
+def bands_of(pairs):
+    return sorted({band for pair in pairs for band in (pair, pair + 1)})
+
+
+# Decks
+
+def ring_body():
+    """benches/vco.sp's bias, ring, buffers and starting state, without its control block."""
+    lines = (ROOT / "benches" / "vco.sp").read_text().splitlines()
+    if ".control" not in lines:
+        raise OverlapError("benches/vco.sp has no control block")
+    return lines[1:lines.index(".control")]
+
+
+def run_lines(step, stop, vdd, band, volts):
+    """One ring run, echoing its band, control voltage and the crossing times that bound the periods.
+
+    A run that misses a crossing is run again to twice the stop, and at half the step where the step
+    control stopped it short.
+    """
+    measures = ["let ta = -1", "let tb = -1",
+                f"meas tran ta when v(outp)=v(outn) rise=1 td={SETTLE:.4e}",
+                f"meas tran tb when v(outp)=v(outn) rise={1 + PERIODS} td={SETTLE:.4e}"]
+    return ([f"alter vb{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]
+            + [f"alter vctrl dc = {volts:g}",
+               f"set point_step = \"{step}\"", f"set point_stop = \"{stop}\"",
+               "tran $point_step $point_stop 0 $point_step", *measures,
+               "let t_end = time[length(time)-1]",
+               "if (ta < 0) or (tb < 0)",
+               "  let rs = $point_step", "  let rp = 2*$point_stop",
+               "  if t_end < 0.999*$point_stop", "    let rs = $point_step/2", "  end",
+               "  set point_step = \"$&rs\"", "  set point_stop = \"$&rp\"",
+               "  destroy",
+               "  tran $point_step $point_stop 0 $point_step", *[f"  {line}" for line in measures],
+               "end",
+               f"echo ring_point {band} {volts:g} $&ta $&tb $point_step >> {POINTS}",
+               "destroy all"])
+
+
+def fixed_step(frequency):
+    return f"{min(STEP_CAP, 1 / (STEPS * frequency)):.4e}"
+
+
+def fixed_stop(frequency):
+    return f"{SETTLE + (PERIODS + STOP_MARGIN) / frequency:.4e}"
+
+
+def ring_text(header, netlist, vdd, points):
+    """A deck of ring runs, one for each (band, vctrl, expected Hz)."""
+    control = [".control", "set noaskquit"]
+    for band, volts, expected in points:
+        control += run_lines(fixed_step(expected), fixed_stop(expected), vdd, band, volts)
+    control += [f"echo {COMPLETE}", ".endc", ".end"]
+    return "\n".join(["* Ring frequency at bands and ends of the window", f".include {header}",
+                      f".include {netlist}", *ring_body(), *control]) + "\n"
+
+
+def sweep_text(header, netlist, vdd, volts, bands=BANDS):
+    """A deck of every band at one control voltage, each run's step and stop set from the band below.
+
+    A band is assumed up to 1.1 times faster than the band below it; band 0 starts from 1 GHz at the
+    step cap.
+    """
+    control = [".control", "set noaskquit", "let f_prev = 1e9", "let f_fast = 1e9"]
+    for band in range(bands):
+        control += [f"let sz = 1/({STEPS}*f_fast)", f"if sz > {STEP_CAP:.4e}", f"  let sz = {STEP_CAP:.4e}", "end",
+                    f"let pz = {SETTLE:.4e} + {PERIODS + STOP_MARGIN}/f_prev"]
+        lines = run_lines("$&sz", "$&pz", vdd, band, volts)
+        control += lines[:-1] + [
+            "if (ta > 0) and (tb > ta)",
+            f"  let f_prev = {PERIODS}/(tb - ta)",
+            "  let f_fast = 1.1*f_prev",
+            "end",
+            lines[-1]]
+    control += [f"echo {COMPLETE}", ".endc", ".end"]
+    return "\n".join(["* Ring frequency of every band at one end of the window", f".include {header}",
+                      f".include {netlist}", *ring_body(), *control]) + "\n"
+
+
+def subcircuit_text(name, header, body):
+    return "\n".join([f".subckt {name} {' '.join(header)}", *body, f".ends {name}"])
+
+
+def seed_netlist(text, seed, blocks=BLOCKS):
+    """The corner's cells with delvtrand drawn on every FinFET of the bias and vco blocks.
+
+    The draws are those of scripts/mismatch_bench.py for the same seed; the other cells stay nominal.
+    """
+    drawn, count = seeded_netlist(text, seed, blocks=blocks, sigma=SIGMA_V)
+    others = [subcircuit_text(name, *cell) for name, cell in parse_subcircuits(text).items() if name not in blocks]
+    return drawn + "\n" + "\n\n".join(others) + "\n", count
+
+
+# Runs
+
+def read_points(path, expected):
+    """{(band, vctrl): Hz} of a deck's points file; every expected point must be there once."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise OverlapError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] != "ring_point" or len(words) != 6:
+            raise OverlapError(f"{path.parent.name}: garbled line {line.strip()!r}")
+        try:
+            band, volts, first, last = int(words[1]), float(words[2]), float(words[3]), float(words[4])
+        except ValueError:
+            raise OverlapError(f"{path.parent.name}: garbled line {line.strip()!r}") from None
+        key = (band, round(volts, 4))
+        if key in found:
+            raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V is reported twice")
+        if not (first > 0 and last > first and math.isfinite(last)):
+            raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V gave no frequency")
+        found[key] = PERIODS / (last - first)
+    missing = [key for key in expected if (key[0], round(key[1], 4)) not in found]
+    if missing:
+        raise OverlapError(f"{path.parent.name}: no ring run for band {missing[0][0]} at {missing[0][1]:g} V")
+    return found
+
+
+def run_deck(bench, name, text, expected):
+    """Run one deck in its own folder and return its frequencies.
+
+    A transient stopped by the step control makes ngspice exit 1 even where the rerun measured the
+    point, so a run is judged by its completion line and its points.
+    """
+    folder = bench.dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / POINTS).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(bench.pdk))
+    (folder / "deck.sp").write_text(text)
+    with cores.claim(name), open(folder / "run.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(RUN_MINUTES * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    with bench.lock:
+        bench.cpu[name] = usage.ru_utime + usage.ru_stime
+    output = (folder / "run.log").read_text(errors="replace")
+    if code not in (0, 1) or COMPLETE not in output:
+        raise OverlapError(f"{name}: ngspice did not complete (exit {code}), see {folder / 'run.log'}")
+    return read_points(folder / POINTS, expected)
+
+
+def nominal_sweep(bench):
+    """Every band at both ends on the corner's own cells, one deck for each end side by side."""
+    frequency = {}
+    with concurrent.futures.ThreadPoolExecutor(min(JOBS, len(WINDOW))) as pool:
+        futures = [pool.submit(run_deck, bench, f"nominal_{volts * 1000:.0f}mv",
+                               sweep_text(bench.header, bench.netlist, bench.vdd, volts),
+                               [(band, volts) for band in range(BANDS)]) for volts in WINDOW]
+        for future in futures:
+            frequency.update(future.result())
+    return {(band, volts): frequency[(band, round(volts, 4))] for band in range(BANDS) for volts in WINDOW}
+
+
+def seed_run(bench, seed, pairs, nominal):
+    """Overlap of each pair under one seed, each run's step and stop set from the nominal ring."""
+    path = bench.dir / f"ring_seed{seed}.spice"
+    text, count = seed_netlist(pathlib.Path(bench.netlist).read_text(), seed)
+    path.write_text(text)
+    points = [(band, volts, nominal[(band, volts)]) for band in bands_of(pairs) for volts in WINDOW]
+    found = run_deck(bench, f"seed{seed}", ring_text(bench.header, path, bench.vdd, points),
+                     [(band, volts) for band, volts, _ in points])
+    frequency = {(band, volts): found[(band, round(volts, 4))] for band, volts, _ in points}
+    return count, pair_overlaps(frequency, pairs)
+
+
+# Bench
+
+def main():
+    seeds = SEEDS[:int(sys.argv[1])] if len(sys.argv) > 1 else SEEDS
+    started = time.time()
+    bench = Bench()
+    log(f"corner {bench.corner}, {len(seeds)} seeds of {SIGMA_V * 1e3:g} mV on the {' and '.join(BLOCKS)} "
+        f"blocks, {JOBS} runs at once")
+
+    # Nominal ring, every band at both ends
+    nominal = nominal_sweep(bench)
+    for band in range(BANDS):
+        log(f"nominal band {band:2d}: {nominal[(band, WINDOW[0])] / 1e9:.4f} to "
+            f"{nominal[(band, WINDOW[1])] / 1e9:.4f} GHz")
+    carries, weakest, pairs = select_pairs(nominal)
+    every = pair_overlaps(nominal, range(BANDS - 1))
+    nominal_pairs = {band: every[band] for band in pairs}
+    log(f"pairs: {', '.join(f'{band}-{band + 1}' for band in pairs)} (near 2.4 GHz {carries[TARGETS[0]]}, "
+        f"near 4.8 GHz {carries[TARGETS[1]]}, nominal least {weakest}, major carry {MAJOR_CARRY})")
+
+    # Every seed, the first failure stops the rest
+    pool = concurrent.futures.ThreadPoolExecutor(JOBS)
+    futures = {pool.submit(seed_run, bench, seed, pairs, nominal): seed for seed in seeds}
+    per_seed = {}
+    try:
+        for future in concurrent.futures.as_completed(futures):
+            seed = futures[future]
+            count, per_seed[seed] = future.result()
+            values = per_seed[seed]
+            log(f"seed {seed:2d} ({count} FinFETs drawn): "
+                + "  ".join(f"{band}-{band + 1} {values[band]:.3f}" for band in pairs))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    per_seed = {seed: per_seed[seed] for seed in sorted(per_seed)}
+
+    # Figures
+    value, seed, band = least(per_seed)
+    log("pair   nominal  least  seed")
+    for pair in pairs:
+        low = least({key: {pair: pairs_of_seed[pair]} for key, pairs_of_seed in per_seed.items()})
+        log(f"{pair:2d}-{pair + 1:<2d} {nominal_pairs[pair]:8.3f} {low[0]:6.3f}  {low[1]:4d}")
+    print(f"overlap_min = {value:.4f}")
+    print(f"overlap_worst_seed = {seed}")
+    print(f"overlap_worst_pair = {band}")
+    print(f"overlap_nominal_min = {min(nominal_pairs.values()):.4f}")
+    print(f"overlap_nominal_worst_pair = {nominal_pairs[band]:.4f}")
+    print(f"overlap_nominal_all = {min(every.values()):.4f}")
+    print(f"carry_2g4 = {carries[TARGETS[0]]}")
+    print(f"carry_4g8 = {carries[TARGETS[1]]}")
+    cpu = sum(bench.cpu.values())
+    print(f"overlap_cpu_s = {cpu:.1f}")
+    log(f"{len(bench.cpu)} ngspice runs, {cpu:.0f} s of CPU, {time.time() - started:.0f} s wall")
+    log("bench done")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OverlapError, mismatch_bench.MismatchError, OSError) as error:
+        print(f"overlap: failed: {error}", flush=True)
+        sys.exit(1)
