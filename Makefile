@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
+.PHONY: all build model-build model model-test loop mismatch overlap behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
 
 all: build
 
@@ -39,6 +39,10 @@ loop: model-build
 # Mismatch bench at one corner: 20 seeds, tau_AD margin and band overlap
 mismatch:
 	signoff sim signoff/gladyn.toml mismatch --corner $(CORNER) -j 1
+
+# Band overlap under mismatch at one corner: 20 seeds of ring transients
+overlap:
+	signoff sim signoff/gladyn.toml overlap --corner $(CORNER)
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build

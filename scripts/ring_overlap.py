@@ -24,11 +24,9 @@ JOBS = int(os.environ.get("OVERLAP_JOBS", "2"))     # ngspice runs at once
 BANDS = 32
 WINDOW = (0.20, 0.45)
 TARGETS = (2.4e9, 4.8e9)
-# The binary DAC's largest carry, where bits 0 to 3 turn off as bit 4 turns on.
-MAJOR_CARRY = 15
 
-# Ring runs: benches/vco.sp's kicked ring, whose period settles within about 0.1 % by 2.5 ns at tt
-SETTLE = 2.5e-9
+# Ring runs: benches/vco.sp's kicked ring, whose period settles within about 0.3 % by 2 ns at tt
+SETTLE = 2.0e-9
 PERIODS = 4
 STEPS = 50                  # a cycle
 # 10 ps steps stop the low bands at iref, and 6 ps is the model bench's cap for the same ring.
@@ -101,12 +99,29 @@ def least(per_seed):
     return min(found)
 
 
-def select_pairs(nominal):
-    """Pairs each seed runs: the carries near 2.4 and 4.8 GHz, the nominal ring's least overlap and
-    the binary DAC's major carry, each named by its lower band."""
-    carries = {target: carry_near(nominal, target) for target in TARGETS}
-    weakest = min(pair_overlaps(nominal, range(BANDS - 1)).items(), key=lambda item: (item[1], item[0]))[0]
-    return carries, weakest, sorted({*carries.values(), weakest, MAJOR_CARRY})
+def carry_type(band):
+    """Number of band bits that turn off as the next bit turns on, from band to band + 1.
+
+    Every carry of one type switches the same DAC units, in the cells and in the replica, so it
+    carries the same step error under mismatch.
+    """
+    ones = 0
+    while band >> ones & 1:
+        ones += 1
+    return ones
+
+
+def select_pairs(nominal, bands=BANDS):
+    """Pairs each seed runs, each named by its lower band: the carries near 2.4 and 4.8 GHz, and the
+    pair of least nominal overlap of every carry type."""
+    carries = {target: carry_near(nominal, target, bands) for target in TARGETS}
+    every = pair_overlaps(nominal, range(bands - 1))
+    weakest = {}
+    for band, value in sorted(every.items()):
+        kind = carry_type(band)
+        if kind not in weakest or value < every[weakest[kind]]:
+            weakest[kind] = band
+    return carries, weakest, sorted({*carries.values(), *weakest.values()})
 
 
 def bands_of(pairs):
@@ -303,7 +318,8 @@ def main():
     every = pair_overlaps(nominal, range(BANDS - 1))
     nominal_pairs = {band: every[band] for band in pairs}
     log(f"pairs: {', '.join(f'{band}-{band + 1}' for band in pairs)} (near 2.4 GHz {carries[TARGETS[0]]}, "
-        f"near 4.8 GHz {carries[TARGETS[1]]}, nominal least {weakest}, major carry {MAJOR_CARRY})")
+        f"near 4.8 GHz {carries[TARGETS[1]]}, least nominal overlap of each carry type "
+        f"{', '.join(f'{kind}: {band}' for kind, band in sorted(weakest.items()))})")
 
     # Every seed, the first failure stops the rest
     pool = concurrent.futures.ThreadPoolExecutor(JOBS)

@@ -97,23 +97,32 @@ def test_carry_between_overlaps_is_the_nearest_middle():
     assert ro.carry_near(frequency, 2.57 * GHZ) == 1
 
 
-def test_pairs_hold_both_carries_the_weakest_and_the_major_carry():
+def test_carry_type_counts_the_bits_that_turn_off():
+    assert [ro.carry_type(band) for band in (0, 1, 3, 7, 15, 12, 19, 23, 30)] == [0, 1, 2, 3, 4, 0, 2, 3, 0]
+
+
+def test_pairs_hold_both_carries_and_the_weakest_of_each_type():
     lows = [2.0 + 0.2 * band for band in range(32)]
-    lows[24] += 0.1                      # leaves pair 23-24 with 0.05 GHz shared
+    lows[25] += 0.05                     # pair 24-25 (type 0) shares 0.10 GHz
+    lows[10] += 0.1                      # pair 9-10 (type 1) shares 0.05 GHz
+    lows[28] += 0.02                     # pair 27-28 (type 2) shares 0.13 GHz
+    lows[8] += 0.03                      # pair 7-8 (type 3) shares 0.12 GHz
     carries, weakest, pairs = ro.select_pairs(table(lows, 0.35))
     assert carries == {2.4e9: 1, 4.8e9: 13}
-    assert weakest == 23
-    assert pairs == [1, 13, 15, 23]
-    assert ro.bands_of(pairs) == [1, 2, 13, 14, 15, 16, 23, 24]
+    assert weakest == {0: 24, 1: 9, 2: 27, 3: 7, 4: 15}
+    assert pairs == [1, 7, 9, 13, 15, 24, 27]
+    assert ro.bands_of([7, 9, 15]) == [7, 8, 9, 10, 15, 16]
 
 
-def test_weakest_pair_is_found_wherever_it_lies():
+def test_weakest_of_a_type_is_found_in_both_orders():
     lows = [2.0 + 0.2 * band for band in range(32)]
-    lows[5] += 0.1
-    assert ro.select_pairs(table(lows, 0.35))[1] == 4
+    lows[5] -= 0.1                       # pair 4-5 shares 0.25 GHz, pair 5-6 0.05 GHz
+    lows[7] += 0.08                      # pair 6-7 shares 0.07 GHz
+    assert ro.select_pairs(table(lows, 0.35))[1][0] == 6
     lows = [2.0 + 0.2 * band for band in range(32)]
-    lows[5] -= 0.1                       # pair 5-6 now has the smaller overlap
-    assert ro.select_pairs(table(lows, 0.35))[1] == 5
+    lows[5] += 0.08                      # pair 4-5 shares 0.07 GHz
+    lows[7] -= 0.1                       # pair 6-7 shares 0.25 GHz
+    assert ro.select_pairs(table(lows, 0.35))[1][0] == 4
 
 
 # Seeded netlist
