@@ -141,8 +141,9 @@ def ring_body():
 def run_lines(step, stop, vdd, band, volts):
     """One ring run, echoing its band, control voltage and the crossing times that bound the periods.
 
-    A run that misses a crossing is run again to twice the stop, and at half the step where the step
-    control stopped it short.
+    A run that misses a crossing is run again to three times the stop, and at half the step where the
+    step control stopped it short. The line ends with the last attempt's end time and stop, so a ring
+    that did not run can be told from a transient that stopped.
     """
     measures = ["let ta = -1", "let tb = -1",
                 f"meas tran ta when v(outp)=v(outn) rise=1 td={SETTLE:.4e}",
@@ -153,29 +154,34 @@ def run_lines(step, stop, vdd, band, volts):
                "tran $point_step $point_stop 0 $point_step", *measures,
                "let t_end = time[length(time)-1]",
                "if (ta < 0) or (tb < 0)",
-               "  let rs = $point_step", "  let rp = 2*$point_stop",
+               "  let rs = $point_step", "  let rp = 3*$point_stop",
                "  if t_end < 0.999*$point_stop", "    let rs = $point_step/2", "  end",
                "  set point_step = \"$&rs\"", "  set point_stop = \"$&rp\"",
                "  destroy",
                "  tran $point_step $point_stop 0 $point_step", *[f"  {line}" for line in measures],
+               "  let t_end = time[length(time)-1]",
                "end",
-               f"echo ring_point {band} {volts:g} $&ta $&tb $point_step >> {POINTS}",
+               f"echo ring_point {band} {volts:g} $&ta $&tb $point_step $&t_end $point_stop >> {POINTS}",
                "destroy all"])
 
 
-def fixed_step(frequency):
-    return f"{min(STEP_CAP, 1 / (STEPS * frequency)):.4e}"
-
-
-def fixed_stop(frequency):
-    return f"{SETTLE + (PERIODS + STOP_MARGIN) / frequency:.4e}"
-
-
 def ring_text(header, netlist, vdd, points):
-    """A deck of ring runs, one for each (band, vctrl, expected Hz)."""
-    control = [".control", "set noaskquit"]
+    """A deck of ring runs, one for each (band, vctrl, expected Hz).
+
+    A seed moves every band by a similar factor, so each run's expected frequency is scaled by the
+    ratio of measured to expected frequency of the run before it.
+    """
+    control = [".control", "set noaskquit", "let scale = 1"]
     for band, volts, expected in points:
-        control += run_lines(fixed_step(expected), fixed_stop(expected), vdd, band, volts)
+        control += [f"let f_exp = {expected:.6e}*scale",
+                    f"let sz = 1/({STEPS}*f_exp)", f"if sz > {STEP_CAP:.4e}", f"  let sz = {STEP_CAP:.4e}", "end",
+                    f"let pz = {SETTLE:.4e} + {PERIODS + STOP_MARGIN}/f_exp"]
+        lines = run_lines("$&sz", "$&pz", vdd, band, volts)
+        control += lines[:-1] + [
+            "if (ta > 0) and (tb > ta)",
+            f"  let scale = {PERIODS}/(tb - ta)/{expected:.6e}",
+            "end",
+            lines[-1]]
     control += [f"echo {COMPLETE}", ".endc", ".end"]
     return "\n".join(["* Ring frequency at bands and ends of the window", f".include {header}",
                       f".include {netlist}", *ring_body(), *control]) + "\n"
@@ -220,7 +226,11 @@ def seed_netlist(text, seed, blocks=BLOCKS):
 # Runs
 
 def read_points(path, expected):
-    """{(band, vctrl): Hz} of a deck's points file; every expected point must be there once."""
+    """{(band, vctrl): Hz} of a deck's points file; every expected point must be there once.
+
+    A run that reached its stop without the periods measured is a ring that did not run, and reads
+    None. A run whose transient stopped short fails.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise OverlapError(f"{path} is missing")
@@ -229,18 +239,23 @@ def read_points(path, expected):
         words = line.split()
         if not words:
             continue
-        if words[0] != "ring_point" or len(words) != 6:
+        if words[0] != "ring_point" or len(words) != 8:
             raise OverlapError(f"{path.parent.name}: garbled line {line.strip()!r}")
         try:
             band, volts, first, last = int(words[1]), float(words[2]), float(words[3]), float(words[4])
+            end, stop = float(words[6]), float(words[7])
         except ValueError:
             raise OverlapError(f"{path.parent.name}: garbled line {line.strip()!r}") from None
         key = (band, round(volts, 4))
         if key in found:
             raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V is reported twice")
-        if not (first > 0 and last > first and math.isfinite(last)):
-            raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V gave no frequency")
-        found[key] = PERIODS / (last - first)
+        if first > 0 and last > first and math.isfinite(last):
+            found[key] = PERIODS / (last - first)
+        elif last == -1 and (first == -1 or 0 < first < end) and stop > 0 and end >= 0.999 * stop:
+            found[key] = None
+        else:
+            raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V gave no frequency "
+                               f"(crossings {first:g} and {last:g} s, run to {end:g} of {stop:g} s)")
     missing = [key for key in expected if (key[0], round(key[1], 4)) not in found]
     if missing:
         raise OverlapError(f"{path.parent.name}: no ring run for band {missing[0][0]} at {missing[0][1]:g} V")
@@ -285,6 +300,9 @@ def nominal_sweep(bench):
                                [(band, volts) for band in range(BANDS)]) for volts in WINDOW]
         for future in futures:
             frequency.update(future.result())
+    stalled = sorted(key for key, value in frequency.items() if value is None)
+    if stalled:
+        raise OverlapError(f"nominal ring: band {stalled[0][0]} at {stalled[0][1]:g} V did not run")
     return {(band, volts): frequency[(band, round(volts, 4))] for band in range(BANDS) for volts in WINDOW}
 
 
@@ -293,11 +311,13 @@ def seed_run(bench, seed, pairs, nominal):
     path = bench.dir / f"ring_seed{seed}.spice"
     text, count = seed_netlist(pathlib.Path(bench.netlist).read_text(), seed)
     path.write_text(text)
-    points = [(band, volts, nominal[(band, volts)]) for band in bands_of(pairs) for volts in WINDOW]
+    points = [(band, volts, nominal[(band, volts)]) for band in bands_of(pairs) for volts in reversed(WINDOW)]
     found = run_deck(bench, f"seed{seed}", ring_text(bench.header, path, bench.vdd, points),
                      [(band, volts) for band, volts, _ in points])
     frequency = {(band, volts): found[(band, round(volts, 4))] for band, volts, _ in points}
-    return count, pair_overlaps(frequency, pairs)
+    stalled = sorted(key for key, value in frequency.items() if value is None)
+    measured = [pair for pair in pairs if not any(key[0] in (pair, pair + 1) for key in stalled)]
+    return count, pair_overlaps(frequency, measured), stalled
 
 
 # Bench
@@ -324,14 +344,17 @@ def main():
     # Every seed, the first failure stops the rest
     pool = concurrent.futures.ThreadPoolExecutor(JOBS)
     futures = {pool.submit(seed_run, bench, seed, pairs, nominal): seed for seed in seeds}
-    per_seed = {}
+    per_seed, stalled = {}, {}
     try:
         for future in concurrent.futures.as_completed(futures):
             seed = futures[future]
-            count, per_seed[seed] = future.result()
+            count, per_seed[seed], stalled[seed] = future.result()
             values = per_seed[seed]
             log(f"seed {seed:2d} ({count} FinFETs drawn): "
-                + "  ".join(f"{band}-{band + 1} {values[band]:.3f}" for band in pairs))
+                + "  ".join(f"{band}-{band + 1} {values[band]:.3f}" if band in values else f"{band}-{band + 1} none"
+                            for band in pairs))
+            for band, volts in stalled[seed]:
+                log(f"seed {seed:2d}: the ring did not run four periods at band {band}, {volts:g} V")
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     per_seed = {seed: per_seed[seed] for seed in sorted(per_seed)}
@@ -340,7 +363,8 @@ def main():
     value, seed, band = least(per_seed)
     log("pair   nominal  least  seed")
     for pair in pairs:
-        low = least({key: {pair: pairs_of_seed[pair]} for key, pairs_of_seed in per_seed.items()})
+        measured = {key: {pair: values[pair]} for key, values in per_seed.items() if pair in values}
+        low = least(measured) if measured else (math.nan, 0, pair)
         log(f"{pair:2d}-{pair + 1:<2d} {nominal_pairs[pair]:8.3f} {low[0]:6.3f}  {low[1]:4d}")
     print(f"overlap_min = {value:.4f}")
     print(f"overlap_worst_seed = {seed}")
@@ -350,9 +374,17 @@ def main():
     print(f"overlap_nominal_all = {min(every.values()):.4f}")
     print(f"carry_2g4 = {carries[TARGETS[0]]}")
     print(f"carry_4g8 = {carries[TARGETS[1]]}")
+    runs = sum(len(keys) for keys in stalled.values())
+    print(f"overlap_stalled_runs = {runs}")
     cpu = sum(bench.cpu.values())
     print(f"overlap_cpu_s = {cpu:.1f}")
     log(f"{len(bench.cpu)} ngspice runs, {cpu:.0f} s of CPU, {time.time() - started:.0f} s wall")
+
+    # A ring that does not run leaves its pairs without a figure, so the row can't pass.
+    if runs:
+        first = min(seed for seed, keys in stalled.items() if keys)
+        raise OverlapError(f"{runs} ring runs did not run four periods, the first at seed {first}, band "
+                           f"{stalled[first][0][0]}, {stalled[first][0][1]:g} V; overlap_min covers the other pairs")
     log("bench done")
 
 

@@ -171,22 +171,32 @@ def write_points(folder, lines):
     return folder / ro.POINTS
 
 
+GOOD = "ring_point 15 0.2 1e-09 2e-09 5e-12 3e-09 3e-09"
+
+
 def test_points_give_periods_over_the_crossing_interval(tmp_path):
-    path = write_points(tmp_path, ["ring_point 15 0.2 1e-09 2e-09 5e-12", "ring_point 15 0.45 1e-09 1.8e-09 5e-12"])
+    path = write_points(tmp_path, [GOOD, "ring_point 15 0.45 1e-09 1.8e-09 5e-12 3e-09 3e-09"])
     found = ro.read_points(path, [(15, 0.20), (15, 0.45)])
     assert found[(15, 0.2)] == pytest.approx(ro.PERIODS / 1e-9)
     assert found[(15, 0.45)] == pytest.approx(ro.PERIODS / 0.8e-9)
 
 
+def test_ring_that_ran_to_its_stop_without_the_periods_reads_none(tmp_path):
+    path = write_points(tmp_path, [GOOD, "ring_point 15 0.45 5e-09 -1 6e-12 9e-09 9e-09"])
+    assert ro.read_points(path, [(15, 0.20), (15, 0.45)])[(15, 0.45)] is None
+    path = write_points(tmp_path, [GOOD, "ring_point 15 0.45 -1 -1 6e-12 9e-09 9e-09"])
+    assert ro.read_points(path, [(15, 0.20), (15, 0.45)])[(15, 0.45)] is None
+
+
 @pytest.mark.parametrize("lines", [
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12"],                                  # a point missing
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12", "ring_point 15 0.45 -1 -1 5e-12"],  # a failed measure
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12", "ring_point 15 0.45 2e-09 1e-09 5e-12"],
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12", "ring_point 15 0.45 1e-09"],       # cut short
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12", "ring_point 15 0.45 x 2e-09 5e-12"],
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12", "ring_point 15 0.2 1e-09 2e-09 5e-12",
-     "ring_point 15 0.45 1e-09 2e-09 5e-12"],
-    ["ring_point 15 0.2 1e-09 2e-09 5e-12", "Error: something", "ring_point 15 0.45 1e-09 2e-09 5e-12"],
+    [GOOD],                                                                   # a point missing
+    [GOOD, "ring_point 15 0.45 -1 -1 6e-12 4e-09 9e-09"],                     # stopped short
+    [GOOD, "ring_point 15 0.45 2e-09 1e-09 5e-12 3e-09 3e-09"],               # crossings swapped
+    [GOOD, "ring_point 15 0.45 -1 2e-09 5e-12 3e-09 3e-09"],
+    [GOOD, "ring_point 15 0.45 1e-09"],                                       # cut short
+    [GOOD, "ring_point 15 0.45 x 2e-09 5e-12 3e-09 3e-09"],
+    [GOOD, GOOD, "ring_point 15 0.45 1e-09 2e-09 5e-12 3e-09 3e-09"],
+    [GOOD, "Error: something", "ring_point 15 0.45 1e-09 2e-09 5e-12 3e-09 3e-09"],
 ])
 def test_garbled_or_short_points_fail(tmp_path, lines):
     path = write_points(tmp_path, lines)
@@ -210,7 +220,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     return types.SimpleNamespace(dir=tmp_path / "run", pdk="/opt/pdk", cpu={}, lock=threading.Lock())
 
 
-GOOD_POINTS = "echo 'ring_point 15 0.2 1e-09 2e-09 5e-12' > points.txt\n"
+GOOD_POINTS = f"echo '{GOOD}' > points.txt\n"
 
 
 def test_run_with_its_completion_line_and_points_passes(tmp_path, monkeypatch):
