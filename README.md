@@ -24,6 +24,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Lowest frequency, band 0 at 0.20 V (GHz) | 1.514 | 1.698 | 1.542 | at most 2.4 | vco bench (benches/vco.sp) |
 | Highest frequency, band 31 at 0.45 V (GHz) | 6.378 | 5.454 | 7.493 | at least 4.8 | vco bench |
 | Least band overlap | 0.440 | 0.466 | 0.393 | at least 0.25 | vco bench |
+| Least band overlap over 20 mismatch seeds of 10 mV (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | not run | at least 0.25, not met | overlap bench (scripts/ring_overlap.py), `signoff sim` on commit 4092fff, see [Band overlap under mismatch](#band-overlap-under-mismatch) |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
 | Kvco across the window (GHz/V) | 0.94 to 1.01 | 0.68 to 0.72 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
@@ -159,6 +160,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make loop` | The closed-loop bench at one corner (`signoff sim signoff/gladyn.toml loop --corner tt`), with its figures; `CORNER=ss` picks another corner |
 | `make crossings` | Each block's shortest bench at the four corner crossings, outside CI, summarised in `build/crossings/summary.md` (`CROSSING_BENCHES` lists the benches, `CROSSING_JOBS` runs at once, 2 by default); `make vco-crossings` runs the vco bench alone, and `make crossings-summary` summarises the runs already made |
 | `make mismatch` | The mismatch bench at one corner (`signoff sim signoff/gladyn.toml mismatch --corner tt -j 1`): 20 seeds, tau_AD against the residual phase error, and the least band overlap; `CORNER=ss` picks another corner |
+| `make overlap` | The overlap bench at one corner (`signoff sim signoff/gladyn.toml overlap --corner tt`): 20 seeds of ring transients at the carries near 2.4 and 4.8 GHz and the weakest pair of each carry type; `CORNER=ss` picks another corner |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff, the tt settling run's lock transient and the model's tt phase noise by source, from a sign-off run's outputs, into `doc/`; `PLOTS=phase_noise` draws only the last |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
@@ -476,6 +478,51 @@ Figures of `signoff sim signoff/gladyn.toml mismatch --corner C -j 1` (schematic
 
 The ff run timed out at the bench's 45 minutes with one run at once (19 of 20 seeds done, commit d442bd7), because four of its DTC runs stopped at 4 ps and ran again at 2 ps, so ff has no figure yet. The pump dominates the residual. At the table's smallest code (2, three 2 uA units) the locked cycle's net charge reaches -0.151 fC (seed 15, 25.2 ps), so 10 mV of mismatch in the pump's small sources or its replica loop moves the lock point by tens of picoseconds, and the margin is missed although the INL, the bang-bang flop and the quantization stay near their budgets. The overlap figure is not yet a measurement of the DAC. Over the 20 tt seeds the DC sweep (the run's tail.dat files) puts band 16's tail current at 0.06 to 2.22 times its nominal value and its control span (0.20 to 0.45 V) at 0.34 to 2.92 times, so the bias block's unit current and the V-to-I move far under mismatch at DC, and the fit then extrapolates far outside the nominal runs. Those seeds need ring transients to tell a real shift from another DC state of the bias (signoff/pending).
 
+### Band overlap under mismatch
+
+The overlap bench (`scripts/ring_overlap.py`, bench `overlap` of `signoff/gladyn.toml`, `make overlap CORNER=tt`) gives the row mismatch_band_overlap its figure from ring transients. Each of the 20 seeds sets delvtrand on every FinFET of the bias and vco blocks (286 devices: the band DACs' units and switches, the replica, the V-to-I and the unit generator) with the mismatch bench's seeds and device keys, so a seed gives a device the same draw in both benches. The buffers stay nominal.
+
+Every ring run is the circuit of benches/vco.sp: the bias block, the ring and both buffers, started from the transient's operating point with every cell held by .ic to one state of the ring's cycle. The kicked ring's period settles as its swing builds, to within 0.3 % of the settled period after 2 ns at tt (bands 3 and 31), and the error is common to both ends of a pair, so the bench measures four periods from the first rising crossing after 2 ns. The step is 1/50 of the expected period and at most 6 ps. A seed's expected frequency is the nominal ring's times the ratio measured in the run before, and a run that misses its periods runs again to three times its stop (at half the step if the step control stopped it).
+
+The bench first runs the nominal ring at every band at 0.20 and 0.45 V, then runs each seed at both ends of both bands of these pairs:
+
+| Pair | Chosen from the nominal runs as |
+|---|---|
+| Carry near 2.4 GHz | the pair whose overlap holds 2.4 GHz, or whose overlap's middle lies nearest it |
+| Carry near 4.8 GHz | the same for 4.8 GHz |
+| Weakest of each carry type | for each count of band bits that turn off at the carry (0 to 4), the pair of that type with the least nominal overlap |
+
+Every carry of one type switches the same DAC units in the four cells and in the replica, so under one seed it has the same step error in current, and the nominal overlap varies little along the bands (0.445 to 0.501 at tt). The pair of least nominal overlap of each type therefore stands for its type. This is an estimate: the ring's gain and span still vary with the band, so a seed's worst pair of a type may lie elsewhere in that type.
+
+The overlap of bands k and k + 1 is the top of band k at 0.45 V less the bottom of band k + 1 at 0.20 V, over the smaller of the two spans, as in the vco bench. A carry whose upper band starts below the lower one gives an overlap above 1. The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| overlap_min | least overlap over seeds and pairs, the row's figure |
+| overlap_worst_seed, overlap_worst_pair | the seed and the lower band of overlap_min |
+| overlap_nominal_min, overlap_nominal_worst_pair | the nominal ring's least overlap over the same pairs, and its overlap at the worst pair |
+| overlap_nominal_all | the nominal ring's least overlap over all 31 pairs |
+| carry_2g4, carry_4g8 | lower bands of the carries near 2.4 and 4.8 GHz |
+| overlap_stalled_runs | ring runs that did not run four periods within three times their stop |
+| overlap_cpu_s | CPU of the bench's ngspice runs (core-seconds) |
+
+A ring that does not run leaves its pairs without a figure, so the bench then exits with an error after printing the figures of the other pairs.
+
+Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_overlap_C` on commit 4092fff (schematic), two ngspice runs at once in a core pool of two:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Carries near 2.4 / 4.8 GHz (lower band) | 3 / 19 | 3 / 25 | not run | |
+| Weakest pair of carry types 0 to 4 (lower band) | 8, 9, 11, 7, 15 | 22, 25, 27, 23, 15 | not run | |
+| Nominal least overlap, over those pairs / over all 31 | 0.442 / 0.442 | 0.468 / 0.468 | not run | |
+| overlap_min over 20 seeds (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | not run | at least 0.25, not met |
+| Least overlap at the carry near 2.4 / 4.8 GHz (seed) | -1.651 (5) / -1.508 (19) | -0.981 (19) / -2.132 (5) | not run | |
+| Seeds with a pair below 0.25 | 10 of 20 | 9 of 20 | not run | |
+| Ring runs that did not run | 0 | 0 | not run | |
+| CPU (core-seconds, wall) | 2,762 (1,412 s wall) | 2,059 (1,038 s wall) | not run | |
+
+The seeds that miss move the whole ring, not one carry. At tt seed 5 runs band 15 at 5.84 to 5.91 GHz against 4.09 to 4.34 GHz nominal, 1.43 times faster with a quarter of the span, and seeds 4, 16 and 19 run 1.3 to 1.6 times faster with 0.46 to 0.79 of the span. The bias block's unit current sets the band step and the V-to-I sets the span, and under mismatch they move apart, which takes every pair's overlap down together. Seed 6 runs its bands at 0.13 to 0.16 times the nominal frequency (band 15 at 0.54 to 0.98 GHz) with overlaps near 1, so the overlap row alone does not catch a ring that leaves the 2.4 to 4.8 GHz range under mismatch. Over the 20 seeds the DC sweep of the mismatch bench gave the same worst seed (5) at tt.
+
 ## Run time
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
@@ -493,6 +540,7 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | Power deck (`make power`, outside CI) | 436 s | 525 s | 496 s |
 | Logic bench (model's cases and the Icarus reset test) | about 25 s | | |
 | Mismatch bench, 20 seeds | timed out at 60 minutes with 12 seeds done | timed out with 19 seeds | timed out with 10 seeds |
+| Overlap bench, 20 seeds (`signoff sim` on commit 4092fff, outside CI, two runs at once) | 2,762 s (1,412 s wall) | 2,059 s (1,038 s wall) | not run |
 | Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 173 s | 183 s | 212 s |
 | Loop bench transistor run, ten cycles at 2 ps | 887 s | 767 s | 903 s |
 | Loop bench settling run (3 ps, chgtol 5e-16) | 1,897 s, 66 cycles | 1,625 s, 65 cycles | 2,653 s, 82 cycles |
