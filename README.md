@@ -24,7 +24,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Lowest frequency, band 0 at 0.20 V (GHz) | 1.514 | 1.698 | 1.542 | at most 2.4 | vco bench (benches/vco.sp) |
 | Highest frequency, band 31 at 0.45 V (GHz) | 6.378 | 5.454 | 7.493 | at least 4.8 | vco bench |
 | Least band overlap | 0.440 | 0.466 | 0.393 | at least 0.25 | vco bench |
-| Least band overlap over 20 mismatch seeds of 10 mV (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | not run | at least 0.25, not met | overlap bench (scripts/ring_overlap.py), `signoff sim` on commit 4092fff, see [Band overlap under mismatch](#band-overlap-under-mismatch) |
+| Least band overlap over 20 mismatch seeds of 10 mV (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | -10.498 (5, 15-16), seeds 1 to 7 | at least 0.25, not met | overlap bench (scripts/ring_overlap.py), `signoff sim` on commit 4092fff, see [Band overlap under mismatch](#band-overlap-under-mismatch) |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
 | Kvco across the window (GHz/V) | 0.94 to 1.01 | 0.68 to 0.72 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
@@ -492,7 +492,7 @@ The bench first runs the nominal ring at every band at 0.20 and 0.45 V, then run
 | Carry near 4.8 GHz | the same for 4.8 GHz |
 | Weakest of each carry type | for each count of band bits that turn off at the carry (0 to 4), the pair of that type with the least nominal overlap |
 
-Every carry of one type switches the same DAC units in the four cells and in the replica, so under one seed it has the same step error in current, and the nominal overlap varies little along the bands (0.445 to 0.501 at tt). The pair of least nominal overlap of each type therefore stands for its type. This is an estimate: the ring's gain and span still vary with the band, so a seed's worst pair of a type may lie elsewhere in that type.
+Every carry of one type switches the same DAC units in the four cells and in the replica, so under one seed it has the same step error in current, and the nominal overlap varies little along the bands (0.442 to 0.500 at tt, 0.468 to 0.521 at ss). The pair of least nominal overlap of each type therefore stands for its type. This is an estimate: the ring's gain and span still vary with the band, so a seed's worst pair of a type may lie elsewhere in that type.
 
 The overlap of bands k and k + 1 is the top of band k at 0.45 V less the bottom of band k + 1 at 0.20 V, over the smaller of the two spans, as in the vco bench. A carry whose upper band starts below the lower one gives an overlap above 1. The bench prints:
 
@@ -512,16 +512,18 @@ Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_o
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Carries near 2.4 / 4.8 GHz (lower band) | 3 / 19 | 3 / 25 | not run | |
-| Weakest pair of carry types 0 to 4 (lower band) | 8, 9, 11, 7, 15 | 22, 25, 27, 23, 15 | not run | |
-| Nominal least overlap, over those pairs / over all 31 | 0.442 / 0.442 | 0.468 / 0.468 | not run | |
-| overlap_min over 20 seeds (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | not run | at least 0.25, not met |
-| Least overlap at the carry near 2.4 / 4.8 GHz (seed) | -1.651 (5) / -1.508 (19) | -0.981 (19) / -2.132 (5) | not run | |
-| Seeds with a pair below 0.25 | 10 of 20 | 9 of 20 | not run | |
-| Ring runs that did not run | 0 | 0 | not run | |
-| CPU (core-seconds, wall) | 2,762 (1,412 s wall) | 2,059 (1,038 s wall) | not run | |
+| Carries near 2.4 / 4.8 GHz (lower band) | 3 / 19 | 3 / 25 | 2 / 14 | |
+| Weakest pair of carry types 0 to 4 (lower band) | 8, 9, 11, 7, 15 | 22, 25, 27, 23, 15 | 6, 5, 11, 7, 15 | |
+| Nominal least overlap, over those pairs / over all 31 | 0.442 / 0.442 | 0.468 / 0.468 | 0.391 / 0.391 | |
+| overlap_min over 20 seeds (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | -10.498 (5, 15-16) over seeds 1 to 7, stopped | at least 0.25, not met |
+| Least overlap at the carry near 2.4 / 4.8 GHz (seed) | -1.651 (5) / -1.508 (19) | -0.981 (19) / -2.132 (5) | -3.389 (5) / -2.622 (5), seeds 1 to 7 | |
+| Seeds with a pair below 0.25 | 10 of 20 | 9 of 20 | 4 of 7 | |
+| Ring runs that did not run | 0 | 0 | 6 (seed 6, bands 2 to 7) | |
+| CPU (core-seconds, wall) | 2,762 (1,412 s wall) | 2,059 (1,038 s wall) | stopped after 1,450 s wall | |
 
 The seeds that miss move the whole ring, not one carry. At tt seed 5 runs band 15 at 5.84 to 5.91 GHz against 4.09 to 4.34 GHz nominal, 1.43 times faster with a quarter of the span, and seeds 4, 16 and 19 run 1.3 to 1.6 times faster with 0.46 to 0.79 of the span. The bias block's unit current sets the band step and the V-to-I sets the span, and under mismatch they move apart, which takes every pair's overlap down together. Seed 6 runs its bands at 0.13 to 0.16 times the nominal frequency (band 15 at 0.54 to 0.98 GHz) with overlaps near 1, so the overlap row alone does not catch a ring that leaves the 2.4 to 4.8 GHz range under mismatch. Over the 20 seeds the DC sweep of the mismatch bench gave the same worst seed (5) at tt.
+
+The ff run was stopped after seeds 1 to 7 (about 24 minutes of wall time), so ff has no whole figure yet. Seed 6 at ff ran bands 2 to 7 so slowly that six of its runs did not give four periods within three times their stop, which fails the bench by design.
 
 ## Run time
 
@@ -540,7 +542,7 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | Power deck (`make power`, outside CI) | 436 s | 525 s | 496 s |
 | Logic bench (model's cases and the Icarus reset test) | about 25 s | | |
 | Mismatch bench, 20 seeds | timed out at 60 minutes with 12 seeds done | timed out with 19 seeds | timed out with 10 seeds |
-| Overlap bench, 20 seeds (`signoff sim` on commit 4092fff, outside CI, two runs at once) | 2,762 s (1,412 s wall) | 2,059 s (1,038 s wall) | not run |
+| Overlap bench, 20 seeds (`signoff sim` on commit 4092fff, outside CI, two runs at once) | 2,762 s (1,412 s wall) | 2,059 s (1,038 s wall) | stopped after 1,450 s wall, 7 seeds |
 | Loop bench lock-point run, six cycles (3 ps, chgtol 5e-16) | 173 s | 183 s | 212 s |
 | Loop bench transistor run, ten cycles at 2 ps | 887 s | 767 s | 903 s |
 | Loop bench settling run (3 ps, chgtol 5e-16) | 1,897 s, 66 cycles | 1,625 s, 65 cycles | 2,653 s, 82 cycles |
