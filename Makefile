@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop mismatch pump-mismatch behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
+.PHONY: all build model-build model model-test loop mismatch pump-mismatch overlap behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
 
 all: build
 
@@ -44,6 +44,10 @@ mismatch:
 PUMP_SEEDS ?= 100
 pump-mismatch:
 	$(PYTHON) scripts/spice_run.py --command "$(PYTHON) scripts/mismatch_bench.py --pump-seeds $(PUMP_SEEDS)" --dir build/pump_mismatch_$(CORNER) --corner $(CORNER)
+
+# Band overlap under mismatch at one corner: 20 seeds of ring transients
+overlap:
+	signoff sim signoff/gladyn.toml overlap --corner $(CORNER)
 
 # Loop closed on behavioural blocks, the first closure
 behavioural-loop: build
