@@ -24,6 +24,9 @@ JOBS = int(os.environ.get("OVERLAP_JOBS", "2"))     # ngspice runs at once
 BANDS = 32
 WINDOW = (0.20, 0.45)
 TARGETS = (2.4e9, 4.8e9)
+# Carry types whose weakest pair each seed runs; the major carry (type 4, band 15 to 16) was the worst pair
+# at tt, ss and ff in runs of all five types, and OVERLAP_CARRY_TYPES=0,1,2,3,4 runs them all
+CARRY_TYPES = tuple(int(kind) for kind in os.environ.get("OVERLAP_CARRY_TYPES", "4").split(","))
 
 # Ring runs: benches/vco.sp's kicked ring, whose period settles within about 0.3 % by 2 ns at tt
 SETTLE = 2.0e-9
@@ -111,14 +114,17 @@ def carry_type(band):
     return ones
 
 
-def select_pairs(nominal, bands=BANDS):
+def select_pairs(nominal, bands=BANDS, kinds=None):
     """Pairs each seed runs, each named by its lower band: the carries near 2.4 and 4.8 GHz, and the
-    pair of least nominal overlap of every carry type."""
+    pair of least nominal overlap of each carry type in kinds (CARRY_TYPES by default)."""
+    kinds = CARRY_TYPES if kinds is None else kinds
     carries = {target: carry_near(nominal, target, bands) for target in TARGETS}
     every = pair_overlaps(nominal, range(bands - 1))
     weakest = {}
     for band, value in sorted(every.items()):
         kind = carry_type(band)
+        if kind not in kinds:
+            continue
         if kind not in weakest or value < every[weakest[kind]]:
             weakest[kind] = band
     return carries, weakest, sorted({*carries.values(), *weakest.values()})

@@ -107,10 +107,12 @@ def test_pairs_hold_both_carries_and_the_weakest_of_each_type():
     lows[10] += 0.1                      # pair 9-10 (type 1) shares 0.05 GHz
     lows[28] += 0.02                     # pair 27-28 (type 2) shares 0.13 GHz
     lows[8] += 0.03                      # pair 7-8 (type 3) shares 0.12 GHz
-    carries, weakest, pairs = ro.select_pairs(table(lows, 0.35))
+    carries, weakest, pairs = ro.select_pairs(table(lows, 0.35), kinds=(0, 1, 2, 3, 4))
     assert carries == {2.4e9: 1, 4.8e9: 13}
     assert weakest == {0: 24, 1: 9, 2: 27, 3: 7, 4: 15}
     assert pairs == [1, 7, 9, 13, 15, 24, 27]
+    assert ro.select_pairs(table(lows, 0.35), kinds=(4,))[1:] == ({4: 15}, [1, 13, 15])
+    assert ro.select_pairs(table(lows, 0.35), kinds=(0,))[1:] == ({0: 24}, [1, 13, 24])
     assert ro.bands_of([7, 9, 15]) == [7, 8, 9, 10, 15, 16]
 
 
@@ -118,11 +120,11 @@ def test_weakest_of_a_type_is_found_in_both_orders():
     lows = [2.0 + 0.2 * band for band in range(32)]
     lows[5] -= 0.1                       # pair 4-5 shares 0.25 GHz, pair 5-6 0.05 GHz
     lows[7] += 0.08                      # pair 6-7 shares 0.07 GHz
-    assert ro.select_pairs(table(lows, 0.35))[1][0] == 6
+    assert ro.select_pairs(table(lows, 0.35), kinds=(0,))[1][0] == 6
     lows = [2.0 + 0.2 * band for band in range(32)]
     lows[5] += 0.08                      # pair 4-5 shares 0.07 GHz
     lows[7] -= 0.1                       # pair 6-7 shares 0.25 GHz
-    assert ro.select_pairs(table(lows, 0.35))[1][0] == 4
+    assert ro.select_pairs(table(lows, 0.35), kinds=(0,))[1][0] == 4
 
 
 # Seeded netlist
