@@ -119,6 +119,13 @@ Blocks
      - With every command bench's ngspice runs in one first-come pool of ten (scripts/cores.py), the three mismatch benches ran to their 60-minute bound without finishing (12, 19 and 10 of 20 seeds at tt, ss and ff in the CI run of commit 8ae35e6), about 180 core-minutes that judged nothing, and the loop benches' block runs waited behind their runs, so the ss loop bench ended last at 85 minutes.
      - Not fixed. The settling runs keep the pool's priority; a cheaper mismatch bench, or its runs behind the others', is listed in signoff/pending (mismatch_cpu, review_r6_16).
 
+   * - cp balance trim
+     - A pump with five repeated instances of every source, the bias diode and the replica (half the fins each at l = 250 nm) and a 6-bit bleed on vctrl that follows the pump's code (1.0 ps a code at tt, +-31 to +-35 ps of reach) cut the seeded up/down ratio error only from 15.4 % to 12.9 % sigma over 40 seeds at code 2, tt. The replica loop's amplifier and the steering switches, still single devices, most likely set the rest. It also moved cp_charge_step to 0.0255 fC at ff (limit 0.025), because the wide mode's locked charge at 0.325 V changed sign and no longer offsets the narrow one, put the wide up/down match beyond 2 % at tt and ff, and its deck stopped in 43 of 145 runs at ff, -40 C. At 125 C the on units lose their clamps' off current, so the steps are uneven (up to 4.2 ps at code 2).
+     - Not fixed. The circuit is kept out of the design until the ratio error, the pump's charge step and the deck converge; signoff/pending (review_r6_4).
+   * - pfd reset
+     - The architecture wants the reset overlap near 30 ps at ff, against 42.9 ps today. Inverter delays at l = 20 nm reached only 38.1 ps; a reset driven straight from the NAND reached 30.9 ps at ff (31.3 ps in the detectors bench, with tau_AD and the flop's thresholds unchanged), but raised cp_charge_step to 0.0274 fC at tt.
+     - Not fixed. The two-inverter reset delay stays.
+
 Logic and co-simulation
 -----------------------
 
@@ -348,3 +355,12 @@ Mismatch bench
    * - DAPD window
      - At ss a seed's early edge lay outside 6 ps of the nominal -54.87 ps, and the bisection ended at its bracket's end.
      - Such a seed's window is bisected again in 6 steps within 24 ps of the nominal edges.
+   * - DAPD window
+     - At ff every DAPD run at the 4 ps step stopped at the priming edge, and so did 3 ps at chgtol 5e-16.
+     - A stopped step reruns at 2 ps, within 0.01 ps of a 1 ps run at 55 % of its cost, and keeps 2 ps for the later steps of that seed.
+   * - band search
+     - The bench finds the 4.8 GHz band from the vco deck's ring runs, whose cycles 2 to 5 run about 2.5 % faster than cycles 10 to 13 (band 19 at tt: 4.856 against 4.738 GHz), so at tt and ff it takes the band below the loop bench's and runs the pump one code low.
+     - Not fixed. Reading later cycles left tt marginal (bands 19 and 20 0.062 and 0.064 GHz off), and a settled-ring search as the loop bench's is listed in signoff/pending (review_r6_5).
+   * - overlap bench
+     - At ff seed 6's ring did not run four periods in bands 2 to 7 in the ring transients, so the bench fails at ff. At tt the same seed runs every band at 0.13 to 0.16 of its nominal frequency, with overlaps near 1.
+     - Not fixed. Whether the seed's bias has a second operating point or the ring truly stops is not yet known (signoff/pending, review_r6_7).
