@@ -282,7 +282,7 @@ The loop as it ran in CI at tt, ss and ff was reviewed from its netlists, benche
 Review of the corners, noise and mismatch
 -----------------------------------------
 
-The design after the noise runs, the mismatch bench, the detector bench and the crossings was reviewed from its netlists, benches, logs and the phase-noise plot, with a clean-clone CI run. The findings below are those on the jitter, on the run's load and on lock at every corner. The others of this review (the pump's balance trim, the signed mismatch statistics, the band overlap from ring transients, band 0 in the search, the DTC gain's start and the residue-to-code path) are on the open list, ``signoff/pending``, under keys that begin with review_r6.
+The design after the noise runs, the mismatch bench, the detector bench and the crossings was reviewed from its netlists, benches, logs and the phase-noise plot, with a clean-clone CI run. The findings below are those on the jitter, on the run's load, on lock at every corner and on the offsets under mismatch. The others of this review (band 0 in the search, the DTC gain's start and the residue-to-code path) are on the open list, ``signoff/pending``, under keys that begin with review_r6.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +328,23 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - serious
      - The trim holds its code while CHANNEL_FRAC bits 15 to 9 are all 0 or all 1 and restarts its 256-cycle window while held, and adapts on every other channel.
      - tests/rtl/tb_bbpd_trim.sv (held and adapting fractions, the window's restart); the logic bench's cases near_integer_above_14, near_integer_below_15 and trim_moves_2g4. near_integer_below_15 still misses (G 6.97 % off, no loss of lock), because G enters LOCKED 6.7 % high and the held trim leaves the LMS a dead band (R6-17, R6-18); it is a listed miss on the open list.
+   * - R6-4, R6-6, R6-17
+     - Under mismatch the pump's lock point moves by its up/down ratio error times the PFD's reset overlap, and the flop's trim can't follow a shift of more than about -4 to +11 ps, so the LMS gets a dead band.
+     - serious
+     - Not yet in the design. A first build of repeated sources and a 6-bit balance bleed left the ratio error at 12.9 % sigma and missed cp_charge_step at ff (doc/failures.rst). The mismatch bench counts the part of each seed's shift beyond the trim's reach as a dead band on its own side.
+     - The mismatch bench's tau_ad_margin per side at tt, ss and ff, with its dead-band term (tests/test_mismatch_bench.py); ``make pump-mismatch`` over 100 seeds. Open (signoff/pending, review_r6_4).
+   * - R6-5
+     - tau_ad_margin folded the offsets, understated the pump's population and took the pump and the INL at codes the loop does not run.
+     - serious
+     - Each side of the window is judged apart: the signed 3-sigma edge of the offset toward it against that edge's own 3-sigma edge, with the pump, the flop's thresholds, the INL's signed extremes and the quantization at the bands and pump codes that the bench finds for 2.4 and 4.8 GHz.
+     - tests/test_mismatch_bench.py (offsets of known sign in both orders, the dead band inside and outside the reach, garbled logs); the mismatch bench at tt, ss and ff; ``make pump-mismatch``. The bench's 4.8 GHz band at tt and ff is one below the loop bench's (signoff/pending, review_r6_5).
+   * - R6-7
+     - The band overlap under mismatch came from DC tail currents through a fit that extrapolated far outside its nominal runs.
+     - serious
+     - A bench of its own (scripts/ring_overlap.py, bench overlap) runs the ring per seed from a transient operating point with every bias and vco FinFET drawn, at the carries near 2.4 and 4.8 GHz and at the major carry. The V-to-I's span is not yet tied to the unit current.
+     - The overlap bench at tt, ss and ff (tests/test_ring_overlap.py). It misses: seed 5 moves the whole ring (signoff/pending, review_r6_7).
+   * - R6-16
+     - The mismatch bench could not finish at ff inside its bound, and the overlap's ring transients add to it.
+     - serious
+     - The mismatch bench drops the tail sweep, stops the pump's runs at 4 ns and reruns a stopped DAPD or DTC step at the next smaller step; the overlap runs in its own bench with three pairs a seed; the loop bench's runs up to its settling run take the core pool's first priority.
+     - Both benches' CPU and wall time at tt, ss and ff in the CI run (README.md, signoff/pending mismatch_cpu).
