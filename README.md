@@ -545,9 +545,9 @@ The bench first runs the nominal ring at every band at 0.20 and 0.45 V, then run
 |---|---|
 | Carry near 2.4 GHz | the pair whose overlap holds 2.4 GHz, or whose overlap's middle lies nearest it |
 | Carry near 4.8 GHz | the same for 4.8 GHz |
-| Weakest of each carry type | for each count of band bits that turn off at the carry (0 to 4), the pair of that type with the least nominal overlap |
+| Major carry | band 15 to 16, where every bit turns over (carry type 4) |
 
-Every carry of one type switches the same DAC units in the four cells and in the replica, so under one seed it has the same step error in current, and the nominal overlap varies little along the bands (0.442 to 0.500 at tt, 0.468 to 0.521 at ss). The pair of least nominal overlap of each type therefore stands for its type. This is an estimate: the ring's gain and span still vary with the band, so a seed's worst pair of a type may lie elsewhere in that type.
+Every carry of one type (the count of band bits that turn off at it, 0 to 4) switches the same DAC units in the four cells and in the replica, so under one seed it has the same step error in current, and the nominal overlap varies little along the bands (0.442 to 0.500 at tt, 0.468 to 0.521 at ss). With `OVERLAP_CARRY_TYPES=0,1,2,3,4` each seed also runs the pair of least nominal overlap of every type. In those runs at tt and ss (and ff over seeds 1 to 7) the worst pair was the major carry under seed 5 at every corner, so CI runs the two carries and the major carry alone, which keeps the bench near 20 core-minutes a corner. This is an estimate: a seed's weakest pair of another type is not run in CI (at tt seed 1 gave 0.28 at band 12 to 13 in an earlier design-time run), and the ring's gain and span vary with the band, so a seed's worst pair of a type may lie elsewhere in that type.
 
 The overlap of bands k and k + 1 is the top of band k at 0.45 V less the bottom of band k + 1 at 0.20 V, over the smaller of the two spans, as in the vco bench. A carry whose upper band starts below the lower one gives an overlap above 1. The bench prints:
 
@@ -563,7 +563,7 @@ The overlap of bands k and k + 1 is the top of band k at 0.45 V less the bottom 
 
 A ring that does not run leaves its pairs without a figure, so the bench then exits with an error after printing the figures of the other pairs.
 
-Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_overlap_C` on commit 4092fff (schematic), two ngspice runs at once in a core pool of two:
+Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_overlap_C` on commit 4092fff with every carry type (schematic), two ngspice runs at once in a core pool of two:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
