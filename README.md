@@ -25,6 +25,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Highest frequency, band 31 at 0.45 V (GHz) | 6.378 | 5.454 | 7.493 | at least 4.8 | vco bench |
 | Least band overlap | 0.440 | 0.466 | 0.393 | at least 0.25 | vco bench |
 | Least band overlap over 20 mismatch seeds of 10 mV (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | -10.498 (5, 15-16), seeds 1 to 7 | at least 0.25, not met | overlap bench (scripts/ring_overlap.py), `signoff sim` on commit 4092fff, see [Band overlap under mismatch](#band-overlap-under-mismatch) |
+| tau_AD less the residual phase error, each at its 3-sigma edge over 20 mismatch seeds, least side (ps) | -63.09 | -33.07 | -55.76 | at least 0, not met | mismatch bench (scripts/mismatch_bench.py), `signoff sim` on commits 286e74d (tt) and ed37624 (ss, ff), see [Mismatch](#mismatch) |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
 | Kvco across the window (GHz/V) | 0.94 to 1.01 | 0.68 to 0.72 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
