@@ -53,13 +53,14 @@ def _waiting(queue):
 
 @contextlib.contextmanager
 def claim(name="run", priority=1):
-    """Hold one core of the pool while the block runs: priority 0 before 1, then first come first served.
+    """Hold one core of the pool while the block runs: priority 0 before 1 before 2, then first come first
+    served.
 
     With no pool set, the block runs at once. The locks are flock locks on one file a core, so a run
     that is killed gives its core back.
     """
-    if priority not in (0, 1):
-        raise CoreError(f"priority must be 0 or 1, not {priority!r}")
+    if priority not in (0, 1, 2):
+        raise CoreError(f"priority must be 0, 1 or 2, not {priority!r}")
     found = pool()
     if found is None:
         yield

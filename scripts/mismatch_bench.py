@@ -28,6 +28,11 @@ BLOCKS = ("bias", "dtc", "pfd", "dapd", "cp", "vco", "bbpd")
 PUMP_BLOCKS = ("pfd", "cp")
 
 
+# Take cores after every other bench's runs, because this bench's rows are still open and the met rows'
+# benches must finish inside their bounds
+OPEN_ROW_PRIORITY = 2
+
+
 class MismatchError(Exception):
     """A run or a figure of the mismatch bench that does not hold."""
 
@@ -180,7 +185,7 @@ class Bench:
         (folder / model_params.POINTS).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk, init))
         (folder / "deck.sp").write_text(text)
-        with cores.claim(name), open(folder / "run.log", "w") as stream:
+        with cores.claim(name, OPEN_ROW_PRIORITY), open(folder / "run.log", "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT)
             timer = threading.Timer(minutes * 60, process.kill)

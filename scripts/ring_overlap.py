@@ -40,6 +40,11 @@ POINTS = "points.txt"
 COMPLETE = "ring runs complete"
 
 
+# Take cores after every other bench's runs, because this bench's rows are still open and the met rows'
+# benches must finish inside their bounds
+OPEN_ROW_PRIORITY = 2
+
+
 class OverlapError(Exception):
     """A run or a figure of the overlap bench that does not hold."""
 
@@ -279,7 +284,7 @@ def run_deck(bench, name, text, expected):
     (folder / POINTS).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(bench.pdk))
     (folder / "deck.sp").write_text(text)
-    with cores.claim(name), open(folder / "run.log", "w") as stream:
+    with cores.claim(name, OPEN_ROW_PRIORITY), open(folder / "run.log", "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         timer = threading.Timer(RUN_MINUTES * 60, process.kill)

@@ -131,10 +131,16 @@ def test_priority_one_in_order_behind_zero(monkeypatch, tmp_path):
     assert order == [0, 2, 3, 1]
 
 
+def test_priority_two_goes_last(monkeypatch, tmp_path):
+    print("checking that runs of priority 2 wait behind runs of priority 1 and 0")
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[1, 2, 1, 2, 0])
+    assert order == [0, 4, 2, 1, 3]
+
+
 def test_unknown_priority_fails(monkeypatch, tmp_path):
     print("checking that an unknown priority fails")
     monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
     monkeypatch.setenv("GLADYN_CORES", "1")
     with pytest.raises(cores.CoreError):
-        with cores.claim("bad", 2):
+        with cores.claim("bad", 3):
             pass
