@@ -115,6 +115,9 @@ Blocks
    * - bias
      - With the filter bypass closed for the first 1,024 cycles of the bias wait, the 56 pF filter was still charging when it opened at ss, because the generator charges it with its own unit current. The ring's current was 8.1 % low then and 2.6 % low after 24,576 cycles at ss, and 44.7 % and 16.5 % low at ss and -40 C, where it settled within 0.5 % only after 386.5 us (benches/bias.sp on commit 1c53559).
      - The bypass holds for 2,048 cycles (8.2 us). The current then lies within 0.5 % from 6.65 us at the slowest corner or crossing. A wait of 4,096 cycles left the ring 0.1 % fast at tt when the search counted it, and the logic bench's cold start at 4.8 GHz found band 19 in place of band 20, so BIAS_WAIT resets to 24,576 cycles, where the current lies within 0.07 %.
+   * - CI run, model benches
+     - In the CI run of commit 3e9eac1 the model benches at tt, ss and ff ran over their 60 minutes inside the block runs, so every row of the model went unmeasured, and the mismatch benches ran over theirs with 5, 0 and 3 seeds done. The overlap and the reworked mismatch benches added about 20 runs to a first-come queue of ten cores, so each short run waited behind about 16 others: the mismatch bench's nominal ring runs, 5 s of CPU each, started about 10 minutes apart.
+     - The model bench's block runs take the pool's first priority with the loop benches' path to their settling runs, and the mismatch and overlap benches, whose rows are still open, take the last. Not yet run through the whole CI.
    * - CI run
      - With every command bench's ngspice runs in one first-come pool of ten (scripts/cores.py), the three mismatch benches ran to their 60-minute bound without finishing (12, 19 and 10 of 20 seeds at tt, ss and ff in the CI run of commit 8ae35e6), about 180 core-minutes that judged nothing, and the loop benches' block runs waited behind their runs, so the ss loop bench ended last at 85 minutes.
      - Not fixed. The settling runs keep the pool's priority; a cheaper mismatch bench, or its runs behind the others', is listed in signoff/pending (mismatch_cpu, review_r6_16).
