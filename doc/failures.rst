@@ -117,7 +117,7 @@ Blocks
      - The bypass holds for 2,048 cycles (8.2 us). The current then lies within 0.5 % from 6.65 us at the slowest corner or crossing. A wait of 4,096 cycles left the ring 0.1 % fast at tt when the search counted it, and the logic bench's cold start at 4.8 GHz found band 19 in place of band 20, so BIAS_WAIT resets to 24,576 cycles, where the current lies within 0.07 %.
    * - CI run, model benches
      - In the CI run of commit 3e9eac1 the model benches at tt, ss and ff ran over their 60 minutes inside the block runs, so every row of the model went unmeasured, and the mismatch benches ran over theirs with 5, 0 and 3 seeds done. The overlap and the reworked mismatch benches added about 20 runs to a first-come queue of ten cores, so each short run waited behind about 16 others: the mismatch bench's nominal ring runs, 5 s of CPU each, started about 10 minutes apart.
-     - The model bench's block runs take the pool's first priority with the loop benches' path to their settling runs, and the mismatch and overlap benches, whose rows are still open, take the last. Not yet run through the whole CI.
+     - The mismatch and overlap benches, whose rows are still open, take the pool's last priority, so every met row's bench meets less of a queue than in the CI run of commit 8ae35e6, where the model benches ended within 45 to 55 minutes. Not yet run through the whole CI. Giving the model bench the first priority as well would hold the detector and divider benches' runs back instead.
    * - CI run
      - With every command bench's ngspice runs in one first-come pool of ten (scripts/cores.py), the three mismatch benches ran to their 60-minute bound without finishing (12, 19 and 10 of 20 seeds at tt, ss and ff in the CI run of commit 8ae35e6), about 180 core-minutes that judged nothing, and the loop benches' block runs waited behind their runs, so the ss loop bench ended last at 85 minutes.
      - Not fixed. The settling runs keep the pool's priority; a cheaper mismatch bench, or its runs behind the others', is listed in signoff/pending (mismatch_cpu, review_r6_16).

@@ -157,8 +157,6 @@ def main():
     args = parser.parse_args()
     started = time.time()
     setup = Setup()
-    # Take cores with the loop benches' settling path, because the block runs of every row of the model come first
-    setup.priority = 0
     log(f"corner {setup.corner}, vdd {setup.vdd} V, runs in {setup.dir}, {WORKERS} ngspice runs at once")
     try:
         results = block_runs(setup)
