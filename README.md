@@ -17,7 +17,7 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), the last one, with the ring, its DAC, replica and V-to-I ten times wider and the bias filter at 56 pF. Its dtc, cp and detector figures repeat those of the CI run of commit 64e9edb exactly. Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), the last one in which every bench ended, with the ring, its DAC, replica and V-to-I ten times wider and the bias filter at 56 pF. Its dtc, cp and detector figures repeat those of the CI run of commit 64e9edb exactly. The loop bench's rows come from the later CI run of commit 3e9eac1 with FLD_HOLD 52, in which the model, mismatch and overlap benches' runs shared the core pool and the model benches ran over their 60 minutes (doc/failures.rst). Figures marked "not met" are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -47,22 +47,22 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Ring's tail current off its settled value as fast falls after 2,048 cycles / at the end of BIAS_WAIT, 24,576 cycles (%) | +0.113 / +0.031 | +0.140 / +0.044 | +0.079 / -0.000 | at most 0.5 at the end (plan) | bias bench (benches/bias.sp), `scripts/spice_run.py` on commit 85803e9 |
 | Ring's tail current within 0.5 % of its settled value from (us after power-up) | 4.12 | 5.95 | 2.53 | | bias bench |
 | Ring's bias relaxation, time constant (us) / drop across the filter resistor (mV) | 57.1 / 0.039 | 81.6 / 0.084 | 36.8 / 0.022 | | bias bench |
-| Loop locked (settling run and transistor run) | 1 | 0 | 1 | 1 | loop bench, not met at ss: the settling run had not settled 22 cycles after wide fell |
+| Loop locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, FLD_HOLD 52, CI run of commit 3e9eac1 (0 at ss with FLD_HOLD 34 in the CI run of commit 8ae35e6) |
 | Pump code of the band at 4.8 GHz (register table) | 10 (band 20) | 10 (band 26) | 7 (band 15) | | loop bench |
-| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 3.40 / -7.3 | 10.44 / -153.8 | 1.76 / -29.7 | 10 / 100 | loop bench settling run (behavioural ring and divider) |
+| Settling run, last 20 phase errors (ps) / mean frequency error (kHz) | 1.01 / +35.2 | 4.42 / -22.2 | 0.72 / +7.4 | 10 / 100 | loop bench settling run (behavioural ring and divider), FLD_HOLD 52, CI run of commit 3e9eac1: 84, 83 and 100 cycles |
 | Transistor run, cycles with fld high | 0 | 0 | 0 | 0 | loop bench transistor run |
 | Reference spur at 4.8 GHz (dBc) | -85.7 | -100.3 | -105.2 | at most -32 | loop bench transistor run, Kvco from the ring fit (0.936, 0.668 and 1.220 GHz/V) |
 | Power of the analog blocks at 4.8 GHz (mW) | 4.825 | 4.691 | 5.339 | at most 30 (tt) | loop bench transistor run, analog supply; by block in [Power by block](#power-by-block) |
-| Bang-bang offset at the reset trim code, lock point less flop threshold (ps) | 5.39 | 11.16 | 1.29 | | loop bench (ss from an unsettled lock point) |
+| Bang-bang offset at the reset trim code, lock point less flop threshold (ps) | 3.10 | 6.56 | 2.34 | | loop bench, CI run of commit 3e9eac1 |
 | Model against the settling run over the 100 ps step (%) | 8.30 | 6.19 | 11.01 | at most 20 | loop bench (model with the settling run's ring fit) |
 | Phase margin, least over every band and mode (deg) | 53.28 | 50.68 | 51.03 | at least 45 | model bench (model) |
 | Narrow / wide crossover nearest a limit (MHz) | 3.356 / 10.06 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
 | Crossover over zero / pole over crossover, nearest a limit | 4.428 / 4.405 | | | 3.2 to 4.8 (tt) | model bench (model) |
-| Lock after a 100 MHz hop, worst of six (us) | 0.404 | 0.848 | 0.300 | at most 1 | model bench (model with the Verilated logic) |
+| Lock after a 100 MHz hop, worst of six (us) | 0.364 | 0.700 | 0.424 | at most 1 | `gladyn_model rows` with FLD_HOLD 52 (commit ed4c44f) on the model bench's block runs of the CI run of commit 8ae35e6 (model with the Verilated logic), because the model benches of the CI run of commit 3e9eac1 ran over their bound |
 | Monitor error at 2.4, 3.6 and 4.8 GHz, worst (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 | model bench (model with the Verilated logic) |
 | Integrated jitter at 4.8 GHz, 10 kHz to 100 MHz, after LMS (ps) | 2.175 | 2.407 | 2.232 | at most 5 | model bench (estimate from simulated sensitivities and device noise, see [Jitter estimate](#jitter-estimate)) |
 | Fractional spur after LMS, largest (dBc) | -52.57 | -51.58 | -50.02 | at most -35 (stretch) | model bench (model with the Verilated logic) |
-| Hop lock time with the discriminator over without | 0.409 | 0.584 | 0.351 | at most 0.5 (stretch), missed at ss | model bench (model with the Verilated logic) |
+| Hop lock time with the discriminator over without | 0.360 | 0.481 | 0.489 | at most 0.5 (stretch) | the same `gladyn_model rows` runs as the row above (model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | logic bench (model at tt, Icarus) |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
 
@@ -224,6 +224,8 @@ locked is 1 when the settling run has settled, the transistor run counts as the 
 Where Newton, gmin and source stepping all fail on an operating point (the front end at ff, where the DAPD's latches stop them), ngspice finds it by a 2 ns transient at a 2 ps step. The ring's bias filter then starts from the ring's own operating point and the loop filter's capacitor from the preset. Every lock-point, settling and transistor run, however its front end was solved, starts the pump from the pump's own operating point, the filter's wide-mode shunt node at the preset, and the PFD and the DAPD idle, with both registers of each detector clear and the DAPD's flops and fld low, because the latches have several DC states and Newton found one with a register set at ss (doc/failures.rst).
 
 While designing, `--stop-after blocks` or `--stop-after settle` ends the bench after its block runs or its settling run, and `--stop-after transistor` leaves out the settling run, so the transistor run is judged against the predicted lock point and no lock decision is printed. `--slice 2p 3p@5e-16` runs, after the block runs, a ten-cycle slice of the settling deck across the 100 ps step at each maximum step and chgtol given, and compares each with the slice of the smallest step.
+
+In the CI run of commit 3e9eac1 (schematic, FLD_HOLD 52, the bang-bang trim held at its reset code 4) the loop locked at every corner. The settling runs stopped 22 cycles after wide fell, at cycles 84, 83 and 100 at tt, ss and ff, with the last 20 errors within 1.01, 4.42 and 0.72 ps and the mean frequency +35.2, -22.2 and +7.4 kHz from 4.8 GHz. Wide was held 57, 56 and 73 cycles, and fld was high 6, 5 and 14 cycles. The lock points lay 3.10, 6.56 and 2.34 ps from the flop's threshold on its farther side. The transistor runs' reference spur, power and the model's agreement repeat the figures below. The settling runs took 2,739, 2,525 and 3,632 s of CPU, and the loop benches 4,499, 4,210 and 5,532 core-seconds in 4,565, 4,564 and 5,019 s of wall time.
 
 In the CI run of commit 8ae35e6, with the widened ring and the pump table regenerated from it (schematic, FLD_HOLD 34, the bang-bang trim held at its reset code 4):
 
@@ -605,8 +607,13 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | Loop bench settling run (3 ps, chgtol 5e-16) | 1,897 s, 66 cycles | 1,625 s, 65 cycles | 2,653 s, 82 cycles |
 | Loop bench, whole | 3,560 s (59 core-minutes, 4,055 s wall) | 3,145 s (52 core-minutes, 5,012 s wall) | 4,485 s (75 core-minutes, 4,668 s wall) |
 | Whole CI run (`.ci/run`, all corners), commit 8ae35e6 | 29,455 s of user time (491 core-minutes), 5,107 s (85 minutes) wall | | |
+| Loop bench settling run, FLD_HOLD 52, CI run of commit 3e9eac1 | 2,739 s, 84 cycles | 2,525 s, 83 cycles | 3,632 s, 100 cycles |
+| Loop bench, whole, CI run of commit 3e9eac1 | 4,499 s (75 core-minutes, 4,565 s wall) | 4,210 s (70 core-minutes, 4,564 s wall) | 5,532 s (92 core-minutes, 5,019 s wall) |
+| Overlap bench, three pairs a seed, CI run of commit 3e9eac1 | 1,762 s | 1,372 s | 2,802 s (fails: seed 6's ring stops) |
+| Mismatch and model benches, CI run of commit 3e9eac1 | ran over their 60 minutes (mismatch: 5 seeds done) | ran over (0 seeds) | ran over (3 seeds) |
+| Whole CI run, commit 3e9eac1 | 36,362 s of user and system time (606 core-minutes), 5,105 s (85 minutes) wall, SIGNOFF FAIL | | |
 
-The whole CI run took 85 minutes, under the 100 that the plan holds and against the specification's aim of 30 (signoff/pending, ci_time). The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
+The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds and against the specification's aim of 30 (signoff/pending, ci_time). The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
 
 These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
