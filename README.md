@@ -162,7 +162,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make crossings` | Each block's shortest bench at the four corner crossings, outside CI, summarised in `build/crossings/summary.md` (`CROSSING_BENCHES` lists the benches, `CROSSING_JOBS` runs at once, 2 by default); `make vco-crossings` runs the vco bench alone, and `make crossings-summary` summarises the runs already made |
 | `make mismatch` | The mismatch bench at one corner (`signoff sim signoff/gladyn.toml mismatch --corner tt -j 1`): 20 seeds, and the tau_AD margin on each side of the DAPD window at 2.4 and 4.8 GHz; `CORNER=ss` picks another corner |
 | `make pump-mismatch CORNER=tt` | The pump deck alone over seeds 1 to 100 (`PUMP_SEEDS`) at the loop's 4.8 GHz code, with the lock point's shift, outside sign-off, in `build/pump_mismatch_tt` |
-| `make overlap` | The overlap bench at one corner (`signoff sim signoff/gladyn.toml overlap --corner tt`): 20 seeds of ring transients at the carries near 2.4 and 4.8 GHz and the weakest pair of each carry type; `CORNER=ss` picks another corner |
+| `make overlap` | The overlap bench at one corner (`signoff sim signoff/gladyn.toml overlap --corner tt`): 20 seeds of ring transients at the carries near 2.4 and 4.8 GHz and the major carry (band 15 to 16); `OVERLAP_CARRY_TYPES=0,1,2,3,4` adds the weakest pair of every carry type, and `CORNER=ss` picks another corner |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff, the tt settling run's lock transient and the model's tt phase noise by source, from a sign-off run's outputs, into `doc/`; `PLOTS=phase_noise` draws only the last |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
