@@ -4,6 +4,7 @@ import contextlib
 import fcntl
 import os
 import pathlib
+import subprocess
 import threading
 import time
 
@@ -92,3 +93,18 @@ def claim(name="run", priority=1):
         if handle is not None:
             fcntl.flock(handle, fcntl.LOCK_UN)
             handle.close()
+
+
+def run_ngspice(folder, name, minutes, priority=1):
+    """Run ngspice on folder's deck.sp into run.log while holding a core of the pool; a run over its
+    minutes is killed. Returns the exit code and the run's CPU seconds."""
+    with claim(name, priority), open(pathlib.Path(folder) / "run.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime

@@ -7,7 +7,6 @@ import os
 import pathlib
 import random
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -185,18 +184,9 @@ class Bench:
         (folder / model_params.POINTS).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk, init))
         (folder / "deck.sp").write_text(text)
-        with cores.claim(name, OPEN_ROW_PRIORITY), open(folder / "run.log", "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                       stderr=subprocess.STDOUT)
-            timer = threading.Timer(minutes * 60, process.kill)
-            timer.start()
-            try:
-                _, status, usage = os.wait4(process.pid, 0)
-            finally:
-                timer.cancel()
-        code = os.waitstatus_to_exitcode(status)
+        code, cpu = cores.run_ngspice(folder, name, minutes, OPEN_ROW_PRIORITY)
         with self.lock:
-            self.cpu[name] = usage.ru_utime + usage.ru_stime
+            self.cpu[name] = cpu
         text = (folder / "run.log").read_text(errors="replace")
         if code != 0 or complete not in text:
             tail = "\n".join(text.splitlines()[-12:])

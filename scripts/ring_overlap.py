@@ -5,9 +5,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
-import subprocess
 import sys
-import threading
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -284,18 +282,9 @@ def run_deck(bench, name, text, expected):
     (folder / POINTS).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(bench.pdk))
     (folder / "deck.sp").write_text(text)
-    with cores.claim(name, OPEN_ROW_PRIORITY), open(folder / "run.log", "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(RUN_MINUTES * 60, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
+    code, cpu = cores.run_ngspice(folder, name, RUN_MINUTES, OPEN_ROW_PRIORITY)
     with bench.lock:
-        bench.cpu[name] = usage.ru_utime + usage.ru_stime
+        bench.cpu[name] = cpu
     output = (folder / "run.log").read_text(errors="replace")
     if code not in (0, 1) or COMPLETE not in output:
         raise OverlapError(f"{name}: ngspice did not complete (exit {code}), see {folder / 'run.log'}")

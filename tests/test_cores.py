@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import shutil
 import sys
 import threading
 import time
@@ -144,3 +145,19 @@ def test_unknown_priority_fails(monkeypatch, tmp_path):
     with pytest.raises(cores.CoreError):
         with cores.claim("bad", 3):
             pass
+
+
+def test_run_ngspice_gives_exit_and_cpu(monkeypatch, tmp_path):
+    print("checking that an ngspice run in the pool gives its exit code, CPU and log")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path / "pool"))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    (tmp_path / "deck.sp").write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.control\nrun\n"
+                                      "print v(b)\n.endc\n.end\n")
+    code, cpu = cores.run_ngspice(tmp_path, "divider", 1)
+    assert code == 0 and cpu >= 0
+    assert "5.000000e-01" in (tmp_path / "run.log").read_text()
+    (tmp_path / "deck.sp").write_text("* broken\nx1 a b nosuchcell\n.end\n")
+    code, _ = cores.run_ngspice(tmp_path, "broken", 1)
+    assert "error" in (tmp_path / "run.log").read_text().lower()
