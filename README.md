@@ -243,7 +243,7 @@ Figures of the CI run of commit 64e9edb (schematic, parked pump, FLD_HOLD 34, th
 - ss: band 26 (pump code 9), Kvco 0.680 GHz/V, preset 0.3796 V checked at +0.0016 % after one refit. The settling run stopped at cycle 66 with wide held 39 cycles. After wide fell its errors first fell to about 5 ps and then walked up to about 10 ps, so the last 20 lie within 9.98 ps and the mean frequency is 163.1 kHz below 4.8 GHz, and the run is judged unsettled (doc/failures.rst). The transistor run counted as commanded, fld stayed low in every cycle and the charge opposed the step (-0.187 fC), but against the unsettled lock point of 7.34 ps its errors reached -15.09 ps. locked = 0, spur -100.4 dBc, 0.835 mW.
 - ff: band 15 (pump code 7, 16 uA), Kvco 1.165 GHz/V, preset 0.2997 V checked at -0.0034 % after one refit. The front end's operating points came from the transient op. The settling run stopped at cycle 83 with fld high in 15 cycles and wide held 56 cycles, the last 20 errors within 1.65 ps and the mean frequency 36.3 kHz below 4.8 GHz. The transistor run counted as commanded with errors of +6.44 to -2.17 ps against the settling lock point of -0.66 ps, fld low and -0.117 fC across the step. locked = 1, spur -84.7 dBc, 1.033 mW.
 
-At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, leaves it still walking when the run is judged. The model's hold sweep below confirms this. At ff the band that serves 4.8 GHz takes code 7 from the table chosen at tt, so the loop there is slower than with code 9 in earlier runs, and fld stays high longer after the step.
+At ss the narrow loop is slower than at tt (Kvco 0.68 GHz/V at the same pump code, resistors 1.2 times), and the hold of 34 cycles, chosen with the behavioural loop at tt, left it still walking when the run was judged in these runs. The model's hold sweep below confirms this, and the hold of 52 cycles that it chose locks ss in the CI run of commit 3e9eac1. At ff the band that serves 4.8 GHz takes code 7 from the table chosen at tt, so the loop there is slower than with code 9 in earlier runs, and fld stays high longer after the step.
 
 The logic alone closes the loop on behavioural blocks (`make behavioural-loop`, commit 5b4fe30, at the settling run's 3 ps step): from a start 25 ps off and the 100 ps step, it stops after 66 cycles with the last 20 phase errors within 4.38 ps, the mean frequency 43.5 kHz below 4.8 GHz, and wide held 39 cycles. Both 100 MHz hops (4.75 to 4.85 GHz and back) settle to 100 kHz in 0.286 and 0.302 us (201 s of CPU for the three runs). `make fld-hold-sweep` chose the hold on commit 58fd42a, at the deck's earlier 4 ps step: 34 cycles is the smallest of at most 72 with which the step settles (32 cycles: 9.64 ps and -108.5 kHz), and the hops settle within 1 us from 24 cycles on (doc/failures.rst).
 
