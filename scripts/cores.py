@@ -97,8 +97,10 @@ def claim(name="run", priority=1):
 
 def run_ngspice(folder, name, minutes, priority=1):
     """Run ngspice on folder's deck.sp into run.log while holding a core of the pool; a run over its
-    minutes is killed. Returns the exit code and the run's CPU seconds."""
+    minutes is killed. Returns the exit code, the run's CPU seconds and its wall seconds, the wait for a
+    core left out."""
     with claim(name, priority), open(pathlib.Path(folder) / "run.log", "w") as stream:
+        started = time.time()
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         timer = threading.Timer(minutes * 60, process.kill)
@@ -107,4 +109,4 @@ def run_ngspice(folder, name, minutes, priority=1):
             _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
-    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, time.time() - started

@@ -208,35 +208,24 @@ class Setup:
         (folder / "deck.sp").write_text(text if text is not None else self.deck(title, body, includes, options))
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
-        with cores.claim(name, self.priority if priority is None else priority), \
-                open(folder / "run.log", "w") as stream:
-            wall = time.time()
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                       stderr=subprocess.STDOUT)
-            timer = threading.Timer(minutes * 60, process.kill)
-            timer.start()
-            try:
-                _, status, usage = os.wait4(process.pid, 0)
-            finally:
-                timer.cancel()
-            process.returncode = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
+        code, cpu, wall = cores.run_ngspice(folder, name, minutes,
+                                            self.priority if priority is None else priority)
         with self.lock:
             self.cpu[name] = cpu
-            self.wall[name] = time.time() - wall
+            self.wall[name] = wall
         log_text = (folder / "run.log").read_text(errors="replace")
-        if time.time() - wall >= minutes * 60:
+        if wall >= minutes * 60:
             raise BenchError(f"{name}: ngspice ran over {minutes} minutes")
-        if process.returncode != 0 or complete not in log_text:
+        if code != 0 or complete not in log_text:
             tail = "\n".join(log_text.splitlines()[-15:])
-            raise BenchError(f"{name}: ngspice did not complete (exit {process.returncode}):\n{tail}")
+            raise BenchError(f"{name}: ngspice did not complete (exit {code}):\n{tail}")
         for line in log_text.splitlines() if strict else ():
             if (line.startswith("Error") or "Timestep too small" in line or "Unable to open" in line
                     or "mismatched" in line):
                 raise BenchError(f"{name}: {line.strip()}")
         if "Transient op finished" in log_text:
             log(f"{name}: operating point by transient ({OP_BY_TRANSIENT})")
-        log(f"{name} done: {cpu:.1f} s CPU, {time.time() - wall:.0f} s wall")
+        log(f"{name} done: {cpu:.1f} s CPU, {wall:.0f} s wall")
         return folder
 
     def run_bench_deck(self, name, path, complete, minutes=30):
@@ -572,17 +561,7 @@ def search_band(setup, pool):
                                                     least=3)
         return measured[band]
 
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) < F_OUT:
-            low = middle
-        else:
-            high = middle
-    if frequency(low) > F_OUT or frequency(high) < F_OUT:
-        raise BenchError(f"no band reaches {F_OUT / 1e9:.3f} GHz at {MID_CONTROL} V: "
-                         f"band {low} {measured[low] / 1e9:.4f} GHz, band {high} {measured[high] / 1e9:.4f} GHz")
-    band = min((low, high), key=lambda b: abs(measured[b] - F_OUT))
+    band = measure.nearest_band(frequency, F_OUT, 32, MID_CONTROL)
     log(f"band frequencies at {MID_CONTROL} V (GHz, first {BAND_STOP * 1e9:.1f} ns): "
         + " ".join(f"{b}:{measured[b] / 1e9:.4f}" for b in sorted(measured)))
     return band, measured[band]

@@ -394,3 +394,22 @@ def early_share(early):
     if early.ndim != 1 or early.size == 0 or early.dtype != bool:
         raise MeasureError("need one early decision a cycle")
     return float(np.count_nonzero(early) / early.size)
+
+
+def nearest_band(frequency, target, bands, control):
+    """The band whose frequency at the control voltage lies nearest target, by bisection over the bands.
+
+    frequency(band) gives a band's frequency, which must rise with the band; a target outside the bands
+    raises.
+    """
+    low, high = 0, bands - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) < target:
+            low = middle
+        else:
+            high = middle
+    if frequency(low) > target or frequency(high) < target:
+        raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz at {control} V: band {low} "
+                           f"{frequency(low) / 1e9:.4f} GHz, band {high} {frequency(high) / 1e9:.4f} GHz")
+    return min((low, high), key=lambda band: (abs(frequency(band) - target), band))

@@ -184,7 +184,7 @@ class Bench:
         (folder / model_params.POINTS).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk, init))
         (folder / "deck.sp").write_text(text)
-        code, cpu = cores.run_ngspice(folder, name, minutes, OPEN_ROW_PRIORITY)
+        code, cpu, _ = cores.run_ngspice(folder, name, minutes, OPEN_ROW_PRIORITY)
         with self.lock:
             self.cpu[name] = cpu
         text = (folder / "run.log").read_text(errors="replace")
@@ -448,24 +448,6 @@ def ring_text(header, netlist, band, volts=MID_CONTROL):
         "echo ring run complete", ".endc", ".end"]
     return "\n".join(["* Ring frequency at one band", f".include {header}", f".include {netlist}"]
                      + vco_body() + control) + "\n"
-
-
-def search_band(frequency, target, bands=BANDS):
-    """The band whose frequency at mid-window lies nearest target, by bisection over the bands.
-
-    frequency(band) gives a band's frequency, which must rise with the band.
-    """
-    low, high = 0, bands - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) < target:
-            low = middle
-        else:
-            high = middle
-    if frequency(low) > target or frequency(high) < target:
-        raise MismatchError(f"bands: no band reaches {target / 1e9:.3f} GHz at {MID_CONTROL} V (band {low} "
-                            f"{frequency(low) / 1e9:.4f} GHz, band {high} {frequency(high) / 1e9:.4f} GHz)")
-    return min((low, high), key=lambda band: (abs(frequency(band) - target), band))
 
 
 # DTC: delay by code, and G, INL and quantization at each channel
@@ -770,7 +752,7 @@ def channel_bands(bench, channels):
 
     found = {}
     for channel in channels:
-        band = search_band(frequency, channel)
+        band = measure.nearest_band(frequency, channel, BANDS, MID_CONTROL)
         found[channel] = (band, measured[band])
     log("band frequencies at 0.325 V (GHz): " + " ".join(f"{b}:{measured[b] / 1e9:.4f}" for b in sorted(measured)))
     return found

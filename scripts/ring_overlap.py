@@ -282,7 +282,7 @@ def run_deck(bench, name, text, expected):
     (folder / POINTS).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(bench.pdk))
     (folder / "deck.sp").write_text(text)
-    code, cpu = cores.run_ngspice(folder, name, RUN_MINUTES, OPEN_ROW_PRIORITY)
+    code, cpu, _ = cores.run_ngspice(folder, name, RUN_MINUTES, OPEN_ROW_PRIORITY)
     with bench.lock:
         bench.cpu[name] = cpu
     output = (folder / "run.log").read_text(errors="replace")

@@ -155,9 +155,9 @@ def test_run_ngspice_gives_exit_and_cpu(monkeypatch, tmp_path):
     monkeypatch.setenv("GLADYN_CORES", "1")
     (tmp_path / "deck.sp").write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.control\nrun\n"
                                       "print v(b)\n.endc\n.end\n")
-    code, cpu = cores.run_ngspice(tmp_path, "divider", 1)
-    assert code == 0 and cpu >= 0
+    code, cpu, wall = cores.run_ngspice(tmp_path, "divider", 1)
+    assert code == 0 and cpu >= 0 and 0 < wall < 60
     assert "5.000000e-01" in (tmp_path / "run.log").read_text()
     (tmp_path / "deck.sp").write_text("* broken\nx1 a b nosuchcell\n.end\n")
-    code, _ = cores.run_ngspice(tmp_path, "broken", 1)
+    code, _, _ = cores.run_ngspice(tmp_path, "broken", 1)
     assert "error" in (tmp_path / "run.log").read_text().lower()

@@ -546,3 +546,22 @@ def test_early_share_counts_high_cycles():
         measure.early_share(np.array([], dtype=bool))
     with pytest.raises(measure.MeasureError):
         measure.early_share(np.array([0.3, 0.7]))
+
+
+def test_nearest_band_picks_the_nearest_band_from_either_side():
+    print("checking the band bisection on rising bands, from either side and outside them")
+    def rising(band):
+        return 2.0e9 + 0.1e9 * band
+    calls = []
+
+    def counted(band):
+        calls.append(band)
+        return rising(band)
+    assert measure.nearest_band(counted, 2.42e9, 32, 0.325) == 4
+    assert measure.nearest_band(rising, 2.48e9, 32, 0.325) == 5
+    assert measure.nearest_band(rising, 4.8e9, 32, 0.325) == 28
+    assert len(set(calls)) <= 7
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_band(rising, 1.9e9, 32, 0.325)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_band(rising, 5.2e9, 32, 0.325)

@@ -93,24 +93,6 @@ def test_table_codes_read_band_zero_first():
         mb.table_codes("no table here")
 
 
-def test_search_band_picks_the_nearest_band_from_either_side():
-    def rising(band):
-        return 2.0e9 + 0.1e9 * band
-    calls = []
-
-    def counted(band):
-        calls.append(band)
-        return rising(band)
-    assert mb.search_band(counted, 2.42e9) == 4
-    assert mb.search_band(rising, 2.48e9) == 5
-    assert mb.search_band(rising, 4.8e9) == 28
-    assert len(set(calls)) <= 7
-    with pytest.raises(mb.MismatchError):
-        mb.search_band(rising, 1.9e9)
-    with pytest.raises(mb.MismatchError):
-        mb.search_band(rising, 5.2e9)
-
-
 # DTC figures
 
 def test_inl_parts_find_gain_and_a_bump_with_its_sign():
