@@ -87,14 +87,17 @@ rtl-reset-test:
 # Sign-off starts its runs in the order of the rows, and the locked rows of the vco, dtc, mismatch and
 # model benches come before the loop's. Fifteen slots start the loop bench at all three corners at once
 # with those twelve runs, because the ff settling run sets the length of CI. The command benches then take
-# their ngspice runs from one pool, first come first served but the settling runs first (scripts/cores.py).
-# The pool holds two more runs than the machine has cores, so the cores stay busy while a bench works
-# between its runs, and the short deck benches run outside it.
+# their ngspice runs from one pool in four priorities (scripts/cores.py): the loop's runs up to its settling
+# run, the common runs, the mismatch bench's and the overlap bench's. The pool holds two more runs than the
+# machine has cores, so the cores stay busy while a bench works between its runs, and three of them serve
+# the first priority alone, so the loop's runs never wait behind another bench's long run. The short deck
+# benches run outside it.
 SIGNOFF_SLOTS ?= 15
 SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
+SIGNOFF_CORES_FIRST ?= 3
 signoff:
 	@rm -rf build/cores
-	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config, at most $(SIGNOFF_CORES) ngspice runs of the command benches at once"; GLADYN_CORES_DIR=$(abspath build/cores) GLADYN_CORES=$(SIGNOFF_CORES) signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_SLOTS) $$config, at most $(SIGNOFF_CORES) ngspice runs of the command benches at once, $(SIGNOFF_CORES_FIRST) of them kept for the loop's runs up to its settling run"; GLADYN_CORES_DIR=$(abspath build/cores) GLADYN_CORES=$(SIGNOFF_CORES) GLADYN_CORES_FIRST=$(SIGNOFF_CORES_FIRST) signoff run -j $(SIGNOFF_SLOTS) $$config || exit 1; done
 
 test: build unit rtl-test signoff
 	@echo "open items (signoff/pending):"

@@ -268,6 +268,9 @@ Loop
    * - settling run
      - No truncation-error setting cheaper than a 2 ps step lands every phase error of a ten-cycle slice across the 100 ps step within 0.5 ps of the 2 ps run at tt and ss (``loop_bench.py loop --slice``, schematic). With chgtol 5e-16 the slices came within 0.93 and 0.67 ps at tt and ss at 3 ps, 1.46, 1.51 and 0.35 ps at tt, ss and ff at 4 ps (commit 9d63a1a), and, with the pump before its wide branch was parked (commit b32a37d), 1.78 and 3.59 ps at 6 ps and 1.70 and 3.65 ps at 8 ps, while 8 ps stopped at ff with timestep too small 134 ps after the stepped cycle's falling reference edge. chgtol 2e-16 at 6 ps came within 0.54, 1.09 and 0.86 ps. The differences lie mostly in the first cycles after the start and shrink after the step, and a 2 ps slice at chgtol 5e-16 lies within 0.18 ps (tt) and 0.05 ps (ss) of the 2 ps run at the default. The 2 ps run costs about 64 s of CPU a cycle against about 45 s at 3 ps.
      - Every corner runs chgtol 5e-16 at 3 ps, because 2 ps would take the ff settling run near 96 minutes and CI past 100. The miss against 0.5 ps stays in signoff/pending (settle_step).
+   * - core pool
+     - In a CI run of commit 9a716fc (stopped after 32 minutes) the ff loop bench's ring check before its settling run, of the pool's first priority, waited 19 minutes for a core (16:37 to 16:56), and its settling run's operating point waited 4 minutes more, because priority orders only the queue: every core was held by a detector bench's 25-minute run, the divider and model benches' runs or the overlap bench's seed runs, which had taken cores while no run of a higher priority waited. The ff settling run would have started about 33 minutes in, against 4 and 18 at tt and ss, and CI would have ended near 105 minutes.
+     - Three of the pool's ten cores serve the first priority alone (GLADYN_CORES_FIRST, scripts/cores.py), which the loop benches' runs up to their settling runs take first; the others share seven. The overlap bench's runs take a fourth priority behind the mismatch bench's, and the two benches' bounds are 90 and 85 minutes, inside the ff loop bench's 108.
 
 Model
 -----

@@ -9,6 +9,7 @@ import threading
 import time
 
 POLL_SECONDS = 0.2
+PRIORITIES = (0, 1, 2, 3)
 
 
 class CoreError(Exception):
@@ -16,14 +17,19 @@ class CoreError(Exception):
 
 
 def pool():
-    """The pool's folder and size from GLADYN_CORES_DIR and GLADYN_CORES, or None where no pool is set."""
+    """The pool's folder, size and the cores kept for the first priority, from GLADYN_CORES_DIR,
+    GLADYN_CORES and GLADYN_CORES_FIRST (0 where unset), or None where no pool is set."""
     folder = os.environ.get("GLADYN_CORES_DIR")
     if not folder:
         return None
     size = os.environ.get("GLADYN_CORES", "")
     if not size.isdigit() or int(size) < 1:
         raise CoreError(f"GLADYN_CORES must be a whole number of cores, not {size!r}")
-    return pathlib.Path(folder), int(size)
+    first = os.environ.get("GLADYN_CORES_FIRST", "0")
+    if not first.isdigit() or int(first) >= int(size):
+        raise CoreError(f"GLADYN_CORES_FIRST must be a whole number of cores below GLADYN_CORES ({size}), "
+                        f"not {first!r}")
+    return pathlib.Path(folder), int(size), int(first)
 
 
 def _alive(pid):
@@ -54,19 +60,24 @@ def _waiting(queue):
 
 @contextlib.contextmanager
 def claim(name="run", priority=1):
-    """Hold one core of the pool while the block runs: priority 0 before 1 before 2, then first come first
-    served.
+    """Hold one core of the pool while the block runs: priority 0 before 1 before 2 before 3, then first
+    come first served.
 
+    The pool's last GLADYN_CORES_FIRST cores serve priority 0 alone, so a run of the first priority never
+    waits behind the long runs of the others while those cores are free; it takes them before the others.
     With no pool set, the block runs at once. The locks are flock locks on one file a core, so a run
     that is killed gives its core back.
     """
-    if priority not in (0, 1, 2):
-        raise CoreError(f"priority must be 0, 1 or 2, not {priority!r}")
+    if priority not in PRIORITIES:
+        raise CoreError(f"priority must be one of {', '.join(map(str, PRIORITIES))}, not {priority!r}")
     found = pool()
     if found is None:
         yield
         return
-    folder, size = found
+    folder, size, first = found
+    shared = size - first
+    # priority 0 tries its own cores first; the others use the shared ones
+    order = list(range(shared, size)) + list(range(shared)) if priority == 0 else list(range(shared))
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     ticket = queue / f"{priority}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
@@ -74,8 +85,8 @@ def claim(name="run", priority=1):
     handle = None
     try:
         while handle is None:
-            if ticket in _waiting(queue)[:size]:
-                for index in range(size):
+            if ticket in _waiting(queue)[:size if priority == 0 else shared]:
+                for index in order:
                     candidate = open(folder / f"core{index}", "a")
                     try:
                         fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)

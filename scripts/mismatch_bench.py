@@ -22,13 +22,13 @@ from spice_run import spiceinit  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.010
-JOBS = int(os.environ.get("MISMATCH_JOBS", "2"))   # ngspice runs at once
+JOBS = int(os.environ.get("MISMATCH_JOBS", "3"))   # ngspice runs at once
 BLOCKS = ("bias", "dtc", "pfd", "dapd", "cp", "vco", "bbpd")
 PUMP_BLOCKS = ("pfd", "cp")
 
 
-# Take cores after every other bench's runs, because this bench's rows are still open and the met rows'
-# benches must finish inside their bounds
+# Take cores after every other bench's runs but the overlap bench's, because this bench's rows are still
+# open and the met rows' benches must finish inside their bounds
 OPEN_ROW_PRIORITY = 2
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Band overlap under mismatch from ring transients."""
 
+import collections
 import concurrent.futures
 import math
 import os
@@ -33,18 +34,23 @@ STEPS = 50                  # a cycle
 # 10 ps steps stop the low bands at iref, and 6 ps is the model bench's cap for the same ring.
 STEP_CAP = 6e-12
 STOP_MARGIN = 2             # cycles run past the measured periods at the expected frequency
+SLOW_FLOOR = 1e-3           # a slow band's start is taken from this share of its bound up to the bound
 RUN_MINUTES = 20
 POINTS = "points.txt"
 COMPLETE = "ring runs complete"
 
 
-# Take cores after every other bench's runs, because this bench's rows are still open and the met rows'
-# benches must finish inside their bounds
-OPEN_ROW_PRIORITY = 2
+# Take cores after every other bench's runs, the mismatch bench's too: this bench's row is still open and
+# missed, the met rows' benches must finish inside their bounds, and tau_ad_margin binds the loop
+OPEN_ROW_PRIORITY = 3
 
 
 class OverlapError(Exception):
     """A run or a figure of the overlap bench that does not hold."""
+
+
+# A ring run that reached its stop without the periods: the ring runs slower than bound (Hz), if at all
+Slow = collections.namedtuple("Slow", "bound")
 
 
 def log(text):
@@ -68,7 +74,13 @@ def overlap(low, high):
 
 
 def pair_overlaps(frequency, pairs):
-    """{lower band: overlap} of each pair, from {(band, vctrl): Hz}."""
+    """{lower band: overlap} of each pair, from {(band, vctrl): Hz}.
+
+    A band's start at the window's low end may be Slow(bound): the ring ran slower than bound there, if
+    at all, so that start lies anywhere from 0 to bound. The overlap of each pair is monotonic in that
+    start, so the pair takes the lesser of its values at the two ends of the interval. A Slow point at the
+    window's high end leaves the band without a span and fails.
+    """
     result = {}
     for band in pairs:
         ends = []
@@ -77,8 +89,12 @@ def pair_overlaps(frequency, pairs):
             missing = [key for key in keys if key not in frequency]
             if missing:
                 raise OverlapError(f"overlap: no ring run for band {member} at {missing[0][1]:g} V")
-            ends.append(tuple(frequency[key] for key in keys))
-        result[band] = overlap(*ends)
+            start, top = (frequency[key] for key in keys)
+            if isinstance(top, Slow):
+                raise OverlapError(f"overlap: band {member} did not run at {WINDOW[1]:g} V")
+            starts = (start.bound * SLOW_FLOOR, start.bound) if isinstance(start, Slow) else (start,)
+            ends.append([(low, top) for low in starts])
+        result[band] = min(overlap(low, high) for low in ends[0] for high in ends[1])
     return result
 
 
@@ -237,8 +253,9 @@ def seed_netlist(text, seed, blocks=BLOCKS):
 def read_points(path, expected):
     """{(band, vctrl): Hz} of a deck's points file; every expected point must be there once.
 
-    A run that reached its stop without the periods measured is a ring that did not run, and reads
-    None. A run whose transient stopped short fails.
+    A run that reached its stop without the periods measured is a ring slower than PERIODS + 1 rising
+    crossings after SETTLE in the time it ran, and reads Slow(that frequency). A run whose transient
+    stopped short fails.
     """
     path = pathlib.Path(path)
     if not path.exists():
@@ -260,8 +277,9 @@ def read_points(path, expected):
             raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V is reported twice")
         if first > 0 and last > first and math.isfinite(last):
             found[key] = PERIODS / (last - first)
-        elif last == -1 and (first == -1 or 0 < first < end) and stop > 0 and end >= 0.999 * stop:
-            found[key] = None
+        elif (last == -1 and (first == -1 or 0 < first < end) and stop > 0 and end >= 0.999 * stop
+              and end > SETTLE):
+            found[key] = Slow((PERIODS + 1) / (end - SETTLE))
         else:
             raise OverlapError(f"{path.parent.name}: band {band} at {volts:g} V gave no frequency "
                                f"(crossings {first:g} and {last:g} s, run to {end:g} of {stop:g} s)")
@@ -300,7 +318,7 @@ def nominal_sweep(bench):
                                [(band, volts) for band in range(BANDS)]) for volts in WINDOW]
         for future in futures:
             frequency.update(future.result())
-    stalled = sorted(key for key, value in frequency.items() if value is None)
+    stalled = sorted(key for key, value in frequency.items() if isinstance(value, Slow))
     if stalled:
         raise OverlapError(f"nominal ring: band {stalled[0][0]} at {stalled[0][1]:g} V did not run")
     return {(band, volts): frequency[(band, round(volts, 4))] for band in range(BANDS) for volts in WINDOW}
@@ -315,9 +333,10 @@ def seed_run(bench, seed, pairs, nominal):
     found = run_deck(bench, f"seed{seed}", ring_text(bench.header, path, bench.vdd, points),
                      [(band, volts) for band, volts, _ in points])
     frequency = {(band, volts): found[(band, round(volts, 4))] for band, volts, _ in points}
-    stalled = sorted(key for key, value in frequency.items() if value is None)
-    measured = [pair for pair in pairs if not any(key[0] in (pair, pair + 1) for key in stalled)]
-    return count, pair_overlaps(frequency, measured), stalled
+    stalled = sorted(key for key, value in frequency.items() if isinstance(value, Slow))
+    dead = {key[0] for key in stalled if key[1] != WINDOW[0]}
+    measured = [pair for pair in pairs if not dead & {pair, pair + 1}]
+    return count, pair_overlaps(frequency, measured), {key: frequency[key].bound for key in stalled}
 
 
 # Bench
@@ -353,8 +372,10 @@ def main():
             log(f"seed {seed:2d} ({count} FinFETs drawn): "
                 + "  ".join(f"{band}-{band + 1} {values[band]:.3f}" if band in values else f"{band}-{band + 1} none"
                             for band in pairs))
-            for band, volts in stalled[seed]:
-                log(f"seed {seed:2d}: the ring did not run four periods at band {band}, {volts:g} V")
+            for (band, volts), bound in sorted(stalled[seed].items()):
+                log(f"seed {seed:2d}: the ring did not run four periods at band {band}, {volts:g} V, so it runs "
+                    f"below {bound / 1e9:.4f} GHz there if at all"
+                    + (", and its pairs take the worse end of 0 to that" if volts == WINDOW[0] else ""))
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     per_seed = {seed: per_seed[seed] for seed in sorted(per_seed)}
@@ -376,15 +397,17 @@ def main():
     print(f"carry_4g8 = {carries[TARGETS[1]]}")
     runs = sum(len(keys) for keys in stalled.values())
     print(f"overlap_stalled_runs = {runs}")
+    dead = sorted((seed, key) for seed, keys in stalled.items() for key in keys if key[1] != WINDOW[0])
     cpu = sum(bench.cpu.values())
     print(f"overlap_cpu_s = {cpu:.1f}")
     log(f"{len(bench.cpu)} ngspice runs, {cpu:.0f} s of CPU, {time.time() - started:.0f} s wall")
 
-    # A ring that does not run leaves its pairs without a figure, so the row can't pass.
-    if runs:
-        first = min(seed for seed, keys in stalled.items() if keys)
-        raise OverlapError(f"{runs} ring runs did not run four periods, the first at seed {first}, band "
-                           f"{stalled[first][0][0]}, {stalled[first][0][1]:g} V; overlap_min covers the other pairs")
+    # A ring that does not run at the window's high end leaves its pairs without a figure, so the row can't
+    # pass; one slow at the low end bounds its pairs' figures.
+    if dead:
+        seed, (band, volts) = dead[0]
+        raise OverlapError(f"{len(dead)} ring runs did not run four periods at {WINDOW[1]:g} V, the first at seed "
+                           f"{seed}, band {band}; overlap_min covers the other pairs")
     log("bench done")
 
 

@@ -138,12 +138,21 @@ def test_priority_two_goes_last(monkeypatch, tmp_path):
     assert order == [0, 4, 2, 1, 3]
 
 
-def test_unknown_priority_fails(monkeypatch, tmp_path):
-    print("checking that an unknown priority fails")
+def test_priority_three_goes_behind_two(monkeypatch, tmp_path):
+    print("checking that runs of priority 3 wait behind runs of priority 2")
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[2, 3, 2, 3, 2])
+    assert order == [0, 2, 4, 1, 3]
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[3, 3, 2, 3, 2])
+    assert order == [0, 2, 4, 1, 3]
+
+
+@pytest.mark.parametrize("priority", [4, -1, "1"])
+def test_unknown_priority_fails(monkeypatch, tmp_path, priority):
+    print(f"checking that priority {priority!r} fails")
     monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
     monkeypatch.setenv("GLADYN_CORES", "1")
     with pytest.raises(cores.CoreError):
-        with cores.claim("bad", 3):
+        with cores.claim("bad", priority):
             pass
 
 
@@ -161,3 +170,53 @@ def test_run_ngspice_gives_exit_and_cpu(monkeypatch, tmp_path):
     (tmp_path / "deck.sp").write_text("* broken\nx1 a b nosuchcell\n.end\n")
     code, _, _ = cores.run_ngspice(tmp_path, "broken", 1)
     assert "error" in (tmp_path / "run.log").read_text().lower()
+
+
+def test_first_priority_keeps_its_own_cores(monkeypatch, tmp_path):
+    print("checking that a core kept for the first priority serves it alone")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "2")
+    monkeypatch.setenv("GLADYN_CORES_FIRST", "1")
+    started = {}
+
+    def run(name, priority, hold):
+        with cores.claim(name, priority):
+            started[name] = time.time()
+            time.sleep(hold)
+
+    begin = time.time()
+    holder = threading.Thread(target=run, args=("long", 1, 1.0))
+    holder.start()
+    time.sleep(0.3)
+    second = threading.Thread(target=run, args=("second", 2, 0.0))
+    second.start()
+    time.sleep(0.3)
+    first = threading.Thread(target=run, args=("first", 0, 0.0))
+    first.start()
+    for thread in (holder, second, first):
+        thread.join(10)
+    # the first priority took the kept core at once; the other waited for the shared one
+    assert started["first"] - begin < 0.9
+    assert started["second"] - begin >= 1.0
+
+
+def test_first_priority_uses_shared_cores_too(monkeypatch, tmp_path):
+    print("checking that the first priority also takes a free shared core")
+    most, _ = busiest(monkeypatch, tmp_path, 2, 2, priorities=[0, 0])
+    assert most == 2
+    monkeypatch.setenv("GLADYN_CORES_FIRST", "1")
+    most, _ = busiest(monkeypatch, tmp_path, 2, 2, priorities=[0, 0])
+    assert most == 2
+    most, _ = busiest(monkeypatch, tmp_path, 2, 2, priorities=[1, 1])
+    assert most == 1
+
+
+@pytest.mark.parametrize("first", ["2", "3", "one", "-1"])
+def test_garbled_first_share_fails(monkeypatch, tmp_path, first):
+    print(f"checking that GLADYN_CORES_FIRST={first!r} fails in a pool of two")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "2")
+    monkeypatch.setenv("GLADYN_CORES_FIRST", first)
+    with pytest.raises(cores.CoreError):
+        with cores.claim("bad"):
+            pass

@@ -66,6 +66,26 @@ def test_pair_overlaps_needs_every_end():
 
 # Worst over seeds and pairs
 
+def test_slow_start_takes_the_worse_end_of_its_interval():
+    # Bands 0, 1, 2 in GHz; band 1 does not run at 0.20 V, slower than 1.25 GHz.
+    frequency = {(0, 0.20): 1.0e9, (0, 0.45): 1.5e9, (1, 0.20): ro.Slow(1.25e9), (1, 0.45): 2.0e9,
+                 (2, 0.20): 1.9e9, (2, 0.45): 2.4e9}
+    found = ro.pair_overlaps(frequency, [0, 1])
+    # below it, the worst start is the bound: (1.5 - 1.25) / min(0.5, 0.75)
+    assert found[0] == pytest.approx(0.25 / 0.5)
+    # above it, the worst start is near 0, which widens band 1: (2.0 - 1.9) / min(2.0, 0.5)
+    assert found[1] == pytest.approx(0.1 / 0.5)
+    # a band 2 of wider span than band 1 could be takes band 1's widest span near 0 as the smaller
+    frequency[(2, 0.45)] = 4.5e9
+    assert ro.pair_overlaps(frequency, [1])[1] == pytest.approx(0.1 / (2.0e9 - 1.25e6) * 1e9)
+
+
+def test_slow_top_of_a_band_fails():
+    frequency = {(0, 0.20): 1.0e9, (0, 0.45): ro.Slow(1.5e9), (1, 0.20): 1.4e9, (1, 0.45): 2.0e9}
+    with pytest.raises(ro.OverlapError, match="did not run"):
+        ro.pair_overlaps(frequency, [0])
+
+
 def test_least_picks_the_worst_seed_in_both_orders():
     assert ro.least({1: {8: 0.30}, 2: {8: 0.10}}) == (0.10, 2, 8)
     assert ro.least({1: {8: 0.10}, 2: {8: 0.30}}) == (0.10, 1, 8)
@@ -183,11 +203,13 @@ def test_points_give_periods_over_the_crossing_interval(tmp_path):
     assert found[(15, 0.45)] == pytest.approx(ro.PERIODS / 0.8e-9)
 
 
-def test_ring_that_ran_to_its_stop_without_the_periods_reads_none(tmp_path):
+def test_ring_that_ran_to_its_stop_without_the_periods_reads_slow(tmp_path):
+    # 7 ns after the 2 ns settling time without five rising crossings: slower than 5 / 7 ns
     path = write_points(tmp_path, [GOOD, "ring_point 15 0.45 5e-09 -1 6e-12 9e-09 9e-09"])
-    assert ro.read_points(path, [(15, 0.20), (15, 0.45)])[(15, 0.45)] is None
+    found = ro.read_points(path, [(15, 0.20), (15, 0.45)])[(15, 0.45)]
+    assert isinstance(found, ro.Slow) and found.bound == pytest.approx((ro.PERIODS + 1) / 7e-9)
     path = write_points(tmp_path, [GOOD, "ring_point 15 0.45 -1 -1 6e-12 9e-09 9e-09"])
-    assert ro.read_points(path, [(15, 0.20), (15, 0.45)])[(15, 0.45)] is None
+    assert ro.read_points(path, [(15, 0.20), (15, 0.45)])[(15, 0.45)].bound == pytest.approx(5 / 7e-9)
 
 
 @pytest.mark.parametrize("lines", [
