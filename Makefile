@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model-build model model-test loop mismatch pump-mismatch overlap behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
+.PHONY: wire2 all build model-build model model-test loop mismatch pump-mismatch overlap behavioural-loop fld-hold-sweep unit rtl-test rtl-reset-test signoff test benches crossings crossings-summary vco-crossings power plots model-params model-hold-sweep clean
 
 all: build
 
@@ -120,6 +120,10 @@ crossing_ss_cold := --corner ss --at temp=-40
 crossing_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
 crossing_ss_passives := --corner ss --at rscale=0.8 --at cscale=0.8
 crossing_ff_passives := --corner ff --at rscale=1.2 --at cscale=1.2
+# make wire2's crossings: each corner with every wire load doubled
+crossing_wire2_tt := --corner tt --at wire=2
+crossing_wire2_ss := --corner ss --at wire=2
+crossing_wire2_ff := --corner ff --at wire=2
 
 # Each block's shortest bench: a bench of signoff/gladyn.toml by name, or a deck (.sp) run by scripts/spice_run.py.
 # benches/mmd.sp stands in for the mmd bench, which costs about three times as much and can be added as mmd.
@@ -161,6 +165,18 @@ crossing-summary/$(call crossing_id,$(1))/$(2):
 	@$(PYTHON) scripts/crossings.py summary $(CROSSING_DIR)/$(call crossing_id,$(1))/$(2) --bench $(1) --crossing $(2) --arguments "$(crossing_$(2))" > /dev/null
 endef
 $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_rule,$(bench),$(crossing)))))
+
+# Every bench with corners at tt, ss and ff with every wire load doubled (--at wire=2), outside CI, all at
+# once in a core pool as in sign-off, then the table of every row's figure and margin at wire = 1 (the
+# signoff run in RUN) and wire = 2 (scripts/wire_table.py)
+WIRE_DIR := build/wire2
+WIRE_BENCHES := vco dtc cml2cmos loop cp mmd detectors mismatch overlap model
+wire2: build
+	@rm -rf build/wire2-cores
+	-@GLADYN_CORES_DIR=$(abspath build/wire2-cores) GLADYN_CORES=$(SIGNOFF_CORES) GLADYN_CORES_FIRST=$(SIGNOFF_CORES_FIRST) \
+		$(MAKE) --no-print-directory crossings CROSSING_DIR=$(WIRE_DIR) CROSSINGS="wire2_tt wire2_ss wire2_ff" \
+		CROSSING_BENCHES="$(WIRE_BENCHES)" CROSSING_JOBS=30
+	$(PYTHON) scripts/wire_table.py $(RUN) $(WIRE_DIR) --write $(WIRE_DIR)/table.md
 
 # The model through each loop bench's settling step at several FLD_HOLD values, outside CI
 HOLDS ?= 34,40,44,48,52,56,64

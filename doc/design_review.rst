@@ -342,9 +342,9 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - The band overlap under mismatch came from DC tail currents through a fit that extrapolated far outside its nominal runs.
      - serious
      - A bench of its own (scripts/ring_overlap.py, bench overlap) runs the ring per seed from a transient operating point with every bias and vco FinFET drawn, at the carries near 2.4 and 4.8 GHz and at the major carry. The V-to-I's span is not yet tied to the unit current.
-     - The overlap bench at tt, ss and ff (tests/test_ring_overlap.py). It misses: seed 5 moves the whole ring (signoff/pending, review_r6_7).
+     - The overlap bench at tt, ss and ff (tests/test_ring_overlap.py). It misses: seed 5 moves the whole ring (signoff/pending, review_r6_7). A ring that runs too slowly to measure at the window's low end (seed 6 at ff, below 0.12 GHz in bands 2 and 3) bounds its band's start between 0 and that frequency, and its pairs take the worse end, so the ff run gives a figure.
    * - R6-16
      - The mismatch bench could not finish at ff inside its bound, and the overlap's ring transients add to it.
      - serious
-     - The mismatch bench drops the tail sweep, stops the pump's runs at 4 ns and reruns a stopped DAPD or DTC step at the next smaller step; the overlap runs in its own bench with three pairs a seed; the loop bench's runs up to its settling run take the core pool's first priority.
+     - The mismatch bench drops the tail sweep, stops the pump's runs at 4 ns and reruns a stopped DAPD or DTC step at the next smaller step; the overlap runs in its own bench with three pairs a seed; the loop bench's runs up to its settling run take the core pool's first priority and three cores kept for it, so they never wait behind another bench's long run; the mismatch bench's runs come after every met row's bench's and the overlap bench's after those, with bounds of 90 and 85 minutes, inside the ff loop bench's 108.
      - Both benches' CPU and wall time at tt, ss and ff in the CI run (README.md, signoff/pending mismatch_cpu).

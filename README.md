@@ -587,7 +587,7 @@ The ff run was stopped after seeds 1 to 7 (about 24 minutes of wall time), so ff
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
 
-Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs), first come first served within three priorities: the loop benches' runs up to and including their settling runs first, the mismatch and overlap benches, whose rows are still open, last, and every other run between. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
+Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs), first come first served within four priorities: the loop benches' runs up to and including their settling runs first, then every other met row's bench's runs, then the mismatch bench's and last the overlap bench's, whose rows are still open. Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave after about 40 minutes, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
