@@ -347,4 +347,4 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - The mismatch bench could not finish at ff inside its bound, and the overlap's ring transients add to it.
      - serious
      - The mismatch bench drops the tail sweep, stops the pump's runs at 4 ns and reruns a stopped DAPD or DTC step at the next smaller step; the overlap runs in its own bench with three pairs a seed; the loop bench's runs up to its settling run take the core pool's first priority and three cores kept for it, so they never wait behind another bench's long run; the mismatch bench's runs come after every met row's bench's and the overlap bench's after those, with bounds of 90 and 85 minutes, inside the ff loop bench's 108.
-     - Both benches' CPU and wall time at tt, ss and ff in the CI run (README.md, signoff/pending mismatch_cpu).
+     - Both benches' CPU and wall time at tt, ss and ff in the CI run (README.md, signoff/pending mismatch_cpu). In the CI run of commit a0a8221 both ended at every corner, so tau_ad_margin and mismatch_band_overlap were judged at tt, ss and ff (both missed); the mismatch bench took 27 core-minutes at ff against 25, and the two benches 128 core-minutes for three corners (review_r6_16).

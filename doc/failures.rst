@@ -270,7 +270,7 @@ Loop
      - Every corner runs chgtol 5e-16 at 3 ps, because 2 ps would take the ff settling run near 96 minutes and CI past 100. The miss against 0.5 ps stays in signoff/pending (settle_step).
    * - core pool
      - In a CI run of commit 9a716fc (stopped after 32 minutes) the ff loop bench's ring check before its settling run, of the pool's first priority, waited 19 minutes for a core (16:37 to 16:56), and its settling run's operating point waited 4 minutes more, because priority orders only the queue: every core was held by a detector bench's 25-minute run, the divider and model benches' runs or the overlap bench's seed runs, which had taken cores while no run of a higher priority waited. The ff settling run would have started about 33 minutes in, against 4 and 18 at tt and ss, and CI would have ended near 105 minutes.
-     - Three of the pool's ten cores serve the first priority alone (GLADYN_CORES_FIRST, scripts/cores.py), which the loop benches' runs up to their settling runs take first; the others share seven. The overlap bench's runs take a fourth priority behind the mismatch bench's, and the two benches' bounds are 90 and 85 minutes, inside the ff loop bench's 108.
+     - Three of the pool's ten cores serve the first priority alone (GLADYN_CORES_FIRST, scripts/cores.py), which the loop benches' runs up to their settling runs take first; the others share seven. The overlap bench's runs take a fourth priority behind the mismatch bench's, and the two benches' bounds are 90 and 85 minutes, inside the ff loop bench's 108. In the CI run of commit a0a8221 the three settling runs started 4 to 5 minutes in, every bench ended inside its bound, and CI took 62 minutes.
 
 Model
 -----

@@ -17,15 +17,15 @@ This is a pre-layout design on the kit's predictive models. Every block is a han
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), the last one in which every bench ended, with the ring, its DAC, replica and V-to-I ten times wider and the bias filter at 56 pF. Its dtc, cp and detector figures repeat those of the CI run of commit 64e9edb exactly. The loop bench's rows come from the later CI run of commit 3e9eac1 with FLD_HOLD 52, in which the model, mismatch and overlap benches' runs shared the core pool and the model benches ran over their 60 minutes (doc/failures.rst). Figures marked "not met" are listed in `signoff/pending`.
+Every figure below comes from schematic simulation in ngspice (no layout exists on ASAP7) and names the bench that made it. Unless a row says otherwise, the figures are those of `signoff run signoff/gladyn.toml` in the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), the last one in which every bench ended, with the ring, its DAC, replica and V-to-I ten times wider and the bias filter at 56 pF. Its dtc, cp and detector figures repeat those of the CI run of commit 64e9edb exactly. The loop bench's rows come from the later CI run of commit 3e9eac1 with FLD_HOLD 52, in which the model, mismatch and overlap benches' runs shared the core pool and the model benches ran over their 60 minutes (doc/failures.rst). Figures marked "not met" are listed in `signoff/pending`. The CI run of commit a0a8221 (62 minutes, SIGNOFF OPEN), the first in which every bench ended inside its bound, gave again the loop bench's lock, settling, spur, power, offset and agreement figures and the model bench's phase margin, hop, jitter and fractional spur figures that the table gives, and the mismatch and overlap benches' figures at all three corners.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, band 0 at 0.20 V (GHz) | 1.514 | 1.698 | 1.542 | at most 2.4 | vco bench (benches/vco.sp) |
 | Highest frequency, band 31 at 0.45 V (GHz) | 6.378 | 5.454 | 7.493 | at least 4.8 | vco bench |
 | Least band overlap | 0.440 | 0.466 | 0.393 | at least 0.25 | vco bench |
-| Least band overlap over 20 mismatch seeds of 10 mV (seed, pair) | -5.864 (5, 15-16) | -2.692 (5, 15-16) | -10.498 (5, 15-16), seeds 1 to 7 | at least 0.25, not met | overlap bench (scripts/ring_overlap.py), `signoff sim` on commit 4092fff, see [Band overlap under mismatch](#band-overlap-under-mismatch) |
-| tau_AD less the residual phase error, each at its 3-sigma edge over 20 mismatch seeds, least side (ps) | -63.09 | -33.07 | -55.76 | at least 0, not met | mismatch bench (scripts/mismatch_bench.py), `signoff sim` on commits 286e74d (tt) and ed37624 (ss, ff), see [Mismatch](#mismatch) |
+| Least band overlap over 20 mismatch seeds of 10 mV (seed, pair) | -5.859 (5, 15-16) | -2.692 (5, 15-16) | -10.501 (5, 15-16) | at least 0.25, not met | overlap bench (scripts/ring_overlap.py), CI run of commit a0a8221, see [Band overlap under mismatch](#band-overlap-under-mismatch) |
+| tau_AD less the residual phase error, each at its 3-sigma edge over 20 mismatch seeds, least side (ps) | -63.09 | -33.07 | -55.76 | at least 0, not met | mismatch bench (scripts/mismatch_bench.py), CI run of commit a0a8221 (the same figures as `signoff sim` on commits 286e74d and ed37624), see [Mismatch](#mismatch) |
 | Prescaler count error at band 31, 0.45 V | 0 | 0 | 0 | 0 | vco bench (benches/vco_prescaler.sp) |
 | Kvco across the window (GHz/V) | 0.94 to 1.01 | 0.68 to 0.72 | 1.14 to 1.34 | 0.9 within 15 % (plan) | vco bench, not met at ss and ff |
 | DTC range (ps) | 756.8 | 1047.2 | 570.1 | at least 417 | dtc bench (benches/dtc.sp, fed by the bias block) |
@@ -58,11 +58,11 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Phase margin, least over every band and mode (deg) | 53.28 | 50.68 | 51.03 | at least 45 | model bench (model) |
 | Narrow / wide crossover nearest a limit (MHz) | 3.356 / 10.06 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
 | Crossover over zero / pole over crossover, nearest a limit | 4.428 / 4.405 | | | 3.2 to 4.8 (tt) | model bench (model) |
-| Lock after a 100 MHz hop, worst of six (us) | 0.364 | 0.700 | 0.424 | at most 1 | `gladyn_model rows` with FLD_HOLD 52 (commit ed4c44f) on the model bench's block runs of the CI run of commit 8ae35e6 (model with the Verilated logic), because the model benches of the CI run of commit 3e9eac1 ran over their bound |
+| Lock after a 100 MHz hop, worst of six (us) | 0.364 | 0.700 | 0.424 | at most 1 | model bench of the CI run of commit a0a8221 (model with the Verilated logic, FLD_HOLD 52), the same figures as `gladyn_model rows` (commit ed4c44f) on the block runs of the CI run of commit 8ae35e6 |
 | Monitor error at 2.4, 3.6 and 4.8 GHz, worst (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 | model bench (model with the Verilated logic) |
 | Integrated jitter at 4.8 GHz, 10 kHz to 100 MHz, after LMS (ps) | 2.175 | 2.407 | 2.232 | at most 5 | model bench (estimate from simulated sensitivities and device noise, see [Jitter estimate](#jitter-estimate)) |
 | Fractional spur after LMS, largest (dBc) | -52.57 | -51.58 | -50.02 | at most -35 (stretch) | model bench (model with the Verilated logic) |
-| Hop lock time with the discriminator over without | 0.360 | 0.481 | 0.489 | at most 0.5 (stretch) | the same `gladyn_model rows` runs as the row above (model) |
+| Hop lock time with the discriminator over without | 0.360 | 0.481 | 0.489 | at most 0.5 (stretch) | model bench of the CI run of commit a0a8221 (model), as the row above |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | logic bench (model at tt, Icarus) |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
 
@@ -493,7 +493,7 @@ The steps were chosen against finer runs of the same decks (design-time runs, sc
 
 ### Figures
 
-Figures of `signoff sim signoff/gladyn.toml mismatch --corner C --out build/sim_mm_C` (schematic), one corner at a time with two runs at once in a pool of two cores (`GLADYN_CORES_DIR=... GLADYN_CORES=2 MISMATCH_JOBS=2`): tt on commit 286e74d, ss and ff on commit ed37624 (the bench's code is the same). A first tt run on commit 08afa0c, before a DTC run whose operating point fails and a DAPD step that stops were repeated at 4 and 2 ps, gave tau_ad_margin_ps -63.21 at 1,873 core-seconds. The row mismatch_band_overlap gives no value in these runs, because its figure now comes from the overlap bench.
+Figures of `signoff sim signoff/gladyn.toml mismatch --corner C --out build/sim_mm_C` (schematic), one corner at a time with two runs at once in a pool of two cores (`GLADYN_CORES_DIR=... GLADYN_CORES=2 MISMATCH_JOBS=2`): tt on commit 286e74d, ss and ff on commit ed37624 (the bench's code is the same). A first tt run on commit 08afa0c, before a DTC run whose operating point fails and a DAPD step that stops were repeated at 4 and 2 ps, gave tau_ad_margin_ps -63.21 at 1,873 core-seconds. The row mismatch_band_overlap gives no value in these runs, because its figure now comes from the overlap bench. The CI run of commit a0a8221 (`.ci/run` in a fresh clone, three runs at once at the core pool's third priority, schematic) gave every figure of the table again at tt, ss and ff, with 1,109, 1,125 and 1,625 core-seconds in 2,708, 2,801 and 2,862 s of wall time.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -534,7 +534,7 @@ The pump deck alone over seeds 1 to 100 at the 4.8 GHz code that the bench's ban
 
 At the same codes the bench's 20 seeds place the 3-sigma edges at -58.95 / 62.56 ps (tt), -48.21 / 52.36 ps (ss) and -47.08 / 55.42 ps (ff), within 5.1 to 7.7 ps of the population's low edge and 0.7 to 3.4 ps of its high edge.
 
-The bench's CPU lies above the aim of 25 core-minutes a corner. The DTC run of seven codes takes 34 to 42 s a seed, and a DTC run whose operating point fails (1 of 20 seeds at tt, none at ss, 10 at ff) spends about 10 s on the failed operating point and 10 s more on the transient start. At ff every DAPD step at 4 ps stops at the priming edge and some steps stop again at 2 ps near the late edge and run at 1 ps, so the DAPD takes 40 s a seed against 15 to 16 at tt and ss. The nominal runs (window, DTC range, about nine ring runs and three trim codes) take about 150 to 250 s.
+In these design-time runs the bench's CPU lies above the aim of 25 core-minutes a corner; in the CI run of commit a0a8221 only ff does (27 core-minutes, against 18 and 19 at tt and ss). The DTC run of seven codes takes 34 to 42 s a seed, and a DTC run whose operating point fails (1 of 20 seeds at tt, none at ss, 10 at ff) spends about 10 s on the failed operating point and 10 s more on the transient start. At ff every DAPD step at 4 ps stops at the priming edge and some steps stop again at 2 ps near the late edge and run at 1 ps, so the DAPD takes 40 s a seed against 15 to 16 at tt and ss. The nominal runs (window, DTC range, about nine ring runs and three trim codes) take about 150 to 250 s.
 
 ### Band overlap under mismatch
 
@@ -564,7 +564,7 @@ The overlap of bands k and k + 1 is the top of band k at 0.45 V less the bottom 
 | overlap_stalled_runs | ring runs that did not run four periods within three times their stop |
 | overlap_cpu_s | CPU of the bench's ngspice runs (core-seconds) |
 
-A ring that does not run leaves its pairs without a figure, so the bench then exits with an error after printing the figures of the other pairs.
+A run that does not give four periods within three times its stop reads as a ring slower than five rising crossings in the time after its settling: its frequency lies between 0 and that bound. At the window's low end (0.20 V) that bounds the band's start, and each pair's overlap is monotonic in it (the pair below it gains as the start falls, the pair above it loses as the band's span grows), so a pair takes the lesser of its overlaps at the interval's two ends. A ring that does not run at the window's high end leaves its pairs without a figure, so the bench then exits with an error after printing the figures of the other pairs.
 
 Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_overlap_C` on commit 4092fff with every carry type (schematic), two ngspice runs at once in a core pool of two:
 
@@ -581,13 +581,13 @@ Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_o
 
 The seeds that miss move the whole ring, not one carry. At tt seed 5 runs band 15 at 5.84 to 5.91 GHz against 4.09 to 4.34 GHz nominal, 1.43 times faster with a quarter of the span, and seeds 4, 16 and 19 run 1.3 to 1.6 times faster with 0.46 to 0.79 of the span. The bias block's unit current sets the band step and the V-to-I sets the span, and under mismatch they move apart, which takes every pair's overlap down together. Seed 6 runs its bands at 0.13 to 0.16 times the nominal frequency (band 15 at 0.54 to 0.98 GHz) with overlaps near 1, so the overlap row alone does not catch a ring that leaves the 2.4 to 4.8 GHz range under mismatch. Over the 20 seeds the DC sweep of the mismatch bench gave the same worst seed (5) at tt.
 
-The ff run was stopped after seeds 1 to 7 (about 24 minutes of wall time), so ff has no whole figure yet. Seed 6 at ff ran bands 2 to 7 so slowly that six of its runs did not give four periods within three times their stop, which fails the bench by design.
+The ff run above was stopped after seeds 1 to 7 (about 24 minutes of wall time), because seed 6 ran bands 2 to 7 so slowly that six of its runs did not give four periods within three times their stop, which then failed the bench. With the slow start bounded as above, the CI run of commit a0a8221 (schematic, three pairs a seed) gave overlap_min -5.859, -2.692 and -10.501 at tt, ss and ff, every one seed 5 at band 15 to 16, with 1,116, 890 and 1,818 core-seconds in 2,485, 2,180 and 2,557 s of wall time. At ff seed 6 runs below 0.122 and 0.129 GHz at 0.20 V in bands 2 and 3 (the two stalled runs), and its pairs take 0.957, 0.985 and 0.981.
 
 ## Run time
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
 
-Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs), first come first served within four priorities: the loop benches' runs up to and including their settling runs first, then every other met row's bench's runs, then the mismatch bench's and last the overlap bench's, whose rows are still open. Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave after about 40 minutes, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
+Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs), first come first served within four priorities: the loop benches' runs up to and including their settling runs first, then every other met row's bench's runs, then the mismatch bench's and last the overlap bench's, whose rows are still open. Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave, from about 30 minutes in, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108; in the CI run of commit a0a8221 they ended 46 to 49 and 51 to 62 minutes in. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
@@ -612,8 +612,18 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | Overlap bench, three pairs a seed, CI run of commit 3e9eac1 | 1,762 s | 1,372 s | 2,802 s (fails: seed 6's ring stops) |
 | Mismatch and model benches, CI run of commit 3e9eac1 | ran over their 60 minutes (mismatch: 5 seeds done) | ran over (0 seeds) | ran over (3 seeds) |
 | Whole CI run, commit 3e9eac1 | 36,362 s of user and system time (606 core-minutes), 5,105 s (85 minutes) wall, SIGNOFF FAIL | | |
+| CI run of commit a0a8221: loop bench, whole | 2,602 s (43 core-minutes, 2,289 s wall) | 2,439 s (41 core-minutes, 2,567 s wall) | 3,298 s (55 core-minutes, 2,892 s wall) |
+| CI run of commit a0a8221: loop bench settling run / transistor run / lock-point run | 1,520 s (2,097 s wall, 84 cycles) / 594 s / 112 s | 1,422 s (1,941 s wall, 83 cycles) / 526 s / 102 s | 2,103 s (2,655 s wall, 100 cycles) / 600 s / 133 s |
+| CI run of commit a0a8221: model bench block runs with the noise runs | 1,174 s (20 core-minutes, 1,893 s wall) | 1,108 s (18 core-minutes, 1,787 s wall) | 1,394 s (23 core-minutes, 1,752 s wall) |
+| CI run of commit a0a8221: mismatch bench, 20 seeds (third priority, three runs at once) | 1,109 s (18 core-minutes, 2,708 s wall) | 1,125 s (19 core-minutes, 2,801 s wall) | 1,625 s (27 core-minutes, 2,862 s wall) |
+| CI run of commit a0a8221: overlap bench, 20 seeds, three pairs a seed (last priority) | 1,116 s (19 core-minutes, 2,485 s wall) | 890 s (15 core-minutes, 2,180 s wall) | 1,818 s (30 core-minutes, 2,557 s wall) |
+| CI run of commit a0a8221: detectors bench (ngspice CPU that it prints) | 977 s (16 core-minutes) | 1,003 s (17 core-minutes) | 908 s (15 core-minutes) |
+| CI run of commit a0a8221: mmd bench (ngspice analysis CPU that it prints; the plan's 10 core-minutes a corner met at this load) | 443 s (7.4 core-minutes) | 355 s (5.9 core-minutes) | 512 s (8.5 core-minutes) |
+| CI run of commit a0a8221: dtc / cml2cmos decks (ngspice's total analysis time) | 134 s / 48 s | 141 s / 50 s | 137 s / 41 s |
+| CI run of commit a0a8221: vco, cp and logic benches | not printed by the benches | | |
+| Whole CI run, commit a0a8221 | 25,299 s of user and system time (422 core-minutes), 3,732 s (62 minutes) wall, SIGNOFF OPEN | | |
 
-The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds and against the specification's aim of 30 (signoff/pending, ci_time). The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
+The CI run of commit a0a8221 took 62 minutes and 422 core-minutes, with three cores of the pool kept for the loop benches' runs up to their settling runs: the tt, ss and ff settling runs started 4, 5 and 5 minutes in (at ss 18 minutes in, and at ff not yet after 32 minutes, in an earlier run of commit 9a716fc without them, stopped then), every bench ended inside its bound, the mismatch benches 46 to 49 minutes in, and the ff overlap bench, which sign-off started about 19 minutes in and which took the pool's cores last, ended last at 62 minutes, after the ff loop bench (49 minutes). Each run's CPU fell with the load: the settling runs took 1,520, 1,422 and 2,103 s against 2,739, 2,525 and 3,632 s in the CI run of commit 3e9eac1, for the same cycles and figures, so core-minutes of CI runs compare only at a like load. The 62 minutes still miss the specification's aim of 30 (signoff/pending, ci_time). The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds. The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
 
 These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
