@@ -348,3 +348,25 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - serious
      - The mismatch bench drops the tail sweep, stops the pump's runs at 4 ns and reruns a stopped DAPD or DTC step at the next smaller step; the overlap runs in its own bench with three pairs a seed; the loop bench's runs up to its settling run take the core pool's first priority and three cores kept for it, so they never wait behind another bench's long run; the mismatch bench's runs come after every met row's bench's and the overlap bench's after those, with bounds of 90 and 85 minutes, inside the ff loop bench's 108.
      - Both benches' CPU and wall time at tt, ss and ff in the CI run (README.md, signoff/pending mismatch_cpu). In the CI run of commit a0a8221 both ended at every corner, so tau_ad_margin and mismatch_band_overlap were judged at tt, ss and ff (both missed); the mismatch bench took 27 core-minutes at ff against 25, and the two benches 128 core-minutes for three corners (review_r6_16).
+
+Planted faults
+--------------
+
+Each fault is a slip that a designer could make, planted as a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The faults check of `signoff run` applies each patch to a copy of the project and reruns the row it names, which must then fail; the design itself is not changed for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 16 30
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Run
+   * - cp_wide_unit
+     - The pump's wide up source of code bit 0 drawn with 8 fins in place of 16, so at code 9 the wide up sources have 172 fins against the down sinks' 180.
+     - cp_charge_step (cp bench, every corner)
+     - ``signoff run signoff/gladyn.toml --only faults`` on commit d32f3c9, whose patches' first lines were reworded since (schematic): 0.153 to 0.171 fC against at most 0.025, in 248 s.
+   * - cp_narrow_bit1
+     - The pump's narrow up and down sources of code bit 1 drawn with 8 fins, the size of bit 2, in place of 4; the model's pump run gives 34.64 uA at code 15 against 31.85 without it (CI run of commit a0a8221).
+     - crossover_narrow (model bench, tt), a row of the model
+     - The same run: the narrow crossover at tt is 4.388 MHz against 2.4 to 3.6, in 1,237 s.

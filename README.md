@@ -583,6 +583,17 @@ The seeds that miss move the whole ring, not one carry. At tt seed 5 runs band 1
 
 The ff run above was stopped after seeds 1 to 7 (about 24 minutes of wall time), because seed 6 ran bands 2 to 7 so slowly that six of its runs did not give four periods within three times their stop, which then failed the bench. With the slow start bounded as above, the CI run of commit a0a8221 (schematic, three pairs a seed) gave overlap_min -5.859, -2.692 and -10.501 at tt, ss and ff, every one seed 5 at band 15 to 16, with 1,116, 890 and 1,818 core-seconds in 2,485, 2,180 and 2,557 s of wall time. At ff seed 6 runs below 0.122 and 0.129 GHz at 0.20 V in bands 2 and 3 (the two stalled runs), and its pairs take 0.957, 0.985 and 0.981.
 
+## Planted faults
+
+Two [[fault]] entries of `signoff/gladyn.toml` plant a slip in the pump's circuit, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| cp_wide_unit | the wide up source of code bit 0 drawn with 8 fins in place of 16 | cp_charge_step, cp bench at every corner | 0.153 to 0.171 fC against at most 0.025 |
+| cp_narrow_bit1 | the narrow up and down sources of code bit 1 drawn with 8 fins in place of 4 (34.64 uA at code 15 against 31.85) | crossover_narrow, model bench at tt (a row of the model, from the pump's block run) | 4.388 MHz against 2.4 to 3.6 |
+
+The figures come from `signoff run signoff/gladyn.toml --only faults` on commit d32f3c9 (schematic, model), whose faulted runs took 248 s (cp bench, three corners) and 1,237 s (model bench at tt) of wall time. The logic's fault and the layout stand-in's fault are not planted yet (signoff/pending, faults).
+
 ## Run time
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
