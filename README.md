@@ -163,6 +163,7 @@ You need the machine's tools on the PATH: ngspice 45 with its XSPICE code models
 | `make mismatch` | The mismatch bench at one corner (`signoff sim signoff/gladyn.toml mismatch --corner tt -j 1`): 20 seeds, and the tau_AD margin on each side of the DAPD window at 2.4 and 4.8 GHz; `CORNER=ss` picks another corner |
 | `make pump-mismatch CORNER=tt` | The pump deck alone over seeds 1 to 100 (`PUMP_SEEDS`) at the loop's 4.8 GHz code, with the lock point's shift, outside sign-off, in `build/pump_mismatch_tt` |
 | `make overlap` | The overlap bench at one corner (`signoff sim signoff/gladyn.toml overlap --corner tt`): 20 seeds of ring transients at the carries near 2.4 and 4.8 GHz and the major carry (band 15 to 16); `OVERLAP_CARRY_TYPES=0,1,2,3,4` adds the weakest pair of every carry type, and `CORNER=ss` picks another corner |
+| `make wire2 RUN=build/signoff/gladyn` | Every bench with corners at tt, ss and ff with doubled wire loads (`--at wire=2`), outside CI, all at once in a core pool, and the table of every row's figure and margin at wire = 1 (the signoff run in `RUN`) and wire = 2 in `build/wire2/table.md` ([Doubled wire loads](#doubled-wire-loads)) |
 | `make fld-hold-sweep` | The behavioural loop's 100 ps step and 100 MHz hops for a list of FLD_HOLD values, outside CI, written to `fld_hold_sweep.md` |
 | `make plots RUN=build/signoff/gladyn` | The tuning curves of every band at tt, ss and ff, the tt settling run's lock transient and the model's tt phase noise by source, from a sign-off run's outputs, into `doc/`; `PLOTS=phase_noise` draws only the last |
 | `make behavioural-loop` | The loop closed on behavioural blocks fitted to the plan's numbers, with the co-simulated logic |
@@ -582,6 +583,130 @@ Figures of `signoff sim signoff/gladyn.toml overlap --corner C --out build/sim_o
 The seeds that miss move the whole ring, not one carry. At tt seed 5 runs band 15 at 5.84 to 5.91 GHz against 4.09 to 4.34 GHz nominal, 1.43 times faster with a quarter of the span, and seeds 4, 16 and 19 run 1.3 to 1.6 times faster with 0.46 to 0.79 of the span. The bias block's unit current sets the band step and the V-to-I sets the span, and under mismatch they move apart, which takes every pair's overlap down together. Seed 6 runs its bands at 0.13 to 0.16 times the nominal frequency (band 15 at 0.54 to 0.98 GHz) with overlaps near 1, so the overlap row alone does not catch a ring that leaves the 2.4 to 4.8 GHz range under mismatch. Over the 20 seeds the DC sweep of the mismatch bench gave the same worst seed (5) at tt.
 
 The ff run above was stopped after seeds 1 to 7 (about 24 minutes of wall time), because seed 6 ran bands 2 to 7 so slowly that six of its runs did not give four periods within three times their stop, which then failed the bench. With the slow start bounded as above, the CI run of commit a0a8221 (schematic, three pairs a seed) gave overlap_min -5.859, -2.692 and -10.501 at tt, ss and ff, every one seed 5 at band 15 to 16, with 1,116, 890 and 1,818 core-seconds in 2,485, 2,180 and 2,557 s of wall time. At ff seed 6 runs below 0.122 and 0.129 GHz at 0.20 V in bands 2 and 3 (the two stalled runs), and its pairs take 0.957, 0.985 and 0.981.
+
+## Doubled wire loads
+
+On ASAP7 nothing analog is drawn, so the wire loads of the netlists (0.15 fF on a local net, `{0.15f*wire}`) stand in for a layout. `make wire2 RUN=<a signoff run>` runs every bench with corners at tt, ss and ff with every wire load doubled (`--at wire=2`, all thirty runs at once in a core pool as in sign-off) and `scripts/wire_table.py` writes the table below from their summaries and the signoff run's own logs at wire = 1. A row's margin is its worst value's distance inside its limit, negative outside.
+
+The table comes from `make wire2` on commit 2470b4d (schematic, model for the model's rows) against the CI run of commit a0a8221 at wire = 1, whose benches and circuits are the same. It took 63 minutes of wall time and 23,785 core-seconds (396 core-minutes), beside a faults run of `signoff run --only faults` for its first 48 minutes and a CI run for its last 7, so its CPU reads high. The target exits 2, because some runs failed, as listed after the table.
+
+| Row | Corner | Limit | wire = 1 | Margin | wire = 2 | Margin | Change of margin |
+|---|---|---|---|---|---|---|---|
+| range_low | tt | at most 2.4 GHz | 1.514 | 0.8864 | 1.501 | 0.8993 | 0.01294 |
+| range_high | tt | at least 4.8 GHz | 6.378 | 1.578 | 6.34 | 1.54 | -0.03747 |
+| band_overlap | tt | at least 0.25 | 0.44 | 0.19 | 0.4385 | 0.1885 | -0.001578 |
+| prescaler_top | tt | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| range_low | ss | at most 2.4 GHz | 1.698 | 0.7018 | 1.685 | 0.7146 | 0.01279 |
+| range_high | ss | at least 4.8 GHz | 5.454 | 0.6542 | 5.425 | 0.6253 | -0.02895 |
+| band_overlap | ss | at least 0.25 | 0.4658 | 0.2158 | 0.4646 | 0.2146 | -0.001148 |
+| prescaler_top | ss | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| range_low | ff | at most 2.4 GHz | 1.542 | 0.8577 | 1.529 | 0.8708 | 0.0131 |
+| range_high | ff | at least 4.8 GHz | 7.493 | 2.693 | 7.451 | 2.651 | -0.04195 |
+| band_overlap | ff | at least 0.25 | 0.3933 | 0.1433 | 0.3913 | 0.1413 | -0.002067 |
+| prescaler_top | ff | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| dtc_range | tt | at least 417 ps | 756.8 | 339.8 | 886.4 | 469.4 | 129.5 |
+| dtc_gain_code | tt | at least 0.1 and at most 0.9 | 0.275 | 0.175 | 0.2348 | 0.1348 | -0.04019 |
+| dtc_clean_edges | tt | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| dtc_missing_edges | tt | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| dtc_inl | tt | at most 3 ps | 0.2583 | 2.742 | 2.176 | 0.8242 | -1.917 |
+| dtc_range | ss | at least 417 ps | 1047 | 630.1 | 1251 | 833.6 | 203.4 |
+| dtc_gain_code | ss | at least 0.1 and at most 0.9 | 0.1988 | 0.09876 | 0.1664 | 0.06643 | -0.03233 |
+| dtc_clean_edges | ss | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| dtc_missing_edges | ss | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| dtc_inl | ss | at most 3 ps | 1.683 | 1.317 | 4.93 (missed) | -1.93 | -3.248 |
+| dtc_range | ff | at least 417 ps | 570.1 | 153.1 | 651.2 | 234.2 | 81.04 |
+| dtc_gain_code | ff | at least 0.1 and at most 0.9 | 0.7301 | 0.1699 | 0.3196 | 0.2196 | 0.04972 |
+| dtc_clean_edges | ff | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| dtc_missing_edges | ff | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| dtc_inl | ff | at most 3 ps | 0.9222 | 2.078 | 0.5613 | 2.439 | 0.3609 |
+| cml2cmos_swing | tt | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| cml2cmos_inner_swing | tt | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| cml2cmos_swing | ss | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| cml2cmos_inner_swing | ss | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| cml2cmos_swing | ff | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| cml2cmos_inner_swing | ff | at most 0 edges | 0 | 0 | 0 | 0 | 0 |
+| lock_typical | tt | at least 1 | 1 | 0 | 1 | 0 | 0 |
+| lock | tt | at least 1 | 1 | 0 | 1 | 0 | 0 |
+| fld_low | tt | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| ref_spur | tt | at most -32 dBc | -85.66 | 53.66 | -89.02 | 57.02 | 3.36 |
+| power | tt | at most 30 mW | 4.825 | 25.18 | 4.897 | 25.1 | -0.072 |
+| model_agreement | tt | at most 20 % | 8.3 | 11.7 | 11.65 | 8.35 | -3.35 |
+| lock | ss | at least 1 | 1 | 0 | no figure |  |  |
+| fld_low | ss | at most 0 | 0 | 0 | no figure |  |  |
+| ref_spur | ss | at most -32 dBc | -100.3 | 68.26 | no figure |  |  |
+| model_agreement | ss | at most 20 % | 6.19 | 13.81 | no figure |  |  |
+| lock | ff | at least 1 | 1 | 0 | 1 | 0 | 0 |
+| fld_low | ff | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| ref_spur | ff | at most -32 dBc | -105.2 | 73.15 | -88.18 | 56.18 | -16.97 |
+| model_agreement | ff | at most 20 % | 11.01 | 8.99 | 11.29 | 8.71 | -0.28 |
+| cp_charge_step | tt | at most 0.025 fC | 0.009704 | 0.0153 | 0.01852 | 0.006485 | -0.008811 |
+| cp_charge_step | ss | at most 0.025 fC | 0.01432 | 0.01068 | 0.01847 | 0.006526 | -0.004151 |
+| cp_charge_step | ff | at most 0.025 fC | 0.01914 | 0.005861 | 0.03863 (missed) | -0.01363 | -0.01949 |
+| mmd_count_low | tt | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| mmd_count_high | tt | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| mmd_count_low | ss | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| mmd_count_high | ss | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| mmd_count_low | ff | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| mmd_count_high | ff | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| pfd_reset | tt | at least 30 ps | 55.07 | 25.07 | 71.7 | 41.7 | 16.63 |
+| fld_steps | tt | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| tau_ad_early | tt | at least 25 ps | 42.53 | 17.53 | 57.51 | 32.51 | 14.99 |
+| tau_ad_late | tt | at least 25 ps | 36.41 | 11.41 | 51.65 | 26.65 | 15.24 |
+| bbpd_threshold_early | tt | at least -7.5 and at most 0.8 ps | -1.505 | 2.305 | -2.536 | 3.336 | 1.031 |
+| bbpd_threshold_late | tt | at least -7.5 and at most 0.8 ps | -4.398 | 3.102 | -5.561 | 1.939 | -1.163 |
+| bbpd_hysteresis | tt | at most 6 ps | 2.893 | 3.107 | 3.026 | 2.974 | -0.133 |
+| pfd_reset | ss | at least 30 ps | 73.53 | 43.53 | no figure |  |  |
+| fld_steps | ss | at most 0 cycles | 0 | 0 | no figure |  |  |
+| tau_ad_early | ss | at least 25 ps | 60.52 | 35.52 | no figure |  |  |
+| tau_ad_late | ss | at least 25 ps | 51.46 | 26.46 | no figure |  |  |
+| bbpd_threshold_early | ss | at least -7.5 and at most 0.8 ps | -1.396 | 2.196 | no figure |  |  |
+| bbpd_threshold_late | ss | at least -7.5 and at most 0.8 ps | -5.433 | 2.067 | no figure |  |  |
+| bbpd_hysteresis | ss | at most 6 ps | 4.037 | 1.963 | no figure |  |  |
+| pfd_reset | ff | at least 30 ps | 43.34 | 13.34 | 54.79 | 24.79 | 11.45 |
+| fld_steps | ff | at most 0 cycles | 0 | 0 | 0 | 0 | 0 |
+| tau_ad_early | ff | at least 25 ps | 30.57 | 5.569 | 42.54 | 17.54 | 11.97 |
+| tau_ad_late | ff | at least 25 ps | 27.34 | 2.339 | 36.38 | 11.38 | 9.038 |
+| bbpd_threshold_early | ff | at least -7.5 and at most 0.8 ps | -1.356 | 2.156 | -1.415 | 2.215 | 0.059 |
+| bbpd_threshold_late | ff | at least -7.5 and at most 0.8 ps | -3.282 | 4.082 | -4.436 | 3.064 | -1.018 |
+| bbpd_hysteresis | ff | at most 6 ps | 1.926 | 4.074 | 3.021 | 2.979 | -1.095 |
+| tau_ad_margin | tt | at least 0 ps | -63.09 (missed) | -63.09 | no figure |  |  |
+| tau_ad_margin | ss | at least 0 ps | -33.07 (missed) | -33.07 | -40.51 (missed) | -40.51 | -7.437 |
+| tau_ad_margin | ff | at least 0 ps | -55.76 (missed) | -55.76 | -67.42 (missed) | -67.42 | -11.66 |
+| mismatch_band_overlap | tt | at least 0.25 | -5.859 (missed) | -6.109 | -5.869 (missed) | -6.119 | -0.0104 |
+| mismatch_band_overlap | ss | at least 0.25 | -2.692 (missed) | -2.942 | -2.668 (missed) | -2.918 | 0.0238 |
+| mismatch_band_overlap | ff | at least 0.25 | -10.5 (missed) | -10.75 | -10.46 (missed) | -10.71 | 0.0364 |
+| phase_margin | tt | at least 45 deg | 53.28 | 8.28 | 53.28 | 8.28 | 0 |
+| crossover_narrow | tt | at least 2.4 and at most 3.6 MHz | 3.356 | 0.244 | 3.359 | 0.241 | -0.003 |
+| crossover_wide | tt | at least 7.2 and at most 10.8 MHz | 10.06 | 0.74 | 10.07 | 0.73 | -0.01 |
+| zero_ratio | tt | at least 3.2 and at most 4.8 | 4.428 | 0.372 | 4.433 | 0.367 | -0.005 |
+| pole_ratio | tt | at least 3.2 and at most 4.8 | 4.405 | 0.395 | 4.431 | 0.369 | -0.026 |
+| hop_lock | tt | at most 1 us | 0.364 | 0.636 | 0.496 | 0.504 | -0.132 |
+| jitter | tt | at most 5 ps | 2.175 | 2.825 | 2.181 | 2.819 | -0.006 |
+| monitor | tt | at most 0.2 % | 0.01629 | 0.1837 | 0.01629 | 0.1837 | 0 |
+| frac_spur (stretch) | tt | at most -35 dBc | -52.57 | 17.57 | -47.69 | 12.69 | -4.88 |
+| hop_speedup (stretch) | tt | at most 0.5 | 0.3603 | 0.1397 | 0.496 | 0.004 | -0.1357 |
+| phase_margin | ss | at least 45 deg | 50.68 | 5.68 | no figure |  |  |
+| hop_lock | ss | at most 1 us | 0.7 | 0.3 | no figure |  |  |
+| jitter | ss | at most 5 ps | 2.407 | 2.593 | no figure |  |  |
+| monitor | ss | at most 0.2 % | 0.0244 | 0.1756 | no figure |  |  |
+| frac_spur (stretch) | ss | at most -35 dBc | -51.58 | 16.58 | no figure |  |  |
+| hop_speedup (stretch) | ss | at most 0.5 | 0.4808 | 0.0192 | no figure |  |  |
+| phase_margin | ff | at least 45 deg | 51.03 | 6.03 | 51.01 | 6.01 | -0.02 |
+| hop_lock | ff | at most 1 us | 0.424 | 0.576 | 0.32 | 0.68 | 0.104 |
+| jitter | ff | at most 5 ps | 2.232 | 2.768 | 2.214 | 2.786 | 0.018 |
+| monitor | ff | at most 0.2 % | 0.01629 | 0.1837 | 0.01629 | 0.1837 | 0 |
+| frac_spur (stretch) | ff | at most -35 dBc | -50.02 | 15.02 | -53.89 | 18.89 | 3.87 |
+| hop_speedup (stretch) | ff | at most 0.5 | 0.4885 | 0.0115 | 0.3636 | 0.1364 | 0.1249 |
+
+Missed at wire = 2: dtc_inl at ss, 4.93 ps (at most 3); cp_charge_step at ff, 0.03863 fC (at most 0.025); tau_ad_margin at ss, -40.51 ps (at least 0); tau_ad_margin at ff, -67.42 ps (at least 0); mismatch_band_overlap at tt, -5.869 (at least 0.25); mismatch_band_overlap at ss, -2.668 (at least 0.25); mismatch_band_overlap at ff, -10.46 (at least 0.25).
+
+Not measured at wire = 2, each a bench that stopped on its own range check rather than a row's figure:
+
+- ss, detectors bench: its bang-bang bisection read low at all four steps ("an edge needs both decisions (0 high, 4 low)"), so none of its seven rows has a figure at ss.
+- ss, model and loop benches: the DAPD's early edge lies at an end of the model's bracket of -20 to -70 ps (it lies at -60.5 ps at wire = 1, and tau_AD grows with the load: at tt from 42.5 to 57.5 ps early), so the model's rows and the loop's lock, fld_low, spur, power and agreement have no figure at ss.
+- tt, mismatch bench: seed 3's bang-bang bisection failed on all three brackets, so tau_ad_margin has no figure at tt.
+
+Doubled wire loads widen tau_AD (tt early 42.5 to 57.5 ps, ff late 27.3 to 36.4 ps) and the PFD's reset pulse, lengthen the DTC's range and raise its INL (tt 0.26 to 2.18 ps, ss 1.68 to 4.93 ps, missed), move the wide mode's pump charge at ff past its limit (cp_charge_step 0.019 to 0.039 fC, missed), and take tau_ad_margin at ss and ff 7 and 12 ps further below zero. The ring's range and overlap, the divider, the buffers, the phase margin and the jitter move little, while the model's hop time at tt grows from 0.364 to 0.496 us and its hop ratio from 0.360 to 0.496, against the stretch row's 0.5. The misses stay listed in signoff/pending (wire_table).
 
 ## Planted faults
 
