@@ -369,4 +369,4 @@ Each fault is a slip that a designer could make, planted as a patch under tests/
    * - cp_narrow_bit1
      - The pump's narrow up and down sources of code bit 1 drawn with 8 fins, the size of bit 2, in place of 4; the model's pump run gives 34.64 uA at code 15 against 31.85 without it (CI run of commit a0a8221).
      - crossover_narrow (model bench, tt), a row of the model
-     - The same run: the narrow crossover at tt is 4.388 MHz against 2.4 to 3.6, in 1,237 s.
+     - The same run: the narrow crossover at tt is 4.388 MHz against 2.4 to 3.6, in 1,237 s. The CI run of commit 8c859bd caught both faults with the same figures (faults check PASS, 2 of 2, 623 s).

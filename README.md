@@ -717,7 +717,7 @@ Two [[fault]] entries of `signoff/gladyn.toml` plant a slip in the pump's circui
 | cp_wide_unit | the wide up source of code bit 0 drawn with 8 fins in place of 16 | cp_charge_step, cp bench at every corner | 0.153 to 0.171 fC against at most 0.025 |
 | cp_narrow_bit1 | the narrow up and down sources of code bit 1 drawn with 8 fins in place of 4 (34.64 uA at code 15 against 31.85) | crossover_narrow, model bench at tt (a row of the model, from the pump's block run) | 4.388 MHz against 2.4 to 3.6 |
 
-The figures come from `signoff run signoff/gladyn.toml --only faults` on commit d32f3c9 (schematic, model), whose faulted runs took 248 s (cp bench, three corners) and 1,237 s (model bench at tt) of wall time. The logic's fault and the layout stand-in's fault are not planted yet (signoff/pending, faults).
+The figures come from `signoff run signoff/gladyn.toml --only faults` on commit d32f3c9 (schematic, model), whose faulted runs took 248 s (cp bench, three corners) and 1,237 s (model bench at tt) of wall time; that command also runs a whole clean spec check to compare with, which was stopped. In the CI run of commit 8c859bd the faults check caught both with the same figures (PASS, 2 of 2 items) in 623 s after the spec check, the faulted cp runs taking 70 s and the faulted model run 622 s. The logic's fault and the layout stand-in's fault are not planted yet (signoff/pending, faults).
 
 ## Run time
 
@@ -758,8 +758,9 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | CI run of commit a0a8221: dtc / cml2cmos decks (ngspice's total analysis time) | 134 s / 48 s | 141 s / 50 s | 137 s / 41 s |
 | CI run of commit a0a8221: vco, cp and logic benches | not printed by the benches | | |
 | Whole CI run, commit a0a8221 | 25,299 s of user and system time (422 core-minutes), 3,732 s (62 minutes) wall, SIGNOFF OPEN | | |
+| Whole CI run, commit 8c859bd, with the two circuit faults | 27,050 s of user and system time (451 core-minutes), 4,026 s (67 minutes) wall, SIGNOFF OPEN: the spec check 3,340 s, then the faults check 623 s; its first 7 minutes ran beside the last runs of `make wire2` | | |
 
-The CI run of commit a0a8221 took 62 minutes and 422 core-minutes, with three cores of the pool kept for the loop benches' runs up to their settling runs: the tt, ss and ff settling runs started 4, 5 and 5 minutes in (at ss 18 minutes in, and at ff not yet after 32 minutes, in an earlier run of commit 9a716fc without them, stopped then), every bench ended inside its bound, the mismatch benches 46 to 49 minutes in, and the ff overlap bench, which sign-off started about 19 minutes in and which took the pool's cores last, ended last at 62 minutes, after the ff loop bench (49 minutes). Each run's CPU fell with the load: the settling runs took 1,520, 1,422 and 2,103 s against 2,739, 2,525 and 3,632 s in the CI run of commit 3e9eac1, for the same cycles and figures, so core-minutes of CI runs compare only at a like load. The 62 minutes still miss the specification's aim of 30 (signoff/pending, ci_time). The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds. The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
+The CI run of commit a0a8221 took 62 minutes and 422 core-minutes, with three cores of the pool kept for the loop benches' runs up to their settling runs: the tt, ss and ff settling runs started 4, 5 and 5 minutes in (at ss 18 minutes in, and at ff not yet after 32 minutes, in an earlier run of commit 9a716fc without them, stopped then), every bench ended inside its bound, the mismatch benches 46 to 49 minutes in, and the ff overlap bench, which sign-off started about 19 minutes in and which took the pool's cores last, ended last at 62 minutes, after the ff loop bench (49 minutes). Each run's CPU fell with the load: the settling runs took 1,520, 1,422 and 2,103 s against 2,739, 2,525 and 3,632 s in the CI run of commit 3e9eac1, for the same cycles and figures, so core-minutes of CI runs compare only at a like load. The 62 minutes still miss the specification's aim of 30 (signoff/pending, ci_time). The CI run of commit 8c859bd, which adds the two circuit faults and runs the overlap bench's seeds three at a time, took 67 minutes: its faults check runs after the spec check and takes about 10 minutes, most of it the faulted model bench at tt, and it gave the same figures of every row that the table above names for the CI run of commit a0a8221. The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds. The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
 
 These levers were measured on ten-cycle slices (schematic, outside sign-off):
 
