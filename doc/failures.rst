@@ -271,6 +271,9 @@ Loop
    * - core pool
      - In a CI run of commit 9a716fc (stopped after 32 minutes) the ff loop bench's ring check before its settling run, of the pool's first priority, waited 19 minutes for a core (16:37 to 16:56), and its settling run's operating point waited 4 minutes more, because priority orders only the queue: every core was held by a detector bench's 25-minute run, the divider and model benches' runs or the overlap bench's seed runs, which had taken cores while no run of a higher priority waited. The ff settling run would have started about 33 minutes in, against 4 and 18 at tt and ss, and CI would have ended near 105 minutes.
      - Three of the pool's ten cores serve the first priority alone (GLADYN_CORES_FIRST, scripts/cores.py), which the loop benches' runs up to their settling runs take first; the others share seven. The overlap bench's runs take a fourth priority behind the mismatch bench's, and the two benches' bounds are 90 and 85 minutes, inside the ff loop bench's 108. In the CI run of commit a0a8221 the three settling runs started 4 to 5 minutes in, every bench ended inside its bound, and CI took 62 minutes.
+   * - doubled wire loads
+     - At wire = 2 (make wire2 on commit 2470b4d, schematic) three benches stopped on their own search brackets rather than on a row: at ss the detector bench's bang-bang bisection read low at all four steps, the model's DAPD early edge (model and loop benches) lay at an end of its -20 to -70 ps bracket, since tau_AD grows with the load (tt early 42.5 to 57.5 ps), and at tt the mismatch bench's seed 3 bang-bang bisection failed on all three brackets.
+     - Not fixed: the brackets are to be widened so that every row has a figure at wire = 2 (signoff/pending, wire_table).
 
 Model
 -----
@@ -369,4 +372,4 @@ Mismatch bench
      - Not fixed. Reading later cycles left tt marginal (bands 19 and 20 0.062 and 0.064 GHz off), and a settled-ring search as the loop bench's is listed in signoff/pending (review_r6_5).
    * - overlap bench
      - At ff seed 6's ring did not run four periods in bands 2 to 7 in the ring transients, so the bench fails at ff. At tt the same seed runs every band at 0.13 to 0.16 of its nominal frequency, with overlaps near 1.
-     - Not fixed. Whether the seed's bias has a second operating point or the ring truly stops is not yet known (signoff/pending, review_r6_7).
+     - The bench no longer fails on it: a run that does not give its periods at the window's low end bounds the band's start between 0 and the slowest frequency that would have given them (below 0.12 GHz for seed 6 at ff), and each pair takes the worse end of that interval, so ff is judged (CI run of commit a0a8221: seed 6's pairs 0.957, 0.985 and 0.981). Whether the seed's bias has a second operating point or the ring truly stops is not yet known (signoff/pending, review_r6_7).

@@ -758,6 +758,13 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | CI run of commit a0a8221: dtc / cml2cmos decks (ngspice's total analysis time) | 134 s / 48 s | 141 s / 50 s | 137 s / 41 s |
 | CI run of commit a0a8221: vco, cp and logic benches | not printed by the benches | | |
 | Whole CI run, commit a0a8221 | 25,299 s of user and system time (422 core-minutes), 3,732 s (62 minutes) wall, SIGNOFF OPEN | | |
+| CI run of commit 8c859bd: loop bench, whole / settling run | 2,659 s (44 core-minutes, 2,330 s wall) / 1,580 s (2,106 s wall) | 2,485 s (41 core-minutes, 2,212 s wall) / 1,465 s (2,036 s wall) | 3,333 s (56 core-minutes, 2,914 s wall) / 2,141 s (2,698 s wall) |
+| CI run of commit 8c859bd: model bench block runs with the noise runs | 1,235 s (21 core-minutes, 1,556 s wall) | 1,112 s (19 core-minutes, 1,720 s wall) | 1,426 s (24 core-minutes, 1,888 s wall) |
+| CI run of commit 8c859bd: mismatch bench, 20 seeds (third priority, three runs at once) | 1,111 s (19 core-minutes, 2,937 s wall) | 1,156 s (19 core-minutes, 3,085 s wall) | 1,645 s (27 core-minutes, 3,260 s wall) |
+| CI run of commit 8c859bd: overlap bench, 20 seeds (last priority, three runs at once) | 1,130 s (19 core-minutes, 2,404 s wall) | 890 s (15 core-minutes, 2,248 s wall) | 1,814 s (30 core-minutes, 1,754 s wall) |
+| CI run of commit 8c859bd: detectors bench / mmd bench (ngspice CPU that each prints) | 1,001 s / 448 s | 977 s / 414 s | 930 s / 530 s |
+| CI run of commit 8c859bd: dtc / cml2cmos decks (ngspice's total analysis time) | 148 s / 70 s | 150 s / 51 s | 158 s / 59 s |
+| CI run of commit 8c859bd: faults check after the spec check, faulted cp bench (three corners) / faulted model bench (tt) | 70 s / 622 s of wall time | | |
 | Whole CI run, commit 8c859bd, with the two circuit faults | 27,050 s of user and system time (451 core-minutes), 4,026 s (67 minutes) wall, SIGNOFF OPEN: the spec check 3,340 s, then the faults check 623 s; its first 7 minutes ran beside the last runs of `make wire2` | | |
 
 The CI run of commit a0a8221 took 62 minutes and 422 core-minutes, with three cores of the pool kept for the loop benches' runs up to their settling runs: the tt, ss and ff settling runs started 4, 5 and 5 minutes in (at ss 18 minutes in, and at ff not yet after 32 minutes, in an earlier run of commit 9a716fc without them, stopped then), every bench ended inside its bound, the mismatch benches 46 to 49 minutes in, and the ff overlap bench, which sign-off started about 19 minutes in and which took the pool's cores last, ended last at 62 minutes, after the ff loop bench (49 minutes). Each run's CPU fell with the load: the settling runs took 1,520, 1,422 and 2,103 s against 2,739, 2,525 and 3,632 s in the CI run of commit 3e9eac1, for the same cycles and figures, so core-minutes of CI runs compare only at a like load. The 62 minutes still miss the specification's aim of 30 (signoff/pending, ci_time). The CI run of commit 8c859bd, which adds the two circuit faults and runs the overlap bench's seeds three at a time, took 67 minutes: its faults check runs after the spec check and takes about 10 minutes, most of it the faulted model bench at tt, and it gave the same figures of every row that the table above names for the CI run of commit a0a8221. The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds. The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
