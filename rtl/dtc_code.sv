@@ -4,7 +4,7 @@
 module dtc_code (
   input  wire        clk_ref,
   input  wire        rst_n,
-  input  wire [15:0] residue,
+  input  wire [16:0] residue,
   input  wire [15:0] gain,
   output logic [9:0] code
 );
@@ -16,7 +16,7 @@ module dtc_code (
   /* verilator lint_on UNUSEDSIGNAL */
 
   // Scale one VCO period less the residue by the gain
-  assign span = 17'h10000 - {1'b0, residue};
+  assign span = 17'h10000 - residue;
   assign product = span * gain;
 
   // Load the code while the DTC chain is idle

@@ -4,11 +4,14 @@
 module dtc_lms #(
   parameter int GAIN_RESET     = 19232,
   parameter int N_INT_RESET    = 19,
-  parameter int FRACTION_RESET = 13107
+  parameter int FRACTION_RESET = 13107,
+  parameter int GEAR_TOP       = 10,
+  parameter int GEAR_EVENTS    = 16
 ) (
   input  wire         clk_ref,
   input  wire         rst_n,
   input  wire         residue_msb,
+  input  wire         dither_cycle,
   input  wire         early,
   input  wire         adapt,
   input  wire  [4:0]  n_int,
@@ -25,10 +28,16 @@ module dtc_lms #(
   localparam int DIVIDE_STEPS   = 37;
   localparam logic [5:0] LAST_MULTIPLY = 6'(MULTIPLY_STEPS - 1);
   localparam logic [5:0] LAST_STEP     = 6'(MULTIPLY_STEPS + DIVIDE_STEPS - 1);
+  localparam int GEAR_COUNT_BITS = $clog2(GEAR_EVENTS);
 
   logic        upper_code;
   logic        upper_used;
   logic        early_q;
+  logic        dither_code;
+  logic        dither_used;
+  logic [3:0]  gear;
+  logic [GEAR_COUNT_BITS-1:0] gear_count;
+  logic [15:0] step;
   logic        frozen;
   logic        stepping;
   logic        raise;
@@ -57,19 +66,25 @@ module dtc_lms #(
   // the bang-bang flop's decision on that edge is read on the falling edge after.
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      upper_code <= 1'b0;
-      upper_used <= 1'b0;
-      early_q    <= 1'b0;
+      upper_code  <= 1'b0;
+      upper_used  <= 1'b0;
+      dither_code <= 1'b0;
+      dither_used <= 1'b0;
+      early_q     <= 1'b0;
     end else begin
-      upper_code <= !residue_msb;
-      upper_used <= upper_code;
-      early_q    <= early;
+      upper_code  <= !residue_msb;
+      upper_used  <= upper_code;
+      dither_code <= dither_cycle;
+      dither_used <= dither_code;
+      early_q     <= early;
     end
   end
 
   // Raise G when a late divider edge follows a long delay or an early one a short delay
+  // On an integer channel only the edges of the accumulator's dither pairs carry the sign.
   assign raise    = (!early_q) == upper_used;
-  assign frozen   = fraction == 16'd0;
+  assign frozen   = fraction == 16'd0 && !dither_used;
+  assign step     = dither_used ? 16'd1 << gear : 16'd1;
   assign stepping = adapt && !frozen && !busy;
   assign on_rail  = gain[15:6] == 10'd0 || gain[15:6] == 10'd1023;
 
@@ -124,10 +139,27 @@ module dtc_lms #(
         end
       end
     end else if (stepping) begin
-      if (raise && gain != 16'hffff)
-        gain <= gain + 1'b1;
-      else if (!raise && gain != 16'h0000)
-        gain <= gain - 1'b1;
+      if (raise)
+        gain <= (gain > 16'hffff - step) ? 16'hffff : gain + step;
+      else
+        gain <= (gain < step) ? 16'h0000 : gain - step;
+    end
+  end
+
+  // Halve the dither pairs' step every GEAR_EVENTS of them, from 2^GEAR_TOP down to one LSB
+  // A start can leave G half off its value at the corner, and a pair comes only every
+  // DITHER_SPACING cycles, so the calibration begins with steps of several codes.
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      gear       <= 4'(GEAR_TOP);
+      gear_count <= '0;
+    end else if (gain_load) begin
+      gear       <= 4'(GEAR_TOP);
+      gear_count <= '0;
+    end else if (stepping && dither_used && gear != 4'd0) begin
+      gear_count <= gear_count + 1'b1;
+      if (gear_count == '1)
+        gear <= gear - 1'b1;
     end
   end
 

@@ -64,6 +64,7 @@ module gladyn_ctrl (
   wire         gain_load;
   wire         closed;
   wire         adapt;
+  wire         dither;
   wire         monitor_enable;
   wire         sequence_preset;
   wire         sequence_fast;
@@ -80,7 +81,7 @@ module gladyn_ctrl (
   wire         search_fail;
   wire         reach_valid;
 
-  wire  [15:0] residue;
+  wire  [16:0] residue;
   wire  [15:0] gain;
   wire         cal_fail;
 
@@ -97,6 +98,8 @@ module gladyn_ctrl (
 
   logic [4:0]  n_int_div;
   logic [15:0] fraction_div;
+  logic        clear_div;
+  logic        dither_div;
   logic [4:0]  band_next;
 
   // Release each domain's reset on its own clock
@@ -192,6 +195,7 @@ module gladyn_ctrl (
     .gain_load      (gain_load),
     .closed         (closed),
     .adapt          (adapt),
+    .dither         (dither),
     .monitor_enable (monitor_enable),
     .preset         (sequence_preset),
     .fast           (sequence_fast),
@@ -215,16 +219,22 @@ module gladyn_ctrl (
     .reach_valid (reach_valid)
   );
 
-  // Move the channel to the accumulator on the falling edge
+  // Move the channel and the accumulator's controls to it on the falling edge
   // The divider edges sit near the rising reference edge in lock, so a channel
   // write on the rising edge would change n_int and fraction as div samples them.
+  // On an integer channel the residue is held at zero while the loop is open, so
+  // the loop closes on it and the dither pairs can start whatever ran before.
   always_ff @(negedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       n_int_div    <= N_INT_RESET[4:0];
       fraction_div <= FRACTION_RESET[15:0];
+      clear_div    <= 1'b0;
+      dither_div   <= 1'b0;
     end else begin
       n_int_div    <= n_int;
       fraction_div <= fraction;
+      clear_div    <= sequence_preset && fraction == 16'd0;
+      dither_div   <= dither;
     end
 
   accumulator accumulator (
@@ -233,6 +243,8 @@ module gladyn_ctrl (
     .n_int         (n_int_div),
     .fraction      (fraction_div),
     .residue_start (16'd0),
+    .clear         (clear_div),
+    .dither        (dither_div),
     .p             (p),
     .residue       (residue)
   );
@@ -244,7 +256,8 @@ module gladyn_ctrl (
   ) dtc_lms (
     .clk_ref       (clk_ref),
     .rst_n         (ref_rst_n),
-    .residue_msb   (residue[15]),
+    .residue_msb   (residue[16] || residue[15]),
+    .dither_cycle  (residue[16]),
     .early         (early),
     .adapt         (adapt && !blanking),
     .n_int         (n_int),

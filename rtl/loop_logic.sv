@@ -22,7 +22,7 @@ module loop_logic #(
   wire run     = in[3];
 
   wire [4:0]  p;
-  wire [15:0] residue;
+  wire [16:0] residue;
   wire [9:0]  code;
   wire        wide;
   wire        wideb;
@@ -109,6 +109,8 @@ module loop_logic #(
     .n_int         (n_int),
     .fraction      (fraction),
     .residue_start (residue_start),
+    .clear         (1'b0),
+    .dither        (1'b0),
     .p             (p),
     .residue       (residue)
   );

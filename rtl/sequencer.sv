@@ -31,6 +31,7 @@ module sequencer #(
   output logic        gain_load,
   output logic        closed,
   output logic        adapt,
+  output logic        dither,
   output logic        monitor_enable,
   output logic        preset,
   output logic        fast,
@@ -55,7 +56,7 @@ module sequencer #(
 
   assign searching_allowed = !force_band && !preset_mode;
   assign out_of_reach      = reach_valid && (target < count_low || target > count_high);
-  assign calibrate         = lms_en && fractional && !preset_mode;
+  assign calibrate         = lms_en && !preset_mode;
   assign lock_overdue      = state == CLOSED && !locked && searching_allowed && !search_fail &&
                              timer >= 16'(LOCK_WAIT_CYCLES - 1);
 
@@ -152,6 +153,9 @@ module sequencer #(
   // its value, and a DTC too short never locks: G must still reach its rail to raise cal_fail.
   assign adapt          = calibrate && (state == LMS || state == LOCKED ||
                                         (state == CLOSED && timer >= 16'(ACQUIRE_CYCLES)));
+  // Calibrate G on an integer channel through the accumulator's dither pairs, in the LMS state alone
+  // The channel itself gives the LMS no sign, and in LOCKED it stays free of the pairs' pattern.
+  assign dither         = calibrate && !fractional && state == LMS;
   assign monitor_enable = state == LOCKED;
   assign preset         = !closed;
   // Bypass the ring's bias filter over the first part of the bias wait

@@ -16,9 +16,11 @@ namespace gladyn {
 
 namespace {
 
-constexpr double kHopRecord = 5e-6;
 constexpr double kHopHalf = 50e6;
+constexpr double kHopStep = 100e6;
 constexpr double kOutputs[] = {2.4e9, 3.6e9, 4.8e9};
+constexpr double kLowestOutput = 2.4e9;
+constexpr double kHighestOutput = 4.8e9;
 constexpr double kMonitorRatios[] = {9.6, 14.4, 19.2};
 constexpr long kMonitorWindow = 1024;
 constexpr std::size_t kSpurCycles = 4096;
@@ -38,10 +40,52 @@ struct HopCase {
   Channel to;
 
   std::string name(double f_ref) const {
-    return "band " + std::to_string(band) + " " + (to.ratio() > from.ratio() ? "up" : "down") + " " +
+    return "band " + std::to_string(band) + (from.fraction == 0 ? " from integer " : " ") +
+           (to.ratio() > from.ratio() ? "up" : "down") + " " +
            format("%.4f to %.4f GHz", from.hertz(f_ref) / 1e9, to.hertz(f_ref) / 1e9);
   }
 };
+
+// Whether a band holds a frequency within the control window
+bool band_holds(const Params& params, int band, double hertz) {
+  return hertz >= params.band_frequency(band, params.preset_level(0)) &&
+         hertz <= params.band_frequency(band, params.preset_level(2));
+}
+
+// Hop 100 MHz from the integer channel nearest an output, towards it where the range allows
+// A start on an integer channel leaves the DTC's pattern unused until the hop, so it is a case of its own.
+// The integer channel moves one step away from the output at a time until one band holds both channels
+// within the control window, and that band is the one whose centre lies nearest their midpoint.
+HopCase integer_hop_case(const Params& params, double output) {
+  int lowest = static_cast<int>(std::ceil(kLowestOutput / params.f_ref));
+  int highest = static_cast<int>(std::floor(kHighestOutput / params.f_ref));
+  std::vector<int> wholes;
+  for (int n = lowest; n <= highest; ++n)
+    wholes.push_back(n);
+  std::stable_sort(wholes.begin(), wholes.end(), [&](int a, int b) {
+    return std::abs(a * params.f_ref - output) < std::abs(b * params.f_ref - output);
+  });
+  for (int n : wholes) {
+    double whole = n * params.f_ref;
+    double towards = output > whole ? kHopStep : -kHopStep;
+    for (double step : {towards, -towards}) {
+      double target = whole + step;
+      if (target < kLowestOutput || target > kHighestOutput)
+        continue;
+      std::optional<int> chosen;
+      double middle = 0.5 * (whole + target);
+      for (int band = 0; band < kBands; ++band)
+        if (band_holds(params, band, whole) && band_holds(params, band, target) &&
+            (!chosen || std::abs(params.band_frequency(band, kCentreVolts) - middle) <
+                            std::abs(params.band_frequency(*chosen, kCentreVolts) - middle)))
+          chosen = band;
+      if (chosen)
+        return {*chosen, channel_at(whole, params.f_ref), channel_at(target, params.f_ref)};
+    }
+  }
+  throw std::runtime_error(format("no band holds an integer channel and a channel 100 MHz from it near %.1f GHz",
+                                  output / 1e9));
+}
 
 // Place each band's centre on the grid of whole 20-cycle patterns and hop 100 MHz across it
 std::vector<HopCase> hop_cases(const Params& params) {
@@ -55,10 +99,20 @@ std::vector<HopCase> hop_cases(const Params& params) {
     cases.push_back({band, low, high});
     cases.push_back({band, high, low});
   }
+  for (double output : kOutputs) {
+    HopCase hop = integer_hop_case(params, output);
+    bool listed = std::any_of(cases.begin(), cases.end(), [&hop](const HopCase& other) {
+      return other.band == hop.band && other.from.ratio() == hop.from.ratio() && other.to.ratio() == hop.to.ratio();
+    });
+    if (!listed)
+      cases.push_back(hop);
+  }
   return cases;
 }
 
-// Lock at one channel with the forced band, then time the hop to the other
+// Start from reset on one channel with the forced band, lock, then time the hop to the other
+// With the discriminator the loop must also hold lock over the whole record, because a DTC gain far
+// off lets the frequency land and then loses lock once the detector judges again after the write.
 double hop_lock_time(const Params& params, const HopCase& hop, bool dapd) {
   LoopSession session(params);
   StartSettings settings;
@@ -69,9 +123,14 @@ double hop_lock_time(const Params& params, const HopCase& hop, bool dapd) {
   if (!dapd)
     session.set_dapd(false);
 
+  std::size_t from = session.log().size();
   long first = session.write_channel(hop.to);
   long cycles = static_cast<long>(std::ceil(kHopRecord * params.f_ref));
   session.run(cycles + 1);
+  std::optional<long> lost = lock_lost_after(session, from);
+  if (dapd && lost)
+    throw std::runtime_error(format("lock lost %.3f us after the hop, G %.0f at the end of the record",
+                                    *lost * params.t_ref() * 1e6, session.gain()));
   std::vector<double> samples = session.frequencies(first, cycles);
   return settling_time(samples, params.t_ref(), kFrequencyWindow, hop.to.hertz(params.f_ref), kFrequencyTolerance);
 }
@@ -246,6 +305,14 @@ void start_locked(LoopSession& session, const StartSettings& settings, long sett
   if (session.sequencer_state() != state::kLocked)
     throw std::runtime_error("the sequencer left LOCKED while settling at " +
                              settings.channel.name(session.params().f_ref));
+}
+
+// Cycles from a log entry to the first with locked low, if any
+std::optional<long> lock_lost_after(const LoopSession& session, std::size_t from) {
+  for (std::size_t k = from; k < session.log().size(); ++k)
+    if (!(session.log()[k].status & status::kLocked))
+      return static_cast<long>(k - from);
+  return std::nullopt;
 }
 
 // The LMS case's figures, from one run

@@ -16,10 +16,12 @@ constexpr long kLockTimeoutCycles = 80000;
 constexpr long kSettleCycles = 2000;
 constexpr std::size_t kFrequencyWindow = 20;
 constexpr double kFrequencyTolerance = 100e3;
+constexpr double kHopRecord = 20e-6;
 
 using Progress = std::function<void(const std::string&)>;
 
 void start_locked(LoopSession& session, const StartSettings& settings, long settle);
+std::optional<long> lock_lost_after(const LoopSession& session, std::size_t from);
 double channel_grid(const Params& params);
 double ideal_gain(const Params& params, double period);
 

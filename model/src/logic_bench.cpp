@@ -20,7 +20,6 @@ namespace {
 
 constexpr long kSearchTimeoutCycles = 40000;
 constexpr long kLandCycles = 1000;
-constexpr double kHopRecord = 5e-6;
 constexpr long kStallCycles = 200;
 constexpr long kIntegerDwellCycles = 5000;
 constexpr long kRescaleCycles = 100;
@@ -35,6 +34,8 @@ constexpr long kTrackCycles = 20000;
 constexpr long kGainSampleCycles = 100;
 constexpr double kGainTolerance = 0.05;
 constexpr long kCentreRecordCycles = 1000;
+constexpr double kIntegerStartTolerance = 0.03;
+constexpr double kHopLimit = 1e-6;
 
 struct Outcome {
   std::vector<std::string> misses;
@@ -380,6 +381,37 @@ Outcome integer_dwell(const Params& params) {
   return outcome;
 }
 
+// Start on an integer channel with G preset off its ideal by a share, as a corner leaves the preset,
+// then hop 100 MHz to a fractional channel in the same band and judge the hop as the hop row does
+Outcome integer_start(const Params& params, double share) {
+  Outcome outcome;
+  Channel channel{10, 0};
+  Channel next = channel_at(channel.hertz(params.f_ref) - 100e6, params.f_ref);
+  double ideal = ideal_gain(params, 1.0 / channel.hertz(params.f_ref));
+  LoopSession session(params);
+  StartSettings settings;
+  settings.channel = channel;
+  settings.gain = static_cast<int>(std::lround(ideal * (1.0 + share)));
+  start_locked(session, settings, 0);
+  int calibrated = session.gain();
+  double error = (calibrated - ideal) / ideal;
+  outcome.expect(std::abs(error) <= kIntegerStartTolerance, "G within 3 % of its ideal at LOCKED");
+  bool lms = any_cycle(session, 0, [](const CycleStatus& c) { return state_of(c) == state::kLms; });
+  outcome.expect(lms, "LMS state on the integer channel");
+  session.run(kSettleCycles);
+
+  std::size_t from = session.log().size();
+  double lock = hop(session, next, outcome);
+  bool held = !lock_lost_after(session, from);
+  outcome.expect(lock <= kHopLimit, "hop lock within 1 us");
+  outcome.expect(held, "locked throughout the hop's record");
+
+  outcome.note(format("band %.0f, G preset %.0f against ideal %.1f", session.found_band(), *settings.gain, ideal));
+  outcome.note(format("G %.0f at LOCKED (%.2f %%)", calibrated, 100.0 * error));
+  outcome.note("hop to " + next.name(params.f_ref) + format(", lock %.3f us, locked held %.0f", lock * 1e6, held));
+  return outcome;
+}
+
 Outcome out_of_reach(const Params& params) {
   Outcome outcome;
   LoopSession session(params);
@@ -517,6 +549,10 @@ int run_logic_bench(const Params& params) {
       {"stalled_divider", "divider held low in lock", [&] { return stalled_divider(params); }},
       {"integer_dwell", "G frozen on an integer channel, then a fractional hop", [&] { return integer_dwell(params); }},
       {"out_of_reach_search", "CHANNEL write beyond the band's counted reach", [&] { return out_of_reach(params); }},
+      {"integer_start_gain_high", "start at N 10 with G preset 48 % above its ideal, hop to N 9.6",
+       [&] { return integer_start(params, 0.48); }},
+      {"integer_start_gain_low", "start at N 10 with G preset 58 % below its ideal, hop to N 9.6",
+       [&] { return integer_start(params, -0.58); }},
       {"near_integer_above_14", "20,000 cycles from LOCKED at N 14 + 256/65536",
        [&] { return near_integer(params, {14, 256}); }},
       {"near_integer_below_15", "20,000 cycles from LOCKED at N 14 + 65280/65536",

@@ -9,7 +9,7 @@ module tb_dtc_code;
   // Sweep bench signals
   logic        sweep_clk = 1'b1;
   logic        sweep_rst_n;
-  logic [15:0] sweep_residue = '0;
+  logic [16:0] sweep_residue = '0;
   logic [15:0] sweep_gain = '0;
   wire  [9:0]  sweep_code;
 
@@ -22,10 +22,11 @@ module tb_dtc_code;
   logic [15:0] residue_start = 16'd13107;
   logic [15:0] gain = 16'd19232;
   wire  [4:0]  p;
-  wire  [15:0] residue;
+  wire  [16:0] residue;
   wire  [9:0]  code;
 
   int  failures = 0;
+  logic [15:0] sweep_gains [4] = '{16'd19232, 16'd65535, 16'd32768, 16'd64};
   int  reported = 0;
   real last_fall = -1.0;
   real last_sweep_fall = -1.0;
@@ -44,6 +45,8 @@ module tb_dtc_code;
     .n_int         (n_int),
     .fraction      (fraction),
     .residue_start (residue_start),
+    .clear         (1'b0),
+    .dither        (1'b0),
     .p             (p),
     .residue       (residue)
   );
@@ -92,14 +95,14 @@ module tb_dtc_code;
     errors_before = failures;
     sweep_gain = g[15:0];
     for (int r = 0; r < 65536; r++) begin
-      sweep_residue = r[15:0];
+      sweep_residue = 17'(r);
       #100 sweep_clk = 1'b0;
       #1;
       if (sweep_code !== 10'(expected_code(r, g)))
         fail($sformatf("G=%0d/64 r=%0d gives code %0d, expected %0d",
                        g, r, sweep_code, expected_code(r, g)));
       previous = sweep_code;
-      sweep_residue = 16'(r + 12345);
+      sweep_residue = 17'((r + 12345) % 65536);
       #100 sweep_clk = 1'b1;
       #100;
       if (sweep_code !== previous[9:0])
@@ -162,6 +165,8 @@ module tb_dtc_code;
   always #(REF_PERIOD / 2) clk_ref = !clk_ref;
 
   initial begin
+    int errors_before;
+
     $display("tb_dtc_code: starting");
 
     // Check the sweep instance in reset
@@ -188,6 +193,20 @@ module tb_dtc_code;
     else
       $display("PASS r=0 gives the full period, floor(G)=300 for G=300.5");
     #100 sweep_clk = 1'b1;
+
+    // Check a residue of one whole period, the edge inside a dither pair
+    errors_before = failures;
+    foreach (sweep_gains[i]) begin
+      sweep_residue = 17'h10000;
+      sweep_gain = sweep_gains[i];
+      #100 sweep_clk = 1'b0;
+      #1;
+      if (sweep_code !== 10'd0)
+        fail($sformatf("r=1 with G=%0d/64 gives %0d, expected 0", sweep_gains[i], sweep_code));
+      #100 sweep_clk = 1'b1;
+    end
+    if (failures == errors_before)
+      $display("PASS r=1 gives code 0 at every gain");
 
     run_loop();
 

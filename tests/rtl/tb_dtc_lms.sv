@@ -8,6 +8,7 @@ module tb_dtc_lms;
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
   logic        residue_msb = 1'b0;
+  logic        dither_cycle = 1'b0;
   logic        early = 1'b0;
   logic        adapt = 1'b0;
   logic [4:0]  n_int = 5'd19;
@@ -25,6 +26,7 @@ module tb_dtc_lms;
     .clk_ref       (clk_ref),
     .rst_n         (rst_n),
     .residue_msb   (residue_msb),
+    .dither_cycle  (dither_cycle),
     .early         (early),
     .adapt         (adapt),
     .n_int         (n_int),
@@ -137,6 +139,52 @@ module tb_dtc_lms;
     else
       $display("tb_dtc_lms: N=%0d+%0d/65536 converged to G=%0d from %0d, true %0d (%.2f %%)",
                loop_n_int, loop_fraction, gain, start_gain, true_gain, error_percent);
+  endtask
+
+  // Close the behavioural loop on an integer channel with a dither pair every 16 cycles
+  // The pair's edge has a residue of one period, so its code is 0 and its lateness shows G's
+  // error against the normal edges. A G step of many codes moves the normal edges too, so the
+  // loop's phase follows a quarter of each error, as a loop a few cycles fast does.
+  task automatic converge_integer(input int true_gain, input int start_gain, input int cycles,
+                                  input real tolerance_percent);
+    longint residue;
+    longint code_residue;
+    int     code_gain;
+    real    phase;
+    real    lateness;
+    real    error_percent;
+
+    n_int = 5'd10;
+    fraction = 16'd0;
+    load_gain(16'(start_gain));
+    residue = 0;
+    code_residue = 0;
+    code_gain = start_gain;
+    phase = 0.0;
+    adapt = 1'b1;
+    for (int k = 0; k < cycles; k++) begin
+      @(posedge clk_ref);
+      #1000;
+      lateness = (1.0 - code_residue / 65536.0) * (true_gain - code_gain) / 64.0 + phase;
+      early = lateness < 0.0;
+      phase -= 0.25 * lateness;
+      residue_msb = residue >= 32768;
+      dither_cycle = residue == 65536;
+      @(negedge clk_ref);
+      #1;
+      code_residue = residue;
+      code_gain = gain;
+      residue = (k % 16 == 15) ? 65536 : 0;
+    end
+    adapt = 1'b0;
+    dither_cycle = 1'b0;
+    error_percent = 100.0 * (int'(gain) - true_gain) / true_gain;
+    if (error_percent > tolerance_percent || error_percent < -tolerance_percent)
+      fail($sformatf("integer channel: G=%0d from %0d after %0d cycles, true %0d (%.2f %%)", gain, start_gain,
+                     cycles, true_gain, error_percent));
+    else
+      $display("tb_dtc_lms: integer channel converged to G=%0d from %0d in %0d cycles, true %0d (%.2f %%)",
+               gain, start_gain, cycles, true_gain, error_percent);
   endtask
 
   function automatic int rescaled(input int value, input int old_ratio, input int new_ratio);
@@ -316,6 +364,83 @@ module tb_dtc_lms;
       fail($sformatf("G=%0d after a write during a rescale, expected %0d", gain, expected));
     if (failures == errors_before)
       $display("PASS a write during a rescale rescales from the G in use, G=%0d", gain);
+
+    // Step only on the dither pairs' decisions on an integer channel, by the gear's step
+    // The step starts at 1024 after a load and halves after every 16 pair decisions down to 1.
+    errors_before = failures;
+    n_int = 5'd10;
+    fraction = 16'd0;
+    load_gain(16'd32768);
+    adapt = 1'b1;
+    begin
+      logic pair_history [2];
+      int   gear_model;
+      int   pair_steps;
+      int   expected_change;
+      pair_history = '{1'b0, 1'b0};
+      gear_model = 10;
+      pair_steps = 0;
+      residue_msb = 1'b0;
+      dither_cycle = 1'b0;
+      for (int k = 0; k < 600; k++) begin
+        @(negedge clk_ref);
+        #1;
+        previous_gain = gain;
+        pair_history = '{pair_history[1], dither_cycle};
+        early_now = early;
+        @(posedge clk_ref);
+        #1;
+        expected_change = 0;
+        if (k > 0 && pair_history[0]) begin
+          expected_change = early_now ? (1 << gear_model) : -(1 << gear_model);
+          pair_steps++;
+          if (pair_steps % 16 == 0 && gear_model > 0)
+            gear_model--;
+        end
+        if (int'(gain) - previous_gain != expected_change)
+          fail($sformatf("integer step %0d: G moved %0d with early=%b after pair=%b, expected %0d",
+                         k, int'(gain) - previous_gain, early_now, pair_history[0], expected_change));
+        #999;
+        dither_cycle = $urandom_range(2) == 0;
+        residue_msb = dither_cycle;
+        early = $urandom_range(1);
+      end
+      if (gear_model != 0)
+        fail($sformatf("only %0d pair decisions, the gear did not reach one LSB", pair_steps));
+      adapt = 1'b0;
+      dither_cycle = 1'b0;
+      residue_msb = 1'b0;
+      load_gain(16'd32768);
+      if (dut.gear !== 4'd10)
+        fail($sformatf("a load left the gear at %0d, expected 10", dut.gear));
+      if (failures == errors_before)
+        $display("PASS 600 cycles on an integer channel step G only after pair edges, %0d pair steps from 1024 to 1",
+                 pair_steps);
+    end
+
+    // Saturate a pair's step of 1024 at both rails
+    errors_before = failures;
+    adapt = 1'b1;
+    load_gain(16'd65000);
+    dither_cycle = 1'b1;
+    run_pattern(1'b1, 1'b1, 3, change);
+    if (gain !== 16'hffff)
+      fail($sformatf("G=%0d after a raise of 1024 from 65000, expected 65535", gain));
+    load_gain(16'd500);
+    run_pattern(1'b1, 1'b0, 3, change);
+    if (gain !== 16'd0)
+      fail($sformatf("G=%0d after a fall of 1024 from 500, expected 0", gain));
+    dither_cycle = 1'b0;
+    adapt = 1'b0;
+    if (failures == errors_before)
+      $display("PASS a pair's step saturates at both rails");
+
+    // Calibrate an integer channel from G half off, as the corners leave the preset
+    errors_before = failures;
+    converge_integer(25000, 36925, 3000, 2.0);
+    converge_integer(46000, 19232, 3000, 2.0);
+    if (failures == errors_before)
+      $display("PASS G converges within 2 %% on an integer channel from 48 %% above and 58 %% below");
 
     // Converge on a behavioural loop from 5 % below and above the true gain
     errors_before = failures;

@@ -536,16 +536,49 @@ module tb_gladyn_ctrl;
     if (failures == errors_before)
       $display("PASS preset mode locks with the forced band and G preset, without LMS");
 
-    // Integer channel: no LMS
+    // Integer channel: LMS through the accumulator's dither pairs, none in LOCKED
     errors_before = failures;
     write_register(8'h00, 16'h2209);
     set_channel(15.0);
     write_register(8'h00, 16'h220b);
     wait_state(SEARCH, 400, cycles);
     wait_state(CLOSED, 2100, cycles);
-    wait_state(LOCKED, 200, cycles);
+    wait_state(LMS, 200, cycles);
+    read_register(8'h06, data);
+    begin
+      int shorter;
+      int longer;
+      int other;
+      logic [15:0] gain_at_lms;
+      gain_at_lms = data;
+      shorter = 0;
+      longer = 0;
+      other = 0;
+      repeat (512) begin
+        @(posedge div);
+        shorter += p == 5'd14;
+        longer += p == 5'd16;
+        other += p != 5'd14 && p != 5'd15 && p != 5'd16;
+      end
+      if (shorter < 30 || shorter > 34 || longer != shorter || other != 0)
+        fail($sformatf("%0d ratios of 14, %0d of 16 and %0d others in 512 LMS cycles at N 15", shorter, longer,
+                       other));
+      read_register(8'h06, data);
+      if (data === gain_at_lms)
+        fail("G did not move in the LMS state on an integer channel");
+      wait_state(LOCKED, 4096, cycles);
+      // Let a pair begun in the LMS state end
+      repeat (4) @(posedge div);
+      shorter = 0;
+      repeat (512) begin
+        @(posedge div);
+        shorter += p != 5'd15;
+      end
+      if (shorter != 0)
+        fail($sformatf("%0d ratios other than 15 in 512 LOCKED cycles at N 15", shorter));
+    end
     if (failures == errors_before)
-      $display("PASS integer channel 3.75 GHz locks without the LMS state");
+      $display("PASS integer channel 3.75 GHz calibrates G with dither pairs in the LMS state, none in LOCKED");
 
     // Disable: back to reset with the preset on
     errors_before = failures;

@@ -47,8 +47,8 @@ The closed-loop figures of `rows` run the Verilated logic around the loop. Every
 
 | Figure | Run | Reported |
 |---|---|---|
-| `hop_lock_us` | In the bands nearest 2.4, 3.6 and 4.8 GHz at 0.325 V, the sequence with the band forced and LMS locks 50 MHz below (above) the band's frequency at 0.325 V, rounded to a multiple of f_ref/20. CHANNEL is then written 100 MHz up (down) and 5 us are recorded. | The longest of the six lock times from the CHANNEL write, each printed as it is measured |
-| `hop_ratio` | The same six hops with CTRL.dapd_en cleared just before the write | The largest ratio of the lock time with the discriminator to the time without |
+| `hop_lock_us` | In the bands nearest 2.4, 3.6 and 4.8 GHz at 0.325 V, the sequence with the band forced and LMS locks 50 MHz below (above) the band's frequency at 0.325 V, rounded to a multiple of f_ref/20. CHANNEL is then written 100 MHz up (down) and 20 us are recorded. Three more cases start on an integer channel, the one nearest each of those outputs for which a band holds it and a channel 100 MHz from it (towards the output where 2.4 to 4.8 GHz allows) between 0.20 and 0.45 V, in the band of those whose centre lies nearest the two channels' midpoint. A case that repeats one of the six is run once. | The longest lock time from the CHANNEL write, each printed as it is measured. A hop fails when locked falls in any cycle of its record |
+| `hop_ratio` | The same hops with CTRL.dapd_en cleared just before the write | The largest ratio of the lock time with the discriminator to the time without |
 | `monitor_error_pct` | Cold start with band search at N = 9.6, 14.4 and 19.2, then two whole monitor windows in LOCKED | The largest abs(MONITOR_COUNT - 128 N) / 128 N in percent, with MONITOR_FLD of each case |
 | `frac_spur_dbc` | Cold start at N = 9.6, 14.4, 19 + 1/32 and 19.2, 8,000 cycles after LOCKED, then 4,096 cycles recorded | The largest spur of the ring's phase at the ideal reference instants less N cycles per reference cycle, with a flat-top window and a straight line removed, as 20 log10(A/2) for a phase modulation of A rad |
 | `bbpd_offset_ps` | Cold start at N = 19.2 with G preset 10 % above its ideal and the trim adapting, 8,000 cycles after LOCKED, then 1,000 cycles recorded | The mean PFD error (divider edge less delayed reference edge) less the mean of the bang-bang flop's two thresholds at the untrimmed code |
@@ -82,10 +82,11 @@ Each source is integrated from 10 kHz to 100 MHz and printed as `jitter_ring_ps`
 | `search_unreachable` | Cold start with a band search for 1 % above band 31 at 0.45 V, and 1 % below band 0 at 0.20 V when that needs N of 8 or more | search_fail raised for each channel run |
 | `dtc_short` | DTC table scaled to 95 % of one VCO period at N = 19.2, G preset from reset | cal_fail raised within 120,000 cycles |
 | `dtc_short_preset_high` | The same DTC with G preset 5 % under the rail | cal_fail raised within 120,000 cycles |
-| `hop_no_false_loss` | Cold start at 3.6 GHz, then a 100 MHz hop towards the found band's centre, which must lie inside the band's counted reach | Sticky loss_of_lock 0, no SEARCH state, band unchanged, locked at the end, the frequency settled |
+| `hop_no_false_loss` | Cold start at 3.6 GHz, then a 100 MHz hop towards the found band's centre, which must lie inside the band's counted reach, with 20 us recorded | Sticky loss_of_lock 0, no SEARCH state, band unchanged, locked at the end, the frequency settled |
 | `stalled_divider` | Lock at N = 19.2, then the divider held low for 200 cycles | locked drops, sticky loss_of_lock set, wide raised |
 | `integer_dwell` | Lock at N_int + 0.2 in the band nearest 4.8 GHz, then 5,100 cycles at N_int, then a hop to N_int + 0.4 | G unchanged over the last 5,000 cycles of the dwell, no loss of lock, locked at the end, the frequency settled |
 | `out_of_reach_search` | Lock at 3.6 GHz, then a channel 100 MHz beyond BAND_COUNT_HIGH | SEARCH within 4 cycles of the write, a new band without search_fail, LOCKED again and the frequency within 100 kHz |
+| `integer_start_gain_high`, `integer_start_gain_low` | Cold start with band search at N = 10 with G preset 48 % above and 58 % below its ideal, as the reset preset lies at ss and ff, then 2,000 cycles in LOCKED and a hop to N = 9.6 with 20 us recorded | The LMS state seen, G within 3 % of its ideal at LOCKED, the hop's lock time within 1 us and locked high in every cycle of the record |
 | `near_integer_above_14`, `near_integer_below_15` | Lock with band search at N = 14 + 256/65536 and 14 + 65280/65536, where the trim holds, then 20,000 cycles from the first cycle in LOCKED with G read every 100 cycles | G within 5 % of its ideal at LOCKED and at every reading, and sticky loss_of_lock never set from the start |
 | `trim_moves_2g4` | Lock with band search at N = 9.6, then 20,000 cycles in LOCKED, the last 1,000 recorded | BBPD_TRIM differs from its reset code and lies within one code of the centring code, the code whose threshold (the mean of the flop's two) lies nearest the mean PFD error of the record. The trim's band of 112 to 144 early cycles a window lets it rest one code from the centre |
 
