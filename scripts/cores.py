@@ -10,6 +10,13 @@ import time
 
 POLL_SECONDS = 0.2
 PRIORITIES = (0, 1, 2, 3)
+# Scheduling weight of the ngspice runs: while more runs than cores are alive, the critical runs (the ff loop
+# bench's, whose settling run sets the length of CI) run at nice 0 and take a whole core, the met rows'
+# benches' runs at nice 4 and the open rows' benches' runs (mismatch, overlap) at nice 8. The pool holds two
+# runs more than the cores, and signoff runs the short deck benches beside it, so without this the ff
+# settling run had about 55 % of a core early in a CI run.
+NICE = {0: 4, 1: 4, 2: 8, 3: 8}
+CRITICAL_NICE = 0
 
 
 class CoreError(Exception):
@@ -42,34 +49,65 @@ def _alive(pid):
     return True
 
 
-def _waiting(queue):
-    """The queue's live tickets by priority, then in the order they were taken; a ticket of an ended process is
-    dropped."""
+def check_priority(priority):
+    if priority not in PRIORITIES:
+        raise CoreError(f"priority must be one of {', '.join(map(str, PRIORITIES))}, not {priority!r}")
+
+
+def _held(folder, shared=None):
+    """Shared cores held by each live process, from the holder file that a run writes beside its core's lock.
+
+    The cores kept for the first priority (index shared and up) do not count, so a loop bench whose
+    settling run holds one of them still goes first for its later runs among the benches holding none."""
+    held = {}
+    for path in folder.glob("core*.holder"):
+        index = path.name[len("core"):-len(".holder")]
+        if not index.isdigit():
+            raise CoreError(f"{path} is not a holder file of this pool")
+        if shared is not None and int(index) >= shared:
+            continue
+        text = path.read_text().strip()
+        if not text:
+            continue
+        if not text.isdigit():
+            raise CoreError(f"{path} names no process: {text!r}")
+        if _alive(int(text)):
+            held[int(text)] = held.get(int(text), 0) + 1
+    return held
+
+
+def _waiting(queue, held=None):
+    """The queue's live tickets by priority, then the bench (process) that holds the fewest shared cores, then
+    in the order they were taken; a ticket of an ended process is dropped.
+
+    Within a priority each bench thus gets its share of the cores, so a bench of one long run is not held
+    back behind the many runs of another that came first: each bench's bound counts from its own start."""
+    held = held or {}
     tickets = []
-    for ticket in sorted(queue.iterdir()):
+    for ticket in queue.iterdir():
+        fields = ticket.name.split("-")
         try:
-            pid = int(ticket.name.split("-")[2])
+            priority, pid = int(fields[0]), int(fields[2])
         except (IndexError, ValueError):
             raise CoreError(f"{ticket} is not a ticket of this pool") from None
         if _alive(pid):
-            tickets.append(ticket)
+            tickets.append((priority, held.get(pid, 0), ticket.name, ticket))
         else:
             ticket.unlink(missing_ok=True)
-    return tickets
+    return [ticket for *_, ticket in sorted(tickets)]
 
 
 @contextlib.contextmanager
 def claim(name="run", priority=1):
-    """Hold one core of the pool while the block runs: priority 0 before 1 before 2 before 3, then first
-    come first served.
+    """Hold one core of the pool while the block runs: priority 0 before 1 before 2 before 3, then the bench
+    that holds the fewest shared cores, then first come first served.
 
     The pool's last GLADYN_CORES_FIRST cores serve priority 0 alone, so a run of the first priority never
     waits behind the long runs of the others while those cores are free; it takes them before the others.
     With no pool set, the block runs at once. The locks are flock locks on one file a core, so a run
     that is killed gives its core back.
     """
-    if priority not in PRIORITIES:
-        raise CoreError(f"priority must be one of {', '.join(map(str, PRIORITIES))}, not {priority!r}")
+    check_priority(priority)
     found = pool()
     if found is None:
         yield
@@ -85,7 +123,7 @@ def claim(name="run", priority=1):
     handle = None
     try:
         while handle is None:
-            if ticket in _waiting(queue)[:size if priority == 0 else shared]:
+            if ticket in _waiting(queue, _held(folder, shared))[:size if priority == 0 else shared]:
                 for index in order:
                     candidate = open(folder / f"core{index}", "a")
                     try:
@@ -94,6 +132,8 @@ def claim(name="run", priority=1):
                         candidate.close()
                         continue
                     handle = candidate
+                    holder = folder / f"core{index}.holder"
+                    holder.write_text(f"{os.getpid()}\n")
                     break
             if handle is None:
                 time.sleep(POLL_SECONDS)
@@ -102,17 +142,26 @@ def claim(name="run", priority=1):
     finally:
         ticket.unlink(missing_ok=True)
         if handle is not None:
+            holder.write_text("")
             fcntl.flock(handle, fcntl.LOCK_UN)
             handle.close()
 
 
-def run_ngspice(folder, name, minutes, priority=1):
+def ngspice(priority=1, critical=False):
+    """The batch ngspice command of a run of this priority, under nice where its weight is lowered."""
+    check_priority(priority)
+    step = CRITICAL_NICE if critical else NICE[priority]
+    command = ["ngspice", "-b", "deck.sp"]
+    return ["nice", "-n", str(step)] + command if step else command
+
+
+def run_ngspice(folder, name, minutes, priority=1, critical=False):
     """Run ngspice on folder's deck.sp into run.log while holding a core of the pool; a run over its
     minutes is killed. Returns the exit code, the run's CPU seconds and its wall seconds, the wait for a
     core left out."""
     with claim(name, priority), open(pathlib.Path(folder) / "run.log", "w") as stream:
         started = time.time()
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+        process = subprocess.Popen(ngspice(priority, critical), cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         timer = threading.Timer(minutes * 60, process.kill)
         timer.start()

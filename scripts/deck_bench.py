@@ -26,7 +26,7 @@ def run(deck, base):
     body = [text[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     (folder / "deck.sp").write_text("\n".join(body + text[1:]) + "\n")
     with cores.claim(deck.stem), open(folder / "run.log", "w") as stream:
-        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        code = subprocess.call(cores.ngspice(), cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text(errors="replace")
     bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if code != 0 or bad or "bench done" not in log:

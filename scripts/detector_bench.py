@@ -283,7 +283,7 @@ def run_deck(folder, header, netlist, kit, deck=DECK):
     (folder / "deck.sp").write_text("\n".join(body) + "\n")
     with cores.claim(folder.name), open(folder / "run.log", "w") as stream:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        code = subprocess.call(cores.ngspice(), cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     text = (folder / "run.log").read_text(errors="replace")

@@ -56,6 +56,11 @@ XTRTOL = int(os.environ.get("LOOP_XTRTOL", "1"))
 TRANSISTOR_FIRST_FALL = 0.25e-9
 ADC_DELAY = float(os.environ.get("LOOP_ADC_DELAY", "1e-12"))
 WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
+# The ff settling run is the longest (100 cycles against 84 and 83 at tt and ss in the CI run of commit
+# a0a8221) and sets the length of CI, so every run of the ff loop bench runs at nice 0 and takes a whole core
+# (cores.NICE). At every corner the runs up to the settling run take the core pool's first priority and the
+# later ones the second, so that the lock-point run does not take the core that the settling run waits for.
+CRITICAL_CORNER = "ff"
 
 # Node names inside the blocks
 LOOP_CAP_NODE = "xlf.zero"
@@ -166,6 +171,7 @@ class Setup:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.ip_code = IP_CODE
         self.priority = 1
+        self.critical = False
         self.cpu = {}
         self.wall = {}
         self.lock = threading.Lock()
@@ -209,7 +215,7 @@ class Setup:
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
         code, cpu, wall = cores.run_ngspice(folder, name, minutes,
-                                            self.priority if priority is None else priority)
+                                            self.priority if priority is None else priority, self.critical)
         with self.lock:
             self.cpu[name] = cpu
             self.wall[name] = wall
@@ -1360,6 +1366,7 @@ def transistor_only(setup, runs, ring, dtc, lock_point_run):
 def closed_loop(setup, runs, stop_after, slices=None):
     # Take cores first for every run that leads to the settling run, which sets the length of CI
     setup.priority = 0
+    setup.critical = setup.corner == CRITICAL_CORNER
     block_start = len(setup.cpu)
     ring, dtc, bbpd = block_runs(setup, runs)
     block_cpu = sum(list(setup.cpu.values())[block_start:])

@@ -138,7 +138,7 @@ class Setup:
         (folder / "deck.sp").write_text("\n".join(deck))
         with cores.claim(name), open(folder / "run.log", "w") as stream:
             started = time.time()
-            code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+            code = subprocess.call(cores.ngspice(), cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         text = (folder / "run.log").read_text(errors="replace")
         for line in text.splitlines():

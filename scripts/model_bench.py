@@ -16,7 +16,10 @@ import model_params as params  # noqa: E402
 import noise_runs  # noqa: E402
 from loop_bench import ROOT, BenchError, Setup  # noqa: E402
 
-WORKERS = 2
+# Six runs at once: the three ring tables, the DTC run and the two DAPD runs, the longest, start together, so
+# the faults check, which reruns this bench alone at tt after the spec check, ends with its longest chain
+# (a ring table, then the divider and noise runs); in the spec check the core pool shares the cores.
+WORKERS = 6
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 TAIL_BAND = 16
 F_TARGET = 4.8e9
@@ -34,7 +37,7 @@ def nearest_band(table, frequency, vctrl=params.MID_CONTROL):
 
 
 def block_runs(setup):
-    """Every block run at the corner, three at once, the longest first; any failure raises after all end."""
+    """Every block run at the corner, WORKERS at once, the longest first; any failure raises after all end."""
     groups = [list(range(start, params.BANDS, params.TABLE_GROUPS)) for start in range(params.TABLE_GROUPS)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {f"table{index}": pool.submit(params.run_table, setup, group, f"table{index}")

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import shutil
+import subprocess
 import sys
 import threading
 import time
@@ -220,3 +221,90 @@ def test_garbled_first_share_fails(monkeypatch, tmp_path, first):
     with pytest.raises(cores.CoreError):
         with cores.claim("bad"):
             pass
+
+
+def test_nice_follows_the_priority():
+    print("checking that the runs of each priority run under its nice step")
+    assert cores.ngspice(0) == ["nice", "-n", "4", "ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(1) == ["nice", "-n", "4", "ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(2) == ["nice", "-n", "8", "ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(3) == ["nice", "-n", "8", "ngspice", "-b", "deck.sp"]
+    assert cores.ngspice() == cores.ngspice(1)
+
+
+@pytest.mark.parametrize("priority", [-1, 4, "0", None])
+def test_nice_of_an_unknown_priority_fails(priority):
+    with pytest.raises(cores.CoreError):
+        cores.ngspice(priority)
+
+
+def test_niced_run_counts_ngspice_cpu(monkeypatch, tmp_path):
+    print("checking that a run under nice still gives ngspice's own exit code and CPU")
+    if shutil.which("ngspice") is None or shutil.which("nice") is None:
+        pytest.fail("ngspice or nice is not on the PATH")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path / "pool"))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    (tmp_path / "deck.sp").write_text("* rc\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\n"
+                                      "tran 1n 2m 0 1n\nprint v(b)[10]\n.endc\n.end\n")
+    code, cpu, wall = cores.run_ngspice(tmp_path, "rc", 2, priority=3)
+    assert code == 0 and 0.05 < cpu <= wall + 1
+    (tmp_path / "deck.sp").write_text("* stop\n.control\nquit 3\n.endc\n.end\n")
+    code, _, _ = cores.run_ngspice(tmp_path, "stop", 1, priority=2)
+    assert code == 3
+
+
+def test_critical_run_keeps_full_weight():
+    print("checking that the critical corner's runs run at nice 0 whatever their priority")
+    assert cores.ngspice(0, critical=True) == ["ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(1, critical=True) == ["ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(0) == ["nice", "-n", "4", "ngspice", "-b", "deck.sp"]
+
+
+def test_bench_holding_fewer_cores_goes_first(tmp_path):
+    print("checking that within a priority the bench holding fewer cores goes first, and priority still rules")
+    other = subprocess.Popen(["sleep", "30"])
+    try:
+        mine = os.getpid()
+        queue = tmp_path / "queue"
+        queue.mkdir()
+        names = [f"1-{1:020d}-{mine}-1", f"1-{2:020d}-{other.pid}-1", f"0-{3:020d}-{mine}-2",
+                 f"2-{4:020d}-{other.pid}-2"]
+        for name in names:
+            (queue / name).write_text("run\n")
+        # no cores held: priority, then first come
+        assert [ticket.name for ticket in cores._waiting(queue, {})] == [names[2], names[0], names[1], names[3]]
+        # this process holds two cores, the other one: the other's priority-1 ticket goes first
+        assert [ticket.name for ticket in cores._waiting(queue, {mine: 2, other.pid: 1})] == \
+            [names[2], names[1], names[0], names[3]]
+        # and in the other order of holdings the other way round
+        assert [ticket.name for ticket in cores._waiting(queue, {mine: 1, other.pid: 2})] == \
+            [names[2], names[0], names[1], names[3]]
+    finally:
+        other.kill()
+        other.wait()
+
+
+def test_holder_files_count_live_processes(tmp_path):
+    print("checking the count of cores held by each live process, and that a garbled holder file fails")
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    mine = os.getpid()
+    (tmp_path / "core0.holder").write_text(f"{mine}\n")
+    (tmp_path / "core1.holder").write_text(f"{mine}\n")
+    (tmp_path / "core2.holder").write_text("")
+    (tmp_path / "core3.holder").write_text(f"{ended.pid}\n")
+    assert cores._held(tmp_path) == {mine: 2}
+    # a core kept for the first priority (index 1 and up in a pool sharing one) does not count
+    assert cores._held(tmp_path, shared=1) == {mine: 1}
+    (tmp_path / "core4.holder").write_text("pid\n")
+    with pytest.raises(cores.CoreError):
+        cores._held(tmp_path)
+
+
+def test_claim_marks_and_clears_its_holder(monkeypatch, tmp_path):
+    print("checking that a claimed core names its process while held and no process after")
+    monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("GLADYN_CORES", "1")
+    with cores.claim("run"):
+        assert cores._held(tmp_path) == {os.getpid(): 1}
+    assert cores._held(tmp_path) == {}
