@@ -311,8 +311,8 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
    * - R6-13
      - Fifteen sign-off slots beside the command benches' own parallel runs held the load at 20 to 27 on 8 cores, and the settling runs had about 40 % of a core.
      - moderate
-     - The command benches take every ngspice run from one pool (scripts/cores.py) of two more runs than cores, first come first served but the settling runs first, so a run holds about as many simulations as cores beside the short deck benches. Fifteen slots still start the loop bench at all three corners at once.
-     - tests/test_cores.py; the CI run of commit 8ae35e6 in README.md: 85 minutes of wall time and 491 core-minutes, the load at 10 to 15 and the settling runs near 80 % of a core, but the three mismatch benches timed out at their bound (signoff/pending, mismatch_cpu).
+     - The command benches take every ngspice run from one pool (scripts/cores.py) of two more runs than cores, the settling runs first and then, within a priority, the bench holding the fewest shared cores, so a run holds about as many simulations as cores beside the short deck benches; the ff loop bench's runs run at nice 0 and the others at nice 4 or 8. Fifteen slots still start the loop bench at all three corners at once.
+     - tests/test_cores.py; the CI run of commit 8ae35e6 in README.md: 85 minutes of wall time and 491 core-minutes, the load at 10 to 15 and the settling runs near 80 % of a core, but the three mismatch benches timed out at their bound (signoff/pending, mismatch_cpu). The CI run of commit 8ba7be5 (README.md): 110 minutes, the ff settling run at about 99 % of a core, the ff model bench 59.2 minutes against its bound of 60 (signoff/pending, ci_time).
    * - R6-15
      - After the bypass opens, the ring's bias relaxes with R C, and a ring that falls after the band search leaves the target outside the band's reach while the sequencer waits in CLOSED. The bias bench found the gate leakage's drop across the resistor small (0.010 to 0.117 mV), but the generator charges the filter with its unit current, so with a bypass of 1,024 cycles the ring's current was still 44.7 % low as it opened at ss and -40 C.
      - serious
@@ -348,6 +348,11 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - serious
      - The mismatch bench drops the tail sweep, stops the pump's runs at 4 ns and reruns a stopped DAPD or DTC step at the next smaller step; the overlap runs in its own bench with three pairs a seed; the loop bench's runs up to its settling run take the core pool's first priority and three cores kept for it, so they never wait behind another bench's long run; the mismatch bench's runs come after every met row's bench's and the overlap bench's after those, with bounds of 90 and 85 minutes, inside the ff loop bench's 108.
      - Both benches' CPU and wall time at tt, ss and ff in the CI run (README.md, signoff/pending mismatch_cpu). In the CI run of commit a0a8221 both ended at every corner, so tau_ad_margin and mismatch_band_overlap were judged at tt, ss and ff (both missed); the mismatch bench took 27 core-minutes at ff against 25, and the two benches 128 core-minutes for three corners (review_r6_16).
+   * - R6-18
+     - An integer-channel start kept G at its preset, and a fractional hop lost lock at ss and ff.
+     - serious
+     - The LMS state inserts dither pairs, steps halving from 16 codes.
+     - hop_lock's integer-start cases at three corners; logic bench integer_start cases.
 
 Planted faults
 --------------

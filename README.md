@@ -58,11 +58,11 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Phase margin, least over every band and mode (deg) | 53.28 | 50.68 | 51.03 | at least 45 | model bench (model) |
 | Narrow / wide crossover nearest a limit (MHz) | 3.356 / 10.06 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
 | Crossover over zero / pole over crossover, nearest a limit | 4.428 / 4.405 | | | 3.2 to 4.8 (tt) | model bench (model) |
-| Lock after a 100 MHz hop, worst of six (us) | 0.364 | 0.700 | 0.424 | at most 1 | model bench of the CI run of commit a0a8221 (model with the Verilated logic, FLD_HOLD 52), the same figures as `gladyn_model rows` (commit ed4c44f) on the block runs of the CI run of commit 8ae35e6 |
+| Lock after a 100 MHz hop, worst of the six fractional starts and the integer starts (us) | 0.364 | 0.724 | 0.424 | at most 1 | model bench of the CI run of commit 8ba7be5 (model with the Verilated logic, FLD_HOLD 52). The six fractional starts give the figures of the CI run of commit a0a8221 at every corner (0.700 us at ss); the ss figure is an integer start (band 23, 4.5 to 4.6 GHz) |
 | Monitor error at 2.4, 3.6 and 4.8 GHz, worst (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 | model bench (model with the Verilated logic) |
 | Integrated jitter at 4.8 GHz, 10 kHz to 100 MHz, after LMS (ps) | 2.175 | 2.407 | 2.232 | at most 5 | model bench (estimate from simulated sensitivities and device noise, see [Jitter estimate](#jitter-estimate)) |
 | Fractional spur after LMS, largest (dBc) | -52.57 | -51.58 | -50.02 | at most -35 (stretch) | model bench (model with the Verilated logic) |
-| Hop lock time with the discriminator over without | 0.360 | 0.481 | 0.489 | at most 0.5 (stretch) | model bench of the CI run of commit a0a8221 (model), as the row above |
+| Hop lock time with the discriminator over without | 0.368 | 0.496 | 0.489 | at most 0.5 (stretch) | as the row above (model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | logic bench (model at tt, Icarus) |
 | Loop closed on behavioural blocks, last 20 phase errors (ps) / frequency error (kHz), FLD_HOLD 34 | 4.38 / -43.5 | | | 10 / 100 | `make behavioural-loop` on commit 5b4fe30, 3 ps step (behavioural blocks) |
 
@@ -130,7 +130,6 @@ These figures come from `make crossings` and `make crossing-run/BENCH/CROSSING` 
 | prescaler | CPU (core-s), verdict | 120, ran | 119, ran | 116, ran | 126, ran | |
 
 "ran" means that the deck completed with every figure it prints and no ngspice error; it has no row in the configuration. Three cases fall short, and each is listed in `signoff/pending` and in doc/failures.rst:
-
 
 - cp at ff, 125 C, 0.665 V misses cp_charge_step. The wide mode's net charge of a locked cycle at vctrl 0.45 V is 0.273 fC, against 0.165 fC at ss and -40 C, while the pump's static up/down mismatch there is 0.48 % (benches/cp.sp through `scripts/spice_run.py` at the crossing, commit 5e3ae55). At the low supply the wide up sources most likely work at the edge of saturation, so the charge comes from the switching transient at their drain (up_wide).
 - cml2cmos at ss with passives 0.8 misses cml2cmos_inner_swing. Its output reaches both rails, but the first inverter swings from 0.068 to 0.586 V, short of 10 % of each rail at 0.665 V.
@@ -287,11 +286,11 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 |---|---|
 | gladyn_ctrl | Top, with the ports below |
 | regs | Register block behind an 8-bit address and 16-bit data port |
-| sequencer | Reset, bias wait (fast high for its first 2,048 cycles), band search, loop closed, LMS and locked. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. So does a loop that has stayed closed for 4,096 cycles without lock, unless the band is forced or search_fail is set, because the ring may have moved since the search counted it. Such a search keeps G. At most three of them follow each other without LOCKED (the count restarts with a start, a CHANNEL write, a monitor's search and LOCKED). After the third the sequencer stays in loop closed and sets lock_timeout. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
-| band_search | Five-step binary search at 0.325 V, 256 reference cycles a count, keeps the band nearest the target, then counts it at 0.20 and 0.45 V and sets search_fail when the target lies outside |
-| accumulator | First-order, 16-bit fraction, modulus presented one divider cycle ahead |
-| dtc_code | code = min(1023, floor((1 - r) G)), loaded on the falling reference edge |
-| dtc_lms | Sign-sign LMS of G from early, with the residue that set each code. Frozen on an integer channel, rescaled by N_old/N_new on a channel write, cal_fail after 256 cycles at a rail |
+| sequencer | Reset, bias wait (fast high for its first 2,048 cycles), band search, loop closed, LMS and locked. The LMS state lasts 4,096 cycles on every channel, and on an integer channel it has the accumulator insert dither pairs. A loss of lock returns to loop closed and keeps band, G and vctrl. A failed monitor count, or a CHANNEL write outside the band's counted reach, starts a band search. So does a loop that has stayed closed for 4,096 cycles without lock, unless the band is forced or search_fail is set, because the ring may have moved since the search counted it. Such a search keeps G. At most three of them follow each other without LOCKED (the count restarts with a start, a CHANNEL write, a monitor's search and LOCKED). After the third the sequencer stays in loop closed and sets lock_timeout. The DTC gain also adapts when the loop has stayed unlocked for 1,024 cycles, so a DTC too short to calibrate still walks G to its rail |
+| band_search | Five-step binary search at 0.325 V, 256 reference cycles a count, keeps the band nearest the target, then counts it at 0.20 and 0.45 V and sets search_fail when the target lies outside. The band holds a channel only near the temperature and supply of its search. A later move of either can take the channel out of the band's reach, and the loop then loses lock and searches again after 4,096 cycles, which interrupts the output |
+| accumulator | First-order, 16-bit fraction, modulus presented one divider cycle ahead. On an integer channel in the LMS state it shortens one divider cycle by a VCO period and lengthens the next every 16 cycles (a dither pair), so the edge between comes one period early, its residue is one whole period and its DTC code 0, and the ratio stays exact. The residue is held at 0 while the loop is open on an integer channel, so the pairs can start |
+| dtc_code | code = min(1023, floor((1 - r) G)) with a 17-bit residue, loaded on the falling reference edge |
+| dtc_lms | Sign-sign LMS of G from early, with the residue that set each code, one LSB a cycle on a fractional channel. On an integer channel G moves only on the edges of dither pairs, by a step that starts at 1,024 LSB (16 codes) after a start or a DTC_GAIN write and halves after every 16 pairs down to one LSB, so the LMS state reaches about 512 codes either side of the preset. Outside the pairs G is frozen on an integer channel. Rescaled by N_old/N_new on a channel write, cal_fail after 256 cycles at a rail |
 | fld_hold | wide for FLD_HOLD cycles after the last cycle with fld high |
 | bbpd_trim | Counts early over windows of 256 locked cycles and moves the flop's trim code one step down above 144 and one step up below 112, so early is high in about half the cycles and sign-sign LMS sees the gain error's sign. It holds its code on channels near an integer ratio (see BBPD_TRIM) |
 | lock_detect | locked after 64 cycles with fld low, lost when fld is high in 8 of 64, not judged for 250 cycles after a CHANNEL write. A reference cycle with no divider edge counts as fld high |
@@ -322,7 +321,7 @@ The logic is SystemVerilog in `rtl/`, one module a file, with `gladyn_ctrl` at t
 | 0x02 | CHANNEL_FRAC | [15:0] fraction (13107); a write commits the channel |
 | 0x03 | BAND | [4:0] forced band (16); read [12:8] found band |
 | 0x04, 0x05 | BAND_COUNT_LOW, BAND_COUNT_HIGH | counts of the found band over 256 cycles at 0.20 and 0.45 V |
-| 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232); read G in use |
+| 0x06 | DTC_GAIN | G preset, 10.6 fixed point (19232, for the reset channel); read G in use. A start loads the preset as written, without the rescale that a channel write applies, and the LMS state calibrates G from it: one LSB a cycle on a fractional channel, and through dither pairs on an integer channel, which reach about 512 codes either side of the preset. Before a start on a channel N other than the reset one, write 19232 x 19.2 / N, so that G starts near its value there |
 | 0x07 | STATUS | [0] locked, [1] loss_of_lock (sticky, write 1 to clear), [2] search_fail, [3] cal_fail, [4] monitor_fail, [7:5] sequencer state, [8] lock_timeout (no lock after the last search allowed, cleared by a start, a search or lock) |
 | 0x08, 0x09 | MONITOR_COUNT, MONITOR_FLD | prescaler count and cycles with fld high in the last 1,024-cycle window |
 | 0x0A | BIAS_WAIT | cycles of bias settling before the first count (24576, 98.3 us). The bias bench finds the ring's bias within 0.5 % from 6.65 us and within 0.07 % at the end of the wait at every corner and crossing (see [Corner crossings](#corner-crossings)) |
@@ -373,7 +372,6 @@ Figures of the model bench in the CI run of commit 8ae35e6 (model, with schemati
 | Block runs (core-seconds, wall in the loaded CI run) | 1,833 (2,699 s) | 1,716 (2,829 s) | 2,064 (3,330 s) | |
 
 The crossover and ratio rows are judged at tt only. The pump code table is chosen at tt, so at ss the loop is slower (Kvco 0.668 against 0.936 GHz/V in the band of 4.8 GHz, loop bench ring fits of the same run) and at ff faster, and the phase margin holds at every corner. The jitter row is met at every corner (see the jitter estimate below). The model's pump and flop place its lock point 1.4 to 2.6 ps after the flop's threshold at the reset trim code. The trim that the logic adapts takes that out to about one trim step, and sign-sign LMS then leaves G within 1.4 % of its ideal with a residual of 0.9 to 2.4 ps.
-
 
 ### Jitter estimate
 
@@ -428,7 +426,7 @@ The loop bench runs the model through its settling run's 100 ps step. It measure
 
 The figures are those of the CI run of commit 8ae35e6 (limit 20 % for the agreement). The rest of this paragraph reads the earlier CI run of commit 64e9edb. At tt and ss the flop read late in every one of the last 20 cycles at its reset trim code, because the loop's lock point lies 3 to 10 ps after its threshold, and untrimmed that left the model's G 6.2 % low with a residual of 5.9 ps (doc/failures.rst). The transistor runs hold the trim at its reset code, since they are shorter than one trim window.
 
-The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its fourteen cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, a channel beyond the band's counted reach, 20,000 cycles in LOCKED at N = 14 + 256/65536 and 14 + 65280/65536, where the trim holds, and the trim's adaptation over 20,000 cycles in LOCKED at N = 9.6. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
+The logic bench (`scripts/logic_bench.py`, bench `logic`, no corners) runs `gladyn_model logic-bench` on `tests/cases/model_tt.params` and the Icarus reset test. Its sixteen cases are described in model/README.md: cold starts with band search at 2.4, 3.6 and 4.8 GHz with the ring's bias lag, a cold start whose search counts the ring before its bias has relaxed, band searches for unreachable frequencies, a DTC too short to calibrate from two G presets, a 100 MHz hop without a false loss of lock, a stalled divider, an integer dwell followed by a fractional hop, a channel beyond the band's counted reach, two starts at N = 10 with G preset 48 % above and 58 % below its value, each followed by a hop to N = 9.6, 20,000 cycles in LOCKED at N = 14 + 256/65536 and 14 + 65280/65536, where the trim holds, and the trim's adaptation over 20,000 cycles in LOCKED at N = 9.6. In the CI run of commit 64e9edb the ten cases of that time passed (failures = 0) and no output was unknown after reset (reset_unknowns = 0), and the model's cases took about 10 s of CPU. On commit 6a75a40 (`signoff sim signoff/gladyn.toml logic`, model at tt) all eleven pass with reset_unknowns = 0, and the model's cases take 21.7 s of CPU, most of it in the longer bias wait and the 250 us of `ring_moved_search`. There the first search, 76 cycles after fast falls, takes band 18, whose settled reach ends at 597 counts against a target of 614. The loop locks while the ring is still fast and, with the ring held at its table's ends, loses lock as it slows. Two more searches, each 4,096 cycles after a loss, take band 19 and then band 20 (599 to 628 counts), where the loop stays in LOCKED.
 
 On commit daa1a6b (`signoff sim signoff/gladyn.toml logic`, model at tt) thirteen of the fourteen cases pass with reset_unknowns = 0, and the bench takes 25.8 s of CPU. A case that fails stays in the bench as a listed miss: `scripts/logic_bench.py` names it in LISTED_MISSES with its reason, prints it apart as `listed_misses`, and leaves it out of `failures`, while a listed case that passes counts as a failure until it is taken off the list. signoff/pending carries each listed miss with its figures. The earlier cases give the same figures as before the trim's hold. The cases added with the hold give these figures (model):
 
@@ -437,6 +435,8 @@ On commit daa1a6b (`signoff sim signoff/gladyn.toml logic`, model at tt) thirtee
 | `near_integer_above_14` | 25,742, 25,150, 24,717 | 4.15 % | 4 held | 0 | pass |
 | `near_integer_below_15` | 24,623, 24,591, 23,078 | 6.97 % | 4 held | 0 | fail |
 | `trim_moves_2g4` | 36,171 after 20,000 cycles, ideal 36,053 | | 8 from 4, centring code 7 (7.05) | | pass |
+
+In the CI run of commit 8ba7be5 (logic bench, model at tt) fifteen of the sixteen cases pass with near_integer_below_15 the listed miss, and reset_unknowns = 0. The two integer starts calibrate G from 51,217 and 14,534 to 34,240 and 34,239 against an ideal of 34,606 (1.06 % below) in the LMS state, and their hops to 2.4 GHz lock in 0.356 us with locked high through the 20 us record. The same model built on the logic of commit bddfbcd (`gladyn_model logic-bench tests/cases/model_tt.params`, model at tt) enters LOCKED in both cases with G at its preset, 48 % above and 58 % below its ideal, and neither hop's frequency settles within 100 kHz in its 20 us record.
 
 At N = 9.6 the PFD errors of the last 1,000 cycles span 1.40 to 3.11 ps about a mean of 2.01 ps. At N = 14 + 65280/65536 G enters LOCKED with the reset G scaled to the channel, 6.7 % above its ideal, and keeps that error, because the held trim leaves the flop's threshold at the reset code and sign-sign LMS then has a dead band. The loop still holds lock. The same bench built on the RTL of commit ed4c44f, before the hold, lets the trim adapt on both channels, and G runs to 30,910 (25.5 % above its ideal) and 39,423 (70.8 %) within the 20,000 cycles.
 
@@ -723,7 +723,7 @@ The figures come from `signoff run signoff/gladyn.toml --only faults` on commit 
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
 
-Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs), first come first served within four priorities: the loop benches' runs up to and including their settling runs first, then every other met row's bench's runs, then the mismatch bench's and last the overlap bench's, whose rows are still open. Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave, from about 30 minutes in, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108; in the CI run of commit a0a8221 they ended 46 to 49 and 51 to 62 minutes in. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
+Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs) in four priorities: the loop benches' runs up to and including their settling runs first, then every other met row's bench's runs, then the mismatch bench's and last the overlap bench's, whose rows are still open. Within a priority the bench that holds the fewest of the shared cores goes first (a core kept for the first priority does not count), then first come first served, so a bench of one long run, such as the detectors bench, starts it as soon as a core frees rather than behind the model benches' runs, which queue first. The pool's runs also differ in weight: the ff loop bench's runs run at nice 0, every other run of the pool at nice 4 and the open rows' runs at nice 8, so that while more runs than cores are alive the ff settling run, the longest, holds about a whole core: in the CI run of commit 8ba7be5 it took 3,561 s of CPU in 3,593 s of wall time, while the tt and ss settling runs, at nice 4, took 2,628 and 2,507 s in 3,487 and 3,392 s. The model bench runs six block runs at once, so that the faults check, which reruns it alone at tt after the spec check, ends with its longest chain (the faults check took 636 s in that run). Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108; in the CI run of commit a0a8221 they ended 46 to 49 and 51 to 62 minutes in. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
@@ -766,6 +766,14 @@ Sign-off runs with fifteen slots, so the loop bench starts at all three corners 
 | CI run of commit 8c859bd: dtc / cml2cmos decks (ngspice's total analysis time) | 148 s / 70 s | 150 s / 51 s | 158 s / 59 s |
 | CI run of commit 8c859bd: faults check after the spec check, faulted cp bench (three corners) / faulted model bench (tt) | 70 s / 622 s of wall time | | |
 | Whole CI run, commit 8c859bd, with the two circuit faults | 27,050 s of user and system time (451 core-minutes), 4,026 s (67 minutes) wall, SIGNOFF OPEN: the spec check 3,340 s, then the faults check 623 s; its first 7 minutes ran beside the last runs of `make wire2` | | |
+| CI run of commit 8ba7be5: loop bench, whole / settling run / transistor run / lock-point run | 4,497 s (75 core-minutes, 4,467 s wall) / 2,628 s (3,487 s wall) / 980 s / 234 s | 4,259 s (71 core-minutes, 3,790 s wall) / 2,507 s (3,392 s wall) / 881 s / 221 s | 5,484 s (91 core-minutes, 3,931 s wall) / 3,561 s (3,593 s wall, 100 cycles) / 941 s / 237 s |
+| CI run of commit 8ba7be5: model bench block runs with the noise runs (six runs at once in the pool) / bench ended after its start | 1,952 s (33 core-minutes, 3,247 s wall) / 54.9 minutes | 1,811 s (30 core-minutes, 3,264 s wall) / 55.2 minutes | 2,235 s (37 core-minutes, 3,502 s wall) / 59.2 minutes, against its bound of 60 |
+| CI run of commit 8ba7be5: detectors bench / mmd bench (ngspice CPU that each prints) | 1,642 s / 803 s | 1,634 s / 761 s | 1,525 s / 884 s |
+| CI run of commit 8ba7be5: mismatch bench, 20 seeds / overlap bench, 20 seeds | 1,987 s (33 core-minutes, 5,271 s wall) / 1,900 s (32 core-minutes, 4,100 s wall) | ran past its 90 minutes in seed 20, so tau_ad_margin had no value at ss / 1,536 s (26 core-minutes, 3,742 s wall) | 2,829 s (47 core-minutes, 5,267 s wall) / 3,137 s (52 core-minutes, 3,905 s wall) |
+| CI run of commit 8ba7be5: dtc / cml2cmos decks (ngspice's total analysis time) | 150 s / 53 s | 143 s / 56 s | 148 s / 56 s |
+| Whole CI run, commit 8ba7be5, with the two circuit faults | 46,108 s of user and system time (768 core-minutes), 6,620 s (110 minutes) wall, SIGNOFF OPEN: the build and tests 4.5 minutes, the spec check 5,870 s, then the faults check 636 s | | |
+
+The CI run of commit 8ba7be5 ran on a machine on which the large decks take about 1.7 times the CPU of the CI run of commit a0a8221 (the settling runs 2,628, 2,507 and 3,561 s against 1,520, 1,422 and 2,103 s for the same cycles, the detectors benches 1,525 to 1,642 s against 908 to 1,003 s, the mmd benches 761 to 884 s against 355 to 512 s), while the small ones take about the same (the dtc deck 143 to 150 s against 134 to 141 s, and the bias deck, `scripts/spice_run.py benches/bias.sp` at tt on the code of commit 8ba7be5, 50 s alone before that run, and its deck 48 to 57 s each with eight at once and 52 to 63 s each with twelve at once after it). Alone, the ff lock-point run of that CI run (its deck rerun by hand) took 303 s of CPU against 237 s inside it, so the load does not explain the difference. There the whole CI took 110 minutes and 768 core-minutes, under the 120 but not the 100 that the plan holds: the met rows' benches need about 500 core-minutes in their first hour, about what the eight cores give, so the ff model bench ended 59.2 minutes after its start against its bound of 60, the tt mismatch bench 87.9 minutes after against 90, and the ss mismatch bench ran past its 90 minutes in its last seed. The spec check ended with the ff overlap bench, 98 minutes in. On a machine where those decks cost more than this, this CI can't end inside 120 minutes: it needs a cheaper set of runs, most of all in the loop, mismatch, overlap, model and detectors benches (signoff/pending, ci_time).
 
 The CI run of commit a0a8221 took 62 minutes and 422 core-minutes, with three cores of the pool kept for the loop benches' runs up to their settling runs: the tt, ss and ff settling runs started 4, 5 and 5 minutes in (at ss 18 minutes in, and at ff not yet after 32 minutes, in an earlier run of commit 9a716fc without them, stopped then), every bench ended inside its bound, the mismatch benches 46 to 49 minutes in, and the ff overlap bench, which sign-off started about 19 minutes in and which took the pool's cores last, ended last at 62 minutes, after the ff loop bench (49 minutes). Each run's CPU fell with the load: the settling runs took 1,520, 1,422 and 2,103 s against 2,739, 2,525 and 3,632 s in the CI run of commit 3e9eac1, for the same cycles and figures, so core-minutes of CI runs compare only at a like load. The 62 minutes still miss the specification's aim of 30 (signoff/pending, ci_time). The CI run of commit 8c859bd, which adds the two circuit faults and runs the overlap bench's seeds three at a time, took 67 minutes: its faults check runs after the spec check and takes about 10 minutes, most of it the faulted model bench at tt, and it gave the same figures of every row that the table above names for the CI run of commit a0a8221. The whole CI run of commit 8ae35e6 took 85 minutes, under the 100 that the plan holds. The CI run of commit 3e9eac1 took 85 minutes too, but ended SIGNOFF FAIL: the overlap bench and the reworked mismatch bench added about 20 runs to the pool's first-come queue, and the model benches ran over their 60 minutes. The runs up to each loop bench's settling run now take the pool's first priority, which started the ff settling run about 10 minutes into that run against about 21 before, and the mismatch and overlap benches, whose rows are still open, take its last; that order has not yet run through the whole CI. The ss loop bench ended last: in the pool its block runs waited behind the mismatch and model benches' runs, so its settling run started 46 minutes in. The three mismatch benches ran to their 60-minute bound without finishing, which spent about 180 core-minutes on figures that the run could not judge, and the loop benches' block runs then took a large share of their wall time waiting. The settling runs, which had the pool's priority, ran at about 80 % of a core (the ff run had 2,559 s of CPU after 3,287 s of wall time), against about 40 % before the pool. A machine of 2 cores can't run this CI inside 120 minutes (signoff/pending, ci_two_cores).
 
