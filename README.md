@@ -58,7 +58,7 @@ Every figure below comes from schematic simulation in ngspice (no layout exists 
 | Phase margin, least over every band and mode (deg) | 53.28 | 50.68 | 51.03 | at least 45 | model bench (model) |
 | Narrow / wide crossover nearest a limit (MHz) | 3.356 / 10.06 | | | 2.4 to 3.6 / 7.2 to 10.8 (tt) | model bench (model) |
 | Crossover over zero / pole over crossover, nearest a limit | 4.428 / 4.405 | | | 3.2 to 4.8 (tt) | model bench (model) |
-| Lock after a 100 MHz hop, worst of the six fractional starts and the integer starts (us) | 0.364 | 0.724 | 0.424 | at most 1 | model bench of the CI run of commit 8ba7be5 (model with the Verilated logic, FLD_HOLD 52). The six fractional starts give the figures of the CI run of commit a0a8221 at every corner (0.700 us at ss); the ss figure is an integer start (band 23, 4.5 to 4.6 GHz) |
+| Lock after a 100 MHz hop, worst of the six fractional starts and the integer starts (us) | 0.364 | 0.724 | 0.424 | at most 1 | model bench of the CI run of commit 8ba7be5 (model with the Verilated logic, FLD_HOLD 52). The worst of the six fractional starts is that of the CI run of commit a0a8221 at every corner (0.700 us at ss); the ss figure is an integer start (band 23, 4.5 to 4.6 GHz) |
 | Monitor error at 2.4, 3.6 and 4.8 GHz, worst (%) | 0.0163 | 0.0244 | 0.0163 | at most 0.2 | model bench (model with the Verilated logic) |
 | Integrated jitter at 4.8 GHz, 10 kHz to 100 MHz, after LMS (ps) | 2.175 | 2.407 | 2.232 | at most 5 | model bench (estimate from simulated sensitivities and device noise, see [Jitter estimate](#jitter-estimate)) |
 | Fractional spur after LMS, largest (dBc) | -52.57 | -51.58 | -50.02 | at most -35 (stretch) | model bench (model with the Verilated logic) |
