@@ -57,10 +57,15 @@ TRANSISTOR_FIRST_FALL = 0.25e-9
 ADC_DELAY = float(os.environ.get("LOOP_ADC_DELAY", "1e-12"))
 WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
 # The ff settling run is the longest (100 cycles against 84 and 83 at tt and ss in the CI run of commit
-# a0a8221) and sets the length of CI, so every run of the ff loop bench runs at nice 0 and takes a whole core
-# (cores.NICE). At every corner the runs up to the settling run take the core pool's first priority and the
-# later ones the second, so that the lock-point run does not take the core that the settling run waits for.
+# a0a8221), so every run of the ff loop bench runs at nice 0 and takes a whole core (cores.NICE). At every
+# corner the runs up to the settling run take the core pool's first priority, the lock-point run the second,
+# so that it does not take the core that the settling run waits for, and the transistor and front runs
+# LATER_PRIORITY, behind the other met rows' benches' runs: the loop bench's bound of 108 minutes leaves
+# them time after the settling run, while the model and detectors benches must end inside 60 minutes
+# (in the CI run of commit 8ba7be5 the ff model bench ended after 59.2 with the three transistor runs
+# holding cores from 35 to 55 minutes in).
 CRITICAL_CORNER = "ff"
+LATER_PRIORITY = 2
 
 # Node names inside the blocks
 LOOP_CAP_NODE = "xlf.zero"
@@ -1428,6 +1433,8 @@ def closed_loop(setup, runs, stop_after, slices=None):
             return 0
         predicted = lock_point_run()
         log_lock_point(predicted)
+        setup.priority = LATER_PRIORITY
+
         def transistor_then_front():
             folder = transistor_run(setup, runs, ring, dtc, predicted)
             return folder, model_front_runs(setup, bbpd)

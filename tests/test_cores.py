@@ -133,7 +133,7 @@ def test_priority_one_in_order_behind_zero(monkeypatch, tmp_path):
     assert order == [0, 2, 3, 1]
 
 
-def test_priority_two_goes_last(monkeypatch, tmp_path):
+def test_priority_two_goes_behind_one(monkeypatch, tmp_path):
     print("checking that runs of priority 2 wait behind runs of priority 1 and 0")
     most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[1, 2, 1, 2, 0])
     assert order == [0, 4, 2, 1, 3]
@@ -147,7 +147,15 @@ def test_priority_three_goes_behind_two(monkeypatch, tmp_path):
     assert order == [0, 2, 4, 1, 3]
 
 
-@pytest.mark.parametrize("priority", [4, -1, "1"])
+def test_priority_four_goes_last(monkeypatch, tmp_path):
+    print("checking that runs of priority 4 wait behind runs of priority 3")
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[3, 4, 3, 4, 3])
+    assert order == [0, 2, 4, 1, 3]
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[4, 4, 3, 4, 2])
+    assert order == [0, 4, 2, 1, 3]
+
+
+@pytest.mark.parametrize("priority", [5, -1, "1"])
 def test_unknown_priority_fails(monkeypatch, tmp_path, priority):
     print(f"checking that priority {priority!r} fails")
     monkeypatch.setenv("GLADYN_CORES_DIR", str(tmp_path))
@@ -227,12 +235,13 @@ def test_nice_follows_the_priority():
     print("checking that the runs of each priority run under its nice step")
     assert cores.ngspice(0) == ["nice", "-n", "4", "ngspice", "-b", "deck.sp"]
     assert cores.ngspice(1) == ["nice", "-n", "4", "ngspice", "-b", "deck.sp"]
-    assert cores.ngspice(2) == ["nice", "-n", "8", "ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(2) == ["nice", "-n", "4", "ngspice", "-b", "deck.sp"]
     assert cores.ngspice(3) == ["nice", "-n", "8", "ngspice", "-b", "deck.sp"]
+    assert cores.ngspice(4) == ["nice", "-n", "8", "ngspice", "-b", "deck.sp"]
     assert cores.ngspice() == cores.ngspice(1)
 
 
-@pytest.mark.parametrize("priority", [-1, 4, "0", None])
+@pytest.mark.parametrize("priority", [-1, 5, "0", None])
 def test_nice_of_an_unknown_priority_fails(priority):
     with pytest.raises(cores.CoreError):
         cores.ngspice(priority)
