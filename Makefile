@@ -88,7 +88,7 @@ rtl-reset-test:
 # model benches come before the loop's. Fifteen slots start the loop bench at all three corners at once
 # with those twelve runs, because the ff settling run sets the length of CI. The command benches then take
 # their ngspice runs from one pool in five priorities (scripts/cores.py): the loop's runs up to its settling
-# run, the common runs, the loop's transistor and front runs, the mismatch bench's and the overlap bench's;
+# run with the model's ring tables and DTC run, the common runs, the loop's transistor and front runs, the mismatch bench's and the overlap bench's;
 # within a priority the bench that holds the fewest shared cores goes first. The pool holds two more runs
 # than the machine has cores, so the
 # cores stay busy while a bench works between its runs, and three of them serve the first priority alone, so

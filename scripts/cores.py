@@ -10,7 +10,8 @@ import time
 
 POLL_SECONDS = 0.2
 PRIORITIES = (0, 1, 2, 3, 4)
-# The priorities: 0 the loop benches' runs up to their settling runs, 1 the other met rows' benches' runs,
+# The priorities: 0 the loop benches' runs up to their settling runs and the model benches' ring tables and
+# DTC runs, 1 the other met rows' benches' runs,
 # 2 the loop benches' runs after their lock-point runs, whose benches' bounds leave the most time, 3 the
 # mismatch bench's and 4 the overlap bench's, whose rows are open.
 # Scheduling weight of the ngspice runs: while more runs than cores are alive, the critical runs (the ff loop

@@ -20,6 +20,11 @@ from loop_bench import ROOT, BenchError, Setup  # noqa: E402
 # the faults check, which reruns this bench alone at tt after the spec check, ends with its longest chain
 # (a ring table, then the divider and noise runs); in the spec check the core pool shares the cores.
 WORKERS = 6
+# The three ring tables and the DTC run, the longest block runs, take the core pool's first priority: the
+# divider and noise runs wait for the tables, and the bench's bound is 60 minutes, so in the CI run of
+# commit a9eb91f, where they took the common priority behind a dozen other runs, the tt bench's last table
+# had not started 54 minutes in and the bench ran over its bound.
+CHAIN_PRIORITY = 0
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 TAIL_BAND = 16
 F_TARGET = 4.8e9
@@ -40,9 +45,9 @@ def block_runs(setup):
     """Every block run at the corner, WORKERS at once, the longest first; any failure raises after all end."""
     groups = [list(range(start, params.BANDS, params.TABLE_GROUPS)) for start in range(params.TABLE_GROUPS)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {f"table{index}": pool.submit(params.run_table, setup, group, f"table{index}")
+        jobs = {f"table{index}": pool.submit(params.run_table, setup, group, f"table{index}", CHAIN_PRIORITY)
                 for index, group in enumerate(groups)}
-        jobs["dtc"] = pool.submit(params.run_dtc, setup, params.DTC_CODES)
+        jobs["dtc"] = pool.submit(params.run_dtc, setup, params.DTC_CODES, "dtc", CHAIN_PRIORITY)
         for side in ("early", "late"):
             jobs[f"dapd_{side}"] = pool.submit(params.run_dapd_side, setup, side)
         jobs["pump"] = pool.submit(params.run_pump, setup)

@@ -528,11 +528,11 @@ def table_control(setup, bands, volts=CONTROL_VOLTS):
     return "\n".join(lines)
 
 
-def run_table(setup, bands, name):
+def run_table(setup, bands, name, priority=None):
     text = bench_text(setup, ROOT / "benches" / "vco.sp", table_control(setup, bands))
     try:
         folder = run_deck(setup, name, None, None, minutes=TABLE_MINUTES, complete="table run complete", text=text,
-                          strict=False)
+                          strict=False, priority=priority)
     except BenchError as error:
         # A transient stopped by the step control makes ngspice exit 1 even where its rerun measured the
         # point, so a completed run is judged by its points alone.
@@ -940,8 +940,8 @@ echo bench run complete
     return "\n".join([lines[0], f".include {setup.header}", f".include {setup.netlist}"] + sources + kept) + "\n" + control
 
 
-def run_dtc(setup, codes, name="dtc"):
-    folder = run_deck(setup, name, None, None, minutes=DTC_MINUTES, text=dtc_text(setup, codes))
+def run_dtc(setup, codes, name="dtc", priority=None):
+    folder = run_deck(setup, name, None, None, minutes=DTC_MINUTES, text=dtc_text(setup, codes), priority=priority)
     time, inputs, outputs, supply = read_columns(folder / "dtc.dat", ["time", "v(in)", "v(out)", "v(vdd)"])
     half = float(np.mean(supply)) / 2
     return dtc_delays(codes, measure.edge_times(time, inputs, half), measure.edge_times(time, outputs, half))
