@@ -276,7 +276,7 @@ Loop
      - Three of the pool's ten cores serve the first priority alone (GLADYN_CORES_FIRST, scripts/cores.py), which the loop benches' runs up to their settling runs take first; the others share seven. The overlap bench's runs take a fourth priority behind the mismatch bench's, and the two benches' bounds are 90 and 85 minutes, inside the ff loop bench's 108. In the CI run of commit a0a8221 the three settling runs started 4 to 5 minutes in, every bench ended inside its bound, and CI took 62 minutes.
    * - CI length
      - On a machine where every large deck took about 2 to 2.7 times the CPU of the CI run of commit a0a8221, no CI run of earlier forms of commits 339bd8f and 8ba7be5 ended inside 120 minutes: the model benches ran over their 60 minutes. With first come first served the model benches' six runs a corner, queued first, held the shared cores while the lock-point, mmd and detectors runs waited, and without nice the settling runs had 55 to 58 % of a core.
-     - Within a priority the bench holding the fewest shared cores goes first, the ff loop bench's runs run at nice 0 and the others at nice 4 or 8, and the model bench runs six block runs at once (commit 8ba7be5). In the CI run of commit 8ba7be5, on a machine where the large decks took about 1.7 times the CPU of the CI run of commit a0a8221, CI passed in 110 minutes, but the ff model bench ended 59.2 minutes after its start against its bound of 60: a cheaper set of runs is still needed (signoff/pending, ci_time).
+     - Within a priority the bench holding the fewest shared cores goes first, the ff loop bench's runs run at nice 0 and the others at nice 4 or 8, and the model bench runs six block runs at once (commit 8ba7be5). In the CI run of commit 8ba7be5, on a machine where the large decks took about 1.7 times the CPU of the CI run of commit a0a8221, CI passed in 110 minutes, but the ff model bench ended 59.2 minutes after its start against its bound of 60. In a CI run of commit a9eb91f, which runs the loop benches' transistor and front runs behind the other met rows' benches' runs, the tt model bench's last table started only 47 minutes in, because its runs took the common priority in the order their tickets were written, so the model's ring tables and DTC run now take the first priority (commit 3f8f0b5): in the CI run of commit 3f8f0b5 they had all ended 24 minutes into sign-off, the model benches ended 43.0 to 45.0 minutes after their start against 54.9 to 59.2, while the settling runs started 17 to 20 minutes in against 6. A cheaper set of runs is still needed (signoff/pending, ci_time).
    * - doubled wire loads
      - At wire = 2 (make wire2 on commit 2470b4d, schematic) three benches stopped on their own search brackets rather than on a row: at ss the detector bench's bang-bang bisection read low at all four steps, the model's DAPD early edge (model and loop benches) lay at an end of its -20 to -70 ps bracket, since tau_AD grows with the load (tt early 42.5 to 57.5 ps), and at tt the mismatch bench's seed 3 bang-bang bisection failed on all three brackets.
      - Not fixed: the brackets are to be widened so that every row has a figure at wire = 2 (signoff/pending, wire_table).

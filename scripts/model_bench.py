@@ -23,7 +23,7 @@ WORKERS = 6
 # The three ring tables and the DTC run, the longest block runs, take the core pool's first priority: the
 # divider and noise runs wait for the tables, and the bench's bound is 60 minutes, so in the CI run of
 # commit a9eb91f, where they took the common priority behind a dozen other runs, the tt bench's last table
-# had not started 54 minutes in and the bench ran over its bound.
+# started only 47 minutes in, too late for the bench to end inside its bound.
 CHAIN_PRIORITY = 0
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 TAIL_BAND = 16

@@ -723,7 +723,7 @@ The figures come from `signoff run signoff/gladyn.toml --only faults` on commit 
 
 CPU time is each run's own user and system time (core-seconds), on this machine with 8 cores shared by every bench of the run. The figures come from the CI run of commit 8ae35e6 (`.ci/run` in a fresh clone with an empty HOME), unless a row says otherwise. During its first half hour two design-time ngspice runs of the power deck ran beside it, so its loaded figures read a little high.
 
-Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs) in five priorities: the loop benches' runs up to and including their settling runs and the model benches' ring tables and DTC runs first, then every other met row's bench's runs with the loop benches' lock-point runs, then the loop benches' transistor and front runs, whose bench's bound of 108 minutes leaves them time after the settling run, then the mismatch bench's and last the overlap bench's, whose rows are still open. The loop benches' transistor runs wait behind the other met rows' benches' runs because in the CI run of commit 8ba7be5 they held three cores from about 35 to 55 minutes into sign-off, while the ff model bench, bound at 60 minutes, ended after 59.2. Within a priority the bench that holds the fewest of the shared cores goes first (a core kept for the first priority does not count), then first come first served, so a bench of one long run, such as the detectors bench, starts it as soon as a core frees rather than behind the model benches' runs, which queue first. The pool's runs also differ in weight: the ff loop bench's runs run at nice 0, every other run of the pool at nice 4 and the open rows' runs at nice 8, so that while more runs than cores are alive the ff settling run, the longest, holds about a whole core: in the CI run of commit 8ba7be5 it took 3,561 s of CPU in 3,593 s of wall time, while the tt and ss settling runs, at nice 4, took 2,628 and 2,507 s in 3,487 and 3,392 s. The model bench's three ring tables and its DTC run, its longest runs, take the first priority too, because its divider and noise runs wait for the tables and its bound is 60 minutes: in a CI run of commit a9eb91f, stopped 55 minutes into sign-off, they took the common priority, the tt bench's last table had not started 54 minutes in, and the bench could not end inside its bound. The model bench runs six block runs at once, so that the faults check, which reruns it alone at tt after the spec check, ends with its longest chain (the faults check took 636 s in that run). Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108; in the CI run of commit a0a8221 they ended 46 to 49 and 51 to 62 minutes in. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
+Sign-off runs with fifteen slots, so the loop bench starts at all three corners at once with the vco, dtc, mismatch and model benches, whose rows come first. Every command bench takes its ngspice runs from one pool of ten runs at once (scripts/cores.py, two more than the cores, because a bench works between its runs) in five priorities: the loop benches' runs up to and including their settling runs and the model benches' ring tables and DTC runs first, then every other met row's bench's runs with the loop benches' lock-point runs, then the loop benches' transistor and front runs, whose bench's bound of 108 minutes leaves them time after the settling run, then the mismatch bench's and last the overlap bench's, whose rows are still open. The loop benches' transistor runs wait behind the other met rows' benches' runs because in the CI run of commit 8ba7be5 they held three cores from about 35 to 55 minutes into sign-off, while the ff model bench, bound at 60 minutes, ended after 59.2. Within a priority the bench that holds the fewest of the shared cores goes first (a core kept for the first priority does not count), then first come first served, so a bench of one long run, such as the detectors bench, starts it as soon as a core frees rather than behind the model benches' runs, which queue first. The pool's runs also differ in weight: the ff loop bench's runs run at nice 0, every other run of the pool at nice 4 and the open rows' runs at nice 8, so that while more runs than cores are alive the ff settling run, the longest, holds about a whole core: in the CI run of commit 8ba7be5 it took 3,561 s of CPU in 3,593 s of wall time, while the tt and ss settling runs, at nice 4, took 2,628 and 2,507 s in 3,487 and 3,392 s. The model bench's three ring tables and its DTC run, its longest runs, take the first priority too, because its divider and noise runs wait for the tables and its bound is 60 minutes: in a CI run of commit a9eb91f, stopped 55 minutes into sign-off, they took the common priority, the tt bench's last table started only 47 minutes in and had not ended when the run was stopped, so its divider and noise runs could not end inside the bench's bound. In the CI run of commit 3f8f0b5 the tables and DTC runs had all ended 24 minutes into sign-off and the three model benches ended 43.0 to 45.0 minutes after their start against 54.9 to 59.2 in the CI run of commit 8ba7be5, with the same figures, while the loop benches' settling runs, whose earlier runs now share the kept cores with them, started 17 to 20 minutes in against about 6; that run had not ended when these figures were read. The model bench runs six block runs at once, so that the faults check, which reruns it alone at tt after the spec check, ends with its longest chain (the faults check took 636 s in the CI run of commit 8ba7be5). Priority orders only the queue, and a run that holds a core keeps it until it ends, so three of the ten cores serve the first priority alone (`GLADYN_CORES_FIRST`, set by `make signoff`): without them the ff loop bench's ring check waited 19 minutes behind the detector, divider, model and overlap benches' runs in a CI run of commit 9a716fc (doc/failures.rst). The mismatch and overlap benches take the cores that the met rows' benches leave, so their bounds are 90 and 85 minutes, inside the ff loop bench's 108; in the CI run of commit a0a8221 they ended 46 to 49 and 51 to 62 minutes in. The short deck benches (dtc, cml2cmos, cp) run outside the pool. The load then stayed at 10 to 15 on 8 cores, against 20 to 27 before the pool.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
