@@ -9,17 +9,16 @@ import threading
 import time
 
 POLL_SECONDS = 0.2
-PRIORITIES = (0, 1, 2, 3, 4)
-# The priorities: 0 the loop benches' runs up to their settling runs and the model benches' ring tables and
-# DTC runs, 1 the other met rows' benches' runs,
-# 2 the loop benches' runs after their lock-point runs, whose benches' bounds leave the most time, 3 the
-# mismatch bench's and 4 the overlap bench's, whose rows are open.
+# The priorities, first to last: the loop benches' runs up to their settling runs and the model benches' ring
+# tables and DTC runs; the other met rows' benches' runs; the loop benches' runs after their lock-point runs,
+# whose bench's bound leaves the most time; the mismatch bench's; the overlap bench's, whose rows are open.
+FIRST, COMMON, LOOP_LATER, MISMATCH, OVERLAP = PRIORITIES = (0, 1, 2, 3, 4)
 # Scheduling weight of the ngspice runs: while more runs than cores are alive, the critical runs (the ff loop
 # bench's, whose settling run is the longest) run at nice 0 and take a whole core, the met rows' benches'
 # runs at nice 4 and the open rows' benches' runs (mismatch, overlap) at nice 8. The pool holds two runs more
 # than the cores, and signoff runs the short deck benches beside it, so without this the ff settling run had
 # about 55 % of a core early in a CI run.
-NICE = {0: 4, 1: 4, 2: 4, 3: 8, 4: 8}
+NICE = {FIRST: 4, COMMON: 4, LOOP_LATER: 4, MISMATCH: 8, OVERLAP: 8}
 CRITICAL_NICE = 0
 
 
@@ -103,7 +102,7 @@ def _waiting(queue, held=None):
 
 @contextlib.contextmanager
 def claim(name="run", priority=1):
-    """Hold one core of the pool while the block runs: priority 0 before 1 before 2 before 3 before 4, then the bench
+    """Hold one core of the pool while the block runs: the lower priority first (PRIORITIES), then the bench
     that holds the fewest shared cores, then first come first served.
 
     The pool's last GLADYN_CORES_FIRST cores serve priority 0 alone, so a run of the first priority never

@@ -65,7 +65,7 @@ WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
 # (in the CI run of commit 8ba7be5 the ff model bench ended after 59.2 with the three transistor runs
 # holding cores from 35 to 55 minutes in).
 CRITICAL_CORNER = "ff"
-LATER_PRIORITY = 2
+LATER_PRIORITY = cores.LOOP_LATER
 
 # Node names inside the blocks
 LOOP_CAP_NODE = "xlf.zero"

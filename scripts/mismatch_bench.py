@@ -29,7 +29,7 @@ PUMP_BLOCKS = ("pfd", "cp")
 
 # Take cores after every other bench's runs but the overlap bench's, because this bench's rows are still
 # open and the met rows' benches must finish inside their bounds
-OPEN_ROW_PRIORITY = 3
+OPEN_ROW_PRIORITY = cores.MISMATCH
 
 
 class MismatchError(Exception):

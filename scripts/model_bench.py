@@ -11,6 +11,7 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import measure  # noqa: E402
 import model_params as params  # noqa: E402
 import noise_runs  # noqa: E402
@@ -24,7 +25,7 @@ WORKERS = 6
 # divider and noise runs wait for the tables, and the bench's bound is 60 minutes, so in the CI run of
 # commit a9eb91f, where they took the common priority behind a dozen other runs, the tt bench's last table
 # started only 47 minutes in, too late for the bench to end inside its bound.
-CHAIN_PRIORITY = 0
+CHAIN_PRIORITY = cores.FIRST
 MODEL = ROOT / "build" / "model" / "gladyn_model"
 TAIL_BAND = 16
 F_TARGET = 4.8e9

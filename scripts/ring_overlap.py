@@ -42,7 +42,7 @@ COMPLETE = "ring runs complete"
 
 # Take cores after every other bench's runs, the mismatch bench's too: this bench's row is still open and
 # missed, the met rows' benches must finish inside their bounds, and tau_ad_margin binds the loop
-OPEN_ROW_PRIORITY = 4
+OPEN_ROW_PRIORITY = cores.OVERLAP
 
 
 class OverlapError(Exception):

@@ -139,19 +139,13 @@ def test_priority_two_goes_behind_one(monkeypatch, tmp_path):
     assert order == [0, 4, 2, 1, 3]
 
 
-def test_priority_three_goes_behind_two(monkeypatch, tmp_path):
-    print("checking that runs of priority 3 wait behind runs of priority 2")
-    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[2, 3, 2, 3, 2])
+@pytest.mark.parametrize("low", [3, 4])
+def test_priority_waits_behind_the_one_before(monkeypatch, tmp_path, low):
+    print(f"checking that runs of priority {low} wait behind runs of priority {low - 1}")
+    high = low - 1
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[high, low, high, low, high])
     assert order == [0, 2, 4, 1, 3]
-    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[3, 3, 2, 3, 2])
-    assert order == [0, 2, 4, 1, 3]
-
-
-def test_priority_four_goes_last(monkeypatch, tmp_path):
-    print("checking that runs of priority 4 wait behind runs of priority 3")
-    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[3, 4, 3, 4, 3])
-    assert order == [0, 2, 4, 1, 3]
-    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[4, 4, 3, 4, 2])
+    most, order = busiest(monkeypatch, tmp_path, 1, 5, priorities=[low, low, high, low, high - 1])
     assert order == [0, 4, 2, 1, 3]
 
 
