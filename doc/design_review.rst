@@ -312,7 +312,7 @@ The design after the noise runs, the mismatch bench, the detector bench and the 
      - Fifteen sign-off slots beside the command benches' own parallel runs held the load at 20 to 27 on 8 cores, and the settling runs had about 40 % of a core.
      - moderate
      - The command benches take every ngspice run from one pool (scripts/cores.py) of two more runs than cores, the settling runs first and then, within a priority, the bench holding the fewest shared cores, so a run holds about as many simulations as cores beside the short deck benches; the ff loop bench's runs run at nice 0 and the others at nice 4 or 8. Fifteen slots still start the loop bench at all three corners at once.
-     - tests/test_cores.py; the CI run of commit 8ae35e6 in README.md: 85 minutes of wall time and 491 core-minutes, the load at 10 to 15 and the settling runs near 80 % of a core, but the three mismatch benches timed out at their bound (signoff/pending, mismatch_cpu). The CI run of commit 8ba7be5 (README.md): 110 minutes, the ff settling run at about 99 % of a core, the ff model bench 59.2 minutes against its bound of 60 (signoff/pending, ci_time).
+     - tests/test_cores.py; the CI run of commit 8ae35e6 in README.md: 85 minutes of wall time and 491 core-minutes, the load at 10 to 15 and the settling runs near 80 % of a core, but the three mismatch benches timed out at their bound (signoff/pending, mismatch_cpu). The CI run of commit 8ba7be5 (README.md): 110 minutes, the ff settling run at about 99 % of a core, the ff model bench 59.2 minutes against its bound of 60 (signoff/pending, ci_time). The CI run of commit 3f8f0b5, with the model's tables first and the loop's transistor runs later, read before it ended: the model benches ended 43 to 45 minutes after their start (README.md).
    * - R6-15
      - After the bypass opens, the ring's bias relaxes with R C, and a ring that falls after the band search leaves the target outside the band's reach while the sequencer waits in CLOSED. The bias bench found the gate leakage's drop across the resistor small (0.010 to 0.117 mV), but the generator charges the filter with its unit current, so with a bypass of 1,024 cycles the ring's current was still 44.7 % low as it opened at ss and -40 C.
      - serious
